@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and read only the requirements and the
+plan. Each finding below was worked through with numbers, and the plan carries its fix. No limit was eased. The
+last column names the run that covers the finding, or the row of ``signoff/pending`` that holds it while that
+part is not built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With ideal band capacitors at cscale 0.8 and a 30% fixed share, the slowest band at ff runs at 3.35 GHz,
+       so every N = 12 cold start at ff would fail.
+     - serious
+     - Bands span 1.75 to 6.7 GHz at typical, fixed share under 26% with the varactors counted, 8-bit band code.
+     - ``osc`` bench, row range_low at every corner
+   * - 2
+     - At ss the ideal band step grows 1.2 times while the MOS fine span shrinks 0.8 times, and wire load on
+       the switch nodes makes binary carries 8 to 16% larger, leaving 10 to 20% overlap.
+     - serious
+     - Band step at most 0.35 of the fine span at typical, fine LSB 300 to 350 ppm.
+     - ``osc`` bench, row band_overlap at every corner; the doubled-wire-load run is
+       ``doubled_wire_load`` in ``signoff/pending``
+   * - 3
+     - Three varactors load the filter resistor and a rail-to-rail node limits the varactor slope, which bounds
+       the crossover at 4.2 MHz with the first cut's values.
+     - serious
+     - Design for a 10 MHz crossover with Icp near 200 uA, R near 6 kOhm, R*Cp near 1.5 ns, varactors a fifth
+       of the node, pump code following the band.
+     - rows bandwidth_low, bandwidth_high and peaking (``model`` bench, in ``signoff/pending``)
+   * - 4
+     - With the proportional path closed during band search, the pump holds the ring within 12%, so many
+       bands count alike and the search stops about 11 bands off.
+     - serious
+     - The PFD is held in reset and the pump off during each trial (``pfd_en`` low).
+     - ``pfd`` bench checks the charge with enable low; row cold_start and the logic bench case
+       (``model`` and ``logic`` benches, in ``signoff/pending``)
+   * - 5
+     - A 32-cycle count from a random feedback phase leaves up to 3.1% plus a band of error.
+     - serious
+     - Both dividers restart on a reference edge for each trial, so the count is an exact sign; fixed binary
+       point in the accumulator.
+     - ``divider`` bench (first feedback edge after restart); row cold_start (in ``signoff/pending``)
+   * - 6
+     - A one-clock terminal-count pulse lasts 444 ps at N = 18, so the sampler reads a feedback edge 490 ps
+       early as late.
+     - serious
+     - The feedback stays high for floor(M/2) input periods.
+     - ``divider`` bench prints ``fb_high_ns`` at N = 18; project row fb_high
+   * - 7
+     - At ss and N = 18 the search ends at band 0 still slow, although fine code 0 reaches the target.
+     - serious
+     - An end band is counted again at its far fine code before the failure flag rises.
+     - rows fail_flag and cold_start (``model`` bench, in ``signoff/pending``)
+   * - 8
+     - Tracking at F = 6 peaks 2.0 to 3.8 dB, because a noiseless sampler sees only the sigma-delta dither.
+     - serious
+     - Track at F = 8; the model takes the sampler's gain at the jitter it actually sees.
+     - rows peaking and model_agreement (in ``signoff/pending``)
+   * - 9
+     - The pump's net charge at the gap between the sampler's and the PFD's zeros gives about -30 dBc of
+       reference spur at ss with single-device mirrors and a 60 ps reset overlap.
+     - serious
+     - Gap budget 12 ps at ss on the worst seed, sources of 16 or more repeated unit devices, reset overlap under
+       30 ps at ss, replica of the sampler's aperture delay on the PFD's reference input.
+     - ``pfd`` bench prints ``overlap_ps`` at every corner; project row pfd_overlap at ss; row ref_spur
+       (``detector`` bench, in ``signoff/pending``)
+   * - 10
+     - Three bands, 8 seeds and 64 codes of 4 ns each would take about 280 CPU-minutes a corner.
+     - serious
+     - CI runs the 4 GHz band only, 1.5 ns a code, 8 seeds on 8 workers; the three-band sweep is a make target.
+     - rows fine_dnl and fine_monotonic (``fine`` bench, in ``signoff/pending``)
+   * - 11
+     - The whole transistor loop at F = 8 measures the preset rather than the loop, and its CPU time was
+       estimated at 22 to 54 minutes.
+     - moderate
+     - Run at F = 2 from a fine code 4 LSB off lock with at least 50 ps of start error for 48 reference cycles;
+       CPU time measured first and held by time step and run length.
+     - ``loop`` bench, rows lock_typical and lock_typical_start; the bench prints ``cpu_s``
+
+Second review
+-------------
+
+These cases were found by reading the plan; the sequencer that they concern is not built yet, so each holds as
+a rule of the sequencer's description (see the datasheet's section on sequences) and as a row of
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Relock has no stated gear. After a 2 mV supply step between storing and recalling the N = 16 codes, the
+       ring is 9 fine codes off, which the proportional path holds as about 45 ps. At F = 8 about 40 ps remain
+       after 1 us.
+     - serious
+     - Every relock starts at F = 2 with band stepping enabled and moves to F = 8 when lock is flagged. The
+       relock test moves the model's supply or ring frequency between storing and recalling the codes.
+     - ``relock_drift`` in ``signoff/pending``
+   * - 13
+     - With the dividers restarted at the start of the wait, a ring up to 2.8% slow still counts 32 feedback
+       edges and reads as fast, so the search ends 2.3 to 2.8% slow and cold start takes 2.9 to 3.3 us.
+     - serious
+     - Wait first, then restart the dividers on the reference edge that opens the 32-cycle count, with the
+       first feedback edge one whole feedback period after restart (the dividers already do this).
+     - ``divider`` bench checks the first edge after restart; ``search_restart`` in ``signoff/pending``
+   * - 14
+     - A target that only an end band reaches passes the recount, then the fine code sits in the stepping zone
+       at the end band, steps off the end and raises the failure flag.
+     - serious
+     - At bands 0 and 255 outward stepping is disabled and the fine code uses its whole range. Failure is raised
+       only when it saturates there with the error remaining, and saturated cycles do not count toward lock.
+     - ``end_band`` in ``signoff/pending``
+
+Found sound
+-----------
+
+The ratio table and the budget sums, the meander decode (exactly one four-capacitor cell a code, with one c,
+one w and one r line changing per column), ring start-up at the slowest band at ss from a preset node voltage,
+relock with a synchronous divider restart, the pump's compliance at 0.665 V, fine DNL of about 0.3 LSB on the
+worst of 8 seeds, and the kit's resettable flip-flop in the PFD.

@@ -1,0 +1,1 @@
+"""Slotune clock generator: bench runners, waveform measurements and the loop model."""

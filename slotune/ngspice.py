@@ -1,0 +1,87 @@
+"""ngspice runs for the command benches"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|doAnalyses: .*|"
+                   r"no such command|is not a valid .* line|^Undefined parameter|Unable to open|"
+                   r"Too (few|many) parameters for subcircuit|unknown subckt|Could not find", re.I | re.M)
+FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!", re.I | re.M)
+VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)", re.M)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run whose results can't be used."""
+
+
+class Corner:
+    """The corner that signoff hands a command bench."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset "
+                                  "(use 'signoff sim signoff/slotune.toml BENCH --corner tt')")
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.rscale = float(os.environ.get("SIGNOFF_RSCALE", "1"))
+        self.cscale = float(os.environ.get("SIGNOFF_CSCALE", "1"))
+        self.root = Path.cwd()
+
+    def preamble(self, cwire="0.15f"):
+        """The lines that every deck of this corner starts with, after its title."""
+        return "\n".join([
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f".param cwire={cwire}",
+        ])
+
+
+def run(deck, folder, name, minutes=25):
+    """Run one deck in batch mode, and return its log with every printed value checked."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path.write_text(deck)
+    print(f"{name}: ngspice started", file=sys.stderr, flush=True)
+    begun = time.process_time(), time.time()
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    usage = os.times()
+    cpu = usage.children_user + usage.children_system
+    print(f"{name}: ngspice finished in {time.time() - begun[1]:.0f} s ({cpu:.0f} s of CPU so far)", file=sys.stderr, flush=True)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log_path}")
+    errors = [line.strip() for line in log.split("\n") if ERROR.search(line) and not FAILED_MEASURE.match(line)
+              and "measure" not in line.lower()]
+    if errors:
+        raise SimulationError(f"{name}: {errors[0]}; see {log_path}")
+    failed = FAILED_MEASURE.findall(log)
+    if failed:
+        raise SimulationError(f"{name}: the measure {', '.join(failed)} found nothing; see {log_path}")
+    return log
+
+
+def values(log):
+    """Every 'name = number' that a deck printed, the last one of each name."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+def cpu_seconds():
+    """CPU time of the simulations run so far by this process."""
+    usage = os.times()
+    return usage.children_user + usage.children_system

@@ -1,0 +1,46 @@
+"""ngspice runs"""
+
+import pytest
+
+from slotune import ngspice
+
+RC = """RC step
+vin in 0 pwl(0 0 1p 1)
+r1 in out 1k
+c1 out 0 1p
+.tran 1p 5n
+.control
+run
+meas tran rise63 when v(out)=0.6321 rise=1
+echo "tau_ps = $&rise63"
+{extra}
+.endc
+.end
+"""
+
+
+def test_known_time_constant(tmp_path):
+    log = ngspice.run(RC.format(extra=""), tmp_path, "rc")
+    assert ngspice.values(log)["rise63"] == pytest.approx(1e-9, rel=0.01)
+
+
+def test_failed_measure_fails(tmp_path):
+    deck = RC.format(extra="meas tran never when v(out)=2 rise=1")
+    with pytest.raises(ngspice.SimulationError, match="never"):
+        ngspice.run(deck, tmp_path, "rc")
+
+
+def test_bad_deck_fails(tmp_path):
+    deck = RC.replace("r1 in out 1k", "x1 in out nosuchcell")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path, "rc")
+
+
+def test_values_take_the_last_of_each_name():
+    assert ngspice.values("a = 1\nb = 2.5e-3\na = 3\n") == {"a": 3.0, "b": 2.5e-3}
+
+
+def test_corner_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ngspice.SimulationError, match="not run by signoff"):
+        ngspice.Corner()

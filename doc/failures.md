@@ -1,0 +1,102 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that stands in the design now.
+
+## Oscillator
+
+**The initial operating point of the ring bench would not solve.** With `.ic` forcing two ring nodes and the
+band plates floating, ngspice found no starting point. The osc bench starts its transient with `uic` and sets
+n1, n2 and vp by `.ic`, so vp does not start at 0 V.
+
+**The frequency drifted for about 2.5 ns after each code step.** Through the 6 kΩ filter the varactors'
+nonlinear charge moves the mean of vp after a step. The osc bench drives vp through a few hundred ohms so each
+code settles within its dwell. The loop sees the same shift of vp after a band step, which the integral path
+absorbs.
+
+**Floating band plates settled slowly.** With rvt switches an off plate creeps to its level through
+subthreshold leakage for many cycles. The band switches are slvt devices, which settle within about two cycles.
+
+**The band step and the lowest frequency could not both be met with inverters at twice minimum length.** The
+fixed capacitance was too small a share of the node. The ring inverters use l=110n, which also lowers flicker
+noise.
+
+**The fine capacitors lost their effect at the top of the range.** A 2-fin decode gate could not hold the
+capacitors' channel node against the current drawn by the ring node. The decode gate's pull-down has 12 fins.
+
+## Detector and pump
+
+**Reset overlap of 160 ps at the slow corner.** The kit's resettable flip-flop takes 93 ps from reset to output
+at ss. The outputs are now cut by a delayed NOR of both flip-flop outputs rather than by the reset alone, with an
+inverter pair to sharpen each flip-flop output.
+
+**A C-element mask was too slow.** A majority-gate mask with feedback took 32 to 40 ps and left 60 to 100 ps of
+overlap. It was replaced by a NOR gate and two 1-fin inverters.
+
+**A runt up pulse at the slow corner.** Slow flip-flop edges made the overlap pulse a runt, so the down current
+won and left −1 fC each cycle. The pump's first up inverter has a strong pull-down, which brings it to −0.34 fC.
+
+**No operating point below about 0 °C.** The kit's resettable flip-flop alone has no DC solution in ngspice at
+−20 and −40 °C, at any process corner. The PFD bench starts with `uic` and `.ic` on vp, and skips the start-up
+edges.
+
+## Sampler
+
+**Time step too small with small kit inverters driving the sampler.** The failing node was always the driver's
+output about 25 ps after a clock edge that met a data edge. The bench drives the sampler with stronger kit
+inverters and a 5 ps maximum step. The fast corner still stops with this message, see the open items.
+
+**The latch's DC operating point did not solve at the fast corner.** The precharged latch has floating drains and
+bistable nodes. The bench starts with `uic` and ignores the first clock edge.
+
+**Kit gates in the set-reset latch and the retiming flip-flop stalled the solver.** Both are written in
+transistors inside the sampler.
+
+## Logic and bridges
+
+**The fine code reached the analog side 1 ns after each clock edge.** d_cosim has its own `delay` parameter,
+which defaults to 1 ns like the bridges' delays. Every d_cosim model line sets `delay=1p`.
+
+**Kit cells took about 20 Newton iterations a time point.** The kit's parasitic netlists hold resistors of
+10 µΩ, which make the current test of each Newton step fail on rounding. An absolute current tolerance of 1 nA
+(`abstol=1e-9`, set once for every simulation) brings them back to about 2 iterations, with the same delays to
+the femtosecond.
+
+**ivlng could not open the compiled logic.** It opens `sim_args` literally and ngspice lowers its case. The
+compiled file is written into the run folder under a lower-case name with its extension.
+
+## Fine decoder and buffers
+
+**Lines were not written.** The first write pulse lasted about 50 ps, too short for four series PMOS devices
+to overcome the keeper. The pulse's delay chain uses l=120n devices, which give about 150 ps.
+
+**Time step too small in the middle of an edge.** ngspice let the step grow to about 20 ps inside an edge on
+this kit, and Newton did not recover. The decoder bench's sources put breakpoints every 20 ps near each edge and
+keep the step under 10 ps there.
+
+**Trapezoidal integration rang on the kit cells' parasitic networks.** The decoder bench integrates with gear
+(maxord=2), and says so in its deck.
+
+**No operating point at −40 °C with any latch.** The decoder's latches fail, and so does the kit's DFFHQNx1 on its
+own. A 10 GΩ shunt on every node (`rshunt=1e10`) gives a solution; 1e12 does not.
+
+**The reference clock's rising edge took 19.5 ps at the slow corner.** Two rvt inverters were too close to the
+20 ps budget. The driver is the kit's lvt INVx3, which gives 16.5 ps.
+
+**The decoder latched the fine code as the logic changed it.** The logic updates the code on the rising reference
+edge, and the decoder wrote its lines just after the same edge. The decoder inverts its clock, so its lines are
+written after the falling edge, half a reference period after the code has settled.
+
+## Dividers
+
+**The operating point diverged.** Holding the chain in restart leaves stack nodes between two off devices, and the
+DC solution fails on this kit. div2 has a keeper on its internal node s, and every divider deck starts with
+`uic` and `.ic` on the ring nodes and vp.
+
+**Time step too small with the chain running.** It appeared with steps above about 4 ps, and above 2 ps at ff.
+The divider bench holds the step under 2 ps and under a hundredth of the fastest ring period.
+
+**False restart errors in the bench.** The chain can take a ring edge up to about 10 ps before restart's 50%
+point, and the bench looked only after it. The release window is two-sided.
+
+**Spurious feedback edges at the slowest code.** A 0.3 ns restart pulse was shorter than one ring period, and div2
+needs up to a period to reach its held state. restart is held for two ring periods more.
