@@ -74,7 +74,7 @@ aout [early_d] [early] to_analog
 .ends
 
 * Fine line decoder
-* Each line is a table over its inputs, first input as LSB, latched on the rising edge of clk.
+* Each line is a table over its inputs, first input as LSB, latched on the falling edge of clk.
 .subckt fine_decoder_model fine0 fine1 fine2 fine3 fine4 fine5 clk c0 c1 c2 c3 w0 w1 w2 w3
 + r0 r1 r2 r3 s0 s1 s2 vdd vss
 .model column_0 d_lut (rise_delay=1p fall_delay=1p table_values="0111")
@@ -87,7 +87,8 @@ aout [early_d] [early] to_analog
 .model single_0 d_lut (rise_delay=1p fall_delay=1p table_values="0111")
 .model single_1 d_lut (rise_delay=1p fall_delay=1p table_values="0011")
 .model single_2 d_lut (rise_delay=1p fall_delay=1p table_values="0001")
-ain [fine0 fine1 fine2 fine3 fine4 fine5 clk] [f0 f1 f2 f3 f4 f5 clk_d] to_logic
+ain [fine0 fine1 fine2 fine3 fine4 fine5 clk] [f0 f1 f2 f3 f4 f5 clk_rise] to_logic
+aclock_b clk_rise clk_d invert
 ac0 [f4 f5] c0_next column_0
 ac1 [f4 f5] c1_next column_1
 ac2 [f4 f5] c2_next column_2

@@ -14,14 +14,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from slotune import ngspice, waves  # noqa: E402
+from loop import logic_lines  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 KIT_NETLIST = PDK / "netlist" / "asap7sc7p5t_28_R.sp"
 MODELS = PDK / "models" / "ngspice" / "7nm_TT.pm"
 BSIMCMG = PDK / "models" / "osdi" / "bsimcmg.osdi"
-KIT_CELLS = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
 
 VDD = 0.7
 REFERENCE_PERIOD = 4e-9
@@ -61,14 +63,6 @@ def kit_cells(names):
                 add(words[-1])
             if words and words[0][0] in "mM":
                 line = "N" + re.sub(r"\s[wW]=\S+", "", line)
-            # Raise the kit's 10 micro-ohm shorts to 1 milli-ohm, which costs nothing in delay;
-            # left as they are, they take Newton from 2 to about 20 iterations a time point.
-            if words and words[0][0] in "rR" and len(words) > 3:
-                try:
-                    if float(words[3]) < 1e-3:
-                        line = " ".join(words[:3] + ["1e-3"] + words[4:])
-                except ValueError:
-                    pass
             lines.append(line)
         out.append("\n".join(lines) + "\n.ends\n")
 
@@ -100,8 +94,6 @@ def deck():
     """The loop deck, with the logic part apart from the blocks."""
     stop = FIRST_EDGE + (CYCLES + 2) * REFERENCE_PERIOD
     level = lambda bit: f"{VDD if bit else 0}"
-    presets = "\n".join(f"vpreset{i} preset{i} 0 {level(PRESET >> i & 1)}" for i in range(6))
-    gears = "\n".join(f"vgear{i} gear{i} 0 {level(GEAR >> i & 1)}" for i in range(4))
     bands = "\n".join(f"vband{i} band{i} 0 {level(i == 7)}" for i in range(8))
     lines = " ".join(f"c{i}" for i in range(4)) + " " + " ".join(f"w{i}" for i in range(4)) + " " + \
         " ".join(f"r{i}" for i in range(4)) + " s0 s1 s2"
@@ -110,10 +102,10 @@ def deck():
 .include "{MODELS}"
 .include "kit_cells.sp"
 .include "{ROOT / 'spice' / 'bridge_buf.sp'}"
-.include "{ROOT / 'benches' / 'integrator_logic.sp'}"
 .include "{ROOT / 'benches' / 'behavioural_blocks.sp'}"
-.param cwire=0.15f rscale=1 cscale=1 vsupply={VDD} pump_current=200u
-.options method=trap
+.param cwire=0.15f rscale=1 cscale=1 vdd={VDD} vsupply={VDD} pump_current=200u
+* The kit cells' 10 uOhm parasitic resistors fail Newton's current test on rounding at the default abstol
+.options method=trap abstol=1e-9
 
 * Supplies and settings
 vdd vdd 0 {VDD}
@@ -124,18 +116,14 @@ venable enable 0 pwl(0 0 {ps(ENABLE)} 0 {ps(ENABLE + 10e-12)} {VDD})
 vrst rst_n 0 pwl(0 0 {ps(RESET_END)} 0 {ps(RESET_END + 10e-12)} {VDD})
 vm0 m0 0 0
 vm1 m1 0 {VDD}
-{presets}
-{gears}
+vlogic vdd_logic 0 {VDD}
 {bands}
 
-* Logic, bridges and bridge buffers
-xlogic ref_clk early rst_n preset0 preset1 preset2 preset3 preset4 preset5 gear0 gear1 gear2 gear3
-+ {fines} vdd vss integrator_logic
-xdecode_clock vss vdd ref_clk decode_clk INVx1_ASAP7_75t_R
+{logic_lines(PRESET, GEAR)}
 
 * Blocks
 xref ref_in ref_clk vdd vss ref_buf_model
-xdecoder {fines} decode_clk {lines} vdd vss fine_decoder_model
+xdecoder {fines} ref_clk {lines} vdd vss fine_decoder_model
 nring vp band0 band1 band2 band3 band4 band5 band6 band7 {lines} n1 n2 n3 vdd vss ring
 .model ring ring_phase phase0={PHASE0}
 xdiv2 n1 restart clk_half clk_half_b vdd vss div2_model

@@ -94,13 +94,20 @@ def find_lock_code(corner):
     table = waves.read_table(corner.folder / "ring.txt", ["n1"], stop=dwell * len(codes))
     edges = waves.crossings(table["time"], table["n1"], corner.vdd / 2)
     found = [waves.frequency(edges, index * dwell + 1e-9, (index + 1) * dwell) for index in range(len(codes))]
-    target = RATIO / REFERENCE_PERIOD
     print(f"loop: ring at fine {codes[0]} {found[0] / 1e9:.4f} GHz, fine {codes[1]} {found[1] / 1e9:.4f} GHz",
           file=sys.stderr, flush=True)
-    if not found[1] < target < found[0]:
-        raise waves.MeasureError(f"band {BAND} does not reach {target / 1e9:.3f} GHz between fine {codes[0]} and {codes[1]}")
-    slope = (found[1] - found[0]) / (codes[1] - codes[0])
-    return codes[0] + (target - found[0]) / slope, lambda code: found[0] + slope * (code - codes[0])
+    return lock_code_between(codes, found, RATIO / REFERENCE_PERIOD)
+
+
+def lock_code_between(codes, frequencies, target):
+    """Fine code at the target frequency, and the frequency at any code, on the line through two codes.
+    A higher code must give a lower frequency, and the target must lie between the two."""
+    (low, high), (fast, slow) = codes, frequencies
+    if not (high > low and slow < target < fast):
+        raise waves.MeasureError(f"{target / 1e9:.4f} GHz is not between fine {low} ({fast / 1e9:.4f} GHz) "
+                                 f"and fine {high} ({slow / 1e9:.4f} GHz)")
+    slope = (slow - fast) / (high - low)
+    return low + (target - fast) / slope, lambda code: fast + slope * (code - low)
 
 
 def logic_lines(preset, gear):
@@ -142,7 +149,8 @@ def loop_deck(corner, preset, ring_period):
     return f"""* Slotune loop at {RATIO * 250} MHz
 {corner.preamble()}
 .include "{ROOT / 'spice' / 'ring.sp'}"
-.options method=trap
+* A 10 GOhm shunt on every node lets the operating point of the held dividers and latches solve
+.options method=trap rshunt=1e10
 
 * Supplies
 vdd vdd 0 {{vdd}}
@@ -232,6 +240,10 @@ def plot(corner, result, lock_code):
 
 def main():
     corner = ngspice.Corner()
+    # Stop at the other corners: the whole loop runs at the typical corner only, and the settling run and
+    # ten-cycle run that stand for it elsewhere are not built yet
+    if corner.name != "tt":
+        sys.exit(f"loop: corner {corner.name} needs the settling run and the ten-cycle run, which are not built yet")
     print(f"loop: corner {corner.name}, N = {RATIO}, band {BAND}, gear {GEAR}", file=sys.stderr, flush=True)
     subprocess.run(["iverilog", "-g2012", "-o", str(corner.folder / "integrator.vvp"),
                     str(ROOT / "rtl" / "slotune_integrator.sv"), str(ROOT / "rtl" / "integrator_cosim.sv")], check=True)

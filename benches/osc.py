@@ -46,8 +46,8 @@ def code_lines(band, fine):
 
 def settling(previous, band):
     """Wait after a band step, in seconds."""
-    # A band switch that turns off leaves its plate floating, and the ring runs fast by up to 0.3% until
-    # the plate's charge settles, which takes about a nanosecond for the larger weights.
+    # A band switch that turns off leaves its plate floating, and the ring runs a few tenths of a percent
+    # fast until the plate's charge settles, which takes about a nanosecond for the larger weights.
     turned_off = previous & ~band
     if turned_off >= 32:
         return 1.8e-9

@@ -35,15 +35,26 @@ overlap. It was replaced by a NOR gate and two 1-fin inverters.
 **A runt up pulse at the slow corner.** Slow flip-flop edges made the overlap pulse a runt, so the down current
 won and left −1 fC each cycle. The pump's first up inverter has a strong pull-down, which brings it to −0.34 fC.
 
+**The reset overlap stayed above 30 ps at the slow corner.** The mask's delay stage, the mask devices and the
+pump's switch drivers were resized over ten recorded attempts. The down steering switch now turns on before its
+dump switch turns off, because in the gap with both off the down rail fell near ground and vp recharged it on
+every pulse. The overlap is 23 ps at ss.
+
 **No operating point below about 0 °C.** The kit's resettable flip-flop alone has no DC solution in ngspice at
 −20 and −40 °C, at any process corner. The PFD bench starts with `uic` and `.ic` on vp, and skips the start-up
 edges.
 
 ## Sampler
 
-**Time step too small with small kit inverters driving the sampler.** The failing node was always the driver's
-output about 25 ps after a clock edge that met a data edge. The bench drives the sampler with stronger kit
-inverters and a 5 ps maximum step. The fast corner still stops with this message, see the open items.
+**Time step too small at the fast corner.** With a 5 ps maximum step ngspice doubled the step through the
+latch's regeneration, accepted a point at which a latch output overshot the supply by 34 mV, and could not go on
+from it at any step. The sampler bench holds the step at 1 ps. A larger absolute tolerance, a shunt on every
+node and gear integration did not help.
+
+**The fine sweep at the fast corner gave one answer throughout.** The sampler's hysteresis (0.2 to 0.5 ps) was
+wider than the shuffled sweep around the aperture, so every decision followed the one before it. The bench
+sweeps up from a forced early decision and down from a forced late one, and takes the aperture as the mean of
+the two flip points.
 
 **The latch's DC operating point did not solve at the fast corner.** The precharged latch has floating drains and
 bistable nodes. The bench starts with `uic` and ignores the first clock edge.
@@ -100,3 +111,18 @@ point, and the bench looked only after it. The release window is two-sided.
 
 **Spurious feedback edges at the slowest code.** A 0.3 ns restart pulse was shorter than one ring period, and div2
 needs up to a period to reach its held state. restart is held for two ring periods more.
+
+**The divider bench stopped with a time step too small at node vp.** The failing step size was erratic (from
+10 ps down to 2.3 ps) between corners and runs. The bench sets its step from the ring period and reruns once at
+half the step when the log shows the message.
+
+## Whole loop
+
+**The first whole-loop run did not finish within 30 minutes.** Every MOS device of the loop (about 770) is
+evaluated at every Newton iteration, at about 6 µs each, and a 2 ps maximum step over 48 reference cycles gave
+some 100,000 time points. The loop runs 40 reference cycles after the start with a 3 ps maximum step. A 5 ps
+step failed with a time step too small at the first write of the fine lines.
+
+**The loop's operating point stopped solving after the PFD and decoder were revised.** Gmin stepping failed on
+the held dividers, the latches and the fine cells' channel nodes. A 10 GΩ shunt on every node
+(`rshunt=1e10`) lets gmin stepping reach a solution.
