@@ -91,8 +91,8 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan; the sequencer that they concern is not built yet, so each holds as
-a rule of the sequencer's description (see the datasheet's section on sequences) and as a row of
+These cases were found by reading the plan. The sequencer that they concern is not built yet, so each holds as
+a rule in the Sequencer page (sections Band search trial, End bands and Relock from stored codes) and as a row of
 ``signoff/pending``.
 
 .. list-table::

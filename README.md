@@ -44,12 +44,12 @@ Each figure names the run that made it. Schematic means transistors from the SPI
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
 | range_low, osc.fmin_ghz (at most 3.0 GHz) | 1.43 | 0.78 | 2.74 | osc bench, schematic |
-| range_high, osc.fmax_ghz (at least 4.5 GHz) | 6.82 | 5.04 | 9.06 | osc bench, schematic |
-| band_overlap, osc.overlap_min_pct (at least 25%) | 55.5 | 32.8 | 74.8 | osc bench, schematic |
+| range_high, osc.fmax_ghz (at least 4.5 GHz) | 6.80 | 5.02 | 9.06 | osc bench, schematic |
+| band_overlap, osc.overlap_min_pct (at least 25%) | 54.3 | 26.5 | 73.4 | osc bench, schematic, every adjacent pair in range |
 | divider_top_speed, divider.count_errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| lock_typical, loop.lock_error_ps (at most 10 ps) | LOCKFIG | | | loop bench, schematic |
-| lock_typical_start, loop.start_error_ps (at least 50 ps) | STARTFIG | | | loop bench, schematic |
-| power, loop.power_mw (at most 16 mW) | POWERFIG | | | loop bench, schematic |
+| lock_typical, loop.lock_error_ps (at most 10 ps) | 5.7 | | | loop bench, schematic |
+| lock_typical_start, loop.start_error_ps (at least 50 ps) | 57.3 | | | loop bench, schematic |
+| power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic |
 
 The project's own rows for the blocks' budgets:
 
@@ -61,7 +61,35 @@ The project's own rows for the blocks' budgets:
 | ref_edge, decoder.ref_edge_ps (at most 20 ps) | 11.5 | 16.5 | 8.7 | decoder bench, schematic |
 | sampler_decisions, sampler.errors (0) | 0 | 0 | 0 | sampler bench, schematic |
 
-Every other row of the specification is open, with its reason, in `signoff/pending`.
+Every other row of the specification is open, with its reason, in `signoff/pending`. The figures above come
+from `signoff sim` runs of each bench at each corner on the present netlists; `signoff run` in continuous
+integration repeats them.
+
+## The whole transistor loop
+
+The loop bench runs every block in transistors at the typical corner, N = 16, with the integrator acting at
+gear F = 2 through d_cosim. It first measures the ring at two fine codes of band 49 to find the code for exactly
+4.0 GHz, presets the fine code 4 LSB faster than that, and releases the dividers so that the first feedback
+edge lands more than 50 ps from its reference edge. It then runs 40 reference cycles after the start, and
+averages the phase error (feedback less reference at half supply) over the last 20. The run took 1407 s of CPU
+on one core with a 3 ps maximum step. The loop settles near +6 ps, which is the sampler's aperture delay (5.4 ps
+at tt): the integral path holds the sampler's zero, and the PFD's replica delay puts its own zero there too.
+
+![Lock transient](doc/plots/lock_tt.png)
+
+The plot shows the phase error and the fine code at each reference cycle, and vp through the run, from the
+loop bench at tt (schematic). Note the ripple of about ±40 mV on vp at the ring frequency, coupled through the
+varactors, which the detector bench will have to account for.
+
+![Tuning curves](doc/plots/tuning_tt.png)
+
+The tuning curves come from the osc bench at tt (schematic): every band in range at fine 0 and 63, and every
+16th band elsewhere.
+
+## Open margins
+
+The band overlap at the slow corner is 26.5% against 25%, the thinnest margin of the met rows. Its worst pair
+is the carry from band 15 to 16, where the band step is 0.73 of the fine span.
 
 ## Getting started
 

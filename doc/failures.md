@@ -23,6 +23,15 @@ noise.
 **The fine capacitors lost their effect at the top of the range.** A 2-fin decode gate could not hold the
 capacitors' channel node against the current drawn by the ring node. The decode gate's pull-down has 12 fins.
 
+**The band overlap read high at the carries.** A band switch that turns off leaves its plate floating, and the
+ring runs 0.1 to 0.5% fast for about a nanosecond while the plate settles. A 0.6 ns wait measured that tail, and
+measuring only the pairs at multiples of 16 hid the lower carries; together they gave 32.8% at ss. The osc
+bench measures every adjacent pair in range, and its wait grows with the capacitance switched off. The ss
+figure is 26.5%.
+
+**The ring started slowly at the slow corner.** It runs up to 0.07% slow for about 8 ns after start-up. Each
+sweep run of the osc bench waits a start-up time set for its corner.
+
 ## Detector and pump
 
 **Reset overlap of 160 ps at the slow corner.** The kit's resettable flip-flop takes 93 ps from reset to output
