@@ -188,6 +188,9 @@ wrdata buffers.txt v(ref_clk) v(clk_out_edge) i(vpower) i(vring_power)
 
 def check_decoder(table, vdd):
     """Count wrong or glitching lines per clock window, and find the slowest clk-to-line delay."""
+    missing = [name for name in ["time", "v(ref_clk)", *(f"v({line})" for line in LINES)] if name not in table]
+    if missing:
+        raise MeasureError(f"no column {', '.join(missing)}")
     time = table["time"]
     clock_edges = crossings(time, table["v(ref_clk)"], vdd / 2, "fall")
     if len(clock_edges) != len(CODES):

@@ -20,7 +20,7 @@ CYCLES = 40
 GEAR = 2
 PUMP_CODE = 7
 PRESET_OFFSET = -4
-START_LATE = 60e-12
+RESTART_LEAD = 60e-12
 TIE = "100"
 
 # Band and fine code near 4.0 GHz at the typical corner, from the osc bench
@@ -32,7 +32,7 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def ties(corner, names, values):
+def ties(names, values):
     """Static inputs, each through a resistor from a rail."""
     return "\n".join(f"rtie_{name} {name} {'vdd' if value else '0'} {TIE}" for name, value in zip(names, values))
 
@@ -70,8 +70,8 @@ def lock_code_deck(corner, codes, dwell):
 .include "{ROOT / 'spice' / 'ring.sp'}"
 .options method=trap
 vdd vdd 0 {{vdd}}
-{ties(corner, band_names, bits(BAND, 8))}
-{ties(corner, ['m0', 'm1'], bits(RATIO // 2 - 6, 2))}
+{ties(band_names, bits(BAND, 8))}
+{ties(['m0', 'm1'], bits(RATIO // 2 - 6, 2))}
 vrestart restart 0 {{vdd}}
 {chr(10).join(sources)}
 {RING_BODY.format(bands=' '.join(band_names), fine_ports=FINE_PORTS)}
@@ -139,10 +139,10 @@ def loop_deck(corner, preset, ring_period):
     """The whole loop: every block in transistors, the integrator in d_cosim."""
     stop = FIRST_EDGE + (CYCLES + 2) * REFERENCE_PERIOD
     band_names = [f"band{i}" for i in range(8)]
-    # Release restart so the first feedback edge comes late of a reference edge. The divider waits up to
-    # one ring period for its first clock, so the start error lies between START_LATE and one ring period more.
+    # Release restart about N ring periods before the first compared reference edge. Where the first feedback
+    # edge then lands depends on where the ring's edges fall against the release, so the start error is measured.
     first_compare = FIRST_EDGE + 2 * REFERENCE_PERIOD
-    restart_end = first_compare + START_LATE - RATIO * ring_period
+    restart_end = first_compare + RESTART_LEAD - RATIO * ring_period
     enable_at = first_compare - REFERENCE_PERIOD / 2
     reset_end = FIRST_EDGE + REFERENCE_PERIOD + 1e-9
     logic = logic_lines(preset, GEAR)
@@ -161,9 +161,9 @@ vref ref_src 0 pulse(0 {{vdd}} {ps(FIRST_EDGE - 25e-12)} 50p 50p {ps(REFERENCE_P
 rref ref_src ref_in 50
 
 * Settings from the logic
-{ties(corner, band_names, bits(BAND, 8))}
-{ties(corner, ['m0', 'm1'], bits(RATIO // 2 - 6, 2))}
-{ties(corner, [f'code{i}' for i in range(4)], bits(PUMP_CODE, 4))}
+{ties(band_names, bits(BAND, 8))}
+{ties(['m0', 'm1'], bits(RATIO // 2 - 6, 2))}
+{ties([f'code{i}' for i in range(4)], bits(PUMP_CODE, 4))}
 vrestart restart_src 0 pwl(0 {{vdd}} {ps(restart_end)} {{vdd}} {ps(restart_end + 20e-12)} 0)
 rrestart restart_src restart {TIE}
 venable enable_src 0 pwl(0 0 {ps(enable_at)} 0 {ps(enable_at + 20e-12)} {{vdd}})

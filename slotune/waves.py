@@ -113,11 +113,14 @@ def supply_power(time, current, volts, start, stop):
     time, current = np.asarray(time, float), np.asarray(current, float)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"power window {start:.4g} to {stop:.4g} s lies outside the record")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError("fewer than two points in the power window")
-    charge = np.trapezoid(current[inside], time[inside])
-    return -volts * charge / (time[inside][-1] - time[inside][0])
+    inside = (time > start) & (time < stop)
+    if len(time) < 2:
+        raise MeasureError("fewer than two points in the record")
+
+    # Interpolate the current at both ends of the window
+    times = np.concatenate(([start], time[inside], [stop]))
+    currents = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return -volts * np.trapezoid(currents, times) / (stop - start)
 
 
 def edge_durations(time, value, swing):

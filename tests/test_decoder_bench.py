@@ -136,7 +136,7 @@ def test_decoder_that_never_switches_fails():
 def test_missing_line_fails():
     table = decoder_table()
     del table["v(r3)"]
-    with pytest.raises(KeyError):
+    with pytest.raises(MeasureError, match=r"no column v\(r3\)"):
         decoder.check_decoder(table, VDD)
 
 

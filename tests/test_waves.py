@@ -113,6 +113,13 @@ def test_settled_error_needs_every_edge():
         waves.settled_error(reference[:10], reference[:10], 4e-9)
 
 
+def test_supply_power_window_ends_between_samples():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    current = np.array([-1e-3, -1e-3, -3e-3, -3e-3])
+    assert waves.supply_power(time, current, 1.0, 0.5e-9, 2.5e-9) == pytest.approx(2.0e-3, rel=1e-9)
+    assert waves.supply_power(time, current, 1.0, 2.25e-9, 2.75e-9) == pytest.approx(3.0e-3, rel=1e-9)
+
+
 def test_supply_power_of_a_known_current():
     time = np.linspace(0, 10e-9, 1001)
     current = np.where(time < 5e-9, -1e-3, -3e-3)
