@@ -33,8 +33,9 @@ bank, with a first-order sigma-delta on its LSB. An 8-bit binary band bank on ev
                                     +---------------------------------------------+
 ```
 
-The integrator crosses into ngspice through d_cosim with kit buffer cells (BUFx2) on the analog side of every
-bridge and bridge delays of 1 ps.
+The feedback fb goes to the sampler as well as the PFD, and ref_clk clocks the sampler, the integrator and the
+decoder, which writes its lines after the falling edge. The integrator crosses into ngspice through d_cosim with
+kit buffer cells (BUFx2) on the analog side of every bridge and bridge delays of 1 ps.
 
 ## Results
 
