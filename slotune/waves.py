@@ -111,11 +111,11 @@ def settled_error(reference, feedback, period, cycles=20):
 def supply_power(time, current, volts, start, stop):
     """Mean power drawn from a supply between two times; ngspice gives a source's current flowing into its + node."""
     time, current = np.asarray(time, float), np.asarray(current, float)
+    if len(time) < 2 or len(current) != len(time):
+        raise MeasureError("a power window needs two or more points of equal-length time and current")
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"power window {start:.4g} to {stop:.4g} s lies outside the record")
     inside = (time > start) & (time < stop)
-    if len(time) < 2:
-        raise MeasureError("fewer than two points in the record")
 
     # Interpolate the current at both ends of the window
     times = np.concatenate(([start], time[inside], [stop]))

@@ -120,6 +120,12 @@ def test_supply_power_window_ends_between_samples():
     assert waves.supply_power(time, current, 1.0, 2.25e-9, 2.75e-9) == pytest.approx(3.0e-3, rel=1e-9)
 
 
+@pytest.mark.parametrize("time, current", [([], []), ([0.0], [-1e-3]), ([0.0, 1e-9], [-1e-3])])
+def test_supply_power_needs_a_whole_record(time, current):
+    with pytest.raises(waves.MeasureError, match="two or more points"):
+        waves.supply_power(time, current, 0.7, 0.0, 1e-9)
+
+
 def test_supply_power_of_a_known_current():
     time = np.linspace(0, 10e-9, 1001)
     current = np.where(time < 5e-9, -1e-3, -3e-3)
