@@ -73,8 +73,8 @@ gear F = 2 through d_cosim. It first measures the ring at two fine codes of band
 4.0 GHz, presets the fine code 4 LSB faster than that, and releases the dividers so that the first feedback
 edge lands more than 50 ps from its reference edge. It then runs 40 reference cycles after the start, and
 averages the phase error (feedback less reference at half supply) over the last 20. With a 3 ps maximum step
-the run took 1256 and 1310 s of CPU on one core in two continuous-integration runs, and 1407 s in a
-`signoff sim` run on a loaded machine. The loop settles near +6 ps, which is the sampler's aperture delay (5.4 ps
+the run took 1256 to 1454 s of CPU on one core in three continuous-integration runs (the other benches run
+beside it), and 1407 s in a `signoff sim` run. The loop settles near +6 ps, which is the sampler's aperture delay (5.4 ps
 at tt): the integral path holds the sampler's zero, and the PFD's replica delay puts its own zero there too.
 
 ![Lock transient](doc/plots/lock_tt.png)
