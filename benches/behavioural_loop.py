@@ -182,7 +182,7 @@ def main():
 
     build(folder)
     print(f"behavioural loop: {CYCLES} reference cycles from fine code {PRESET} at gear {GEAR}", flush=True)
-    ngspice.run(deck(), folder, "behavioural_loop", minutes=40)
+    ngspice.run(deck(), folder, "behavioural_loop")
     cpu = ngspice.cpu_seconds()
 
     result = measure(folder)

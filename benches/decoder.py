@@ -242,7 +242,7 @@ def main():
 
     # Run the buffers
     print(f"decoder bench at {corner.name}: buffers", file=sys.stderr, flush=True)
-    run(buffer_deck(corner), folder, "buffers", minutes=10)
+    run(buffer_deck(corner), folder, "buffers")
     buffers = read_table(folder / "buffers.txt", ["v(ref_clk)", "v(clk_out_edge)", "i(vpower)", "i(vring_power)"],
                          stop=BUFFER_STOP)
     time = buffers["time"]
@@ -262,14 +262,14 @@ def main():
     print(f"decoder bench at {corner.name}: {len(CODES)} codes", file=sys.stderr, flush=True)
     deck, stop = decoder_deck(corner)
     try:
-        run(deck, folder, "decoder", minutes=10)
+        run(deck, folder, "decoder")
     except SimulationError:
         if "Timestep too small" not in (folder / "decoder.log").read_text():
             raise
 
         # Rerun with a tighter tolerance, which costs about three times the CPU
         print(f"decoder bench at {corner.name}: step failure, rerun with reltol=1e-4", file=sys.stderr, flush=True)
-        run(deck.replace(" rshunt=1e10\n", " rshunt=1e10 reltol=1e-4\n"), folder, "decoder_tight", minutes=20)
+        run(deck.replace(" rshunt=1e10\n", " rshunt=1e10 reltol=1e-4\n"), folder, "decoder_tight")
     table = read_table(folder / "decoder.txt", ["v(ref_clk)", "i(vdecoder)"] + [f"v({line})" for line in LINES],
                        stop=stop)
     errors, delay, glitch = check_decoder(table, corner.vdd)

@@ -279,7 +279,7 @@ def probe(corner, folder):
     segments = [{"code": code_levels("fast"), "ratio": 9, "hold": PROBE_FAST, "start": 0.0},
                 {"code": code_levels("slow"), "ratio": 9, "hold": PROBE_SLOW, "start": PROBE_FAST}]
     stop = np.ceil((PROBE_FAST + PROBE_SLOW) / 1e-12) * 1e-12
-    run(ring_deck(corner, segments, stop, "probe", PROBE_STEP), folder, "probe", minutes=5)
+    run(ring_deck(corner, segments, stop, "probe", PROBE_STEP), folder, "probe")
     table = read_table(folder / "probe.txt", ["v(n3)", "v(fb)"], stop=stop)
     edges = ring_edges(table, corner.vdd)
     fast = period_between(edges, PROBE_SETTLE, PROBE_FAST, least=3)
@@ -348,14 +348,14 @@ def chain_run(corner, folder, name, segments, stop, step):
     # Rerun once at half the step if Newton stops converging at vp. On this kit that happens now
     # and then at steps from 1/70 to 1/160 of the ring period, at a time no step size predicts.
     try:
-        run(ring_deck(corner, segments, stop, name, step), folder, name, minutes=10)
+        run(ring_deck(corner, segments, stop, name, step), folder, name)
     except SimulationError:
         log = folder / f"{name}.log"
         if not log.is_file() or "Timestep too small" not in log.read_text():
             raise
         step /= 2
         print(f"divider: {name} run lost convergence, rerun at {step * 1e12:.1f} ps", file=sys.stderr, flush=True)
-        run(ring_deck(corner, segments, stop, name, step), folder, name, minutes=10)
+        run(ring_deck(corner, segments, stop, name, step), folder, name)
     table = read_table(folder / f"{name}.txt", ["v(n3)", "v(restart)", "v(clk_half)", "v(fb)"], stop=stop)
     vdd = corner.vdd
     ring = ring_edges(table, vdd)
@@ -382,7 +382,7 @@ def power_run(corner, folder):
     """Chain power at POWER_GHZ over one whole fb period."""
     text, stop = power_deck(corner, "power")
     print(f"divider: power run at {POWER_GHZ} GHz, M = {POWER_RATIO}", file=sys.stderr, flush=True)
-    run(text, folder, "power", minutes=5)
+    run(text, folder, "power")
     table = read_table(folder / "power.txt", ["v(clock)", "v(fb)", "i(vdd_div)"], stop=stop)
     return chain_power(table, corner.vdd, HOLD)
 

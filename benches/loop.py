@@ -255,7 +255,7 @@ def main():
 
     stop = FIRST_EDGE + (CYCLES + 2) * REFERENCE_PERIOD
     before = ngspice.cpu_seconds()
-    ngspice.run(loop_deck(corner, preset, ring_period), corner.folder, "loop", minutes=40)
+    ngspice.run(loop_deck(corner, preset, ring_period), corner.folder, "loop")
     loop_cpu = ngspice.cpu_seconds() - before
 
     result = measure(corner, stop)

@@ -247,7 +247,7 @@ def sweep(corner, name, bands, period):
         text, starts, stop = deck(corner, steps)
         report(f"{name}{number}, bands {group[0]} to {group[-1]}, {len(steps)} settings, {stop * 1e9:.1f} ns")
         begun = time.time()
-        run(text, folder, f"{name}{number}", minutes=8)
+        run(text, folder, f"{name}{number}")
         wall = time.time() - begun
         table = read_table(folder / "osc.txt", ["v(n1)", "i(vdd_ring)"], stop=stop)
         return measure(table, steps, starts, corner.vdd), wall

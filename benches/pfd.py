@@ -92,8 +92,8 @@ def replica_deck(corner):
 
 def setup(corner):
     """Run the setup deck and return the pump currents, the divider value and the replica delay."""
-    found = values(run(setup_deck(corner), corner.folder, "pfd_setup", minutes=10))
-    found |= values(run(replica_deck(corner), corner.folder, "pfd_replica", minutes=10))
+    found = values(run(setup_deck(corner), corner.folder, "pfd_setup"))
+    found |= values(run(replica_deck(corner), corner.folder, "pfd_replica"))
     for name in ("divider_value", "up_current", "dn_current", "replica_delay"):
         if name not in found or not np.isfinite(found[name]):
             raise MeasureError(f"pfd_setup printed no {name}")
@@ -233,7 +233,7 @@ def main():
     offsets, reference, feedback = schedule(replica)
     stop = PERIOD * len(offsets)
     print(f"pfd bench at {corner.name}: {len(offsets)} reference cycles", file=sys.stderr, flush=True)
-    run(charge_deck(corner, reference, feedback, stop, found["divider_value"]), corner.folder, "pfd_charge", minutes=10)
+    run(charge_deck(corner, reference, feedback, stop, found["divider_value"]), corner.folder, "pfd_charge")
     table = read_table(corner.folder / "pfd_charge.txt",
                        ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vsense)", "v(xpfd.ref_clk)"], stop=stop)
     time = table["time"]

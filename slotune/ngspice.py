@@ -18,6 +18,18 @@ class SimulationError(RuntimeError):
     """An ngspice run whose results can't be used."""
 
 
+def wire_load():
+    """Wire capacitance on every net, 0.15 fF unless SLOTUNE_CWIRE_FF sets it (0.3 for the margin run)."""
+    text = os.environ.get("SLOTUNE_CWIRE_FF", "0.15")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"SLOTUNE_CWIRE_FF is not a number: {text!r}") from None
+    if not 0 < value < 10:
+        raise SimulationError(f"SLOTUNE_CWIRE_FF must lie between 0 and 10 fF, not {value}")
+    return f"{value:g}f"
+
+
 class Corner:
     """The corner that signoff hands a command bench."""
 
@@ -37,28 +49,25 @@ class Corner:
         self.cscale = float(os.environ.get("SIGNOFF_CSCALE", "1"))
         self.root = Path.cwd()
 
-    def preamble(self, cwire="0.15f"):
+    def preamble(self, cwire=None):
         """The lines that every deck of this corner starts with, after its title."""
         return "\n".join([
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
-            f".param cwire={cwire}",
+            f".param cwire={cwire or wire_load()}",
         ])
 
 
-def run(deck, folder, name, minutes=25):
-    """Run one deck in batch mode, and return its log with every printed value checked."""
+def run(deck, folder, name):
+    """Run one deck in batch mode, and return its log with every printed value checked. There is no
+    wall-clock limit here: each run is bounded by its own length and step, and signoff bounds the bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
     deck_path.write_text(deck)
     print(f"{name}: ngspice started", file=sys.stderr, flush=True)
     begun = time.process_time(), time.time()
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     log_path.write_text(log)
     usage = os.times()
