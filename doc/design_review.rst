@@ -127,6 +127,72 @@ a rule in the Sequencer page (sections Band search trial, End bands and Relock f
        only when it saturates there with the error remaining, and saturated cycles do not count toward lock.
      - ``end_band`` in ``signoff/pending``
 
+Review of the first loop
+------------------------
+
+The first loop (every analog block in transistors, the integrator in the loop, locked at tt) was read block by
+block, with its lock transient, tuning curves and the logs of a continuous-integration run on a clean clone.
+Three runs were made outside continuous integration on the landed netlists: the ``osc`` bench at ss with every
+wire load doubled, the ``osc`` bench at ss and -40 C, and the ``divider`` bench at ss with rscale and cscale at
+0.8. The first of them failed a row, and so did the continuous-integration run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - With every wire load doubled (0.3 fF) the ``osc`` bench at ss gives a band overlap of 21.3% (worst pair
+       15 to 16, band step 0.79 of the fine span), under the 25% row; with 0.15 fF it is 26.5%. The band step
+       is 0.46 of the fine span at tt, and the band unit can't shrink because range_low at ff and range_high at
+       ss each keep only about 10% of margin.
+     - serious
+     - The fine capacitors are enlarged (fine LSB near 440 ppm at tt, span near 2.8%), so that the band step
+       is at most 0.34 of the fine span at tt, with both range rows kept.
+     - row band_overlap at every corner (``osc`` bench); the ``osc`` bench at every corner with
+       ``SLOTUNE_CWIRE_FF=0.3``
+   * - 16
+     - lock_typical_start reads 57.3 ps against at least 50 ps, and the figure depends on where the ring's edge
+       falls against the restart release, so a small change to the ring can fail a met row.
+     - moderate
+     - The release is placed from the measured ring period, so that the first feedback edge lands 60 to 80 ps
+       from its reference edge, and the bench prints where it landed.
+     - row lock_typical_start (``loop`` bench)
+   * - 17
+     - The whole loop settles at fine code 36 to 37, while the ring gives 4.0 GHz at fine 40.3 with vp at its
+       divider value. About 1200 ppm is held by vp, which points to a net pump charge or a rectified vp ripple
+       of a few fC a cycle in lock, the quantity that also sets the reference spur.
+     - moderate
+     - The detector bench measures vp's mean and the net pump charge per cycle in lock and explains the offset.
+     - ``detector_bench`` in ``signoff/pending``; rows ref_spur and static_phase
+   * - 18
+     - Every bench composed its deck in Python strings, so no bench could be read or run as a deck.
+     - minor
+     - New benches are plain ngspice decks in ``benches/`` that a Python script includes the corner's header
+       and netlist into and measures; a bench moves to that form when it is touched.
+     - reading the benches
+   * - 19
+     - The whole loop's fine code dithers over five codes at F = 2, as wide as the +/-2-code lock window. Where
+       f_c sits 30% low the swing grows to about six codes, no 64 cycles within +/-2 happen, and every cold
+       start ends at the 2048-cycle timeout.
+     - serious
+     - F moves to 4 once the fine code has turned back twice, lock is counted at F = 4, and F moves to 8 at
+       lock.
+     - row cold_start at every corner (``model`` bench); the ``logic`` bench case at the lowest crossover
+   * - 20
+     - A continuous-integration run on a clean clone failed: the loop bench's own 40-minute wall-clock limit on
+       ngspice was passed, and the divider bench passed its 10 minutes while it reran at half the step. Every
+       bench starts at every corner at once, so the machine ran 20 or more threads on 8 cores.
+     - serious
+     - No wall-clock limit of the project's own on a simulation; each bench's ``minutes`` at twice its wall time
+       in a full continuous-integration run; the threads of all benches held near the core count; the whole loop
+       sped up by its time step.
+     - a clean-clone continuous-integration run, whose wall-clock ``.ci/run`` prints
+
 Found sound
 -----------
 
