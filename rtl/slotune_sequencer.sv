@@ -1,0 +1,461 @@
+// Sequencer
+
+`timescale 1ps/1ps
+
+module slotune_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic        enable,
+  input  logic [1:0]  ratio,
+  input  logic        start,
+  input  logic        relock,
+  input  logic [3:0]  acquire_gear,
+  input  logic [3:0]  track_gear,
+  input  logic [3:0]  pump_offset,
+  input  logic [3:0]  pump_slope,
+  input  logic [5:0]  fine_step,
+  input  logic [18:0] recall,
+
+  input  logic        early,
+  input  logic [7:0]  fb_count,
+  input  logic [5:0]  fine,
+  input  logic [13:0] level,
+  input  logic        window_found,
+  input  logic [5:0]  window_mean,
+
+  output logic [7:0]  band,
+  output logic [3:0]  pump,
+  output logic [1:0]  m,
+  output logic        pfd_en,
+  output logic        restart,
+  output logic        lock,
+  output logic        fail,
+  output logic        busy,
+  output logic [3:0]  state,
+
+  output logic [3:0]  gear,
+  output logic        load,
+  output logic        hold,
+  output logic [5:0]  preset,
+  output logic        window_clear,
+  output logic        window_sample,
+
+  output logic        store,
+  output logic [1:0]  store_ratio,
+  output logic [18:0] store_code
+);
+
+  // States as read in STATUS
+  localparam logic [3:0] IDLE        = 4'd0;
+  localparam logic [3:0] TRIAL_HOLD  = 4'd1;
+  localparam logic [3:0] TRIAL_COUNT = 4'd2;
+  localparam logic [3:0] TRIAL_SYNC  = 4'd3;
+  localparam logic [3:0] END_HOLD    = 4'd4;
+  localparam logic [3:0] END_COUNT   = 4'd5;
+  localparam logic [3:0] END_SYNC    = 4'd6;
+  localparam logic [3:0] RESTART     = 4'd7;
+  localparam logic [3:0] ACQUIRE     = 4'd8;
+  localparam logic [3:0] SETTLE      = 4'd9;
+  localparam logic [3:0] TRACK       = 4'd10;
+  localparam logic [3:0] FAILED      = 4'd11;
+
+  // Cycle and edge counts
+  localparam logic [4:0]  HOLD_LAST       = 5'd3;
+  localparam logic [4:0]  COUNT_LAST      = 5'd31;
+  localparam logic [4:0]  SYNC_LAST       = 5'd1;
+  localparam logic [10:0] WATCHDOG_LAST   = 11'd2047;
+  localparam logic [7:0]  TARGET          = 8'd32;
+  localparam logic [7:0]  CHECK_LOW       = 8'd30;
+  localparam logic [7:0]  CHECK_HIGH      = 8'd34;
+  localparam logic [4:0]  SATURATION_LAST = 5'd15;
+
+  // Codes
+  localparam logic [3:0] SETTLE_GEAR = 4'd4;
+  localparam logic [5:0] FINE_MID    = 6'd32;
+  localparam logic [5:0] FINE_TOP    = 6'd63;
+  localparam logic [5:0] STEP_LOW    = 6'd3;
+  localparam logic [5:0] STEP_HIGH   = 6'd60;
+  localparam logic [7:0] BAND_MID    = 8'h80;
+  localparam logic [7:0] BAND_TOP    = 8'hff;
+
+  localparam logic [1:0] NONE = 2'd0;
+  localparam logic [1:0] UP   = 2'd1;
+  localparam logic [1:0] DOWN = 2'd2;
+
+  logic [4:0]  timer;
+  logic [7:0]  mask;
+  logic [5:0]  start_fine;
+  logic [7:0]  count_base;
+  logic [1:0]  ratio_held;
+  logic [10:0] watchdog;
+  logic        watchdog_on;
+  logic [1:0]  reversals;
+  logic [1:0]  direction;
+  logic [5:0]  previous_code;
+  logic [4:0]  saturation;
+  logic        count_good;
+  logic [7:0]  recall_band;
+  logic [5:0]  recall_fine;
+  logic [3:0]  recall_pump;
+  logic        recall_valid;
+  logic        last_trial;
+  logic [7:0]  next_trial;
+
+  logic [7:0]  band_next;
+  logic [3:0]  mapped_pump;
+  logic [7:0]  counted;
+  logic        fast;
+  logic [7:0]  band_kept;
+  logic        closing;
+  logic        step_up;
+  logic        step_down;
+  logic [6:0]  fine_raised;
+  logic [5:0]  stepped_fine;
+  logic        at_top;
+  logic        at_bottom;
+  logic        pushing;
+  logic        saturated;
+  logic [5:0]  code;
+  logic        turned;
+  logic        timed_out;
+  logic        check_due;
+  logic        check_missed;
+  logic        rail;
+
+  // Map the pump code of the next band
+  slotune_pump_map pump_map (
+    .band(band_next),
+    .offset(pump_offset),
+    .slope(pump_slope),
+    .pump(mapped_pump)
+  );
+
+  // Split the stored code
+  assign recall_band  = recall[7:0];
+  assign recall_fine  = recall[13:8];
+  assign recall_pump  = recall[17:14];
+  assign recall_valid = recall[18];
+
+  // Walk the trial bit down
+  assign last_trial = mask[0];
+  assign next_trial = mask >> 1;
+
+  // Judge a count
+  // After a synchronous restart a count of 32 or more means the ring is fast, so the trial's bit is
+  // kept, because a higher band adds capacitance.
+  assign counted   = fb_count - count_base;
+  assign fast      = counted >= TARGET;
+  assign band_kept = fast ? band : band & ~mask;
+
+  // Step the band near the ends of the fine range
+  assign closing      = state == ACQUIRE || state == SETTLE;
+  assign step_up      = closing && fine >= STEP_HIGH && band != BAND_TOP;
+  assign step_down    = closing && fine <= STEP_LOW && band != 8'd0;
+  assign fine_raised  = {1'b0, fine} + {1'b0, fine_step};
+  assign stepped_fine = step_up ? (fine > fine_step ? fine - fine_step : 6'd0)
+                                : (fine_raised[6] ? FINE_TOP : fine_raised[5:0]);
+
+  // Detect saturation at an end band
+  assign at_top    = band == BAND_TOP && fine == FINE_TOP;
+  assign at_bottom = band == 8'd0 && fine == 6'd0;
+  assign pushing   = (at_top && early) || (at_bottom && !early);
+  assign saturated = closing && pushing && saturation == SATURATION_LAST;
+
+  // Detect a turn of the fine code
+  assign code   = level[13:8];
+  assign turned = (code > previous_code && direction == DOWN) ||
+                  (code < previous_code && direction == UP);
+
+  // Check the lock
+  assign timed_out    = watchdog_on && watchdog == WATCHDOG_LAST;
+  assign rail         = fine == 6'd0 || fine == FINE_TOP;
+  assign check_due    = (state == SETTLE || state == TRACK) && timer == COUNT_LAST;
+  assign check_missed = counted <= CHECK_LOW || counted >= CHECK_HIGH;
+
+  assign busy = state != IDLE && state != TRACK && state != FAILED;
+
+  // Drive the integrator
+  always_comb begin
+    load   = 1'b0;
+    hold   = 1'b0;
+    preset = start_fine;
+    if (!enable) begin
+      hold = 1'b1;
+    end else if (start) begin
+      load   = 1'b1;
+      preset = FINE_MID;
+    end else if (relock) begin
+      load   = 1'b1;
+      preset = recall_fine;
+    end else begin
+      case (state)
+        TRIAL_HOLD, TRIAL_COUNT, END_HOLD, END_COUNT, END_SYNC, RESTART:
+          load = 1'b1;
+        TRIAL_SYNC: begin
+          load = 1'b1;
+          if (timer == SYNC_LAST && last_trial && band_kept == 8'd0)
+            preset = 6'd0;
+          else if (timer == SYNC_LAST && last_trial && band_kept == BAND_TOP)
+            preset = FINE_TOP;
+        end
+        ACQUIRE, SETTLE: begin
+          load   = step_up || step_down;
+          preset = stepped_fine;
+        end
+        TRACK:
+          ;
+        default:
+          hold = 1'b1;
+      endcase
+    end
+  end
+
+  // Collect the lock window at the settling gear
+  // Saturated codes and band steps restart the window.
+  assign window_clear  = state != SETTLE || load || rail;
+  assign window_sample = state == SETTLE && !load && !rail;
+
+  // Choose the next band
+  always_comb begin
+    band_next = band;
+    if (enable && start)
+      band_next = BAND_MID;
+    else if (enable && relock && recall_valid)
+      band_next = recall_band;
+    else if (enable && state == TRIAL_SYNC && timer == SYNC_LAST)
+      band_next = last_trial ? band_kept : band_kept | next_trial;
+    else if (enable && step_up)
+      band_next = band + 8'd1;
+    else if (enable && step_down)
+      band_next = band - 8'd1;
+  end
+
+  // Store the codes at lock
+  assign store = enable && !start && !relock && !timed_out && !saturated &&
+                 state == SETTLE && window_found && count_good && !load;
+  assign store_ratio = ratio_held;
+  assign store_code  = {1'b1, pump, window_mean, band};
+
+  // Sequence
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      band          <= BAND_MID;
+      pump          <= 4'd4;
+      m             <= 2'd0;
+      pfd_en        <= 1'b0;
+      restart       <= 1'b1;
+      lock          <= 1'b0;
+      fail          <= 1'b0;
+      gear          <= 4'd2;
+      timer         <= 5'd0;
+      mask          <= BAND_MID;
+      start_fine    <= FINE_MID;
+      count_base    <= 8'd0;
+      ratio_held    <= 2'd0;
+      watchdog      <= 11'd0;
+      watchdog_on   <= 1'b0;
+      reversals     <= 2'd0;
+      direction     <= NONE;
+      previous_code <= FINE_MID;
+      saturation    <= 5'd0;
+      count_good    <= 1'b0;
+    end else begin
+      band  <= band_next;
+      timer <= timer + 5'd1;
+      if (band_next != band)
+        pump <= mapped_pump;
+
+      // Time out a sequence
+      if (watchdog_on)
+        watchdog <= watchdog + 11'd1;
+
+      // Count pushes at an end band
+      if (!closing || (!at_top && !at_bottom))
+        saturation <= 5'd0;
+      else if (pushing)
+        saturation <= saturation + 5'd1;
+
+      // Follow the direction of the fine code
+      if (load) begin
+        direction     <= NONE;
+        previous_code <= preset;
+      end else if (code != previous_code) begin
+        direction     <= code > previous_code ? UP : DOWN;
+        previous_code <= code;
+        if (turned && reversals != 2'd3)
+          reversals <= reversals + 2'd1;
+      end
+
+      if (!enable) begin
+        // Stop with the dividers held
+        state       <= IDLE;
+        restart     <= 1'b1;
+        pfd_en      <= 1'b0;
+        lock        <= 1'b0;
+        watchdog_on <= 1'b0;
+      end else if (start) begin
+        // Begin a cold start
+        state       <= TRIAL_HOLD;
+        pump        <= mapped_pump;
+        mask        <= BAND_MID;
+        start_fine  <= FINE_MID;
+        m           <= ratio;
+        ratio_held  <= ratio;
+        gear        <= acquire_gear;
+        restart     <= 1'b1;
+        pfd_en      <= 1'b0;
+        lock        <= 1'b0;
+        fail        <= 1'b0;
+        timer       <= 5'd0;
+        watchdog    <= 11'd0;
+        watchdog_on <= 1'b1;
+      end else if (relock) begin
+        // Recall the stored codes
+        m          <= ratio;
+        ratio_held <= ratio;
+        gear       <= acquire_gear;
+        restart    <= 1'b1;
+        pfd_en     <= 1'b0;
+        lock       <= 1'b0;
+        if (recall_valid) begin
+          state       <= RESTART;
+          pump        <= recall_pump;
+          start_fine  <= recall_fine;
+          fail        <= 1'b0;
+          watchdog    <= 11'd0;
+          watchdog_on <= 1'b1;
+        end else begin
+          state       <= FAILED;
+          fail        <= 1'b1;
+          watchdog_on <= 1'b0;
+        end
+      end else if (timed_out || saturated) begin
+        // Give up
+        state       <= FAILED;
+        restart     <= 1'b1;
+        pfd_en      <= 1'b0;
+        lock        <= 1'b0;
+        fail        <= 1'b1;
+        watchdog_on <= 1'b0;
+      end else begin
+        case (state)
+          TRIAL_HOLD, END_HOLD: begin
+            // Release the dividers on the edge that opens the count
+            if (timer == HOLD_LAST) begin
+              state      <= state == TRIAL_HOLD ? TRIAL_COUNT : END_COUNT;
+              restart    <= 1'b0;
+              count_base <= fb_count;
+              timer      <= 5'd0;
+            end
+          end
+
+          TRIAL_COUNT, END_COUNT: begin
+            // Hold the dividers at the end of the count
+            if (timer == COUNT_LAST) begin
+              state   <= state == TRIAL_COUNT ? TRIAL_SYNC : END_SYNC;
+              restart <= 1'b1;
+              timer   <= 5'd0;
+            end
+          end
+
+          TRIAL_SYNC: begin
+            // Keep or clear the trial's bit
+            if (timer == SYNC_LAST) begin
+              timer <= 5'd0;
+              if (!mask[0]) begin
+                state <= TRIAL_HOLD;
+                mask  <= mask >> 1;
+              end else if (band_kept == 8'd0) begin
+                state      <= END_HOLD;
+                start_fine <= 6'd0;
+              end else if (band_kept == BAND_TOP) begin
+                state      <= END_HOLD;
+                start_fine <= FINE_TOP;
+              end else begin
+                state <= RESTART;
+              end
+            end
+          end
+
+          END_SYNC: begin
+            // Accept the end band only on the right side of the target
+            if (timer == SYNC_LAST) begin
+              timer <= 5'd0;
+              if ((band == 8'd0) == fast) begin
+                state <= RESTART;
+              end else begin
+                state       <= FAILED;
+                fail        <= 1'b1;
+                watchdog_on <= 1'b0;
+              end
+            end
+          end
+
+          RESTART: begin
+            // Release the dividers and the PFD together
+            state     <= ACQUIRE;
+            restart   <= 1'b0;
+            pfd_en    <= 1'b1;
+            reversals <= 2'd0;
+          end
+
+          ACQUIRE: begin
+            // Shift to the settling gear after two turns
+            if (step_up || step_down) begin
+              reversals <= 2'd0;
+            end else if (turned && reversals == 2'd1) begin
+              state      <= SETTLE;
+              gear       <= SETTLE_GEAR;
+              count_base <= fb_count;
+              timer      <= 5'd0;
+              count_good <= 1'b0;
+            end
+          end
+
+          SETTLE: begin
+            // Flag lock, or go back after a band step
+            // A check count must pass as well, because a loop that slips cycles gives the sampler
+            // balanced decisions and so holds the fine code as still as a locked loop does.
+            if (check_due) begin
+              count_base <= fb_count;
+              count_good <= !check_missed;
+            end
+            if (step_up || step_down) begin
+              state     <= ACQUIRE;
+              gear      <= acquire_gear;
+              reversals <= 2'd0;
+            end else if (window_found && count_good) begin
+              state       <= TRACK;
+              gear        <= track_gear;
+              lock        <= 1'b1;
+              watchdog_on <= 1'b0;
+              count_base  <= fb_count;
+              timer       <= 5'd0;
+            end
+          end
+
+          TRACK: begin
+            // Drop lock at a rail or on a missed check count
+            if (rail || (check_due && check_missed)) begin
+              state       <= ACQUIRE;
+              gear        <= acquire_gear;
+              lock        <= 1'b0;
+              reversals   <= 2'd0;
+              direction   <= NONE;
+              watchdog    <= 11'd0;
+              watchdog_on <= 1'b1;
+            end else if (check_due) begin
+              count_base <= fb_count;
+            end
+          end
+
+          default:
+            ;
+        endcase
+      end
+    end
+  end
+
+endmodule

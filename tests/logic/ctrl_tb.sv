@@ -1,0 +1,427 @@
+// Controller testbench
+
+`timescale 1ps/1fs
+
+module ctrl_tb;
+
+  // Ring model: frequency in GHz is scale / (C0 + band * CB + fine * CF)
+  localparam real C0 = 0.1111;
+  localparam real CB = 2.35e-3;
+  localparam real CF = 8.1e-5;
+  localparam real REF_PS = 4000.0;
+  localparam real DIVIDER_PS = 50.0;
+  localparam real PROPORTIONAL = 0.2;
+  localparam real PROPORTIONAL_RANGE = 100.0;
+
+  // Cycle limits
+  localparam int COLD_LIMIT = 750;
+  localparam int RELOCK_LIMIT = 250;
+  localparam int WATCHDOG = 2048;
+
+  // Sequencer states
+  localparam int TRACK = 10;
+  localparam int FAILED = 11;
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        fb = 1'b1;
+  logic        early = 1'b0;
+  logic        bus_valid = 1'b0;
+  logic        bus_write = 1'b0;
+  logic [2:0]  bus_addr = 3'd0;
+  logic [31:0] bus_wdata = 32'd0;
+  logic [31:0] bus_rdata;
+  logic        bus_error;
+  logic [7:0]  band;
+  logic [5:0]  fine;
+  logic [3:0]  pump;
+  logic [1:0]  m;
+  logic        pfd_en;
+  logic        restart;
+  logic        lock;
+  logic        fail;
+  logic        busy;
+
+  logic [5:0]  fine_latched = 6'd32;
+  real         scale = 1.0;
+  logic        stuck = 1'b0;
+  logic        decision = 1'b0;
+  real         correction = 0.0;
+
+  integer passed = 0;
+  integer failed = 0;
+  integer cycle = 0;
+  integer search_pfd_errors = 0;
+  integer hold_errors = 0;
+  integer flag_errors = 0;
+  integer gear_errors = 0;
+  integer releases = 0;
+  integer searched = 0;
+  integer held = 0;
+  integer stored;
+
+  slotune_ctrl dut (
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .early(early),
+    .bus_valid(bus_valid), .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
+    .bus_rdata(bus_rdata), .bus_error(bus_error),
+    .band(band), .fine(fine), .pump(pump), .m(m),
+    .pfd_en(pfd_en), .restart(restart), .lock(lock), .fail(fail), .busy(busy)
+  );
+
+  always #2000 ref_clk = ~ref_clk;
+
+  always @(posedge ref_clk)
+    cycle++;
+
+  // Latch the fine code after the falling edge
+  always @(negedge ref_clk)
+    fine_latched <= fine;
+
+  // Sample the feedback and retime the decision
+  always @(posedge ref_clk) begin
+    decision = fb;
+    early <= stuck ? 1'b1 : decision;
+  end
+
+  function automatic real ring_ghz();
+    return scale / (C0 + band * CB + fine_latched * CF);
+  endfunction
+
+  function automatic real model_ghz(input integer code_band, input integer code_fine);
+    return scale / (C0 + code_band * CB + code_fine * CF);
+  endfunction
+
+  // Measure the phase of a feedback edge against the nearest reference edge
+  // Rising reference edges fall at odd multiples of half a reference period.
+  function automatic real phase_error(input real when);
+    real cycles;
+    cycles = (when - 0.5 * REF_PS) / REF_PS;
+    return when - 0.5 * REF_PS - REF_PS * $floor(cycles + 0.5);
+  endfunction
+
+  // Divide the ring by 2M
+  // restart holds fb high, and fb first rises 2M ring periods after the release, plus the
+  // divider's delay. The PFD and pump act as a proportional correction of the next period, limited
+  // to 2.5% of a period as the pump's range on vp is.
+  task automatic divide();
+    real half;
+    integer ratio;
+    correction = 0.0;
+    #(DIVIDER_PS);
+    forever begin
+      ratio = 6 + m;
+      half = 2000.0 / ring_ghz();
+      #((ratio / 2) * half);
+      fb = 1'b0;
+      half = 2000.0 / ring_ghz();
+      #((ratio - ratio / 2) * half + correction);
+      fb = 1'b1;
+      correction = pfd_en ? -PROPORTIONAL * phase_error($realtime) : 0.0;
+      if (correction > PROPORTIONAL_RANGE)
+        correction = PROPORTIONAL_RANGE;
+      if (correction < -PROPORTIONAL_RANGE)
+        correction = -PROPORTIONAL_RANGE;
+    end
+  endtask
+
+  initial begin
+    forever begin
+      wait (restart === 1'b0);
+      fork
+        divide();
+        @(posedge restart);
+      join_any
+      disable fork;
+      fb = 1'b1;
+    end
+  end
+
+  // Watch the sequence every cycle
+  always @(negedge ref_clk) begin
+    if (rst_n) begin
+      if (dut.state >= 1 && dut.state <= 6 && pfd_en)
+        search_pfd_errors++;
+      if ((dut.state == 1 || dut.state == 4) && !restart)
+        hold_errors++;
+      if ((lock && (fail || busy)) || (fail && busy))
+        flag_errors++;
+      if ((dut.state == 8 && dut.gear != 2) || (dut.state == 9 && dut.gear != 4) || (dut.state == TRACK && dut.gear != 8))
+        gear_errors++;
+    end
+  end
+
+  always @(negedge restart)
+    if (dut.state == 2 || dut.state == 5)
+      releases++;
+
+  always @(posedge ref_clk) begin
+    if (dut.state >= 1 && dut.state <= 6)
+      searched = 1;
+    if (!pfd_en)
+      held++;
+  end
+
+  task automatic check(input string name, input integer got, input integer want);
+    if (got == want) begin
+      passed++;
+      $display("pass  %-52s %0d", name, got);
+    end else begin
+      failed++;
+      $display("FAIL  %-52s %0d, expected %0d", name, got, want);
+    end
+  endtask
+
+  task automatic check_within(input string name, input integer got, input integer low, input integer high);
+    if (got >= low && got <= high) begin
+      passed++;
+      $display("pass  %-52s %0d", name, got);
+    end else begin
+      failed++;
+      $display("FAIL  %-52s %0d, expected %0d to %0d", name, got, low, high);
+    end
+  endtask
+
+  // Bus accesses, driven away from the rising edge
+  task automatic bus_put(input logic [2:0] address, input logic [31:0] data);
+    @(negedge ref_clk);
+    bus_valid = 1'b1;
+    bus_write = 1'b1;
+    bus_addr = address;
+    bus_wdata = data;
+    @(negedge ref_clk);
+    bus_valid = 1'b0;
+    bus_write = 1'b0;
+  endtask
+
+  task automatic bus_get(input logic [2:0] address, output logic [31:0] data, output logic error);
+    @(negedge ref_clk);
+    bus_valid = 1'b1;
+    bus_write = 1'b0;
+    bus_addr = address;
+    @(negedge ref_clk);
+    bus_valid = 1'b0;
+    data = bus_rdata;
+    error = bus_error;
+  endtask
+
+  task automatic command(input integer ratio, input logic cold);
+    bus_put(3'd0, {27'd0, !cold, cold, ratio[1:0], 1'b1});
+    repeat (2) @(posedge ref_clk);
+  endtask
+
+  // Wait for lock or failure
+  task automatic settle(output integer cycles);
+    integer begun;
+    begun = cycle;
+    while (!lock && !fail && cycle - begun < 4 * WATCHDOG)
+      @(posedge ref_clk);
+    cycles = cycle - begun;
+  endtask
+
+  // Find the band that the search must end on
+  function automatic integer expected_band(input real target);
+    integer best;
+    best = 0;
+    for (int b = 0; b < 256; b++)
+      if (model_ghz(b, 32) >= target)
+        best = b;
+    return best;
+  endfunction
+
+  function automatic integer mapped_pump(input integer code_band);
+    integer sum;
+    sum = 4 + ((1 * code_band) >> 5);
+    return sum < 4 ? 4 : sum > 15 ? 15 : sum;
+  endfunction
+
+  task automatic cold_start(input string name, input integer ratio, input integer trials, output integer cycles);
+    logic [31:0] data;
+    logic        error;
+    real         target;
+    integer      band_searched;
+    target = 0.25 * 2 * (6 + ratio);
+    releases = 0;
+    searched = 0;
+    $display("ctrl bench: %s, cold start at N = %0d, model %0.3f", name, 2 * (6 + ratio), scale);
+    command(ratio, 1'b1);
+    settle(cycles);
+    check(.name({name, ": lock flag"}), .got(lock), .want(1));
+    check_within({name, ": cycles to lock"}, cycles, 1, COLD_LIMIT);
+    check(.name({name, ": search trials"}), .got(releases), .want(trials));
+    check_within({name, ": band against the model"}, band, expected_band(target), expected_band(target) + 1);
+    check(.name({name, ": m"}), .got(m), .want(ratio));
+    check(.name({name, ": pump map"}), .got(pump), .want(mapped_pump(band)));
+    bus_get(3'd2 + ratio[2:0], data, error);
+    check(.name({name, ": stored band"}), .got(data[7:0]), .want(band));
+    check_within({name, ": stored fine"}, data[13:8], fine - 2, fine + 2);
+    check(.name({name, ": stored pump and valid"}), .got(data[18:14]), .want({1'b1, pump}));
+    bus_get(3'd1, data, error);
+    check(.name({name, ": STATUS lock, fail, busy, state"}), .got({data[7:4], data[2:0]}), .want({4'd10, 3'b001}));
+  endtask
+
+  task automatic failure(input string name, input integer ratio, input integer want_band, output integer cycles);
+    releases = 0;
+    $display("ctrl bench: %s, cold start at N = %0d, model %0.3f", name, 2 * (6 + ratio), scale);
+    command(ratio, 1'b1);
+    settle(cycles);
+    check(.name({name, ": fail flag"}), .got(fail), .want(1));
+    check(.name({name, ": lock flag"}), .got(lock), .want(0));
+    check(.name({name, ": busy flag"}), .got(busy), .want(0));
+    check(.name({name, ": trials and end check"}), .got(releases), .want(9));
+    check(.name({name, ": band"}), .got(band), .want(want_band));
+    check(.name({name, ": state"}), .got(dut.state), .want(FAILED));
+  endtask
+
+  initial begin
+    logic [31:0] data;
+    logic        error;
+    integer      cycles;
+    integer      band_before;
+    integer      begun;
+    logic [31:0] code;
+
+    $display("ctrl bench: started");
+    repeat (4) @(posedge ref_clk);
+    rst_n = 1'b1;
+    repeat (4) @(posedge ref_clk);
+
+    // Registers after reset
+    $display("ctrl bench: registers");
+    bus_get(3'd6, data, error);
+    check(.name("GAIN reset value"), .got(data), .want({10'd0, 6'd29, 4'd1, 4'd4, 4'd8, 4'd2}));
+    bus_get(3'd1, data, error);
+    check(.name("STATUS after reset"), .got(data), .want(0));
+    check(.name("restart held after reset"), .got(restart), .want(1));
+    bus_put(3'd3, 32'h0007_ffff);
+    bus_get(3'd3, data, error);
+    check(.name("CODE1 written and read"), .got(data), .want(32'h0007_ffff));
+    bus_put(3'd3, 32'd0);
+    bus_get(3'd7, data, error);
+    check(.name("read of register 7 raises bus_error"), .got({error, data}), .want({1'b1, 32'd0}));
+    bus_put(3'd1, 32'hffff_ffff);
+    check(.name("write to STATUS raises bus_error"), .got(bus_error), .want(1));
+    bus_get(3'd1, data, error);
+    check(.name("STATUS reports the bus error"), .got(data[8]), .want(1));
+    bus_get(3'd1, data, error);
+    check(.name("STATUS read clears the bus error"), .got(data[8]), .want(0));
+    bus_put(3'd0, 32'h0000_001d);
+    bus_get(3'd0, data, error);
+    check(.name("CTRL reads start and relock as 0"), .got(data), .want(32'h0000_0005));
+    bus_put(3'd0, 32'd0);
+
+    // Cold starts
+    cold_start("N = 16", 2, 8, cycles);
+    cold_start("N = 14", 1, 8, cycles);
+
+    // Relock with the ring moved by six fine codes
+    $display("ctrl bench: relock to N = 16 with the ring 0.2%% fast");
+    bus_get(3'd4, code, error);
+    scale = 1.002;
+    searched = 0;
+    held = 0;
+    command(2, 1'b0);
+    settle(cycles);
+    check(.name("relock: lock flag"), .got(lock), .want(1));
+    check_within("relock: cycles to lock", cycles, 1, RELOCK_LIMIT);
+    check(.name("relock: no band search"), .got(searched), .want(0));
+    check(.name("relock: cycles with the pump held off"), .got(held), .want(1));
+    check_within("relock: band kept", band, code[7:0], code[7:0] + 1);
+    check(.name("relock: m"), .got(m), .want(2));
+    check_within("relock: fine code moved up", fine, code[13:8] + 2, code[13:8] + 12);
+
+    // Lose lock with the ring 1.5% fast, which needs a band step
+    $display("ctrl bench: loss of lock with the ring 1.5%% fast");
+    band_before = band;
+    scale = 1.017;
+    while (lock && cycle < 100000)
+      @(posedge ref_clk);
+    check(.name("loss: lock dropped"), .got(lock), .want(0));
+    check(.name("loss: busy raised"), .got(busy), .want(1));
+    settle(cycles);
+    check(.name("loss: lock flag again"), .got(lock), .want(1));
+    check(.name("loss: fail flag"), .got(fail), .want(0));
+    check_within("loss: band stepped up", band, band_before + 1, band_before + 2);
+
+    // Lose lock on a check count with the ring 10% fast
+    // The step is beyond the loop's pull-in range, so the sequence must end in failure.
+    $display("ctrl bench: loss of lock with the ring 10%% fast");
+    scale = 1.017 * 1.1;
+    begun = cycle;
+    while (lock && cycle - begun < 1000)
+      @(posedge ref_clk);
+    check_within("check count: cycles to loss", cycle - begun, 1, 64);
+    check(.name("check count: fine code off the rails"), .got(fine > 0 && fine < 63), .want(1));
+    begun = cycle;
+    while (!lock && !fail && cycle - begun < 4 * WATCHDOG)
+      @(posedge ref_clk);
+    check(.name("check count: no false lock"), .got(lock), .want(0));
+    check(.name("check count: fail flag"), .got(fail), .want(1));
+    check_within("check count: cycles from loss to fail", cycle - begun, WATCHDOG - 2, WATCHDOG + 2);
+    scale = 1.0;
+
+    // Unreachable targets
+    scale = 0.3;
+    failure("slow ring", 3, 0, cycles);
+    check_within("slow ring: cycles to fail", cycles, 9 * 38, 9 * 38 + 4);
+    scale = 5.0;
+    failure("fast ring", 0, 255, cycles);
+    scale = 1.0;
+
+    // Relock from an empty code
+    $display("ctrl bench: relock from the empty CODE3");
+    command(3, 1'b0);
+    repeat (3) @(posedge ref_clk);
+    check(.name("empty code: fail flag"), .got(fail), .want(1));
+    check(.name("empty code: busy flag"), .got(busy), .want(0));
+
+    // Time out with the sampler stuck early
+    $display("ctrl bench: sampler stuck early");
+    stuck = 1'b1;
+    command(2, 1'b1);
+    settle(cycles);
+    check(.name("stuck sampler: fail flag"), .got(fail), .want(1));
+    check_within("stuck sampler: cycles to fail", cycles, WATCHDOG - 2, WATCHDOG + 2);
+    stuck = 1'b0;
+
+    // Targets at the end bands, reachable only by the fine code
+    scale = 4.5 * (C0 + 20 * CF);
+    cold_start("band 0 end", 3, 9, cycles);
+    check(.name("band 0 end: band"), .got(band), .want(0));
+    scale = 3.0 * (C0 + 255 * CB + 50 * CF);
+    cold_start("band 255 end", 0, 9, cycles);
+    check(.name("band 255 end: band"), .got(band), .want(255));
+
+    // Saturate the fine code at the end bands
+    $display("ctrl bench: relock at band 255 with the ring 1%% fast");
+    scale = scale * 1.01;
+    command(0, 1'b0);
+    settle(cycles);
+    check(.name("band 255 saturation: fail flag"), .got(fail), .want(1));
+    check(.name("band 255 saturation: band and fine"), .got({band, fine}), .want({8'd255, 6'd63}));
+    $display("ctrl bench: relock at band 0 with the ring 3%% slow");
+    scale = 4.5 * (C0 + 20 * CF) * 0.97;
+    command(3, 1'b0);
+    settle(cycles);
+    check(.name("band 0 saturation: fail flag"), .got(fail), .want(1));
+    check(.name("band 0 saturation: band and fine"), .got({band, fine}), .want({8'd0, 6'd0}));
+    scale = 1.0;
+
+    // Sequence checks over the whole run
+    check(.name("pfd_en low in every search state"), .got(search_pfd_errors), .want(0));
+    check(.name("restart high in every hold"), .got(hold_errors), .want(0));
+    check(.name("lock, fail and busy never together"), .got(flag_errors), .want(0));
+    check(.name("gear 2 in acquisition, 4 in settling, 8 in tracking"), .got(gear_errors), .want(0));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "ctrl bench: failed");
+    $finish;
+  end
+
+  // Stop a run that hangs
+  initial begin
+    #(200_000_000);
+    $fatal(1, "ctrl bench: no end after 200 us");
+  end
+
+endmodule
