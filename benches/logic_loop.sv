@@ -1,0 +1,162 @@
+// Behavioural ring, dividers, PFD and sampler
+
+`timescale 1ps/1fs
+
+module logic_loop (
+  input  logic       ref_clk,
+  input  logic [7:0] band,
+  input  logic [5:0] fine,
+  input  logic [3:0] pump,
+  input  logic [1:0] m,
+  input  logic       pfd_en,
+  input  logic       restart,
+  output logic       fb,
+  output logic       early
+);
+
+  `include "ring_tt.svh"
+
+  localparam real PFD_RESET_PS = 16.0;
+  localparam real PFD_OFFSET_PS = PFD_OFFSET_S * 1.0e12;
+  localparam real SAMPLER_OFFSET_PS = SAMPLER_OFFSET_S * 1.0e12;
+  localparam real FILTER_TAU_PS = FILTER_R_OHM * FILTER_CP_F * 1.0e12;
+
+  // Relative frequency offset of the ring, set by the bench
+  real shift = 0.0;
+
+  real vp_delta = 0.0;
+  real current_a = 0.0;
+  real settled_ps = 0.0;
+  real fb_edge_ps = 0.0;
+  logic ring = 1'b0;
+  logic clk_half = 1'b1;
+  logic [3:0] count = 4'd0;
+  logic [5:0] fine_latched = 6'd32;
+  logic ref_delayed = 1'b0;
+  logic up = 1'b0;
+  logic dn = 1'b0;
+  logic both = 1'b0;
+  logic pfd_reset;
+  logic decision = 1'b0;
+
+  initial begin
+    fb = 1'b1;
+    early = 1'b0;
+  end
+
+  // Advance vp to now
+  // The pump drives the filter's Thevenin resistance in parallel with Cp, and vp stays within the rails.
+  task automatic settle_vp();
+    real target;
+    real elapsed;
+    target = current_a * FILTER_R_OHM;
+    elapsed = $realtime - settled_ps;
+    vp_delta = target + (vp_delta - target) * $exp(-elapsed / FILTER_TAU_PS);
+    if (vp_delta > RING_VDD_V - RING_VP0_V)
+      vp_delta = RING_VDD_V - RING_VP0_V;
+    if (vp_delta < -RING_VP0_V)
+      vp_delta = -RING_VP0_V;
+    settled_ps = $realtime;
+  endtask
+
+  // Look up the ring frequency
+  // The period is interpolated between fine 0 and 63 of the band by the fine table's shares, and the
+  // varactor gain relative to f grows with f, since the total capacitance falls as the band rises in f.
+  function automatic real ring_hz();
+    real fast_period;
+    real slow_period;
+    real base;
+    fast_period = 1.0 / RING_FAST_HZ[band];
+    slow_period = 1.0 / RING_SLOW_HZ[band];
+    base = 1.0 / (fast_period + (slow_period - fast_period) * RING_FINE_SHARE[fine_latched]);
+    return base * (1.0 + shift) * (1.0 + RING_KV_PER_V * (base / RING_REFERENCE_HZ) * vp_delta);
+  endfunction
+
+  // Run the ring
+  /* verilator lint_off ZERODLY */
+  initial begin
+    forever begin
+      settle_vp();
+      #(0.5e12 / ring_hz());
+      ring = ~ring;
+    end
+  end
+  /* verilator lint_on ZERODLY */
+
+  // Latch the fine code after the falling reference edge
+  always @(negedge ref_clk)
+    fine_latched <= fine;
+
+  // Divide by 2, held high by restart
+  always @(posedge ring or posedge restart) begin
+    if (restart)
+      clk_half <= 1'b1;
+    else
+      clk_half <= ~clk_half;
+  end
+
+  // Divide by M = 6 + m, held with fb high
+  // The first rising fb edge after a release comes exactly M clk_half edges later.
+  always @(posedge clk_half or posedge restart) begin
+    logic [3:0] next;
+    if (restart) begin
+      count <= 4'd0;
+      fb <= 1'b1;
+    end else begin
+      next = count == 4'(5 + m) ? 4'd0 : count + 4'd1;
+      count <= next;
+      fb <= next < 4'((6 + int'(m)) / 2);
+    end
+  end
+
+  always @(fb)
+    fb_edge_ps = $realtime;
+
+  // Tri-state PFD with a delayed reset
+  always @(ref_clk)
+    ref_delayed <= #(PFD_OFFSET_PS) ref_clk;
+
+  always @(up or dn)
+    both <= #(PFD_RESET_PS) up && dn;
+
+  assign pfd_reset = !pfd_en || both;
+
+  always @(posedge ref_delayed or posedge pfd_reset) begin
+    if (pfd_reset)
+      up <= 1'b0;
+    else
+      up <= 1'b1;
+  end
+
+  always @(posedge fb or posedge pfd_reset) begin
+    if (pfd_reset)
+      dn <= 1'b0;
+    else
+      dn <= 1'b1;
+  end
+
+  // Switch the pump current
+  always @(up or dn or pump) begin
+    settle_vp();
+    current_a = PUMP_A[pump] * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0));
+  end
+
+  // Sample fb after the aperture delay
+  // A decision of 1 means the feedback edge came first. fb holds each level for over 1.7 ns, so only
+  // its latest edge can lie between the sampling instant and now.
+  initial begin
+    forever begin
+      real instant;
+      @(posedge ref_clk);
+      instant = $realtime + SAMPLER_OFFSET_PS;
+      if (SAMPLER_OFFSET_PS > 0.0)
+        #(SAMPLER_OFFSET_PS);
+      decision = fb_edge_ps <= instant ? fb : !fb;
+    end
+  end
+
+  // Retime the decision on the falling edge
+  always @(negedge ref_clk)
+    early <= decision;
+
+endmodule

@@ -1,0 +1,497 @@
+// Controller bench around the behavioural loop
+
+`timescale 1ps/1fs
+
+module logic_tb;
+
+  import slotune_driver_pkg::*;
+
+  `include "ring_tt.svh"
+
+  localparam real REF_PERIOD_PS = 4000.0;
+  localparam real COLD_LIMIT_NS = 3000.0;
+  localparam real RELOCK_LIMIT_NS = 1000.0;
+  localparam real PHASE_LIMIT_PS = 10.0;
+  localparam int  PHASE_CYCLES = 20;
+  localparam int  SEARCH_TRIALS = 8;
+  localparam int  TRIAL_CYCLES = 32;
+  localparam int  COMMAND_CYCLES = 6000;
+  localparam int  RELOCK_FINE_CODES = 9;
+  localparam real JUMP = -0.15;
+  localparam real MODEL_LIMIT_US = 1000.0;
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        fb;
+  logic        early;
+  logic        bus_valid;
+  logic        bus_write;
+  logic [2:0]  bus_addr;
+  logic [31:0] bus_wdata;
+  logic [31:0] bus_rdata;
+  logic        bus_error;
+  logic [7:0]  band;
+  logic [5:0]  fine;
+  logic [3:0]  pump;
+  logic [1:0]  m;
+  logic        pfd_en;
+  logic        restart;
+  logic        lock;
+  logic        fail;
+  logic        busy;
+  logic [2:0]  error;
+  logic        done;
+  logic        marker;
+
+  int checks = 0;
+  int failures = 0;
+  string case_name = "reset";
+
+  slotune_ctrl ctrl (
+    .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .early(early),
+    .bus_valid(bus_valid), .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
+    .bus_rdata(bus_rdata), .bus_error(bus_error),
+    .band(band), .fine(fine), .pump(pump), .m(m), .pfd_en(pfd_en), .restart(restart),
+    .lock(lock), .fail(fail), .busy(busy)
+  );
+
+  slotune_master master (
+    .ref_clk(ref_clk), .rst_n(rst_n), .scenario(3'd0), .ratio(2'd0), .preset(18'd0),
+    .bus_rdata(bus_rdata), .bus_error(bus_error),
+    .bus_valid(bus_valid), .bus_write(bus_write), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
+    .error(error), .done(done), .marker(marker)
+  );
+
+  logic_loop loop (
+    .ref_clk(ref_clk), .band(band), .fine(fine), .pump(pump), .m(m),
+    .pfd_en(pfd_en), .restart(restart), .fb(fb), .early(early)
+  );
+
+  always #(REF_PERIOD_PS / 2.0) ref_clk = ~ref_clk;
+
+  // Stop a bench that has lost its way
+  initial begin
+    #(MODEL_LIMIT_US * 1.0e6);
+    $fatal(1, "logic bench: %0.0f us of model time passed in case %s", MODEL_LIMIT_US, case_name);
+  end
+
+  // Monitors, cleared at the start of every case
+  real ref_rise_ps = 0.0;
+  real command_ps = 0.0;
+  real lock_ps = -1.0;
+  real fail_ps = -1.0;
+  real unlock_ps = -1.0;
+  int  accesses = 0;
+  int  bus_errors = 0;
+  int  restart_off_edge = 0;
+  int  trials = 0;
+  int  trial_bad_length = 0;
+  int  pfd_in_window = 0;
+  int  window_length = 0;
+  logic window_open = 1'b0;
+  logic window_pfd = 1'b0;
+  real phase_ps [PHASE_CYCLES];
+  int  phase_count = 0;
+  logic relock_watch = 1'b0;
+  logic recalled = 1'b0;
+  int  recall_band = -1;
+  int  recall_hold = 0;
+
+  task automatic clear_monitors();
+    command_ps = $realtime;
+    lock_ps = -1.0;
+    fail_ps = -1.0;
+    unlock_ps = -1.0;
+    accesses = 0;
+    bus_errors = 0;
+    restart_off_edge = 0;
+    trials = 0;
+    trial_bad_length = 0;
+    pfd_in_window = 0;
+    window_open = 1'b0;
+    phase_count = 0;
+    relock_watch = 1'b0;
+    recalled = 1'b0;
+    recall_band = -1;
+    recall_hold = 0;
+  endtask
+
+  // Watch the bus and the count windows on every reference edge
+  always @(posedge ref_clk) begin
+    ref_rise_ps = $realtime;
+    if (bus_valid)
+      accesses++;
+    if (bus_valid && bus_write && bus_addr == 3'd0 && (bus_wdata[3] || bus_wdata[4]))
+      command_ps = $realtime;
+
+    // Follow a relock from its write to the closing of the loop
+    if (relock_watch && restart && !recalled) begin
+      recalled = 1'b1;
+      recall_band = int'(band);
+    end
+    if (relock_watch && recalled && !pfd_en)
+      recall_hold++;
+    if (relock_watch && recalled && pfd_en)
+      relock_watch = 1'b0;
+    if (bus_valid && bus_write && bus_addr == 3'd0 && bus_wdata[4] && !bus_wdata[3])
+      relock_watch = 1'b1;
+    if (bus_error)
+      bus_errors++;
+    if (!restart) begin
+      if (!window_open) begin
+        window_open = 1'b1;
+        window_length = 0;
+        window_pfd = pfd_en;
+      end
+      window_length++;
+      if (pfd_en != window_pfd)
+        pfd_in_window++;
+    end else if (window_open) begin
+      window_open = 1'b0;
+      if (!window_pfd) begin
+        trials++;
+        if (window_length != TRIAL_CYCLES)
+          trial_bad_length++;
+      end
+    end
+  end
+
+  // Restart must fall on a rising reference edge
+  always @(negedge restart)
+    if ($realtime != ref_rise_ps)
+      restart_off_edge++;
+
+  always @(posedge lock)
+    lock_ps = $realtime;
+
+  always @(negedge lock)
+    unlock_ps = $realtime;
+
+  always @(posedge fail)
+    fail_ps = $realtime;
+
+  // Record the phase error of every feedback edge
+  always @(posedge fb) begin
+    real error_ps;
+    error_ps = $realtime - ref_rise_ps;
+    if (error_ps > REF_PERIOD_PS / 2.0)
+      error_ps -= REF_PERIOD_PS;
+    phase_ps[phase_count % PHASE_CYCLES] = error_ps;
+    phase_count++;
+  end
+
+  function automatic real phase_average();
+    real sum = 0.0;
+    for (int i = 0; i < PHASE_CYCLES; i++)
+      sum += phase_ps[i];
+    return sum / PHASE_CYCLES;
+  endfunction
+
+  // Report one check
+  task automatic check(input string name, input bit ok, input string detail);
+    checks++;
+    if (!ok)
+      failures++;
+    $display("%s  %s: %s  (%s)", ok ? "pass" : "FAIL", case_name, name, detail);
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(negedge ref_clk);
+  endtask
+
+  // Wait for the driver to empty its queue
+  task automatic settle_driver(input int limit);
+    int waited = 0;
+    @(negedge ref_clk);
+    while (slotune_dpi_done() == 0 && waited < limit) begin
+      @(negedge ref_clk);
+      waited++;
+    end
+  endtask
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    $display("case %s: started at %0.3f us", name, $realtime / 1.0e6);
+    rst_n = 1'b0;
+    loop.shift = 0.0;
+    cycles(4);
+    rst_n = 1'b1;
+    cycles(2);
+    settle_driver(16);
+    slotune_dpi_clear();
+    clear_monitors();
+  endtask
+
+  // Program GAIN for the ring tables, keeping the reset pump map unless given
+  task automatic set_gain(input int offset, input int slope);
+    int gain;
+    void'(slotune_dpi_read(32'd6));
+    settle_driver(16);
+    gain = slotune_dpi_last_read();
+    gain[21:16] = 6'(RING_FINE_STEP);
+    if (offset >= 0)
+      gain[11:8] = 4'(offset);
+    if (slope >= 0)
+      gain[15:12] = 4'(slope);
+    void'(slotune_dpi_write(32'd6, gain));
+    settle_driver(16);
+  endtask
+
+  function automatic real ring_at(input int code_band, input int code_fine);
+    real fast_period;
+    real slow_period;
+    fast_period = 1.0 / RING_FAST_HZ[code_band];
+    slow_period = 1.0 / RING_SLOW_HZ[code_band];
+    return 1.0 / (fast_period + (slow_period - fast_period) * RING_FINE_SHARE[code_fine]);
+  endfunction
+
+  function automatic string microseconds(input real ps);
+    return $sformatf("%0.3f us", ps / 1.0e6);
+  endfunction
+
+  // Check the stored codes against the loop's present codes
+  task automatic check_codes(input int n);
+    int code;
+    int stored_fine;
+    void'(slotune_dpi_read(2 + (n - 12) / 2));
+    settle_driver(16);
+    code = slotune_dpi_last_read();
+    stored_fine = int'(code[13:8]);
+    check($sformatf("CODE%0d stored and valid", (n - 12) / 2), code[18] == 1'b1, $sformatf("0x%05x", code));
+    check("stored band and pump are the loop's", code[7:0] == band && code[17:14] == pump,
+          $sformatf("band %0d pump %0d stored, %0d and %0d in the loop", code[7:0], code[17:14], band, pump));
+    check("stored fine code within 2 of the loop's", stored_fine - int'(fine) <= 2 && int'(fine) - stored_fine <= 2,
+          $sformatf("%0d stored, %0d in the loop", stored_fine, fine));
+  endtask
+
+  // Cold start and judge the lock
+  task automatic cold_start(input int n, input int expected_trials, input int expected_band);
+    real target_hz;
+    real average;
+    int  held = 1;
+    void'(slotune_dpi_cold_start(n));
+    settle_driver(COMMAND_CYCLES);
+    target_hz = n * 1.0e12 / REF_PERIOD_PS;
+    check("driver returns no error", slotune_dpi_error() == SLOTUNE_OK, $sformatf("error %0d", slotune_dpi_error()));
+    check("lock flag within 3 us of the start", lock_ps > command_ps && lock_ps - command_ps <= COLD_LIMIT_NS * 1000.0,
+          lock_ps < 0.0 ? "no lock" : microseconds(lock_ps - command_ps));
+    check("no failure flag", fail == 1'b0 && fail_ps < 0.0, $sformatf("fail %0d", fail));
+    check("divider ratio", m == 2'((n - 12) / 2), $sformatf("m is %0d", m));
+    check($sformatf("%0d count windows of 32 cycles with pfd_en low", expected_trials),
+          trials == expected_trials && trial_bad_length == 0 && pfd_in_window == 0,
+          $sformatf("%0d windows, %0d of the wrong length, %0d with pfd_en moving", trials, trial_bad_length, pfd_in_window));
+    if (expected_band >= 0)
+      check($sformatf("locked at band %0d", expected_band), band == 8'(expected_band), $sformatf("band %0d fine %0d", band, fine));
+    check_codes(n);
+
+    // Hold lock and settle the phase
+    for (int i = 0; i < 200; i++) begin
+      @(negedge ref_clk);
+      if (!lock)
+        held = 0;
+    end
+    average = phase_average();
+    check("lock held for 200 cycles", held == 1, $sformatf("lock %0d", lock));
+    check("phase error within 10 ps", average < PHASE_LIMIT_PS && average > -PHASE_LIMIT_PS,
+          $sformatf("%0.2f ps over %0d cycles, ring %0.4f GHz for %0.4f GHz", average, PHASE_CYCLES,
+                    loop.ring_hz() / 1.0e9, target_hz / 1.0e9));
+    check("restart released only on reference edges", restart_off_edge == 0, $sformatf("%0d off an edge", restart_off_edge));
+  endtask
+
+  // Cold start at a target that no band reaches
+  task automatic expect_failure(input int n);
+    void'(slotune_dpi_cold_start(n));
+    settle_driver(COMMAND_CYCLES);
+    check("failure flag", fail == 1'b1, $sformatf("fail %0d", fail));
+    check("driver returns the calibration error", slotune_dpi_error() == SLOTUNE_ERR_CALIBRATION,
+          $sformatf("error %0d", slotune_dpi_error()));
+    check("failure within 3 us of the start", fail_ps > command_ps && fail_ps - command_ps <= COLD_LIMIT_NS * 1000.0,
+          fail_ps < 0.0 ? "no failure" : microseconds(fail_ps - command_ps));
+    check("no lock flag", lock_ps < 0.0 && !lock, $sformatf("lock %0d", lock));
+    check("pump off and dividers held after the failure", !pfd_en && restart, $sformatf("pfd_en %0d restart %0d", pfd_en, restart));
+    check("9 count windows of 32 cycles with pfd_en low", trials == SEARCH_TRIALS + 1 && trial_bad_length == 0 && pfd_in_window == 0,
+          $sformatf("%0d windows, %0d of the wrong length", trials, trial_bad_length));
+  endtask
+
+  initial begin
+    $display("logic bench: started, fine step %0d codes, ring tables of band %0d", RING_FINE_STEP, RING_FINE_BAND);
+    cycles(8);
+
+    // Cold start at every ratio
+    for (int k = 0; k < 4; k++) begin
+      begin_case($sformatf("cold_n%0d", 12 + 2 * k));
+      set_gain(-1, -1);
+      clear_monitors();
+      cold_start(12 + 2 * k, SEARCH_TRIALS, -1);
+    end
+
+    // Cold start with the pump map at its lowest code
+    begin_case("lowest_gain");
+    set_gain(0, 0);
+    clear_monitors();
+    cold_start(12, SEARCH_TRIALS, -1);
+    check("pump code 4", pump == 4'd4, $sformatf("pump %0d", pump));
+
+    // Relock from stored codes after the ring has moved
+    begin
+      int   stored;
+      bit   settled;
+      real  moved;
+      real  last_bad_ps;
+      int   stored_band;
+      int   stored_fine;
+      int   relock_trials;
+      begin_case("relock");
+      set_gain(-1, -1);
+      void'(slotune_dpi_cold_start(16));
+      settle_driver(COMMAND_CYCLES);
+      check("lock at N = 16", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
+      void'(slotune_dpi_read(4));
+      settle_driver(16);
+      stored = slotune_dpi_last_read();
+      void'(slotune_dpi_cold_start(14));
+      settle_driver(COMMAND_CYCLES);
+      check("lock at N = 14", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
+      void'(slotune_dpi_read(4));
+      settle_driver(16);
+      check("CODE2 kept through the cold start at N = 14", slotune_dpi_last_read() == stored,
+            $sformatf("0x%05x, 0x%05x before", slotune_dpi_last_read(), stored));
+
+      // Move the ring by 9 fine codes, slower
+      stored_band = int'(stored[7:0]);
+      stored_fine = int'(stored[13:8]);
+      moved = ring_at(stored_band, stored_fine + RELOCK_FINE_CODES) / ring_at(stored_band, stored_fine) - 1.0;
+      loop.shift = moved;
+      $display("case relock: ring moved by %0.3f%%", moved * 100.0);
+      clear_monitors();
+      void'(slotune_dpi_relock(16));
+      last_bad_ps = $realtime;
+      for (int i = 0; i < 750; i++) begin
+        @(negedge ref_clk);
+        if (phase_count >= PHASE_CYCLES && (phase_average() >= PHASE_LIMIT_PS || phase_average() <= -PHASE_LIMIT_PS))
+          last_bad_ps = $realtime;
+      end
+      settle_driver(COMMAND_CYCLES);
+      relock_trials = trials;
+      check("driver returns no error", slotune_dpi_error() == SLOTUNE_OK, $sformatf("error %0d", slotune_dpi_error()));
+      check("relock starts from the stored band", recall_band == stored_band,
+            $sformatf("band %0d, %0d stored", recall_band, stored_band));
+      check("pump held off for one cycle after the recall", recall_hold == 1,
+            $sformatf("pfd_en low for %0d cycles", recall_hold));
+      check("no band search", relock_trials == 0, $sformatf("%0d count windows", relock_trials));
+      check("lock flag within 3 us of the relock", lock_ps > command_ps && lock_ps - command_ps <= COLD_LIMIT_NS * 1000.0,
+            lock_ps < 0.0 ? "no lock" : microseconds(lock_ps - command_ps));
+      settled = last_bad_ps - command_ps <= RELOCK_LIMIT_NS * 1000.0;
+      check("phase error under 10 ps within 1 us", settled,
+            $sformatf("20-cycle average last at or over 10 ps %s after the relock", microseconds(last_bad_ps - command_ps)));
+      check("restart released only on reference edges", restart_off_edge == 0, $sformatf("%0d off an edge", restart_off_edge));
+    end
+
+    // Reach the target only at band 0
+    begin_case("end_band_0");
+    set_gain(-1, -1);
+    loop.shift = 4.5e9 / ring_at(0, 12) - 1.0;
+    cold_start(18, SEARCH_TRIALS + 1, 0);
+
+    // Reach the target only at band 255
+    begin_case("end_band_255");
+    set_gain(-1, -1);
+    loop.shift = 3.0e9 / ring_at(255, 60) - 1.0;
+    cold_start(12, SEARCH_TRIALS + 1, 255);
+
+    // Miss the target with every band
+    begin_case("unreachable");
+    set_gain(-1, -1);
+    loop.shift = 4.5e9 / ring_at(0, 0) * 0.9 - 1.0;
+    expect_failure(18);
+
+    // Miss the target just beyond the fine range of band 255
+    begin_case("unreachable_255");
+    set_gain(-1, -1);
+    loop.shift = 3.0e9 / ring_at(255, 63) * 1.01 - 1.0;
+    expect_failure(12);
+
+    // Lose lock when the ring jumps
+    begin
+      bit lost;
+      lost = 1'b0;
+      begin_case("loss_of_lock");
+      set_gain(-1, -1);
+      void'(slotune_dpi_cold_start(16));
+      settle_driver(COMMAND_CYCLES);
+      check("lock before the jump", lock && slotune_dpi_error() == SLOTUNE_OK, $sformatf("lock %0d", lock));
+      cycles(100);
+      unlock_ps = -1.0;
+      command_ps = $realtime;
+      loop.shift = JUMP;
+      for (int i = 0; i < 128 && !lost; i++) begin
+        @(negedge ref_clk);
+        lost = !lock;
+      end
+      check("lock falls within 128 cycles of a 15% jump", lost,
+            unlock_ps < 0.0 ? "lock held" : microseconds(unlock_ps - command_ps));
+      void'(slotune_dpi_read(1));
+      settle_driver(16);
+      check("STATUS shows lock low", slotune_dpi_last_read() % 2 == 0, $sformatf("STATUS 0x%03x", slotune_dpi_last_read()));
+    end
+
+    // Misuse the bus
+    begin
+      int accesses_before;
+      int result;
+      begin_case("bus_misuse");
+      accesses_before = accesses;
+      result = slotune_dpi_read(7);
+      check("unknown register refused", result == SLOTUNE_ERR_REGISTER && slotune_dpi_error() == SLOTUNE_ERR_REGISTER,
+            $sformatf("error %0d", result));
+      slotune_dpi_clear();
+      result = slotune_dpi_write(1, 1);
+      check("write to STATUS refused", result == SLOTUNE_ERR_REGISTER, $sformatf("error %0d", result));
+      slotune_dpi_clear();
+      result = slotune_dpi_cold_start(15);
+      check("unknown ratio refused", result == SLOTUNE_ERR_RATIO, $sformatf("error %0d", result));
+      slotune_dpi_clear();
+      result = slotune_dpi_relock(20);
+      check("unknown relock ratio refused", result == SLOTUNE_ERR_RATIO, $sformatf("error %0d", result));
+      slotune_dpi_clear();
+      cycles(8);
+      check("refusals make no bus access", accesses == accesses_before, $sformatf("%0d accesses", accesses - accesses_before));
+
+      void'(slotune_dpi_read_raw(7));
+      settle_driver(16);
+      check("read of register 7 gives the bus error code", slotune_dpi_error() == SLOTUNE_ERR_BUS && bus_errors == 1,
+            $sformatf("error %0d, %0d bus_error pulses", slotune_dpi_error(), bus_errors));
+      slotune_dpi_clear();
+      void'(slotune_dpi_read(1));
+      settle_driver(16);
+      check("STATUS[8] records the bus error", slotune_dpi_last_read() >> 8 == 1, $sformatf("STATUS 0x%03x", slotune_dpi_last_read()));
+      void'(slotune_dpi_read(1));
+      settle_driver(16);
+      check("reading STATUS clears STATUS[8]", slotune_dpi_last_read() >> 8 == 0, $sformatf("STATUS 0x%03x", slotune_dpi_last_read()));
+      void'(slotune_dpi_write_raw(1, 0));
+      settle_driver(16);
+      check("write to STATUS gives the bus error code", slotune_dpi_error() == SLOTUNE_ERR_BUS && bus_errors == 2,
+            $sformatf("error %0d, %0d bus_error pulses", slotune_dpi_error(), bus_errors));
+      slotune_dpi_clear();
+      void'(slotune_dpi_read(0));
+      settle_driver(16);
+      check("CTRL reads back after the misuse", slotune_dpi_error() == SLOTUNE_OK && slotune_dpi_last_address() == 0,
+            $sformatf("error %0d", slotune_dpi_error()));
+    end
+
+    // Time out in the driver
+    begin_case("driver_timeout");
+    set_gain(-1, -1);
+    slotune_dpi_set_timeout(200);
+    void'(slotune_dpi_cold_start(16));
+    settle_driver(COMMAND_CYCLES);
+    check("driver returns the timeout code", slotune_dpi_error() == SLOTUNE_ERR_TIMEOUT, $sformatf("error %0d", slotune_dpi_error()));
+    check("driver gives up within 210 cycles", $realtime - command_ps <= 210 * REF_PERIOD_PS,
+          microseconds($realtime - command_ps));
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Ring tables of the logic bench from the model bench's measurements"""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BANDS = 256
+CODES = 64
+NUMBERS = ["vdd", "kv_hz_per_v", "vp0_v", "r_ohm", "cp_f", "pfd_offset_s", "sampler_offset_s"]
+
+
+class TableError(ValueError):
+    """A model_tables.json that can't give the ring's tables."""
+
+
+def number(data, name):
+    value = data.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TableError(f"{name} is missing or not a number: {value!r}")
+    return float(value)
+
+
+def frequencies(values, name, count):
+    if not isinstance(values, list) or len(values) != count:
+        raise TableError(f"{name} must hold {count} frequencies")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 1e8 < value < 1e11:
+            raise TableError(f"{name} holds {value!r}, which is not a ring frequency in Hz")
+    return [float(value) for value in values]
+
+
+def band_periods(data):
+    """Periods at fine 0 and 63 of every band, interpolated linearly in band between measured bands."""
+    table = data.get("band_hz")
+    if not isinstance(table, dict) or not table:
+        raise TableError("band_hz is missing")
+    measured = {}
+    for key, pair in table.items():
+        try:
+            band = int(key)
+        except ValueError:
+            raise TableError(f"band_hz has the key {key!r}, which is not a band code") from None
+        if not 0 <= band < BANDS:
+            raise TableError(f"band_hz has band {band}, outside 0 to {BANDS - 1}")
+        fast, slow = frequencies(pair, f"band_hz[{key}]", 2)
+        if slow >= fast:
+            raise TableError(f"band {band} is not slower at fine 63 ({slow:.4g} Hz) than at fine 0 ({fast:.4g} Hz)")
+        measured[band] = (1 / fast, 1 / slow)
+
+    # Require both end bands, which the end-band cases depend on
+    for end in (0, BANDS - 1):
+        if end not in measured:
+            raise TableError(f"band_hz lacks band {end}")
+
+    known = sorted(measured)
+    periods = []
+    for band in range(BANDS):
+        upper = next(b for b in known if b >= band)
+        lower = max(b for b in known if b <= band)
+        if upper == lower:
+            periods.append(measured[band])
+            continue
+        weight = (band - lower) / (upper - lower)
+        periods.append(tuple((1 - weight) * measured[lower][i] + weight * measured[upper][i] for i in range(2)))
+    return periods
+
+
+def fine_shares(data):
+    """Share of the fine span at each code, from the fine table's periods."""
+    fine = frequencies(data.get("fine_hz"), "fine_hz", CODES)
+    periods = [1 / f for f in fine]
+    span = periods[-1] - periods[0]
+    if span <= 0:
+        raise TableError("fine_hz is not slower at code 63 than at code 0")
+    return [(p - periods[0]) / span for p in periods], fine
+
+
+def build(data):
+    """Every table and constant of the bench, as (name, value) pairs in writing order."""
+    if not isinstance(data, dict):
+        raise TableError("model_tables.json must hold a JSON object")
+    periods = band_periods(data)
+    shares, fine = fine_shares(data)
+    values = {name: number(data, name) for name in NUMBERS}
+    fine_band = data.get("fine_band")
+    if isinstance(fine_band, bool) or not isinstance(fine_band, int) or not 0 <= fine_band < BANDS - 1:
+        raise TableError(f"fine_band is not a band code below {BANDS - 1}: {fine_band!r}")
+    pump = data.get("icp_a")
+    if not isinstance(pump, list) or len(pump) != 16 or not all(
+            isinstance(i, (int, float)) and not isinstance(i, bool) and 0 <= i < 1e-2 for i in pump):
+        raise TableError("icp_a must hold 16 pump currents in A")
+    for name in ("r_ohm", "cp_f", "kv_hz_per_v", "vdd"):
+        if values[name] <= 0:
+            raise TableError(f"{name} must be positive")
+
+    # Scale the varactor gain from the fine band's middle code
+    reference = fine[CODES // 2]
+    fast, slow = periods[fine_band]
+    step = (periods[fine_band + 1][0] - fast) / (slow - fast) * (CODES - 1)
+
+    return [
+        ("RING_FAST_HZ", [1 / p[0] for p in periods]),
+        ("RING_SLOW_HZ", [1 / p[1] for p in periods]),
+        ("RING_FINE_SHARE", shares),
+        ("RING_FINE_BAND", fine_band),
+        ("RING_FINE_STEP", max(1, min(63, round(step)))),
+        ("RING_REFERENCE_HZ", reference),
+        ("RING_KV_PER_V", values["kv_hz_per_v"] / reference),
+        ("RING_VP0_V", values["vp0_v"]),
+        ("RING_VDD_V", values["vdd"]),
+        ("PUMP_A", [float(i) for i in pump]),
+        ("FILTER_R_OHM", values["r_ohm"]),
+        ("FILTER_CP_F", values["cp_f"]),
+        ("PFD_OFFSET_S", values["pfd_offset_s"]),
+        ("SAMPLER_OFFSET_S", values["sampler_offset_s"]),
+    ]
+
+
+def render(entries, source):
+    lines = [f"// Generated by tests/cases/make_ring_tables.py from {source}; do not edit.", ""]
+    for name, value in entries:
+        if isinstance(value, list):
+            rows = [", ".join(f"{v:.9e}" for v in value[i:i + 4]) for i in range(0, len(value), 4)]
+            body = ",\n  ".join(rows)
+            lines.append(f"localparam real {name} [{len(value)}] = '{{\n  {body}\n}};")
+        elif isinstance(value, int):
+            lines.append(f"localparam int {name} = {value};")
+        else:
+            lines.append(f"localparam real {name} = {value:.9e};")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("tables", type=Path, help="model_tables.json of the model bench")
+    parser.add_argument("output", type=Path, help="SystemVerilog include to write")
+    args = parser.parse_args(argv)
+
+    print(f"ring tables: reading {args.tables}")
+    try:
+        data = json.loads(args.tables.read_text())
+        entries = build(data)
+    except (OSError, json.JSONDecodeError, TableError) as error:
+        print(f"ring tables: {error}", file=sys.stderr)
+        return 1
+    try:
+        source = args.tables.resolve().relative_to(ROOT)
+    except ValueError:
+        source = args.tables
+    args.output.write_text(render(entries, str(source)))
+    step = dict(entries)["RING_FINE_STEP"]
+    print(f"ring tables: wrote {args.output} (corner {data.get('corner', '?')}, fine step {step} codes)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

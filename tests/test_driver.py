@@ -1,0 +1,222 @@
+"""The C driver against a register model of the controller"""
+
+import ctypes
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+OK, CALIBRATION, TIMEOUT, BUS, REGISTER, RATIO, CODES, QUEUE = range(8)
+LOCK, FAIL, BUSY, BUS_ERROR_SEEN = 1, 2, 4, 1 << 8
+VALID = 1 << 18
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    target = tmp_path_factory.mktemp("driver") / "libslotune_driver.so"
+    print("driver: compiling with gcc")
+    subprocess.run(["gcc", "-std=c11", "-O2", "-Wall", "-Wextra", "-Werror", "-shared", "-fPIC",
+                    str(ROOT / "driver/slotune_driver.c"), str(ROOT / "driver/slotune_dpi.c"), "-o", str(target)],
+                   check=True)
+    return ctypes.CDLL(str(target))
+
+
+class Controller:
+    """Registers that answer one cycle after an access, with lock or failure after a set number of cycles."""
+
+    def __init__(self, lock_after=None, fail_after=None, code_valid=True, stale_lock=False):
+        self.lock_after, self.fail_after, self.code_valid = lock_after, fail_after, code_valid
+        self.status = LOCK if stale_lock else 0
+        self.codes = [0, 0, 0, 0]
+        self.started = None
+        self.cycle = 0
+        self.rdata, self.error = 0, 0
+        self.writes, self.accesses = [], []
+
+    def edge(self, valid, write, addr, wdata):
+        self.cycle += 1
+        self.rdata, self.error = 0, 0
+
+        # Run the sequence of the last command
+        if self.started is not None:
+            elapsed = self.cycle - self.started
+            sticky = self.status & BUS_ERROR_SEEN
+            if elapsed == 1:
+                self.status = BUSY | sticky
+            if self.lock_after is not None and elapsed == self.lock_after:
+                self.status = LOCK | sticky
+                self.codes[self.ratio] = (VALID if self.code_valid else 0) | 0x1234
+            if self.fail_after is not None and elapsed == self.fail_after:
+                self.status = FAIL | sticky
+
+        if not valid:
+            return
+        self.accesses.append((self.cycle, write, addr))
+        if addr == 7 or (write and addr == 1):
+            self.error = 1
+            self.status |= BUS_ERROR_SEEN
+        elif write:
+            self.writes.append((addr, wdata))
+            if addr == 0 and wdata & 0x18:
+                self.started, self.ratio = self.cycle, (wdata >> 1) & 3
+        elif addr == 1:
+            self.rdata = self.status
+            self.status &= ~BUS_ERROR_SEEN
+        elif 2 <= addr <= 5:
+            self.rdata = self.codes[addr - 2]
+
+
+def run(library, controller, cycles):
+    """Step the driver and the controller together on each rising edge, both seeing the bus before it."""
+    valid, write, addr, wdata = (ctypes.c_int() for _ in range(4))
+    bus = (0, 0, 0, 0)
+    markers = []
+    for _ in range(cycles):
+        library.slotune_dpi_clock(controller.rdata, controller.error, ctypes.byref(valid), ctypes.byref(write),
+                                  ctypes.byref(addr), ctypes.byref(wdata))
+        controller.edge(*bus)
+        bus = (valid.value, write.value, addr.value, wdata.value & 0xffffffff)
+        markers.append(library.slotune_dpi_marker())
+        if library.slotune_dpi_done():
+            break
+    return markers
+
+
+def start(library, timeout=None):
+    library.slotune_dpi_reset()
+    if timeout:
+        library.slotune_dpi_set_timeout(timeout)
+
+
+def test_cold_start_writes_ctrl_and_reads_codes(library):
+    start(library)
+    controller = Controller(lock_after=40)
+    assert library.slotune_dpi_cold_start(16) == OK
+    run(library, controller, 200)
+    assert library.slotune_dpi_error() == OK and library.slotune_dpi_done()
+    assert controller.writes == [(0, 0b01101)], "enable, ratio 2 and start"
+    assert controller.accesses[-1][1:] == (0, 4), "CODE2 read last"
+    assert library.slotune_dpi_code() == VALID | 0x1234
+    cycles = [access[0] for access in controller.accesses]
+    assert all(later - earlier == 2 for earlier, later in zip(cycles, cycles[1:])), "one access every 2 cycles"
+
+
+def test_relock_writes_relock_bit(library):
+    start(library)
+    controller = Controller(lock_after=20)
+    assert library.slotune_dpi_relock(14) == OK
+    run(library, controller, 200)
+    assert library.slotune_dpi_error() == OK
+    assert controller.writes == [(0, 0b10011)], "enable, ratio 1 and relock"
+
+
+def test_stale_lock_is_not_taken(library):
+    start(library)
+    controller = Controller(lock_after=60, stale_lock=True)
+    library.slotune_dpi_cold_start(12)
+    run(library, controller, 300)
+    assert library.slotune_dpi_error() == OK
+    assert controller.cycle > 60, "the driver waited for the new lock"
+
+
+def test_failure_gives_calibration_error(library):
+    start(library)
+    controller = Controller(fail_after=30)
+    library.slotune_dpi_cold_start(18)
+    run(library, controller, 200)
+    assert library.slotune_dpi_error() == CALIBRATION and library.slotune_dpi_done()
+    assert 30 < controller.cycle < 40
+
+
+def test_no_lock_gives_timeout(library):
+    start(library, timeout=100)
+    controller = Controller()
+    library.slotune_dpi_cold_start(16)
+    run(library, controller, 1000)
+    assert library.slotune_dpi_error() == TIMEOUT
+    assert 100 <= controller.cycle <= 104
+
+
+def test_bus_error_pulse(library):
+    start(library)
+    controller = Controller()
+    library.slotune_dpi_read_raw(7)
+    run(library, controller, 20)
+    assert library.slotune_dpi_error() == BUS and controller.cycle == 3
+
+
+def test_sticky_bus_error_in_status(library):
+    start(library)
+    controller = Controller(lock_after=30)
+    controller.status = BUS_ERROR_SEEN
+    library.slotune_dpi_cold_start(16)
+    run(library, controller, 200)
+    assert library.slotune_dpi_error() == BUS
+
+
+@pytest.mark.parametrize("call, code", [
+    (lambda lib: lib.slotune_dpi_read(7), REGISTER),
+    (lambda lib: lib.slotune_dpi_write(1, 0), REGISTER),
+    (lambda lib: lib.slotune_dpi_write(9, 0), REGISTER),
+    (lambda lib: lib.slotune_dpi_cold_start(15), RATIO),
+    (lambda lib: lib.slotune_dpi_cold_start(20), RATIO),
+    (lambda lib: lib.slotune_dpi_relock(10), RATIO),
+])
+def test_misuse_is_refused_without_access(library, call, code):
+    start(library)
+    controller = Controller()
+    assert call(library) == code
+    assert library.slotune_dpi_read(0) == code, "later calls return the first error"
+    run(library, controller, 20)
+    assert controller.accesses == [] and library.slotune_dpi_error() == code
+    library.slotune_dpi_clear()
+    assert library.slotune_dpi_error() == OK
+
+
+def test_invalid_codes(library):
+    start(library)
+    controller = Controller(lock_after=30, code_valid=False)
+    library.slotune_dpi_cold_start(16)
+    run(library, controller, 200)
+    assert library.slotune_dpi_error() == CODES
+
+
+def test_full_queue(library):
+    start(library)
+    results = [library.slotune_dpi_wait(1) for _ in range(33)]
+    assert results[:32] == [OK] * 32 and results[32] == QUEUE
+
+
+def test_relock_scenario_raises_marker_at_the_relock_write(library):
+    start(library)
+
+    class Sequence(Controller):
+        """Lock 30 cycles after every command."""
+
+        def edge(self, valid, write, addr, wdata):
+            if valid and write and addr == 0:
+                self.status = 0
+            super().edge(valid, write, addr, wdata)
+
+    controller = Sequence(lock_after=30)
+    assert library.slotune_dpi_scenario(2, 0, 0) == OK
+    markers = run(library, controller, 1000)
+    assert library.slotune_dpi_error() == OK and library.slotune_dpi_done()
+    assert controller.writes == [(0, 0b01101), (0, 0b01011), (0, 0b10101)], "16, 14, relock 16"
+    rise = markers.index(1)
+    relock = [cycle for cycle, write, addr in controller.accesses if write][-1]
+    assert relock == rise + 2, "marker rises with the relock write, sampled on the next edge"
+    assert markers[-1] == 1
+
+
+def test_preset_relock_scenario_writes_codes_then_relocks(library):
+    start(library)
+    controller = Controller(lock_after=30)
+    code = (7 << 14) | (36 << 8) | 49
+    assert library.slotune_dpi_scenario(4, 2, code) == OK
+    run(library, controller, 200)
+    assert library.slotune_dpi_error() == OK
+    assert controller.writes == [(4, VALID | code), (0, 0b10101)], "CODE2 with its valid bit, then relock 16"
+    assert controller.accesses[0][0] == 5, "first access driven after the fourth edge"

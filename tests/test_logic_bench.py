@@ -1,0 +1,84 @@
+"""Logic bench log parsing"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import logic  # noqa: E402
+
+KNOWN = (ROOT / "tests" / "cases" / "logic_known.log").read_text()
+CASES = ["cold_n16", "end_band_255", "bus_misuse"]
+MISSES = {"end_band_255: no failure flag": "the recount at band 255"}
+
+
+def test_known_log():
+    checks = logic.parse_bench(KNOWN)
+    assert len(checks) == 6
+    assert checks[2] == (False, "cold_n16", "phase error within 10 ps",
+                         "12.40 ps over 20 cycles, ring 4.0000 GHz for 4.0000 GHz")
+    assert checks[5] == (True, "bus_misuse", "unknown register refused", "error 4")
+
+
+def test_listed_miss_is_not_counted():
+    failures, missed, passing = logic.count_failures(logic.parse_bench(KNOWN), CASES, MISSES)
+    assert failures == ["cold_n16: phase error within 10 ps"]
+    assert missed == ["end_band_255: no failure flag"]
+    assert passing == []
+
+
+def test_unlisted_failures_are_counted():
+    failures, missed, _ = logic.count_failures(logic.parse_bench(KNOWN), CASES, {})
+    assert failures == ["cold_n16: phase error within 10 ps", "end_band_255: no failure flag"]
+    assert missed == []
+
+
+def test_listed_miss_that_passes_is_reported():
+    misses = {"bus_misuse: unknown register refused": "refused"}
+    failures, missed, passing = logic.count_failures(logic.parse_bench(KNOWN), CASES, misses)
+    assert len(failures) == 2 and missed == []
+    assert passing == ["bus_misuse: unknown register refused"]
+
+
+def test_case_without_checks_fails():
+    with pytest.raises(logic.BenchError, match="relock"):
+        logic.count_failures(logic.parse_bench(KNOWN), CASES + ["relock"], MISSES)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda log: log.replace("pass  bus_misuse: unknown register refused  (error 4)",
+                             "pass  bus_misuse: unknown register refu"), "unparsed"),
+    (lambda log: log.replace("failures = 2\n", ""), "no failures line"),
+    (lambda log: log.replace("checks = 6\nfailures = 2\n", ""), "no checks line"),
+    (lambda log: log.replace("checks = 6", "checks = 7"), "counted 7 checks"),
+    (lambda log: log.replace("failures = 2", "failures = 1"), "counted 1 failures"),
+    (lambda log: log + "failures = 2\n", "twice"),
+    (lambda log: log.replace("FAIL  cold_n16", "pass  cold_n16"), "counted 2 failures"),
+    (lambda log: "", "no checks line"),
+])
+def test_garbled_log_fails(garble, message):
+    with pytest.raises(logic.BenchError, match=message):
+        logic.parse_bench(garble(KNOWN))
+
+
+def test_reset_figure():
+    assert logic.parse_reset("reset test: running\nreset_unknown = 3\nreset test: failed\n") == 3
+    assert logic.parse_reset("reset_unknown = 0\n") == 0
+
+
+@pytest.mark.parametrize("log", ["reset test: running\n", "reset_unknown = \n", "reset_unknown = 1\nreset_unknown = 1\n"])
+def test_missing_reset_figure_fails(log):
+    with pytest.raises(logic.BenchError, match="reset_unknown"):
+        logic.parse_reset(log)
+
+
+def test_failed_build_exits_nonzero(monkeypatch, tmp_path, capsys):
+    def broken(folder):
+        raise logic.BenchError("verilator build failed with exit status 1")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "build", broken)
+    assert logic.main() == 1
+    assert "failures =" not in capsys.readouterr().out
