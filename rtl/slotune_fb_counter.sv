@@ -20,7 +20,7 @@ module slotune_fb_counter (
 
   // Count feedback edges in Gray code
   // restart clears the counter, since it holds the dividers and so fb is still while it is high.
-  // It falls on a reference edge and the first feedback edge comes a whole feedback period later,
+  // It falls on a reference edge and the first feedback edge comes at least N - 1 ring periods later,
   // which gives the clear its recovery time. restart is high throughout reset.
   always_ff @(posedge fb or posedge restart) begin
     if (restart) begin

@@ -34,14 +34,12 @@ module slotune_regs (
 );
 
   // GAIN reset values
-  // The pump map and the fine codes per band step are to be replaced by the values that the model
-  // bench measures. 29 codes is the band step of the typical corner, where adjacent bands overlap
-  // by about 54% of the fine span.
+  // The pump map and the fine codes per band step are taken from the model bench's tables at tt.
   localparam logic [3:0] ACQUIRE_GEAR_RESET = 4'd2;
   localparam logic [3:0] TRACK_GEAR_RESET   = 4'd8;
   localparam logic [3:0] PUMP_OFFSET_RESET  = 4'd4;
-  localparam logic [3:0] PUMP_SLOPE_RESET   = 4'd1;
-  localparam logic [5:0] FINE_STEP_RESET    = 6'd29;
+  localparam logic [3:0] PUMP_SLOPE_RESET   = 4'd2;
+  localparam logic [5:0] FINE_STEP_RESET    = 6'd19;
 
   localparam logic [2:0] ADDR_CTRL   = 3'd0;
   localparam logic [2:0] ADDR_STATUS = 3'd1;

@@ -66,9 +66,11 @@ module slotune_sequencer (
   localparam logic [4:0]  SYNC_LAST       = 5'd1;
   localparam logic [10:0] WATCHDOG_LAST   = 11'd2047;
   localparam logic [7:0]  TARGET          = 8'd32;
+  localparam logic [7:0]  SURELY_SLOW     = 8'd30;
+  localparam logic [7:0]  SURELY_FAST     = 8'd33;
   localparam logic [7:0]  CHECK_LOW       = 8'd30;
   localparam logic [7:0]  CHECK_HIGH      = 8'd34;
-  localparam logic [4:0]  SATURATION_LAST = 5'd15;
+  localparam logic [6:0]  SATURATION_LAST = 7'd127;
 
   // Codes
   localparam logic [3:0] SETTLE_GEAR = 4'd4;
@@ -93,7 +95,7 @@ module slotune_sequencer (
   logic [1:0]  reversals;
   logic [1:0]  direction;
   logic [5:0]  previous_code;
-  logic [4:0]  saturation;
+  logic [6:0]  saturation;
   logic        count_good;
   logic [7:0]  recall_band;
   logic [5:0]  recall_fine;
@@ -106,6 +108,7 @@ module slotune_sequencer (
   logic [3:0]  mapped_pump;
   logic [7:0]  counted;
   logic        fast;
+  logic        end_missed;
   logic [7:0]  band_kept;
   logic        closing;
   logic        step_up;
@@ -142,7 +145,7 @@ module slotune_sequencer (
   assign next_trial = mask >> 1;
 
   // Judge a count
-  // After a synchronous restart a count of 32 or more means the ring is fast, so the trial's bit is
+  // A trial reads a count of 32 or more as a fast ring, and the trial's bit is
   // kept, because a higher band adds capacitance.
   assign counted   = fb_count - count_base;
   assign fast      = counted >= TARGET;
@@ -157,10 +160,20 @@ module slotune_sequencer (
                                 : (fine_raised[6] ? FINE_TOP : fine_raised[5:0]);
 
   // Detect saturation at an end band
+  // Fail only after 128 outward decisions. The first feedback edge after a restart comes up to a ring
+  // period early, and at the lowest pump code the proportional path takes some 40 to 60 reference
+  // cycles to pull it in, all of them early decisions.
   assign at_top    = band == BAND_TOP && fine == FINE_TOP;
   assign at_bottom = band == 8'd0 && fine == 6'd0;
   assign pushing   = (at_top && early) || (at_bottom && !early);
   assign saturated = closing && pushing && saturation == SATURATION_LAST;
+
+  // Judge the end band only on a sure count
+  // The first feedback edge comes N - 1 to N ring periods after the release, plus the restart and
+  // divider delays, so a count of 31 or 32 can come from a ring on either side of the target. The
+  // end band fails only on a count beyond them, and the saturation check or the timeout settles the
+  // rest once the loop is closed.
+  assign end_missed = band == 8'd0 ? counted <= SURELY_SLOW : counted >= SURELY_FAST;
 
   // Detect a turn of the fine code
   assign code   = level[13:8];
@@ -259,7 +272,7 @@ module slotune_sequencer (
       reversals     <= 2'd0;
       direction     <= NONE;
       previous_code <= FINE_MID;
-      saturation    <= 5'd0;
+      saturation    <= 7'd0;
       count_good    <= 1'b0;
     end else begin
       band  <= band_next;
@@ -273,9 +286,9 @@ module slotune_sequencer (
 
       // Count pushes at an end band
       if (!closing || (!at_top && !at_bottom))
-        saturation <= 5'd0;
+        saturation <= 7'd0;
       else if (pushing)
-        saturation <= saturation + 5'd1;
+        saturation <= saturation + 7'd1;
 
       // Follow the direction of the fine code
       if (load) begin
@@ -380,10 +393,10 @@ module slotune_sequencer (
           end
 
           END_SYNC: begin
-            // Accept the end band only on the right side of the target
+            // Fail the end band on a sure count from the wrong side
             if (timer == SYNC_LAST) begin
               timer <= 5'd0;
-              if ((band == 8'd0) == fast) begin
+              if (!end_missed) begin
                 state <= RESTART;
               end else begin
                 state       <= FAILED;

@@ -4,13 +4,21 @@
 
 module ctrl_tb;
 
+  // GAIN reset values
+  localparam logic [3:0] ACQUIRE_GEAR = 4'd2;
+  localparam logic [3:0] TRACK_GEAR = 4'd8;
+  localparam logic [3:0] MAP_OFFSET = 4'd4;
+  localparam logic [3:0] MAP_SLOPE = 4'd2;
+  localparam logic [5:0] FINE_STEP = 6'd19;
+
   // Ring model: frequency in GHz is scale / (C0 + band * CB + fine * CF)
+  // A band step equals GAIN's reset fine codes per band step.
   localparam real C0 = 0.1111;
-  localparam real CB = 2.35e-3;
   localparam real CF = 8.1e-5;
+  localparam real CB = FINE_STEP * CF;
   localparam real REF_PS = 4000.0;
   localparam real DIVIDER_PS = 50.0;
-  localparam real PROPORTIONAL = 0.2;
+  localparam real PROPORTIONAL = 0.02;
   localparam real PROPORTIONAL_RANGE = 100.0;
 
   // Cycle limits
@@ -25,6 +33,8 @@ module ctrl_tb;
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        fb = 1'b1;
+  logic        ring = 1'b0;
+  logic        divided = 1'b1;
   logic        early = 1'b0;
   logic        bus_valid = 1'b0;
   logic        bus_write = 1'b0;
@@ -44,9 +54,20 @@ module ctrl_tb;
 
   logic [5:0]  fine_latched = 6'd32;
   real         scale = 1.0;
+  integer      map_offset = MAP_OFFSET;
+  integer      map_slope = MAP_SLOPE;
   logic        stuck = 1'b0;
+  logic        lead = 1'b0;
+  event        realign;
   logic        decision = 1'b0;
   real         correction = 0.0;
+  real         stretch = 0.0;
+  integer      edges = 0;
+  realtime     released = 0.0;
+  logic        first_pending = 1'b0;
+  real         first_periods = 0.0;
+  real         first_least = 1.0e9;
+  real         first_most = -1.0e9;
 
   integer passed = 0;
   integer failed = 0;
@@ -99,40 +120,78 @@ module ctrl_tb;
     return when - 0.5 * REF_PS - REF_PS * $floor(cycles + 0.5);
   endfunction
 
-  // Divide the ring by 2M
-  // restart holds fb high, and fb first rises 2M ring periods after the release, plus the
-  // divider's delay. The PFD and pump act as a proportional correction of the next period, limited
-  // to 2.5% of a period as the pump's range on vp is.
-  task automatic divide();
-    real half;
-    integer ratio;
-    correction = 0.0;
-    #(DIVIDER_PS);
-    forever begin
-      ratio = 6 + m;
-      half = 2000.0 / ring_ghz();
-      #((ratio / 2) * half);
-      fb = 1'b0;
-      half = 2000.0 / ring_ghz();
-      #((ratio - ratio / 2) * half + correction);
-      fb = 1'b1;
-      correction = pfd_en ? -PROPORTIONAL * phase_error($realtime) : 0.0;
-      if (correction > PROPORTIONAL_RANGE)
-        correction = PROPORTIONAL_RANGE;
-      if (correction < -PROPORTIONAL_RANGE)
-        correction = -PROPORTIONAL_RANGE;
-    end
-  endtask
-
+  // Run the ring freely
+  // The pump's correction is spread over the half periods of the next feedback period. With lead
+  // set, the ring rises 1 ps after each release, so the first feedback edge comes as early as it can.
   initial begin
     forever begin
-      wait (restart === 1'b0);
       fork
-        divide();
-        @(posedge restart);
+        #(500.0 / ring_ghz() + stretch);
+        begin
+          @(realign);
+          ring = 1'b0;
+          #1;
+        end
       join_any
       disable fork;
-      fb = 1'b1;
+      ring = ~ring;
+    end
+  end
+
+  always @(negedge restart)
+    if (lead)
+      -> realign;
+
+  // Divide the ring by 2M
+  // restart holds fb high. Counting the first rising ring edge after the release as edge 1, the
+  // divider output falls on edge 2 floor(M/2) and rises on edge 2M, as the transistor dividers do,
+  // so the first feedback edge comes N - 1 to N ring periods after the release.
+  always @(posedge ring or posedge restart) begin
+    if (restart) begin
+      edges = 0;
+      divided = 1'b1;
+      stretch = 0.0;
+    end else begin
+      edges++;
+      if (edges == 2 * ((6 + m) / 2))
+        divided = 1'b0;
+      if (edges == 2 * (6 + m)) begin
+        divided = 1'b1;
+        edges = 0;
+      end
+    end
+  end
+
+  always @(divided)
+    fb <= #(DIVIDER_PS) divided;
+
+  // Correct the next feedback period
+  // The PFD and pump act as a proportional correction of 2% of the phase error a pump unit, limited
+  // to 2.5% of a period as the pump's range on vp is.
+  always @(posedge fb) begin
+    correction = pfd_en ? -PROPORTIONAL * pump * phase_error($realtime) : 0.0;
+    if (correction > PROPORTIONAL_RANGE)
+      correction = PROPORTIONAL_RANGE;
+    if (correction < -PROPORTIONAL_RANGE)
+      correction = -PROPORTIONAL_RANGE;
+    stretch = correction / (4.0 * (6 + m));
+  end
+
+  // Measure the first feedback edge in ring periods
+  always @(negedge restart) begin
+    released = $realtime;
+    first_pending = 1'b1;
+  end
+
+  always @(posedge fb) begin
+    if (first_pending && !restart) begin
+      first_pending = 1'b0;
+      first_periods = ($realtime - released - DIVIDER_PS) * ring_ghz() / 1000.0;
+      first_periods = first_periods - 2 * (6 + m);
+      if (first_periods < first_least)
+        first_least = first_periods;
+      if (first_periods > first_most)
+        first_most = first_periods;
     end
   end
 
@@ -145,7 +204,8 @@ module ctrl_tb;
         hold_errors++;
       if ((lock && (fail || busy)) || (fail && busy))
         flag_errors++;
-      if ((dut.state == 8 && dut.gear != 2) || (dut.state == 9 && dut.gear != 4) || (dut.state == TRACK && dut.gear != 8))
+      if ((dut.state == 8 && dut.gear != ACQUIRE_GEAR) || (dut.state == 9 && dut.gear != 4) ||
+          (dut.state == TRACK && dut.gear != TRACK_GEAR))
         gear_errors++;
     end
   end
@@ -230,7 +290,7 @@ module ctrl_tb;
 
   function automatic integer mapped_pump(input integer code_band);
     integer sum;
-    sum = 4 + ((1 * code_band) >> 5);
+    sum = map_offset + ((map_slope * code_band) >> 5);
     return sum < 4 ? 4 : sum > 15 ? 15 : sum;
   endfunction
 
@@ -288,7 +348,8 @@ module ctrl_tb;
     // Registers after reset
     $display("ctrl bench: registers");
     bus_get(3'd6, data, error);
-    check(.name("GAIN reset value"), .got(data), .want({10'd0, 6'd29, 4'd1, 4'd4, 4'd8, 4'd2}));
+    check(.name("GAIN reset value"), .got(data),
+          .want({10'd0, FINE_STEP, MAP_SLOPE, MAP_OFFSET, TRACK_GEAR, ACQUIRE_GEAR}));
     bus_get(3'd1, data, error);
     check(.name("STATUS after reset"), .got(data), .want(0));
     check(.name("restart held after reset"), .got(restart), .want(1));
@@ -391,6 +452,29 @@ module ctrl_tb;
     cold_start("band 255 end", 0, 9, cycles);
     check(.name("band 255 end: band"), .got(band), .want(255));
 
+    // Reach the target near the top of band 255
+    // At fine 63 of band 255 the ring is three fine codes slow. The first feedback edge comes nearly a
+    // ring period early, so the end-band count reads 32 although the target is within reach.
+    scale = 3.0 * (C0 + 255 * CB + 60 * CF);
+    lead = 1'b1;
+    cold_start("band 255 end, fine 60", 0, 9, cycles);
+    check(.name("band 255 end, fine 60: band"), .got(band), .want(255));
+    $display("ctrl bench: last first feedback edge %0.2f ring periods from N", first_periods);
+
+    // Pull in from the early first feedback edge at the lowest pump code
+    // Every decision is early until the proportional path brings the phase round, and at fine 63 of
+    // band 255 each of them pushes outward.
+    map_offset = 4;
+    map_slope = 0;
+    bus_put(3'd6, {10'd0, FINE_STEP, 4'd0, 4'd4, TRACK_GEAR, ACQUIRE_GEAR});
+    cold_start("band 255 end, fine 60, pump 4", 0, 9, cycles);
+    check(.name("band 255 end, fine 60, pump 4: band"), .got(band), .want(255));
+    $display("ctrl bench: last first feedback edge %0.2f ring periods from N", first_periods);
+    lead = 1'b0;
+    map_offset = MAP_OFFSET;
+    map_slope = MAP_SLOPE;
+    bus_put(3'd6, {10'd0, FINE_STEP, MAP_SLOPE, MAP_OFFSET, TRACK_GEAR, ACQUIRE_GEAR});
+
     // Saturate the fine code at the end bands
     $display("ctrl bench: relock at band 255 with the ring 1%% fast");
     scale = scale * 1.01;
@@ -404,6 +488,22 @@ module ctrl_tb;
     settle(cycles);
     check(.name("band 0 saturation: fail flag"), .got(fail), .want(1));
     check(.name("band 0 saturation: band and fine"), .got({band, fine}), .want({8'd0, 6'd0}));
+
+    // Reach the target near the bottom of band 0
+    scale = 4.5 * (C0 + 4 * CF);
+    cold_start("band 0 end, fine 4", 3, 9, cycles);
+    check(.name("band 0 end, fine 4: band"), .got(band), .want(0));
+
+    // Miss the target by 1% at the end bands
+    // The end-band count reads 31 or 32 here, so the loop closes and the saturation check fails it.
+    scale = 3.0 * (C0 + 255 * CB + 63 * CF) * 1.01;
+    failure("band 255, 1% out of reach", 0, 255, cycles);
+    check(.name("band 255, 1% out of reach: fine"), .got(fine), .want(63));
+    check_within("band 255, 1% out of reach: cycles to fail", cycles, 9 * 38 + 128, 9 * 38 + 160);
+    scale = 4.5 * C0 * 0.99;
+    failure("band 0, 1% out of reach", 3, 0, cycles);
+    check(.name("band 0, 1% out of reach: fine"), .got(fine), .want(0));
+    check_within("band 0, 1% out of reach: cycles to fail", cycles, 9 * 38 + 128, 9 * 38 + 160);
     scale = 1.0;
 
     // Sequence checks over the whole run
@@ -411,6 +511,9 @@ module ctrl_tb;
     check(.name("restart high in every hold"), .got(hold_errors), .want(0));
     check(.name("lock, fail and busy never together"), .got(flag_errors), .want(0));
     check(.name("gear 2 in acquisition, 4 in settling, 8 in tracking"), .got(gear_errors), .want(0));
+    $display("ctrl bench: first feedback edges %0.3f to %0.3f ring periods from N", first_least, first_most);
+    check(.name("first feedback edge N - 1 to N ring periods after release"),
+          .got(first_least > -1.01 && first_most < 0.01), .want(1));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)

@@ -63,8 +63,8 @@ Every output comes from a flip-flop, apart from busy, which is decoded from the 
 | 6 | GAIN | [3:0] | acquisition gear | read, write | 2 |
 | | | [7:4] | tracking gear | read, write | 8 |
 | | | [11:8] | pump map offset | read, write | 4 |
-| | | [15:12] | pump map slope | read, write | 1 |
-| | | [21:16] | fine codes per band step | read, write | 29 |
+| | | [15:12] | pump map slope | read, write | 2 |
+| | | [21:16] | fine codes per band step | read, write | 19 |
 | 7 | none | | | bus_error | |
 
 Unlisted bits read as 0 and ignore writes. A write to STATUS changes nothing and raises bus_error. A write to
@@ -72,9 +72,17 @@ CTRL takes effect on the next reference cycle, with the ratio written in the sam
 are both written as 1, the cold start is taken. The controller's store at lock overrides a bus write to the same
 CODEn in the same cycle.
 
-The GAIN reset values of the pump map and of the fine codes per band step are placeholders, kept together as
-localparams in `rtl/slotune_regs.sv`, until the model bench gives measured values. The fine codes per band step
-must lie between 4 and 56, or a band step lands the fine code in the stepping zone at the other end.
+The GAIN reset values are kept together as localparams in `rtl/slotune_regs.sv`. The pump map and the fine codes
+per band step come from the model bench's tables at the typical corner, and the other corners may still move
+them:
+
+| Field | Reset | Source |
+|---|---|---|
+| pump map offset, slope | 4, 2 | chosen from the model bench's loop gain, so that the bands found for N = 12, 14, 16 and 18 (87, 65, 48 and 35) get pump codes 9, 8, 7 and 6, which hold the loop bandwidth within 12.8 to 13.5 MHz with at most 0.77 dB of peaking at the tracking gear |
+| fine codes per band step | 19 | band_hz and fine_hz of the model tables around the 4 GHz band (band 48): one band up from fine 60 lands at the same frequency 19 codes lower, and bands 45 to 52 give about 19 to 21 codes for a step up and 17 to 19 for a step down |
+
+The fine codes per band step must lie between 4 and 56, or a band step lands the fine code in the stepping zone
+at the other end.
 
 ## States
 
@@ -104,21 +112,31 @@ to 128, the fine code to 32 and the pump from the map, clears lock and fail, and
 The band is found by successive approximation from bit 7 down to bit 0, one trial per bit. Each trial sets the
 band with the bit under test raised and holds the dividers for 4 reference cycles (TRIAL_HOLD). restart falls on
 the reference edge that opens the count, and the feedback rising edges are counted for the next 32 reference
-cycles (TRIAL_COUNT). restart rises again on the edge that closes the count. Because the dividers restart on a
-reference edge and the first feedback edge comes one whole feedback period after the release, a count of 32 or
-more exactly means that the ring is faster than the target. The ring then has too little capacitance, so the
-bit is kept. A count under 32 clears it. The synchroniser delays the count by 2 cycles (TRIAL_SYNC), so a trial
-takes 38 reference cycles and the 8 trials take 304 cycles (1.22 µs).
+cycles (TRIAL_COUNT). restart rises again on the edge that closes the count. A count of 32 or more is read as a
+ring faster than the target, which has too little capacitance, so the bit is kept. A count under 32 clears it.
+The synchroniser delays the count by 2 cycles (TRIAL_SYNC), so a trial takes 38 reference cycles and the 8
+trials take 304 cycles (1.22 µs).
+
+The count is not an exact sign of the ring's frequency. The ring runs on while the dividers are held, and the
+first feedback edge is caused by the 2M-th ring edge after the release, counting the first ring edge as edge 1.
+It therefore comes N − 1 to N ring periods after the release, plus the delays of the restart path and the
+dividers, instead of one whole feedback period. A count of 32 then covers a ring from about 3% fast to 1/(32N)
+slow (0.26% at N = 12), and a count of 31 can come from a ring a little fast when the delays are long. In the
+search this error is far smaller than the fine range, which the closing loop then uses.
 
 The search ends on the highest band that counted fast. Two results need a second look, because the fine code
 at 32 does not use the whole fine range:
 
-| Search result | End-band count | Passes when | On a pass | On a miss |
-|---|---|---|---|---|
-| band 0 (every trial slow) | band 0 at fine 0 | count of 32 or more | closes from fine 0 | fail |
-| band 255 (every trial fast) | band 255 at fine 63 | count under 32 | closes from fine 63 | fail |
+| Search result | End-band count | Fails on | Otherwise |
+|---|---|---|---|
+| band 0 (every trial slow) | band 0 at fine 0 | a count of 30 or less | closes from fine 0 |
+| band 255 (every trial fast) | band 255 at fine 63 | a count of 33 or more | closes from fine 63 |
 
-Any other result closes from fine 32 at once.
+The end band fails only on a count that is certainly on the wrong side of the target. The band step is
+smallest at band 255, and most of the targets that only band 255 reaches lie within the count's error, where a
+plain comparison with 32 would fail them. A count of 31 or 32 closes the loop at the end band, and a target that
+is truly out of reach is then caught by the saturation check or the timeout. Any other search result closes
+from fine 32 at once.
 
 ## Closing and lock
 
@@ -172,14 +190,21 @@ because the supply or the temperature may have moved since the codes were stored
 
 | Cause | When it is flagged |
 |---|---|
-| End-band count on the wrong side | at the end of END_SYNC |
-| Fine code saturated at an end band with the error remaining | after 16 decisions pushing outward (early at band 255, late at band 0) while the fine code stays at 63 or 0, in ACQUIRE or SETTLE |
+| End-band count certainly on the wrong side (30 or less at band 0, 33 or more at band 255) | at the end of END_SYNC |
+| Fine code saturated at an end band with the error remaining | after 128 decisions pushing outward (early at band 255, late at band 0) while the fine code stays at 63 or 0, in ACQUIRE or SETTLE |
 | No lock after a start or relock | 2048 reference cycles after the command, or after a loss of lock |
 | Relock from a CODEn whose valid bit is clear | on the command |
 
 Band stepping cannot run past either end band, since the outward step is disabled there. Running off an end is
-therefore flagged as end-band saturation. On failure the sequencer enters FAILED, where the dividers and the pump
-are held and the band and fine codes are kept for inspection. fail stays high until the next start or relock.
+therefore flagged as end-band saturation. On failure the sequencer enters FAILED, where the dividers and the
+pump are held and the band and fine codes are kept for inspection. fail stays high until the next start or
+relock.
+
+The saturation count is long because of the pull-in after the loop closes. The first feedback edge comes up to
+a ring period early, so the sampler decides early until the proportional path has brought the phase round. At
+band 255 and fine 63 each of those decisions pushes outward, and at the lowest pump code the pull-in takes some
+40 to 60 reference cycles for a target that fine 62 reaches. A target closer to the rail cannot lock anyway,
+because the lock window restarts at fine 63.
 
 ## Pump map
 
@@ -198,7 +223,7 @@ which is why a trial ends with 2 cycles of TRIAL_SYNC.
 
 The counter is cleared asynchronously while restart is high, which includes reset. Clearing it then is safe,
 because restart holds the dividers and fb does not toggle. restart falls on a reference edge and the first
-feedback edge comes a whole feedback period later, which gives the clear its recovery time. In SETTLE and TRACK
+feedback edge comes at least N − 1 ring periods later, which gives the clear its recovery time. In SETTLE and TRACK
 restart stays low and the counter wraps freely.
 
 ## Reset
@@ -214,32 +239,100 @@ reset. After reset the band is 128, the pump code 4, m 0, restart high, pfd_en l
 | Bench | What it checks | Result |
 |---|---|---|
 | `tests/logic/integrator_tb.sv` | accumulator steps, saturation, load and dither average | 22 passed, 0 failed |
-| `tests/logic/ctrl_tb.sv` | cold starts, relock, loss of lock, every failure cause, end bands and registers, around a behavioural ring, divider, PFD and sampler | 93 passed, 0 failed |
+| `tests/logic/ctrl_tb.sv` | cold starts, relock, loss of lock, every failure cause, end bands and registers, around a behavioural ring, divider, PFD and sampler | 143 passed, 0 failed |
 | `tests/logic/reset_tb.sv` | output bits X or Z after reset with random inputs (seed 20261220) | reset_unknown = 0 |
 
 The reset test runs alone with `sh tests/logic/reset.sh BUILD`. It exits with 0 when no output bit was
 unknown, 1 when some were, and 2 when it could not run or printed no count.
 
-In `ctrl_tb.sv` the ring runs at scale / (C0 + band × CB + fine × CF) GHz with a band step of 29 fine codes,
-and the PFD and pump act as a proportional correction of the next feedback period limited to 100 ps. Its main
-results are these:
+In `ctrl_tb.sv` the ring runs freely at scale / (C0 + band × CB + fine × CF) GHz with a band step equal to the
+reset fine codes per band step. The PFD and pump act as a proportional correction of the next feedback period,
+2% of the phase error for each pump unit and at most 100 ps. The divider model counts rising ring edges from the
+release as the transistor dividers do, so the first feedback edge comes N − 1 to N ring periods after the
+release, and the bench checks this at every release. In the cases at fine 60 of band 255 the ring rises just
+after the release, which puts the first feedback edge as early as it can come. Its main results are these:
 
 | Case | Result |
 |---|---|
-| Cold start, N = 16 | lock after 510 reference cycles (2.04 µs) |
-| Cold start, N = 14 | lock after 410 cycles |
-| Relock to N = 16 with the ring 0.2% fast | lock after 108 cycles, pump held off for 1 cycle, no search |
+| Cold start, N = 16 | lock after 432 reference cycles (1.73 µs) |
+| Cold start, N = 14 | lock after 446 cycles |
+| Relock to N = 16 with the ring 0.2% fast | lock after 106 cycles, pump held off for 1 cycle, no search |
 | Ring 1.5% fast in tracking | lock lost at the fine rail, relocked one band up |
 | Ring 10% fast in tracking | lock lost on the first check count, no false lock, fail 2048 cycles later |
 | Ring too slow or too fast for every band | fail after the end-band count (342 cycles) |
 | Sampler stuck early | fail at the 2048-cycle timeout |
 | Target reachable only at band 0 or band 255 | lock at the end band |
+| Target at band 255, fine 60 (the ring three fine codes slow at fine 63), N = 12 | lock at band 255 after 452 cycles |
+| The same at pump code 4 (GAIN offset 4, slope 0) | lock at band 255 after 486 cycles |
+| Target at band 0, fine 4, N = 18 | lock at band 0 after 452 cycles |
 | End band with the target 3% or 1% beyond the fine range | fail on saturation |
+| Cold start with the target 1% beyond the fine range of band 0 or band 255 | end-band count of 31 or 32, then fail on saturation 128 to 136 cycles after it |
 
-The controller synthesises with Yosys to 2400 generic cells, 307 of them flip-flops (`make ctrl_synth`):
+The controller synthesises with Yosys to 2420 generic cells, 309 of them flip-flops (`make ctrl_synth`):
 
 ```
 yosys -p "read_slang rtl/slotune_*.sv --top slotune_ctrl; synth -top slotune_ctrl; stat"
 ```
 
 ## Driver
+
+The driver is the controller's bus master. It is written in C, compiled with gcc and linked into the Verilator
+model, where a SystemVerilog module steps it through DPI on every rising edge of ref_clk. You queue operations
+(cold start, relock, register reads and writes), and the driver carries them out one bus access at a time, with
+2 reference cycles for each access. A cold start or relock writes CTRL and then reads STATUS until lock or
+failure. Lock is accepted only after STATUS has shown lock low since the command, and the driver then requires
+the valid bit of the ratio's CODEn. The C interface, the d_cosim vectors and the scenarios are described in the
+README of the driver folder.
+
+The first error ends the queued sequence and is kept until it is cleared:
+
+| Code | Name | Cause |
+|---|---|---|
+| 0 | `SLOTUNE_OK` | no error |
+| 1 | `SLOTUNE_ERR_CALIBRATION` | STATUS showed the fail flag |
+| 2 | `SLOTUNE_ERR_TIMEOUT` | neither lock nor fail within 4096 reference cycles of the command |
+| 3 | `SLOTUNE_ERR_BUS` | bus_error was asserted, or STATUS[8] was set |
+| 4 | `SLOTUNE_ERR_REGISTER` | a read of an unknown register or a write to STATUS was refused |
+| 5 | `SLOTUNE_ERR_RATIO` | a ratio other than N = 12, 14, 16 or 18 was refused |
+| 6 | `SLOTUNE_ERR_CODES` | lock was read, but the ratio's CODEn was not valid |
+| 7 | `SLOTUNE_ERR_QUEUE` | more than 32 operations were queued, or the scenario is unknown |
+
+A refused call makes no bus access.
+
+### Logic bench
+
+The logic bench closes the controller's loops around a behavioural ring in Verilator, with the driver as bus
+master, and runs the Icarus reset test. It runs with `make logic`, which is
+`signoff sim signoff/slotune.toml logic --corner tt`, and prints `failures` and `reset_unknown`.
+
+The ring's period is interpolated between fine 0 and fine 63 of its band, in the shares of the fine table, so
+row changes and single-cell steps are kept. The varactor gain relative to f scales with the band's own
+frequency, because a slower band has more total capacitance. The pump's current for its code charges the
+filter's Thevenin resistance in parallel with Cp, and vp stays within the rails. The PFD resets 16 ps after both
+outputs are high, and its reference input is delayed by the measured PFD offset. The dividers count rising ring
+edges from the release as the transistor dividers do, and the sampler reads fb at the reference edge plus its
+offset and is retimed on the falling edge. The bench reads `tests/cases/ring_tt.svh`, which
+`make ring-tables` generates from `tests/cases/model_tables_tt.json`, and it stops if the two differ.
+
+The model tables are the model bench's measurements at tt. With them the search ends at bands 87, 65, 48 and
+35 for N = 12, 14, 16 and 18, as in the model bench.
+
+| Case | Checks | Result |
+|---|---|---|
+| Cold start at N = 12, 14, 16, 18 | no driver error, lock within 3 µs, no fail, 8 count windows of 32 cycles with pfd_en low, CODEn valid and equal to the loop's codes, lock held 200 cycles, phase error within 10 ps, restart released on reference edges | lock after 1.90, 1.88, 2.10 and 2.10 µs |
+| Pump map at code 4, N = 12 | as a cold start, and pump code 4 | lock after 1.92 µs |
+| Relock 14 to 16 with the ring moved 9 fine codes (0.41%) after storing | CODE2 kept, recall of the stored band, pump held off one cycle, no search, lock within 3 µs, 20-cycle phase error under 10 ps within 1 µs | lock after 0.51 µs, phase settled 0.27 µs after the relock |
+| Target reached only at band 0, fine 12, N = 18 | as a cold start, 9 count windows, lock at band 0 | lock after 2.49 µs |
+| Target reached only at band 255, fine 60, N = 12 | as a cold start, 9 count windows, lock at band 255 | lock after 2.08 µs |
+| Target 10% beyond band 0, N = 18 | fail flag, error 1, within 3 µs, no lock, pump off and dividers held, 9 count windows | fail after 1.37 µs |
+| Target 1% beyond fine 63 of band 255, N = 12 | as above | fail after 2.11 µs, on saturation |
+| Ring slowed by 15% in lock | lock falls within 128 cycles, STATUS shows it | lock lost after 0.090 µs |
+| Misuse refused by the driver | a read of register 7, a write to STATUS and the ratios 15 and 20 refused with their codes and no bus access | all pass |
+| Misuse that reaches the controller | a read of register 7 and a write to STATUS give error 3 and a bus_error pulse, and STATUS[8] is set until STATUS is read | all pass |
+| Driver timeout of 200 cycles | error 2 within 210 cycles | error 2 after 0.80 µs |
+
+A check that fails on the present design stays in the bench as a listed miss, with its reason in
+`benches/logic.py`, and is printed but not counted. No check is listed at present.
+
+The logic fault `tests/faults/logic_search_sign.patch` keeps the trial bit when the ring counts slow instead of
+fast. With it the bench reports 70 failures, since every search runs the wrong way.
