@@ -1,0 +1,77 @@
+* Slotune model loop
+.include "pump_tables.sp"
+.include "{ROOT}/model/ring_model.sp"
+.include "{ROOT}/benches/model_loop_blocks.sp"
+.options method=trap
+
+* Corner and fitted values
+.param vsupply={VDD} rscale={RSCALE} cscale={CSCALE}
+.param f_target={F_TARGET} vp0={VP0} phase0=0
+.param r_top={R_TOP} r_bottom={R_BOTTOM} cp_total={CP_TOTAL}
+.param pfd_ref_delay={PFD_REF_DELAY} pfd_fb_delay={PFD_FB_DELAY}
+.param sampler_clk_delay={SAMPLER_CLK_DELAY} sampler_d_delay={SAMPLER_D_DELAY}
+
+* Scenario and ring movement
+* shift_base scales the whole ring table, and shift_step is added while the driver's marker is high.
+.param scenario={SCENARIO} ratio_code={RATIO_CODE} shift_base={SHIFT_BASE} shift_step={SHIFT_STEP}
+.param tref=4n first_edge=1n reset_end={first_edge+tref+1n}
+.func bit(code, index) {floor(code/2**index) - 2*floor(code/2**(index+1))}
+
+* Supplies
+vdd vdd 0 {vsupply}
+vss vss 0 0
+
+* Reference, 250 MHz with 20 ps edges
+vref ref_in 0 pulse(0 {vsupply} {first_edge-10p} 20p 20p {tref/2-20p} {tref})
+xref ref_in ref_clk vdd vss ref_buf_model
+
+* Reset and scenario pins
+vreset rst_a 0 pwl(0 0 {reset_end} 0 {reset_end+20p} {vsupply})
+vscenario1 scenario1_a 0 {vsupply*bit(scenario, 1)}
+vscenario0 scenario0_a 0 {vsupply*bit(scenario, 0)}
+vratio1 ratio1_a 0 {vsupply*bit(ratio_code, 1)}
+vratio0 ratio0_a 0 {vsupply*bit(ratio_code, 0)}
+apins [rst_a scenario1_a scenario0_a ratio1_a ratio0_a] [rst_n scenario1 scenario0 ratio1 ratio0] model_in
+
+* Controller with its driver
+* The outputs follow the clock by 50 ps, the kit DFFHQNx1's clock-to-output delay at tt with a light load.
+* With 1 ps, pfd_en rose before the reference edge that releases restart reached the PFD, which then
+* pumped up for a whole cycle. The driver's preset inputs are not used by these scenarios and read 0.
+.model controller d_cosim simulation="{COSIM}" delay=50p
+azero zero model_zero
+actrl [ref_clk rst_n fb early scenario1 scenario0 ratio1 ratio0
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero]
++ [band7 band6 band5 band4 band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0
++ pump3 pump2 pump1 pump0 m1 m0 pfd_en restart lock fail busy marker done error2 error1 error0] controller
+
+* Ring
+aband [band0 band1 band2 band3 band4 band5 band6 band7]
++ [band0_a band1_a band2_a band3_a band4_a band5_a band6_a band7_a] model_out
+xdecoder fine0 fine1 fine2 fine3 fine4 fine5 ref_clk c0 c1 c2 c3 w0 w1 w2 w3 r0 r1 r2 r3 s0 s1 s2 vdd vss
++ fine_decoder_model
+amarker [marker] [marker_a] model_out
+bshift shift vss v={shift_base + shift_step*v(marker_a)/vsupply}
+xring vp band0_a band1_a band2_a band3_a band4_a band5_a band6_a band7_a c0 c1 c2 c3 w0 w1 w2 w3
++ r0 r1 r2 r3 s0 s1 s2 n1 n2 n3 shift vdd vss ring_model f0={f_target} phase0={phase0} vp0={vp0}
+
+* Dividers
+xdiv2 n3 restart clk_half vdd vss div2_model
+xdivm clk_half m0 m1 restart fb vdd vss divm_model
+
+* Detector, pump and filter
+xpfd ref_clk fb pfd_en up dn pfd_model ref_delay={pfd_ref_delay} fb_delay={pfd_fb_delay}
+xsampler ref_clk fb early sampler_model clk_delay={sampler_clk_delay} d_delay={sampler_d_delay}
+xpump up dn pump0 pump1 pump2 pump3 vp vdd vss pump_model
+xfilter vp vdd vss filter_model r_top={r_top} r_bottom={r_bottom} cp={cp_total}
+
+.control
+tran {TSTEP} {STOP} 0 {MAXSTEP}
+rusage time
+eprvcd ref_clk fb early up dn band7 band6 band5 band4 band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0
++ pump3 pump2 pump1 pump0 m1 m0 pfd_en restart lock fail busy marker done error2 error1 error0 > events.vcd
+linearize v(vp)
+set wr_singlescale
+set wr_vecnames
+wrdata vp.txt v(vp)
+.endc
+.end

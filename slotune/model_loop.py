@@ -1,0 +1,564 @@
+"""Model loop runner"""
+
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from slotune import ngspice, waves
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "model_loop.sp"
+MODELS = [ROOT / "model" / f"{name}.va" for name in ("ring_decode", "ring_table", "pump_table")]
+COSIM = ROOT / "build" / "cosim" / "slotune_cosim.so"
+
+REFERENCE_HZ = 250e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+RATIOS = (12, 14, 16, 18)
+SETTLE_LIMIT = 10e-12
+SETTLE_CYCLES = 20
+
+# Driver scenarios and error codes, as the d_cosim model reads and writes them
+SCENARIO_COLD = 1
+SCENARIO_RELOCK = 2
+ERROR_CALIBRATION = 1
+
+# Run lengths in model time
+COLD_STOP = 3.2e-6
+RELOCK_GAP = 0.5e-6
+RELOCK_TAIL = 2e-6
+FAIL_STOP = 2e-6
+
+# Fine codes by which the ring moves between storing and recalling the codes
+RELOCK_MOVE_CODES = 10
+
+# Fastest the ring runs in the unreachable case, as a share of the N = 18 target
+FAIL_MARGIN = 0.9
+
+EVENT_NODES = ["ref_clk", "fb", "early"] + [f"band{i}" for i in range(8)] + [f"fine{i}" for i in range(6)] + \
+    [f"pump{i}" for i in range(4)] + ["m0", "m1", "pfd_en", "restart", "lock", "fail", "busy", "marker", "done"] + \
+    [f"error{i}" for i in range(3)]
+
+
+class ModelError(RuntimeError):
+    """Tables or a model run that the loop cannot use."""
+
+
+# Tables
+
+def check_tables(tables):
+    """Check the model tables against their schema and return the bands in order."""
+    required = ("band_hz", "fine_band", "fine_hz", "kv_hz_per_v", "vp0_v", "icp_a", "r_ohm", "cp_f",
+                "pfd_offset_s", "sampler_offset_s")
+    missing = [key for key in required if key not in tables]
+    if missing:
+        raise ModelError(f"model tables lack {', '.join(missing)}")
+
+    def number(key, value):
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise ModelError(f"model tables: {key} is not a number: {value!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"model tables: {key} is not finite")
+        return value
+
+    # Check the band table
+    if not isinstance(tables["band_hz"], dict):
+        raise ModelError("model tables: band_hz is not a table of bands")
+    bands = {}
+    for key, pair in tables["band_hz"].items():
+        try:
+            band = int(key)
+        except ValueError:
+            raise ModelError(f"model tables: band {key!r} is not a number") from None
+        if not 0 <= band <= 255 or not isinstance(pair, (list, tuple)) or len(pair) != 2:
+            raise ModelError(f"model tables: band {key!r} needs a band 0 to 255 and two frequencies")
+        fast, slow = number(f"band {key}", pair[0]), number(f"band {key}", pair[1])
+        if not 0 < slow < fast:
+            raise ModelError(f"model tables: band {band} must run slower at fine 63 than at fine 0 ({fast}, {slow})")
+        bands[band] = (fast, slow)
+    if 0 not in bands or 255 not in bands:
+        raise ModelError("model tables: the band table must hold bands 0 and 255")
+
+    # Check the fine table and the pump
+    for key in ("fine_hz", "icp_a"):
+        if not isinstance(tables[key], (list, tuple)):
+            raise ModelError(f"model tables: {key} is not a list")
+    fine = [number("fine_hz", value) for value in tables["fine_hz"]]
+    if len(fine) != 64 or min(fine) <= 0:
+        raise ModelError(f"model tables: fine_hz needs 64 positive frequencies, has {len(fine)}")
+    if fine[63] >= fine[0]:
+        raise ModelError("model tables: fine_hz must run slower at code 63 than at code 0")
+
+    # Check the filter and offsets
+    icp = [number("icp_a", value) for value in tables["icp_a"]]
+    if len(icp) != 16 or min(icp) < 0:
+        raise ModelError(f"model tables: icp_a needs 16 currents of 0 or more, has {len(icp)}")
+    for key in ("r_ohm", "cp_f"):
+        if number(key, tables[key]) <= 0:
+            raise ModelError(f"model tables: {key} must be positive")
+    for key in ("pfd_offset_s", "sampler_offset_s"):
+        if abs(number(key, tables[key])) > 100e-12:
+            raise ModelError(f"model tables: {key} is over 100 ps")
+    number("kv_hz_per_v", tables["kv_hz_per_v"])
+    number("vp0_v", tables["vp0_v"])
+    number("fine_band", tables["fine_band"])
+    return [(band, *bands[band]) for band in sorted(bands)]
+
+
+def fine_shape(fine_hz):
+    """Share of the fine period span at each code, 0 at code 0 and 1 at code 63."""
+    period = 1 / np.asarray(fine_hz, float)
+    return (period - period[0]) / (period[-1] - period[0])
+
+
+def fine_lsb(fine_hz):
+    """Mean relative frequency step of one fine code."""
+    return (fine_hz[0] / fine_hz[63]) ** (1 / 63) - 1
+
+
+def period_table(tables):
+    """Period in ns at every band code and fine count, as rows of band codes 0 to 255."""
+    bands = check_tables(tables)
+    numbers = np.array([row[0] for row in bands], float)
+    fast = np.interp(np.arange(256), numbers, [1e9 / row[1] for row in bands])
+    slow = np.interp(np.arange(256), numbers, [1e9 / row[2] for row in bands])
+    return fast[:, None] + fine_shape(tables["fine_hz"])[None, :] * (slow - fast)[:, None]
+
+
+def table_files(tables, corner_name):
+    """The run's table files: the ring's period and varactor gain for the table2d models, and the pump
+    currents as parameters."""
+    periods = period_table(tables)
+    source = tables.get("source", "measured")
+    ring = [f"* Ring period in ns at {corner_name} ({source}), fine count across, band code down",
+            "64", "256", " ".join(str(code) for code in range(64)), " ".join(str(band) for band in range(256))]
+    ring += [" ".join(f"{value:.9g}" for value in row) for row in periods]
+    gains = kv_relative(tables)
+    gain = [f"* Varactor gain per volt at {corner_name} ({source}), fine count across, band code down",
+            "64", "256", " ".join(str(code) for code in range(64)), " ".join(str(band) for band in range(256))]
+    gain += [" ".join([f"{value:.6g}"] * 64) for value in gains]
+    pump = [f"* Pump current in A by code at {corner_name} ({source})"]
+    pump += [f".param icp{code}={float(current):.6g}" for code, current in enumerate(tables["icp_a"])]
+    return {"ring_period.tbl": "\n".join(ring) + "\n", "ring_gain.tbl": "\n".join(gain) + "\n",
+            "pump_tables.sp": "\n".join(pump) + "\n"}
+
+
+def ring_hz(tables, band, code):
+    """The model ring's frequency at a band and fine code, with vp at its operating point."""
+    return 1e9 / period_table(tables)[band, code]
+
+
+def unreachable_shift(tables, vdd):
+    """Relative step of the ring table that leaves 4.5 GHz out of reach of band 0 at fine 0, even with vp at
+    the supply."""
+    fastest = ring_hz(tables, 0, 0) * (1 + max(0.0, float(kv_relative(tables)[0])) * (vdd - float(tables["vp0_v"])))
+    return FAIL_MARGIN * RATIOS[-1] * REFERENCE_HZ / fastest - 1
+
+
+def kv_relative(tables):
+    """Varactor gain as a share of the ring frequency per volt at every band code. Gains measured at several
+    bands (kv_by_band_hz_per_v) are taken at fine 32 and interpolated between them; otherwise the one gain
+    of the fine band is taken at the fine table's middle."""
+    by_band = tables.get("kv_by_band_hz_per_v")
+    if not by_band:
+        return np.full(256, float(tables["kv_hz_per_v"]) / float(np.mean(tables["fine_hz"])))
+    periods = period_table(tables)
+    try:
+        points = sorted((int(band), float(kv) * periods[int(band), 32] * 1e-9) for band, kv in by_band.items())
+    except (TypeError, ValueError, IndexError):
+        raise ModelError(f"model tables: kv_by_band_hz_per_v is garbled: {by_band!r}") from None
+    if not all(math.isfinite(gain) for _, gain in points):
+        raise ModelError("model tables: kv_by_band_hz_per_v holds a value that is not finite")
+    return np.interp(np.arange(256), [band for band, _ in points], [gain for _, gain in points])
+
+
+def fill(template, values):
+    """Replace every {NAME} placeholder of a deck; ngspice's own {expressions} are lower case and stay."""
+    names = set(re.findall(r"\{([A-Z][A-Z0-9_]*)\}", template))
+    missing, unused = names - set(values), set(values) - names
+    if missing or unused:
+        raise ModelError(f"placeholders without a value: {sorted(missing)}, values without one: {sorted(unused)}")
+    return re.sub(r"\{([A-Z][A-Z0-9_]*)\}", lambda match: str(values[match[1]]), template)
+
+
+def ps(seconds):
+    """A time in picoseconds, for a deck."""
+    return f"{seconds * 1e12:.3f}p"
+
+
+def deck_values(corner, tables, folder, scenario, ratio, stop, shift_base=0.0, shift_step=0.0):
+    """The placeholders of the model loop deck for one run."""
+    vp0 = float(tables["vp0_v"])
+    if not 0 < vp0 < corner.vdd:
+        raise ModelError(f"vp0 of {vp0} V lies outside the supply")
+    resistance, capacitance = float(tables["r_ohm"]), float(tables["cp_f"])
+    pfd, sampler = float(tables["pfd_offset_s"]), float(tables["sampler_offset_s"])
+    frequency = ratio * REFERENCE_HZ
+    return {
+        "ROOT": ROOT,
+        "COSIM": Path(folder) / COSIM.name,
+        "VDD": f"{corner.vdd:g}",
+        "RSCALE": f"{corner.rscale:g}",
+        "CSCALE": f"{corner.cscale:g}",
+        "F_TARGET": f"{frequency:g}",
+        "VP0": f"{vp0:.6g}",
+        # The tables hold values measured at this corner, so they enter divided by the corner's spread.
+        "R_TOP": f"{resistance * corner.vdd / vp0 / corner.rscale:.6g}",
+        "R_BOTTOM": f"{resistance * corner.vdd / (corner.vdd - vp0) / corner.rscale:.6g}",
+        "CP_TOTAL": f"{capacitance / corner.cscale:.6g}",
+        "PFD_REF_DELAY": ps(1e-12 + max(pfd, 0.0)),
+        "PFD_FB_DELAY": ps(1e-12 + max(-pfd, 0.0)),
+        "SAMPLER_CLK_DELAY": ps(1e-12 + max(sampler, 0.0)),
+        "SAMPLER_D_DELAY": ps(1e-12 + max(-sampler, 0.0)),
+        "SCENARIO": scenario,
+        "RATIO_CODE": (ratio - 12) // 2,
+        "SHIFT_BASE": f"{shift_base:.6g}",
+        "SHIFT_STEP": f"{shift_step:.6g}",
+        "TSTEP": "1n",
+        "STOP": f"{stop * 1e6:g}u",
+        # The ring model bounds each step to a fiftieth of its own cycle, and finer at its edges, so the
+        # deck's own bound only covers the start.
+        "MAXSTEP": "20p",
+    }
+
+
+# Events
+
+def read_vcd(path):
+    """Scalar signals of an ngspice eprvcd file: name to (times in s, values), with x and z as NaN."""
+    path = Path(path)
+    if not path.is_file():
+        raise waves.MeasureError(f"{path}: no event file")
+    text = path.read_text()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us|s)\s+\$end", text)
+    if not scale:
+        raise waves.MeasureError(f"{path}: no timescale")
+    unit = int(scale[1]) * {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "s": 1.0}[scale[2]]
+    codes = dict(re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", text))
+    if not codes or "$enddefinitions" not in text:
+        raise waves.MeasureError(f"{path}: no signal definitions")
+    events = {code: ([], []) for code in codes}
+    now = 0.0
+    for number, line in enumerate(text.split("$enddefinitions", 1)[1].split("\n"), 1):
+        line = line.strip()
+        if not line or line.startswith("$"):
+            continue
+        if line[0] == "#":
+            try:
+                now = int(line[1:]) * unit
+            except ValueError:
+                raise waves.MeasureError(f"{path}: unreadable time {line!r}") from None
+            continue
+        value, code = line[0], line[1:]
+        if value not in "01xXzZ" or code not in events:
+            raise waves.MeasureError(f"{path}: unreadable event {line!r}")
+        events[code][0].append(now)
+        events[code][1].append(float(value) if value in "01" else math.nan)
+    return {name: (np.array(events[code][0]), np.array(events[code][1])) for code, name in codes.items()}
+
+
+def rising_edges(signal):
+    """Times at which a signal goes from 0 to 1."""
+    times, values = signal
+    if len(times) == 0:
+        return np.array([])
+    before = np.concatenate(([math.nan], values[:-1]))
+    return times[(values == 1) & (before == 0)]
+
+
+def level_at(signal, time):
+    """A signal's value at a time, NaN before its first event."""
+    times, values = signal
+    index = np.searchsorted(times, time, side="right") - 1
+    return np.where(index >= 0, values[np.maximum(index, 0)], math.nan)
+
+
+def bus_at(events, prefix, width, times):
+    """A bus's value at each time, NaN where a bit is unknown."""
+    total = np.zeros(len(times))
+    for bit in range(width):
+        name = f"{prefix}{bit}"
+        if name not in events:
+            raise waves.MeasureError(f"no signal {name} in the event record")
+        total += level_at(events[name], times) * (1 << bit)
+    return total
+
+
+def flag_time(signal, start):
+    """Time from start to the first rise of a flag at or after it, or None if it never rises."""
+    rises = rising_edges(signal)
+    later = rises[rises >= start]
+    return float(later[0] - start) if len(later) else None
+
+
+def settling_time(edges, errors, start, limit=SETTLE_LIMIT, cycles=SETTLE_CYCLES):
+    """Time from start to the reference edge that ends the first window of cycles whose mean phase error,
+    and that of every later window, lies within limit; None if the last window is still outside it. A
+    window with a missing feedback edge counts as outside."""
+    edges, errors = np.asarray(edges, float), np.asarray(errors, float)
+    if len(edges) != len(errors):
+        raise waves.MeasureError("settling needs one phase error for each reference edge")
+    after = edges >= start
+    edges, errors = edges[after], errors[after]
+    if len(errors) < 2 * cycles:
+        raise waves.MeasureError(f"{len(errors)} reference edges after the start, fewer than {2 * cycles}")
+    means = np.convolve(errors, np.ones(cycles) / cycles, mode="valid")
+    inside = np.abs(np.nan_to_num(means, nan=math.inf)) < limit
+    if not inside[-1]:
+        return None
+    outside = np.nonzero(~inside)[0]
+    first = outside[-1] + 1 if len(outside) else 0
+    if len(inside) - first < cycles:
+        raise waves.MeasureError(f"only {len(inside) - first} windows after settling, fewer than {cycles} to show "
+                                 "that the error stays settled")
+    return float(edges[first + cycles - 1] - start)
+
+
+def worst(figures):
+    """The largest figure and its key, with None (never reached) worst of all."""
+    if not figures:
+        raise waves.MeasureError("no figures to pick the worst from")
+    key = max(figures, key=lambda name: math.inf if figures[name] is None else figures[name])
+    return key, figures[key]
+
+
+# Runs
+
+def build(folder):
+    """Compile the Verilog-A models into the run folder and copy the controller model beside them, so that
+    a rebuild during the runs can't change it. Returns the .spiceinit lines that load them."""
+    for tool in ("ngspice", "openvaf"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} not found")
+    if not COSIM.is_file():
+        raise ModelError(f"{COSIM} is not built; run 'make cosim'")
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for source in MODELS:
+        target = folder / f"{source.stem}.osdi"
+        done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise ModelError(f"openvaf failed on {source}: {done.stderr.strip()[-400:]}")
+        lines.append(f"osdi {target}")
+    shutil.copyfile(COSIM, folder / COSIM.name)
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, values, tables, corner_name, folder, spiceinit):
+    """Run one scenario in its own folder and return its event record, vp record and CPU time."""
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    (run_folder / ".spiceinit").write_text(spiceinit)
+    for file_name, text in table_files(tables, corner_name).items():
+        (run_folder / file_name).write_text(text)
+    for stale in ("events.vcd", "vp.txt"):
+        (run_folder / stale).unlink(missing_ok=True)
+    before = ngspice.cpu_seconds()
+    ngspice.run(fill(DECK.read_text(), values), run_folder, name)
+    cpu = ngspice.cpu_seconds() - before
+    events = read_vcd(run_folder / "events.vcd")
+    stop = float(values["STOP"][:-1]) * 1e-6
+    vp = waves.read_table(run_folder / "vp.txt", ["v(vp)"], stop=stop)
+    return events, vp, cpu
+
+
+def history(events, vp=None):
+    """Phase error, codes and flags at each reference edge, with vp in mV where its record is given."""
+    missing = [node for node in EVENT_NODES if node not in events]
+    if missing:
+        raise waves.MeasureError(f"no events for {', '.join(missing)}")
+    reference = rising_edges(events["ref_clk"])
+    feedback = rising_edges(events["fb"])
+    if len(reference) < 2 * SETTLE_CYCLES:
+        raise waves.MeasureError(f"{len(reference)} reference edges, too few for a loop run")
+    errors = waves.phase_errors(reference, feedback, REFERENCE_PERIOD) if len(feedback) else \
+        np.full(len(reference), math.nan)
+
+    # Read the codes half a cycle after each edge, when the controller's outputs have settled
+    middle = reference + REFERENCE_PERIOD / 2
+    columns = {
+        "band": bus_at(events, "band", 8, middle),
+        "fine": bus_at(events, "fine", 6, middle),
+        "pump": bus_at(events, "pump", 4, middle),
+        "m": bus_at(events, "m", 2, middle),
+    }
+    for flag in ("pfd_en", "restart", "lock", "fail", "busy", "marker", "done"):
+        columns[flag] = level_at(events[flag], middle)
+    columns["error"] = bus_at(events, "error", 3, middle)
+    if vp is not None:
+        columns["vp_mv"] = np.interp(reference, vp["time"], vp["v(vp)"]) * 1e3
+    return reference, errors, columns
+
+
+def write_history(path, reference, errors, columns):
+    """One row a reference edge: time, phase error and codes, NaN where unknown."""
+    names = list(columns)
+    lines = ["time_us phase_error_ps " + " ".join(names)]
+    for index, edge in enumerate(reference):
+        error = "nan" if math.isnan(errors[index]) else f"{errors[index] * 1e12:.2f}"
+        codes = " ".join("nan" if math.isnan(columns[name][index]) else f"{columns[name][index]:.1f}"
+                         if name == "vp_mv" else f"{columns[name][index]:.0f}" for name in names)
+        lines.append(f"{edge * 1e6:.6f} {error} {codes}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def plot_history(path, title, reference, errors, columns):
+    """Phase error, vp, band and fine code against time, with the lock and fail flags' rises marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    panels = [("phase error (ps)", errors * 1e12), ("vp (mV)", columns.get("vp_mv")), ("band", columns["band"]),
+              ("fine code", columns["fine"])]
+    panels = [(label, values) for label, values in panels if values is not None]
+    figure, axes = plt.subplots(len(panels), 1, sharex=True, figsize=(8, 2.2 * len(panels)))
+    time = reference * 1e6
+    for axis, (label, values) in zip(axes, panels):
+        if label.startswith("phase"):
+            axis.plot(time, values, ".", markersize=2)
+            axis.set_ylim(-200, 200)
+        else:
+            axis.step(time, values, where="post")
+        axis.set_ylabel(label)
+        for flag, colour in (("lock", "tab:green"), ("fail", "tab:red")):
+            for rise in time[np.nonzero(np.diff(np.nan_to_num(columns[flag]), prepend=0) > 0)[0]]:
+                axis.axvline(rise, color=colour, linewidth=0.8, label=f"{flag} rises")
+        axis.grid(True, alpha=0.3)
+    handles, labels = axes[0].get_legend_handles_labels()
+    if handles:
+        unique = dict(zip(labels, handles))
+        axes[0].legend(unique.values(), unique.keys(), loc="upper right", fontsize=8)
+    axes[0].set_title(title)
+    axes[-1].set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+
+
+def report(name, message):
+    """Progress to the bench log."""
+    print(f"model loop {name}: {message}", file=sys.stderr, flush=True)
+
+
+def run(corner, tables, folder):
+    """Cold starts at every ratio, the relock from stored codes and the unreachable target, at one corner.
+    Returns the figures, and writes each run's history to the run folder."""
+    folder = Path(folder).resolve()
+    check_tables(tables)
+    spiceinit = build(folder)
+    figures, cpu = {}, {}
+
+    # Cold start at each ratio
+    cold = {}
+    for ratio in RATIOS:
+        name = f"cold_n{ratio}"
+        report(name, f"cold start at N = {ratio}, {COLD_STOP * 1e6:g} us")
+        events, vp, cpu[name] = simulate(name, deck_values(corner, tables, folder, SCENARIO_COLD, ratio, COLD_STOP),
+                                         tables, corner.name, folder, spiceinit)
+        reference, errors, columns = history(events, vp)
+        write_history(folder / name / f"{name}_history.txt", reference, errors, columns)
+        if ratio == 16:
+            plot_history(folder / f"cold_start_n16_{corner.name}.png", f"Cold start at N = 16, {corner.name}, model",
+                         reference, errors, columns)
+        starts = rising_edges(events["busy"])
+        cold[ratio] = flag_time(events["lock"], starts[0]) if len(starts) else None
+        if len(starts) == 0:
+            report(name, "busy never rose, so the cold start never began")
+        failed = len(rising_edges(events["fail"])) > 0
+        text = "no lock" if cold[ratio] is None else f"lock after {cold[ratio] * 1e6:.3f} us"
+        report(name, f"{text}{', fail flag raised' if failed else ''}, band {columns['band'][-1]:.0f}, "
+               f"fine {columns['fine'][-1]:.0f}, cpu {cpu[name]:.0f} s")
+        figures[f"cold_lock_n{ratio}_us"] = math.inf if cold[ratio] is None else cold[ratio] * 1e6
+    worst_ratio, worst_time = worst(cold)
+    figures["cold_lock_us"] = math.inf if worst_time is None else worst_time * 1e6
+    figures["cold_worst_n"] = worst_ratio
+
+    # Relock from stored codes with the ring moved
+    name = "relock"
+    shift = -RELOCK_MOVE_CODES * fine_lsb(tables["fine_hz"])
+    report(name, f"N = 16, 14, then relock to 16 with the ring {shift * 100:+.3f}% ({RELOCK_MOVE_CODES} fine codes)")
+    # Run until both cold starts of the scenario and the relock tail fit, from the lock times measured above
+    stop = sum(COLD_STOP if cold[ratio] is None else cold[ratio] for ratio in (16, 14)) + RELOCK_GAP + RELOCK_TAIL
+    events, vp, cpu[name] = simulate(name, deck_values(corner, tables, folder, SCENARIO_RELOCK, 16, stop,
+                                                       shift_step=shift), tables, corner.name, folder, spiceinit)
+    reference, errors, columns = history(events, vp)
+    write_history(folder / name / f"{name}_history.txt", reference, errors, columns)
+    marks = rising_edges(events["marker"])
+    if len(marks) == 0:
+        figures["relock_us"], figures["relock_move_codes"] = math.inf, math.nan
+        report(name, f"the driver never wrote the relock, so its cold starts did not both lock, cpu {cpu[name]:.0f} s")
+    else:
+        settle = settling_time(reference, errors, marks[0])
+        figures["relock_us"] = math.inf if settle is None else settle * 1e6
+        stored = columns["fine"][(reference < marks[0]) & (columns["m"] == 2) & (columns["lock"] == 1)]
+        relocked = columns["fine"][-1]
+        figures["relock_move_codes"] = float(relocked - stored[-1]) if len(stored) else math.nan
+        report(name, ("no settling" if settle is None else f"settled {settle * 1e6:.3f} us after the relock") +
+               f", fine code {relocked:.0f} at the end, cpu {cpu[name]:.0f} s")
+
+    # Target that no band reaches
+    name = "unreachable"
+    base = unreachable_shift(tables, corner.vdd)
+    report(name, f"cold start at N = 18 with the ring table scaled by {1 + base:.3f}")
+    events, vp, cpu[name] = simulate(name, deck_values(corner, tables, folder, SCENARIO_COLD, 18, FAIL_STOP,
+                                                       shift_base=base), tables, corner.name, folder, spiceinit)
+    reference, errors, columns = history(events, vp)
+    write_history(folder / name / f"{name}_history.txt", reference, errors, columns)
+    failed = len(rising_edges(events["fail"])) > 0
+    ended = rising_edges(events["done"])
+    code = bus_at(events, "error", 3, np.array([ended[0] + 1e-12])) if len(ended) else np.array([math.nan])
+    figures["fail_flag"] = int(failed and code[0] == ERROR_CALIBRATION)
+    report(name, f"fail flag {'raised' if failed else 'never raised'}, driver error code "
+           f"{'none' if math.isnan(code[0]) else int(code[0])}, cpu {cpu[name]:.0f} s")
+
+    figures["loop_cpu_s"] = sum(cpu.values())
+    for name, seconds in cpu.items():
+        figures[f"{name}_cpu_s"] = seconds
+    return figures
+
+
+def load_tables(path):
+    """Model tables from a JSON file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no model tables")
+    try:
+        tables = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON ({error})") from None
+    if not isinstance(tables, dict):
+        raise ModelError(f"{path}: the model tables are not a JSON object")
+    return tables
+
+
+def main():
+    import argparse
+    from types import SimpleNamespace
+
+    parser = argparse.ArgumentParser(description="Run the model loop on a model_tables.json, outside signoff.")
+    parser.add_argument("tables", type=Path, help="model_tables.json of one corner")
+    parser.add_argument("folder", type=Path, help="run folder")
+    parser.add_argument("--rscale", type=float, default=1.0, help="the corner's resistor scale")
+    parser.add_argument("--cscale", type=float, default=1.0, help="the corner's capacitor scale")
+    arguments = parser.parse_args()
+    tables = load_tables(arguments.tables)
+    for key in ("corner", "vdd"):
+        if key not in tables:
+            raise ModelError(f"{arguments.tables}: no {key}, so the corner is unknown")
+    corner = SimpleNamespace(name=str(tables["corner"]), vdd=float(tables["vdd"]),
+                             rscale=arguments.rscale, cscale=arguments.cscale)
+    print(f"model loop at {corner.name} from {arguments.tables} ({tables.get('source', 'measured')})", flush=True)
+    figures = run(corner, tables, arguments.folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,474 @@
+"""Model loop measurements and blocks"""
+
+import math
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from slotune import fine, model_loop, waves
+
+PERIOD = model_loop.REFERENCE_PERIOD
+
+
+def vcd(signals, timescale="1 fs"):
+    """An eprvcd-style record from {name: [(time in s, value), ...]}, with the first values in $dumpvars."""
+    codes = {name: chr(33 + index) for index, name in enumerate(signals)}
+    unit = {"1 fs": 1e-15, "1 ps": 1e-12}[timescale]
+    lines = ["$date today $end", "$version ngspice 45 $end", f"$timescale {timescale} $end"]
+    lines += [f"$var wire 1 {codes[name]} {name} $end" for name in signals]
+    lines += ["$enddefinitions $end", "$dumpvars"]
+    lines += [f"{events[0][1]}{codes[name]}" for name, events in signals.items()]
+    lines.append("$end")
+    later = sorted((round(time / unit), value, codes[name]) for name, events in signals.items()
+                   for time, value in events[1:])
+    for tick, value, code in later:
+        lines += [f"#{tick}", f"{value}{code}"]
+    return "\n".join(lines) + "\n"
+
+
+def clock(edges, high=PERIOD / 2):
+    """Events of a clock with rising edges at the given times."""
+    events = [(0.0, 0)]
+    for edge in edges:
+        events += [(edge, 1), (edge + high, 0)]
+    return events
+
+
+def write(tmp_path, text):
+    path = tmp_path / "events.vcd"
+    path.write_text(text)
+    return path
+
+
+def tables(bands=(0, 100, 255)):
+    """Small model tables: period linear in band, a fine table with a large step at every cell."""
+    steps = [1.5 if code % 4 == 0 else 1.0 for code in range(1, 64)]
+    share = np.concatenate(([0.0], np.cumsum(steps))) / sum(steps)
+    return {
+        "band_hz": {str(band): [1 / (150e-12 + 2e-12 * band), 1 / ((150e-12 + 2e-12 * band) * 1.03)]
+                    for band in bands},
+        "fine_band": 49,
+        "fine_hz": list(1 / (248e-12 * (1 + 0.03 * share))),
+        "kv_hz_per_v": 8e8, "vp0_v": 0.35, "icp_a": [30e-6 * code for code in range(16)],
+        "r_ohm": 6e3, "cp_f": 2e-13, "pfd_offset_s": 5e-12, "sampler_offset_s": 5.4e-12,
+    }
+
+
+# Event records
+
+def test_vcd_reads_times_and_values(tmp_path):
+    path = write(tmp_path, vcd({"lock": [(0.0, 0), (1.25e-6, 1)], "fb": [(0.0, 1), (3e-9, 0), (7e-9, 1)]}))
+    events = model_loop.read_vcd(path)
+    assert events["lock"][0] == pytest.approx([0.0, 1.25e-6])
+    assert list(events["fb"][1]) == [1, 0, 1]
+
+
+def test_vcd_reads_picosecond_timescale(tmp_path):
+    path = write(tmp_path, vcd({"lock": [(0.0, 0), (2e-9, 1)]}, timescale="1 ps"))
+    assert model_loop.read_vcd(path)["lock"][0][1] == pytest.approx(2e-9)
+
+
+def test_vcd_unknown_value_is_nan(tmp_path):
+    text = vcd({"lock": [(0.0, 0), (1e-9, 1)]}).replace("0!", "x!", 1)
+    values = model_loop.read_vcd(write(tmp_path, text))["lock"][1]
+    assert math.isnan(values[0]) and values[1] == 1
+
+
+def test_vcd_missing_file_fails(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        model_loop.read_vcd(tmp_path / "none.vcd")
+
+
+def test_vcd_garbled_event_fails(tmp_path):
+    text = vcd({"lock": [(0.0, 0), (1e-9, 1)]}).replace("#1000000", "#1e6")
+    with pytest.raises(waves.MeasureError):
+        model_loop.read_vcd(write(tmp_path, text))
+
+
+def test_vcd_without_definitions_fails(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        model_loop.read_vcd(write(tmp_path, "$timescale 1 fs $end\n#5\n1!\n"))
+
+
+# Flags and codes
+
+def test_lock_time_from_flag_record(tmp_path):
+    events = model_loop.read_vcd(write(tmp_path, vcd({
+        "busy": [(0.0, 0), (0.5e-6, 1), (2.9e-6, 0)], "lock": [(0.0, 0), (2.9e-6, 1)]})))
+    start = model_loop.rising_edges(events["busy"])[0]
+    assert model_loop.flag_time(events["lock"], start) == pytest.approx(2.4e-6)
+
+
+def test_lock_before_start_is_not_counted(tmp_path):
+    events = model_loop.read_vcd(write(tmp_path, vcd({"lock": [(0.0, 0), (0.1e-6, 1), (0.2e-6, 0), (1.1e-6, 1)]})))
+    assert model_loop.flag_time(events["lock"], 0.5e-6) == pytest.approx(0.6e-6)
+
+
+def test_flag_that_never_rises_gives_none(tmp_path):
+    events = model_loop.read_vcd(write(tmp_path, vcd({"lock": [(0.0, 0), (1e-6, 0)]})))
+    assert model_loop.flag_time(events["lock"], 0.0) is None
+
+
+def test_bus_reads_bits_in_order(tmp_path):
+    events = model_loop.read_vcd(write(tmp_path, vcd({
+        "fine0": [(0.0, 1), (2e-9, 0)], "fine1": [(0.0, 0)], "fine2": [(0.0, 0)], "fine3": [(0.0, 0)],
+        "fine4": [(0.0, 0)], "fine5": [(0.0, 1)]})))
+    assert list(model_loop.bus_at(events, "fine", 6, np.array([1e-9, 3e-9]))) == [33, 32]
+
+
+def test_bus_with_missing_bit_fails(tmp_path):
+    events = model_loop.read_vcd(write(tmp_path, vcd({"fine0": [(0.0, 1)]})))
+    with pytest.raises(waves.MeasureError):
+        model_loop.bus_at(events, "fine", 6, np.array([1e-9]))
+
+
+def test_worst_picks_the_longest_in_both_orders():
+    assert model_loop.worst({12: 1.0e-6, 18: 2.5e-6}) == (18, 2.5e-6)
+    assert model_loop.worst({12: 2.5e-6, 18: 1.0e-6}) == (12, 2.5e-6)
+
+
+def test_worst_takes_a_ratio_that_never_locked():
+    assert model_loop.worst({12: 2.5e-6, 14: None, 16: 1.0e-6}) == (14, None)
+
+
+def loop_events(reference, offset, drop=()):
+    """An event record of a locked loop with the controller's outputs constant."""
+    signals = {"ref_clk": clock(reference), "fb": clock(reference + offset, high=2e-9)}
+    levels = {f"band{bit}": 49 >> bit & 1 for bit in range(8)}
+    levels.update({f"fine{bit}": 40 >> bit & 1 for bit in range(6)})
+    levels.update({f"pump{bit}": 5 >> bit & 1 for bit in range(4)})
+    levels.update({"early": 0, "m0": 0, "m1": 1, "pfd_en": 1, "restart": 0, "lock": 1, "fail": 0, "busy": 0, "marker": 0,
+                   "done": 1, "error0": 0, "error1": 0, "error2": 0})
+    signals.update({name: [(0.0, level)] for name, level in levels.items() if name not in drop})
+    return signals
+
+
+def test_history_reads_codes_and_errors(tmp_path):
+    reference = 1e-9 + PERIOD * np.arange(60)
+    events = model_loop.read_vcd(write(tmp_path, vcd(loop_events(reference, -6e-12))))
+    edges, errors, columns = model_loop.history(events)
+    assert len(edges) == 60 and errors == pytest.approx(-6e-12, abs=1e-15)
+    assert set(columns["band"]) == {49} and set(columns["fine"]) == {40} and set(columns["m"]) == {2}
+    model_loop.write_history(tmp_path / "history.txt", edges, errors, columns)
+    rows = (tmp_path / "history.txt").read_text().split("\n")
+    assert rows[0].split()[:4] == ["time_us", "phase_error_ps", "band", "fine"]
+    assert rows[1].split()[1:4] == ["-6.00", "49", "40"]
+
+
+def test_history_without_a_code_bit_fails(tmp_path):
+    reference = 1e-9 + PERIOD * np.arange(60)
+    events = model_loop.read_vcd(write(tmp_path, vcd(loop_events(reference, 0.0, drop=("fine3",)))))
+    with pytest.raises(waves.MeasureError):
+        model_loop.history(events)
+
+
+def test_history_without_a_flag_fails(tmp_path):
+    reference = 1e-9 + PERIOD * np.arange(60)
+    events = model_loop.read_vcd(write(tmp_path, vcd(loop_events(reference, 0.0, drop=("lock",)))))
+    with pytest.raises(waves.MeasureError):
+        model_loop.history(events)
+
+
+def test_history_of_a_short_record_fails(tmp_path):
+    reference = 1e-9 + PERIOD * np.arange(10)
+    events = model_loop.read_vcd(write(tmp_path, vcd(loop_events(reference, 0.0))))
+    with pytest.raises(waves.MeasureError):
+        model_loop.history(events)
+
+
+# Phase error and settling
+
+def record(errors):
+    """Reference edges every period and the phase error of each."""
+    edges = 1e-6 + PERIOD * np.arange(len(errors))
+    return edges, np.array(errors, float)
+
+
+def test_phase_error_sign_from_events(tmp_path):
+    reference = 1e-9 + PERIOD * np.arange(60)
+    for offset in (7e-12, -7e-12):
+        text = vcd({"ref_clk": clock(reference), "fb": clock(reference + offset, high=2e-9)})
+        events = model_loop.read_vcd(write(tmp_path, text))
+        edges = model_loop.rising_edges(events["ref_clk"])
+        errors = waves.phase_errors(edges, model_loop.rising_edges(events["fb"]), PERIOD)
+        assert errors == pytest.approx(offset, abs=1e-15)
+
+
+def test_settling_of_a_step_record():
+    # 30 cycles at 100 ps, then none: the first window with at most one cycle of 100 ps ends at cycle 48
+    edges, errors = record([100e-12] * 30 + [0.0] * 70)
+    assert model_loop.settling_time(edges, errors, edges[0]) == pytest.approx(48 * PERIOD)
+
+
+def test_settling_is_the_same_for_early_and_late_feedback():
+    edges, late = record([100e-12] * 30 + [0.0] * 70)
+    assert model_loop.settling_time(edges, -late, edges[0]) == model_loop.settling_time(edges, late, edges[0])
+
+
+def test_settling_counts_from_the_start_time():
+    edges, errors = record([100e-12] * 30 + [0.0] * 70)
+    assert model_loop.settling_time(edges, errors, edges[10]) == pytest.approx(38 * PERIOD)
+
+
+def test_settling_of_a_decaying_error():
+    # Error 300 ps times 0.9 each cycle: the window mean falls under 10 ps at a known cycle
+    errors = 300e-12 * 0.9 ** np.arange(200)
+    edges, errors = record(errors)
+    means = np.convolve(errors, np.ones(20) / 20, mode="valid")
+    first = int(np.nonzero(means < 10e-12)[0][0])
+    assert model_loop.settling_time(edges, errors, edges[0]) == pytest.approx((first + 19) * PERIOD)
+    assert model_loop.settling_time(edges, 2 * errors, edges[0]) > (first + 19 + 5) * PERIOD
+
+
+def test_a_late_excursion_restarts_the_settling():
+    errors = [100e-12] * 30 + [0.0] * 30 + [400e-12] + [0.0] * 60
+    edges, errors = record(errors)
+    assert model_loop.settling_time(edges, errors, edges[0]) == pytest.approx(80 * PERIOD)
+
+
+def test_a_missing_feedback_edge_keeps_its_windows_outside():
+    errors = [0.0] * 40 + [math.nan] + [0.0] * 60
+    edges, errors = record(errors)
+    assert model_loop.settling_time(edges, errors, edges[0]) == pytest.approx(60 * PERIOD)
+
+
+def test_a_record_that_never_settles_gives_none():
+    edges, errors = record([50e-12] * 100)
+    assert model_loop.settling_time(edges, errors, edges[0]) is None
+
+
+def test_a_record_too_short_to_show_settling_fails():
+    edges, errors = record([100e-12] * 30 + [0.0] * 25)
+    with pytest.raises(waves.MeasureError):
+        model_loop.settling_time(edges, errors, edges[0])
+
+
+def test_settling_with_unequal_lengths_fails():
+    edges, errors = record([0.0] * 100)
+    with pytest.raises(waves.MeasureError):
+        model_loop.settling_time(edges[:-1], errors, edges[0])
+
+
+# Tables
+
+def test_tables_pass_their_check():
+    assert [row[0] for row in model_loop.check_tables(tables())] == [0, 100, 255]
+
+
+@pytest.mark.parametrize("key", ["band_hz", "fine_hz", "icp_a", "r_ohm", "sampler_offset_s"])
+def test_tables_missing_a_key_fail(key):
+    broken = tables()
+    del broken[key]
+    with pytest.raises(model_loop.ModelError):
+        model_loop.check_tables(broken)
+
+
+def test_tables_without_an_end_band_fail():
+    with pytest.raises(model_loop.ModelError):
+        model_loop.check_tables(tables(bands=(0, 100)))
+
+
+def test_tables_with_a_short_fine_table_fail():
+    broken = tables()
+    broken["fine_hz"] = broken["fine_hz"][:63]
+    with pytest.raises(model_loop.ModelError):
+        model_loop.check_tables(broken)
+
+
+def test_tables_with_a_garbled_number_fail():
+    broken = tables()
+    broken["r_ohm"] = "six k"
+    with pytest.raises(model_loop.ModelError):
+        model_loop.check_tables(broken)
+
+
+def test_tables_with_fine_ends_swapped_fail():
+    broken = tables()
+    broken["band_hz"]["100"] = broken["band_hz"]["100"][::-1]
+    with pytest.raises(model_loop.ModelError):
+        model_loop.check_tables(broken)
+
+
+def test_tables_from_a_garbled_file_fail(tmp_path):
+    path = tmp_path / "model_tables.json"
+    path.write_text("{\"band_hz\": ")
+    with pytest.raises(model_loop.ModelError):
+        model_loop.load_tables(path)
+
+
+def test_fine_shape_keeps_the_cell_steps():
+    shape = model_loop.fine_shape(tables()["fine_hz"])
+    steps = np.diff(shape)
+    assert shape[0] == 0 and shape[-1] == pytest.approx(1)
+    assert steps[3] / steps[2] == pytest.approx(1.5, rel=1e-3)
+    assert steps[4] / steps[2] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_ring_frequency_interpolates_in_period():
+    model = tables()
+    assert 1 / model_loop.ring_hz(model, 50, 0) == pytest.approx(250e-12)
+    assert 1 / model_loop.ring_hz(model, 50, 63) == pytest.approx(250e-12 * 1.03)
+
+
+def test_unreachable_shift_leaves_the_target_out_of_reach():
+    model = tables()
+    shift = model_loop.unreachable_shift(model, 0.7)
+    fastest = model_loop.ring_hz(model, 0, 0) * (1 + shift) * (1 + 8e8 / np.mean(model["fine_hz"]) * 0.35)
+    assert fastest == pytest.approx(0.9 * 4.5e9)
+
+
+# Blocks in ngspice
+
+def needs(*tools):
+    missing = [tool for tool in tools if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not found")
+
+
+def simulate(folder, text, osdi=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    (folder / "test.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "test.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+@pytest.mark.parametrize("ratio", [6, 7, 8, 9])
+def test_divider_counts_and_fb_high_time(tmp_path, ratio):
+    needs("ngspice")
+    ring = 250e-12
+    release = 10.1e-9
+    simulate(tmp_path, f"""* Divider check
+.include "{model_loop.ROOT / 'benches' / 'model_loop_blocks.sp'}"
+.param vsupply=0.7 rscale=1 cscale=1
+vdd vdd 0 0.7
+vclock clock 0 pulse(0 0.7 1n 10p 10p {ring / 2 - 10e-12} {ring})
+vrestart restart_a 0 pwl(0 0.7 {release} 0.7 {release + 1e-12} 0)
+vm0 m0_a 0 {0.7 * (ratio - 6 & 1)}
+vm1 m1_a 0 {0.7 * (ratio - 6 >> 1)}
+apins [restart_a m0_a m1_a] [restart m0 m1] model_in
+xdiv2 clock restart clk_half vdd 0 div2_model
+xdivm clk_half m0 m1 restart fb vdd 0 divm_model
+.control
+tran 10p 60n 0 1p
+eprvcd fb restart > events.vcd
+.endc
+.end
+""")
+    events = model_loop.read_vcd(tmp_path / "events.vcd")
+    rises = model_loop.rising_edges(events["fb"])
+    times, values = events["fb"]
+    falls = times[1:][(values[1:] == 0) & (values[:-1] == 1)]
+    # Count the first clock crossing after the release as edge 1; bridges and flops add a few ps
+    first_clock = 1e-9 + 5e-12 + math.ceil((release - 1e-9 - 5e-12) / ring) * ring
+    assert rises[0] - first_clock == pytest.approx((2 * ratio - 1) * ring, abs=8e-12)
+    assert np.diff(rises) == pytest.approx(2 * ratio * ring, abs=2e-12)
+    highs = falls[falls > rises[0]][:len(rises) - 1] - rises[:-1]
+    assert highs == pytest.approx(2 * (ratio // 2) * ring, abs=2e-12)
+
+
+def ring_frequency(folder, model, band, code, vp=0.35):
+    """Frequency of the ring model with its lines tied to a band and fine code, over 60 cycles."""
+    needs("ngspice", "openvaf")
+    osdi = []
+    for name in ("ring_table", "ring_decode"):
+        osdi.append(folder / f"{name}.osdi")
+        subprocess.run(["openvaf", str(model_loop.ROOT / "model" / f"{name}.va"), "-o", str(osdi[-1])],
+                       check=True, capture_output=True)
+    for name, text in model_loop.table_files(model, "test").items():
+        (folder / name).write_text(text)
+    lines = fine.lines(code)
+    ties = "\n".join(f"v{name} {name} 0 {0.7 * level}" for name, level in lines.items())
+    ties += "\n" + "\n".join(f"vband{bit} band{bit} 0 {0.7 * (band >> bit & 1)}" for bit in range(8))
+    order = [f"{kind}{index}" for kind, count in (("c", 4), ("w", 4), ("r", 4), ("s", 3)) for index in range(count)]
+    ports = " ".join(f"band{bit}" for bit in range(8)) + " " + " ".join(order)
+    output = simulate(folder, f"""* Ring model check
+.include "{model_loop.ROOT / 'model' / 'ring_model.sp'}"
+vdd vdd 0 0.7
+vp vp 0 {vp}
+vshift shift 0 0
+{ties}
+xring vp {ports} n1 n2 n3 shift vdd 0 ring_model f0=4e9 vp0=0.35
+.control
+tran 10p 30n 0 5p
+meas tran first when v(n1)=0.35 rise=5
+meas tran last when v(n1)=0.35 rise=65
+.endc
+.end
+""", osdi)
+    values = {name: float(number) for name, number in re.findall(r"^(first|last)\s*=\s*(\S+)", output, re.M)}
+    assert set(values) == {"first", "last"}, output[-1500:]
+    return 60 / (values["last"] - values["first"])
+
+
+@pytest.mark.parametrize("band, code", [(100, 0), (100, 3), (100, 4), (100, 35), (100, 63), (50, 17)])
+def test_ring_model_frequency_at_a_code(tmp_path, band, code):
+    model = tables()
+    assert ring_frequency(tmp_path, model, band, code) == pytest.approx(model_loop.ring_hz(model, band, code), rel=2e-5)
+
+
+def test_ring_model_varactor_gain_by_band(tmp_path):
+    model = tables()
+    model["kv_by_band_hz_per_v"] = {"0": 1.2e9, "200": 0.6e9}
+    share = model_loop.fine_shape(model["fine_hz"])[32]
+    gain = lambda band, kv: kv * (150e-12 + 2e-12 * band) * (1 + 0.03 * share)
+    expected = (gain(0, 1.2e9) + gain(200, 0.6e9)) / 2
+    assert model_loop.kv_relative(model)[100] == pytest.approx(expected)
+    faster = ring_frequency(tmp_path, model, 100, 10, vp=0.40)
+    assert faster / model_loop.ring_hz(model, 100, 10) == pytest.approx(1 + 0.05 * expected, rel=2e-5)
+
+
+def test_ring_model_varactor_gain_below_vp0(tmp_path):
+    model = tables()
+    slower = ring_frequency(tmp_path, model, 100, 10, vp=0.30)
+    assert slower / model_loop.ring_hz(model, 100, 10) == pytest.approx(1 - 0.05 * 8e8 / np.mean(model["fine_hz"]),
+                                                                      rel=2e-5)
+
+
+def test_garbled_gain_by_band_fails():
+    model = tables()
+    model["kv_by_band_hz_per_v"] = {"forty": 1e9}
+    with pytest.raises(model_loop.ModelError):
+        model_loop.kv_relative(model)
+
+
+@pytest.mark.parametrize("code", [0, 5, 11, 15])
+def test_pump_model_current_and_sign(tmp_path, code):
+    needs("ngspice", "openvaf")
+    model = tables()
+    model["icp_a"] = [25e-6 * index + 1e-6 * index ** 2 for index in range(16)]
+    osdi = [tmp_path / "pump_table.osdi"]
+    subprocess.run(["openvaf", str(model_loop.ROOT / "model" / "pump_table.va"), "-o", str(osdi[0])],
+                   check=True, capture_output=True)
+    for name, text in model_loop.table_files(model, "test").items():
+        (tmp_path / name).write_text(text)
+    bits = "\n".join(f"vcode{bit} code{bit}_a 0 {0.7 * (code >> bit & 1)}" for bit in range(4))
+    output = simulate(tmp_path, f"""* Pump model check
+.include "pump_tables.sp"
+.include "{model_loop.ROOT / 'benches' / 'model_loop_blocks.sp'}"
+.param vsupply=0.7 rscale=1 cscale=1
+vdd vdd 0 0.7
+vhold vp 0 0.35
+vup up_a 0 pwl(0 0 1n 0 1.001n 0.7 2n 0.7 2.001n 0)
+vdn dn_a 0 pwl(0 0 3n 0 3.001n 0.7 4n 0.7 4.001n 0)
+{bits}
+apins [up_a dn_a code0_a code1_a code2_a code3_a] [up dn code0 code1 code2 code3] model_in
+xpump up dn code0 code1 code2 code3 vp vdd 0 pump_model
+.control
+tran 10p 5n 0 10p
+meas tran source find i(vhold) at=1.5n
+meas tran sink find i(vhold) at=3.5n
+meas tran idle find i(vhold) at=4.5n
+.endc
+.end
+""", osdi)
+    values = {name: float(number) for name, number in re.findall(r"^(source|sink|idle)\s*=\s*(\S+)", output, re.M)}
+    assert set(values) == {"source", "sink", "idle"}, output[-1500:]
+    # Current leaving the pump into vp flows into the holding source's + node
+    assert values["source"] == pytest.approx(model["icp_a"][code], abs=1e-9)
+    assert values["sink"] == pytest.approx(-model["icp_a"][code], abs=1e-9)
+    assert values["idle"] == pytest.approx(0, abs=1e-9)

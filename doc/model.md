@@ -1,0 +1,125 @@
+# Model loop
+
+The model loop is the behavioural closed loop of Slotune in ngspice. A Verilog-A ring driven from tables
+measured at the corner, XSPICE dividers, detector and fine decoder, and a pump and filter from the measured
+currents and values surround the controller and its C driver, which run in Verilator through d_cosim. The
+model bench (`benches/model.py`) measures the tables and then calls `slotune.model_loop.run(corner, tables,
+folder)`, which runs every scenario of the loop at that corner and returns the figures of the cold start, the
+relock and the failure flag.
+
+## Ring
+
+The ring is three parts of `model/ring_model.sp`, since OpenVAF compiles no table look-up:
+
+| Part | Form | Function |
+|---|---|---|
+| `ring_decode` | Verilog-A | band code from band[7:0], fine cell count from the c, w, r and s lines |
+| `ring_period` | XSPICE `table2d` model of `ring_period.tbl` | period in ns at every fine count (0 to 63) and band code (0 to 255) |
+| `ring_gain` | XSPICE `table2d` model of `ring_gain.tbl` | varactor gain as a share of the frequency per volt, at every band code |
+| `ring_table` | Verilog-A | frequency from the period, gain, vp and shift, integrated into the phase of n1, n2 and n3 |
+
+The decoder counts the cells exactly as the bank fills them. Odd columns (c0, c2) switch on w and (c or r),
+even columns on w and (c or not r), and the last column has no cell on r0, so the count follows the fine
+decoder's lines through every row change and single-cell step. A line in transition counts in part.
+
+The period table is written for each run from `model_tables.json` into the run folder. Between measured bands
+the period is interpolated linearly in the band code. The fine table is measured at one band (`fine_band`),
+and its shape (the period at each code as a share of the span from code 0 to 63) is applied to the span of
+every band, so each code's step keeps its measured size relative to the span. The table model interpolates
+bilinearly, so with vp at vp0 and no shift the ring runs at exactly the tables' frequency at every measured
+band and fine code.
+
+The varactor gain enters as a share of the frequency per volt, so the frequency is scaled by
+1 + Kv·(vp − vp0). Where the tables hold gains at several bands (`kv_by_band_hz_per_v`), each is divided by
+its band's frequency at fine 32 and the shares are interpolated between those bands, held constant beyond
+them. Otherwise `kv_hz_per_v` divided by the mean of the fine table serves for every band. The `shift` input
+scales the whole frequency, which is how the relock scenario moves the ring and how the unreachable target is
+made.
+
+Each time step of the ring is bounded to a fiftieth of its own cycle, and to a four-hundredth just before and
+at the rising edge of n3, which clocks the divider. The bridge into the divider acts at the first time point
+past the crossing, so the finer step keeps the feedback edge within about 0.6 ps of the ring's phase at
+4 GHz. The integration method is trap.
+
+Note that the XSPICE `pwl` model can't carry these tables. It limits the change of its input to 30% of a
+segment per Newton iteration, so a band step of 16 or more codes during the search needs more iterations
+than a time step allows, and the step collapses (timestep too small).
+
+## Blocks
+
+The XSPICE blocks are in `benches/model_loop_blocks.sp`, with every delay given in picoseconds.
+
+| Block | Model |
+|---|---|
+| `ref_buf_model` | bridge from the 250 MHz reference source, which has 20 ps edges |
+| `div2_model` | toggle flip-flop set by restart, so its first rising edge comes two ring periods after the release |
+| `divm_model` | count of M = 6 + m clk_half edges, cleared by restart, with fb set by restart and high for floor(M/2) clk_half periods |
+| `pfd_model` | tri-state PFD of two flip-flops, reset 20 ps after both are high, held in reset while pfd_en is low |
+| `sampler_model` | flip-flop sampling fb on ref_clk, retimed on the falling edge |
+| `fine_decoder_model` | meander decode of the fine code, latched on the falling edge of ref_clk |
+| `pump_model` | measured current of the pump code (Verilog-A `pump_table`, with the 16 currents as parameters), switched by up and dn |
+| `filter_model` | divider from the supplies with the measured Thevenin resistance and vp0, and the total capacitance on vp |
+
+The first feedback edge after a release comes on the 2M-th rising ring edge, counting the first edge after the
+release as edge 1. The PFD's and the sampler's measured offsets are delays of their reference input (or of
+fb, when an offset is negative), so that each detector's zero sits where it was measured. The pump's current
+falls to zero within 50 mV of either rail, where its output devices leave saturation. The filter's R and Cp
+are the corner's measured values, so they are passed into the deck divided by the corner's rscale and
+cscale.
+
+## Controller
+
+The controller (`rtl/slotune_ctrl.sv`) and the driver run in `build/cosim/slotune_cosim.so`, which `make
+cosim` builds. The run copies it into its folder first. The driver's scenario and ratio are tied through
+bridges and read when rst_n rises. Its marker output steps the ring by `shift_step` in the relock scenario.
+
+The controller's outputs follow the reference edge by 50 ps, which is the clock-to-output delay of the kit's
+DFFHQNx1 flip-flop at tt with a light load (47 to 60 ps in its timing view). The delay matters where the
+controller raises pfd_en on the edge that releases restart. The PFD must not see that edge, because the first
+feedback edge only comes one reference period later. With a 1 ps delay the enable arrived ahead of the edge,
+which the PFD then answered with an up pulse of a whole cycle, driving vp to the rail and slipping a cycle.
+
+## Runs
+
+Each run is a deck of its own in a subfolder of the run folder, with its own `.spiceinit`, and is bounded
+by its model time. The runs follow one another on one core. At tt a cold start takes 50 to 80 s of CPU, the
+relock run about 120 s and the unreachable run about 40 s, about 7 minutes in all.
+
+| Run | Scenario | Model time | Figure |
+|---|---|---|---|
+| `cold_n12` to `cold_n18` | cold start at N = 12, 14, 16 and 18 | 3.2 µs | `cold_lock_us`, `cold_worst_n` |
+| `relock` | cold start at N = 16, cold start at N = 14, relock to N = 16 with the ring 10 fine codes slower | the N = 16 and N = 14 cold-start lock times and 2.5 µs | `relock_us` |
+| `unreachable` | cold start at N = 18 with the ring table scaled so that band 0 at fine 0 runs at 0.9 of 4.5 GHz with vp at the supply | 2 µs | `fail_flag` |
+
+The figures are measured from the controller's event record (`events.vcd`, written by `eprvcd`):
+
+| Figure | Measurement |
+|---|---|
+| `cold_lock_us` | time from the first rise of busy to the first rise of lock, worst of the four ratios (`cold_worst_n`) |
+| `relock_us` | time from the rise of the driver's marker (the relock write) to the last reference edge of the first 20-cycle window whose mean phase error lies within 10 ps, with every later window within it as well |
+| `fail_flag` | 1 when the failure flag rose and the driver's error code was 1 (calibration) when it finished, else 0 |
+| `relock_move_codes` | fine code at the end of the relock run less the code stored at N = 16 |
+
+The phase error is the rising feedback edge less the nearest rising reference edge, both taken at the
+detector's inputs, so a late (slow) feedback edge is positive. `eprvcd` writes event times in whole
+picoseconds in runs of this length, so each phase error is rounded to 1 ps. A window that holds a reference edge without
+a feedback edge within half a period counts as outside the limit. A ratio that never locks within its run
+gives a cold-start time of `inf`, and a relock that has not settled by the end of its run gives `inf` too.
+
+Each run writes `NAME_history.txt` in its folder, with one row a reference edge: the time, the phase error and
+the controller's codes and flags. The N = 16 cold start is plotted to `cold_start_n16_CORNER.png` in the run
+folder (phase error, band and fine code against time, with the lock flag marked).
+
+## Running it alone
+
+The model bench runs the loop at the end of its measurements. To run it outside signoff on a tables file
+(the corner and supply are taken from the file, and the corner's rscale and cscale are options), build the
+controller model and give the file and a run folder:
+
+```
+make cosim
+python3 -m slotune.model_loop tests/cases/model_tables_tt.json build/model_loop
+```
+
+`make model-loop` does the same on that file, which holds figures of the first transistor loop, not
+measurements, so its results show that the loop works and say nothing about a corner.
