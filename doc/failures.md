@@ -84,6 +84,59 @@ the femtosecond.
 **ivlng could not open the compiled logic.** It opens `sim_args` literally and ngspice lowers its case. The
 compiled file is written into the run folder under a lower-case name with its extension.
 
+## Controller and driver
+
+**A false lock while the ring slipped cycles.** With the ring 10% off, the sampler's decisions were balanced, the
+fine code sat still, and lock was flagged again and again. Lock now also needs the last 32-cycle check count in
+the F = 4 state to read 31 to 33.
+
+**The feedback counter stayed unknown in Icarus.** With rst_n low from time zero, the asynchronous reset of the
+counter in the fb domain never saw an edge, and fb does not toggle in reset. The counter is cleared by restart,
+which is high through reset and every divider hold.
+
+**The pump code was not mapped at a cold start.** The map was applied only when the band changed, so a start from
+band 128 kept the reset code. The map is applied at every start.
+
+**A reachable target at band 255 raised the failure flag.** The ring runs while the dividers are held, so the
+first feedback edge comes N−1 to N ring periods after the release, and a 32-cycle count reads 32 for a ring up to
+1/(32N) slow. The band step is smallest at band 255, so most targets that only band 255 reaches fell inside that
+error. An end band now fails only on a count certainly on the wrong side (30 or less at band 0, 33 or more at
+band 255), and the saturation check or the timeout catches a target truly out of reach. The first logic bench
+had missed it because its divider put the first edge exactly N periods after the release.
+
+**The saturation check fired during pull-in at band 255.** After the loop closes from fine 63, the early first
+edge gives early decisions for about 15 cycles at pump code 11 and 40 to 60 at pump code 4, and each counted as
+an outward push against a limit of 16. The check needs 128 outward decisions, so an unreachable end-band target
+fails about 128 cycles after the loop closes, still far inside the 2048-cycle timeout.
+
+**The logic bench hung under the planted search fault.** It waited without limit for a bus write that the driver
+had refused. Every wait is bounded by a cycle count, and 1 ms of model time stops the bench with an error.
+
+**d_cosim could not load the controller model.** vlnggen names its outputs after a `.v` source and links only
+Verilator's own objects, so the library lacked the driver's functions. The Makefile links it again with the
+driver objects and loads it once to prove that no symbol is missing.
+
+**A restart edge reached the logic 107 ps late.** The input bridge sees an edge only at the next time point. The
+cold-start deck of the model holds a 20 ps maximum step, and every deck releases reset between reference edges,
+since a release on an edge made the driver's first cycle ambiguous.
+
+**d_cosim passes no arguments to a Verilator model.** The driver's scenario and the preset codes of the whole
+transistor loop enter as bits of the input vector, tied by the deck.
+
+## Model loop
+
+**The time step collapsed at band steps.** XSPICE `pwl` models limit their input's change to 30% of a segment
+a Newton iteration, so a search step of 16 to 128 band codes could not converge. The ring's tables are `table2d`
+models, which have no such limit, and the pump currents are parameters of a Verilog-A pump.
+
+**A decode and look-up in B-sources cost about 100 µs a time step.** The decode is in Verilog-A and the look-up in
+the table model, which brings the ring to about 40 µs a step.
+
+**The PFD fired a whole-cycle up pulse at each restart release.** With a 1 ps controller delay, pfd_en reached the
+PFD ahead of the reference edge that releases restart, vp ran to the rail, and the loop slipped a cycle (cold
+start 2.1 µs, relock 0.32 µs). The controller's outputs in the model have a 50 ps delay, the clock-to-Q time of
+the kit's DFFHQNx1 at tt from its Liberty file, which brings cold start to 1.64 µs and relock to 0.24 µs.
+
 ## Fine decoder and buffers
 
 **Lines were not written.** The first write pulse lasted about 50 ps, too short for four series PMOS devices
