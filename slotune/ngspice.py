@@ -58,16 +58,20 @@ class Corner:
         ])
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, niceness=0):
     """Run one deck in batch mode, and return its log with every printed value checked. There is no
-    wall-clock limit here: each run is bounded by its own length and step, and signoff bounds the bench."""
+    wall-clock limit here: each run is bounded by its own length and step, and signoff bounds the bench.
+    A niceness above 0 lowers the run's scheduling priority."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
     deck_path.write_text(deck)
     print(f"{name}: ngspice started", file=sys.stderr, flush=True)
     begun = time.process_time(), time.time()
-    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    command = ["ngspice", "-b", deck_path.name]
+    if niceness:
+        command = ["nice", "-n", str(niceness)] + command
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     log_path.write_text(log)
     usage = os.times()
