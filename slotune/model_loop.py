@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,7 @@ ERROR_CALIBRATION = 1
 
 # Run lengths in model time
 COLD_STOP = 3.2e-6
+WORKERS = 2
 RELOCK_GAP = 0.5e-6
 RELOCK_TAIL = 2e-6
 FAIL_STOP = 2e-6
@@ -351,6 +353,15 @@ def build(folder):
     return "\n".join(lines) + "\n"
 
 
+def analysis_seconds(log):
+    """CPU time of the transient, from the log's rusage line; runs side by side can't be told apart by the
+    CPU time of this process's children."""
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not found:
+        raise waves.MeasureError("the run's log has no analysis time")
+    return float(found[-1])
+
+
 def simulate(name, values, tables, corner_name, folder, spiceinit):
     """Run one scenario in its own folder and return its event record, vp record and CPU time."""
     run_folder = folder / name
@@ -360,9 +371,7 @@ def simulate(name, values, tables, corner_name, folder, spiceinit):
         (run_folder / file_name).write_text(text)
     for stale in ("events.vcd", "vp.txt"):
         (run_folder / stale).unlink(missing_ok=True)
-    before = ngspice.cpu_seconds()
-    ngspice.run(fill(DECK.read_text(), values), run_folder, name)
-    cpu = ngspice.cpu_seconds() - before
+    cpu = analysis_seconds(ngspice.run(fill(DECK.read_text(), values), run_folder, name))
     events = read_vcd(run_folder / "events.vcd")
     stop = float(values["STOP"][:-1]) * 1e-6
     vp = waves.read_table(run_folder / "vp.txt", ["v(vp)"], stop=stop)
@@ -455,13 +464,23 @@ def run(corner, tables, folder):
     spiceinit = build(folder)
     figures, cpu = {}, {}
 
+    # Start the cold starts at each ratio and the unreachable target, WORKERS at a time
+    base = unreachable_shift(tables, corner.vdd)
+    pool = ThreadPoolExecutor(WORKERS)
+    started = {ratio: pool.submit(simulate, f"cold_n{ratio}",
+                                  deck_values(corner, tables, folder, SCENARIO_COLD, ratio, COLD_STOP),
+                                  tables, corner.name, folder, spiceinit) for ratio in RATIOS}
+    started["unreachable"] = pool.submit(simulate, "unreachable",
+                                         deck_values(corner, tables, folder, SCENARIO_COLD, 18, FAIL_STOP, shift_base=base),
+                                         tables, corner.name, folder, spiceinit)
+    pool.shutdown(wait=True)
+
     # Cold start at each ratio
     cold = {}
     for ratio in RATIOS:
         name = f"cold_n{ratio}"
         report(name, f"cold start at N = {ratio}, {COLD_STOP * 1e6:g} us")
-        events, vp, cpu[name] = simulate(name, deck_values(corner, tables, folder, SCENARIO_COLD, ratio, COLD_STOP),
-                                         tables, corner.name, folder, spiceinit)
+        events, vp, cpu[name] = started[ratio].result()
         reference, errors, columns = history(events, vp)
         write_history(folder / name / f"{name}_history.txt", reference, errors, columns)
         if ratio == 16:
@@ -505,10 +524,8 @@ def run(corner, tables, folder):
 
     # Target that no band reaches
     name = "unreachable"
-    base = unreachable_shift(tables, corner.vdd)
     report(name, f"cold start at N = 18 with the ring table scaled by {1 + base:.3f}")
-    events, vp, cpu[name] = simulate(name, deck_values(corner, tables, folder, SCENARIO_COLD, 18, FAIL_STOP,
-                                                       shift_base=base), tables, corner.name, folder, spiceinit)
+    events, vp, cpu[name] = started[name].result()
     reference, errors, columns = history(events, vp)
     write_history(folder / name / f"{name}_history.txt", reference, errors, columns)
     failed = len(rising_edges(events["fail"])) > 0

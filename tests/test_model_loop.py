@@ -472,3 +472,14 @@ meas tran idle find i(vhold) at=4.5n
     assert values["source"] == pytest.approx(model["icp_a"][code], abs=1e-9)
     assert values["sink"] == pytest.approx(-model["icp_a"][code], abs=1e-9)
     assert values["idle"] == pytest.approx(0, abs=1e-9)
+
+
+def test_analysis_seconds_reads_the_last_rusage_line():
+    log = "Total analysis time (seconds) = 1.5\nmore\nTotal analysis time (seconds) = 42.6501\n"
+    assert model_loop.analysis_seconds(log) == pytest.approx(42.6501)
+
+
+@pytest.mark.parametrize("log", ["", "Total analysis time (seconds) = \n", "Total elapsed time (seconds) = 3.0\n"])
+def test_analysis_seconds_fails_without_the_line(log):
+    with pytest.raises(waves.MeasureError):
+        model_loop.analysis_seconds(log)

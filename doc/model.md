@@ -110,6 +110,28 @@ Each run writes `NAME_history.txt` in its folder, with one row a reference edge:
 the controller's codes and flags. The N = 16 cold start is plotted to `cold_start_n16_CORNER.png` in the run
 folder (phase error, band and fine code against time, with the lock flag marked).
 
+## Python loop model
+
+`slotune/loopmodel.py` holds the loop's equations as a cycle-by-cycle (z-domain) model, and the model bench
+evaluates it from its own measurements at each ratio, with the band that the search ends on and the pump code
+that the controller's map gives that band.
+
+| Path | Model |
+|---|---|
+| proportional | the charge Icp·t_e that the pump puts on R parallel to Cp once a cycle, through Kv, averaged over the cycle; f_c = Icp·R·Kv / (2πN) |
+| integral | one decision a cycle, with the sampler's gain 2 / (LSB·T_ref) for a phase dither as wide as the sigma-delta's LSB toggle, stepping the accumulator by 2^−F codes |
+| delays | the decision is read one cycle after the edge, and the decoder writes the code half a cycle later |
+
+Icp is the measured current of the pump code, R and Cp come from the filter's step response, Kv from the ring
+at the band's end of search, and the LSB from that band's fine span. The closed-loop response gives the
+bandwidth (the first −3 dB point above the peak) and the peaking, at the tracking gear F = 8, and the poles
+are checked inside the unit circle. The sampler's gain is taken at the jitter that it sees in a noiseless run,
+which is only the dither, so the integral path's zero sits at its highest and the peaking at its worst.
+
+`python3 -m slotune.loopmodel A.json B.json ...` reads the model tables of several corners and searches the
+pump map's offset and slope for the widest least margin to the bandwidth and peaking limits over every corner
+and ratio.
+
 ## Running it alone
 
 The model bench runs the loop at the end of its measurements. To run it outside signoff on a tables file
@@ -121,5 +143,5 @@ make cosim
 python3 -m slotune.model_loop tests/cases/model_tables_tt.json build/model_loop
 ```
 
-`make model-loop` does the same on that file, which holds figures of the first transistor loop, not
-measurements, so its results show that the loop works and say nothing about a corner.
+`make model-loop` does the same on that file, which holds the tables that the model bench measured at tt
+(schematic, 0.15 fF of wire). The logic bench's ring tables are generated from the same file.
