@@ -8,16 +8,6 @@ BUILD := build
 
 all: build
 
-build: $(BUILD)/rtl/integrator.vvp $(BUILD)/va/ring_phase.osdi
-
-$(BUILD)/rtl/integrator.vvp: rtl/slotune_integrator.sv rtl/integrator_cosim.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
-
-$(BUILD)/va/ring_phase.osdi: model/ring_phase.va
-	mkdir -p $(dir $@)
-	openvaf $< -o $@
-
 test:
 	bash tests/logic/run.sh $(BUILD)/logic
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +20,73 @@ loop: build
 
 osc:
 	signoff sim $(CONFIG) osc --corner tt
+
+# Fine bench at the 3.0, 4.0 and 4.5 GHz bands of one corner
+# Every band runs even when one before it fails, and the target fails at the end if any did.
+FINE_CORNER ?= tt
+FINE_SWEEP := $(BUILD)/fine_sweep/$(FINE_CORNER)
+
+.PHONY: fine fine-sweep
+fine:
+	SLOTUNE_FINE_WORKERS=8 signoff sim $(CONFIG) fine --corner tt
+
+fine-sweep:
+	mkdir -p $(FINE_SWEEP)
+	failed=""; \
+	for ghz in 3.0 4.0 4.5; do \
+	  echo "fine-sweep: $$ghz GHz band at $(FINE_CORNER)"; \
+	  SLOTUNE_FINE_GHZ=$$ghz SLOTUNE_FINE_WORKERS=8 signoff sim $(CONFIG) fine --corner $(FINE_CORNER) > $(FINE_SWEEP)/$$ghz.log 2>&1 \
+	    || failed="$$failed $$ghz"; \
+	  grep -v "ngspice started\|ngspice finished" $(FINE_SWEEP)/$$ghz.log; \
+	  cp $(BUILD)/signoff/slotune.sim.fine/spec/fine/$(FINE_CORNER)/fine_table.json $(FINE_SWEEP)/$$ghz.json \
+	    || failed="$$failed $$ghz"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "fine-sweep: failed at$$failed GHz"; exit 1; fi
+
+.PHONY: model
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+ctrl_synth:
+	mkdir -p $(BUILD)/synth
+	yosys -l $(BUILD)/synth/ctrl.log -p "read_slang rtl/slotune_*.sv --top slotune_ctrl; synth -top slotune_ctrl; stat"
+
+# d_cosim model of the controller with the C driver
+# vlnggen names its outputs after a .v source, so with .sv sources it writes .so and _obj_dir. Its
+# library leaves out the objects that Verilator did not compile, so it is linked again with the driver
+# and loaded once to prove that no symbol is missing.
+COSIM := $(BUILD)/cosim
+COSIM_SOURCES := driver/slotune_driver_pkg.sv $(wildcard rtl/slotune_*.sv) driver/slotune_master.sv driver/slotune_cosim.sv
+DRIVER_OBJECTS := $(COSIM)/slotune_driver.o $(COSIM)/slotune_dpi.o
+VLNGGEN_OBJECTS := verilator_shim.o verilated.o verilated_dpi.o verilated_threads.o Vlng__ALL.a
+
+.PHONY: cosim ring-tables logic
+
+build: $(COSIM)/slotune_cosim.so
+
+cosim: $(COSIM)/slotune_cosim.so
+
+$(COSIM)/%.o: driver/%.c driver/slotune_driver.h
+	mkdir -p $(dir $@)
+	gcc -std=c11 -O2 -Wall -Wextra -Werror -fPIC -c $< -o $@
+
+$(COSIM)/slotune_cosim.so: $(COSIM_SOURCES) $(DRIVER_OBJECTS)
+	rm -rf $(COSIM)/vlnggen && mkdir -p $(COSIM)/vlnggen
+	cd $(COSIM)/vlnggen && ngspice vlnggen -- -j 2 --top-module slotune_cosim $(abspath $(COSIM_SOURCES) $(DRIVER_OBJECTS))
+	rm -f $(COSIM)/vlnggen/.so
+	g++ -shared $(addprefix $(COSIM)/vlnggen/_obj_dir/,$(VLNGGEN_OBJECTS)) $(DRIVER_OBJECTS) -pthread -o $@
+	$(PYTHON) -c "import ctypes, os, sys; ctypes.CDLL(os.path.abspath(sys.argv[1]), os.RTLD_NOW)" $@
+
+ring-tables:
+	$(PYTHON) tests/cases/make_ring_tables.py tests/cases/model_tables_tt.json tests/cases/ring_tt.svh
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+# Model loop on the tables of tests/cases, outside signoff
+.PHONY: model-loop
+model-loop: cosim
+	$(PYTHON) -m slotune.model_loop tests/cases/model_tables_tt.json $(BUILD)/model_loop
 
 clean:
 	rm -rf $(BUILD)

@@ -17,9 +17,6 @@ relocks from them without a search. The logic is synthesisable SystemVerilog in 
 | `slotune_lock` | lock window on the fine code |
 | `slotune_integrator` | integral accumulator with the sigma-delta on its LSB |
 
-`rtl/integrator_cosim.sv` wraps the accumulator alone for the transistor loop bench and is not part of the
-controller.
-
 ## Ports
 
 | Port | Dir | Width | Meaning |
