@@ -21,8 +21,8 @@ period is interpolated to the target, and a second probe measures the two bands 
 The band nearest the target at fine code 32 is used for every seed. The target is 4.0 GHz unless
 `SLOTUNE_FINE_GHZ` sets another.
 
-Each of the 8 seeds (1 to 8) runs all 64 codes in one transient on its own worker (`SLOTUNE_FINE_WORKERS`, 8
-unless set), and gives every transistor of the ring, the fine bank and the decoder its own threshold offset
+Each of the 8 seeds (1 to 8) runs all 64 codes in one transient, on 4 workers in a sign-off run and on a worker
+a seed in the make targets (`SLOTUNE_FINE_WORKERS`), and gives every transistor of the ring, the fine bank and the decoder its own threshold offset
 (delvtrand), drawn from a normal distribution of 15 mV sigma. Every seed's table is written to
 `fine_table.json` in the run folder. The model bench runs the same sweep as seed 0, with no mismatch, for the
 nominal fine table of the behavioural ring. Because ngspice has no mismatch
