@@ -188,10 +188,16 @@ wire load doubled, the ``osc`` bench at ss and -40 C, and the ``divider`` bench 
        ngspice was passed, and the divider bench passed its 10 minutes while it reran at half the step. Every
        bench starts at every corner at once, so the machine ran 20 or more threads on 8 cores.
      - serious
-     - No wall-clock limit of the project's own on a simulation; each bench's ``minutes`` at twice its wall time
-       in a full continuous-integration run; the threads of all benches held near the core count; the whole loop
-       sped up by its time step.
+     - No wall-clock limit of the project's own on a simulation. Each bench's ``minutes`` is set at about twice
+       its expected wall time in a full continuous-integration run. The osc and model benches run two workers a
+       corner, so the threads at normal priority stay near the core count, and the fine bench's seeds run at low
+       priority on the cores that the others leave. The whole loop steps at most 4 ps.
      - a clean-clone continuous-integration run, whose wall-clock ``.ci/run`` prints
+
+The review of the first loop found sound the range and overlap at ss and -40 C (0.97 to 6.66 GHz, overlap
+26.7%), the divider chain at ss with the passives at 0.8 (no count or restart error, fb high 1.78 ns), the PFD's
+masked reset (overlap 23 ps at ss), the pump's make-before-break steering, the decoder's write after the falling
+reference edge, and the loop's lock at tt from 57 ps (5.7 ps after 40 cycles, 3.5 mW).
 
 Found sound
 -----------
