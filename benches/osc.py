@@ -20,8 +20,7 @@ EDGE = 20e-12
 BAND_BITS = 8
 BAND_TOP = 255
 FINE_TOP = 63
-# Two workers a corner hold the threads of a whole sign-off run near the core count
-WORKERS = 2
+WORKERS = 4
 COARSE_STEP = 16
 MARGIN = 4
 FINE_SETTLE = 0.3e-9

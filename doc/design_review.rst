@@ -189,9 +189,9 @@ wire load doubled, the ``osc`` bench at ss and -40 C, and the ``divider`` bench 
        bench starts at every corner at once, so the machine ran 20 or more threads on 8 cores.
      - serious
      - No wall-clock limit of the project's own on a simulation. Each bench's ``minutes`` is set at about twice
-       its expected wall time in a full continuous-integration run. The osc and model benches run two workers a
-       corner, so the threads at normal priority stay near the core count, and the fine bench's seeds run at low
-       priority on the cores that the others leave. The whole loop steps at most 4 ps.
+       its expected wall time in a full continuous-integration run. The model bench runs two workers a corner and the
+       loop bench one, so the threads at normal priority stay near the core count once the short osc runs end,
+       and the fine bench's seeds run at low priority on the cores that the others leave. The whole loop steps at most 4 ps.
      - a clean-clone continuous-integration run, whose wall-clock ``.ci/run`` prints
 
 The review of the first loop found sound the range and overlap at ss and -40 C (0.97 to 6.66 GHz, overlap

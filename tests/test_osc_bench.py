@@ -71,7 +71,7 @@ def test_chunks_cover_every_band_once(count, weights):
     if count >= osc.WORKERS:
         shares = [sum(weights[bands.index(band)] for band in group) for group in groups]
         assert len(groups) == osc.WORKERS
-        assert max(shares) - min(shares) <= max(weights) + 1e-9
+        assert max(shares) < 1.3 * min(shares)
 
 
 def test_chunks_refuse_a_bad_weight():
