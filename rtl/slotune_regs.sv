@@ -34,11 +34,12 @@ module slotune_regs (
 );
 
   // GAIN reset values
-  // The pump map and the fine codes per band step are taken from the model bench's tables at tt.
+  // The pump map is chosen from the model bench's tables at tt, ss and ff, the fine codes per band step from
+  // those at tt.
   localparam logic [3:0] ACQUIRE_GEAR_RESET = 4'd2;
   localparam logic [3:0] TRACK_GEAR_RESET   = 4'd8;
-  localparam logic [3:0] PUMP_OFFSET_RESET  = 4'd4;
-  localparam logic [3:0] PUMP_SLOPE_RESET   = 4'd2;
+  localparam logic [3:0] PUMP_OFFSET_RESET  = 4'd5;
+  localparam logic [3:0] PUMP_SLOPE_RESET   = 4'd1;
   localparam logic [5:0] FINE_STEP_RESET    = 6'd19;
 
   localparam logic [2:0] ADDR_CTRL   = 3'd0;

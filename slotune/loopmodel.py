@@ -20,8 +20,8 @@ REGISTER_CYCLES = 1
 DECODER_DELAY = 0.5
 
 # Pump map of the controller: pump = clamp(offset + ((slope * band) >> 5), 4, 15)
-PUMP_OFFSET = 4
-PUMP_SLOPE = 2
+PUMP_OFFSET = 5
+PUMP_SLOPE = 1
 PUMP_LOWEST, PUMP_HIGHEST = 4, 15
 
 BANDWIDTH_LIMITS_HZ = (7e6, 21e6)

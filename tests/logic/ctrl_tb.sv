@@ -7,8 +7,8 @@ module ctrl_tb;
   // GAIN reset values
   localparam logic [3:0] ACQUIRE_GEAR = 4'd2;
   localparam logic [3:0] TRACK_GEAR = 4'd8;
-  localparam logic [3:0] MAP_OFFSET = 4'd4;
-  localparam logic [3:0] MAP_SLOPE = 4'd2;
+  localparam logic [3:0] MAP_OFFSET = 4'd5;
+  localparam logic [3:0] MAP_SLOPE = 4'd1;
   localparam logic [5:0] FINE_STEP = 6'd19;
 
   // Ring model: frequency in GHz is scale / (C0 + band * CB + fine * CF)

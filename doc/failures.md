@@ -32,6 +32,33 @@ figure is 26.5%.
 **The ring started slowly at the slow corner.** It runs up to 0.07% slow for about 8 ns after start-up. Each
 sweep run of the osc bench waits a start-up time set for its corner.
 
+**The band overlap had too little margin at the slow corner.** The band step was 0.46 of the fine span at tt and
+0.73 at ss, where the overlap read 26.5% against 25%, and 21.3% with every wire load doubled (worst pair 15 to
+16). The band unit could not shrink, since range_low at ff and range_high at ss each keep only about 10% of
+margin. The fine capacitors have 13 fins in place of 10 (LSB near 466 ppm and span near 2.9% at 4 GHz at tt),
+and the osc bench with doubled wire loads now gives 43.9% at ss, 63.0% at tt and 77.3% at ff (schematic,
+0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc --corner CORNER`), with fmin 2.72 GHz at ff
+and fmax 4.97 GHz at ss.
+
+**A fine cell's capacitance followed the state of its lines.** The decode gate drove the capacitors' channel
+node itself, so the pull-down stack in series with the node, and with it the cell's effective capacitance at
+4 GHz, depended on whether c or r had turned the cell on. Each cell now buffers its decode and drives the
+channel node through one inverter, sized by the capacitance it carries.
+
+**The fine bench read a DNL of 0.4 LSB with no mismatch.** At a 5 ps maximum step the integration error of the
+ring's edges scatters each code's period, and the nominal table at tt read 0.42 LSB (0.14 LSB rms). Against a
+2 ps run the DNL differed by 0.14 LSB rms at 5 ps, 0.07 at 4 ps and 0.06 at 3 ps, so the 2 ps run may carry an
+error of about 0.05 LSB rms itself; no 1 ps run was finished. Crossings of all three ring nodes on both edges,
+or interpolated with a cubic, cut the 4 ps difference only to 0.07. Gear integration (maxord 2) at 3 and 4 ps
+differed by 0.12 LSB rms and ran 1200 to 2400 ppm slow. At 5 ps with reltol 1e-4 ngspice took as many time
+points as at 2 ps, a 10 ps step with trtol 1 was slower still, and KLU and device bypass did not shorten the
+run, whose time goes into evaluating the devices. The fine bench
+steps at most 2 ps, which costs about 16 CPU-minutes a seed and two CPU-hours a corner, far above the plan's
+5 CPU-minutes.
+
+**The fine bench's band probe stopped at ff.** At a 5 ps step the first probe stopped with a time step too
+small at vp 87 ps into the run. The probes step at most 2 ps, as the sweep does.
+
 ## Detector and pump
 
 **Reset overlap of 160 ps at the slow corner.** The kit's resettable flip-flop takes 93 ps from reset to output
@@ -188,3 +215,20 @@ step failed with a time step too small at the first write of the fine lines.
 **The loop's operating point stopped solving after the PFD and decoder were revised.** Gmin stepping failed on
 the held dividers, the latches and the fine cells' channel nodes. A 10 GΩ shunt on every node
 (`rshunt=1e10`) lets gmin stepping reach a solution.
+
+## Planted faults
+
+**The first circuit fault stopped the model bench instead of moving a row.** With the pump's code lines wired
+in reverse bit order, the current no longer rises with the code, and the model bench's pump measurement
+refuses such a table, so the bench ended with an error rather than a bandwidth out of its limits. The circuit
+fault is now a reference diode of two units in place of four, which nearly doubles every code's current and
+takes the model's bandwidth at tt to 25.2 MHz, over the 21 MHz of bandwidth_high (pump currents measured on
+the patched netlist with the model bench's pump deck, through the loop model with the other tt tables).
+
+## Pump map
+
+**The loop bandwidth at ff was 23.5 MHz, over the 21 MHz of bandwidth_high.** The pump map (offset 4, slope 2)
+had been chosen from the tt tables alone. At ff the searches end on bands 114 to 225, which the map gave codes
+11 to 15, while the ring's gain there needs less current, not more. The map was chosen again over the tables of
+all three corners (offset 5, slope 1), which gives 10.1 to 15.4 MHz and at most 1.2 dB of peaking at every
+corner and ratio in the loop model.

@@ -59,8 +59,8 @@ Every output comes from a flip-flop, apart from busy, which is decoded from the 
 | | | [18] | valid | read, write | 0 |
 | 6 | GAIN | [3:0] | acquisition gear | read, write | 2 |
 | | | [7:4] | tracking gear | read, write | 8 |
-| | | [11:8] | pump map offset | read, write | 4 |
-| | | [15:12] | pump map slope | read, write | 2 |
+| | | [11:8] | pump map offset | read, write | 5 |
+| | | [15:12] | pump map slope | read, write | 1 |
 | | | [21:16] | fine codes per band step | read, write | 19 |
 | 7 | none | | | bus_error | |
 
@@ -69,13 +69,12 @@ CTRL takes effect on the next reference cycle, with the ratio written in the sam
 are both written as 1, the cold start is taken. The controller's store at lock overrides a bus write to the same
 CODEn in the same cycle.
 
-The GAIN reset values are kept together as localparams in `rtl/slotune_regs.sv`. The pump map and the fine codes
-per band step come from the model bench's tables at the typical corner, and the other corners may still move
-them:
+The GAIN reset values are kept together as localparams in `rtl/slotune_regs.sv`. The pump map comes from the
+model bench's tables at every corner, and the fine codes per band step from those at the typical corner:
 
 | Field | Reset | Source |
 |---|---|---|
-| pump map offset, slope | 4, 2 | chosen from the model bench's loop gain, so that the bands found for N = 12, 14, 16 and 18 (87, 65, 48 and 35) get pump codes 9, 8, 7 and 6, which hold the loop bandwidth within 12.8 to 13.5 MHz with at most 0.77 dB of peaking at the tracking gear |
+| pump map offset, slope | 5, 1 | the offset and slope with the widest least margin to the bandwidth and peaking limits over the model bench's tables at tt, ss and ff and the four ratios (`python3 -m slotune.loopmodel`). The bands found for N = 12 to 18 (87 to 35 at tt, 32 to 4 at ss, 225 to 114 at ff) get pump codes 6 to 7, 5 to 6 and 8 to 12, which hold the loop bandwidth within 10.1 to 15.4 MHz with at most 1.2 dB of peaking at the tracking gear. The first map (4, 2), chosen at tt alone, gave 23.5 MHz at ff |
 | fine codes per band step | 19 | band_hz and fine_hz of the model tables around the 4 GHz band (band 48): one band up from fine 60 lands at the same frequency 19 codes lower, and bands 45 to 52 give about 19 to 21 codes for a step up and 17 to 19 for a step down |
 
 The fine codes per band step must lie between 4 and 56, or a band step lands the fine code in the stepping zone
