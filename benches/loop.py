@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Whole transistor loop"""
 
-import subprocess
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -14,83 +15,60 @@ from slotune import ngspice, waves  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
 
 REFERENCE_PERIOD = 4e-9
+REFERENCE_EDGE = 50e-12
 FIRST_EDGE = 1e-9
 RATIO = 16
 CYCLES = 40
-GEAR = 2
-PUMP_CODE = 7
 PRESET_OFFSET = -4
-RESTART_LEAD = 60e-12
-TIE = "100"
+MAX_STEP = 4e-12
+COSIM = ROOT / "build" / "cosim" / "slotune_cosim.so"
 
-# Band and fine code near 4.0 GHz at the typical corner, from the osc bench
-BAND = 49
-LOCK_GUESS = 44
+# The driver's preset relock closes the loop on the ninth reference edge after the reset release, which
+# follows edge 0, so the detector first compares edge 10
+FIRST_COMPARED = 10
+FINE_PORTS = [*(f"c{i}" for i in range(4)), *(f"w{i}" for i in range(4)), *(f"r{i}" for i in range(4)),
+              *(f"s{i}" for i in range(3))]
 
+# Band and fine code near 4.0 GHz at the typical corner, where the band search for N = 16 ends
+BAND = 48
+LOCK_GUESS = 39
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
+# The preset pump code is one above the code 6 that the controller's present map gives band 48. The map was
+# chosen again over every corner after the whole loop was run, and the whole loop keeps the code it ran with.
+PUMP_CODE = 7
 
-
-def ties(names, values):
-    """Static inputs, each through a resistor from a rail."""
-    return "\n".join(f"rtie_{name} {name} {'vdd' if value else '0'} {TIE}" for name, value in zip(names, values))
+# First feedback edge against its reference edge at the start of the run (late is positive)
+START_TARGET = 70e-12
+START_WINDOW = (60e-12, 80e-12)
 
 
 def ps(seconds):
     return f"{seconds * 1e12:.1f}p"
 
 
-FINE_PORTS = " ".join([*(f"c{i}" for i in range(4)), *(f"w{i}" for i in range(4)), *(f"r{i}" for i in range(4)),
-                       *(f"s{i}" for i in range(3))])
-RING_BODY = """\
-xring vp {bands} {fine_ports} n1 n2 n3 vdd 0 ring
-xout n2 clk_out vdd 0 out_buf
-cspine clk_out 0 {{50f*cscale}}
-xdiv2 n3 restart clk_half clk_half_b vdd 0 div2
-xdivm clk_half m0 m1 restart fb vdd 0 divm
-"""
+def fill(template, values):
+    """Replace every {NAME} placeholder of a deck; ngspice's own {expressions} are lower case and stay."""
+    names = set(re.findall(r"\{([A-Z][A-Z0-9_]*)\}", template))
+    missing, unused = names - set(values), set(values) - names
+    if missing or unused:
+        raise ValueError(f"placeholders without a value: {sorted(missing)}, values without a placeholder: {sorted(unused)}")
+    return re.sub(r"\{([A-Z][A-Z0-9_]*)\}", lambda match: str(values[match[1]]), template)
 
 
-def lock_code_deck(corner, codes, dwell):
-    """The ring with its loads at two fine codes, the lines driven straight, vp at its divider value."""
-    band_names = [f"band{i}" for i in range(8)]
-    sources = []
-    for name in FINE_PORTS.split():
-        points = []
-        for index, code in enumerate(codes):
-            level = corner.vdd * fine_lines(code)[name]
-            start = index * dwell
-            points += [f"{ps(start + 10e-12)} {level}", f"{ps(start + dwell)} {level}"]
-        sources.append(f"vline_{name} {name}_src 0 pwl(0 {corner.vdd * fine_lines(codes[0])[name]} {' '.join(points)})")
-        sources.append(f"rline_{name} {name}_src {name} {TIE}")
-    stop = dwell * len(codes)
-    return f"""* Ring frequency at two fine codes
-{corner.preamble()}
-.include "{ROOT / 'spice' / 'ring.sp'}"
-.options method=trap
-vdd vdd 0 {{vdd}}
-{ties(band_names, bits(BAND, 8))}
-{ties(['m0', 'm1'], bits(RATIO // 2 - 6, 2))}
-vrestart restart 0 {{vdd}}
-{chr(10).join(sources)}
-{RING_BODY.format(bands=' '.join(band_names), fine_ports=FINE_PORTS)}
-xfilter vp vdd 0 prop_filter
-.ic v(n1)=0 v(n2)={{vdd}}
-.control
-tran 1p {ps(stop)} 0 2p
-set wr_singlescale
-set wr_vecnames
-wrdata ring.txt n1
-.endc
-.end
-"""
+def code_deck(corner, codes, dwell):
+    """The ring with its loads at two fine codes, the lines driven straight, vp at its divider value. It
+    runs at the loop's own step, so the lock code carries the same numerical period error as the loop."""
+    levels = [fine_lines(code) for code in codes]
+    params = " ".join(f"first_{name}={levels[0][name]} second_{name}={levels[1][name]}" for name in FINE_PORTS)
+    return fill((ROOT / "benches" / "loop_codes.sp").read_text(), {
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "RATIO_CODE": RATIO // 2 - 6,
+        "DWELL": ps(dwell), "LEVELS": f".param {params}", "STOP": ps(dwell * len(codes)), "MAX_STEP": ps(MAX_STEP)})
 
 
 def find_lock_code(corner):
     """Fine code, with a fraction, at which the ring runs at exactly N times the reference."""
     codes, dwell = (LOCK_GUESS - 8, LOCK_GUESS + 8), 3e-9
-    ngspice.run(lock_code_deck(corner, codes, dwell), corner.folder, "ring_codes")
+    ngspice.run(code_deck(corner, codes, dwell), corner.folder, "ring_codes")
     table = waves.read_table(corner.folder / "ring.txt", ["n1"], stop=dwell * len(codes))
     edges = waves.crossings(table["time"], table["n1"], corner.vdd / 2)
     found = [waves.frequency(edges, index * dwell + 1e-9, (index + 1) * dwell) for index in range(len(codes))]
@@ -110,98 +88,72 @@ def lock_code_between(codes, frequencies, target):
     return low + (target - fast) / slope, lambda code: fast + slope * (code - low)
 
 
-def logic_lines(preset, gear):
-    """The integrator in d_cosim, with a kit buffer on the analog side of every bridge. Preset and gear are
-    constant in this run, so they enter as digital constants and need no bridge."""
-    inputs = ["clk", "rst", "early"]
-    fines = [f"fine{i}" for i in reversed(range(6))]
-    constants = [(f"preset{i}", bit) for i, bit in reversed(list(enumerate(bits(preset, 6))))]
-    constants += [(f"gear{i}", bit) for i, bit in reversed(list(enumerate(bits(gear, 4))))]
-    lines = ["* Logic, bridges and bridge buffers",
-             ".model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-             ".model logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p)",
-             '.model integrator d_cosim simulation="ivlng" sim_args=["integrator.vvp"] delay=1p',
-             ".model logic_one d_pullup (load=1f)",
-             ".model logic_zero d_pulldown (load=1f)",
-             "xin_clk ref_clk clk_in vdd_logic 0 bridge_buf",
-             "xin_rst rst_n rst_in vdd_logic 0 bridge_buf",
-             "xin_early early early_in vdd_logic 0 bridge_buf",
-             f"ain [{' '.join(name + '_in' for name in inputs)}] [{' '.join(name + '_d' for name in inputs)}] logic_in"]
-    lines += [f"a{name} {name}_d {'logic_one' if bit else 'logic_zero'}" for name, bit in constants]
-    lines.append(f"alogic [{' '.join(name + '_d' for name in inputs + [name for name, _ in constants])}] "
-                 f"[{' '.join(name + '_d' for name in fines)}] integrator")
-    lines.append(f"aout [{' '.join(name + '_d' for name in fines)}] [{' '.join(name + '_out' for name in fines)}] logic_out")
-    lines += [f"xout_{name} {name}_out {name} vdd_logic 0 bridge_buf" for name in fines]
-    return "\n".join(lines)
+def reference_points(first_edge, step_edge, step, stop):
+    """Points of a 250 MHz reference whose edges after the rising edge step_edge come step later, and the time
+    from which its last period repeats."""
+    half, ramp = REFERENCE_PERIOD / 2, REFERENCE_EDGE / 2
+    points = [(0.0, 0)]
+    for index in range(step_edge + 2):
+        rise = first_edge + index * REFERENCE_PERIOD + (step if index > step_edge else 0.0)
+        fall = rise + half + (step if index == step_edge else 0.0)
+        points += [(rise - ramp, 0), (rise + ramp, 1), (fall - ramp, 1), (fall + ramp, 0)]
+    repeat = points[-4][0]
+    points.append((repeat + REFERENCE_PERIOD, 0))
+    if repeat + REFERENCE_PERIOD > stop or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError(f"a phase step of {step * 1e12:.1f} ps after edge {step_edge} leaves no regular reference")
+    return " ".join(f"{ps(time)} {'{vdd}' if level else 0}" for time, level in points), ps(repeat)
 
 
-def loop_deck(corner, preset, ring_period):
-    """The whole loop: every block in transistors, the integrator in d_cosim."""
-    stop = FIRST_EDGE + (CYCLES + 2) * REFERENCE_PERIOD
-    band_names = [f"band{i}" for i in range(8)]
-    # Release restart about N ring periods before the first compared reference edge. Where the first feedback
-    # edge then lands depends on where the ring's edges fall against the release, so the start error is measured.
-    first_compare = FIRST_EDGE + 2 * REFERENCE_PERIOD
-    restart_end = first_compare + RESTART_LEAD - RATIO * ring_period
-    enable_at = first_compare - REFERENCE_PERIOD / 2
-    reset_end = FIRST_EDGE + REFERENCE_PERIOD + 1e-9
-    logic = logic_lines(preset, GEAR)
-    return f"""* Slotune loop at {RATIO * 250} MHz
-{corner.preamble()}
-.include "{ROOT / 'spice' / 'ring.sp'}"
-* A 10 GOhm shunt on every node lets the operating point of the held dividers and latches solve
-.options method=trap rshunt=1e10
+def loop_deck(corner, preset, step_edge, step, stop, output):
+    """The whole loop deck, every block in transistors and the controller with its driver in d_cosim."""
+    points, repeat = reference_points(FIRST_EDGE, step_edge, step, stop)
+    return fill((ROOT / "benches" / "loop.sp").read_text(), {
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "FINE": preset, "PUMP_CODE": PUMP_CODE,
+        "RATIO_CODE": RATIO // 2 - 6, "FIRST_EDGE": ps(FIRST_EDGE), "REFERENCE": points, "REPEAT": repeat, "COSIM": corner.folder / COSIM.name,
+        "STOP": ps(stop), "MAX_STEP": ps(MAX_STEP), "OUTPUT": output})
 
-* Supplies
-vdd vdd 0 {{vdd}}
-vlogic vdd_logic 0 {{vdd}}
 
-* Reference, 250 MHz with 50 ps edges
-vref ref_src 0 pulse(0 {{vdd}} {ps(FIRST_EDGE - 25e-12)} 50p 50p {ps(REFERENCE_PERIOD / 2 - 50e-12)} {ps(REFERENCE_PERIOD)})
-rref ref_src ref_in 50
+def start_edges(time, reference, restart, enable, feedback, vdd):
+    """The reference edge on which restart falls, the first compared reference edge and the first feedback
+    edge after the release, from a record of the loop's first cycles."""
+    half = vdd / 2
+    references = waves.crossings(time, reference, half)
+    released = waves.crossings(time, restart, half, "fall")
+    enabled = waves.crossings(time, enable, half)
+    feedbacks = waves.crossings(time, feedback, half)
+    if len(released) != 1 or len(enabled) != 1:
+        raise waves.MeasureError(f"restart fell {len(released)} times and enable rose {len(enabled)} times, not once each")
+    closing = references[references < released[0]]
+    compared = references[references > enabled[0]]
+    first = feedbacks[feedbacks > released[0]]
+    if not len(closing) or not len(compared) or not len(first):
+        raise waves.MeasureError("no reference edge before the release, or no reference or feedback edge after it")
+    if compared[0] - closing[-1] > 1.5 * REFERENCE_PERIOD:
+        raise waves.MeasureError("the first compared reference edge is not the one after the release")
+    return closing[-1], compared[0], first[0]
 
-* Settings from the logic
-{ties(band_names, bits(BAND, 8))}
-{ties(['m0', 'm1'], bits(RATIO // 2 - 6, 2))}
-{ties([f'code{i}' for i in range(4)], bits(PUMP_CODE, 4))}
-vrestart restart_src 0 pwl(0 {{vdd}} {ps(restart_end)} {{vdd}} {ps(restart_end + 20e-12)} 0)
-rrestart restart_src restart {TIE}
-venable enable_src 0 pwl(0 0 {ps(enable_at)} 0 {ps(enable_at + 20e-12)} {{vdd}})
-renable enable_src enable {TIE}
-vreset reset_src 0 pwl(0 0 {ps(reset_end)} 0 {ps(reset_end + 20e-12)} {{vdd}})
-rreset reset_src rst_n {TIE}
 
-{logic}
-* Blocks
-xref ref_in ref_clk vdd 0 ref_buf
-xdecoder {' '.join(f'fine{i}' for i in range(6))} ref_clk {FINE_PORTS} vdd 0 fine_decoder
-{RING_BODY.format(bands=' '.join(band_names), fine_ports=FINE_PORTS)}
-xpfd ref_clk fb enable up dn vdd 0 pfd
-xbias ibias ibias_p vdd 0 bias
-rbias_p ibias_p 0 {TIE}
-xpump up dn {' '.join(f'code{i}' for i in range(4))} ibias vp vdd 0 pump
-xfilter vp vdd 0 prop_filter
-xsampler ref_clk fb early vdd 0 sampler
-.ic v(n1)=0 v(n2)={{vdd}}
-
-.control
-tran 1p {ps(stop)} 0 3p
-rusage everything
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt ref_clk fb vp early i(vdd) {' '.join(f'fine{i}' for i in range(6))}
-.endc
-.end
-"""
+def probe_start(corner, preset):
+    """Run the loop deck up to just after its first compared reference edge with a regular reference, and
+    return the reference edge that closes the loop and the phase step that puts the first feedback edge
+    START_TARGET after its reference edge."""
+    stop = FIRST_EDGE + FIRST_COMPARED * REFERENCE_PERIOD + 0.5e-9
+    ngspice.run(loop_deck(corner, preset, 0, 0.0, stop, "probe.txt"), corner.folder, "probe")
+    table = waves.read_table(corner.folder / "probe.txt", ["ref_clk", "restart", "enable", "fb"], stop=stop)
+    closing, compared, feedback = start_edges(table["time"], table["ref_clk"], table["restart"], table["enable"],
+                                              table["fb"], corner.vdd)
+    step_edge = round((closing - FIRST_EDGE) / REFERENCE_PERIOD)
+    return step_edge, feedback - compared - START_TARGET, feedback - compared
 
 
 def measure(corner, stop):
-    names = ["ref_clk", "fb", "vp", "i(vdd)"] + [f"fine{i}" for i in range(6)]
+    names = ["ref_clk", "fb", "restart", "enable", "vp", "i(vdd)"] + [f"fine{i}" for i in range(6)]
     table = waves.read_table(corner.folder / "loop.txt", names, stop=stop)
     time, half = table["time"], corner.vdd / 2
+    _, first, _ = start_edges(time, table["ref_clk"], table["restart"], table["enable"], table["fb"], corner.vdd)
     reference = waves.crossings(time, table["ref_clk"], half)
     feedback = waves.crossings(time, table["fb"], half)
-    compared = reference[reference > FIRST_EDGE + 1.5 * REFERENCE_PERIOD]
+    compared = reference[(reference >= first) & (reference < stop - REFERENCE_PERIOD / 2)]
     errors = waves.phase_errors(compared, feedback, REFERENCE_PERIOD)
     if np.isnan(errors[0]):
         raise waves.MeasureError("the first compared reference edge has no feedback edge within half a period")
@@ -240,35 +192,55 @@ def plot(corner, result, lock_code):
 
 def main():
     corner = ngspice.Corner()
-    # Stop at the other corners: the whole loop runs at the typical corner only, and the settling run and
-    # ten-cycle run that stand for it elsewhere are not built yet
-    if corner.name != "tt":
-        sys.exit(f"loop: corner {corner.name} needs the settling run and the ten-cycle run, which are not built yet")
-    print(f"loop: corner {corner.name}, N = {RATIO}, band {BAND}, gear {GEAR}", file=sys.stderr, flush=True)
-    subprocess.run(["iverilog", "-g2012", "-o", str(corner.folder / "integrator.vvp"),
-                    str(ROOT / "rtl" / "slotune_integrator.sv"), str(ROOT / "rtl" / "integrator_cosim.sv")], check=True)
 
-    lock_code, frequency_at = find_lock_code(corner)
+    # Stop at the other corners, where the whole loop runs too long. The settling run is a bench of its own
+    # while it costs about 40 CPU-minutes a corner, and the ten-cycle run is not built yet.
+    if corner.name != "tt":
+        sys.exit(f"loop: at {corner.name} the whole loop is not run; the settling run is the settle bench, run "
+                 "outside sign-off, and the ten-cycle run is not built yet")
+    print(f"loop: corner {corner.name}, N = {RATIO}, band {BAND}, pump {PUMP_CODE}", file=sys.stderr, flush=True)
+
+    # Copy the controller model, so that a rebuild during the run cannot change it
+    if not COSIM.is_file():
+        sys.exit(f"loop: {COSIM} is missing; build it with 'make cosim'")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(COSIM, corner.folder / COSIM.name)
+
+    # Find the lock code and preset 4 LSB fast of it
+    lock_code, _ = find_lock_code(corner)
     preset = int(round(lock_code)) + PRESET_OFFSET
-    ring_period = 1 / frequency_at(preset)
     print(f"loop: lock at fine {lock_code:.2f}, preset {preset}", file=sys.stderr, flush=True)
 
-    stop = FIRST_EDGE + (CYCLES + 2) * REFERENCE_PERIOD
+    # Step the reference's phase from the probe of the loop's first cycles
+    step_edge, step, found = probe_start(corner, preset)
+    print(f"loop: the controller closes the loop on reference edge {step_edge}, where the first feedback edge "
+          f"comes {found * 1e12:.1f} ps after its reference edge; the reference steps {step * 1e12:.1f} ps",
+          file=sys.stderr, flush=True)
+
+    # Run the loop
+    stop = FIRST_EDGE + (step_edge + CYCLES + 2) * REFERENCE_PERIOD
     before = ngspice.cpu_seconds()
-    ngspice.run(loop_deck(corner, preset, ring_period), corner.folder, "loop")
+    ngspice.run(loop_deck(corner, preset, step_edge, step, stop, "loop.txt"), corner.folder, "loop")
     loop_cpu = ngspice.cpu_seconds() - before
 
     result = measure(corner, stop)
     plot(corner, result, lock_code)
     print("loop: phase error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["errors"]), file=sys.stderr)
     print("loop: fine code by cycle: " + " ".join(map(str, result["history"])), file=sys.stderr)
+    if not START_WINDOW[0] <= result["start"] <= START_WINDOW[1]:
+        print(f"loop: the start landed at {result['start'] * 1e12:.1f} ps, outside the planned "
+              f"{START_WINDOW[0] * 1e12:.0f} to {START_WINDOW[1] * 1e12:.0f} ps", file=sys.stderr)
     print(f"lock_error_ps = {abs(result['lock']) * 1e12:.3f}")
     print(f"lock_error_signed_ps = {result['lock'] * 1e12:.3f}")
     print(f"start_error_ps = {abs(result['start']) * 1e12:.3f}")
+    print(f"start_planned_ps = {START_TARGET * 1e12:.3f}")
+    print(f"start_signed_ps = {result['start'] * 1e12:.3f}")
+    print(f"reference_step_ps = {step * 1e12:.3f}")
     print(f"power_mw = {result['power'] * 1e3:.4f}")
     print(f"lock_code = {lock_code:.3f}")
     print(f"preset_code = {preset}")
-    print(f"cpu_s = {loop_cpu:.1f}")
+    print(f"loop_cpu_s = {loop_cpu:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

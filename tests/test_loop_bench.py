@@ -1,8 +1,10 @@
 """Loop bench"""
 
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,7 +12,20 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+from slotune.fine import lines as fine_lines  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
+
+PERIOD = 250e-12
+
+
+class FakeCorner:
+    name, vdd = "tt", 0.7
+
+    def __init__(self, folder=None):
+        self.folder = folder
+
+    def preamble(self):
+        return '.include "header.spice"\n.include "cells.spice"\n.param cwire=0.15f'
 
 
 def test_lock_code_on_the_line():
@@ -36,16 +51,163 @@ def test_target_outside_or_reversed_fails(codes, frequencies):
         loop.lock_code_between(codes, frequencies, 4.0e9)
 
 
-def test_bits_are_lsb_first():
-    assert loop.bits(49, 8) == [1, 0, 0, 0, 1, 1, 0, 0]
-    assert loop.bits(2, 4) == [0, 1, 0, 0]
+# Deck filling
+
+def test_fill_keeps_ngspice_expressions():
+    text = loop.fill("vdd vdd 0 {vdd}\nc1 a 0 {50f*cscale}\n.param band={BAND}", {"BAND": 49})
+    assert text == "vdd vdd 0 {vdd}\nc1 a 0 {50f*cscale}\n.param band=49"
 
 
-def test_logic_constants_follow_the_preset():
-    lines = loop.logic_lines(36, 2)
-    assert "apreset5 preset5_d logic_one" in lines
-    assert "apreset2 preset2_d logic_one" in lines
-    assert "apreset0 preset0_d logic_zero" in lines
-    assert "agear1 gear1_d logic_one" in lines
-    assert "agear0 gear0_d logic_zero" in lines
-    assert 'delay=1p' in lines
+@pytest.mark.parametrize("values", [{}, {"BAND": 49, "EXTRA": 1}])
+def test_fill_refuses_a_missing_or_unused_value(values):
+    with pytest.raises(ValueError):
+        loop.fill(".param band={BAND}", values)
+
+
+def test_loop_deck_sets_codes_and_the_stepped_reference():
+    deck = loop.loop_deck(FakeCorner(Path("/run")), 36, 9, 37.5e-12, 210e-9, "loop.txt")
+    assert not re.search(r"\{[A-Z][A-Z0-9_]*\}", deck)
+    assert deck.startswith("* ")
+    assert ".param band=48 fine=36 pump_code=7 ratio_code=2" in deck
+    assert 'simulation="/run/slotune_cosim.so" delay=1p' in deck
+    assert "tran 1p 210000.0p 0 4.0p" in deck
+    assert "37025.0p {vdd} 39012.5p {vdd} 39062.5p 0 41012.5p 0 41062.5p {vdd}" in deck
+    assert "m=" not in deck
+
+
+def test_code_deck_steps_the_lines_between_two_codes():
+    deck = loop.code_deck(FakeCorner(), (36, 52), 3e-9)
+    assert not re.search(r"\{[A-Z][A-Z0-9_]*\}", deck)
+    for name, level in fine_lines(36).items():
+        assert re.search(rf"\bfirst_{name}={level}\b", deck)
+    for name, level in fine_lines(52).items():
+        assert re.search(rf"\bsecond_{name}={level}\b", deck)
+    assert "dwell=3000.0p" in deck
+
+
+# Reference with a phase step
+
+def rising_edges(points):
+    """Rising 50% times of a PWL reference, in ps, with its repeat left out."""
+    words = points.split()
+    times = [float(word[:-1]) for word in words[0::2]]
+    levels = [0 if word == "0" else 1 for word in words[1::2]]
+    return [(times[k] + times[k + 1]) / 2 for k in range(len(times) - 1) if levels[k] == 0 and levels[k + 1] == 1]
+
+
+@pytest.mark.parametrize("step", [37.5e-12, -120e-12])
+def test_reference_steps_after_the_closing_edge(step):
+    points, repeat = loop.reference_points(1e-9, 9, step, 210e-9)
+    edges = rising_edges(points)
+    assert edges[:10] == pytest.approx([1000 + 4000 * k for k in range(10)])
+    assert edges[10:] == pytest.approx([41000 + step * 1e12])
+    assert float(repeat[:-1]) == pytest.approx(edges[-1] - 25)
+
+
+def test_reference_without_a_step_is_regular():
+    points, repeat = loop.reference_points(1e-9, 0, 0.0, 20e-9)
+    assert rising_edges(points) == pytest.approx([1000, 5000])
+    assert repeat == "4975.0p"
+
+
+@pytest.mark.parametrize("step, stop", [(-2.5e-9, 210e-9), (0.0, 30e-9)])
+def test_reference_refuses_a_step_it_cannot_make(step, stop):
+    with pytest.raises(ValueError):
+        loop.reference_points(1e-9, 9, step, stop)
+
+
+# Start of the loop
+
+def clock(time, edges, vdd=0.7, edge=20e-12, high=2e-9):
+    """A clock with rising edges whose 50% points fall at the given times."""
+    value = np.zeros_like(time)
+    for rise in edges:
+        value += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - high) / edge + 0.5, 0, 1)
+    return vdd * value
+
+
+def level(time, at, rising, vdd=0.7, edge=20e-12):
+    """A step through half supply at the given time."""
+    up = vdd * np.clip((time - at) / edge + 0.5, 0, 1)
+    return up if rising else vdd - up
+
+
+def start_record(feedback_after, release=37.05e-9, enable=37.06e-9):
+    time = np.arange(0, 42e-9, 1e-12)
+    reference = 1e-9 + np.arange(11) * 4e-9
+    feedback = [41e-9 + feedback_after, 45e-9 + feedback_after]
+    return (time, clock(time, reference), level(time, release, False), level(time, enable, True),
+            clock(time, feedback))
+
+
+@pytest.mark.parametrize("after", [70e-12, -95e-12])
+def test_start_edges_of_a_known_start(after):
+    closing, compared, feedback = loop.start_edges(*start_record(after), 0.7)
+    assert closing == pytest.approx(37e-9, abs=1e-14)
+    assert compared == pytest.approx(41e-9, abs=1e-14)
+    assert feedback - compared == pytest.approx(after, abs=1e-14)
+
+
+def test_start_edges_refuse_a_restart_that_never_falls():
+    time, reference, _, enable, feedback = start_record(70e-12)
+    with pytest.raises(MeasureError):
+        loop.start_edges(time, reference, np.full_like(time, 0.7), enable, feedback, 0.7)
+
+
+def test_start_edges_refuse_a_late_enable():
+    with pytest.raises(MeasureError):
+        loop.start_edges(*start_record(70e-12, enable=41.5e-9), 0.7)
+
+
+# Loop measurement
+
+def write_loop(folder, errors, first_edge=1e-9, code=40, current=-5e-3):
+    """A loop record that closes on the first reference edge, with feedback edges that trail the compared
+    reference edges by the given errors, and ends just after one more reference edge."""
+    stop = first_edge + (len(errors) + 1) * loop.REFERENCE_PERIOD + 50e-12
+    time = np.arange(0, stop + 1e-12, 1e-12)
+    reference = first_edge + np.arange(len(errors) + 2) * loop.REFERENCE_PERIOD
+    feedback = reference[1:-1] + np.asarray(errors)
+    columns = {"ref_clk": clock(time, reference), "fb": clock(time, feedback),
+               "restart": level(time, first_edge + 1.1e-9, False), "enable": level(time, first_edge + 1.1e-9, True),
+               "vp": np.full_like(time, 0.35), "i(vdd)": np.full_like(time, current)}
+    columns.update({f"fine{i}": np.full_like(time, 0.7 * ((code >> i) & 1)) for i in range(6)})
+    rows = np.column_stack([time, *columns.values()])
+    with open(folder / "loop.txt", "w") as file:
+        file.write(" ".join(["time", *columns]) + "\n")
+        np.savetxt(file, rows, fmt="%.6e")
+    return stop
+
+
+def test_measure_reads_start_lock_power_and_code(tmp_path):
+    errors = [70e-12, 40e-12, 20e-12] + [6e-12, 4e-12] * 10
+    stop = write_loop(tmp_path, errors)
+    result = loop.measure(FakeCorner(tmp_path), stop)
+    assert result["start"] == pytest.approx(70e-12, abs=0.05e-12)
+    assert result["lock"] == pytest.approx(5e-12, abs=0.05e-12)
+    assert result["power"] == pytest.approx(3.5e-3, rel=1e-3)
+    assert result["history"] == [40] * len(errors)
+
+
+def test_measure_keeps_the_sign_of_an_early_start(tmp_path):
+    errors = [-65e-12, -30e-12] + [-3e-12] * 20
+    stop = write_loop(tmp_path, errors, code=37)
+    result = loop.measure(FakeCorner(tmp_path), stop)
+    assert result["start"] == pytest.approx(-65e-12, abs=0.05e-12)
+    assert result["lock"] == pytest.approx(-3e-12, abs=0.05e-12)
+    assert result["history"][0] == 37
+
+
+def test_measure_refuses_a_short_or_missing_record(tmp_path):
+    stop = write_loop(tmp_path, [70e-12] + [5e-12] * 21)
+    with pytest.raises(MeasureError):
+        loop.measure(FakeCorner(tmp_path), stop + 1e-9)
+    (tmp_path / "loop.txt").unlink()
+    with pytest.raises(MeasureError):
+        loop.measure(FakeCorner(tmp_path), stop)
+
+
+def test_measure_refuses_a_missing_first_feedback_edge(tmp_path):
+    stop = write_loop(tmp_path, [2.5e-9] + [5e-12] * 21)
+    with pytest.raises(MeasureError):
+        loop.measure(FakeCorner(tmp_path), stop)
