@@ -90,3 +90,9 @@ model-loop: cosim
 
 clean:
 	rm -rf $(BUILD)
+
+# Settling run with the model ring and dividers at one corner, outside signoff run
+SETTLE_CORNER ?= ss
+.PHONY: settle
+settle: cosim
+	signoff sim $(CONFIG) settle --corner $(SETTLE_CORNER)

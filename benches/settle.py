@@ -1,0 +1,388 @@
+#!/usr/bin/env python3
+"""Settling run"""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import loop  # noqa: E402
+import model  # noqa: E402
+import osc  # noqa: E402
+from slotune import loopmodel, model_loop, ngspice, waves  # noqa: E402
+
+REFERENCE_PERIOD = loop.REFERENCE_PERIOD
+TARGET_HZ = loop.RATIO / REFERENCE_PERIOD
+SEARCH_FINE = 32
+FINE_TOP = 63
+BAND_TOP = 255
+WORKERS = 2
+CYCLES = 48
+START_LEAST = 50e-12
+
+# The run starts from zero volts, and edges before this time are start-up, not logic
+START_SKIP = 0.5e-9
+
+# At ff the run stalls on a 4 ps step while fb falls, so there it takes a time point every picosecond from
+# 100 ps before to 150 ps after every reference edge
+PACED = {"ff": 1e-12}
+PACE_BEFORE, PACE_AFTER = 100e-12, 150e-12
+
+# Band probe: consecutive bands at fine 32 around a guess, with the fine span at the guess
+PROBE_SIDE = 3
+PROBE_PASSES = 3
+ROUGH_MARGIN = 1.25
+
+# Fine table around the lock code, and the varactor gain at the lock code
+CODES_BELOW = 10
+CODES_ABOVE = 8
+CODE_PERIODS = 4
+
+
+def report(text):
+    sys.stderr.write(f"settle: {text}\n")
+    sys.stderr.flush()
+
+
+# Ring fits on transistors
+
+def fit_deck(corner, steps, vp_start):
+    """The model bench's ring deck at the whole loop's time step, stepped through the settings (band, fine,
+    vp, settle, hold) in order."""
+    starts = np.round(np.cumsum([0.0] + [settle + hold for *_, settle, hold in steps]) * 1e12) / 1e12
+    levels = [osc.code_lines(band, fine) for band, fine, *_ in steps]
+    lines = []
+    for name in levels[0]:
+        wave = osc.pwl([level[name] for level in levels], starts, corner.vdd)
+        lines += [f"v{name} {name}_source 0 pwl({wave})", f"r{name} {name}_source {name} {{300*rscale}}"]
+    vp_wave = osc.pwl([vp / corner.vdd for _, _, vp, _, _ in steps], starts, corner.vdd)
+    text = loop.fill((ROOT / "benches" / "model_ring.sp").read_text(), {
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "STOP": f"{starts[-1] * 1e12:.0f}p",
+        "VP_START": f"{vp_start:.5g}", "MAXSTEP": loop.ps(loop.MAX_STEP),
+        "VP_SOURCE": f"vvp vp_source 0 pwl({vp_wave})", "LINES": "\n".join(lines)})
+    return text, starts
+
+
+def fit_run(corner, folder, name, steps, vp):
+    """Run the ring through the settings and return the mean frequency and vp of each, in order."""
+    folder = folder / name
+    osc.start_file(folder)
+    text, starts = fit_deck(corner, steps, vp)
+    report(f"{name}: {len(steps)} settings, {starts[-1] * 1e9:.1f} ns")
+    ngspice.run(text, folder, name)
+    table = waves.read_table(folder / "ring.txt", ["v(n1)", "v(vp)"], stop=starts[-1])
+    return model.step_frequencies(table, steps, starts, corner.vdd)
+
+
+def rough_band(corner_name, target):
+    """Band whose rough period at fine 32 meets the target."""
+    first, last = (period / ROUGH_MARGIN for period in osc.ROUGH_PERIOD_NS[corner_name])
+    share = (1e9 / target - first) / (last - first)
+    return int(min(BAND_TOP, max(0, round(share * BAND_TOP))))
+
+
+def probe_steps(bands, guess, corner, vp):
+    """Each band at fine 32 in order, then the guessed band at fine 0 and 63 for the fine span."""
+    settings = [(band, SEARCH_FINE) for band in bands] + [(guess, 0), (guess, FINE_TOP)]
+    steps, previous = [], None
+    for band, fine in settings:
+        if previous is None:
+            settle = 1e-9 * osc.START_NS[corner.name]
+        elif previous == band:
+            settle = osc.FINE_SETTLE
+        else:
+            settle = osc.settling(previous, band)
+        steps.append((band, fine, vp, settle, CODE_PERIODS / TARGET_HZ))
+        previous = band
+    return steps
+
+
+def search_end(found, target):
+    """Band on which the binary search at fine 32 ends, the highest band that runs faster than the target,
+    from the frequencies of consecutive bands. Returns None when the target lies beyond them."""
+    bands = sorted(found)
+    if bands != list(range(bands[0], bands[-1] + 1)):
+        raise waves.MeasureError(f"the probed bands {bands} are not consecutive")
+    frequencies = np.array([found[band] for band in bands])
+    if np.any(np.diff(frequencies) >= 0):
+        raise waves.MeasureError("the probed bands do not slow down with the band code: " +
+                                 ", ".join(f"{band} {found[band] / 1e9:.4f} GHz" for band in bands))
+    fast = [band for band in bands if found[band] > target]
+    if not fast or fast[-1] == bands[-1]:
+        return None
+    if fast[-1] in (0, BAND_TOP):
+        raise waves.MeasureError(f"the search ends at the end band {fast[-1]}, which this run does not cover")
+    return fast[-1]
+
+
+def next_guess(found, target):
+    """Band at which the period, on the line through the probed bands, meets the target."""
+    bands = sorted(found)
+    slope, offset = np.polyfit(bands, [1 / found[band] for band in bands], 1)
+    if not slope > 0:
+        raise waves.MeasureError("the probed periods do not grow with the band code")
+    return int(min(BAND_TOP - 1, max(1, round((1 / target - offset) / slope))))
+
+
+def lock_code(codes, frequencies, target):
+    """Fine code, with a fraction, at which the ring runs at the target, between the two measured codes
+    around it. The target must be crossed once, by a frequency that falls with the code."""
+    codes, frequencies = np.asarray(codes), np.asarray(frequencies, float)
+    if len(codes) < 2 or np.any(np.diff(codes) != 1):
+        raise waves.MeasureError(f"the fine codes {list(codes)} are not consecutive")
+    above = frequencies > target
+    changes = np.nonzero(above[:-1] != above[1:])[0]
+    if len(changes) != 1 or not above[changes[0]]:
+        raise waves.MeasureError(f"the fine table crosses {target / 1e9:.4f} GHz {len(changes)} times, "
+                                 "not once from fast to slow")
+    k = changes[0]
+    return float(codes[k] + (frequencies[k] - target) / (frequencies[k] - frequencies[k + 1]))
+
+
+def varactor_gain(low, high):
+    """Varactor gain as a share of the frequency per volt, from two (frequency, vp) points."""
+    (low_hz, low_vp), (high_hz, high_vp) = low, high
+    if not high_vp - low_vp > 1e-3:
+        raise waves.MeasureError(f"vp did not follow its source ({low_vp:.4f} V, {high_vp:.4f} V)")
+    return (high_hz - low_hz) / (high_vp - low_vp) / ((high_hz + low_hz) / 2)
+
+
+def fit(corner, folder):
+    """Band, fine table around the lock code, varactor gain and vp of the ring on transistors at this corner."""
+    vp = corner.vdd / 2
+
+    # Probe consecutive bands at fine 32 until the search's end band lies among them
+    found, guess = {}, rough_band(corner.name, TARGET_HZ)
+    for attempt in range(1, PROBE_PASSES + 1):
+        bands = list(range(max(1, guess - PROBE_SIDE), min(BAND_TOP - 1, guess + PROBE_SIDE) + 1))
+        steps = probe_steps(bands, guess, corner, vp)
+        results = fit_run(corner, folder, f"probe{attempt}", steps, vp)
+        probed = {band: hz for band, (hz, _) in zip(bands, results)}
+        found.update(probed)
+        span = results[-2][0], results[-1][0]
+        report(f"probe{attempt}: " + ", ".join(f"band {band} {hz / 1e9:.4f} GHz" for band, hz in probed.items()) +
+               f"; band {guess} spans {span[0] / 1e9:.4f} to {span[1] / 1e9:.4f} GHz")
+        band = search_end(probed, TARGET_HZ)
+        if band is not None:
+            break
+        guess = next_guess(found, TARGET_HZ)
+    else:
+        raise waves.MeasureError(f"after {PROBE_PASSES} probes the search's end band is still not among them")
+
+    # Estimate the lock code from the span of the guessed band
+    period = 1 / TARGET_HZ
+    estimate = SEARCH_FINE + (period - 1 / found[band]) / ((1 / span[1] - 1 / span[0]) / FINE_TOP)
+    centre = int(min(FINE_TOP, max(0, round(estimate))))
+    codes = list(range(max(0, centre - CODES_BELOW), min(FINE_TOP, centre + CODES_ABOVE) + 1))
+    report(f"band {band}, lock near fine {estimate:.1f}: codes {codes[0]} to {codes[-1]} and the varactor gain "
+           f"at fine {centre}")
+
+    # Measure the codes in two runs, the varactor gain after the first half
+    halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
+    start = 1e-9 * osc.START_NS[corner.name]
+    runs = [[(band, code, vp, start if k == 0 else osc.FINE_SETTLE, CODE_PERIODS * period)
+             for k, code in enumerate(half)] for half in halves]
+    kv_hold = max(model.KV_HOLD, 3 * period)
+    runs[0] += [(band, centre, vp - model.KV_STEP, model.KV_SETTLE, kv_hold),
+                (band, centre, vp + model.KV_STEP, model.KV_SETTLE, kv_hold)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(fit_run, corner, folder, f"fine{k + 1}", steps, vp) for k, steps in enumerate(runs)]
+        first, second = [future.result() for future in futures]
+    measured = first[:len(halves[0])] + second
+    hz = [value for value, _ in measured]
+    for code, value in zip(codes, hz):
+        report(f"band {band} fine {code}: {value / 1e9:.5f} GHz")
+    return {"band": band, "codes": codes, "hz": hz, "gain": varactor_gain(first[-2], first[-1]),
+            "vp0": float(np.mean([value for _, value in measured])), "lock": lock_code(codes, hz, TARGET_HZ)}
+
+
+# Model ring tables
+
+def table_files(fitted, corner_name):
+    """Period and varactor gain tables of the model ring. Every band row holds the fitted band's periods,
+    because the run must end on that band and fails if it leaves it. Codes beyond the measured ones continue
+    at the measured mean step, and the run fails if the fine code reaches one."""
+    codes, periods = np.array(fitted["codes"]), 1e9 / np.asarray(fitted["hz"], float)
+    step = (periods[-1] - periods[0]) / (codes[-1] - codes[0])
+    row = np.interp(np.arange(FINE_TOP + 1), codes, periods)
+    row = np.where(np.arange(FINE_TOP + 1) < codes[0], periods[0] + step * (np.arange(FINE_TOP + 1) - codes[0]), row)
+    row = np.where(np.arange(FINE_TOP + 1) > codes[-1], periods[-1] + step * (np.arange(FINE_TOP + 1) - codes[-1]), row)
+    axes = ["64", "256", " ".join(str(code) for code in range(FINE_TOP + 1)),
+            " ".join(str(band) for band in range(BAND_TOP + 1))]
+    ring = [f"* Ring period in ns at {corner_name}, band {fitted['band']} fitted, fine count across, band code down",
+            *axes, *[" ".join(f"{value:.9g}" for value in row)] * (BAND_TOP + 1)]
+    gain = [f"* Varactor gain per volt at {corner_name}, fine count across, band code down",
+            *axes, *[" ".join([f"{fitted['gain']:.6g}"] * (FINE_TOP + 1))] * (BAND_TOP + 1)]
+    return {"ring_period.tbl": "\n".join(ring) + "\n", "ring_gain.tbl": "\n".join(gain) + "\n"}
+
+
+# Settling run
+
+def pace_points(step_edge, step, spacing):
+    """Time points every spacing around each rising and falling reference edge, for a reference stepped after
+    step_edge, and the time from which their last period repeats."""
+    edges = []
+    for index in range(step_edge + 2):
+        rise = loop.FIRST_EDGE + index * REFERENCE_PERIOD + (step if index > step_edge else 0.0)
+        edges += [rise, rise + REFERENCE_PERIOD / 2 + (step if index == step_edge else 0.0)]
+    count = round((PACE_BEFORE + PACE_AFTER) / spacing)
+    times = sorted({round((edge - PACE_BEFORE + k * spacing) * 1e15) for edge in edges for k in range(count)})
+    repeat = round((edges[-2] - PACE_BEFORE) * 1e15)
+    if times[0] <= 0:
+        raise ValueError("the first time point falls before the run starts")
+    times = [0] + times + [repeat + round(REFERENCE_PERIOD * 1e15)]
+    return [time * 1e-15 for time in times], repeat * 1e-15
+
+
+def pacer(corner_name, step_edge, step):
+    """The deck's lines for the time points of this corner."""
+    if corner_name not in PACED:
+        return "* None at this corner"
+    times, repeat = pace_points(step_edge, step, PACED[corner_name])
+    pairs = [f"{loop.ps(time)} 0" for time in times]
+    lines = ["vpace pace 0 pwl(" + " ".join(pairs[:8])]
+    lines += ["+ " + " ".join(pairs[k:k + 8]) for k in range(8, len(pairs), 8)]
+    lines[-1] += f") r={loop.ps(repeat)}"
+    return "\n".join(lines + ["rpace pace 0 1k"])
+
+
+def deck(corner, folder, fitted, preset, step_edge, step, stop, output):
+    """The settling deck with the fitted band, the preset fine code and the reference stepped after step_edge."""
+    points, repeat = loop.reference_points(loop.FIRST_EDGE, step_edge, step, stop)
+    return loop.fill((ROOT / "benches" / "settle.sp").read_text(), {
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": fitted["band"], "FINE": preset,
+        "PUMP_CODE": loopmodel.pump_code(fitted["band"]), "RATIO_CODE": loop.RATIO // 2 - 6,
+        "FIRST_EDGE": loop.ps(loop.FIRST_EDGE), "REFERENCE": points, "REPEAT": repeat,
+        "COSIM": folder / loop.COSIM.name, "F_TARGET": f"{TARGET_HZ:g}", "VP0": f"{fitted['vp0']:.6g}",
+        "STOP": loop.ps(stop), "MAX_STEP": loop.ps(loop.MAX_STEP), "OUTPUT": output,
+        "PACER": pacer(corner.name, step_edge, step)})
+
+
+def after_start(table):
+    """The rows of a record from START_SKIP on."""
+    keep = table["time"] >= START_SKIP
+    if np.count_nonzero(keep) < 2:
+        raise waves.MeasureError(f"the record ends before {START_SKIP * 1e9:.1f} ns")
+    return {name: values[keep] for name, values in table.items()}
+
+
+def probe_start(corner, folder, fitted, preset):
+    """Run the deck up to just after its first compared reference edge with a regular reference, and return
+    the reference edge that closes the loop, the phase step that puts the first feedback edge the planned
+    time after its reference edge, and where it came without the step."""
+    stop = loop.FIRST_EDGE + loop.FIRST_COMPARED * REFERENCE_PERIOD + 0.5e-9
+    ngspice.run(deck(corner, folder, fitted, preset, 0, 0.0, stop, "probe.txt"), folder, "probe")
+    table = after_start(waves.read_table(folder / "probe.txt", ["ref_clk", "restart", "enable", "fb"], stop=stop))
+    closing, compared, feedback = loop.start_edges(table["time"], table["ref_clk"], table["restart"],
+                                                   table["enable"], table["fb"], corner.vdd)
+    step_edge = round((closing - loop.FIRST_EDGE) / REFERENCE_PERIOD)
+    return step_edge, feedback - compared - loop.START_TARGET, feedback - compared
+
+
+def code_at(table, prefix, width, times, vdd):
+    """A bus of analog lines read as a code at each time."""
+    total = np.zeros(len(times), int)
+    for bit in range(width):
+        total += (np.interp(times, table["time"], table[f"{prefix}{bit}"]) > vdd / 2).astype(int) << bit
+    return total
+
+
+def measure(table, vdd, stop):
+    """Phase errors from the first compared reference edge, the settled error over the last 20 cycles, and the
+    band and fine code of every cycle."""
+    time = table["time"]
+    _, first, _ = loop.start_edges(time, table["ref_clk"], table["restart"], table["enable"], table["fb"], vdd)
+    reference = waves.crossings(time, table["ref_clk"], vdd / 2)
+    feedback = waves.crossings(time, table["fb"], vdd / 2)
+    compared = reference[(reference >= first) & (reference < stop - REFERENCE_PERIOD / 2)]
+    errors = waves.phase_errors(compared, feedback, REFERENCE_PERIOD)
+    if np.isnan(errors[0]):
+        raise waves.MeasureError("the first compared reference edge has no feedback edge within half a period")
+    middle = compared + REFERENCE_PERIOD / 4
+    return {"errors": errors, "settled": waves.settled_error(compared, feedback, REFERENCE_PERIOD),
+            "start": float(errors[0]), "fine": code_at(table, "fine", 6, middle, vdd),
+            "band": code_at(table, "band", 8, middle, vdd)}
+
+
+def check_codes(result, fitted):
+    """The run stays on the fitted band and among the measured fine codes, where the model ring is fitted."""
+    bands = sorted(set(result["band"].tolist()))
+    if bands != [fitted["band"]]:
+        raise waves.MeasureError(f"the loop left the fitted band {fitted['band']} for bands {bands}")
+    outside = sorted(set(result["fine"].tolist()) - set(fitted["codes"]))
+    if outside:
+        raise waves.MeasureError(f"the fine code reached {outside}, outside the measured codes "
+                                 f"{fitted['codes'][0]} to {fitted['codes'][-1]}")
+    if abs(result["start"]) < START_LEAST:
+        raise waves.MeasureError(f"the start error of {result['start'] * 1e12:.1f} ps is under "
+                                 f"{START_LEAST * 1e12:.0f} ps")
+
+
+def run(corner, folder):
+    """Fit the model ring at this corner, preset the codes 4 LSB fast of lock, place the start, and run the
+    loop until it has settled. Returns the figures, the phase errors and the fine code of every cycle."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    before = ngspice.cpu_seconds()
+
+    # Fit the ring
+    fitted = fit(corner, folder / "fits")
+    fit_cpu = ngspice.cpu_seconds() - before
+    preset = int(round(fitted["lock"])) + loop.PRESET_OFFSET
+    report(f"band {fitted['band']}, lock at fine {fitted['lock']:.2f}, preset {preset}, pump "
+           f"{loopmodel.pump_code(fitted['band'])}, varactor gain {fitted['gain'] * 100:.2f} %/V at "
+           f"vp {fitted['vp0']:.4f} V, {fit_cpu:.0f} s of CPU")
+
+    # Compile the model ring and copy the controller into the run folder
+    spiceinit = model_loop.build(folder)
+    spiceinit += f"osdi {Path(os.environ['PDK_ROOT']) / 'asap7/models/osdi/bsimcmg.osdi'}\n"
+    (folder / ".spiceinit").write_text(spiceinit)
+    for name, text in table_files(fitted, corner.name).items():
+        (folder / name).write_text(text)
+
+    # Place the start
+    step_edge, step, found = probe_start(corner, folder, fitted, preset)
+    report(f"the controller closes the loop on reference edge {step_edge}, where the first feedback edge comes "
+           f"{found * 1e12:.1f} ps after its reference edge; the reference steps {step * 1e12:.1f} ps")
+
+    # Run the loop
+    stop = loop.FIRST_EDGE + (step_edge + CYCLES + 2) * REFERENCE_PERIOD
+    ngspice.run(deck(corner, folder, fitted, preset, step_edge, step, stop, "settle.txt"), folder, "settle")
+    names = ["ref_clk", "fb", "restart", "enable"] + [f"fine{i}" for i in range(6)] + [f"band{i}" for i in range(8)]
+    result = measure(after_start(waves.read_table(folder / "settle.txt", names, stop=stop)), corner.vdd, stop)
+    report("phase error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["errors"]))
+    report("fine code by cycle: " + " ".join(map(str, result["fine"])))
+    report(f"the start landed at {result['start'] * 1e12:.1f} ps, planned {loop.START_TARGET * 1e12:.0f} ps")
+    check_codes(result, fitted)
+    return {"settle_error_ps": abs(result["settled"]) * 1e12, "settle_signed_ps": result["settled"] * 1e12,
+            "start_ps": result["start"] * 1e12, "errors_ps": result["errors"] * 1e12,
+            "fine": result["fine"].tolist(), "band": fitted["band"], "lock_code": fitted["lock"], "preset": preset,
+            "fit_cpu_s": fit_cpu, "cpu_s": ngspice.cpu_seconds() - before}
+
+
+def main():
+    corner = ngspice.Corner()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    os.environ["OMP_NUM_THREADS"] = "1"
+    result = run(corner, corner.folder / "settle")
+    print(f"settle_error_ps = {result['settle_error_ps']:.3f}")
+    print(f"settle_signed_ps = {result['settle_signed_ps']:.3f}")
+    print(f"start_error_ps = {abs(result['start_ps']):.3f}")
+    print(f"band = {result['band']}")
+    print(f"lock_code = {result['lock_code']:.3f}")
+    print(f"preset_code = {result['preset']}")
+    print(f"fit_cpu_s = {result['fit_cpu_s']:.1f}")
+    print(f"cpu_s = {result['cpu_s']:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, waves.MeasureError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -216,6 +216,12 @@ step failed with a time step too small at the first write of the fine lines.
 the held dividers, the latches and the fine cells' channel nodes. A 10 GΩ shunt on every node
 (`rshunt=1e10`) lets gmin stepping reach a solution.
 
+**The settling run at ss had not settled after 48 cycles (11.6 ps against 10 ps).** With pump code 4 the
+proportional path is weak at ss, so the integral path at F = 2 carried the fine code 2.6 codes past lock before
+the phase error turned, and the return at F = 4 takes a sixteenth of an LSB a decision. The run was made with
+the first pump map, which gave ss its lowest code; the present map gives code 5 there, and the run has not been
+repeated with it. The row stays open.
+
 ## Planted faults
 
 **The first circuit fault stopped the model bench instead of moving a row.** With the pump's code lines wired

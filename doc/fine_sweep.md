@@ -67,14 +67,15 @@ The table gives the runs of the fine bench on the present netlists (schematic, 0
 each with 8 workers, with `signoff sim signoff/slotune.toml fine --corner CORNER` and, for the other bands,
 `SLOTUNE_FINE_GHZ` set as `make fine-sweep` sets it. The tt run at 4.0 GHz combines seeds 1 to 7 of an earlier
 run of the same netlists with a run of seed 8 alone; the mismatch of a seed depends only on its number, so the
-seeds are those of a whole run. {{SWEEP_NOTE}}
+seeds are those of a whole run. The 3.0 and 4.5 GHz bands have not been run at ss or ff.
 
 | Target | Corner | Band | Mean LSB (ppm) | Mean span (%) | Worst DNL (LSB) | Worst seed | Reversals | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | 4.0 GHz | tt | 48 | 469.9 | 2.960 | 0.511 | 6 | 0 | about 7100 |
 | 4.0 GHz | ss | 12 | 546.1 | 3.440 | 0.442 | 6 | 0 | 7438 |
 | 4.0 GHz | ff | 142 | 400.6 | 2.524 | 0.381 | 6 | 0 | 7202 |
-{{SWEEP_ROWS}}
+| 4.5 GHz | tt | 35 | 519.5 | 3.273 | 0.460 | 6 | 0 | 7007 |
+| 3.0 GHz | tt | 87 | 360.9 | 2.273 | 0.460 | 6 | 0 | 7169 |
 
 Each seed of the 4.0 GHz runs gave the worst DNL below (LSB, with the step to the code where it falls):
 

@@ -250,17 +250,17 @@ after the release, which puts the first feedback edge as early as it can come. I
 
 | Case | Result |
 |---|---|
-| Cold start, N = 16 | lock after 432 reference cycles (1.73 µs) |
-| Cold start, N = 14 | lock after 446 cycles |
-| Relock to N = 16 with the ring 0.2% fast | lock after 106 cycles, pump held off for 1 cycle, no search |
+| Cold start, N = 16 | lock after 436 reference cycles (1.74 µs) |
+| Cold start, N = 14 | lock after 450 cycles |
+| Relock to N = 16 with the ring 0.2% fast | lock after 112 cycles, pump held off for 1 cycle, no search |
 | Ring 1.5% fast in tracking | lock lost at the fine rail, relocked one band up |
 | Ring 10% fast in tracking | lock lost on the first check count, no false lock, fail 2048 cycles later |
 | Ring too slow or too fast for every band | fail after the end-band count (342 cycles) |
 | Sampler stuck early | fail at the 2048-cycle timeout |
 | Target reachable only at band 0 or band 255 | lock at the end band |
-| Target at band 255, fine 60 (the ring three fine codes slow at fine 63), N = 12 | lock at band 255 after 452 cycles |
+| Target at band 255, fine 60 (the ring three fine codes slow at fine 63), N = 12 | lock at band 255 after 456 cycles |
 | The same at pump code 4 (GAIN offset 4, slope 0) | lock at band 255 after 486 cycles |
-| Target at band 0, fine 4, N = 18 | lock at band 0 after 452 cycles |
+| Target at band 0, fine 4, N = 18 | lock at band 0 after 454 cycles |
 | End band with the target 3% or 1% beyond the fine range | fail on saturation |
 | Cold start with the target 1% beyond the fine range of band 0 or band 255 | end-band count of 31 or 32, then fail on saturation 128 to 136 cycles after it |
 
@@ -315,14 +315,14 @@ The model tables are the model bench's measurements at tt. With them the search 
 
 | Case | Checks | Result |
 |---|---|---|
-| Cold start at N = 12, 14, 16, 18 | no driver error, lock within 3 µs, no fail, 8 count windows of 32 cycles with pfd_en low, CODEn valid and equal to the loop's codes, lock held 200 cycles, phase error within 10 ps, restart released on reference edges | lock after 1.90, 1.88, 2.10 and 2.10 µs |
-| Pump map at code 4, N = 12 | as a cold start, and pump code 4 | lock after 1.92 µs |
-| Relock 14 to 16 with the ring moved 9 fine codes (0.41%) after storing | CODE2 kept, recall of the stored band, pump held off one cycle, no search, lock within 3 µs, 20-cycle phase error under 10 ps within 1 µs | lock after 0.51 µs, phase settled 0.27 µs after the relock |
-| Target reached only at band 0, fine 12, N = 18 | as a cold start, 9 count windows, lock at band 0 | lock after 2.49 µs |
+| Cold start at N = 12, 14, 16, 18 | no driver error, lock within 3 µs, no fail, 8 count windows of 32 cycles with pfd_en low, CODEn valid and equal to the loop's codes, lock held 200 cycles, phase error within 10 ps, restart released on reference edges | lock after 2.14, 2.12, 2.11 and 2.10 µs |
+| Pump map at code 4, N = 12 | as a cold start, and pump code 4 | lock after 2.17 µs |
+| Relock 14 to 16 with the ring moved 9 fine codes (0.41%) after storing | CODE2 kept, recall of the stored band, pump held off one cycle, no search, lock within 3 µs, 20-cycle phase error under 10 ps within 1 µs | lock after 0.52 µs, phase settled 0.27 µs after the relock |
+| Target reached only at band 0, fine 12, N = 18 | as a cold start, 9 count windows, lock at band 0 | lock after 2.48 µs |
 | Target reached only at band 255, fine 60, N = 12 | as a cold start, 9 count windows, lock at band 255 | lock after 2.08 µs |
 | Target 10% beyond band 0, N = 18 | fail flag, error 1, within 3 µs, no lock, pump off and dividers held, 9 count windows | fail after 1.37 µs |
 | Target 1% beyond fine 63 of band 255, N = 12 | as above | fail after 2.11 µs, on saturation |
-| Ring slowed by 15% in lock | lock falls within 128 cycles, STATUS shows it | lock lost after 0.090 µs |
+| Ring slowed by 15% in lock | lock falls within 128 cycles, STATUS shows it | lock lost after 0.094 µs |
 | Misuse refused by the driver | a read of register 7, a write to STATUS and the ratios 15 and 20 refused with their codes and no bus access | all pass |
 | Misuse that reaches the controller | a read of register 7 and a write to STATUS give error 3 and a bus_error pulse, and STATUS[8] is set until STATUS is read | all pass |
 | Driver timeout of 200 cycles | error 2 within 210 cycles | error 2 after 0.80 µs |
