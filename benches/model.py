@@ -58,7 +58,7 @@ def report(text):
 
 # Ring runs
 
-def ring_deck(corner, steps, vp_start):
+def ring_deck(corner, steps, vp_start, max_step=MAX_STEP):
     """The ring deck with one source for each band and fine line and one for vp, stepped through the
     settings (band, fine, vp, settle, hold) in order."""
     starts = np.round(np.cumsum([0.0] + [settle + hold for *_, settle, hold in steps]) * 1e12) / 1e12
@@ -70,16 +70,16 @@ def ring_deck(corner, steps, vp_start):
     vp_wave = osc.pwl([vp / corner.vdd for _, _, vp, _, _ in steps], starts, corner.vdd)
     text = fill((ROOT / "benches" / "model_ring.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "STOP": f"{starts[-1] * 1e12:.0f}p",
-        "VP_START": f"{vp_start:.5g}", "MAXSTEP": MAX_STEP, "VP_SOURCE": f"vvp vp_source 0 pwl({vp_wave})",
+        "VP_START": f"{vp_start:.5g}", "MAXSTEP": max_step, "VP_SOURCE": f"vvp vp_source 0 pwl({vp_wave})",
         "LINES": "\n".join(lines)})
     return text, starts
 
 
-def ring_run(corner, name, steps, vp_start):
+def ring_run(corner, name, steps, vp_start, folder=None, max_step=MAX_STEP):
     """Run the ring through the settings and return the mean frequency and vp of each, in order."""
-    folder = corner.folder / name
+    folder = (folder or corner.folder) / name
     osc.start_file(folder)
-    text, starts = ring_deck(corner, steps, vp_start)
+    text, starts = ring_deck(corner, steps, vp_start, max_step)
     report(f"{name}: {len(steps)} settings, {starts[-1] * 1e9:.1f} ns")
     run(text, folder, name)
     table = read_table(folder / "ring.txt", ["v(n1)", "v(vp)"], stop=starts[-1])

@@ -51,32 +51,10 @@ def report(text):
 
 # Ring fits on transistors
 
-def fit_deck(corner, steps, vp_start):
-    """The model bench's ring deck at the whole loop's time step, stepped through the settings (band, fine,
-    vp, settle, hold) in order."""
-    starts = np.round(np.cumsum([0.0] + [settle + hold for *_, settle, hold in steps]) * 1e12) / 1e12
-    levels = [osc.code_lines(band, fine) for band, fine, *_ in steps]
-    lines = []
-    for name in levels[0]:
-        wave = osc.pwl([level[name] for level in levels], starts, corner.vdd)
-        lines += [f"v{name} {name}_source 0 pwl({wave})", f"r{name} {name}_source {name} {{300*rscale}}"]
-    vp_wave = osc.pwl([vp / corner.vdd for _, _, vp, _, _ in steps], starts, corner.vdd)
-    text = loop.fill((ROOT / "benches" / "model_ring.sp").read_text(), {
-        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "STOP": f"{starts[-1] * 1e12:.0f}p",
-        "VP_START": f"{vp_start:.5g}", "MAXSTEP": loop.ps(loop.MAX_STEP),
-        "VP_SOURCE": f"vvp vp_source 0 pwl({vp_wave})", "LINES": "\n".join(lines)})
-    return text, starts
-
-
 def fit_run(corner, folder, name, steps, vp):
-    """Run the ring through the settings and return the mean frequency and vp of each, in order."""
-    folder = folder / name
-    osc.start_file(folder)
-    text, starts = fit_deck(corner, steps, vp)
-    report(f"{name}: {len(steps)} settings, {starts[-1] * 1e9:.1f} ns")
-    ngspice.run(text, folder, name)
-    table = waves.read_table(folder / "ring.txt", ["v(n1)", "v(vp)"], stop=starts[-1])
-    return model.step_frequencies(table, steps, starts, corner.vdd)
+    """Run the model bench's ring deck at the whole loop's time step through the settings (band, fine, vp,
+    settle, hold), and return the mean frequency and vp of each, in order."""
+    return model.ring_run(corner, name, steps, vp, folder, loop.ps(loop.MAX_STEP))
 
 
 def rough_band(corner_name, target):

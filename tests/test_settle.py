@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import loop  # noqa: E402
+import model  # noqa: E402
 import settle  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
 
@@ -89,7 +90,7 @@ def test_probe_steps_wait_for_start_up_then_for_each_band():
 
 def test_fit_deck_steps_codes_and_vp_at_the_loop_step():
     steps = [(48, 32, 0.35, 4e-9, 1e-9), (48, 33, 0.35, 0.3e-9, 1e-9), (48, 33, 0.37, 0.6e-9, 1e-9)]
-    text, starts = settle.fit_deck(FakeCorner(), steps, 0.35)
+    text, starts = model.ring_deck(FakeCorner(), steps, 0.35, loop.ps(loop.MAX_STEP))
     assert list(np.round(np.asarray(starts) * 1e12)) == [0, 5000, 6300, 7900]
     assert f".tran 1p {{stop}} 0 {loop.ps(loop.MAX_STEP)} uic" in text
     assert ".param stop=7900p" in text
