@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole transistor loop"""
 
-import re
 import shutil
 import sys
 from pathlib import Path
@@ -46,21 +45,12 @@ def ps(seconds):
     return f"{seconds * 1e12:.1f}p"
 
 
-def fill(template, values):
-    """Replace every {NAME} placeholder of a deck; ngspice's own {expressions} are lower case and stay."""
-    names = set(re.findall(r"\{([A-Z][A-Z0-9_]*)\}", template))
-    missing, unused = names - set(values), set(values) - names
-    if missing or unused:
-        raise ValueError(f"placeholders without a value: {sorted(missing)}, values without a placeholder: {sorted(unused)}")
-    return re.sub(r"\{([A-Z][A-Z0-9_]*)\}", lambda match: str(values[match[1]]), template)
-
-
 def code_deck(corner, codes, dwell):
     """The ring with its loads at two fine codes, the lines driven straight, vp at its divider value. It
     runs at the loop's own step, so the lock code carries the same numerical period error as the loop."""
     levels = [fine_lines(code) for code in codes]
     params = " ".join(f"first_{name}={levels[0][name]} second_{name}={levels[1][name]}" for name in FINE_PORTS)
-    return fill((ROOT / "benches" / "loop_codes.sp").read_text(), {
+    return ngspice.fill((ROOT / "benches" / "loop_codes.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "RATIO_CODE": RATIO // 2 - 6,
         "DWELL": ps(dwell), "LEVELS": f".param {params}", "STOP": ps(dwell * len(codes)), "MAX_STEP": ps(MAX_STEP)})
 
@@ -107,7 +97,7 @@ def reference_points(first_edge, step_edge, step, stop):
 def loop_deck(corner, preset, step_edge, step, stop, output):
     """The whole loop deck, every block in transistors and the controller with its driver in d_cosim."""
     points, repeat = reference_points(FIRST_EDGE, step_edge, step, stop)
-    return fill((ROOT / "benches" / "loop.sp").read_text(), {
+    return ngspice.fill((ROOT / "benches" / "loop.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "FINE": preset, "PUMP_CODE": PUMP_CODE,
         "RATIO_CODE": RATIO // 2 - 6, "FIRST_EDGE": ps(FIRST_EDGE), "REFERENCE": points, "REPEAT": repeat, "COSIM": corner.folder / COSIM.name,
         "STOP": ps(stop), "MAX_STEP": ps(MAX_STEP), "OUTPUT": output})

@@ -19,9 +19,8 @@ import fine as fine_bench  # noqa: E402
 import osc  # noqa: E402
 import pfd  # noqa: E402
 import sampler  # noqa: E402
-from loop import fill  # noqa: E402
 from slotune import loopmodel, model_loop  # noqa: E402
-from slotune.ngspice import Corner, SimulationError, cpu_seconds, run, values, wire_load  # noqa: E402
+from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, values, wire_load  # noqa: E402
 from slotune.waves import MeasureError, crossings, read_table  # noqa: E402
 
 REFERENCE_HZ = 250e6

@@ -232,7 +232,7 @@ def pacer(corner_name, step_edge, step):
 def deck(corner, folder, fitted, preset, step_edge, step, stop, output):
     """The settling deck with the fitted band, the preset fine code and the reference stepped after step_edge."""
     points, repeat = loop.reference_points(loop.FIRST_EDGE, step_edge, step, stop)
-    return loop.fill((ROOT / "benches" / "settle.sp").read_text(), {
+    return ngspice.fill((ROOT / "benches" / "settle.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": fitted["band"], "FINE": preset,
         "PUMP_CODE": loopmodel.pump_code(fitted["band"]), "RATIO_CODE": loop.RATIO // 2 - 6,
         "FIRST_EDGE": loop.ps(loop.FIRST_EDGE), "REFERENCE": points, "REPEAT": repeat,

@@ -181,15 +181,6 @@ def kv_relative(tables):
     return np.interp(np.arange(256), [band for band, _ in points], [gain for _, gain in points])
 
 
-def fill(template, values):
-    """Replace every {NAME} placeholder of a deck; ngspice's own {expressions} are lower case and stay."""
-    names = set(re.findall(r"\{([A-Z][A-Z0-9_]*)\}", template))
-    missing, unused = names - set(values), set(values) - names
-    if missing or unused:
-        raise ModelError(f"placeholders without a value: {sorted(missing)}, values without one: {sorted(unused)}")
-    return re.sub(r"\{([A-Z][A-Z0-9_]*)\}", lambda match: str(values[match[1]]), template)
-
-
 def ps(seconds):
     """A time in picoseconds, for a deck."""
     return f"{seconds * 1e12:.3f}p"
@@ -371,7 +362,7 @@ def simulate(name, values, tables, corner_name, folder, spiceinit):
         (run_folder / file_name).write_text(text)
     for stale in ("events.vcd", "vp.txt"):
         (run_folder / stale).unlink(missing_ok=True)
-    cpu = analysis_seconds(ngspice.run(fill(DECK.read_text(), values), run_folder, name))
+    cpu = analysis_seconds(ngspice.run(ngspice.fill(DECK.read_text(), values), run_folder, name))
     events = read_vcd(run_folder / "events.vcd")
     stop = float(values["STOP"][:-1]) * 1e-6
     vp = waves.read_table(run_folder / "vp.txt", ["v(vp)"], stop=stop)

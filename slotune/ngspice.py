@@ -58,6 +58,15 @@ class Corner:
         ])
 
 
+def fill(template, values):
+    """Replace every {NAME} placeholder of a deck; ngspice's own {expressions} are lower case and stay."""
+    names = set(re.findall(r"\{([A-Z][A-Z0-9_]*)\}", template))
+    missing, unused = names - set(values), set(values) - names
+    if missing or unused:
+        raise ValueError(f"placeholders without a value: {sorted(missing)}, values without a placeholder: {sorted(unused)}")
+    return re.sub(r"\{([A-Z][A-Z0-9_]*)\}", lambda match: str(values[match[1]]), template)
+
+
 def run(deck, folder, name, niceness=0):
     """Run one deck in batch mode, and return its log with every printed value checked. There is no
     wall-clock limit here: each run is bounded by its own length and step, and signoff bounds the bench.

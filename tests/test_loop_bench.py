@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+from slotune import ngspice  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
 
@@ -54,14 +55,14 @@ def test_target_outside_or_reversed_fails(codes, frequencies):
 # Deck filling
 
 def test_fill_keeps_ngspice_expressions():
-    text = loop.fill("vdd vdd 0 {vdd}\nc1 a 0 {50f*cscale}\n.param band={BAND}", {"BAND": 49})
+    text = ngspice.fill("vdd vdd 0 {vdd}\nc1 a 0 {50f*cscale}\n.param band={BAND}", {"BAND": 49})
     assert text == "vdd vdd 0 {vdd}\nc1 a 0 {50f*cscale}\n.param band=49"
 
 
 @pytest.mark.parametrize("values", [{}, {"BAND": 49, "EXTRA": 1}])
 def test_fill_refuses_a_missing_or_unused_value(values):
     with pytest.raises(ValueError):
-        loop.fill(".param band={BAND}", values)
+        ngspice.fill(".param band={BAND}", values)
 
 
 def test_loop_deck_sets_codes_and_the_stepped_reference():
