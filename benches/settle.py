@@ -361,6 +361,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, waves.MeasureError) as error:
+    except (ngspice.SimulationError, waves.MeasureError, model_loop.ModelError) as error:
         print(f"settle: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,13 +1,13 @@
 # Settling run
 
-The settling run closes the loop at N = 16 with the model ring and the model dividers in place of their
-transistor netlists, while the detector, pump, filter, sampler, fine decoder and reference buffer stay in
-transistors and the controller runs with its driver in d_cosim. It starts from preset codes with a phase error
-of about 70 ps and runs 48 reference cycles after the first compared edge. Together with the ten reference cycles on transistors alone,
-it is to stand for the whole transistor loop at the slow and fast corners, where the whole loop would run too
-long. It is the settle bench (`benches/settle.py`), which `signoff run` does not start, since no row reads its
-figures: at about 40 CPU-minutes a corner it does not yet fit beside the fine bench within continuous
-integration's time, so row lock_settle stays open and the loop bench does not call the run yet.
+The settling run closes the loop at N = 16 with the model ring and the model dividers in place of their transistor
+netlists, while the detector, pump, filter, sampler, fine decoder and reference buffer stay in transistors and the
+controller runs with its driver in d_cosim. It starts from preset codes with a phase error of about 70 ps and runs
+48 reference cycles after the first compared edge. Together with the ten reference cycles on transistors alone, it
+is to stand for the whole transistor loop at the slow and fast corners, where the whole loop would run too long.
+It is the settle bench (`benches/settle.py`), which `signoff run` does not start, since no row reads its figures:
+at about 40 CPU-minutes a corner it does not yet fit beside the fine bench within continuous integration's time,
+so row lock_settle stays open and the loop bench does not call the run yet.
 
 ## The deck
 
@@ -33,7 +33,8 @@ The run starts from zero volts with `uic`, because the kit's flip-flops in the P
 below about 0 °C. Edges in the first 0.5 ns are start-up and are not read. The maximum time step is the whole
 loop's 4 ps, and the model ring bounds its own step to a fiftieth of a cycle. At ff the run stalls on a 4 ps step
 while fb falls (ngspice reports a time step too small during its first fall), so at ff a source with no load
-puts a time point every picosecond from 100 ps before to 150 ps after every reference edge.
+puts a time point every picosecond from 100 ps before to 150 ps after every reference edge. That carries the
+run past the first fall of fb, but not to its end (see Results).
 
 ## Fits
 
@@ -84,16 +85,16 @@ The bench log also gives the signed phase error and the fine code of every cycle
 ## Results
 
 Every figure below comes from the settling run (schematic, with the behavioural ring and dividers fitted at the
-corner) at 0.15 fF of wire load. The run at ss is a `signoff sim` run of the loop bench when it still called the
-settling run, and the run at tt called `settle.run` with the environment that signoff gives the bench. Both
-ran with the first pump map (offset 4, slope 2), which gave pump code 7 at tt and 4 at ss; the present map
-(offset 5, slope 1) gives 6 and 5, and the runs have not been repeated with it. No run at ff had finished when
-these notes were written.
+corner) at 0.15 fF of wire load. The runs at ss and ff are `signoff sim` runs of the loop bench when it still
+called the settling run, and the run at tt called `settle.run` with the environment that signoff gives the bench.
+All three ran with the first pump map (offset 4, slope 2), which gave pump codes 7, 4 and 12. The present map
+(offset 5, slope 1) gives 6, 5 and 9, and no run has been made with it yet.
 
 | Corner | Band | Lock code | Preset | Pump | Start (ps) | settle_error_ps | Row | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 48 | 40.20 | 36 | 7 | 70.3 | 7.15 | met | 2461 |
 | ss | 11 | 54.40 | 50 | 4 | 70.5 | 11.58 | missed | 2431 |
+| ff | 141 | 41.10 | 37 | 12 | none | none | not measured | 3253, stopped |
 
 At tt the phase error falls from 70 ps to −18 ps in 10 cycles while the fine code moves from 36 to 40. It comes
 back through +11 ps at cycle 32 and ends near +5 ps, with the fine code dithering between 40 and 41. The residue
@@ -108,12 +109,19 @@ rather than that of F = 2, and the proportional path holds the phase error betwe
 The last 20 cycles therefore average 11.6 ps, with the error still falling (17.9 ps at cycle 40, 11.8 ps at
 cycle 48).
 
+At ff the probe found the first feedback edge 49.3 ps early and the reference was stepped by −119.3 ps, but the
+run stopped 88.9 ns in, 12 cycles after the loop closed and 35 ps after a reference edge, inside a window of
+picosecond time points. ngspice reported a time step too small, with trouble at an internal node of the clock's
+bridge buffer and a singular matrix at a thermal node of the PFD's down flip-flop. The run gives no figure at ff.
+
 ## CPU time
 
 The run takes about 41 CPU-minutes at tt and ss, four times the 10 minutes planned for it. The transistor blocks
 and the 28 bridge buffers hold about 560 kit devices, and a Newton iteration costs about 9 ms of CPU, three a
 time step. The deck's 4 ps bound sets nearly every step, so the run takes about 310 steps a nanosecond, more than
-the whole loop's 255. The fits take 2 to 4 minutes, the probe 6 minutes and the run itself 33 minutes.
+the whole loop's 255. The fits take 2 to 4 minutes, the probe 6 minutes and the run itself 33 minutes. At ff
+the picosecond time points raise the probe to 868 s, because ngspice shortens the step after every breakpoint
+and takes about five steps a picosecond in each window.
 
 ## Running it alone
 
