@@ -4,8 +4,11 @@ Slotune is a 3.0 to 4.5 GHz clock generator for the network-on-chip of a switch 
 ASAP7 predictive FinFET kit at 0.7 V ±5% and −40 to 125 °C, and multiplies a 250 MHz reference by N = 12, 14,
 16 or 18. A tri-state PFD and a current-steering charge pump drive a resistor divider and the MOS varactors of a
 three-stage ring, which sets the loop's bandwidth. A StrongARM sampler decides early or late on every reference
-edge, and an accumulator in SystemVerilog integrates the decisions into the 6-bit code of a matrix-decoded fine
-bank, with a first-order sigma-delta on its LSB. An 8-bit binary band bank on every stage sets the range.
+edge, and the controller integrates the decisions into the 6-bit code of a matrix-decoded fine bank, with a
+first-order sigma-delta on its LSB. An 8-bit binary band bank on every stage sets the range. The controller, in
+synthesisable SystemVerilog, finds the band by counting feedback edges, closes the loop, detects lock and its
+loss, steps the band while tracking, sets the pump code from the band, and keeps the codes of each ratio for a
+relock without a search. A C driver acts as its bus master.
 
 ## Block diagram
 
@@ -19,38 +22,51 @@ bank, with a first-order sigma-delta on its LSB. An 8-bit binary band bank on ev
             fb  +-----+  up/dn +------+ vp  +-----------+  +-------+  +----------------+
    +----------->| pfd |------->| pump |---->|prop_filter|  |sampler|  | fine_decoder   |
    |            +-----+        +------+  |  +-----------+  +-------+  | (clk: ref_clk) |
-   |                              ^ ibias|                     | early +----------------+
-   |                          +------+   |                     v             ^  c w r s
-   |                          | bias |   |   +----------------------+  fine |  lines
-   |                          +------+   |   | integrator (d_cosim) |-------+  |
-   |                                     |   | accumulator, sigma-  |          |
-   |                                     |   | delta on the LSB     |          |
-   |                                     |   +----------------------+          |
-   |                                     v                                     v
+   |              ^ pfd_en      ^ ^ibias |                     | early +----------------+
+   |              |       pump  | +------+                     v             ^  c w r s
+   |              |             | | bias |   +----------------------+  fine |  lines
+   |              +-------------+-+------+---| controller (d_cosim) |-------+  |
+   |                            band, m, restart  sequencer, search,|          |
+   |                                     |   | lock, registers,     |          |
+   |                                     |   | integral accumulator |<-- bus (C driver)
+   |                                     v   +----------------------+          v
    |   +------+ clk_half +------+   +---------------------------------------------+
    +---| divm |<---------| div2 |<--| ring: 3 x ring_stage, band_cell x 8 a node,  |--n2--> out_buf --> clk_out
        +------+          +------+ n3| varactor a node, fine bank of 15 + 3 cells  |
                                     +---------------------------------------------+
 ```
 
-The feedback fb goes to the sampler as well as the PFD, and ref_clk clocks the sampler, the integrator and the
-decoder, which writes its lines after the falling edge. The integrator crosses into ngspice through d_cosim with
-kit buffer cells (BUFx2) on the analog side of every bridge and bridge delays of 1 ps.
+The feedback fb goes to the sampler, the PFD and the controller's feedback counter. ref_clk clocks the sampler,
+the controller and the decoder, which writes its lines after the falling edge. In the benches the controller
+and its driver run in Verilator inside ngspice through d_cosim, with kit buffer cells on the analog side of
+every bridge.
 
 ## Results
 
 Each figure names the run that made it. Schematic means transistors from the SPICE netlists in `spice/`, with
-0.15 fF of wire on every net; no figure here comes from the model or from a doubled-wire-load run yet.
+0.15 fF of wire on every net. Model means the behavioural loop or the Python loop model, fitted by the model
+bench to block measurements on the schematic at the same corner. No row has been run at doubled wire loads
+except those of the osc bench, listed further below.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| range_low, osc.fmin_ghz (at most 3.0 GHz) | 1.43 | 0.78 | 2.74 | osc bench, schematic |
-| range_high, osc.fmax_ghz (at least 4.5 GHz) | 6.80 | 5.02 | 9.06 | osc bench, schematic |
-| band_overlap, osc.overlap_min_pct (at least 25%) | 54.3 | 26.5 | 73.4 | osc bench, schematic, every adjacent pair in range |
+| range_low, osc.fmin_ghz (at most 3.0 GHz) | 1.42 | 0.77 | 2.72 | osc bench, schematic |
+| range_high, osc.fmax_ghz (at least 4.5 GHz) | 6.77 | 5.00 | 9.02 | osc bench, schematic |
+| band_overlap, osc.overlap_min_pct (at least 25%) | 67.4 | 48.0 | 81.2 | osc bench, schematic, every adjacent pair in range |
+| fine_dnl, fine.dnl_max_lsb (at most 0.6 LSB) | 0.511 | 0.442 | 0.381 | fine bench, schematic, worst of 8 mismatch seeds |
+| fine_monotonic, fine.reversals (0) | 0 | 0 | 0 | fine bench, schematic, 8 mismatch seeds |
 | divider_top_speed, divider.count_errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| lock_typical, loop.lock_error_ps (at most 10 ps) | 5.7 | | | loop bench, schematic |
-| lock_typical_start, loop.start_error_ps (at least 50 ps) | 57.3 | | | loop bench, schematic |
-| power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic |
+| cold_start, model.cold_lock_us (at most 3 µs) | 1.69 (N = 16) | 1.92 (N = 16) | 1.64 (N = 14) | model bench, model loop, worst of N = 12 to 18 |
+| relock_time, model.relock_us (at most 1 µs) | 0.240 | 0.296 | 0.220 | model bench, model loop, ring moved 10 fine codes |
+| bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.58 | 10.07 | 15.15 | model bench, Python loop model |
+| bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 13.40 | 12.27 | 15.41 | model bench, Python loop model |
+| peaking, model.peaking_max_db (at most 2 dB) | 1.09 | 1.20 | 0.59 | model bench, Python loop model |
+| fail_flag, model.fail_flag (1) | 1 | 1 | 1 | model bench, model loop, target beyond every band |
+| lock_typical, loop.lock_error_ps (at most 10 ps) | 6.00 | | | loop bench, schematic, whole loop |
+| lock_typical_start, loop.start_error_ps (at least 50 ps) | 69.9 | | | loop bench, schematic, whole loop |
+| power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic, whole loop |
+| logic_bench, logic.failures (0) | 0 | | | logic bench, controller and driver in Verilator around the model |
+| logic_reset, logic.reset_unknown (0) | 0 | | | Icarus reset test |
 
 The project's own rows for the blocks' budgets:
 
@@ -62,45 +78,82 @@ The project's own rows for the blocks' budgets:
 | ref_edge, decoder.ref_edge_ps (at most 20 ps) | 11.5 | 16.5 | 8.7 | decoder bench, schematic |
 | sampler_decisions, sampler.errors (0) | 0 | 0 | 0 | sampler bench, schematic |
 
-Every other row of the specification is open, with its reason, in `signoff/pending`. The figures above come
-from `signoff sim` runs of each bench at each corner on the present netlists; `signoff run` in continuous
-integration repeats them.
+Every other row of the specification is open, with its reason, in `signoff/pending`. The figures come from the
+`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of the present design. The model
+rows use the pump map chosen over the tables of all three corners (offset 5, slope 1).
+
+The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc
+--corner CORNER`) gave:
+
+| Row (limit) | tt | ss | ff |
+|---|---|---|---|
+| range_low, osc.fmin_ghz (at most 3.0 GHz) | 1.42 | 0.77 | 2.72 |
+| range_high, osc.fmax_ghz (at least 4.5 GHz) | 6.74 | 4.97 | 8.99 |
+| band_overlap, osc.overlap_min_pct (at least 25%) | 63.0 | 43.9 | 77.3 |
+
+## Open margins
+
+The thinnest margins of the met rows are range_low at ff (2.72 GHz against 3.0 GHz, 9%), range_high at ss
+(5.00 GHz against 4.5 GHz, 11%) and fine_dnl at tt (0.511 LSB against 0.6 LSB, 15%). The worst fine step is the
+first cell step, to code 4, where a cell replaces the three single capacitors.
 
 ## The whole transistor loop
 
-The loop bench runs every block in transistors at the typical corner, N = 16, with the integrator acting at
-gear F = 2 through d_cosim. It first measures the ring at two fine codes of band 49 to find the code for exactly
-4.0 GHz, presets the fine code 4 LSB faster than that, and releases the dividers so that the first feedback
-edge lands more than 50 ps from its reference edge. It then runs 40 reference cycles after the start, and
-averages the phase error (feedback less reference at half supply) over the last 20. With a 3 ps maximum step
-the run took 1256 to 1454 s of CPU on one core in three continuous-integration runs (the other benches run
-beside it), and 1407 s in a `signoff sim` run. The loop settles near +6 ps, which is the sampler's aperture delay (5.4 ps
-at tt): the integral path holds the sampler's zero, and the PFD's replica delay puts its own zero there too.
+The loop bench runs every block in transistors at the typical corner, N = 16, with the controller and its
+driver in d_cosim. The driver presets band 48, the pump code and a fine code 4 LSB faster than lock through the
+CODE register and starts a relock, which acquires at F = 2 with band stepping and moves to F = 8 at lock. The
+bench first measures the ring at two fine codes to find the code for exactly 4.0 GHz, then runs the loop's
+first cycles to see where the first feedback edge falls against its reference edge, and steps the
+reference's phase once, after the edge that releases the dividers, so that the first compared feedback edge
+lands 70 ps late (60 to 80 ps is the plan). It then runs 40 reference cycles and averages the phase error
+over the last 20. In the `signoff sim` run at tt the first compared feedback edge landed 69.9 ps late
+(planned 70 ps), the loop settled to 6.0 ps (averaged over the last 20 cycles) at 3.53 mW, and the run took
+3003 s of CPU on one core, 485 s of it in the probe of the first cycles. The fine code settles at 35 to 36,
+about 2 codes below the code that gives 4.0 GHz with vp at its divider value (37.7), which the detector bench
+is to explain.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
 The plot shows the phase error and the fine code at each reference cycle, and vp through the run, from the
-loop bench at tt (schematic). Note the ripple of about ±40 mV on vp at the ring frequency, coupled through the
-varactors, which the detector bench will have to account for.
+loop bench at tt (schematic).
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
 The tuning curves come from the osc bench at tt (schematic): every band in range at fine 0 and 63, and every
-16th band elsewhere.
+16th band elsewhere. With the fine capacitors of 13 fins the largest band step is 0.33 of the fine span at tt
+and 0.52 at ss.
 
-## Open margins
+## The model loop
 
-The band overlap at the slow corner is 26.5% against 25%, the thinnest margin of the met rows. Its worst pair
-is the carry from band 15 to 16, where the band step is 0.73 of the fine span.
+The model bench measures the blocks at its corner (band and fine tables, Kv, the pump's current at every code,
+the filter, the PFD's and sampler's offsets), runs the behavioural loop of `doc/model.md` with the controller
+and driver in d_cosim, and prints the Python loop model's bandwidth and peaking at the pump code that the
+controller's map gives each ratio.
+
+![Cold start at N = 16](doc/plots/cold_start_tt.png)
+
+The plot is the cold start at N = 16 in the model at tt: the band search (1.22 µs), the loop closing at F = 2,
+and lock.
+
+## Continuous integration
+
+`.ci/run` installs what it uses, builds the controller's d_cosim model, runs `signoff run` with every bench at
+every corner and the planted logic fault, prints the open items, and runs the tests. A run of `.ci/run` on a clean clone of this design on the 8-core machine took 117
+minutes of wall-clock, 115 of them in `signoff run` (last line SIGNOFF OPEN, every failing item on the pending
+list), while other simulations outside the run shared the machine. Its test step failed in that run because a
+process outside it stopped one of the tests' ngspice runs; that test passes when run again. The fine bench took
+2.4 CPU-hours a corner, the model bench 40 CPU-minutes a corner and the whole loop 58 CPU-minutes on one core.
+This is close to continuous integration's 120-minute limit and far over the aim of 30 minutes, and it is listed
+in `signoff/pending` (ci_time).
 
 ## Getting started
 
-The project needs ngspice 45 with OSDI, Icarus Verilog, OpenVAF, the ASAP7 kit under `$PDK_ROOT`, Python 3 with
-the packages of `requirements.txt`, and `signoff`, the sign-off command of this machine. `signoff run` judges
-every row over the corners, and only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
-failed is on the pending list.
+The project needs ngspice 45 with OSDI and XSPICE, Icarus Verilog, Verilator, OpenVAF, Yosys, gcc, make, the
+ASAP7 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`, the sign-off
+command of this machine. `signoff run` judges every row over the corners, and only a last line of SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 
-To run the whole transistor loop at the typical corner and print its figures:
+To build the controller's d_cosim model and run the whole transistor loop at the typical corner:
 
 ```
 python3 -m pip install -r requirements.txt && make loop
@@ -113,17 +166,20 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make signoff` runs every bench at every corner, as continuous integration does (`bash .ci/run`). A single bench
-at one corner runs with `signoff sim signoff/slotune.toml BENCH --corner tt`.
+at one corner runs with `signoff sim signoff/slotune.toml BENCH --corner tt`. `make fine-sweep FINE_CORNER=tt`
+runs the fine bench at the 3.0, 4.0 and 4.5 GHz bands, `make settle SETTLE_CORNER=ss` runs the settling run
+(`doc/settle.md`) at one corner, and `make model-loop` runs the model loop on the tables in `tests/cases/`.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits |
-| `rtl/` | the integral path in SystemVerilog and its d_cosim wrapper |
-| `benches/` | the command benches that `signoff` runs, and the behavioural loop |
-| `model/` | the Verilog-A ring of the behavioural loop |
-| `slotune/` | ngspice runs, waveform measurements and the fine-bank decode, in Python |
-| `tests/` | tests of the measurements and the logic |
+| `rtl/` | the controller in SystemVerilog, one module a file |
+| `driver/` | the C driver, its DPI layer and the d_cosim top level |
+| `benches/` | the benches that `signoff` runs, each a deck and its script |
+| `model/` | the Verilog-A ring, decoder and pump of the model loop |
+| `slotune/` | ngspice runs, waveform measurements, the fine-bank decode, the Python loop model and the model loop |
+| `tests/` | tests of the measurements, the driver and the logic, with their cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the design failures and the plots |
+| `doc/` | the controller, the model, the fine bank, the design review, the design failures and the plots |
