@@ -15,7 +15,7 @@ import numpy as np
 sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).resolve().parent)]
 from osc import BAND_BITS, BAND_TOP, EDGE, FINE_TOP, PERIODS, START_NS, pwl, rough_period, settling, start_file  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
-from slotune.ngspice import Corner, SimulationError, cpu_seconds, run, wire_load  # noqa: E402
+from slotune.ngspice import Corner, SimulationError, cpu_seconds, run, setting, wire_load  # noqa: E402
 from slotune.waves import MeasureError, crossings, frequency, read_table  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "fine.sp"
@@ -51,11 +51,7 @@ PROBE_STEP = 2e-12
 
 def target_ghz():
     """Frequency of the band to measure, 4.0 GHz unless SLOTUNE_FINE_GHZ sets it."""
-    text = os.environ.get("SLOTUNE_FINE_GHZ", "4.0")
-    try:
-        value = float(text)
-    except ValueError:
-        raise SimulationError(f"SLOTUNE_FINE_GHZ is not a number: {text!r}") from None
+    value = setting("SLOTUNE_FINE_GHZ", "4.0")
     if not 1 <= value <= 10:
         raise SimulationError(f"SLOTUNE_FINE_GHZ must lie between 1 and 10 GHz, not {value}")
     return value

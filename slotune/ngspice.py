@@ -18,13 +18,18 @@ class SimulationError(RuntimeError):
     """An ngspice run whose results can't be used."""
 
 
+def setting(name, default):
+    """A number from the environment variable name, or the default when it is unset."""
+    text = os.environ.get(name, default)
+    try:
+        return float(text)
+    except ValueError:
+        raise SimulationError(f"{name} is not a number: {text!r}") from None
+
+
 def wire_load():
     """Wire capacitance on every net, 0.15 fF unless SLOTUNE_CWIRE_FF sets it (0.3 for the margin run)."""
-    text = os.environ.get("SLOTUNE_CWIRE_FF", "0.15")
-    try:
-        value = float(text)
-    except ValueError:
-        raise SimulationError(f"SLOTUNE_CWIRE_FF is not a number: {text!r}") from None
+    value = setting("SLOTUNE_CWIRE_FF", "0.15")
     if not 0 < value < 10:
         raise SimulationError(f"SLOTUNE_CWIRE_FF must lie between 0 and 10 fF, not {value}")
     return f"{value:g}f"
