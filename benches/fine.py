@@ -42,9 +42,9 @@ PROBE_BANDS = (0, 24, 48, 96, 160, 255)
 PROBE_NEIGHBOURS = 2
 LINES = [f"{kind}{i}" for kind, count in (("c", 4), ("w", 4), ("r", 4), ("s", 3)) for i in range(count)]
 
-# Step at most 2 ps. A fine code moves the period by about 0.1 ps, and at 5 ps the integration error alone
-# scatters the measured steps by 0.14 LSB rms. The probes need no such accuracy, but at 5 ps the probe at ff
-# stopped with a time step too small at vp.
+# Step at most 2 ps. A fine code moves the period by about 0.1 ps, and against a 1 ps run the integration
+# error scatters the measured steps by 0.017 LSB rms at 2 ps and 0.087 at 4 ps. The probes need no such
+# accuracy, but at 5 ps the probe at ff stopped with a time step too small at vp.
 SWEEP_STEP = 2e-12
 PROBE_STEP = 2e-12
 

@@ -3,12 +3,13 @@
 
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from slotune import ngspice, waves  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
@@ -180,23 +181,8 @@ def plot(corner, result, lock_code):
     figure.savefig(corner.folder / "lock.png", dpi=80)
 
 
-def main():
-    corner = ngspice.Corner()
-
-    # Stop at the other corners, where the whole loop runs too long. The settling run is a bench of its own
-    # while it costs about 40 CPU-minutes a corner, and the ten-cycle run is not built yet.
-    if corner.name != "tt":
-        sys.exit(f"loop: at {corner.name} the whole loop is not run; the settling run is the settle bench, run "
-                 "outside sign-off, and the ten-cycle run is not built yet")
-    print(f"loop: corner {corner.name}, N = {RATIO}, band {BAND}, pump {PUMP_CODE}", file=sys.stderr, flush=True)
-
-    # Copy the controller model, so that a rebuild during the run cannot change it
-    if not COSIM.is_file():
-        sys.exit(f"loop: {COSIM} is missing; build it with 'make cosim'")
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(COSIM, corner.folder / COSIM.name)
-
-    # Find the lock code and preset 4 LSB fast of it
+def whole_loop(corner):
+    """Run the whole transistor loop from its preset, and return its figures."""
     lock_code, _ = find_lock_code(corner)
     preset = int(round(lock_code)) + PRESET_OFFSET
     print(f"loop: lock at fine {lock_code:.2f}, preset {preset}", file=sys.stderr, flush=True)
@@ -220,17 +206,63 @@ def main():
     if not START_WINDOW[0] <= result["start"] <= START_WINDOW[1]:
         print(f"loop: the start landed at {result['start'] * 1e12:.1f} ps, outside the planned "
               f"{START_WINDOW[0] * 1e12:.0f} to {START_WINDOW[1] * 1e12:.0f} ps", file=sys.stderr)
-    print(f"lock_error_ps = {abs(result['lock']) * 1e12:.3f}")
-    print(f"lock_error_signed_ps = {result['lock'] * 1e12:.3f}")
-    print(f"start_error_ps = {abs(result['start']) * 1e12:.3f}")
-    print(f"start_planned_ps = {START_TARGET * 1e12:.3f}")
-    print(f"start_signed_ps = {result['start'] * 1e12:.3f}")
-    print(f"reference_step_ps = {step * 1e12:.3f}")
-    print(f"power_mw = {result['power'] * 1e3:.4f}")
-    print(f"lock_code = {lock_code:.3f}")
-    print(f"preset_code = {preset}")
-    print(f"loop_cpu_s = {loop_cpu:.1f}")
+    return {
+        "lock_error_ps": f"{abs(result['lock']) * 1e12:.3f}",
+        "lock_error_signed_ps": f"{result['lock'] * 1e12:.3f}",
+        "start_error_ps": f"{abs(result['start']) * 1e12:.3f}",
+        "start_planned_ps": f"{START_TARGET * 1e12:.3f}",
+        "start_signed_ps": f"{result['start'] * 1e12:.3f}",
+        "reference_step_ps": f"{step * 1e12:.3f}",
+        "power_mw": f"{result['power'] * 1e3:.4f}",
+        "lock_code": f"{lock_code:.3f}",
+        "preset_code": preset,
+        "loop_cpu_s": f"{loop_cpu:.1f}",
+    }
+
+
+def settling(corner):
+    """Run the settling run of benches/settle.py in its own folder, and return its figures."""
+    import settle
+    result = settle.run(corner, corner.folder / "settle")
+    return {
+        "settle_error_ps": f"{result['settle_error_ps']:.3f}",
+        "settle_signed_ps": f"{result['settle_signed_ps']:.3f}",
+        "settle_start_ps": f"{abs(result['start_ps']):.3f}",
+        "settle_band": result["band"],
+        "settle_lock_code": f"{result['lock_code']:.3f}",
+        "settle_preset_code": result["preset"],
+        "settle_fit_cpu_s": f"{result['fit_cpu_s']:.1f}",
+        "settle_cpu_s": f"{result['cpu_s']:.1f}",
+    }
+
+
+def main():
+    corner = ngspice.Corner()
+    print(f"loop: corner {corner.name}, N = {RATIO}", file=sys.stderr, flush=True)
+
+    # Copy the controller model, so that a rebuild during the run cannot change it
+    if not COSIM.is_file():
+        sys.exit(f"loop: {COSIM} is missing; build it with 'make cosim'")
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(COSIM, corner.folder / COSIM.name)
+
+    # Run the settling run at every corner, and beside it the whole loop at tt, where it fits in the run time
+    # The ten-cycle transistor run of the other corners is not built yet.
+    jobs = {"settle": settling} | ({"whole": whole_loop} if corner.name == "tt" else {})
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {name: pool.submit(job, corner) for name, job in jobs.items()}
+    failed = []
+    figures = {}
+    for name, future in futures.items():
+        try:
+            figures.update(future.result())
+        except Exception as error:  # noqa: BLE001, every failure of either run fails the bench
+            failed.append(f"{name}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+    if failed:
+        sys.exit("loop: " + "; ".join(failed))
 
 
 if __name__ == "__main__":

@@ -39,10 +39,10 @@ TEST_CURRENT = 1e-6
 FILTER_SETTLE = 2e-9
 FILTER_HOLD = 4e-9
 FIT_SKIP = 0.1e-9
-MAX_STEP = "2p"
-
-# Measure the nominal fine table at the whole loop's own 4 ps step, which scatters each step by about 0.07 LSB
-# rms, far below what the loop resolves, in half the time of the fine bench's 2 ps
+# Measure the ring's band, gain and filter tables and the nominal fine table at the whole loop's own 4 ps step.
+# It scatters each fine step by about 0.1 LSB rms, far below what the loop resolves, in half the time of the
+# fine bench's 2 ps.
+MAX_STEP = "4p"
 FINE_STEP = 4e-12
 SAMPLER_STEP = 0.5e-12
 SAMPLER_POINTS = 5
@@ -272,9 +272,9 @@ def step_wave(current, rise, fall):
            f"{fall * 1e12:.1f}p {current:.4g} {(fall + 20e-12) * 1e12:.1f}p 0"
 
 
-def filter_run(corner, band, vp0, resistance):
+def filter_run(corner, band, vp0, resistance, folder=None):
     """Time constant of vp with the ring running, from a current step into vp and back."""
-    folder = corner.folder / "filter"
+    folder = Path(folder or corner.folder / "filter")
     osc.start_file(folder)
     current = KV_STEP / resistance
     rise = 1e-9 * osc.START_NS[corner.name] + FILTER_SETTLE

@@ -26,6 +26,10 @@ MARGIN = 4
 FINE_SETTLE = 0.3e-9
 PERIODS = 2.2
 
+# Step at most 4 ps, the whole loop's own step. Each frequency then carries about 60 ppm of integration
+# scatter, a fiftieth of a band's fine span and far below what the range and overlap rows resolve.
+MAX_STEP = 4e-12
+
 # Measure every band that reaches into 3.0 to 4.5 GHz, with MARGIN bands more on each side, so that
 # every adjacent pair in range is measured. A coarse pass over every 16th band finds them. An error in
 # a low bit's capacitor shows only at that bit's own carries, so no pair can stand for another.
@@ -185,7 +189,7 @@ def deck(corner, steps):
         *load_lines(corner),
         f".ic v(n1)=0 v(n2)={corner.vdd} v(vp)={VP}",
         "",
-        f".tran 1p {stop * 1e12:.0f}p 0 2p uic",
+        f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.0f}p uic",
         ".save v(n1) i(vdd_ring)",
         ".control",
         "run",

@@ -28,10 +28,18 @@ START_LEAST = 50e-12
 # The run starts from zero volts, and edges before this time are start-up, not logic
 START_SKIP = 0.5e-9
 
-# At ff the run stalls on a 4 ps step while fb falls, so there it takes a time point every picosecond from
-# 100 ps before to 150 ps after every reference edge
-PACED = {"ff": 1e-12}
-PACE_BEFORE, PACE_AFTER = 100e-12, 150e-12
+# Steps of at most 4 ps through the start-up and in a window around every reference edge, where the
+# detector, pump, decoder and buffers switch, and of at most 10 ps elsewhere. The kit's cells stop the run
+# with a time step too small when a step of 10 ps meets an edge during start-up, and at ss when steps of 16 ps
+# or more meet a thermal node of the PFD's flip-flops between the edges. At ff the PFD's flip-flops stop it at
+# 4 ps while fb falls, so the windows step at most 2 ps there. A source's corners can't set the windows
+# themselves, because ngspice shortens the step after every corner.
+MAX_STEP = 10e-12
+WINDOW_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+RISE_WINDOW = (150e-12, 450e-12)
+FALL_WINDOW = (150e-12, 300e-12)
+WINDOW_EDGE = 1e-12
+STEP_LIMIT = ROOT / "benches" / "step_limit.va"
 
 # Band probe: consecutive bands at fine 32 around a guess, with the fine span at the guess
 PROBE_SIDE = 3
@@ -42,6 +50,10 @@ ROUGH_MARGIN = 1.25
 CODES_BELOW = 10
 CODES_ABOVE = 8
 CODE_PERIODS = 4
+
+# Proportional filter's divider and its own capacitor, as in its netlist
+FILTER_OHM = 6e3
+FILTER_CAPACITANCE = 5e-15
 
 
 def report(text):
@@ -175,8 +187,18 @@ def fit(corner, folder):
     hz = [value for value, _ in measured]
     for code, value in zip(codes, hz):
         report(f"band {band} fine {code}: {value / 1e9:.5f} GHz")
-    return {"band": band, "codes": codes, "hz": hz, "gain": varactor_gain(first[-2], first[-1]),
-            "vp0": float(np.mean([value for _, value in measured])), "lock": lock_code(codes, hz, TARGET_HZ)}
+    vp0 = float(np.mean([value for _, value in measured]))
+
+    # Take the varactors' capacitance from the time constant of vp with the ring running
+    # The filter's own capacitors are in the deck, so they come off. The idle pump's output, under a
+    # femtofarad, stays in both.
+    filtered = model.filter_run(corner, band, vp0, FILTER_OHM * corner.rscale, Path(folder) / "filter")
+    c_varactor = filtered["cp_f"] - (FILTER_CAPACITANCE * corner.cscale + float(ngspice.wire_load().rstrip("f")) * 1e-15)
+    report(f"band {band}: {filtered['cp_f'] * 1e15:.1f} fF on vp, {c_varactor * 1e15:.1f} fF of it the varactors'")
+    if not c_varactor > 0:
+        raise waves.MeasureError(f"the capacitance on vp, {filtered['cp_f'] * 1e15:.1f} fF, is not above the filter's own")
+    return {"band": band, "codes": codes, "hz": hz, "gain": varactor_gain(first[-2], first[-1]), "vp0": vp0,
+            "lock": lock_code(codes, hz, TARGET_HZ), "c_varactor": c_varactor}
 
 
 # Model ring tables
@@ -201,32 +223,42 @@ def table_files(fitted, corner_name):
 
 # Settling run
 
-def pace_points(step_edge, step, spacing):
-    """Time points every spacing around each rising and falling reference edge, for a reference stepped after
-    step_edge, and the time from which their last period repeats."""
-    edges = []
+def windows(step_edge, step):
+    """The start-up and a window around each rising and falling reference edge, for a reference stepped
+    after step_edge, and the time from which the last period repeats."""
+    found = [(0.0, loop.FIRST_EDGE - RISE_WINDOW[0])]
     for index in range(step_edge + 2):
         rise = loop.FIRST_EDGE + index * REFERENCE_PERIOD + (step if index > step_edge else 0.0)
-        edges += [rise, rise + REFERENCE_PERIOD / 2 + (step if index == step_edge else 0.0)]
-    count = round((PACE_BEFORE + PACE_AFTER) / spacing)
-    times = sorted({round((edge - PACE_BEFORE + k * spacing) * 1e15) for edge in edges for k in range(count)})
-    repeat = round((edges[-2] - PACE_BEFORE) * 1e15)
-    if times[0] <= 0:
-        raise ValueError("the first time point falls before the run starts")
-    times = [0] + times + [repeat + round(REFERENCE_PERIOD * 1e15)]
-    return [time * 1e-15 for time in times], repeat * 1e-15
+        fall = rise + REFERENCE_PERIOD / 2 + (step if index == step_edge else 0.0)
+        found += [(rise - RISE_WINDOW[0], rise + RISE_WINDOW[1]), (fall - FALL_WINDOW[0], fall + FALL_WINDOW[1])]
+    return found, found[-2][0]
 
 
-def pacer(corner_name, step_edge, step):
-    """The deck's lines for the time points of this corner."""
-    if corner_name not in PACED:
-        return "* None at this corner"
-    times, repeat = pace_points(step_edge, step, PACED[corner_name])
-    pairs = [f"{loop.ps(time)} 0" for time in times]
-    lines = ["vpace pace 0 pwl(" + " ".join(pairs[:8])]
+def window_source(step_edge, step, inside=4e-12):
+    """The deck's lines for the step limit: a source that is 1 V inside each window and 0 V outside, and
+    repeats its last period to the end of the run."""
+    found, repeat = windows(step_edge, step)
+    merged = [list(found[0])]
+    for start, end in found[1:]:
+        if start <= merged[-1][1] + 2 * WINDOW_EDGE:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+    points = [(0.0, 1.0)]
+    for index, (start, end) in enumerate(merged):
+        if index:
+            points += [(start, 0.0), (start + WINDOW_EDGE, 1.0)]
+        points += [(end, 1.0), (end + WINDOW_EDGE, 0.0)]
+    points.append((repeat + REFERENCE_PERIOD, 0.0))
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])) or merged[-2][0] != repeat:
+        raise ValueError("the step windows overlap")
+    pairs = [f"{loop.ps(time)} {level:g}" for time, level in points]
+    lines = ["vwindow window 0 pwl(" + " ".join(pairs[:8])]
     lines += ["+ " + " ".join(pairs[k:k + 8]) for k in range(8, len(pairs), 8)]
     lines[-1] += f") r={loop.ps(repeat)}"
-    return "\n".join(lines + ["rpace pace 0 1k"])
+    return "\n".join(lines + ["nlimit window step_limit", f".model step_limit step_limit inside={inside:g} "
+                                                           f"outside={MAX_STEP:g}"])
 
 
 def deck(corner, folder, fitted, preset, step_edge, step, stop, output):
@@ -237,8 +269,8 @@ def deck(corner, folder, fitted, preset, step_edge, step, stop, output):
         "PUMP_CODE": loopmodel.pump_code(fitted["band"]), "RATIO_CODE": loop.RATIO // 2 - 6,
         "FIRST_EDGE": loop.ps(loop.FIRST_EDGE), "REFERENCE": points, "REPEAT": repeat,
         "COSIM": folder / loop.COSIM.name, "F_TARGET": f"{TARGET_HZ:g}", "VP0": f"{fitted['vp0']:.6g}",
-        "STOP": loop.ps(stop), "MAX_STEP": loop.ps(loop.MAX_STEP), "OUTPUT": output,
-        "PACER": pacer(corner.name, step_edge, step)})
+        "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop.ps(stop), "MAX_STEP": loop.ps(MAX_STEP),
+        "OUTPUT": output, "WINDOWS": window_source(step_edge, step, WINDOW_STEP[corner.name])})
 
 
 def after_start(table):
@@ -317,7 +349,7 @@ def run(corner, folder):
            f"vp {fitted['vp0']:.4f} V, {fit_cpu:.0f} s of CPU")
 
     # Compile the model ring and copy the controller into the run folder
-    spiceinit = model_loop.build(folder)
+    spiceinit = model_loop.build(folder, [STEP_LIMIT])
     spiceinit += f"osdi {Path(os.environ['PDK_ROOT']) / 'asap7/models/osdi/bsimcmg.osdi'}\n"
     (folder / ".spiceinit").write_text(spiceinit)
     for name, text in table_files(fitted, corner.name).items():

@@ -82,19 +82,12 @@ actrl [clk_d rst_d fb_d early_d scenario1_d scenario0_d ratio1_d ratio0_d preset
 + error2_d error1_d error0_d] controller
 
 * Controller outputs to the blocks
+* The fine, pump and enable lines reach transistor blocks through kit buffers, as in the product. The band
+* lines reach only the model ring's decoder and restart and m only the model dividers, so they need none.
 aout [band7_d band6_d band5_d band4_d band3_d band2_d band1_d band0_d fine5_d fine4_d fine3_d fine2_d
-+ fine1_d fine0_d code3_d code2_d code1_d code0_d m1_d m0_d enable_d restart_d]
-+ [band7_out band6_out band5_out band4_out band3_out band2_out band1_out band0_out fine5_out fine4_out
-+ fine3_out fine2_out fine1_out fine0_out code3_out code2_out code1_out code0_out m1_out m0_out enable_out
-+ restart_out] logic_out
-xout_band7 band7_out band7 vdd_logic 0 bridge_buf
-xout_band6 band6_out band6 vdd_logic 0 bridge_buf
-xout_band5 band5_out band5 vdd_logic 0 bridge_buf
-xout_band4 band4_out band4 vdd_logic 0 bridge_buf
-xout_band3 band3_out band3 vdd_logic 0 bridge_buf
-xout_band2 band2_out band2 vdd_logic 0 bridge_buf
-xout_band1 band1_out band1 vdd_logic 0 bridge_buf
-xout_band0 band0_out band0 vdd_logic 0 bridge_buf
++ fine1_d fine0_d code3_d code2_d code1_d code0_d enable_d restart_d]
++ [band7 band6 band5 band4 band3 band2 band1 band0 fine5_out fine4_out
++ fine3_out fine2_out fine1_out fine0_out code3_out code2_out code1_out code0_out enable_out restart] logic_out
 xout_fine5 fine5_out fine5 vdd_logic 0 bridge_buf
 xout_fine4 fine4_out fine4 vdd_logic 0 bridge_buf
 xout_fine3 fine3_out fine3 vdd_logic 0 bridge_buf
@@ -105,10 +98,7 @@ xout_code3 code3_out code3 vdd_logic 0 bridge_buf
 xout_code2 code2_out code2 vdd_logic 0 bridge_buf
 xout_code1 code1_out code1 vdd_logic 0 bridge_buf
 xout_code0 code0_out code0 vdd_logic 0 bridge_buf
-xout_m1 m1_out m1 vdd_logic 0 bridge_buf
-xout_m0 m0_out m0 vdd_logic 0 bridge_buf
 xout_enable enable_out enable vdd_logic 0 bridge_buf
-xout_restart restart_out restart vdd_logic 0 bridge_buf
 
 * Transistor blocks
 xref ref_in ref_clk vdd 0 ref_buf
@@ -125,26 +115,19 @@ xring vp band0 band1 band2 band3 band4 band5 band6 band7 c0 c1 c2 c3 w0 w1 w2 w3
 + n1 n2 n3 0 vdd 0 ring_model f0={f_target} phase0=0 vp0={vp0}
 
 * Varactors of the ring
-* They stay in transistors so that vp carries its real load and ripple. Ideal copies of the model ring's
-* nodes drive them, because a load on n3 would delay the edge that clocks the divider.
-enode1 node1 0 n1 0 1
-enode2 node2 0 n2 0 1
-enode3 node3 0 n3 0 1
-xvar1 node1 vp vdd 0 varactor
-xvar2 node2 vp vdd 0 varactor
-xvar3 node3 vp vdd 0 varactor
+* Their charge on vp, averaged over the ring's cycle, as the capacitance fitted at this corner. The ring's
+* 4 GHz edges would otherwise set every time step of the run.
+cvaractor vp 0 {C_VARACTOR}
 
 * Model dividers
-* restart and m reach them through bridges from the buffered lines, and fb leaves through a kit buffer, so
-* the detector and the controller see real edges.
-adivider_in [restart m0 m1] [restart_div m0_div m1_div] logic_in
-xdiv2 n3 restart_div clk_half vdd 0 div2_model
-xdivm clk_half m0_div m1_div restart_div fb_div vdd 0 divm_model
+* fb leaves through a kit buffer, so the detector and the controller see a real edge.
+xdiv2 n3 restart_d clk_half vdd 0 div2_model
+xdivm clk_half m0_d m1_d restart_d fb_div vdd 0 divm_model
 afb [fb_div] [fb_out] logic_out
 xout_fb fb_out fb vdd_logic 0 bridge_buf
 
-* Time points around the reference edges
-{PACER}
+* Short steps through the start-up and around the reference edges
+{WINDOWS}
 
 * Start from zero with vp at half the supply, because the kit's flip-flops have no DC operating point below
 * about 0 C

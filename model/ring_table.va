@@ -12,10 +12,7 @@ module ring_table(period, gain, vp, shift, n1, n2, n3, vdd, vss);
   parameter real phase0 = 0;
   parameter real sharpness = 3;
   parameter real rout = 100;
-  parameter real steps = 50;
-  parameter real edge_steps = 400;
-  parameter real edge_before = 0.025;
-  parameter real edge_after = 0.005;
+  parameter real edge_error = 0.2e-12;
 
   real supply, frequency, drift, phase, fraction;
 
@@ -30,14 +27,15 @@ module ring_table(period, gain, vp, shift, n1, n2, n3, vdd, vss);
     drift = idt(frequency - f0, 0);
     phase = f0 * $abstime + drift + phase0;
 
-    // Bound the step
-    // Steps shrink just before and at the rising edge of n3, which clocks the divider through a bridge
-    // that acts at the first time point past the crossing, so the step there sets the edge's error.
+    // Land a time point just past every crossing of n3
+    // n3 clocks the divider through a bridge that acts at the first time point past its threshold, so each
+    // step ends at most edge_error after the next crossing that the present frequency predicts. Nothing
+    // else in the ring needs a time point, and two or three a cycle carry the phase.
     fraction = phase + 2.0 / 3 - floor(phase + 2.0 / 3);
-    if (fraction > 1 - edge_before || fraction < edge_after)
-      $bound_step(1 / (edge_steps * frequency));
+    if (fraction < 0.5)
+      $bound_step((0.5 - fraction) / frequency + edge_error);
     else
-      $bound_step(1 / (steps * frequency));
+      $bound_step((1 - fraction) / frequency + edge_error);
 
     // Drive three nodes a third of a cycle apart
     I(n1, vss) <+ (V(n1, vss) - supply / 2 * (1 + tanh(sharpness * sin(`M_TWO_PI * phase)))) / rout;

@@ -216,9 +216,9 @@ def deck_values(corner, tables, folder, scenario, ratio, stop, shift_base=0.0, s
         "SHIFT_STEP": f"{shift_step:.6g}",
         "TSTEP": "1n",
         "STOP": f"{stop * 1e6:g}u",
-        # The ring model bounds each step to a fiftieth of its own cycle, and finer at its edges, so the
-        # deck's own bound only covers the start.
-        "MAXSTEP": "20p",
+        # The ring model ends a step just past each crossing of n3, so the deck's own bound only covers
+        # the start.
+        "MAXSTEP": "200p",
     }
 
 
@@ -324,8 +324,8 @@ def worst(figures):
 
 # Runs
 
-def build(folder):
-    """Compile the Verilog-A models into the run folder and copy the controller model beside them, so that
+def build(folder, extra=()):
+    """Compile the Verilog-A models, and any extra sources, into the run folder and copy the controller model beside them, so that
     a rebuild during the runs can't change it. Returns the .spiceinit lines that load them."""
     for tool in ("ngspice", "openvaf"):
         if shutil.which(tool) is None:
@@ -334,7 +334,7 @@ def build(folder):
         raise ModelError(f"{COSIM} is not built; run 'make cosim'")
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for source in MODELS:
+    for source in [*MODELS, *extra]:
         target = folder / f"{source.stem}.osdi"
         done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
         if done.returncode != 0:

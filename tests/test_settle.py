@@ -176,7 +176,7 @@ def test_gain_table_is_the_fitted_share():
 # Deck
 
 def test_deck_fills_every_placeholder(tmp_path):
-    fitted = {"band": 48, "vp0": 0.3485}
+    fitted = {"band": 48, "vp0": 0.3485, "c_varactor": 125.9e-15}
     stop = loop.FIRST_EDGE + 20 * PERIOD
     text = settle.deck(FakeCorner(), tmp_path, fitted, 36, 9, -119e-12, stop, "settle.txt")
     assert "{" not in "".join(line for line in text.split("\n") if "{" in line and "}" not in line)
@@ -184,25 +184,37 @@ def test_deck_fills_every_placeholder(tmp_path):
     assert "vp0=0.3485" in text
     assert f"simulation=\"{tmp_path / 'slotune_cosim.so'}\"" in text
     assert "wrdata settle.txt" in text
+    assert "cvaractor vp 0 1.259e-13" in text
+    assert "nlimit window step_limit" in text
 
 
-def test_pace_points_follow_the_reference_step():
-    times, repeat = settle.pace_points(1, -100e-12, 1e-12)
-    ps = np.round(np.asarray(times) * 1e12, 3)
-    assert ps[0] == 0 and np.all(np.diff(ps) > 0)
-    for start, stop in ((900, 1149), (2900, 3149), (4900, 5149), (6800, 7049), (8800, 9049)):
-        inside = ps[(ps >= start) & (ps <= stop)]
-        assert len(inside) == stop - start + 1 and inside[0] == start
-    assert not np.any((ps > 1149) & (ps < 2900))
-    assert repeat == pytest.approx(8.8e-9) and ps[-1] == pytest.approx(12800)
+def test_windows_follow_the_reference_step():
+    found, repeat = settle.windows(1, -100e-12)
+    ps = [(round(start * 1e12, 3), round(end * 1e12, 3)) for start, end in found]
+    assert ps == [(0, 850), (850, 1450), (2850, 3300), (4850, 5450), (6750, 7200), (8750, 9350), (10750, 11200)]
+    assert repeat == pytest.approx(8.75e-9)
 
 
-def test_pacer_only_at_the_paced_corner():
-    assert settle.pacer("tt", 9, -119e-12).startswith("*")
-    lines = settle.pacer("ff", 1, -100e-12).split("\n")
-    assert lines[0].startswith("vpace pace 0 pwl(0.0p 0 900.0p 0")
-    assert lines[-2].endswith(") r=8800.0p") and lines[-1] == "rpace pace 0 1k"
-    assert all(line.startswith("+ ") for line in lines[1:-1])
+def test_window_source_is_high_inside_the_windows_and_repeats_the_last_period():
+    lines = settle.window_source(1, -100e-12).split("\n")
+    pairs = " ".join(line.removeprefix("vwindow window 0 pwl(").removeprefix("+ ") for line in lines[:-2])
+    body, repeat = pairs.split(") r=")
+    points = [(float(time[:-1]), float(level)) for time, level in zip(body.split()[0::2], body.split()[1::2])]
+    assert repeat == "8750.0p"
+    assert points[:4] == [(0, 1), (1450, 1), (1451, 0), (2850, 0)]
+    level = lambda moment: np.interp(moment, *zip(*points))
+    for moment, expected in ((500, 1), (1400, 1), (2000, 0), (3000, 1), (4000, 0), (7000, 1), (8000, 0),
+                             (9000, 1), (11000, 1), (12000, 0)):
+        assert level(moment) == expected
+    assert points[-1] == (12750, 0)
+    assert lines[-2] == "nlimit window step_limit"
+    assert lines[-1] == ".model step_limit step_limit inside=4e-12 outside=1e-11"
+
+
+def test_window_source_refuses_overlapping_windows(monkeypatch):
+    monkeypatch.setattr(settle, "FALL_WINDOW", (2.5e-9, 300e-12))
+    with pytest.raises(ValueError, match="overlap"):
+        settle.window_source(1, -100e-12)
 
 
 # Records of a run

@@ -46,15 +46,25 @@ node itself, so the pull-down stack in series with the node, and with it the cel
 channel node through one inverter, sized by the capacitance it carries.
 
 **The fine bench read a DNL of 0.4 LSB with no mismatch.** At a 5 ps maximum step the integration error of the
-ring's edges scatters each code's period, and the nominal table at tt read 0.42 LSB (0.14 LSB rms). Against a
-2 ps run the DNL differed by 0.14 LSB rms at 5 ps, 0.07 at 4 ps and 0.06 at 3 ps, so the 2 ps run may carry an
-error of about 0.05 LSB rms itself; no 1 ps run was finished. Crossings of all three ring nodes on both edges,
-or interpolated with a cubic, cut the 4 ps difference only to 0.07. Gear integration (maxord 2) at 3 and 4 ps
-differed by 0.12 LSB rms and ran 1200 to 2400 ppm slow. At 5 ps with reltol 1e-4 ngspice took as many time
-points as at 2 ps, a 10 ps step with trtol 1 was slower still, and KLU and device bypass did not shorten the
-run, whose time goes into evaluating the devices. The fine bench
-steps at most 2 ps, which costs about 16 CPU-minutes a seed and two CPU-hours a corner, far above the plan's
-5 CPU-minutes.
+ring's edges scatters each code's period, and the nominal table at tt read 0.42 LSB (0.14 LSB rms). Crossings of
+all three ring nodes on both edges, or interpolated with a cubic, did not remove the scatter, nor did gear
+integration (maxord 2), which also ran 1200 to 2400 ppm slow. At 5 ps with reltol 1e-4 ngspice took as many
+time points as at 2 ps, a 10 ps step with trtol 1 was slower still, and KLU and device bypass did not shorten
+the run, whose time goes into evaluating the devices (about 3 Newton iterations a time point whatever vntol,
+reltol or chgtol). A set of nominal runs at tt, band 48, measured the scatter against a 1 ps run:
+
+| Maximum step | Sources | DNL against the 1 ps run, rms (LSB) | Largest difference (LSB) | CPU (s) |
+|---|---|---|---|---|
+| 2 ps | pwl | 0.017 | 0.046 | 1064 |
+| 3 ps | smooth, trtol 1000 | 0.054 | 0.149 | 765 |
+| 4 ps | pwl | 0.087 | 0.207 | 632 |
+| 4 ps | pwl, trtol 1000 | 0.100 | 0.288 | 625 |
+| 4 ps | smooth, trtol 1000 | 0.098 | 0.259 | 615 |
+
+The smooth sources (tanh edges with no corners) with truncation control held off gave a regular grid of time
+points, which did not help, so the scatter is not the grid's phase against the ring's edges. The fine bench
+steps at most 2 ps, which costs about 16 CPU-minutes a seed and two CPU-hours a corner, far above the plan's 5
+CPU-minutes, and it carries about 0.02 LSB rms of integration error.
 
 **The fine bench's band probe stopped at ff.** At a 5 ps step the first probe stopped with a time step too
 small at vp 87 ps into the run. The probes step at most 2 ps, as the sweep does.
@@ -219,8 +229,26 @@ the held dividers, the latches and the fine cells' channel nodes. A 10 GΩ shunt
 **The settling run at ss had not settled after 48 cycles (11.6 ps against 10 ps).** With pump code 4 the
 proportional path is weak at ss, so the integral path at F = 2 carried the fine code 2.6 codes past lock before
 the phase error turned, and the return at F = 4 takes a sixteenth of an LSB a decision. The run was made with
-the first pump map, which gave ss its lowest code; the present map gives code 5 there, and the run has not been
-repeated with it. The row stays open.
+the first pump map, which gave ss its lowest code. The present map gives code 5 there, and the run gives 9.3 ps.
+
+**The settling run took 41 CPU-minutes a corner.** The model ring's nodes drove the three transistor varactors,
+so every step of the run was held to 4 ps by 4 GHz edges, about 310 time points a nanosecond at 9 ms each. The
+varactors are now their fitted capacitance on vp, the model ring ends a step just past each crossing of n3
+(two or three points a ring cycle, which also cut the model bench's loop runs from about 350 to 70 CPU-seconds
+at tt), and a step limit holds 4 ps only around the reference edges. The run at tt takes about 20 CPU-minutes,
+its fits included.
+
+**A source with a corner every 4 ps made the settling run step at 0.64 ps.** ngspice shortens the step after
+every breakpoint, so the windows of short steps are set by a Verilog-A step limit (`benches/step_limit.va`)
+that reads a source with one corner at each end of a window.
+
+**The settling run stopped with a time step too small between the reference edges.** At ss, 0.6 to 0.9 ns after
+a rising reference edge, steps of 16 ps and more met a singular matrix at internal and thermal nodes of the
+PFD's flip-flops, while nothing in the loop switched. A 20 ps and a 40 ps bound, a 1 GΩ shunt in place of
+10 GΩ and the sparse solver in place of KLU stopped at the same place. Steps of at most 10 ps between the
+windows carry the run through. At ff a 4 ps window step stopped the probe with a singular matrix at a thermal
+node of the PFD's down flip-flop as fb fell, 2 ns after the loop closed, and with gear integration as well. The
+windows step at most 2 ps at ff.
 
 ## Planted faults
 

@@ -41,8 +41,8 @@ The figures are defined as follows:
 | band | band used for every seed |
 | cpu_s | CPU time of every simulation of the bench |
 
-The sweep steps at most 2 ps. A code moves the period by about 0.1 ps, and at 5 ps the integration error
-alone scatters the measured steps by 0.14 LSB rms (0.07 at 4 ps and 0.06 at 3 ps, against a 2 ps run).
+The sweep steps at most 2 ps. A code moves the period by about 0.1 ps. Against a 1 ps run of the nominal table
+at tt, the 2 ps run differs by 0.017 LSB rms (0.046 at most), a 3 ps run by 0.054 and a 4 ps run by 0.087.
 
 ## Running it
 

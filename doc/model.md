@@ -36,10 +36,14 @@ them. Otherwise `kv_hz_per_v` divided by the mean of the fine table serves for e
 scales the whole frequency, which is how the relock scenario moves the ring and how the unreachable target is
 made.
 
-Each time step of the ring is bounded to a fiftieth of its own cycle, and to a four-hundredth just before and
-at the rising edge of n3, which clocks the divider. The bridge into the divider acts at the first time point
-past the crossing, so the finer step keeps the feedback edge within about 0.6 ps of the ring's phase at
-4 GHz. The integration method is trap.
+Each time step of the ring ends at most 0.2 ps past the next crossing of n3 that its present frequency
+predicts, rising or falling, so the ring takes two or three time points a cycle. The bridge into the divider
+acts at the first time point past the crossing, so the feedback edge stays within about 0.2 ps of the ring's
+phase, plus what the frequency changes within the step (about 0.1 ps for a change of 0.1%). The deck's own
+bound of 200 ps only covers the start. The integration method is trap. With steps of a fiftieth of a cycle the six loop runs
+took about 350 CPU-seconds a corner; they now take about 70. The model bench at tt with this ring and its ring
+tables at 4 ps gave a cold start of 1.684 µs and a relock of 0.240 µs, against 1.69 and 0.240 µs in the last
+continuous-integration run, with the finer steps and ring tables at 2 ps.
 
 Note that the XSPICE `pwl` model can't carry these tables. It limits the change of its input to 30% of a
 segment per Newton iteration, so a band step of 16 or more codes during the search needs more iterations

@@ -4,10 +4,9 @@ The settling run closes the loop at N = 16 with the model ring and the model div
 netlists, while the detector, pump, filter, sampler, fine decoder and reference buffer stay in transistors and the
 controller runs with its driver in d_cosim. It starts from preset codes with a phase error of about 70 ps and runs
 48 reference cycles after the first compared edge. Together with the ten reference cycles on transistors alone, it
-is to stand for the whole transistor loop at the slow and fast corners, where the whole loop would run too long.
-It is the settle bench (`benches/settle.py`), which `signoff run` does not start, since no row reads its figures:
-at about 40 CPU-minutes a corner it does not yet fit beside the fine bench within continuous integration's time,
-so row lock_settle stays open and the loop bench does not call the run yet.
+stands for the whole transistor loop at the slow and fast corners, where the whole loop would run too long. The
+loop bench runs it at every corner and prints its figures as `loop.settle_*` (row lock_settle reads
+`loop.settle_error_ps`). At tt it runs beside the whole loop, on a second worker.
 
 ## The deck
 
@@ -17,24 +16,36 @@ so row lock_settle stays open and the loop bench does not call the run yet.
 |---|---|
 | ref_buf, fine_decoder, pfd, bias, pump, prop_filter, sampler | transistors, from the corner's netlist |
 | ring | the model ring of `model/ring_model.sp`, with a period table and a varactor gain fitted at this corner |
-| ring varactors | the three transistor varactors on vp, their gates driven by ideal copies of the model ring's nodes |
-| div2, divm | the XSPICE models of `benches/model_loop_blocks.sp` |
+| ring varactors | a capacitor on vp, fitted at this corner |
+| div2, divm | the XSPICE models of `benches/model_loop_blocks.sp`, clocked by the model ring's n3 |
 | controller and driver | `build/cosim/slotune_cosim.so` in d_cosim, preset relock (driver scenario 4) |
-| bridges | a kit buffer (bridge_buf) on the analog side of every bridge, fb included |
+| bridges | a kit buffer (bridge_buf) on the analog side of every bridge into a transistor block, fb included |
 | reference | 250 MHz with 50 ps edges through 50 Ω, stepped once in phase |
 
-The detector, pump and sampler set the loop's gain and offsets, so they act as in the whole loop. The
-varactors are kept because the pump's charge lands on them, and because the ring puts about ±40 mV of ripple
-on vp through them. Their gates are driven by copies of the model ring's nodes rather than by the nodes
-themselves, since a load on n3 would delay the edge that clocks the divider. The fine lines reach only the model
-ring's decoder, so the decoder drives no fine cells.
+The detector, pump and sampler set the loop's gain and offsets, so they act as in the whole loop. The varactors
+are a capacitor because their gates follow the ring's nodes, and any transistor driven by a 4 GHz node would set
+every time step of the run. The capacitor is the varactors' charge on vp averaged over the ring's cycle, so the
+ring's ripple on vp (about ±40 mV in the whole loop) is left out. The band lines reach only the model ring's
+decoder, and restart and m only the model dividers, so they leave the controller without buffers. The fine lines
+reach only the model ring's decoder, so the transistor decoder drives no fine cells.
 
 The run starts from zero volts with `uic`, because the kit's flip-flops in the PFD have no DC operating point
-below about 0 °C. Edges in the first 0.5 ns are start-up and are not read. The maximum time step is the whole
-loop's 4 ps, and the model ring bounds its own step to a fiftieth of a cycle. At ff the run stalls on a 4 ps step
-while fb falls (ngspice reports a time step too small during its first fall), so at ff a source with no load
-puts a time point every picosecond from 100 ps before to 150 ps after every reference edge. That carries the
-run past the first fall of fb, but not to its end (see Results).
+below about 0 °C. Edges in the first 0.5 ns are start-up and are not read.
+
+## Time step
+
+The model ring ends a time step just past every crossing of n3, which clocks the model divider, so the ring
+needs two or three time points a cycle. The transistor blocks switch only around the reference edges, and a
+step limit (`benches/step_limit.va`) bounds the step to 4 ps through the start-up and in windows from 150 ps
+before to 450 ps after each rising reference edge and from 150 ps before to 300 ps after each falling one, and
+to 20 ps elsewhere. A source with no load sets the windows. Its corners are the only breakpoints, because
+ngspice shortens the step after every breakpoint, which made a source with a corner every 4 ps step at 0.64 ps.
+
+| Corner | Window step | Why |
+|---|---|---|
+| tt | 4 ps | at 10 ps the kit's cells stop the start-up with a time step too small |
+| ss | 4 ps | as at tt |
+| ff | 2 ps | at 4 ps the PFD's down flip-flop stops the run with a singular matrix at a thermal node while fb falls, 2 ns after the loop closes |
 
 ## Fits
 
@@ -49,6 +60,7 @@ loads, and vp is driven through 300 Ω at half the supply.
 | Fine table | every code from 10 below to 8 above the estimate, each held 4 ring periods after a 0.3 ns wait, in two runs on two workers |
 | Varactor gain | vp 20 mV below and above half the supply at the estimated code, as a share of the frequency per volt |
 | vp0 | the mean vp measured over the fine table, where the table's frequencies hold |
+| Varactor capacitance | the model bench's filter run at the fitted band: the time constant of vp after a current step, with the ring running, less the filter's own 5 fF and wire load. The idle pump's output, under a femtofarad, stays in the figure and in the deck. |
 
 The period table of the model ring holds the measured codes of the fitted band exactly. Codes beyond them
 continue at the measured mean step, and every band row holds the fitted band's periods. Neither extension ever
@@ -77,55 +89,46 @@ the first compared edge and 48 more.
 |---|---|
 | `settle_error_ps` | magnitude of the mean phase error over the final 20 reference cycles (row lock_settle, at most 10 ps) |
 | `settle_signed_ps` | the same, with its sign |
-| `start_error_ps` | magnitude of the phase error at the first compared reference edge |
-| `fit_cpu_s`, `cpu_s` | CPU time of the fits, and of the fits, the probe and the run together |
+| `settle_start_ps` | magnitude of the phase error at the first compared reference edge |
+| `settle_fit_cpu_s`, `settle_cpu_s` | CPU time of the fits, and of the fits, the probe and the run together |
 
 The bench log also gives the signed phase error and the fine code of every cycle.
 
 ## Results
 
 Every figure below comes from the settling run (schematic, with the behavioural ring and dividers fitted at the
-corner) at 0.15 fF of wire load. The runs at ss and ff are `signoff sim` runs of the loop bench when it still
-called the settling run, and the run at tt called `settle.run` with the environment that signoff gives the bench.
-All three ran with the first pump map (offset 4, slope 2), which gave pump codes 7, 4 and 12. The present map
-(offset 5, slope 1) gives 6, 5 and 9, and no run has been made with it yet.
+corner) at 0.15 fF of wire load, at N = 16 with the present pump map (offset 5, slope 1). Each corner's settle
+bench run (`signoff sim signoff/slotune.toml settle --corner CORNER`) made the fits, the probe and the deck, with
+a bound between the windows of 100 ps at tt and 20 ps at ff. Its deck was then run again with the present bound
+of 10 ps, which gave the figures of the table. At ss the bench's own run stopped between the windows (see the
+design failures), and the figures are from its deck with the 10 ps bound.
 
-| Corner | Band | Lock code | Preset | Pump | Start (ps) | settle_error_ps | Row | CPU (s) |
+| Corner | Band | Lock code | Preset | Pump | Start (ps) | settle_error_ps | Row | Run CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 48 | 40.20 | 36 | 7 | 70.3 | 7.15 | met | 2461 |
-| ss | 11 | 54.40 | 50 | 4 | 70.5 | 11.58 | missed | 2431 |
-| ff | 141 | 41.10 | 37 | 12 | none | none | not measured | 3253, stopped |
+| tt | 48 | 40.20 | 36 | 6 | 70.0 | 8.86 | met | 849 |
+| ss | 11 | 54.40 | 50 | 5 | 70.1 | 9.33 | met | 905 |
+| ff | 141 | 41.10 | 37 | 9 | 70.1 | 4.18 | met | 1129 |
 
-At tt the phase error falls from 70 ps to −18 ps in 10 cycles while the fine code moves from 36 to 40. It comes
-back through +11 ps at cycle 32 and ends near +5 ps, with the fine code dithering between 40 and 41. The residue
-is close to the sampler's aperture delay, which the integral path holds.
+The bench's own runs gave 8.85 ps at tt (100 ps bound) and 4.18 ps at ff (20 ps bound).
 
-At ss the loop has not settled when the run ends. The preset runs 0.25% fast (4.010 GHz at fine 50), which the
-proportional path at pump code 4, the lowest code of the pump map, answers with a phase error of −34 to −39 ps
-from cycle 9 to cycle 17. Meanwhile the integral path at F = 2 carries the fine code from 50 to 57, 2.6 codes
-past the fitted lock code, before the phase error turns positive at cycle 30. The fine code then comes back by
-one code in the last 13 cycles, which is the rate of the settling gear F = 4 (a sixteenth of an LSB a decision)
-rather than that of F = 2, and the proportional path holds the phase error between 12 and 18 ps while it does.
-The last 20 cycles therefore average 11.6 ps, with the error still falling (17.9 ps at cycle 40, 11.8 ps at
-cycle 48).
-
-At ff the probe found the first feedback edge 49.3 ps early and the reference was stepped by −119.3 ps, but the
-run stopped 88.9 ns in, 12 cycles after the loop closed and 35 ps after a reference edge, inside a window of
-picosecond time points. ngspice reported a time step too small, with trouble at an internal node of the clock's
-bridge buffer and a singular matrix at a thermal node of the PFD's down flip-flop. The run gives no figure at ff.
+At tt the phase error falls from 70 ps to −22 ps in 11 cycles while the fine code moves from 36 to 38. It comes
+back through +11 ps at cycle 33 and ends near +6 ps, with the fine code dithering between 40 and 42. At ss the
+error reaches −33 ps at cycle 12, while the integral path carries the fine code from 50 to 57, 2.6 codes past
+the fitted lock code, and the error peaks at +15 ps at cycle 36 before the fine code returns to 55 and 56. At
+ff the error turns at −17 ps and ends near +4 ps on fine code 42. At every corner the last 20 cycles still
+include the return from the overshoot, so the figure is above the error at the end of the run, and the margin
+to the 10 ps row is thin at tt and ss (1.1 and 0.7 ps).
 
 ## CPU time
 
-The run takes about 41 CPU-minutes at tt and ss, four times the 10 minutes planned for it. The transistor blocks
-and the 28 bridge buffers hold about 560 kit devices, and a Newton iteration costs about 9 ms of CPU, three a
-time step. The deck's 4 ps bound sets nearly every step, so the run takes about 310 steps a nanosecond, more than
-the whole loop's 255. The fits take 2 to 4 minutes, the probe 6 minutes and the run itself 33 minutes. At ff
-the picosecond time points raise the probe to 868 s, because ngspice shortens the step after every breakpoint
-and takes about five steps a picosecond in each window.
+The fits take 290 to 350 CPU-seconds at each corner, the filter run among them about 80 to 140. The probe
+takes 2 to 4 minutes and the run 14 to 19 minutes. A Newton iteration of the transistor blocks and the 16
+bridge buffers costs about 10 ms of CPU, and a time step takes three. The windows hold about 260
+time points of each reference cycle at tt and ss (520 at ff), and the 10 ps bound about 300 more.
 
 ## Running it alone
 
 `make settle SETTLE_CORNER=ss` (or `signoff sim signoff/slotune.toml settle --corner ss`) runs the settling run at
-one corner. Its files are in the `settle` folder of the corner's run folder: the fit decks in `fits/`, the
-tables `ring_period.tbl` and `ring_gain.tbl`, `probe.sp` and `settle.sp` with their logs, and the record
-`settle.txt`.
+one corner as a bench of its own. Its files are in the `settle` folder of the corner's run folder: the fit decks
+in `fits/`, the tables `ring_period.tbl` and `ring_gain.tbl`, `probe.sp` and `settle.sp` with their logs, and the
+record `settle.txt`.
