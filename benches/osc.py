@@ -215,20 +215,14 @@ def measure(table, steps, starts, vdd):
 
 
 def start_file(folder):
-    """Write a run folder's ngspice start-up file, and check that the one ngspice reads keeps it to one
-    thread."""
+    """Write a run folder's ngspice start-up file, which keeps each run to one thread. ngspice runs in the
+    folder and reads the start-up file of its working folder before that of SPICE_USERINIT_DIR or HOME."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise SimulationError("PDK_ROOT is unset, so the kit's OSDI model can't be loaded")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
         f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-
-    # ngspice reads only the first start-up file it finds, and SPICE_USERINIT_DIR comes first
-    given = Path(os.environ.get("SPICE_USERINIT_DIR", folder)) / ".spiceinit"
-    read = given if given.is_file() else folder / ".spiceinit"
-    if not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", read.read_text(), re.M):
-        raise SimulationError(f"{read} does not set num_threads=1, and {WORKERS} runs share the machine")
 
 
 def report(text):
