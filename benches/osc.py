@@ -26,9 +26,9 @@ MARGIN = 4
 FINE_SETTLE = 0.3e-9
 PERIODS = 2.2
 
-# Step at most 4 ps, the whole loop's own step. Each frequency then carries about 60 ppm of integration
-# scatter, a fiftieth of a band's fine span and far below what the range and overlap rows resolve.
-MAX_STEP = 4e-12
+# Step at most 2 ps. At 4 ps the run at ss took half the CPU with the same figures, but at tt and ff the kit's
+# MOS capacitors of the fine bank stopped the sweep with a singular matrix at their internal drain nodes.
+MAX_STEP = 2e-12
 
 # Measure every band that reaches into 3.0 to 4.5 GHz, with MARGIN bands more on each side, so that
 # every adjacent pair in range is measured. A coarse pass over every 16th band finds them. An error in

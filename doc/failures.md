@@ -66,6 +66,12 @@ points, which did not help, so the scatter is not the grid's phase against the r
 steps at most 2 ps, which costs about 16 CPU-minutes a seed and two CPU-hours a corner, far above the plan's 5
 CPU-minutes, and it carries about 0.02 LSB rms of integration error.
 
+**The osc bench stopped at 4 ps.** A 4 ps maximum step halved the bench's CPU time at ss (797 against 1495
+CPU-seconds) with the same figures (fmin 0.774 GHz, fmax 4.994 GHz, overlap 48.2%), but in a continuous-
+integration run the first sweep stopped with a time step too small at tt (3.0 ns in) and ff (0.29 ns in),
+with a singular matrix at the internal drain nodes of the fine bank's MOS capacitors. The bench steps at most
+2 ps.
+
 **The fine bench's band probe stopped at ff.** At a 5 ps step the first probe stopped with a time step too
 small at vp 87 ps into the run. The probes step at most 2 ps, as the sweep does.
 
