@@ -447,10 +447,10 @@ def fine_table(runs, band):
     return lambda: [float(ghz) * 1e9 for ghz in future.result()]
 
 
-def kv_table(runs, bands, period, vp0):
+def kv_table(runs, bands, period, vp0, name="kv"):
     """Submit the Kv run, and return a function that waits for it and gives Kv of each band."""
     steps = kv_steps(bands, period, 1e-9 * osc.START_NS[runs.corner.name], vp0)
-    future = runs.ring("kv", steps, vp0)
+    future = runs.ring(name, steps, vp0)
 
     def collect():
         found = future.result()
@@ -521,9 +521,13 @@ def main():
         paths = search_tables(runs, band_table, shape, vp0, "recheck")
         if paths[16]["band"] != fine_band:
             raise MeasureError(f"with the fine table's shape N = 16 ends at band {paths[16]['band']}, not {fine_band}")
-        missing = [path["band"] for path in paths.values() if path["band"] not in kv]
+
+        # Measure Kv where the fine table's shape moves a search's end, as it can when a target lies at the
+        # boundary of two bands
+        missing = sorted({path["band"] for path in paths.values() if path["band"] not in kv})
         if missing:
-            raise MeasureError(f"with the fine table's shape the searches end at bands {missing} with no Kv")
+            report(f"with the fine table's shape the searches also end at bands {missing}, whose Kv follows")
+            kv.update(kv_table(runs, missing, period, vp0, "kv_recheck")())
 
     # Write the tables
     tables.update({

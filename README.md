@@ -135,6 +135,14 @@ controller's map gives each ratio.
 The plot is the cold start at N = 16 in the model at tt: the band search (1.22 µs), the loop closing at F = 2,
 and lock.
 
+## The settling run
+
+The loop bench also runs the settling run at every corner (`doc/settle.md`): the loop at N = 16 with the ring
+and dividers behavioural, fitted by the bench at its own corner, and the detector, pump, filter, sampler,
+decoder and reference buffer in transistors, with the controller and driver in d_cosim. It starts 70 ps late
+from a fine code 4 LSB fast of lock and runs 48 reference cycles, and row lock_settle reads the mean phase error
+over the last 20. At tt it runs beside the whole loop.
+
 ## Continuous integration
 
 `.ci/run` installs what it uses, builds the controller's d_cosim model, runs `signoff run` with every bench at
