@@ -180,6 +180,13 @@ PFD ahead of the reference edge that releases restart, vp ran to the rail, and t
 start 2.1 µs, relock 0.32 µs). The controller's outputs in the model have a 50 ps delay, the clock-to-Q time of
 the kit's DFFHQNx1 at tt from its Liberty file, which brings cold start to 1.64 µs and relock to 0.24 µs.
 
+**The model bench stopped at ff when its ring tables moved to a 4 ps step.** At ff the 3.0 GHz target of N = 12
+lies at the boundary of bands 224 and 225 (2.9998 and 2.9913 GHz at fine 32). The search on the rough fine
+shape ended at band 225, where Kv was measured, and the search on the measured fine table at band 224, which
+had none, so the bench stopped. It now measures Kv at any band where the measured fine table moves a search's
+end (at ff: bandwidth 15.4 to 15.7 MHz, peaking 0.57 dB, cold start 1.62 µs, relock 0.236 µs in a
+`signoff sim` run of the model bench).
+
 ## Fine decoder and buffers
 
 **Lines were not written.** The first write pulse lasted about 50 ps, too short for four series PMOS devices
