@@ -3,7 +3,7 @@
 
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -247,17 +247,20 @@ def main():
     shutil.copy(COSIM, corner.folder / COSIM.name)
 
     # Run the settling run at every corner, and beside it the whole loop at tt, where it fits in the run time
+    # The settling run has a process of its own, so that each run's CPU time counts its own simulations only.
     # The ten-cycle transistor run of the other corners is not built yet.
-    jobs = {"settle": settling} | ({"whole": whole_loop} if corner.name == "tt" else {})
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        futures = {name: pool.submit(job, corner) for name, job in jobs.items()}
-    failed = []
-    figures = {}
-    for name, future in futures.items():
+    failed, figures = [], {}
+    with ProcessPoolExecutor(1) as pool:
+        settled = pool.submit(settling, corner)
+        if corner.name == "tt":
+            try:
+                figures.update(whole_loop(corner))
+            except Exception as error:  # noqa: BLE001, every failure of either run fails the bench
+                failed.append(f"whole loop: {error}")
         try:
-            figures.update(future.result())
-        except Exception as error:  # noqa: BLE001, every failure of either run fails the bench
-            failed.append(f"{name}: {error}")
+            figures.update(settled.result())
+        except Exception as error:  # noqa: BLE001
+            failed.append(f"settling run: {error}")
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
