@@ -1,6 +1,8 @@
 """Loop bench"""
 
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -212,3 +214,31 @@ def test_measure_refuses_a_missing_first_feedback_edge(tmp_path):
     stop = write_loop(tmp_path, [2.5e-9] + [5e-12] * 21)
     with pytest.raises(MeasureError):
         loop.measure(FakeCorner(tmp_path), stop)
+
+
+# Main, with stand-ins for its runs
+
+def run_main(tmp_path, corner, fail=""):
+    """Run the loop bench's main with stand-ins; it needs the controller model that make build makes."""
+    environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice",
+                       SIGNOFF_NETLIST="cells.spice", SIGNOFF_VDD="0.7", SIGNOFF_TEMP="27", STUB_FAIL=fail)
+    return subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "loop_main_stub.py")], env=environment,
+                          capture_output=True, text=True)
+
+
+def test_main_runs_both_at_tt_and_the_settling_run_elsewhere(tmp_path):
+    done = run_main(tmp_path, "tt")
+    assert done.returncode == 0, done.stderr
+    assert "lock_error_ps = 6.000" in done.stdout and "settle_error_ps = 8.250" in done.stdout
+    assert "settle_signed_ps = -8.250" in done.stdout and "settle_start_ps = 70.500" in done.stdout
+    done = run_main(tmp_path, "ss")
+    assert done.returncode == 0, done.stderr
+    assert "settle_error_ps = 8.250" in done.stdout and "lock_error_ps" not in done.stdout
+
+
+@pytest.mark.parametrize("fail, kept", [("settle", "lock_error_ps = 6.000"), ("whole", "settle_error_ps = 8.250")])
+def test_main_fails_when_either_run_fails_and_prints_the_other(tmp_path, fail, kept):
+    done = run_main(tmp_path, "tt", fail)
+    assert done.returncode != 0
+    assert "stand-in failure" in done.stderr
+    assert kept in done.stdout

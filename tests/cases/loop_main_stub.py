@@ -1,0 +1,32 @@
+"""Loop bench's main with stand-ins for its two runs"""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import loop  # noqa: E402
+import settle  # noqa: E402
+from slotune import waves  # noqa: E402
+
+
+# Stand in for the settling run, which fails when STUB_FAIL names it
+def settling_run(corner, folder):
+    if os.environ.get("STUB_FAIL") == "settle":
+        raise waves.MeasureError("stand-in failure of the settling run")
+    return {"settle_error_ps": 8.25, "settle_signed_ps": -8.25, "start_ps": 70.5, "band": 48, "lock_code": 40.2,
+            "preset": 36, "fit_cpu_s": 1.0, "cpu_s": 2.0}
+
+
+# Stand in for the whole loop, which fails when STUB_FAIL names it
+def whole_loop(corner):
+    if os.environ.get("STUB_FAIL") == "whole":
+        raise waves.MeasureError("stand-in failure of the whole loop")
+    return {"lock_error_ps": "6.000", "power_mw": "3.5000"}
+
+
+settle.run = settling_run
+loop.whole_loop = whole_loop
+loop.main()
