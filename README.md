@@ -56,12 +56,13 @@ except those of the osc bench, listed further below.
 | fine_dnl, fine.dnl_max_lsb (at most 0.6 LSB) | 0.511 | 0.442 | 0.381 | fine bench, schematic, worst of 8 mismatch seeds |
 | fine_monotonic, fine.reversals (0) | 0 | 0 | 0 | fine bench, schematic, 8 mismatch seeds |
 | divider_top_speed, divider.count_errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| cold_start, model.cold_lock_us (at most 3 µs) | 1.69 (N = 16) | 1.92 (N = 16) | 1.64 (N = 14) | model bench, model loop, worst of N = 12 to 18 |
-| relock_time, model.relock_us (at most 1 µs) | 0.240 | 0.296 | 0.220 | model bench, model loop, ring moved 10 fine codes |
-| bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.58 | 10.07 | 15.15 | model bench, Python loop model |
-| bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 13.40 | 12.27 | 15.41 | model bench, Python loop model |
-| peaking, model.peaking_max_db (at most 2 dB) | 1.09 | 1.20 | 0.59 | model bench, Python loop model |
+| cold_start, model.cold_lock_us (at most 3 µs) | 1.68 (N = 16) | 1.93 (N = 16) | 1.62 (N = 14) | model bench, model loop, worst of N = 12 to 18 |
+| relock_time, model.relock_us (at most 1 µs) | 0.240 | 0.292 | 0.236 | model bench, model loop, ring moved 10 fine codes |
+| bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.36 | 9.90 | 15.42 | model bench, Python loop model |
+| bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 13.79 | 12.93 | 15.71 | model bench, Python loop model |
+| peaking, model.peaking_max_db (at most 2 dB) | 1.14 | 1.24 | 0.57 | model bench, Python loop model |
 | fail_flag, model.fail_flag (1) | 1 | 1 | 1 | model bench, model loop, target beyond every band |
+| lock_settle, loop.settle_error_ps (at most 10 ps) | 8.86 | 9.33 | 4.18 | loop bench, settling run: schematic with the model ring and dividers |
 | lock_typical, loop.lock_error_ps (at most 10 ps) | 6.00 | | | loop bench, schematic, whole loop |
 | lock_typical_start, loop.start_error_ps (at least 50 ps) | 69.9 | | | loop bench, schematic, whole loop |
 | power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic, whole loop |
@@ -79,8 +80,11 @@ The project's own rows for the blocks' budgets:
 | sampler_decisions, sampler.errors (0) | 0 | 0 | 0 | sampler bench, schematic |
 
 Every other row of the specification is open, with its reason, in `signoff/pending`. The figures come from the
-`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of the present design. The model
-rows use the pump map chosen over the tables of all three corners (offset 5, slope 1).
+`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of the design, except the model rows
+at ff. There the model bench stopped when the measured fine table moved the search for N = 12 to a band whose
+Kv it had not measured. The bench now measures it, and the ff figures come from a `signoff sim
+signoff/slotune.toml model --corner ff` run after that change. The model rows use the pump map chosen over the
+tables of all three corners (offset 5, slope 1).
 
 The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc
 --corner CORNER`) gave:
@@ -93,9 +97,11 @@ The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signof
 
 ## Open margins
 
-The thinnest margins of the met rows are range_low at ff (2.72 GHz against 3.0 GHz, 9%), range_high at ss
-(5.00 GHz against 4.5 GHz, 11%) and fine_dnl at tt (0.511 LSB against 0.6 LSB, 15%). The worst fine step is the
-first cell step, to code 4, where a cell replaces the three single capacitors.
+The thinnest margins of the met rows are lock_settle at ss and tt (9.33 and 8.86 ps against 10 ps, 7% and 11%),
+range_low at ff (2.72 GHz against 3.0 GHz, 9%), range_high at ss (5.00 GHz against 4.5 GHz, 11%) and fine_dnl at
+tt (0.511 LSB against 0.6 LSB, 15%). The settling run's last 20 cycles still hold the return from the integral
+path's overshoot of the lock code, so its figure lies above the error at the end of the run. The worst fine step
+is the first cell step, to code 4, where a cell replaces the three single capacitors.
 
 ## The whole transistor loop
 
@@ -146,13 +152,28 @@ over the last 20. At tt it runs beside the whole loop.
 ## Continuous integration
 
 `.ci/run` installs what it uses, builds the controller's d_cosim model, runs `signoff run` with every bench at
-every corner and the planted logic fault, prints the open items, and runs the tests. A run of `.ci/run` on a clean clone of this design on the 8-core machine took 117
-minutes of wall-clock, 115 of them in `signoff run` (last line SIGNOFF OPEN, every failing item on the pending
-list), while other simulations outside the run shared the machine. Its test step failed in that run because a
-process outside it stopped one of the tests' ngspice runs; that test passes when run again. The fine bench took
-2.4 CPU-hours a corner, the model bench 40 CPU-minutes a corner and the whole loop 58 CPU-minutes on one core.
-This is close to continuous integration's 120-minute limit and far over the aim of 30 minutes, and it is listed
-in `signoff/pending` (ci_time).
+every corner and the planted logic fault, prints the open items, and runs the tests. A run of `.ci/run` on a
+clean clone of commit 85fd3ed, on the 8-core machine with nothing else running, spent 105 minutes of wall-clock
+in `signoff run`. It ended SIGNOFF FAIL, because the model bench stopped at ff (see Results), so the open items
+and the tests were not reached. The model bench was mended after that run, run alone at ff, and the loop bench's
+settling run was moved into a process of its own, so the design as it stands has not had a whole run of
+`.ci/run`. The CPU time of each bench in that run, a corner at a time (tt, ss, ff):
+
+| Bench | CPU (s) |
+|---|---|
+| fine | 7923, 8097, 8006 |
+| loop | 4865 (whole loop and settling run), 1356, 1745 (settling run) |
+| model | 1579, 1748, 1573 (the ff run after the mend) |
+| osc | 1307, 1324, 1936 |
+| divider | 724, 683, 1133 |
+| sampler | 565, 577, 582 |
+| decoder | 345, 212, 145 |
+| pfd | 145, 137, 141 |
+| logic | 55, once |
+
+The fine bench takes half of the machine's time at the 2 ps step that its DNL needs, so continuous integration
+runs far over its aim of 30 minutes and close to its 120-minute limit. This is listed in `signoff/pending`
+(ci_time), and the planted circuit fault stays out of the run for the same reason (fault_circuit_row).
 
 ## Getting started
 
@@ -161,7 +182,8 @@ ASAP7 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, a
 command of this machine. `signoff run` judges every row over the corners, and only a last line of SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 
-To build the controller's d_cosim model and run the whole transistor loop at the typical corner:
+To build the controller's d_cosim model and run the whole transistor loop at the typical corner, with the
+settling run beside it:
 
 ```
 python3 -m pip install -r requirements.txt && make loop
