@@ -6,7 +6,7 @@ controller runs with its driver in d_cosim. It starts from preset codes with a p
 48 reference cycles after the first compared edge. Together with the ten reference cycles on transistors alone, it
 stands for the whole transistor loop at the slow and fast corners, where the whole loop would run too long. The
 loop bench runs it at every corner and prints its figures as `loop.settle_*` (row lock_settle reads
-`loop.settle_error_ps`). At tt it runs beside the whole loop, on a second worker.
+`loop.settle_error_ps`). It runs in a process of its own, and at tt beside the whole loop.
 
 ## The deck
 
