@@ -20,7 +20,7 @@ import osc  # noqa: E402
 import pfd  # noqa: E402
 import sampler  # noqa: E402
 from slotune import loopmodel, model_loop  # noqa: E402
-from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, values, wire_load  # noqa: E402
+from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, values, wire_load, wire_load_ff  # noqa: E402
 from slotune.waves import MeasureError, crossings, read_table  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -488,7 +488,7 @@ def main():
     if corner.name not in osc.START_NS:
         raise SimulationError(f"no start-up time for corner {corner.name}")
     report(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, wire load {wire_load()}")
-    tables = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "cwire_ff": float(wire_load()[:-1])}
+    tables = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "cwire_ff": wire_load_ff()}
 
     # Measure the divider value and the pump currents
     tables.update(pump_figures(values(run(pump_deck(corner, TEST_CURRENT), corner.folder, "pump")), TEST_CURRENT))

@@ -193,10 +193,11 @@ def fit(corner, folder):
     # The filter's own capacitors are in the deck, so they come off. The idle pump's output, under a
     # femtofarad, stays in both.
     filtered = model.filter_run(corner, band, vp0, FILTER_OHM * corner.rscale, Path(folder) / "filter")
-    c_varactor = filtered["cp_f"] - (FILTER_CAPACITANCE * corner.cscale + float(ngspice.wire_load().rstrip("f")) * 1e-15)
-    report(f"band {band}: {filtered['cp_f'] * 1e15:.1f} fF on vp, {c_varactor * 1e15:.1f} fF of it the varactors'")
+    total = filtered["cp_f"]
+    c_varactor = total - (FILTER_CAPACITANCE * corner.cscale + ngspice.wire_load_ff() * 1e-15)
+    report(f"band {band}: {total * 1e15:.1f} fF on vp, {c_varactor * 1e15:.1f} fF of it the varactors'")
     if not c_varactor > 0:
-        raise waves.MeasureError(f"the capacitance on vp, {filtered['cp_f'] * 1e15:.1f} fF, is not above the filter's own")
+        raise waves.MeasureError(f"the capacitance on vp, {total * 1e15:.1f} fF, is not above the filter's own")
     return {"band": band, "codes": codes, "hz": hz, "gain": varactor_gain(first[-2], first[-1]), "vp0": vp0,
             "lock": lock_code(codes, hz, TARGET_HZ), "c_varactor": c_varactor}
 

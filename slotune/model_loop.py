@@ -325,8 +325,8 @@ def worst(figures):
 # Runs
 
 def build(folder, extra=()):
-    """Compile the Verilog-A models, and any extra sources, into the run folder and copy the controller model beside them, so that
-    a rebuild during the runs can't change it. Returns the .spiceinit lines that load them."""
+    """Compile the Verilog-A models, and any extra sources, into the run folder and copy the controller model
+    beside them, so that a rebuild during the runs can't change it. Returns the .spiceinit lines that load them."""
     for tool in ("ngspice", "openvaf"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} not found")

@@ -27,12 +27,17 @@ def setting(name, default):
         raise SimulationError(f"{name} is not a number: {text!r}") from None
 
 
-def wire_load():
-    """Wire capacitance on every net, 0.15 fF unless SLOTUNE_CWIRE_FF sets it (0.3 for the margin run)."""
+def wire_load_ff():
+    """Wire capacitance on every net in fF, 0.15 unless SLOTUNE_CWIRE_FF sets it (0.3 for the margin run)."""
     value = setting("SLOTUNE_CWIRE_FF", "0.15")
     if not 0 < value < 10:
         raise SimulationError(f"SLOTUNE_CWIRE_FF must lie between 0 and 10 fF, not {value}")
-    return f"{value:g}f"
+    return value
+
+
+def wire_load():
+    """Wire capacitance on every net, as a deck's value."""
+    return f"{wire_load_ff():g}f"
 
 
 class Corner:
