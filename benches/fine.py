@@ -220,12 +220,14 @@ def sources(vdd, bands, band_starts, codes, code_starts, stop, step, title):
     return "\n".join(lines)
 
 
-def sweep_times(start):
-    """Times at which the fine sources step to codes 0 to 63, and the window in which each code is
+def sweep_times(start, count=FINE_TOP + 1):
+    """Times at which the fine sources step to each of count codes, and the window in which each code is
     measured. The decoder writes its lines after the falling clock edge, half a code time later."""
     if start < CODE_TIME or abs(start / CODE_TIME - round(start / CODE_TIME)) > 1e-9:
         raise SimulationError("the sweep must start on a later rising clock edge")
-    edges = start + CODE_TIME * np.arange(FINE_TOP + 2)
+    if count < 1:
+        raise SimulationError("a sweep needs at least one code")
+    edges = start + CODE_TIME * np.arange(count + 1)
     steps = edges[:-1] + CODE_DELAY
     windows = [(edge + CODE_TIME / 2 + SETTLE, later + CODE_TIME / 2) for edge, later in zip(edges[:-1], edges[1:])]
     return steps, windows, edges[-1] + CODE_TIME / 2 + CLOCK_EDGE
@@ -357,17 +359,23 @@ def find_band(corner, cells, target):
     return nearest_band(probe(corner, cells, bands, period, "probe2"), target)
 
 
-def sweep(corner, netlist, band, seed, step=SWEEP_STEP, niceness=0):
-    """Frequency of each fine code from 0 to 63 at one band, with this seed's mismatch; seed 0 has none."""
-    folder = corner.folder / f"seed{seed}"
+def sweep(corner, netlist, band, seed, step=SWEEP_STEP, niceness=0, codes=None, name=None):
+    """Frequency of each fine code from 0 to 63, or of the consecutive codes given, at one band, with this
+    seed's mismatch; seed 0 has none."""
+    codes = list(range(FINE_TOP + 1)) if codes is None else list(codes)
+    if not codes or np.any(np.diff(codes) != 1) or codes[0] < 0 or codes[-1] > FINE_TOP:
+        raise SimulationError(f"a sweep steps through consecutive fine codes, not {codes}")
+    name = name or f"seed{seed}"
+    folder = corner.folder / name
     cells = netlist if seed == 0 else vary(netlist, seed)
     start = CODE_TIME * np.ceil(1e-9 * START_NS[corner.name] / CODE_TIME)
-    steps, windows, stop = sweep_times(start)
-    codes = list(range(FINE_TOP + 1))
-    text = sources(corner.vdd, [band], [0.0], [0] + codes, np.concatenate(([0.0], steps)), stop, step,
-                   f"Fine sweep of seed {seed} at band {band}")
-    report(f"seed {seed}: band {band}, {len(codes)} codes, {stop * 1e9:.1f} ns")
-    table = simulate(corner, folder, f"seed{seed}", cells, text, stop, niceness)
+    steps, windows, stop = sweep_times(start, len(codes))
+
+    # Start at the first code, so that its window follows no jump of the code
+    text = sources(corner.vdd, [band], [0.0], codes[:1] + codes, np.concatenate(([0.0], steps)), stop, step,
+                   f"Fine sweep of seed {seed} at band {band}, codes {codes[0]} to {codes[-1]}")
+    report(f"{name}: band {band}, codes {codes[0]} to {codes[-1]}, {stop * 1e9:.1f} ns")
+    table = simulate(corner, folder, name, cells, text, stop, niceness)
     check_lines(table, windows, codes, corner.vdd)
     edges = crossings(table["time"], table["v(n1)"], corner.vdd / 2, "rise")
     return code_frequencies(edges, windows)

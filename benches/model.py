@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import fine as fine_bench  # noqa: E402
+import noise as noise_bench  # noqa: E402
 import osc  # noqa: E402
 import pfd  # noqa: E402
 import sampler  # noqa: E402
@@ -31,7 +32,8 @@ SEARCH_FINE = 32
 NEIGHBOURS = 3
 COARSE_BANDS = list(range(0, BAND_TOP + 1, 32)) + [BAND_TOP]
 SEARCH_PASSES = 3
-WORKERS = 2
+WORKERS = 3
+FINE_HALF = 32
 KV_STEP = 0.02
 KV_SETTLE = 0.6e-9
 KV_HOLD = 0.8e-9
@@ -440,11 +442,13 @@ def search_tables(runs, band_table, shape, vp0, label):
 
 
 def fine_table(runs, band):
-    """Submit the fine bench's nominal sweep of one band, and return a function that waits for it and gives
-    the 64 frequencies in Hz."""
+    """Submit the fine bench's nominal sweep of one band, in halves on two workers, and return a function
+    that waits for them and gives the 64 frequencies in Hz."""
     netlist = Path(runs.corner.netlist).read_text() + "\n" + fine_bench.RING.read_text()
-    future = runs.call(fine_bench.sweep, runs.corner, netlist, band, 0, FINE_STEP)
-    return lambda: [float(ghz) * 1e9 for ghz in future.result()]
+    halves = [range(0, FINE_HALF), range(FINE_HALF, FINE_TOP + 1)]
+    futures = [runs.call(fine_bench.sweep, runs.corner, netlist, band, 0, FINE_STEP, 0, codes, f"seed0_{k + 1}")
+               for k, codes in enumerate(halves)]
+    return lambda: [float(ghz) * 1e9 for future in futures for ghz in future.result()]
 
 
 def kv_table(runs, bands, period, vp0, name="kv"):
@@ -572,12 +576,21 @@ def main():
     # Run the behavioural loop
     for name, value in model_loop.run(corner, tables, corner.folder).items():
         print(f"{name} = {value}")
+
+    # Estimate the jitter at tt from the ring's impulse sensitivity and the device noise
+    if corner.name == "tt":
+        found = noise_bench.estimate(corner, tables, corner.folder / "noise",
+                                     plot_path=corner.folder / "phase_noise_tt.png")
+        print(f"note: {noise_bench.NOTE}")
+        for name, value in found.items():
+            print(f"{name} = {value:.4g}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasureError, sampler.BenchError, loopmodel.ModelError, model_loop.ModelError) as error:
+    except (SimulationError, MeasureError, sampler.BenchError, loopmodel.ModelError, model_loop.ModelError,
+            noise_bench.noise.NoiseError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -31,7 +31,7 @@ ERROR_CALIBRATION = 1
 
 # Run lengths in model time
 COLD_STOP = 3.2e-6
-WORKERS = 2
+WORKERS = 3
 RELOCK_GAP = 0.5e-6
 RELOCK_TAIL = 2e-6
 FAIL_STOP = 2e-6

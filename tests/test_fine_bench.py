@@ -133,6 +133,25 @@ def test_sweep_must_start_on_a_clock_edge():
         fine.sweep_times(4e-9)
 
 
+def test_half_sweep_has_half_the_windows_and_ends_sooner():
+    _, whole, whole_stop = fine.sweep_times(6e-9)
+    steps, half, stop = fine.sweep_times(6e-9, 32)
+    assert len(steps) == len(half) == 32
+    assert half == whole[:32]
+    assert stop == pytest.approx(whole_stop - 32 * fine.CODE_TIME)
+
+
+def test_sweep_of_no_code_fails():
+    with pytest.raises(SimulationError):
+        fine.sweep_times(6e-9, 0)
+
+
+@pytest.mark.parametrize("codes", [[], [3, 5], [5, 4], [-1, 0], [63, 64]])
+def test_sweep_of_codes_out_of_order_or_range_fails(codes):
+    with pytest.raises(SimulationError):
+        fine.sweep(None, "", 48, 0, codes=codes)
+
+
 def line_table(codes, windows):
     time = np.array([moment for window in windows for moment in (window[0] - 1e-12, window[1] + 1e-12)])
     table = {"time": time}

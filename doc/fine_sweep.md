@@ -24,8 +24,9 @@ The band nearest the target at fine code 32 is used for every seed. The target i
 Each of the 8 seeds (1 to 8) runs all 64 codes in one transient, on 4 workers in a sign-off run and on a worker
 a seed in the make targets (`SLOTUNE_FINE_WORKERS`), and gives every transistor of the ring, the fine bank and the decoder its own threshold offset
 (delvtrand), drawn from a normal distribution of 15 mV sigma. Every seed's table is written to
-`fine_table.json` in the run folder. The model bench runs the same sweep as seed 0, with no mismatch, for the
-nominal fine table of the behavioural ring. Because ngspice has no mismatch
+`fine_table.json` in the run folder. The model bench runs the same sweep as seed 0, with no mismatch and at a 4 ps step, for the
+nominal fine table of the behavioural ring, in two halves (codes 0 to 31 and 32 to 63) on two workers. Each
+half starts at its first code, so that no window follows a jump of the code. Because ngspice has no mismatch
 model for this PDK, the bench writes a copy of each varied subcircuit for every instance with literal offsets.
 The kit's tie cells inside the decoder are varied too, although they only hold a rail.
 

@@ -1,0 +1,117 @@
+# Jitter estimate
+
+The integrated jitter of Slotune at 4 GHz (N = 16) is an estimate from simulated sensitivities and device
+noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter of a
+noiseless transient run is never random jitter and is not used here. Instead, the ring's impulse sensitivity
+function (ISF) comes from charge kicks in one transient, the device noise comes from `.noise` at frozen bias
+points, and a Python loop model (`slotune/noise.py`) shapes each source by its transfer to the output and
+integrates the phase noise from 10 kHz to 100 MHz. The bench is `benches/noise.py`, whose `estimate(corner,
+tables, folder)` the model bench calls at tt with its measured tables.
+
+## Ring
+
+The ring runs at the band that the N = 16 search ends on, fine code 32 and vp at its divider value, loaded
+by the output buffer (with 50 fF of spine) and the divider, as in the oscillator bench. The deck
+`benches/ring_isf.sp` holds two copies of this ring. The first gets 42 triangular kicks of 5 fC (4 ps wide),
+one node at a time in turn, 2 + 1/42 periods apart, so that each node's 14 kicks step through its cycle. The
+second is never kicked. Because both copies share every time step, the edge times of the unkicked copy are
+a reference whose numerical error cancels. A kick's phase shift is the mean edge displacement (all six
+crossings of the three nodes) in the window after it, less that in the window before it, with one period
+skipped after each kick while the swing recovers. Each node's shifts over its own phase are fitted with a
+Fourier series to the fourth harmonic, which gives the ISF Γ(x) in rad/C and its rms and mean.
+
+The deck `benches/ring_noise.sp` freezes the ring at 24 points spread over one cycle of the unkicked copy.
+Each node is held by a DC source at its transient value, the loop is broken there, and `.noise` (sparse
+solver, since KLU breaks `.noise`) gives the noise current into n1 from 10 kHz to 100 MHz, split into the
+stage's NMOS, its PMOS and the rest of the node (band and fine switches, varactors, the next stage's gate).
+Each part is fitted as a white level plus a flicker part over f. The three stages are the same cell, so node
+m's sources at its own phase x are taken as those of n1 at x.
+
+The ring's free-running phase noise follows the ISF model of a cyclostationary source:
+
+| Part | Term |
+|---|---|
+| White | S_φ(f) = Σ mean(Γ(x)² · S_white(x)) / (2πf)² |
+| Flicker | S_φ(f) = Σ mean(Γ(x) · √K_flicker(x))² / (f · (2πf)²) |
+
+The sum runs over the three nodes and the three parts of each. White noise mixes down from every harmonic
+of Γ, while flicker noise is slow and reaches the phase only through the mean of Γ times its modulated
+amplitude.
+
+## Pump, bias and filter
+
+The deck `benches/pump_noise.sp` holds the filter alone and the pump with its bias at the N = 16 pump code,
+each output held at vp0, and runs `.noise` three times: the filter, the pump with up and dn on, and the pump
+with both off. The bias devices are separated from the pump's own by their per-device contributions. In lock
+the pump conducts only during the reset overlap of each reference cycle, measured as the shortest up and dn
+pulses at half supply in the model bench's PFD charge record (15.1 ps at tt). For an on-time share d of each
+cycle, the white level is weighted by d and the flicker coefficient by d², because white noise keeps d of its
+power when it is gated, while slow noise keeps d of its amplitude. The off state is weighted by 1 − d in the
+same way. These currents and the filter's own noise enter vp, where R‖Cp (the measured R and Cp of the
+tables) and Kv turn them into free-running phase: φ(f) = Kv · Z(f) · i(f) / (j f).
+
+## Sampler and sigma-delta
+
+Both follow from the loop model at the dither that the sampler sees, one fine LSB times the reference period
+(1.89 ps at tt).
+
+| Source | Free-running or input-referred spectrum | Transfer to the output |
+|---|---|---|
+| Sigma-delta on the fine LSB | edge time white with dither²/12 each reference cycle, times sinc⁴(fT) for the held frequency | 1/(1 + G) |
+| Sampler decisions | decision noise of 2/3 (the part of ±1 that the uniform dither does not follow), referred to the input by the gain 2/dither | G_I/(1 + G) |
+
+## Loop
+
+G is the open-loop gain of `slotune/loopmodel.py` for N = 16 at tt, with the measured Icp of the pump code,
+R, Cp, Kv, the sampler's gain at the dither and the half-cycle decoder delay. G_I is its integral part alone.
+Ring, sigma-delta and vp noise arise at the oscillator and see 1/(1 + G). The sampler's noise enters with its
+decisions, so it passes the integral path's low-pass G_I/(1 + G), not the whole N·G/(1 + G), since the pump's
+path does not see it. Each source's output S_φ is integrated from 10 kHz to 100 MHz, and the rms jitter is
+√∫S_φ df / (2π · 4 GHz). Sources are taken as uncorrelated, so the total is their rms sum.
+
+## Results at tt
+
+The figures below come from `python3 benches/noise.py model_tables.json` in the signoff command-bench
+environment at tt (0.7 V, 27 °C, rscale and cscale 1), on the schematic netlist with 0.15 fF wire loads, with
+the model bench's tables of the same corner (band 48, pump code 6, Icp 173 µA, R 6.0 kΩ, Cp 131 fF,
+Kv 926 MHz/V). The plot `doc/plots/phase_noise_tt.png` was written by that run (`benches/noise.py` draws it), and
+the model bench draws the same plot into its run folder at tt.
+
+| Source | Jitter, rms | Budget |
+|---|---|---|
+| Ring devices | 0.26 ps | 1.0 ps (ring above f_c) |
+| Filter resistors | 0.16 ps | 0.8 ps (resistor and pump) |
+| Pump | 0.21 ps | |
+| Pump bias | 0.005 ps | |
+| Sigma-delta dither | 0.43 ps | 0.8 ps (sampler and sigma-delta) |
+| Sampler decisions | 0.10 ps | |
+| Total (jitter_ps) | 0.58 ps | 4.5 ps, stretch 3.5 ps |
+
+| Quantity | Value |
+|---|---|
+| ISF rms, mean of the three nodes | 2.82 mrad/fC |
+| ISF mean (dc) | 0.23 mrad/fC |
+| Free-running ring at 1 MHz | −98.9 dBc/Hz |
+| Ring's 1/f³ corner | 84 kHz |
+| Pump on-time a cycle | 15.1 ps |
+| CPU time (noise_cpu_s) | 359 s (kick transient 280 s, pump 4 s, 24 frozen points 75 s) |
+
+The kicks move an edge by up to 0.9 ps. In a trial run with a single kick, the settled crossings of the
+kicked copy scattered by about ±6 fs around their mean displacement, and before the kick the two copies
+agreed exactly. The fourth-order Fourier fit leaves 4 to 7% of the ISF's spread at the kicks.
+
+## What is not modelled
+
+- The reference source, the reference buffer, the dividers, the output buffer and the sampler's own device
+  noise are not simulated, so the budget line for reference buffer, divider and sampler noise (0.8 ps) has no
+  figure here.
+- Supply noise is not included, since every supply in the decks is ideal.
+- The sigma-delta's error is taken as white and uniform. A first-order modulator with a slowly moving input
+  gives tones rather than a floor, so the real spectrum is spurs near the same power.
+- The sampler's gain and decision noise are taken at the dither alone. Added random jitter lowers the gain and
+  moves noise from the decisions into the loop's bandwidth.
+- Flicker noise of a frozen point is treated as one stationary source modulated by the bias, and the three
+  nodes share the noise of n1 at equal phase. The divider is left out of the frozen deck, since its dynamic
+  latches have no operating point with the clock held between the rails.
+- The pump's noise during its switching edges, and any correlation between sources, are not modelled.
+- The estimate is made at tt and N = 16 only, as the specification asks.
