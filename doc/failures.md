@@ -269,8 +269,38 @@ windows step at most 2 ps at ff.
 in reverse bit order, the current no longer rises with the code, and the model bench's pump measurement
 refuses such a table, so the bench ended with an error rather than a bandwidth out of its limits. The circuit
 fault is now a reference diode of two units in place of four, which nearly doubles every code's current and
-takes the model's bandwidth at tt to 25.2 MHz, over the 21 MHz of bandwidth_high (pump currents measured on
-the patched netlist with the model bench's pump deck, through the loop model with the other tt tables).
+takes the model's bandwidth over the 21 MHz of bandwidth_high at every corner. The model bench run on a patched
+copy (`signoff sim signoff/slotune.toml model --corner CORNER`) gives 25.6 MHz at tt, 21.6 MHz at ss and
+31.4 MHz at ff, and the fault runs in continuous integration.
+
+**The first PFD fault stopped the PFD bench.** With both stages of the mask delay drawn long and narrow, the
+overlap grew so far that the bench's search for the offset of equal charge found none, and it ended with an
+error, which a fault may not do. The PFD fault slows the first stage alone. Run through the PFD bench on a
+patched copy, it gives an overlap of 40.1 ps at tt and 56.7 ps at ss, over the 30 ps of pfd_overlap, and
+29.9 ps at ff, just inside it.
+
+## Continuous integration time
+
+**Continuous integration takes 78 to 105 minutes against its aim of 30 and its bound of 60.** A clean-clone run
+of `.ci/run` took 105 minutes of wall-clock in `signoff run` (commit 85fd3ed) and 4693 s in all (commit 5792570,
+the landed run), on the 8-core machine. The fine bench is half of the machine's time: 8 seeds at 3 corners,
+about 16 CPU-minutes a seed at its 2 ps step, or some 6.4 CPU-hours, which alone fill the 8 cores for about
+48 minutes. The whole loop at tt adds a single-threaded run of about 58 CPU-minutes (its start probe and its
+52 reference cycles) that no other core can share. Three attempts to shorten the run are recorded:
+
+1. The fine bench's step, tolerances, solver and sources (see the fine bench records above). A 3 or 4 ps step
+   scatters the steps by 0.054 and 0.087 LSB rms against a 1 ps run, and worst DNL at tt is 0.511 LSB against
+   0.6, so the step stays at 2 ps. No tolerance, solver, bypass or source form cut its time points or Newton
+   iterations.
+2. The osc bench at a 4 ps step (see the oscillator records above), which halved its CPU time at ss but stopped
+   at tt and ff with a singular matrix.
+3. The settling run and the model loop, where the fitted varactor capacitance, steps that end at the ring's
+   crossings and a windowed step limit cut the settling run from about 41 to 20 CPU-minutes a corner and the
+   model loop's runs from about 350 to 70 CPU-seconds, and the model bench, whose nominal fine table now runs
+   in two halves on three workers (about 10 minutes of wall-clock at tt, against 21 to 23 before).
+
+The bound of 60 minutes can't be met while the fine bench measures 8 seeds at every corner at the step that its
+DNL needs. It stays open in the pending list (ci_time), with the best figure, 4693 s.
 
 ## Pump map
 
