@@ -56,8 +56,8 @@ except those of the osc bench, listed further below.
 | fine_dnl, fine.dnl_max_lsb (at most 0.6 LSB) | 0.511 | 0.442 | 0.381 | fine bench, schematic, worst of 8 mismatch seeds |
 | fine_monotonic, fine.reversals (0) | 0 | 0 | 0 | fine bench, schematic, 8 mismatch seeds |
 | divider_top_speed, divider.count_errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| cold_start, model.cold_lock_us (at most 3 µs) | 1.68 (N = 16) | 1.93 (N = 16) | 1.62 (N = 14) | model bench, model loop, worst of N = 12 to 18 |
-| relock_time, model.relock_us (at most 1 µs) | 0.240 | 0.292 | 0.236 | model bench, model loop, ring moved 10 fine codes |
+| cold_start, model.cold_lock_us (at most 3 µs) | 1.68 (N = 16) | 1.91 (N = 16) | 1.68 (N = 12) | model bench, model loop, worst of N = 12 to 18 |
+| relock_time, model.relock_us (at most 1 µs) | 0.240 | 0.288 | 0.236 | model bench, model loop, ring moved 10 fine codes |
 | bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.73 | 9.90 | 15.42 | model bench, Python loop model |
 | bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 13.79 | 12.93 | 15.71 | model bench, Python loop model |
 | peaking, model.peaking_max_db (at most 2 dB) | 1.06 | 1.24 | 0.57 | model bench, Python loop model |
@@ -83,14 +83,8 @@ The project's own rows for the blocks' budgets:
 | sampler_decisions, sampler.errors (0) | 0 | 0 | 0 | sampler bench, schematic |
 
 Every other row of the specification is open, with its reason, in `signoff/pending`. The figures come from the
-`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of the design, except the model rows
-at ff. There the model bench stopped when the measured fine table moved the search for N = 12 to a band whose
-Kv it had not measured. The bench now measures it, and the ff figures come from a `signoff sim
-signoff/slotune.toml model --corner ff` run after that change. The model rows at tt come from a `signoff sim
-signoff/slotune.toml model --corner tt` run of the present model bench, and the jitter estimate from its
-`benches/noise.py` on that run's tables. The detector rows come from runs of the detector bench alone, with the
-sign-off environment of each corner. The model rows use the pump map chosen over the tables of all three
-corners (offset 5, slope 1).
+`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit 014522a. The model rows
+use the pump map chosen over the tables of all three corners (offset 5, slope 1).
 
 The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc
 --corner CORNER`) gave:
@@ -178,28 +172,30 @@ because the loop holds fb at the sampler's zero, which lies behind ref_clk by th
 
 `.ci/run` installs what it uses, builds the controller's d_cosim model, runs `signoff run` with every bench at
 every corner and the planted faults (one in the logic, two in circuits), prints the open items, and runs the
-tests. It prints its wall-clock at its end. The landed run of commit 5792570 on a clean clone of the design, on
-the 8-core machine, took 4693 s (78 minutes) and passed. An earlier clean-clone run of commit 85fd3ed, with nothing
-else running, spent 105 minutes in `signoff run`. The CPU time of each bench in that run, a corner at a
-time (tt, ss, ff):
+tests. It prints its wall-clock at its end. A clean-clone run of commit 014522a on the 8-core machine took
+7086 s (118 minutes): 5691 s for the benches, 1309 s for the faults and the rest for the build and the tests. It
+ended SIGNOFF OPEN, with every failure on the pending list, and the tests passed. The landed run of the commit
+before it, 5792570, took 4693 s. The CPU time of each bench in the run of 014522a, a corner at a time (tt, ss,
+ff):
 
 | Bench | CPU (s) |
 |---|---|
-| fine | 7923, 8097, 8006 |
-| loop | 4865 (whole loop and settling run), 1356, 1745 (settling run) |
-| model | 1579, 1748, 1573 |
-| osc | 1307, 1324, 1936 |
-| divider | 724, 683, 1133 |
-| sampler | 565, 577, 582 |
-| decoder | 345, 212, 145 |
-| pfd | 145, 137, 141 |
-| logic | 55, once |
+| fine | 7042, 7227, 7122 |
+| loop | 4193 (whole loop 2457 and settling run 1172), 1208, 1508 (settling run) |
+| model | 1803 (with the jitter estimate), 1601, 1594 |
+| osc | 1198, 1225, 1715 |
+| detector | 933, 803, 999 |
+| divider | 649, 593, 970 |
+| sampler | 448, 465, 460 |
+| decoder | 268, 175, 155 |
+| pfd | 126, 126, 127 |
+| logic | 50, once |
 
 The fine bench takes half of the machine's time at the 2 ps step that its DNL needs, so continuous integration
-runs far over its aim of 30 minutes and its bound of 60 minutes. This is listed in `signoff/pending` (ci_time),
-with the three attempts to shorten it in the design failures. The circuit faults rerun the model bench (the
-pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the mask delay drawn like the
-decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
+runs far over its aim of 30 minutes and its bound of 60 minutes, and near its limit of 120. This is listed in
+`signoff/pending` (ci_time), with the three attempts to shorten it in the design failures. The circuit faults
+rerun the model bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the
+mask delay drawn like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
 
 ## Getting started
 

@@ -171,8 +171,8 @@ The bench has not been run without mismatch at pump code 7, the whole loop's own
 The first candidate was measured afterwards, in development runs of the loop bench's ring deck
 (`benches/loop_codes.sp`) that read the first code only after the ring's start-up time at the corner (4 ns at
 tt) and the second code from 2 ns after its step. At tt they give 35.58 from a start at zero volts with vp at
-its divider value, and 35.88 from the operating point, against the whole loop's 35.7. The 2 codes below 37.71 are therefore the ring's start-up in the two-code measurement, not an offset of the
-loop. The fitted lock code of 40.20 comes from the settling run's own ring deck, and its further 2.5 codes have
+its divider value, and 35.88 from the operating point, against the whole loop's 35.7. The 2 codes below 37.71
+are therefore the ring's start-up in the two-code measurement, not an offset of the loop. The fitted lock code of 40.20 comes from the settling run's own ring deck, and its further 2.5 codes have
 not been traced.
 
 ## Results
@@ -243,18 +243,14 @@ pump's net charge is a pulse a cycle on vp, and the seeds with the largest charg
 The first measured edge is also the first of the 4-cycle pattern on the slowest seeds (3, 4 and 6 at tt, 5 and 7
 at ss), so the settling is just enough there. Measured one edge earlier, their static phase would read 5 to 6%
 off. Measured over 8 cycles from the same edge, tt's worst seed 3 gave 6.81 ps and −58.3 dBc against 6.82 ps and
-−58.3 dBc over 4. At ss the previous schedule (1 ps dither, 8 measured cycles after 7 others, 973 CPU-seconds without a ring
-fit) gave −36.53 dBc on seed 6 and 10.21 ps on seed 2. Seed by seed, the static phase now reads 0.7 to 1.6% higher,
+−58.3 dBc over 4. At ss the previous schedule (1 ps dither, 8 measured cycles after 7 others, 973 CPU-seconds
+without a ring fit) gave −36.53 dBc on seed 6 and 10.21 ps on seed 2. Seed by seed, the static phase now reads 0.7 to 1.6% higher,
 except on seeds 1 and 8 (5%), whose error repeated every 8 cycles with the 1 ps step.
 
-The bench meets its CPU allowance of about 800 CPU-seconds at tt (754) and ss (800) and misses it at ff (924),
-where the fit needed two probe runs (288 CPU-seconds against 174 at tt) and each seed took 80 CPU-seconds
-against 73 at tt and 63 at ss. Wider steps beyond the windows, which stopped runs at ss, or fewer seeds would be
-needed to bring ff under it. The CPU times are those of a
-shared machine under load. The ring fit took 294 CPU-seconds at ss here against 188
-in the settling run's record, with the same single probe run, so the same runs cost up to half as much again
-when the machine is busy.
-
+The bench takes 754, 800 and 924 CPU-seconds at tt, ss and ff. At ff the fit needed two probe runs (288
+CPU-seconds against 174 at tt) and each seed took 80 CPU-seconds against 73 at tt and 63 at ss. The CPU times are
+those of a shared machine under load: the ring fit took 294 CPU-seconds at ss here against 188 in the settling
+run's record, with the same single probe run.
 
 ## Running it
 
