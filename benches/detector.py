@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,9 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import model  # noqa: E402
+import osc  # noqa: E402
 import settle  # noqa: E402
 from fine import vary  # noqa: E402
-from slotune import loopmodel  # noqa: E402
+from slotune import loopmodel, model_loop  # noqa: E402
 from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, wire_load_ff  # noqa: E402
 from slotune.waves import MeasureError, crossings, phase_errors, read_table  # noqa: E402
 
@@ -314,14 +314,10 @@ def measure(table, vdd, stop, gain_hz_per_volt):
 # Runs
 
 def prepare(folder):
-    """Compile the step limit into the run folder, and return the .spiceinit that loads it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "step_limit.osdi"
-    done = subprocess.run(["openvaf", str(STEP_LIMIT), "-o", str(target)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SimulationError(f"openvaf failed on {STEP_LIMIT}: {done.stderr.strip()[-400:]}")
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    return f"set num_threads=1\nset ng_nomodcheck\nosdi {models}\nosdi {target}\n"
+    """Compile the step limit into the run folder, and return the .spiceinit that loads it with the kit's
+    model."""
+    osc.start_file(folder)
+    return (folder / ".spiceinit").read_text() + "\n".join(model_loop.compile_models(folder, [STEP_LIMIT])) + "\n"
 
 
 def run_seed(corner, folder, seed, spiceinit, netlist_text, ring, pump):
@@ -407,6 +403,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasureError, ValueError) as error:
+    except (SimulationError, MeasureError, ValueError, model_loop.ModelError) as error:
         print(f"detector: {error}", file=sys.stderr)
         sys.exit(1)

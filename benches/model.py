@@ -21,6 +21,7 @@ import osc  # noqa: E402
 import pfd  # noqa: E402
 import sampler  # noqa: E402
 from slotune import loopmodel, model_loop  # noqa: E402
+from slotune.noise import NoiseError  # noqa: E402
 from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, values, wire_load, wire_load_ff  # noqa: E402
 from slotune.waves import MeasureError, crossings, read_table  # noqa: E402
 
@@ -282,10 +283,7 @@ def filter_run(corner, band, vp0, resistance, folder=None):
     rise = 1e-9 * osc.START_NS[corner.name] + FILTER_SETTLE
     fall = rise + FILTER_HOLD
     stop = fall + FILTER_HOLD
-    levels = osc.code_lines(band, SEARCH_FINE)
-    lines = []
-    for name, level in levels.items():
-        lines += [f"v{name} {name}_source 0 {level * corner.vdd:g}", f"r{name} {name}_source {name} {{300*rscale}}"]
+    lines = osc.held_code_sources(corner.vdd, band, SEARCH_FINE)
     idle = [line.replace("idle_drive", "0") for line in pfd.stage("idle_up", "idle_drive", "idle_up")
             + pfd.stage("idle_dn", "idle_drive", "idle_dn")]
     text = fill((ROOT / "benches" / "model_filter.sp").read_text(), {
@@ -591,6 +589,6 @@ if __name__ == "__main__":
     try:
         main()
     except (SimulationError, MeasureError, sampler.BenchError, loopmodel.ModelError, model_loop.ModelError,
-            noise_bench.noise.NoiseError) as error:
+            NoiseError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -49,13 +49,6 @@ def report(text):
     sys.stderr.flush()
 
 
-def code_sources(corner, band, fine):
-    lines = []
-    for name, level in osc.code_lines(band, fine).items():
-        lines += [f"v{name} {name}_source 0 {level * corner.vdd:g}", f"r{name} {name}_source {name} {{300*rscale}}"]
-    return "\n".join(lines)
-
-
 # Impulse sensitivity
 
 def kick_schedule(period, start=START, count=KICKS):
@@ -78,7 +71,8 @@ def kick_sources(kicks, charge=KICK_CHARGE, edge=KICK_EDGE):
 
 def isf_deck(corner, band, vp, kicks, stop):
     return fill((ROOT / "benches" / "ring_isf.sp").read_text(), {
-        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "VP": f"{vp:.5g}", "LINES": code_sources(corner, band, FINE),
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "VP": f"{vp:.5g}",
+        "LINES": "\n".join(osc.held_code_sources(corner.vdd, band, FINE)),
         "KICKS": kick_sources(kicks), "STOP": f"{stop * 1e12:.0f}p", "MAXSTEP": MAX_STEP})
 
 
@@ -125,7 +119,8 @@ def ring_noise_deck(corner, band, vp, voltages, first):
                   f"wrdata point{k}.txt onoise_spectrum onoise_n.xring.xstage1.nmn onoise_n.xring.xstage1.nmp",
                   "destroy all"]
     return fill((ROOT / "benches" / "ring_noise.sp").read_text(), {
-        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "VP": f"{vp:.5g}", "LINES": code_sources(corner, band, FINE),
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "VP": f"{vp:.5g}",
+        "LINES": "\n".join(osc.held_code_sources(corner.vdd, band, FINE)),
         "POINTS": "\n".join(steps)})
 
 

@@ -48,6 +48,14 @@ def code_lines(band, fine):
     return lines
 
 
+def held_code_sources(vdd, band, fine):
+    """Deck lines that hold the band and fine lines at one code, each through 300 ohm."""
+    lines = []
+    for name, level in code_lines(band, fine).items():
+        lines += [f"v{name} {name}_source 0 {level * vdd:g}", f"r{name} {name}_source {name} {{300*rscale}}"]
+    return lines
+
+
 def settling(previous, band):
     """Wait after a band step, in seconds."""
     # A band switch that turns off leaves its plate floating, and the ring runs a few tenths of a percent

@@ -324,22 +324,29 @@ def worst(figures):
 
 # Runs
 
-def build(folder, extra=()):
-    """Compile the Verilog-A models, and any extra sources, into the run folder and copy the controller model
-    beside them, so that a rebuild during the runs can't change it. Returns the .spiceinit lines that load them."""
-    for tool in ("ngspice", "openvaf"):
-        if shutil.which(tool) is None:
-            raise ModelError(f"{tool} not found")
-    if not COSIM.is_file():
-        raise ModelError(f"{COSIM} is not built; run 'make cosim'")
+def compile_models(folder, sources):
+    """Compile Verilog-A sources into the run folder, and return the .spiceinit lines that load them."""
+    if shutil.which("openvaf") is None:
+        raise ModelError("openvaf not found")
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for source in [*MODELS, *extra]:
+    lines = []
+    for source in sources:
         target = folder / f"{source.stem}.osdi"
         done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
         if done.returncode != 0:
             raise ModelError(f"openvaf failed on {source}: {done.stderr.strip()[-400:]}")
         lines.append(f"osdi {target}")
+    return lines
+
+
+def build(folder, extra=()):
+    """Compile the Verilog-A models, and any extra sources, into the run folder and copy the controller model
+    beside them, so that a rebuild during the runs can't change it. Returns the .spiceinit lines that load them."""
+    if shutil.which("ngspice") is None:
+        raise ModelError("ngspice not found")
+    if not COSIM.is_file():
+        raise ModelError(f"{COSIM} is not built; run 'make cosim'")
+    lines = ["set num_threads=1", "set ng_nomodcheck", *compile_models(folder, [*MODELS, *extra])]
     shutil.copyfile(COSIM, folder / COSIM.name)
     return "\n".join(lines) + "\n"
 

@@ -357,3 +357,18 @@ def test_deck_takes_the_fitted_ring():
     decisions = next(line for line in text.split("\n") if line.startswith("vdecision"))
     assert decisions.rstrip(")").split()[-1] == "1.904"
     assert "{" + "C_VARACTOR" + "}" not in text
+
+
+def test_prepare_needs_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError):
+        detector.prepare(tmp_path / "run")
+
+
+def test_prepare_loads_the_kit_and_the_step_limit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = detector.prepare(tmp_path / "run")
+    lines = text.splitlines()
+    assert lines[:3] == ["set num_threads=1", "set ng_nomodcheck", "osdi /kit/asap7/models/osdi/bsimcmg.osdi"]
+    assert lines[3] == f"osdi {tmp_path / 'run' / 'step_limit.osdi'}"
+    assert (tmp_path / "run" / "step_limit.osdi").is_file()

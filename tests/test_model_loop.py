@@ -483,3 +483,10 @@ def test_analysis_seconds_reads_the_last_rusage_line():
 def test_analysis_seconds_fails_without_the_line(log):
     with pytest.raises(waves.MeasureError):
         model_loop.analysis_seconds(log)
+
+
+def test_compile_models_refuses_a_source_that_does_not_compile(tmp_path):
+    source = tmp_path / "broken.va"
+    source.write_text("module broken(;\n")
+    with pytest.raises(model_loop.ModelError):
+        model_loop.compile_models(tmp_path / "run", [source])

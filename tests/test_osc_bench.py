@@ -276,3 +276,11 @@ def test_pwl_holds_each_level_from_its_start():
     points = [float(word) for word in osc.pwl([0, 1, 1, 0], [0.0, 1e-9, 2e-9, 3e-9], VDD).split()]
     expected = [0.0, 0.0, 1e-9, 0.0, 1e-9 + osc.EDGE, VDD, 3e-9, VDD, 3e-9 + osc.EDGE, 0.0]
     assert points == pytest.approx(expected, rel=1e-4, abs=1e-15)
+
+
+def test_held_code_sources_hold_each_line_at_its_level():
+    held = osc.held_code_sources(0.7, 3, 0)
+    assert "vband0 band0_source 0 0.7" in held and "vband1 band1_source 0 0.7" in held
+    assert "vband2 band2_source 0 0" in held
+    assert "rband0 band0_source band0 {300*rscale}" in held
+    assert len(held) == 2 * len(osc.code_lines(3, 0))
