@@ -263,6 +263,24 @@ windows carry the run through. At ff a 4 ps window step stopped the probe with a
 node of the PFD's down flip-flop as fb fell, 2 ns after the loop closed, and with gear integration as well. The
 windows step at most 2 ps at ff.
 
+## Detector bench and jitter estimate
+
+**The detector bench stopped with a time step too small.** At tt two of three seeds stopped at ref_in just after
+a rising reference edge with 4 ps steps in the windows, and at ss every run stopped with a rising window that
+ended 450 ps after the edge and 20 ps steps beyond it, while the sampler, deciding within a picosecond of its
+zero, still regenerated. The windows step at most 2 ps at tt and ff and 4 ps at ss, the rising window runs 80 ps
+before to 250 ps after the edge, and steps beyond the windows are at most 10 ps (40 ps stopped some runs at ss).
+
+**A frozen point of the ring would not solve with the divider in the deck.** The divide-by-2's dynamic latches
+have no DC state with the clock held mid-rail, so one `.noise` point of the jitter estimate found no operating
+point. The frozen deck leaves the divider out, since its gate adds no noise current to a held node.
+
+**The ten-cycle transistor run stopped at the reference's edges.** Started from the loop's own lock code, the
+whole deck stopped with a time step too small at a corner of the reference's ramp at tt (4 ps) and ff (2 ps), and
+at ss with 4 ps. At ff a plain PWL reference stopped at the same place, and a 1 ps step or gear integration
+passed it. The run is not yet part of the loop bench; a step limit of about 1 ps around each reference edge is
+the fix to try.
+
 ## Planted faults
 
 **The first circuit fault stopped the model bench instead of moving a row.** With the pump's code lines wired
