@@ -10,14 +10,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path.insert(0, str(ROOT))
 
-import model  # noqa: E402
-import osc  # noqa: E402
-import settle  # noqa: E402
-from fine import vary  # noqa: E402
-from slotune import loopmodel, model_loop  # noqa: E402
+from slotune import loopmodel, model_loop, ringfit  # noqa: E402
+from slotune.mismatch import vary  # noqa: E402
 from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, wire_load_ff  # noqa: E402
+from slotune.ring import start_file  # noqa: E402
 from slotune.waves import MeasureError, crossings, phase_errors, read_table  # noqa: E402
 
 DECK = ROOT / "benches" / "detector.sp"
@@ -160,7 +158,7 @@ def ring_fit(corner, folder):
     """Band, fine table, lock code, varactor gain, vp0 and varactor capacitance of the transistor ring at this
     corner, from the settling run's fit, with the fine LSB and the fit's CPU time."""
     before = cpu_seconds()
-    fitted = settle.fit(corner, folder)
+    fitted = ringfit.fit(corner, folder)
     fitted["lsb"] = fine_lsb(fitted["codes"], fitted["hz"])
     fitted["cpu"] = cpu_seconds() - before
     return fitted
@@ -277,7 +275,7 @@ def code_offset(vp_shift, gain, lsb):
     return gain * vp_shift / lsb
 
 
-def within_gain_span(vp_mean, vp0, span=model.KV_STEP):
+def within_gain_span(vp_mean, vp0, span=ringfit.KV_STEP):
     """vp's mean in lock, which must lie inside the span around vp0 over which the varactor gain was fitted."""
     if not abs(vp_mean - vp0) <= span:
         raise MeasureError(f"vp's mean in lock, {vp_mean:.4f} V, lies more than {span * 1e3:.0f} mV from the "
@@ -316,7 +314,7 @@ def measure(table, vdd, stop, gain_hz_per_volt):
 def prepare(folder):
     """Compile the step limit into the run folder, and return the .spiceinit that loads it with the kit's
     model."""
-    osc.start_file(folder)
+    start_file(folder)
     return (folder / ".spiceinit").read_text() + "\n".join(model_loop.compile_models(folder, [STEP_LIMIT])) + "\n"
 
 

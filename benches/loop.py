@@ -9,23 +9,15 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path.insert(0, str(ROOT))
 
+import slotune.settling  # noqa: E402
 from slotune import ngspice, waves  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
+from slotune.loop_start import (COSIM, FIRST_COMPARED, FIRST_EDGE, MAX_STEP, PRESET_OFFSET, RATIO,  # noqa: E402
+                                REFERENCE_PERIOD, START_TARGET, ps, reference_points, start_edges)
 
-REFERENCE_PERIOD = 4e-9
-REFERENCE_EDGE = 50e-12
-FIRST_EDGE = 1e-9
-RATIO = 16
 CYCLES = 40
-PRESET_OFFSET = -4
-MAX_STEP = 4e-12
-COSIM = ROOT / "build" / "cosim" / "slotune_cosim.so"
-
-# The driver's preset relock closes the loop on the ninth reference edge after the reset release, which
-# follows edge 0, so the detector first compares edge 10
-FIRST_COMPARED = 10
 FINE_PORTS = [*(f"c{i}" for i in range(4)), *(f"w{i}" for i in range(4)), *(f"r{i}" for i in range(4)),
               *(f"s{i}" for i in range(3))]
 
@@ -37,13 +29,8 @@ LOCK_GUESS = 39
 # chosen again over every corner after the whole loop was run, and the whole loop keeps the code it ran with.
 PUMP_CODE = 7
 
-# First feedback edge against its reference edge at the start of the run (late is positive)
-START_TARGET = 70e-12
+# Window of the first feedback edge against its reference edge (late is positive)
 START_WINDOW = (60e-12, 80e-12)
-
-
-def ps(seconds):
-    return f"{seconds * 1e12:.1f}p"
 
 
 def code_deck(corner, codes, dwell):
@@ -79,22 +66,6 @@ def lock_code_between(codes, frequencies, target):
     return low + (target - fast) / slope, lambda code: fast + slope * (code - low)
 
 
-def reference_points(first_edge, step_edge, step, stop):
-    """Points of a 250 MHz reference whose edges after the rising edge step_edge come step later, and the time
-    from which its last period repeats."""
-    half, ramp = REFERENCE_PERIOD / 2, REFERENCE_EDGE / 2
-    points = [(0.0, 0)]
-    for index in range(step_edge + 2):
-        rise = first_edge + index * REFERENCE_PERIOD + (step if index > step_edge else 0.0)
-        fall = rise + half + (step if index == step_edge else 0.0)
-        points += [(rise - ramp, 0), (rise + ramp, 1), (fall - ramp, 1), (fall + ramp, 0)]
-    repeat = points[-4][0]
-    points.append((repeat + REFERENCE_PERIOD, 0))
-    if repeat + REFERENCE_PERIOD > stop or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
-        raise ValueError(f"a phase step of {step * 1e12:.1f} ps after edge {step_edge} leaves no regular reference")
-    return " ".join(f"{ps(time)} {'{vdd}' if level else 0}" for time, level in points), ps(repeat)
-
-
 def loop_deck(corner, preset, step_edge, step, stop, output):
     """The whole loop deck, every block in transistors and the controller with its driver in d_cosim."""
     points, repeat = reference_points(FIRST_EDGE, step_edge, step, stop)
@@ -102,26 +73,6 @@ def loop_deck(corner, preset, step_edge, step, stop, output):
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "FINE": preset, "PUMP_CODE": PUMP_CODE,
         "RATIO_CODE": RATIO // 2 - 6, "FIRST_EDGE": ps(FIRST_EDGE), "REFERENCE": points, "REPEAT": repeat, "COSIM": corner.folder / COSIM.name,
         "STOP": ps(stop), "MAX_STEP": ps(MAX_STEP), "OUTPUT": output})
-
-
-def start_edges(time, reference, restart, enable, feedback, vdd):
-    """The reference edge on which restart falls, the first compared reference edge and the first feedback
-    edge after the release, from a record of the loop's first cycles."""
-    half = vdd / 2
-    references = waves.crossings(time, reference, half)
-    released = waves.crossings(time, restart, half, "fall")
-    enabled = waves.crossings(time, enable, half)
-    feedbacks = waves.crossings(time, feedback, half)
-    if len(released) != 1 or len(enabled) != 1:
-        raise waves.MeasureError(f"restart fell {len(released)} times and enable rose {len(enabled)} times, not once each")
-    closing = references[references < released[0]]
-    compared = references[references > enabled[0]]
-    first = feedbacks[feedbacks > released[0]]
-    if not len(closing) or not len(compared) or not len(first):
-        raise waves.MeasureError("no reference edge before the release, or no reference or feedback edge after it")
-    if compared[0] - closing[-1] > 1.5 * REFERENCE_PERIOD:
-        raise waves.MeasureError("the first compared reference edge is not the one after the release")
-    return closing[-1], compared[0], first[0]
 
 
 def probe_start(corner, preset):
@@ -196,7 +147,7 @@ def whole_loop(corner):
     # Run the loop
     stop = FIRST_EDGE + (step_edge + CYCLES + 2) * REFERENCE_PERIOD
     before = ngspice.cpu_seconds()
-    ngspice.run(loop_deck(corner, preset, step_edge, step, stop, "loop.txt"), corner.folder, "loop")
+    ngspice.run(loop_deck(corner, preset, step_edge, step, stop, "loop.txt"), corner.folder, "loop", niceness=0)
     loop_cpu = ngspice.cpu_seconds() - before
 
     result = measure(corner, stop)
@@ -221,9 +172,8 @@ def whole_loop(corner):
 
 
 def settling(corner):
-    """Run the settling run of benches/settle.py in its own folder, and return its figures."""
-    import settle
-    result = settle.run(corner, corner.folder / "settle")
+    """Run the settling run in its own folder, and return its figures."""
+    result = slotune.settling.run(corner, corner.folder / "settle")
     return {
         "settle_error_ps": f"{result['settle_error_ps']:.3f}",
         "settle_signed_ps": f"{result['settle_signed_ps']:.3f}",

@@ -13,16 +13,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path.insert(0, str(ROOT))
 
-import fine as fine_bench  # noqa: E402
-import noise as noise_bench  # noqa: E402
-import osc  # noqa: E402
-import pfd  # noqa: E402
-import sampler  # noqa: E402
-from slotune import loopmodel, model_loop  # noqa: E402
+from slotune import fine_sweep, jitter, loopmodel, model_loop, pfd_charge, ring, sampler_deck  # noqa: E402
 from slotune.noise import NoiseError  # noqa: E402
 from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, values, wire_load, wire_load_ff  # noqa: E402
+from slotune.ringfit import KV_HOLD, KV_SETTLE, KV_STEP, filter_run, ring_run  # noqa: E402
 from slotune.waves import MeasureError, crossings, read_table  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -35,17 +31,7 @@ COARSE_BANDS = list(range(0, BAND_TOP + 1, 32)) + [BAND_TOP]
 SEARCH_PASSES = 3
 WORKERS = 3
 FINE_HALF = 32
-KV_STEP = 0.02
-KV_SETTLE = 0.6e-9
-KV_HOLD = 0.8e-9
 TEST_CURRENT = 1e-6
-FILTER_SETTLE = 2e-9
-FILTER_HOLD = 4e-9
-FIT_SKIP = 0.1e-9
-# Measure the ring's band, gain and filter tables and the nominal fine table at the whole loop's own 4 ps step.
-# It scatters each fine step by about 0.1 LSB rms, far below what the loop resolves, in half the time of the
-# fine bench's 2 ps.
-MAX_STEP = "4p"
 FINE_STEP = 4e-12
 SAMPLER_STEP = 0.5e-12
 SAMPLER_POINTS = 5
@@ -60,59 +46,16 @@ def report(text):
 
 # Ring runs
 
-def ring_deck(corner, steps, vp_start, max_step=MAX_STEP):
-    """The ring deck with one source for each band and fine line and one for vp, stepped through the
-    settings (band, fine, vp, settle, hold) in order."""
-    starts = np.round(np.cumsum([0.0] + [settle + hold for *_, settle, hold in steps]) * 1e12) / 1e12
-    levels = [osc.code_lines(band, fine) for band, fine, *_ in steps]
-    lines = []
-    for name in levels[0]:
-        wave = osc.pwl([level[name] for level in levels], starts, corner.vdd)
-        lines += [f"v{name} {name}_source 0 pwl({wave})", f"r{name} {name}_source {name} {{300*rscale}}"]
-    vp_wave = osc.pwl([vp / corner.vdd for _, _, vp, _, _ in steps], starts, corner.vdd)
-    text = fill((ROOT / "benches" / "model_ring.sp").read_text(), {
-        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "STOP": f"{starts[-1] * 1e12:.0f}p",
-        "VP_START": f"{vp_start:.5g}", "MAXSTEP": max_step, "VP_SOURCE": f"vvp vp_source 0 pwl({vp_wave})",
-        "LINES": "\n".join(lines)})
-    return text, starts
-
-
-def ring_run(corner, name, steps, vp_start, folder=None, max_step=MAX_STEP):
-    """Run the ring through the settings and return the mean frequency and vp of each, in order."""
-    folder = (folder or corner.folder) / name
-    osc.start_file(folder)
-    text, starts = ring_deck(corner, steps, vp_start, max_step)
-    report(f"{name}: {len(steps)} settings, {starts[-1] * 1e9:.1f} ns")
-    run(text, folder, name)
-    table = read_table(folder / "ring.txt", ["v(n1)", "v(vp)"], stop=starts[-1])
-    return step_frequencies(table, steps, starts, corner.vdd)
-
-
-def step_frequencies(table, steps, starts, vdd):
-    """Mean frequency over the whole periods after each setting's wait, and the mean vp over them."""
-    edges = crossings(table["time"], table["v(n1)"], vdd / 2, "rise")
-    found = []
-    for (band, fine, _, settle, _), start, stop in zip(steps, starts[:-1], starts[1:]):
-        inside = edges[(edges >= start + settle) & (edges <= stop)]
-        if len(inside) < 2:
-            raise MeasureError(f"band {band} fine {fine}: {len(inside)} ring edges in its window")
-        hz = (len(inside) - 1) / (inside[-1] - inside[0])
-        window = (table["time"] >= inside[0]) & (table["time"] <= inside[-1])
-        vp = np.trapezoid(table["v(vp)"][window], table["time"][window]) / (inside[-1] - inside[0])
-        found.append((hz, float(vp)))
-    return found
-
-
 def band_steps(bands, period, start, vp):
-    """Fine 0 and 63 of each band, after osc's order and waits."""
-    return [(band, fine, vp, settle, hold) for band, fine, settle, hold in osc.settings(bands, period, start)]
+    """Fine 0 and 63 of each band, in the oscillator bench's order and with its waits."""
+    return [(band, fine, vp, settle, hold) for band, fine, settle, hold in ring.settings(bands, period, start)]
 
 
 def kv_steps(bands, period, start, vp0):
     """Each band at fine 32, first with vp below vp0 and then above."""
     steps, previous = [], None
     for band in bands:
-        first = start if previous is None else max(osc.settling(previous, band), KV_SETTLE)
+        first = start if previous is None else max(ring.settling(previous, band), KV_SETTLE)
         steps.append((band, SEARCH_FINE, vp0 - KV_STEP, first, max(KV_HOLD, 3 * period(band))))
         steps.append((band, SEARCH_FINE, vp0 + KV_STEP, KV_SETTLE, max(KV_HOLD, 3 * period(band))))
         previous = band
@@ -188,7 +131,7 @@ def split(items, count):
     return [items[k:k + size] for k in range(0, len(items), size)] if size else []
 
 
-# Pump and filter
+# Pump
 
 def pump_deck(corner, test_current):
     """Divider value and the filter's resistance with the pump off, then the up and dn currents of each code
@@ -199,13 +142,13 @@ def pump_deck(corner, test_current):
         steps += [f"alter vup_source dc = {corner.vdd}", "op", f"let up{code} = i(vsense)", f"print up{code}",
                   "alter vup_source dc = 0", f"alter vdn_source dc = {corner.vdd}", "op",
                   f"let dn{code} = -i(vsense)", f"print dn{code}", "alter vdn_source dc = 0"]
-    idle = [line.replace("idle_drive", "0") for line in pfd.stage("idle_up", "idle_drive", "idle_up")
-            + pfd.stage("idle_dn", "idle_drive", "idle_dn")]
+    idle = [line.replace("idle_drive", "0") for line in pfd_charge.stage("idle_up", "idle_drive", "idle_up")
+            + pfd_charge.stage("idle_dn", "idle_drive", "idle_dn")]
     return fill((ROOT / "benches" / "model_pump.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "IDLE_STAGES": "\n".join(idle), "TEST_CURRENT": f"{test_current:g}",
         "STAGES": "\n".join(["vup_source up_drive 0 dc 0", "vdn_source dn_drive 0 dc 0",
-                             *pfd.stage("up", "up_drive", "up"), *pfd.stage("dn", "dn_drive", "dn")]),
-        "CODE_SOURCES": "\n".join(pfd.code_lines(0)), "CODE_STEPS": "\n".join(steps)})
+                             *pfd_charge.stage("up", "up_drive", "up"), *pfd_charge.stage("dn", "dn_drive", "dn")]),
+        "CODE_SOURCES": "\n".join(pfd_charge.code_lines(0)), "CODE_STEPS": "\n".join(steps)})
 
 
 def pump_figures(found, test_current):
@@ -225,92 +168,6 @@ def pump_figures(found, test_current):
         raise MeasureError("the up current does not rise with the pump code")
     return {"vp0_v": found["vp0"], "r_ohm": resistance, "icp_up_a": up, "icp_dn_a": dn,
             "icp_a": [(a + b) / 2 for a, b in zip(up, dn)]}
-
-
-def cycle_means(time, value, edges):
-    """Mean of a wave over each whole period between successive edges, at the period's middle."""
-    middles, means = [], []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        window = (time >= start) & (time <= stop)
-        if np.count_nonzero(window) < 3:
-            raise MeasureError(f"too few points between {start:.4g} s and {stop:.4g} s")
-        middles.append((start + stop) / 2)
-        means.append(np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
-    return np.array(middles), np.array(means)
-
-
-def exponential_fit(time, value, start):
-    """Final value, step and time constant of value = final + step * exp(-(time - start) / tau), least squares."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if len(time) < 6 or len(time) != len(value) or not np.all(np.isfinite(value)):
-        raise MeasureError("an exponential fit needs six or more finite points")
-
-    def solve(tau):
-        basis = np.column_stack([np.ones_like(time), np.exp(-(time - start) / tau)])
-        coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
-        return float(np.sum((basis @ coefficients - value) ** 2)), coefficients
-
-    # Scan the time constant, then narrow it by golden sections
-    span = time[-1] - start
-    taus = np.geomspace(span / 300, span * 3, 240)
-    errors = [solve(tau)[0] for tau in taus]
-    k = int(np.argmin(errors))
-    if k in (0, len(taus) - 1):
-        raise MeasureError("the time constant lies outside the record's reach")
-    low, high = np.log(taus[k - 1]), np.log(taus[k + 1])
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if solve(math.exp(left))[0] < solve(math.exp(right))[0]:
-            high = right
-        else:
-            low = left
-    tau = math.exp((low + high) / 2)
-    (final, step) = solve(tau)[1]
-    return float(final), float(step), tau
-
-
-def step_wave(current, rise, fall):
-    return f"0 0 {rise * 1e12:.1f}p 0 {(rise + 20e-12) * 1e12:.1f}p {current:.4g} " \
-           f"{fall * 1e12:.1f}p {current:.4g} {(fall + 20e-12) * 1e12:.1f}p 0"
-
-
-def filter_run(corner, band, vp0, resistance, folder=None):
-    """Time constant of vp with the ring running, from a current step into vp and back."""
-    folder = Path(folder or corner.folder / "filter")
-    osc.start_file(folder)
-    current = KV_STEP / resistance
-    rise = 1e-9 * osc.START_NS[corner.name] + FILTER_SETTLE
-    fall = rise + FILTER_HOLD
-    stop = fall + FILTER_HOLD
-    lines = osc.held_code_sources(corner.vdd, band, SEARCH_FINE)
-    idle = [line.replace("idle_drive", "0") for line in pfd.stage("idle_up", "idle_drive", "idle_up")
-            + pfd.stage("idle_dn", "idle_drive", "idle_dn")]
-    text = fill((ROOT / "benches" / "model_filter.sp").read_text(), {
-        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "STOP": f"{stop * 1e12:.0f}p", "VP_START": f"{vp0:.5g}",
-        "LINES": "\n".join(lines), "IDLE_STAGES": "\n".join(idle), "STEP_WAVE": step_wave(current, rise, fall),
-        "MAXSTEP": MAX_STEP})
-    report(f"filter: band {band}, {current * 1e6:.2f} uA step, {stop * 1e9:.1f} ns")
-    run(text, folder, "filter")
-    table = read_table(folder / "filter.txt", ["v(n1)", "v(vp)"], stop=stop)
-    return filter_figures(table, corner.vdd, current, rise, fall, stop)
-
-
-def filter_figures(table, vdd, current, rise, fall, stop):
-    """Resistance and capacitance on vp from the period means of vp after the step's two edges."""
-    edges = crossings(table["time"], table["v(n1)"], vdd / 2, "rise")
-    middles, means = cycle_means(table["time"], table["v(vp)"], edges)
-    fits = []
-    for start, end in ((rise, fall), (fall, stop)):
-        inside = (middles > start + FIT_SKIP) & (middles < end)
-        fits.append(exponential_fit(middles[inside], means[inside], start))
-    (high, _, tau_up), (low, _, tau_down) = fits
-    resistance = (high - low) / current
-    if not resistance > 0:
-        raise MeasureError(f"the current step moved vp by {high - low:.4g} V")
-    tau = (tau_up + tau_down) / 2
-    return {"r_step_ohm": resistance, "tau_s": tau, "tau_rise_s": tau_up, "tau_fall_s": tau_down,
-            "cp_f": tau / resistance}
 
 
 # Detector offsets
@@ -336,24 +193,24 @@ def pfd_offset(corner):
     """Feedback less reference, at the PFD's pins, at which the pump's net charge of a cycle is zero."""
     local = copy(corner)
     local.folder = corner.folder / "pfd"
-    osc.start_file(local.folder)
-    found = pfd.setup(local)
+    ring.start_file(local.folder)
+    found = pfd_charge.setup(local)
 
     # Run the PFD bench's own offset sequence, since ngspice loses the time step at ff on some others
-    offsets, reference, feedback = pfd.schedule(found["replica_delay"])
-    leading = pfd.DISABLED_CYCLES + pfd.SETTLE_CYCLES
-    stop = pfd.PERIOD * len(offsets)
+    offsets, reference, feedback = pfd_charge.schedule(found["replica_delay"])
+    leading = pfd_charge.DISABLED_CYCLES + pfd_charge.SETTLE_CYCLES
+    stop = pfd_charge.PERIOD * len(offsets)
     report(f"pfd: replica {found['replica_delay'] * 1e12:.2f} ps, {len(offsets)} cycles")
-    run(pfd.charge_deck(local, reference, feedback, stop, found["divider_value"]), local.folder, "pfd_charge")
+    run(pfd_charge.charge_deck(local, reference, feedback, stop, found["divider_value"]), local.folder, "pfd_charge")
     table = read_table(local.folder / "pfd_charge.txt", ["v(ref)", "v(fb)", "i(vsense)"], stop=stop)
     level = corner.vdd / 2
     pins = crossings(table["time"], table["v(ref)"], level, "rise")
     backs = crossings(table["time"], table["v(fb)"], level, "rise")
-    pins, backs = pins[pins > pfd.PERIOD / 4], backs[backs > pfd.PERIOD / 4]
+    pins, backs = pins[pins > pfd_charge.PERIOD / 4], backs[backs > pfd_charge.PERIOD / 4]
     if not len(pins) == len(backs) == len(offsets):
         raise MeasureError(f"{len(pins)} reference and {len(backs)} feedback edges for {len(offsets)} cycles")
     measured = (backs - pins)[leading:]
-    charges = [pfd.cycle_charge(table["time"], table["i(vsense)"], edge - pfd.PERIOD / 8, edge + 7 * pfd.PERIOD / 8)
+    charges = [pfd_charge.cycle_charge(table["time"], table["i(vsense)"], edge - pfd_charge.PERIOD / 8, edge + 7 * pfd_charge.PERIOD / 8)
                for edge in reference[leading:]]
     for offset, charge in zip(measured, charges):
         report(f"pfd: feedback {offset * 1e12:6.2f} ps after reference, {charge * 1e15:7.3f} fC")
@@ -365,19 +222,19 @@ def sampler_offset(corner):
     decision and back down from a late one, as the sampler bench does with fewer points."""
     local = copy(corner)
     local.folder = corner.folder / "sampler"
-    osc.start_file(local.folder)
-    sampler.check_cells(local)
-    coarse = SAMPLER_COARSE + [-sampler.LARGE, sampler.LARGE]
+    ring.start_file(local.folder)
+    sampler_deck.check_cells(local)
+    coarse = SAMPLER_COARSE + [-sampler_deck.LARGE, sampler_deck.LARGE]
     random.Random(7).shuffle(coarse)
-    table, clk_rises = sampler.simulate(local, [-sampler.LARGE] + coarse, "coarse")
-    rows = sampler.decisions(local, table, clk_rises, "coarse")[1:]
-    skew = sampler.pin_skew(rows, coarse)
-    first = sampler.flip_point(sampler.place(rows, coarse, skew))
+    table, clk_rises = sampler_deck.simulate(local, [-sampler_deck.LARGE] + coarse, "coarse")
+    rows = sampler_deck.decisions(local, table, clk_rises, "coarse")[1:]
+    skew = sampler_deck.pin_skew(rows, coarse)
+    first = sampler_deck.flip_point(sampler_deck.place(rows, coarse, skew))
     rising = [first + step * SAMPLER_STEP for step in range(-SAMPLER_POINTS, SAMPLER_POINTS + 1)]
-    fine = [-sampler.LARGE + skew] + rising + [sampler.LARGE + skew] + rising[::-1]
-    table, clk_rises = sampler.simulate(local, [-sampler.LARGE] + [offset - skew for offset in fine], "fine")
-    rows = sampler.place(sampler.decisions(local, table, clk_rises, "fine")[1:], fine, 0.0)
-    after_early, after_late = sampler.two_way(rows, len(rising))
+    fine = [-sampler_deck.LARGE + skew] + rising + [sampler_deck.LARGE + skew] + rising[::-1]
+    table, clk_rises = sampler_deck.simulate(local, [-sampler_deck.LARGE] + [offset - skew for offset in fine], "fine")
+    rows = sampler_deck.place(sampler_deck.decisions(local, table, clk_rises, "fine")[1:], fine, 0.0)
+    after_early, after_late = sampler_deck.two_way(rows, len(rising))
     report(f"sampler: flip at {after_early * 1e12:.2f} ps after an early decision, "
            f"{after_late * 1e12:.2f} ps after a late one")
     return (after_early + after_late) / 2
@@ -404,7 +261,7 @@ class Runs:
 
     def bands(self, name, bands, period, vp):
         """Submit the band runs, and return a function that waits for them and gives the table."""
-        start = 1e-9 * osc.START_NS[self.corner.name]
+        start = 1e-9 * ring.START_NS[self.corner.name]
         groups = [band_steps(group, period, start, vp) for group in split(sorted(bands), WORKERS)]
         futures = [self.ring(f"{name}_{k + 1}", steps, vp) for k, steps in enumerate(groups)]
 
@@ -442,16 +299,16 @@ def search_tables(runs, band_table, shape, vp0, label):
 def fine_table(runs, band):
     """Submit the fine bench's nominal sweep of one band, in halves on two workers, and return a function
     that waits for them and gives the 64 frequencies in Hz."""
-    netlist = Path(runs.corner.netlist).read_text() + "\n" + fine_bench.RING.read_text()
+    netlist = Path(runs.corner.netlist).read_text() + "\n" + fine_sweep.RING.read_text()
     halves = [range(0, FINE_HALF), range(FINE_HALF, FINE_TOP + 1)]
-    futures = [runs.call(fine_bench.sweep, runs.corner, netlist, band, 0, FINE_STEP, 0, codes, f"seed0_{k + 1}")
+    futures = [runs.call(fine_sweep.sweep, runs.corner, netlist, band, 0, FINE_STEP, 10, codes, f"seed0_{k + 1}")
                for k, codes in enumerate(halves)]
     return lambda: [float(ghz) * 1e9 for future in futures for ghz in future.result()]
 
 
 def kv_table(runs, bands, period, vp0, name="kv"):
     """Submit the Kv run, and return a function that waits for it and gives Kv of each band."""
-    steps = kv_steps(bands, period, 1e-9 * osc.START_NS[runs.corner.name], vp0)
+    steps = kv_steps(bands, period, 1e-9 * ring.START_NS[runs.corner.name], vp0)
     future = runs.ring(name, steps, vp0)
 
     def collect():
@@ -486,8 +343,8 @@ def main():
     corner = Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
     os.environ["OMP_NUM_THREADS"] = "1"
-    osc.start_file(corner.folder)
-    if corner.name not in osc.START_NS:
+    ring.start_file(corner.folder)
+    if corner.name not in ring.START_NS:
         raise SimulationError(f"no start-up time for corner {corner.name}")
     report(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, wire load {wire_load()}")
     tables = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "cwire_ff": wire_load_ff()}
@@ -499,7 +356,7 @@ def main():
 
     with Runs(corner) as runs:
         # Measure the coarse bands, then the search paths
-        band_table = runs.bands("coarse", COARSE_BANDS, osc.rough_period(corner.name), vp0)()
+        band_table = runs.bands("coarse", COARSE_BANDS, ring.rough_period(corner.name), vp0)()
         report("coarse, GHz at fine 0 and 63: " + ", ".join(f"band {band} {hz[0] / 1e9:.3f}/{hz[1] / 1e9:.3f}"
                                                              for band, hz in sorted(band_table.items())))
         detectors = [runs.call(pfd_offset, corner), runs.call(sampler_offset, corner)]
@@ -577,9 +434,9 @@ def main():
 
     # Estimate the jitter at tt from the ring's impulse sensitivity and the device noise
     if corner.name == "tt":
-        found = noise_bench.estimate(corner, tables, corner.folder / "noise",
+        found = jitter.estimate(corner, tables, corner.folder / "noise",
                                      plot_path=corner.folder / "phase_noise_tt.png")
-        print(f"note: {noise_bench.NOTE}")
+        print(f"note: {jitter.NOTE}")
         for name, value in found.items():
             print(f"{name} = {value:.4g}")
     print(f"cpu_s = {cpu_seconds():.1f}")
@@ -588,7 +445,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasureError, sampler.BenchError, loopmodel.ModelError, model_loop.ModelError,
+    except (SimulationError, MeasureError, sampler_deck.BenchError, loopmodel.ModelError, model_loop.ModelError,
             NoiseError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,20 +11,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from slotune.ngspice import Corner, SimulationError, cpu_seconds, run  # noqa: E402
-from slotune.fine import lines as fine_lines  # noqa: E402
+from slotune.ring import BAND_BITS, BAND_TOP, FINE_TOP, START_NS, code_lines, pwl, rough_period, settings, start_file  # noqa: E402
 from slotune.waves import MeasureError, crossings, frequency, read_table, supply_power  # noqa: E402
 
 LOW_GHZ, HIGH_GHZ, TARGET_GHZ = 3.0, 4.5, 4.0
 VP = 0.35
-EDGE = 20e-12
-BAND_BITS = 8
-BAND_TOP = 255
-FINE_TOP = 63
 WORKERS = 4
 COARSE_STEP = 16
 MARGIN = 4
-FINE_SETTLE = 0.3e-9
-PERIODS = 2.2
 
 # Step at most 2 ps. At 4 ps the run at ss took half the CPU with the same figures, but at tt and ff the kit's
 # MOS capacitors of the fine bank stopped the sweep with a singular matrix at their internal drain nodes.
@@ -33,66 +27,6 @@ MAX_STEP = 2e-12
 # Measure every band that reaches into 3.0 to 4.5 GHz, with MARGIN bands more on each side, so that
 # every adjacent pair in range is measured. A coarse pass over every 16th band finds them. An error in
 # a low bit's capacitor shows only at that bit's own carries, so no pair can stand for another.
-
-# Start-up time of each run in ns. At the slow corner the ring runs 0.07% slow for several ns after
-# start-up while the floating band plates leak to their level.
-START_NS = {"tt": 4, "ss": 8, "ff": 3}
-
-# Periods of bands 0 and 255 in ns, a quarter above those measured, to size the coarse pass
-ROUGH_PERIOD_NS = {"tt": (0.18, 0.88), "ss": (0.25, 1.61), "ff": (0.14, 0.46)}
-
-
-def code_lines(band, fine):
-    lines = {f"band{i}": (band >> i) & 1 for i in range(BAND_BITS)}
-    lines.update(fine_lines(fine))
-    return lines
-
-
-def held_code_sources(vdd, band, fine):
-    """Deck lines that hold the band and fine lines at one code, each through 300 ohm."""
-    lines = []
-    for name, level in code_lines(band, fine).items():
-        lines += [f"v{name} {name}_source 0 {level * vdd:g}", f"r{name} {name}_source {name} {{300*rscale}}"]
-    return lines
-
-
-def settling(previous, band):
-    """Wait after a band step, in seconds."""
-    # A band switch that turns off leaves its plate floating, and the ring runs a few tenths of a percent
-    # fast until the plate's charge settles, which takes about a nanosecond for the larger weights.
-    turned_off = previous & ~band
-    if turned_off >= 32:
-        return 1.8e-9
-    if turned_off >= 8:
-        return 1.2e-9
-    if turned_off:
-        return 0.5e-9
-    return FINE_SETTLE
-
-
-def settings(bands, period, start):
-    """Band and fine codes of one run in order, each with its settling time and its time to measure."""
-    steps, previous = [], None
-    for index, band in enumerate(bands):
-        # Alternate the fine order so that consecutive bands meet at the same fine code
-        for fine in (0, FINE_TOP) if index % 2 == 0 else (FINE_TOP, 0):
-            if previous is None:
-                settle = start
-            elif previous == band:
-                settle = FINE_SETTLE
-            else:
-                settle = settling(previous, band)
-            steps.append((band, fine, settle, PERIODS * period(band)))
-            previous = band
-    return steps
-
-
-def rough_period(corner_name):
-    """Period of each band in seconds, from the corner's rough end points."""
-    if corner_name not in ROUGH_PERIOD_NS:
-        raise SimulationError(f"no rough periods for corner {corner_name}")
-    first, last = ROUGH_PERIOD_NS[corner_name]
-    return lambda band: 1e-9 * (first + (last - first) * band / BAND_TOP)
 
 
 def measured_period(results):
@@ -136,15 +70,6 @@ def sweep_bands(results):
         raise MeasureError(f"no band of the coarse pass comes near {LOW_GHZ} to {HIGH_GHZ} GHz")
     first, last = max(0, reaching[0] - MARGIN), min(BAND_TOP, reaching[-1] + MARGIN)
     return [band for band in range(first, last + 1) if band not in known]
-
-
-def pwl(levels, starts, vdd):
-    """PWL points that hold each level from its start time, with real edges."""
-    points = [(0.0, levels[0] * vdd)]
-    for level, previous, start in zip(levels[1:], levels, starts[1:]):
-        if level != previous:
-            points += [(start, previous * vdd), (start + EDGE, level * vdd)]
-    return " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
 
 
 def load_lines(corner):
@@ -220,17 +145,6 @@ def measure(table, steps, starts, vdd):
         watts = supply_power(table["time"], table["i(vdd_ring)"], vdd, inside[0], inside[-1])
         results[band, fine] = ghz, watts * 1e3
     return results
-
-
-def start_file(folder):
-    """Write a run folder's ngspice start-up file, which keeps each run to one thread. ngspice runs in the
-    folder and reads the start-up file of its working folder before that of SPICE_USERINIT_DIR or HOME."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SimulationError("PDK_ROOT is unset, so the kit's OSDI model can't be loaded")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
 def report(text):

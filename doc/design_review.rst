@@ -207,3 +207,138 @@ The ratio table and the budget sums, the meander decode (exactly one four-capaci
 one w and one r line changing per column), ring start-up at the slowest band at ss from a preset node voltage,
 relock with a synchronous divider restart, the pump's compliance at 0.665 V, fine DNL of about 0.3 LSB on the
 worst of 8 seeds, and the kit's resettable flip-flop in the PFD.
+
+Review of the logic, the model and the corners
+----------------------------------------------
+
+The controller, driver, model loop, Python loop model, jitter estimate, detector, fine and settling benches were
+read with the cold-start, lock and phase-noise plots, and a clean-clone continuous-integration run was made. Two
+runs outside continuous integration were made on a scratch copy: the model loop's relock between the range ends
+at tt, and a fine sweep at several time steps and integration settings. A second reading of the repairs against
+the specification found findings 32 to 35. Findings marked open are not repaired yet, and the rows that they
+concern keep their present reading until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The lock rows read the absolute value of the signed mean phase error over the last 20 cycles, so a loop
+       still ringing about zero reads near 0 ps, and nothing checks that the loop is in lock.
+     - serious
+     - The figure is the mean magnitude of the phase error over the last 20 cycles, and a run goes on until two
+       successive windows agree, bounded by a cycle count. The model's relock and cold start read the same way.
+     - open; rows lock_typical, lock_settle, relock_time and cold_start keep the signed reading until then
+   * - 22
+     - The whole loop's lock code is read while the ring is still starting, so the preset is 1.6 LSB fast, not 4,
+       and the fast preset and the late start cancel.
+     - moderate
+     - Read the codes after the start-up time, preset on the slow side with the late start, and print the
+       start's frequency offset.
+     - open; rows lock_typical and lock_typical_start
+   * - 23
+     - The fine bench measured each code on vp held by the 6 kOhm filter, so part of every code step's vp drift
+       stayed in the next window.
+     - serious
+     - vp is driven through 300 Ohm from its divider value, and a nominal run is compared with a run of three
+       times the dwell on the filter.
+     - rows fine_dnl and fine_monotonic at every corner (``fine`` bench); the comparison in the fine sweep notes
+   * - 24
+     - Continuous integration took 118 of its 120 minutes, the fine bench was 48% of it, and the single-threaded
+       whole loop started late and ran on half a core.
+     - serious
+     - The closed-loop rows come first in the locked limits, so the loop's runs start first, and every other
+       simulation runs at low priority. The fine seeds drive the fine lines through 300 Ohm, the whole loop's
+       start is placed in its main run, the model bench measures its tables at the accuracy the model needs,
+       and the sampler bench steps finely only around its clock edges.
+     - the clean-clone continuous-integration run, whose wall-clock and CPU by bench and corner are in the README
+   * - 25
+     - The loop model takes the sampler's gain as 2/(LSB T), while a cycle-by-cycle run measured up to 2.5 times
+       more, which gives 2.03 dB of peaking at N = 12 at tt.
+     - serious
+     - Report bandwidth and peaking over the sampler gain from 2/(LSB T) to sqrt(2/pi)/sigma, with fraction bits
+       in the accumulator where peaking needs them.
+     - open; rows peaking, bandwidth_low and bandwidth_high
+   * - 26
+     - The ring's estimated phase noise is a figure of merit of -166 dB, beyond the bound for an inverter ring,
+       and the noise of n1 is applied to n2 and n3.
+     - moderate
+     - Check the estimate end to end with seeded noise currents in a transient, measure n2 and n3 on their own,
+       and add the reference buffer, dividers and sampler devices.
+     - open; rows jitter and jitter_stretch
+   * - 27
+     - The model's large-signal behaviour was never measured: Kv is used linearly to the rails, the pump is flat
+       to 50 mV of either rail, and one band's fine table is scaled to every search end.
+     - moderate
+     - Table Kv and the pump current against vp from rail to rail, and the fine table at each ratio's search-end
+       band.
+     - open; rows cold_start, relock_time and model_agreement
+   * - 28
+     - The cold start takes the first rise of lock, and the failure case accepts any failure, a watchdog
+       time-out too.
+     - moderate
+     - Lock must stay high with the 20-cycle mean error magnitude under 10 ps to the end, fail must stay low,
+       and the unreachable target must fail by the end-band count.
+     - open; rows cold_start and fail_flag
+   * - 29
+     - The loop locks fb one sampler aperture (5 to 10 ps) behind ref_clk, because the aperture replica sits on
+       the PFD's reference input.
+     - serious
+     - Move the replica to the sampler's data input and keep the PFD's inputs alike, for a static phase error
+       under 3 ps on the worst seed.
+     - open; rows static_phase, lock_settle, lock_typical and relock_time
+   * - 30
+     - The controller fails at mode changes: a relock to a ratio with no stored codes, a store beside a bus
+       write, a sticky bus error, an unclamped gain field and a dithering fine code in IDLE and FAILED.
+     - moderate
+     - Gate the relock on the stored codes' valid bit, give a store priority only over the same CODEn, clear
+       the bus error on a command, clamp the field, and hold the sigma-delta with the integrator.
+     - open; row logic_bench
+   * - 31
+     - Pending reasons described work that is not in the project, and the CI time's best figure predated the
+       detector bench and the faults.
+     - moderate
+     - A pending reason says only what the project holds and what its latest run shows.
+     - ``signoff/pending``, which continuous integration prints
+   * - 32
+     - Requiring the lock flag in the transistor runs would need about 142 cycles of the whole loop, and a run
+       stopped when two windows agree would end before the flag.
+     - serious
+     - A transistor run is settled once the controller tracks at F = 4 or finer, the fine code stays within two
+       codes and the last two windows agree within 2 ps; the flag is shown in the model's runs.
+     - open; rows lock_typical, lock_settle, cold_start and relock_time
+   * - 33
+     - The CI budget did not add up, several of its lines had no measurement behind them, and two plans set
+       different limits.
+     - serious
+     - One limit, continuous integration under 80 minutes, from a table of measured CPU by bench, faults and
+       build.
+     - the clean-clone continuous-integration run's CPU table in the README
+   * - 34
+     - The model's new tables grow the model bench, which the pump fault reruns at every corner after the
+       benches, and a seeded noise source in it would shorten its steps.
+     - moderate
+     - The model bench measures at the accuracy the model needs, within 1,200 CPU-seconds a corner, and the
+       injected-noise check is a make target outside continuous integration.
+     - the model bench's CPU at each corner in the README; the injected-noise check is open
+   * - 35
+     - Running the model's relock with the detector bench's worst-seed offsets would put the detector's eight
+       seeds inside the model bench.
+     - moderate
+     - The relock runs with the model bench's own offsets, and the model's guide states the margin that the
+       worst seed leaves.
+     - open; rows relock_time and static_phase
+
+This review found sound the fine bench's 2 ps step (its steps scatter by 0.013 LSB rms against a 1 ps run, and by
+0.05 to 0.12 LSB at 3 and 4 ps), the model loop's relock between the range ends at tt (3.0 to 4.5 GHz in 0.26 us
+and back in 0.30 us), the band search's direction and end-band counts, the accumulator's saturation, the
+controller's synthesis (2,420 cells, no latches), the reset test, the loop model's crossover formula and roots,
+the noise code's factors, the Verilog-A, the spur formula and the osc bench's overlap bands. The second reading
+found sound that moving the aperture replica leaves the net pump charge and the spur as they are, that the fine
+lines' source impedance does not reach the fine capacitance, and that fraction bits in the accumulator leave the
+lock window, cold start and relock unchanged.

@@ -77,10 +77,11 @@ def fill(template, values):
     return re.sub(r"\{([A-Z][A-Z0-9_]*)\}", lambda match: str(values[match[1]]), template)
 
 
-def run(deck, folder, name, niceness=0):
+def run(deck, folder, name, niceness=10):
     """Run one deck in batch mode, and return its log with every printed value checked. There is no
     wall-clock limit here: each run is bounded by its own length and step, and signoff bounds the bench.
-    A niceness above 0 lowers the run's scheduling priority."""
+    Every run has a lower scheduling priority unless it is given niceness 0, as the closed-loop runs are,
+    since they are the longest single-threaded work of a sign-off run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import fine  # noqa: E402
+from slotune import fine_sweep, mismatch, ring  # noqa: E402
 from slotune import ngspice  # noqa: E402
 from slotune.fine import lines  # noqa: E402
 from slotune.ngspice import SimulationError  # noqa: E402
@@ -108,88 +109,88 @@ def test_worst_of_no_seed_fails():
 
 def test_frequency_of_each_window():
     edges = np.concatenate([np.arange(0, 1e-9, 250e-12), 1e-9 + np.arange(0, 1e-9, 200e-12)])
-    ghz = fine.code_frequencies(edges, [(0, 0.99e-9), (1e-9, 1.99e-9)])
+    ghz = fine_sweep.code_frequencies(edges, [(0, 0.99e-9), (1e-9, 1.99e-9)])
     assert ghz == pytest.approx([4.0, 5.0])
 
 
 def test_short_edge_record_fails():
     edges = np.arange(0, 1e-9, 250e-12)
     with pytest.raises(MeasureError):
-        fine.code_frequencies(edges, [(0, 0.99e-9), (1e-9, 1.99e-9)])
+        fine_sweep.code_frequencies(edges, [(0, 0.99e-9), (1e-9, 1.99e-9)])
 
 
 def test_windows_follow_each_write_and_never_overlap():
-    steps, windows, stop = fine.sweep_times(6e-9)
+    steps, windows, stop = fine_sweep.sweep_times(6e-9)
     assert len(steps) == len(windows) == 64
     for step, (start, end) in zip(steps, windows):
-        assert start >= step + fine.CODE_TIME / 2 + fine.SETTLE - fine.CODE_DELAY - 1e-15
-        assert end - start == pytest.approx(fine.CODE_TIME - fine.SETTLE)
+        assert start >= step + fine_sweep.CODE_TIME / 2 + fine_sweep.SETTLE - fine_sweep.CODE_DELAY - 1e-15
+        assert end - start == pytest.approx(fine_sweep.CODE_TIME - fine_sweep.SETTLE)
     assert all(later[0] > earlier[1] for earlier, later in zip(windows, windows[1:]))
     assert stop > windows[-1][1]
 
 
 def test_sweep_must_start_on_a_clock_edge():
     with pytest.raises(SimulationError):
-        fine.sweep_times(4e-9)
+        fine_sweep.sweep_times(4.5 * fine_sweep.CODE_TIME)
 
 
 def test_half_sweep_has_half_the_windows_and_ends_sooner():
-    _, whole, whole_stop = fine.sweep_times(6e-9)
-    steps, half, stop = fine.sweep_times(6e-9, 32)
+    _, whole, whole_stop = fine_sweep.sweep_times(6e-9)
+    steps, half, stop = fine_sweep.sweep_times(6e-9, 32)
     assert len(steps) == len(half) == 32
     assert half == whole[:32]
-    assert stop == pytest.approx(whole_stop - 32 * fine.CODE_TIME)
+    assert stop == pytest.approx(whole_stop - 32 * fine_sweep.CODE_TIME)
 
 
 def test_sweep_of_no_code_fails():
     with pytest.raises(SimulationError):
-        fine.sweep_times(6e-9, 0)
+        fine_sweep.sweep_times(6e-9, 0)
 
 
 @pytest.mark.parametrize("codes", [[], [3, 5], [5, 4], [-1, 0], [63, 64]])
 def test_sweep_of_codes_out_of_order_or_range_fails(codes):
     with pytest.raises(SimulationError):
-        fine.sweep(None, "", 48, 0, codes=codes)
+        fine_sweep.sweep(None, "", 48, 0, codes=codes)
 
 
 def line_table(codes, windows):
     time = np.array([moment for window in windows for moment in (window[0] - 1e-12, window[1] + 1e-12)])
     table = {"time": time}
-    for name in fine.LINES:
+    for name in fine_sweep.LINES:
         table[f"v({name})"] = np.array([VDD * lines(code)[name] for code in codes for _ in range(2)])
     return table
 
 
 def test_lines_that_show_their_code_pass():
     windows = [(1e-9, 2e-9), (3e-9, 4e-9)]
-    fine.check_lines(line_table([15, 16], windows), windows, [15, 16], VDD)
+    fine_sweep.check_lines(line_table([15, 16], windows), windows, [15, 16], VDD)
 
 
 def test_a_wrong_line_fails():
     windows = [(1e-9, 2e-9), (3e-9, 4e-9)]
     with pytest.raises(MeasureError, match="16"):
-        fine.check_lines(line_table([15, 15], windows), windows, [15, 16], VDD)
+        fine_sweep.check_lines(line_table([15, 15], windows), windows, [15, 16], VDD)
 
 
 # Band search
 
 def test_interpolated_band_meets_the_target():
     found = {0: 6.0, 100: 3.0}
-    band = fine.interpolated_band(found, 4.0)
+    band = fine_sweep.interpolated_band(found, 4.0)
     assert band == 50
 
 
 def test_target_outside_the_probed_bands_fails():
     with pytest.raises(MeasureError):
-        fine.interpolated_band({0: 6.0, 100: 3.0}, 2.5)
+        fine_sweep.interpolated_band({0: 6.0, 100: 3.0}, 2.5)
 
 
 def test_nearest_band_and_its_edge():
     found = {48: 4.08, 49: 4.04, 50: 4.00, 51: 3.97, 52: 3.93}
-    assert fine.nearest_band(found, 4.01) == 50
+    assert fine_sweep.nearest_band(found, 4.01) == 50
     with pytest.raises(MeasureError):
-        fine.nearest_band(found, 3.80)
-    assert fine.nearest_band({0: 5.1, 1: 5.05, 2: 5.0}, 6.0) == 0
+        fine_sweep.nearest_band(found, 3.80)
+    assert fine_sweep.nearest_band({0: 5.1, 1: 5.05, 2: 5.0}, 6.0) == 0
 
 
 def test_target_comes_from_the_environment(monkeypatch):
@@ -203,7 +204,7 @@ def test_target_comes_from_the_environment(monkeypatch):
 # Mismatch
 
 def test_two_instances_of_one_cell_get_different_offsets():
-    found = fine.offsets(fine.vary(cells(), 1))
+    found = mismatch.offsets(mismatch.vary(cells(), 1))
     first, second = found["ring_stage__xstage1", "nmn"], found["ring_stage__xstage2", "nmn"]
     assert first != second
     assert found["fine_odd__xfine0_0", "ncap0"] != found["fine_odd__xfine0_1", "ncap0"]
@@ -211,7 +212,7 @@ def test_two_instances_of_one_cell_get_different_offsets():
 
 def test_every_device_of_the_ring_and_decoder_varies_once():
     text = cells()
-    found = fine.offsets(fine.vary(text, 1))
+    found = mismatch.offsets(mismatch.vary(text, 1))
     devices = sum(1 for line in (ROOT / "spice" / "fine_decoder.sp").read_text().split("\n") if line[:1] == "N")
     per_cell = {name: sum(1 for line in (ROOT / "spice" / f"{name}.sp").read_text().split("\n") if line[:1] == "N")
                 for name in ("ring_stage", "band_cell", "varactor", "fine_odd", "fine_even", "fine_single")}
@@ -222,31 +223,31 @@ def test_every_device_of_the_ring_and_decoder_varies_once():
 
 
 def test_offsets_have_the_stated_sigma():
-    values = np.array(list(fine.offsets(fine.vary(cells(), 5)).values()))
+    values = np.array(list(mismatch.offsets(mismatch.vary(cells(), 5)).values()))
     assert np.mean(values) == pytest.approx(0, abs=0.004)
-    assert np.std(values) == pytest.approx(fine.SIGMA_V, rel=0.15)
+    assert np.std(values) == pytest.approx(mismatch.SIGMA_V, rel=0.15)
 
 
 def test_a_seed_repeats_and_another_differs():
     text = cells()
-    assert fine.vary(text, 3) == fine.vary(text, 3)
-    assert fine.offsets(fine.vary(text, 3)) != fine.offsets(fine.vary(text, 4))
+    assert mismatch.vary(text, 3) == mismatch.vary(text, 3)
+    assert mismatch.offsets(mismatch.vary(text, 3)) != mismatch.offsets(mismatch.vary(text, 4))
 
 
 def test_band_weights_stay_on_their_instances():
-    varied = fine.vary(cells(), 2)
+    varied = mismatch.vary(cells(), 2)
     assert "xband2_5 n2 band5 vdd vss band_cell__xband2_5 weight=32" in varied
     assert ".subckt band_cell__xband2_5 node bit vdd vss weight=1" in varied
 
 
 def test_missing_root_fails():
     with pytest.raises(SimulationError, match="fine_decoder"):
-        fine.vary((ROOT / "spice" / "ring_stage.sp").read_text() + (ROOT / "spice" / "ring.sp").read_text(), 1)
+        mismatch.vary((ROOT / "spice" / "ring_stage.sp").read_text() + (ROOT / "spice" / "ring.sp").read_text(), 1)
 
 
 def test_unclosed_subcircuit_fails():
     with pytest.raises(SimulationError):
-        fine.vary(".subckt ring a b\nNm a b 0 0 nmos_rvt\n", 1)
+        mismatch.vary(".subckt ring a b\nNm a b 0 0 nmos_rvt\n", 1)
 
 
 DEVICE = """Threshold offset
@@ -269,14 +270,160 @@ print plain offset
 def test_kit_model_takes_the_offset(tmp_path):
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is unset"
-    fine.start_file(tmp_path)
+    ring.start_file(tmp_path)
     log = ngspice.run(DEVICE.format(model=f"{pdk}/asap7/models/ngspice/7nm_TT.pm"), tmp_path, "device")
     found = ngspice.values(log)
     assert abs(np.log(found["offset"] / found["plain"])) > np.log(1.3)
 
 
 def test_run_covers_a_stop_between_picoseconds():
-    text = fine.sources(VDD, [48], [0.0], [32], [0.0], 9.0474e-9, fine.PROBE_STEP, "probe")
+    text = fine_sweep.sources(VDD, [48], [0.0], [32], [0.0], 9.0474e-9, fine_sweep.PROBE_STEP, "probe", ratio=0.5)
     tran = next(line for line in text.split("\n") if line.startswith(".tran"))
     assert float(tran.split()[2].rstrip("p")) * 1e-12 >= 9.0474e-9
-    assert f"{fine.PROBE_STEP * 1e12:.0f}p" in tran
+    assert f"{fine_sweep.PROBE_STEP * 1e12:.0f}p" in tran
+
+
+# Drive of the fine lines and of vp
+
+def pwl_level(text, name, moment):
+    """Level of a PWL source of a sources file at a moment."""
+    line = next(line for line in text.split("\n") if line.startswith(f"V{name} "))
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return float(np.interp(moment, values[0::2], values[1::2]))
+
+
+def test_lines_carry_the_decoded_levels_of_each_code():
+    text = fine_sweep.sources(VDD, [48], [0.0], [20, 21], [0.0, 5e-9], 10e-9, 2e-12, "lines", ratio=0.5,
+                              drive="lines")
+    for name in fine_sweep.LINES:
+        assert pwl_level(text, name, 4e-9) == pytest.approx(VDD * lines(20)[name])
+        assert pwl_level(text, name, 6e-9) == pytest.approx(VDD * lines(21)[name])
+    assert "lines_driven=1" in text
+    assert "Vfine" not in text and "Vref" not in text
+
+
+def test_decoder_run_carries_its_inputs_and_clock():
+    text = fine_sweep.sources(VDD, [48], [0.0], [20, 21], [0.0, 5e-9], 10e-9, 2e-12, "decoder", ratio=0.5)
+    assert pwl_level(text, "fine0", 4e-9) == 0 and pwl_level(text, "fine0", 6e-9) == pytest.approx(VDD)
+    assert "lines_driven=0" in text and "Vref ref_source" in text
+    assert not any(line.startswith(f"V{name} ") for line in text.split("\n") for name in fine_sweep.LINES)
+
+
+def deck_branches():
+    """Element lines of the fine deck inside the lines branch and inside the decoder branch."""
+    branches, branch = {"lines": [], "decoder": []}, None
+    for line in fine_sweep.DECK.read_text().split("\n"):
+        if line.startswith(".if (lines_driven == 1)"):
+            branch = "lines"
+        elif line.startswith(".else") and branch == "lines":
+            branch = "decoder"
+        elif line.startswith(".endif") and branch:
+            branch = None
+        elif branch and line[:1].isalpha():
+            branches[branch].append(line.split()[0].lower())
+    return branches
+
+
+def test_deck_with_lines_driven_has_no_decoder():
+    branches = deck_branches()
+    assert sorted(branches["lines"]) == sorted(f"r{name}" for name in fine_sweep.LINES)
+    assert "xdecoder" in branches["decoder"] and "xref_buf" in branches["decoder"]
+    outside = [line.split()[0].lower() for line in fine_sweep.DECK.read_text().split("\n") if line.lower().startswith("x")]
+    assert outside.count("xdecoder") == 1
+
+
+@pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
+def test_vp_source_follows_vdd(vdd):
+    text = fine_sweep.sources(vdd, [48], [0.0], [32], [0.0], 10e-9, 2e-12, "vp", ratio=0.5, drive="lines")
+    source = next(line for line in text.split("\n") if line.startswith("Vvp "))
+    assert float(source.split()[3]) == pytest.approx(vdd / 2, abs=1e-4)
+    assert f"v(vp)={vdd / 2:.4g}" in text
+    assert "vp_filter=0" in text
+
+
+def test_filter_hold_is_flagged():
+    text = fine_sweep.sources(VDD, [48], [0.0], [32], [0.0], 10e-9, 2e-12, "vp", ratio=0.5, vp="filter")
+    assert "vp_filter=1" in text
+
+
+def test_divider_ratio_of_the_filter():
+    assert fine_sweep.divider_ratio((ROOT / "spice" / "prop_filter.sp").read_text()) == pytest.approx(0.5)
+    unequal = ".subckt prop_filter vp vdd vss\nRtop vdd vp {10k*rscale}\nRbottom vss vp 30k\n.ends\n"
+    assert fine_sweep.divider_ratio(unequal) == pytest.approx(0.75)
+    swapped = ".subckt prop_filter vp vdd vss\nRtop vp vdd 30k\nRbottom vp vss {10k*rscale}\n.ends\n"
+    assert fine_sweep.divider_ratio(swapped) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("netlist", [
+    (ROOT / "spice" / "ring_stage.sp").read_text(),
+    ".subckt prop_filter vp vdd vss\nRtop vdd vp 12k\nCripple vp vss 5f\n.ends\n",
+    ".subckt prop_filter vp vdd vss\nRtop vdd vp twelve\nRbottom vp vss 12k\n.ends\n",
+])
+def test_missing_or_garbled_divider_fails(netlist):
+    with pytest.raises(SimulationError):
+        fine_sweep.divider_ratio(netlist)
+
+
+@pytest.mark.parametrize("keyword", [{"drive": "table"}, {"vp": "nokit"}])
+def test_unknown_drive_or_hold_fails(keyword):
+    with pytest.raises(SimulationError):
+        fine_sweep.sources(VDD, [48], [0.0], [32], [0.0], 10e-9, 2e-12, "bad", ratio=0.5, **keyword)
+
+
+def test_sweep_with_unknown_drive_fails():
+    with pytest.raises(SimulationError):
+        fine_sweep.sweep(None, "", 48, 0, drive="table")
+
+
+def test_code_outside_the_table_fails():
+    with pytest.raises(ValueError):
+        fine_sweep.sources(VDD, [48], [0.0], [63, 64], [0.0, 5e-9], 10e-9, 2e-12, "bad", ratio=0.5, drive="lines")
+
+
+def test_missing_waveform_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        fine_sweep.read_table(tmp_path / "fine.txt", ["v(n1)"])
+
+
+def test_seeds_with_lines_vary_the_ring_only():
+    assert fine_sweep.VARIED_ROOTS["lines"] == ("ring",)
+    found = mismatch.offsets(mismatch.vary(cells(), 1, fine_sweep.VARIED_ROOTS["lines"]))
+    assert found and not any(name.startswith("fine_decoder") for name, _ in found)
+    assert any(name.startswith("fine_odd") for name, _ in found)
+    decoded = mismatch.offsets(mismatch.vary(cells(), 1, fine_sweep.VARIED_ROOTS["decoder"]))
+    assert any(name.startswith("fine_decoder") for name, _ in decoded)
+
+
+def test_each_run_settles_before_its_window():
+    steps, windows, _ = fine_sweep.sweep_times(4 * fine_sweep.CODE_TIME)
+    writes = steps - fine_sweep.CODE_DELAY + fine_sweep.CODE_TIME / 2
+    assert [start - write for write, (start, _) in zip(writes, windows)] == pytest.approx([fine_sweep.SETTLE] * 64)
+    long_steps, long_windows, _ = fine_sweep.sweep_times(3 * 4 * fine_sweep.CODE_TIME, 64, 3 * fine_sweep.CODE_TIME,
+                                                         3 * fine_sweep.SETTLE)
+    assert long_windows[1][1] - long_windows[1][0] == pytest.approx(3 * (fine_sweep.CODE_TIME - fine_sweep.SETTLE))
+
+
+# Edges
+
+def test_cubic_edges_meet_a_sine_where_straight_lines_miss():
+    frequency = 4e9
+    time = np.cumsum(np.r_[0, np.tile([2e-12, 1.3e-12, 2e-12, 0.7e-12], 400)])
+    value = 0.35 + 0.35 * np.sin(2 * np.pi * frequency * time - 1)
+    exact = (np.arange(5) + 1 / (2 * np.pi)) / frequency
+    cubic = fine_sweep.edge_times(time, value, 0.35)[:5]
+    straight = fine_sweep.crossings(time, value, 0.35, "rise")[:5]
+    assert np.max(np.abs(cubic - exact)) < 0.2e-15
+    assert np.max(np.abs(straight - exact)) > 10 * np.max(np.abs(cubic - exact))
+
+
+def test_cubic_edges_take_rising_edges_only():
+    time = np.arange(0, 2e-9, 2e-12)
+    value = 0.35 - 0.35 * np.sin(2 * np.pi * 4e9 * time)
+    edges = fine_sweep.edge_times(time, value, 0.35)
+    assert edges[0] == pytest.approx(0.125e-9, abs=1e-15)
+    assert np.diff(edges) == pytest.approx(0.25e-9, abs=1e-15)
+
+
+def test_edges_of_garbled_wave_fail():
+    with pytest.raises(MeasureError):
+        fine_sweep.edge_times(np.arange(5.0), np.arange(4.0), 0.35)

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+from slotune import loop_start  # noqa: E402
 from slotune import ngspice  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
@@ -100,7 +101,7 @@ def rising_edges(points):
 
 @pytest.mark.parametrize("step", [37.5e-12, -120e-12])
 def test_reference_steps_after_the_closing_edge(step):
-    points, repeat = loop.reference_points(1e-9, 9, step, 210e-9)
+    points, repeat = loop_start.reference_points(1e-9, 9, step, 210e-9)
     edges = rising_edges(points)
     assert edges[:10] == pytest.approx([1000 + 4000 * k for k in range(10)])
     assert edges[10:] == pytest.approx([41000 + step * 1e12])
@@ -108,7 +109,7 @@ def test_reference_steps_after_the_closing_edge(step):
 
 
 def test_reference_without_a_step_is_regular():
-    points, repeat = loop.reference_points(1e-9, 0, 0.0, 20e-9)
+    points, repeat = loop_start.reference_points(1e-9, 0, 0.0, 20e-9)
     assert rising_edges(points) == pytest.approx([1000, 5000])
     assert repeat == "4975.0p"
 
@@ -116,7 +117,7 @@ def test_reference_without_a_step_is_regular():
 @pytest.mark.parametrize("step, stop", [(-2.5e-9, 210e-9), (0.0, 30e-9)])
 def test_reference_refuses_a_step_it_cannot_make(step, stop):
     with pytest.raises(ValueError):
-        loop.reference_points(1e-9, 9, step, stop)
+        loop_start.reference_points(1e-9, 9, step, stop)
 
 
 # Start of the loop
@@ -145,7 +146,7 @@ def start_record(feedback_after, release=37.05e-9, enable=37.06e-9):
 
 @pytest.mark.parametrize("after", [70e-12, -95e-12])
 def test_start_edges_of_a_known_start(after):
-    closing, compared, feedback = loop.start_edges(*start_record(after), 0.7)
+    closing, compared, feedback = loop_start.start_edges(*start_record(after), 0.7)
     assert closing == pytest.approx(37e-9, abs=1e-14)
     assert compared == pytest.approx(41e-9, abs=1e-14)
     assert feedback - compared == pytest.approx(after, abs=1e-14)
@@ -154,12 +155,12 @@ def test_start_edges_of_a_known_start(after):
 def test_start_edges_refuse_a_restart_that_never_falls():
     time, reference, _, enable, feedback = start_record(70e-12)
     with pytest.raises(MeasureError):
-        loop.start_edges(time, reference, np.full_like(time, 0.7), enable, feedback, 0.7)
+        loop_start.start_edges(time, reference, np.full_like(time, 0.7), enable, feedback, 0.7)
 
 
 def test_start_edges_refuse_a_late_enable():
     with pytest.raises(MeasureError):
-        loop.start_edges(*start_record(70e-12, enable=41.5e-9), 0.7)
+        loop_start.start_edges(*start_record(70e-12, enable=41.5e-9), 0.7)
 
 
 # Loop measurement
@@ -167,9 +168,9 @@ def test_start_edges_refuse_a_late_enable():
 def write_loop(folder, errors, first_edge=1e-9, code=40, current=-5e-3):
     """A loop record that closes on the first reference edge, with feedback edges that trail the compared
     reference edges by the given errors, and ends just after one more reference edge."""
-    stop = first_edge + (len(errors) + 1) * loop.REFERENCE_PERIOD + 50e-12
+    stop = first_edge + (len(errors) + 1) * loop_start.REFERENCE_PERIOD + 50e-12
     time = np.arange(0, stop + 1e-12, 1e-12)
-    reference = first_edge + np.arange(len(errors) + 2) * loop.REFERENCE_PERIOD
+    reference = first_edge + np.arange(len(errors) + 2) * loop_start.REFERENCE_PERIOD
     feedback = reference[1:-1] + np.asarray(errors)
     columns = {"ref_clk": clock(time, reference), "fb": clock(time, feedback),
                "restart": level(time, first_edge + 1.1e-9, False), "enable": level(time, first_edge + 1.1e-9, True),

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import model  # noqa: E402
-import osc  # noqa: E402
+from slotune import ring, ringfit  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
 
 VDD = 0.7
@@ -38,7 +38,7 @@ def test_step_frequencies_read_each_window():
     time = np.arange(0, 5.3e-9, STEP)
     frequency = np.where(time < 3e-9, 4.2e9, 3.9e9)
     table = {"time": time, "v(n1)": square(time, frequency), "v(vp)": np.where(time < 3e-9, 0.33, 0.37)}
-    found = model.step_frequencies(table, steps, starts, VDD)
+    found = ringfit.step_frequencies(table, steps, starts, VDD)
     assert found[0][0] == pytest.approx(4.2e9, rel=1e-4)
     assert found[1][0] == pytest.approx(3.9e9, rel=1e-4)
     assert found[0][1] == pytest.approx(0.33, abs=1e-3) and found[1][1] == pytest.approx(0.37, abs=1e-3)
@@ -48,7 +48,7 @@ def test_step_frequencies_fail_without_edges():
     time = np.arange(0, 2e-9, STEP)
     table = {"time": time, "v(n1)": np.full_like(time, VDD), "v(vp)": np.full_like(time, 0.35)}
     with pytest.raises(MeasureError):
-        model.step_frequencies(table, [(40, 0, 0.35, 0.5e-9, 1.5e-9)], np.array([0, 2e-9]), VDD)
+        ringfit.step_frequencies(table, [(40, 0, 0.35, 0.5e-9, 1.5e-9)], np.array([0, 2e-9]), VDD)
 
 
 def test_band_steps_keep_the_osc_order_and_add_vp():
@@ -56,7 +56,7 @@ def test_band_steps_keep_the_osc_order_and_add_vp():
     steps = model.band_steps([47, 48], period, 3e-9, 0.35)
     assert [(band, fine, vp) for band, fine, vp, _, _ in steps] == [(47, 0, 0.35), (47, 63, 0.35), (48, 63, 0.35),
                                                                      (48, 0, 0.35)]
-    assert [step[3:] for step in steps] == [step[2:] for step in osc.settings([47, 48], period, 3e-9)]
+    assert [step[3:] for step in steps] == [step[2:] for step in ring.settings([47, 48], period, 3e-9)]
 
 
 def test_kv_steps_go_below_then_above_vp0():
@@ -64,12 +64,12 @@ def test_kv_steps_go_below_then_above_vp0():
     assert [(band, vp) for band, _, vp, _, _ in steps] == [(49, pytest.approx(0.33)), (49, pytest.approx(0.37)),
                                                            (93, pytest.approx(0.33)), (93, pytest.approx(0.37))]
     assert all(fine == model.SEARCH_FINE for _, fine, _, _, _ in steps)
-    assert steps[0][3] == 4e-9 and steps[2][3] >= model.KV_SETTLE
+    assert steps[0][3] == 4e-9 and steps[2][3] >= ringfit.KV_SETTLE
 
 
 def test_ring_deck_fills_every_placeholder(tmp_path):
     steps = model.band_steps([40, 41], lambda band: 250e-12, 4e-9, 0.35)
-    text, starts = model.ring_deck(fake_corner(tmp_path), steps, 0.35)
+    text, starts = ringfit.ring_deck(fake_corner(tmp_path), steps, 0.35)
     assert text.startswith("* Model bench")
     assert '.include "header.spice"' in text and f'{ROOT}/spice/ring.sp' in text
     assert "{PREAMBLE}" not in text and "{LINES}" not in text
@@ -186,7 +186,7 @@ def test_cycle_means_remove_the_ripple():
     time = np.arange(0, 3e-9, STEP)
     edges = np.arange(0.1e-9, 3e-9, 0.25e-9)
     value = 0.35 + 0.04 * np.sin(2 * np.pi * 4e9 * (time - 0.1e-9))
-    middles, means = model.cycle_means(time, value, edges)
+    middles, means = ringfit.cycle_means(time, value, edges)
     assert np.allclose(means, 0.35, atol=2e-4)
     assert middles[0] == pytest.approx(0.225e-9)
 
@@ -194,7 +194,7 @@ def test_cycle_means_remove_the_ripple():
 def test_exponential_fit_finds_a_known_time_constant():
     time = np.linspace(1e-9, 6e-9, 40)
     value = 0.37 - 0.02 * np.exp(-(time - 1e-9) / 0.8e-9)
-    final, step, tau = model.exponential_fit(time, value, 1e-9)
+    final, step, tau = ringfit.exponential_fit(time, value, 1e-9)
     assert final == pytest.approx(0.37, abs=1e-6)
     assert step == pytest.approx(-0.02, rel=1e-3)
     assert tau == pytest.approx(0.8e-9, rel=1e-3)
@@ -203,9 +203,9 @@ def test_exponential_fit_finds_a_known_time_constant():
 def test_exponential_fit_fails_on_garbled_data():
     time = np.linspace(1e-9, 6e-9, 40)
     with pytest.raises(MeasureError):
-        model.exponential_fit(time, np.full_like(time, np.nan), 1e-9)
+        ringfit.exponential_fit(time, np.full_like(time, np.nan), 1e-9)
     with pytest.raises(MeasureError):
-        model.exponential_fit(time[:4], time[:4], 1e-9)
+        ringfit.exponential_fit(time[:4], time[:4], 1e-9)
 
 
 def test_filter_figures_from_a_known_step():
@@ -218,7 +218,7 @@ def test_filter_figures_from_a_known_step():
     vp = vp - np.where(time < fall, 0, shift * (1 - np.exp(-(time - fall) / tau)) * (1 - np.exp(-(fall - rise) / tau)))
     vp = vp + 0.04 * np.sin(2 * np.pi * 4e9 * time)
     table = {"time": time, "v(n1)": square(time, np.full_like(time, 4e9), -np.pi / 2), "v(vp)": vp}
-    found = model.filter_figures(table, VDD, current, rise, fall, stop)
+    found = ringfit.filter_figures(table, VDD, current, rise, fall, stop)
     assert found["tau_s"] == pytest.approx(tau, rel=0.02)
     assert found["r_step_ohm"] == pytest.approx(resistance, rel=0.03)
     assert found["cp_f"] == pytest.approx(capacitance, rel=0.04)

@@ -36,8 +36,24 @@ def test_run_at_lower_priority_gives_the_same_answer(tmp_path, monkeypatch):
     log = ngspice.run(RC.format(extra=""), tmp_path, "rc", niceness=10)
     assert ngspice.values(log)["rise63"] == pytest.approx(1e-9, rel=0.01)
     assert commands == [["nice", "-n", "10", "ngspice", "-b", "rc.sp"]]
-    ngspice.run(RC.format(extra=""), tmp_path, "rc")
+    ngspice.run(RC.format(extra=""), tmp_path, "rc", niceness=0)
     assert commands[-1] == ["ngspice", "-b", "rc.sp"]
+
+
+def test_runs_are_nice_unless_told_otherwise(tmp_path, monkeypatch):
+    commands = []
+    original = ngspice.subprocess.run
+
+    def spy(command, **options):
+        commands.append(command)
+        return original(command, **options)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", spy)
+    ngspice.run(RC.format(extra=""), tmp_path, "rc")
+    assert commands[-1] == ["nice", "-n", "10", "ngspice", "-b", "rc.sp"]
+    log = ngspice.run(RC.format(extra=""), tmp_path, "rc", niceness=0)
+    assert commands[-1] == ["ngspice", "-b", "rc.sp"]
+    assert ngspice.values(log)["rise63"] == pytest.approx(1e-9, rel=0.01)
 
 
 def test_failed_measure_fails(tmp_path):

@@ -8,10 +8,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+sys.path.insert(0, str(ROOT))
 
-import noise as bench  # noqa: E402
-from slotune import loopmodel, noise  # noqa: E402
+from slotune import jitter, loopmodel, noise  # noqa: E402
 from slotune.loopmodel import Loop  # noqa: E402
 from slotune.noise import NoiseError  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
@@ -241,26 +240,26 @@ def test_read_spectra_and_device_groups(tmp_path):
              "onoise_r.xfilter.rtop", "onoise_r.xfilter.rtop_thermal"]
     rows = [[f, 5e-12, 3e-12, 3e-12, 9.0, 4e-12, 4e-12, 1e-12, 1e-12] for f in (1e4, 1e5, 1e6)]
     write_spectra(path, names, rows)
-    frequency, spectra = bench.read_spectra(path)
+    frequency, spectra = jitter.read_spectra(path)
     assert frequency == pytest.approx([1e4, 1e5, 1e6])
     assert spectra["onoise_n.xbias.nmn_ref1_id"] == pytest.approx([3e-12] * 3)
-    totals = bench.device_totals(spectra)
+    totals = jitter.device_totals(spectra)
     assert set(totals) == {"n.xbias.nmn_ref1", "n.xpump.nmp_source1", "r.xfilter.rtop"}
-    assert bench.group_power(totals, ("n.xbias.",)) == pytest.approx([9e-24] * 3)
+    assert jitter.group_power(totals, ("n.xbias.",)) == pytest.approx([9e-24] * 3)
     with pytest.raises(MeasureError):
-        bench.group_power(totals, ("n.xring.",))
+        jitter.group_power(totals, ("n.xring.",))
 
 
 def test_read_spectra_refuses_missing_and_garbled_files(tmp_path):
     with pytest.raises(MeasureError):
-        bench.read_spectra(tmp_path / "none.txt")
+        jitter.read_spectra(tmp_path / "none.txt")
     path = tmp_path / "noise_garbled.txt"
     path.write_text("frequency onoise_spectrum\n1e4 1e-11\n1e5 x\n1e6 1e-11\n")
     with pytest.raises(MeasureError):
-        bench.read_spectra(path)
+        jitter.read_spectra(path)
     path.write_text("frequency other\n1e4 1e-11\n1e5 1e-11\n1e6 1e-11\n")
     with pytest.raises(MeasureError):
-        bench.read_spectra(path)
+        jitter.read_spectra(path)
 
 
 def pulse_record(path, up, dn):
@@ -279,15 +278,15 @@ def pulse_record(path, up, dn):
 def test_on_time_takes_the_shortest_pulse_of_each_in_either_order(tmp_path):
     path = tmp_path / "noise_pfd.txt"
     pulse_record(path, [40, 16, 60], [16, 40, 20])
-    first = bench.on_time(path, 0.7)
+    first = jitter.on_time(path, 0.7)
     pulse_record(path, [60, 16, 40], [20, 40, 16])
-    assert bench.on_time(path, 0.7) == pytest.approx(first)
+    assert jitter.on_time(path, 0.7) == pytest.approx(first)
     assert first == pytest.approx(16e-12, abs=1.5e-12)
     pulse_record(path, [20, 30, 40], [60, 50, 40])
-    assert bench.on_time(path, 0.7) == pytest.approx(30e-12, abs=1.5e-12)
+    assert jitter.on_time(path, 0.7) == pytest.approx(30e-12, abs=1.5e-12)
     pulse_record(path, [20], [20])
     with pytest.raises(MeasureError):
-        bench.on_time(path, 0.7)
+        jitter.on_time(path, 0.7)
 
 
 def test_ring_terms_sum_nodes_and_devices():
@@ -295,14 +294,14 @@ def test_ring_terms_sum_nodes_and_devices():
     coefficients[0] = 2e15
     isf = {node: {"coefficients": coefficients} for node in (1, 2, 3)}
     points = [{"nmos": (1e-22, 1e-18), "pmos": (2e-22, 0.0), "rest": (0.0, 0.0)} for _ in range(4)]
-    white, flicker = bench.ring_terms(isf, points, np.arange(4) / 4)
+    white, flicker = jitter.ring_terms(isf, points, np.arange(4) / 4)
     assert white == pytest.approx(3 * 4e30 * 3e-22)
     assert flicker == pytest.approx(3 * 4e30 * 1e-18)
 
 
 def test_kick_schedule_steps_each_node_through_its_cycle():
-    kicks = bench.kick_schedule(PERIOD, start=0.0)
-    assert len(kicks) == bench.KICKS
+    kicks = jitter.kick_schedule(PERIOD, start=0.0)
+    assert len(kicks) == jitter.KICKS
     for node in (1, 2, 3):
         times = np.array([time for owner, time in kicks if owner == node])
         phases = np.sort(np.mod(times / PERIOD, 1))
@@ -310,11 +309,11 @@ def test_kick_schedule_steps_each_node_through_its_cycle():
 
 
 def test_kick_sources_carry_the_charge():
-    line = bench.kick_sources([(1, 1e-9)]).split("\n")[0]
+    line = jitter.kick_sources([(1, 1e-9)]).split("\n")[0]
     values = [float(word.rstrip("p")) for word in line[line.index("(") + 1:-1].split()]
     times, currents = np.array(values[0::2]) * 1e-12, np.array(values[1::2])
     times[0] = 0
-    assert np.trapezoid(currents, times) == pytest.approx(bench.KICK_CHARGE, rel=1e-6)
+    assert np.trapezoid(currents, times) == pytest.approx(jitter.KICK_CHARGE, rel=1e-6)
 
 
 class FakeCorner:
@@ -326,12 +325,12 @@ class FakeCorner:
 
 def test_decks_fill_every_placeholder():
     corner = FakeCorner()
-    deck = bench.isf_deck(corner, 48, 0.35, bench.kick_schedule(PERIOD), 25e-9)
+    deck = jitter.isf_deck(corner, 48, 0.35, jitter.kick_schedule(PERIOD), 25e-9)
     assert deck.startswith("* Ring impulse sensitivity") and "ikick3 0 n3 pwl(" in deck
-    deck = bench.ring_noise_deck(corner, 48, 0.35, [[0.1, 0.2, 0.3]], 0)
+    deck = jitter.ring_noise_deck(corner, 48, 0.35, [[0.1, 0.2, 0.3]], 0)
     assert "alter vhold3 dc = 0.300000" in deck and ".options sparse" in deck
-    deck = bench.pump_deck(corner, 0.35, 6)
+    deck = jitter.pump_deck(corner, 0.35, 6)
     assert "alter vup_source dc = 0.7" in deck and ".options sparse" in deck
-    for text in (bench.isf_deck(corner, 48, 0.35, bench.kick_schedule(PERIOD), 25e-9),
-                 bench.ring_noise_deck(corner, 48, 0.35, [[0.1, 0.2, 0.3]], 0), bench.pump_deck(corner, 0.35, 6)):
+    for text in (jitter.isf_deck(corner, 48, 0.35, jitter.kick_schedule(PERIOD), 25e-9),
+                 jitter.ring_noise_deck(corner, 48, 0.35, [[0.1, 0.2, 0.3]], 0), jitter.pump_deck(corner, 0.35, 6)):
         assert "klu" not in text.lower() or "noise" not in text.lower()

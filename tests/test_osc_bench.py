@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import osc  # noqa: E402
+from slotune import ring  # noqa: E402
 from slotune.fine import lines  # noqa: E402
 from slotune.ngspice import SimulationError  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
@@ -18,32 +19,32 @@ VDD = 0.7
 
 
 def test_code_lines_hold_band_bits_and_fine_lines():
-    levels = osc.code_lines(0b10100101, 37)
+    levels = ring.code_lines(0b10100101, 37)
     assert [levels[f"band{i}"] for i in range(8)] == [1, 0, 1, 0, 0, 1, 0, 1]
     assert {name: level for name, level in levels.items() if not name.startswith("band")} == lines(37)
 
 
 def test_settling_grows_with_the_weight_turned_off():
-    assert osc.settling(48, 49) == osc.FINE_SETTLE
-    assert osc.settling(49, 50) == pytest.approx(0.5e-9)
-    assert osc.settling(47, 48) == pytest.approx(1.2e-9)
-    assert osc.settling(63, 64) == pytest.approx(1.8e-9)
-    assert osc.settling(64, 63) == pytest.approx(1.8e-9)
+    assert ring.settling(48, 49) == ring.FINE_SETTLE
+    assert ring.settling(49, 50) == pytest.approx(0.5e-9)
+    assert ring.settling(47, 48) == pytest.approx(1.2e-9)
+    assert ring.settling(63, 64) == pytest.approx(1.8e-9)
+    assert ring.settling(64, 63) == pytest.approx(1.8e-9)
 
 
 def test_settings_meet_each_band_at_the_fine_code_it_left():
-    steps = osc.settings([47, 48, 49], lambda band: 1e-10 * band, 3e-9)
+    steps = ring.settings([47, 48, 49], lambda band: 1e-10 * band, 3e-9)
     assert [(band, fine) for band, fine, _, _ in steps] == [(47, 0), (47, 63), (48, 63), (48, 0), (49, 0),
                                                            (49, 63)]
     assert [settle for _, _, settle, _ in steps] == pytest.approx(
-        [3e-9, osc.FINE_SETTLE, 1.2e-9, osc.FINE_SETTLE, osc.FINE_SETTLE, osc.FINE_SETTLE])
-    assert [hold for _, _, _, hold in steps] == pytest.approx([osc.PERIODS * 1e-10 * band
+        [3e-9, ring.FINE_SETTLE, 1.2e-9, ring.FINE_SETTLE, ring.FINE_SETTLE, ring.FINE_SETTLE])
+    assert [hold for _, _, _, hold in steps] == pytest.approx([ring.PERIODS * 1e-10 * band
                                                               for band in (47, 47, 48, 48, 49, 49)])
 
 
 def test_rough_period_runs_between_its_end_points():
-    period = osc.rough_period("tt")
-    first, last = osc.ROUGH_PERIOD_NS["tt"]
+    period = ring.rough_period("tt")
+    first, last = ring.ROUGH_PERIOD_NS["tt"]
     assert period(0) == pytest.approx(first * 1e-9)
     assert period(255) == pytest.approx(last * 1e-9)
     assert period(0) < period(100) < period(255)
@@ -51,7 +52,7 @@ def test_rough_period_runs_between_its_end_points():
 
 def test_unknown_corner_has_no_rough_period():
     with pytest.raises(SimulationError):
-        osc.rough_period("sf")
+        ring.rough_period("sf")
 
 
 def test_coarse_pass_holds_both_ends():
@@ -273,14 +274,14 @@ def test_measured_period_interpolates_fine_code_63():
 
 
 def test_pwl_holds_each_level_from_its_start():
-    points = [float(word) for word in osc.pwl([0, 1, 1, 0], [0.0, 1e-9, 2e-9, 3e-9], VDD).split()]
-    expected = [0.0, 0.0, 1e-9, 0.0, 1e-9 + osc.EDGE, VDD, 3e-9, VDD, 3e-9 + osc.EDGE, 0.0]
+    points = [float(word) for word in ring.pwl([0, 1, 1, 0], [0.0, 1e-9, 2e-9, 3e-9], VDD).split()]
+    expected = [0.0, 0.0, 1e-9, 0.0, 1e-9 + ring.EDGE, VDD, 3e-9, VDD, 3e-9 + ring.EDGE, 0.0]
     assert points == pytest.approx(expected, rel=1e-4, abs=1e-15)
 
 
 def test_held_code_sources_hold_each_line_at_its_level():
-    held = osc.held_code_sources(0.7, 3, 0)
+    held = ring.held_code_sources(0.7, 3, 0)
     assert "vband0 band0_source 0 0.7" in held and "vband1 band1_source 0 0.7" in held
     assert "vband2 band2_source 0 0" in held
     assert "rband0 band0_source band0 {300*rscale}" in held
-    assert len(held) == 2 * len(osc.code_lines(3, 0))
+    assert len(held) == 2 * len(ring.code_lines(3, 0))

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import pfd  # noqa: E402
+from slotune import pfd_charge  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
 
 STEP = 0.1e-12
@@ -32,26 +33,26 @@ def timeline(stop=400e-12):
 def test_cycle_charge_of_a_known_pulse():
     time = timeline()
     current = np.where((time >= 100e-12) & (time < 120e-12), 200e-6, 0.0)
-    assert pfd.cycle_charge(time, current, 50e-12, 300e-12) == pytest.approx(4e-15, rel=0.01)
+    assert pfd_charge.cycle_charge(time, current, 50e-12, 300e-12) == pytest.approx(4e-15, rel=0.01)
 
 
 def test_cycle_charge_keeps_sign_and_window():
     time = timeline()
     current = np.where((time >= 100e-12) & (time < 120e-12), -200e-6, 0.0)
-    assert pfd.cycle_charge(time, current, 50e-12, 300e-12) == pytest.approx(-4e-15, rel=0.01)
-    assert pfd.cycle_charge(time, current, 150e-12, 300e-12) == 0.0
+    assert pfd_charge.cycle_charge(time, current, 50e-12, 300e-12) == pytest.approx(-4e-15, rel=0.01)
+    assert pfd_charge.cycle_charge(time, current, 150e-12, 300e-12) == 0.0
 
 
 def test_cycle_charge_fails_on_empty_or_garbled_input():
     time = timeline()
     current = np.zeros_like(time)
     with pytest.raises(MeasureError):
-        pfd.cycle_charge(time, current, 500e-12, 600e-12)
+        pfd_charge.cycle_charge(time, current, 500e-12, 600e-12)
     current[10] = np.nan
     with pytest.raises(MeasureError):
-        pfd.cycle_charge(time, current, 0, 300e-12)
+        pfd_charge.cycle_charge(time, current, 0, 300e-12)
     with pytest.raises(MeasureError):
-        pfd.cycle_charge(time, current[:-5], 0, 300e-12)
+        pfd_charge.cycle_charge(time, current[:-5], 0, 300e-12)
 
 
 # Overlap

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sampler  # noqa: E402
+from slotune import sampler_deck  # noqa: E402
 
 VDD = 0.7
 PS = 1e-12
@@ -30,16 +31,16 @@ def record(offsets, early, settle=(30 * PS, 30 * PS), current=-1e-3, stuck=None)
     settle gives the times for the rising and the falling latch output to come within a tenth of
     their rails; stuck names a cycle whose latch is still moving when the flip-flop samples it.
     """
-    ramp, edges = 10 * PS, sampler.FIRST_EDGE + sampler.PERIOD * np.arange(len(offsets) + 2)
-    stop = edges[-1] + sampler.PERIOD / 2
+    ramp, edges = 10 * PS, sampler_deck.FIRST_EDGE + sampler_deck.PERIOD * np.arange(len(offsets) + 2)
+    stop = edges[-1] + sampler_deck.PERIOD / 2
     clk, d = [(0.0, 0.0)], [(0.0, 0.0)]
     for edge in edges:
-        fall = edge + sampler.PERIOD / 2
+        fall = edge + sampler_deck.PERIOD / 2
         clk += [(edge - ramp / 2, 0.0), (edge + ramp / 2, VDD), (fall - ramp / 2, VDD), (fall + ramp / 2, 0.0)]
     for edge, offset in zip(edges[1:], offsets):
         rise = edge + offset
         d += [(rise - ramp / 2, 0.0), (rise + ramp / 2, VDD),
-              (rise + sampler.HIGH_TIME - ramp / 2, VDD), (rise + sampler.HIGH_TIME + ramp / 2, 0.0)]
+              (rise + sampler_deck.HIGH_TIME - ramp / 2, VDD), (rise + sampler_deck.HIGH_TIME + ramp / 2, 0.0)]
     state = not early[0]
     high = [(0.0, VDD if state else 0.0)]
     low = [(0.0, 0.0 if state else VDD)]
@@ -51,7 +52,7 @@ def record(offsets, early, settle=(30 * PS, 30 * PS), current=-1e-3, stuck=None)
         rising, falling = (high, low) if decision else (low, high)
         rising += [(edge, 0.0), (edge + rise_time / 0.9, VDD)]
         falling += [(edge, VDD), (edge + fall_time / 0.9, 0.0)]
-        sample = edge + sampler.PERIOD / 2 + 20 * PS
+        sample = edge + sampler_deck.PERIOD / 2 + 20 * PS
         out += [(sample, VDD if state else 0.0), (sample + ramp, VDD if decision else 0.0)]
         state = decision
     for wave in (clk, d, high, low, out):
@@ -70,18 +71,18 @@ def rows_of(pairs):
 
 # Stimulus
 def test_source_falls_where_d_must_rise():
-    points = [float(word.rstrip("p")) for word in sampler.source_wave([7 * PS, -3 * PS], VDD).split()]
+    points = [float(word.rstrip("p")) for word in sampler_deck.source_wave([7 * PS, -3 * PS], VDD).split()]
     times, levels = points[0::2], points[1::2]
     falls = [(times[i - 1] + times[i]) / 2 for i in range(1, len(levels)) if levels[i - 1] == VDD and levels[i] == 0.0]
-    first = (sampler.FIRST_EDGE + sampler.PERIOD + sampler.RAMP / 2) / PS
-    assert falls == pytest.approx([first + 7, first + sampler.PERIOD / PS - 3], abs=1e-3)
+    first = (sampler_deck.FIRST_EDGE + sampler_deck.PERIOD + sampler_deck.RAMP / 2) / PS
+    assert falls == pytest.approx([first + 7, first + sampler_deck.PERIOD / PS - 3], abs=1e-3)
 
 
 # Decisions
 def test_decisions_give_offsets_and_signs():
     offsets, early = [-5 * PS, 7 * PS, -2 * PS, 0.5 * PS], [True, False, True, False]
     table, edges = record(offsets, early)
-    rows = sampler.decisions(CORNER, table, edges, "test")
+    rows = sampler_deck.decisions(CORNER, table, edges, "test")
     assert [row["offset"] for row in rows] == pytest.approx(offsets, abs=1e-15)
     assert [row["early"] for row in rows] == early
     assert all(row["clean"] for row in rows)
@@ -90,58 +91,58 @@ def test_decisions_give_offsets_and_signs():
 @pytest.mark.parametrize("settle", [(30 * PS, 50 * PS), (50 * PS, 30 * PS)])
 def test_decisions_time_the_slower_latch_output(settle):
     table, edges = record([-5 * PS, 5 * PS], [True, False], settle=settle)
-    rows = sampler.decisions(CORNER, table, edges, "test")
+    rows = sampler_deck.decisions(CORNER, table, edges, "test")
     assert [row["settled"] for row in rows] == pytest.approx([50 * PS, 50 * PS], abs=0.01 * PS)
 
 
 def test_decision_that_repeats_has_no_settling_time():
     table, edges = record([-5 * PS, -4 * PS], [True, True])
-    rows = sampler.decisions(CORNER, table, edges, "test")
+    rows = sampler_deck.decisions(CORNER, table, edges, "test")
     assert np.isfinite(rows[0]["settled"]) and np.isnan(rows[1]["settled"])
 
 
 def test_latch_still_moving_at_the_sample_is_not_clean():
     table, edges = record([-5 * PS, 5 * PS, -5 * PS], [True, False, True], stuck=2)
-    rows = sampler.decisions(CORNER, table, edges, "test")
+    rows = sampler_deck.decisions(CORNER, table, edges, "test")
     assert [row["clean"] for row in rows] == [True, False, True]
     assert np.isnan(rows[1]["settled"])
 
 
 def test_decisions_fail_without_a_d_edge():
     table, edges = record([-5 * PS, 5 * PS], [True, False])
-    table["v(d)"] = np.where(table["time"] > edges[2] - sampler.PERIOD / 2, 0.0, table["v(d)"])
-    with pytest.raises(sampler.BenchError):
-        sampler.decisions(CORNER, table, edges, "test")
+    table["v(d)"] = np.where(table["time"] > edges[2] - sampler_deck.PERIOD / 2, 0.0, table["v(d)"])
+    with pytest.raises(sampler_deck.BenchError):
+        sampler_deck.decisions(CORNER, table, edges, "test")
 
 
 def test_decisions_fail_without_a_latch_column():
     table, edges = record([-5 * PS], [True])
     del table["v(xdut.lateq)"]
     with pytest.raises(KeyError):
-        sampler.decisions(CORNER, table, edges, "test")
+        sampler_deck.decisions(CORNER, table, edges, "test")
 
 
 def test_level_at_interpolates_and_refuses_times_outside():
     table = {"time": np.array([0.0, 1e-9, 2e-9]), "v(d)": np.array([0.0, 0.7, 0.1])}
-    assert sampler.level_at(table, "v(d)", 0.5e-9) == pytest.approx(0.35)
-    assert sampler.level_at(table, "v(d)", 1.5e-9) == pytest.approx(0.4)
-    with pytest.raises(sampler.BenchError):
-        sampler.level_at(table, "v(d)", 2.5e-9)
+    assert sampler_deck.level_at(table, "v(d)", 0.5e-9) == pytest.approx(0.35)
+    assert sampler_deck.level_at(table, "v(d)", 1.5e-9) == pytest.approx(0.4)
+    with pytest.raises(sampler_deck.BenchError):
+        sampler_deck.level_at(table, "v(d)", 2.5e-9)
 
 
 # Clock edges
 def test_clock_edges_of_a_sweep():
     table, edges = record([-5 * PS, 5 * PS], [True, False])
-    assert sampler.clock_edges(table, VDD, 2, "test") == pytest.approx(edges, abs=1e-15)
-    with pytest.raises(sampler.BenchError):
-        sampler.clock_edges(table, VDD, 3, "test")
+    assert sampler_deck.clock_edges(table, VDD, 2, "test") == pytest.approx(edges, abs=1e-15)
+    with pytest.raises(sampler_deck.BenchError):
+        sampler_deck.clock_edges(table, VDD, 3, "test")
 
 
 # Flip points
 def test_flip_point_lies_between_the_last_early_and_first_late():
     pairs = [(3, False), (-3, True), (1, False), (0, True), (-1, True), (2, False), (-2, True)]
-    assert sampler.flip_point(rows_of(pairs)) == pytest.approx(0.5 * PS, abs=1e-16)
-    assert sampler.flip_point(rows_of(pairs[::-1])) == pytest.approx(0.5 * PS, abs=1e-16)
+    assert sampler_deck.flip_point(rows_of(pairs)) == pytest.approx(0.5 * PS, abs=1e-16)
+    assert sampler_deck.flip_point(rows_of(pairs[::-1])) == pytest.approx(0.5 * PS, abs=1e-16)
 
 
 @pytest.mark.parametrize("pairs", [
@@ -152,30 +153,30 @@ def test_flip_point_lies_between_the_last_early_and_first_late():
     [],
 ])
 def test_flip_point_refuses_sweeps_without_a_clear_flip(pairs):
-    with pytest.raises(sampler.BenchError):
-        sampler.flip_point(rows_of(pairs))
+    with pytest.raises(sampler_deck.BenchError):
+        sampler_deck.flip_point(rows_of(pairs))
 
 
 @pytest.mark.parametrize("early_flip, late_flip", [(4.85, 4.45), (4.45, 4.85)])
 def test_two_way_keeps_each_direction_apart(early_flip, late_flip):
     rising = [step * 0.1 + 4.0 for step in range(13)]
-    big = sampler.LARGE / PS
+    big = sampler_deck.LARGE / PS
     pairs = ([(-big, True)] + [(offset, offset < early_flip) for offset in rising]
              + [(big, False)] + [(offset, offset < late_flip) for offset in rising[::-1]])
-    after_early, after_late = sampler.two_way(rows_of(pairs), len(rising))
+    after_early, after_late = sampler_deck.two_way(rows_of(pairs), len(rising))
     assert after_early == pytest.approx(early_flip * PS, abs=1e-16)
     assert after_late == pytest.approx(late_flip * PS, abs=1e-16)
 
 
 def test_two_way_refuses_a_wrong_lead_or_length():
-    big = sampler.LARGE / PS
+    big = sampler_deck.LARGE / PS
     pairs = [(-big, False), (0, True), (1, False), (big, False), (1, False), (0, True)]
-    with pytest.raises(sampler.BenchError):
-        sampler.two_way(rows_of(pairs), 2)
+    with pytest.raises(sampler_deck.BenchError):
+        sampler_deck.two_way(rows_of(pairs), 2)
     pairs[0] = (-big, True)
-    assert sampler.two_way(rows_of(pairs), 2) == pytest.approx((0.5 * PS, 0.5 * PS), abs=1e-16)
-    with pytest.raises(sampler.BenchError):
-        sampler.two_way(rows_of(pairs), 3)
+    assert sampler_deck.two_way(rows_of(pairs), 2) == pytest.approx((0.5 * PS, 0.5 * PS), abs=1e-16)
+    with pytest.raises(sampler_deck.BenchError):
+        sampler_deck.two_way(rows_of(pairs), 3)
 
 
 def test_wrong_counts_far_errors_and_unclean_decisions():
@@ -188,21 +189,21 @@ def test_wrong_counts_far_errors_and_unclean_decisions():
 
 # Offsets at the pins
 def test_place_and_pin_skew():
-    big = sampler.LARGE
+    big = sampler_deck.LARGE
     rows = rows_of([(-1001, True), (4.3, True), (999, False), (6.0, False)])
     planned = [-big, 5 * PS, big, 5 * PS]
-    assert sampler.pin_skew(rows, planned) == pytest.approx(-1 * PS, abs=1e-16)
-    placed = sampler.place(rows, planned, -1 * PS)
+    assert sampler_deck.pin_skew(rows, planned) == pytest.approx(-1 * PS, abs=1e-16)
+    placed = sampler_deck.place(rows, planned, -1 * PS)
     assert [row["offset"] for row in placed] == pytest.approx([-big - PS, 4 * PS, big - PS, 4 * PS], abs=1e-16)
     assert [row["pin"] for row in placed] == pytest.approx([-1001 * PS, 4.3 * PS, 999 * PS, 6 * PS], abs=1e-16)
 
 
 def test_place_and_pin_skew_refuse_garbled_input():
     rows = rows_of([(1, True), (2, False)])
-    with pytest.raises(sampler.BenchError):
-        sampler.place(rows, [1 * PS], 0.0)
-    with pytest.raises(sampler.BenchError):
-        sampler.pin_skew(rows, [1 * PS, 2 * PS])
+    with pytest.raises(sampler_deck.BenchError):
+        sampler_deck.place(rows, [1 * PS], 0.0)
+    with pytest.raises(sampler_deck.BenchError):
+        sampler_deck.pin_skew(rows, [1 * PS, 2 * PS])
 
 
 # Settling
@@ -219,9 +220,9 @@ def test_settling_of_a_wrong_or_unsettled_pair():
     assert sampler.settling(pair, 0.0) is None
     pair = rows_of([(-1, True), (1, False)])
     pair[1]["settled"] = np.nan
-    with pytest.raises(sampler.BenchError):
+    with pytest.raises(sampler_deck.BenchError):
         sampler.settling(pair, 0.0)
-    with pytest.raises(sampler.BenchError):
+    with pytest.raises(sampler_deck.BenchError):
         sampler.settling(pair[:1], 0.0)
 
 
@@ -238,10 +239,10 @@ def test_power_from_the_cell_supply():
 
 def test_power_refuses_a_reversed_current_or_missing_edges():
     table, edges = record([-5 * PS, 5 * PS], [True, False], current=2e-3)
-    with pytest.raises(sampler.BenchError):
+    with pytest.raises(sampler_deck.BenchError):
         sampler.power(CORNER, table, edges)
     table["i(vcell)"] = -table["i(vcell)"]
-    with pytest.raises(sampler.BenchError):
+    with pytest.raises(sampler_deck.BenchError):
         sampler.power(CORNER, table, edges[:2])
 
 
@@ -250,7 +251,7 @@ def test_check_cells_names_the_missing_inverter(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sampler clk d early vdd vss\n.ends\n.SUBCKT INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n")
     corner = SimpleNamespace(netlist=str(netlist))
-    with pytest.raises(sampler.BenchError, match="INVx2"):
-        sampler.check_cells(corner)
+    with pytest.raises(sampler_deck.BenchError, match="INVx2"):
+        sampler_deck.check_cells(corner)
     netlist.write_text(netlist.read_text() + ".subckt INVx2_ASAP7_75t_R VSS VDD A Y\n.ends\n")
-    sampler.check_cells(corner)
+    sampler_deck.check_cells(corner)

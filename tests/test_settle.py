@@ -9,12 +9,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-import loop  # noqa: E402
-import model  # noqa: E402
-import settle  # noqa: E402
+from slotune import loop_start, ring, ringfit, settling  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
 
-PERIOD = loop.REFERENCE_PERIOD
+PERIOD = loop_start.REFERENCE_PERIOD
 VDD = 0.7
 TARGET = 4.0e9
 
@@ -34,65 +32,63 @@ def band_frequencies(bands, boundary):
 # Band search
 
 def test_search_ends_on_the_last_fast_band():
-    assert settle.search_end(band_frequencies(range(45, 52), 48), TARGET) == 48
+    assert ringfit.search_end(band_frequencies(range(45, 52), 48), TARGET) == 48
 
 
 def test_search_does_not_depend_on_the_probe_order():
     found = band_frequencies(range(45, 52), 46)
-    assert settle.search_end(dict(reversed(list(found.items()))), TARGET) == 46
+    assert ringfit.search_end(dict(reversed(list(found.items()))), TARGET) == 46
 
 
 @pytest.mark.parametrize("boundary", [44, 51, 60])
 def test_search_beyond_the_probed_bands_gives_none(boundary):
-    assert settle.search_end(band_frequencies(range(45, 52), boundary), TARGET) is None
+    assert ringfit.search_end(band_frequencies(range(45, 52), boundary), TARGET) is None
 
 
 def test_search_refuses_gaps_and_reversals():
     with pytest.raises(MeasureError):
-        settle.search_end(band_frequencies([45, 46, 48, 49], 46), TARGET)
+        ringfit.search_end(band_frequencies([45, 46, 48, 49], 46), TARGET)
     found = band_frequencies(range(45, 52), 48)
     found[47], found[48] = found[48], found[47]
     with pytest.raises(MeasureError):
-        settle.search_end(found, TARGET)
+        ringfit.search_end(found, TARGET)
 
 
 def test_search_refuses_an_end_band():
     with pytest.raises(MeasureError):
-        settle.search_end(band_frequencies(range(0, 5), 0), TARGET)
+        ringfit.search_end(band_frequencies(range(0, 5), 0), TARGET)
 
 
 def test_next_guess_on_a_straight_period():
     # Period 200 ps + 1 ps a band reaches 250.4 ps at band 50.4
     found = {band: 1 / (200e-12 + 1e-12 * band) for band in (10, 13, 16)}
-    assert settle.next_guess(found, 1 / 250.4e-12) == 50
-    assert settle.next_guess(found, 1 / 229.6e-12) == 30
+    assert ringfit.next_guess(found, 1 / 250.4e-12) == 50
+    assert ringfit.next_guess(found, 1 / 229.6e-12) == 30
 
 
 def test_rough_band_at_each_corner():
-    import osc
 
     # Band 0 and 255 periods of the rough table, less their quarter of margin
-    first, last = (value / 1.25 for value in osc.ROUGH_PERIOD_NS["tt"])
+    first, last = (value / 1.25 for value in ring.ROUGH_PERIOD_NS["tt"])
     expected = round((0.25 - first) / (last - first) * 255)
-    assert settle.rough_band("tt", TARGET) == expected
-    assert settle.rough_band("ss", TARGET) < settle.rough_band("tt", TARGET) < settle.rough_band("ff", TARGET)
+    assert ringfit.rough_band("tt", TARGET) == expected
+    assert ringfit.rough_band("ss", TARGET) < ringfit.rough_band("tt", TARGET) < ringfit.rough_band("ff", TARGET)
 
 
 def test_probe_steps_wait_for_start_up_then_for_each_band():
-    import osc
-    steps = settle.probe_steps([47, 48], 48, FakeCorner(), 0.35)
+    steps = ringfit.probe_steps([47, 48], 48, FakeCorner(), 0.35)
     assert [(band, fine) for band, fine, *_ in steps] == [(47, 32), (48, 32), (48, 0), (48, 63)]
     settles = [step[3] for step in steps]
-    assert settles[0] == pytest.approx(1e-9 * osc.START_NS["tt"])
-    assert settles[1] == pytest.approx(osc.settling(47, 48))
-    assert settles[2] == settles[3] == pytest.approx(osc.FINE_SETTLE)
+    assert settles[0] == pytest.approx(1e-9 * ring.START_NS["tt"])
+    assert settles[1] == pytest.approx(ring.settling(47, 48))
+    assert settles[2] == settles[3] == pytest.approx(ring.FINE_SETTLE)
 
 
 def test_fit_deck_steps_codes_and_vp_at_the_loop_step():
     steps = [(48, 32, 0.35, 4e-9, 1e-9), (48, 33, 0.35, 0.3e-9, 1e-9), (48, 33, 0.37, 0.6e-9, 1e-9)]
-    text, starts = model.ring_deck(FakeCorner(), steps, 0.35, loop.ps(loop.MAX_STEP))
+    text, starts = ringfit.ring_deck(FakeCorner(), steps, 0.35, loop_start.ps(loop_start.MAX_STEP))
     assert list(np.round(np.asarray(starts) * 1e12)) == [0, 5000, 6300, 7900]
-    assert f".tran 1p {{stop}} 0 {loop.ps(loop.MAX_STEP)} uic" in text
+    assert f".tran 1p {{stop}} 0 {loop_start.ps(loop_start.MAX_STEP)} uic" in text
     assert ".param stop=7900p" in text
     # Code 32 to 33 turns on the first single cell, and vp steps 20 mV at 6.3 ns
     line = next(line for line in text.split("\n") if line.startswith("vs0 "))
@@ -106,8 +102,8 @@ def test_fit_deck_steps_codes_and_vp_at_the_loop_step():
 def test_lock_code_between_measured_codes():
     codes = list(range(36, 44))
     hz = [4.004e9 - 1.0e6 * k for k in range(8)]
-    assert settle.lock_code(codes, hz, TARGET) == pytest.approx(40.0)
-    assert settle.lock_code(codes, hz, 4.0015e9) == pytest.approx(38.5)
+    assert ringfit.lock_code(codes, hz, TARGET) == pytest.approx(40.0)
+    assert ringfit.lock_code(codes, hz, 4.0015e9) == pytest.approx(38.5)
 
 
 @pytest.mark.parametrize("hz", [
@@ -118,25 +114,25 @@ def test_lock_code_between_measured_codes():
 ])
 def test_lock_code_refuses_a_missing_reversed_or_repeated_crossing(hz):
     with pytest.raises(MeasureError):
-        settle.lock_code(list(range(36, 44)), hz, TARGET)
+        ringfit.lock_code(list(range(36, 44)), hz, TARGET)
 
 
 def test_lock_code_refuses_codes_that_skip():
     with pytest.raises(MeasureError):
-        settle.lock_code([36, 37, 39], [4.002e9, 4.001e9, 3.999e9], TARGET)
+        ringfit.lock_code([36, 37, 39], [4.002e9, 4.001e9, 3.999e9], TARGET)
 
 
 def test_varactor_gain_share_per_volt():
-    gain = settle.varactor_gain((3.992e9, 0.33), (4.008e9, 0.37))
+    gain = ringfit.varactor_gain((3.992e9, 0.33), (4.008e9, 0.37))
     assert gain == pytest.approx(0.1, rel=1e-9)
-    assert settle.varactor_gain((4.008e9, 0.33), (3.992e9, 0.37)) == pytest.approx(-0.1, rel=1e-9)
+    assert ringfit.varactor_gain((4.008e9, 0.33), (3.992e9, 0.37)) == pytest.approx(-0.1, rel=1e-9)
 
 
 def test_varactor_gain_needs_vp_to_rise():
     with pytest.raises(MeasureError):
-        settle.varactor_gain((4.008e9, 0.37), (3.992e9, 0.33))
+        ringfit.varactor_gain((4.008e9, 0.37), (3.992e9, 0.33))
     with pytest.raises(MeasureError):
-        settle.varactor_gain((4.0e9, 0.35), (4.001e9, 0.35))
+        ringfit.varactor_gain((4.0e9, 0.35), (4.001e9, 0.35))
 
 
 # Tables of the model ring
@@ -152,7 +148,7 @@ def table_rows(text):
 def test_period_table_holds_the_measured_codes_in_every_band():
     codes = [30, 31, 32, 33]
     hz = [1e9 / 0.2490, 1e9 / 0.2492, 1e9 / 0.2495, 1e9 / 0.2496]
-    files = settle.table_files({"band": 48, "codes": codes, "hz": hz, "gain": 0.2}, "tt")
+    files = settling.table_files({"band": 48, "codes": codes, "hz": hz, "gain": 0.2}, "tt")
     rows = table_rows(files["ring_period.tbl"])
     assert rows.shape == (256, 64)
     assert np.allclose(rows[:, 30:34], [0.2490, 0.2492, 0.2495, 0.2496])
@@ -162,14 +158,14 @@ def test_period_table_holds_the_measured_codes_in_every_band():
 def test_period_table_continues_at_the_mean_step():
     codes = [30, 31, 32, 33]
     hz = [1e9 / 0.2490, 1e9 / 0.2492, 1e9 / 0.2495, 1e9 / 0.2496]
-    row = table_rows(settle.table_files({"band": 48, "codes": codes, "hz": hz, "gain": 0.2}, "tt")["ring_period.tbl"])[7]
+    row = table_rows(settling.table_files({"band": 48, "codes": codes, "hz": hz, "gain": 0.2}, "tt")["ring_period.tbl"])[7]
     assert row[29] == pytest.approx(0.2488)
     assert row[0] == pytest.approx(0.2490 - 30 * 0.0002)
     assert row[63] == pytest.approx(0.2496 + 30 * 0.0002)
 
 
 def test_gain_table_is_the_fitted_share():
-    files = settle.table_files({"band": 48, "codes": [1, 2], "hz": [4.01e9, 4.0e9], "gain": 0.2186}, "tt")
+    files = settling.table_files({"band": 48, "codes": [1, 2], "hz": [4.01e9, 4.0e9], "gain": 0.2186}, "tt")
     assert np.allclose(table_rows(files["ring_gain.tbl"]), 0.2186)
 
 
@@ -177,8 +173,8 @@ def test_gain_table_is_the_fitted_share():
 
 def test_deck_fills_every_placeholder(tmp_path):
     fitted = {"band": 48, "vp0": 0.3485, "c_varactor": 125.9e-15}
-    stop = loop.FIRST_EDGE + 20 * PERIOD
-    text = settle.deck(FakeCorner(), tmp_path, fitted, 36, 9, -119e-12, stop, "settle.txt")
+    stop = loop_start.FIRST_EDGE + 20 * PERIOD
+    text = settling.deck(FakeCorner(), tmp_path, fitted, 36, 9, -119e-12, stop, "settle.txt")
     assert "{" not in "".join(line for line in text.split("\n") if "{" in line and "}" not in line)
     assert ".param band=48 fine=36 pump_code=6 ratio_code=2" in text
     assert "vp0=0.3485" in text
@@ -189,14 +185,14 @@ def test_deck_fills_every_placeholder(tmp_path):
 
 
 def test_windows_follow_the_reference_step():
-    found, repeat = settle.windows(1, -100e-12)
+    found, repeat = settling.windows(1, -100e-12)
     ps = [(round(start * 1e12, 3), round(end * 1e12, 3)) for start, end in found]
     assert ps == [(0, 850), (850, 1450), (2850, 3300), (4850, 5450), (6750, 7200), (8750, 9350), (10750, 11200)]
     assert repeat == pytest.approx(8.75e-9)
 
 
 def test_window_source_is_high_inside_the_windows_and_repeats_the_last_period():
-    lines = settle.window_source(1, -100e-12).split("\n")
+    lines = settling.window_source(1, -100e-12).split("\n")
     pairs = " ".join(line.removeprefix("vwindow window 0 pwl(").removeprefix("+ ") for line in lines[:-2])
     body, repeat = pairs.split(") r=")
     points = [(float(time[:-1]), float(level)) for time, level in zip(body.split()[0::2], body.split()[1::2])]
@@ -212,9 +208,9 @@ def test_window_source_is_high_inside_the_windows_and_repeats_the_last_period():
 
 
 def test_window_source_refuses_overlapping_windows(monkeypatch):
-    monkeypatch.setattr(settle, "FALL_WINDOW", (2.5e-9, 300e-12))
+    monkeypatch.setattr(settling, "FALL_WINDOW", (2.5e-9, 300e-12))
     with pytest.raises(ValueError, match="overlap"):
-        settle.window_source(1, -100e-12)
+        settling.window_source(1, -100e-12)
 
 
 # Records of a run
@@ -255,7 +251,7 @@ def run_record(errors, closing=9, fine=None, band=48, glitch=False):
 def test_measure_known_errors_and_codes():
     errors = [70e-12] + [5e-12] * 24 + [-2e-12] * 20
     table, stop = run_record(errors)
-    result = settle.measure(table, VDD, stop)
+    result = settling.measure(table, VDD, stop)
     assert result["start"] == pytest.approx(70e-12, abs=0.1e-12)
     assert result["settled"] == pytest.approx(-2e-12, abs=0.1e-12)
     assert len(result["errors"]) == len(errors)
@@ -264,7 +260,7 @@ def test_measure_known_errors_and_codes():
 
 def test_measure_keeps_the_sign_of_an_early_feedback_edge():
     table, stop = run_record([-70e-12] + [-8e-12] * 44)
-    result = settle.measure(table, VDD, stop)
+    result = settling.measure(table, VDD, stop)
     assert result["start"] == pytest.approx(-70e-12, abs=0.1e-12)
     assert result["settled"] == pytest.approx(-8e-12, abs=0.1e-12)
 
@@ -273,36 +269,36 @@ def test_measure_reads_the_fine_code_a_quarter_period_after_each_edge():
     table, stop = run_record([60e-12] * 30)
     codes = np.where(table["time"] < 1e-9 + 20 * PERIOD, 33, 37)
     table, stop = run_record([60e-12] * 30, fine=codes)
-    fine = settle.measure(table, VDD, stop)["fine"]
+    fine = settling.measure(table, VDD, stop)["fine"]
     assert list(fine[:10]) == [33] * 10 and list(fine[-5:]) == [37] * 5
 
 
 def test_measure_fails_without_a_feedback_edge_at_the_start_or_in_the_window():
     with pytest.raises(MeasureError):
-        settle.measure(*run_record([3e-9] + [0.0] * 30), VDD)
+        settling.measure(*run_record([3e-9] + [0.0] * 30), VDD)
     table, stop = run_record([60e-12] + [0.0] * 30)
     table["fb"] = np.where(table["time"] > stop - 5 * PERIOD, 0.0, table["fb"])
     with pytest.raises(MeasureError):
-        settle.measure(table, VDD, stop)
+        settling.measure(table, VDD, stop)
 
 
 def test_start_up_glitches_are_skipped():
     table, stop = run_record([70e-12] * 30, glitch=True)
     with pytest.raises(MeasureError):
-        settle.measure(table, VDD, stop)
-    assert settle.measure(settle.after_start(table), VDD, stop)["start"] == pytest.approx(70e-12, abs=0.1e-12)
+        settling.measure(table, VDD, stop)
+    assert settling.measure(settling.after_start(table), VDD, stop)["start"] == pytest.approx(70e-12, abs=0.1e-12)
 
 
 def test_after_start_refuses_a_record_that_ends_first():
     with pytest.raises(MeasureError):
-        settle.after_start({"time": np.array([0.0, 0.1e-9]), "fb": np.array([0.0, 0.0])})
+        settling.after_start({"time": np.array([0.0, 0.1e-9]), "fb": np.array([0.0, 0.0])})
 
 
 def test_code_at_reads_lsb_first():
     time = np.array([0.0, 1e-9])
     table = {"time": time, "fine0": np.full(2, VDD), "fine1": np.zeros(2), "fine2": np.full(2, VDD),
              "fine3": np.zeros(2), "fine4": np.zeros(2), "fine5": np.full(2, VDD)}
-    assert list(settle.code_at(table, "fine", 6, np.array([0.5e-9]), VDD)) == [37]
+    assert list(settling.code_at(table, "fine", 6, np.array([0.5e-9]), VDD)) == [37]
 
 
 # Checks of a run
@@ -312,7 +308,7 @@ def fitted_codes():
 
 
 def test_check_passes_a_run_on_the_fitted_codes():
-    settle.check_codes({"band": np.array([48] * 5), "fine": np.array([36, 38, 41, 40, 40]), "start": 70e-12},
+    settling.check_codes({"band": np.array([48] * 5), "fine": np.array([36, 38, 41, 40, 40]), "start": 70e-12},
                        fitted_codes())
 
 
@@ -325,4 +321,4 @@ def test_check_passes_a_run_on_the_fitted_codes():
 ])
 def test_check_fails_off_band_off_table_or_a_small_start(result):
     with pytest.raises(MeasureError):
-        settle.check_codes(result, fitted_codes())
+        settling.check_codes(result, fitted_codes())

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import loop  # noqa: E402
-import settle  # noqa: E402
+import slotune.settling  # noqa: E402
 from slotune import waves  # noqa: E402
 
 
@@ -27,6 +27,6 @@ def whole_loop(corner):
     return {"lock_error_ps": "6.000", "power_mw": "3.5000"}
 
 
-settle.run = settling_run
+slotune.settling.run = settling_run
 loop.whole_loop = whole_loop
 loop.main()

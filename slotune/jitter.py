@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Jitter estimate"""
 
 import json
@@ -10,15 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+from slotune import loopmodel, noise
+from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, wire_load
+from slotune.pfd_charge import code_lines, stage
+from slotune.ring import held_code_sources, start_file
+from slotune.waves import MeasureError, crossings, pulse_widths, read_table
 
-import osc  # noqa: E402
-import pfd  # noqa: E402
-from slotune import loopmodel  # noqa: E402
-from slotune import noise  # noqa: E402
-from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, wire_load  # noqa: E402
-from slotune.waves import MeasureError, crossings, pulse_widths, read_table  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 RATIO = 16
 FINE = 32
@@ -72,7 +69,7 @@ def kick_sources(kicks, charge=KICK_CHARGE, edge=KICK_EDGE):
 def isf_deck(corner, band, vp, kicks, stop):
     return fill((ROOT / "benches" / "ring_isf.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "VP": f"{vp:.5g}",
-        "LINES": "\n".join(osc.held_code_sources(corner.vdd, band, FINE)),
+        "LINES": "\n".join(held_code_sources(corner.vdd, band, FINE)),
         "KICKS": kick_sources(kicks), "STOP": f"{stop * 1e12:.0f}p", "MAXSTEP": MAX_STEP})
 
 
@@ -120,7 +117,7 @@ def ring_noise_deck(corner, band, vp, voltages, first):
                   "destroy all"]
     return fill((ROOT / "benches" / "ring_noise.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "VP": f"{vp:.5g}",
-        "LINES": "\n".join(osc.held_code_sources(corner.vdd, band, FINE)),
+        "LINES": "\n".join(held_code_sources(corner.vdd, band, FINE)),
         "POINTS": "\n".join(steps)})
 
 
@@ -180,8 +177,8 @@ def ring_point(path):
 def pump_deck(corner, vp, code):
     return fill((ROOT / "benches" / "pump_noise.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "VP": f"{vp:.5g}", "VDD": f"{corner.vdd:g}",
-        "STAGES": "\n".join(pfd.stage("up", "up_drive", "up") + pfd.stage("dn", "dn_drive", "dn")),
-        "CODE_SOURCES": "\n".join(pfd.code_lines(code)),
+        "STAGES": "\n".join(stage("up", "up_drive", "up") + stage("dn", "dn_drive", "dn")),
+        "CODE_SOURCES": "\n".join(code_lines(code)),
         "LOWEST": f"{NOISE_LOWEST:g}", "HIGHEST": f"{NOISE_HIGHEST:g}"})
 
 
@@ -299,7 +296,7 @@ def estimate(corner, tables, folder, pfd_record=None, plot_path=None):
     kicks = kick_schedule(period)
     stop = round((kicks[-1][1] + (1 + SETTLE) * KICK_SPACING * period) * 1e12) * 1e-12
     for name in ("isf", "pump_noise", "ring_noise_1", "ring_noise_2"):
-        osc.start_file(folder / name)
+        start_file(folder / name)
     with ThreadPoolExecutor(WORKERS) as pool:
         report(f"isf: {len(kicks)} kicks of {KICK_CHARGE * 1e15:g} fC, {stop * 1e9:.1f} ns")
         isf_run = pool.submit(run, isf_deck(corner, band, vp, kicks, stop), folder / "isf", "isf")
@@ -361,7 +358,7 @@ def main(arguments):
     if tables.get("corner") != corner.name:
         raise MeasureError(f"{path} holds corner {tables.get('corner')}, not {corner.name}")
     corner.folder.mkdir(parents=True, exist_ok=True)
-    osc.start_file(corner.folder)
+    start_file(corner.folder)
     figures = estimate(corner, tables, corner.folder, path.parent / "pfd" / "pfd_charge.txt",
                        corner.folder / "phase_noise.png")
     print(f"note: {NOTE}")

@@ -1,0 +1,324 @@
+"""Ring and filter fits on transistors"""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from slotune import loop_start, ngspice, pfd_charge, ring, waves
+from slotune.ngspice import fill, run
+from slotune.waves import MeasureError, crossings, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+SEARCH_FINE = 32
+FINE_TOP = 63
+BAND_TOP = 255
+WORKERS = 2
+TARGET_HZ = loop_start.RATIO / loop_start.REFERENCE_PERIOD
+KV_STEP = 0.02
+KV_SETTLE = 0.6e-9
+KV_HOLD = 0.8e-9
+FILTER_SETTLE = 2e-9
+FILTER_HOLD = 4e-9
+FIT_SKIP = 0.1e-9
+
+# Measure the ring's band, gain and filter tables and the nominal fine table at the whole loop's own 4 ps step.
+# It scatters each fine step by about 0.1 LSB rms, far below what the loop resolves, in half the time of the
+# fine bench's 2 ps.
+MAX_STEP = "4p"
+
+# Band probe: consecutive bands at fine 32 around a guess, with the fine span at the guess
+PROBE_SIDE = 3
+PROBE_PASSES = 3
+ROUGH_MARGIN = 1.25
+
+# Fine table around the lock code, and the varactor gain at the lock code
+CODES_BELOW = 10
+CODES_ABOVE = 8
+CODE_PERIODS = 4
+
+# Proportional filter's divider and its own capacitor, as in its netlist
+FILTER_OHM = 6e3
+FILTER_CAPACITANCE = 5e-15
+
+
+def report(text):
+    """Print a line of progress in one write, since runs report from several threads."""
+    sys.stderr.write(f"fit: {text}\n")
+    sys.stderr.flush()
+
+
+# Ring runs
+
+def ring_deck(corner, steps, vp_start, max_step=MAX_STEP):
+    """The ring deck with one source for each band and fine line and one for vp, stepped through the
+    settings (band, fine, vp, settle, hold) in order."""
+    starts = np.round(np.cumsum([0.0] + [settle + hold for *_, settle, hold in steps]) * 1e12) / 1e12
+    levels = [ring.code_lines(band, fine) for band, fine, *_ in steps]
+    lines = []
+    for name in levels[0]:
+        wave = ring.pwl([level[name] for level in levels], starts, corner.vdd)
+        lines += [f"v{name} {name}_source 0 pwl({wave})", f"r{name} {name}_source {name} {{300*rscale}}"]
+    vp_wave = ring.pwl([vp / corner.vdd for _, _, vp, _, _ in steps], starts, corner.vdd)
+    text = fill((ROOT / "benches" / "model_ring.sp").read_text(), {
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "STOP": f"{starts[-1] * 1e12:.0f}p",
+        "VP_START": f"{vp_start:.5g}", "MAXSTEP": max_step, "VP_SOURCE": f"vvp vp_source 0 pwl({vp_wave})",
+        "LINES": "\n".join(lines)})
+    return text, starts
+
+
+def ring_run(corner, name, steps, vp_start, folder=None, max_step=MAX_STEP):
+    """Run the ring through the settings and return the mean frequency and vp of each, in order."""
+    folder = (folder or corner.folder) / name
+    ring.start_file(folder)
+    text, starts = ring_deck(corner, steps, vp_start, max_step)
+    report(f"{name}: {len(steps)} settings, {starts[-1] * 1e9:.1f} ns")
+    run(text, folder, name)
+    table = read_table(folder / "ring.txt", ["v(n1)", "v(vp)"], stop=starts[-1])
+    return step_frequencies(table, steps, starts, corner.vdd)
+
+
+def step_frequencies(table, steps, starts, vdd):
+    """Mean frequency over the whole periods after each setting's wait, and the mean vp over them."""
+    edges = crossings(table["time"], table["v(n1)"], vdd / 2, "rise")
+    found = []
+    for (band, fine, _, settle, _), start, stop in zip(steps, starts[:-1], starts[1:]):
+        inside = edges[(edges >= start + settle) & (edges <= stop)]
+        if len(inside) < 2:
+            raise MeasureError(f"band {band} fine {fine}: {len(inside)} ring edges in its window")
+        hz = (len(inside) - 1) / (inside[-1] - inside[0])
+        window = (table["time"] >= inside[0]) & (table["time"] <= inside[-1])
+        vp = np.trapezoid(table["v(vp)"][window], table["time"][window]) / (inside[-1] - inside[0])
+        found.append((hz, float(vp)))
+    return found
+
+
+# Filter
+
+def cycle_means(time, value, edges):
+    """Mean of a wave over each whole period between successive edges, at the period's middle."""
+    middles, means = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        window = (time >= start) & (time <= stop)
+        if np.count_nonzero(window) < 3:
+            raise MeasureError(f"too few points between {start:.4g} s and {stop:.4g} s")
+        middles.append((start + stop) / 2)
+        means.append(np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
+    return np.array(middles), np.array(means)
+
+
+def exponential_fit(time, value, start):
+    """Final value, step and time constant of value = final + step * exp(-(time - start) / tau), least squares."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) < 6 or len(time) != len(value) or not np.all(np.isfinite(value)):
+        raise MeasureError("an exponential fit needs six or more finite points")
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(time), np.exp(-(time - start) / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
+        return float(np.sum((basis @ coefficients - value) ** 2)), coefficients
+
+    # Scan the time constant, then narrow it by golden sections
+    span = time[-1] - start
+    taus = np.geomspace(span / 300, span * 3, 240)
+    errors = [solve(tau)[0] for tau in taus]
+    k = int(np.argmin(errors))
+    if k in (0, len(taus) - 1):
+        raise MeasureError("the time constant lies outside the record's reach")
+    low, high = np.log(taus[k - 1]), np.log(taus[k + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(math.exp(left))[0] < solve(math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    (final, step) = solve(tau)[1]
+    return float(final), float(step), tau
+
+
+def step_wave(current, rise, fall):
+    return f"0 0 {rise * 1e12:.1f}p 0 {(rise + 20e-12) * 1e12:.1f}p {current:.4g} " \
+           f"{fall * 1e12:.1f}p {current:.4g} {(fall + 20e-12) * 1e12:.1f}p 0"
+
+
+def filter_run(corner, band, vp0, resistance, folder=None):
+    """Time constant of vp with the ring running, from a current step into vp and back."""
+    folder = Path(folder or corner.folder / "filter")
+    ring.start_file(folder)
+    current = KV_STEP / resistance
+    rise = 1e-9 * ring.START_NS[corner.name] + FILTER_SETTLE
+    fall = rise + FILTER_HOLD
+    stop = fall + FILTER_HOLD
+    lines = ring.held_code_sources(corner.vdd, band, SEARCH_FINE)
+    idle = [line.replace("idle_drive", "0") for line in pfd_charge.stage("idle_up", "idle_drive", "idle_up")
+            + pfd_charge.stage("idle_dn", "idle_drive", "idle_dn")]
+    text = fill((ROOT / "benches" / "model_filter.sp").read_text(), {
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "STOP": f"{stop * 1e12:.0f}p", "VP_START": f"{vp0:.5g}",
+        "LINES": "\n".join(lines), "IDLE_STAGES": "\n".join(idle), "STEP_WAVE": step_wave(current, rise, fall),
+        "MAXSTEP": MAX_STEP})
+    report(f"filter: band {band}, {current * 1e6:.2f} uA step, {stop * 1e9:.1f} ns")
+    run(text, folder, "filter")
+    table = read_table(folder / "filter.txt", ["v(n1)", "v(vp)"], stop=stop)
+    return filter_figures(table, corner.vdd, current, rise, fall, stop)
+
+
+def filter_figures(table, vdd, current, rise, fall, stop):
+    """Resistance and capacitance on vp from the period means of vp after the step's two edges."""
+    edges = crossings(table["time"], table["v(n1)"], vdd / 2, "rise")
+    middles, means = cycle_means(table["time"], table["v(vp)"], edges)
+    fits = []
+    for start, end in ((rise, fall), (fall, stop)):
+        inside = (middles > start + FIT_SKIP) & (middles < end)
+        fits.append(exponential_fit(middles[inside], means[inside], start))
+    (high, _, tau_up), (low, _, tau_down) = fits
+    resistance = (high - low) / current
+    if not resistance > 0:
+        raise MeasureError(f"the current step moved vp by {high - low:.4g} V")
+    tau = (tau_up + tau_down) / 2
+    return {"r_step_ohm": resistance, "tau_s": tau, "tau_rise_s": tau_up, "tau_fall_s": tau_down,
+            "cp_f": tau / resistance}
+
+
+# Fits at the whole loop's step
+
+def fit_run(corner, folder, name, steps, vp):
+    """Run the model bench's ring deck at the whole loop's time step through the settings (band, fine, vp,
+    settle, hold), and return the mean frequency and vp of each, in order."""
+    return ring_run(corner, name, steps, vp, folder, loop_start.ps(loop_start.MAX_STEP))
+
+
+def rough_band(corner_name, target):
+    """Band whose rough period at fine 32 meets the target."""
+    first, last = (period / ROUGH_MARGIN for period in ring.ROUGH_PERIOD_NS[corner_name])
+    share = (1e9 / target - first) / (last - first)
+    return int(min(BAND_TOP, max(0, round(share * BAND_TOP))))
+
+
+def probe_steps(bands, guess, corner, vp):
+    """Each band at fine 32 in order, then the guessed band at fine 0 and 63 for the fine span."""
+    settings = [(band, SEARCH_FINE) for band in bands] + [(guess, 0), (guess, FINE_TOP)]
+    steps, previous = [], None
+    for band, fine in settings:
+        if previous is None:
+            settle = 1e-9 * ring.START_NS[corner.name]
+        elif previous == band:
+            settle = ring.FINE_SETTLE
+        else:
+            settle = ring.settling(previous, band)
+        steps.append((band, fine, vp, settle, CODE_PERIODS / TARGET_HZ))
+        previous = band
+    return steps
+
+
+def search_end(found, target):
+    """Band on which the binary search at fine 32 ends, the highest band that runs faster than the target,
+    from the frequencies of consecutive bands. Returns None when the target lies beyond them."""
+    bands = sorted(found)
+    if bands != list(range(bands[0], bands[-1] + 1)):
+        raise waves.MeasureError(f"the probed bands {bands} are not consecutive")
+    frequencies = np.array([found[band] for band in bands])
+    if np.any(np.diff(frequencies) >= 0):
+        raise waves.MeasureError("the probed bands do not slow down with the band code: " +
+                                 ", ".join(f"{band} {found[band] / 1e9:.4f} GHz" for band in bands))
+    fast = [band for band in bands if found[band] > target]
+    if not fast or fast[-1] == bands[-1]:
+        return None
+    if fast[-1] in (0, BAND_TOP):
+        raise waves.MeasureError(f"the search ends at the end band {fast[-1]}, which this run does not cover")
+    return fast[-1]
+
+
+def next_guess(found, target):
+    """Band at which the period, on the line through the probed bands, meets the target."""
+    bands = sorted(found)
+    slope, offset = np.polyfit(bands, [1 / found[band] for band in bands], 1)
+    if not slope > 0:
+        raise waves.MeasureError("the probed periods do not grow with the band code")
+    return int(min(BAND_TOP - 1, max(1, round((1 / target - offset) / slope))))
+
+
+def lock_code(codes, frequencies, target):
+    """Fine code, with a fraction, at which the ring runs at the target, between the two measured codes
+    around it. The target must be crossed once, by a frequency that falls with the code."""
+    codes, frequencies = np.asarray(codes), np.asarray(frequencies, float)
+    if len(codes) < 2 or np.any(np.diff(codes) != 1):
+        raise waves.MeasureError(f"the fine codes {list(codes)} are not consecutive")
+    above = frequencies > target
+    changes = np.nonzero(above[:-1] != above[1:])[0]
+    if len(changes) != 1 or not above[changes[0]]:
+        raise waves.MeasureError(f"the fine table crosses {target / 1e9:.4f} GHz {len(changes)} times, "
+                                 "not once from fast to slow")
+    k = changes[0]
+    return float(codes[k] + (frequencies[k] - target) / (frequencies[k] - frequencies[k + 1]))
+
+
+def varactor_gain(low, high):
+    """Varactor gain as a share of the frequency per volt, from two (frequency, vp) points."""
+    (low_hz, low_vp), (high_hz, high_vp) = low, high
+    if not high_vp - low_vp > 1e-3:
+        raise waves.MeasureError(f"vp did not follow its source ({low_vp:.4f} V, {high_vp:.4f} V)")
+    return (high_hz - low_hz) / (high_vp - low_vp) / ((high_hz + low_hz) / 2)
+
+
+def fit(corner, folder):
+    """Band, fine table around the lock code, varactor gain and vp of the ring on transistors at this corner."""
+    vp = corner.vdd / 2
+
+    # Probe consecutive bands at fine 32 until the search's end band lies among them
+    found, guess = {}, rough_band(corner.name, TARGET_HZ)
+    for attempt in range(1, PROBE_PASSES + 1):
+        bands = list(range(max(1, guess - PROBE_SIDE), min(BAND_TOP - 1, guess + PROBE_SIDE) + 1))
+        steps = probe_steps(bands, guess, corner, vp)
+        results = fit_run(corner, folder, f"probe{attempt}", steps, vp)
+        probed = {band: hz for band, (hz, _) in zip(bands, results)}
+        found.update(probed)
+        span = results[-2][0], results[-1][0]
+        report(f"probe{attempt}: " + ", ".join(f"band {band} {hz / 1e9:.4f} GHz" for band, hz in probed.items()) +
+               f"; band {guess} spans {span[0] / 1e9:.4f} to {span[1] / 1e9:.4f} GHz")
+        band = search_end(probed, TARGET_HZ)
+        if band is not None:
+            break
+        guess = next_guess(found, TARGET_HZ)
+    else:
+        raise waves.MeasureError(f"after {PROBE_PASSES} probes the search's end band is still not among them")
+
+    # Estimate the lock code from the span of the guessed band
+    period = 1 / TARGET_HZ
+    estimate = SEARCH_FINE + (period - 1 / found[band]) / ((1 / span[1] - 1 / span[0]) / FINE_TOP)
+    centre = int(min(FINE_TOP, max(0, round(estimate))))
+    codes = list(range(max(0, centre - CODES_BELOW), min(FINE_TOP, centre + CODES_ABOVE) + 1))
+    report(f"band {band}, lock near fine {estimate:.1f}: codes {codes[0]} to {codes[-1]} and the varactor gain "
+           f"at fine {centre}")
+
+    # Measure the codes in two runs, the varactor gain after the first half
+    halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
+    start = 1e-9 * ring.START_NS[corner.name]
+    runs = [[(band, code, vp, start if k == 0 else ring.FINE_SETTLE, CODE_PERIODS * period)
+             for k, code in enumerate(half)] for half in halves]
+    kv_hold = max(KV_HOLD, 3 * period)
+    runs[0] += [(band, centre, vp - KV_STEP, KV_SETTLE, kv_hold),
+                (band, centre, vp + KV_STEP, KV_SETTLE, kv_hold)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(fit_run, corner, folder, f"fine{k + 1}", steps, vp) for k, steps in enumerate(runs)]
+        first, second = [future.result() for future in futures]
+    measured = first[:len(halves[0])] + second
+    hz = [value for value, _ in measured]
+    for code, value in zip(codes, hz):
+        report(f"band {band} fine {code}: {value / 1e9:.5f} GHz")
+    vp0 = float(np.mean([value for _, value in measured]))
+
+    # Take the varactors' capacitance from the time constant of vp with the ring running
+    # The filter's own capacitors are in the deck, so they come off. The idle pump's output, under a
+    # femtofarad, stays in both.
+    filtered = filter_run(corner, band, vp0, FILTER_OHM * corner.rscale, Path(folder) / "filter")
+    total = filtered["cp_f"]
+    c_varactor = total - (FILTER_CAPACITANCE * corner.cscale + ngspice.wire_load_ff() * 1e-15)
+    report(f"band {band}: {total * 1e15:.1f} fF on vp, {c_varactor * 1e15:.1f} fF of it the varactors'")
+    if not c_varactor > 0:
+        raise waves.MeasureError(f"the capacitance on vp, {total * 1e15:.1f} fF, is not above the filter's own")
+    return {"band": band, "codes": codes, "hz": hz, "gain": varactor_gain(first[-2], first[-1]), "vp0": vp0,
+            "lock": lock_code(codes, hz, TARGET_HZ), "c_varactor": c_varactor}

@@ -1,0 +1,212 @@
+"""Settling run"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from slotune import loop_start, loopmodel, model_loop, ngspice, waves
+from slotune.ringfit import TARGET_HZ, fit
+
+ROOT = Path(__file__).resolve().parents[1]
+REFERENCE_PERIOD = loop_start.REFERENCE_PERIOD
+FINE_TOP = 63
+BAND_TOP = 255
+CYCLES = 48
+START_LEAST = 50e-12
+
+# The run starts from zero volts, and edges before this time are start-up, not logic
+START_SKIP = 0.5e-9
+
+# Steps of at most 4 ps through the start-up and in a window around every reference edge, where the
+# detector, pump, decoder and buffers switch, and of at most 10 ps elsewhere. The kit's cells stop the run
+# with a time step too small when a step of 10 ps meets an edge during start-up, and at ss when steps of 16 ps
+# or more meet a thermal node of the PFD's flip-flops between the edges. At ff the PFD's flip-flops stop it at
+# 4 ps while fb falls, so the windows step at most 2 ps there. A source's corners can't set the windows
+# themselves, because ngspice shortens the step after every corner.
+MAX_STEP = 10e-12
+WINDOW_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+RISE_WINDOW = (150e-12, 450e-12)
+FALL_WINDOW = (150e-12, 300e-12)
+WINDOW_EDGE = 1e-12
+STEP_LIMIT = ROOT / "benches" / "step_limit.va"
+
+
+def report(text):
+    sys.stderr.write(f"settle: {text}\n")
+    sys.stderr.flush()
+
+
+# Model ring tables
+
+def table_files(fitted, corner_name):
+    """Period and varactor gain tables of the model ring. Every band row holds the fitted band's periods,
+    because the run must end on that band and fails if it leaves it. Codes beyond the measured ones continue
+    at the measured mean step, and the run fails if the fine code reaches one."""
+    codes, periods = np.array(fitted["codes"]), 1e9 / np.asarray(fitted["hz"], float)
+    step = (periods[-1] - periods[0]) / (codes[-1] - codes[0])
+    row = np.interp(np.arange(FINE_TOP + 1), codes, periods)
+    row = np.where(np.arange(FINE_TOP + 1) < codes[0], periods[0] + step * (np.arange(FINE_TOP + 1) - codes[0]), row)
+    row = np.where(np.arange(FINE_TOP + 1) > codes[-1], periods[-1] + step * (np.arange(FINE_TOP + 1) - codes[-1]), row)
+    axes = ["64", "256", " ".join(str(code) for code in range(FINE_TOP + 1)),
+            " ".join(str(band) for band in range(BAND_TOP + 1))]
+    ring = [f"* Ring period in ns at {corner_name}, band {fitted['band']} fitted, fine count across, band code down",
+            *axes, *[" ".join(f"{value:.9g}" for value in row)] * (BAND_TOP + 1)]
+    gain = [f"* Varactor gain per volt at {corner_name}, fine count across, band code down",
+            *axes, *[" ".join([f"{fitted['gain']:.6g}"] * (FINE_TOP + 1))] * (BAND_TOP + 1)]
+    return {"ring_period.tbl": "\n".join(ring) + "\n", "ring_gain.tbl": "\n".join(gain) + "\n"}
+
+
+# Settling run
+
+def windows(step_edge, step):
+    """The start-up and a window around each rising and falling reference edge, for a reference stepped
+    after step_edge, and the time from which the last period repeats."""
+    found = [(0.0, loop_start.FIRST_EDGE - RISE_WINDOW[0])]
+    for index in range(step_edge + 2):
+        rise = loop_start.FIRST_EDGE + index * REFERENCE_PERIOD + (step if index > step_edge else 0.0)
+        fall = rise + REFERENCE_PERIOD / 2 + (step if index == step_edge else 0.0)
+        found += [(rise - RISE_WINDOW[0], rise + RISE_WINDOW[1]), (fall - FALL_WINDOW[0], fall + FALL_WINDOW[1])]
+    return found, found[-2][0]
+
+
+def window_source(step_edge, step, inside=4e-12):
+    """The deck's lines for the step limit: a source that is 1 V inside each window and 0 V outside, and
+    repeats its last period to the end of the run."""
+    found, repeat = windows(step_edge, step)
+    merged = [list(found[0])]
+    for start, end in found[1:]:
+        if start <= merged[-1][1] + 2 * WINDOW_EDGE:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+    points = [(0.0, 1.0)]
+    for index, (start, end) in enumerate(merged):
+        if index:
+            points += [(start, 0.0), (start + WINDOW_EDGE, 1.0)]
+        points += [(end, 1.0), (end + WINDOW_EDGE, 0.0)]
+    points.append((repeat + REFERENCE_PERIOD, 0.0))
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])) or merged[-2][0] != repeat:
+        raise ValueError("the step windows overlap")
+    pairs = [f"{loop_start.ps(time)} {level:g}" for time, level in points]
+    lines = ["vwindow window 0 pwl(" + " ".join(pairs[:8])]
+    lines += ["+ " + " ".join(pairs[k:k + 8]) for k in range(8, len(pairs), 8)]
+    lines[-1] += f") r={loop_start.ps(repeat)}"
+    return "\n".join(lines + ["nlimit window step_limit", f".model step_limit step_limit inside={inside:g} "
+                                                           f"outside={MAX_STEP:g}"])
+
+
+def deck(corner, folder, fitted, preset, step_edge, step, stop, output):
+    """The settling deck with the fitted band, the preset fine code and the reference stepped after step_edge."""
+    points, repeat = loop_start.reference_points(loop_start.FIRST_EDGE, step_edge, step, stop)
+    return ngspice.fill((ROOT / "benches" / "settle.sp").read_text(), {
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": fitted["band"], "FINE": preset,
+        "PUMP_CODE": loopmodel.pump_code(fitted["band"]), "RATIO_CODE": loop_start.RATIO // 2 - 6,
+        "FIRST_EDGE": loop_start.ps(loop_start.FIRST_EDGE), "REFERENCE": points, "REPEAT": repeat,
+        "COSIM": folder / loop_start.COSIM.name, "F_TARGET": f"{TARGET_HZ:g}", "VP0": f"{fitted['vp0']:.6g}",
+        "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop_start.ps(stop), "MAX_STEP": loop_start.ps(MAX_STEP),
+        "OUTPUT": output, "WINDOWS": window_source(step_edge, step, WINDOW_STEP[corner.name])})
+
+
+def after_start(table):
+    """The rows of a record from START_SKIP on."""
+    keep = table["time"] >= START_SKIP
+    if np.count_nonzero(keep) < 2:
+        raise waves.MeasureError(f"the record ends before {START_SKIP * 1e9:.1f} ns")
+    return {name: values[keep] for name, values in table.items()}
+
+
+def probe_start(corner, folder, fitted, preset):
+    """Run the deck up to just after its first compared reference edge with a regular reference, and return
+    the reference edge that closes the loop, the phase step that puts the first feedback edge the planned
+    time after its reference edge, and where it came without the step."""
+    stop = loop_start.FIRST_EDGE + loop_start.FIRST_COMPARED * REFERENCE_PERIOD + 0.5e-9
+    ngspice.run(deck(corner, folder, fitted, preset, 0, 0.0, stop, "probe.txt"), folder, "probe")
+    table = after_start(waves.read_table(folder / "probe.txt", ["ref_clk", "restart", "enable", "fb"], stop=stop))
+    closing, compared, feedback = loop_start.start_edges(table["time"], table["ref_clk"], table["restart"],
+                                                   table["enable"], table["fb"], corner.vdd)
+    step_edge = round((closing - loop_start.FIRST_EDGE) / REFERENCE_PERIOD)
+    return step_edge, feedback - compared - loop_start.START_TARGET, feedback - compared
+
+
+def code_at(table, prefix, width, times, vdd):
+    """A bus of analog lines read as a code at each time."""
+    total = np.zeros(len(times), int)
+    for bit in range(width):
+        total += (np.interp(times, table["time"], table[f"{prefix}{bit}"]) > vdd / 2).astype(int) << bit
+    return total
+
+
+def measure(table, vdd, stop):
+    """Phase errors from the first compared reference edge, the settled error over the last 20 cycles, and the
+    band and fine code of every cycle."""
+    time = table["time"]
+    _, first, _ = loop_start.start_edges(time, table["ref_clk"], table["restart"], table["enable"], table["fb"], vdd)
+    reference = waves.crossings(time, table["ref_clk"], vdd / 2)
+    feedback = waves.crossings(time, table["fb"], vdd / 2)
+    compared = reference[(reference >= first) & (reference < stop - REFERENCE_PERIOD / 2)]
+    errors = waves.phase_errors(compared, feedback, REFERENCE_PERIOD)
+    if np.isnan(errors[0]):
+        raise waves.MeasureError("the first compared reference edge has no feedback edge within half a period")
+    middle = compared + REFERENCE_PERIOD / 4
+    return {"errors": errors, "settled": waves.settled_error(compared, feedback, REFERENCE_PERIOD),
+            "start": float(errors[0]), "fine": code_at(table, "fine", 6, middle, vdd),
+            "band": code_at(table, "band", 8, middle, vdd)}
+
+
+def check_codes(result, fitted):
+    """The run stays on the fitted band and among the measured fine codes, where the model ring is fitted."""
+    bands = sorted(set(result["band"].tolist()))
+    if bands != [fitted["band"]]:
+        raise waves.MeasureError(f"the loop left the fitted band {fitted['band']} for bands {bands}")
+    outside = sorted(set(result["fine"].tolist()) - set(fitted["codes"]))
+    if outside:
+        raise waves.MeasureError(f"the fine code reached {outside}, outside the measured codes "
+                                 f"{fitted['codes'][0]} to {fitted['codes'][-1]}")
+    if abs(result["start"]) < START_LEAST:
+        raise waves.MeasureError(f"the start error of {result['start'] * 1e12:.1f} ps is under "
+                                 f"{START_LEAST * 1e12:.0f} ps")
+
+
+def run(corner, folder):
+    """Fit the model ring at this corner, preset the codes 4 LSB fast of lock, place the start, and run the
+    loop until it has settled. Returns the figures, the phase errors and the fine code of every cycle."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    before = ngspice.cpu_seconds()
+
+    # Fit the ring
+    fitted = fit(corner, folder / "fits")
+    fit_cpu = ngspice.cpu_seconds() - before
+    preset = int(round(fitted["lock"])) + loop_start.PRESET_OFFSET
+    report(f"band {fitted['band']}, lock at fine {fitted['lock']:.2f}, preset {preset}, pump "
+           f"{loopmodel.pump_code(fitted['band'])}, varactor gain {fitted['gain'] * 100:.2f} %/V at "
+           f"vp {fitted['vp0']:.4f} V, {fit_cpu:.0f} s of CPU")
+
+    # Compile the model ring and copy the controller into the run folder
+    spiceinit = model_loop.build(folder, [STEP_LIMIT])
+    spiceinit += f"osdi {Path(os.environ['PDK_ROOT']) / 'asap7/models/osdi/bsimcmg.osdi'}\n"
+    (folder / ".spiceinit").write_text(spiceinit)
+    for name, text in table_files(fitted, corner.name).items():
+        (folder / name).write_text(text)
+
+    # Place the start
+    step_edge, step, found = probe_start(corner, folder, fitted, preset)
+    report(f"the controller closes the loop on reference edge {step_edge}, where the first feedback edge comes "
+           f"{found * 1e12:.1f} ps after its reference edge; the reference steps {step * 1e12:.1f} ps")
+
+    # Run the loop
+    stop = loop_start.FIRST_EDGE + (step_edge + CYCLES + 2) * REFERENCE_PERIOD
+    ngspice.run(deck(corner, folder, fitted, preset, step_edge, step, stop, "settle.txt"), folder, "settle", niceness=0)
+    names = ["ref_clk", "fb", "restart", "enable"] + [f"fine{i}" for i in range(6)] + [f"band{i}" for i in range(8)]
+    result = measure(after_start(waves.read_table(folder / "settle.txt", names, stop=stop)), corner.vdd, stop)
+    report("phase error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["errors"]))
+    report("fine code by cycle: " + " ".join(map(str, result["fine"])))
+    report(f"the start landed at {result['start'] * 1e12:.1f} ps, planned {loop_start.START_TARGET * 1e12:.0f} ps")
+    check_codes(result, fitted)
+    return {"settle_error_ps": abs(result["settled"]) * 1e12, "settle_signed_ps": result["settled"] * 1e12,
+            "start_ps": result["start"] * 1e12, "errors_ps": result["errors"] * 1e12,
+            "fine": result["fine"].tolist(), "band": fitted["band"], "lock_code": fitted["lock"], "preset": preset,
+            "fit_cpu_s": fit_cpu, "cpu_s": ngspice.cpu_seconds() - before}
