@@ -36,6 +36,7 @@ FAST_STEPS = 50
 SLOW_STEPS = 160
 PROBE_STEP = 2e-12
 POWER_STEP = 2e-12
+RERUN_FACTORS = (1, 2 / 3, 1 / 2)
 
 # Ring periods kept after the last checked fb edge, for its chain delay and the count's margin
 TAIL_PERIODS = 4
@@ -345,17 +346,20 @@ def chain_run(corner, folder, name, segments, stop, step):
     """Run one deck of segments and check every restart in it."""
     print(f"divider: {name} run, {len(segments)} restarts, {stop * 1e9:.1f} ns, step {step * 1e12:.1f} ps",
           file=sys.stderr, flush=True)
-    # Rerun once at half the step if Newton stops converging at vp. On this kit that happens now
-    # and then at steps from 1/70 to 1/160 of the ring period, at a time no step size predicts.
-    try:
-        run(ring_deck(corner, segments, stop, name, step), folder, name)
-    except SimulationError:
-        log = folder / f"{name}.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text():
-            raise
-        step /= 2
-        print(f"divider: {name} run lost convergence, rerun at {step * 1e12:.1f} ps", file=sys.stderr, flush=True)
-        run(ring_deck(corner, segments, stop, name, step), folder, name)
+    # Rerun at two thirds and then at half the step if Newton stops converging at vp. On this kit that
+    # happens now and then at steps from 1/70 to 1/160 of the ring period, at a time no step size predicts.
+    # The fast run at ff stopped on the same edge at 2.2 to 2.5 ps and ran through at 1.6 and 1.75 ps, and
+    # the slow run at tt, stopped at 4.4 ps, ran through at 2.9 ps.
+    for attempt, factor in enumerate(RERUN_FACTORS):
+        try:
+            run(ring_deck(corner, segments, stop, name, step * factor), folder, name)
+            break
+        except SimulationError:
+            log = folder / f"{name}.log"
+            if attempt + 1 == len(RERUN_FACTORS) or not log.is_file() or "Timestep too small" not in log.read_text():
+                raise
+            print(f"divider: {name} run lost convergence, rerun at {step * RERUN_FACTORS[attempt + 1] * 1e12:.1f} ps",
+                  file=sys.stderr, flush=True)
     table = read_table(folder / f"{name}.txt", ["v(n3)", "v(restart)", "v(clk_half)", "v(fb)"], stop=stop)
     vdd = corner.vdd
     ring = ring_edges(table, vdd)

@@ -15,10 +15,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from slotune import fine_sweep, jitter, loopmodel, model_loop, pfd_charge, ring, sampler_deck  # noqa: E402
+from slotune import jitter, loopmodel, model_loop, pfd_charge, ring, sampler_deck, step_bound  # noqa: E402
 from slotune.noise import NoiseError  # noqa: E402
 from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, values, wire_load, wire_load_ff  # noqa: E402
-from slotune.ringfit import KV_HOLD, KV_SETTLE, KV_STEP, filter_run, ring_run  # noqa: E402
+from slotune.ringfit import KV_HOLD, KV_SETTLE, KV_STEP, filter_run, ring_run, step_fits  # noqa: E402
 from slotune.waves import MeasureError, crossings, read_table  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -30,12 +30,25 @@ NEIGHBOURS = 3
 COARSE_BANDS = list(range(0, BAND_TOP + 1, 32)) + [BAND_TOP]
 SEARCH_PASSES = 3
 WORKERS = 3
-FINE_HALF = 32
 TEST_CURRENT = 1e-6
-FINE_STEP = 4e-12
+
+# Measure the coarse bands in one run and the search's bands in two, since each run spends its first
+# nanoseconds on the ring's start-up
+COARSE_RUNS = 1
+SEARCH_RUNS = 2
+
+# Hold each fine code for two periods from 0.2 ns after its lines step, in one run with the lines and vp
+# through 300 ohm. A line through both edges of n1 reads the steps to 0.12 LSB rms against a 2 ps run, close to
+# the 0.10 of the fine bench's decoder sweep at 4 ps and 1.5 ns a code, in a third of its time.
+FINE_SETTLE = 0.2e-9
+FINE_PERIODS = 2.0
 SAMPLER_STEP = 0.5e-12
 SAMPLER_POINTS = 5
 SAMPLER_COARSE = [step * 1e-12 for step in range(-20, 21, 4)]
+
+# Steps of at most 1 ps around the edges of clk and d, 4 ps through the rest of clk's high phase and 20 ps in
+# its low phase, as in the sampler bench
+SAMPLER_STEPS = (4e-12, 20e-12)
 
 
 def report(text):
@@ -222,17 +235,18 @@ def sampler_offset(corner):
     decision and back down from a late one, as the sampler bench does with fewer points."""
     local = copy(corner)
     local.folder = corner.folder / "sampler"
-    ring.start_file(local.folder)
     sampler_deck.check_cells(local)
+    step_bound.prepare(local.folder)
     coarse = SAMPLER_COARSE + [-sampler_deck.LARGE, sampler_deck.LARGE]
     random.Random(7).shuffle(coarse)
-    table, clk_rises = sampler_deck.simulate(local, [-sampler_deck.LARGE] + coarse, "coarse")
+    table, clk_rises = sampler_deck.simulate(local, [-sampler_deck.LARGE] + coarse, "coarse", SAMPLER_STEPS)
     rows = sampler_deck.decisions(local, table, clk_rises, "coarse")[1:]
     skew = sampler_deck.pin_skew(rows, coarse)
     first = sampler_deck.flip_point(sampler_deck.place(rows, coarse, skew))
     rising = [first + step * SAMPLER_STEP for step in range(-SAMPLER_POINTS, SAMPLER_POINTS + 1)]
     fine = [-sampler_deck.LARGE + skew] + rising + [sampler_deck.LARGE + skew] + rising[::-1]
-    table, clk_rises = sampler_deck.simulate(local, [-sampler_deck.LARGE] + [offset - skew for offset in fine], "fine")
+    table, clk_rises = sampler_deck.simulate(local, [-sampler_deck.LARGE] + [offset - skew for offset in fine], "fine",
+                                             SAMPLER_STEPS)
     rows = sampler_deck.place(sampler_deck.decisions(local, table, clk_rises, "fine")[1:], fine, 0.0)
     after_early, after_late = sampler_deck.two_way(rows, len(rising))
     report(f"sampler: flip at {after_early * 1e12:.2f} ps after an early decision, "
@@ -256,13 +270,14 @@ class Runs:
         # Drop the runs still queued when one has failed, since the pool would otherwise run them at exit
         self.pool.shutdown(wait=True, cancel_futures=True)
 
-    def ring(self, name, steps, vp):
-        return self.pool.submit(ring_run, self.corner, name, steps, vp)
+    def ring(self, name, steps, vp, measure=None):
+        return self.pool.submit(ring_run, self.corner, name, steps, vp, measure=measure)
 
-    def bands(self, name, bands, period, vp):
-        """Submit the band runs, and return a function that waits for them and gives the table."""
+    def bands(self, name, bands, period, vp, count=WORKERS):
+        """Submit the band runs, at most count of them, and return a function that waits for them and gives
+        the table."""
         start = 1e-9 * ring.START_NS[self.corner.name]
-        groups = [band_steps(group, period, start, vp) for group in split(sorted(bands), WORKERS)]
+        groups = [band_steps(group, period, start, vp) for group in split(sorted(bands), count)]
         futures = [self.ring(f"{name}_{k + 1}", steps, vp) for k, steps in enumerate(groups)]
 
         def collect():
@@ -288,7 +303,7 @@ def search_tables(runs, band_table, shape, vp0, label):
             return paths
         report(f"{label}{attempt}: {len(missing)} bands to measure: {missing}")
         band_table.update(runs.bands(f"{label}{attempt}", missing,
-                                     lambda band: period_between(band_table, band, FINE_TOP), vp0)())
+                                     lambda band: period_between(band_table, band, FINE_TOP), vp0, SEARCH_RUNS)())
     paths = searches(band_table, shape)
     missing = [band for band in needed_bands(paths) if band not in band_table]
     if missing:
@@ -296,20 +311,27 @@ def search_tables(runs, band_table, shape, vp0, label):
     return paths
 
 
-def fine_table(runs, band):
-    """Submit the fine bench's nominal sweep of one band, in halves on two workers, and return a function
-    that waits for them and gives the 64 frequencies in Hz."""
-    netlist = Path(runs.corner.netlist).read_text() + "\n" + fine_sweep.RING.read_text()
-    halves = [range(0, FINE_HALF), range(FINE_HALF, FINE_TOP + 1)]
-    futures = [runs.call(fine_sweep.sweep, runs.corner, netlist, band, 0, FINE_STEP, 10, codes, f"seed0_{k + 1}")
-               for k, codes in enumerate(halves)]
-    return lambda: [float(ghz) * 1e9 for future in futures for ghz in future.result()]
+def fine_steps(band, period, start, vp):
+    """Every fine code of one band in order, the first after the ring's start-up."""
+    hold = FINE_PERIODS * period
+    return [(band, fine, vp, start if fine == 0 else FINE_SETTLE, hold) for fine in range(FINE_TOP + 1)]
+
+
+def fine_table(runs, band, period, vp):
+    """Submit the fine table's run, and return a function that waits for it and gives the 64 frequencies in
+    Hz."""
+    steps = fine_steps(band, period, 1e-9 * ring.START_NS[runs.corner.name], vp)
+    future = runs.ring("fine_table", steps, vp, step_fits)
+    return lambda: [hz for hz, _ in future.result()]
 
 
 def kv_table(runs, bands, period, vp0, name="kv"):
     """Submit the Kv run, and return a function that waits for it and gives Kv of each band."""
     steps = kv_steps(bands, period, 1e-9 * ring.START_NS[runs.corner.name], vp0)
-    future = runs.ring(name, steps, vp0)
+
+    # Read vp over exactly the span of the crossings. A mean over the time points inside it alone, divided by
+    # the whole span, read vp up to 5 mV low and moved Kv by up to 8%.
+    future = runs.ring(name, steps, vp0, step_fits)
 
     def collect():
         found = future.result()
@@ -356,16 +378,17 @@ def main():
 
     with Runs(corner) as runs:
         # Measure the coarse bands, then the search paths
-        band_table = runs.bands("coarse", COARSE_BANDS, ring.rough_period(corner.name), vp0)()
+        coarse = runs.bands("coarse", COARSE_BANDS, ring.rough_period(corner.name), vp0, COARSE_RUNS)
+        detectors = [runs.call(pfd_offset, corner), runs.call(sampler_offset, corner)]
+        band_table = coarse()
         report("coarse, GHz at fine 0 and 63: " + ", ".join(f"band {band} {hz[0] / 1e9:.3f}/{hz[1] / 1e9:.3f}"
                                                              for band, hz in sorted(band_table.items())))
-        detectors = [runs.call(pfd_offset, corner), runs.call(sampler_offset, corner)]
         paths = search_tables(runs, band_table, None, vp0, "search")
         fine_band = paths[16]["band"]
 
         # Measure the fine table, Kv and the filter at the ends of the searches
         period = lambda band: period_between(band_table, band, FINE_TOP)
-        fine_done = fine_table(runs, fine_band)
+        fine_done = fine_table(runs, fine_band, 1 / band_table[fine_band][1], vp0)
         kv_bands = sorted({path["band"] for path in paths.values()})
         kv_done = kv_table(runs, kv_bands, period, vp0)
         filter_done = runs.call(filter_run, corner, fine_band, vp0, tables["r_ohm"])

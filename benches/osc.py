@@ -16,7 +16,13 @@ from slotune.waves import MeasureError, crossings, frequency, read_table, supply
 
 LOW_GHZ, HIGH_GHZ, TARGET_GHZ = 3.0, 4.5, 4.0
 VP = 0.35
-WORKERS = 4
+
+# Two runs a pass, since each run's start-up of 3 to 8 ns takes as long as two to four bands
+WORKERS = 2
+
+# Wait 0.15 ns after a fine step within a band. Against the 0.3 ns that the other benches wait, the frequencies
+# of the coarse pass at tt moved by at most 130 ppm, under half a percent of the fine span.
+FINE_STEP_SETTLE = 0.15e-9
 COARSE_STEP = 16
 MARGIN = 4
 
@@ -163,7 +169,7 @@ def sweep(corner, name, bands, period):
     def one(number, group):
         folder = corner.folder / f"{name}{number}"
         start_file(folder)
-        steps = settings(group, period, 1e-9 * START_NS[corner.name])
+        steps = settings(group, period, 1e-9 * START_NS[corner.name], FINE_STEP_SETTLE)
         text, starts, stop = deck(corner, steps)
         report(f"{name}{number}, bands {group[0]} to {group[-1]}, {len(steps)} settings, {stop * 1e9:.1f} ns")
         begun = time.time()

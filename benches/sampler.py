@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from slotune import step_bound  # noqa: E402
 from slotune.ngspice import Corner, SimulationError, cpu_seconds  # noqa: E402
 from slotune.sampler_deck import LARGE, BenchError, check_cells, decisions, flip_point, pin_skew, place, simulate, two_way  # noqa: E402
 from slotune.waves import MeasureError, supply_power  # noqa: E402
@@ -16,6 +17,11 @@ from slotune.waves import MeasureError, supply_power  # noqa: E402
 MARGIN = 3e-12
 FINE_STEP = 0.1e-12
 FINE_POINTS = 12
+
+# Steps of at most 4 ps in clk's high phase away from the edges of clk and d, and of at most 20 ps in its low
+# phase. A decision a tenth of a ps from the aperture can flip a nanosecond after the edge, and a flip met
+# with 10 ps steps stopped the run with a time step too small.
+STEPS = (4e-12, 20e-12)
 
 
 def wrong(rows, aperture):
@@ -49,12 +55,13 @@ def main():
     corner = Corner()
     print(f"sampler bench at {corner.name}: {corner.vdd} V, {corner.temp} C", file=sys.stderr, flush=True)
     check_cells(corner)
+    step_bound.prepare(corner.folder)
     shuffle = random.Random(7)
 
     # Sweep coarsely with large offsets mixed in
     coarse = [step * 1e-12 for step in range(-20, 21)] + [-LARGE, LARGE, -LARGE, LARGE]
     shuffle.shuffle(coarse)
-    table, clk_rises = simulate(corner, [-LARGE] + coarse, "coarse")
+    table, clk_rises = simulate(corner, [-LARGE] + coarse, "coarse", STEPS)
     rows = decisions(corner, table, clk_rises, "coarse")[1:]
     skew = pin_skew(rows, coarse)
     rows = place(rows, coarse, skew)
@@ -68,7 +75,7 @@ def main():
     # A decision near the aperture follows the one before it, so each direction gives its own flip point.
     rising = [first + step * FINE_STEP for step in range(-FINE_POINTS, FINE_POINTS + 1)]
     fine = [-LARGE + skew] + rising + [LARGE + skew] + rising[::-1]
-    table, clk_rises = simulate(corner, [-LARGE] + [offset - skew for offset in fine], "fine")
+    table, clk_rises = simulate(corner, [-LARGE] + [offset - skew for offset in fine], "fine", STEPS)
     fine_rows = place(decisions(corner, table, clk_rises, "fine")[1:], fine, 0.0)
     after_early, after_late = two_way(fine_rows, len(rising))
     aperture = (after_early + after_late) / 2
@@ -82,7 +89,7 @@ def main():
     timed = []
     for distance in near:
         timed += [LARGE + skew, aperture - distance, -LARGE + skew, aperture + distance]
-    table, clk_rises = simulate(corner, [-LARGE] + [offset - skew for offset in timed], "timed")
+    table, clk_rises = simulate(corner, [-LARGE] + [offset - skew for offset in timed], "timed", STEPS)
     timed_rows = place(decisions(corner, table, clk_rises, "timed")[1:], timed, 0.0)
     errors += sum(not row["clean"] for row in timed_rows)
     settle = {}

@@ -1,7 +1,6 @@
 """Jitter estimate"""
 
 import json
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -30,7 +29,11 @@ KICK_EDGE = 2e-12
 KICK_SPACING = 2 + 1 / KICKS
 SETTLE = 1.0
 START = 3e-9
-MAX_STEP = "2p"
+
+# Step at most 4 ps, the ring tables' own step. Both rings share every step, so the step's error cancels in
+# each kick's shift: at tt the ISF's rms and mean and the jitter moved by 0.3% at most against 2 ps, in half
+# the CPU time.
+MAX_STEP = "4p"
 
 # Freeze the ring at this many points of one cycle, and take .noise at one point a decade
 NOISE_POINTS = 24

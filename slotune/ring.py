@@ -48,8 +48,9 @@ def settling(previous, band):
     return FINE_SETTLE
 
 
-def settings(bands, period, start):
-    """Band and fine codes of one run in order, each with its settling time and its time to measure."""
+def settings(bands, period, start, fine_settle=FINE_SETTLE):
+    """Band and fine codes of one run in order, each with its settling time and its time to measure, and
+    fine_settle after a fine step within a band."""
     steps, previous = [], None
     for index, band in enumerate(bands):
         # Alternate the fine order so that consecutive bands meet at the same fine code
@@ -57,7 +58,7 @@ def settings(bands, period, start):
             if previous is None:
                 settle = start
             elif previous == band:
-                settle = FINE_SETTLE
+                settle = fine_settle
             else:
                 settle = settling(previous, band)
             steps.append((band, fine, settle, PERIODS * period(band)))

@@ -69,15 +69,16 @@ def ring_deck(corner, steps, vp_start, max_step=MAX_STEP):
     return text, starts
 
 
-def ring_run(corner, name, steps, vp_start, folder=None, max_step=MAX_STEP):
-    """Run the ring through the settings and return the mean frequency and vp of each, in order."""
+def ring_run(corner, name, steps, vp_start, folder=None, max_step=MAX_STEP, measure=None):
+    """Run the ring through the settings and return the mean frequency and vp of each, in order, as
+    step_frequencies or the measure given reads them."""
     folder = (folder or corner.folder) / name
     ring.start_file(folder)
     text, starts = ring_deck(corner, steps, vp_start, max_step)
     report(f"{name}: {len(steps)} settings, {starts[-1] * 1e9:.1f} ns")
     run(text, folder, name)
     table = read_table(folder / "ring.txt", ["v(n1)", "v(vp)"], stop=starts[-1])
-    return step_frequencies(table, steps, starts, corner.vdd)
+    return (measure or step_frequencies)(table, steps, starts, corner.vdd)
 
 
 def step_frequencies(table, steps, starts, vdd):
@@ -89,10 +90,55 @@ def step_frequencies(table, steps, starts, vdd):
         if len(inside) < 2:
             raise MeasureError(f"band {band} fine {fine}: {len(inside)} ring edges in its window")
         hz = (len(inside) - 1) / (inside[-1] - inside[0])
-        window = (table["time"] >= inside[0]) & (table["time"] <= inside[-1])
-        vp = np.trapezoid(table["v(vp)"][window], table["time"][window]) / (inside[-1] - inside[0])
-        found.append((hz, float(vp)))
+        found.append((hz, window_mean(table["time"], table["v(vp)"], inside[0], inside[-1])))
     return found
+
+
+def edge_fit(rises, falls, start, stop):
+    """Frequency of the least-squares line through the rising and falling crossings inside a window, each
+    kind with its own offset, and the span of those crossings."""
+    rises = np.asarray(rises, float)
+    falls = np.asarray(falls, float)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    falls = falls[(falls >= start) & (falls <= stop)]
+    if len(rises) < 2 or len(falls) < 2:
+        raise MeasureError(f"{len(rises)} rising and {len(falls)} falling crossings between {start:.4g} s and "
+                           f"{stop:.4g} s, fewer than two of each")
+    times = np.concatenate([rises, falls])
+    basis = np.column_stack([np.concatenate([np.arange(len(rises)), np.arange(len(falls))]),
+                             np.concatenate([np.ones(len(rises)), np.zeros(len(falls))]),
+                             np.concatenate([np.zeros(len(rises)), np.ones(len(falls))])])
+    period = np.linalg.lstsq(basis, times, rcond=None)[0][0]
+    if not period > 0:
+        raise MeasureError(f"the crossings between {start:.4g} s and {stop:.4g} s give no period")
+    return 1 / period, float(times.min()), float(times.max())
+
+
+def step_fits(table, steps, starts, vdd):
+    """Frequency of each setting from a line through both crossings of n1 after its wait, and the mean vp
+    between the first and last of them. Every crossing counts, so a window of two periods reads about as well
+    as three periods of rising edges alone."""
+    rises = crossings(table["time"], table["v(n1)"], vdd / 2, "rise")
+    falls = crossings(table["time"], table["v(n1)"], vdd / 2, "fall")
+    found = []
+    for (band, fine, _, settle, _), start, stop in zip(steps, starts[:-1], starts[1:]):
+        try:
+            hz, first, last = edge_fit(rises, falls, start + settle, stop)
+        except MeasureError as error:
+            raise MeasureError(f"band {band} fine {fine}: {error}") from None
+        found.append((hz, window_mean(table["time"], table["v(vp)"], first, last)))
+    return found
+
+
+def window_mean(time, value, start, stop):
+    """Mean of a wave between two times, with the points at both ends interpolated, so that no part of the
+    window between a time point and its end is lost."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} s to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time, value), points) / (stop - start))
 
 
 # Filter

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from slotune import step_bound
 from slotune.ngspice import run
 from slotune.waves import crossings, read_table
 
@@ -18,6 +19,12 @@ CLEAN = 0.1
 # ngspice lets the step double through the latch's regeneration and then fails to converge at ff,
 # so the step is held to a picosecond
 MAX_STEP = "1p"
+
+# Windows of steps of at most WINDOW_STEP, the same as MAX_STEP, when a deck bounds its steps
+WINDOW_STEP = 1e-12
+START_WINDOW = 1e-9
+RISE_WINDOW = (50e-12, 400e-12)
+EDGE_WINDOW = (50e-12, 150e-12)
 DRIVER = "INVx2_ASAP7_75t_R"
 LOAD = "INVx1_ASAP7_75t_R"
 
@@ -45,10 +52,33 @@ def source_wave(offsets, vdd):
     return " ".join(f"{time * 1e12:.4f}p {level:g}" for time, level in points)
 
 
-def deck(corner, offsets, name):
-    """One transient: a settling cycle, a cycle for each offset, and a cycle to read the last decision."""
+def step_bounds(offsets, high_step, quiet_step):
+    """Largest step at each time of a run, as (start, step) in order: WINDOW_STEP through the start-up and in
+    a window around every edge of clk and d, high_step through the rest of clk's high phase, where a decision
+    near the aperture can flip late, and quiet_step elsewhere, where every node of the cell holds."""
+    stop = FIRST_EDGE + (len(offsets) + 1) * PERIOD + PERIOD / 2
+    windows = [(0.0, START_WINDOW, WINDOW_STEP)]
+    for cycle in range(len(offsets) + 2):
+        rise = FIRST_EDGE + cycle * PERIOD
+        fall = rise + PERIOD / 2
+        windows += [(rise - RISE_WINDOW[0], rise + RISE_WINDOW[1], WINDOW_STEP), (rise, fall, high_step),
+                    (fall - EDGE_WINDOW[0], fall + EDGE_WINDOW[1], WINDOW_STEP)]
+    for cycle, offset in enumerate(offsets, 1):
+        rise = FIRST_EDGE + cycle * PERIOD + offset
+        windows += [(edge - EDGE_WINDOW[0], edge + EDGE_WINDOW[1], WINDOW_STEP) for edge in (rise, rise + HIGH_TIME)]
+    return step_bound.merged(windows, stop, quiet_step)
+
+
+def deck(corner, offsets, name, steps=None):
+    """One transient: a settling cycle, a cycle for each offset, and a cycle to read the last decision. With
+    steps (high, quiet), the step grows to them as step_bounds gives, which needs step_bound.prepare's
+    start-up file."""
     stop = FIRST_EDGE + (len(offsets) + 1) * PERIOD + PERIOD / 2
     vdd = corner.vdd
+    limit, max_step = "", MAX_STEP
+    if steps is not None:
+        limit = "\n* Step bound\n" + step_bound.lines(step_bounds(offsets, *steps)) + "\n"
+        max_step = f"{max(steps) * 1e12:g}p"
     return f"""* Sampler {name}
 {corner.preamble()}
 
@@ -71,9 +101,9 @@ xload 0 bench early early_load {LOAD}
 Cw_clk clk 0 {{cwire}}
 Cw_d d 0 {{cwire}}
 Cw_early_load early_load 0 {{cwire}}
-
+{limit}
 * Start from zero, since the operating point of the precharged latch fails at ff
-.tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP} uic
+.tran 1p {stop * 1e9:.4f}n 0 {max_step} uic
 .control
 run
 set wr_singlescale
@@ -84,9 +114,9 @@ wrdata {name}.txt v(clk) v(d) v(early) v(xdut.earlyq) v(xdut.lateq) i(vcell)
 """
 
 
-def simulate(corner, offsets, name):
+def simulate(corner, offsets, name, steps=None):
     """Run one sweep and return its waveforms with the clk edges of its cycles."""
-    run(deck(corner, offsets, name), corner.folder, name)
+    run(deck(corner, offsets, name, steps), corner.folder, name)
     stop = FIRST_EDGE + (len(offsets) + 1) * PERIOD + PERIOD / 2
     table = read_table(corner.folder / f"{name}.txt",
                        ["v(clk)", "v(d)", "v(early)", "v(xdut.earlyq)", "v(xdut.lateq)", "i(vcell)"], stop=stop)

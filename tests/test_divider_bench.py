@@ -266,3 +266,48 @@ def test_code_levels_of_named_codes():
     assert all(slow[name] == 1 for name in slow)
     assert [fast[f"band{i}"] for i in range(8)] == [1, 0, 1, 0, 0, 0, 0, 0]
     assert all(fast[name] == 0 for name in divider.FINE_LINES)
+
+
+class Stop(Exception):
+    """Ends a chain run after its ngspice runs."""
+
+
+def failing_runs(monkeypatch, tmp_path, failures, message="Timestep too small; time = 2.2e-09"):
+    """Patch the chain run's deck, ngspice and reader: the first runs fail with the message in their log."""
+    steps = []
+
+    def deck(corner, segments, stop, name, step):
+        steps.append(step)
+        return "deck"
+
+    def run(text, folder, name):
+        if len(steps) <= failures:
+            (folder / f"{name}.log").write_text(message + "\n")
+            raise divider.SimulationError(f"{name}: ngspice stopped")
+
+    def read_table(*arguments, **options):
+        raise Stop
+
+    monkeypatch.setattr(divider, "ring_deck", deck)
+    monkeypatch.setattr(divider, "run", run)
+    monkeypatch.setattr(divider, "read_table", read_table)
+    return steps
+
+
+@pytest.mark.parametrize("failures", [0, 1, 2])
+def test_chain_run_reruns_at_two_thirds_and_half_the_step(monkeypatch, tmp_path, failures):
+    steps = failing_runs(monkeypatch, tmp_path, failures)
+    with pytest.raises(Stop):
+        divider.chain_run(None, tmp_path, "fast", [], 30e-9, 3e-12)
+    assert steps == pytest.approx([3e-12, 2e-12, 1.5e-12][:failures + 1])
+
+
+def test_chain_run_gives_up_after_the_last_step_or_another_failure(monkeypatch, tmp_path):
+    steps = failing_runs(monkeypatch, tmp_path, 3)
+    with pytest.raises(divider.SimulationError):
+        divider.chain_run(None, tmp_path, "fast", [], 30e-9, 3e-12)
+    assert len(steps) == 3
+    steps = failing_runs(monkeypatch, tmp_path, 1, "Error: unknown subckt")
+    with pytest.raises(divider.SimulationError):
+        divider.chain_run(None, tmp_path, "fast", [], 30e-9, 3e-12)
+    assert len(steps) == 1

@@ -44,11 +44,93 @@ def test_step_frequencies_read_each_window():
     assert found[0][1] == pytest.approx(0.33, abs=1e-3) and found[1][1] == pytest.approx(0.37, abs=1e-3)
 
 
+def test_step_frequencies_read_vp_over_the_whole_window():
+    # A 4 ps record whose points miss the window's ends, as in the 4 ps ring decks
+    step = 4e-12
+    time = np.arange(0, 3e-9, step)
+    ring = VDD / 2 * (1 + np.sin(2 * np.pi * 4.0e9 * time + 0.3))
+    table = {"time": time, "v(n1)": ring, "v(vp)": np.full_like(time, 0.35)}
+    [(hz, vp)] = ringfit.step_frequencies(table, [(40, 0, 0.35, 0.3e-9, 2.7e-9)], np.array([0, 3e-9]), VDD)
+    assert hz == pytest.approx(4.0e9, rel=1e-3)
+    assert vp == pytest.approx(0.35, abs=1e-5)
+
+
 def test_step_frequencies_fail_without_edges():
     time = np.arange(0, 2e-9, STEP)
     table = {"time": time, "v(n1)": np.full_like(time, VDD), "v(vp)": np.full_like(time, 0.35)}
     with pytest.raises(MeasureError):
         ringfit.step_frequencies(table, [(40, 0, 0.35, 0.5e-9, 1.5e-9)], np.array([0, 2e-9]), VDD)
+
+
+def crossing_times(frequency, duty, start, stop, delay=0.0):
+    """Rising and falling crossing times of a ring node of a fixed frequency and duty cycle."""
+    period = 1 / frequency
+    rises = np.arange(start + delay, stop, period)
+    return rises, rises + duty * period
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.7])
+def test_edge_fit_reads_the_frequency_of_both_edges(duty):
+    rises, falls = crossing_times(4.1e9, duty, 0, 2e-9, delay=0.013e-9)
+    hz, first, last = ringfit.edge_fit(rises, falls, 0.2e-9, 0.7e-9)
+    assert hz == pytest.approx(4.1e9, rel=1e-9)
+    assert 0.2e-9 <= first < last <= 0.7e-9
+    assert first == min(t for t in np.concatenate([rises, falls]) if t >= 0.2e-9)
+
+
+def test_edge_fit_averages_the_error_of_each_edge():
+    rises, falls = crossing_times(4.0e9, 0.5, 0, 2e-9)
+    rises = rises + 0.2e-12 * np.where(np.arange(len(rises)) % 2, 1, -1)
+    falls = falls - 0.2e-12 * np.where(np.arange(len(falls)) % 2, 1, -1)
+    hz, *_ = ringfit.edge_fit(rises, falls, 0, 1.2e-9)
+    assert hz == pytest.approx(4.0e9, rel=2e-4)
+
+
+def test_edge_fit_fails_with_too_few_crossings():
+    rises, falls = crossing_times(4.0e9, 0.5, 0, 2e-9)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        ringfit.edge_fit(rises, falls, 0.1e-9, 0.35e-9)
+    with pytest.raises(MeasureError):
+        ringfit.edge_fit(rises, [], 0, 2e-9)
+    with pytest.raises(MeasureError):
+        ringfit.edge_fit(rises[::-1][:4], falls[::-1][:4], 0, 2e-9)
+
+
+def test_step_fits_read_each_window():
+    steps = [(48, 0, 0.35, 1e-9, 0.5e-9), (48, 1, 0.36, 0.2e-9, 0.5e-9)]
+    starts = np.array([0, 1.5e-9, 2.2e-9])
+    time = np.arange(0, 2.2e-9, STEP)
+    frequency = np.where(time < 1.5e-9, 4.08e9, 4.06e9)
+    table = {"time": time, "v(n1)": square(time, frequency), "v(vp)": np.where(time < 1.5e-9, 0.35, 0.36)}
+    found = ringfit.step_fits(table, steps, starts, VDD)
+    assert found[0][0] == pytest.approx(4.08e9, rel=1e-4)
+    assert found[1][0] == pytest.approx(4.06e9, rel=2e-4)
+    assert found[0][1] == pytest.approx(0.35, abs=1e-3) and found[1][1] == pytest.approx(0.36, abs=1e-3)
+
+
+def test_step_fits_fail_without_edges():
+    time = np.arange(0, 2e-9, STEP)
+    table = {"time": time, "v(n1)": np.full_like(time, VDD), "v(vp)": np.full_like(time, 0.35)}
+    with pytest.raises(MeasureError, match="band 40 fine 0"):
+        ringfit.step_fits(table, [(40, 0, 0.35, 0.5e-9, 1.5e-9)], np.array([0, 2e-9]), VDD)
+
+
+def test_window_mean_counts_the_ends_between_points():
+    time = np.arange(0, 1e-9, 4e-12)
+    value = np.where(time < 0.5e-9, 0.33, 0.37)
+    assert ringfit.window_mean(time, value, 0.101e-9, 0.403e-9) == pytest.approx(0.33, abs=1e-9)
+    ramp = ringfit.window_mean(time, time * 1e9, 0.1013e-9, 0.7031e-9)
+    assert ramp == pytest.approx((0.1013 + 0.7031) / 2, rel=1e-9)
+    with pytest.raises(MeasureError):
+        ringfit.window_mean(time, value, 0.5e-9, 2e-9)
+
+
+def test_fine_steps_hold_every_code_two_periods():
+    steps = model.fine_steps(48, 250e-12, 4e-9, 0.35)
+    assert [fine for _, fine, _, _, _ in steps] == list(range(64))
+    assert all(band == 48 and vp == 0.35 for band, _, vp, _, _ in steps)
+    assert steps[0][3] == 4e-9 and all(step[3] == model.FINE_SETTLE for step in steps[1:])
+    assert all(step[4] == pytest.approx(0.5e-9) for step in steps)
 
 
 def test_band_steps_keep_the_osc_order_and_add_vp():
@@ -269,12 +351,48 @@ class DoneRuns:
     def __init__(self, results):
         self.corner = SimpleNamespace(name="tt")
         self.results = results
+        self.submitted = []
 
-    def ring(self, name, steps, vp):
+    def ring(self, name, steps, vp, measure=None):
         from concurrent.futures import Future
+        self.submitted.append((name, steps, vp, measure))
         future = Future()
         future.set_result(self.results)
         return future
+
+
+def test_fine_table_reads_one_run_with_both_edges():
+    runs = DoneRuns([(4.08e9 - 1.9e6 * code, 0.35) for code in range(64)])
+    fine_hz = model.fine_table(runs, 48, 250e-12, 0.35)()
+    assert fine_hz[0] == pytest.approx(4.08e9) and fine_hz[63] == pytest.approx(4.08e9 - 63 * 1.9e6)
+    assert len(runs.submitted) == 1
+    name, steps, vp, measure = runs.submitted[0]
+    assert measure is ringfit.step_fits and len(steps) == 64 and vp == 0.35
+    assert steps[0][3] == 1e-9 * ring.START_NS["tt"]
+
+
+class BandRuns(model.Runs):
+    """Runs that give each band setting a made-up frequency at once."""
+
+    def __init__(self):
+        super().__init__(SimpleNamespace(name="tt"))
+        self.submitted = []
+
+    def ring(self, name, steps, vp, measure=None):
+        from concurrent.futures import Future
+        self.submitted.append(name)
+        future = Future()
+        future.set_result([(5e9 - 1e7 * band - 1e6 * fine, vp) for band, fine, *_ in steps])
+        return future
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_bands_split_into_the_runs_asked_for(count):
+    with BandRuns() as runs:
+        table = runs.bands("coarse", model.COARSE_BANDS, lambda band: 250e-12, 0.35, count)()
+    assert runs.submitted == [f"coarse_{k + 1}" for k in range(count)]
+    assert sorted(table) == model.COARSE_BANDS
+    assert table[64] == [pytest.approx(5e9 - 64e7), pytest.approx(5e9 - 64e7 - 63e6)]
 
 
 def test_kv_table_takes_the_slope_of_each_band():
@@ -282,6 +400,7 @@ def test_kv_table_takes_the_slope_of_each_band():
     gains = model.kv_table(runs, [48, 87], lambda band: 250e-12, 0.35)()
     assert gains[48] == pytest.approx(1.0e9)
     assert gains[87] == pytest.approx(0.5e9)
+    assert runs.submitted[0][3] is ringfit.step_fits
 
 
 def test_kv_table_fails_when_vp_does_not_follow():

@@ -61,7 +61,7 @@ def test_coarse_pass_holds_both_ends():
     assert bands[1:-1] == list(range(16, 255, 16))
 
 
-@pytest.mark.parametrize("count, weights", [(37, None), (120, None), (3, None), (60, "rising")])
+@pytest.mark.parametrize("count, weights", [(37, None), (120, None), (1, None), (60, "rising")])
 def test_chunks_cover_every_band_once(count, weights):
     bands = list(range(40, 40 + count))
     weights = [1.0] * count if weights is None else list(np.linspace(1, 3, count))
@@ -285,3 +285,10 @@ def test_held_code_sources_hold_each_line_at_its_level():
     assert "vband2 band2_source 0 0" in held
     assert "rband0 band0_source band0 {300*rscale}" in held
     assert len(held) == 2 * len(ring.code_lines(3, 0))
+
+
+def test_settings_wait_the_fine_settle_given_within_a_band():
+    steps = ring.settings([47, 48], lambda band: 1e-10, 3e-9, 0.15e-9)
+    assert [settle for _, _, settle, _ in steps] == pytest.approx([3e-9, 0.15e-9, 1.2e-9, 0.15e-9])
+    assert ring.settings([47, 48], lambda band: 1e-10, 3e-9) == ring.settings([47, 48], lambda band: 1e-10, 3e-9,
+                                                                              ring.FINE_SETTLE)

@@ -255,3 +255,46 @@ def test_check_cells_names_the_missing_inverter(tmp_path):
         sampler_deck.check_cells(corner)
     netlist.write_text(netlist.read_text() + ".subckt INVx2_ASAP7_75t_R VSS VDD A Y\n.ends\n")
     sampler_deck.check_cells(corner)
+
+
+def step_at(bounds, time):
+    """Largest step at a time from the (start, step) list of a run."""
+    return [step for start, step in bounds if start <= time][-1]
+
+
+def test_step_bounds_are_fine_at_every_edge_and_coarse_between():
+    offsets = [-sampler_deck.LARGE, 0.0, sampler_deck.LARGE]
+    bounds = sampler_deck.step_bounds(offsets, 4e-12, 20e-12)
+    window, first = sampler_deck.WINDOW_STEP, sampler_deck.FIRST_EDGE
+    print("step bounds:", [(round(start * 1e12), step * 1e12) for start, step in bounds])
+    assert step_at(bounds, 0.5e-9) == window
+    for cycle in range(len(offsets) + 2):
+        rise = first + cycle * sampler_deck.PERIOD
+        assert step_at(bounds, rise - 10e-12) == window
+        assert step_at(bounds, rise + 300e-12) == window
+        assert step_at(bounds, rise + 1.2e-9) == 4e-12
+        assert step_at(bounds, rise + 2.1e-9) == window
+        if 1 <= cycle <= len(offsets):
+            assert step_at(bounds, rise + 3e-9) == 20e-12
+
+    # A d edge a nanosecond ahead of its clk edge falls in the low phase, and still gets fine steps
+    assert step_at(bounds, first + sampler_deck.PERIOD - 1e-9) == window
+    assert step_at(bounds, first + sampler_deck.PERIOD - 1.2e-9) == 20e-12
+    starts = [start for start, _ in bounds]
+    assert starts[0] == 0 and all(later - earlier >= 2e-12 for earlier, later in zip(starts, starts[1:]))
+    assert all(a[1] != b[1] for a, b in zip(bounds, bounds[1:]))
+
+
+def test_bound_source_steps_in_ps_and_deck_takes_the_largest_step():
+    corner = SimpleNamespace(vdd=VDD, preamble=lambda: "* corner")
+    offsets = [0.0, 1e-12, -0.5e-12]
+    text = sampler_deck.deck(corner, offsets, "sweep", (4e-12, 20e-12))
+    assert "nbound bound step_bound" in text and ".model step_bound step_bound" in text
+    assert ".tran 1p 20.5000n 0 20p uic" in text
+    pairs = " ".join(line.lstrip("+") for line in text.split("\n") if line.startswith(("vbound", "+")))
+    words = pairs.split("pwl(")[1].rstrip(")").split()
+    times = [float(word[:-1]) for word in words[::2]]
+    levels = [float(word) for word in words[1::2]]
+    assert set(levels) == {1.0, 4.0, 20.0} and times == sorted(times)
+    plain = sampler_deck.deck(corner, offsets, "sweep")
+    assert "bound" not in plain and ".tran 1p 20.5000n 0 1p uic" in plain

@@ -7,6 +7,43 @@ model bench (`benches/model.py`) measures the tables and then calls `slotune.mod
 folder)`, which runs every scenario of the loop at that corner and returns the figures of the cold start, the
 relock and the failure flag.
 
+## Tables
+
+The model bench measures every table at its corner on transistors, with the corner's header and netlist,
+before it runs the loop. The ring runs use `benches/model_ring.sp`, where each band and fine line and vp are
+driven through 300 Ω from stepped sources, so one transient steps through many settings. Each run has a step of
+at most 4 ps and spends its first nanoseconds (4 at tt, 8 at ss, 3 at ff) on the ring's start-up.
+
+| Table | Measurement |
+|---|---|
+| `vp0_v`, `r_ohm`, `icp_a` | operating points of the filter and of the pump at each of its 16 codes (`benches/model_pump.sp`) |
+| `band_hz` | fine 0 and 63 of every 32nd band in one run, then the trial bands of the four searches and three bands either side of each search's end in two runs, 2.2 periods a setting after the oscillator bench's waits |
+| `fine_hz` | every fine code of the N = 16 band in one run, 0.2 ns after its lines step and for two periods |
+| `kv_by_band_hz_per_v` | each search's end band at fine 32, with vp 20 mV below and above vp0 |
+| `cp_f`, `tau_s` | a current step into vp and back with the ring running (`benches/model_filter.sp`) |
+| `pfd_offset_s`, `sampler_offset_s` | the PFD's charge zero and the sampler's aperture, in their own benches' decks and, for the sampler, with its bench's step bounds |
+
+Each setting is read after its wait. The band table takes the mean frequency of the whole
+periods between rising edges of n1. The fine table and Kv take a least-squares line through every rising and
+falling crossing of n1 in the window, and Kv takes the mean of vp over exactly the span of those crossings.
+Against a run at 2 ps, the fine table's steps scatter by 0.12 LSB rms, and the whole table reads about one LSB
+slow, as the band table does at the same step. The fine lines come from the decoded table rather than the
+fine decoder, whose own bench checks it.
+
+The CPU time of each stage in a run at tt with other benches on the machine, which can add half to each
+figure, was as follows (724 CPU-seconds in all):
+
+| Stage | CPU-seconds |
+|---|---|
+| pump and filter operating points | 11 |
+| coarse bands, search bands | 58, 135 |
+| fine table, Kv, filter step | 122, 42, 51 |
+| PFD offset, sampler offset | 63, 44 |
+| model loop, six runs | 33 |
+| jitter estimate (kick transient, frozen points, pump noise) | 165 (108, 52, 5) |
+
+In runs of the same kind the bench took 668 CPU-seconds at ss and 580 at ff, where it makes no jitter estimate.
+
 ## Ring
 
 The ring is three parts of `model/ring_model.sp`, since OpenVAF compiles no table look-up:
@@ -86,8 +123,8 @@ which the PFD then answered with an up pulse of a whole cycle, driving vp to the
 ## Runs
 
 Each run is a deck of its own in a subfolder of the run folder, with its own `.spiceinit`, and is bounded
-by its model time. The runs follow one another on one core. At tt a cold start takes 50 to 80 s of CPU, the
-relock run about 120 s and the unreachable run about 40 s, about 7 minutes in all.
+by its model time. Three runs go at a time. At tt a cold start takes about 5 CPU-seconds, the relock run
+about 8 and the unreachable run about 3.
 
 | Run | Scenario | Model time | Figure |
 |---|---|---|---|

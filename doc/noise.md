@@ -5,8 +5,10 @@ noise. ngspice has no periodic noise analysis and its devices are silent in tran
 noiseless transient run is never random jitter and is not used here. Instead, the ring's impulse sensitivity
 function (ISF) comes from charge kicks in one transient, the device noise comes from `.noise` at frozen bias
 points, and a Python loop model (`slotune/noise.py`) shapes each source by its transfer to the output and
-integrates the phase noise from 10 kHz to 100 MHz. The bench is `benches/noise.py`, whose `estimate(corner,
-tables, folder)` the model bench calls at tt with its measured tables.
+integrates the phase noise from 10 kHz to 100 MHz. The estimate is `slotune/jitter.py`, whose
+`estimate(corner, tables, folder)` the model bench calls at tt with its measured tables. `python3 -m
+slotune.jitter model_tables.json` runs it alone on a tables file, in the signoff command-bench environment of
+the same corner.
 
 ## Ring
 
@@ -15,7 +17,8 @@ by the output buffer (with 50 fF of spine) and the divider, as in the oscillator
 `benches/ring_isf.sp` holds two copies of this ring. The first gets 42 triangular kicks of 5 fC (4 ps wide),
 one node at a time in turn, 2 + 1/42 periods apart, so that each node's 14 kicks step through its cycle. The
 second is never kicked. Because both copies share every time step, the edge times of the unkicked copy are
-a reference whose numerical error cancels. A kick's phase shift is the mean edge displacement (all six
+a reference whose numerical error cancels, so the run steps at most 4 ps, as the ring tables do. Against
+2 ps, the ISF's rms and mean and the jitter moved by 0.3% at most. A kick's phase shift is the mean edge displacement (all six
 crossings of the three nodes) in the window after it, less that in the window before it, with one period
 skipped after each kick while the swing recovers. Each node's shifts over its own phase are fitted with a
 Fourier series to the fourth harmonic, which gives the ISF Γ(x) in rad/C and its rms and mean.
@@ -71,16 +74,16 @@ path does not see it. Each source's output S_φ is integrated from 10 kHz to 100
 
 ## Results at tt
 
-The figures below come from `python3 benches/noise.py model_tables.json` in the signoff command-bench
-environment at tt (0.7 V, 27 °C, rscale and cscale 1), on the schematic netlist with 0.15 fF wire loads, with
-the model bench's tables of the same corner (band 48, pump code 6, Icp 173 µA, R 6.0 kΩ, Cp 131 fF,
-Kv 926 MHz/V). The plot `doc/plots/phase_noise_tt.png` was written by that run (`benches/noise.py` draws it), and
-the model bench draws the same plot into its run folder at tt.
+The figures below come from the model bench at tt (`signoff sim signoff/slotune.toml model --corner tt`, 0.7 V,
+27 °C, rscale and cscale 1), on the schematic netlist with 0.15 fF wire loads, with that run's tables (band 48,
+pump code 6, Icp 173 µA, R 6.0 kΩ, Cp 129 fF, Kv 894 MHz/V). The plot `doc/plots/phase_noise_tt.png` comes from
+an earlier run with the kick transient at 2 ps, whose figures differ from these by under 1%. The model bench
+draws the same plot into its run folder at tt.
 
 | Source | Jitter, rms | Budget |
 |---|---|---|
-| Ring devices | 0.26 ps | 1.0 ps (ring above f_c) |
-| Filter resistors | 0.16 ps | 0.8 ps (resistor and pump) |
+| Ring devices | 0.27 ps | 1.0 ps (ring above f_c) |
+| Filter resistors | 0.15 ps | 0.8 ps (resistor and pump) |
 | Pump | 0.21 ps | |
 | Pump bias | 0.005 ps | |
 | Sigma-delta dither | 0.43 ps | 0.8 ps (sampler and sigma-delta) |
@@ -89,12 +92,12 @@ the model bench draws the same plot into its run folder at tt.
 
 | Quantity | Value |
 |---|---|
-| ISF rms, mean of the three nodes | 2.82 mrad/fC |
-| ISF mean (dc) | 0.23 mrad/fC |
+| ISF rms, mean of the three nodes | 2.83 mrad/fC |
+| ISF mean (dc) | 0.24 mrad/fC |
 | Free-running ring at 1 MHz | −98.9 dBc/Hz |
-| Ring's 1/f³ corner | 84 kHz |
+| Ring's 1/f³ corner | 85 kHz |
 | Pump on-time a cycle | 15.1 ps |
-| CPU time (noise_cpu_s) | 359 s (kick transient 280 s, pump 4 s, 24 frozen points 75 s) |
+| CPU time (noise_cpu_s) | 165 s (kick transient 108 s, pump 5 s, 24 frozen points 52 s) |
 
 The kicks move an edge by up to 0.9 ps. In a trial run with a single kick, the settled crossings of the
 kicked copy scattered by about ±6 fs around their mean displacement, and before the kick the two copies
