@@ -46,10 +46,6 @@ SAMPLER_STEP = 0.5e-12
 SAMPLER_POINTS = 5
 SAMPLER_COARSE = [step * 1e-12 for step in range(-20, 21, 4)]
 
-# Steps of at most 1 ps around the edges of clk and d, 4 ps through the rest of clk's high phase and 20 ps in
-# its low phase, as in the sampler bench
-SAMPLER_STEPS = (4e-12, 20e-12)
-
 
 def report(text):
     """Print a line of progress in one write, since runs report from several threads."""
@@ -239,14 +235,14 @@ def sampler_offset(corner):
     step_bound.prepare(local.folder)
     coarse = SAMPLER_COARSE + [-sampler_deck.LARGE, sampler_deck.LARGE]
     random.Random(7).shuffle(coarse)
-    table, clk_rises = sampler_deck.simulate(local, [-sampler_deck.LARGE] + coarse, "coarse", SAMPLER_STEPS)
+    table, clk_rises = sampler_deck.simulate(local, [-sampler_deck.LARGE] + coarse, "coarse", sampler_deck.STEPS)
     rows = sampler_deck.decisions(local, table, clk_rises, "coarse")[1:]
     skew = sampler_deck.pin_skew(rows, coarse)
     first = sampler_deck.flip_point(sampler_deck.place(rows, coarse, skew))
     rising = [first + step * SAMPLER_STEP for step in range(-SAMPLER_POINTS, SAMPLER_POINTS + 1)]
     fine = [-sampler_deck.LARGE + skew] + rising + [sampler_deck.LARGE + skew] + rising[::-1]
     table, clk_rises = sampler_deck.simulate(local, [-sampler_deck.LARGE] + [offset - skew for offset in fine], "fine",
-                                             SAMPLER_STEPS)
+                                             sampler_deck.STEPS)
     rows = sampler_deck.place(sampler_deck.decisions(local, table, clk_rises, "fine")[1:], fine, 0.0)
     after_early, after_late = sampler_deck.two_way(rows, len(rising))
     report(f"sampler: flip at {after_early * 1e12:.2f} ps after an early decision, "

@@ -11,18 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from slotune import step_bound  # noqa: E402
 from slotune.ngspice import Corner, SimulationError, cpu_seconds  # noqa: E402
-from slotune.sampler_deck import LARGE, BenchError, check_cells, decisions, flip_point, pin_skew, place, simulate, two_way  # noqa: E402
+from slotune.sampler_deck import LARGE, STEPS, BenchError, check_cells, decisions, flip_point, pin_skew, place, simulate, two_way  # noqa: E402
 from slotune.waves import MeasureError, supply_power  # noqa: E402
 
 MARGIN = 3e-12
 FINE_STEP = 0.1e-12
 FINE_POINTS = 12
-
-# Steps of at most 4 ps in clk's high phase away from the edges of clk and d, and of at most 20 ps in its low
-# phase. A decision a tenth of a ps from the aperture can flip a nanosecond after the edge, and a flip met
-# with 10 ps steps stopped the run with a time step too small.
-STEPS = (4e-12, 20e-12)
-
 
 def wrong(rows, aperture):
     """Unclean decisions, and wrong ones farther than the margin from the aperture."""

@@ -25,6 +25,10 @@ WINDOW_STEP = 1e-12
 START_WINDOW = 1e-9
 RISE_WINDOW = (50e-12, 400e-12)
 EDGE_WINDOW = (50e-12, 150e-12)
+# Steps of at most 4 ps in clk's high phase away from the edges of clk and d, and of at most 20 ps in its low
+# phase. A decision a tenth of a ps from the aperture can flip a nanosecond after the edge, and a flip met
+# with 10 ps steps stopped the run with a time step too small.
+STEPS = (4e-12, 20e-12)
 DRIVER = "INVx2_ASAP7_75t_R"
 LOAD = "INVx1_ASAP7_75t_R"
 
