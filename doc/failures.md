@@ -72,6 +72,11 @@ integration run the first sweep stopped with a time step too small at tt (3.0 ns
 with a singular matrix at the internal drain nodes of the fine bank's MOS capacitors. The bench steps at most
 2 ps.
 
+**The osc bench stopped at 4 ps through start-up and settling.** With 4 ps steps outside the measured windows and
+2 ps inside them, the runs at tt stopped 2.8 ns into start-up with a time step too small at vp. The bench keeps
+2 ps throughout and saves its time with two runs a pass in place of four, and a wait of 0.15 ns after a fine step
+within a band.
+
 **The fine bench's band probe stopped at ff.** At a 5 ps step the first probe stopped with a time step too
 small at vp 87 ps into the run. The probes step at most 2 ps, as the sweep does.
 
@@ -113,6 +118,12 @@ bistable nodes. The bench starts with `uic` and ignores the first clock edge.
 
 **Kit gates in the set-reset latch and the retiming flip-flop stalled the solver.** Both are written in
 transistors inside the sampler.
+
+**The sampler bench stopped with 10 and 20 ps steps between its edges.** At tt the runs stopped with a time
+step too small at the clock driver, 0.66 and 1.05 ns after a rising clock edge, because a decision a tenth of a
+ps from the aperture first follows the decision before it and flips about a nanosecond later, still in the
+clock's high phase. The step bound allows 1 ps around every edge of clk and d, at most 4 ps through the rest of
+the high phase and 20 ps only in the low phase.
 
 ## Logic and bridges
 
@@ -187,6 +198,12 @@ had none, so the bench stopped. It now measures Kv at any band where the measure
 end (at ff: bandwidth 15.4 to 15.7 MHz, peaking 0.57 dB, cold start 1.62 µs, relock 0.236 µs in a
 `signoff sim` run of the model bench).
 
+**The model bench read Kv up to 8% high.** The mean of vp over each ring setting's window left out the span
+between the window's ends and the nearest time points (up to two 4 ps steps) but divided by the whole window, so
+vp read up to 5 mV low (band 35 at tt: 1,198 against 1,121 MHz/V). vp is now averaged over exactly the span of
+the crossings, with both ends interpolated, in the model bench's tables and in the ring fit of the settling run
+and the detector bench. This lowered bw_max by 5 to 6% at tt and ss.
+
 ## Fine decoder and buffers
 
 **Lines were not written.** The first write pulse lasted about 50 ps, too short for four series PMOS devices
@@ -227,6 +244,12 @@ needs up to a period to reach its held state. restart is held for two ring perio
 **The divider bench stopped with a time step too small at node vp.** The failing step size was erratic (from
 10 ps down to 2.3 ps) between corners and runs. The bench sets its step from the ring period and reruns once at
 half the step when the log shows the message.
+
+**The divider's fast run at ff stopped 2.2 ns in at vp at every step from 2.2 to 2.5 ps.** It stopped as well
+with vp held through 1 Ω, with abstol 1e-12, xmu 0.45 or trtol 1. chgtol 1e-16 only moved the stop to 12.6 ns,
+reltol 1e-4 ran through but cost more than a rerun, and gear ran through alone but stopped inside the bench. The
+cause was not found; the varactors on vp swing above the supply at ff. The bench now reruns at two thirds of its
+step before it tries half, and the runs at ff go through at 1.56 and 1.75 ps.
 
 ## Whole loop
 
@@ -287,9 +310,10 @@ the fix to try.
 in reverse bit order, the current no longer rises with the code, and the model bench's pump measurement
 refuses such a table, so the bench ended with an error rather than a bandwidth out of its limits. The circuit
 fault is now a reference diode of two units in place of four, which nearly doubles every code's current and
-takes the model's bandwidth over the 21 MHz of bandwidth_high at every corner. The model bench run on a patched
-copy (`signoff sim signoff/slotune.toml model --corner CORNER`) gives 25.6 MHz at tt, 21.6 MHz at ss and
-31.4 MHz at ff, and the fault runs in continuous integration.
+takes the model's bandwidth over the 21 MHz of bandwidth_high. The model bench run on a patched copy
+(`signoff sim signoff/slotune.toml model --corner CORNER`), with vp read over the whole window of each ring
+setting, gives 23.4 MHz at tt, 20.2 MHz at ss and 31.1 MHz at ff, so the row fails at tt and ff, and the fault
+runs in continuous integration. Before that reading was mended, the same copy gave 25.6, 21.6 and 31.4 MHz.
 
 **The first PFD fault stopped the PFD bench.** With both stages of the mask delay drawn long and narrow, the
 overlap grew so far that the bench's search for the offset of equal charge found none, and it ended with an
