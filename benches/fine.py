@@ -85,17 +85,20 @@ def worst(tables):
 
 
 def smoothness(held, filtered):
-    """Shift of the period from one fine table to another, in ppm of the first, with the straight line that
-    fits it over the code (offset and gain) and the largest departure from that line in LSB of the first."""
+    """Shift of the frequency from one fine table to another, in ppm of the second, with the straight line
+    that fits it over the code (offset and gain), its largest departure from that line and its largest step
+    from one code to the next less the line's gain, both in LSB of the first table."""
     held, filtered = np.asarray(held, float), np.asarray(filtered, float)
     if held.shape != filtered.shape or held.shape != (FINE_TOP + 1,):
         raise MeasureError("the two fine tables must each hold 64 frequencies")
+    lsb_ppm = linearity(held)["lsb_ppm"]
+    linearity(filtered)
     shift = 1e6 * (held / filtered - 1)
     codes = np.arange(FINE_TOP + 1)
     gain, offset = np.polyfit(codes, shift, 1)
-    lsb_ppm = linearity(held)["lsb_ppm"]
     return {"shift_ppm": shift, "offset_ppm": offset, "gain_ppm": gain,
-            "departure_lsb": float(np.max(np.abs(shift - (offset + gain * codes)))) / lsb_ppm}
+            "departure_lsb": float(np.max(np.abs(shift - (offset + gain * codes)))) / lsb_ppm,
+            "step_lsb": float(np.max(np.abs(np.diff(shift) - gain))) / lsb_ppm}
 
 
 def print_run(label, result):
@@ -123,7 +126,7 @@ def compare_dwell(corner, netlist, band, times, count):
         report(f"{code}, {tables['held'][code]:.5f}, {tables['filter'][code]:.5f}{steps or ', , '}, "
                f"{shift['shift_ppm'][code]:.1f}")
     report(f"shift {shift['offset_ppm']:.1f} ppm {shift['gain_ppm']:+.2f} ppm a code, "
-           f"{shift['departure_lsb']:.3f} LSB at most from that line")
+           f"{shift['departure_lsb']:.3f} LSB at most from that line, steps {shift['step_lsb']:.3f} LSB at most")
     (corner.folder / "fine_dwell.json").write_text(json.dumps({
         "corner": corner.name, "band": band, "dwell_times": times, "code_time_ns": CODE_TIME * 1e9,
         "settle_ns": SETTLE * 1e9,
@@ -135,6 +138,7 @@ def compare_dwell(corner, netlist, band, times, count):
         print(f"dwell_{kind}_reversals = {results[kind]['reversals']}")
         print(f"dwell_{kind}_mean_ghz = {np.mean(tables[kind]):.6g}")
     print(f"dwell_shift_departure_lsb = {shift['departure_lsb']:.4g}")
+    print(f"dwell_shift_step_lsb = {shift['step_lsb']:.4g}")
 
 
 def main():

@@ -30,10 +30,11 @@ LINES = [f"{kind}{i}" for kind, count in (("c", 4), ("w", 4), ("r", 4), ("s", 3)
 SWEEP_STEP = 2e-12
 PROBE_STEP = 2e-12
 
-# One code a nanosecond, measured from 0.2 ns after its lines change. With vp held through 300 ohm the ring
-# settles to a code within a period, and at tt against 2 ns a code measured from 0.5 ns after the step
-# the steps differ by 0.034 LSB at most (0.009 rms), which is the scatter of the time step between two runs.
-CODE_TIME = 1.0e-9
+# One code each 1.2 ns, measured from 0.2 ns after its lines change. A window of 1.0 ns holds three rising
+# edges down to 3.0 GHz, whereas windows of 0.8 ns held only two in the slowest seed at ss (3.64 GHz). With vp
+# held through 300 ohm the ring settles to a new code within a period: in a run of 2 ns a code at tt, windows
+# that open 0.2 and 0.5 ns after the change read steps within 0.007 LSB of each other (0.023 LSB at 0.1 ns).
+CODE_TIME = 1.2e-9
 SETTLE = 0.2e-9
 
 # The nominal run drives the fine lines from the decoder, and the mismatch seeds from the decoded table,

@@ -427,3 +427,43 @@ def test_cubic_edges_take_rising_edges_only():
 def test_edges_of_garbled_wave_fail():
     with pytest.raises(MeasureError):
         fine_sweep.edge_times(np.arange(5.0), np.arange(4.0), 0.35)
+
+
+# Long-dwell comparison
+
+def test_straight_shift_is_offset_and_gain():
+    held = staircase()
+    filtered = held / (1 + 1e-6 * (2000 - 3 * np.arange(64)))
+    found = fine.smoothness(held, filtered)
+    assert found["offset_ppm"] == pytest.approx(2000, abs=0.5)
+    assert found["gain_ppm"] == pytest.approx(-3, abs=0.01)
+    assert found["departure_lsb"] == pytest.approx(0, abs=2e-3)
+    assert found["step_lsb"] == pytest.approx(0, abs=2e-3)
+
+
+@pytest.mark.parametrize("order", ["held first", "filtered first"])
+def test_one_bent_step_shows_in_the_shift(order):
+    held, filtered = staircase(), staircase()
+    filtered[30:] -= STEP_GHZ / 2
+    first, second = (held, filtered) if order == "held first" else (filtered, held)
+    found = fine.smoothness(first, second)
+    assert found["step_lsb"] == pytest.approx(0.5, abs=0.05)
+    assert found["shift_ppm"][40] * (1 if order == "held first" else -1) > 0
+
+
+def test_short_table_in_the_comparison_fails():
+    with pytest.raises(MeasureError):
+        fine.smoothness(staircase(), staircase()[:63])
+    with pytest.raises(MeasureError):
+        fine.smoothness(staircase(), np.append(staircase()[:63], np.nan))
+
+
+def test_dwell_comes_from_the_environment(monkeypatch):
+    monkeypatch.delenv("SLOTUNE_FINE_DWELL", raising=False)
+    assert fine.dwell() == 0
+    monkeypatch.setenv("SLOTUNE_FINE_DWELL", "3")
+    assert fine.dwell() == 3
+    for text in ("1", "long", "11"):
+        monkeypatch.setenv("SLOTUNE_FINE_DWELL", text)
+        with pytest.raises(SimulationError):
+            fine.dwell()
