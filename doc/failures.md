@@ -63,8 +63,17 @@ reltol or chgtol). A set of nominal runs at tt, band 48, measured the scatter ag
 
 The smooth sources (tanh edges with no corners) with truncation control held off gave a regular grid of time
 points, which did not help, so the scatter is not the grid's phase against the ring's edges. The fine bench
-steps at most 2 ps, which costs about 16 CPU-minutes a seed and two CPU-hours a corner, far above the plan's 5
-CPU-minutes, and it carries about 0.02 LSB rms of integration error.
+steps at most 2 ps and carries about 0.02 LSB rms of integration error. With vp on the filter it cost about 16
+CPU-minutes a seed; with vp and the seeds' fine lines driven through 300 Ω it costs about 3 to 5.
+
+**Straight-line edge times scattered the fine steps at a 2 ps step.** Interpolating each crossing linearly
+between time points moved the steps of one run by up to 0.04 LSB from one window to the next (0.013 LSB rms). A
+cubic through the four points about each crossing brings this to 0.014 LSB (0.002 LSB rms), which lets the
+windows shrink to 1.0 ns. At a 5 ps step the cubic did not help, because the integration error dominated there.
+
+**The fine bench at ss stopped with two edges in a window.** At 1.0 ns a code the windows were 0.8 ns long, and
+seed 8 at ss runs as slow as 3.64 GHz, so one window held only two rising edges. A code lasts 1.2 ns, whose
+1.0 ns windows hold three edges down to 3.0 GHz.
 
 **The osc bench stopped at 4 ps.** A 4 ps maximum step halved the bench's CPU time at ss (797 against 1495
 CPU-seconds) with the same figures (fmin 0.774 GHz, fmax 4.994 GHz, overlap 48.2%), but in a continuous-
