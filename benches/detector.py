@@ -36,6 +36,7 @@ CORNERS = ("tt", "ss", "ff")
 # Run length in reference cycles: the acquisition's decisions, the settling, then the measured cycles. In lock
 # the phase error repeats every 4 cycles, so 4 measured cycles hold whole periods of it.
 FIRST_EDGE = 2e-9
+ENABLE_LEAD = 1e-9
 SETTLE_CYCLES = 3
 MEASURED_CYCLES = 4
 LAST_READ = 0.8
@@ -47,17 +48,26 @@ ACQUIRE_STEPS = (8e-12, 4e-12)
 # Feedback source's delay, which starts the feedback edge a few ps after ref_clk, near the sampler's zero
 FEEDBACK_ALIGN = 10e-12
 
-# Steps of at most WINDOW_STEP through the start-up and in windows around every reference edge, and of at most
-# MAX_STEP elsewhere. At tt two of three seeds stopped with a time step too small at ref_in just after a rising
-# edge with 4 ps steps and ran with 2 ps, and at ff the settling run's PFD needs 2 ps. The sampler, deciding
-# within a picosecond of its zero, regenerates for hundreds of ps after the rising window, which 10 ps steps
-# follow. With a rising window ending 450 ps after the edge and 20 ps beyond it every run at ss stopped with a
-# time step too small, and with these windows and 40 ps beyond them some did.
-MAX_STEP = 10e-12
+# Steps of at most WINDOW_STEP in windows around every reference edge and around the supply's and the enable's
+# rise, of at most SETTLE_STEP for 750 ps after each rising window, of at most LATCH_STEP while the sampler's
+# latch regenerates, and of at most MAX_STEP elsewhere. At tt two of three seeds stopped with a time step too
+# small at ref_in just after a rising edge with 4 ps steps and ran with 2 ps, and at ff the settling run's PFD
+# needs 2 ps. At ss with 20 ps steps right after the rising window most seeds stopped. A latch that samples within
+# a picosecond of its zero can stay between the rails for most of a period (800 ps at tt), and a run that steps
+# through its late decision at 10 or 20 ps stops with a time step too small, so both latch nodes away from the
+# rails hold LATCH_STEP.
+MAX_STEP = 20e-12
 WINDOW_STEP = {"tt": 2e-12, "ss": 4e-12, "ff": 2e-12}
+SETTLE_STEP = 10e-12
+LATCH_STEP = 4e-12
 RISE_WINDOW = (80e-12, 250e-12)
 FALL_WINDOW = (40e-12, 120e-12)
+SETTLE_WINDOW = 1e-9
+SUPPLY_WINDOW = 100e-12
+ENABLE_WINDOW = (150e-12, 200e-12)
 WINDOW_EDGE = 1e-12
+LATCH = ("xsampler.ld", "xsampler.lb")
+LATCH_RAIL = 0.05
 
 # Lock needs both decisions among the measured cycles
 LEAST_SHARE = 0.1
@@ -83,21 +93,42 @@ def ps(seconds):
 # Deck
 
 def window_source(inside, first_edge=FIRST_EDGE, period=REFERENCE_PERIOD):
-    """The step limit's source: 1 V from the start to the end of the first edge's window and in a window
-    around every rising and falling reference edge, 0 V elsewhere, repeating every period."""
+    """The step limits: a source of 1 V in windows after the supply's rise, around the enable's rise and around
+    every rising and falling reference edge, repeating every period, 0 V elsewhere, a source of 1 V from the end
+    of each rising window to SETTLE_WINDOW after its edge, and a source that rises to 1 V while both of the
+    sampler's latch nodes lie away from the rails."""
+    enable = first_edge - ENABLE_LEAD
     start = first_edge - RISE_WINDOW[0]
     fall = first_edge + period / 2
     rise_end = first_edge + RISE_WINDOW[1]
-    points = [(0.0, 1.0), (start, 1.0), (rise_end, 1.0), (rise_end + WINDOW_EDGE, 0.0),
+    settle_end = first_edge + SETTLE_WINDOW
+    points = [(0.0, 1.0), (SUPPLY_WINDOW, 1.0), (SUPPLY_WINDOW + WINDOW_EDGE, 0.0),
+              (enable - ENABLE_WINDOW[0], 0.0), (enable - ENABLE_WINDOW[0] + WINDOW_EDGE, 1.0),
+              (enable + ENABLE_WINDOW[1], 1.0), (enable + ENABLE_WINDOW[1] + WINDOW_EDGE, 0.0),
+              (start - WINDOW_EDGE, 0.0), (start, 1.0), (rise_end, 1.0), (rise_end + WINDOW_EDGE, 0.0),
               (fall - FALL_WINDOW[0], 0.0), (fall - FALL_WINDOW[0] + WINDOW_EDGE, 1.0),
               (fall + FALL_WINDOW[1], 1.0), (fall + FALL_WINDOW[1] + WINDOW_EDGE, 0.0),
               (start + period - WINDOW_EDGE, 0.0), (start + period, 1.0)]
-    times = [time for time, _ in points]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])) or start <= 0:
-        raise ValueError("the step windows overlap")
-    pairs = " ".join(f"{ps(time)} {level:g}" for time, level in points)
+    settle = [(0.0, 0.0), (start, 0.0), (rise_end, 0.0), (rise_end + WINDOW_EDGE, 1.0), (settle_end, 1.0),
+              (settle_end + WINDOW_EDGE, 0.0), (start + period, 0.0)]
+    for wave in (points, settle):
+        times = [time for time, _ in wave]
+        if any(later <= earlier for earlier, later in zip(times, times[1:])) or start <= 0:
+            raise ValueError("the step windows overlap")
+    if not settle_end + WINDOW_EDGE < fall - FALL_WINDOW[0]:
+        raise ValueError("the settling window reaches the falling edge's")
+    pairs, settle_pairs = (" ".join(f"{ps(time)} {level:g}" for time, level in wave) for wave in (points, settle))
+
+    # Raise the latch's source from 0 with a node at 5% of the supply from a rail to 1 at 10%
+    low, high = (f"{name}(v({LATCH[0]}), v({LATCH[1]}))" for name in ("min", "max"))
+    rail = f"({LATCH_RAIL:g}*vdd)"
+    latch = f"min(1, max(0, {low}/{rail} - 1)) * min(1, max(0, {1 / LATCH_RAIL - 1:g} - {high}/{rail}))"
     return "\n".join([f"vwindow window 0 pwl({pairs}) r={ps(start)}", "nlimit window step_limit",
-                      f".model step_limit step_limit inside={inside:g} outside={MAX_STEP:g}"])
+                      f".model step_limit step_limit inside={inside:g} outside={MAX_STEP:g}",
+                      f"vsettle settle 0 pwl({settle_pairs}) r={ps(start)}", "nsettle settle settle_limit",
+                      f".model settle_limit step_limit inside={SETTLE_STEP:g} outside={MAX_STEP:g}",
+                      f"blatch latch 0 v={latch}", "nlatch latch latch_limit",
+                      f".model latch_limit step_limit inside={LATCH_STEP:g} outside={MAX_STEP:g}"])
 
 
 def dither_step(lsb, period=REFERENCE_PERIOD):
@@ -134,7 +165,8 @@ def deck(corner, netlist, output, ring, pump):
     if f'.include "{netlist}"' not in preamble:
         raise SimulationError("the corner's preamble does not include its netlist")
     return fill(DECK.read_text(), {
-        "PREAMBLE": preamble, "FIRST_EDGE": ps(FIRST_EDGE), "RING_GAIN": f"{ring['gain']:.6g}",
+        "PREAMBLE": preamble, "FIRST_EDGE": ps(FIRST_EDGE), "ENABLE_LEAD": ps(ENABLE_LEAD),
+        "RING_GAIN": f"{ring['gain']:.6g}",
         "PUMP_CODE": pump, "DECISIONS": decision_source(dither_step(ring["lsb"])),
         "FB_ALIGN": ps(FEEDBACK_ALIGN), "C_VARACTOR": f"{ring['c_varactor'] * 1e15:.4g}f",
         "WINDOWS": window_source(WINDOW_STEP[corner.name]), "STOP": ps(stop_time()), "MAX_STEP": ps(MAX_STEP),

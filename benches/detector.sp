@@ -5,7 +5,7 @@
 .options method=trap rshunt=1e10
 
 * Ring fitted at this corner, and the run's timing
-.param period=4n ratio=16 first_edge={FIRST_EDGE} enable_rise={first_edge-1n}
+.param period=4n ratio=16 first_edge={FIRST_EDGE} enable_rise={first_edge-{ENABLE_LEAD}}
 .param ring_gain={RING_GAIN} vp_start={vdd/2} pump_code={PUMP_CODE}
 .param edge_sharpness=50 mean_time=2n fb_align={FB_ALIGN}
 .func bit(code, index) {floor(code/2**index) - 2*floor(code/2**(index+1))}
@@ -66,7 +66,8 @@ bfb fb_src 0 v=vdd/2*(1+tanh(edge_sharpness*sin(2*pi*(time-v(lag)*1e-9-first_edg
 rfb fb_src fb_in {50*rscale}
 xfb fb_in fb vdd 0 bridge_buf
 
-* Short steps through the start-up and around the reference edges
+* Short steps after the supply's and enable's rise, around the reference edges and while the latch
+* regenerates
 {WINDOWS}
 
 * Start from zero with vp at its divider value, because the kit's flip-flops have no DC operating point below

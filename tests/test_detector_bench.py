@@ -336,6 +336,71 @@ def test_window_source_repeats_every_period():
     assert times[-1] - repeat == pytest.approx(PERIOD * 1e12)
 
 
+def window_levels(text, source="vwindow"):
+    """Times in s and levels of one of the step limits' sources."""
+    line = next(line for line in text.split("\n") if line.startswith(source + " "))
+    pairs = line.split("pwl(")[1].split(")")[0].split()
+    return [float(word.rstrip("p")) * 1e-12 for word in pairs[::2]], [float(word) for word in pairs[1::2]]
+
+
+def test_window_source_covers_start_up_and_edges():
+    print("deck: short steps after the supply and enable rise and around both reference edges, long between")
+    times, levels = window_levels(detector.window_source(2e-12))
+    first = detector.FIRST_EDGE
+    inside = [50e-12, first - 1e-9 + 10e-12, first - 20e-12, first + 200e-12, first + PERIOD / 2 + 100e-12]
+    outside = [500e-12, first - 500e-12, first + 500e-12, first + PERIOD / 2 - 100e-12, first + PERIOD / 2 + 500e-12]
+    assert all(np.interp(time, times, levels) == 1 for time in inside)
+    assert all(np.interp(time, times, levels) == 0 for time in outside)
+
+
+def test_settle_window_follows_each_rising_window():
+    print("deck: 10 ps steps from the end of each rising window to 1 ns after its edge, 20 ps beyond")
+    text = detector.window_source(2e-12)
+    times, levels = window_levels(text, "vsettle")
+    first = detector.FIRST_EDGE
+    assert "settle_limit step_limit inside=1e-11 outside=2e-11" in text
+    assert all(np.interp(time, times, levels) == 1 for time in (first + 300e-12, first + 900e-12))
+    assert all(np.interp(time, times, levels) == 0 for time in (first + 100e-12, first + 1.2e-9, first - 500e-12))
+    repeat = float(text.split("vsettle")[1].split("r=")[1].split("p")[0])
+    assert repeat in [time * 1e12 for time in times] and times[-1] * 1e12 - repeat == pytest.approx(PERIOD * 1e12)
+
+
+def test_settle_window_into_the_falling_edge_fails(monkeypatch):
+    print("deck: a settling window that runs into the falling edge's window")
+    monkeypatch.setattr(detector, "SETTLE_WINDOW", 1.99e-9)
+    with pytest.raises(ValueError):
+        detector.window_source(2e-12)
+
+
+def test_window_source_overlapping_start_up_fails():
+    print("deck: a first edge so early that the enable's window starts before zero")
+    with pytest.raises(ValueError):
+        detector.window_source(2e-12, first_edge=1.05e-9)
+
+
+def latch_window(text, ld, lb, vdd=0.7):
+    """The step limit's window from the latch alone, with the deck's expression evaluated in Python."""
+    line = next(line for line in text.split("\n") if line.startswith("blatch"))
+    expression = line.split("v=", 1)[1]
+    for name, value in (("v(xsampler.ld)", ld), ("v(xsampler.lb)", lb), ("vdd", vdd)):
+        expression = expression.replace(name, repr(value))
+    return eval(expression, {"min": min, "max": max})
+
+
+def test_latch_holds_the_window_while_it_regenerates():
+    print("deck: window raised with both latch nodes between the rails, low when precharged or decided")
+    text = detector.window_source(2e-12)
+    assert "nlimit window step_limit" in text and "nlatch latch latch_limit" in text
+    assert "latch_limit step_limit inside=4e-12 outside=2e-11" in text
+    assert latch_window(text, 0.56, 0.33) == pytest.approx(1)
+    assert latch_window(text, 0.33, 0.56) == pytest.approx(1)
+    assert latch_window(text, 0.7, 0.7) == pytest.approx(0)
+    assert latch_window(text, 0.0, 0.7) == pytest.approx(0)
+    assert latch_window(text, 0.7, 0.0) == pytest.approx(0)
+    assert latch_window(text, 0.0525, 0.4) == pytest.approx(0.5)
+    assert latch_window(text, 0.4, 0.6475) == pytest.approx(0.5)
+
+
 class StandIn:
     """A corner with the fields that the deck reads."""
     name = "tt"
@@ -357,6 +422,7 @@ def test_deck_takes_the_fitted_ring():
     decisions = next(line for line in text.split("\n") if line.startswith("vdecision"))
     assert decisions.rstrip(")").split()[-1] == "1.904"
     assert "{" + "C_VARACTOR" + "}" not in text
+    assert "enable_rise={first_edge-1000.0p}" in text
 
 
 def test_prepare_needs_the_kit(tmp_path, monkeypatch):

@@ -44,8 +44,8 @@ vp's time constant with the ring running. The fine LSB is the table's mean step 
 from vp0, outside the span over which that gain was fitted.
 
 The fit is one or two probe runs, two fine runs on two workers and one filter run. It cost 188 to 351
-CPU-seconds a corner in the settling run's own records and 174 (tt), 294 (ss) and 288 (ff) in this bench's runs
-below, under 400 at every corner, so the bench calls the settling run's fit and keeps no ring figures of its own.
+CPU-seconds a corner in the settling run's own records, 174 (tt), 294 (ss) and 288 (ff) in this bench's earlier
+runs and 87, 101 and 113 in the runs below, under 400 at every corner, so the bench calls the settling run's fit and keeps no ring figures of its own.
 
 ## Dither
 
@@ -66,9 +66,13 @@ loop settles for 3 cycles, and the next 4 are measured. In lock the phase error 
 example 9.2, 9.2, 7.3 and 7.3 ps at ss on seed 6), so 4 measured cycles hold a whole period of it. The run stops
 0.8 of a period after the last measured edge, once that edge's decision has been read.
 
-A step limit (`benches/step_limit.va`) bounds the time step to the corner's window step from the start to 80 ps
-before the first edge and in windows from 80 ps before to 250 ps after every rising reference edge and from 40
-ps before to 120 ps after every falling one, and to 10 ps elsewhere.
+Three step limits (`benches/step_limit.va`) set the time step. The first bounds it to the corner's window step
+for 100 ps after the start, from 150 ps before to 200 ps after the enable's rise, from 80 ps before to 250 ps
+after every rising reference edge and from 40 ps before to 120 ps after every falling one. The second bounds it
+to 10 ps from the end of each rising window to 1 ns after its edge, while the pump and filter settle. The third
+bounds it to 4 ps while both of the sampler's latch nodes (`ld` and `lb`) lie more than 10% of the supply from
+either rail, that is while the latch regenerates, so the deck depends on those two node names of the sampler.
+Elsewhere the step is at most 20 ps.
 
 | Corner | Window step | Why |
 |---|---|---|
@@ -76,9 +80,18 @@ ps before to 120 ps after every falling one, and to 10 ps elsewhere.
 | ss | 4 ps | |
 | ff | 2 ps | as in the settling run, whose PFD stops at 4 ps while fb falls |
 
-With a rising window that ended 450 ps after the edge and 20 ps steps beyond it, every run at ss stopped with a
-time step too small, and with the present windows and 40 ps beyond them one of two stopped. The sampler, deciding within a picosecond of its zero, regenerates for hundreds of ps after the rising
-window, at 10 ps steps.
+A latch that samples within a picosecond of its zero can stay between the rails for most of a period. At tt on
+seed 3 it held `ld` at 0.56 V and `lb` at 0.33 V from the rising edge at 18 ns for 800 ps, and as it decided the
+run stopped with a time step too small at ref_in, with 10 or 20 ps steps, with trap or gear integration, and with
+100 iterations a time point. With 5 ps steps between the windows, or with the latch's own limit, it ran and gave
+the same figures (6.815 ps and −58.1 dBc). The latch's limit costs a run nothing on a seed whose sampler decides
+within the rising window, and up to a fifth more points on one that stays between the rails for several cycles.
+
+The windows cannot shrink further. With a rising window that ended 450 ps after the edge and 20 ps steps beyond
+it every run at ss stopped with a time step too small, and so did four of four seeds at ss with 20 ps steps
+right after the present rising window. With 40 ps steps between the windows seed 3 at tt stopped 290 ps after a
+rising edge, and with a rising window that ended 150 ps after the edge every seed at tt stopped 190 ps after the
+first edge.
 
 The shorter schedule does not move the figures. On the same ss seeds, the previous schedule (acquisition steps of
 16, 8, 4 and 2 ps, 3 settling and 8 measured cycles, a 1 ns rising window, 114 CPU-seconds a seed) and the present
@@ -146,7 +159,7 @@ seeds spread from −1.89 to +2.03 fC (−1.3 to +1.4 codes), and their vp follo
 +3.05 mV against +3.05 mV). The mean agrees with the PFD's and sampler's offsets of the model bench at tt: the
 sampler holds fb 5.5 ps late, 1.1 ps before the PFD's zero of 6.6 ps, which at 176 µA gives −0.19 fC a cycle.
 The bench also matches the settling run, whose model ring takes its gain from vp0. vp's mean in the bench lies
-1.1 mV above vp0, which puts the integral path 0.5 codes above the fitted 40.20, at 40.7, and the settling run at
+0.3 mV below vp0 (0.34998 V), which puts the integral path 0.15 codes below the fitted 40.20, at 40.05, and the settling run at
 tt ends on fine 40 to 42.
 
 The pump's net charge therefore does not explain the whole loop's offset. Pump code 7, which the whole loop ran,
@@ -177,64 +190,63 @@ not been traced.
 
 ## Results
 
-Each figure below comes from `python3 benches/detector.py` run with the environment that `signoff sim` gives a
-command bench at the corner (SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner's supply, temperature and scales),
-on the loop bench's header and schematic netlist of that corner, at 0.15 fF of wire load, with 3 workers.
+Each figure below comes from `signoff sim signoff/slotune.toml detector --corner X` on the schematic netlists,
+at 0.15 fF of wire load, with 2 workers.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `spur_dbc` (worst seed) | −43.42 (seed 6) | −36.50 (seed 6) | −41.45 (seed 6) | at most −32 dBc at ss |
-| `static_phase_ps` (worst seed) | 6.82, late (seed 3) | 10.28, late (seed 2) | 4.76, late (seed 2) | stretch, at most 10 ps |
+| `spur_dbc` (worst seed) | −43.24 (seed 6) | −36.89 (seed 6) | −41.55 (seed 6) | at most −32 dBc at ss |
+| `static_phase_ps` (worst seed) | 6.815, late (seed 3) | 10.265, late (seed 2) | 4.752, late (seed 2) | stretch, at most 10 ps |
 | `vp_mean_v` | 0.34966 | 0.33332 | 0.36733 | |
 | `vp_shift_mv` | −0.34 | +0.82 | −0.17 | |
-| `net_charge_fc` | −0.23 | +0.45 | −0.14 | |
-| `code_offset` | −0.16 | +0.49 | −0.08 | |
+| `net_charge_fc` | −0.23 | +0.46 | −0.14 | |
+| `code_offset` | −0.16 | +0.46 | −0.08 | |
 | `band`, `pump_code` | 48, 6 | 11, 5 | 141, 9 | |
-| `lock_code` | 40.20 | 54.40 | 41.10 | |
+| `lock_code` | 40.20 | 54.40 | 41.11 | |
 | `lsb_ppm`, `dither_ps` | 476.3, 1.905 | 508.1, 2.032 | 402.3, 1.609 | |
-| `kv_mhz_per_v`, `vp0_v` | 874.6, 0.34855 | 1206.5, 0.33098 | 723.6, 0.36535 | |
-| `c_varactor_ff` | 123.9 | 98.8 | 170.1 | |
-| `fit_cpu_s` | 174 | 294 | 288 | |
-| `cpu_s` | 754 | 800 | 924 | about 800 |
+| `kv_mhz_per_v`, `vp0_v` | 893.8, 0.34998 | 1149, 0.33248 | 715.1, 0.36748 | |
+| `c_varactor_ff` | 124.2 | 98.8 | 170.5 | |
+| `fit_cpu_s` | 87 | 101 | 113 | |
+| `cpu_s` | 272 | 241 | 278 | 800 |
 
 tt:
 
 | Seed | Static phase (ps) | Spur (dBc) | V1 (mV) | vp (V) | Net charge (fC) |
 |---|---|---|---|---|---|
-| 1 | +5.32 | −50.6 | 1.684 | 0.34867 | −0.887 |
-| 2 | +5.67 | −44.0 | 3.590 | 0.34716 | −1.892 |
-| 3 | +6.82 | −58.3 | 0.696 | 0.35055 | +0.367 |
-| 4 | +6.27 | −43.8 | 3.703 | 0.35293 | +1.951 |
-| 5 | +5.46 | −46.2 | 2.794 | 0.34779 | −1.472 |
-| 6 | +6.19 | −43.4 | 3.854 | 0.35305 | +2.030 |
-| 7 | +5.52 | −46.0 | 2.872 | 0.34773 | −1.513 |
-| 8 | +5.17 | −57.1 | 0.794 | 0.34937 | −0.419 |
+| 1 | +5.32 | −50.5 | 1.669 | 0.34867 | −0.886 |
+| 2 | +5.68 | −43.9 | 3.570 | 0.34717 | −1.889 |
+| 3 | +6.82 | −58.0 | 0.702 | 0.35055 | +0.366 |
+| 4 | +6.26 | −43.6 | 3.701 | 0.35292 | +1.948 |
+| 5 | +5.47 | −46.1 | 2.776 | 0.34780 | −1.469 |
+| 6 | +6.18 | −43.2 | 3.854 | 0.35304 | +2.028 |
+| 7 | +5.54 | −45.8 | 2.855 | 0.34773 | −1.511 |
+| 8 | +5.17 | −57.1 | 0.780 | 0.34937 | −0.418 |
 
 ss:
 
 | Seed | Static phase (ps) | Spur (dBc) | V1 (mV) | vp (V) | Net charge (fC) |
 |---|---|---|---|---|---|
-| 1 | +9.44 | −47.6 | 1.719 | 0.33384 | +0.745 |
-| 2 | +10.28 | −47.4 | 1.765 | 0.33113 | −0.762 |
-| 3 | +9.50 | −49.0 | 1.472 | 0.33366 | +0.645 |
-| 4 | +9.12 | −42.9 | 2.979 | 0.33485 | +1.306 |
-| 5 | +8.10 | −49.4 | 1.410 | 0.33140 | −0.609 |
-| 6 | +8.24 | −36.5 | 6.200 | 0.33739 | +2.714 |
-| 7 | +8.13 | −50.0 | 1.313 | 0.33148 | −0.568 |
-| 8 | +9.74 | −60.9 | 0.372 | 0.33279 | +0.163 |
+| 1 | +9.46 | −48.0 | 1.734 | 0.33385 | +0.748 |
+| 2 | +10.26 | −47.9 | 1.763 | 0.33112 | −0.765 |
+| 3 | +9.52 | −49.3 | 1.487 | 0.33367 | +0.647 |
+| 4 | +9.16 | −43.2 | 2.999 | 0.33486 | +1.310 |
+| 5 | +8.08 | −49.8 | 1.406 | 0.33140 | −0.611 |
+| 6 | +8.31 | −36.9 | 6.228 | 0.33740 | +2.722 |
+| 7 | +8.12 | −50.4 | 1.308 | 0.33147 | −0.569 |
+| 8 | +9.75 | −61.1 | 0.384 | 0.33279 | +0.164 |
 
 ff:
 
 | Seed | Static phase (ps) | Spur (dBc) | V1 (mV) | vp (V) | Net charge (fC) |
 |---|---|---|---|---|---|
-| 1 | +4.30 | −60.2 | 0.679 | 0.36806 | +0.468 |
-| 2 | +4.76 | −50.2 | 2.147 | 0.36572 | −1.481 |
-| 3 | +4.49 | −63.2 | 0.477 | 0.36710 | −0.330 |
-| 4 | +3.90 | −46.5 | 3.278 | 0.37021 | +2.260 |
-| 5 | +3.19 | −48.5 | 2.610 | 0.36534 | −1.801 |
-| 6 | +3.45 | −41.5 | 5.846 | 0.37234 | +4.031 |
-| 7 | +3.47 | −44.3 | 4.196 | 0.36403 | −2.894 |
-| 8 | +4.71 | −50.7 | 2.021 | 0.36583 | −1.394 |
+| 1 | +4.30 | −60.1 | 0.688 | 0.36806 | +0.468 |
+| 2 | +4.75 | −50.3 | 2.137 | 0.36572 | −1.483 |
+| 3 | +4.49 | −63.5 | 0.468 | 0.36710 | −0.330 |
+| 4 | +3.91 | −46.6 | 3.285 | 0.37022 | +2.263 |
+| 5 | +3.18 | −48.6 | 2.596 | 0.36534 | −1.803 |
+| 6 | +3.46 | −41.5 | 5.852 | 0.37234 | +4.036 |
+| 7 | +3.47 | −44.5 | 4.184 | 0.36402 | −2.897 |
+| 8 | +4.71 | −50.8 | 2.010 | 0.36583 | −1.395 |
 
 The static phase error is late on every seed at every corner. It is the sampler's aperture delay measured from
 ref_clk, since the integral path holds fb at the sampler's zero. The spur follows the net charge, because the
@@ -247,10 +259,25 @@ off. Measured over 8 cycles from the same edge, tt's worst seed 3 gave 6.81 ps a
 without a ring fit) gave −36.53 dBc on seed 6 and 10.21 ps on seed 2. Seed by seed, the static phase now reads 0.7 to 1.6% higher,
 except on seeds 1 and 8 (5%), whose error repeated every 8 cycles with the 1 ps step.
 
-The bench takes 754, 800 and 924 CPU-seconds at tt, ss and ff. At ff the fit needed two probe runs (288
-CPU-seconds against 174 at tt) and each seed took 80 CPU-seconds against 73 at tt and 63 at ss. The CPU times are
-those of a shared machine under load: the ring fit took 294 CPU-seconds at ss here against 188 in the settling
-run's record, with the same single probe run.
+The bench took 272, 241 and 278 CPU-seconds at tt, ss and ff, the ring fit 87, 101 and 113 of them, on a machine
+shared with other runs. With the previous step limits the clean-clone sign-off run took 933, 803 and 999, and
+this bench's own earlier runs 754, 800 and 924. CPU times on this machine change by up to a factor of three with
+its load, so compare runs made side by side.
+
+The present step limits take about a fifth fewer time points and iterations a seed than the previous ones (10 ps
+between the windows, the window step through the whole start-up, neither the settling nor the latch's limit),
+and give the same figures. On the same ring fit and seeds:
+
+| Corner, seed | Previous limits | Present limits |
+|---|---|---|
+| tt, 4 | 6.256 ps, −43.61 dBc, 6712 points, 16209 iterations, 28.7 CPU-seconds | 6.256 ps, −43.59 dBc, 4989 points, 12836 iterations, 23.2 CPU-seconds |
+| tt, 6 | 6.177 ps, −43.26 dBc, 6712 points | 6.18 ps, −43.24 dBc, 4989 points |
+| tt, 3 | stopped at 18.9 ns | 6.815 ps, −58.0 dBc, 5087 points |
+| ss, 2 | 10.265 ps, −47.81 dBc, 5156 points | 10.265 ps, −47.85 dBc, 4090 points |
+| ss, 4 | 9.156 ps, −43.26 dBc, 5156 points | 9.156 ps, −43.23 dBc, 3996 points |
+
+The two tt runs on seed 4 ran side by side, so their CPU times compare. The previous limits stop on seed 3 at
+tt with this ring fit, so the bench without the latch's limit fails at tt.
 
 ## Running it
 
