@@ -307,10 +307,10 @@ before to 250 ps after the edge, and steps beyond the windows are at most 10 ps 
 windows, seed 3 at tt stopped with a time step too small at ref_in 18.9 ns in, while both latch nodes sat between
 the rails (0.56 and 0.33 V) for 800 ps after the edge and the run took 10 ps steps. 20 ps steps, gear and itl4=100
 stopped too, and 5 ps steps ran. A step limit of 4 ps now holds while both latch nodes lie more than a tenth of the
-supply from either rail. Steps of 20 ps straight after the rising window stopped every seed at ss, so the 450 ps
-after the rising window step at most 10 ps; a rising window that ends 150 ps after the edge stopped every seed at
-tt, so it ends at 250 ps; and 40 ps between the windows moved the spur by 0.5 dB on seeds with a small ripple, so
-those steps stay at 20 ps.
+supply from either rail. Steps of 20 ps straight after the rising window stopped every seed at ss, so steps are
+at most 10 ps from the end of the rising window to 1 ns after the edge. A rising window that ends 150 ps after the
+edge stopped every seed at tt, so it ends at 250 ps, and 40 ps steps between the windows moved the spur by 0.5 dB
+on seeds with a small ripple, so those steps stay at 20 ps.
 
 **A frozen point of the ring would not solve with the divider in the deck.** The divide-by-2's dynamic latches
 have no DC state with the clock held mid-rail, so one `.noise` point of the jitter estimate found no operating
