@@ -27,6 +27,9 @@ START_SKIP = 0.5e-9
 # themselves, because ngspice shortens the step after every corner.
 MAX_STEP = 10e-12
 WINDOW_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+
+# At ff, where the windows step at 2 ps, the steps between them may reach 20 ps, as in the bench's own ff runs
+BETWEEN_STEP = {"ff": 20e-12}
 RISE_WINDOW = (150e-12, 450e-12)
 FALL_WINDOW = (150e-12, 300e-12)
 WINDOW_EDGE = 1e-12
@@ -71,7 +74,7 @@ def windows(step_edge, step):
     return found, found[-2][0]
 
 
-def window_source(step_edge, step, inside=4e-12):
+def window_source(step_edge, step, inside=4e-12, outside=MAX_STEP):
     """The deck's lines for the step limit: a source that is 1 V inside each window and 0 V outside, and
     repeats its last period to the end of the run."""
     found, repeat = windows(step_edge, step)
@@ -95,7 +98,7 @@ def window_source(step_edge, step, inside=4e-12):
     lines += ["+ " + " ".join(pairs[k:k + 8]) for k in range(8, len(pairs), 8)]
     lines[-1] += f") r={loop_start.ps(repeat)}"
     return "\n".join(lines + ["nlimit window step_limit", f".model step_limit step_limit inside={inside:g} "
-                                                           f"outside={MAX_STEP:g}"])
+                                                           f"outside={outside:g}"])
 
 
 def deck(corner, folder, fitted, preset, step_edge, step, stop, output):
@@ -106,8 +109,9 @@ def deck(corner, folder, fitted, preset, step_edge, step, stop, output):
         "PUMP_CODE": loopmodel.pump_code(fitted["band"]), "RATIO_CODE": loop_start.RATIO // 2 - 6,
         "FIRST_EDGE": loop_start.ps(loop_start.FIRST_EDGE), "REFERENCE": points, "REPEAT": repeat,
         "COSIM": folder / loop_start.COSIM.name, "F_TARGET": f"{TARGET_HZ:g}", "VP0": f"{fitted['vp0']:.6g}",
-        "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop_start.ps(stop), "MAX_STEP": loop_start.ps(MAX_STEP),
-        "OUTPUT": output, "WINDOWS": window_source(step_edge, step, WINDOW_STEP[corner.name])})
+        "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop_start.ps(stop),
+        "MAX_STEP": loop_start.ps(BETWEEN_STEP.get(corner.name, MAX_STEP)), "OUTPUT": output,
+        "WINDOWS": window_source(step_edge, step, WINDOW_STEP[corner.name], BETWEEN_STEP.get(corner.name, MAX_STEP))})
 
 
 def after_start(table):

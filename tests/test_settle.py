@@ -207,6 +207,21 @@ def test_window_source_is_high_inside_the_windows_and_repeats_the_last_period():
     assert lines[-1] == ".model step_limit step_limit inside=4e-12 outside=1e-11"
 
 
+def test_ff_steps_longer_between_the_windows(tmp_path):
+    lines = settling.window_source(1, -100e-12, 2e-12, settling.BETWEEN_STEP["ff"]).split("\n")
+    assert lines[-1] == ".model step_limit step_limit inside=2e-12 outside=2e-11"
+
+    class FastCorner(FakeCorner):
+        name = "ff"
+
+    fitted = {"band": 141, "vp0": 0.3654, "c_varactor": 170e-15}
+    text = settling.deck(FastCorner(), tmp_path, fitted, 37, 9, -119e-12, loop_start.FIRST_EDGE + 20 * PERIOD, "settle.txt")
+    assert "tran 1p 81000.0p 0 20.0p uic" in text
+    assert ".model step_limit step_limit inside=2e-12 outside=2e-11" in text
+    text = settling.deck(FakeCorner(), tmp_path, fitted, 37, 9, -119e-12, loop_start.FIRST_EDGE + 20 * PERIOD, "settle.txt")
+    assert "tran 1p 81000.0p 0 10.0p uic" in text
+
+
 def test_window_source_refuses_overlapping_windows(monkeypatch):
     monkeypatch.setattr(settling, "FALL_WINDOW", (2.5e-9, 300e-12))
     with pytest.raises(ValueError, match="overlap"):

@@ -38,14 +38,14 @@ The model ring ends a time step just past every crossing of n3, which clocks the
 needs two or three time points a cycle. The transistor blocks switch only around the reference edges, and a
 step limit (`benches/step_limit.va`) bounds the step to 4 ps through the start-up and in windows from 150 ps
 before to 450 ps after each rising reference edge and from 150 ps before to 300 ps after each falling one, and
-to 20 ps elsewhere. A source with no load sets the windows. Its corners are the only breakpoints, because
+between them to 10 ps at tt and ss and 20 ps at ff. A source with no load sets the windows. Its corners are the only breakpoints, because
 ngspice shortens the step after every breakpoint, which made a source with a corner every 4 ps step at 0.64 ps.
 
-| Corner | Window step | Why |
-|---|---|---|
-| tt | 4 ps | at 10 ps the kit's cells stop the start-up with a time step too small |
-| ss | 4 ps | as at tt |
-| ff | 2 ps | at 4 ps the PFD's down flip-flop stops the run with a singular matrix at a thermal node while fb falls, 2 ns after the loop closes |
+| Corner | Window step | Step between windows | Why |
+|---|---|---|---|
+| tt | 4 ps | 10 ps | at 10 ps the kit's cells stop the start-up with a time step too small |
+| ss | 4 ps | 10 ps | as at tt, and steps of 16 ps or more between the windows stop the run at the PFD's flip-flops |
+| ff | 2 ps | 20 ps | at 4 ps the PFD's down flip-flop stops the run with a singular matrix at a thermal node while fb falls, 2 ns after the loop closes |
 
 ## Fits
 
@@ -109,7 +109,9 @@ design failures), and the figures are from its deck with the 10 ps bound.
 | ss | 11 | 54.40 | 50 | 5 | 70.1 | 9.33 | met | 905 |
 | ff | 141 | 41.10 | 37 | 9 | 70.1 | 4.18 | met | 1129 |
 
-The bench's own runs gave 8.85 ps at tt (100 ps bound) and 4.18 ps at ff (20 ps bound).
+The bench's own runs gave 8.85 ps at tt (100 ps bound) and 4.18 ps at ff (20 ps bound). With the present
+bound of 20 ps at ff and the fits of the model bench's ring deck, the ff bench run gave 4.90 ps with the start
+at 70.0 ps, in 509 CPU-seconds (106 for the fits, 67 for the probe and 335 for the run).
 
 At tt the phase error falls from 70 ps to −22 ps in 11 cycles while the fine code moves from 36 to 38. It comes
 back through +11 ps at cycle 33 and ends near +6 ps, with the fine code dithering between 40 and 42. At ss the
