@@ -295,6 +295,24 @@ windows carry the run through. At ff a 4 ps window step stopped the probe with a
 node of the PFD's down flip-flop as fb fell, 2 ns after the loop closed, and with gear integration as well. The
 windows step at most 2 ps at ff.
 
+**A whole loop resumed after a pause stopped with a time step too small.** To place the start in the main run,
+the run paused 3.4 ns after the closing reference edge (`stop when`), predicted the first feedback edge from the
+fall of fb, eight ring periods and the dividers' skew measured in the ring code run, moved the later reference
+edges with `alter` and resumed. The first compared edge landed 69.2 to 72.5 ps late in every run (70 ps
+planned), but after the resume the runs stopped with a time step too small about 27 ps after a rising reference
+edge, once in 10 to 40 cycles: the whole loop at 72.8, 64.8 and 80.8 ns, with 4 ps steps everywhere too, and
+the settling run at tt at 48.9 and 205.7 ns. An explicit minbreak and reference edges from a smooth B-source did
+not help, and the cause was not found. The start is still placed by a probe of the first cycles. On the way, a
+pause printed as an error (ngspice reports the pause, or an earlier error it recovered from), so the output up
+to a pause needs its own log; the first placement landed 45 ps late, because the detector compares ref_clk,
+which the reference buffer delays by about 26 ps; and a B-source that read a node at the operating point stopped
+the operating point converging until it was held at zero up to the pause.
+
+**The whole loop stopped with 8 ps steps between the reference windows.** With 4 ps steps in the windows and 6 ps
+between them, the CPU a nanosecond fell from 9.7 to about 8.1 s, but 8 ps between the windows stopped the loop
+about 1 ns after the dividers were released, and 10 ps stopped the ring code run alone. The longer steps also
+slow the ring by 0.05 to 0.07%, about one fine code, so the lock code must be read at the same steps.
+
 ## Detector bench and jitter estimate
 
 **The detector bench stopped with a time step too small.** At tt two of three seeds stopped at ref_in just after
