@@ -13,7 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_PERIOD = loop_start.REFERENCE_PERIOD
 FINE_TOP = 63
 BAND_TOP = 255
-CYCLES = 48
+# Run 72 cycles after the first compared edge. At ss the error still held the integral path's overshoot (a
+# +13 ps peak at cycle 33) in the last 20 of 48 cycles, and it has settled to the sampler's offset by cycle 50.
+CYCLES = 72
 START_LEAST = 50e-12
 
 # The run starts from zero volts, and edges before this time are start-up, not logic

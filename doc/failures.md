@@ -274,7 +274,12 @@ the held dividers, the latches and the fine cells' channel nodes. A 10 GΩ shunt
 **The settling run at ss had not settled after 48 cycles (11.6 ps against 10 ps).** With pump code 4 the
 proportional path is weak at ss, so the integral path at F = 2 carried the fine code 2.6 codes past lock before
 the phase error turned, and the return at F = 4 takes a sixteenth of an LSB a decision. The run was made with
-the first pump map, which gave ss its lowest code. The present map gives code 5 there, and the run gives 9.3 ps.
+the first pump map, which gave ss its lowest code. The present map gives code 5 there, and the run gave 9.3 ps.
+
+**With vp read over whole windows, the settling run at ss read 10.74 ps.** The mended ring fit gives a varactor
+gain of 28.72 against 30.16 %/V and vp0 of 0.3325 against 0.3310 V, and the last 20 of 48 cycles again held the
+return from the integral path's overshoot (a +13 ps peak at cycle 33). The run now lasts 72 cycles, by which the
+error has settled about the sampler's offset, and gives 9.86 ps at ss.
 
 **The settling run took 41 CPU-minutes a corner.** The model ring's nodes drove the three transistor varactors,
 so every step of the run was held to 4 ps by 4 GHz edges, about 310 time points a nanosecond at 9 ms each. The

@@ -3,7 +3,7 @@
 The settling run closes the loop at N = 16 with the model ring and the model dividers in place of their transistor
 netlists, while the detector, pump, filter, sampler, fine decoder and reference buffer stay in transistors and the
 controller runs with its driver in d_cosim. It starts from preset codes with a phase error of about 70 ps and runs
-48 reference cycles after the first compared edge. Together with the ten reference cycles on transistors alone, it
+72 reference cycles after the first compared edge. Together with the ten reference cycles on transistors alone, it
 stands for the whole transistor loop at the slow and fast corners, where the whole loop would run too long. The
 loop bench runs it at every corner and prints its figures as `loop.settle_*` (row lock_settle reads
 `loop.settle_error_ps`). It runs in a process of its own, and at tt beside the whole loop.
@@ -82,8 +82,10 @@ it was placed. The run prints the landing, and fails when it is under 50 ps.
 ## Figures
 
 The phase error of a cycle is the rising crossing of fb at half the supply less the nearest rising crossing of
-ref_clk, both at the detector's inputs, so a late feedback edge is positive. The run compares 49 reference edges,
-the first compared edge and 48 more.
+ref_clk, both at the detector's inputs, so a late feedback edge is positive. The run compares 73 reference edges,
+the first compared edge and 72 more. With 48 cycles the last 20 still held the return from the integral path's
+overshoot at ss (10.74 ps, with a +13 ps peak at cycle 33); by cycle 50 the error has settled about the sampler's
+offset, and 72 cycles give 9.86 ps there.
 
 | Figure | Definition |
 |---|---|
