@@ -1,6 +1,5 @@
 """Divider chain bench"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from slotune.ngspice import Corner, SimulationError, cpu_seconds, run  # noqa: E402
+from slotune.ring import start_file  # noqa: E402
 from slotune.waves import MeasureError, crossings, read_table  # noqa: E402
 
 RATIOS = (6, 7, 8, 9)
@@ -394,12 +394,7 @@ def power_run(corner, folder):
 def main():
     corner = Corner()
     folder = corner.folder
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SimulationError("PDK_ROOT is unset, so the kit's OSDI model can't be loaded")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    start_file(folder)
 
     # Find the ring's period at both end codes
     fast, slow = probe(corner, folder)

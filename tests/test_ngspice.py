@@ -24,15 +24,21 @@ def test_known_time_constant(tmp_path):
     assert ngspice.values(log)["rise63"] == pytest.approx(1e-9, rel=0.01)
 
 
-def test_run_at_lower_priority_gives_the_same_answer(tmp_path, monkeypatch):
-    commands = []
+@pytest.fixture
+def commands(monkeypatch):
+    """The command lines of every ngspice run, which still runs."""
+    found = []
     original = ngspice.subprocess.run
 
     def spy(command, **options):
-        commands.append(command)
+        found.append(command)
         return original(command, **options)
 
     monkeypatch.setattr(ngspice.subprocess, "run", spy)
+    return found
+
+
+def test_run_at_lower_priority_gives_the_same_answer(tmp_path, commands):
     log = ngspice.run(RC.format(extra=""), tmp_path, "rc", niceness=10)
     assert ngspice.values(log)["rise63"] == pytest.approx(1e-9, rel=0.01)
     assert commands == [["nice", "-n", "10", "ngspice", "-b", "rc.sp"]]
@@ -40,15 +46,7 @@ def test_run_at_lower_priority_gives_the_same_answer(tmp_path, monkeypatch):
     assert commands[-1] == ["ngspice", "-b", "rc.sp"]
 
 
-def test_runs_are_nice_unless_told_otherwise(tmp_path, monkeypatch):
-    commands = []
-    original = ngspice.subprocess.run
-
-    def spy(command, **options):
-        commands.append(command)
-        return original(command, **options)
-
-    monkeypatch.setattr(ngspice.subprocess, "run", spy)
+def test_runs_are_nice_unless_told_otherwise(tmp_path, commands):
     ngspice.run(RC.format(extra=""), tmp_path, "rc")
     assert commands[-1] == ["nice", "-n", "10", "ngspice", "-b", "rc.sp"]
     log = ngspice.run(RC.format(extra=""), tmp_path, "rc", niceness=0)
