@@ -80,7 +80,8 @@ def probe_start(corner, preset):
     return the reference edge that closes the loop and the phase step that puts the first feedback edge
     START_TARGET after its reference edge."""
     stop = FIRST_EDGE + FIRST_COMPARED * REFERENCE_PERIOD + 0.5e-9
-    ngspice.run(loop_deck(corner, preset, 0, 0.0, stop, "probe.txt"), corner.folder, "probe")
+    # Run the probe at normal priority: it is the loop deck itself, and it lies on the bench's critical path
+    ngspice.run(loop_deck(corner, preset, 0, 0.0, stop, "probe.txt"), corner.folder, "probe", niceness=0)
     table = waves.read_table(corner.folder / "probe.txt", ["ref_clk", "restart", "enable", "fb"], stop=stop)
     closing, compared, feedback = start_edges(table["time"], table["ref_clk"], table["restart"], table["enable"],
                                               table["fb"], corner.vdd)

@@ -129,7 +129,8 @@ def probe_start(corner, folder, fitted, preset):
     the reference edge that closes the loop, the phase step that puts the first feedback edge the planned
     time after its reference edge, and where it came without the step."""
     stop = loop_start.FIRST_EDGE + loop_start.FIRST_COMPARED * REFERENCE_PERIOD + 0.5e-9
-    ngspice.run(deck(corner, folder, fitted, preset, 0, 0.0, stop, "probe.txt"), folder, "probe")
+    # Run the probe at normal priority, since it is the settling deck itself
+    ngspice.run(deck(corner, folder, fitted, preset, 0, 0.0, stop, "probe.txt"), folder, "probe", niceness=0)
     table = after_start(waves.read_table(folder / "probe.txt", ["ref_clk", "restart", "enable", "fb"], stop=stop))
     closing, compared, feedback = loop_start.start_edges(table["time"], table["ref_clk"], table["restart"],
                                                    table["enable"], table["fb"], corner.vdd)

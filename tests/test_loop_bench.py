@@ -243,3 +243,16 @@ def test_main_fails_when_either_run_fails_and_prints_the_other(tmp_path, fail, k
     assert done.returncode != 0
     assert "stand-in failure" in done.stderr
     assert kept in done.stdout
+
+
+def test_probe_runs_the_loop_deck_at_normal_priority(tmp_path, monkeypatch):
+    runs = []
+
+    def record(deck, folder, name, niceness=10):
+        runs.append((name, niceness))
+        raise ngspice.SimulationError("recorded")
+
+    monkeypatch.setattr(ngspice, "run", record)
+    with pytest.raises(ngspice.SimulationError, match="recorded"):
+        loop.probe_start(FakeCorner(tmp_path), 34)
+    assert runs == [("probe", 0)]
