@@ -52,20 +52,20 @@ except those of the osc bench, listed further below.
 |---|---|---|---|---|
 | range_low, osc.fmin_ghz (at most 3.0 GHz) | 1.42 | 0.77 | 2.72 | osc bench, schematic |
 | range_high, osc.fmax_ghz (at least 4.5 GHz) | 6.77 | 5.00 | 9.02 | osc bench, schematic |
-| band_overlap, osc.overlap_min_pct (at least 25%) | 67.4 | 48.0 | 81.2 | osc bench, schematic, every adjacent pair in range |
-| fine_dnl, fine.dnl_max_lsb (at most 0.6 LSB) | 0.511 | 0.442 | 0.381 | fine bench, schematic, worst of 8 mismatch seeds |
-| fine_monotonic, fine.reversals (0) | 0 | 0 | 0 | fine bench, schematic, 8 mismatch seeds |
+| band_overlap, osc.overlap_min_pct (at least 25%) | 67.4 | 47.7 | 81.2 | osc bench, schematic, every adjacent pair in range |
+| fine_dnl, fine.dnl_max_lsb (at most 0.6 LSB) | 0.441 | 0.445 | 0.403 | fine bench, schematic, worst of the nominal run and 8 mismatch seeds, vp through 300 Ω |
+| fine_monotonic, fine.reversals (0) | 0 | 0 | 0 | fine bench, schematic, the nominal run and 8 mismatch seeds |
 | divider_top_speed, divider.count_errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| cold_start, model.cold_lock_us (at most 3 µs) | 1.68 (N = 16) | 1.91 (N = 16) | 1.68 (N = 12) | model bench, model loop, worst of N = 12 to 18 |
-| relock_time, model.relock_us (at most 1 µs) | 0.240 | 0.288 | 0.236 | model bench, model loop, ring moved 10 fine codes |
-| bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.73 | 9.90 | 15.42 | model bench, Python loop model |
-| bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 13.79 | 12.93 | 15.71 | model bench, Python loop model |
-| peaking, model.peaking_max_db (at most 2 dB) | 1.06 | 1.24 | 0.57 | model bench, Python loop model |
+| cold_start, model.cold_lock_us (at most 3 µs) | 1.68 (N = 16) | 1.90 (N = 16) | 1.68 (N = 18) | model bench, model loop, worst of N = 12 to 18 |
+| relock_time, model.relock_us (at most 1 µs) | 0.256 | 0.292 | 0.236 | model bench, model loop, ring moved 10 fine codes |
+| bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.36 | 9.97 | 14.99 | model bench, Python loop model |
+| bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 12.89 | 12.26 | 15.61 | model bench, Python loop model |
+| peaking, model.peaking_max_db (at most 2 dB) | 1.14 | 1.23 | 0.60 | model bench, Python loop model |
 | jitter, model.jitter_ps (at most 4.5 ps, stretch 3.5 ps) | 0.58 | | | model bench, estimate from the ring's impulse sensitivity and device noise through the Python loop model |
 | fail_flag, model.fail_flag (1) | 1 | 1 | 1 | model bench, model loop, target beyond every band |
-| ref_spur, detector.spur_dbc (at most −32 dBc) | | −36.50 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
-| static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 6.82 | 10.28 | 4.76 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
-| lock_settle, loop.settle_error_ps (at most 10 ps) | 8.86 | 9.33 | 4.18 | loop bench, settling run: schematic with the model ring and dividers |
+| ref_spur, detector.spur_dbc (at most −32 dBc) | | −36.89 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
+| static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 6.82 | 10.27 | 4.75 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
+| lock_settle, loop.settle_error_ps (at most 10 ps) | 6.01 | 9.86 | 4.40 | loop bench, settling run of 72 cycles: schematic with the model ring and dividers |
 | lock_typical, loop.lock_error_ps (at most 10 ps) | 6.00 | | | loop bench, schematic, whole loop |
 | lock_typical_start, loop.start_error_ps (at least 50 ps) | 69.9 | | | loop bench, schematic, whole loop |
 | power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic, whole loop |
@@ -83,11 +83,11 @@ The project's own rows for the blocks' budgets:
 | sampler_decisions, sampler.errors (0) | 0 | 0 | 0 | sampler bench, schematic |
 
 Every other row of the specification is open, with its reason, in `signoff/pending`. The figures come from the
-`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit 014522a. The model rows
+`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit 1e871c0. The model rows
 use the pump map chosen over the tables of all three corners (offset 5, slope 1).
 
 The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc
---corner CORNER`) gave:
+--corner CORNER`), run before the bench's wait after a fine step was shortened to 0.15 ns, gave:
 
 | Row (limit) | tt | ss | ff |
 |---|---|---|---|
@@ -97,11 +97,12 @@ The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signof
 
 ## Open margins
 
-The thinnest margins of the met rows are lock_settle at ss and tt (9.33 and 8.86 ps against 10 ps, 7% and 11%),
-range_low at ff (2.72 GHz against 3.0 GHz, 9%), range_high at ss (5.00 GHz against 4.5 GHz, 11%) and fine_dnl at
-tt (0.511 LSB against 0.6 LSB, 15%). The settling run's last 20 cycles still hold the return from the integral
-path's overshoot of the lock code, so its figure lies above the error at the end of the run. The worst fine step
-is the first cell step, to code 4, where a cell replaces the three single capacitors.
+The thinnest margins of the met rows are lock_settle at ss (9.86 ps against 10 ps, 1.4%), range_low at ff
+(2.72 GHz against 3.0 GHz, 9%) and range_high at ss (5.00 GHz against 4.5 GHz, 11%). The settling run at ss has
+settled by its last 20 cycles, so its figure is the loop's static offset: the loop holds fb at the sampler's
+zero, which lies one sampler aperture (about 9 ps at ss) behind ref_clk, the same offset that the detector
+bench reads as static_phase (10.27 ps at ss on its worst seed). Moving the aperture replica from the PFD's
+reference input to the sampler's data input is the repair, and it is not made yet.
 
 ## The whole transistor loop
 
@@ -112,18 +113,19 @@ bench first measures the ring at two fine codes to find the code for exactly 4.0
 first cycles to see where the first feedback edge falls against its reference edge, and steps the
 reference's phase once, after the edge that releases the dividers, so that the first compared feedback edge
 lands 70 ps late (60 to 80 ps is the plan). It then runs 40 reference cycles and averages the phase error
-over the last 20. In the `signoff sim` run at tt the first compared feedback edge landed 69.9 ps late
-(planned 70 ps), the loop settled to 6.0 ps (averaged over the last 20 cycles) at 3.53 mW, and the run took
-3003 s of CPU on one core, 485 s of it in the probe of the first cycles. The fine code settles at 35 to 36,
-about 2 codes below the code of 37.7 that the bench measures for 4.0 GHz with vp at its divider value. That
-measurement reads the ring from 1 ns after its start, while it is still starting: with the first code read after
-the corner's start-up time (4 ns at tt), a development run of the same ring deck gives 35.6. The detector
-bench shows that the pump's net charge in lock moves the code by only 0.16 codes at tt.
+over the last 20. In the continuous-integration run of 1e871c0 the first compared feedback edge landed 69.9 ps
+late, the loop settled to 6.0 ps (averaged over the last 20 cycles) at 3.53 mW, and the whole loop took 1443
+CPU-seconds on one core: 214 in the probe of the first cycles and 1219 in the main run. The fine code
+settles at 35 to 36, about 2 codes below the code of 37.7 that the bench measures for 4.0 GHz with vp at its
+divider value. That measurement reads the ring from 1 ns after its start, while it is still starting; the
+detector bench shows that the pump's net charge in lock moves the code by only 0.16 codes at tt. Placing the
+start in the main run, by pausing after the release and moving the later reference edges, was tried and
+stopped with a time step too small after the resume (see the design failures), so the probe stays.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
 The plot shows the phase error and the fine code at each reference cycle, and vp through the run, from the
-loop bench at tt (schematic).
+loop bench at tt (schematic) in the continuous-integration run of 1e871c0.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
@@ -140,16 +142,17 @@ controller's map gives each ratio.
 
 ![Cold start at N = 16](doc/plots/cold_start_tt.png)
 
-The plot is the cold start at N = 16 in the model at tt: the band search (1.22 µs), the loop closing at F = 2,
-and lock.
+The plot is the cold start at N = 16 in the model at tt, from the model bench in the continuous-integration run
+of 1e871c0: the band search (to about 1.25 µs), the loop closing at F = 2, and lock.
 
 ## The settling run
 
 The loop bench also runs the settling run at every corner (`doc/settle.md`): the loop at N = 16 with the ring
 and dividers behavioural, fitted by the bench at its own corner, and the detector, pump, filter, sampler,
 decoder and reference buffer in transistors, with the controller and driver in d_cosim. It starts 70 ps late
-from a fine code 4 LSB fast of lock and runs 48 reference cycles, and row lock_settle reads the mean phase error
-over the last 20. At tt it runs beside the whole loop.
+from a fine code 4 LSB fast of lock and runs 72 reference cycles, by which the error has settled about the
+sampler's offset, and row lock_settle reads the mean phase error over the last 20. At tt it runs beside the whole
+loop.
 
 ## Jitter and the reference spur
 
@@ -157,45 +160,54 @@ The jitter is an estimate from simulated sensitivities and device noise, not fro
 are silent in a transient run. The model bench at tt measures the ring's impulse sensitivity from 42 charge
 kicks in one transient, the ring's device noise from `.noise` at 24 frozen points of its cycle, and the pump,
 bias and resistor noise from `.noise` of the pump and filter at their lock point, and the Python loop model
-shapes each source by its transfer to the output and integrates from 10 kHz to 100 MHz (`doc/noise.md`). At tt it
-gives 0.58 ps: sigma-delta dither 0.43 ps, ring 0.27 ps, pump 0.21 ps, resistor 0.15 ps, sampler 0.10 ps. The
-reference buffer, the dividers and the sampler's own devices are not in the estimate.
+shapes each source by its transfer to the output and integrates from 10 kHz to 100 MHz (`doc/noise.md`). In the
+continuous-integration run of 1e871c0 it gives 0.58 ps at tt (0.5777 ps): sigma-delta dither 0.43 ps, ring
+0.27 ps, pump 0.21 ps, resistor 0.15 ps, sampler 0.10 ps. The reference buffer, the dividers and the sampler's own
+devices are not in the estimate.
 
 ![Phase noise by source](doc/plots/phase_noise_tt.png)
 
 The detector bench (`doc/detector.md`) holds the PFD, pump, bias, filter and sampler in lock on transistors at
-N = 16, with the ring's fitted gain turning vp into phase, over 8 mismatch seeds. The reference spur at ss is
-−36.50 dBc (seed 6). The static phase error is 6.82, 10.28 and 4.76 ps at tt, ss and ff, late in every case,
-because the loop holds fb at the sampler's zero, which lies behind ref_clk by the sampler's aperture delay.
+N = 16, with the ring's fitted gain turning vp into phase, over 8 mismatch seeds. In the continuous-integration
+run of 1e871c0 the reference spur at ss is −36.89 dBc (seed 6). The static phase error is 6.82, 10.27 and 4.75 ps
+at tt, ss and ff, late in every case, because the loop holds fb at the sampler's zero, which lies behind ref_clk
+by the sampler's aperture delay.
 
 ## Continuous integration
 
 `.ci/run` installs what it uses, builds the controller's d_cosim model, runs `signoff run` with every bench at
-every corner and the planted faults (one in the logic, two in circuits), prints the open items, and runs the
-tests. It prints its wall-clock at its end. A clean-clone run of commit 014522a on the 8-core machine took
-7086 s (118 minutes): 5691 s for the benches, 1309 s for the faults and the rest for the build and the tests. It
-ended SIGNOFF OPEN, with every failure on the pending list, and the tests passed. The landed run of the commit
-before it, 5792570, took 4693 s. The CPU time of each bench in the run of 014522a, a corner at a time (tt, ss,
-ff):
+every corner and the planted faults (one in the logic, two in circuits), prints the CPU time of every bench run
+and the open items, and runs the tests. It prints its wall-clock at its end. signoff starts its runs in the order
+of the rows, and the closed-loop rows come first, so the single-threaded whole loop starts at once. Only the
+closed-loop transients run at normal priority; every other simulation runs at nice 10. The circuit faults rerun
+the model bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the mask
+delay drawn like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
 
-| Bench | CPU (s) |
-|---|---|
-| fine | 7042, 7227, 7122 |
-| loop | 4193 (whole loop 2457 and settling run 1172), 1208, 1508 (settling run) |
-| model | 1803 (with the jitter estimate), 1601, 1594 |
-| osc | 1198, 1225, 1715 |
-| detector | 933, 803, 999 |
-| divider | 649, 593, 970 |
-| sampler | 448, 465, 460 |
-| decoder | 268, 175, 155 |
-| pfd | 126, 126, 127 |
-| logic | 50, once |
+A clean-clone run of commit 1e871c0 on the 8-core machine took 2453 s (41 minutes): 1998 s of benches,
+423 s of faults, and the rest for the build and the tests. It ended SIGNOFF OPEN, with every failure on the
+pending list, and the tests passed. The whole loop at tt, which starts first, took about 1,450 s of wall-clock
+in it. The CPU time of each bench run, a corner at a time (tt, ss, ff):
 
-The fine bench takes half of the machine's time at the 2 ps step that its DNL needs, so continuous integration
-runs far over its aim of 30 minutes and its bound of 60 minutes, and near its limit of 120. This is listed in
-`signoff/pending` (ci_time), with the three attempts to shorten it in the design failures. The circuit faults
-rerun the model bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the
-mask delay drawn like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
+| Bench | CPU (s) | Budget a corner (s) |
+|---|---|---|
+| loop | 2030 (whole loop 1443: ring codes 10, probe 214, main run 1219; settling run 586), 624, 690 (settling run) | whole loop 2,500 at tt, settling run 1,200 |
+| fine | 2030, 2081, 2031 | 4,300 |
+| model | 497 (with the jitter estimate), 422, 428 | 1,200 |
+| osc | 467, 444, 695 | 900 |
+| detector | 313, 313, 330 | 800 |
+| divider | 226, 199, 300 | 1,000 for divider, sampler, decoder and pfd together |
+| sampler | 81, 82, 80 | |
+| decoder | 123, 77, 70 | |
+| pfd | 44, 42, 43 | |
+| logic | 25, once | |
+| fault pump_half_diode (model bench) | 498, 422, 402 | the model bench's, again |
+| fault pfd_long_mask_delay (PFD bench) | 57, 49, 55 | |
+| fault logic_search_sign (logic bench) | 25, once | |
+
+The bench runs and faults took 16,296 CPU-seconds in all, against a budget of 34,000 with the build.
+
+The specification aims at 30 minutes for continuous integration, which this run does not reach; the aim stays
+in `signoff/pending` (ci_time) with the measured wall-clock.
 
 ## Getting started
 
@@ -231,7 +243,7 @@ runs the fine bench at the 3.0, 4.0 and 4.5 GHz bands, `make settle SETTLE_CORNE
 | `driver/` | the C driver, its DPI layer and the d_cosim top level |
 | `benches/` | the benches that `signoff` runs, each a deck and its script |
 | `model/` | the Verilog-A ring, decoder and pump of the model loop |
-| `slotune/` | ngspice runs, waveform measurements, the fine-bank decode, the Python loop model and the model loop |
+| `slotune/` | the code that the benches share: ngspice runs, waveform measurements, the fine-bank decode and sweep, mismatch, the ring and filter fits, the settling run, the jitter estimate, the Python loop model and the model loop |
 | `tests/` | tests of the measurements, the driver and the logic, with their cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the controller, the model, the fine bank, the design review, the design failures and the plots |

@@ -364,26 +364,18 @@ patched copy, it gives an overlap of 40.1 ps at tt and 56.7 ps at ss, over the 3
 
 ## Continuous integration time
 
-**Continuous integration takes 78 to 105 minutes against its aim of 30 and its bound of 60.** A clean-clone run
-of `.ci/run` took 105 minutes of wall-clock in `signoff run` (commit 85fd3ed) and 4693 s in all (commit 5792570,
-the landed run), on the 8-core machine. The fine bench is half of the machine's time: 8 seeds at 3 corners,
-about 16 CPU-minutes a seed at its 2 ps step, or some 6.4 CPU-hours, which alone fill the 8 cores for about
-48 minutes. The whole loop at tt adds a single-threaded run of about 58 CPU-minutes (its start probe and its
-52 reference cycles) that no other core can share. Three attempts to shorten the run are recorded:
+**Continuous integration took 118 of its 120 minutes.** A clean-clone run of `.ci/run` at commit 014522a took
+7086 s on the 8-core machine, 44,800 CPU-seconds of benches and about 5,300 of faults. The fine bench was half of
+it: 8 seeds at 3 corners, about 16 CPU-minutes a seed at its 2 ps step, with vp on the filter and the decoder in
+every run. signoff started its runs in the order of the rows, so the single-threaded whole loop started after the
+osc, fine and divider runs and ran at half a core among 16 or more threads, and every thread's CPU time grew with
+the load. Three attempts before that run cut the osc bench's step (it stopped at 4 ps), the settling run's and
+the model loop's steps, and the model bench's wall-clock, and the fine bench's step study kept its 2 ps step.
 
-1. The fine bench's step, tolerances, solver and sources (see the fine bench records above). A 3 or 4 ps step
-   scatters the steps by 0.054 and 0.087 LSB rms against a 1 ps run, and worst DNL at tt is 0.511 LSB against
-   0.6, so the step stays at 2 ps. No tolerance, solver, bypass or source form cut its time points or Newton
-   iterations.
-2. The osc bench at a 4 ps step (see the oscillator records above), which halved its CPU time at ss but stopped
-   at tt and ff with a singular matrix.
-3. The settling run and the model loop, where the fitted varactor capacitance, steps that end at the ring's
-   crossings and a windowed step limit cut the settling run from about 41 to 20 CPU-minutes a corner and the
-   model loop's runs from about 350 to 70 CPU-seconds, and the model bench, whose nominal fine table now runs
-   in two halves on three workers (about 10 minutes of wall-clock at tt, against 21 to 23 before).
-
-The bound of 60 minutes can't be met while the fine bench measures 8 seeds at every corner at the step that its
-DNL needs. It stays open in the pending list (ci_time), with the best figure, 4693 s.
+The repair puts the closed-loop rows first, runs every other simulation at nice 10, drives vp and the fine
+seeds' lines through 300 Ω so that a code lasts 1.2 ns, measures the model bench's tables on its own ring deck
+at 4 ps, and steps finely only around the edges in the sampler and detector benches. A clean-clone run of
+commit 1e871c0 took 2453 s, with 16,296 CPU-seconds of bench runs and faults.
 
 ## Pump map
 

@@ -76,9 +76,9 @@ path does not see it. Each source's output S_φ is integrated from 10 kHz to 100
 
 The figures below come from the model bench at tt (`signoff sim signoff/slotune.toml model --corner tt`, 0.7 V,
 27 °C, rscale and cscale 1), on the schematic netlist with 0.15 fF wire loads, with that run's tables (band 48,
-pump code 6, Icp 173 µA, R 6.0 kΩ, Cp 129 fF, Kv 894 MHz/V). The plot `doc/plots/phase_noise_tt.png` comes from
-an earlier run with the kick transient at 2 ps, whose figures differ from these by under 1%. The model bench
-draws the same plot into its run folder at tt.
+pump code 6, Icp 173 µA, R 6.0 kΩ, Cp 129 fF, Kv 894 MHz/V). The plot `doc/plots/phase_noise_tt.png` is the one
+that the model bench drew into its run folder at tt in the clean-clone continuous-integration run of 1e871c0,
+which gave the same jitter (0.5777 ps).
 
 | Source | Jitter, rms | Budget |
 |---|---|---|

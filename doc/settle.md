@@ -99,36 +99,28 @@ The bench log also gives the signed phase error and the fine code of every cycle
 ## Results
 
 Every figure below comes from the settling run (schematic, with the behavioural ring and dividers fitted at the
-corner) at 0.15 fF of wire load, at N = 16 with the present pump map (offset 5, slope 1). Each corner's settle
-bench run (`signoff sim signoff/slotune.toml settle --corner CORNER`) made the fits, the probe and the deck, with
-a bound between the windows of 100 ps at tt and 20 ps at ff. Its deck was then run again with the present bound
-of 10 ps, which gave the figures of the table. At ss the bench's own run stopped between the windows (see the
-design failures), and the figures are from its deck with the 10 ps bound.
+corner) at 0.15 fF of wire load, at N = 16 with the present pump map (offset 5, slope 1), in the loop bench of the
+clean-clone continuous-integration run of 1e871c0. The run CPU counts the fits, the probe and the run.
 
 | Corner | Band | Lock code | Preset | Pump | Start (ps) | settle_error_ps | Row | Run CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 48 | 40.20 | 36 | 6 | 70.0 | 8.86 | met | 849 |
-| ss | 11 | 54.40 | 50 | 5 | 70.1 | 9.33 | met | 905 |
-| ff | 141 | 41.10 | 37 | 9 | 70.1 | 4.18 | met | 1129 |
+| tt | 48 | 40.20 | 36 | 6 | 69.7 | 6.01 | met | 586 |
+| ss | 11 | 54.40 | 50 | 5 | 70.1 | 9.86 | met | 624 |
+| ff | 141 | 41.11 | 37 | 9 | 70.0 | 4.40 | met | 689 |
 
-The bench's own runs gave 8.85 ps at tt (100 ps bound) and 4.18 ps at ff (20 ps bound). With the present
-bound of 20 ps at ff and the fits of the model bench's ring deck, the ff bench run gave 4.90 ps with the start
-at 70.0 ps, in 509 CPU-seconds (106 for the fits, 67 for the probe and 335 for the run).
-
-At tt the phase error falls from 70 ps to −22 ps in 11 cycles while the fine code moves from 36 to 38. It comes
-back through +11 ps at cycle 33 and ends near +6 ps, with the fine code dithering between 40 and 42. At ss the
-error reaches −33 ps at cycle 12, while the integral path carries the fine code from 50 to 57, 2.6 codes past
-the fitted lock code, and the error peaks at +15 ps at cycle 36 before the fine code returns to 55 and 56. At
-ff the error turns at −17 ps and ends near +4 ps on fine code 42. At every corner the last 20 cycles still
-include the return from the overshoot, so the figure is above the error at the end of the run, and the margin
-to the 10 ps row is thin at tt and ss (1.1 and 0.7 ps).
+At tt the phase error falls from 70 ps to −19 ps in 11 cycles while the fine code moves from 36 to 37, comes back
+through +11 ps at cycle 32, and from cycle 40 on stays between 4 and 8 ps with the fine code dithering between 40
+and 41. At ss the error reaches −29 ps at cycle 11, while the integral path carries the fine code from 50 to 56,
+about 1.6 codes past the fitted lock code, peaks at +13 ps at cycles 33 and 34, and from cycle 45 on stays between
+7 and 12 ps on fine codes 54 to 56. At ff the error turns at −13 ps and settles between 3 and 6 ps on fine code 41.
+The settled error is the loop's static offset, which the detector bench reads as static_phase (the sampler's
+zero one aperture behind ref_clk), so the margin to the 10 ps row is thin at ss (0.14 ps).
 
 ## CPU time
 
-The fits take 290 to 350 CPU-seconds at each corner, the filter run among them about 80 to 140. The probe
-takes 2 to 4 minutes and the run 14 to 19 minutes. A Newton iteration of the transistor blocks and the 16
-bridge buffers costs about 10 ms of CPU, and a time step takes three. The windows hold about 260
-time points of each reference cycle at tt and ss (520 at ff), and the 10 ps bound about 300 more.
+In the continuous-integration run of 1e871c0 the fits took 95 to 120 CPU-seconds a corner, the probe about one
+CPU-minute and the run of 72 cycles 7 to 9 CPU-minutes. The probe and the run are closed-loop transients and run
+at normal priority; the fits run at nice 10.
 
 ## Running it alone
 
