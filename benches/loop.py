@@ -12,10 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import slotune.settling  # noqa: E402
-from slotune import ngspice, waves  # noqa: E402
+from slotune import model_loop, ngspice, waves  # noqa: E402
+from slotune.ring import start_file  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
-from slotune.loop_start import (COSIM, FIRST_COMPARED, FIRST_EDGE, MAX_STEP, PRESET_OFFSET, RATIO,  # noqa: E402
-                                REFERENCE_PERIOD, START_TARGET, ps, reference_points, start_edges)
+from slotune import loop_start  # noqa: E402
+from slotune.loop_start import (COSIM, FIRST_COMPARED, FIRST_EDGE, PRESET_OFFSET, RATIO,  # noqa: E402
+                                REFERENCE_PERIOD, START_TARGET, divider_skew, ps, start_edges)
 
 CYCLES = 40
 FINE_PORTS = [*(f"c{i}" for i in range(4)), *(f"w{i}" for i in range(4)), *(f"r{i}" for i in range(4)),
@@ -33,26 +35,48 @@ PUMP_CODE = 7
 START_WINDOW = (60e-12, 80e-12)
 
 
-def code_deck(corner, codes, dwell):
-    """The ring with its loads at two fine codes, the lines driven straight, vp at its divider value. It
-    runs at the loop's own step, so the lock code carries the same numerical period error as the loop."""
+# The ring's frequency is read at each code over one whole reference period, in which the steps are as short
+# as in the loop's windows for the same share of the time. The first code is read after the ring's start-up
+# (at tt it still runs 760 ppm fast 2 to 4 ns after the start and within 60 ppm of its settled frequency from
+# 8 ns), and the second 4 ns after the lines change (within 10 ppm from 2 ns). The dividers are then
+# released, for their skew.
+FIRST_READ = (8e-9, 12e-9)
+SECOND_READ = (16e-9, 20e-9)
+RELEASE_RUN = 4.6e-9
+
+# Steps of at most 4 ps in a window around every reference edge and 6 ps between them. 8 ps between the
+# windows stopped the loop with a time step too small after the dividers' release.
+WINDOW_STEP = 4e-12
+BETWEEN_STEP = 6e-12
+
+
+def code_deck(corner, codes):
+    """The ring with its loads at two fine codes, the lines driven straight, vp at its divider value, and the
+    dividers released after the second code. It steps as the loop does, so the lock code carries the same
+    numerical period error as the loop."""
     levels = [fine_lines(code) for code in codes]
     params = " ".join(f"first_{name}={levels[0][name]} second_{name}={levels[1][name]}" for name in FINE_PORTS)
+    stop = SECOND_READ[1] + RELEASE_RUN
     return ngspice.fill((ROOT / "benches" / "loop_codes.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "RATIO_CODE": RATIO // 2 - 6,
-        "DWELL": ps(dwell), "LEVELS": f".param {params}", "STOP": ps(dwell * len(codes)), "MAX_STEP": ps(MAX_STEP)})
+        "DWELL": ps(FIRST_READ[1]), "RELEASE": ps(SECOND_READ[1]), "LEVELS": f".param {params}", "STOP": ps(stop),
+        "MAX_STEP": ps(BETWEEN_STEP), "WINDOWS": loop_start.regular_window_lines(stop, WINDOW_STEP, BETWEEN_STEP)})
 
 
 def find_lock_code(corner):
-    """Fine code, with a fraction, at which the ring runs at exactly N times the reference."""
-    codes, dwell = (LOCK_GUESS - 8, LOCK_GUESS + 8), 3e-9
-    ngspice.run(code_deck(corner, codes, dwell), corner.folder, "ring_codes")
-    table = waves.read_table(corner.folder / "ring.txt", ["n1"], stop=dwell * len(codes))
+    """Fine code, with a fraction, at which the ring runs at exactly N times the reference, the ring's
+    frequency at any code, and the dividers' skew."""
+    codes = (LOCK_GUESS - 8, LOCK_GUESS + 8)
+    ngspice.run(code_deck(corner, codes), corner.folder, "ring_codes")
+    table = waves.read_table(corner.folder / "ring.txt", ["n1", "n3", "fb", "restart"], stop=SECOND_READ[1] + RELEASE_RUN)
     edges = waves.crossings(table["time"], table["n1"], corner.vdd / 2)
-    found = [waves.frequency(edges, index * dwell + 1e-9, (index + 1) * dwell) for index in range(len(codes))]
-    print(f"loop: ring at fine {codes[0]} {found[0] / 1e9:.4f} GHz, fine {codes[1]} {found[1] / 1e9:.4f} GHz",
-          file=sys.stderr, flush=True)
-    return lock_code_between(codes, found, RATIO / REFERENCE_PERIOD)
+    found = [waves.frequency(edges, *FIRST_READ), waves.frequency(edges, *SECOND_READ)]
+    released = table["time"] >= SECOND_READ[1] - 1e-9
+    skew = divider_skew(*(table[name][released] for name in ("time", "restart", "fb", "n3")), corner.vdd)
+    print(f"loop: ring at fine {codes[0]} {found[0] / 1e9:.5f} GHz, fine {codes[1]} {found[1] / 1e9:.5f} GHz; "
+          f"dividers' skew {skew * 1e12:.1f} ps", file=sys.stderr, flush=True)
+    code, frequency_at = lock_code_between(codes, found, RATIO / REFERENCE_PERIOD)
+    return code, frequency_at, skew
 
 
 def lock_code_between(codes, frequencies, target):
@@ -66,34 +90,26 @@ def lock_code_between(codes, frequencies, target):
     return low + (target - fast) / slope, lambda code: fast + slope * (code - low)
 
 
-def loop_deck(corner, preset, step_edge, step, stop, output):
-    """The whole loop deck, every block in transistors and the controller with its driver in d_cosim."""
-    points, repeat = reference_points(FIRST_EDGE, step_edge, step, stop)
+def loop_deck(corner, preset, lead, stop, output):
+    """The whole loop deck, every block in transistors and the controller with its driver in d_cosim, with the
+    reference's later edges lead after fb's first fall."""
     return ngspice.fill((ROOT / "benches" / "loop.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "FINE": preset, "PUMP_CODE": PUMP_CODE,
-        "RATIO_CODE": RATIO // 2 - 6, "FIRST_EDGE": ps(FIRST_EDGE), "REFERENCE": points, "REPEAT": repeat, "COSIM": corner.folder / COSIM.name,
-        "STOP": ps(stop), "MAX_STEP": ps(MAX_STEP), "OUTPUT": output})
+        "RATIO_CODE": RATIO // 2 - 6, "FIRST_EDGE": ps(FIRST_EDGE), "REFERENCE": loop_start.reference_lines(),
+        "COSIM": corner.folder / COSIM.name, "STOP": ps(stop), "MAX_STEP": ps(BETWEEN_STEP), "OUTPUT": output,
+        "WINDOWS": loop_start.window_lines(WINDOW_STEP, BETWEEN_STEP),
+        "PAUSE": ps(loop_start.closing_edge() + loop_start.PAUSE),
+        "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True)})
 
 
-def probe_start(corner, preset):
-    """Run the loop deck up to just after its first compared reference edge with a regular reference, and
-    return the reference edge that closes the loop and the phase step that puts the first feedback edge
-    START_TARGET after its reference edge."""
-    stop = FIRST_EDGE + FIRST_COMPARED * REFERENCE_PERIOD + 0.5e-9
-    # Run the probe at normal priority: it is the loop deck itself, and it lies on the bench's critical path
-    ngspice.run(loop_deck(corner, preset, 0, 0.0, stop, "probe.txt"), corner.folder, "probe", niceness=0)
-    table = waves.read_table(corner.folder / "probe.txt", ["ref_clk", "restart", "enable", "fb"], stop=stop)
-    closing, compared, feedback = start_edges(table["time"], table["ref_clk"], table["restart"], table["enable"],
-                                              table["fb"], corner.vdd)
-    step_edge = round((closing - FIRST_EDGE) / REFERENCE_PERIOD)
-    return step_edge, feedback - compared - START_TARGET, feedback - compared
-
-
-def measure(corner, stop):
+def measure(corner, stop, placed, lead):
+    """The run's phase errors, lock error, start, power and fine code, after checking the start that the run
+    placed and printed."""
     names = ["ref_clk", "fb", "restart", "enable", "vp", "i(vdd)"] + [f"fine{i}" for i in range(6)]
     table = waves.read_table(corner.folder / "loop.txt", names, stop=stop)
     time, half = table["time"], corner.vdd / 2
     _, first, _ = start_edges(time, table["ref_clk"], table["restart"], table["enable"], table["fb"], corner.vdd)
+    loop_start.check_placement(table, placed, lead, corner.vdd)
     reference = waves.crossings(time, table["ref_clk"], half)
     feedback = waves.crossings(time, table["fb"], half)
     compared = reference[(reference >= first) & (reference < stop - REFERENCE_PERIOD / 2)]
@@ -135,23 +151,20 @@ def plot(corner, result, lock_code):
 
 def whole_loop(corner):
     """Run the whole transistor loop from its preset, and return its figures."""
-    lock_code, _ = find_lock_code(corner)
+    lock_code, frequency_at, skew = find_lock_code(corner)
     preset = int(round(lock_code)) + PRESET_OFFSET
-    print(f"loop: lock at fine {lock_code:.2f}, preset {preset}", file=sys.stderr, flush=True)
-
-    # Step the reference's phase from the probe of the loop's first cycles
-    step_edge, step, found = probe_start(corner, preset)
-    print(f"loop: the controller closes the loop on reference edge {step_edge}, where the first feedback edge "
-          f"comes {found * 1e12:.1f} ps after its reference edge; the reference steps {step * 1e12:.1f} ps",
-          file=sys.stderr, flush=True)
+    # The first feedback edge rises RATIO/2 ring periods at the preset code and the skew after fb's first fall
+    lead = RATIO // 2 / frequency_at(preset) + skew - START_TARGET
+    print(f"loop: lock at fine {lock_code:.2f}, preset {preset}; the reference's later edges come "
+          f"{lead * 1e12:.1f} ps after fb's first fall", file=sys.stderr, flush=True)
 
     # Run the loop
-    stop = FIRST_EDGE + (step_edge + CYCLES + 2) * REFERENCE_PERIOD
+    stop = FIRST_EDGE + (FIRST_COMPARED - 1 + CYCLES + 2) * REFERENCE_PERIOD
     before = ngspice.cpu_seconds()
-    ngspice.run(loop_deck(corner, preset, step_edge, step, stop, "loop.txt"), corner.folder, "loop", niceness=0)
+    log = ngspice.run(loop_deck(corner, preset, lead, stop, "loop.txt"), corner.folder, "loop", niceness=0, pauses=1)
     loop_cpu = ngspice.cpu_seconds() - before
 
-    result = measure(corner, stop)
+    result = measure(corner, stop, ngspice.values(log), lead)
     plot(corner, result, lock_code)
     print("loop: phase error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["errors"]), file=sys.stderr)
     print("loop: fine code by cycle: " + " ".join(map(str, result["history"])), file=sys.stderr)
@@ -164,12 +177,20 @@ def whole_loop(corner):
         "start_error_ps": f"{abs(result['start']) * 1e12:.3f}",
         "start_planned_ps": f"{START_TARGET * 1e12:.3f}",
         "start_signed_ps": f"{result['start'] * 1e12:.3f}",
-        "reference_step_ps": f"{step * 1e12:.3f}",
+        "start_lead_ps": f"{lead * 1e12:.3f}",
+        "divider_skew_ps": f"{skew * 1e12:.3f}",
         "power_mw": f"{result['power'] * 1e3:.4f}",
         "lock_code": f"{lock_code:.3f}",
         "preset_code": preset,
         "loop_cpu_s": f"{loop_cpu:.1f}",
     }
+
+
+def prepare(folder):
+    """Write the run folder's start-up file with the kit's model and the step limit, compiled into the folder."""
+    start_file(folder)
+    lines = model_loop.compile_models(folder, [ROOT / "benches" / "step_limit.va"])
+    (folder / ".spiceinit").write_text((folder / ".spiceinit").read_text() + "\n".join(lines) + "\n")
 
 
 def settling(corner):
@@ -196,6 +217,7 @@ def main():
         sys.exit(f"loop: {COSIM} is missing; build it with 'make cosim'")
     corner.folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(COSIM, corner.folder / COSIM.name)
+    prepare(corner.folder)
 
     # Run the settling run at every corner, and beside it the whole loop at tt, where it fits in the run time
     # The settling run has a process of its own, so that each run's CPU time counts its own simulations only.

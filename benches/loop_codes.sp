@@ -4,7 +4,7 @@
 .options method=trap
 
 * Codes and timing
-.param band={BAND} ratio_code={RATIO_CODE} dwell={DWELL}
+.param band={BAND} ratio_code={RATIO_CODE} dwell={DWELL} release={RELEASE}
 .func bit(code, index) {floor(code/2**index) - 2*floor(code/2**(index+1))}
 
 * Line levels of the first and second fine code
@@ -52,8 +52,8 @@ xline_s0 s0 line first={first_s0} second={second_s0}
 xline_s1 s1 line first={first_s1} second={second_s1}
 xline_s2 s2 line first={first_s2} second={second_s2}
 
-* Ring with its loads, dividers held, vp at its divider value
-vrestart restart 0 {vdd}
+* Ring with its loads, vp at its divider value, dividers held until both codes have been measured
+vrestart restart 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
 xring vp band0 band1 band2 band3 band4 band5 band6 band7 c0 c1 c2 c3 w0 w1 w2 w3 r0 r1 r2 r3 s0 s1 s2 n1 n2 n3 vdd 0 ring
 xout n2 clk_out vdd 0 out_buf
 cspine clk_out 0 {50f*cscale}
@@ -62,10 +62,13 @@ xdivm clk_half m0 m1 restart fb vdd 0 divm
 xfilter vp vdd 0 prop_filter
 .ic v(n1)=0 v(n2)={vdd}
 
+* Steps as in the loop: short in a window around each edge of a regular reference, longer between
+{WINDOWS}
+
 .control
 tran 1p {STOP} 0 {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
-wrdata ring.txt n1
+wrdata ring.txt n1 n3 fb restart
 .endc
 .end

@@ -23,9 +23,10 @@ vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
 * Reference, 250 MHz with 50 ps edges
-* Its phase steps once, after the edge on which the controller closes the loop, so that the first feedback
-* edge lands the planned time after its reference edge.
-vref ref_src 0 pwl({REFERENCE}) r={REPEAT}
+* Its edges after the one on which the controller closes the loop are placed at a pause of the run, from where
+* fb first falls after the release, so that the first feedback edge lands the planned time after its reference
+* edge.
+{REFERENCE}
 rref ref_src ref_in {50*rscale}
 
 * Reset
@@ -137,7 +138,9 @@ xout_fb fb_out fb vdd_logic 0 bridge_buf
 * XSPICE drops trtol to 1 whenever a deck holds an A device, which shortens the steps of every analog
 * block. The logic's edges are events, so the usual value of 7 is kept.
 set xtrtol=7
+stop when time > {PAUSE}
 tran 1p {STOP} 0 {MAX_STEP} uic
+{PLACE}
 rusage everything
 set wr_singlescale
 set wr_vecnames

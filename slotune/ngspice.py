@@ -11,6 +11,7 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too 
                    r"no such command|is not a valid .* line|^Undefined parameter|Unable to open|"
                    r"Too (few|many) parameters for subcircuit|unknown subckt|Could not find", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!", re.I | re.M)
+PAUSED = re.compile(r"condition met: stop", re.I)
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)", re.M)
 
 
@@ -77,11 +78,13 @@ def fill(template, values):
     return re.sub(r"\{([A-Z][A-Z0-9_]*)\}", lambda match: str(values[match[1]]), template)
 
 
-def run(deck, folder, name, niceness=10):
+def run(deck, folder, name, niceness=10, pauses=0):
     """Run one deck in batch mode, and return its log with every printed value checked. There is no
     wall-clock limit here: each run is bounded by its own length and step, and signoff bounds the bench.
     Every run has a lower scheduling priority unless it is given niceness 0, as the closed-loop runs are,
-    since they are the longest single-threaded work of a sign-off run."""
+    since they are the longest single-threaded work of a sign-off run. A deck that pauses its run with
+    'stop when' must pause exactly as often as it plans; ngspice reports each pause on the line after the
+    condition, and that line alone is not read as an error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
@@ -99,8 +102,13 @@ def run(deck, folder, name, niceness=10):
     print(f"{name}: ngspice finished in {time.time() - begun[1]:.0f} s ({cpu:.0f} s of CPU so far)", file=sys.stderr, flush=True)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log_path}")
-    errors = [line.strip() for line in log.split("\n") if ERROR.search(line) and not FAILED_MEASURE.match(line)
-              and "measure" not in line.lower()]
+    lines = log.split("\n")
+    paused = [index for index, line in enumerate(lines) if PAUSED.search(line)]
+    if len(paused) != pauses:
+        raise SimulationError(f"{name}: the run paused {len(paused)} times, not {pauses}; see {log_path}")
+    reports = {next((k for k in range(index + 1, len(lines)) if lines[k].strip()), None) for index in paused}
+    errors = [line.strip() for index, line in enumerate(lines) if ERROR.search(line) and not FAILED_MEASURE.match(line)
+              and "measure" not in line.lower() and index not in reports]
     if errors:
         raise SimulationError(f"{name}: {errors[0]}; see {log_path}")
     failed = FAILED_MEASURE.findall(log)

@@ -32,9 +32,6 @@ WINDOW_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 
 # At ff, where the windows step at 2 ps, the steps between them may reach 20 ps, as in the bench's own ff runs
 BETWEEN_STEP = {"ff": 20e-12}
-RISE_WINDOW = (150e-12, 450e-12)
-FALL_WINDOW = (150e-12, 300e-12)
-WINDOW_EDGE = 1e-12
 STEP_LIMIT = ROOT / "benches" / "step_limit.va"
 
 
@@ -65,55 +62,19 @@ def table_files(fitted, corner_name):
 
 # Settling run
 
-def windows(step_edge, step):
-    """The start-up and a window around each rising and falling reference edge, for a reference stepped
-    after step_edge, and the time from which the last period repeats."""
-    found = [(0.0, loop_start.FIRST_EDGE - RISE_WINDOW[0])]
-    for index in range(step_edge + 2):
-        rise = loop_start.FIRST_EDGE + index * REFERENCE_PERIOD + (step if index > step_edge else 0.0)
-        fall = rise + REFERENCE_PERIOD / 2 + (step if index == step_edge else 0.0)
-        found += [(rise - RISE_WINDOW[0], rise + RISE_WINDOW[1]), (fall - FALL_WINDOW[0], fall + FALL_WINDOW[1])]
-    return found, found[-2][0]
-
-
-def window_source(step_edge, step, inside=4e-12, outside=MAX_STEP):
-    """The deck's lines for the step limit: a source that is 1 V inside each window and 0 V outside, and
-    repeats its last period to the end of the run."""
-    found, repeat = windows(step_edge, step)
-    merged = [list(found[0])]
-    for start, end in found[1:]:
-        if start <= merged[-1][1] + 2 * WINDOW_EDGE:
-            merged[-1][1] = max(merged[-1][1], end)
-        else:
-            merged.append([start, end])
-    points = [(0.0, 1.0)]
-    for index, (start, end) in enumerate(merged):
-        if index:
-            points += [(start, 0.0), (start + WINDOW_EDGE, 1.0)]
-        points += [(end, 1.0), (end + WINDOW_EDGE, 0.0)]
-    points.append((repeat + REFERENCE_PERIOD, 0.0))
-    times = [time for time, _ in points]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])) or merged[-2][0] != repeat:
-        raise ValueError("the step windows overlap")
-    pairs = [f"{loop_start.ps(time)} {level:g}" for time, level in points]
-    lines = ["vwindow window 0 pwl(" + " ".join(pairs[:8])]
-    lines += ["+ " + " ".join(pairs[k:k + 8]) for k in range(8, len(pairs), 8)]
-    lines[-1] += f") r={loop_start.ps(repeat)}"
-    return "\n".join(lines + ["nlimit window step_limit", f".model step_limit step_limit inside={inside:g} "
-                                                           f"outside={outside:g}"])
-
-
-def deck(corner, folder, fitted, preset, step_edge, step, stop, output):
-    """The settling deck with the fitted band, the preset fine code and the reference stepped after step_edge."""
-    points, repeat = loop_start.reference_points(loop_start.FIRST_EDGE, step_edge, step, stop)
+def deck(corner, folder, fitted, preset, lead, stop, output):
+    """The settling deck with the fitted band, the preset fine code and the reference's later edges lead after
+    fb's first fall."""
+    between = BETWEEN_STEP.get(corner.name, MAX_STEP)
     return ngspice.fill((ROOT / "benches" / "settle.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": fitted["band"], "FINE": preset,
         "PUMP_CODE": loopmodel.pump_code(fitted["band"]), "RATIO_CODE": loop_start.RATIO // 2 - 6,
-        "FIRST_EDGE": loop_start.ps(loop_start.FIRST_EDGE), "REFERENCE": points, "REPEAT": repeat,
+        "FIRST_EDGE": loop_start.ps(loop_start.FIRST_EDGE), "REFERENCE": loop_start.reference_lines(),
         "COSIM": folder / loop_start.COSIM.name, "F_TARGET": f"{TARGET_HZ:g}", "VP0": f"{fitted['vp0']:.6g}",
-        "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop_start.ps(stop),
-        "MAX_STEP": loop_start.ps(BETWEEN_STEP.get(corner.name, MAX_STEP)), "OUTPUT": output,
-        "WINDOWS": window_source(step_edge, step, WINDOW_STEP[corner.name], BETWEEN_STEP.get(corner.name, MAX_STEP))})
+        "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop_start.ps(stop), "MAX_STEP": loop_start.ps(between),
+        "OUTPUT": output, "WINDOWS": loop_start.window_lines(WINDOW_STEP[corner.name], between),
+        "PAUSE": loop_start.ps(loop_start.closing_edge() + loop_start.PAUSE),
+        "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True)})
 
 
 def after_start(table):
@@ -124,18 +85,13 @@ def after_start(table):
     return {name: values[keep] for name, values in table.items()}
 
 
-def probe_start(corner, folder, fitted, preset):
-    """Run the deck up to just after its first compared reference edge with a regular reference, and return
-    the reference edge that closes the loop, the phase step that puts the first feedback edge the planned
-    time after its reference edge, and where it came without the step."""
-    stop = loop_start.FIRST_EDGE + loop_start.FIRST_COMPARED * REFERENCE_PERIOD + 0.5e-9
-    # Run the probe at normal priority, since it is the settling deck itself
-    ngspice.run(deck(corner, folder, fitted, preset, 0, 0.0, stop, "probe.txt"), folder, "probe", niceness=0)
-    table = after_start(waves.read_table(folder / "probe.txt", ["ref_clk", "restart", "enable", "fb"], stop=stop))
-    closing, compared, feedback = loop_start.start_edges(table["time"], table["ref_clk"], table["restart"],
-                                                   table["enable"], table["fb"], corner.vdd)
-    step_edge = round((closing - loop_start.FIRST_EDGE) / REFERENCE_PERIOD)
-    return step_edge, feedback - compared - loop_start.START_TARGET, feedback - compared
+def start_lead(fitted, preset):
+    """Time from fb's first fall to the first placed reference edge at the detector: the first feedback edge
+    rises RATIO/2 periods of the fitted ring at the preset code after that fall. The model dividers' rise and
+    fall differ by a few ps, which is left out; where the start lands is read from the run, and must be
+    START_LEAST or more."""
+    hz = np.interp(preset, fitted["codes"], fitted["hz"])
+    return loop_start.RATIO // 2 / hz - loop_start.START_TARGET
 
 
 def code_at(table, prefix, width, times, vdd):
@@ -146,11 +102,12 @@ def code_at(table, prefix, width, times, vdd):
     return total
 
 
-def measure(table, vdd, stop):
+def measure(table, vdd, stop, placed, lead):
     """Phase errors from the first compared reference edge, the settled error over the last 20 cycles, and the
-    band and fine code of every cycle."""
+    band and fine code of every cycle, after checking the start that the run placed and printed."""
     time = table["time"]
     _, first, _ = loop_start.start_edges(time, table["ref_clk"], table["restart"], table["enable"], table["fb"], vdd)
+    loop_start.check_placement(table, placed, lead, vdd)
     reference = waves.crossings(time, table["ref_clk"], vdd / 2)
     feedback = waves.crossings(time, table["fb"], vdd / 2)
     compared = reference[(reference >= first) & (reference < stop - REFERENCE_PERIOD / 2)]
@@ -199,16 +156,14 @@ def run(corner, folder):
     for name, text in table_files(fitted, corner.name).items():
         (folder / name).write_text(text)
 
-    # Place the start
-    step_edge, step, found = probe_start(corner, folder, fitted, preset)
-    report(f"the controller closes the loop on reference edge {step_edge}, where the first feedback edge comes "
-           f"{found * 1e12:.1f} ps after its reference edge; the reference steps {step * 1e12:.1f} ps")
-
-    # Run the loop
-    stop = loop_start.FIRST_EDGE + (step_edge + CYCLES + 2) * REFERENCE_PERIOD
-    ngspice.run(deck(corner, folder, fitted, preset, step_edge, step, stop, "settle.txt"), folder, "settle", niceness=0)
+    # Run the loop, with its start placed in the run
+    lead = start_lead(fitted, preset)
+    stop = loop_start.FIRST_EDGE + (loop_start.FIRST_COMPARED - 1 + CYCLES + 2) * REFERENCE_PERIOD
+    log = ngspice.run(deck(corner, folder, fitted, preset, lead, stop, "settle.txt"), folder, "settle", niceness=0,
+                      pauses=1)
     names = ["ref_clk", "fb", "restart", "enable"] + [f"fine{i}" for i in range(6)] + [f"band{i}" for i in range(8)]
-    result = measure(after_start(waves.read_table(folder / "settle.txt", names, stop=stop)), corner.vdd, stop)
+    result = measure(after_start(waves.read_table(folder / "settle.txt", names, stop=stop)), corner.vdd, stop,
+                     ngspice.values(log), lead)
     report("phase error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["errors"]))
     report("fine code by cycle: " + " ".join(map(str, result["fine"])))
     report(f"the start landed at {result['start'] * 1e12:.1f} ps, planned {loop_start.START_TARGET * 1e12:.0f} ps")

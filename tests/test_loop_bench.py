@@ -20,6 +20,7 @@ from slotune.fine import lines as fine_lines  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
 
 PERIOD = 250e-12
+LEAD = 1.93e-9
 
 
 class FakeCorner:
@@ -68,56 +69,42 @@ def test_fill_refuses_a_missing_or_unused_value(values):
         ngspice.fill(".param band={BAND}", values)
 
 
-def test_loop_deck_sets_codes_and_the_stepped_reference():
-    deck = loop.loop_deck(FakeCorner(Path("/run")), 36, 9, 37.5e-12, 210e-9, "loop.txt")
+def test_loop_deck_sets_codes_and_the_placed_reference():
+    deck = loop.loop_deck(FakeCorner(Path("/run")), 36, 1.93e-9, 210e-9, "loop.txt")
     assert not re.search(r"\{[A-Z][A-Z0-9_]*\}", deck)
     assert deck.startswith("* ")
     assert ".param band=48 fine=36 pump_code=7 ratio_code=2" in deck
     assert 'simulation="/run/slotune_cosim.so" delay=1p' in deck
-    assert "tran 1p 210000.0p 0 4.0p" in deck
-    assert "37025.0p {vdd} 39012.5p {vdd} 39062.5p 0 41012.5p 0 41062.5p {vdd}" in deck
+    assert "tran 1p 210000.0p 0 6.0p" in deck
+    assert ".model step_limit step_limit inside=4e-12 outside=6e-12" in deck
+    assert "alter @vwindow_rise[pulse]" in deck
+    assert "vref ref_early 0 pwl(0.0p 0 975.0p 0 1025.0p {vdd}" in deck
+    assert "vref_late ref_src ref_early pulse(0 0 40200.0p 50.0p 50.0p 1950.0p 4000.0p)" in deck
+    assert "rref ref_src ref_in" in deck
+    assert "stop when time > 39500.0p\ntran 1p 210000.0p 0 6.0p\nmeas tran place_arrival" in deck
+    assert "let place = place_fall + 1.930000e-09 - (place_arrival - 3.700000e-08)" in deck
+    assert "\ndelete all\nresume\nrusage everything\n" in deck
     assert "m=" not in deck
 
 
-def test_code_deck_steps_the_lines_between_two_codes():
-    deck = loop.code_deck(FakeCorner(), (36, 52), 3e-9)
+def test_code_deck_steps_the_lines_between_two_codes_and_then_releases_the_dividers():
+    deck = loop.code_deck(FakeCorner(), (36, 52))
     assert not re.search(r"\{[A-Z][A-Z0-9_]*\}", deck)
     for name, level in fine_lines(36).items():
         assert re.search(rf"\bfirst_{name}={level}\b", deck)
     for name, level in fine_lines(52).items():
         assert re.search(rf"\bsecond_{name}={level}\b", deck)
-    assert "dwell=3000.0p" in deck
+    assert "dwell=12000.0p release=20000.0p" in deck
+    assert "vrestart restart 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)" in deck
+    assert "tran 1p 24600.0p 0 6.0p" in deck
+    assert ".model step_limit step_limit inside=4e-12 outside=6e-12" in deck
+    assert "wrdata ring.txt n1 n3 fb restart" in deck
 
 
-# Reference with a phase step
-
-def rising_edges(points):
-    """Rising 50% times of a PWL reference, in ps, with its repeat left out."""
-    words = points.split()
-    times = [float(word[:-1]) for word in words[0::2]]
-    levels = [0 if word == "0" else 1 for word in words[1::2]]
-    return [(times[k] + times[k + 1]) / 2 for k in range(len(times) - 1) if levels[k] == 0 and levels[k + 1] == 1]
-
-
-@pytest.mark.parametrize("step", [37.5e-12, -120e-12])
-def test_reference_steps_after_the_closing_edge(step):
-    points, repeat = loop_start.reference_points(1e-9, 9, step, 210e-9)
-    edges = rising_edges(points)
-    assert edges[:10] == pytest.approx([1000 + 4000 * k for k in range(10)])
-    assert edges[10:] == pytest.approx([41000 + step * 1e12])
-    assert float(repeat[:-1]) == pytest.approx(edges[-1] - 25)
-
-
-def test_reference_without_a_step_is_regular():
-    points, repeat = loop_start.reference_points(1e-9, 0, 0.0, 20e-9)
-    assert rising_edges(points) == pytest.approx([1000, 5000])
-    assert repeat == "4975.0p"
-
-
-@pytest.mark.parametrize("step, stop", [(-2.5e-9, 210e-9), (0.0, 30e-9)])
-def test_reference_refuses_a_step_it_cannot_make(step, stop):
-    with pytest.raises(ValueError):
-        loop_start.reference_points(1e-9, 9, step, stop)
+def test_each_code_is_read_over_one_whole_reference_period_after_the_start_up():
+    for start, end in (loop.FIRST_READ, loop.SECOND_READ):
+        assert end - start == pytest.approx(loop_start.REFERENCE_PERIOD)
+    assert loop.FIRST_READ[0] >= 8e-9 and loop.SECOND_READ[0] - loop.FIRST_READ[1] >= 4e-9
 
 
 # Start of the loop
@@ -165,28 +152,31 @@ def test_start_edges_refuse_a_late_enable():
 
 # Loop measurement
 
-def write_loop(folder, errors, first_edge=1e-9, code=40, current=-5e-3):
-    """A loop record that closes on the first reference edge, with feedback edges that trail the compared
-    reference edges by the given errors, and ends just after one more reference edge."""
-    stop = first_edge + (len(errors) + 1) * loop_start.REFERENCE_PERIOD + 50e-12
-    time = np.arange(0, stop + 1e-12, 1e-12)
-    reference = first_edge + np.arange(len(errors) + 2) * loop_start.REFERENCE_PERIOD
+def write_loop(folder, errors, code=40, current=-5e-3):
+    """A loop record that closes on the reference edge at the closing time, with fb high from the reset until
+    2 ns before its first edge, feedback edges that trail the compared reference edges by the given errors,
+    and ends just after one more reference edge; and the placement that such a run prints."""
+    closing = loop_start.closing_edge()
+    stop = closing + (len(errors) + 1) * loop_start.REFERENCE_PERIOD + 50e-12
+    time = np.arange(0, stop + 1e-12, 2e-12)
+    reference = closing + np.arange(len(errors) + 2) * loop_start.REFERENCE_PERIOD
     feedback = reference[1:-1] + np.asarray(errors)
-    columns = {"ref_clk": clock(time, reference), "fb": clock(time, feedback),
-               "restart": level(time, first_edge + 1.1e-9, False), "enable": level(time, first_edge + 1.1e-9, True),
+    fell = feedback[0] - 2e-9
+    columns = {"ref_clk": clock(time, reference), "fb": clock(time, feedback) + level(time, fell, False) * (time < fell + 1e-9),
+               "restart": level(time, closing + 50e-12, False), "enable": level(time, closing + 50e-12, True),
                "vp": np.full_like(time, 0.35), "i(vdd)": np.full_like(time, current)}
     columns.update({f"fine{i}": np.full_like(time, 0.7 * ((code >> i) & 1)) for i in range(6)})
     rows = np.column_stack([time, *columns.values()])
     with open(folder / "loop.txt", "w") as file:
         file.write(" ".join(["time", *columns]) + "\n")
-        np.savetxt(file, rows, fmt="%.6e")
-    return stop
+        np.savetxt(file, rows, fmt="%.9e")
+    return stop, {"place_arrival": closing, "place_fall": fell, "place": fell + LEAD}
 
 
 def test_measure_reads_start_lock_power_and_code(tmp_path):
     errors = [70e-12, 40e-12, 20e-12] + [6e-12, 4e-12] * 10
-    stop = write_loop(tmp_path, errors)
-    result = loop.measure(FakeCorner(tmp_path), stop)
+    stop, placed = write_loop(tmp_path, errors)
+    result = loop.measure(FakeCorner(tmp_path), stop, placed, LEAD)
     assert result["start"] == pytest.approx(70e-12, abs=0.05e-12)
     assert result["lock"] == pytest.approx(5e-12, abs=0.05e-12)
     assert result["power"] == pytest.approx(3.5e-3, rel=1e-3)
@@ -195,26 +185,26 @@ def test_measure_reads_start_lock_power_and_code(tmp_path):
 
 def test_measure_keeps_the_sign_of_an_early_start(tmp_path):
     errors = [-65e-12, -30e-12] + [-3e-12] * 20
-    stop = write_loop(tmp_path, errors, code=37)
-    result = loop.measure(FakeCorner(tmp_path), stop)
+    stop, placed = write_loop(tmp_path, errors, code=37)
+    result = loop.measure(FakeCorner(tmp_path), stop, placed, LEAD)
     assert result["start"] == pytest.approx(-65e-12, abs=0.05e-12)
     assert result["lock"] == pytest.approx(-3e-12, abs=0.05e-12)
     assert result["history"][0] == 37
 
 
 def test_measure_refuses_a_short_or_missing_record(tmp_path):
-    stop = write_loop(tmp_path, [70e-12] + [5e-12] * 21)
+    stop, placed = write_loop(tmp_path, [70e-12] + [5e-12] * 21)
     with pytest.raises(MeasureError):
-        loop.measure(FakeCorner(tmp_path), stop + 1e-9)
+        loop.measure(FakeCorner(tmp_path), stop + 1e-9, placed, LEAD)
     (tmp_path / "loop.txt").unlink()
     with pytest.raises(MeasureError):
-        loop.measure(FakeCorner(tmp_path), stop)
+        loop.measure(FakeCorner(tmp_path), stop, placed, LEAD)
 
 
 def test_measure_refuses_a_missing_first_feedback_edge(tmp_path):
-    stop = write_loop(tmp_path, [2.5e-9] + [5e-12] * 21)
+    stop, placed = write_loop(tmp_path, [2.5e-9] + [5e-12] * 21)
     with pytest.raises(MeasureError):
-        loop.measure(FakeCorner(tmp_path), stop)
+        loop.measure(FakeCorner(tmp_path), stop, placed, LEAD)
 
 
 # Main, with stand-ins for its runs
@@ -245,14 +235,17 @@ def test_main_fails_when_either_run_fails_and_prints_the_other(tmp_path, fail, k
     assert kept in done.stdout
 
 
-def test_probe_runs_the_loop_deck_at_normal_priority(tmp_path, monkeypatch):
+def test_whole_loop_runs_its_deck_once_at_normal_priority_with_the_lead(tmp_path, monkeypatch):
     runs = []
 
-    def record(deck, folder, name, niceness=10):
-        runs.append((name, niceness))
+    def record(deck, folder, name, niceness=10, pauses=0):
+        runs.append((name, niceness, pauses, deck))
         raise ngspice.SimulationError("recorded")
 
+    # A ring of exactly 4.0 GHz at the preset, and dividers 5 ps late, lead the placed edge 1935 ps after the fall
+    monkeypatch.setattr(loop, "find_lock_code", lambda corner: (37.7, lambda code: 4.0e9, 5e-12))
     monkeypatch.setattr(ngspice, "run", record)
     with pytest.raises(ngspice.SimulationError, match="recorded"):
-        loop.probe_start(FakeCorner(tmp_path), 34)
-    assert runs == [("probe", 0)]
+        loop.whole_loop(FakeCorner(tmp_path))
+    assert [run[:3] for run in runs] == [("loop", 0, 1)]
+    assert ".param band=48 fine=34 " in runs[0][3] and "let place = place_fall + 1.935000e-09 " in runs[0][3]

@@ -91,3 +91,39 @@ def test_wire_load_garbled_fails(monkeypatch, text):
     monkeypatch.setenv("SLOTUNE_CWIRE_FF", text)
     with pytest.raises(ngspice.SimulationError, match="SLOTUNE_CWIRE_FF"):
         ngspice.wire_load()
+
+
+PAUSED = """Paused PWL
+vref a 0 pwl(0 0 1n 0 1.05n 1 3n 1 3.05n 0)
+vlate b a pulse(0 0 4.5n 50p 50p 1950p 4n)
+r1 b 0 1k
+.control
+stop when time > 4n
+tran 1p 14n 0 40p
+alter @vlate[pulse] = [ 0 1 5.2n 50p 50p 1950p 4n ]
+{extra}
+resume
+meas tran placed when v(b)=0.5 rise=2
+meas tran again when v(b)=0.5 rise=3
+.endc
+.end
+"""
+
+
+def test_a_planned_pause_passes_and_the_altered_source_takes_effect(tmp_path):
+    log = ngspice.run(PAUSED.format(extra="delete all"), tmp_path, "paused", pauses=1)
+    assert ngspice.values(log)["placed"] == pytest.approx(5.225e-9, abs=1e-13)
+    assert ngspice.values(log)["again"] == pytest.approx(9.225e-9, abs=1e-13)
+
+
+def test_an_unplanned_or_missing_pause_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="paused 1 times, not 0"):
+        ngspice.run(PAUSED.format(extra="delete all"), tmp_path, "paused")
+    with pytest.raises(ngspice.SimulationError, match="paused 0 times, not 1"):
+        ngspice.run(RC.format(extra=""), tmp_path, "rc", pauses=1)
+
+
+def test_a_pause_that_is_not_lifted_fails(tmp_path):
+    # The stop condition still holds after the resume, so the run pauses again and its measures find nothing
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(PAUSED.format(extra=""), tmp_path, "paused", pauses=1)

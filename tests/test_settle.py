@@ -15,6 +15,7 @@ from slotune.waves import MeasureError  # noqa: E402
 PERIOD = loop_start.REFERENCE_PERIOD
 VDD = 0.7
 TARGET = 4.0e9
+LEAD = 1.93e-9
 
 
 class FakeCorner:
@@ -174,58 +175,37 @@ def test_gain_table_is_the_fitted_share():
 def test_deck_fills_every_placeholder(tmp_path):
     fitted = {"band": 48, "vp0": 0.3485, "c_varactor": 125.9e-15}
     stop = loop_start.FIRST_EDGE + 20 * PERIOD
-    text = settling.deck(FakeCorner(), tmp_path, fitted, 36, 9, -119e-12, stop, "settle.txt")
+    text = settling.deck(FakeCorner(), tmp_path, fitted, 36, 1.93e-9, stop, "settle.txt")
     assert "{" not in "".join(line for line in text.split("\n") if "{" in line and "}" not in line)
     assert ".param band=48 fine=36 pump_code=6 ratio_code=2" in text
     assert "vp0=0.3485" in text
     assert f"simulation=\"{tmp_path / 'slotune_cosim.so'}\"" in text
     assert "wrdata settle.txt" in text
+    assert "stop when time > 39500.0p" in text and "alter @vwindow_fall[pulse]" in text and "\nresume\n" in text
     assert "cvaractor vp 0 1.259e-13" in text
     assert "nlimit window step_limit" in text
-
-
-def test_windows_follow_the_reference_step():
-    found, repeat = settling.windows(1, -100e-12)
-    ps = [(round(start * 1e12, 3), round(end * 1e12, 3)) for start, end in found]
-    assert ps == [(0, 850), (850, 1450), (2850, 3300), (4850, 5450), (6750, 7200), (8750, 9350), (10750, 11200)]
-    assert repeat == pytest.approx(8.75e-9)
-
-
-def test_window_source_is_high_inside_the_windows_and_repeats_the_last_period():
-    lines = settling.window_source(1, -100e-12).split("\n")
-    pairs = " ".join(line.removeprefix("vwindow window 0 pwl(").removeprefix("+ ") for line in lines[:-2])
-    body, repeat = pairs.split(") r=")
-    points = [(float(time[:-1]), float(level)) for time, level in zip(body.split()[0::2], body.split()[1::2])]
-    assert repeat == "8750.0p"
-    assert points[:4] == [(0, 1), (1450, 1), (1451, 0), (2850, 0)]
-    level = lambda moment: np.interp(moment, *zip(*points))
-    for moment, expected in ((500, 1), (1400, 1), (2000, 0), (3000, 1), (4000, 0), (7000, 1), (8000, 0),
-                             (9000, 1), (11000, 1), (12000, 0)):
-        assert level(moment) == expected
-    assert points[-1] == (12750, 0)
-    assert lines[-2] == "nlimit window step_limit"
-    assert lines[-1] == ".model step_limit step_limit inside=4e-12 outside=1e-11"
+    assert "vref_late ref_src ref_early pulse(" in text and "vwindow_fall window window_rise pulse(" in text
 
 
 def test_ff_steps_longer_between_the_windows(tmp_path):
-    lines = settling.window_source(1, -100e-12, 2e-12, settling.BETWEEN_STEP["ff"]).split("\n")
-    assert lines[-1] == ".model step_limit step_limit inside=2e-12 outside=2e-11"
-
     class FastCorner(FakeCorner):
         name = "ff"
 
     fitted = {"band": 141, "vp0": 0.3654, "c_varactor": 170e-15}
-    text = settling.deck(FastCorner(), tmp_path, fitted, 37, 9, -119e-12, loop_start.FIRST_EDGE + 20 * PERIOD, "settle.txt")
+    text = settling.deck(FastCorner(), tmp_path, fitted, 37, 1.93e-9, loop_start.FIRST_EDGE + 20 * PERIOD, "settle.txt")
     assert "tran 1p 81000.0p 0 20.0p uic" in text
     assert ".model step_limit step_limit inside=2e-12 outside=2e-11" in text
-    text = settling.deck(FakeCorner(), tmp_path, fitted, 37, 9, -119e-12, loop_start.FIRST_EDGE + 20 * PERIOD, "settle.txt")
+    text = settling.deck(FakeCorner(), tmp_path, fitted, 37, 1.93e-9, loop_start.FIRST_EDGE + 20 * PERIOD, "settle.txt")
     assert "tran 1p 81000.0p 0 10.0p uic" in text
+    assert ".model step_limit step_limit inside=4e-12 outside=1e-11" in text
 
 
-def test_window_source_refuses_overlapping_windows(monkeypatch):
-    monkeypatch.setattr(settling, "FALL_WINDOW", (2.5e-9, 300e-12))
-    with pytest.raises(ValueError, match="overlap"):
-        settling.window_source(1, -100e-12)
+@pytest.mark.parametrize("codes, hz, preset, lead", [
+    ([36, 37, 38], [4.01e9, 4.0e9, 3.99e9], 37, 2e-9 - 70e-12),
+    ([36, 37, 38], [4.01e9, 4.0e9, 3.99e9], 36, 8 / 4.01e9 - 70e-12),
+])
+def test_start_lead_is_half_the_ratio_in_ring_periods_less_the_target(codes, hz, preset, lead):
+    assert settling.start_lead({"codes": codes, "hz": hz}, preset) == pytest.approx(lead, abs=1e-16)
 
 
 # Records of a run
@@ -254,19 +234,20 @@ def run_record(errors, closing=9, fine=None, band=48, glitch=False):
              "restart": edge_wave(time, [0.0], [release]) if not glitch else
              edge_wave(time, [30e-12, 90e-12], [60e-12, release]),
              "enable": edge_wave(time, [release], []),
-             "fb": edge_wave(time, feedback, feedback + 2e-9)}
+             "fb": edge_wave(time, [0.0, *feedback], [feedback[0] - 2e-9, *(feedback + 2e-9)])}
     codes = fine if fine is not None else [36] * len(time)
     for bit in range(6):
         table[f"fine{bit}"] = VDD * ((np.asarray(codes) >> bit) & 1)
     for bit in range(8):
         table[f"band{bit}"] = np.full(len(time), VDD * ((band >> bit) & 1))
-    return table, rises[-1] + PERIOD / 2
+    placed = {"place_arrival": rises[closing], "place_fall": feedback[0] - 2e-9, "place": feedback[0] - 2e-9 + LEAD}
+    return table, rises[-1] + PERIOD / 2, placed
 
 
 def test_measure_known_errors_and_codes():
     errors = [70e-12] + [5e-12] * 24 + [-2e-12] * 20
-    table, stop = run_record(errors)
-    result = settling.measure(table, VDD, stop)
+    table, stop, placed = run_record(errors)
+    result = settling.measure(table, VDD, stop, placed, LEAD)
     assert result["start"] == pytest.approx(70e-12, abs=0.1e-12)
     assert result["settled"] == pytest.approx(-2e-12, abs=0.1e-12)
     assert len(result["errors"]) == len(errors)
@@ -274,34 +255,35 @@ def test_measure_known_errors_and_codes():
 
 
 def test_measure_keeps_the_sign_of_an_early_feedback_edge():
-    table, stop = run_record([-70e-12] + [-8e-12] * 44)
-    result = settling.measure(table, VDD, stop)
+    table, stop, placed = run_record([-70e-12] + [-8e-12] * 44)
+    result = settling.measure(table, VDD, stop, placed, LEAD)
     assert result["start"] == pytest.approx(-70e-12, abs=0.1e-12)
     assert result["settled"] == pytest.approx(-8e-12, abs=0.1e-12)
 
 
 def test_measure_reads_the_fine_code_a_quarter_period_after_each_edge():
-    table, stop = run_record([60e-12] * 30)
+    table, stop, placed = run_record([60e-12] * 30)
     codes = np.where(table["time"] < 1e-9 + 20 * PERIOD, 33, 37)
-    table, stop = run_record([60e-12] * 30, fine=codes)
-    fine = settling.measure(table, VDD, stop)["fine"]
+    table, stop, placed = run_record([60e-12] * 30, fine=codes)
+    fine = settling.measure(table, VDD, stop, placed, LEAD)["fine"]
     assert list(fine[:10]) == [33] * 10 and list(fine[-5:]) == [37] * 5
 
 
 def test_measure_fails_without_a_feedback_edge_at_the_start_or_in_the_window():
     with pytest.raises(MeasureError):
-        settling.measure(*run_record([3e-9] + [0.0] * 30), VDD)
-    table, stop = run_record([60e-12] + [0.0] * 30)
+        table, stop, placed = run_record([3e-9] + [0.0] * 30)
+        settling.measure(table, VDD, stop, placed, LEAD)
+    table, stop, placed = run_record([60e-12] + [0.0] * 30)
     table["fb"] = np.where(table["time"] > stop - 5 * PERIOD, 0.0, table["fb"])
     with pytest.raises(MeasureError):
-        settling.measure(table, VDD, stop)
+        settling.measure(table, VDD, stop, placed, LEAD)
 
 
 def test_start_up_glitches_are_skipped():
-    table, stop = run_record([70e-12] * 30, glitch=True)
+    table, stop, placed = run_record([70e-12] * 30, glitch=True)
     with pytest.raises(MeasureError):
-        settling.measure(table, VDD, stop)
-    assert settling.measure(settling.after_start(table), VDD, stop)["start"] == pytest.approx(70e-12, abs=0.1e-12)
+        settling.measure(table, VDD, stop, placed, LEAD)
+    assert settling.measure(settling.after_start(table), VDD, stop, placed, LEAD)["start"] == pytest.approx(70e-12, abs=0.1e-12)
 
 
 def test_after_start_refuses_a_record_that_ends_first():

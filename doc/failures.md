@@ -313,6 +313,20 @@ to a pause needs its own log; the first placement landed 45 ps late, because the
 which the reference buffer delays by about 26 ps; and a B-source that read a node at the operating point stopped
 the operating point converging until it was held at zero up to the pause.
 
+**Reference edges with no breakpoints stopped the closed-loop runs with a time step too small.** Two more ways
+of placing the start in the main run failed in the same way. Edges from a B-source whose phase read two
+integrators, which held the closing edge's arrival at ref_clk and fb's first fall, stopped the settling run at
+tt at 60.9 ns (the sixth placed edge) and the whole loop at tt at 100.8 ns, each with a step of 1.25e-23 or
+5e-24 s, about one unit in the last place of the time. A PWL altered at a pause to carry the placed edges
+failed with `alter: too many args`, and that run, left with no later reference edge, stopped at 40.96 ns as fb
+rose. ngspice sets a source's next corner as a breakpoint only when the run reaches the corner that the source
+set before, so the PWL and pulse sources that the earlier attempt altered at its pause, which had no corner
+left after it, set none, and a B-source sets none at all. Every run whose reference edges were breakpoints ran
+through. The start is now placed at a pause 2.5 ns after the closing edge: the placed edges come from a pulse
+source in series with the regular edges, flat from an anchor corner 3.2 ns after the closing edge, so that the
+pulse's own corners are breakpoints from the anchor on, and the placement is read with `meas` at the pause. The
+settling run at tt then ran its 72 cycles and landed its start at 68.1 ps, 70 ps planned.
+
 **The whole loop stopped with 8 ps steps between the reference windows.** With 4 ps steps in the windows and 6 ps
 between them, the CPU a nanosecond fell from 9.7 to about 8.1 s, but 8 ps between the windows stopped the loop
 about 1 ns after the dividers were released, and 10 ps stopped the ring code run alone. The longer steps also

@@ -74,10 +74,14 @@ less 4) and the pump code that the controller's map gives for the band, and then
 the acquisition gear F = 2 with band stepping, as after any relock. The controller closes the loop on reference
 edge 9, the ninth after the reset release, so the PFD first compares edge 10.
 
-A probe run, the same deck up to just after that edge, measures where the first feedback edge comes. The full
-run then steps the reference's phase once, after the edge that closes the loop, so that the first compared
-feedback edge lands 70 ps late. Everything before the step is the same in both runs, so the start lands where
-it was placed. The run prints the landing, and fails when it is under 50 ps.
+The run places its own start. It pauses 2.5 ns after the closing edge, reads with `meas` where the closing
+edge reached ref_clk and where fb first fell after the release, and places the later reference edges so that
+the first compared feedback edge lands 70 ps late: the first feedback edge rises RATIO/2 periods of the fitted
+ring at the preset code after that fall. The later edges come from a pulse source in series with the regular
+edges, flat from an anchor corner 3.2 ns after the closing edge, so that its corners are breakpoints (see the
+design failures), and the step limit's windows around them are placed in the same way. The model dividers'
+rise and fall differ by a few ps, which is left out. The bench checks the placement against the run's record,
+prints where the start landed, and fails when it is under 50 ps.
 
 ## Figures
 
@@ -92,7 +96,7 @@ offset, and 72 cycles give 9.86 ps there.
 | `settle_error_ps` | magnitude of the mean phase error over the final 20 reference cycles (row lock_settle, at most 10 ps) |
 | `settle_signed_ps` | the same, with its sign |
 | `settle_start_ps` | magnitude of the phase error at the first compared reference edge |
-| `settle_fit_cpu_s`, `settle_cpu_s` | CPU time of the fits, and of the fits, the probe and the run together |
+| `settle_fit_cpu_s`, `settle_cpu_s` | CPU time of the fits, and of the fits and the run together |
 
 The bench log also gives the signed phase error and the fine code of every cycle.
 
@@ -126,5 +130,5 @@ at normal priority; the fits run at nice 10.
 
 `make settle SETTLE_CORNER=ss` (or `signoff sim signoff/slotune.toml settle --corner ss`) runs the settling run at
 one corner as a bench of its own. Its files are in the `settle` folder of the corner's run folder: the fit decks
-in `fits/`, the tables `ring_period.tbl` and `ring_gain.tbl`, `probe.sp` and `settle.sp` with their logs, and the
-record `settle.txt`.
+in `fits/`, the tables `ring_period.tbl` and `ring_gain.tbl`, `settle.sp` with its log, and the record
+`settle.txt`.
