@@ -256,9 +256,9 @@ concern keep their present reading until they are.
        simulation runs at low priority. The fine seeds drive the fine lines through 300 Ohm, the whole loop's
        start is placed in its main run, the model bench measures its tables at the accuracy the model needs,
        and the sampler bench steps finely only around its clock edges.
-     - the clean-clone continuous-integration run, whose wall-clock and CPU by bench and corner are in the README;
-       open for the whole loop, whose start is still placed by a probe run and whose CPU a cycle is unchanged
-       (the design failures, Whole loop, give the attempt)
+     - the clean-clone continuous-integration run of 17bc246 (2328 s, 15,136 CPU-seconds of bench runs and
+       faults), whose CPU by bench and corner is in the README; the whole loop places its start at a pause of
+       its own run and steps 6 ps between the reference windows (988 CPU-seconds against 1,443 with the probe)
    * - 25
      - The loop model takes the sampler's gain as 2/(LSB T), while a cycle-by-cycle run measured up to 2.5 times
        more, which gives 2.03 dB of peaking at N = 12 at tt.

@@ -65,9 +65,9 @@ except those of the osc bench, listed further below.
 | fail_flag, model.fail_flag (1) | 1 | 1 | 1 | model bench, model loop, target beyond every band |
 | ref_spur, detector.spur_dbc (at most −32 dBc) | | −36.89 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
 | static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 6.82 | 10.27 | 4.75 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
-| lock_settle, loop.settle_error_ps (at most 10 ps) | 6.01 | 9.86 | 4.40 | loop bench, settling run of 72 cycles: schematic with the model ring and dividers |
-| lock_typical, loop.lock_error_ps (at most 10 ps) | 6.00 | | | loop bench, schematic, whole loop |
-| lock_typical_start, loop.start_error_ps (at least 50 ps) | 69.9 | | | loop bench, schematic, whole loop |
+| lock_settle, loop.settle_error_ps (at most 10 ps) | 5.98 | 9.86 | 4.40 | loop bench, settling run of 72 cycles: schematic with the model ring and dividers |
+| lock_typical, loop.lock_error_ps (at most 10 ps) | 4.78 | | | loop bench, schematic, whole loop |
+| lock_typical_start, loop.start_error_ps (at least 50 ps) | 71.7 | | | loop bench, schematic, whole loop |
 | power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic, whole loop |
 | logic_bench, logic.failures (0) | 0 | | | logic bench, controller and driver in Verilator around the model |
 | logic_reset, logic.reset_unknown (0) | 0 | | | Icarus reset test |
@@ -83,7 +83,7 @@ The project's own rows for the blocks' budgets:
 | sampler_decisions, sampler.errors (0) | 0 | 0 | 0 | sampler bench, schematic |
 
 Every other row of the specification is open, with its reason, in `signoff/pending`. The figures come from the
-`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit 1e871c0. The model rows
+`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit 17bc246. The model rows
 use the pump map chosen over the tables of all three corners (offset 5, slope 1).
 
 The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc
@@ -109,23 +109,22 @@ reference input to the sampler's data input is the repair, and it is not made ye
 The loop bench runs every block in transistors at the typical corner, N = 16, with the controller and its
 driver in d_cosim. The driver presets band 48, the pump code and a fine code 4 LSB faster than lock through the
 CODE register and starts a relock, which acquires at F = 2 with band stepping and moves to F = 8 at lock. The
-bench first measures the ring at two fine codes to find the code for exactly 4.0 GHz, then runs the loop's
-first cycles to see where the first feedback edge falls against its reference edge, and steps the
-reference's phase once, after the edge that releases the dividers, so that the first compared feedback edge
-lands 70 ps late (60 to 80 ps is the plan). It then runs 40 reference cycles and averages the phase error
-over the last 20. In the continuous-integration run of 1e871c0 the first compared feedback edge landed 69.9 ps
-late, the loop settled to 6.0 ps (averaged over the last 20 cycles) at 3.53 mW, and the whole loop took 1443
-CPU-seconds on one core: 214 in the probe of the first cycles and 1219 in the main run. The fine code
-settles at 35 to 36, about 2 codes below the code of 37.7 that the bench measures for 4.0 GHz with vp at its
-divider value. That measurement reads the ring from 1 ns after its start, while it is still starting; the
-detector bench shows that the pump's net charge in lock moves the code by only 0.16 codes at tt. Placing the
-start in the main run, by pausing after the release and moving the later reference edges, was tried and
-stopped with a time step too small after the resume (see the design failures), so the probe stays.
+bench first measures the ring at two fine codes, each over one whole reference period after the ring's start-up
+and at the loop's own steps, to find the code for exactly 4.0 GHz, and the dividers' skew. The run then pauses
+2.5 ns after the edge on which the controller releases the dividers, reads where fb first fell, and places the
+later reference edges so that the first compared feedback edge lands 70 ps late (60 to 80 ps is the plan). It
+runs 40 reference cycles and averages the phase error over the last 20. The steps are at most 4 ps in a window
+around each reference edge and 6 ps between them.
+
+In the continuous-integration run of 17bc246 the bench read the lock code as 34.44, preset fine code 30, and
+the first compared feedback edge landed 71.7 ps late. The loop settled to 4.78 ps (averaged over the last 20
+cycles) at 3.53 mW, with the fine code at 34 and 35. The whole loop took 988 CPU-seconds on one core, 950 of
+them in the loop's run.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
 The plot shows the phase error and the fine code at each reference cycle, and vp through the run, from the
-loop bench at tt (schematic) in the continuous-integration run of 1e871c0.
+loop bench at tt (schematic) in the continuous-integration run of 17bc246.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
@@ -143,7 +142,7 @@ controller's map gives each ratio.
 ![Cold start at N = 16](doc/plots/cold_start_tt.png)
 
 The plot is the cold start at N = 16 in the model at tt, from the model bench in the continuous-integration run
-of 1e871c0: the band search (to about 1.25 µs), the loop closing at F = 2, and lock.
+of 17bc246: the band search (to about 1.25 µs), the loop closing at F = 2, and lock.
 
 ## The settling run
 
@@ -161,7 +160,7 @@ are silent in a transient run. The model bench at tt measures the ring's impulse
 kicks in one transient, the ring's device noise from `.noise` at 24 frozen points of its cycle, and the pump,
 bias and resistor noise from `.noise` of the pump and filter at their lock point, and the Python loop model
 shapes each source by its transfer to the output and integrates from 10 kHz to 100 MHz (`doc/noise.md`). In the
-continuous-integration run of 1e871c0 it gives 0.58 ps at tt (0.5777 ps): sigma-delta dither 0.43 ps, ring
+continuous-integration run of 17bc246 it gives 0.58 ps at tt (0.5777 ps): sigma-delta dither 0.43 ps, ring
 0.27 ps, pump 0.21 ps, resistor 0.15 ps, sampler 0.10 ps. The reference buffer, the dividers and the sampler's own
 devices are not in the estimate.
 
@@ -169,7 +168,7 @@ devices are not in the estimate.
 
 The detector bench (`doc/detector.md`) holds the PFD, pump, bias, filter and sampler in lock on transistors at
 N = 16, with the ring's fitted gain turning vp into phase, over 8 mismatch seeds. In the continuous-integration
-run of 1e871c0 the reference spur at ss is −36.89 dBc (seed 6). The static phase error is 6.82, 10.27 and 4.75 ps
+run of 17bc246 the reference spur at ss is −36.89 dBc (seed 6). The static phase error is 6.82, 10.27 and 4.75 ps
 at tt, ss and ff, late in every case, because the loop holds fb at the sampler's zero, which lies behind ref_clk
 by the sampler's aperture delay.
 
@@ -183,28 +182,28 @@ closed-loop transients run at normal priority; every other simulation runs at ni
 the model bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the mask
 delay drawn like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
 
-A clean-clone run of commit 1e871c0 on the 8-core machine took 2453 s (41 minutes): 1998 s of benches,
-423 s of faults, and the rest for the build and the tests. It ended SIGNOFF OPEN, with every failure on the
-pending list, and the tests passed. The whole loop at tt, which starts first, took about 1,450 s of wall-clock
+A clean-clone run of commit 17bc246 on the 8-core machine took 2328 s (39 minutes): 1909 s of benches,
+383 s of faults, and the rest for the build and the tests. It ended SIGNOFF OPEN, with every failure on the
+pending list, and the tests passed. The whole loop at tt, which starts first, took about 1,000 s of wall-clock
 in it. The CPU time of each bench run, a corner at a time (tt, ss, ff):
 
 | Bench | CPU (s) | Budget a corner (s) |
 |---|---|---|
-| loop | 2030 (whole loop 1443: ring codes 10, probe 214, main run 1219; settling run 586), 624, 690 (settling run) | whole loop 2,500 at tt, settling run 1,200 |
-| fine | 2030, 2081, 2031 | 4,300 |
-| model | 497 (with the jitter estimate), 422, 428 | 1,200 |
-| osc | 467, 444, 695 | 900 |
-| detector | 313, 313, 330 | 800 |
-| divider | 226, 199, 300 | 1,000 for divider, sampler, decoder and pfd together |
-| sampler | 81, 82, 80 | |
-| decoder | 123, 77, 70 | |
-| pfd | 44, 42, 43 | |
-| logic | 25, once | |
-| fault pump_half_diode (model bench) | 498, 422, 402 | the model bench's, again |
-| fault pfd_long_mask_delay (PFD bench) | 57, 49, 55 | |
+| loop | 1506 (whole loop 988: ring codes 38, loop run 950; settling run 518), 550, 610 (settling run) | whole loop 2,500 at tt, settling run 1,200 |
+| fine | 1942, 2023, 1958 | 4,300 |
+| model | 486 (with the jitter estimate), 402, 417 | 1,200 |
+| osc | 434, 421, 668 | 900 |
+| detector | 326, 316, 313 | 800 |
+| divider | 228, 195, 328 | 1,000 for divider, sampler, decoder and pfd together |
+| sampler | 96, 88, 90 | |
+| decoder | 133, 78, 70 | |
+| pfd | 42, 44, 42 | |
+| logic | 23, once | |
+| fault pump_half_diode (model bench) | 428, 366, 358 | the model bench's, again |
+| fault pfd_long_mask_delay (PFD bench) | 45, 45, 41 | |
 | fault logic_search_sign (logic bench) | 25, once | |
 
-The bench runs and faults took 16,296 CPU-seconds in all, against a budget of 34,000 with the build.
+The bench runs and faults took 15,136 CPU-seconds in all, against a budget of 34,000 with the build.
 
 The specification aims at 30 minutes for continuous integration, which this run does not reach; the aim stays
 in `signoff/pending` (ci_time) with the measured wall-clock.

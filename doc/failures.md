@@ -389,7 +389,9 @@ the model loop's steps, and the model bench's wall-clock, and the fine bench's s
 The repair puts the closed-loop rows first, runs every other simulation at nice 10, drives vp and the fine
 seeds' lines through 300 Ω so that a code lasts 1.2 ns, measures the model bench's tables on its own ring deck
 at 4 ps, and steps finely only around the edges in the sampler and detector benches. A clean-clone run of
-commit 1e871c0 took 2453 s, with 16,296 CPU-seconds of bench runs and faults.
+commit 1e871c0 took 2453 s, with 16,296 CPU-seconds of bench runs and faults. With the closed-loop runs' start
+placed in their own runs and the whole loop stepping 6 ps between its windows, a clean-clone run of 17bc246
+took 2328 s, with 15,136 CPU-seconds.
 
 ## Pump map
 

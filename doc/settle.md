@@ -104,27 +104,27 @@ The bench log also gives the signed phase error and the fine code of every cycle
 
 Every figure below comes from the settling run (schematic, with the behavioural ring and dividers fitted at the
 corner) at 0.15 fF of wire load, at N = 16 with the present pump map (offset 5, slope 1), in the loop bench of the
-clean-clone continuous-integration run of 1e871c0. The run CPU counts the fits, the probe and the run.
+clean-clone continuous-integration run of 17bc246. The run CPU counts the fits and the run.
 
 | Corner | Band | Lock code | Preset | Pump | Start (ps) | settle_error_ps | Row | Run CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 48 | 40.20 | 36 | 6 | 69.7 | 6.01 | met | 586 |
-| ss | 11 | 54.40 | 50 | 5 | 70.1 | 9.86 | met | 624 |
-| ff | 141 | 41.11 | 37 | 9 | 70.0 | 4.40 | met | 689 |
+| tt | 48 | 40.20 | 36 | 6 | 68.1 | 5.98 | met | 518 |
+| ss | 11 | 54.40 | 50 | 5 | 66.6 | 9.86 | met | 549 |
+| ff | 141 | 41.11 | 37 | 9 | 69.1 | 4.40 | met | 609 |
 
-At tt the phase error falls from 70 ps to −19 ps in 11 cycles while the fine code moves from 36 to 37, comes back
+At tt the phase error falls from 68 ps to −19 ps in 11 cycles while the fine code moves from 36 to 37, comes back
 through +11 ps at cycle 32, and from cycle 40 on stays between 4 and 8 ps with the fine code dithering between 40
 and 41. At ss the error reaches −29 ps at cycle 11, while the integral path carries the fine code from 50 to 56,
-about 1.6 codes past the fitted lock code, peaks at +13 ps at cycles 33 and 34, and from cycle 45 on stays between
-7 and 12 ps on fine codes 54 to 56. At ff the error turns at −13 ps and settles between 3 and 6 ps on fine code 41.
+about 1.6 codes past the fitted lock code, peaks at +13 ps at cycle 33, and from cycle 45 on stays between 7 and
+12 ps on fine codes 54 to 56. At ff the error turns at −13 ps and settles between 3 and 6 ps on fine code 41.
 The settled error is the loop's static offset, which the detector bench reads as static_phase (the sampler's
 zero one aperture behind ref_clk), so the margin to the 10 ps row is thin at ss (0.14 ps).
 
 ## CPU time
 
-In the continuous-integration run of 1e871c0 the fits took 95 to 120 CPU-seconds a corner, the probe about one
-CPU-minute and the run of 72 cycles 7 to 9 CPU-minutes. The probe and the run are closed-loop transients and run
-at normal priority; the fits run at nice 10.
+In the continuous-integration run of 17bc246 the fits took 90 to 111 CPU-seconds a corner and the run of 72
+cycles 7 to 8 CPU-minutes. The run is a closed-loop transient and runs at normal priority; the fits run at nice
+10.
 
 ## Running it alone
 
