@@ -12,14 +12,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import slotune.settling  # noqa: E402
-from slotune import model_loop, ngspice, waves  # noqa: E402
+from slotune import lock_window, model_loop, ngspice, waves  # noqa: E402
 from slotune.ring import start_file  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
 from slotune import loop_start  # noqa: E402
-from slotune.loop_start import (COSIM, FIRST_COMPARED, FIRST_EDGE, PRESET_OFFSET, RATIO,  # noqa: E402
+from slotune.loop_start import (COSIM, FIRST_EDGE, PRESET_OFFSET, RATIO,  # noqa: E402
                                 REFERENCE_PERIOD, START_TARGET, divider_skew, ps, start_edges)
 
-CYCLES = 40
+# The loop runs until it has settled, up to this many compared cycles, at about 19 CPU-seconds a cycle
+MOST_CYCLES = 64
+VECTORS = ["ref_clk", "fb", "n3", "restart", "enable", "vp", "early", "i(vdd)", "gear",
+           *(f"fine{i}" for i in range(6))]
 FINE_PORTS = [*(f"c{i}" for i in range(4)), *(f"w{i}" for i in range(4)), *(f"r{i}" for i in range(4)),
               *(f"s{i}" for i in range(3))]
 
@@ -90,22 +93,22 @@ def lock_code_between(codes, frequencies, target):
     return low + (target - fast) / slope, lambda code: fast + slope * (code - low)
 
 
-def loop_deck(corner, preset, lead, stop, output):
+def loop_deck(corner, preset, lead, stop):
     """The whole loop deck, every block in transistors and the controller with its driver in d_cosim, with the
     reference's later edges lead after fb's first fall."""
     return ngspice.fill((ROOT / "benches" / "loop.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "FINE": preset, "PUMP_CODE": PUMP_CODE,
         "RATIO_CODE": RATIO // 2 - 6, "FIRST_EDGE": ps(FIRST_EDGE), "REFERENCE": loop_start.reference_lines(),
-        "COSIM": corner.folder / COSIM.name, "STOP": ps(stop), "MAX_STEP": ps(BETWEEN_STEP), "OUTPUT": output,
+        "COSIM": corner.folder / COSIM.name, "STOP": ps(stop), "MAX_STEP": ps(BETWEEN_STEP),
         "WINDOWS": loop_start.window_lines(WINDOW_STEP, BETWEEN_STEP),
         "PAUSE": ps(loop_start.closing_edge() + loop_start.PAUSE),
-        "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True)})
+        "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True, most=MOST_CYCLES)})
 
 
 def measure(corner, stop, placed, lead):
-    """The run's phase errors, lock error, start, power and fine code, after checking the start that the run
-    placed and printed."""
-    names = ["ref_clk", "fb", "restart", "enable", "vp", "i(vdd)"] + [f"fine{i}" for i in range(6)]
+    """The run's phase errors, start, power over the last window, fine code and gear at every compared cycle,
+    after checking the start that the run placed and printed."""
+    names = ["ref_clk", "fb", "restart", "enable", "vp", "i(vdd)", "gear"] + [f"fine{i}" for i in range(6)]
     table = waves.read_table(corner.folder / "loop.txt", names, stop=stop)
     time, half = table["time"], corner.vdd / 2
     _, first, _ = start_edges(time, table["ref_clk"], table["restart"], table["enable"], table["fb"], corner.vdd)
@@ -116,12 +119,15 @@ def measure(corner, stop, placed, lead):
     errors = waves.phase_errors(compared, feedback, REFERENCE_PERIOD)
     if np.isnan(errors[0]):
         raise waves.MeasureError("the first compared reference edge has no feedback edge within half a period")
-    lock = waves.settled_error(compared, feedback, REFERENCE_PERIOD)
-    window = compared[-21], compared[-1]
+    if len(compared) < lock_window.WINDOW + 1:
+        raise waves.MeasureError(f"{len(compared)} compared reference edges, fewer than {lock_window.WINDOW + 1}")
+    window = compared[-lock_window.WINDOW - 1], compared[-1]
     power = waves.supply_power(time, table["i(vdd)"], corner.vdd, *window)
     code = sum((table[f"fine{i}"] > half) * (1 << i) for i in range(6))
-    history = [int(np.interp(edge + REFERENCE_PERIOD / 4, time, code)) for edge in compared]
-    return {"errors": errors, "lock": lock, "start": errors[0], "power": power, "history": history,
+    middle = compared + REFERENCE_PERIOD / 4
+    history = [int(value) for value in np.interp(middle, time, code)]
+    geared = np.interp(middle, time, table["gear"]) > half
+    return {"errors": errors, "start": errors[0], "power": power, "history": history, "geared": geared,
             "time": time, "vp": table["vp"], "compared": compared}
 
 
@@ -150,33 +156,55 @@ def plot(corner, result, lock_code):
 
 
 def whole_loop(corner):
-    """Run the whole transistor loop from its preset, and return its figures."""
+    """Run the whole transistor loop from its preset until it has settled, and return its figures."""
     lock_code, frequency_at, skew = find_lock_code(corner)
     preset = int(round(lock_code)) + PRESET_OFFSET
+    offset_ppm = (frequency_at(preset) * REFERENCE_PERIOD / RATIO - 1) * 1e6
     # The first feedback edge rises RATIO/2 ring periods at the preset code and the skew after fb's first fall
     lead = RATIO // 2 / frequency_at(preset) + skew - START_TARGET
-    print(f"loop: lock at fine {lock_code:.2f}, preset {preset}; the reference's later edges come "
-          f"{lead * 1e12:.1f} ps after fb's first fall", file=sys.stderr, flush=True)
+    print(f"loop: lock at fine {lock_code:.2f}, preset {preset} ({offset_ppm:+.0f} ppm); the reference's later "
+          f"edges come {lead * 1e12:.1f} ps after fb's first fall", file=sys.stderr, flush=True)
 
-    # Run the loop
-    stop = FIRST_EDGE + (FIRST_COMPARED - 1 + CYCLES + 2) * REFERENCE_PERIOD
+    # Run the loop until it has settled
     before = ngspice.cpu_seconds()
-    log = ngspice.run(loop_deck(corner, preset, lead, stop, "loop.txt"), corner.folder, "loop", niceness=0, pauses=1)
+    session = ngspice.Session(loop_deck(corner, preset, lead, loop_start.run_stop(MOST_CYCLES)), corner.folder, "loop")
+    state = {}
+
+    def read(cycles, stop):
+        session.send(f"wrdata loop.txt {' '.join(VECTORS)}")
+        state["result"] = measure(corner, stop, ngspice.values(session.text()), lead)
+        state["stop"] = stop
+        found = lock_window.reading(state["result"]["errors"], state["result"]["history"], state["result"]["geared"])
+        print(f"loop: {lock_window.describe(found)}", file=sys.stderr, flush=True)
+        return found
+
+    found, pauses = loop_start.run_until_settled(session, read, MOST_CYCLES)
+    session.send("rusage everything")
+    session.close(pauses)
     loop_cpu = ngspice.cpu_seconds() - before
 
-    result = measure(corner, stop, ngspice.values(log), lead)
+    result = state["result"]
     plot(corner, result, lock_code)
     print("loop: phase error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["errors"]), file=sys.stderr)
     print("loop: fine code by cycle: " + " ".join(map(str, result["history"])), file=sys.stderr)
+    print("loop: settling or tracking gear by cycle: " + "".join("1" if value else "0" for value in result["geared"]),
+          file=sys.stderr)
     if not START_WINDOW[0] <= result["start"] <= START_WINDOW[1]:
         print(f"loop: the start landed at {result['start'] * 1e12:.1f} ps, outside the planned "
               f"{START_WINDOW[0] * 1e12:.0f} to {START_WINDOW[1] * 1e12:.0f} ps", file=sys.stderr)
+    if not found["settled"]:
+        print(f"loop: the loop had not settled after {MOST_CYCLES} cycles, so its lock error is printed as inf",
+              file=sys.stderr)
     return {
-        "lock_error_ps": f"{abs(result['lock']) * 1e12:.3f}",
-        "lock_error_signed_ps": f"{result['lock'] * 1e12:.3f}",
+        "lock_error_ps": f"{found['figure'] * 1e12:.3f}" if found["settled"] else "inf",
+        "lock_window_ps": f"{found['figure'] * 1e12:.3f}",
+        "lock_window_before_ps": f"{found['before'] * 1e12:.3f}",
+        "lock_signed_mean_ps": f"{found['signed'] * 1e12:.3f}",
+        "lock_cycles": found["cycles"],
         "start_error_ps": f"{abs(result['start']) * 1e12:.3f}",
         "start_planned_ps": f"{START_TARGET * 1e12:.3f}",
         "start_signed_ps": f"{result['start'] * 1e12:.3f}",
+        "start_offset_ppm": f"{offset_ppm:.1f}",
         "start_lead_ps": f"{lead * 1e12:.3f}",
         "divider_skew_ps": f"{skew * 1e12:.3f}",
         "power_mw": f"{result['power'] * 1e3:.4f}",
@@ -198,8 +226,12 @@ def settling(corner):
     result = slotune.settling.run(corner, corner.folder / "settle")
     return {
         "settle_error_ps": f"{result['settle_error_ps']:.3f}",
-        "settle_signed_ps": f"{result['settle_signed_ps']:.3f}",
+        "settle_window_ps": f"{result['window_ps']:.3f}",
+        "settle_window_before_ps": f"{result['window_before_ps']:.3f}",
+        "settle_signed_mean_ps": f"{result['signed_mean_ps']:.3f}",
+        "settle_cycles": result["cycles"],
         "settle_start_ps": f"{abs(result['start_ps']):.3f}",
+        "settle_start_offset_ppm": f"{result['offset_ppm']:.1f}",
         "settle_band": result["band"],
         "settle_lock_code": f"{result['lock_code']:.3f}",
         "settle_preset_code": result["preset"],

@@ -17,8 +17,12 @@ def main():
     os.environ["OMP_NUM_THREADS"] = "1"
     result = run(corner, corner.folder / "settle")
     print(f"settle_error_ps = {result['settle_error_ps']:.3f}")
-    print(f"settle_signed_ps = {result['settle_signed_ps']:.3f}")
+    print(f"window_ps = {result['window_ps']:.3f}")
+    print(f"window_before_ps = {result['window_before_ps']:.3f}")
+    print(f"signed_mean_ps = {result['signed_mean_ps']:.3f}")
+    print(f"cycles = {result['cycles']}")
     print(f"start_error_ps = {abs(result['start_ps']):.3f}")
+    print(f"start_offset_ppm = {result['offset_ppm']:.1f}")
     print(f"band = {result['band']}")
     print(f"lock_code = {result['lock_code']:.3f}")
     print(f"preset_code = {result['preset']}")

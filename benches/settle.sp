@@ -101,6 +101,11 @@ xout_code1 code1_out code1 vdd_logic 0 bridge_buf
 xout_code0 code0_out code0 vdd_logic 0 bridge_buf
 xout_enable enable_out enable vdd_logic 0 bridge_buf
 
+* Gear marker
+* The driver shows on its marker whether the controller is at the settling or tracking gear, which the bench
+* reads for settling; it reaches no block.
+agear [marker_d] [gear] logic_out
+
 * Transistor blocks
 xref ref_in ref_clk vdd 0 ref_buf
 xdecoder fine0 fine1 fine2 fine3 fine4 fine5 ref_clk c0 c1 c2 c3 w0 w1 w2 w3 r0 r1 r2 r3 s0 s1 s2 vdd 0 fine_decoder
@@ -141,9 +146,9 @@ set xtrtol=7
 stop when time > {PAUSE}
 tran 1p {STOP} 0 {MAX_STEP} uic
 {PLACE}
-rusage everything
 set wr_singlescale
 set wr_vecnames
-wrdata {OUTPUT} ref_clk fb n3 restart enable vp early fine0 fine1 fine2 fine3 fine4 fine5 band0 band1 band2 band3 band4 band5 band6 band7
+* The bench reads the run at each later pause and ends it once the loop has settled
+echo SYNC
 .endc
 .end

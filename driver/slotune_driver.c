@@ -170,6 +170,8 @@ int slotune_scenario(slotune_driver *driver, int scenario, int ratio, uint32_t c
         slotune_read_raw(driver, SLOTUNE_REGISTERS);
         break;
     case SLOTUNE_SCENARIO_PRESET_RELOCK:
+        /* The marker shows the settling or tracking gear, which the transistor runs read for settling */
+        driver->marker_follows_gear = 1;
         slotune_preset_relock(driver, 12 + 2 * (ratio & 3), code);
         break;
     default:
@@ -198,6 +200,10 @@ static int judge_status(slotune_driver *driver, uint32_t status)
 
     driver->status = status;
     driver->polls++;
+    if (driver->marker_follows_gear) {
+        unsigned state = (status >> SLOTUNE_STATUS_STATE_SHIFT) & SLOTUNE_STATUS_STATE_MASK;
+        driver->marker = state == SLOTUNE_STATE_SETTLE || state == SLOTUNE_STATE_TRACK;
+    }
     if (status & SLOTUNE_STATUS_BUS_ERROR) {
         fail(driver, SLOTUNE_ERR_BUS);
         return 0;

@@ -27,6 +27,12 @@ enum slotune_register {
 #define SLOTUNE_STATUS_FAIL      (1u << 1)
 #define SLOTUNE_STATUS_BUSY      (1u << 2)
 #define SLOTUNE_STATUS_BUS_ERROR (1u << 8)
+#define SLOTUNE_STATUS_STATE_SHIFT 4
+#define SLOTUNE_STATUS_STATE_MASK  0xfu
+
+/* Sequencer states at the settling and tracking gears */
+#define SLOTUNE_STATE_SETTLE 9u
+#define SLOTUNE_STATE_TRACK  10u
 
 #define SLOTUNE_CODE_VALID       (1u << 18)
 
@@ -89,6 +95,7 @@ typedef struct {
     unsigned access_addr;
     int error;
     int marker;
+    int marker_follows_gear;
     uint32_t status;
     uint32_t code;
     uint32_t last_rdata;

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from slotune import waves
+from slotune import lock_window, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -12,7 +12,8 @@ REFERENCE_PERIOD = 4e-9
 REFERENCE_EDGE = 50e-12
 FIRST_EDGE = 1e-9
 RATIO = 16
-PRESET_OFFSET = -4
+# The preset fine code lies 4 LSB on the slow side of lock, so that the ring's offset adds to the late start
+PRESET_OFFSET = 4
 MAX_STEP = 4e-12
 COSIM = ROOT / "build" / "cosim" / "slotune_cosim.so"
 
@@ -138,11 +139,37 @@ def window_pulse(high, delay, window):
             f"{ps(REFERENCE_PERIOD)}")
 
 
-def placement_lines(lead, vdd, windows=False):
+def check_time(cycles):
+    """When a run is paused to read it after cycles compared cycles. The first compared edge comes within 0.3
+    ns of one period after the closing edge, so three quarters of a period later every one of them has its
+    feedback edge, and the next compared edge is still a quarter of a period away."""
+    return closing_edge() + (cycles + 0.75) * REFERENCE_PERIOD
+
+
+def run_stop(most):
+    """The end of a run that may go on for most compared cycles."""
+    return check_time(most) + REFERENCE_PERIOD
+
+
+def run_until_settled(session, read, most):
+    """Read a paused run at each check count until it has settled or has run most compared cycles, resuming it
+    between. read(cycles, time) writes the record up to the pause and returns its lock reading. Returns the
+    last reading and the number of pauses: the placement's and one a check."""
+    counts = lock_window.check_counts(most)
+    for index, cycles in enumerate(counts):
+        found = read(cycles, check_time(cycles))
+        if found["settled"] or index == len(counts) - 1:
+            return found, index + 2
+        session.send("delete all", f"stop when time > {check_time(counts[index + 1]):.6e}", "resume")
+    raise AssertionError("unreachable")
+
+
+def placement_lines(lead, vdd, windows=False, most=None):
     """Control lines that run at the pause: they read the closing edge at ref_clk and fb's first fall after
     the release, place the later reference edges (and the windows of the step limit, where the deck has
-    them) lead after that fall at the detector, and resume the run. The run prints place_arrival, place_fall
-    and place, which the bench checks against its record."""
+    them) lead after that fall at the detector, and resume the run up to its first check, when most gives
+    the run's length in compared cycles, or to its end. The run prints place_arrival, place_fall and place,
+    which the bench checks against its record."""
     closing, half = closing_edge(), vdd / 2
     lines = [
         f"meas tran place_arrival when v(ref_clk)={half:g} rise=1 td={closing - REFERENCE_PERIOD / 4:.6e}",
@@ -158,7 +185,10 @@ def placement_lines(lead, vdd, windows=False):
                   f"let place_fall_window = place + {REFERENCE_PERIOD / 2 - FALL_WINDOW[0]:.6e}",
                   f"alter @vwindow_rise[pulse] = [ {window_pulse(1, '$&place_rise_window', RISE_WINDOW)} ]",
                   f"alter @vwindow_fall[pulse] = [ {window_pulse(1, '$&place_fall_window', FALL_WINDOW)} ]"]
-    return "\n".join(lines + ["delete all", "resume"])
+    lines.append("delete all")
+    if most is not None:
+        lines.append(f"stop when time > {check_time(lock_window.check_counts(most)[0]):.6e}")
+    return "\n".join(lines + ["resume"])
 
 
 def start_edges(time, reference, restart, enable, feedback, vdd):

@@ -291,10 +291,47 @@ def flag_time(signal, start):
     return float(later[0] - start) if len(later) else None
 
 
+def held_lock(events, start):
+    """Time from start to the first rise of lock at or after it, when lock then stays high and fail stays low
+    from start to the end of the record. Returns the time, or None and the reason. An unknown level counts
+    as neither high nor low."""
+    for flag in ("lock", "fail"):
+        if flag not in events or len(events[flag][0]) != len(events[flag][1]):
+            raise waves.MeasureError(f"no readable {flag} flag in the event record")
+
+    # Check that fail stays low
+    times, values = events["fail"]
+    later = times > start
+    checked = np.concatenate(([start], times[later]))
+    levels = np.concatenate(([level_at(events["fail"], start)], values[later]))
+    raised = checked[levels != 0]
+    if len(raised):
+        return None, f"fail flag not low {(raised[0] - start) * 1e6:.3f} us after the start"
+
+    # Check that lock rises and holds
+    rise = flag_time(events["lock"], start)
+    if rise is None:
+        return None, "lock never rose"
+    times, values = events["lock"]
+    later = times > start + rise
+    dropped = times[later][values[later] != 1]
+    if len(dropped):
+        return None, f"lock rose after {rise * 1e6:.3f} us and fell {(dropped[0] - start) * 1e6:.3f} us after the start"
+    return rise, ""
+
+
+def window_errors(errors, cycles=SETTLE_CYCLES):
+    """Mean magnitude of the phase error over each window of cycles, NaN where a feedback edge is missing."""
+    errors = np.asarray(errors, float)
+    if len(errors) < cycles:
+        raise waves.MeasureError(f"{len(errors)} phase errors, fewer than one window of {cycles}")
+    return np.convolve(np.abs(errors), np.ones(cycles) / cycles, mode="valid")
+
+
 def settling_time(edges, errors, start, limit=SETTLE_LIMIT, cycles=SETTLE_CYCLES):
-    """Time from start to the reference edge that ends the first window of cycles whose mean phase error,
-    and that of every later window, lies within limit; None if the last window is still outside it. A
-    window with a missing feedback edge counts as outside."""
+    """Time from start to the reference edge that ends the first window of cycles whose mean phase error
+    magnitude, and that of every later window, lies within limit; None if the last window is still outside
+    it. A window with a missing feedback edge counts as outside."""
     edges, errors = np.asarray(edges, float), np.asarray(errors, float)
     if len(edges) != len(errors):
         raise waves.MeasureError("settling needs one phase error for each reference edge")
@@ -302,8 +339,7 @@ def settling_time(edges, errors, start, limit=SETTLE_LIMIT, cycles=SETTLE_CYCLES
     edges, errors = edges[after], errors[after]
     if len(errors) < 2 * cycles:
         raise waves.MeasureError(f"{len(errors)} reference edges after the start, fewer than {2 * cycles}")
-    means = np.convolve(errors, np.ones(cycles) / cycles, mode="valid")
-    inside = np.abs(np.nan_to_num(means, nan=math.inf)) < limit
+    inside = np.nan_to_num(window_errors(errors, cycles), nan=math.inf) < limit
     if not inside[-1]:
         return None
     outside = np.nonzero(~inside)[0]
@@ -312,6 +348,33 @@ def settling_time(edges, errors, start, limit=SETTLE_LIMIT, cycles=SETTLE_CYCLES
         raise waves.MeasureError(f"only {len(inside) - first} windows after settling, fewer than {cycles} to show "
                                  "that the error stays settled")
     return float(edges[first + cycles - 1] - start)
+
+
+def cold_lock(events):
+    """Cold-start time from the first rise of busy to the rise of lock that holds, or None and the reason."""
+    if "busy" not in events:
+        raise waves.MeasureError("no busy flag in the event record")
+    starts = rising_edges(events["busy"])
+    if len(starts) == 0:
+        return None, "busy never rose, so the cold start never began"
+    return held_lock(events, starts[0])
+
+
+def relock_time(events, reference, errors):
+    """Time from the driver's marker (the relock write) to the settled phase error, when lock rises again
+    after the marker and holds with fail low; None and the reason otherwise."""
+    if "marker" not in events:
+        raise waves.MeasureError("no marker in the event record")
+    marks = rising_edges(events["marker"])
+    if len(marks) == 0:
+        return None, "the driver never wrote the relock, so its cold starts did not both lock"
+    held, reason = held_lock(events, marks[0])
+    if held is None:
+        return None, f"{reason}, counted from the relock write"
+    settle = settling_time(reference, errors, marks[0])
+    if settle is None:
+        return None, "the phase error never settled"
+    return settle, f"lock again after {held * 1e6:.3f} us and held"
 
 
 def worst(figures):
@@ -484,14 +547,15 @@ def run(corner, tables, folder):
         if ratio == 16:
             plot_history(folder / f"cold_start_n16_{corner.name}.png", f"Cold start at N = 16, {corner.name}, model",
                          reference, errors, columns)
-        starts = rising_edges(events["busy"])
-        cold[ratio] = flag_time(events["lock"], starts[0]) if len(starts) else None
-        if len(starts) == 0:
-            report(name, "busy never rose, so the cold start never began")
-        failed = len(rising_edges(events["fail"])) > 0
-        text = "no lock" if cold[ratio] is None else f"lock after {cold[ratio] * 1e6:.3f} us"
-        report(name, f"{text}{', fail flag raised' if failed else ''}, band {columns['band'][-1]:.0f}, "
-               f"fine {columns['fine'][-1]:.0f}, cpu {cpu[name]:.0f} s")
+        cold[ratio], reason = cold_lock(events)
+        if cold[ratio] is None:
+            text = f"no lock that holds ({reason})"
+        else:
+            held = errors[reference >= rising_edges(events["busy"])[0] + cold[ratio]]
+            text = f"lock after {cold[ratio] * 1e6:.3f} us and held"
+            if len(held) >= SETTLE_CYCLES:
+                text += f", worst window error after it {np.nanmax(window_errors(held)) * 1e12:.2f} ps"
+        report(name, f"{text}, band {columns['band'][-1]:.0f}, fine {columns['fine'][-1]:.0f}, cpu {cpu[name]:.0f} s")
         figures[f"cold_lock_n{ratio}_us"] = math.inf if cold[ratio] is None else cold[ratio] * 1e6
     worst_ratio, worst_time = worst(cold)
     figures["cold_lock_us"] = math.inf if worst_time is None else worst_time * 1e6
@@ -507,18 +571,15 @@ def run(corner, tables, folder):
                                                        shift_step=shift), tables, corner.name, folder, spiceinit)
     reference, errors, columns = history(events, vp)
     write_history(folder / name / f"{name}_history.txt", reference, errors, columns)
+    settle, reason = relock_time(events, reference, errors)
+    figures["relock_us"] = math.inf if settle is None else settle * 1e6
     marks = rising_edges(events["marker"])
-    if len(marks) == 0:
-        figures["relock_us"], figures["relock_move_codes"] = math.inf, math.nan
-        report(name, f"the driver never wrote the relock, so its cold starts did not both lock, cpu {cpu[name]:.0f} s")
-    else:
-        settle = settling_time(reference, errors, marks[0])
-        figures["relock_us"] = math.inf if settle is None else settle * 1e6
-        stored = columns["fine"][(reference < marks[0]) & (columns["m"] == 2) & (columns["lock"] == 1)]
-        relocked = columns["fine"][-1]
-        figures["relock_move_codes"] = float(relocked - stored[-1]) if len(stored) else math.nan
-        report(name, ("no settling" if settle is None else f"settled {settle * 1e6:.3f} us after the relock") +
-               f", fine code {relocked:.0f} at the end, cpu {cpu[name]:.0f} s")
+    stored = columns["fine"][(reference < marks[0]) & (columns["m"] == 2) & (columns["lock"] == 1)] if len(marks) \
+        else []
+    relocked = columns["fine"][-1]
+    figures["relock_move_codes"] = float(relocked - stored[-1]) if len(stored) else math.nan
+    text = f"no relock ({reason})" if settle is None else f"settled {settle * 1e6:.3f} us after the relock, {reason}"
+    report(name, f"{text}, fine code {relocked:.0f} at the end, cpu {cpu[name]:.0f} s")
 
     # Target that no band reaches
     name = "unreachable"

@@ -102,6 +102,11 @@ def run(deck, folder, name, niceness=10, pauses=0):
     print(f"{name}: ngspice finished in {time.time() - begun[1]:.0f} s ({cpu:.0f} s of CPU so far)", file=sys.stderr, flush=True)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log_path}")
+    return check_log(log, name, log_path, pauses)
+
+
+def check_log(log, name, log_path, pauses=0):
+    """A run's log, after checking its pauses, errors and measures."""
     lines = log.split("\n")
     paused = [index for index, line in enumerate(lines) if PAUSED.search(line)]
     if len(paused) != pauses:
@@ -115,6 +120,68 @@ def run(deck, folder, name, niceness=10, pauses=0):
     if failed:
         raise SimulationError(f"{name}: the measure {', '.join(failed)} found nothing; see {log_path}")
     return log
+
+
+class Session:
+    """One ngspice run in pipe mode, which the bench drives at the run's pauses. The deck's control block
+    pauses the run and ends with 'echo SYNC'. Each call sends commands followed by 'echo SYNC' and returns what
+    ngspice printed up to it. close() quits and checks the whole log as run() does."""
+
+    def __init__(self, deck, folder, name, niceness=0):
+        self.folder, self.name = Path(folder), name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck_path, self.log_path = self.folder / f"{name}.sp", self.folder / f"{name}.log"
+        deck_path.write_text(deck)
+        print(f"{name}: ngspice started", file=sys.stderr, flush=True)
+        self.begun = time.time()
+        command = ["ngspice", "-p", deck_path.name]
+        if niceness:
+            command = ["nice", "-n", str(niceness)] + command
+        self.process = subprocess.Popen(command, cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.lines = []
+        self.read()
+
+    def read(self):
+        """What ngspice prints up to its next SYNC line."""
+        found = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.process.wait()
+                self.log_path.write_text("\n".join(self.lines))
+                raise SimulationError(f"{self.name}: ngspice ended with {self.process.returncode} before it "
+                                      f"answered; see {self.log_path}")
+            line = line.rstrip("\n")
+            self.lines.append(line)
+            if line.strip() == "SYNC":
+                return "\n".join(found)
+            found.append(line)
+
+    def text(self):
+        """What ngspice has printed so far."""
+        return "\n".join(self.lines)
+
+    def send(self, *commands):
+        """Run commands, and return what they printed."""
+        self.process.stdin.write("\n".join([*commands, "echo SYNC"]) + "\n")
+        self.process.stdin.flush()
+        return self.read()
+
+    def close(self, pauses):
+        """Quit, and return the whole log after checking it."""
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        rest, _ = self.process.communicate()
+        self.lines += rest.split("\n")
+        log = "\n".join(self.lines)
+        self.log_path.write_text(log)
+        usage = os.times()
+        print(f"{self.name}: ngspice finished in {time.time() - self.begun:.0f} s "
+              f"({usage.children_user + usage.children_system:.0f} s of CPU so far)", file=sys.stderr, flush=True)
+        if self.process.returncode != 0:
+            raise SimulationError(f"{self.name}: ngspice exited with {self.process.returncode}; see {self.log_path}")
+        return check_log(log, self.name, self.log_path, pauses)
 
 
 def values(log):

@@ -1,21 +1,24 @@
 """Settling run"""
 
+import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from slotune import loop_start, loopmodel, model_loop, ngspice, waves
+from slotune import lock_window, loop_start, loopmodel, model_loop, ngspice, waves
 from slotune.ringfit import TARGET_HZ, fit
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_PERIOD = loop_start.REFERENCE_PERIOD
 FINE_TOP = 63
 BAND_TOP = 255
-# Run 72 cycles after the first compared edge. At ss the error still held the integral path's overshoot (a
-# +13 ps peak at cycle 33) in the last 20 of 48 cycles, and it has settled to the sampler's offset by cycle 50.
-CYCLES = 72
+# The run goes on until the loop has settled, up to this many compared cycles. At ss the error still held the
+# integral path's overshoot (a +13 ps peak at cycle 33) in the last 20 of 48 cycles.
+MOST_CYCLES = 120
+VECTORS = ["ref_clk", "fb", "n3", "restart", "enable", "vp", "early", "gear", *(f"fine{i}" for i in range(6)),
+           *(f"band{i}" for i in range(8))]
 START_LEAST = 50e-12
 
 # The run starts from zero volts, and edges before this time are start-up, not logic
@@ -62,7 +65,7 @@ def table_files(fitted, corner_name):
 
 # Settling run
 
-def deck(corner, folder, fitted, preset, lead, stop, output):
+def deck(corner, folder, fitted, preset, lead, stop):
     """The settling deck with the fitted band, the preset fine code and the reference's later edges lead after
     fb's first fall."""
     between = BETWEEN_STEP.get(corner.name, MAX_STEP)
@@ -72,9 +75,9 @@ def deck(corner, folder, fitted, preset, lead, stop, output):
         "FIRST_EDGE": loop_start.ps(loop_start.FIRST_EDGE), "REFERENCE": loop_start.reference_lines(),
         "COSIM": folder / loop_start.COSIM.name, "F_TARGET": f"{TARGET_HZ:g}", "VP0": f"{fitted['vp0']:.6g}",
         "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop_start.ps(stop), "MAX_STEP": loop_start.ps(between),
-        "OUTPUT": output, "WINDOWS": loop_start.window_lines(WINDOW_STEP[corner.name], between),
+        "WINDOWS": loop_start.window_lines(WINDOW_STEP[corner.name], between),
         "PAUSE": loop_start.ps(loop_start.closing_edge() + loop_start.PAUSE),
-        "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True)})
+        "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True, most=MOST_CYCLES)})
 
 
 def after_start(table):
@@ -103,8 +106,8 @@ def code_at(table, prefix, width, times, vdd):
 
 
 def measure(table, vdd, stop, placed, lead):
-    """Phase errors from the first compared reference edge, the settled error over the last 20 cycles, and the
-    band and fine code of every cycle, after checking the start that the run placed and printed."""
+    """Phase errors from the first compared reference edge, and the band, fine code and gear of every cycle,
+    after checking the start that the run placed and printed."""
     time = table["time"]
     _, first, _ = loop_start.start_edges(time, table["ref_clk"], table["restart"], table["enable"], table["fb"], vdd)
     loop_start.check_placement(table, placed, lead, vdd)
@@ -115,9 +118,8 @@ def measure(table, vdd, stop, placed, lead):
     if np.isnan(errors[0]):
         raise waves.MeasureError("the first compared reference edge has no feedback edge within half a period")
     middle = compared + REFERENCE_PERIOD / 4
-    return {"errors": errors, "settled": waves.settled_error(compared, feedback, REFERENCE_PERIOD),
-            "start": float(errors[0]), "fine": code_at(table, "fine", 6, middle, vdd),
-            "band": code_at(table, "band", 8, middle, vdd)}
+    return {"errors": errors, "start": float(errors[0]), "fine": code_at(table, "fine", 6, middle, vdd),
+            "band": code_at(table, "band", 8, middle, vdd), "geared": np.interp(middle, time, table["gear"]) > vdd / 2}
 
 
 def check_codes(result, fitted):
@@ -135,7 +137,7 @@ def check_codes(result, fitted):
 
 
 def run(corner, folder):
-    """Fit the model ring at this corner, preset the codes 4 LSB fast of lock, place the start, and run the
+    """Fit the model ring at this corner, preset the codes 4 LSB slow of lock, place the start, and run the
     loop until it has settled. Returns the figures, the phase errors and the fine code of every cycle."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -156,19 +158,37 @@ def run(corner, folder):
     for name, text in table_files(fitted, corner.name).items():
         (folder / name).write_text(text)
 
-    # Run the loop, with its start placed in the run
+    # Run the loop, with its start placed in the run, until it has settled
     lead = start_lead(fitted, preset)
-    stop = loop_start.FIRST_EDGE + (loop_start.FIRST_COMPARED - 1 + CYCLES + 2) * REFERENCE_PERIOD
-    log = ngspice.run(deck(corner, folder, fitted, preset, lead, stop, "settle.txt"), folder, "settle", niceness=0,
-                      pauses=1)
-    names = ["ref_clk", "fb", "restart", "enable"] + [f"fine{i}" for i in range(6)] + [f"band{i}" for i in range(8)]
-    result = measure(after_start(waves.read_table(folder / "settle.txt", names, stop=stop)), corner.vdd, stop,
-                     ngspice.values(log), lead)
+    hz = np.interp(preset, fitted["codes"], fitted["hz"])
+    offset_ppm = (hz / TARGET_HZ - 1) * 1e6
+    session = ngspice.Session(deck(corner, folder, fitted, preset, lead, loop_start.run_stop(MOST_CYCLES)), folder,
+                              "settle")
+    state = {}
+
+    def read(cycles, stop):
+        session.send(f"wrdata settle.txt {' '.join(VECTORS)}")
+        table = after_start(waves.read_table(folder / "settle.txt", ["ref_clk", "fb", "restart", "enable", "gear"] +
+                                             [f"fine{i}" for i in range(6)] + [f"band{i}" for i in range(8)], stop=stop))
+        state["result"] = measure(table, corner.vdd, stop, ngspice.values(session.text()), lead)
+        check_codes(state["result"], fitted)
+        found = lock_window.reading(state["result"]["errors"], state["result"]["fine"], state["result"]["geared"])
+        report(lock_window.describe(found))
+        return found
+
+    found, pauses = loop_start.run_until_settled(session, read, MOST_CYCLES)
+    session.send("rusage everything")
+    session.close(pauses)
+    result = state["result"]
     report("phase error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["errors"]))
     report("fine code by cycle: " + " ".join(map(str, result["fine"])))
-    report(f"the start landed at {result['start'] * 1e12:.1f} ps, planned {loop_start.START_TARGET * 1e12:.0f} ps")
-    check_codes(result, fitted)
-    return {"settle_error_ps": abs(result["settled"]) * 1e12, "settle_signed_ps": result["settled"] * 1e12,
-            "start_ps": result["start"] * 1e12, "errors_ps": result["errors"] * 1e12,
+    report(f"the start landed at {result['start'] * 1e12:.1f} ps ({offset_ppm:+.0f} ppm), planned "
+           f"{loop_start.START_TARGET * 1e12:.0f} ps")
+    if not found["settled"]:
+        report(f"the loop had not settled after {MOST_CYCLES} cycles, so its error is printed as inf")
+    return {"settle_error_ps": found["figure"] * 1e12 if found["settled"] else math.inf,
+            "window_ps": found["figure"] * 1e12, "window_before_ps": found["before"] * 1e12,
+            "signed_mean_ps": found["signed"] * 1e12, "cycles": found["cycles"],
+            "start_ps": result["start"] * 1e12, "offset_ppm": offset_ppm, "errors_ps": result["errors"] * 1e12,
             "fine": result["fine"].tolist(), "band": fitted["band"], "lock_code": fitted["lock"], "preset": preset,
             "fit_cpu_s": fit_cpu, "cpu_s": ngspice.cpu_seconds() - before}

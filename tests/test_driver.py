@@ -220,3 +220,43 @@ def test_preset_relock_scenario_writes_codes_then_relocks(library):
     assert library.slotune_dpi_error() == OK
     assert controller.writes == [(4, VALID | code), (0, 0b10101)], "CODE2 with its valid bit, then relock 16"
     assert controller.accesses[0][0] == 5, "first access driven after the fourth edge"
+
+
+class Gears(Controller):
+    """A relock whose STATUS shows the sequencer in acquisition, then settling, back in acquisition, then
+    tracking, by the cycles since the command."""
+
+    SCHEDULE = ((0, 8), (40, 9), (70, 8), (90, 9), (120, 10))
+
+    def edge(self, valid, write, addr, wdata):
+        super().edge(valid, write, addr, wdata)
+        if self.started is not None:
+            elapsed = self.cycle - self.started
+            state = [state for begin, state in self.SCHEDULE if elapsed >= begin][-1]
+            self.status = (self.status & ~0xF0) | (state << 4)
+            if valid and not write and addr == 1:
+                self.rdata = (self.rdata & ~0xF0) | (state << 4)
+
+
+def gear_markers(library, scenario):
+    start(library)
+    controller = Gears(lock_after=200)
+    assert library.slotune_dpi_scenario(scenario, 2, 0x1234) == OK
+    markers = run(library, controller, 400)
+    command = [cycle for cycle, write, addr in controller.accesses if write and addr == 0][-1]
+    return markers, command
+
+
+def test_preset_relock_marker_shows_the_settling_and_tracking_gears(library):
+    markers, command = gear_markers(library, 4)
+    rises = [k for k in range(1, len(markers)) if markers[k] and not markers[k - 1]]
+    falls = [k for k in range(1, len(markers)) if not markers[k] and markers[k - 1]]
+    # STATUS is read every other cycle, and its word reaches the marker two or three cycles after it changes
+    assert [rise - command for rise in rises] == [pytest.approx(40, abs=3), pytest.approx(90, abs=3)]
+    assert [fall - command for fall in falls] == [pytest.approx(70, abs=3)]
+    assert markers[-1] == 1, "tracking, then lock: the marker stays high"
+
+
+def test_other_scenarios_keep_the_marker_low_whatever_the_gear(library):
+    markers, _ = gear_markers(library, 1)
+    assert set(markers) == {0}

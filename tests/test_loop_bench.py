@@ -70,7 +70,7 @@ def test_fill_refuses_a_missing_or_unused_value(values):
 
 
 def test_loop_deck_sets_codes_and_the_placed_reference():
-    deck = loop.loop_deck(FakeCorner(Path("/run")), 36, 1.93e-9, 210e-9, "loop.txt")
+    deck = loop.loop_deck(FakeCorner(Path("/run")), 36, 1.93e-9, 210e-9)
     assert not re.search(r"\{[A-Z][A-Z0-9_]*\}", deck)
     assert deck.startswith("* ")
     assert ".param band=48 fine=36 pump_code=7 ratio_code=2" in deck
@@ -83,7 +83,9 @@ def test_loop_deck_sets_codes_and_the_placed_reference():
     assert "rref ref_src ref_in" in deck
     assert "stop when time > 39500.0p\ntran 1p 210000.0p 0 6.0p\nmeas tran place_arrival" in deck
     assert "let place = place_fall + 1.930000e-09 - (place_arrival - 3.700000e-08)" in deck
-    assert "\ndelete all\nresume\nrusage everything\n" in deck
+    assert f"\ndelete all\nstop when time > {loop_start.check_time(30):.6e}\nresume\n" in deck
+    assert deck.rstrip().endswith("echo SYNC\n.endc\n.end")
+    assert "agear [marker_d] [gear] logic_out" in deck
     assert "m=" not in deck
 
 
@@ -152,7 +154,7 @@ def test_start_edges_refuse_a_late_enable():
 
 # Loop measurement
 
-def write_loop(folder, errors, code=40, current=-5e-3):
+def write_loop(folder, errors, code=40, current=-5e-3, geared_from=0):
     """A loop record that closes on the reference edge at the closing time, with fb high from the reset until
     2 ns before its first edge, feedback edges that trail the compared reference edges by the given errors,
     and ends just after one more reference edge; and the placement that such a run prints."""
@@ -164,7 +166,8 @@ def write_loop(folder, errors, code=40, current=-5e-3):
     fell = feedback[0] - 2e-9
     columns = {"ref_clk": clock(time, reference), "fb": clock(time, feedback) + level(time, fell, False) * (time < fell + 1e-9),
                "restart": level(time, closing + 50e-12, False), "enable": level(time, closing + 50e-12, True),
-               "vp": np.full_like(time, 0.35), "i(vdd)": np.full_like(time, current)}
+               "vp": np.full_like(time, 0.35), "i(vdd)": np.full_like(time, current),
+               "gear": 0.7 * (time > reference[1] + geared_from * loop_start.REFERENCE_PERIOD - 1e-9)}
     columns.update({f"fine{i}": np.full_like(time, 0.7 * ((code >> i) & 1)) for i in range(6)})
     rows = np.column_stack([time, *columns.values()])
     with open(folder / "loop.txt", "w") as file:
@@ -173,14 +176,15 @@ def write_loop(folder, errors, code=40, current=-5e-3):
     return stop, {"place_arrival": closing, "place_fall": fell, "place": fell + LEAD}
 
 
-def test_measure_reads_start_lock_power_and_code(tmp_path):
+def test_measure_reads_start_power_code_and_gear(tmp_path):
     errors = [70e-12, 40e-12, 20e-12] + [6e-12, 4e-12] * 10
-    stop, placed = write_loop(tmp_path, errors)
+    stop, placed = write_loop(tmp_path, errors, geared_from=5)
     result = loop.measure(FakeCorner(tmp_path), stop, placed, LEAD)
     assert result["start"] == pytest.approx(70e-12, abs=0.05e-12)
-    assert result["lock"] == pytest.approx(5e-12, abs=0.05e-12)
+    assert result["errors"][-20:] == pytest.approx([6e-12, 4e-12] * 10, abs=0.05e-12)
     assert result["power"] == pytest.approx(3.5e-3, rel=1e-3)
     assert result["history"] == [40] * len(errors)
+    assert list(result["geared"]) == [False] * 5 + [True] * (len(errors) - 5)
 
 
 def test_measure_keeps_the_sign_of_an_early_start(tmp_path):
@@ -188,7 +192,7 @@ def test_measure_keeps_the_sign_of_an_early_start(tmp_path):
     stop, placed = write_loop(tmp_path, errors, code=37)
     result = loop.measure(FakeCorner(tmp_path), stop, placed, LEAD)
     assert result["start"] == pytest.approx(-65e-12, abs=0.05e-12)
-    assert result["lock"] == pytest.approx(-3e-12, abs=0.05e-12)
+    assert result["errors"][-1] == pytest.approx(-3e-12, abs=0.05e-12)
     assert result["history"][0] == 37
 
 
@@ -221,7 +225,7 @@ def test_main_runs_both_at_tt_and_the_settling_run_elsewhere(tmp_path):
     done = run_main(tmp_path, "tt")
     assert done.returncode == 0, done.stderr
     assert "lock_error_ps = 6.000" in done.stdout and "settle_error_ps = 8.250" in done.stdout
-    assert "settle_signed_ps = -8.250" in done.stdout and "settle_start_ps = 70.500" in done.stdout
+    assert "settle_signed_mean_ps = -8.250" in done.stdout and "settle_start_ps = 70.500" in done.stdout
     done = run_main(tmp_path, "ss")
     assert done.returncode == 0, done.stderr
     assert "settle_error_ps = 8.250" in done.stdout and "lock_error_ps" not in done.stdout
@@ -235,17 +239,20 @@ def test_main_fails_when_either_run_fails_and_prints_the_other(tmp_path, fail, k
     assert kept in done.stdout
 
 
-def test_whole_loop_runs_its_deck_once_at_normal_priority_with_the_lead(tmp_path, monkeypatch):
-    runs = []
+def test_whole_loop_runs_its_deck_in_one_session_with_the_lead_and_a_slow_preset(tmp_path, monkeypatch):
+    sessions = []
 
-    def record(deck, folder, name, niceness=10, pauses=0):
-        runs.append((name, niceness, pauses, deck))
-        raise ngspice.SimulationError("recorded")
+    class Recorded:
+        def __init__(self, deck, folder, name, niceness=0):
+            sessions.append((name, niceness, deck))
+            raise ngspice.SimulationError("recorded")
 
-    # A ring of exactly 4.0 GHz at the preset, and dividers 5 ps late, lead the placed edge 1935 ps after the fall
-    monkeypatch.setattr(loop, "find_lock_code", lambda corner: (37.7, lambda code: 4.0e9, 5e-12))
-    monkeypatch.setattr(ngspice, "run", record)
+    # A ring of 3.9936 GHz at the preset (-1600 ppm), and dividers 5 ps late, lead the placed edge 1938.2 ps after
+    # the fall
+    monkeypatch.setattr(loop, "find_lock_code", lambda corner: (37.7, lambda code: 3.9936e9, 5e-12))
+    monkeypatch.setattr(ngspice, "Session", Recorded)
     with pytest.raises(ngspice.SimulationError, match="recorded"):
         loop.whole_loop(FakeCorner(tmp_path))
-    assert [run[:3] for run in runs] == [("loop", 0, 1)]
-    assert ".param band=48 fine=34 " in runs[0][3] and "let place = place_fall + 1.935000e-09 " in runs[0][3]
+    assert [run[:2] for run in sessions] == [("loop", 0)]
+    assert ".param band=48 fine=42 " in sessions[0][2], "preset 4 LSB slow of lock"
+    assert "let place = place_fall + 1.938205e-09 " in sessions[0][2]

@@ -132,6 +132,7 @@ def test_worst_picks_the_longest_in_both_orders():
 
 def test_worst_takes_a_ratio_that_never_locked():
     assert model_loop.worst({12: 2.5e-6, 14: None, 16: 1.0e-6}) == (14, None)
+    assert model_loop.worst({12: None, 14: 2.5e-6, 16: 1.0e-6}) == (12, None)
 
 
 def loop_events(reference, offset, drop=()):
@@ -250,6 +251,173 @@ def test_settling_with_unequal_lengths_fails():
     edges, errors = record([0.0] * 100)
     with pytest.raises(waves.MeasureError):
         model_loop.settling_time(edges[:-1], errors, edges[0])
+
+
+def test_window_of_alternating_errors_reads_their_magnitude():
+    windows = model_loop.window_errors([20e-12, -20e-12] * 10)
+    assert len(windows) == 1 and windows[0] == pytest.approx(20e-12, abs=1e-18)
+
+
+def test_window_of_mixed_errors_reads_their_mean_magnitude():
+    windows = model_loop.window_errors([12e-12] * 10 + [-4e-12] * 10)
+    assert windows[0] == pytest.approx(8e-12, abs=1e-18)
+
+
+def test_window_with_a_missing_feedback_edge_is_nan():
+    windows = model_loop.window_errors([0.0] * 10 + [math.nan] + [0.0] * 10)
+    assert math.isnan(windows[0]) and math.isnan(windows[1])
+
+
+def test_window_of_too_few_errors_fails():
+    with pytest.raises(waves.MeasureError):
+        model_loop.window_errors([0.0] * 19)
+
+
+def test_a_loop_ringing_about_zero_never_settles():
+    edges, errors = record([20e-12, -20e-12] * 50)
+    assert model_loop.settling_time(edges, errors, edges[0]) is None
+
+
+def test_ringing_that_dies_settles_like_a_step():
+    # 30 cycles of +-100 ps, then none: the same windows as the step record's 100 ps
+    edges, errors = record([100e-12, -100e-12] * 15 + [0.0] * 70)
+    assert model_loop.settling_time(edges, errors, edges[0]) == pytest.approx(48 * PERIOD)
+
+
+def test_magnitude_just_over_the_limit_stays_outside():
+    # 80 cycles of +-10.5 ps, then +-9.5 ps: the first window with at most 9 of the larger ends at cycle 90
+    edges, errors = record([10.5e-12, -10.5e-12] * 40 + [9.5e-12, -9.5e-12] * 30)
+    assert model_loop.settling_time(edges, errors, edges[0]) == pytest.approx(90 * PERIOD)
+
+
+# Lock flag held
+
+def flag_events(tmp_path, lock, fail=((0.0, 0),), busy=((0.0, 0), (0.03e-6, 1)), marker=((0.0, 0),), drop=()):
+    """An event record of the controller's flags, with every signal given as (time, value) pairs."""
+    signals = {"lock": list(lock), "fail": list(fail), "busy": list(busy), "marker": list(marker)}
+    return model_loop.read_vcd(write(tmp_path, vcd({name: events for name, events in signals.items()
+                                                    if name not in drop})))
+
+
+def test_cold_lock_that_holds_gives_its_time(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.73e-6, 1), (3.2e-6, 1)])
+    assert model_loop.cold_lock(events) == (pytest.approx(1.70e-6), "")
+
+
+def test_cold_lock_that_falls_again_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1), (2.2e-6, 0)])
+    time, reason = model_loop.cold_lock(events)
+    assert time is None and "fell 2.170 us" in reason
+
+
+def test_cold_lock_that_falls_and_rises_again_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1), (1.5e-6, 0), (1.9e-6, 1)])
+    time, reason = model_loop.cold_lock(events)
+    assert time is None and "rose after 1.170 us" in reason
+
+
+def test_cold_lock_that_turns_unknown_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1), (2.0e-6, "x")])
+    assert model_loop.cold_lock(events)[0] is None
+
+
+def test_cold_lock_with_the_fail_flag_raised_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1)], fail=[(0.0, 0), (2.5e-6, 1)])
+    time, reason = model_loop.cold_lock(events)
+    assert time is None and "fail flag" in reason
+
+
+def test_cold_lock_with_the_fail_flag_raised_before_lock_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1)], fail=[(0.0, 0), (0.5e-6, 1), (0.6e-6, 0)])
+    assert model_loop.cold_lock(events)[0] is None
+
+
+def test_cold_lock_that_never_rises_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (3.2e-6, 0)])
+    assert model_loop.cold_lock(events) == (None, "lock never rose")
+
+
+def test_cold_lock_without_busy_rising_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1)], busy=[(0.0, 0)])
+    assert model_loop.cold_lock(events)[0] is None
+
+
+@pytest.mark.parametrize("flag", ["lock", "fail", "busy"])
+def test_cold_lock_without_a_flag_fails(tmp_path, flag):
+    events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1)], drop=(flag,))
+    with pytest.raises(waves.MeasureError):
+        model_loop.cold_lock(events)
+
+
+def test_cold_lock_from_a_garbled_record_fails(tmp_path):
+    text = vcd({"lock": [(0.0, 0), (1.2e-6, 1)], "fail": [(0.0, 0)], "busy": [(0.0, 0), (0.03e-6, 1)]})
+    with pytest.raises(waves.MeasureError):
+        model_loop.read_vcd(write(tmp_path, text.replace("#30000000", "#3e7")))
+
+
+def test_worst_cold_lock_takes_a_lock_that_fell_in_both_orders(tmp_path):
+    (tmp_path / "held").mkdir()
+    (tmp_path / "fell").mkdir()
+    held = model_loop.cold_lock(flag_events(tmp_path / "held", [(0.0, 0), (1.73e-6, 1)]))[0]
+    fell = model_loop.cold_lock(flag_events(tmp_path / "fell", [(0.0, 0), (1.2e-6, 1), (2.2e-6, 0)]))[0]
+    assert model_loop.worst({12: held, 14: fell}) == (14, None)
+    assert model_loop.worst({12: fell, 14: held}) == (12, None)
+
+
+# Relock with the lock flag
+
+def relock_record(tmp_path, lock, fail=((0.0, 0),), marker=((0.0, 0), (2.998e-6, 1))):
+    """Flags of a relock run and its phase errors: the marker half a cycle before the edge at 3 us, 100 ps
+    for 30 cycles from that edge, then none."""
+    events = flag_events(tmp_path, lock, fail=fail, marker=marker)
+    edges = 2.0e-6 + PERIOD * np.arange(1000)
+    errors = np.zeros(1000)
+    errors[250:280] = 100e-12
+    return events, edges, errors
+
+
+LOCK_AGAIN = [(0.0, 0), (1.7e-6, 1), (3.01e-6, 0), (3.5e-6, 1)]
+
+
+def test_relock_that_locks_again_gives_the_settling_time(tmp_path):
+    events, edges, errors = relock_record(tmp_path, LOCK_AGAIN)
+    time, reason = model_loop.relock_time(events, edges, errors)
+    assert time == pytest.approx(48.5 * PERIOD) and "after 0.502 us" in reason
+
+
+def test_relock_without_a_new_rise_of_lock_gives_none(tmp_path):
+    events, edges, errors = relock_record(tmp_path, [(0.0, 0), (1.7e-6, 1)])
+    time, reason = model_loop.relock_time(events, edges, errors)
+    assert time is None and "lock never rose" in reason
+
+
+def test_relock_whose_lock_falls_again_gives_none(tmp_path):
+    events, edges, errors = relock_record(tmp_path, LOCK_AGAIN + [(5.0e-6, 0)])
+    assert model_loop.relock_time(events, edges, errors)[0] is None
+
+
+def test_relock_with_the_fail_flag_raised_gives_none(tmp_path):
+    events, edges, errors = relock_record(tmp_path, LOCK_AGAIN, fail=[(0.0, 0), (4.0e-6, 1)])
+    time, reason = model_loop.relock_time(events, edges, errors)
+    assert time is None and "fail flag" in reason
+
+
+def test_relock_that_never_settles_gives_none(tmp_path):
+    events, edges, _ = relock_record(tmp_path, LOCK_AGAIN)
+    ringing = np.where(np.arange(1000) % 2, 20e-12, -20e-12)
+    assert model_loop.relock_time(events, edges, ringing)[0] is None
+
+
+def test_relock_without_the_marker_rising_gives_none(tmp_path):
+    events, edges, errors = relock_record(tmp_path, LOCK_AGAIN, marker=[(0.0, 0)])
+    assert model_loop.relock_time(events, edges, errors)[0] is None
+
+
+def test_relock_without_a_marker_record_fails(tmp_path):
+    events, edges, errors = relock_record(tmp_path, LOCK_AGAIN)
+    del events["marker"]
+    with pytest.raises(waves.MeasureError):
+        model_loop.relock_time(events, edges, errors)
 
 
 # Tables

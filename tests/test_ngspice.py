@@ -127,3 +127,35 @@ def test_a_pause_that_is_not_lifted_fails(tmp_path):
     # The stop condition still holds after the resume, so the run pauses again and its measures find nothing
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(PAUSED.format(extra=""), tmp_path, "paused", pauses=1)
+
+
+SESSION = """Session
+vref a 0 pulse(0 1 1n 50p 50p 1950p 4n)
+r1 a b 1k
+c1 b 0 1f
+.control
+stop when time > 4n
+tran 1p 20n 0 40p
+echo SYNC
+.endc
+.end
+"""
+
+
+def test_a_session_pauses_reads_resumes_and_ends(tmp_path):
+    session = ngspice.Session(SESSION, tmp_path, "session")
+    assert "time = 4.0" in session.send("print time[length(time)-1]").replace("time[length(time)-1]", "time")
+    session.send("delete all", "stop when time > 12n", "resume")
+    assert ngspice.values(session.send("meas tran second when v(a)=0.5 rise=2"))["second"] == pytest.approx(5.025e-9)
+    session.send("delete all", "resume")
+    log = session.close(pauses=2)
+    assert ngspice.values(log)["second"] == pytest.approx(5.025e-9)
+    assert (tmp_path / "session.log").read_text() == log
+
+
+def test_a_session_that_ends_early_or_pauses_otherwise_fails(tmp_path):
+    session = ngspice.Session(SESSION, tmp_path, "session")
+    with pytest.raises(ngspice.SimulationError, match="paused 1 times, not 2"):
+        session.close(pauses=2)
+    with pytest.raises(ngspice.SimulationError, match="before it answered"):
+        ngspice.Session(SESSION.replace("echo SYNC", "quit"), tmp_path, "ended")

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from slotune import loop_start, ring, ringfit, settling  # noqa: E402
+from slotune import lock_window, loop_start, ring, ringfit, settling  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
 
 PERIOD = loop_start.REFERENCE_PERIOD
@@ -175,12 +175,12 @@ def test_gain_table_is_the_fitted_share():
 def test_deck_fills_every_placeholder(tmp_path):
     fitted = {"band": 48, "vp0": 0.3485, "c_varactor": 125.9e-15}
     stop = loop_start.FIRST_EDGE + 20 * PERIOD
-    text = settling.deck(FakeCorner(), tmp_path, fitted, 36, 1.93e-9, stop, "settle.txt")
+    text = settling.deck(FakeCorner(), tmp_path, fitted, 36, 1.93e-9, stop)
     assert "{" not in "".join(line for line in text.split("\n") if "{" in line and "}" not in line)
     assert ".param band=48 fine=36 pump_code=6 ratio_code=2" in text
     assert "vp0=0.3485" in text
     assert f"simulation=\"{tmp_path / 'slotune_cosim.so'}\"" in text
-    assert "wrdata settle.txt" in text
+    assert "echo SYNC" in text and "agear [marker_d] [gear] logic_out" in text
     assert "stop when time > 39500.0p" in text and "alter @vwindow_fall[pulse]" in text and "\nresume\n" in text
     assert "cvaractor vp 0 1.259e-13" in text
     assert "nlimit window step_limit" in text
@@ -192,10 +192,10 @@ def test_ff_steps_longer_between_the_windows(tmp_path):
         name = "ff"
 
     fitted = {"band": 141, "vp0": 0.3654, "c_varactor": 170e-15}
-    text = settling.deck(FastCorner(), tmp_path, fitted, 37, 1.93e-9, loop_start.FIRST_EDGE + 20 * PERIOD, "settle.txt")
+    text = settling.deck(FastCorner(), tmp_path, fitted, 37, 1.93e-9, loop_start.FIRST_EDGE + 20 * PERIOD)
     assert "tran 1p 81000.0p 0 20.0p uic" in text
     assert ".model step_limit step_limit inside=2e-12 outside=2e-11" in text
-    text = settling.deck(FakeCorner(), tmp_path, fitted, 37, 1.93e-9, loop_start.FIRST_EDGE + 20 * PERIOD, "settle.txt")
+    text = settling.deck(FakeCorner(), tmp_path, fitted, 37, 1.93e-9, loop_start.FIRST_EDGE + 20 * PERIOD)
     assert "tran 1p 81000.0p 0 10.0p uic" in text
     assert ".model step_limit step_limit inside=4e-12 outside=1e-11" in text
 
@@ -220,7 +220,7 @@ def edge_wave(time, rises, falls, vdd=VDD, ramp=10e-12):
     return value * vdd
 
 
-def run_record(errors, closing=9, fine=None, band=48, glitch=False):
+def run_record(errors, closing=9, fine=None, band=48, glitch=False, geared_from=0):
     """A record of a run: reference edges every period from 1 ns, restart falling and enable rising just after
     the closing edge, and a feedback edge at each compared reference edge plus its error."""
     count = closing + 1 + len(errors) + 1
@@ -234,7 +234,8 @@ def run_record(errors, closing=9, fine=None, band=48, glitch=False):
              "restart": edge_wave(time, [0.0], [release]) if not glitch else
              edge_wave(time, [30e-12, 90e-12], [60e-12, release]),
              "enable": edge_wave(time, [release], []),
-             "fb": edge_wave(time, [0.0, *feedback], [feedback[0] - 2e-9, *(feedback + 2e-9)])}
+             "fb": edge_wave(time, [0.0, *feedback], [feedback[0] - 2e-9, *(feedback + 2e-9)]),
+             "gear": edge_wave(time, [compared[geared_from] - PERIOD / 2], [])}
     codes = fine if fine is not None else [36] * len(time)
     for bit in range(6):
         table[f"fine{bit}"] = VDD * ((np.asarray(codes) >> bit) & 1)
@@ -249,7 +250,7 @@ def test_measure_known_errors_and_codes():
     table, stop, placed = run_record(errors)
     result = settling.measure(table, VDD, stop, placed, LEAD)
     assert result["start"] == pytest.approx(70e-12, abs=0.1e-12)
-    assert result["settled"] == pytest.approx(-2e-12, abs=0.1e-12)
+    assert result["errors"][-20:] == pytest.approx([-2e-12] * 20, abs=0.1e-12)
     assert len(result["errors"]) == len(errors)
     assert set(result["fine"]) == {36} and set(result["band"]) == {48}
 
@@ -258,7 +259,7 @@ def test_measure_keeps_the_sign_of_an_early_feedback_edge():
     table, stop, placed = run_record([-70e-12] + [-8e-12] * 44)
     result = settling.measure(table, VDD, stop, placed, LEAD)
     assert result["start"] == pytest.approx(-70e-12, abs=0.1e-12)
-    assert result["settled"] == pytest.approx(-8e-12, abs=0.1e-12)
+    assert result["errors"][-1] == pytest.approx(-8e-12, abs=0.1e-12)
 
 
 def test_measure_reads_the_fine_code_a_quarter_period_after_each_edge():
@@ -275,8 +276,10 @@ def test_measure_fails_without_a_feedback_edge_at_the_start_or_in_the_window():
         settling.measure(table, VDD, stop, placed, LEAD)
     table, stop, placed = run_record([60e-12] + [0.0] * 30)
     table["fb"] = np.where(table["time"] > stop - 5 * PERIOD, 0.0, table["fb"])
-    with pytest.raises(MeasureError):
-        settling.measure(table, VDD, stop, placed, LEAD)
+    result = settling.measure(table, VDD, stop, placed, LEAD)
+    assert np.isnan(result["errors"][-1]) and not np.isnan(result["errors"][-6])
+    found = lock_window.reading(result["errors"], result["fine"], result["geared"])
+    assert found["figure"] == np.inf and not found["settled"]
 
 
 def test_start_up_glitches_are_skipped():

@@ -16,7 +16,8 @@ from slotune import waves  # noqa: E402
 def settling_run(corner, folder):
     if os.environ.get("STUB_FAIL") == "settle":
         raise waves.MeasureError("stand-in failure of the settling run")
-    return {"settle_error_ps": 8.25, "settle_signed_ps": -8.25, "start_ps": 70.5, "band": 48, "lock_code": 40.2,
+    return {"settle_error_ps": 8.25, "window_ps": 8.25, "window_before_ps": 8.5, "signed_mean_ps": -8.25,
+            "cycles": 50, "offset_ppm": -1700.0, "start_ps": 70.5, "band": 48, "lock_code": 40.2,
             "preset": 36, "fit_cpu_s": 1.0, "cpu_s": 2.0}
 
 

@@ -136,16 +136,26 @@ The figures are measured from the controller's event record (`events.vcd`, writt
 
 | Figure | Measurement |
 |---|---|
-| `cold_lock_us` | time from the first rise of busy to the first rise of lock, worst of the four ratios (`cold_worst_n`) |
-| `relock_us` | time from the rise of the driver's marker (the relock write) to the last reference edge of the first 20-cycle window whose mean phase error lies within 10 ps, with every later window within it as well |
+| `cold_lock_us` | time from the first rise of busy to the first rise of lock after it, worst of the four ratios (`cold_worst_n`), when lock then stays high and fail stays low to the end of the run |
+| `relock_us` | time from the rise of the driver's marker (the relock write) to the last reference edge of the first 20-cycle window whose mean phase error magnitude lies within 10 ps, with every later window within it as well, when lock rises again after the marker and then stays high and fail stays low to the end of the run |
 | `fail_flag` | 1 when the failure flag rose and the driver's error code was 1 (calibration) when it finished, else 0 |
 | `relock_move_codes` | fine code at the end of the relock run less the code stored at N = 16 |
 
 The phase error is the rising feedback edge less the nearest rising reference edge, both taken at the
 detector's inputs, so a late (slow) feedback edge is positive. `eprvcd` writes event times in whole
-picoseconds in runs of this length, so each phase error is rounded to 1 ps. A window that holds a reference edge without
-a feedback edge within half a period counts as outside the limit. A ratio that never locks within its run
-gives a cold-start time of `inf`, and a relock that has not settled by the end of its run gives `inf` too.
+picoseconds in runs of this length, so each phase error is rounded to 1 ps. A window's figure is the mean of
+the error's magnitude over its 20 cycles, so a loop that still rings about zero reads the size of its swing
+(±20 ps reads 20 ps), and a static offset reads its own size. A window that holds a reference edge without
+a feedback edge within half a period counts as outside the limit.
+
+The lock flag must be seen to hold. A cold start whose lock flag never rises, or falls again after its first
+rise, or whose fail flag is raised at any time after busy rises gives a cold-start time of `inf`. The relock
+gives `inf` in the same cases counted from the marker, since lock falls when the driver writes the relock and
+must rise again, and also when the phase error has not settled by the end of its run. An unknown level of
+either flag counts as neither high nor low. The bench log gives the reason for every `inf`. Each cold start
+runs 3.2 µs, so a lock within the 3 µs limit is shown holding for at least 0.2 µs, and the relock run goes on
+about 2 µs past the relock write. For each cold start that holds, the log also gives the worst 20-cycle mean error
+magnitude after lock, which is not a condition of the figure.
 
 Each run writes `NAME_history.txt` in its folder, with one row a reference edge: the time, the phase error and
 the controller's codes and flags. The N = 16 cold start is plotted to `cold_start_n16_CORNER.png` in the run

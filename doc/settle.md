@@ -69,33 +69,40 @@ fitted band.
 
 ## Start
 
-The driver writes CODE2 with the fitted band, a fine code 4 LSB fast of the lock code (the lock code rounded,
-less 4) and the pump code that the controller's map gives for the band, and then relocks. The relock runs at
+The driver writes CODE2 with the fitted band, a fine code 4 LSB slow of the lock code (the lock code rounded,
+plus 4) and the pump code that the controller's map gives for the band, and then relocks. The relock runs at
 the acquisition gear F = 2 with band stepping, as after any relock. The controller closes the loop on reference
 edge 9, the ninth after the reset release, so the PFD first compares edge 10.
 
 The run places its own start. It pauses 2.5 ns after the closing edge, reads with `meas` where the closing
 edge reached ref_clk and where fb first fell after the release, and places the later reference edges so that
-the first compared feedback edge lands 70 ps late: the first feedback edge rises RATIO/2 periods of the fitted
+the first compared feedback edge lands 70 ps late, so that the ring's slow start and the late edge add: the
+first feedback edge rises RATIO/2 periods of the fitted
 ring at the preset code after that fall. The later edges come from a pulse source in series with the regular
 edges, flat from an anchor corner 3.2 ns after the closing edge, so that its corners are breakpoints (see the
 design failures), and the step limit's windows around them are placed in the same way. The model dividers'
 rise and fall differ by a few ps, which is left out. The bench checks the placement against the run's record,
-prints where the start landed, and fails when it is under 50 ps.
+prints where the start landed and the preset's frequency offset in ppm, and fails when the start is under 50 ps.
 
 ## Figures
 
 The phase error of a cycle is the rising crossing of fb at half the supply less the nearest rising crossing of
-ref_clk, both at the detector's inputs, so a late feedback edge is positive. The run compares 73 reference edges,
-the first compared edge and 72 more. With 48 cycles the last 20 still held the return from the integral path's
-overshoot at ss (10.74 ps, with a +13 ps peak at cycle 33); by cycle 50 the error has settled about the sampler's
-offset, and 72 cycles give 9.86 ps there.
+ref_clk, both at the detector's inputs, so a late feedback edge is positive. The run goes on until the loop has
+settled, up to 120 compared cycles. ngspice runs in pipe mode, and the bench pauses it every 10 cycles from
+cycle 30 and reads its record. The loop has settled when, over the last 20 cycles, the controller has been at the
+settling or tracking gear (F = 4 or finer), the fine code has stayed within two codes, and the mean magnitude
+of the phase error agrees within 2 ps with that of the 20 cycles that end 10 cycles earlier. The driver shows the
+gear on its marker, which it sets from the sequencer state in each STATUS word that it polls during the relock.
+The lock flag needs about 64 more cycles at F = 4, so it is not awaited here; the model's cold-start and relock
+runs show it rising and staying high.
 
 | Figure | Definition |
 |---|---|
-| `settle_error_ps` | magnitude of the mean phase error over the final 20 reference cycles (row lock_settle, at most 10 ps) |
-| `settle_signed_ps` | the same, with its sign |
-| `settle_start_ps` | magnitude of the phase error at the first compared reference edge |
+| `settle_error_ps` | mean magnitude of the phase error over the final 20 reference cycles once the loop has settled, or inf when it has not settled by 120 cycles (row lock_settle, at most 10 ps) |
+| `settle_window_ps`, `settle_window_before_ps` | the same over the last 20 cycles and over the 20 that end 10 cycles earlier, settled or not |
+| `settle_signed_mean_ps` | the mean phase error over the last 20 cycles, with its sign |
+| `settle_cycles` | compared cycles when the run ended |
+| `settle_start_ps`, `settle_start_offset_ppm` | magnitude of the phase error at the first compared reference edge, and the model ring's frequency offset at the preset code |
 | `settle_fit_cpu_s`, `settle_cpu_s` | CPU time of the fits, and of the fits and the run together |
 
 The bench log also gives the signed phase error and the fine code of every cycle.
