@@ -55,12 +55,13 @@ FEEDBACK_ALIGN = 10e-12
 # needs 2 ps. At ss with 20 ps steps right after the rising window most seeds stopped. A latch that samples within
 # a picosecond of its zero can stay between the rails for most of a period (800 ps at tt), and a run that steps
 # through its late decision at 10 or 20 ps stops with a time step too small, so both latch nodes away from the
-# rails hold LATCH_STEP.
+# rails hold LATCH_STEP. The rising window ends 300 ps after the edge: at ss one seed stopped at ref_in 261 ps
+# after the edge, where the PFD's reset ends, when the step grew from 4 to 10 ps at 250 ps.
 MAX_STEP = 20e-12
 WINDOW_STEP = {"tt": 2e-12, "ss": 4e-12, "ff": 2e-12}
 SETTLE_STEP = 10e-12
 LATCH_STEP = 4e-12
-RISE_WINDOW = (80e-12, 250e-12)
+RISE_WINDOW = (80e-12, 300e-12)
 FALL_WINDOW = (40e-12, 120e-12)
 SETTLE_WINDOW = 1e-9
 SUPPLY_WINDOW = 100e-12

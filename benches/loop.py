@@ -47,9 +47,10 @@ FIRST_READ = (8e-9, 12e-9)
 SECOND_READ = (16e-9, 20e-9)
 RELEASE_RUN = 4.6e-9
 
-# Steps of at most 4 ps in a window around every reference edge and 6 ps between them. 8 ps between the
-# windows stopped the loop with a time step too small after the dividers' release.
-WINDOW_STEP = 4e-12
+# Steps of at most 2 ps in a window around every reference edge and while the sampler's latch regenerates, and
+# 6 ps elsewhere. 8 ps between the windows stopped the loop with a time step too small after the dividers'
+# release, and with fb at ref_clk, 4 ps in the windows stopped the runs where the PFD resets.
+WINDOW_STEP = 2e-12
 BETWEEN_STEP = 6e-12
 
 
@@ -100,7 +101,8 @@ def loop_deck(corner, preset, lead, stop):
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "FINE": preset, "PUMP_CODE": PUMP_CODE,
         "RATIO_CODE": RATIO // 2 - 6, "FIRST_EDGE": ps(FIRST_EDGE), "REFERENCE": loop_start.reference_lines(),
         "COSIM": corner.folder / COSIM.name, "STOP": ps(stop), "MAX_STEP": ps(BETWEEN_STEP),
-        "WINDOWS": loop_start.window_lines(WINDOW_STEP, BETWEEN_STEP),
+        "WINDOWS": loop_start.window_lines(WINDOW_STEP, BETWEEN_STEP) + "\n" +
+        loop_start.latch_lines(WINDOW_STEP, BETWEEN_STEP),
         "PAUSE": ps(loop_start.closing_edge() + loop_start.PAUSE),
         "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True, most=MOST_CYCLES)})
 
@@ -167,20 +169,19 @@ def whole_loop(corner):
 
     # Run the loop until it has settled
     before = ngspice.cpu_seconds()
-    session = ngspice.Session(loop_deck(corner, preset, lead, loop_start.run_stop(MOST_CYCLES)), corner.folder, "loop")
     state = {}
+    with ngspice.Session(loop_deck(corner, preset, lead, loop_start.run_stop(MOST_CYCLES)), corner.folder, "loop") as session:
 
-    def read(cycles, stop):
-        session.send(f"wrdata loop.txt {' '.join(VECTORS)}")
-        state["result"] = measure(corner, stop, ngspice.values(session.text()), lead)
-        state["stop"] = stop
-        found = lock_window.reading(state["result"]["errors"], state["result"]["history"], state["result"]["geared"])
-        print(f"loop: {lock_window.describe(found)}", file=sys.stderr, flush=True)
-        return found
+        def read(cycles, stop):
+            session.send(f"wrdata loop.txt {' '.join(VECTORS)}")
+            state["result"] = measure(corner, stop, ngspice.values(session.text()), lead)
+            found = lock_window.reading(state["result"]["errors"], state["result"]["history"], state["result"]["geared"])
+            print(f"loop: {lock_window.describe(found)}", file=sys.stderr, flush=True)
+            return found
 
-    found, pauses = loop_start.run_until_settled(session, read, MOST_CYCLES)
-    session.send("rusage everything")
-    session.close(pauses)
+        found, pauses = loop_start.run_until_settled(session, read, MOST_CYCLES)
+        session.send("rusage everything")
+        session.close(pauses)
     loop_cpu = ngspice.cpu_seconds() - before
 
     result = state["result"]

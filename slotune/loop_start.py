@@ -132,6 +132,18 @@ def regular_window_lines(stop, inside, outside):
                       "nlimit window step_limit", f".model step_limit step_limit inside={inside:g} outside={outside:g}"])
 
 
+def latch_lines(inside, outside, rail=0.05):
+    """The deck's lines for a step limit that holds inside while both of the sampler's latch nodes lie away from
+    the rails: a decision within a picosecond of the sampler's zero regenerates for hundreds of ps, and longer
+    steps through it stopped the runs with a time step too small. Its source rises from 0 with a node at rail
+    of the supply from a rail to 1 at twice that."""
+    low, high = (f"{name}(v(xsampler.ld), v(xsampler.lb))" for name in ("min", "max"))
+    band = f"({rail:g}*{{vdd}})"
+    level = f"min(1, max(0, {low}/{band} - 1)) * min(1, max(0, {1 / rail - 1:g} - {high}/{band}))"
+    return "\n".join([f"blatch latch 0 v={level}", "nlatch latch latch_limit",
+                      f".model latch_limit step_limit inside={inside:g} outside={outside:g}"])
+
+
 def window_pulse(high, delay, window):
     """Pulse values of one window a period, WINDOW_EDGE ramps, open for the window's whole span."""
     delay = ps(delay) if isinstance(delay, float) else delay

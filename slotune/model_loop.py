@@ -186,6 +186,12 @@ def ps(seconds):
     return f"{seconds * 1e12:.3f}p"
 
 
+def grid_stop(stop):
+    """The end of a run as the deck's value, on the 1 ns grid on which vp is written, at or after stop. A run
+    that ended between grid points wrote its last vp point before its end."""
+    return f"{math.ceil(round(stop * 1e9, 6)) * 1e-3:.3f}u"
+
+
 def deck_values(corner, tables, folder, scenario, ratio, stop, shift_base=0.0, shift_step=0.0):
     """The placeholders of the model loop deck for one run."""
     vp0 = float(tables["vp0_v"])
@@ -215,7 +221,7 @@ def deck_values(corner, tables, folder, scenario, ratio, stop, shift_base=0.0, s
         "SHIFT_BASE": f"{shift_base:.6g}",
         "SHIFT_STEP": f"{shift_step:.6g}",
         "TSTEP": "1n",
-        "STOP": f"{stop * 1e6:g}u",
+        "STOP": grid_stop(stop),
         # The ring model ends a step just past each crossing of n3, so the deck's own bound only covers
         # the start.
         "MAXSTEP": "200p",

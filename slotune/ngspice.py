@@ -105,15 +105,22 @@ def run(deck, folder, name, niceness=10, pauses=0):
     return check_log(log, name, log_path, pauses)
 
 
+def log_errors(lines):
+    """The error lines of a log. ngspice reports each pause on the line after its condition, and that line alone
+    is not read as an error."""
+    paused = [index for index, line in enumerate(lines) if PAUSED.search(line)]
+    reports = {next((k for k in range(index + 1, len(lines)) if lines[k].strip()), None) for index in paused}
+    return [line.strip() for index, line in enumerate(lines) if ERROR.search(line) and not FAILED_MEASURE.match(line)
+            and "measure" not in line.lower() and index not in reports]
+
+
 def check_log(log, name, log_path, pauses=0):
     """A run's log, after checking its pauses, errors and measures."""
     lines = log.split("\n")
     paused = [index for index, line in enumerate(lines) if PAUSED.search(line)]
     if len(paused) != pauses:
         raise SimulationError(f"{name}: the run paused {len(paused)} times, not {pauses}; see {log_path}")
-    reports = {next((k for k in range(index + 1, len(lines)) if lines[k].strip()), None) for index in paused}
-    errors = [line.strip() for index, line in enumerate(lines) if ERROR.search(line) and not FAILED_MEASURE.match(line)
-              and "measure" not in line.lower() and index not in reports]
+    errors = log_errors(lines)
     if errors:
         raise SimulationError(f"{name}: {errors[0]}; see {log_path}")
     failed = FAILED_MEASURE.findall(log)
@@ -143,20 +150,39 @@ class Session:
         self.read()
 
     def read(self):
-        """What ngspice prints up to its next SYNC line."""
+        """What ngspice prints up to its next SYNC line. An error that ngspice reports on the way ends the run."""
         found = []
         while True:
             line = self.process.stdout.readline()
             if not line:
-                self.process.wait()
-                self.log_path.write_text("\n".join(self.lines))
+                self.abort()
                 raise SimulationError(f"{self.name}: ngspice ended with {self.process.returncode} before it "
                                       f"answered; see {self.log_path}")
             line = line.rstrip("\n")
             self.lines.append(line)
             if line.strip() == "SYNC":
-                return "\n".join(found)
+                break
             found.append(line)
+        errors = log_errors(found)
+        if errors:
+            self.abort()
+            raise SimulationError(f"{self.name}: {errors[0]}; see {self.log_path}")
+        return "\n".join(found)
+
+    def abort(self):
+        """End the run where it is, and write its log."""
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+        self.log_path.write_text("\n".join(self.lines))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None:
+            self.abort()
+        return False
 
     def text(self):
         """What ngspice has printed so far."""

@@ -24,17 +24,19 @@ START_LEAST = 50e-12
 # The run starts from zero volts, and edges before this time are start-up, not logic
 START_SKIP = 0.5e-9
 
-# Steps of at most 4 ps through the start-up and in a window around every reference edge, where the
-# detector, pump, decoder and buffers switch, and of at most 10 ps elsewhere. The kit's cells stop the run
-# with a time step too small when a step of 10 ps meets an edge during start-up, and at ss when steps of 16 ps
-# or more meet a thermal node of the PFD's flip-flops between the edges. At ff the PFD's flip-flops stop it at
-# 4 ps while fb falls, so the windows step at most 2 ps there. A source's corners can't set the windows
-# themselves, because ngspice shortens the step after every corner.
+# Steps of at most 4 ps through the start-up, in a window around every reference edge, where the detector,
+# pump, decoder and buffers switch, and while the sampler's latch regenerates, and of at most 10 ps elsewhere.
+# The kit's cells stop the run with a time step too small when a step of 10 ps meets an edge during start-up,
+# and at ss when steps of 16 ps or more meet a thermal node of the PFD's flip-flops between the edges. At ff the
+# PFD's flip-flops stop it at 4 ps while fb falls, and at tt, with fb at ref_clk, 4 ps stopped it where the PFD
+# resets, so the windows step at most 2 ps there. A source's corners can't set the windows themselves, because
+# ngspice shortens the step after every corner.
 MAX_STEP = 10e-12
-WINDOW_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+WINDOW_STEP = {"tt": 2e-12, "ss": 4e-12, "ff": 2e-12}
 
-# At ff, where the windows step at 2 ps, the steps between them may reach 20 ps, as in the bench's own ff runs
-BETWEEN_STEP = {"ff": 20e-12}
+# Every corner steps at most MAX_STEP between the windows. At ff 20 ps there stopped the run with fb at ref_clk,
+# about 0.7 ns after a reference edge.
+BETWEEN_STEP = {}
 STEP_LIMIT = ROOT / "benches" / "step_limit.va"
 
 
@@ -75,7 +77,8 @@ def deck(corner, folder, fitted, preset, lead, stop):
         "FIRST_EDGE": loop_start.ps(loop_start.FIRST_EDGE), "REFERENCE": loop_start.reference_lines(),
         "COSIM": folder / loop_start.COSIM.name, "F_TARGET": f"{TARGET_HZ:g}", "VP0": f"{fitted['vp0']:.6g}",
         "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop_start.ps(stop), "MAX_STEP": loop_start.ps(between),
-        "WINDOWS": loop_start.window_lines(WINDOW_STEP[corner.name], between),
+        "WINDOWS": loop_start.window_lines(WINDOW_STEP[corner.name], between) + "\n" +
+        loop_start.latch_lines(WINDOW_STEP[corner.name], between),
         "PAUSE": loop_start.ps(loop_start.closing_edge() + loop_start.PAUSE),
         "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True, most=MOST_CYCLES)})
 
@@ -162,23 +165,24 @@ def run(corner, folder):
     lead = start_lead(fitted, preset)
     hz = np.interp(preset, fitted["codes"], fitted["hz"])
     offset_ppm = (hz / TARGET_HZ - 1) * 1e6
-    session = ngspice.Session(deck(corner, folder, fitted, preset, lead, loop_start.run_stop(MOST_CYCLES)), folder,
-                              "settle")
     state = {}
+    names = ["ref_clk", "fb", "restart", "enable", "gear"] + [f"fine{i}" for i in range(6)] + \
+        [f"band{i}" for i in range(8)]
+    with ngspice.Session(deck(corner, folder, fitted, preset, lead, loop_start.run_stop(MOST_CYCLES)), folder,
+                         "settle") as session:
 
-    def read(cycles, stop):
-        session.send(f"wrdata settle.txt {' '.join(VECTORS)}")
-        table = after_start(waves.read_table(folder / "settle.txt", ["ref_clk", "fb", "restart", "enable", "gear"] +
-                                             [f"fine{i}" for i in range(6)] + [f"band{i}" for i in range(8)], stop=stop))
-        state["result"] = measure(table, corner.vdd, stop, ngspice.values(session.text()), lead)
-        check_codes(state["result"], fitted)
-        found = lock_window.reading(state["result"]["errors"], state["result"]["fine"], state["result"]["geared"])
-        report(lock_window.describe(found))
-        return found
+        def read(cycles, stop):
+            session.send(f"wrdata settle.txt {' '.join(VECTORS)}")
+            table = after_start(waves.read_table(folder / "settle.txt", names, stop=stop))
+            state["result"] = measure(table, corner.vdd, stop, ngspice.values(session.text()), lead)
+            check_codes(state["result"], fitted)
+            found = lock_window.reading(state["result"]["errors"], state["result"]["fine"], state["result"]["geared"])
+            report(lock_window.describe(found))
+            return found
 
-    found, pauses = loop_start.run_until_settled(session, read, MOST_CYCLES)
-    session.send("rusage everything")
-    session.close(pauses)
+        found, pauses = loop_start.run_until_settled(session, read, MOST_CYCLES)
+        session.send("rusage everything")
+        session.close(pauses)
     result = state["result"]
     report("phase error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["errors"]))
     report("fine code by cycle: " + " ".join(map(str, result["fine"])))

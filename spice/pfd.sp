@@ -1,15 +1,15 @@
 * Phase-frequency detector
 .subckt pfd ref fb enable up dn vdd vss
 
-* Aperture replica
-Nmn_ref1 ref_b ref vss vss nmos_lvt l=20n nfin=3 $ low threshold, about 9 ps in all at the slow corner
-Nmp_ref1 ref_b ref vdd vdd pmos_lvt l=20n nfin=3 $ equal fins, rise and fall alike
-Nmn_ref2 ref_clk ref_b vss vss nmos_lvt l=20n nfin=6 $ drives the flip-flop clock
-Nmp_ref2 ref_clk ref_b vdd vdd pmos_lvt l=20n nfin=6 $ drives the flip-flop clock
+* Clock wires
+* The sampler holds the aperture replica, so both inputs reach their flip-flop clocks alike and the PFD's
+* zero sits at fb = ref.
+Rw_ref ref ref_clk {100*rscale} $ short low-metal wire, the same on both inputs
+Rw_fb fb fb_clk {100*rscale} $ short low-metal wire, the same on both inputs
 
 * Flip-flops
 xup_flop vss vdd ref_clk vdd reset_n vdd up_n DFFASRHQNx1_ASAP7_75t_R
-xdn_flop vss vdd fb vdd reset_n vdd dn_n DFFASRHQNx1_ASAP7_75t_R
+xdn_flop vss vdd fb_clk vdd reset_n vdd dn_n DFFASRHQNx1_ASAP7_75t_R
 
 * Both-high mask
 Nmp_both1 both_mid up_n vdd vdd pmos_rvt l=20n nfin=4 $ series pair, the mask delay sets the overlap
@@ -40,8 +40,8 @@ Nmn_dn1 dn dn_n vss vss nmos_rvt l=20n nfin=2 $ clears dn after reset
 Nmn_dn2 dn both_late vss vss nmos_rvt l=20n nfin=2 $ mask cut
 
 * Wire loads
-Cw_ref_b ref_b vss {cwire}
 Cw_ref_clk ref_clk vss {cwire}
+Cw_fb_clk fb_clk vss {cwire}
 Cw_up_n up_n vss {cwire}
 Cw_dn_n dn_n vss {cwire}
 Cw_both_mid both_mid vss {cwire}

@@ -1,13 +1,21 @@
 * Bang-bang sampler
 .subckt sampler clk d early vdd vss
 
+* Aperture replica
+* Delay d by the sense amplifier's aperture, so that the sampler's zero sits at d = clk. Only d's rising edge
+* meets clk, so each stage is sized for that edge alone.
+Nnrep1 d_mid d vss vss nmos_rvt l=20n nfin=4 $ sets the replica, about 6 ps at tt; rvt tracks the aperture
+Nprep1 d_mid d vdd vdd pmos_rvt l=20n nfin=1 $ minimum, keeps d's load at 5 gate fins
+Nnrep2 d_pair d_mid vss vss nmos_rvt l=20n nfin=1 $ minimum, d_pair's fall is never sampled
+Nprep2 d_pair d_mid vdd vdd pmos_rvt l=20n nfin=4 $ drives the pair and the complement, 8 gate fins
+
 * Complement of d
-Nninv db d vss vss nmos_rvt l=20n nfin=2 $ fast db edge; d sees 8 gate fins in all
-Npinv db d vdd vdd pmos_rvt l=20n nfin=2 $ same strength as the pull-down
+Nninv db d_pair vss vss nmos_rvt l=20n nfin=2 $ fast db edge; d_pair drives 8 gate fins in all
+Npinv db d_pair vdd vdd pmos_rvt l=20n nfin=2 $ same strength as the pull-down
 
 * Sense amplifier
 Ntail tail clk vss vss nmos_rvt l=20n nfin=4 $ as wide as one input; clk sees 14 gate fins in all
-Nind xd d tail vss nmos_rvt l=20n nfin=4 $ gain over the latch's offset
+Nind xd d_pair tail vss nmos_rvt l=20n nfin=4 $ gain over the latch's offset
 Ninb xb db tail vss nmos_rvt l=20n nfin=4 $ matches the d side
 Nnld ld lb xd vss nmos_rvt l=20n nfin=2 $ regeneration, small for low kickback
 Nnlb lb ld xb vss nmos_rvt l=20n nfin=2 $ matches the d side
@@ -57,6 +65,8 @@ Nnskc slave clk snk vss nmos_rvt l=20n nfin=1 $ keeper, minimum
 Nnsk snk early vss vss nmos_rvt l=20n nfin=1 $ keeper, minimum
 
 * Wire loads
+Cw_d_mid d_mid vss {cwire}
+Cw_d_pair d_pair vss {cwire}
 Cw_db db vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_xd xd vss {cwire}

@@ -359,7 +359,7 @@ def test_settle_window_follows_each_rising_window():
     times, levels = window_levels(text, "vsettle")
     first = detector.FIRST_EDGE
     assert "settle_limit step_limit inside=1e-11 outside=2e-11" in text
-    assert all(np.interp(time, times, levels) == 1 for time in (first + 300e-12, first + 900e-12))
+    assert all(np.interp(time, times, levels) == 1 for time in (first + 350e-12, first + 900e-12))
     assert all(np.interp(time, times, levels) == 0 for time in (first + 100e-12, first + 1.2e-9, first - 500e-12))
     repeat = float(text.split("vsettle")[1].split("r=")[1].split("p")[0])
     assert repeat in [time * 1e12 for time in times] and times[-1] * 1e12 - repeat == pytest.approx(PERIOD * 1e12)

@@ -76,7 +76,8 @@ def test_loop_deck_sets_codes_and_the_placed_reference():
     assert ".param band=48 fine=36 pump_code=7 ratio_code=2" in deck
     assert 'simulation="/run/slotune_cosim.so" delay=1p' in deck
     assert "tran 1p 210000.0p 0 6.0p" in deck
-    assert ".model step_limit step_limit inside=4e-12 outside=6e-12" in deck
+    assert ".model step_limit step_limit inside=2e-12 outside=6e-12" in deck
+    assert ".model latch_limit step_limit inside=2e-12 outside=6e-12" in deck
     assert "alter @vwindow_rise[pulse]" in deck
     assert "vref ref_early 0 pwl(0.0p 0 975.0p 0 1025.0p {vdd}" in deck
     assert "vref_late ref_src ref_early pulse(0 0 40200.0p 50.0p 50.0p 1950.0p 4000.0p)" in deck
@@ -99,7 +100,7 @@ def test_code_deck_steps_the_lines_between_two_codes_and_then_releases_the_divid
     assert "dwell=12000.0p release=20000.0p" in deck
     assert "vrestart restart 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)" in deck
     assert "tran 1p 24600.0p 0 6.0p" in deck
-    assert ".model step_limit step_limit inside=4e-12 outside=6e-12" in deck
+    assert ".model step_limit step_limit inside=2e-12 outside=6e-12" in deck
     assert "wrdata ring.txt n1 n3 fb restart" in deck
 
 

@@ -214,3 +214,17 @@ def test_divider_skew_refuses_a_wrong_count_or_a_missing_edge():
         loop_start.divider_skew(time, restart, np.full_like(time, VDD), ring, VDD)
     with pytest.raises(MeasureError):
         loop_start.divider_skew(time, np.full_like(time, VDD), feedback, ring, VDD)
+
+
+def test_latch_limit_holds_while_both_latch_nodes_lie_away_from_the_rails():
+    lines = loop_start.latch_lines(2e-12, 6e-12).split("\n")
+    assert lines[1:] == ["nlatch latch latch_limit", ".model latch_limit step_limit inside=2e-12 outside=6e-12"]
+    expression = lines[0].split("v=", 1)[1].replace("{vdd}", str(VDD))
+
+    def level(ld, lb):
+        text = expression.replace("v(xsampler.ld)", repr(ld)).replace("v(xsampler.lb)", repr(lb))
+        return eval(text, {"min": min, "max": max})
+
+    assert level(0.35, 0.30) == 1, "both nodes mid-supply"
+    assert level(0.0, 0.7) == 0 and level(0.7, 0.7) == 0 and level(0.0, 0.35) == 0, "a node at a rail"
+    assert level(0.0525, 0.35) == pytest.approx(0.5) and level(0.35, 0.6475) == pytest.approx(0.5)

@@ -658,3 +658,9 @@ def test_compile_models_refuses_a_source_that_does_not_compile(tmp_path):
     source.write_text("module broken(;\n")
     with pytest.raises(model_loop.ModelError):
         model_loop.compile_models(tmp_path / "run", [source])
+
+
+@pytest.mark.parametrize("stop, text", [(6.28401e-6, "6.285u"), (6.284e-6, "6.284u"), (3.2e-6, "3.200u"),
+                                        (2.0000000001e-6, "2.000u")])
+def test_runs_end_on_the_grid_of_the_vp_record(stop, text):
+    assert model_loop.grid_stop(stop) == text

@@ -159,3 +159,11 @@ def test_a_session_that_ends_early_or_pauses_otherwise_fails(tmp_path):
         session.close(pauses=2)
     with pytest.raises(ngspice.SimulationError, match="before it answered"):
         ngspice.Session(SESSION.replace("echo SYNC", "quit"), tmp_path, "ended")
+
+
+def test_a_session_stops_at_an_error_and_keeps_its_log(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no such command"):
+        with ngspice.Session(SESSION, tmp_path, "session") as session:
+            session.send("nosuchcommand")
+    assert "nosuchcommand" in (tmp_path / "session.log").read_text()
+    assert session.process.poll() is not None

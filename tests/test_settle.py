@@ -187,17 +187,17 @@ def test_deck_fills_every_placeholder(tmp_path):
     assert "vref_late ref_src ref_early pulse(" in text and "vwindow_fall window window_rise pulse(" in text
 
 
-def test_ff_steps_longer_between_the_windows(tmp_path):
-    class FastCorner(FakeCorner):
-        name = "ff"
+@pytest.mark.parametrize("name, inside", [("tt", 2e-12), ("ss", 4e-12), ("ff", 2e-12)])
+def test_steps_in_the_windows_by_corner_and_ten_ps_between(tmp_path, name, inside):
+    class Corner(FakeCorner):
+        pass
 
+    Corner.name = name
     fitted = {"band": 141, "vp0": 0.3654, "c_varactor": 170e-15}
-    text = settling.deck(FastCorner(), tmp_path, fitted, 37, 1.93e-9, loop_start.FIRST_EDGE + 20 * PERIOD)
-    assert "tran 1p 81000.0p 0 20.0p uic" in text
-    assert ".model step_limit step_limit inside=2e-12 outside=2e-11" in text
-    text = settling.deck(FakeCorner(), tmp_path, fitted, 37, 1.93e-9, loop_start.FIRST_EDGE + 20 * PERIOD)
+    text = settling.deck(Corner(), tmp_path, fitted, 37, 1.93e-9, loop_start.FIRST_EDGE + 20 * PERIOD)
     assert "tran 1p 81000.0p 0 10.0p uic" in text
-    assert ".model step_limit step_limit inside=4e-12 outside=1e-11" in text
+    assert f".model step_limit step_limit inside={inside:g} outside=1e-11" in text
+    assert f".model latch_limit step_limit inside={inside:g} outside=1e-11" in text
 
 
 @pytest.mark.parametrize("codes, hz, preset, lead", [

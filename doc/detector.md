@@ -156,7 +156,8 @@ for vp 4.4 mV low, a mean current of 0.73 µA out of vp, or −2.9 fC a referenc
 The bench at tt measures far less. Over the eight seeds vp's mean lies 0.34 mV below the divider value and the
 pump's net charge is −0.23 fC a cycle, which the integral path meets 0.16 codes below the lock code. Single
 seeds spread from −1.89 to +2.03 fC (−1.3 to +1.4 codes), and their vp follows R·Q_net·f_ref (seed 6: +2.03 fC and
-+3.05 mV against +3.05 mV). The mean agrees with the PFD's and sampler's offsets of the model bench at tt: the
++3.05 mV against +3.05 mV). The mean agrees with the PFD's and sampler's offsets of the model bench at tt, measured with the aperture
+replica on the PFD's reference input: the
 sampler holds fb 5.5 ps late, 1.1 ps before the PFD's zero of 6.6 ps, which at 176 µA gives −0.19 fC a cycle.
 The bench also matches the settling run, whose model ring takes its gain from vp0. vp's mean in the bench lies
 0.3 mV below vp0 (0.34998 V), which puts the integral path 0.15 codes below the fitted 40.20, at 40.05, and the settling run at
@@ -190,67 +191,87 @@ not been traced.
 
 ## Results
 
-Each figure below comes from `signoff sim signoff/slotune.toml detector --corner X` on the schematic netlists,
-at 0.15 fF of wire load, with 2 workers.
+The sampler carries a replica of its aperture delay on its data input (two rvt inverters, about 6 ps at tt), and
+the PFD's two inputs reach their flip-flop clocks through the same short wire. The sampler's zero and the PFD's
+zero therefore both sit at fb = ref_clk, and the static phase error that remains is the replica's tracking error
+over the corners plus the seeds' mismatch. The sampler bench reads the aperture from the pins as −0.49, +0.35 and
+−0.42 ps at tt, ss and ff, where it read 5.44, 8.34 and 4.02 ps with the replica on the PFD's reference input.
+
+The tt and ff figures below come from the detector bench, schematic, run of the working tree, with
+`signoff sim signoff/slotune.toml detector --corner X`, at 0.15 fF of wire load, with 2 workers. At ss seed 4
+stops with a time step too small at ref_in 261 ps after the reference edge at 10 ns, where the PFD's reset
+completes just as the rising window ends and the step grows from 4 to 10 ps. The ss figures therefore come from
+the same command on the working tree with the rising window ended 300 ps after each edge (`RISE_WINDOW` in
+`benches/detector.py`). Seeds 1, 2, 3, 5 and 6 gave the same figures to the last digit with both windows.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `spur_dbc` (worst seed) | −43.24 (seed 6) | −36.89 (seed 6) | −41.55 (seed 6) | at most −32 dBc at ss |
-| `static_phase_ps` (worst seed) | 6.815, late (seed 3) | 10.265, late (seed 2) | 4.752, late (seed 2) | stretch, at most 10 ps |
-| `vp_mean_v` | 0.34966 | 0.33332 | 0.36733 | |
-| `vp_shift_mv` | −0.34 | +0.82 | −0.17 | |
-| `net_charge_fc` | −0.23 | +0.46 | −0.14 | |
-| `code_offset` | −0.16 | +0.46 | −0.08 | |
+| `spur_dbc` (worst seed) | −41.17 (seed 3) | −40.37 (seed 3) | −46.90 (seed 3) | at most −32 dBc at ss |
+| `static_phase_ps` (worst seed) | 1.507, early (seed 7) | 2.014, early (seed 5) | 0.985, early (seed 3) | stretch, at most 10 ps |
+| `vp_mean_v` | 0.34999 | 0.33296 | 0.36783 | |
+| `vp_shift_mv` | −0.01 | +0.46 | +0.33 | |
+| `net_charge_fc` | −0.00 | +0.26 | +0.29 | |
+| `code_offset` | −0.00 | +0.26 | +0.15 | |
 | `band`, `pump_code` | 48, 6 | 11, 5 | 141, 9 | |
 | `lock_code` | 40.20 | 54.40 | 41.11 | |
 | `lsb_ppm`, `dither_ps` | 476.3, 1.905 | 508.1, 2.032 | 402.3, 1.609 | |
-| `kv_mhz_per_v`, `vp0_v` | 893.8, 0.34998 | 1149, 0.33248 | 715.1, 0.36748 | |
+| `kv_mhz_per_v` | 893.8 | 1149 | 715.1 | |
 | `c_varactor_ff` | 124.2 | 98.8 | 170.5 | |
-| `fit_cpu_s` | 87 | 101 | 113 | |
-| `cpu_s` | 272 | 241 | 278 | 800 |
+| `fit_cpu_s` | 105 | 99 | 155 | |
+| `cpu_s` | 301 | 307 | 364 | 800 |
 
 tt:
 
 | Seed | Static phase (ps) | Spur (dBc) | V1 (mV) | vp (V) | Net charge (fC) |
 |---|---|---|---|---|---|
-| 1 | +5.32 | −50.5 | 1.669 | 0.34867 | −0.886 |
-| 2 | +5.68 | −43.9 | 3.570 | 0.34717 | −1.889 |
-| 3 | +6.82 | −58.0 | 0.702 | 0.35055 | +0.366 |
-| 4 | +6.26 | −43.6 | 3.701 | 0.35292 | +1.948 |
-| 5 | +5.47 | −46.1 | 2.776 | 0.34780 | −1.469 |
-| 6 | +6.18 | −43.2 | 3.854 | 0.35304 | +2.028 |
-| 7 | +5.54 | −45.8 | 2.855 | 0.34773 | −1.511 |
-| 8 | +5.17 | −57.1 | 0.780 | 0.34937 | −0.418 |
+| 1 | −1.06 | −49.4 | 1.899 | 0.34849 | −1.007 |
+| 2 | +0.18 | −49.1 | 1.959 | 0.35152 | +1.021 |
+| 3 | −0.38 | −41.2 | 4.890 | 0.35384 | +2.569 |
+| 4 | −1.05 | −49.4 | 1.904 | 0.34849 | −1.009 |
+| 5 | −1.08 | −49.8 | 1.818 | 0.34855 | −0.964 |
+| 6 | −0.81 | −44.4 | 3.357 | 0.34734 | −1.775 |
+| 7 | −1.51 | −58.7 | 0.647 | 0.35051 | +0.336 |
+| 8 | +0.27 | −51.2 | 1.539 | 0.35119 | +0.799 |
 
 ss:
 
 | Seed | Static phase (ps) | Spur (dBc) | V1 (mV) | vp (V) | Net charge (fC) |
 |---|---|---|---|---|---|
-| 1 | +9.46 | −48.0 | 1.734 | 0.33385 | +0.748 |
-| 2 | +10.26 | −47.9 | 1.763 | 0.33112 | −0.765 |
-| 3 | +9.52 | −49.3 | 1.487 | 0.33367 | +0.647 |
-| 4 | +9.16 | −43.2 | 2.999 | 0.33486 | +1.310 |
-| 5 | +8.08 | −49.8 | 1.406 | 0.33140 | −0.611 |
-| 6 | +8.31 | −36.9 | 6.228 | 0.33740 | +2.722 |
-| 7 | +8.12 | −50.4 | 1.308 | 0.33147 | −0.569 |
-| 8 | +9.75 | −61.1 | 0.384 | 0.33279 | +0.164 |
+| 1 | −0.51 | −72.3 | 0.106 | 0.33242 | −0.046 |
+| 2 | +0.82 | −42.4 | 3.303 | 0.33507 | +1.431 |
+| 3 | +0.59 | −40.4 | 4.170 | 0.33573 | +1.800 |
+| 4 | −0.25 | −51.7 | 1.137 | 0.33161 | −0.496 |
+| 5 | −2.01 | −45.4 | 2.334 | 0.33067 | −1.014 |
+| 6 | −0.23 | −50.5 | 1.305 | 0.33147 | −0.570 |
+| 7 | −0.69 | −55.9 | 0.695 | 0.33304 | +0.297 |
+| 8 | +1.27 | −49.0 | 1.544 | 0.33368 | +0.660 |
 
 ff:
 
 | Seed | Static phase (ps) | Spur (dBc) | V1 (mV) | vp (V) | Net charge (fC) |
 |---|---|---|---|---|---|
-| 1 | +4.30 | −60.1 | 0.688 | 0.36806 | +0.468 |
-| 2 | +4.75 | −50.3 | 2.137 | 0.36572 | −1.483 |
-| 3 | +4.49 | −63.5 | 0.468 | 0.36710 | −0.330 |
-| 4 | +3.91 | −46.6 | 3.285 | 0.37022 | +2.263 |
-| 5 | +3.18 | −48.6 | 2.596 | 0.36534 | −1.803 |
-| 6 | +3.46 | −41.5 | 5.852 | 0.37234 | +4.036 |
-| 7 | +3.47 | −44.5 | 4.184 | 0.36402 | −2.897 |
-| 8 | +4.71 | −50.8 | 2.010 | 0.36583 | −1.395 |
+| 1 | −0.30 | −54.0 | 1.401 | 0.36630 | −0.986 |
+| 2 | −0.71 | −53.2 | 1.528 | 0.36873 | +1.038 |
+| 3 | −0.98 | −46.9 | 3.160 | 0.37009 | +2.166 |
+| 4 | −0.07 | −48.6 | 2.593 | 0.36530 | −1.815 |
+| 5 | −0.47 | −65.9 | 0.355 | 0.36718 | −0.260 |
+| 6 | −0.33 | −55.9 | 1.125 | 0.36652 | −0.800 |
+| 7 | −0.75 | −51.6 | 1.841 | 0.36898 | +1.250 |
+| 8 | −0.84 | −48.9 | 2.497 | 0.36953 | +1.703 |
 
-The static phase error is late on every seed at every corner. It is the sampler's aperture delay measured from
-ref_clk, since the integral path holds fb at the sampler's zero. The spur follows the net charge, because the
-pump's net charge is a pulse a cycle on vp, and the seeds with the largest charge of either sign set it.
+The mean static phase error is −0.68 ps at tt, −0.13 ps at ss and −0.56 ps at ff, and no seed lies more than
+1.9 ps from its corner's mean. The spur still follows the net charge, which now comes from the gap between the PFD's zero and the
+sampler's zero on each seed, both of them near ref_clk, and the seeds with the largest charge set it. Since each
+seed's offsets are drawn in the order of the netlist's transistors, the sampler's four new devices change the
+draws, so a seed here is not the same draw as the seed of the same number below.
+
+### With the replica on the PFD's reference input
+
+The PFD's reference input first carried the aperture replica (two lvt inverters), and fb went straight to its
+flip-flop. The integral path holds fb at the sampler's zero, so the static phase error was the sampler's aperture
+measured from ref_clk, late on every seed: 6.815 ps (seed 3), 10.265 ps (seed 2) and 4.752 ps (seed 2) at tt, ss
+and ff, with spurs of −43.24, −36.89 and −41.55 dBc (seed 6), in 272, 241 and 278 CPU-seconds. The paragraphs
+below and the sections on the run length and step limits were measured on that design.
 
 The first measured edge is also the first of the 4-cycle pattern on the slowest seeds (3, 4 and 6 at tt, 5 and 7
 at ss), so the settling is just enough there. Measured one edge earlier, their static phase would read 5 to 6%

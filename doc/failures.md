@@ -134,6 +134,17 @@ ps from the aperture first follows the decision before it and flips about a nano
 clock's high phase. The step bound allows 1 ps around every edge of clk and d, at most 4 ps through the rest of
 the high phase and 20 ps only in the low phase.
 
+**Matching buffers on both of the PFD's inputs failed the PFD bench.** With the aperture replica moved into the
+sampler, two rvt inverters on each PFD input stopped the bench at every corner with no offset whose charge lay
+within its tolerance. The bench places fb by the delay from ref to the PFD's internal ref_clk and takes fb
+straight to its flip-flop, so the 8.7, 11.9 and 6.5 ps of buffer skewed every offset (about 2 fC at zero at
+tt). Both inputs now reach their flip-flop clocks through equal 100 Ω wires.
+
+**The first replica in the sampler held the loop 1.2 ps early at tt.** A 3-fin first stage gave a mean static
+phase of −1.19 ps where the sampler bench's aperture predicted 0.4 ps late: the replica keeps the sense
+amplifier's kickback off the data pin, and the offset that the kickback made went with it. A 4-fin first stage,
+0.5 ps faster, is used.
+
 ## Logic and bridges
 
 **The fine code reached the analog side 1 ns after each clock edge.** d_cosim has its own `delay` parameter,
@@ -327,6 +338,16 @@ source in series with the regular edges, flat from an anchor corner 3.2 ns after
 pulse's own corners are breakpoints from the anchor on, and the placement is read with `meas` at the pause. The
 settling run at tt then ran its 72 cycles and landed its start at 68.1 ps, 70 ps planned.
 
+**With fb at ref_clk, the closed-loop runs stopped with a time step too small again.** Once the aperture replica
+moved into the sampler, the settling run at tt stopped at 69.0 ns, 73 ps after a placed reference edge, where
+the PFD resets, with a step of 1.25e-23 s, and the settling run at ff at 229.6 ns, 670 ps after an edge, in the
+20 ps steps between the windows while the sampler's latch still regenerated. The whole loop at tt stopped at
+56.9 ns. At tt a separate wire source for each PFD input, its own bridge delays for fb and early, the gear
+marker's bridge removed, 8 ps between the windows and longer bridge ramps left the stop at 69.0 ns, and other
+bridge and controller delays only moved it (to 65.0, 77.0 and 81.0 ns). A 2 ps step in the windows ran through.
+The windows now step at most 2 ps at tt as at ff, and a step limit holds the windows' step while both of the
+sampler's latch nodes lie away from the rails, as in the detector bench.
+
 **The whole loop stopped with 8 ps steps between the reference windows.** With 4 ps steps in the windows and 6 ps
 between them, the CPU a nanosecond fell from 9.7 to about 8.1 s, but 8 ps between the windows stopped the loop
 about 1 ns after the dividers were released, and 10 ps stopped the ring code run alone. The longer steps also
@@ -358,6 +379,12 @@ whole deck stopped with a time step too small at a corner of the reference's ram
 at ss with 4 ps. At ff a plain PWL reference stopped at the same place, and a 1 ps step or gear integration
 passed it. The run is not yet part of the loop bench; a step limit of about 1 ps around each reference edge is
 the fix to try.
+
+**A detector seed at ss stopped with the replica moved into the sampler.** Seed 4 stopped with a time step too
+small at ref_in 261 ps after the reference edge at 10 ns, where the PFD's reset ends just as the rising window
+ended at 250 ps and the step grew from 4 to 10 ps. A wire of 50 or 200 Ω did not move it, and a 2-fin pull-down
+on the mask node moved it to 6.26 ns. The rising window now ends 300 ps after each edge; seeds 1, 2, 3, 5 and 6
+gave the same figures with either window.
 
 ## Planted faults
 
