@@ -233,14 +233,18 @@ concern keep their present reading until they are.
      - serious
      - The figure is the mean magnitude of the phase error over the last 20 cycles, and a run goes on until two
        successive windows agree, bounded by a cycle count. The model's relock and cold start read the same way.
-     - open; rows lock_typical, lock_settle, relock_time and cold_start keep the signed reading until then
+     - rows lock_typical and lock_settle (``loop`` bench: the whole loop and the settling runs, read every 10
+       cycles in ngspice's pipe mode until settled) and relock_time (``model`` bench), in the clean-clone run of
+       de919cf
    * - 22
      - The whole loop's lock code is read while the ring is still starting, so the preset is 1.6 LSB fast, not 4,
        and the fast preset and the late start cancel.
      - moderate
      - Read the codes after the start-up time, preset on the slow side with the late start, and print the
        start's frequency offset.
-     - open; rows lock_typical and lock_typical_start
+     - rows lock_typical and lock_typical_start (``loop`` bench: the codes read over a whole reference period
+       8 ns after the ring's start, the preset 4 LSB slow with its offset in ppm printed, the start placed at a
+       pause of the run itself), in the clean-clone run of de919cf
    * - 23
      - The fine bench measured each code on vp held by the 6 kOhm filter, so part of every code step's vp drift
        stayed in the next window.
@@ -286,14 +290,17 @@ concern keep their present reading until they are.
      - moderate
      - Lock must stay high with the 20-cycle mean error magnitude under 10 ps to the end, fail must stay low,
        and the unreachable target must fail by the end-band count.
-     - open; rows cold_start and fail_flag
+     - partly: the lock flag must rise and stay high with fail low (``model`` bench, clean-clone run of de919cf);
+       open for the error magnitude after lock as a condition and the end-band count of the failure case; rows
+       cold_start and fail_flag
    * - 29
      - The loop locks fb one sampler aperture (5 to 10 ps) behind ref_clk, because the aperture replica sits on
        the PFD's reference input.
      - serious
      - Move the replica to the sampler's data input and keep the PFD's inputs alike, for a static phase error
        under 3 ps on the worst seed.
-     - open; rows static_phase, lock_settle, lock_typical and relock_time
+     - row static_phase and the lock rows (``detector``, ``sampler``, ``pfd`` and ``loop`` benches), in the
+       clean-clone run of de919cf; the closed-loop runs step 2 ps in their windows since fb sits at ref_clk
    * - 30
      - The controller fails at mode changes: a relock to a ratio with no stored codes, a store beside a bus
        write, a sticky bus error, an unclamped gain field and a dithering fine code in IDLE and FAILED.
@@ -313,7 +320,9 @@ concern keep their present reading until they are.
      - serious
      - A transistor run is settled once the controller tracks at F = 4 or finer, the fine code stays within two
        codes and the last two windows agree within 2 ps; the flag is shown in the model's runs.
-     - open; rows lock_typical, lock_settle, cold_start and relock_time
+     - rows lock_typical and lock_settle (the driver shows the settling or tracking gear on its marker) and
+       cold_start and relock_time (the model's lock flag must rise and stay high, with fail low), in the
+       clean-clone run of de919cf
    * - 33
      - The CI budget did not add up, several of its lines had no measurement behind them, and two plans set
        different limits.

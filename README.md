@@ -56,18 +56,18 @@ except those of the osc bench, listed further below.
 | fine_dnl, fine.dnl_max_lsb (at most 0.6 LSB) | 0.441 | 0.445 | 0.403 | fine bench, schematic, worst of the nominal run and 8 mismatch seeds, vp through 300 Ω |
 | fine_monotonic, fine.reversals (0) | 0 | 0 | 0 | fine bench, schematic, the nominal run and 8 mismatch seeds |
 | divider_top_speed, divider.count_errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| cold_start, model.cold_lock_us (at most 3 µs) | 1.68 (N = 16) | 1.90 (N = 16) | 1.68 (N = 18) | model bench, model loop, worst of N = 12 to 18 |
-| relock_time, model.relock_us (at most 1 µs) | 0.256 | 0.292 | 0.236 | model bench, model loop, ring moved 10 fine codes |
+| cold_start, model.cold_lock_us (at most 3 µs) | 1.68 (N = 16) | 1.92 (N = 16) | 1.69 (N = 18) | model bench, model loop, worst of N = 12 to 18, lock flag held to the end |
+| relock_time, model.relock_us (at most 1 µs) | 0.244 | 0.248 | 0.224 | model bench, model loop, ring moved 10 fine codes, mean magnitude, lock flag held |
 | bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.36 | 9.97 | 14.99 | model bench, Python loop model |
 | bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 12.89 | 12.26 | 15.61 | model bench, Python loop model |
 | peaking, model.peaking_max_db (at most 2 dB) | 1.14 | 1.23 | 0.60 | model bench, Python loop model |
 | jitter, model.jitter_ps (at most 4.5 ps, stretch 3.5 ps) | 0.58 | | | model bench, estimate from the ring's impulse sensitivity and device noise through the Python loop model |
 | fail_flag, model.fail_flag (1) | 1 | 1 | 1 | model bench, model loop, target beyond every band |
-| ref_spur, detector.spur_dbc (at most −32 dBc) | | −36.89 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
-| static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 6.82 | 10.27 | 4.75 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
-| lock_settle, loop.settle_error_ps (at most 10 ps) | 5.98 | 9.86 | 4.40 | loop bench, settling run of 72 cycles: schematic with the model ring and dividers |
-| lock_typical, loop.lock_error_ps (at most 10 ps) | 4.78 | | | loop bench, schematic, whole loop |
-| lock_typical_start, loop.start_error_ps (at least 50 ps) | 71.7 | | | loop bench, schematic, whole loop |
+| ref_spur, detector.spur_dbc (at most −32 dBc) | | −40.37 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
+| static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 1.51 | 2.01 | 0.99 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
+| lock_settle, loop.settle_error_ps (at most 10 ps) | 1.09 | 1.29 | 1.26 | loop bench, settling run until settled (60 cycles at each corner), mean magnitude: schematic with the model ring and dividers |
+| lock_typical, loop.lock_error_ps (at most 10 ps) | 1.52 | | | loop bench, schematic, whole loop until settled (60 cycles), mean magnitude |
+| lock_typical_start, loop.start_error_ps (at least 50 ps) | 71.8 | | | loop bench, schematic, whole loop |
 | power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic, whole loop |
 | logic_bench, logic.failures (0) | 0 | | | logic bench, controller and driver in Verilator around the model |
 | logic_reset, logic.reset_unknown (0) | 0 | | | Icarus reset test |
@@ -76,14 +76,14 @@ The project's own rows for the blocks' budgets:
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| pfd_overlap, pfd.overlap_ps (at most 30 ps) | 16.4 | 23.3 | 13.3 | PFD bench, schematic |
+| pfd_overlap, pfd.overlap_ps (at most 30 ps) | 16.9 | 23.3 | 12.5 | PFD bench, schematic |
 | fb_high, divider.fb_high_ns (at least 1.7 ns) | 1.78 | 1.78 | 1.78 | divider bench, schematic |
 | fine_decode, decoder.errors (0) | 0 | 0 | 0 | decoder bench, schematic |
 | ref_edge, decoder.ref_edge_ps (at most 20 ps) | 11.5 | 16.5 | 8.7 | decoder bench, schematic |
 | sampler_decisions, sampler.errors (0) | 0 | 0 | 0 | sampler bench, schematic |
 
 Every other row of the specification is open, with its reason, in `signoff/pending`. The figures come from the
-`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit 17bc246. The model rows
+`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit de919cf. The model rows
 use the pump map chosen over the tables of all three corners (offset 5, slope 1).
 
 The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc
@@ -97,34 +97,37 @@ The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signof
 
 ## Open margins
 
-The thinnest margins of the met rows are lock_settle at ss (9.86 ps against 10 ps, 1.4%), range_low at ff
-(2.72 GHz against 3.0 GHz, 9%) and range_high at ss (5.00 GHz against 4.5 GHz, 11%). The settling run at ss has
-settled by its last 20 cycles, so its figure is the loop's static offset: the loop holds fb at the sampler's
-zero, which lies one sampler aperture (about 9 ps at ss) behind ref_clk, the same offset that the detector
-bench reads as static_phase (10.27 ps at ss on its worst seed). Moving the aperture replica from the PFD's
-reference input to the sampler's data input is the repair, and it is not made yet.
+The thinnest margins of the met rows are range_low at ff (2.72 GHz against 3.0 GHz, 9%) and range_high at ss
+(5.00 GHz against 4.5 GHz, 11%). With the aperture replica on the sampler's data input, the loop holds fb
+within about 2 ps of ref_clk at every corner (static_phase on the worst of 8 seeds), and the settling runs read
+1.1 to 1.3 ps against the 10 ps of lock_settle.
 
 ## The whole transistor loop
 
 The loop bench runs every block in transistors at the typical corner, N = 16, with the controller and its
-driver in d_cosim. The driver presets band 48, the pump code and a fine code 4 LSB faster than lock through the
-CODE register and starts a relock, which acquires at F = 2 with band stepping and moves to F = 8 at lock. The
-bench first measures the ring at two fine codes, each over one whole reference period after the ring's start-up
-and at the loop's own steps, to find the code for exactly 4.0 GHz, and the dividers' skew. The run then pauses
-2.5 ns after the edge on which the controller releases the dividers, reads where fb first fell, and places the
-later reference edges so that the first compared feedback edge lands 70 ps late (60 to 80 ps is the plan). It
-runs 40 reference cycles and averages the phase error over the last 20. The steps are at most 4 ps in a window
-around each reference edge and 6 ps between them.
+driver in d_cosim. The driver presets band 48, the pump code and a fine code 4 LSB slower than lock through the
+CODE register and starts a relock, which acquires at F = 2 with band stepping, settles at F = 4 and moves to
+F = 8 at lock. The bench first measures the ring at two fine codes, each over one whole reference period after
+the ring's start-up and at the loop's own steps, to find the code for exactly 4.0 GHz, and the dividers' skew.
+The run then pauses 2.5 ns after the edge on which the controller releases the dividers, reads where fb first
+fell, and places the later reference edges so that the first compared feedback edge lands 70 ps late (60 to 80
+ps is the plan), so that the late edge and the slow ring add. ngspice runs in pipe mode, and the bench reads
+the run every 10 cycles from cycle 30. The loop has settled when, over the last 20 cycles, the controller has
+been at F = 4 or finer (the driver shows the gear on its marker), the fine code has stayed within two codes,
+and the mean magnitude of the phase error agrees within 2 ps with that of the 20 cycles that end 10 cycles
+earlier. The figure is that mean magnitude, or inf when the loop has not settled by 64 cycles. The steps are at
+most 2 ps in a window around each reference edge and while the sampler's latch regenerates, and 6 ps elsewhere.
 
-In the continuous-integration run of 17bc246 the bench read the lock code as 34.44, preset fine code 30, and
-the first compared feedback edge landed 71.7 ps late. The loop settled to 4.78 ps (averaged over the last 20
-cycles) at 3.53 mW, with the fine code at 34 and 35. The whole loop took 988 CPU-seconds on one core, 950 of
-them in the loop's run.
+In the continuous-integration run of de919cf the bench read the lock code as 34.87 and preset fine code 39, 1934
+ppm slow, and the first compared feedback edge landed 71.8 ps late. The loop settled after 60 cycles to 1.52 ps
+(mean magnitude over the last 20 cycles, 1.84 ps over the 20 before) at 3.53 mW. The whole loop took
+1986 CPU-seconds on one core, 1935 of them in the loop's run, against a budget of 2,500; the
+2 ps steps that fb at ref_clk needs cost about 40% more a cycle than 4 ps.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
 The plot shows the phase error and the fine code at each reference cycle, and vp through the run, from the
-loop bench at tt (schematic) in the continuous-integration run of 17bc246.
+loop bench at tt (schematic) in the continuous-integration run of de919cf.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
@@ -142,7 +145,7 @@ controller's map gives each ratio.
 ![Cold start at N = 16](doc/plots/cold_start_tt.png)
 
 The plot is the cold start at N = 16 in the model at tt, from the model bench in the continuous-integration run
-of 17bc246: the band search (to about 1.25 µs), the loop closing at F = 2, and lock.
+of de919cf: the band search (to about 1.25 µs), the loop closing at F = 2, and lock.
 
 ## The settling run
 
@@ -160,17 +163,20 @@ are silent in a transient run. The model bench at tt measures the ring's impulse
 kicks in one transient, the ring's device noise from `.noise` at 24 frozen points of its cycle, and the pump,
 bias and resistor noise from `.noise` of the pump and filter at their lock point, and the Python loop model
 shapes each source by its transfer to the output and integrates from 10 kHz to 100 MHz (`doc/noise.md`). In the
-continuous-integration run of 17bc246 it gives 0.58 ps at tt (0.5777 ps): sigma-delta dither 0.43 ps, ring
+continuous-integration run of de919cf it gives 0.58 ps at tt (0.5772 ps): sigma-delta dither 0.43 ps, ring
 0.27 ps, pump 0.21 ps, resistor 0.15 ps, sampler 0.10 ps. The reference buffer, the dividers and the sampler's own
 devices are not in the estimate.
 
 ![Phase noise by source](doc/plots/phase_noise_tt.png)
 
+The plot comes from the model bench at tt in the continuous-integration run of 1e871c0, with the aperture replica
+on the PFD's input, which gave 0.5777 ps.
+
 The detector bench (`doc/detector.md`) holds the PFD, pump, bias, filter and sampler in lock on transistors at
-N = 16, with the ring's fitted gain turning vp into phase, over 8 mismatch seeds. In the continuous-integration
-run of 17bc246 the reference spur at ss is −36.89 dBc (seed 6). The static phase error is 6.82, 10.27 and 4.75 ps
-at tt, ss and ff, late in every case, because the loop holds fb at the sampler's zero, which lies behind ref_clk
-by the sampler's aperture delay.
+N = 16, with the ring's fitted gain turning vp into phase, over 8 mismatch seeds. The sampler carries a replica
+of its aperture on its data input and the PFD's two inputs reach their flip-flops alike, so both zeros sit at
+fb = ref_clk. In the continuous-integration run of de919cf the reference spur at ss is −40.37 dBc (seed 3),
+and the static phase error on the worst seed is 1.51, 2.01 and 0.99 ps at tt, ss and ff, early in each case.
 
 ## Continuous integration
 
@@ -182,28 +188,31 @@ closed-loop transients run at normal priority; every other simulation runs at ni
 the model bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the mask
 delay drawn like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
 
-A clean-clone run of commit 17bc246 on the 8-core machine took 2328 s (39 minutes): 1909 s of benches,
-383 s of faults, and the rest for the build and the tests. It ended SIGNOFF OPEN, with every failure on the
-pending list, and the tests passed. The whole loop at tt, which starts first, took about 1,000 s of wall-clock
+A clean-clone run of commit de919cf on the 8-core machine took 2756 s (46 minutes): 2272 s of benches,
+447 s of faults, and the rest for the build and the tests. It ended SIGNOFF OPEN, with every failure on the
+pending list, and the tests passed. The whole loop at tt, which starts first, took about 2,000 s of wall-clock
 in it. The CPU time of each bench run, a corner at a time (tt, ss, ff):
 
 | Bench | CPU (s) | Budget a corner (s) |
 |---|---|---|
-| loop | 1506 (whole loop 988: ring codes 38, loop run 950; settling run 518), 550, 610 (settling run) | whole loop 2,500 at tt, settling run 1,200 |
-| fine | 1942, 2023, 1958 | 4,300 |
-| model | 486 (with the jitter estimate), 402, 417 | 1,200 |
-| osc | 434, 421, 668 | 900 |
-| detector | 326, 316, 313 | 800 |
-| divider | 228, 195, 328 | 1,000 for divider, sampler, decoder and pfd together |
-| sampler | 96, 88, 90 | |
-| decoder | 133, 78, 70 | |
-| pfd | 42, 44, 42 | |
-| logic | 23, once | |
-| fault pump_half_diode (model bench) | 428, 366, 358 | the model bench's, again |
-| fault pfd_long_mask_delay (PFD bench) | 45, 45, 41 | |
-| fault logic_search_sign (logic bench) | 25, once | |
+| loop | 2668 (whole loop 1986: ring codes 51, loop run 1935; settling run 682), 574, 757 (settling run) | whole loop 2,500 at tt, settling run 1,200 |
+| fine | 2286, 2328, 2279 | 4,300 |
+| model | 567 (with the jitter estimate), 479, 471 | 1,200 |
+| osc | 514, 485, 739 | 900 |
+| detector | 340, 360, 355 | 800 |
+| divider | 239, 214, 346 | 1,000 for divider, sampler, decoder and pfd together |
+| sampler | 91, 90, 92 | |
+| decoder | 127, 85, 80 | |
+| pfd | 44, 47, 49 | |
+| logic | 24, once | |
+| fault pump_half_diode (model bench) | 521, 427, 425 | the model bench's, again |
+| fault pfd_long_mask_delay (PFD bench) | 50, 51, 45 | |
+| fault logic_search_sign (logic bench) | 26, once | |
 
-The bench runs and faults took 15,136 CPU-seconds in all, against a budget of 34,000 with the build.
+The bench runs and faults took 18,275 CPU-seconds in all, against a budget of 34,000 with the build. The fine,
+osc and divider benches, whose code did not change, took 5 to 18% more CPU than in the clean-clone run of
+17bc246 (2328 s, 15,136 CPU-seconds), which points at the machine's load during this run; the rest of the growth
+is the loop bench's 2 ps steps and its runs until settled.
 
 The specification aims at 30 minutes for continuous integration, which this run does not reach; the aim stays
 in `signoff/pending` (ci_time) with the measured wall-clock.

@@ -197,12 +197,11 @@ zero therefore both sit at fb = ref_clk, and the static phase error that remains
 over the corners plus the seeds' mismatch. The sampler bench reads the aperture from the pins as −0.49, +0.35 and
 −0.42 ps at tt, ss and ff, where it read 5.44, 8.34 and 4.02 ps with the replica on the PFD's reference input.
 
-The tt and ff figures below come from the detector bench, schematic, run of the working tree, with
-`signoff sim signoff/slotune.toml detector --corner X`, at 0.15 fF of wire load, with 2 workers. At ss seed 4
-stops with a time step too small at ref_in 261 ps after the reference edge at 10 ns, where the PFD's reset
-completes just as the rising window ends and the step grows from 4 to 10 ps. The ss figures therefore come from
-the same command on the working tree with the rising window ended 300 ps after each edge (`RISE_WINDOW` in
-`benches/detector.py`). Seeds 1, 2, 3, 5 and 6 gave the same figures to the last digit with both windows.
+The figures below come from the detector bench (schematic, `signoff sim signoff/slotune.toml detector --corner
+X`, at 0.15 fF of wire load, with 2 workers) in the clean-clone continuous-integration run of de919cf. The rising
+window ends 300 ps after each edge: with 250 ps, seed 4 at ss stopped with a time step too small at ref_in 261 ps
+after the reference edge at 10 ns, where the PFD's reset completes, and seeds 1, 2, 3, 5 and 6 gave the same
+figures with either window.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|

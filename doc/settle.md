@@ -36,16 +36,17 @@ below about 0 °C. Edges in the first 0.5 ns are start-up and are not read.
 
 The model ring ends a time step just past every crossing of n3, which clocks the model divider, so the ring
 needs two or three time points a cycle. The transistor blocks switch only around the reference edges, and a
-step limit (`benches/step_limit.va`) bounds the step to 4 ps through the start-up and in windows from 150 ps
-before to 450 ps after each rising reference edge and from 150 ps before to 300 ps after each falling one, and
-between them to 10 ps at tt and ss and 20 ps at ff. A source with no load sets the windows. Its corners are the only breakpoints, because
-ngspice shortens the step after every breakpoint, which made a source with a corner every 4 ps step at 0.64 ps.
+step limit (`benches/step_limit.va`) bounds the step in windows from 150 ps before to 450 ps after each rising
+reference edge and from 150 ps before to 300 ps after each falling one, through the start-up, and while both
+of the sampler's latch nodes lie away from the rails, and to 10 ps elsewhere. A source with no load sets the
+windows. Its corners are the only breakpoints, because ngspice shortens the step after every breakpoint, which
+made a source with a corner every 4 ps step at 0.64 ps.
 
-| Corner | Window step | Step between windows | Why |
+| Corner | Window step | Step elsewhere | Why |
 |---|---|---|---|
-| tt | 4 ps | 10 ps | at 10 ps the kit's cells stop the start-up with a time step too small |
+| tt | 2 ps | 10 ps | at 10 ps the kit's cells stop the start-up with a time step too small, and with fb at ref_clk 4 ps in the windows stopped the run where the PFD resets |
 | ss | 4 ps | 10 ps | as at tt, and steps of 16 ps or more between the windows stop the run at the PFD's flip-flops |
-| ff | 2 ps | 20 ps | at 4 ps the PFD's down flip-flop stops the run with a singular matrix at a thermal node while fb falls, 2 ns after the loop closes |
+| ff | 2 ps | 10 ps | at 4 ps the PFD's down flip-flop stops the run with a singular matrix at a thermal node while fb falls, and with fb at ref_clk 20 ps between the windows stopped it about 0.7 ns after an edge |
 
 ## Fits
 
@@ -111,27 +112,29 @@ The bench log also gives the signed phase error and the fine code of every cycle
 
 Every figure below comes from the settling run (schematic, with the behavioural ring and dividers fitted at the
 corner) at 0.15 fF of wire load, at N = 16 with the present pump map (offset 5, slope 1), in the loop bench of the
-clean-clone continuous-integration run of 17bc246. The run CPU counts the fits and the run.
+clean-clone continuous-integration run of de919cf. The run CPU counts the fits and the run.
 
-| Corner | Band | Lock code | Preset | Pump | Start (ps) | settle_error_ps | Row | Run CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 48 | 40.20 | 36 | 6 | 68.1 | 5.98 | met | 518 |
-| ss | 11 | 54.40 | 50 | 5 | 66.6 | 9.86 | met | 549 |
-| ff | 141 | 41.11 | 37 | 9 | 69.1 | 4.40 | met | 609 |
+| Corner | Band | Lock code | Preset | Pump | Start (ps) | Offset (ppm) | Settled after | settle_error_ps | Row | Run CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 48 | 40.20 | 44 | 6 | 68.3 | −1862 | 60 cycles | 1.09 | met | 682 |
+| ss | 11 | 54.40 | 58 | 5 | 66.2 | −1755 | 60 cycles | 1.29 | met | 572 |
+| ff | 141 | 41.11 | 45 | 9 | 69.2 | −1590 | 60 cycles | 1.26 | met | 755 |
 
-At tt the phase error falls from 68 ps to −19 ps in 11 cycles while the fine code moves from 36 to 37, comes back
-through +11 ps at cycle 32, and from cycle 40 on stays between 4 and 8 ps with the fine code dithering between 40
-and 41. At ss the error reaches −29 ps at cycle 11, while the integral path carries the fine code from 50 to 56,
-about 1.6 codes past the fitted lock code, peaks at +13 ps at cycle 33, and from cycle 45 on stays between 7 and
-12 ps on fine codes 54 to 56. At ff the error turns at −13 ps and settles between 3 and 6 ps on fine code 41.
-The settled error is the loop's static offset, which the detector bench reads as static_phase (the sampler's
-zero one aperture behind ref_clk), so the margin to the 10 ps row is thin at ss (0.14 ps).
+At tt the late start and the slow preset add, and the phase error falls from 68 ps through zero at cycle 22
+while the integral path at F = 2 carries the fine code from 44 to 39, turns at −6.4 ps at cycle 26, and from
+cycle 40 on stays within ±2.2 ps with the fine code at 40 and 41. ss and ff follow the same course: at ss the
+error turns at −4.7 ps and at +4.7 ps and ends within ±1.3 ps on fine codes 54 and 55, and at ff it ends within
+±2.6 ps on fine codes 40 and 41. Every run settled at its fourth reading, 60 cycles, when the controller had
+reached F = 4.
+
+The settled error is the dither of the fine code and the bang-bang sampler about the lock point, which the
+aperture replica on the sampler's data input puts at fb = ref_clk.
 
 ## CPU time
 
-In the continuous-integration run of 17bc246 the fits took 90 to 111 CPU-seconds a corner and the run of 72
-cycles 7 to 8 CPU-minutes. The run is a closed-loop transient and runs at normal priority; the fits run at nice
-10.
+In the continuous-integration run of de919cf the fits took 97 to 125 CPU-seconds a corner and the runs of 60
+cycles 8 to 11 CPU-minutes, with the windows at 2 ps at tt and ff. The run is a closed-loop transient and runs
+at normal priority; the fits run at nice 10.
 
 ## Running it alone
 
