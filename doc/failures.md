@@ -345,8 +345,10 @@ the PFD resets, with a step of 1.25e-23 s, and the settling run at ff at 229.6 n
 56.9 ns. At tt a separate wire source for each PFD input, its own bridge delays for fb and early, the gear
 marker's bridge removed, 8 ps between the windows and longer bridge ramps left the stop at 69.0 ns, and other
 bridge and controller delays only moved it (to 65.0, 77.0 and 81.0 ns). A 2 ps step in the windows ran through.
-The windows now step at most 2 ps at tt as at ff, and a step limit holds the windows' step while both of the
-sampler's latch nodes lie away from the rails, as in the detector bench.
+The windows now step at most 2 ps at tt as at ff, a step limit holds the windows' step while both of the
+sampler's latch nodes lie away from the rails, as in the detector bench, and ff steps at most 10 ps between the
+windows, as tt and ss do. The latch limit alone left the ff run stopping at 265.7 ns; with 10 ps between the
+windows it ran to 493 ns. The whole loop at tt then took 1986 CPU-seconds, about 40% more a cycle.
 
 **The whole loop stopped with 8 ps steps between the reference windows.** With 4 ps steps in the windows and 6 ps
 between them, the CPU a nanosecond fell from 9.7 to about 8.1 s, but 8 ps between the windows stopped the loop
