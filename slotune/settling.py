@@ -29,14 +29,11 @@ START_SKIP = 0.5e-9
 # The kit's cells stop the run with a time step too small when a step of 10 ps meets an edge during start-up,
 # and at ss when steps of 16 ps or more meet a thermal node of the PFD's flip-flops between the edges. At ff the
 # PFD's flip-flops stop it at 4 ps while fb falls, and at tt, with fb at ref_clk, 4 ps stopped it where the PFD
-# resets, so the windows step at most 2 ps there. A source's corners can't set the windows themselves, because
-# ngspice shortens the step after every corner.
+# resets, so the windows step at most 2 ps there. Between the windows every corner steps at most 10 ps; at ff
+# 20 ps there stopped the run with fb at ref_clk, about 0.7 ns after a reference edge. A source's corners can't
+# set the windows themselves, because ngspice shortens the step after every corner.
 MAX_STEP = 10e-12
 WINDOW_STEP = {"tt": 2e-12, "ss": 4e-12, "ff": 2e-12}
-
-# Every corner steps at most MAX_STEP between the windows. At ff 20 ps there stopped the run with fb at ref_clk,
-# about 0.7 ns after a reference edge.
-BETWEEN_STEP = {}
 STEP_LIMIT = ROOT / "benches" / "step_limit.va"
 
 
@@ -70,15 +67,14 @@ def table_files(fitted, corner_name):
 def deck(corner, folder, fitted, preset, lead, stop):
     """The settling deck with the fitted band, the preset fine code and the reference's later edges lead after
     fb's first fall."""
-    between = BETWEEN_STEP.get(corner.name, MAX_STEP)
     return ngspice.fill((ROOT / "benches" / "settle.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": fitted["band"], "FINE": preset,
         "PUMP_CODE": loopmodel.pump_code(fitted["band"]), "RATIO_CODE": loop_start.RATIO // 2 - 6,
         "FIRST_EDGE": loop_start.ps(loop_start.FIRST_EDGE), "REFERENCE": loop_start.reference_lines(),
         "COSIM": folder / loop_start.COSIM.name, "F_TARGET": f"{TARGET_HZ:g}", "VP0": f"{fitted['vp0']:.6g}",
-        "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop_start.ps(stop), "MAX_STEP": loop_start.ps(between),
-        "WINDOWS": loop_start.window_lines(WINDOW_STEP[corner.name], between) + "\n" +
-        loop_start.latch_lines(WINDOW_STEP[corner.name], between),
+        "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop_start.ps(stop), "MAX_STEP": loop_start.ps(MAX_STEP),
+        "WINDOWS": loop_start.window_lines(WINDOW_STEP[corner.name], MAX_STEP) + "\n" +
+        loop_start.latch_lines(WINDOW_STEP[corner.name], MAX_STEP),
         "PAUSE": loop_start.ps(loop_start.closing_edge() + loop_start.PAUSE),
         "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True, most=MOST_CYCLES)})
 
