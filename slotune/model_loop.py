@@ -29,6 +29,9 @@ SCENARIO_COLD = 1
 SCENARIO_RELOCK = 2
 ERROR_CALIBRATION = 1
 
+# Controller's timeout after a command, in reference cycles
+TIMEOUT_CYCLES = 2048
+
 # Run lengths in model time
 COLD_STOP = 3.2e-6
 WORKERS = 3
@@ -297,13 +300,17 @@ def flag_time(signal, start):
     return float(later[0] - start) if len(later) else None
 
 
-def held_lock(events, start):
-    """Time from start to the first rise of lock at or after it, when lock then stays high and fail stays low
-    from start to the end of the record. Returns the time, or None and the reason. An unknown level counts
-    as neither high nor low."""
+def held_lock(events, start, reference, errors):
+    """Time from start to the first rise of lock at or after it, when lock then stays high, fail stays low
+    from start to the end of the record, and every 20-cycle window of the phase error from the rise onward
+    has a mean magnitude under the settling limit. Returns the time, or None and the reason. An unknown level
+    counts as neither high nor low."""
     for flag in ("lock", "fail"):
         if flag not in events or len(events[flag][0]) != len(events[flag][1]):
             raise waves.MeasureError(f"no readable {flag} flag in the event record")
+    reference, errors = np.asarray(reference, float), np.asarray(errors, float)
+    if len(reference) != len(errors):
+        raise waves.MeasureError("the lock check needs one phase error for each reference edge")
 
     # Check that fail stays low
     times, values = events["fail"]
@@ -323,6 +330,16 @@ def held_lock(events, start):
     dropped = times[later][values[later] != 1]
     if len(dropped):
         return None, f"lock rose after {rise * 1e6:.3f} us and fell {(dropped[0] - start) * 1e6:.3f} us after the start"
+
+    # Check the phase error from the rise to the end
+    held = errors[reference >= start + rise]
+    if len(held) < SETTLE_CYCLES:
+        return None, (f"lock rose after {rise * 1e6:.3f} us with {len(held)} reference edges left in the run, "
+                      f"fewer than one window of {SETTLE_CYCLES}")
+    worst = float(np.max(np.nan_to_num(window_errors(held), nan=math.inf)))
+    if not worst < SETTLE_LIMIT:
+        return None, (f"lock rose after {rise * 1e6:.3f} us but a later 20-cycle window reads "
+                      f"{worst * 1e12:.2f} ps, not under {SETTLE_LIMIT * 1e12:g} ps")
     return rise, ""
 
 
@@ -356,14 +373,14 @@ def settling_time(edges, errors, start, limit=SETTLE_LIMIT, cycles=SETTLE_CYCLES
     return float(edges[first + cycles - 1] - start)
 
 
-def cold_lock(events):
+def cold_lock(events, reference, errors):
     """Cold-start time from the first rise of busy to the rise of lock that holds, or None and the reason."""
     if "busy" not in events:
         raise waves.MeasureError("no busy flag in the event record")
     starts = rising_edges(events["busy"])
     if len(starts) == 0:
         return None, "busy never rose, so the cold start never began"
-    return held_lock(events, starts[0])
+    return held_lock(events, starts[0], reference, errors)
 
 
 def relock_time(events, reference, errors):
@@ -374,13 +391,52 @@ def relock_time(events, reference, errors):
     marks = rising_edges(events["marker"])
     if len(marks) == 0:
         return None, "the driver never wrote the relock, so its cold starts did not both lock"
-    held, reason = held_lock(events, marks[0])
+    held, reason = held_lock(events, marks[0], reference, errors)
     if held is None:
         return None, f"{reason}, counted from the relock write"
     settle = settling_time(reference, errors, marks[0])
     if settle is None:
         return None, "the phase error never settled"
     return settle, f"lock again after {held * 1e6:.3f} us and held"
+
+
+def end_band_failure(events):
+    """Whether the failure flag rose from the end-band count: the loop never closed (pfd_en low from the
+    first rise of busy), the codes at the rise are band 0 fine 0 or band 255 fine 63, the rise comes before
+    the controller's timeout, and fail then stays high. Returns the time from busy to fail, or None, and the
+    reason."""
+    for name in ("busy", "fail", "pfd_en"):
+        if name not in events or len(events[name][0]) != len(events[name][1]):
+            raise waves.MeasureError(f"no readable {name} in the event record")
+    starts = rising_edges(events["busy"])
+    if len(starts) == 0:
+        return None, "busy never rose, so the cold start never began"
+    start = starts[0]
+    rises = rising_edges(events["fail"])
+    rises = rises[rises >= start]
+    if len(rises) == 0:
+        return None, "fail never rose"
+    failed = rises[0]
+
+    # Check that the loop stayed open until the failure
+    times, values = events["pfd_en"]
+    inside = (times >= start) & (times <= failed)
+    levels = np.concatenate(([level_at(events["pfd_en"], start)], values[inside]))
+    if np.any(levels != 0):
+        return None, (f"pfd_en was not low from the start to the failure {(failed - start) * 1e6:.3f} us later, "
+                      "so the loop had closed and the failure came from saturation or the timeout")
+
+    # Check the codes, the time and the flag after it
+    after = np.array([failed + REFERENCE_PERIOD / 2])
+    codes = (float(bus_at(events, "band", 8, after)[0]), float(bus_at(events, "fine", 6, after)[0]))
+    if codes not in ((0.0, 0.0), (255.0, 63.0)):
+        return None, f"fail rose at band {codes[0]:g}, fine {codes[1]:g}, not at an end band's end code"
+    if failed - start >= TIMEOUT_CYCLES * REFERENCE_PERIOD:
+        return None, f"fail rose {(failed - start) * 1e6:.3f} us after the start, at or after the timeout"
+    times, values = events["fail"]
+    if np.any(values[times > failed] != 1):
+        return None, "fail fell again before the end of the run"
+    return float(failed - start), f"fail rose at band {codes[0]:g}, fine {codes[1]:g}"
 
 
 def worst(figures):
@@ -543,7 +599,7 @@ def run(corner, tables, folder):
     pool.shutdown(wait=True)
 
     # Cold start at each ratio
-    cold = {}
+    cold, windows = {}, {}
     for ratio in RATIOS:
         name = f"cold_n{ratio}"
         report(name, f"cold start at N = {ratio}, {COLD_STOP * 1e6:g} us")
@@ -553,18 +609,19 @@ def run(corner, tables, folder):
         if ratio == 16:
             plot_history(folder / f"cold_start_n16_{corner.name}.png", f"Cold start at N = 16, {corner.name}, model",
                          reference, errors, columns)
-        cold[ratio], reason = cold_lock(events)
+        cold[ratio], reason = cold_lock(events, reference, errors)
         if cold[ratio] is None:
             text = f"no lock that holds ({reason})"
         else:
             held = errors[reference >= rising_edges(events["busy"])[0] + cold[ratio]]
-            text = f"lock after {cold[ratio] * 1e6:.3f} us and held"
-            if len(held) >= SETTLE_CYCLES:
-                text += f", worst window error after it {np.nanmax(window_errors(held)) * 1e12:.2f} ps"
+            windows[ratio] = float(np.max(window_errors(held))) * 1e12
+            text = f"lock after {cold[ratio] * 1e6:.3f} us and held, worst window error after it {windows[ratio]:.2f} ps"
         report(name, f"{text}, band {columns['band'][-1]:.0f}, fine {columns['fine'][-1]:.0f}, cpu {cpu[name]:.0f} s")
         figures[f"cold_lock_n{ratio}_us"] = math.inf if cold[ratio] is None else cold[ratio] * 1e6
     worst_ratio, worst_time = worst(cold)
     figures["cold_lock_us"] = math.inf if worst_time is None else worst_time * 1e6
+    if windows:
+        figures["cold_window_ps"] = max(windows.values())
     figures["cold_worst_n"] = worst_ratio
 
     # Relock from stored codes with the ring moved
@@ -579,6 +636,10 @@ def run(corner, tables, folder):
     write_history(folder / name / f"{name}_history.txt", reference, errors, columns)
     settle, reason = relock_time(events, reference, errors)
     figures["relock_us"] = math.inf if settle is None else settle * 1e6
+    if settle is not None:
+        again = rising_edges(events["marker"])[0] + held_lock(events, rising_edges(events["marker"])[0], reference,
+                                                               errors)[0]
+        figures["relock_window_ps"] = float(np.max(window_errors(errors[reference >= again]))) * 1e12
     marks = rising_edges(events["marker"])
     stored = columns["fine"][(reference < marks[0]) & (columns["m"] == 2) & (columns["lock"] == 1)] if len(marks) \
         else []
@@ -593,12 +654,16 @@ def run(corner, tables, folder):
     events, vp, cpu[name] = started[name].result()
     reference, errors, columns = history(events, vp)
     write_history(folder / name / f"{name}_history.txt", reference, errors, columns)
-    failed = len(rising_edges(events["fail"])) > 0
+    failed, reason = end_band_failure(events)
     ended = rising_edges(events["done"])
     code = bus_at(events, "error", 3, np.array([ended[0] + 1e-12])) if len(ended) else np.array([math.nan])
-    figures["fail_flag"] = int(failed and code[0] == ERROR_CALIBRATION)
-    report(name, f"fail flag {'raised' if failed else 'never raised'}, driver error code "
-           f"{'none' if math.isnan(code[0]) else int(code[0])}, cpu {cpu[name]:.0f} s")
+    figures["fail_flag"] = int(failed is not None and code[0] == ERROR_CALIBRATION)
+    if failed is not None:
+        figures["fail_us"] = failed * 1e6
+    text = f"failed {failed * 1e6:.3f} us after the start ({reason})" if failed is not None else \
+        f"no end-band failure ({reason})"
+    report(name, f"{text}, driver error code {'none' if math.isnan(code[0]) else int(code[0])}, "
+           f"cpu {cpu[name]:.0f} s")
 
     figures["loop_cpu_s"] = sum(cpu.values())
     for name, seconds in cpu.items():

@@ -299,54 +299,58 @@ def flag_events(tmp_path, lock, fail=((0.0, 0),), busy=((0.0, 0), (0.03e-6, 1)),
                                                     if name not in drop})))
 
 
+EDGES = PERIOD * np.arange(1, 801)
+QUIET = np.full(800, 2e-12)
+
+
 def test_cold_lock_that_holds_gives_its_time(tmp_path):
     events = flag_events(tmp_path, [(0.0, 0), (1.73e-6, 1), (3.2e-6, 1)])
-    assert model_loop.cold_lock(events) == (pytest.approx(1.70e-6), "")
+    assert model_loop.cold_lock(events, EDGES, QUIET) == (pytest.approx(1.70e-6), "")
 
 
 def test_cold_lock_that_falls_again_gives_none(tmp_path):
     events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1), (2.2e-6, 0)])
-    time, reason = model_loop.cold_lock(events)
+    time, reason = model_loop.cold_lock(events, EDGES, QUIET)
     assert time is None and "fell 2.170 us" in reason
 
 
 def test_cold_lock_that_falls_and_rises_again_gives_none(tmp_path):
     events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1), (1.5e-6, 0), (1.9e-6, 1)])
-    time, reason = model_loop.cold_lock(events)
+    time, reason = model_loop.cold_lock(events, EDGES, QUIET)
     assert time is None and "rose after 1.170 us" in reason
 
 
 def test_cold_lock_that_turns_unknown_gives_none(tmp_path):
     events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1), (2.0e-6, "x")])
-    assert model_loop.cold_lock(events)[0] is None
+    assert model_loop.cold_lock(events, EDGES, QUIET)[0] is None
 
 
 def test_cold_lock_with_the_fail_flag_raised_gives_none(tmp_path):
     events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1)], fail=[(0.0, 0), (2.5e-6, 1)])
-    time, reason = model_loop.cold_lock(events)
+    time, reason = model_loop.cold_lock(events, EDGES, QUIET)
     assert time is None and "fail flag" in reason
 
 
 def test_cold_lock_with_the_fail_flag_raised_before_lock_gives_none(tmp_path):
     events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1)], fail=[(0.0, 0), (0.5e-6, 1), (0.6e-6, 0)])
-    assert model_loop.cold_lock(events)[0] is None
+    assert model_loop.cold_lock(events, EDGES, QUIET)[0] is None
 
 
 def test_cold_lock_that_never_rises_gives_none(tmp_path):
     events = flag_events(tmp_path, [(0.0, 0), (3.2e-6, 0)])
-    assert model_loop.cold_lock(events) == (None, "lock never rose")
+    assert model_loop.cold_lock(events, EDGES, QUIET) == (None, "lock never rose")
 
 
 def test_cold_lock_without_busy_rising_gives_none(tmp_path):
     events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1)], busy=[(0.0, 0)])
-    assert model_loop.cold_lock(events)[0] is None
+    assert model_loop.cold_lock(events, EDGES, QUIET)[0] is None
 
 
 @pytest.mark.parametrize("flag", ["lock", "fail", "busy"])
 def test_cold_lock_without_a_flag_fails(tmp_path, flag):
     events = flag_events(tmp_path, [(0.0, 0), (1.2e-6, 1)], drop=(flag,))
     with pytest.raises(waves.MeasureError):
-        model_loop.cold_lock(events)
+        model_loop.cold_lock(events, EDGES, QUIET)
 
 
 def test_cold_lock_from_a_garbled_record_fails(tmp_path):
@@ -358,10 +362,57 @@ def test_cold_lock_from_a_garbled_record_fails(tmp_path):
 def test_worst_cold_lock_takes_a_lock_that_fell_in_both_orders(tmp_path):
     (tmp_path / "held").mkdir()
     (tmp_path / "fell").mkdir()
-    held = model_loop.cold_lock(flag_events(tmp_path / "held", [(0.0, 0), (1.73e-6, 1)]))[0]
-    fell = model_loop.cold_lock(flag_events(tmp_path / "fell", [(0.0, 0), (1.2e-6, 1), (2.2e-6, 0)]))[0]
+    held = model_loop.cold_lock(flag_events(tmp_path / "held", [(0.0, 0), (1.73e-6, 1)]), EDGES, QUIET)[0]
+    fell = model_loop.cold_lock(flag_events(tmp_path / "fell", [(0.0, 0), (1.2e-6, 1), (2.2e-6, 0)]), EDGES,
+                                QUIET)[0]
     assert model_loop.worst({12: held, 14: fell}) == (14, None)
     assert model_loop.worst({12: fell, 14: held}) == (12, None)
+
+
+def test_cold_lock_with_a_late_excursion_after_lock_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.73e-6, 1)])
+    errors = QUIET.copy()
+    errors[600:620] = 15e-12
+    time, reason = model_loop.cold_lock(events, EDGES, errors)
+    assert time is None and "15.00 ps" in reason
+
+
+def test_cold_lock_ringing_about_zero_after_lock_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.73e-6, 1)])
+    ringing = np.where(np.arange(800) % 2, 12e-12, -12e-12)
+    assert model_loop.cold_lock(events, EDGES, ringing)[0] is None
+
+
+def test_cold_lock_ringing_within_the_limit_holds(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.73e-6, 1)])
+    ringing = np.where(np.arange(800) % 2, 9e-12, -9e-12)
+    assert model_loop.cold_lock(events, EDGES, ringing)[0] == pytest.approx(1.70e-6)
+
+
+def test_cold_lock_error_before_lock_does_not_count(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.73e-6, 1)])
+    errors = QUIET.copy()
+    errors[:400] = 200e-12
+    assert model_loop.cold_lock(events, EDGES, errors)[0] == pytest.approx(1.70e-6)
+
+
+def test_cold_lock_with_a_missing_feedback_edge_after_lock_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.73e-6, 1)])
+    errors = QUIET.copy()
+    errors[700] = math.nan
+    assert model_loop.cold_lock(events, EDGES, errors)[0] is None
+
+
+def test_cold_lock_too_near_the_end_to_show_the_error_gives_none(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (3.16e-6, 1)])
+    time, reason = model_loop.cold_lock(events, EDGES, QUIET)
+    assert time is None and "fewer than one window" in reason
+
+
+def test_cold_lock_with_unequal_edges_and_errors_fails(tmp_path):
+    events = flag_events(tmp_path, [(0.0, 0), (1.73e-6, 1)])
+    with pytest.raises(waves.MeasureError):
+        model_loop.cold_lock(events, EDGES, QUIET[:-1])
 
 
 # Relock with the lock flag
@@ -406,6 +457,13 @@ def test_relock_that_never_settles_gives_none(tmp_path):
     events, edges, _ = relock_record(tmp_path, LOCK_AGAIN)
     ringing = np.where(np.arange(1000) % 2, 20e-12, -20e-12)
     assert model_loop.relock_time(events, edges, ringing)[0] is None
+
+
+def test_relock_with_an_excursion_after_lock_again_gives_none(tmp_path):
+    events, edges, errors = relock_record(tmp_path, LOCK_AGAIN)
+    errors[500:520] = 11e-12
+    time, reason = model_loop.relock_time(events, edges, errors)
+    assert time is None and "11.00 ps" in reason
 
 
 def test_relock_without_the_marker_rising_gives_none(tmp_path):
@@ -664,3 +722,56 @@ def test_compile_models_refuses_a_source_that_does_not_compile(tmp_path):
                                         (2.0000000001e-6, "2.000u")])
 def test_runs_end_on_the_grid_of_the_vp_record(stop, text):
     assert model_loop.grid_stop(stop) == text
+
+
+# Failure by the end-band count
+
+def failure_events(tmp_path, band, fine, fail=((0.0, 0), (1.37e-6, 1)), pfd_en=((0.0, 0),),
+                   busy=((0.0, 0), (0.03e-6, 1), (1.37e-6, 0)), drop=()):
+    """Flags and codes of a failing cold start, with the codes set from the start."""
+    signals = {"busy": list(busy), "fail": list(fail), "pfd_en": list(pfd_en)}
+    signals.update({f"band{bit}": [(0.0, (band >> bit) & 1)] for bit in range(8)})
+    signals.update({f"fine{bit}": [(0.0, (fine >> bit) & 1)] for bit in range(6)})
+    return model_loop.read_vcd(write(tmp_path, vcd({name: events for name, events in signals.items()
+                                                    if name not in drop})))
+
+
+@pytest.mark.parametrize("band, fine", [(0, 0), (255, 63)])
+def test_end_band_failure_at_either_end(tmp_path, band, fine):
+    time, reason = model_loop.end_band_failure(failure_events(tmp_path, band, fine))
+    assert time == pytest.approx(1.34e-6) and f"band {band}, fine {fine}" in reason
+
+
+@pytest.mark.parametrize("band, fine", [(0, 63), (255, 0), (1, 0), (254, 63), (0, 1)])
+def test_failure_away_from_an_end_code_is_not_the_end_band(tmp_path, band, fine):
+    time, reason = model_loop.end_band_failure(failure_events(tmp_path, band, fine))
+    assert time is None and "not at an end band" in reason
+
+
+def test_failure_after_the_loop_closed_is_not_the_end_band(tmp_path):
+    events = failure_events(tmp_path, 0, 0, pfd_en=[(0.0, 0), (1.0e-6, 1), (1.2e-6, 0)])
+    time, reason = model_loop.end_band_failure(events)
+    assert time is None and "loop had closed" in reason
+
+
+def test_failure_at_the_timeout_is_not_the_end_band(tmp_path):
+    timeout = 0.03e-6 + model_loop.TIMEOUT_CYCLES * PERIOD
+    events = failure_events(tmp_path, 0, 0, fail=[(0.0, 0), (timeout + PERIOD, 1)])
+    time, reason = model_loop.end_band_failure(events)
+    assert time is None and "timeout" in reason
+
+
+def test_failure_that_falls_again_is_not_held(tmp_path):
+    events = failure_events(tmp_path, 255, 63, fail=[(0.0, 0), (1.37e-6, 1), (1.6e-6, 0)])
+    assert model_loop.end_band_failure(events)[0] is None
+
+
+def test_no_failure_gives_none(tmp_path):
+    time, reason = model_loop.end_band_failure(failure_events(tmp_path, 0, 0, fail=[(0.0, 0)]))
+    assert time is None and reason == "fail never rose"
+
+
+@pytest.mark.parametrize("name", ["busy", "fail", "pfd_en", "band3"])
+def test_end_band_failure_without_a_signal_fails(tmp_path, name):
+    with pytest.raises(waves.MeasureError):
+        model_loop.end_band_failure(failure_events(tmp_path, 0, 0, drop=(name,)))

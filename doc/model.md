@@ -136,9 +136,12 @@ The figures are measured from the controller's event record (`events.vcd`, writt
 
 | Figure | Measurement |
 |---|---|
-| `cold_lock_us` | time from the first rise of busy to the first rise of lock after it, worst of the four ratios (`cold_worst_n`), when lock then stays high and fail stays low to the end of the run |
-| `relock_us` | time from the rise of the driver's marker (the relock write) to the last reference edge of the first 20-cycle window whose mean phase error magnitude lies within 10 ps, with every later window within it as well, when lock rises again after the marker and then stays high and fail stays low to the end of the run |
-| `fail_flag` | 1 when the failure flag rose and the driver's error code was 1 (calibration) when it finished, else 0 |
+| `cold_lock_us` | time from the first rise of busy to the first rise of lock after it, worst of the four ratios (`cold_worst_n`), when lock then stays high, fail stays low and every 20-cycle window of the phase error from the rise of lock has a mean magnitude under 10 ps, to the end of the run |
+| `cold_window_ps` | the worst of those windows over the four ratios |
+| `relock_us` | time from the rise of the driver's marker (the relock write) to the last reference edge of the first 20-cycle window whose mean phase error magnitude lies within 10 ps, with every later window within it as well, when lock rises again after the marker and then holds as in a cold start |
+| `relock_window_ps` | the worst 20-cycle mean phase error magnitude from the second rise of lock to the end of the relock run |
+| `fail_flag` | 1 when the failure flag rose from the end-band count and the driver's error code was 1 (calibration) when it finished, else 0 |
+| `fail_us` | time from the first rise of busy to the rise of fail |
 | `relock_move_codes` | fine code at the end of the relock run less the code stored at N = 16 |
 
 The phase error is the rising feedback edge less the nearest rising reference edge, both taken at the
@@ -148,14 +151,21 @@ the error's magnitude over its 20 cycles, so a loop that still rings about zero 
 (±20 ps reads 20 ps), and a static offset reads its own size. A window that holds a reference edge without
 a feedback edge within half a period counts as outside the limit.
 
-The lock flag must be seen to hold. A cold start whose lock flag never rises, or falls again after its first
-rise, or whose fail flag is raised at any time after busy rises gives a cold-start time of `inf`. The relock
-gives `inf` in the same cases counted from the marker, since lock falls when the driver writes the relock and
-must rise again, and also when the phase error has not settled by the end of its run. An unknown level of
-either flag counts as neither high nor low. The bench log gives the reason for every `inf`. Each cold start
-runs 3.2 µs, so a lock within the 3 µs limit is shown holding for at least 0.2 µs, and the relock run goes on
-about 2 µs past the relock write. For each cold start that holds, the log also gives the worst 20-cycle mean error
-magnitude after lock, which is not a condition of the figure.
+The lock must be seen to hold. A cold start gives a time of `inf` when its lock flag never rises, falls again
+after its first rise, or rises with fewer than 20 reference edges left in the run, when its fail flag is raised
+at any time after busy rises, or when any 20-cycle window from the rise of lock to the end of the run has a mean
+error magnitude of 10 ps or more. The relock gives `inf` in the same cases counted from the marker, since lock
+falls when the driver writes the relock and must rise again, and also when the phase error has not settled by
+the end of its run. An unknown level of either flag counts as neither high nor low. The bench log gives the
+reason for every `inf`. Each cold start runs 3.2 µs, so a lock within the 3 µs limit is shown holding for at
+least 0.2 µs, and the relock run goes on about 2 µs past the relock write.
+
+The unreachable target must fail by the end-band count. `fail_flag` is 0 unless pfd_en stays low from the
+first rise of busy to the rise of fail (the loop never closed, so neither the saturation check nor the timeout
+raised it), the codes at that rise are band 0 fine 0 or band 255 fine 63, the rise comes before the
+controller's timeout of 2048 reference cycles, fail stays high to the end of the run, and the driver ends with
+error code 1. The search and the end-band count take 342 reference cycles, so the flag rises about 1.37 µs
+after the start.
 
 Each run writes `NAME_history.txt` in its folder, with one row a reference edge: the time, the phase error and
 the controller's codes and flags. The N = 16 cold start is plotted to `cold_start_n16_CORNER.png` in the run
