@@ -19,6 +19,22 @@ module logic_tb;
   localparam int  RELOCK_FINE_CODES = 9;
   localparam real JUMP = -0.15;
   localparam real MODEL_LIMIT_US = 1000.0;
+  localparam int  STILL_CYCLES = 1024;
+  localparam int  FRACTION_SPAN = 1024;
+  localparam int  LOCK_WINDOW = 64;
+  localparam int  RAIL_MARGIN_CODES = 4;
+  localparam int  DRIFT_CYCLES = 40000;
+
+  // Sequencer states, as STATUS shows them
+  localparam int  STATE_IDLE = 0;
+  localparam int  STATE_SETTLE = 9;
+  localparam int  STATE_TRACK = 10;
+  localparam int  STATE_FAILED = 11;
+
+  // CTRL words
+  localparam int  CTRL_ENABLE = 1;
+  localparam int  CTRL_START = 8;
+  localparam int  CTRL_RELOCK = 16;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -96,6 +112,9 @@ module logic_tb;
   logic recalled = 1'b0;
   int  recall_band = -1;
   int  recall_hold = 0;
+  int  ctrl_writes = 0;
+  int  store_writes = 0;
+  int  store_write_data = -1;
 
   task automatic clear_monitors();
     command_ps = $realtime;
@@ -114,6 +133,9 @@ module logic_tb;
     recalled = 1'b0;
     recall_band = -1;
     recall_hold = 0;
+    ctrl_writes = 0;
+    store_writes = 0;
+    store_write_data = -1;
   endtask
 
   // Watch the bus and the count windows on every reference edge
@@ -123,6 +145,14 @@ module logic_tb;
       accesses++;
     if (bus_valid && bus_write && bus_addr == 3'd0 && (bus_wdata[3] || bus_wdata[4]))
       command_ps = $realtime;
+    if (bus_valid && bus_write && bus_addr == 3'd0)
+      ctrl_writes++;
+
+    // Catch a write to CODE1 on the edge that stores the codes at lock
+    if (bus_valid && bus_write && bus_addr == 3'd3 && ctrl.store) begin
+      store_writes++;
+      store_write_data = int'(bus_wdata);
+    end
 
     // Follow a relock from its write to the closing of the loop
     if (relock_watch && restart && !recalled) begin
@@ -258,9 +288,10 @@ module logic_tb;
     code = slotune_dpi_last_read();
     stored_fine = int'(code[13:8]);
     check($sformatf("CODE%0d stored and valid", (n - 12) / 2), code[18] == 1'b1, $sformatf("0x%05x", code));
-    check("stored band and pump are the loop's", code[7:0] == band && code[17:14] == pump,
+    check($sformatf("CODE%0d band and pump are the loop's", (n - 12) / 2), code[7:0] == band && code[17:14] == pump,
           $sformatf("band %0d pump %0d stored, %0d and %0d in the loop", code[7:0], code[17:14], band, pump));
-    check("stored fine code within 2 of the loop's", stored_fine - int'(fine) <= 2 && int'(fine) - stored_fine <= 2,
+    check($sformatf("CODE%0d fine code within 2 of the loop's", (n - 12) / 2),
+          stored_fine - int'(fine) <= 2 && int'(fine) - stored_fine <= 2,
           $sformatf("%0d stored, %0d in the loop", stored_fine, fine));
   endtask
 
@@ -311,6 +342,48 @@ module logic_tb;
     check("pump off and dividers held after the failure", !pfd_en && restart, $sformatf("pfd_en %0d restart %0d", pfd_en, restart));
     check("9 count windows of 32 cycles with pfd_en low", trials == SEARCH_TRIALS + 1 && trial_bad_length == 0 && pfd_in_window == 0,
           $sformatf("%0d windows, %0d of the wrong length", trials, trial_bad_length));
+  endtask
+
+  // Access a register and wait for the driver
+  task automatic read_now(input int address, output int value);
+    void'(slotune_dpi_read(address));
+    settle_driver(16);
+    value = slotune_dpi_last_read();
+  endtask
+
+  task automatic write_now(input int address, input int value);
+    void'(slotune_dpi_write(address, value));
+    settle_driver(16);
+  endtask
+
+  // Count the cycles in which the fine code differs from its first value
+  task automatic watch_fine(input int count, output int moves);
+    logic [5:0] first;
+    @(negedge ref_clk);
+    first = fine;
+    moves = 0;
+    repeat (count) begin
+      @(negedge ref_clk);
+      if (fine != first)
+        moves++;
+    end
+  endtask
+
+  // Relock through the driver and judge it
+  task automatic relock_to(input int n, input int stored_band);
+    clear_monitors();
+    void'(slotune_dpi_relock(n));
+    settle_driver(COMMAND_CYCLES);
+    check($sformatf("relock to N = %0d: driver returns no error", n), slotune_dpi_error() == SLOTUNE_OK,
+          $sformatf("error %0d", slotune_dpi_error()));
+    check($sformatf("relock to N = %0d: stored band recalled", n), recall_band == stored_band,
+          $sformatf("band %0d, %0d stored", recall_band, stored_band));
+    check($sformatf("relock to N = %0d: pump held off one cycle, no search", n), recall_hold == 1 && trials == 0,
+          $sformatf("pfd_en low for %0d cycles, %0d count windows", recall_hold, trials));
+    check($sformatf("relock to N = %0d: lock within 3 us, divider ratio", n),
+          lock_ps > command_ps && lock_ps - command_ps <= COLD_LIMIT_NS * 1000.0 && m == 2'((n - 12) / 2),
+          $sformatf("%s, m %0d", lock_ps < 0.0 ? "no lock" : microseconds(lock_ps - command_ps), m));
+    check_codes(n);
   endtask
 
   initial begin
@@ -477,6 +550,282 @@ module logic_tb;
       settle_driver(16);
       check("CTRL reads back after the misuse", slotune_dpi_error() == SLOTUNE_OK && slotune_dpi_last_address() == 0,
             $sformatf("error %0d", slotune_dpi_error()));
+    end
+
+    // Refuse a relock to codes that are not valid, and keep the loop running
+    begin
+      int status;
+      int control;
+      logic [20:0] snapshot;
+      int changes;
+      int fine_off;
+      int fine_before;
+      int result;
+      begin_case("relock_refused");
+      set_gain(-1, -1);
+      void'(slotune_dpi_cold_start(16));
+      settle_driver(COMMAND_CYCLES);
+      check("lock at N = 16", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
+      cycles(64);
+
+      // Relock through the driver to the empty CODE0
+      clear_monitors();
+      void'(slotune_dpi_relock(12));
+      settle_driver(64);
+      result = slotune_dpi_error();
+      check("driver returns the codes error", result == SLOTUNE_ERR_CODES, $sformatf("error %0d", result));
+      check("driver reads CODE0 and writes no CTRL", accesses == 1 && ctrl_writes == 0 && slotune_dpi_last_address() == 2,
+            $sformatf("%0d accesses, %0d CTRL writes", accesses, ctrl_writes));
+      slotune_dpi_clear();
+
+      // Write the relock directly
+      read_now(0, control);
+      @(negedge ref_clk);
+      snapshot = {ctrl.sequencer.state, band, pump, m, pfd_en, restart, lock};
+      fine_before = int'(fine);
+      clear_monitors();
+      void'(slotune_dpi_write(0, CTRL_ENABLE | CTRL_RELOCK));
+      changes = 0;
+      fine_off = 0;
+      repeat (256) begin
+        @(negedge ref_clk);
+        if ({ctrl.sequencer.state, band, pump, m, pfd_en, restart, lock} != snapshot)
+          changes++;
+        if (int'(fine) > fine_before + 1 || int'(fine) < fine_before - 1)
+          fine_off++;
+      end
+      check("fail rises within 3 cycles of the write", fail && fail_ps > command_ps && fail_ps - command_ps <= 3 * REF_PERIOD_PS,
+            fail_ps < 0.0 ? "no fail" : $sformatf("%0.0f ps", fail_ps - command_ps));
+      check("state, band, pump, m, pfd_en, restart and lock kept for 256 cycles", changes == 0,
+            $sformatf("%0d cycles changed", changes));
+      check("fine code within 1 of its value for 256 cycles", fine_off == 0, $sformatf("%0d cycles off", fine_off));
+      read_now(0, result);
+      check("CTRL keeps its value", result == control, $sformatf("0x%02x, 0x%02x before", result, control));
+      read_now(1, status);
+      check("STATUS shows tracking, lock and fail", status[7:4] == 4'(STATE_TRACK) && status[1:0] == 2'b11,
+            $sformatf("STATUS 0x%03x", status));
+
+      // Clear fail with a relock that is taken
+      void'(slotune_dpi_relock(16));
+      settle_driver(COMMAND_CYCLES);
+      check("relock to N = 16 clears fail", slotune_dpi_error() == SLOTUNE_OK && lock && !fail,
+            $sformatf("error %0d, lock %0d, fail %0d", slotune_dpi_error(), lock, fail));
+    end
+
+    // Write CODE1 on the edge that stores CODE2 at lock
+    // The write is queued when the lock window holds 63 codes, so the driver drives it on the next edge and
+    // the controller samples it on the edge of the store. A window that fails the mean test lets the write land
+    // alone, and the next window tries again with the next value.
+    begin
+      int tries;
+      int code;
+      int written;
+      begin_case("store_with_write");
+      set_gain(-1, -1);
+      clear_monitors();
+      write_now(0, CTRL_ENABLE | (2 << 1) | CTRL_START);
+      tries = 0;
+      written = -1;
+      for (int i = 0; i < COMMAND_CYCLES && !lock; i++) begin
+        @(negedge ref_clk);
+        if (int'(ctrl.sequencer.state) == STATE_SETTLE && int'(ctrl.lock_window.length) == LOCK_WINDOW - 1 && slotune_dpi_done() != 0) begin
+          written = 32'h0002_5a00 + tries;
+          void'(slotune_dpi_write(3, written));
+          tries++;
+        end
+      end
+      settle_driver(16);
+      check("lock at N = 16", lock && slotune_dpi_error() == SLOTUNE_OK, $sformatf("lock %0d, error %0d", lock, slotune_dpi_error()));
+      check("a write to CODE1 sampled with the store", store_writes == 1 && store_write_data == written,
+            $sformatf("%0d such writes in %0d tries", store_writes, tries));
+      read_now(3, code);
+      check("CODE1 holds the write", code == written, $sformatf("0x%05x, 0x%05x written", code, written));
+      check_codes(16);
+    end
+
+    // Clear an old bus error with the next command
+    begin
+      begin_case("bus_error_cleared");
+      set_gain(-1, -1);
+      void'(slotune_dpi_read_raw(7));
+      settle_driver(16);
+      check("read of register 7 gives the bus error code", slotune_dpi_error() == SLOTUNE_ERR_BUS && bus_errors == 1,
+            $sformatf("error %0d", slotune_dpi_error()));
+      slotune_dpi_clear();
+      clear_monitors();
+      cold_start(16, SEARCH_TRIALS, -1);
+    end
+
+    // Refuse fine codes per band step outside 4 to 56 and gears above 10
+    begin
+      int gain;
+      int value;
+      int result;
+      begin_case("gain_limits");
+      set_gain(-1, -1);
+      read_now(6, gain);
+      for (int k = 0; k < 4; k++) begin
+        int field;
+        string label;
+        if (k < 2) begin
+          field = k == 0 ? 3 : 57;
+          label = "fine codes per band step";
+          value = (gain & ~(63 << 16)) | (field << 16);
+        end else begin
+          field = k == 2 ? 11 : 15;
+          label = k == 2 ? "tracking gear" : "acquisition gear";
+          value = k == 2 ? (gain & ~(15 << 4)) | (field << 4) : (gain & ~15) | field;
+        end
+        clear_monitors();
+        void'(slotune_dpi_write(6, value));
+        settle_driver(16);
+        result = slotune_dpi_error();
+        slotune_dpi_clear();
+        read_now(6, value);
+        check($sformatf("%s %0d refused", label, field),
+              result == SLOTUNE_ERR_BUS && bus_errors == 1 && value == gain,
+              $sformatf("error %0d, %0d bus_error pulses, GAIN 0x%06x, 0x%06x before", result, bus_errors, value, gain));
+      end
+      for (int k = 0; k < 2; k++) begin
+        int field;
+        field = k == 0 ? 4 : 56;
+        clear_monitors();
+        write_now(6, (gain & ~(63 << 16)) | (field << 16));
+        result = slotune_dpi_error();
+        read_now(6, value);
+        check($sformatf("fine codes per band step %0d taken", field), result == SLOTUNE_OK && bus_errors == 0 && value[21:16] == 6'(field),
+              $sformatf("error %0d, GAIN 0x%06x", result, value));
+      end
+      write_now(6, gain);
+      clear_monitors();
+      cold_start(16, SEARCH_TRIALS, -1);
+    end
+
+    // Hold the fine code still in FAILED and IDLE
+    begin
+      int moves;
+      int status;
+      begin_case("held_fine");
+      set_gain(-1, -1);
+      loop.shift = 4.5e9 / ring_at(0, 0) * 0.9 - 1.0;
+      expect_failure(18);
+      read_now(1, status);
+      watch_fine(STILL_CYCLES, moves);
+      check("fine code still for 1024 cycles in FAILED", status[7:4] == 4'(STATE_FAILED) && moves == 0,
+            $sformatf("state %0d, %0d cycles moved, fine %0d", status[7:4], moves, fine));
+      slotune_dpi_clear();
+      loop.shift = 0.0;
+      clear_monitors();
+      cold_start(16, SEARCH_TRIALS, -1);
+      write_now(0, 2 << 1);
+      read_now(1, status);
+      watch_fine(STILL_CYCLES, moves);
+      check("fine code still for 1024 cycles in IDLE", status[7:4] == 4'(STATE_IDLE) && moves == 0,
+            $sformatf("state %0d, %0d cycles moved, fine %0d", status[7:4], moves, fine));
+    end
+
+    // Step the accumulator by 1/1024 code at the tracking gear
+    begin
+      int gain;
+      int value;
+      int result;
+      int previous;
+      int steps_wrong;
+      real fine_sum;
+      real level_sum;
+      real mismatch;
+      begin_case("fraction_bits");
+      read_now(6, gain);
+      check("GAIN resets to acquisition gear 2 and tracking gear 10", gain[3:0] == 4'd2 && gain[7:4] == 4'd10,
+            $sformatf("GAIN 0x%06x", gain));
+      void'(slotune_dpi_write(6, (gain & ~32'hf0) | (11 << 4)));
+      settle_driver(16);
+      result = slotune_dpi_error();
+      slotune_dpi_clear();
+      read_now(6, value);
+      check("tracking gear 11 refused", result == SLOTUNE_ERR_BUS && value == gain,
+            $sformatf("error %0d, GAIN 0x%06x", result, value));
+      set_gain(-1, -1);
+      clear_monitors();
+      cold_start(16, SEARCH_TRIALS, -1);
+
+      // Follow the accumulator through 1024 tracking cycles
+      steps_wrong = 0;
+      fine_sum = 0.0;
+      level_sum = 0.0;
+      @(negedge ref_clk);
+      previous = int'(ctrl.integrator.level);
+      for (int i = 0; i < FRACTION_SPAN; i++) begin
+        @(negedge ref_clk);
+        if (int'(ctrl.integrator.level) - previous != 1 && previous - int'(ctrl.integrator.level) != 1)
+          steps_wrong++;
+        previous = int'(ctrl.integrator.level);
+        fine_sum += fine;
+        level_sum += previous;
+      end
+      mismatch = fine_sum / FRACTION_SPAN - level_sum / FRACTION_SPAN / FRACTION_SPAN;
+      check("every tracking decision steps the accumulator by one", steps_wrong == 0 && lock,
+            $sformatf("%0d of %0d steps otherwise", steps_wrong, FRACTION_SPAN));
+      check("mean fine code equals the accumulator in 1024ths of a code", mismatch < 1.0 / FRACTION_SPAN && mismatch > -1.0 / FRACTION_SPAN,
+            $sformatf("mean fine %0.4f, accumulator %0.4f codes", fine_sum / FRACTION_SPAN, level_sum / FRACTION_SPAN / FRACTION_SPAN));
+    end
+
+    // Store every ratio by cold starts, then relock to each
+    begin
+      int stored [4];
+      begin_case("relock_all");
+      set_gain(-1, -1);
+      for (int k = 0; k < 4; k++) begin
+        void'(slotune_dpi_cold_start(12 + 2 * k));
+        settle_driver(COMMAND_CYCLES);
+        read_now(2 + k, stored[k]);
+        check($sformatf("cold start at N = %0d stores CODE%0d", 12 + 2 * k, k),
+              slotune_dpi_error() == SLOTUNE_OK && lock && stored[k][18] == 1'b1,
+              $sformatf("error %0d, CODE%0d 0x%05x", slotune_dpi_error(), k, stored[k]));
+      end
+      for (int k = 0; k < 4; k++)
+        relock_to(12 + 2 * k, int'(stored[k][7:0]));
+    end
+
+    // Lose lock at the fine rail after a drift, reacquire one band up and store again
+    begin
+      int stored;
+      int stored_band;
+      int stored_fine;
+      int code;
+      bit lost;
+      real lost_ps;
+      begin_case("relearn");
+      set_gain(-1, -1);
+      void'(slotune_dpi_cold_start(16));
+      settle_driver(COMMAND_CYCLES);
+      read_now(4, stored);
+      check("lock at N = 16", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
+      stored_band = int'(stored[7:0]);
+      stored_fine = int'(stored[13:8]);
+
+      // Speed the ring up until fine 63 falls 4 codes short
+      loop.shift = ring_at(stored_band, stored_fine) * ring_at(stored_band, 63 - RAIL_MARGIN_CODES)
+                   / (ring_at(stored_band, 63) * ring_at(stored_band, 63)) - 1.0;
+      $display("case relearn: ring moved by %0.3f%% from band %0d fine %0d", loop.shift * 100.0, stored_band, stored_fine);
+      clear_monitors();
+      lost = 1'b0;
+      for (int i = 0; i < DRIFT_CYCLES && !lost; i++) begin
+        @(negedge ref_clk);
+        lost = !lock;
+      end
+      lost_ps = $realtime;
+      check("lock lost after the drift", lost,
+            lost ? $sformatf("after %s, band %0d fine %0d", microseconds(lost_ps - command_ps), band, fine) : "lock held");
+      for (int i = 0; i < COMMAND_CYCLES && !lock; i++)
+        @(negedge ref_clk);
+      check("lock again within 3 us with no command", lock && $realtime - lost_ps <= COLD_LIMIT_NS * 1000.0 && ctrl_writes == 0 && !fail,
+            lock ? microseconds($realtime - lost_ps) : "no lock");
+      cycles(16);
+      read_now(4, code);
+      check("CODE2 rewritten one band up", code != stored && int'(code[7:0]) == stored_band + 1,
+            $sformatf("0x%05x, 0x%05x before", code, stored));
+      check_codes(16);
     end
 
     // Time out in the driver

@@ -10,7 +10,8 @@ enum operation_kind {
     OPERATION_WAIT,
     OPERATION_MARK,
     OPERATION_COLD_START,
-    OPERATION_RELOCK
+    OPERATION_RELOCK,
+    OPERATION_PRESET_RELOCK
 };
 
 /* Access progress */
@@ -22,7 +23,8 @@ enum access_state {
 
 /* Steps of a start or relock */
 enum start_step {
-    START_WRITE,
+    START_BEGIN,
+    START_CHECKED,
     START_WRITTEN,
     START_POLL,
     START_CODE
@@ -64,7 +66,7 @@ static int fail(slotune_driver *driver, int error)
     return error;
 }
 
-static int push(slotune_driver *driver, int kind, unsigned addr, uint32_t value)
+static int push_marked(slotune_driver *driver, int kind, unsigned addr, uint32_t value, int marks)
 {
     struct slotune_operation *operation;
 
@@ -76,8 +78,14 @@ static int push(slotune_driver *driver, int kind, unsigned addr, uint32_t value)
     operation->kind = kind;
     operation->addr = addr;
     operation->value = value;
+    operation->marks = marks;
     driver->count++;
     return SLOTUNE_OK;
+}
+
+static int push(slotune_driver *driver, int kind, unsigned addr, uint32_t value)
+{
+    return push_marked(driver, kind, addr, value, 0);
 }
 
 static void pop(slotune_driver *driver)
@@ -97,15 +105,22 @@ int slotune_cold_start(slotune_driver *driver, int n)
     return push(driver, OPERATION_COLD_START, SLOTUNE_CODE0 + (unsigned)code, (uint32_t)code);
 }
 
-int slotune_relock(slotune_driver *driver, int n)
+static int relock(slotune_driver *driver, int n, int kind, int marks)
 {
     int code = slotune_ratio_code(n);
 
     if (code < 0)
         return fail(driver, SLOTUNE_ERR_RATIO);
-    return push(driver, OPERATION_RELOCK, SLOTUNE_CODE0 + (unsigned)code, (uint32_t)code);
+    return push_marked(driver, kind, SLOTUNE_CODE0 + (unsigned)code, (uint32_t)code, marks);
 }
 
+int slotune_relock(slotune_driver *driver, int n)
+{
+    return relock(driver, n, OPERATION_RELOCK, 0);
+}
+
+/* The preset relock skips the read of CODEn, since it has just written the code with its valid bit. This
+   keeps its CTRL write on the seventh reference edge, where the closed-loop runs expect it. */
 int slotune_preset_relock(slotune_driver *driver, int n, uint32_t code)
 {
     int ratio = slotune_ratio_code(n);
@@ -113,7 +128,7 @@ int slotune_preset_relock(slotune_driver *driver, int n, uint32_t code)
     if (ratio < 0)
         return fail(driver, SLOTUNE_ERR_RATIO);
     slotune_write(driver, SLOTUNE_CODE0 + (unsigned)ratio, (code & (SLOTUNE_CODE_VALID - 1u)) | SLOTUNE_CODE_VALID);
-    return slotune_relock(driver, n);
+    return relock(driver, n, OPERATION_PRESET_RELOCK, 0);
 }
 
 int slotune_read(slotune_driver *driver, unsigned addr)
@@ -162,9 +177,9 @@ int slotune_scenario(slotune_driver *driver, int scenario, int ratio, uint32_t c
     case SLOTUNE_SCENARIO_RELOCK:
         slotune_cold_start(driver, 16);
         slotune_cold_start(driver, 14);
-        slotune_wait(driver, SLOTUNE_RELOCK_HOLD);
-        slotune_mark(driver, 1);
-        slotune_relock(driver, 16);
+        /* Count the relock's read of CODE2 in the 32 cycles in lock, so the relock write comes 32 cycles after lock */
+        slotune_wait(driver, SLOTUNE_RELOCK_HOLD - SLOTUNE_ACCESS_CYCLES);
+        relock(driver, 16, OPERATION_RELOCK, 1);
         break;
     case SLOTUNE_SCENARIO_BUS_CHECK:
         slotune_read_raw(driver, SLOTUNE_REGISTERS);
@@ -221,22 +236,44 @@ static int judge_status(slotune_driver *driver, uint32_t status)
     return lock && driver->unlocked_seen;
 }
 
+/* Write the command of a start or relock */
+static void command(slotune_driver *driver, const struct slotune_operation *operation, slotune_bus_out *out)
+{
+    uint32_t word = SLOTUNE_CTRL_ENABLE | (operation->value << SLOTUNE_CTRL_RATIO_SHIFT)
+                    | (operation->kind == OPERATION_COLD_START ? SLOTUNE_CTRL_START : SLOTUNE_CTRL_RELOCK);
+
+    driver->armed = 0;
+    driver->unlocked_seen = 0;
+    driver->polls = 0;
+    driver->waited = 0;
+    if (operation->marks)
+        driver->marker = 1;
+    issue(driver, out, 1, SLOTUNE_CTRL, word);
+    driver->step = START_WRITTEN;
+}
+
 /* Run a start or relock; returns 1 when it has finished */
 static int run_start(slotune_driver *driver, const struct slotune_operation *operation,
                      int have_data, uint32_t data, slotune_bus_out *out)
 {
-    uint32_t command;
-
     switch (driver->step) {
-    case START_WRITE:
-        command = SLOTUNE_CTRL_ENABLE | (operation->value << SLOTUNE_CTRL_RATIO_SHIFT)
-                  | (operation->kind == OPERATION_RELOCK ? SLOTUNE_CTRL_RELOCK : SLOTUNE_CTRL_START);
-        driver->armed = 0;
-        driver->unlocked_seen = 0;
-        driver->polls = 0;
-        driver->waited = 0;
-        issue(driver, out, 1, SLOTUNE_CTRL, command);
-        driver->step = START_WRITTEN;
+    case START_BEGIN:
+        /* Read the stored codes before a relock */
+        if (operation->kind == OPERATION_RELOCK) {
+            issue(driver, out, 0, operation->addr, 0);
+            driver->step = START_CHECKED;
+            return 0;
+        }
+        command(driver, operation, out);
+        return 0;
+    case START_CHECKED:
+        /* Refuse a relock to codes that are not valid, with no write of CTRL */
+        driver->code = data;
+        if (!(data & SLOTUNE_CODE_VALID)) {
+            fail(driver, SLOTUNE_ERR_CODES);
+            return 1;
+        }
+        command(driver, operation, out);
         return 0;
     case START_WRITTEN:
         issue(driver, out, 0, SLOTUNE_STATUS, 0);

@@ -61,6 +61,7 @@ enum slotune_scenario {
 #define SLOTUNE_TIMEOUT_CYCLES 4096
 #define SLOTUNE_START_DELAY    4
 #define SLOTUNE_RELOCK_HOLD    32
+#define SLOTUNE_ACCESS_CYCLES  2
 
 /* Bus as seen at one rising ref_clk edge */
 typedef struct {
@@ -79,6 +80,7 @@ struct slotune_operation {
     int kind;
     unsigned addr;
     uint32_t value;
+    int marks;
 };
 
 typedef struct {

@@ -29,12 +29,13 @@ module slotune_ctrl (
   logic [1:0]  ratio;
   logic        start;
   logic        relock;
+  logic        refused;
   logic [3:0]  acquire_gear;
   logic [3:0]  track_gear;
   logic [3:0]  pump_offset;
   logic [3:0]  pump_slope;
   logic [5:0]  fine_step;
-  logic [18:0] recall;
+  logic [17:0] recall;
   logic [3:0]  state;
   logic        store;
   logic [1:0]  store_ratio;
@@ -44,7 +45,7 @@ module slotune_ctrl (
   logic        load;
   logic        hold;
   logic [5:0]  preset;
-  logic [13:0] level;
+  logic [15:0] level;
   logic        window_clear;
   logic        window_sample;
   logic        window_found;
@@ -69,6 +70,7 @@ module slotune_ctrl (
     .ratio(ratio),
     .start(start),
     .relock(relock),
+    .refused(refused),
     .acquire_gear(acquire_gear),
     .track_gear(track_gear),
     .pump_offset(pump_offset),
@@ -99,6 +101,7 @@ module slotune_ctrl (
     .ratio(ratio),
     .start(start),
     .relock(relock),
+    .refused(refused),
     .acquire_gear(acquire_gear),
     .track_gear(track_gear),
     .pump_offset(pump_offset),

@@ -17,12 +17,13 @@ module slotune_regs (
   output logic [1:0]  ratio,
   output logic        start,
   output logic        relock,
+  output logic        refused,
   output logic [3:0]  acquire_gear,
   output logic [3:0]  track_gear,
   output logic [3:0]  pump_offset,
   output logic [3:0]  pump_slope,
   output logic [5:0]  fine_step,
-  output logic [18:0] recall,
+  output logic [17:0] recall,
 
   input  logic        lock,
   input  logic        fail,
@@ -35,12 +36,17 @@ module slotune_regs (
 
   // GAIN reset values
   // The pump map is chosen from the model bench's tables at tt, ss and ff, the fine codes per band step from
-  // those at tt.
+  // those at tt, and the tracking gear from the loop model's peaking.
   localparam logic [3:0] ACQUIRE_GEAR_RESET = 4'd2;
-  localparam logic [3:0] TRACK_GEAR_RESET   = 4'd8;
+  localparam logic [3:0] TRACK_GEAR_RESET   = 4'd10;
   localparam logic [3:0] PUMP_OFFSET_RESET  = 4'd5;
   localparam logic [3:0] PUMP_SLOPE_RESET   = 4'd1;
   localparam logic [5:0] FINE_STEP_RESET    = 6'd19;
+
+  // GAIN limits
+  localparam logic [3:0] GEAR_MAX      = 4'd10;
+  localparam logic [5:0] FINE_STEP_MIN = 6'd4;
+  localparam logic [5:0] FINE_STEP_MAX = 6'd56;
 
   localparam logic [2:0] ADDR_CTRL   = 3'd0;
   localparam logic [2:0] ADDR_STATUS = 3'd1;
@@ -51,20 +57,39 @@ module slotune_regs (
   logic        is_code;
   logic [1:0]  code_index;
   logic        known;
+  logic        gain_ok;
   logic        write_ok;
   logic        read;
   logic        error_now;
+  logic        ctrl_write;
+  logic        command;
+  logic [1:0]  wanted;
+  logic        wanted_valid;
+  logic        refuse_now;
   logic [31:0] read_value;
 
   // Decode the access
   assign is_code    = bus_addr >= 3'd2 && bus_addr <= 3'd5;
   assign code_index = bus_addr[1:0] - 2'd2;
   assign known      = bus_addr != 3'd7;
+  assign gain_ok    = bus_wdata[3:0] <= GEAR_MAX && bus_wdata[7:4] <= GEAR_MAX &&
+                      bus_wdata[21:16] >= FINE_STEP_MIN && bus_wdata[21:16] <= FINE_STEP_MAX;
   assign read       = bus_valid && !bus_write && known;
-  assign write_ok   = bus_valid && bus_write && known && bus_addr != ADDR_STATUS;
-  assign error_now  = bus_valid && (!known || (bus_write && bus_addr == ADDR_STATUS));
+  assign write_ok   = bus_valid && bus_write && known && bus_addr != ADDR_STATUS &&
+                      (bus_addr != ADDR_GAIN || gain_ok);
+  assign error_now  = bus_valid && (!known || (bus_write && bus_addr == ADDR_STATUS) ||
+                                    (bus_write && bus_addr == ADDR_GAIN && !gain_ok));
 
-  assign recall = codes[ratio];
+  // Refuse a relock to codes that are not valid
+  // A store to the same CODEn in this cycle counts as valid, because the sequencer reads the codes
+  // on the next cycle.
+  assign ctrl_write   = write_ok && bus_addr == ADDR_CTRL;
+  assign command      = ctrl_write && (bus_wdata[3] || bus_wdata[4]);
+  assign wanted       = bus_wdata[2:1];
+  assign wanted_valid = codes[wanted][18] || (store && store_ratio == wanted);
+  assign refuse_now   = ctrl_write && bus_wdata[0] && bus_wdata[4] && !bus_wdata[3] && !wanted_valid;
+
+  assign recall = codes[ratio][17:0];
 
   // Select the read data
   always_comb begin
@@ -84,15 +109,17 @@ module slotune_regs (
       ratio        <= 2'd0;
       start        <= 1'b0;
       relock       <= 1'b0;
+      refused      <= 1'b0;
       acquire_gear <= ACQUIRE_GEAR_RESET;
       track_gear   <= TRACK_GEAR_RESET;
       pump_offset  <= PUMP_OFFSET_RESET;
       pump_slope   <= PUMP_SLOPE_RESET;
       fine_step    <= FINE_STEP_RESET;
     end else begin
-      start  <= 1'b0;
-      relock <= 1'b0;
-      if (write_ok && bus_addr == ADDR_CTRL) begin
+      start   <= 1'b0;
+      relock  <= 1'b0;
+      refused <= refuse_now;
+      if (ctrl_write && !refuse_now) begin
         enable <= bus_wdata[0];
         ratio  <= bus_wdata[2:1];
         start  <= bus_wdata[3];
@@ -109,19 +136,25 @@ module slotune_regs (
   end
 
   // Stored codes
-  // The controller's store at lock takes precedence over a bus write in the same cycle.
+  // The controller's store at lock takes precedence over a bus write to the same CODEn in the same
+  // cycle. A write to another CODEn lands.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int i = 0; i < 4; i++)
         codes[i] <= 19'd0;
-    end else if (store) begin
-      codes[store_ratio] <= store_code;
-    end else if (write_ok && is_code) begin
-      codes[code_index] <= bus_wdata[18:0];
+    end else begin
+      for (int i = 0; i < 4; i++) begin
+        if (store && store_ratio == 2'(i))
+          codes[i] <= store_code;
+        else if (write_ok && is_code && code_index == 2'(i))
+          codes[i] <= bus_wdata[18:0];
+      end
     end
   end
 
   // Read data and error
+  // A start or relock clears the sticky error, so an error before the command never fails its
+  // calibration.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bus_rdata  <= 32'd0;
@@ -132,7 +165,7 @@ module slotune_regs (
       bus_error <= error_now;
       if (error_now)
         error_seen <= 1'b1;
-      else if (read && bus_addr == ADDR_STATUS)
+      else if ((read && bus_addr == ADDR_STATUS) || command)
         error_seen <= 1'b0;
     end
   end

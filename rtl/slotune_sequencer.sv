@@ -10,17 +10,18 @@ module slotune_sequencer (
   input  logic [1:0]  ratio,
   input  logic        start,
   input  logic        relock,
+  input  logic        refused,
   input  logic [3:0]  acquire_gear,
   input  logic [3:0]  track_gear,
   input  logic [3:0]  pump_offset,
   input  logic [3:0]  pump_slope,
   input  logic [5:0]  fine_step,
-  input  logic [18:0] recall,
+  input  logic [17:0] recall,
 
   input  logic        early,
   input  logic [7:0]  fb_count,
   input  logic [5:0]  fine,
-  input  logic [13:0] level,
+  input  logic [15:0] level,
   input  logic        window_found,
   input  logic [5:0]  window_mean,
 
@@ -100,7 +101,6 @@ module slotune_sequencer (
   logic [7:0]  recall_band;
   logic [5:0]  recall_fine;
   logic [3:0]  recall_pump;
-  logic        recall_valid;
   logic        last_trial;
   logic [7:0]  next_trial;
 
@@ -138,7 +138,6 @@ module slotune_sequencer (
   assign recall_band  = recall[7:0];
   assign recall_fine  = recall[13:8];
   assign recall_pump  = recall[17:14];
-  assign recall_valid = recall[18];
 
   // Walk the trial bit down
   assign last_trial = mask[0];
@@ -176,7 +175,7 @@ module slotune_sequencer (
   assign end_missed = band == 8'd0 ? counted <= SURELY_SLOW : counted >= SURELY_FAST;
 
   // Detect a turn of the fine code
-  assign code   = level[13:8];
+  assign code   = level[15:10];
   assign turned = (code > previous_code && direction == DOWN) ||
                   (code < previous_code && direction == UP);
 
@@ -234,7 +233,7 @@ module slotune_sequencer (
     band_next = band;
     if (enable && start)
       band_next = BAND_MID;
-    else if (enable && relock && recall_valid)
+    else if (enable && relock)
       band_next = recall_band;
     else if (enable && state == TRIAL_SYNC && timer == SYNC_LAST)
       band_next = last_trial ? band_kept : band_kept | next_trial;
@@ -301,6 +300,10 @@ module slotune_sequencer (
           reversals <= reversals + 2'd1;
       end
 
+      // Flag a refused relock and leave the loop running
+      if (refused)
+        fail <= 1'b1;
+
       if (!enable) begin
         // Stop with the dividers held
         state       <= IDLE;
@@ -326,24 +329,18 @@ module slotune_sequencer (
         watchdog_on <= 1'b1;
       end else if (relock) begin
         // Recall the stored codes
-        m          <= ratio;
-        ratio_held <= ratio;
-        gear       <= acquire_gear;
-        restart    <= 1'b1;
-        pfd_en     <= 1'b0;
-        lock       <= 1'b0;
-        if (recall_valid) begin
-          state       <= RESTART;
-          pump        <= recall_pump;
-          start_fine  <= recall_fine;
-          fail        <= 1'b0;
-          watchdog    <= 11'd0;
-          watchdog_on <= 1'b1;
-        end else begin
-          state       <= FAILED;
-          fail        <= 1'b1;
-          watchdog_on <= 1'b0;
-        end
+        state       <= RESTART;
+        pump        <= recall_pump;
+        start_fine  <= recall_fine;
+        m           <= ratio;
+        ratio_held  <= ratio;
+        gear        <= acquire_gear;
+        restart     <= 1'b1;
+        pfd_en      <= 1'b0;
+        lock        <= 1'b0;
+        fail        <= 1'b0;
+        watchdog    <= 11'd0;
+        watchdog_on <= 1'b1;
       end else if (timed_out || saturated) begin
         // Give up
         state       <= FAILED;

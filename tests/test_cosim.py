@@ -104,5 +104,7 @@ def test_preset_relock_loads_the_codes(preset):
     assert level(preset, "v(vm1)", after) and not level(preset, "v(vm0)", after)
     falls = crossings(preset["time"], preset["v(vrestart)"], HALF, "fall")
     assert len(falls) == 1, "a relock runs no band search"
+    closing = FIRST_EDGE + 14 * REFERENCE_PERIOD
+    assert 0 <= falls[0] - closing < 50e-12, "the loop closes on the ninth reference edge after the release"
     assert level(preset, "v(vpfd)", after) and not level(preset, "v(vfail)", after)
     assert not level(preset, "v(vdone)", 199e-9), "the driver still polls STATUS"

@@ -24,10 +24,12 @@ def library(tmp_path_factory):
 
 
 class Controller:
-    """Registers that answer one cycle after an access, with lock or failure after a set number of cycles."""
+    """Registers that answer one cycle after an access, with lock or failure after a set number of cycles.
+    A command clears the sticky bus error, and error_after sets it again that many cycles later."""
 
-    def __init__(self, lock_after=None, fail_after=None, code_valid=True, stale_lock=False):
+    def __init__(self, lock_after=None, fail_after=None, code_valid=True, stale_lock=False, error_after=None):
         self.lock_after, self.fail_after, self.code_valid = lock_after, fail_after, code_valid
+        self.error_after = error_after
         self.status = LOCK if stale_lock else 0
         self.codes = [0, 0, 0, 0]
         self.started = None
@@ -50,6 +52,8 @@ class Controller:
                 self.codes[self.ratio] = (VALID if self.code_valid else 0) | 0x1234
             if self.fail_after is not None and elapsed == self.fail_after:
                 self.status = FAIL | sticky
+            if self.error_after is not None and elapsed == self.error_after:
+                self.status |= BUS_ERROR_SEEN
 
         if not valid:
             return
@@ -61,6 +65,7 @@ class Controller:
             self.writes.append((addr, wdata))
             if addr == 0 and wdata & 0x18:
                 self.started, self.ratio = self.cycle, (wdata >> 1) & 3
+                self.status &= ~BUS_ERROR_SEEN
         elif addr == 1:
             self.rdata = self.status
             self.status &= ~BUS_ERROR_SEEN
@@ -103,13 +108,30 @@ def test_cold_start_writes_ctrl_and_reads_codes(library):
     assert all(later - earlier == 2 for earlier, later in zip(cycles, cycles[1:])), "one access every 2 cycles"
 
 
-def test_relock_writes_relock_bit(library):
+def test_relock_reads_codes_then_writes_relock_bit(library):
     start(library)
     controller = Controller(lock_after=20)
+    controller.codes[1] = VALID | 0x0abc
     assert library.slotune_dpi_relock(14) == OK
     run(library, controller, 200)
     assert library.slotune_dpi_error() == OK
+    assert controller.accesses[0][1:] == (0, 3), "CODE1 read first"
+    assert controller.accesses[1][1:] == (1, 0) and controller.accesses[1][0] == controller.accesses[0][0] + 2
     assert controller.writes == [(0, 0b10011)], "enable, ratio 1 and relock"
+
+
+@pytest.mark.parametrize("code", [0, 0x3ffff])
+def test_relock_to_codes_not_valid_writes_nothing(library, code):
+    start(library)
+    controller = Controller(lock_after=20)
+    controller.codes[3] = code
+    library.slotune_dpi_relock(18)
+    library.slotune_dpi_cold_start(12)
+    run(library, controller, 200)
+    assert library.slotune_dpi_error() == CODES and library.slotune_dpi_done()
+    assert [access[1:] for access in controller.accesses] == [(0, 5)], "one read of CODE3, nothing more"
+    assert controller.writes == [], "no CTRL write, and the queued cold start dropped"
+    assert library.slotune_dpi_code() == code
 
 
 def test_stale_lock_is_not_taken(library):
@@ -147,13 +169,21 @@ def test_bus_error_pulse(library):
     assert library.slotune_dpi_error() == BUS and controller.cycle == 3
 
 
-def test_sticky_bus_error_in_status(library):
+def test_bus_error_after_the_command_in_status(library):
+    start(library)
+    controller = Controller(lock_after=30, error_after=10)
+    library.slotune_dpi_cold_start(16)
+    run(library, controller, 200)
+    assert library.slotune_dpi_error() == BUS
+
+
+def test_bus_error_before_the_command_is_cleared(library):
     start(library)
     controller = Controller(lock_after=30)
     controller.status = BUS_ERROR_SEEN
     library.slotune_dpi_cold_start(16)
     run(library, controller, 200)
-    assert library.slotune_dpi_error() == BUS
+    assert library.slotune_dpi_error() == OK
 
 
 @pytest.mark.parametrize("call, code", [
@@ -207,6 +237,10 @@ def test_relock_scenario_raises_marker_at_the_relock_write(library):
     assert controller.writes == [(0, 0b01101), (0, 0b01011), (0, 0b10101)], "16, 14, relock 16"
     rise = markers.index(1)
     relock = [cycle for cycle, write, addr in controller.accesses if write][-1]
+    check = [cycle for cycle, write, addr in controller.accesses if cycle < relock][-1]
+    assert (check, 0, 4) in controller.accesses and check == relock - 2, "CODE2 read just before the relock"
+    code1 = [cycle for cycle, write, addr in controller.accesses if not write and addr == 3][-1]
+    assert relock == code1 + 2 + 32, "relock written 32 cycles after the N = 14 lock was read, the CODE2 read included"
     assert relock == rise + 2, "marker rises with the relock write, sampled on the next edge"
     assert markers[-1] == 1
 
@@ -220,6 +254,7 @@ def test_preset_relock_scenario_writes_codes_then_relocks(library):
     assert library.slotune_dpi_error() == OK
     assert controller.writes == [(4, VALID | code), (0, 0b10101)], "CODE2 with its valid bit, then relock 16"
     assert controller.accesses[0][0] == 5, "first access driven after the fourth edge"
+    assert controller.accesses[1] == (7, 1, 0), "relock sampled on the seventh edge, with no read of CODE2"
 
 
 class Gears(Controller):

@@ -6,7 +6,7 @@ module ctrl_tb;
 
   // GAIN reset values
   localparam logic [3:0] ACQUIRE_GEAR = 4'd2;
-  localparam logic [3:0] TRACK_GEAR = 4'd8;
+  localparam logic [3:0] TRACK_GEAR = 4'd10;
   localparam logic [3:0] MAP_OFFSET = 4'd5;
   localparam logic [3:0] MAP_SLOPE = 4'd1;
   localparam logic [5:0] FINE_STEP = 6'd19;
@@ -27,8 +27,13 @@ module ctrl_tb;
   localparam int WATCHDOG = 2048;
 
   // Sequencer states
+  localparam int IDLE = 0;
   localparam int TRACK = 10;
   localparam int FAILED = 11;
+
+  // Codes written by the bench
+  localparam logic [31:0] OTHER_CODE = 32'h0002_5a5a;
+  localparam logic [31:0] SAME_CODE = 32'h0003_0f0f;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -80,6 +85,12 @@ module ctrl_tb;
   integer searched = 0;
   integer held = 0;
   integer stored;
+  logic        refusal = 1'b0;
+  logic        store_write_armed = 1'b0;
+  logic        store_write_busy = 1'b0;
+  logic        store_write_done = 1'b0;
+  logic [2:0]  store_write_addr = 3'd0;
+  logic [31:0] store_write_data = 32'd0;
 
   slotune_ctrl dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .early(early),
@@ -202,7 +213,7 @@ module ctrl_tb;
         search_pfd_errors++;
       if ((dut.state == 1 || dut.state == 4) && !restart)
         hold_errors++;
-      if ((lock && (fail || busy)) || (fail && busy))
+      if (!refusal && ((lock && (fail || busy)) || (fail && busy)))
         flag_errors++;
       if ((dut.state == 8 && dut.gear != ACQUIRE_GEAR) || (dut.state == 9 && dut.gear != 4) ||
           (dut.state == TRACK && dut.gear != TRACK_GEAR))
@@ -213,6 +224,24 @@ module ctrl_tb;
   always @(negedge restart)
     if (dut.state == 2 || dut.state == 5)
       releases++;
+
+  // Write a CODEn on the edge that stores the codes at lock
+  // The store is decided from registered signals, so it is known half a cycle ahead.
+  always @(negedge ref_clk) begin
+    if (store_write_armed && dut.store) begin
+      bus_valid = 1'b1;
+      bus_write = 1'b1;
+      bus_addr = store_write_addr;
+      bus_wdata = store_write_data;
+      store_write_armed = 1'b0;
+      store_write_busy = 1'b1;
+      store_write_done = 1'b1;
+    end else if (store_write_busy) begin
+      bus_valid = 1'b0;
+      bus_write = 1'b0;
+      store_write_busy = 1'b0;
+    end
+  end
 
   always @(posedge ref_clk) begin
     if (dut.state >= 1 && dut.state <= 6)
@@ -316,7 +345,37 @@ module ctrl_tb;
     check_within({name, ": stored fine"}, data[13:8], fine - 2, fine + 2);
     check(.name({name, ": stored pump and valid"}), .got(data[18:14]), .want({1'b1, pump}));
     bus_get(3'd1, data, error);
-    check(.name({name, ": STATUS lock, fail, busy, state"}), .got({data[7:4], data[2:0]}), .want({4'd10, 3'b001}));
+    check(.name({name, ": STATUS bus error, state, busy, fail, lock"}), .got({data[8:4], data[2:0]}),
+          .want({1'b0, 4'd10, 3'b001}));
+  endtask
+
+  // Watch the fine code while the accumulator is held
+  task automatic check_still(input string name, input integer state_code);
+    integer moves;
+    logic [5:0] first;
+    moves = 0;
+    @(negedge ref_clk);
+    first = fine;
+    repeat (256) begin
+      @(negedge ref_clk);
+      if (fine != first)
+        moves++;
+    end
+    check(.name({name, ": state"}), .got(dut.state), .want(state_code));
+    check(.name({name, ": fine code changes in 256 cycles"}), .got(moves), .want(0));
+  endtask
+
+  // Write GAIN and expect it refused or taken
+  task automatic gain_write(input string name, input logic [31:0] value, input logic refused);
+    logic [31:0] gain_old;
+    logic [31:0] data;
+    logic        error;
+    bus_get(3'd6, gain_old, error);
+    bus_put(3'd6, value);
+    check(.name({name, ": bus_error"}), .got(bus_error), .want(refused));
+    bus_get(3'd6, data, error);
+    check(.name({name, ": GAIN afterwards"}), .got(data), .want(refused ? gain_old : value));
+    bus_get(3'd1, data, error);
   endtask
 
   task automatic failure(input string name, input integer ratio, input integer want_band, output integer cycles);
@@ -370,9 +429,35 @@ module ctrl_tb;
     check(.name("CTRL reads start and relock as 0"), .got(data), .want(32'h0000_0005));
     bus_put(3'd0, 32'd0);
 
-    // Cold starts
+    // GAIN limits
+    gain_write("fine step 3", {10'd0, 6'd3, MAP_SLOPE, MAP_OFFSET, TRACK_GEAR, ACQUIRE_GEAR}, 1'b1);
+    gain_write("fine step 57", {10'd0, 6'd57, MAP_SLOPE, MAP_OFFSET, TRACK_GEAR, ACQUIRE_GEAR}, 1'b1);
+    gain_write("tracking gear 11", {10'd0, FINE_STEP, MAP_SLOPE, MAP_OFFSET, 4'd11, ACQUIRE_GEAR}, 1'b1);
+    gain_write("acquisition gear 15", {10'd0, FINE_STEP, MAP_SLOPE, MAP_OFFSET, TRACK_GEAR, 4'd15}, 1'b1);
+    gain_write("fine step 4, gears 10", {10'd0, 6'd4, MAP_SLOPE, MAP_OFFSET, 4'd10, 4'd10}, 1'b0);
+    gain_write("fine step 56, gears 0", {10'd0, 6'd56, MAP_SLOPE, MAP_OFFSET, 4'd0, 4'd0}, 1'b0);
+    bus_put(3'd6, {10'd0, FINE_STEP, MAP_SLOPE, MAP_OFFSET, TRACK_GEAR, ACQUIRE_GEAR});
+
+    // Leave a bus error for the first cold start to clear
+    bus_get(3'd7, data, error);
+    check(.name("bus error before the first cold start"), .got(error), .want(1));
+
+    // Cold starts, writing CODE1 on the edge that stores the codes
+    store_write_addr = 3'd3;
+    store_write_data = OTHER_CODE;
+    store_write_done = 1'b0;
+    store_write_armed = 1'b1;
     cold_start("N = 16", 2, 8, cycles);
+    bus_get(3'd3, data, error);
+    check(.name("N = 16: write to CODE1 with the store"), .got(store_write_done), .want(1));
+    check(.name("N = 16: CODE1 written in the store's cycle"), .got(data), .want(OTHER_CODE));
+    store_write_data = SAME_CODE;
+    store_write_done = 1'b0;
+    store_write_armed = 1'b1;
     cold_start("N = 14", 1, 8, cycles);
+    bus_get(3'd3, data, error);
+    check(.name("N = 14: write to CODE1 with the store"), .got(store_write_done), .want(1));
+    check(.name("N = 14: store kept over the write to CODE1"), .got(data[18] && data != SAME_CODE), .want(1));
 
     // Relock with the ring moved by six fine codes
     $display("ctrl bench: relock to N = 16 with the ring 0.2%% fast");
@@ -389,6 +474,51 @@ module ctrl_tb;
     check_within("relock: band kept", band, code[7:0], code[7:0] + 1);
     check(.name("relock: m"), .got(m), .want(2));
     check_within("relock: fine code moved up", fine, code[13:8] + 2, code[13:8] + 12);
+
+    // Refuse a relock to the empty CODE3 and keep the loop running
+    $display("ctrl bench: relock to the empty CODE3 from lock");
+    begin
+      logic [31:0] ctrl_old;
+      logic [5:0]  fine_before;
+      logic [20:0] kept;
+      integer      changes;
+      integer      fine_off;
+      bus_get(3'd0, data, error);
+      ctrl_old = data;
+      repeat (2) @(posedge ref_clk);
+      @(negedge ref_clk);
+      fine_before = fine;
+      kept = {dut.state, band, pump, m, pfd_en, restart, lock};
+      refusal = 1'b1;
+      bus_put(3'd0, {27'd0, 1'b1, 1'b0, 2'd3, 1'b1});
+      changes = 0;
+      fine_off = 0;
+      repeat (64) begin
+        @(negedge ref_clk);
+        if ({dut.state, band, pump, m, pfd_en, restart, lock} != kept)
+          changes++;
+        if (fine > fine_before + 1 || fine + 1 < fine_before)
+          fine_off++;
+      end
+      check(.name("refused relock: fail flag"), .got(fail), .want(1));
+      check(.name("refused relock: state, codes, m, pfd_en, restart, lock kept"), .got(changes), .want(0));
+      check(.name("refused relock: fine code within 1 of its value"), .got(fine_off), .want(0));
+      bus_get(3'd0, data, error);
+      check(.name("refused relock: CTRL kept"), .got(data), .want(ctrl_old));
+      bus_get(3'd1, data, error);
+      check(.name("refused relock: STATUS state, fail and lock"), .got({data[7:4], data[1:0]}), .want({4'd10, 2'b11}));
+
+      // Stop, and hold the fine code still
+      bus_put(3'd0, ctrl_old & ~32'd1);
+      check_still("idle after the refusal", IDLE);
+      check(.name("idle after the refusal: fail flag kept"), .got(fail), .want(1));
+
+      // Clear fail with a relock that is taken
+      command(2, 1'b0);
+      refusal = 1'b0;
+      settle(cycles);
+      check(.name("relock after the refusal: lock and fail"), .got({lock, fail}), .want(2'b10));
+    end
 
     // Lose lock with the ring 1.5% fast, which needs a band step
     $display("ctrl bench: loss of lock with the ring 1.5%% fast");
@@ -424,6 +554,7 @@ module ctrl_tb;
     scale = 0.3;
     failure("slow ring", 3, 0, cycles);
     check_within("slow ring: cycles to fail", cycles, 9 * 38, 9 * 38 + 4);
+    check_still("slow ring, failed", FAILED);
     scale = 5.0;
     failure("fast ring", 0, 255, cycles);
     scale = 1.0;
@@ -510,7 +641,7 @@ module ctrl_tb;
     check(.name("pfd_en low in every search state"), .got(search_pfd_errors), .want(0));
     check(.name("restart high in every hold"), .got(hold_errors), .want(0));
     check(.name("lock, fail and busy never together"), .got(flag_errors), .want(0));
-    check(.name("gear 2 in acquisition, 4 in settling, 8 in tracking"), .got(gear_errors), .want(0));
+    check(.name("gear 2 in acquisition, 4 in settling, 10 in tracking"), .got(gear_errors), .want(0));
     $display("ctrl bench: first feedback edges %0.3f to %0.3f ring periods from N", first_least, first_most);
     check(.name("first feedback edge N - 1 to N ring periods after release"),
           .got(first_least > -1.01 && first_most < 0.01), .want(1));

@@ -15,7 +15,7 @@ relocks from them without a search. The logic is synthesisable SystemVerilog in 
 | `slotune_sequencer` | state machine, band search, band stepping, gears, failure and loss of lock |
 | `slotune_pump_map` | pump code from the band code |
 | `slotune_lock` | lock window on the fine code |
-| `slotune_integrator` | integral accumulator with the sigma-delta on its LSB |
+| `slotune_integrator` | integral accumulator with 10 fraction bits and the sigma-delta on its LSB |
 
 ## Ports
 
@@ -29,7 +29,7 @@ relocks from them without a search. The logic is synthesisable SystemVerilog in 
 | bus_addr | in | 3 | register address |
 | bus_wdata | in | 32 | write data |
 | bus_rdata | out | 32 | read data, valid the cycle after a read access and 0 otherwise |
-| bus_error | out | 1 | pulse the cycle after an access to address 7 or a write to STATUS |
+| bus_error | out | 1 | pulse the cycle after an access to address 7, a write to STATUS or a refused write to GAIN |
 | band | out | 8 | band code, the same on all three stages |
 | fine | out | 6 | fine code, latched by the fine decoder after the falling ref_clk edge |
 | pump | out | 4 | pump code (4 to 15 units) |
@@ -52,13 +52,13 @@ Every output comes from a flip-flop, apart from busy, which is decoded from the 
 | | | [1] | fail | read | 0 |
 | | | [2] | busy | read | 0 |
 | | | [7:4] | state (table below) | read | 0 |
-| | | [8] | a bus error since the last STATUS read, cleared by the read | read | 0 |
+| | | [8] | a bus error since the last STATUS read or command, cleared by either | read | 0 |
 | 2 to 5 | CODE0 to CODE3 | [7:0] | band | read, write | 0 |
 | | | [13:8] | fine | read, write | 0 |
 | | | [17:14] | pump | read, write | 0 |
 | | | [18] | valid | read, write | 0 |
 | 6 | GAIN | [3:0] | acquisition gear | read, write | 2 |
-| | | [7:4] | tracking gear | read, write | 8 |
+| | | [7:4] | tracking gear | read, write | 10 |
 | | | [11:8] | pump map offset | read, write | 5 |
 | | | [15:12] | pump map slope | read, write | 1 |
 | | | [21:16] | fine codes per band step | read, write | 19 |
@@ -66,19 +66,26 @@ Every output comes from a flip-flop, apart from busy, which is decoded from the 
 
 Unlisted bits read as 0 and ignore writes. A write to STATUS changes nothing and raises bus_error. A write to
 CTRL takes effect on the next reference cycle, with the ratio written in the same access. When start and relock
-are both written as 1, the cold start is taken. The controller's store at lock overrides a bus write to the same
-CODEn in the same cycle.
+are both written as 1, the cold start is taken. A CTRL write with start or relock set is a command, and it
+clears STATUS[8], so a bus error from before the command never fails its calibration. A relock to a ratio whose
+CODEn is not valid is refused (see Relock from stored codes).
+
+The controller's store at lock overrides a bus write to the same CODEn in the same cycle. A bus write to another
+CODEn in that cycle lands.
+
+A write to GAIN is refused as a whole when either gear is above 10 or the fine codes per band step lie outside 4
+to 56. GAIN then keeps every field and bus_error is raised. Outside 4 to 56 a band step would land the fine code
+in the stepping zone at the other end, and the band would run away.
 
 The GAIN reset values are kept together as localparams in `rtl/slotune_regs.sv`. The pump map comes from the
-model bench's tables at every corner, and the fine codes per band step from those at the typical corner:
+model bench's tables at every corner, the fine codes per band step from those at the typical corner, and the
+tracking gear from the loop model:
 
 | Field | Reset | Source |
 |---|---|---|
 | pump map offset, slope | 5, 1 | the offset and slope with the widest least margin to the bandwidth and peaking limits over the model bench's tables at tt, ss and ff and the four ratios (`python3 -m slotune.loopmodel`). The bands found for N = 12 to 18 in the model bench's cold starts of the continuous-integration run of 1e871c0 (87 to 35 at tt, 32 to 4 at ss, 225 to 113 at ff) get pump codes 6 to 7, 5 to 6 and 8 to 12, which hold the loop bandwidth within 9.97 to 15.61 MHz with at most 1.23 dB of peaking at the tracking gear in that run. The first map (4, 2), chosen at tt alone, gave 23.5 MHz at ff |
+| tracking gear | 10 | the peaking of the Python loop model (`python3 -m slotune.loopmodel`) over the sampler's gain range, from 2/(LSB·T) to √(2/π)/σ |
 | fine codes per band step | 19 | band_hz and fine_hz of the model tables around the 4 GHz band (band 48): one band up from fine 60 lands at the same frequency 19 codes lower, and bands 45 to 52 give about 19 to 21 codes for a step up and 17 to 19 for a step down |
-
-The fine codes per band step must lie between 4 and 56, or a band step lands the fine code in the stepping zone
-at the other end.
 
 ## States
 
@@ -92,13 +99,33 @@ at the other end.
 | 7 | RESTART | 1 | 0 | loaded | one cycle with the dividers held and the pump off |
 | 8 | ACQUIRE | 0 | 1 | F = 2 | closes the loop, with band stepping |
 | 9 | SETTLE | 0 | 1 | F = 4 | counts lock, with band stepping |
-| 10 | TRACK | 0 | 1 | F = 8 | locked, with check counts |
+| 10 | TRACK | 0 | 1 | F = 10 | locked, with check counts |
 | 11 | FAILED | 1 | 0 | held | fail is high |
 
-The gears given as F = 2 and F = 8 are GAIN's acquisition and tracking gears at their reset values. F = 4 is
+The gears given as F = 2 and F = 10 are GAIN's acquisition and tracking gears at their reset values. F = 4 is
 fixed. "Loaded" means the accumulator is loaded every cycle with the fine code of the sequence (32 in the
-search, 0 or 63 in an end-band count, the stored code in a relock). "Held" means the accumulator keeps its
-value. busy is high in states 1 to 9.
+search, 0 or 63 in an end-band count, the stored code in a relock). "Held" means the accumulator, its
+sigma-delta residue and the fine code keep their values, so the fine code stays still. The accumulator is also
+held whenever enable is 0. busy is high in states 1 to 9.
+
+## Accumulator and gears
+
+The integral accumulator holds the fine code with 10 fraction bits. At gear F each decision adds 2^(10 − F) to
+it when the sampler reads early and subtracts the same when late, saturating at both ends, so the fine code
+moves by 2^−F codes a decision. A gear above 10 is taken as 10 by the accumulator, and GAIN refuses it. A load
+sets the fraction to one half. A first-order sigma-delta adds the fraction to a 10-bit residue every cycle and
+raises the fine code by one on each carry, so the fine code's mean over 1024 cycles equals the accumulator to
+1/1024 of a code.
+
+| Gear F | Step a decision | Use at the reset values |
+|---|---|---|
+| 0 | 1 code | |
+| 1 | 1/2 code | |
+| 2 | 1/4 code | acquisition (ACQUIRE) |
+| 3 | 1/8 code | |
+| 4 | 1/16 code | settling (SETTLE), fixed |
+| 5 to 9 | 1/32 to 1/512 code | |
+| 10 | 1/1024 code | tracking (TRACK) |
 
 ## Cold start
 
@@ -176,11 +203,17 @@ acquisition gear with band stepping enabled. A fine code at a rail therefore ste
 
 ## Relock from stored codes
 
-A write of CTRL with enable and relock set relocks from CODEn of CTRL.ratio. When its valid bit is clear, fail
-rises at once and the sequencer stops in FAILED. Otherwise the band, fine and pump codes are loaded from CODEn
-and m from the ratio, lock and fail are cleared, the timeout starts, and the sequencer goes through RESTART into
-ACQUIRE. The relock then runs exactly as the end of a cold start, at the acquisition gear with band stepping,
-because the supply or the temperature may have moved since the codes were stored.
+A write of CTRL with enable and relock set relocks from CODEn of the ratio written. The band, fine and pump codes
+are loaded from CODEn and m from the ratio, lock and fail are cleared, the timeout starts, and the sequencer goes
+through RESTART into ACQUIRE. The relock then runs as the end of a cold start, at the acquisition gear with band
+stepping, because the supply or the temperature may have moved since the codes were stored.
+
+The register block checks the valid bit of that CODEn as it takes the write, counting a store to the same CODEn
+in the same cycle. When the bit is clear, the write is refused. CTRL keeps its value, fail rises on the next
+cycle, and nothing else changes. A locked loop stays in TRACK with its band, fine and pump codes, m, pfd_en,
+restart and lock, and a sequence in progress carries on. STATUS then shows lock and fail together. fail stays
+high until the next start or relock that is taken. The driver reads CODEn before it writes a relock, so it
+never makes such a write.
 
 ## Failure
 
@@ -189,12 +222,12 @@ because the supply or the temperature may have moved since the codes were stored
 | End-band count certainly on the wrong side (30 or less at band 0, 33 or more at band 255) | at the end of END_SYNC |
 | Fine code saturated at an end band with the error remaining | after 128 decisions pushing outward (early at band 255, late at band 0) while the fine code stays at 63 or 0, in ACQUIRE or SETTLE |
 | No lock after a start or relock | 2048 reference cycles after the command, or after a loss of lock |
-| Relock from a CODEn whose valid bit is clear | on the command |
+| Relock to a CODEn whose valid bit is clear | on the cycle after the write, with the loop left running |
 
 Band stepping cannot run past either end band, since the outward step is disabled there. Running off an end is
 therefore flagged as end-band saturation. On failure the sequencer enters FAILED, where the dividers and the
 pump are held and the band and fine codes are kept for inspection. fail stays high until the next start or
-relock.
+relock that is taken. A refused relock raises fail without entering FAILED.
 
 The saturation count is long because of the pull-in after the loop closes. The first feedback edge comes up to
 a ring period early, so the sampler decides early until the proportional path has brought the phase round. At
@@ -234,8 +267,8 @@ reset. After reset the band is 128, the pump code 4, m 0, restart high, pfd_en l
 
 | Bench | What it checks | Result |
 |---|---|---|
-| `tests/logic/integrator_tb.sv` | accumulator steps, saturation, load and dither average | 22 passed, 0 failed |
-| `tests/logic/ctrl_tb.sv` | cold starts, relock, loss of lock, every failure cause, end bands and registers, around a behavioural ring, divider, PFD and sampler | 143 passed, 0 failed |
+| `tests/logic/integrator_tb.sv` | accumulator steps at gears 0 to 15, saturation, load, hold and dither average | 27 passed, 0 failed |
+| `tests/logic/ctrl_tb.sv` | cold starts, relock, loss of lock, every failure cause, end bands and registers, around a behavioural ring, divider, PFD and sampler | 171 passed, 0 failed |
 | `tests/logic/reset_tb.sv` | output bits X or Z after reset with random inputs (seed 20261220) | reset_unknown = 0 |
 
 The reset test runs alone with `sh tests/logic/reset.sh BUILD`. It exits with 0 when no output bit was
@@ -263,8 +296,14 @@ after the release, which puts the first feedback edge as early as it can come. I
 | Target at band 0, fine 4, N = 18 | lock at band 0 after 454 cycles |
 | End band with the target 3% or 1% beyond the fine range | fail on saturation |
 | Cold start with the target 1% beyond the fine range of band 0 or band 255 | end-band count of 31 or 32, then fail on saturation 128 to 136 cycles after it |
+| GAIN written with fine codes per band step 3 or 57, a tracking gear of 11 or an acquisition gear of 15 | bus_error, GAIN kept; 4, 56 and gears 0 and 10 are taken |
+| Bus error left before the cold start at N = 16 | STATUS[8] clear at lock |
+| CODE1 written on the edge of the store at N = 16, then on the edge of its own store at N = 14 | the write lands, then the store is kept |
+| Relock to the empty CODE3 from lock | fail rises, state, codes, m, pfd_en, restart and lock kept for 64 cycles, CTRL kept; fail held in IDLE and cleared by a relock that is taken |
+| Enable cleared after the refused relock, and FAILED after the end-band count | fine code still for 256 cycles |
 
-The controller synthesises with Yosys to 2420 generic cells, 309 of them flip-flops (`make ctrl_synth`):
+The controller synthesises with Yosys to 2352 generic cells, 314 of them flip-flops, with no latch
+(`make ctrl_synth`):
 
 ```
 yosys -p "read_slang rtl/slotune_*.sv --top slotune_ctrl; synth -top slotune_ctrl; stat"
@@ -276,7 +315,8 @@ The driver is the controller's bus master. It is written in C, compiled with gcc
 model, where a SystemVerilog module steps it through DPI on every rising edge of ref_clk. You queue operations
 (cold start, relock, register reads and writes), and the driver carries them out one bus access at a time, with
 2 reference cycles for each access. A cold start or relock writes CTRL and then reads STATUS until lock or
-failure. Lock is accepted only after STATUS has shown lock low since the command, and the driver then requires
+failure. A relock first reads the ratio's CODEn and stops with error 6, with no write of CTRL, when its valid bit
+is clear. Lock is accepted only after STATUS has shown lock low since the command, and the driver then requires
 the valid bit of the ratio's CODEn. The C interface, the d_cosim vectors and the scenarios are described in the
 README of the driver folder.
 
@@ -287,10 +327,10 @@ The first error ends the queued sequence and is kept until it is cleared:
 | 0 | `SLOTUNE_OK` | no error |
 | 1 | `SLOTUNE_ERR_CALIBRATION` | STATUS showed the fail flag |
 | 2 | `SLOTUNE_ERR_TIMEOUT` | neither lock nor fail within 4096 reference cycles of the command |
-| 3 | `SLOTUNE_ERR_BUS` | bus_error was asserted, or STATUS[8] was set |
+| 3 | `SLOTUNE_ERR_BUS` | bus_error was asserted, or STATUS[8] was set after the command |
 | 4 | `SLOTUNE_ERR_REGISTER` | a read of an unknown register or a write to STATUS was refused |
 | 5 | `SLOTUNE_ERR_RATIO` | a ratio other than N = 12, 14, 16 or 18 was refused |
-| 6 | `SLOTUNE_ERR_CODES` | lock was read, but the ratio's CODEn was not valid |
+| 6 | `SLOTUNE_ERR_CODES` | the ratio's CODEn was not valid before a relock, or after lock was read |
 | 7 | `SLOTUNE_ERR_QUEUE` | more than 32 operations were queued, or the scenario is unknown |
 
 A refused call makes no bus access.
@@ -325,10 +365,18 @@ The model tables are the model bench's measurements at tt. With them the search 
 | Ring slowed by 15% in lock | lock falls within 128 cycles, STATUS shows it | lock lost after 0.094 µs |
 | Misuse refused by the driver | a read of register 7, a write to STATUS and the ratios 15 and 20 refused with their codes and no bus access | all pass |
 | Misuse that reaches the controller | a read of register 7 and a write to STATUS give error 3 and a bus_error pulse, and STATUS[8] is set until STATUS is read | all pass |
+| Relock to the empty CODE0 from lock at N = 16 | the driver returns error 6 after one read of CODE0 and no CTRL write; a direct relock write raises fail within 3 cycles and keeps state, band, pump, m, pfd_en, restart and lock for 256 cycles, the fine code within 1 and CTRL unchanged; a relock to N = 16 clears fail | fail 1 cycle after the write, all kept |
+| Write to CODE1 on the edge of the store at N = 16 (the cold start written directly, the write queued when the lock window holds 63 codes) | the write and the store on the same edge, CODE1 holds the write, CODE2 holds the loop's codes | on the third window, CODE1 written |
+| Bus error (read of register 7) before a cold start at N = 16 | as a cold start, with no driver error | lock after 2.11 µs, no error |
+| GAIN with fine codes per band step 3 or 57, tracking gear 11 or acquisition gear 15 | error 3, one bus_error pulse and GAIN unchanged for each; 4 and 56 taken; then a cold start at N = 16 | all refused, lock after 2.11 µs |
+| Fine code in FAILED (target 10% beyond band 0, N = 18) and in IDLE (enable cleared after lock at N = 16) | the fine code still for 1024 cycles in each | 0 cycles moved in either |
+| Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 41.0957 codes for both |
+| Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.67, 0.67, 0.66 and 0.64 µs |
+| Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.18%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 86.7 µs at the tracking gear, again 0.40 µs later at band 49 |
 | Driver timeout of 200 cycles | error 2 within 210 cycles | error 2 after 0.80 µs |
 
 A check that fails on the present design stays in the bench as a listed miss, with its reason in
 `benches/logic.py`, and is printed but not counted. No check is listed at present.
 
 The logic fault `tests/faults/logic_search_sign.patch` keeps the trial bit when the ring counts slow instead of
-fast. With it the bench reports 70 failures, since every search runs the wrong way.
+fast. With it the bench reports 160 failures, since every search runs the wrong way.

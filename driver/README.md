@@ -29,8 +29,8 @@ in order.
 |---|---|
 | `slotune_init(d)` | clear the driver, with a timeout of 4096 reference cycles |
 | `slotune_cold_start(d, n)` | cold start at N = 12, 14, 16 or 18, then wait for lock or failure |
-| `slotune_relock(d, n)` | relock to N from its stored codes, then wait for lock or failure |
-| `slotune_preset_relock(d, n, code)` | write CODEn of N with band, fine and pump (`code[17:0]`) and the valid bit, then relock |
+| `slotune_relock(d, n)` | read CODEn of N, relock to N from its stored codes, then wait for lock or failure |
+| `slotune_preset_relock(d, n, code)` | write CODEn of N with band, fine and pump (`code[17:0]`) and the valid bit, then relock with no read of CODEn |
 | `slotune_read(d, addr)` | read a register; the data is kept in `last_rdata` |
 | `slotune_write(d, addr, value)` | write CTRL, CODE0 to CODE3 or GAIN |
 | `slotune_read_raw(d, addr)`, `slotune_write_raw(d, addr, value)` | access any address, for bus tests |
@@ -40,11 +40,15 @@ in order.
 | `slotune_clock(d, in, out)` | advance by one rising reference edge |
 | `slotune_clear(d)` | clear the error code after it has been read |
 
-A cold start writes CTRL with enable, the ratio and start. A relock writes enable, the ratio and relock. The
-driver then reads STATUS on every other cycle. Lock is accepted only after a STATUS read since the command has
-shown lock low, so the lock of an earlier sequence is never taken for the new one. The fail flag is believed
-once a STATUS read has shown the command taken (busy high, or lock and fail both low), or after 16 reads. At
-lock the driver reads the CODEn register of the ratio and requires its valid bit.
+A cold start writes CTRL with enable, the ratio and start. A relock first reads CODEn of the ratio, and when its
+valid bit is clear it stops with error 6 and makes no write of CTRL. Otherwise it writes enable, the ratio and
+relock. A preset relock skips the read, since it has just written CODEn with the valid bit, and its relock write
+stays on the seventh edge, where the closed-loop runs expect it. After the write the driver reads STATUS on
+every other cycle. Lock is accepted only after a STATUS read since the command has shown lock low, so the lock
+of an earlier sequence is never taken for the new one. The fail flag is believed once a STATUS read has shown
+the command taken (busy high, or lock and fail both low), or after 16 reads. At lock the driver reads the CODEn
+register of the ratio and requires its valid bit. The command clears STATUS[8] in the controller, so only a bus
+error after the command fails the sequence.
 
 The first error ends the sequence: the queue is emptied, the code is kept until `slotune_clear`, and every call
 that queues an operation returns it. A refused call makes no bus access.
@@ -56,10 +60,10 @@ that queues an operation returns it. A refused call makes no bus access.
 | 0 | `SLOTUNE_OK` | no error |
 | 1 | `SLOTUNE_ERR_CALIBRATION` | STATUS showed the fail flag |
 | 2 | `SLOTUNE_ERR_TIMEOUT` | neither lock nor fail within the timeout (4096 reference cycles) of the command |
-| 3 | `SLOTUNE_ERR_BUS` | bus_error was asserted, or STATUS[8] was set |
+| 3 | `SLOTUNE_ERR_BUS` | bus_error was asserted, or STATUS[8] was set after the command |
 | 4 | `SLOTUNE_ERR_REGISTER` | a read of an unknown register or a write to STATUS was refused |
 | 5 | `SLOTUNE_ERR_RATIO` | a ratio other than N = 12, 14, 16 or 18 was refused |
-| 6 | `SLOTUNE_ERR_CODES` | lock was read, but the valid bit of the ratio's CODEn was clear |
+| 6 | `SLOTUNE_ERR_CODES` | the valid bit of the ratio's CODEn was clear before a relock, or after lock was read |
 | 7 | `SLOTUNE_ERR_QUEUE` | the queue was full, or the scenario is unknown |
 
 ## d_cosim model
@@ -117,7 +121,7 @@ Release rst_n between reference edges, or the first edge may or may not count.
 |---|---|
 | 0 | none: the driver makes no access |
 | 1 | cold start at the ratio of the two ratio bits, ending at lock or failure; this is also the run for a target that no band reaches, which ends with error 1 |
-| 2 | cold start at N = 16, cold start at N = 14, 32 reference cycles in lock, then marker rises and the relock to N = 16 is written; done at lock |
+| 2 | cold start at N = 16, cold start at N = 14, 32 reference cycles in lock (the relock's read of CODE2 takes the last 2), then marker rises and the relock to N = 16 is written; done at lock |
 | 3 | a read of the unknown register 7, which ends with error 3 |
 | 4 | preset relock at the ratio bits: CODEn is written with the preset codes, then the relock, after which STATUS is polled until lock, failure or the timeout; CODEn is sampled on the fifth edge and the relock on the seventh |
 
