@@ -37,9 +37,14 @@ MAX_STEP = "4p"
 
 # Freeze the ring at this many points of one cycle, and take .noise at one point a decade
 NOISE_POINTS = 24
+SHUNT_OHM = 1e9
 NOISE_LOWEST, NOISE_HIGHEST = 1e4, 1e8
 
 SOURCES = ("ring", "resistor", "pump", "bias", "sigma_delta", "sampler")
+
+# Integrate the sampler's phase error up to half the reference, since it samples once a cycle. The ring noise
+# that folds from above is left out, which reads sigma about 1% low and so the gain's top about 1% high.
+SAMPLER_HIGHEST_HZ = 0.5 / loopmodel.REFERENCE_PERIOD
 NOTE = ("jitter is an estimate from simulated sensitivities (ISF from charge kicks) and device .noise, "
         "not from a noise transient: ngspice's devices are silent in transient")
 
@@ -112,7 +117,9 @@ def freeze_points(table, rises, period, count=NOISE_POINTS):
 # Device noise
 
 def ring_noise_deck(corner, band, vp, voltages, first):
-    steps = []
+    # Shunt every node with 1 GOhm, since at ff (-40 C) the fine capacitors' inner nodes leave the frozen ring
+    # without an operating point and each point fails after 50 s. Its noise lies seven decades under a node's.
+    steps = [f"option rshunt={SHUNT_OHM:g}"]
     for k, held in enumerate(voltages, first):
         steps += [f"alter vhold{node} dc = {value:.6f}" for node, value in enumerate(held, 1)]
         steps += [f"noise v(sense1) vhold1 dec 1 {NOISE_LOWEST:g} {NOISE_HIGHEST:g} 1", "setplot previous",
@@ -279,7 +286,9 @@ def plot(frequency, phase_noise, corner_name, path):
 # Runs
 
 def estimate(corner, tables, folder, pfd_record=None, plot_path=None):
-    """Integrated jitter at 4 GHz from 10 kHz to 100 MHz, by source, from this corner's tables."""
+    """Integrated jitter at 4 GHz from 10 kHz to 100 MHz by source, and the rms phase error at the sampler,
+    from this corner's tables. Both are taken in the loop at the sampler's nominal gain, whose bandwidth
+    shapes the noise that sets the gain's other end."""
     folder = Path(folder)
     begun = cpu_seconds()
     os.environ["OMP_NUM_THREADS"] = "1"
@@ -331,6 +340,10 @@ def estimate(corner, tables, folder, pfd_record=None, plot_path=None):
     phase_noise = spectra_by_source(loop, frequency, ring, levels, duty)
     jitters = {name: noise.jitter_s(frequency, values, output_hz) for name, values in phase_noise.items()}
     phase_noise["total"] = sum(phase_noise.values())
+    at_sampler = noise.band(noise.LOWEST_HZ, SAMPLER_HIGHEST_HZ)
+    sigma = noise.sampler_sigma_s(at_sampler, spectra_by_source(loop, at_sampler, ring, levels, duty), output_hz)
+    report(f"sampler: {sigma * 1e12:.4f} ps rms of random phase error up to {SAMPLER_HIGHEST_HZ / 1e6:g} MHz, "
+           f"gain {loopmodel.nominal_gain(loop) * 1e-12:.3f} to {loopmodel.noise_gain(sigma) * 1e-12:.3f} /ps")
     if plot_path:
         plot(frequency, phase_noise, corner.name, Path(plot_path))
 
@@ -338,6 +351,7 @@ def estimate(corner, tables, folder, pfd_record=None, plot_path=None):
     figures = {"jitter_ps": noise.total_s(jitters.values()) * 1e12}
     figures.update({f"jitter_{name}_ps": value * 1e12 for name, value in jitters.items()})
     figures.update({
+        "sampler_sigma_ps": sigma * 1e12,
         "ring_free_1mhz_dbc": float(noise.ssb_dbc(free)),
         "ring_flicker_corner_hz": ring[1] / ring[0] if ring[0] > 0 else 0.0,
         "isf_rms_rad_per_fc": float(np.mean([noise.isf_rms(isf[n]["coefficients"]) for n in isf])) * 1e-15,
@@ -363,7 +377,7 @@ def main(arguments):
     corner.folder.mkdir(parents=True, exist_ok=True)
     start_file(corner.folder)
     figures = estimate(corner, tables, corner.folder, path.parent / "pfd" / "pfd_charge.txt",
-                       corner.folder / "phase_noise.png")
+                       corner.folder / f"phase_noise_{corner.name}.png")
     print(f"note: {NOTE}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -3,15 +3,15 @@
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 REFERENCE_PERIOD = 4e-9
 RATIOS = (12, 14, 16, 18)
-FRACTION_BITS = 8
-TRACKING_GEAR = 8
+FRACTION_BITS = 10
+TRACKING_GEAR = 10
 FINE_TOP = 63
 
 # The early decision is retimed on the falling edge and read by the accumulator on the next rising edge,
@@ -29,15 +29,26 @@ PEAKING_LIMIT_DB = 2.0
 SWEEP_POINTS = 4000
 LOWEST_HZ = 1e4
 
+GAIN_POINTS = 5
+
+# Keep a fifth of each allowance at the tracking gear over the whole gain range, because the sampler's noise
+# is estimated at N = 16 alone and applied to every ratio
+GEAR_MARGIN = 0.2
+
 
 class ModelError(ValueError):
     """Loop parameters or tables that the model can't use."""
 
 
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
 @dataclass(frozen=True)
 class Loop:
     """One ratio's loop: pump current (A), filter Thevenin resistance (ohm) and total capacitance on vp (F),
-    oscillator gain (Hz/V), fine LSB as a share of the output frequency, and the accumulator gear."""
+    oscillator gain (Hz/V), fine LSB as a share of the output frequency, the accumulator gear, and the sampler's
+    gain (mean decision for each second of phase error) where it is not the dither's."""
     ratio: float
     icp: float
     r: float
@@ -48,11 +59,12 @@ class Loop:
     period: float = REFERENCE_PERIOD
     registers: int = REGISTER_CYCLES
     decoder_delay: float = DECODER_DELAY
+    gain: float = None
 
     def __post_init__(self):
-        for name in ("ratio", "icp", "r", "cp", "kv", "lsb", "period"):
+        for name in ("ratio", "icp", "r", "cp", "kv", "lsb", "period") + (() if self.gain is None else ("gain",)):
             value = getattr(self, name)
-            if value is None or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            if not positive(value):
                 raise ModelError(f"{name} must be a positive number, not {value!r}")
         if not isinstance(self.gear, int) or self.gear < 0:
             raise ModelError(f"gear must be a whole number of at least 0, not {self.gear!r}")
@@ -87,9 +99,28 @@ def dither_s(loop):
     return loop.lsb * loop.period
 
 
-def sampler_gain(loop):
+def nominal_gain(loop):
     """Mean decision for each second of phase error, with the dither's phase taken as uniform."""
     return 2 / dither_s(loop)
+
+
+def noise_gain(sigma):
+    """Mean decision for each second of phase error, with Gaussian phase noise of rms sigma (s) at the
+    sampler and no dither."""
+    if not positive(sigma):
+        raise ModelError(f"the sampler's rms phase error must be a positive number, not {sigma!r}")
+    return math.sqrt(2 / math.pi) / sigma
+
+
+def gain_range(loop, sigma):
+    """Lowest and highest sampler gain: the dither's and the noise's, in either order."""
+    ends = nominal_gain(loop), noise_gain(sigma)
+    return min(ends), max(ends)
+
+
+def sampler_gain(loop):
+    """The loop's own sampler gain where it has one, else the dither's."""
+    return nominal_gain(loop) if loop.gain is None else loop.gain
 
 
 def gear_step(loop):
@@ -151,12 +182,16 @@ def sweep(loop):
     return np.geomspace(LOWEST_HZ, 0.5 / loop.period, SWEEP_POINTS)
 
 
-def bandwidth_hz(loop, paths=("proportional", "integral")):
-    """First frequency above the peak at which the closed-loop response falls 3 dB below its value at DC."""
+def levels_db(loop, paths=("proportional", "integral")):
+    """Closed-loop response in dB over the sweep, once the poles are checked inside the unit circle."""
     if np.any(np.abs(poles(loop, paths)) >= 1):
         raise ModelError(f"the loop at N = {loop.ratio:g} is unstable")
     frequency = sweep(loop)
-    level = 20 * np.log10(np.abs(closed_loop(loop, frequency, paths)))
+    return frequency, 20 * np.log10(np.abs(closed_loop(loop, frequency, paths)))
+
+
+def crossing_hz(loop, frequency, level):
+    """First frequency above the peak at which the response falls 3 dB below its value at DC."""
     top = int(np.argmax(level))
     below = np.nonzero(level[top:] < -3)[0]
     if not len(below):
@@ -166,11 +201,18 @@ def bandwidth_hz(loop, paths=("proportional", "integral")):
     return float(np.exp(np.log(frequency[k - 1]) + share * np.log(frequency[k] / frequency[k - 1])))
 
 
+def bandwidth_hz(loop, paths=("proportional", "integral")):
+    return crossing_hz(loop, *levels_db(loop, paths))
+
+
 def peaking_db(loop, paths=("proportional", "integral")):
-    if np.any(np.abs(poles(loop, paths)) >= 1):
-        raise ModelError(f"the loop at N = {loop.ratio:g} is unstable")
-    level = 20 * np.log10(np.abs(closed_loop(loop, sweep(loop), paths)))
-    return max(0.0, float(np.max(level)))
+    return max(0.0, float(np.max(levels_db(loop, paths)[1])))
+
+
+def response(loop):
+    """Bandwidth and peaking from one sweep."""
+    frequency, level = levels_db(loop)
+    return crossing_hz(loop, frequency, level), max(0.0, float(np.max(level)))
 
 
 # Loops from the model bench's tables
@@ -209,16 +251,38 @@ def ratio_loops(tables, offset=PUMP_OFFSET, slope=PUMP_SLOPE, gear=TRACKING_GEAR
     return loops
 
 
-def figures(loops):
-    """Bandwidth and peaking of each ratio, and the worst of each over the ratios with the ratio that sets it."""
-    rows = {ratio: {"band": entry["band"], "pump": entry["pump"], "fc_hz": crossover_hz(entry["loop"]),
-                    "bw_hz": bandwidth_hz(entry["loop"]), "peaking_db": peaking_db(entry["loop"])}
-            for ratio, entry in loops.items()}
-    low = min(rows, key=lambda ratio: (rows[ratio]["bw_hz"], ratio))
-    high = max(rows, key=lambda ratio: (rows[ratio]["bw_hz"], -ratio))
-    peak = max(rows, key=lambda ratio: (rows[ratio]["peaking_db"], -ratio))
-    return rows, {"bw_min_mhz": (rows[low]["bw_hz"] / 1e6, low), "bw_max_mhz": (rows[high]["bw_hz"] / 1e6, high),
-                  "peaking_max_db": (rows[peak]["peaking_db"], peak)}
+def sampler_sigma(tables):
+    """The rms phase error at the sampler (s) that the jitter estimate wrote into the tables."""
+    sigma = need(tables, "sampler_sigma_s")
+    if not positive(sigma):
+        raise ModelError(f"sampler_sigma_s must be a positive number, not {sigma!r}")
+    return sigma
+
+
+def gains(loop, sigma, points=GAIN_POINTS):
+    """Sampler gains spread evenly in log over the gain range, both ends included."""
+    low, high = gain_range(loop, sigma)
+    return list(np.geomspace(low, high, points)) if high > low else [low]
+
+
+def figures(loops, sigma, points=GAIN_POINTS):
+    """Bandwidth and peaking of each ratio at each gain of the sampler's range, and the worst of each over the
+    ratios and gains, with the ratio and gain that set it."""
+    rows, cases = {}, []
+    for ratio, entry in loops.items():
+        row = {"band": entry["band"], "pump": entry["pump"], "fc_hz": crossover_hz(entry["loop"]),
+               "gains": gains(entry["loop"], sigma, points), "bw_hz": [], "peaking_db": []}
+        for gain in row["gains"]:
+            bandwidth, peaking = response(replace(entry["loop"], gain=gain))
+            row["bw_hz"].append(bandwidth)
+            row["peaking_db"].append(peaking)
+            cases.append((ratio, gain, bandwidth, peaking))
+        rows[ratio] = row
+    low = min(cases, key=lambda case: (case[2], case[0], case[1]))
+    high = max(cases, key=lambda case: (case[2], -case[0], -case[1]))
+    peak = max(cases, key=lambda case: (case[3], -case[0], -case[1]))
+    return rows, {"bw_min_mhz": (low[2] / 1e6, low[0], low[1]), "bw_max_mhz": (high[2] / 1e6, high[0], high[1]),
+                  "peaking_max_db": (peak[3], peak[0], peak[1])}
 
 
 def margin(summary):
@@ -232,13 +296,16 @@ def margin(summary):
                (PEAKING_LIMIT_DB - summary["peaking_max_db"][0]) / PEAKING_LIMIT_DB)
 
 
-def choose_pump_map(corner_tables):
-    """Offset and slope with the largest least margin over every corner's tables and every ratio."""
+def choose_pump_map(corner_tables, gear=TRACKING_GEAR):
+    """Offset and slope with the largest least margin over every corner's tables, every ratio and the ends of
+    the sampler's gain range."""
+    sigmas = [sampler_sigma(tables) for tables in corner_tables]
     best = None
     for offset in range(16):
         for slope in range(16):
             try:
-                worst = min(margin(figures(ratio_loops(tables, offset, slope))[1]) for tables in corner_tables)
+                worst = min(margin(figures(ratio_loops(tables, offset, slope, gear), sigma, 2)[1])
+                            for tables, sigma in zip(corner_tables, sigmas))
             except ModelError:
                 continue
             if best is None or worst > best[0]:
@@ -248,8 +315,25 @@ def choose_pump_map(corner_tables):
     return best
 
 
+def choose_gear(corner_tables, offset=PUMP_OFFSET, slope=PUMP_SLOPE):
+    """The finest tracking gear whose least margin over every corner, ratio and gain is at least GEAR_MARGIN,
+    with that margin."""
+    sigmas = [sampler_sigma(tables) for tables in corner_tables]
+    for gear in range(FRACTION_BITS, -1, -1):
+        try:
+            least = min(margin(figures(ratio_loops(tables, offset, slope, gear), sigma)[1])
+                        for tables, sigma in zip(corner_tables, sigmas))
+        except ModelError:
+            continue
+        if least >= GEAR_MARGIN:
+            return gear, least
+    raise ModelError(f"no gear up to {FRACTION_BITS} keeps {100 * GEAR_MARGIN:g}% of the bandwidth and peaking "
+                     "allowances")
+
+
 def main(arguments):
-    """Choose the pump map from model_tables.json files of several corners, and print each corner's figures."""
+    """Choose the pump map and the tracking gear from model_tables.json files of several corners, each with
+    the sampler's rms phase error, and print each corner's figures at the tracking gear and two coarser."""
     if not arguments:
         raise ModelError("give the model_tables.json of each corner")
     corner_tables = []
@@ -261,12 +345,17 @@ def main(arguments):
         print(f"loopmodel: read {path} ({corner_tables[-1].get('corner', 'no corner')})", file=sys.stderr)
     worst, offset, slope = choose_pump_map(corner_tables)
     print(f"pump map: offset {offset}, slope {slope}, least margin {100 * worst:.1f}% of its allowance")
-    for tables in corner_tables:
-        rows, summary = figures(ratio_loops(tables, offset, slope))
-        for ratio, row in rows.items():
-            print(f"  {tables.get('corner')} N = {ratio}: band {row['band']}, pump {row['pump']}, "
-                  f"f_c {row['fc_hz'] / 1e6:.2f} MHz, bandwidth {row['bw_hz'] / 1e6:.2f} MHz, "
-                  f"peaking {row['peaking_db']:.2f} dB")
+    gear, least = choose_gear(corner_tables)
+    print(f"tracking gear: F = {gear} (step 1/{2 ** gear} code), least margin {100 * least:.1f}% of its allowance "
+          f"with the pump map offset {PUMP_OFFSET}, slope {PUMP_SLOPE}")
+    for shown in range(max(0, gear - 2), gear + 1):
+        for tables in corner_tables:
+            sigma = sampler_sigma(tables)
+            rows, _ = figures(ratio_loops(tables, gear=shown), sigma)
+            for ratio, row in rows.items():
+                print(f"  F = {shown} {tables.get('corner')} N = {ratio}: gain {row['gains'][0] * 1e-12:.3f} to "
+                      f"{row['gains'][-1] * 1e-12:.3f} /ps, bandwidth {min(row['bw_hz']) / 1e6:.2f} to "
+                      f"{max(row['bw_hz']) / 1e6:.2f} MHz, peaking {max(row['peaking_db']):.2f} dB")
 
 
 if __name__ == "__main__":

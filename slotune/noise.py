@@ -12,6 +12,10 @@ HIGHEST_HZ = 1e8
 POINTS = 600
 HARMONICS = 4
 
+# Leave the sigma-delta and the decisions out of the sampler's phase error, because they are the loop's own
+# quantization, which the sampler's nominal gain already stands for
+RANDOM_SOURCES = ("ring", "resistor", "pump", "bias")
+
 # A bang-bang decision is +1 or -1. With the uniform dither of one LSB step at its input, the part that follows
 # the phase is 2/dither times it and carries a third of the decision's power, so two thirds are noise.
 DECISION_NOISE = 2 / 3
@@ -209,6 +213,15 @@ def jitter_s(frequency, phase_noise, output_hz):
     if np.any(phase_noise < 0):
         raise NoiseError("a phase noise level is negative")
     return math.sqrt(np.trapezoid(phase_noise, frequency)) / (2 * math.pi * output_hz)
+
+
+def sampler_sigma_s(frequency, phase_noise, output_hz, sources=RANDOM_SOURCES):
+    """Rms phase error (s) between the reference and feedback edges from the output phase noise of each random
+    source, the reference being clean."""
+    missing = [name for name in sources if name not in phase_noise]
+    if missing:
+        raise NoiseError(f"no phase noise of {', '.join(missing)}")
+    return total_s(jitter_s(frequency, phase_noise[name], output_hz) for name in sources)
 
 
 def ssb_dbc(phase_noise):

@@ -90,11 +90,51 @@ def test_gear_sets_the_accumulator_step():
     assert loopmodel.gear_step(typical(gear=4)) == pytest.approx(16 / 256)
 
 
+def test_tracking_gear_steps_one_code_in_1024():
+    assert loopmodel.FRACTION_BITS == 10 and loopmodel.TRACKING_GEAR == 10
+    assert loopmodel.gear_step(typical()) == pytest.approx(1 / 1024)
+    assert loopmodel.integral_gain(typical()) == pytest.approx(loopmodel.integral_gain(typical(gear=8)) / 4)
+
+
 def test_sampler_gain_comes_from_the_dither_of_one_lsb():
     loop = typical(lsb=440e-6)
     assert loopmodel.dither_s(loop) == pytest.approx(440e-6 * PERIOD)
     assert loopmodel.sampler_gain(loop) == pytest.approx(2 / (440e-6 * PERIOD))
     assert loopmodel.sampler_gain(typical(lsb=880e-6)) == pytest.approx(loopmodel.sampler_gain(loop) / 2)
+
+
+def test_loop_takes_its_own_sampler_gain():
+    loop = typical(gain=3e12)
+    assert loopmodel.sampler_gain(loop) == 3e12
+    assert loopmodel.integral_gain(loop) == pytest.approx(loopmodel.integral_gain(typical()) * 3e12
+                                                          / loopmodel.nominal_gain(typical()))
+
+
+def test_gain_range_runs_from_the_dither_to_the_noise():
+    loop = typical(lsb=440e-6)
+    low, high = loopmodel.gain_range(loop, 0.3e-12)
+    assert low == pytest.approx(2 / (440e-6 * PERIOD))
+    assert high == math.sqrt(2 / math.pi) / 0.3e-12
+    assert loopmodel.noise_gain(0.6e-12) == pytest.approx(loopmodel.noise_gain(0.3e-12) / 2)
+
+    # Put the noise's end below the dither's when the noise is wide
+    low, high = loopmodel.gain_range(loop, 2e-12)
+    assert low == pytest.approx(math.sqrt(2 / math.pi) / 2e-12) and high == pytest.approx(2 / (440e-6 * PERIOD))
+
+
+def test_gains_spread_over_the_range_with_both_ends():
+    loop = typical()
+    spread = loopmodel.gains(loop, 0.3e-12, 5)
+    assert len(spread) == 5
+    assert spread[0] == pytest.approx(loopmodel.nominal_gain(loop)) and spread[-1] == pytest.approx(2.6596e12, rel=1e-4)
+    assert np.all(np.diff(np.log(spread)) == pytest.approx(math.log(spread[-1] / spread[0]) / 4))
+
+
+def test_higher_sampler_gain_peaks_more():
+    loop = typical()
+    nominal = loopmodel.peaking_db(loop)
+    assert loopmodel.peaking_db(replace(loop, gain=2 * loopmodel.nominal_gain(loop))) > nominal + 0.2
+    assert loopmodel.peaking_db(replace(loop, gain=loopmodel.nominal_gain(loop) / 2)) < nominal
 
 
 def test_faster_gear_peaks_more():
@@ -138,6 +178,28 @@ def test_gear_and_delay_must_be_in_range():
         typical(decoder_delay=1.5)
 
 
+@pytest.mark.parametrize("sigma", [None, 0.0, -1e-12, float("nan"), "0.3p", True])
+def test_missing_or_garbled_sigma_fails(sigma):
+    with pytest.raises(ModelError):
+        loopmodel.noise_gain(sigma)
+    with pytest.raises(ModelError):
+        loopmodel.figures({16: {"band": 50, "pump": 7, "loop": typical()}}, sigma)
+    if sigma is not None:
+        with pytest.raises(ModelError):
+            typical(gain=sigma)
+    with pytest.raises(ModelError):
+        loopmodel.sampler_sigma({"sampler_sigma_s": sigma})
+
+
+def test_tables_without_sigma_fail():
+    with pytest.raises(ModelError, match="sampler_sigma_s"):
+        loopmodel.sampler_sigma({})
+    broken = tables()
+    del broken["sampler_sigma_s"]
+    with pytest.raises(ModelError, match="sampler_sigma_s"):
+        loopmodel.choose_gear([tables(), broken])
+
+
 # Tables
 
 def tables(bands=(90, 70, 50, 35), kv=(0.5e9, 0.65e9, 0.8e9, 1.0e9)):
@@ -149,7 +211,7 @@ def tables(bands=(90, 70, 50, 35), kv=(0.5e9, 0.65e9, 0.8e9, 1.0e9)):
         gains[str(band)] = gain
         spans[str(band)] = [target * 1.014, target * 0.986]
     return {"icp_a": [25e-6 * code for code in range(16)], "r_ohm": 6e3, "cp_f": 250e-15, "search": searches,
-            "kv_by_band_hz_per_v": gains, "band_hz": spans}
+            "kv_by_band_hz_per_v": gains, "band_hz": spans, "sampler_sigma_s": 0.3e-12}
 
 
 def test_pump_code_follows_the_map_and_clamps():
@@ -185,26 +247,64 @@ def test_missing_table_entry_fails():
 
 
 @pytest.mark.parametrize("order", [(12, 14, 16, 18), (18, 16, 14, 12)])
-def test_figures_name_the_ratio_of_each_worst(order):
+def test_figures_name_the_ratio_and_gain_of_each_worst(order):
     loops = {ratio: {"band": 50, "pump": 7, "loop": typical(ratio=ratio, icp=icp)}
              for ratio, icp in zip((12, 14, 16, 18), (150e-6, 200e-6, 250e-6, 300e-6))}
-    _, summary = loopmodel.figures({ratio: loops[ratio] for ratio in order})
+    rows, summary = loopmodel.figures({ratio: loops[ratio] for ratio in order}, 0.3e-12)
     assert summary["bw_min_mhz"][1] == 12 and summary["bw_max_mhz"][1] == 18
     assert summary["bw_min_mhz"][0] < summary["bw_max_mhz"][0]
     assert summary["peaking_max_db"][1] == 12
 
+    # Take the peaking at the top of the gain range and the lowest bandwidth at its bottom
+    top, bottom = loopmodel.noise_gain(0.3e-12), loopmodel.nominal_gain(loops[12]["loop"])
+    assert summary["peaking_max_db"][2] == pytest.approx(top) and summary["bw_min_mhz"][2] == pytest.approx(bottom)
+    assert summary["peaking_max_db"][0] == pytest.approx(loopmodel.peaking_db(typical(ratio=12, icp=150e-6, gain=top)))
+    assert summary["bw_min_mhz"][0] == pytest.approx(loopmodel.bandwidth_hz(loops[12]["loop"]) / 1e6)
+    assert rows[12]["peaking_db"][-1] > rows[12]["peaking_db"][0]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_figures_pick_the_worst_gain_in_either_order(reverse, monkeypatch):
+    loop = typical()
+    low, high = loopmodel.gain_range(loop, 0.3e-12)
+    spread = [high, low] if reverse else [low, high]
+    monkeypatch.setattr(loopmodel, "gains", lambda *arguments: spread)
+    rows, summary = loopmodel.figures({16: {"band": 50, "pump": 7, "loop": loop}}, 0.3e-12)
+    assert summary["peaking_max_db"][2] == high and summary["bw_max_mhz"][2] == high
+    assert summary["bw_min_mhz"][2] == low
+
 
 def test_margin_is_negative_when_a_limit_is_missed():
-    inside = {"bw_min_mhz": (10.0, 12), "bw_max_mhz": (15.0, 18), "peaking_max_db": (1.0, 12)}
+    inside = {"bw_min_mhz": (10.0, 12, 1e12), "bw_max_mhz": (15.0, 18, 2e12), "peaking_max_db": (1.0, 12, 2e12)}
     assert loopmodel.margin(inside) == pytest.approx(min(math.log(10 / 7), math.log(21 / 15)) / math.log(3))
-    assert loopmodel.margin({**inside, "peaking_max_db": (1.8, 12)}) == pytest.approx(0.1)
-    assert loopmodel.margin({**inside, "bw_min_mhz": (6.0, 12)}) < 0
-    assert loopmodel.margin({**inside, "peaking_max_db": (2.5, 16)}) < 0
+    assert loopmodel.margin({**inside, "peaking_max_db": (1.8, 12, 2e12)}) == pytest.approx(0.1)
+    assert loopmodel.margin({**inside, "bw_min_mhz": (6.0, 12, 1e12)}) < 0
+    assert loopmodel.margin({**inside, "peaking_max_db": (2.5, 16, 2e12)}) < 0
 
 
 def test_chosen_pump_map_is_the_best_of_the_grid():
     corner_tables = [tables(), tables(bands=(60, 45, 30, 20))]
     worst, offset, slope = loopmodel.choose_pump_map(corner_tables)
     for other in ((offset, max(0, slope - 1)), (min(15, offset + 1), slope)):
-        others = min(loopmodel.margin(loopmodel.figures(loopmodel.ratio_loops(t, *other))[1]) for t in corner_tables)
+        others = min(loopmodel.margin(loopmodel.figures(loopmodel.ratio_loops(t, *other), 0.3e-12, 2)[1])
+                     for t in corner_tables)
         assert worst >= others
+
+
+@pytest.mark.parametrize("least, gear", [(0.2, 10), (0.32, 9), (0.35, 8)])
+def test_chosen_gear_is_the_finest_that_keeps_its_margin(least, gear, monkeypatch):
+    # Margins of these tables: 0.365 at F = 8, 0.326 at 9, 0.305 at 10
+    corner = tables()
+    corner.update(icp_a=[30e-6 * code for code in range(16)], sampler_sigma_s=1e-12)
+    monkeypatch.setattr(loopmodel, "GEAR_MARGIN", least)
+    chosen, found = loopmodel.choose_gear([corner])
+    assert chosen == gear
+    summary = loopmodel.figures(loopmodel.ratio_loops(corner, gear=gear), 1e-12)[1]
+    assert found == pytest.approx(loopmodel.margin(summary))
+
+
+def test_no_gear_keeps_its_margin_when_the_pump_is_too_weak():
+    weak = tables()
+    weak["icp_a"] = [1e-6 * code for code in range(16)]
+    with pytest.raises(ModelError, match="no gear"):
+        loopmodel.choose_gear([weak])

@@ -225,6 +225,30 @@ def test_total_is_the_rms_sum():
         noise.total_s([])
 
 
+def test_sampler_sigma_sums_the_random_sources_alone():
+    frequency = noise.band(1e4, jitter.SAMPLER_HIGHEST_HZ)
+    assert jitter.SAMPLER_HIGHEST_HZ == pytest.approx(125e6)
+    flat = np.full(len(frequency), 1e-14)
+    spectra = {"ring": 3 * flat, "resistor": flat, "pump": 0 * flat, "bias": 0 * flat,
+               "sigma_delta": 1e6 * flat, "sampler": 1e6 * flat}
+    expected = math.sqrt(4e-14 * (125e6 - 1e4)) / (2 * math.pi * 4e9)
+    assert noise.sampler_sigma_s(frequency, spectra, 4e9) == pytest.approx(expected, rel=1e-9)
+
+    # Give the edge time, which halves when the output frequency doubles
+    assert noise.sampler_sigma_s(frequency, spectra, 8e9) == pytest.approx(expected / 2, rel=1e-9)
+
+
+def test_sampler_sigma_fails_without_a_source_or_with_a_garbled_one():
+    frequency = noise.band()
+    flat = np.full(len(frequency), 1e-14)
+    with pytest.raises(NoiseError, match="pump"):
+        noise.sampler_sigma_s(frequency, {"ring": flat, "resistor": flat, "bias": flat}, 4e9)
+    with pytest.raises(NoiseError):
+        noise.sampler_sigma_s(frequency, {"ring": flat, "resistor": flat, "bias": flat, "pump": -flat}, 4e9)
+    with pytest.raises(NoiseError):
+        noise.sampler_sigma_s(frequency, {"ring": flat, "resistor": flat, "bias": flat, "pump": flat[:-1]}, 4e9)
+
+
 # Bench measurements
 
 def write_spectra(path, names, rows):
@@ -329,6 +353,7 @@ def test_decks_fill_every_placeholder():
     assert deck.startswith("* Ring impulse sensitivity") and "ikick3 0 n3 pwl(" in deck
     deck = jitter.ring_noise_deck(corner, 48, 0.35, [[0.1, 0.2, 0.3]], 0)
     assert "alter vhold3 dc = 0.300000" in deck and ".options sparse" in deck
+    assert deck.index("option rshunt=1e+09") < deck.index("noise v(sense1)")
     deck = jitter.pump_deck(corner, 0.35, 6)
     assert "alter vup_source dc = 0.7" in deck and ".options sparse" in deck
     for text in (jitter.isf_deck(corner, 48, 0.35, jitter.kick_schedule(PERIOD), 25e-9),

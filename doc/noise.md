@@ -6,9 +6,10 @@ noiseless transient run is never random jitter and is not used here. Instead, th
 function (ISF) comes from charge kicks in one transient, the device noise comes from `.noise` at frozen bias
 points, and a Python loop model (`slotune/noise.py`) shapes each source by its transfer to the output and
 integrates the phase noise from 10 kHz to 100 MHz. The estimate is `slotune/jitter.py`, whose
-`estimate(corner, tables, folder)` the model bench calls at tt with its measured tables. `python3 -m
-slotune.jitter model_tables.json` runs it alone on a tables file, in the signoff command-bench environment of
-the same corner.
+`estimate(corner, tables, folder)` the model bench calls at every corner with its measured tables. The jitter
+row is judged at tt, and every corner's estimate also gives the rms phase error at the sampler, which sets
+the top of the sampler's gain range in the loop model. `python3 -m slotune.jitter model_tables.json` runs it
+alone on a tables file, in the signoff command-bench environment of the same corner.
 
 ## Ring
 
@@ -28,7 +29,10 @@ Each node is held by a DC source at its transient value, the loop is broken ther
 solver, since KLU breaks `.noise`) gives the noise current into n1 from 10 kHz to 100 MHz, split into the
 stage's NMOS, its PMOS and the rest of the node (band and fine switches, varactors, the next stage's gate).
 Each part is fitted as a white level plus a flicker part over f. The three stages are the same cell, so node
-m's sources at its own phase x are taken as those of n1 at x.
+m's sources at its own phase x are taken as those of n1 at x. Every node of this deck is shunted with 1 GΩ
+(`rshunt`). Without the shunt the frozen ring has no operating point at ff (−40 °C), where the inner nodes of
+the fine capacitors leave the matrix singular and each point fails after about 50 CPU-seconds. The shunt's
+noise lies seven decades under a node's, and at tt the estimate is the same with it.
 
 The ring's free-running phase noise follows the ISF model of a cyclostationary source:
 
@@ -47,7 +51,7 @@ The deck `benches/pump_noise.sp` holds the filter alone and the pump with its bi
 each output held at vp0, and runs `.noise` three times: the filter, the pump with up and dn on, and the pump
 with both off. The bias devices are separated from the pump's own by their per-device contributions. In lock
 the pump conducts only during the reset overlap of each reference cycle, measured as the shortest up and dn
-pulses at half supply in the model bench's PFD charge record (15.1 ps at tt). For an on-time share d of each
+pulses at half supply in the model bench's PFD charge record (14.9 ps at tt). For an on-time share d of each
 cycle, the white level is weighted by d and the flicker coefficient by d², because white noise keeps d of its
 power when it is gated, while slow noise keeps d of its amplitude. The off state is weighted by 1 − d in the
 same way. These currents and the filter's own noise enter vp, where R‖Cp (the measured R and Cp of the
@@ -65,39 +69,58 @@ Both follow from the loop model at the dither that the sampler sees, one fine LS
 
 ## Loop
 
-G is the open-loop gain of `slotune/loopmodel.py` for N = 16 at tt, with the measured Icp of the pump code,
-R, Cp, Kv, the sampler's gain at the dither and the half-cycle decoder delay. G_I is its integral part alone.
-Ring, sigma-delta and vp noise arise at the oscillator and see 1/(1 + G). The sampler's noise enters with its
-decisions, so it passes the integral path's low-pass G_I/(1 + G), not the whole N·G/(1 + G), since the pump's
-path does not see it. Each source's output S_φ is integrated from 10 kHz to 100 MHz, and the rms jitter is
-√∫S_φ df / (2π · 4 GHz). Sources are taken as uncorrelated, so the total is their rms sum.
+G is the open-loop gain of `slotune/loopmodel.py` for N = 16 at the corner, with the measured Icp of the pump
+code, R, Cp, Kv, the sampler's gain at the dither, the tracking gear F = 10 and the half-cycle decoder delay.
+G_I is its integral part alone. Ring, sigma-delta and vp noise arise at the oscillator and see 1/(1 + G). The
+sampler's noise enters with its decisions, so it passes the integral path's low-pass G_I/(1 + G), not the
+whole N·G/(1 + G), since the pump's path does not see it. Each source's output S_φ is integrated from 10 kHz
+to 100 MHz, and the rms jitter is √∫S_φ df / (2π · 4 GHz). Sources are taken as uncorrelated, so the total is their rms sum.
 
-## Results at tt
+## Sampler's phase error
 
-The figures below come from the model bench at tt (`signoff sim signoff/slotune.toml model --corner tt`, 0.7 V,
-27 °C, rscale and cscale 1), on the schematic netlist with 0.15 fF wire loads, with that run's tables (band 48,
-pump code 6, Icp 173 µA, R 6.0 kΩ, Cp 129 fF, Kv 894 MHz/V). The plot `doc/plots/phase_noise_tt.png` is the one
-that the model bench drew into its run folder at tt in the clean-clone continuous-integration run of 1e871c0,
-which gave the same jitter (0.5777 ps).
+The sampler sees the feedback edge against a clean reference edge, so its phase error is the output phase in
+seconds. σ (`sampler_sigma_ps`) is the rms sum of the random sources alone: the ring, the filter resistors,
+the pump and its bias. The sigma-delta's dither and the decisions' own noise are left out, because they are
+the loop's quantization, which the sampler's gain at the dither already stands for. Each source's S_φ is
+integrated from 10 kHz to 125 MHz, half the reference frequency, since the sampler decides once a cycle.
+The ring's noise that folds down from above that band is left out, which makes σ about 1% low and the top of
+the gain range about 1% high. The sources that are not simulated (listed below) would add to σ, so they too
+leave the top of the range high. σ depends on the loop's bandwidth, and the bandwidth on the sampler's gain,
+so σ is taken in the loop at the gain of the dither alone.
 
-| Source | Jitter, rms | Budget |
-|---|---|---|
-| Ring devices | 0.27 ps | 1.0 ps (ring above f_c) |
-| Filter resistors | 0.15 ps | 0.8 ps (resistor and pump) |
-| Pump | 0.21 ps | |
-| Pump bias | 0.005 ps | |
-| Sigma-delta dither | 0.43 ps | 0.8 ps (sampler and sigma-delta) |
-| Sampler decisions | 0.10 ps | |
-| Total (jitter_ps) | 0.58 ps | 4.5 ps, stretch 3.5 ps |
+## Results
 
-| Quantity | Value |
-|---|---|
-| ISF rms, mean of the three nodes | 2.83 mrad/fC |
-| ISF mean (dc) | 0.24 mrad/fC |
-| Free-running ring at 1 MHz | −98.9 dBc/Hz |
-| Ring's 1/f³ corner | 85 kHz |
-| Pump on-time a cycle | 15.1 ps |
-| CPU time (noise_cpu_s) | 165 s (kick transient 108 s, pump 5 s, 24 frozen points 52 s) |
+The figures below come from the model bench (`signoff sim signoff/slotune.toml model --corner CORNER`) on the
+schematic netlist with 0.15 fF wire loads. At tt (0.7 V, 27 °C) that run's tables were band 48, pump code 6,
+Icp 173 µA, R 6.0 kΩ, Cp 129 fF and Kv 894 MHz/V. The plot `doc/plots/phase_noise_tt.png` is the one that the
+model bench drew into its run folder at tt in the clean-clone continuous-integration run of 1e871c0, at the
+tracking gear F = 8 of that run (0.5777 ps). The bench now draws `phase_noise_CORNER.png` at every corner.
+
+| Source | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| Ring devices | 0.265 ps | 0.412 ps | 0.151 ps | 1.0 ps (ring above f_c) |
+| Filter resistors | 0.151 ps | 0.253 ps | 0.082 ps | 0.8 ps (resistor and pump) |
+| Pump | 0.202 ps | 0.294 ps | 0.186 ps | |
+| Pump bias | 0.005 ps | 0.008 ps | 0.003 ps | |
+| Sigma-delta dither | 0.426 ps | 0.506 ps | 0.365 ps | 0.8 ps (sampler and sigma-delta) |
+| Sampler decisions | 0.050 ps | 0.061 ps | 0.037 ps | |
+| Total (`jitter_ps`) | 0.563 ps | 0.761 ps | 0.446 ps | 4.5 ps, stretch 3.5 ps, at tt |
+| Sampler's phase error σ (`sampler_sigma_ps`) | 0.368 ps | 0.569 ps | 0.255 ps | |
+
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| Band, ring frequency at fine 32 | 48, 4.014 GHz | 11, 4.050 GHz | 141, 4.014 GHz |
+| ISF rms, mean of the three nodes | 2.83 mrad/fC | 5.05 mrad/fC | 1.52 mrad/fC |
+| ISF mean (dc) | 0.24 mrad/fC | 1.38 mrad/fC | 0.07 mrad/fC |
+| Free-running ring at 1 MHz | −98.9 dBc/Hz | −95.4 dBc/Hz | −102.5 dBc/Hz |
+| Ring's 1/f³ corner | 85 kHz | 46 kHz | 144 kHz |
+| Pump on-time a cycle | 14.9 ps | 20.1 ps | 11.3 ps |
+| Sigma-delta dither | 1.887 ps | 2.247 ps | 1.610 ps |
+| CPU time (`noise_cpu_s`) | 125 s | 154 s | 113 s |
+
+Of each corner's CPU time, the kick transient took 91, 120 and 85 seconds, the 24 frozen points 31, 33 and
+27, and the pump's noise 3, 1 and 0. The whole model bench took 628, 665 and 562 CPU-seconds at tt, ss and ff
+in these runs, on two cores shared with other work.
 
 The kicks move an edge by up to 0.9 ps. In a trial run with a single kick, the settled crossings of the
 kicked copy scattered by about ±6 fs around their mean displacement, and before the kick the two copies
@@ -111,10 +134,12 @@ agreed exactly. The fourth-order Fourier fit leaves 4 to 7% of the ISF's spread 
 - Supply noise is not included, since every supply in the decks is ideal.
 - The sigma-delta's error is taken as white and uniform. A first-order modulator with a slowly moving input
   gives tones rather than a floor, so the real spectrum is spurs near the same power.
-- The sampler's gain and decision noise are taken at the dither alone. Added random jitter lowers the gain and
-  moves noise from the decisions into the loop's bandwidth.
+- The decisions' noise and the loop's transfers are taken at the sampler's gain at the dither alone. Random
+  jitter moves the gain within the range that the loop model covers, and moves noise from the decisions into
+  the loop's bandwidth.
 - Flicker noise of a frozen point is treated as one stationary source modulated by the bias, and the three
   nodes share the noise of n1 at equal phase. The divider is left out of the frozen deck, since its dynamic
   latches have no operating point with the clock held between the rails.
 - The pump's noise during its switching edges, and any correlation between sources, are not modelled.
-- The estimate is made at tt and N = 16 only, as the specification asks.
+- The estimate is made at N = 16 only, and its σ is applied at every ratio. The jitter row is judged at tt,
+  as the specification asks.
