@@ -308,7 +308,7 @@ def code_offset(vp_shift, gain, lsb):
     return gain * vp_shift / lsb
 
 
-def within_gain_span(vp_mean, vp0, span=ringfit.KV_STEP):
+def within_gain_span(vp_mean, vp0, span=ringfit.RAMP_REACH):
     """vp's mean in lock, which must lie inside the span around vp0 over which the varactor gain was fitted."""
     if not abs(vp_mean - vp0) <= span:
         raise MeasureError(f"vp's mean in lock, {vp_mean:.4f} V, lies more than {span * 1e3:.0f} mV from the "
@@ -384,7 +384,8 @@ def main():
     dither = dither_step(ring["lsb"])
     report(f"{corner.name}: band {ring['band']}, lock at fine {ring['lock']:.2f}, LSB {ring['lsb'] * 1e6:.0f} ppm "
            f"(dither {dither * 1e12:.2f} ps), varactor gain {ring['gain'] * 100:.2f} %/V at vp "
-           f"{ring['vp0']:.4f} V, varactors {ring['c_varactor'] * 1e15:.1f} fF, {ring['cpu']:.0f} s of CPU")
+           f"{ring['vp0']:.4f} V (the filter alone holds it at {ring['vp_rest']:.4f} V), varactors "
+           f"{ring['c_varactor'] * 1e15:.1f} fF, {ring['cpu']:.0f} s of CPU")
 
     # Run the seeds
     spiceinit = prepare(folder)
@@ -426,6 +427,7 @@ def main():
     print(f"dither_ps = {dither * 1e12:.3f}")
     print(f"kv_mhz_per_v = {ring['gain'] * OUTPUT_HZ / 1e6:.1f}")
     print(f"vp0_v = {ring['vp0']:.5f}")
+    print(f"vp_rest_v = {ring['vp_rest']:.5f}")
     print(f"c_varactor_ff = {ring['c_varactor'] * 1e15:.2f}")
     print(f"fit_cpu_s = {ring['cpu']:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

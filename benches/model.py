@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from slotune import jitter, loopmodel, model_loop, pfd_charge, ring, sampler_deck, step_bound  # noqa: E402
 from slotune.noise import NoiseError  # noqa: E402
 from slotune.ngspice import Corner, SimulationError, cpu_seconds, fill, run, values, wire_load, wire_load_ff  # noqa: E402
-from slotune.ringfit import KV_HOLD, KV_SETTLE, KV_STEP, filter_run, ring_run, step_fits  # noqa: E402
+from slotune.ringfit import RAMP_OVER, filter_run, ramp_legs, ramp_table, ring_run, step_fits  # noqa: E402
 from slotune.waves import MeasureError, crossings, read_table  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -29,7 +29,7 @@ SEARCH_FINE = 32
 NEIGHBOURS = 3
 COARSE_BANDS = list(range(0, BAND_TOP + 1, 32)) + [BAND_TOP]
 SEARCH_PASSES = 3
-WORKERS = 3
+WORKERS = 4
 TEST_CURRENT = 1e-6
 
 # Measure the coarse bands in one run and the search's bands in two, since each run spends its first
@@ -42,6 +42,22 @@ SEARCH_RUNS = 2
 # the 0.10 of the fine bench's decoder sweep at 4 ps and 1.5 ns a code, in a third of its time.
 FINE_SETTLE = 0.2e-9
 FINE_PERIODS = 2.0
+# Points of the vp tables: every 25 mV from 0, and 10 mV inside either rail and the rail itself, where the pump's
+# output devices leave saturation. The pump is swept in steps of 5 mV, on which every point lies.
+VP_SPACING = 0.025
+VP_INSIDE = 0.01
+PUMP_SWEEP_STEP = 0.005
+
+# Sweep the pump at the map's lowest and highest codes and every second code between
+PUMP_SWEEP_CODES = (4, 6, 8, 10, 12, 15)
+
+# The ring's vp table at fine 32 must agree with its fine table there
+HOLD_AGREEMENT = 1e-3
+
+# Varactor gain as a share of the frequency per volt, near that of every end band at tt, with which the first
+# search moves its readings to vp0 before the bands' own gains are measured
+NOMINAL_SHARE = {0: 0.2}
+
 SAMPLER_STEP = 0.5e-12
 SAMPLER_POINTS = 5
 SAMPLER_COARSE = [step * 1e-12 for step in range(-20, 21, 4)]
@@ -53,22 +69,29 @@ def report(text):
     sys.stderr.flush()
 
 
+VP_HOLD_NOTE = ("The loop holds vp at the filter's divider value in lock. The ring was read where the filter holds vp "
+                "with the ring running (vp_rest_v), and each reading was moved to vp_hold_v with its "
+                "band's varactor gain there.")
+
+
 # Ring runs
 
-def band_steps(bands, period, start, vp):
-    """Fine 0 and 63 of each band, in the oscillator bench's order and with its waits."""
-    return [(band, fine, vp, settle, hold) for band, fine, settle, hold in ring.settings(bands, period, start)]
+def band_steps(bands, period, start):
+    """Fine 0 and 63 of each band, in the oscillator bench's order and with its waits, with vp left to the
+    filter."""
+    return [(band, fine, None, settle, hold) for band, fine, settle, hold in ring.settings(bands, period, start)]
 
 
-def kv_steps(bands, period, start, vp0):
-    """Each band at fine 32, first with vp below vp0 and then above."""
-    steps, previous = [], None
-    for band in bands:
-        first = start if previous is None else max(ring.settling(previous, band), KV_SETTLE)
-        steps.append((band, SEARCH_FINE, vp0 - KV_STEP, first, max(KV_HOLD, 3 * period(band))))
-        steps.append((band, SEARCH_FINE, vp0 + KV_STEP, KV_SETTLE, max(KV_HOLD, 3 * period(band))))
-        previous = band
-    return steps
+def vp_points(vdd):
+    """Points of the vp tables from 0 to the supply."""
+    points = [round(k * VP_SPACING, 4) for k in range(int((vdd - VP_INSIDE) / VP_SPACING) + 1)
+              if k * VP_SPACING < vdd - VP_INSIDE - 1e-9]
+    return sorted(set(points + [VP_INSIDE, round(vdd - VP_INSIDE, 4), round(vdd, 4)]))
+
+
+def held(frequency, vp, share, vp_hold):
+    """A frequency read at vp, moved to vp_hold with the varactor gain as a share of the frequency per volt."""
+    return frequency * (1 + share * (vp_hold - vp))
 
 
 # Band table and search
@@ -142,15 +165,21 @@ def split(items, count):
 
 # Pump
 
-def pump_deck(corner, test_current):
+def pump_deck(corner, test_current, sweep_codes):
     """Divider value and the filter's resistance with the pump off, then the up and dn currents of each code
-    with the pump's output held at the divider value."""
+    with the pump's output held at the divider value, and of the sweep codes with the output swept from 0 to the
+    supply."""
     steps = []
     for code in range(16):
         steps += [f"alter vcode{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(4)]
         steps += [f"alter vup_source dc = {corner.vdd}", "op", f"let up{code} = i(vsense)", f"print up{code}",
                   "alter vup_source dc = 0", f"alter vdn_source dc = {corner.vdd}", "op",
                   f"let dn{code} = -i(vsense)", f"print dn{code}", "alter vdn_source dc = 0"]
+    for code in sweep_codes:
+        steps += [f"alter vcode{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(4)]
+        for side in ("up", "dn"):
+            steps += [f"alter v{side}_source dc = {corner.vdd}", f"dc vforce 0 {corner.vdd} {PUMP_SWEEP_STEP}",
+                      f"wrdata pump_{side}{code}.txt i(vsense)", f"alter v{side}_source dc = 0"]
     idle = [line.replace("idle_drive", "0") for line in pfd_charge.stage("idle_up", "idle_drive", "idle_up")
             + pfd_charge.stage("idle_dn", "idle_drive", "idle_dn")]
     return fill((ROOT / "benches" / "model_pump.sp").read_text(), {
@@ -177,6 +206,32 @@ def pump_figures(found, test_current):
         raise MeasureError("the up current does not rise with the pump code")
     return {"vp0_v": found["vp0"], "r_ohm": resistance, "icp_up_a": up, "icp_dn_a": dn,
             "icp_a": [(a + b) / 2 for a, b in zip(up, dn)]}
+
+
+def pump_sweeps(folder, codes, points, vdd):
+    """Up (source) and dn (sink) currents of each code at each point, from the pump deck's sweeps of its
+    output."""
+    found = {}
+    for code in codes:
+        found[code] = {}
+        for side, sign in (("up", 1), ("dn", -1)):
+            table = read_table(Path(folder) / f"pump_{side}{code}.txt", ["i(vsense)"])
+            swept = table["time"]
+            if abs(swept[0]) > 1e-9 or abs(swept[-1] - vdd) > 1e-6 or np.any(np.diff(swept) <= 0):
+                raise MeasureError(f"pump code {code} {side}: the sweep runs from {swept[0]:.4g} to {swept[-1]:.4g} V, "
+                                   f"not from 0 to {vdd} V")
+            found[code][side] = [sign * float(np.interp(point, swept, table["i(vsense)"])) for point in points]
+    return found
+
+
+def check_pump_sweeps(sweeps, points, up, dn, vp0, tolerance=0.02):
+    """Each swept code must give at vp0 the current that its own operating point gave."""
+    for code, sides in sweeps.items():
+        for side, held_currents in (("up", up), ("dn", dn)):
+            swept = float(np.interp(vp0, points, sides[side]))
+            if not abs(swept - held_currents[code]) <= tolerance * abs(held_currents[code]):
+                raise MeasureError(f"pump code {code} {side}: the sweep gives {swept * 1e6:.2f} uA at {vp0:.4f} V, "
+                                   f"the operating point {held_currents[code] * 1e6:.2f} uA")
 
 
 # Detector offsets
@@ -253,10 +308,12 @@ def sampler_offset(corner):
 # Parallel runs
 
 class Runs:
-    """At most WORKERS ngspice runs at a time, each in its own folder."""
+    """At most WORKERS ngspice runs at a time, each in its own folder, with vp held by the filter whose divider
+    value and resistance holder gives."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, holder):
         self.corner = corner
+        self.holder = holder
         self.pool = ThreadPoolExecutor(WORKERS)
 
     def __enter__(self):
@@ -266,40 +323,48 @@ class Runs:
         # Drop the runs still queued when one has failed, since the pool would otherwise run them at exit
         self.pool.shutdown(wait=True, cancel_futures=True)
 
-    def ring(self, name, steps, vp, measure=None):
-        return self.pool.submit(ring_run, self.corner, name, steps, vp, measure=measure)
+    def ring(self, name, steps, measure=None):
+        return self.pool.submit(ring_run, self.corner, name, steps, self.holder[0], self.holder, measure=measure)
 
-    def bands(self, name, bands, period, vp, count=WORKERS):
+    def bands(self, name, bands, period, count=WORKERS):
         """Submit the band runs, at most count of them, and return a function that waits for them and gives
-        the table."""
+        the frequency and vp of fine 0 and 63 at each band."""
         start = 1e-9 * ring.START_NS[self.corner.name]
-        groups = [band_steps(group, period, start, vp) for group in split(sorted(bands), count)]
-        futures = [self.ring(f"{name}_{k + 1}", steps, vp) for k, steps in enumerate(groups)]
+        groups = [band_steps(group, period, start) for group in split(sorted(bands), count)]
+        futures = [self.ring(f"{name}_{k + 1}", steps) for k, steps in enumerate(groups)]
 
         def collect():
-            table = {}
+            readings = {}
             for steps, future in zip(groups, futures):
-                for (band, fine, *_), (hz, _) in zip(steps, future.result()):
-                    table.setdefault(band, [None, None])[0 if fine == 0 else 1] = hz
-            return table
+                for (band, fine, *_), reading in zip(steps, future.result()):
+                    readings.setdefault(band, [None, None])[0 if fine == 0 else 1] = reading
+            return readings
         return collect
 
     def call(self, function, *arguments):
         return self.pool.submit(function, *arguments)
 
 
+def frequencies(readings):
+    """Fine-0 and fine-63 frequencies of each band from its readings."""
+    return {band: [hz for hz, _ in pair] for band, pair in readings.items()}
+
+
 # Tables and figures
 
-def search_tables(runs, band_table, shape, vp0, label):
-    """Measure every band that the search paths and the bands around their ends need, pass by pass."""
+def search_tables(runs, readings, shape, label, hold=None):
+    """Measure every band that the search paths and the bands around their ends need, pass by pass. The paths
+    are searched on the readings as they are, or moved to vp_hold by hold(readings)."""
+    band_table = (hold or frequencies)(readings)
     for attempt in range(1, SEARCH_PASSES + 1):
         paths = searches(band_table, shape)
         missing = [band for band in needed_bands(paths) if band not in band_table]
         if not missing:
             return paths
         report(f"{label}{attempt}: {len(missing)} bands to measure: {missing}")
-        band_table.update(runs.bands(f"{label}{attempt}", missing,
-                                     lambda band: period_between(band_table, band, FINE_TOP), vp0, SEARCH_RUNS)())
+        readings.update(runs.bands(f"{label}{attempt}", missing,
+                                   lambda band: period_between(band_table, band, FINE_TOP), SEARCH_RUNS)())
+        band_table = (hold or frequencies)(readings)
     paths = searches(band_table, shape)
     missing = [band for band in needed_bands(paths) if band not in band_table]
     if missing:
@@ -307,40 +372,46 @@ def search_tables(runs, band_table, shape, vp0, label):
     return paths
 
 
-def fine_steps(band, period, start, vp):
-    """Every fine code of one band in order, the first after the ring's start-up."""
+def fine_steps(band, period, start):
+    """Every fine code of one band in order, the first after the ring's start-up, with vp left to the filter."""
     hold = FINE_PERIODS * period
-    return [(band, fine, vp, start if fine == 0 else FINE_SETTLE, hold) for fine in range(FINE_TOP + 1)]
+    return [(band, fine, None, start if fine == 0 else FINE_SETTLE, hold) for fine in range(FINE_TOP + 1)]
 
 
-def fine_table(runs, band, period, vp):
-    """Submit the fine table's run, and return a function that waits for it and gives the 64 frequencies in
-    Hz."""
-    steps = fine_steps(band, period, 1e-9 * ring.START_NS[runs.corner.name], vp)
-    future = runs.ring("fine_table", steps, vp, step_fits)
-    return lambda: [hz for hz, _ in future.result()]
-
-
-def kv_table(runs, bands, period, vp0, name="kv"):
-    """Submit the Kv run, and return a function that waits for it and gives Kv of each band."""
-    steps = kv_steps(bands, period, 1e-9 * ring.START_NS[runs.corner.name], vp0)
-
-    # Read vp over exactly the span of the crossings. A mean over the time points inside it alone, divided by
-    # the whole span, read vp up to 5 mV low and moved Kv by up to 8%.
-    future = runs.ring(name, steps, vp0, step_fits)
+def band_run(runs, band, period, points):
+    """Submit the run of one band: every fine code with vp left to the filter, then fine 32 with vp ramped
+    past either rail and back. Returns a function that waits for it and gives the 64 fine readings (frequency
+    and vp), the ring's frequency and slope at each point, and the legs' samples."""
+    corner, vp0 = runs.corner, runs.holder[0]
+    steps = fine_steps(band, period, 1e-9 * ring.START_NS[corner.name])
+    steps += ramp_legs(band, SEARCH_FINE, vp0, -RAMP_OVER, corner.vdd + RAMP_OVER, FINE_SETTLE)
+    future = runs.ring(f"band{band}", steps, step_fits)
 
     def collect():
         found = future.result()
-        gains = {}
-        for k, band in enumerate(bands):
-            (low_hz, low_vp), (high_hz, high_vp) = found[2 * k], found[2 * k + 1]
-            if not high_vp > low_vp:
-                raise MeasureError(f"band {band}: vp did not follow its source ({low_vp:.4f} V, {high_vp:.4f} V)")
-            gains[band] = (high_hz - low_hz) / (high_vp - low_vp)
-            report(f"kv: band {band}, {low_hz / 1e9:.4f} GHz at {low_vp:.4f} V, "
-                   f"{high_hz / 1e9:.4f} GHz at {high_vp:.4f} V")
-        return gains
+        legs = found[FINE_TOP + 1:]
+        values, slopes = ramp_table(legs, points)
+        return {"fine": found[:FINE_TOP + 1], "vp_hz": values, "vp_slope": slopes, "legs": legs}
     return collect
+
+
+def hold_gain(legs, vp_hold):
+    """Frequency and slope of the ring at vp_hold, from the legs of its ramp."""
+    (value,), (slope,) = ramp_table(legs, [vp_hold])
+    return value, slope
+
+
+def band_shares(gains, band):
+    """Varactor gain as a share of the frequency per volt at a band, interpolated between the bands whose
+    ramps were measured and held beyond them."""
+    known = sorted(gains)
+    return float(np.interp(band, known, [gains[b] for b in known]))
+
+
+def held_bands(readings, shares, vp_hold):
+    """The band table's fine-0 and fine-63 frequencies moved from the vp at which each was read to vp_hold."""
+    return {band: [held(hz, vp, band_shares(shares, band), vp_hold) for hz, vp in pair]
+            for band, pair in readings.items()}
 
 
 def write_tables(tables, folder):
@@ -367,52 +438,91 @@ def main():
     report(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, wire load {wire_load()}")
     tables = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "cwire_ff": wire_load_ff()}
 
-    # Measure the divider value and the pump currents
-    tables.update(pump_figures(values(run(pump_deck(corner, TEST_CURRENT), corner.folder, "pump")), TEST_CURRENT))
+    # Measure the divider value and the pump currents, and the map's codes over vp
+    points = vp_points(corner.vdd)
+    sweep_codes = list(PUMP_SWEEP_CODES)
+    log = run(pump_deck(corner, TEST_CURRENT, sweep_codes), corner.folder, "pump")
+    tables.update(pump_figures(values(log), TEST_CURRENT))
     vp0 = tables["vp0_v"]
-    report(f"vp0 {vp0:.4f} V, filter {tables['r_ohm'] / 1e3:.3f} kOhm")
+    pump_vp = pump_sweeps(corner.folder, sweep_codes, points, corner.vdd)
+    check_pump_sweeps(pump_vp, points, tables["icp_up_a"], tables["icp_dn_a"], vp0)
+    report(f"vp0 {vp0:.4f} V, filter {tables['r_ohm'] / 1e3:.3f} kOhm, {len(points)} vp points")
+    for code in (sweep_codes[0], sweep_codes[-1]):
+        report(f"pump code {code}, uA from 0 to {corner.vdd} V: up " +
+               " ".join(f"{value * 1e6:.1f}" for value in pump_vp[code]["up"]) + ", dn " +
+               " ".join(f"{value * 1e6:.1f}" for value in pump_vp[code]["dn"]))
 
-    with Runs(corner) as runs:
-        # Measure the coarse bands, then the search paths
-        coarse = runs.bands("coarse", COARSE_BANDS, ring.rough_period(corner.name), vp0, COARSE_RUNS)
+    with Runs(corner, (vp0, tables["r_ohm"])) as runs:
+        # Measure the coarse bands, then the search paths, with vp where the filter holds it
+        coarse = runs.bands("coarse", COARSE_BANDS, ring.rough_period(corner.name), COARSE_RUNS)
         detectors = [runs.call(pfd_offset, corner), runs.call(sampler_offset, corner)]
-        band_table = coarse()
+        readings = coarse()
         report("coarse, GHz at fine 0 and 63: " + ", ".join(f"band {band} {hz[0] / 1e9:.3f}/{hz[1] / 1e9:.3f}"
-                                                             for band, hz in sorted(band_table.items())))
-        paths = search_tables(runs, band_table, None, vp0, "search")
+                                                             for band, hz in sorted(frequencies(readings).items())))
+        paths = search_tables(runs, readings, None, "search", lambda found: held_bands(found, NOMINAL_SHARE, vp0))
         fine_band = paths[16]["band"]
 
-        # Measure the fine table, Kv and the filter at the ends of the searches
-        period = lambda band: period_between(band_table, band, FINE_TOP)
-        fine_done = fine_table(runs, fine_band, 1 / band_table[fine_band][1], vp0)
-        kv_bands = sorted({path["band"] for path in paths.values()})
-        kv_done = kv_table(runs, kv_bands, period, vp0)
+        # Measure the fine table and vp ramp of each search's end band, and the filter
+        def submit(bands):
+            return {band: band_run(runs, band, 1 / readings[band][1][0], points) for band in bands}
+
+        band_done = submit(sorted({path["band"] for path in paths.values()}))
         filter_done = runs.call(filter_run, corner, fine_band, vp0, tables["r_ohm"])
         tables["pfd_offset_s"] = detectors[0].result()
         tables["sampler_offset_s"] = detectors[1].result()
-        fine_hz = fine_done()
-        kv = kv_done()
+        measured = {band: done() for band, done in band_done.items()}
         tables.update(filter_done.result())
 
-        # Check the paths with the fine table's shape
-        shape = fine_shape(fine_hz)
-        paths = search_tables(runs, band_table, shape, vp0, "recheck")
+        # Move every reading to the divider value, where the loop holds vp in lock
+        vp_hold = vp0
+
+        def gains():
+            return {band: hold_gain(found["legs"], vp_hold) for band, found in measured.items()}
+
+        def shares():
+            return {band: slope / value for band, (value, slope) in gains().items()}
+
+        def fine_tables():
+            return {band: [held(hz, vp, shares()[band], vp_hold) for hz, vp in found["fine"]]
+                    for band, found in measured.items()}
+
+        # Check the paths with the held tables and the fine table's shape
+        shape = fine_shape(fine_tables()[fine_band])
+        paths = search_tables(runs, readings, shape, "recheck", lambda found: held_bands(found, shares(), vp_hold))
         if paths[16]["band"] != fine_band:
             raise MeasureError(f"with the fine table's shape N = 16 ends at band {paths[16]['band']}, not {fine_band}")
 
-        # Measure Kv where the fine table's shape moves a search's end, as it can when a target lies at the
-        # boundary of two bands
-        missing = sorted({path["band"] for path in paths.values() if path["band"] not in kv})
+        # Measure the end bands that the held tables move, as they can when a target lies at the boundary of
+        # two bands
+        missing = sorted({path["band"] for path in paths.values() if path["band"] not in measured})
         if missing:
-            report(f"with the fine table's shape the searches also end at bands {missing}, whose Kv follows")
-            kv.update(kv_table(runs, missing, period, vp0, "kv_recheck")())
+            report(f"with the held tables the searches also end at bands {missing}, whose tables follow")
+            measured.update({band: done() for band, done in submit(missing).items()})
+
+    # Check each ramp against its fine table at fine 32
+    fine_by_band, kv = fine_tables(), {band: slope for band, (_, slope) in gains().items()}
+    for band, (value, slope) in sorted(gains().items()):
+        rest = float(np.mean([vp for _, vp in measured[band]["fine"]]))
+        apart = value / fine_by_band[band][SEARCH_FINE] - 1
+        report(f"band {band}: {value / 1e9:.5f} GHz at {vp_hold:.4f} V on the ramp, {apart * 1e6:+.0f} ppm from the "
+               f"fine table; gain {slope / 1e6:.1f} MHz/V ({slope / value * 100:.2f} %/V); filter holds vp at "
+               f"{rest:.4f} V")
+        if abs(apart) > HOLD_AGREEMENT:
+            raise MeasureError(f"band {band}: the ramp and the fine table differ by {apart * 1e6:.0f} ppm at fine "
+                               f"{SEARCH_FINE}")
+    rest = float(np.mean([vp for found in measured.values() for _, vp in found["fine"]]))
 
     # Write the tables
+    band_table = held_bands(readings, shares(), vp_hold)
+    fine_hz = fine_by_band[fine_band]
     tables.update({
         "band_hz": band_table, "band_measured": sorted(band_table), "band_hz_interpolated": interpolated(band_table),
         "fine_band": fine_band, "fine_hz": fine_hz, "kv_hz_per_v": kv[fine_band], "kv_by_band_hz_per_v": kv,
         "search": {ratio: path for ratio, path in paths.items()},
-        "pump_map": {"offset": loopmodel.PUMP_OFFSET, "slope": loopmodel.PUMP_SLOPE}})
+        "pump_map": {"offset": loopmodel.PUMP_OFFSET, "slope": loopmodel.PUMP_SLOPE},
+        "vp_sweep_v": points, "ring_vp_hz": {band: found["vp_hz"] for band, found in measured.items()},
+        "pump_vp_a": pump_vp, "fine_hz_by_band": fine_by_band, "vp_hold_v": vp_hold, "vp_rest_v": rest,
+        "vp_hold_note": VP_HOLD_NOTE})
     tables = write_tables(tables, corner.folder)
     report(f"tables written to {corner.folder / 'model_tables.json'}")
 
@@ -425,39 +535,49 @@ def main():
     print(f"lsb_ppm = {1e6 * (fine_hz[0] - fine_hz[-1]) / FINE_TOP / centre:.1f}")
     print(f"kv_mhz_per_v = {tables['kv_hz_per_v'] / 1e6:.1f}")
     print(f"vp0_v = {vp0:.4f}")
+    print(f"vp_rest_v = {rest:.4f}")
     print(f"r_kohm = {tables['r_ohm'] / 1e3:.4f}")
     print(f"cp_ff = {tables['cp_f'] * 1e15:.1f}")
     print(f"tau_ns = {tables['tau_s'] * 1e9:.3f}")
     print(f"pfd_offset_ps = {tables['pfd_offset_s'] * 1e12:.2f}")
     print(f"sampler_offset_ps = {tables['sampler_offset_s'] * 1e12:.2f}")
+    print(f"tables_cpu_s = {cpu_seconds():.1f}")
 
-    # Run the loop model at each ratio
-    rows, summary = loopmodel.figures(loopmodel.ratio_loops(tables))
+    # Run the behavioural loop
+    for name, value in model_loop.run(corner, tables, corner.folder).items():
+        print(f"{name} = {value}")
+
+    # Estimate the jitter and the sampler's phase error from the ring's impulse sensitivity and the device noise
+    found = jitter.estimate(corner, tables, corner.folder / "noise",
+                            plot_path=corner.folder / f"phase_noise_{corner.name}.png")
+    print(f"note: {jitter.NOTE}")
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
+    tables["sampler_sigma_s"] = found["sampler_sigma_ps"] * 1e-12
+    tables = write_tables(tables, corner.folder)
+
+    # Run the loop model at each ratio over the sampler's gain range
+    loops = loopmodel.ratio_loops(tables)
+    rows, summary = loopmodel.figures(loops, loopmodel.sampler_sigma(tables))
+    print(f"tracking_gear = {loopmodel.TRACKING_GEAR}")
     for ratio, row in rows.items():
-        loop = loopmodel.ratio_loops(tables)[ratio]["loop"]
+        loop = loops[ratio]["loop"]
         print(f"band_n{ratio} = {row['band']}")
         print(f"pump_n{ratio} = {row['pump']}")
         print(f"icp_n{ratio}_ua = {loop.icp * 1e6:.2f}")
         print(f"kv_n{ratio}_mhz_per_v = {loop.kv / 1e6:.1f}")
         print(f"lsb_n{ratio}_ppm = {loop.lsb * 1e6:.1f}")
         print(f"fc_n{ratio}_mhz = {row['fc_hz'] / 1e6:.3f}")
-        print(f"bw_n{ratio}_mhz = {row['bw_hz'] / 1e6:.3f}")
-        print(f"peaking_n{ratio}_db = {row['peaking_db']:.3f}")
-    for name, (value, ratio) in summary.items():
+        print(f"gain_n{ratio}_low_per_ps = {row['gains'][0] * 1e-12:.4f}")
+        print(f"gain_n{ratio}_high_per_ps = {row['gains'][-1] * 1e-12:.4f}")
+        print(f"bw_n{ratio}_mhz = {row['bw_hz'][0] / 1e6:.3f}")
+        print(f"bw_n{ratio}_high_gain_mhz = {row['bw_hz'][-1] / 1e6:.3f}")
+        print(f"peaking_n{ratio}_db = {row['peaking_db'][0]:.3f}")
+        print(f"peaking_n{ratio}_high_gain_db = {row['peaking_db'][-1]:.3f}")
+    for name, (value, ratio, gain) in summary.items():
         print(f"{name} = {value:.3f}")
         print(f"{name.rsplit('_', 1)[0]}_ratio = {ratio}")
-
-    # Run the behavioural loop
-    for name, value in model_loop.run(corner, tables, corner.folder).items():
-        print(f"{name} = {value}")
-
-    # Estimate the jitter at tt from the ring's impulse sensitivity and the device noise
-    if corner.name == "tt":
-        found = jitter.estimate(corner, tables, corner.folder / "noise",
-                                     plot_path=corner.folder / "phase_noise_tt.png")
-        print(f"note: {jitter.NOTE}")
-        for name, value in found.items():
-            print(f"{name} = {value:.4g}")
+        print(f"{name.rsplit('_', 1)[0]}_gain_per_ps = {gain * 1e-12:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -1,12 +1,11 @@
 * Slotune model loop
-.include "pump_tables.sp"
 .include "{ROOT}/model/ring_model.sp"
 .include "{ROOT}/benches/model_loop_blocks.sp"
 .options method=trap
 
 * Corner and fitted values
 .param vsupply={VDD} rscale={RSCALE} cscale={CSCALE}
-.param f_target={F_TARGET} vp0={VP0} phase0=0
+.param f_target={F_TARGET} phase0=0
 .param r_top={R_TOP} r_bottom={R_BOTTOM} cp_total={CP_TOTAL}
 .param pfd_ref_delay={PFD_REF_DELAY} pfd_fb_delay={PFD_FB_DELAY}
 .param sampler_clk_delay={SAMPLER_CLK_DELAY} sampler_d_delay={SAMPLER_D_DELAY}
@@ -52,7 +51,7 @@ xdecoder fine0 fine1 fine2 fine3 fine4 fine5 ref_clk c0 c1 c2 c3 w0 w1 w2 w3 r0 
 amarker [marker] [marker_a] model_out
 bshift shift vss v={shift_base + shift_step*v(marker_a)/vsupply}
 xring vp band0_a band1_a band2_a band3_a band4_a band5_a band6_a band7_a c0 c1 c2 c3 w0 w1 w2 w3
-+ r0 r1 r2 r3 s0 s1 s2 n1 n2 n3 shift vdd vss ring_model f0={f_target} phase0={phase0} vp0={vp0}
++ r0 r1 r2 r3 s0 s1 s2 n1 n2 n3 shift vdd vss ring_model f0={f_target} phase0={phase0}
 
 * Dividers
 xdiv2 n3 restart clk_half vdd vss div2_model

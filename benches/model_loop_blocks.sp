@@ -122,13 +122,16 @@ aout [c0_d c1_d c2_d c3_d w0_d c0_d c1_d c2_d r0_d r1_d r2_d r3_d s0_d s1_d s2_d
 .ends
 
 * Charge pump
-* The current of each code comes from the parameters icp0 to icp15 of the run's tables.
+* pump_source.tbl and pump_sink.tbl in the run folder hold the current in uA at every vp (x) and pump code
+* (y). The tables are in uA so that their output nodes stay far above the solver's voltage tolerance.
 .subckt pump_model up dn code0 code1 code2 code3 vp vdd vss
-.model pump_switches pump_table icp0={icp0} icp1={icp1} icp2={icp2} icp3={icp3} icp4={icp4} icp5={icp5}
-+ icp6={icp6} icp7={icp7} icp8={icp8} icp9={icp9} icp10={icp10} icp11={icp11} icp12={icp12} icp13={icp13}
-+ icp14={icp14} icp15={icp15}
 aout [up dn code0 code1 code2 code3] [up_a dn_a code0_a code1_a code2_a code3_a] model_out
-npump up_a dn_a code0_a code1_a code2_a code3_a vp vdd vss pump_switches
+asource %vd(vp vss) %vd(code vss) %vd(source vss) pump_source
+.model pump_source table2d (order=2 file="pump_source.tbl")
+asink %vd(vp vss) %vd(code vss) %vd(sink vss) pump_sink
+.model pump_sink table2d (order=2 file="pump_sink.tbl")
+npump up_a dn_a code0_a code1_a code2_a code3_a code source sink vp vdd vss pump_switches
+.model pump_switches pump_table
 .ends
 
 * Proportional filter

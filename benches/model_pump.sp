@@ -17,7 +17,7 @@ vidle_code3 idle_code3 0 dc {vdd}
 xfilter vp vdd 0 prop_filter
 itest 0 vp dc 0
 
-* Pump with up and dn driven and its output held at the divider value
+* Pump with up and dn driven and its output held at the divider value, then swept from 0 to the supply
 {STAGES}
 xbias_forced ibias_forced ibias_p_forced vdd 0 bias
 vbias_p_forced ibias_p_forced 0 dc {vdd/2}
@@ -27,6 +27,8 @@ vsense vp_pump vforce 0
 vforce vforce 0 dc {vdd/2}
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let vp0 = v(vp)
 print vp0

@@ -7,11 +7,19 @@
 * Supplies
 vdd_ring vdd_ring 0 {vdd}
 vdd_load vdd_load 0 {vdd}
+vsupply vdd 0 {vdd}
 
-* Control voltage through a low source resistance, so that vp follows its source within a code's wait
-{VP_SOURCE}
-rvp vp_source vp {300*rscale}
-cvp vp 0 {150f*cscale}
+* Filter on vp, as in the loop
+* The varactors couple the ring's common-mode harmonics into vp, and vp's own impedance at those frequencies
+* moves the ring's frequency by about 0.2% at tt, so vp is never held through a low impedance while the ring is
+* measured. The idle pump is left out, since it doubles the run time: its leakage moves only the level at which
+* the filter holds vp, from which the bench moves every reading, and its output capacitance moves the ring by
+* under 0.01%.
+xfilter vp vdd 0 prop_filter
+
+* Control voltage
+* A current into the filter moves vp, as the pump does in the loop
+ivp 0 vp pwl({VP_CURRENT})
 
 * Band and fine lines through their drivers' resistance
 {LINES}
@@ -30,6 +38,7 @@ xdiv2 n3 restart div_q div_qb vdd_load 0 div2
 
 .control
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata ring.txt v(n1) v(vp)

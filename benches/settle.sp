@@ -9,7 +9,7 @@
 * Preset codes, timing and the fitted ring
 .param band={BAND} fine={FINE} pump_code={PUMP_CODE} ratio_code={RATIO_CODE}
 .param first_edge={FIRST_EDGE} reset_end={first_edge+1n}
-.param f_target={F_TARGET} vp0={VP0} vsupply={vdd}
+.param f_target={F_TARGET} vsupply={vdd}
 .func bit(code, index) {floor(code/2**index) - 2*floor(code/2**(index+1))}
 
 * Static input, driven through a resistor
@@ -118,7 +118,7 @@ xsampler ref_clk fb early vdd 0 sampler
 
 * Model ring, fitted at this corner
 xring vp band0 band1 band2 band3 band4 band5 band6 band7 c0 c1 c2 c3 w0 w1 w2 w3 r0 r1 r2 r3 s0 s1 s2
-+ n1 n2 n3 0 vdd 0 ring_model f0={f_target} phase0=0 vp0={vp0}
++ n1 n2 n3 0 vdd 0 ring_model f0={f_target} phase0=0
 
 * Varactors of the ring
 * Their charge on vp, averaged over the ring's cycle, as the capacitance fitted at this corner. The ring's

@@ -3,12 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ring_table(period, gain, vp, shift, n1, n2, n3, vdd, vss);
-  inout period, gain, vp, shift, n1, n2, n3, vdd, vss;
-  electrical period, gain, vp, shift, n1, n2, n3, vdd, vss;
+module ring_table(period, scale, shift, n1, n2, n3, vdd, vss);
+  inout period, scale, shift, n1, n2, n3, vdd, vss;
+  electrical period, scale, shift, n1, n2, n3, vdd, vss;
 
   parameter real f0 = 4e9;
-  parameter real vp0 = 0.35;
   parameter real phase0 = 0;
   parameter real sharpness = 3;
   parameter real rout = 100;
@@ -19,8 +18,8 @@ module ring_table(period, gain, vp, shift, n1, n2, n3, vdd, vss);
   analog begin
     supply = max(V(vdd, vss), 0.1);
 
-    // Set the frequency from the table period in ns and the varactor gain per volt
-    frequency = max(1e9 / max(V(period, vss), 1e-3) * (1 + V(shift, vss)) * (1 + V(gain, vss) * (V(vp, vss) - vp0)), 1e8);
+    // Set the frequency from the table period in ns and the share that vp gives
+    frequency = max(1e9 / max(V(period, vss), 1e-3) * V(scale, vss) * (1 + V(shift, vss)), 1e8);
 
     // Integrate the frequency offset
     // The phase is kept as a drift from f0 times time, so the integrated value stays small.

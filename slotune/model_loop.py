@@ -45,6 +45,18 @@ RELOCK_MOVE_CODES = 10
 # Fastest the ring runs in the unreachable case, as a share of the N = 18 target
 FAIL_MARGIN = 0.9
 
+# Table limits
+BAND_TOP = 255
+FINE_TOP = 63
+RING_LOWEST_HZ = 1e8
+RING_HIGHEST_HZ = 1e11
+RING_AGREEMENT = 0.05
+SWEEP_REACH = 0.1
+PUMP_REVERSE = 0.05
+
+# Volts beyond the vp sweep to which the vp tables hold their end values
+VP_MARGIN = 1.0
+
 EVENT_NODES = ["ref_clk", "fb", "early"] + [f"band{i}" for i in range(8)] + [f"fine{i}" for i in range(6)] + \
     [f"pump{i}" for i in range(4)] + ["m0", "m1", "pfd_en", "restart", "lock", "fail", "busy", "marker", "done"] + \
     [f"error{i}" for i in range(3)]
@@ -58,8 +70,8 @@ class ModelError(RuntimeError):
 
 def check_tables(tables):
     """Check the model tables against their schema and return the bands in order."""
-    required = ("band_hz", "fine_band", "fine_hz", "kv_hz_per_v", "vp0_v", "icp_a", "r_ohm", "cp_f",
-                "pfd_offset_s", "sampler_offset_s")
+    required = ("band_hz", "fine_band", "fine_hz", "vp0_v", "icp_a", "r_ohm", "cp_f", "pfd_offset_s",
+                "sampler_offset_s", "vdd", "vp_sweep_v", "vp_hold_v", "ring_vp_hz", "pump_vp_a", "fine_hz_by_band")
     missing = [key for key in required if key not in tables]
     if missing:
         raise ModelError(f"model tables lack {', '.join(missing)}")
@@ -73,6 +85,33 @@ def check_tables(tables):
             raise ModelError(f"model tables: {key} is not finite")
         return value
 
+    def numbers(key, values, count):
+        if not isinstance(values, (list, tuple)):
+            raise ModelError(f"model tables: {key} is not a list")
+        if len(values) != count:
+            raise ModelError(f"model tables: {key} needs {count} values, has {len(values)}")
+        return np.array([number(key, value) for value in values])
+
+    def frequencies(key, values, count):
+        values = numbers(key, values, count)
+        if not np.all((values > RING_LOWEST_HZ) & (values < RING_HIGHEST_HZ)):
+            raise ModelError(f"model tables: {key} holds a value that is not a ring frequency in Hz")
+        return values
+
+    def by_code(key, top):
+        if not isinstance(tables[key], dict) or not tables[key]:
+            raise ModelError(f"model tables: {key} is not a table keyed by code")
+        rows = {}
+        for name, row in tables[key].items():
+            try:
+                code = int(name)
+            except ValueError:
+                raise ModelError(f"model tables: {key} has the key {name!r}, which is not a code") from None
+            if not 0 <= code <= top:
+                raise ModelError(f"model tables: {key} has code {code}, outside 0 to {top}")
+            rows[code] = row
+        return rows
+
     # Check the band table
     if not isinstance(tables["band_hz"], dict):
         raise ModelError("model tables: band_hz is not a table of bands")
@@ -82,16 +121,16 @@ def check_tables(tables):
             band = int(key)
         except ValueError:
             raise ModelError(f"model tables: band {key!r} is not a number") from None
-        if not 0 <= band <= 255 or not isinstance(pair, (list, tuple)) or len(pair) != 2:
+        if not 0 <= band <= BAND_TOP or not isinstance(pair, (list, tuple)) or len(pair) != 2:
             raise ModelError(f"model tables: band {key!r} needs a band 0 to 255 and two frequencies")
         fast, slow = number(f"band {key}", pair[0]), number(f"band {key}", pair[1])
         if not 0 < slow < fast:
             raise ModelError(f"model tables: band {band} must run slower at fine 63 than at fine 0 ({fast}, {slow})")
         bands[band] = (fast, slow)
-    if 0 not in bands or 255 not in bands:
+    if 0 not in bands or BAND_TOP not in bands:
         raise ModelError("model tables: the band table must hold bands 0 and 255")
 
-    # Check the fine table and the pump
+    # Check the fine tables
     for key in ("fine_hz", "icp_a"):
         if not isinstance(tables[key], (list, tuple)):
             raise ModelError(f"model tables: {key} is not a list")
@@ -100,20 +139,69 @@ def check_tables(tables):
         raise ModelError(f"model tables: fine_hz needs 64 positive frequencies, has {len(fine)}")
     if fine[63] >= fine[0]:
         raise ModelError("model tables: fine_hz must run slower at code 63 than at code 0")
+    for band, row in by_code("fine_hz_by_band", BAND_TOP).items():
+        row = frequencies(f"fine_hz_by_band[{band}]", row, FINE_TOP + 1)
+        if row[FINE_TOP] >= row[0]:
+            raise ModelError(f"model tables: fine_hz_by_band[{band}] must run slower at code 63 than at code 0")
 
     # Check the filter and offsets
     icp = [number("icp_a", value) for value in tables["icp_a"]]
     if len(icp) != 16 or min(icp) < 0:
         raise ModelError(f"model tables: icp_a needs 16 currents of 0 or more, has {len(icp)}")
-    for key in ("r_ohm", "cp_f"):
+    for key in ("r_ohm", "cp_f", "vdd"):
         if number(key, tables[key]) <= 0:
             raise ModelError(f"model tables: {key} must be positive")
     for key in ("pfd_offset_s", "sampler_offset_s"):
         if abs(number(key, tables[key])) > 100e-12:
             raise ModelError(f"model tables: {key} is over 100 ps")
-    number("kv_hz_per_v", tables["kv_hz_per_v"])
-    number("vp0_v", tables["vp0_v"])
     number("fine_band", tables["fine_band"])
+
+    # Check that the vp sweep runs from rail to rail through the hold point and vp0
+    vdd, vp0 = number("vdd", tables["vdd"]), number("vp0_v", tables["vp0_v"])
+    hold = number("vp_hold_v", tables["vp_hold_v"])
+    if not isinstance(tables["vp_sweep_v"], (list, tuple)) or len(tables["vp_sweep_v"]) < 3:
+        raise ModelError("model tables: vp_sweep_v needs a list of three or more voltages")
+    sweep = numbers("vp_sweep_v", tables["vp_sweep_v"], len(tables["vp_sweep_v"]))
+    if np.any(np.diff(sweep) <= 0):
+        raise ModelError("model tables: vp_sweep_v must rise at every point")
+    if sweep[0] > SWEEP_REACH * vdd or sweep[-1] < (1 - SWEEP_REACH) * vdd:
+        raise ModelError(f"model tables: vp_sweep_v runs from {sweep[0]:.4g} to {sweep[-1]:.4g} V, not from rail to "
+                         f"rail of {vdd:.4g} V")
+    for key, value in (("vp_hold_v", hold), ("vp0_v", vp0)):
+        if not sweep[0] < value < sweep[-1]:
+            raise ModelError(f"model tables: {key} of {value:.4g} V lies outside the vp sweep")
+
+    # Check the ring against vp
+    # The frequency at the hold point must lie within its band's fine range, which catches a table given in
+    # the wrong unit or under the wrong band.
+    known = sorted(bands)
+    for band, row in by_code("ring_vp_hz", BAND_TOP).items():
+        row = frequencies(f"ring_vp_hz[{band}]", row, len(sweep))
+        if row[-1] <= row[0]:
+            raise ModelError(f"model tables: ring_vp_hz[{band}] must run faster at the top of the vp sweep than at "
+                             "its bottom")
+        held = np.interp(hold, sweep, row)
+        fast = 1 / np.interp(band, known, [1 / bands[code][0] for code in known])
+        slow = 1 / np.interp(band, known, [1 / bands[code][1] for code in known])
+        if not (1 - RING_AGREEMENT) * slow < held < (1 + RING_AGREEMENT) * fast:
+            raise ModelError(f"model tables: ring_vp_hz[{band}] reads {held / 1e9:.4f} GHz at vp_hold_v, outside "
+                             f"its band's {slow / 1e9:.4f} to {fast / 1e9:.4f} GHz")
+
+    # Check the pump against vp
+    # Each current must fall towards its own rail, which catches swapped up and dn currents.
+    for code, row in by_code("pump_vp_a", len(icp) - 1).items():
+        if not isinstance(row, dict) or "up" not in row or "dn" not in row:
+            raise ModelError(f"model tables: pump_vp_a[{code}] needs an up and a dn list")
+        up = numbers(f"pump_vp_a[{code}][up]", row["up"], len(sweep))
+        dn = numbers(f"pump_vp_a[{code}][dn]", row["dn"], len(sweep))
+        for side, values in (("up", up), ("dn", dn)):
+            centre = np.interp(vp0, sweep, values)
+            if centre <= 0 or values.min() < -PUMP_REVERSE * centre:
+                raise ModelError(f"model tables: pump_vp_a[{code}][{side}] needs a positive current at vp0 and "
+                                 "no large reverse current")
+        if up[-1] >= np.interp(vp0, sweep, up) or dn[0] >= np.interp(vp0, sweep, dn):
+            raise ModelError(f"model tables: pump_vp_a[{code}] must fall towards the supply on up and towards "
+                             "ground on dn")
     return [(band, *bands[band]) for band in sorted(bands)]
 
 
@@ -128,60 +216,117 @@ def fine_lsb(fine_hz):
     return (fine_hz[0] / fine_hz[63]) ** (1 / 63) - 1
 
 
+def keyed(table):
+    """Codes in order and their rows, from a table keyed by code."""
+    items = sorted((int(key), row) for key, row in table.items())
+    return [code for code, _ in items], [row for _, row in items]
+
+
+def spread(codes, rows, points):
+    """Rows given at some codes, interpolated linearly in code at every point and held beyond the outermost."""
+    rows = np.asarray(rows, float)
+    return np.stack([np.interp(points, codes, column) for column in rows.T], axis=1)
+
+
+def fine_shapes(tables):
+    """Fine shape at every band code: each measured band's own, interpolated in band code between the
+    measured bands and held beyond the outermost."""
+    bands, rows = keyed(tables["fine_hz_by_band"])
+    return spread(bands, [fine_shape(row) for row in rows], np.arange(BAND_TOP + 1))
+
+
 def period_table(tables):
     """Period in ns at every band code and fine count, as rows of band codes 0 to 255."""
     bands = check_tables(tables)
     numbers = np.array([row[0] for row in bands], float)
-    fast = np.interp(np.arange(256), numbers, [1e9 / row[1] for row in bands])
-    slow = np.interp(np.arange(256), numbers, [1e9 / row[2] for row in bands])
-    return fast[:, None] + fine_shape(tables["fine_hz"])[None, :] * (slow - fast)[:, None]
+    fast = np.interp(np.arange(BAND_TOP + 1), numbers, [1e9 / row[1] for row in bands])
+    slow = np.interp(np.arange(BAND_TOP + 1), numbers, [1e9 / row[2] for row in bands])
+    return fast[:, None] + fine_shapes(tables) * (slow - fast)[:, None]
+
+
+def vp_scale(tables):
+    """The vp sweep, and the ring frequency at each of its points as a share of that at vp_hold_v, as rows of
+    band codes 0 to 255. Between measured bands the shares are interpolated in band code."""
+    check_tables(tables)
+    sweep, hold = np.array(tables["vp_sweep_v"], float), float(tables["vp_hold_v"])
+    bands, rows = keyed(tables["ring_vp_hz"])
+    shares = [np.asarray(row, float) / np.interp(hold, sweep, row) for row in rows]
+    return sweep, spread(bands, shares, np.arange(BAND_TOP + 1))
+
+
+def pump_currents(tables):
+    """The vp sweep, and the source (up) and sink (dn) currents in A at each of its points, as rows of pump
+    codes 0 to 15. Each row has the shape of the measured codes, interpolated in code, scaled to the code's
+    current at vp0."""
+    check_tables(tables)
+    sweep, vp0 = np.array(tables["vp_sweep_v"], float), float(tables["vp0_v"])
+    codes, rows = keyed(tables["pump_vp_a"])
+    icp = np.array(tables["icp_a"], float)
+    currents = {}
+    for side in ("up", "dn"):
+        shapes = [np.asarray(row[side], float) / np.interp(vp0, sweep, row[side]) for row in rows]
+        currents[side] = icp[:, None] * spread(codes, shapes, np.arange(len(icp)))
+    return sweep, currents
+
+
+def table_text(title, columns, rows, values, digits=9):
+    """A table2d file, with one line of values for each row point."""
+    lines = [f"* {title}", str(len(columns)), str(len(rows)), " ".join(f"{point:.9g}" for point in columns),
+             " ".join(f"{point:.9g}" for point in rows)]
+    lines += [" ".join(f"{value:.{digits}g}" for value in line) for line in values]
+    return "\n".join(lines) + "\n"
+
+
+def code_axis(values, axis):
+    """Codes 0 to the last, and one more that repeats the last. The table model reads the point after its
+    input even when the input sits on the last point, so every code axis is padded."""
+    values = np.asarray(values, float)
+    return np.arange(values.shape[axis] + 1), np.concatenate([values, np.take(values, [-1], axis=axis)], axis=axis)
+
+
+def vp_axis(sweep, values):
+    """The vp sweep with a point VP_MARGIN beyond each end that holds the end value, since the table model gives
+    no output outside its range."""
+    points = np.concatenate(([sweep[0] - VP_MARGIN], sweep, [sweep[-1] + VP_MARGIN]))
+    return points, np.concatenate([values[:, :1], values, values[:, -1:]], axis=1)
 
 
 def table_files(tables, corner_name):
-    """The run's table files: the ring's period and varactor gain for the table2d models, and the pump
-    currents as parameters."""
-    periods = period_table(tables)
+    """The run's table files for the table2d models of the ring and the pump."""
     source = tables.get("source", "measured")
-    ring = [f"* Ring period in ns at {corner_name} ({source}), fine count across, band code down",
-            "64", "256", " ".join(str(code) for code in range(64)), " ".join(str(band) for band in range(256))]
-    ring += [" ".join(f"{value:.9g}" for value in row) for row in periods]
-    gains = kv_relative(tables)
-    gain = [f"* Varactor gain per volt at {corner_name} ({source}), fine count across, band code down",
-            "64", "256", " ".join(str(code) for code in range(64)), " ".join(str(band) for band in range(256))]
-    gain += [" ".join([f"{value:.6g}"] * 64) for value in gains]
-    pump = [f"* Pump current in A by code at {corner_name} ({source})"]
-    pump += [f".param icp{code}={float(current):.6g}" for code, current in enumerate(tables["icp_a"])]
-    return {"ring_period.tbl": "\n".join(ring) + "\n", "ring_gain.tbl": "\n".join(gain) + "\n",
-            "pump_tables.sp": "\n".join(pump) + "\n"}
+    fines, periods = code_axis(period_table(tables), 1)
+    bands, periods = code_axis(periods, 0)
+    sweep, shares = vp_scale(tables)
+    points, shares = vp_axis(sweep, shares)
+    _, shares = code_axis(shares, 0)
+    files = {
+        "ring_period.tbl": table_text(f"Ring period in ns at {corner_name} ({source}), fine count across, band code "
+                                      "down", fines, bands, periods),
+        "ring_vp.tbl": table_text(f"Ring frequency as a share of that at {float(tables['vp_hold_v']):.4g} V, at "
+                                  f"{corner_name} ({source}), vp across, band code down", points, bands, shares, 7),
+    }
+    _, currents = pump_currents(tables)
+    for name, side in (("source", "up"), ("sink", "dn")):
+        codes, values = code_axis(1e6 * currents[side], 0)
+        points, values = vp_axis(sweep, values)
+        files[f"pump_{name}.tbl"] = table_text(f"Pump {name} current in uA at {corner_name} ({source}), vp across, "
+                                               "pump code down", points, codes, values, 7)
+    return files
 
 
-def ring_hz(tables, band, code):
-    """The model ring's frequency at a band and fine code, with vp at its operating point."""
-    return 1e9 / period_table(tables)[band, code]
+def ring_hz(tables, band, code, vp=None):
+    """The model ring's frequency at a band and fine code, with vp at vp_hold_v unless it is given."""
+    frequency = 1e9 / period_table(tables)[band, code]
+    if vp is None:
+        return frequency
+    sweep, shares = vp_scale(tables)
+    return frequency * float(np.interp(vp, sweep, shares[band]))
 
 
 def unreachable_shift(tables, vdd):
     """Relative step of the ring table that leaves 4.5 GHz out of reach of band 0 at fine 0, even with vp at
     the supply."""
-    fastest = ring_hz(tables, 0, 0) * (1 + max(0.0, float(kv_relative(tables)[0])) * (vdd - float(tables["vp0_v"])))
-    return FAIL_MARGIN * RATIOS[-1] * REFERENCE_HZ / fastest - 1
-
-
-def kv_relative(tables):
-    """Varactor gain as a share of the ring frequency per volt at every band code. Gains measured at several
-    bands (kv_by_band_hz_per_v) are taken at fine 32 and interpolated between them; otherwise the one gain
-    of the fine band is taken at the fine table's middle."""
-    by_band = tables.get("kv_by_band_hz_per_v")
-    if not by_band:
-        return np.full(256, float(tables["kv_hz_per_v"]) / float(np.mean(tables["fine_hz"])))
-    periods = period_table(tables)
-    try:
-        points = sorted((int(band), float(kv) * periods[int(band), 32] * 1e-9) for band, kv in by_band.items())
-    except (TypeError, ValueError, IndexError):
-        raise ModelError(f"model tables: kv_by_band_hz_per_v is garbled: {by_band!r}") from None
-    if not all(math.isfinite(gain) for _, gain in points):
-        raise ModelError("model tables: kv_by_band_hz_per_v holds a value that is not finite")
-    return np.interp(np.arange(256), [band for band, _ in points], [gain for _, gain in points])
+    return FAIL_MARGIN * RATIOS[-1] * REFERENCE_HZ / ring_hz(tables, 0, 0, vp=vdd) - 1
 
 
 def ps(seconds):
@@ -210,7 +355,6 @@ def deck_values(corner, tables, folder, scenario, ratio, stop, shift_base=0.0, s
         "RSCALE": f"{corner.rscale:g}",
         "CSCALE": f"{corner.cscale:g}",
         "F_TARGET": f"{frequency:g}",
-        "VP0": f"{vp0:.6g}",
         # The tables hold values measured at this corner, so they enter divided by the corner's spread.
         "R_TOP": f"{resistance * corner.vdd / vp0 / corner.rscale:.6g}",
         "R_BOTTOM": f"{resistance * corner.vdd / (corner.vdd - vp0) / corner.rscale:.6g}",

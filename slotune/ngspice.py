@@ -9,7 +9,7 @@ from pathlib import Path
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|doAnalyses: .*|"
                    r"no such command|is not a valid .* line|^Undefined parameter|Unable to open|"
-                   r"Too (few|many) parameters for subcircuit|unknown subckt|Could not find", re.I | re.M)
+                   r"Too (few|many) parameters for subcircuit|unknown subckt|Could not find|cannot open file", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!", re.I | re.M)
 PAUSED = re.compile(r"condition met: stop", re.I)
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)", re.M)

@@ -1,6 +1,7 @@
 """Ring and filter fits on transistors"""
 
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,17 +18,30 @@ FINE_TOP = 63
 BAND_TOP = 255
 WORKERS = 2
 TARGET_HZ = loop_start.RATIO / loop_start.REFERENCE_PERIOD
-KV_STEP = 0.02
-KV_SETTLE = 0.6e-9
-KV_HOLD = 0.8e-9
+FILTER_STEP = 0.02
 FILTER_SETTLE = 2e-9
 FILTER_HOLD = 4e-9
 FIT_SKIP = 0.1e-9
 
-# Measure the ring's band, gain and filter tables and the nominal fine table at the whole loop's own 4 ps step.
-# It scatters each fine step by about 0.1 LSB rms, far below what the loop resolves, in half the time of the
-# fine bench's 2 ps.
+# Ramps of vp at 150 mV/ns, read through the periods within 50 mV of each point. The current leads by the rate
+# times a capacitance a little under that on vp at the slow corner, and each ramp ends RAMP_OVER beyond its last
+# point and holds there for RAMP_HOLD. The filter can't pull vp's mean much below 5 mV, because the ripple on vp
+# then forward-biases the varactors' junctions, so a point may lie up to 15 mV beyond the samples.
+RAMP_RATE = 0.15e9
+RAMP_REACH = 0.05
+RAMP_LEAST = 3
+RAMP_BEYOND = 0.015
+RAMP_HOLD = 1e-9
+RAMP_CAPACITANCE = 100e-15
+RAMP_OVER = 0.1
+
+# Measure the ring's tables at a 4 ps step. Against a 2 ps run it scatters each fine step by about 0.1 LSB rms,
+# far below what the loop resolves, and reads the ring about 450 ppm slow at tt. The whole loop's own steps (2 ps
+# around the reference edges, 6 ps elsewhere) read the ring about 1,000 ppm slow.
 MAX_STEP = "4p"
+
+# Swing of the ramp around the divider value that reads the varactor gain
+KV_SWING = 0.08
 
 # Band probe: consecutive bands at fine 32 around a guess, with the fine span at the guess
 PROBE_SIDE = 3
@@ -52,31 +66,69 @@ def report(text):
 
 # Ring runs
 
-def ring_deck(corner, steps, vp_start, max_step=MAX_STEP):
-    """The ring deck with one source for each band and fine line and one for vp, stepped through the
-    settings (band, fine, vp, settle, hold) in order."""
+def idle_pump_lines():
+    """Inverter stages that hold the idle pump's up and dn inputs low."""
+    return [line.replace("idle_drive", "0") for line in pfd_charge.stage("idle_up", "idle_drive", "idle_up")
+            + pfd_charge.stage("idle_dn", "idle_drive", "idle_dn")]
+
+
+def vp_current(steps, starts, holder):
+    """PWL points of the current into vp through the settings (band, fine, vp, settle, hold). A setting with vp
+    None leaves vp to the filter. One with a level holds the filter's current for that level from its start, and
+    one with a pair of levels ramps that current from the first level's to the second's over the whole setting.
+    holder gives the filter's divider value and resistance."""
+    divider, resistance = holder
+    points = []
+    for (_, _, vp, _, _), start, stop in zip(steps, starts[:-1], starts[1:]):
+        if vp is None:
+            first = last = 0.0
+        elif isinstance(vp, tuple):
+            # Lead the ramp by the current that the capacitance on vp takes, so that vp lags it less
+            lead = RAMP_CAPACITANCE * (vp[1] - vp[0]) / (stop - start)
+            first, last = (vp[0] - divider) / resistance + lead, (vp[1] - divider) / resistance + lead
+        else:
+            first = last = (vp - divider) / resistance
+        if not points:
+            points.append((0.0, first))
+        elif first != points[-1][1]:
+            points.append((start + ring.EDGE, first))
+        points.append((stop, last))
+    return " ".join(f"{time:.4e} {value:.6g}" for time, value in points)
+
+
+def ring_deck(corner, steps, vp_start, holder, max_step=MAX_STEP):
+    """The ring deck with one source for each band and fine line and the current into the filter on vp,
+    stepped through the settings (band, fine, vp, settle, hold) in order."""
     starts = np.round(np.cumsum([0.0] + [settle + hold for *_, settle, hold in steps]) * 1e12) / 1e12
     levels = [ring.code_lines(band, fine) for band, fine, *_ in steps]
     lines = []
     for name in levels[0]:
         wave = ring.pwl([level[name] for level in levels], starts, corner.vdd)
         lines += [f"v{name} {name}_source 0 pwl({wave})", f"r{name} {name}_source {name} {{300*rscale}}"]
-    vp_wave = ring.pwl([vp / corner.vdd for _, _, vp, _, _ in steps], starts, corner.vdd)
     text = fill((ROOT / "benches" / "model_ring.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "STOP": f"{starts[-1] * 1e12:.0f}p",
-        "VP_START": f"{vp_start:.5g}", "MAXSTEP": max_step, "VP_SOURCE": f"vvp vp_source 0 pwl({vp_wave})",
-        "LINES": "\n".join(lines)})
+        "VP_START": f"{vp_start:.5g}", "MAXSTEP": max_step,
+        "VP_CURRENT": vp_current(steps, starts, holder), "LINES": "\n".join(lines)})
     return text, starts
 
 
-def ring_run(corner, name, steps, vp_start, folder=None, max_step=MAX_STEP, measure=None):
+def analysis_seconds(log):
+    """CPU time of a run's analysis, from the line that rusage prints."""
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if len(found) != 1:
+        raise MeasureError(f"the run's log gives its analysis time {len(found)} times, not once")
+    return float(found[0])
+
+
+def ring_run(corner, name, steps, vp_start, holder, folder=None, max_step=MAX_STEP, measure=None):
     """Run the ring through the settings and return the mean frequency and vp of each, in order, as
     step_frequencies or the measure given reads them."""
     folder = (folder or corner.folder) / name
     ring.start_file(folder)
-    text, starts = ring_deck(corner, steps, vp_start, max_step)
+    text, starts = ring_deck(corner, steps, vp_start, holder, max_step)
     report(f"{name}: {len(steps)} settings, {starts[-1] * 1e9:.1f} ns")
-    run(text, folder, name)
+    seconds = analysis_seconds(run(text, folder, name))
+    report(f"{name}: {seconds:.0f} s of analysis")
     table = read_table(folder / "ring.txt", ["v(n1)", "v(vp)"], stop=starts[-1])
     return (measure or step_frequencies)(table, steps, starts, corner.vdd)
 
@@ -117,17 +169,37 @@ def edge_fit(rises, falls, start, stop):
 def step_fits(table, steps, starts, vdd):
     """Frequency of each setting from a line through both crossings of n1 after its wait, and the mean vp
     between the first and last of them. Every crossing counts, so a window of two periods reads about as well
-    as three periods of rising edges alone."""
+    as three periods of rising edges alone. A setting that ramps vp gives the samples of period_samples
+    instead."""
     rises = crossings(table["time"], table["v(n1)"], vdd / 2, "rise")
     falls = crossings(table["time"], table["v(n1)"], vdd / 2, "fall")
     found = []
-    for (band, fine, _, settle, _), start, stop in zip(steps, starts[:-1], starts[1:]):
+    for (band, fine, vp, settle, _), start, stop in zip(steps, starts[:-1], starts[1:]):
         try:
+            if isinstance(vp, tuple):
+                found.append(period_samples(table["time"], table["v(vp)"], rises, falls, start + settle, stop))
+                continue
             hz, first, last = edge_fit(rises, falls, start + settle, stop)
         except MeasureError as error:
             raise MeasureError(f"band {band} fine {fine}: {error}") from None
         found.append((hz, window_mean(table["time"], table["v(vp)"], first, last)))
     return found
+
+
+def period_samples(time, vp, rises, falls, start, stop):
+    """The mean vp, the frequency and the rate of change of vp of every whole period between two times, from
+    each rising crossing of n1 to the next and from each falling crossing to the next."""
+    means, frequencies, rates = [], [], []
+    for edges in (np.asarray(rises, float), np.asarray(falls, float)):
+        edges = edges[(edges >= start) & (edges <= stop)]
+        for first, last in zip(edges[:-1], edges[1:]):
+            means.append(window_mean(time, vp, first, last))
+            frequencies.append(1 / (last - first))
+            rates.append((np.interp(last, time, vp) - np.interp(first, time, vp)) / (last - first))
+    if len(means) < 2:
+        raise MeasureError(f"{len(means)} whole periods between {start:.4g} s and {stop:.4g} s, fewer than two")
+    order = np.argsort(means)
+    return np.asarray(means)[order], np.asarray(frequencies)[order], np.asarray(rates)[order]
 
 
 def window_mean(time, value, start, stop):
@@ -139,6 +211,58 @@ def window_mean(time, value, start, stop):
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
     return float(np.trapezoid(np.interp(points, time, value), points) / (stop - start))
+
+
+def ramp_legs(band, fine, rest, low, high, settle, rate=RAMP_RATE):
+    """Settings that ramp vp at one code from rest up to high, hold it there, ramp it down to low, hold it
+    there and ramp it back up to RAMP_OVER above rest, the first after settle, so that both directions pass
+    every level between low and high."""
+    if not low < rest < high:
+        raise MeasureError(f"a ramp from {rest:.3f} V needs a lower and a higher level, not {low:.3f} and {high:.3f} V")
+    end = min(high, rest + RAMP_OVER)
+    return [(band, fine, (rest, high), settle, (high - rest) / rate), (band, fine, (high, high), 0.0, RAMP_HOLD),
+            (band, fine, (high, low), 0.0, (high - low) / rate), (band, fine, (low, low), 0.0, RAMP_HOLD),
+            (band, fine, (low, end), 0.0, (end - low) / rate)]
+
+
+def ramp_table(legs, points, reach=RAMP_REACH, least=RAMP_LEAST, beyond=RAMP_BEYOND):
+    """Frequency and its slope against vp at each point, from the period samples of the settings of ramp_legs.
+    The ring's frequency lags vp on a ramp, which reads a rising ramp slow and a falling one as much fast (about
+    0.06% each at 100 mV/ns at tt). The lag is taken in proportion to vp's rate of change, its factor the median
+    of those that quadratics through the samples give every half reach where each direction has least samples
+    within reach. Each point then takes a least-squares quadratic through the samples within reach of it, with
+    the lag removed, and may lie up to beyond outside them."""
+    if not legs:
+        raise MeasureError("a ramp needs its legs")
+    means, frequencies, rates = (np.concatenate([leg[k] for leg in legs]) for k in range(3))
+    if not len(means) == len(frequencies) == len(rates) or not np.all(np.isfinite(np.concatenate(
+            [means, frequencies, rates]))):
+        raise MeasureError("the ramp's samples are of unequal length or not finite")
+
+    # Find the lag's factor where both directions pass
+    factors = []
+    for point in np.arange(means.min(), means.max(), reach / 2):
+        near = np.abs(means - point) <= reach
+        if min(np.count_nonzero(near & (rates > 0)), np.count_nonzero(near & (rates < 0))) >= least:
+            offset = means[near] - point
+            basis = np.column_stack([np.ones_like(offset), offset, offset ** 2, rates[near]])
+            factors.append(np.linalg.lstsq(basis, frequencies[near], rcond=None)[0][3])
+    if not factors:
+        raise MeasureError(f"no level has {least} samples of each direction within {reach * 1e3:.0f} mV")
+    held = frequencies - float(np.median(factors)) * rates
+
+    # Read each point
+    values, slopes = [], []
+    for point in points:
+        near = np.abs(means - point) <= reach
+        if np.count_nonzero(near) <= least or not means[near].min() - beyond <= point <= means[near].max() + beyond:
+            raise MeasureError(f"{np.count_nonzero(near)} samples within {reach * 1e3:.0f} mV of vp = {point:.4f} V, "
+                               f"no more than {least} or none within {beyond * 1e3:.0f} mV of it")
+        offset = means[near] - point
+        solution = np.polyfit(offset, held[near], 2)
+        values.append(float(solution[2]))
+        slopes.append(float(solution[1]))
+    return values, slopes
 
 
 # Filter
@@ -195,16 +319,15 @@ def filter_run(corner, band, vp0, resistance, folder=None):
     """Time constant of vp with the ring running, from a current step into vp and back."""
     folder = Path(folder or corner.folder / "filter")
     ring.start_file(folder)
-    current = KV_STEP / resistance
+    current = FILTER_STEP / resistance
     rise = 1e-9 * ring.START_NS[corner.name] + FILTER_SETTLE
     fall = rise + FILTER_HOLD
     stop = fall + FILTER_HOLD
     lines = ring.held_code_sources(corner.vdd, band, SEARCH_FINE)
-    idle = [line.replace("idle_drive", "0") for line in pfd_charge.stage("idle_up", "idle_drive", "idle_up")
-            + pfd_charge.stage("idle_dn", "idle_drive", "idle_dn")]
     text = fill((ROOT / "benches" / "model_filter.sp").read_text(), {
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "STOP": f"{stop * 1e12:.0f}p", "VP_START": f"{vp0:.5g}",
-        "LINES": "\n".join(lines), "IDLE_STAGES": "\n".join(idle), "STEP_WAVE": step_wave(current, rise, fall),
+        "LINES": "\n".join(lines), "IDLE_STAGES": "\n".join(idle_pump_lines()),
+        "STEP_WAVE": step_wave(current, rise, fall),
         "MAXSTEP": MAX_STEP})
     report(f"filter: band {band}, {current * 1e6:.2f} uA step, {stop * 1e9:.1f} ns")
     run(text, folder, "filter")
@@ -229,12 +352,12 @@ def filter_figures(table, vdd, current, rise, fall, stop):
             "cp_f": tau / resistance}
 
 
-# Fits at the whole loop's step
+# Fits for the closed-loop runs
 
-def fit_run(corner, folder, name, steps, vp):
-    """Run the model bench's ring deck at the whole loop's time step through the settings (band, fine, vp,
-    settle, hold), and return the mean frequency and vp of each, in order."""
-    return ring_run(corner, name, steps, vp, folder, loop_start.ps(loop_start.MAX_STEP))
+def fit_run(corner, folder, name, steps, holder):
+    """Run the model bench's ring deck at a 4 ps step through the settings (band, fine, vp, settle, hold), from vp
+    at the filter's divider value, and return what step_fits reads of each, in order."""
+    return ring_run(corner, name, steps, holder[0], holder, folder, loop_start.ps(loop_start.MAX_STEP), step_fits)
 
 
 def rough_band(corner_name, target):
@@ -244,8 +367,9 @@ def rough_band(corner_name, target):
     return int(min(BAND_TOP, max(0, round(share * BAND_TOP))))
 
 
-def probe_steps(bands, guess, corner, vp):
-    """Each band at fine 32 in order, then the guessed band at fine 0 and 63 for the fine span."""
+def probe_steps(bands, guess, corner):
+    """Each band at fine 32 in order, then the guessed band at fine 0 and 63 for the fine span, with vp left to
+    the filter."""
     settings = [(band, SEARCH_FINE) for band in bands] + [(guess, 0), (guess, FINE_TOP)]
     steps, previous = [], None
     for band, fine in settings:
@@ -255,7 +379,7 @@ def probe_steps(bands, guess, corner, vp):
             settle = ring.FINE_SETTLE
         else:
             settle = ring.settling(previous, band)
-        steps.append((band, fine, vp, settle, CODE_PERIODS / TARGET_HZ))
+        steps.append((band, fine, None, settle, CODE_PERIODS / TARGET_HZ))
         previous = band
     return steps
 
@@ -302,24 +426,19 @@ def lock_code(codes, frequencies, target):
     return float(codes[k] + (frequencies[k] - target) / (frequencies[k] - frequencies[k + 1]))
 
 
-def varactor_gain(low, high):
-    """Varactor gain as a share of the frequency per volt, from two (frequency, vp) points."""
-    (low_hz, low_vp), (high_hz, high_vp) = low, high
-    if not high_vp - low_vp > 1e-3:
-        raise waves.MeasureError(f"vp did not follow its source ({low_vp:.4f} V, {high_vp:.4f} V)")
-    return (high_hz - low_hz) / (high_vp - low_vp) / ((high_hz + low_hz) / 2)
-
-
 def fit(corner, folder):
-    """Band, fine table around the lock code, varactor gain and vp of the ring on transistors at this corner."""
-    vp = corner.vdd / 2
+    """Band, fine table around the lock code, varactor gain and capacitance of the ring on transistors at this
+    corner, with vp held by the filter as in the loop. The codes are read where the filter
+    holds vp with the ring running, and moved with the varactor gain to the divider value, where the loop holds
+    vp in lock."""
+    divider = corner.vdd / 2
+    holder = (divider, FILTER_OHM * corner.rscale)
 
     # Probe consecutive bands at fine 32 until the search's end band lies among them
     found, guess = {}, rough_band(corner.name, TARGET_HZ)
     for attempt in range(1, PROBE_PASSES + 1):
         bands = list(range(max(1, guess - PROBE_SIDE), min(BAND_TOP - 1, guess + PROBE_SIDE) + 1))
-        steps = probe_steps(bands, guess, corner, vp)
-        results = fit_run(corner, folder, f"probe{attempt}", steps, vp)
+        results = fit_run(corner, folder, f"probe{attempt}", probe_steps(bands, guess, corner), holder)
         probed = {band: hz for band, (hz, _) in zip(bands, results)}
         found.update(probed)
         span = results[-2][0], results[-1][0]
@@ -340,31 +459,32 @@ def fit(corner, folder):
     report(f"band {band}, lock near fine {estimate:.1f}: codes {codes[0]} to {codes[-1]} and the varactor gain "
            f"at fine {centre}")
 
-    # Measure the codes in two runs, the varactor gain after the first half
+    # Measure the codes in two runs, and ramp vp around the divider value after the first half
     halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
     start = 1e-9 * ring.START_NS[corner.name]
-    runs = [[(band, code, vp, start if k == 0 else ring.FINE_SETTLE, CODE_PERIODS * period)
+    runs = [[(band, code, None, start if k == 0 else ring.FINE_SETTLE, CODE_PERIODS * period)
              for k, code in enumerate(half)] for half in halves]
-    kv_hold = max(KV_HOLD, 3 * period)
-    runs[0] += [(band, centre, vp - KV_STEP, KV_SETTLE, kv_hold),
-                (band, centre, vp + KV_STEP, KV_SETTLE, kv_hold)]
+    legs = ramp_legs(band, centre, divider, divider - KV_SWING, divider + KV_SWING, ring.FINE_SETTLE)
+    runs[0] += legs
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(fit_run, corner, folder, f"fine{k + 1}", steps, vp) for k, steps in enumerate(runs)]
+        futures = [pool.submit(fit_run, corner, folder, f"fine{k + 1}", steps, holder) for k, steps in enumerate(runs)]
         first, second = [future.result() for future in futures]
+    (value,), (slope,) = ramp_table(first[-len(legs):], [divider])
+    gain = slope / value
     measured = first[:len(halves[0])] + second
-    hz = [value for value, _ in measured]
-    for code, value in zip(codes, hz):
-        report(f"band {band} fine {code}: {value / 1e9:.5f} GHz")
-    vp0 = float(np.mean([value for _, value in measured]))
+    rest = float(np.mean([vp for _, vp in measured]))
+    hz = [value * (1 + gain * (divider - vp)) for value, vp in measured]
+    for code, (value, vp), moved in zip(codes, measured, hz):
+        report(f"band {band} fine {code}: {value / 1e9:.5f} GHz at {vp:.4f} V, {moved / 1e9:.5f} GHz at {divider:.4f} V")
 
     # Take the varactors' capacitance from the time constant of vp with the ring running
     # The filter's own capacitors are in the deck, so they come off. The idle pump's output, under a
     # femtofarad, stays in both.
-    filtered = filter_run(corner, band, vp0, FILTER_OHM * corner.rscale, Path(folder) / "filter")
+    filtered = filter_run(corner, band, divider, holder[1], Path(folder) / "filter")
     total = filtered["cp_f"]
     c_varactor = total - (FILTER_CAPACITANCE * corner.cscale + ngspice.wire_load_ff() * 1e-15)
     report(f"band {band}: {total * 1e15:.1f} fF on vp, {c_varactor * 1e15:.1f} fF of it the varactors'")
     if not c_varactor > 0:
         raise waves.MeasureError(f"the capacitance on vp, {total * 1e15:.1f} fF, is not above the filter's own")
-    return {"band": band, "codes": codes, "hz": hz, "gain": varactor_gain(first[-2], first[-1]), "vp0": vp0,
+    return {"band": band, "codes": codes, "hz": hz, "gain": gain, "vp0": divider, "vp_rest": rest,
             "lock": lock_code(codes, hz, TARGET_HZ), "c_varactor": c_varactor}

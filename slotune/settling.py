@@ -45,7 +45,7 @@ def report(text):
 # Model ring tables
 
 def table_files(fitted, corner_name):
-    """Period and varactor gain tables of the model ring. Every band row holds the fitted band's periods,
+    """Period and vp tables of the model ring. Every band row holds the fitted band's periods,
     because the run must end on that band and fails if it leaves it. Codes beyond the measured ones continue
     at the measured mean step, and the run fails if the fine code reaches one."""
     codes, periods = np.array(fitted["codes"]), 1e9 / np.asarray(fitted["hz"], float)
@@ -57,9 +57,15 @@ def table_files(fitted, corner_name):
             " ".join(str(band) for band in range(BAND_TOP + 1))]
     ring = [f"* Ring period in ns at {corner_name}, band {fitted['band']} fitted, fine count across, band code down",
             *axes, *[" ".join(f"{value:.9g}" for value in row)] * (BAND_TOP + 1)]
-    gain = [f"* Varactor gain per volt at {corner_name}, fine count across, band code down",
-            *axes, *[" ".join([f"{fitted['gain']:.6g}"] * (FINE_TOP + 1))] * (BAND_TOP + 1)]
-    return {"ring_period.tbl": "\n".join(ring) + "\n", "ring_gain.tbl": "\n".join(gain) + "\n"}
+
+    # Scale with vp at the fitted gain
+    # Two vp points beyond the rails carry the linear gain, and the band axis has one row more than the codes,
+    # because the table model reads the point after its input even on the last point.
+    points = np.array([-1.0, 2.0])
+    shares = np.tile(1 + fitted["gain"] * (points - fitted["vp0"]), (BAND_TOP + 2, 1))
+    scale = model_loop.table_text(f"Ring frequency as a share of that at {fitted['vp0']:.4g} V at {corner_name}, "
+                                  "vp across, band code down", points, np.arange(BAND_TOP + 2), shares)
+    return {"ring_period.tbl": "\n".join(ring) + "\n", "ring_vp.tbl": scale}
 
 
 # Settling run
@@ -71,7 +77,7 @@ def deck(corner, folder, fitted, preset, lead, stop):
         "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": fitted["band"], "FINE": preset,
         "PUMP_CODE": loopmodel.pump_code(fitted["band"]), "RATIO_CODE": loop_start.RATIO // 2 - 6,
         "FIRST_EDGE": loop_start.ps(loop_start.FIRST_EDGE), "REFERENCE": loop_start.reference_lines(),
-        "COSIM": folder / loop_start.COSIM.name, "F_TARGET": f"{TARGET_HZ:g}", "VP0": f"{fitted['vp0']:.6g}",
+        "COSIM": folder / loop_start.COSIM.name, "F_TARGET": f"{TARGET_HZ:g}",
         "C_VARACTOR": f"{fitted['c_varactor']:.6g}", "STOP": loop_start.ps(stop), "MAX_STEP": loop_start.ps(MAX_STEP),
         "WINDOWS": loop_start.window_lines(WINDOW_STEP[corner.name], MAX_STEP) + "\n" +
         loop_start.latch_lines(WINDOW_STEP[corner.name], MAX_STEP),
@@ -148,7 +154,7 @@ def run(corner, folder):
     preset = int(round(fitted["lock"])) + loop_start.PRESET_OFFSET
     report(f"band {fitted['band']}, lock at fine {fitted['lock']:.2f}, preset {preset}, pump "
            f"{loopmodel.pump_code(fitted['band'])}, varactor gain {fitted['gain'] * 100:.2f} %/V at "
-           f"vp {fitted['vp0']:.4f} V, {fit_cpu:.0f} s of CPU")
+           f"vp {fitted['vp0']:.4f} V (the filter alone holds it at {fitted['vp_rest']:.4f} V), {fit_cpu:.0f} s of CPU")
 
     # Compile the model ring and copy the controller into the run folder
     spiceinit = model_loop.build(folder, [STEP_LIMIT])

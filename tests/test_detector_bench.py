@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import detector  # noqa: E402
+from slotune import ringfit  # noqa: E402
 from slotune.ngspice import SimulationError  # noqa: E402
 from slotune.waves import MeasureError, read_table  # noqa: E402
 
@@ -298,12 +299,13 @@ def test_fine_lsb_garbled_table_fails():
 
 
 def test_vp_inside_the_gain_span():
-    print("ring: vp 19 mV from vp0 passes, 21 mV either way fails")
-    assert detector.within_gain_span(0.3485 + 0.019, 0.3485) == pytest.approx(0.3675)
-    assert detector.within_gain_span(0.3485 - 0.019, 0.3485) == pytest.approx(0.3295)
-    for vp in (0.3485 + 0.021, 0.3485 - 0.021, math.nan):
+    print("ring: vp 49 mV from vp0 passes, 51 mV either way fails")
+    assert ringfit.RAMP_REACH == pytest.approx(0.05)
+    assert detector.within_gain_span(0.35 + 0.049, 0.35) == pytest.approx(0.399)
+    assert detector.within_gain_span(0.35 - 0.049, 0.35) == pytest.approx(0.301)
+    for vp in (0.35 + 0.051, 0.35 - 0.051, math.nan):
         with pytest.raises(MeasureError):
-            detector.within_gain_span(vp, 0.3485)
+            detector.within_gain_span(vp, 0.35)
 
 
 def test_seed_and_pump_settings(monkeypatch):

@@ -126,37 +126,107 @@ def test_window_mean_counts_the_ends_between_points():
 
 
 def test_fine_steps_hold_every_code_two_periods():
-    steps = model.fine_steps(48, 250e-12, 4e-9, 0.35)
+    steps = model.fine_steps(48, 250e-12, 4e-9)
     assert [fine for _, fine, _, _, _ in steps] == list(range(64))
-    assert all(band == 48 and vp == 0.35 for band, _, vp, _, _ in steps)
+    assert all(band == 48 and vp is None for band, _, vp, _, _ in steps)
     assert steps[0][3] == 4e-9 and all(step[3] == model.FINE_SETTLE for step in steps[1:])
     assert all(step[4] == pytest.approx(0.5e-9) for step in steps)
 
 
-def test_band_steps_keep_the_osc_order_and_add_vp():
+def test_band_steps_keep_the_osc_order_and_leave_vp_to_the_filter():
     period = lambda band: 1e-10 * band
-    steps = model.band_steps([47, 48], period, 3e-9, 0.35)
-    assert [(band, fine, vp) for band, fine, vp, _, _ in steps] == [(47, 0, 0.35), (47, 63, 0.35), (48, 63, 0.35),
-                                                                     (48, 0, 0.35)]
+    steps = model.band_steps([47, 48], period, 3e-9)
+    assert [(band, fine, vp) for band, fine, vp, _, _ in steps] == [(47, 0, None), (47, 63, None), (48, 63, None),
+                                                                     (48, 0, None)]
     assert [step[3:] for step in steps] == [step[2:] for step in ring.settings([47, 48], period, 3e-9)]
 
 
-def test_kv_steps_go_below_then_above_vp0():
-    steps = model.kv_steps([49, 93], lambda band: 250e-12, 4e-9, 0.35)
-    assert [(band, vp) for band, _, vp, _, _ in steps] == [(49, pytest.approx(0.33)), (49, pytest.approx(0.37)),
-                                                           (93, pytest.approx(0.33)), (93, pytest.approx(0.37))]
-    assert all(fine == model.SEARCH_FINE for _, fine, _, _, _ in steps)
-    assert steps[0][3] == 4e-9 and steps[2][3] >= ringfit.KV_SETTLE
-
-
 def test_ring_deck_fills_every_placeholder(tmp_path):
-    steps = model.band_steps([40, 41], lambda band: 250e-12, 4e-9, 0.35)
-    text, starts = ringfit.ring_deck(fake_corner(tmp_path), steps, 0.35)
+    steps = model.band_steps([40, 41], lambda band: 250e-12, 4e-9)
+    steps += ringfit.ramp_legs(41, 32, 0.35, -0.08, 0.78, 0.2e-9, rate=0.1e9)
+    text, starts = ringfit.ring_deck(fake_corner(tmp_path), steps, 0.35, (0.35, 6e3))
     assert text.startswith("* Model bench")
     assert '.include "header.spice"' in text and f'{ROOT}/spice/ring.sp' in text
-    assert "{PREAMBLE}" not in text and "{LINES}" not in text
-    assert "vband0 band0_source 0 pwl(" in text and "vvp vp_source 0 pwl(" in text
+    assert not [name for name in ("PREAMBLE", "LINES", "VP_CURRENT", "VP_START") if "{" + name + "}" in text]
+    assert "vband0 band0_source 0 pwl(" in text and "ivp 0 vp pwl(" in text
+    assert "xfilter vp vdd 0 prop_filter" in text and "rusage time" in text
     assert starts[-1] == pytest.approx(sum(settle + hold for *_, settle, hold in steps))
+
+
+# vp tables
+
+@pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
+def test_vp_points_run_rail_to_rail_with_the_knees(vdd):
+    points = model.vp_points(vdd)
+    assert points[0] == 0 and points[-1] == pytest.approx(vdd)
+    assert points[1] == pytest.approx(0.01) and points[-2] == pytest.approx(vdd - 0.01)
+    assert np.all(np.diff(points) > 0.004) and np.all(np.diff(points) <= 0.025 + 1e-9)
+    assert 0.35 in points and 0.1 in points
+    # Every point lies on the pump sweep's 5 mV steps
+    assert np.allclose(np.round(np.array(points) / 0.005) * 0.005, points, atol=1e-9)
+
+
+def test_held_moves_a_reading_by_the_gain():
+    # 20 %/V and 2 mV below the hold reads 0.04% slow
+    assert model.held(4.0e9, 0.348, 0.2, 0.35) == pytest.approx(4.0e9 * 1.0004)
+    assert model.held(4.0e9, 0.352, 0.2, 0.35) == pytest.approx(4.0e9 * 0.9996)
+    assert model.held(4.0e9, 0.35, 0.2, 0.35) == 4.0e9
+
+
+def test_band_shares_interpolate_and_hold_beyond():
+    shares = {35: 0.25, 87: 0.17}
+    assert model.band_shares(shares, 61) == pytest.approx(0.21)
+    assert model.band_shares(shares, 10) == 0.25 and model.band_shares(shares, 200) == 0.17
+    assert model.band_shares(model.NOMINAL_SHARE, 130) == 0.2
+
+
+def test_held_bands_move_both_ends():
+    readings = {48: [(4.08e9, 0.348), (3.97e9, 0.349)], 96: [(2.9e9, 0.35), (2.8e9, 0.347)]}
+    found = model.held_bands(readings, {48: 0.2}, 0.35)
+    assert found[48] == [pytest.approx(4.08e9 * 1.0004), pytest.approx(3.97e9 * 1.0002)]
+    assert found[96] == [pytest.approx(2.9e9), pytest.approx(2.8e9 * 1.0006)]
+
+
+def sweep_files(folder, codes, vdd, scale=1.0, top=None):
+    """Pump sweep files of a pump whose source current falls over the last 100 mV and whose sink current rises
+    over the first 100 mV, written as the deck writes them (sink current negative)."""
+    swept = np.arange(0, (top or vdd) + 1e-9, 0.005)
+    for code in codes:
+        up = 30e-6 * code * np.clip((vdd - swept) / 0.1, 0, 1)
+        dn = -29e-6 * code * np.clip(swept / 0.1, 0, 1) * scale
+        for side, current in (("up", up), ("dn", dn)):
+            rows = "\n".join(f" {v:.6e} {i:.6e}" for v, i in zip(swept, current))
+            (folder / f"pump_{side}{code}.txt").write_text(" v-sweep i(vsense)\n" + rows + "\n")
+
+
+def test_pump_sweeps_read_each_code_at_the_points(tmp_path):
+    sweep_files(tmp_path, [4, 15], VDD)
+    points = model.vp_points(VDD)
+    found = model.pump_sweeps(tmp_path, [4, 15], points, VDD)
+    assert found[15]["up"][points.index(0.35)] == pytest.approx(450e-6)
+    assert found[15]["up"][points.index(0.65)] == pytest.approx(225e-6)
+    assert found[4]["dn"][points.index(0.025)] == pytest.approx(29e-6, rel=1e-6)
+    assert found[4]["dn"][0] == 0 and found[4]["up"][-1] == 0
+    up = [30e-6 * code for code in range(16)]
+    dn = [29e-6 * code for code in range(16)]
+    model.check_pump_sweeps(found, points, up, dn, 0.35)
+
+
+def test_pump_sweeps_fail_on_a_missing_short_or_wrong_sweep(tmp_path):
+    points = model.vp_points(VDD)
+    with pytest.raises(MeasureError):
+        model.pump_sweeps(tmp_path, [4], points, VDD)
+    sweep_files(tmp_path, [4], VDD, top=0.6)
+    with pytest.raises(MeasureError, match="sweep runs"):
+        model.pump_sweeps(tmp_path, [4], points, VDD)
+    sweep_files(tmp_path, [4], VDD, scale=-1.0)
+    found = model.pump_sweeps(tmp_path, [4], points, VDD)
+    with pytest.raises(MeasureError, match="code 4 dn"):
+        model.check_pump_sweeps(found, points, [30e-6 * c for c in range(16)], [29e-6 * c for c in range(16)], 0.35)
+    sweep_files(tmp_path, [4], VDD, scale=2.0)
+    found = model.pump_sweeps(tmp_path, [4], points, VDD)
+    with pytest.raises(MeasureError):
+        model.check_pump_sweeps(found, points, [30e-6 * c for c in range(16)], [29e-6 * c for c in range(16)], 0.35)
 
 
 # Band table and search
@@ -338,75 +408,97 @@ def test_write_tables_gives_string_keys(tmp_path):
 
 
 def test_pump_deck_fills_every_placeholder(tmp_path):
-    text = model.pump_deck(fake_corner(tmp_path), 1e-6)
+    text = model.pump_deck(fake_corner(tmp_path), 1e-6, [4, 15])
     assert text.startswith("* Model bench")
     assert not [name for name in ("PREAMBLE", "STAGES", "CODE_STEPS", "TEST_CURRENT") if "{" + name + "}" in text]
     assert text.count("\nop\n") == 2 + 32
     assert "print up15" in text and "print dn0" in text
+    assert text.count(f"dc vforce 0 {VDD} 0.005") == 4
+    assert "wrdata pump_up4.txt i(vsense)" in text and "wrdata pump_dn15.txt i(vsense)" in text
+    assert text.index("set wr_vecnames") < text.index("dc vforce")
 
 
 class DoneRuns:
     """Runs whose ring results are known at once."""
 
     def __init__(self, results):
-        self.corner = SimpleNamespace(name="tt")
+        self.corner = SimpleNamespace(name="tt", vdd=VDD)
+        self.holder = (0.35, 6e3)
         self.results = results
         self.submitted = []
 
-    def ring(self, name, steps, vp, measure=None):
+    def ring(self, name, steps, measure=None):
         from concurrent.futures import Future
-        self.submitted.append((name, steps, vp, measure))
+        self.submitted.append((name, steps, measure))
         future = Future()
         future.set_result(self.results)
         return future
 
 
-def test_fine_table_reads_one_run_with_both_edges():
-    runs = DoneRuns([(4.08e9 - 1.9e6 * code, 0.35) for code in range(64)])
-    fine_hz = model.fine_table(runs, 48, 250e-12, 0.35)()
-    assert fine_hz[0] == pytest.approx(4.08e9) and fine_hz[63] == pytest.approx(4.08e9 - 63 * 1.9e6)
-    assert len(runs.submitted) == 1
-    name, steps, vp, measure = runs.submitted[0]
-    assert measure is ringfit.step_fits and len(steps) == 64 and vp == 0.35
+def ramp_samples(frequency, low, high, lag=0.0, count=80):
+    """Period samples of a ring whose frequency is a function of vp, on a ramp from low to high at 150 mV/ns,
+    read lag volts behind vp as a ramp does."""
+    means = np.linspace(low, high, count)
+    sign = np.sign(high - low)
+    return means, np.array([frequency(vp - lag * sign) for vp in means]), np.full(count, sign * 0.15e9)
+
+
+def curved(vp):
+    """A ring that runs 4 GHz at 0.35 V, rises 25 %/V there and flattens towards the top rail."""
+    return 4.0e9 * (1 + 0.25 * (vp - 0.35) - 0.2 * (vp - 0.35) ** 2)
+
+
+def ramp_legs(frequency, rest=0.35, low=-0.03, high=0.73, lag=0.0):
+    return [ramp_samples(frequency, rest, high, lag), ramp_samples(frequency, high, low, lag),
+            ramp_samples(frequency, low, rest, lag)]
+
+
+def test_band_run_reads_the_fine_table_and_the_ramp():
+    fine = [(4.08e9 - 1.9e6 * code, 0.348) for code in range(64)]
+    runs = DoneRuns(fine + ramp_legs(curved))
+    points = model.vp_points(VDD)
+    found = model.band_run(runs, 48, 250e-12, points)()
+    assert found["fine"][0][0] == pytest.approx(4.08e9) and found["fine"][63][0] == pytest.approx(4.08e9 - 63 * 1.9e6)
+    assert found["vp_hz"][points.index(0.35)] == pytest.approx(4.0e9, rel=1e-4)
+    assert found["vp_slope"][points.index(0.35)] == pytest.approx(1.0e9, rel=1e-3)
+    assert len(found["vp_hz"]) == len(points)
+    name, steps, measure = runs.submitted[0]
+    assert name == "band48" and measure is ringfit.step_fits and len(steps) == 64 + 5
     assert steps[0][3] == 1e-9 * ring.START_NS["tt"]
+    top, bottom = VDD + ringfit.RAMP_OVER, -ringfit.RAMP_OVER
+    assert [step[2] for step in steps[64:]] == [(0.35, top), (top, top), (top, bottom), (bottom, bottom),
+                                                (bottom, 0.35 + ringfit.RAMP_OVER)]
+
+
+def test_hold_gain_is_the_slope_at_the_hold():
+    value, slope = model.hold_gain(ramp_legs(curved), 0.45)
+    assert value == pytest.approx(curved(0.45), rel=1e-4)
+    assert slope == pytest.approx(4.0e9 * (0.25 - 0.4 * 0.1), rel=2e-3)
 
 
 class BandRuns(model.Runs):
     """Runs that give each band setting a made-up frequency at once."""
 
     def __init__(self):
-        super().__init__(SimpleNamespace(name="tt"))
+        super().__init__(SimpleNamespace(name="tt"), (0.35, 6e3))
         self.submitted = []
 
-    def ring(self, name, steps, vp, measure=None):
+    def ring(self, name, steps, measure=None):
         from concurrent.futures import Future
         self.submitted.append(name)
         future = Future()
-        future.set_result([(5e9 - 1e7 * band - 1e6 * fine, vp) for band, fine, *_ in steps])
+        future.set_result([(5e9 - 1e7 * band - 1e6 * fine, 0.348) for band, fine, *_ in steps])
         return future
 
 
 @pytest.mark.parametrize("count", [1, 2, 3])
 def test_bands_split_into_the_runs_asked_for(count):
     with BandRuns() as runs:
-        table = runs.bands("coarse", model.COARSE_BANDS, lambda band: 250e-12, 0.35, count)()
+        readings = runs.bands("coarse", model.COARSE_BANDS, lambda band: 250e-12, count)()
     assert runs.submitted == [f"coarse_{k + 1}" for k in range(count)]
-    assert sorted(table) == model.COARSE_BANDS
-    assert table[64] == [pytest.approx(5e9 - 64e7), pytest.approx(5e9 - 64e7 - 63e6)]
-
-
-def test_kv_table_takes_the_slope_of_each_band():
-    runs = DoneRuns([(3.99e9, 0.33), (4.03e9, 0.37), (2.99e9, 0.33), (3.01e9, 0.37)])
-    gains = model.kv_table(runs, [48, 87], lambda band: 250e-12, 0.35)()
-    assert gains[48] == pytest.approx(1.0e9)
-    assert gains[87] == pytest.approx(0.5e9)
-    assert runs.submitted[0][3] is ringfit.step_fits
-
-
-def test_kv_table_fails_when_vp_does_not_follow():
-    runs = DoneRuns([(3.99e9, 0.35), (4.03e9, 0.35)])
-    with pytest.raises(MeasureError):
-        model.kv_table(runs, [48], lambda band: 250e-12, 0.35)()
+    assert sorted(readings) == model.COARSE_BANDS
+    assert readings[64] == [(pytest.approx(5e9 - 64e7), 0.348), (pytest.approx(5e9 - 64e7 - 63e6), 0.348)]
+    assert model.frequencies(readings)[64] == [pytest.approx(5e9 - 64e7), pytest.approx(5e9 - 64e7 - 63e6)]
 
 
 def test_searches_give_every_ratio_a_path():

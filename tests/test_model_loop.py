@@ -43,20 +43,6 @@ def write(tmp_path, text):
     return path
 
 
-def tables(bands=(0, 100, 255)):
-    """Small model tables: period linear in band, a fine table with a large step at every cell."""
-    steps = [1.5 if code % 4 == 0 else 1.0 for code in range(1, 64)]
-    share = np.concatenate(([0.0], np.cumsum(steps))) / sum(steps)
-    return {
-        "band_hz": {str(band): [1 / (150e-12 + 2e-12 * band), 1 / ((150e-12 + 2e-12 * band) * 1.03)]
-                    for band in bands},
-        "fine_band": 49,
-        "fine_hz": list(1 / (248e-12 * (1 + 0.03 * share))),
-        "kv_hz_per_v": 8e8, "vp0_v": 0.35, "icp_a": [30e-6 * code for code in range(16)],
-        "r_ohm": 6e3, "cp_f": 2e-13, "pfd_offset_s": 5e-12, "sampler_offset_s": 5.4e-12,
-    }
-
-
 # Event records
 
 def test_vcd_reads_times_and_values(tmp_path):
@@ -480,44 +466,6 @@ def test_relock_without_a_marker_record_fails(tmp_path):
 
 # Tables
 
-def test_tables_pass_their_check():
-    assert [row[0] for row in model_loop.check_tables(tables())] == [0, 100, 255]
-
-
-@pytest.mark.parametrize("key", ["band_hz", "fine_hz", "icp_a", "r_ohm", "sampler_offset_s"])
-def test_tables_missing_a_key_fail(key):
-    broken = tables()
-    del broken[key]
-    with pytest.raises(model_loop.ModelError):
-        model_loop.check_tables(broken)
-
-
-def test_tables_without_an_end_band_fail():
-    with pytest.raises(model_loop.ModelError):
-        model_loop.check_tables(tables(bands=(0, 100)))
-
-
-def test_tables_with_a_short_fine_table_fail():
-    broken = tables()
-    broken["fine_hz"] = broken["fine_hz"][:63]
-    with pytest.raises(model_loop.ModelError):
-        model_loop.check_tables(broken)
-
-
-def test_tables_with_a_garbled_number_fail():
-    broken = tables()
-    broken["r_ohm"] = "six k"
-    with pytest.raises(model_loop.ModelError):
-        model_loop.check_tables(broken)
-
-
-def test_tables_with_fine_ends_swapped_fail():
-    broken = tables()
-    broken["band_hz"]["100"] = broken["band_hz"]["100"][::-1]
-    with pytest.raises(model_loop.ModelError):
-        model_loop.check_tables(broken)
-
-
 def test_tables_from_a_garbled_file_fail(tmp_path):
     path = tmp_path / "model_tables.json"
     path.write_text("{\"band_hz\": ")
@@ -526,24 +474,13 @@ def test_tables_from_a_garbled_file_fail(tmp_path):
 
 
 def test_fine_shape_keeps_the_cell_steps():
-    shape = model_loop.fine_shape(tables()["fine_hz"])
+    steps = [1.5 if code % 4 == 0 else 1.0 for code in range(1, 64)]
+    share = np.concatenate(([0.0], np.cumsum(steps))) / sum(steps)
+    shape = model_loop.fine_shape(list(1 / (248e-12 * (1 + 0.03 * share))))
     steps = np.diff(shape)
     assert shape[0] == 0 and shape[-1] == pytest.approx(1)
     assert steps[3] / steps[2] == pytest.approx(1.5, rel=1e-3)
     assert steps[4] / steps[2] == pytest.approx(1.0, rel=1e-3)
-
-
-def test_ring_frequency_interpolates_in_period():
-    model = tables()
-    assert 1 / model_loop.ring_hz(model, 50, 0) == pytest.approx(250e-12)
-    assert 1 / model_loop.ring_hz(model, 50, 63) == pytest.approx(250e-12 * 1.03)
-
-
-def test_unreachable_shift_leaves_the_target_out_of_reach():
-    model = tables()
-    shift = model_loop.unreachable_shift(model, 0.7)
-    fastest = model_loop.ring_hz(model, 0, 0) * (1 + shift) * (1 + 8e8 / np.mean(model["fine_hz"]) * 0.35)
-    assert fastest == pytest.approx(0.9 * 4.5e9)
 
 
 # Blocks in ngspice
@@ -595,109 +532,6 @@ eprvcd fb restart > events.vcd
     assert np.diff(rises) == pytest.approx(2 * ratio * ring, abs=2e-12)
     highs = falls[falls > rises[0]][:len(rises) - 1] - rises[:-1]
     assert highs == pytest.approx(2 * (ratio // 2) * ring, abs=2e-12)
-
-
-def ring_frequency(folder, model, band, code, vp=0.35):
-    """Frequency of the ring model with its lines tied to a band and fine code, over 60 cycles."""
-    needs("ngspice", "openvaf")
-    osdi = []
-    for name in ("ring_table", "ring_decode"):
-        osdi.append(folder / f"{name}.osdi")
-        subprocess.run(["openvaf", str(model_loop.ROOT / "model" / f"{name}.va"), "-o", str(osdi[-1])],
-                       check=True, capture_output=True)
-    for name, text in model_loop.table_files(model, "test").items():
-        (folder / name).write_text(text)
-    lines = fine.lines(code)
-    ties = "\n".join(f"v{name} {name} 0 {0.7 * level}" for name, level in lines.items())
-    ties += "\n" + "\n".join(f"vband{bit} band{bit} 0 {0.7 * (band >> bit & 1)}" for bit in range(8))
-    order = [f"{kind}{index}" for kind, count in (("c", 4), ("w", 4), ("r", 4), ("s", 3)) for index in range(count)]
-    ports = " ".join(f"band{bit}" for bit in range(8)) + " " + " ".join(order)
-    output = simulate(folder, f"""* Ring model check
-.include "{model_loop.ROOT / 'model' / 'ring_model.sp'}"
-vdd vdd 0 0.7
-vp vp 0 {vp}
-vshift shift 0 0
-{ties}
-xring vp {ports} n1 n2 n3 shift vdd 0 ring_model f0=4e9 vp0=0.35
-.control
-tran 10p 30n 0 5p
-meas tran first when v(n1)=0.35 rise=5
-meas tran last when v(n1)=0.35 rise=65
-.endc
-.end
-""", osdi)
-    values = {name: float(number) for name, number in re.findall(r"^(first|last)\s*=\s*(\S+)", output, re.M)}
-    assert set(values) == {"first", "last"}, output[-1500:]
-    return 60 / (values["last"] - values["first"])
-
-
-@pytest.mark.parametrize("band, code", [(100, 0), (100, 3), (100, 4), (100, 35), (100, 63), (50, 17)])
-def test_ring_model_frequency_at_a_code(tmp_path, band, code):
-    model = tables()
-    assert ring_frequency(tmp_path, model, band, code) == pytest.approx(model_loop.ring_hz(model, band, code), rel=2e-5)
-
-
-def test_ring_model_varactor_gain_by_band(tmp_path):
-    model = tables()
-    model["kv_by_band_hz_per_v"] = {"0": 1.2e9, "200": 0.6e9}
-    share = model_loop.fine_shape(model["fine_hz"])[32]
-    gain = lambda band, kv: kv * (150e-12 + 2e-12 * band) * (1 + 0.03 * share)
-    expected = (gain(0, 1.2e9) + gain(200, 0.6e9)) / 2
-    assert model_loop.kv_relative(model)[100] == pytest.approx(expected)
-    faster = ring_frequency(tmp_path, model, 100, 10, vp=0.40)
-    assert faster / model_loop.ring_hz(model, 100, 10) == pytest.approx(1 + 0.05 * expected, rel=2e-5)
-
-
-def test_ring_model_varactor_gain_below_vp0(tmp_path):
-    model = tables()
-    slower = ring_frequency(tmp_path, model, 100, 10, vp=0.30)
-    assert slower / model_loop.ring_hz(model, 100, 10) == pytest.approx(1 - 0.05 * 8e8 / np.mean(model["fine_hz"]),
-                                                                      rel=2e-5)
-
-
-def test_garbled_gain_by_band_fails():
-    model = tables()
-    model["kv_by_band_hz_per_v"] = {"forty": 1e9}
-    with pytest.raises(model_loop.ModelError):
-        model_loop.kv_relative(model)
-
-
-@pytest.mark.parametrize("code", [0, 5, 11, 15])
-def test_pump_model_current_and_sign(tmp_path, code):
-    needs("ngspice", "openvaf")
-    model = tables()
-    model["icp_a"] = [25e-6 * index + 1e-6 * index ** 2 for index in range(16)]
-    osdi = [tmp_path / "pump_table.osdi"]
-    subprocess.run(["openvaf", str(model_loop.ROOT / "model" / "pump_table.va"), "-o", str(osdi[0])],
-                   check=True, capture_output=True)
-    for name, text in model_loop.table_files(model, "test").items():
-        (tmp_path / name).write_text(text)
-    bits = "\n".join(f"vcode{bit} code{bit}_a 0 {0.7 * (code >> bit & 1)}" for bit in range(4))
-    output = simulate(tmp_path, f"""* Pump model check
-.include "pump_tables.sp"
-.include "{model_loop.ROOT / 'benches' / 'model_loop_blocks.sp'}"
-.param vsupply=0.7 rscale=1 cscale=1
-vdd vdd 0 0.7
-vhold vp 0 0.35
-vup up_a 0 pwl(0 0 1n 0 1.001n 0.7 2n 0.7 2.001n 0)
-vdn dn_a 0 pwl(0 0 3n 0 3.001n 0.7 4n 0.7 4.001n 0)
-{bits}
-apins [up_a dn_a code0_a code1_a code2_a code3_a] [up dn code0 code1 code2 code3] model_in
-xpump up dn code0 code1 code2 code3 vp vdd 0 pump_model
-.control
-tran 10p 5n 0 10p
-meas tran source find i(vhold) at=1.5n
-meas tran sink find i(vhold) at=3.5n
-meas tran idle find i(vhold) at=4.5n
-.endc
-.end
-""", osdi)
-    values = {name: float(number) for name, number in re.findall(r"^(source|sink|idle)\s*=\s*(\S+)", output, re.M)}
-    assert set(values) == {"source", "sink", "idle"}, output[-1500:]
-    # Current leaving the pump into vp flows into the holding source's + node
-    assert values["source"] == pytest.approx(model["icp_a"][code], abs=1e-9)
-    assert values["sink"] == pytest.approx(-model["icp_a"][code], abs=1e-9)
-    assert values["idle"] == pytest.approx(0, abs=1e-9)
 
 
 def test_analysis_seconds_reads_the_last_rusage_line():

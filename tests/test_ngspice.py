@@ -66,6 +66,18 @@ def test_bad_deck_fails(tmp_path):
         ngspice.run(deck, tmp_path, "rc")
 
 
+def test_a_table_model_without_its_file_fails(tmp_path):
+    deck = RC.replace("c1 out 0 1p", "c1 out 0 1p\na1 %vd(in 0) %vd(in 0) %vd(tab 0) lookup\n"
+                      ".model lookup table2d (order=2 file=\"nothere.tbl\")\nrtab tab 0 1k")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path, "rc")
+
+
+def test_a_missing_table_file_is_an_error_line():
+    line = "Instance: a1   Message: cannot open file ring_vp.tbl"
+    assert ngspice.log_errors(["Circuit: settle", line, "tau_ps = 1e-9"]) == [line]
+
+
 def test_values_take_the_last_of_each_name():
     assert ngspice.values("a = 1\nb = 2.5e-3\na = 3\n") == {"a": 3.0, "b": 2.5e-3}
 

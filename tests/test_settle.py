@@ -77,8 +77,9 @@ def test_rough_band_at_each_corner():
 
 
 def test_probe_steps_wait_for_start_up_then_for_each_band():
-    steps = ringfit.probe_steps([47, 48], 48, FakeCorner(), 0.35)
-    assert [(band, fine) for band, fine, *_ in steps] == [(47, 32), (48, 32), (48, 0), (48, 63)]
+    steps = ringfit.probe_steps([47, 48], 48, FakeCorner())
+    assert [(band, fine, vp) for band, fine, vp, *_ in steps] == [(47, 32, None), (48, 32, None), (48, 0, None),
+                                                                  (48, 63, None)]
     settles = [step[3] for step in steps]
     assert settles[0] == pytest.approx(1e-9 * ring.START_NS["tt"])
     assert settles[1] == pytest.approx(ring.settling(47, 48))
@@ -86,16 +87,19 @@ def test_probe_steps_wait_for_start_up_then_for_each_band():
 
 
 def test_fit_deck_steps_codes_and_vp_at_the_loop_step():
-    steps = [(48, 32, 0.35, 4e-9, 1e-9), (48, 33, 0.35, 0.3e-9, 1e-9), (48, 33, 0.37, 0.6e-9, 1e-9)]
-    text, starts = ringfit.ring_deck(FakeCorner(), steps, 0.35, loop_start.ps(loop_start.MAX_STEP))
-    assert list(np.round(np.asarray(starts) * 1e12)) == [0, 5000, 6300, 7900]
+    steps = [(48, 32, None, 4e-9, 1e-9), (48, 33, None, 0.3e-9, 1e-9)]
+    steps += ringfit.ramp_legs(48, 33, 0.35, 0.27, 0.43, 0.2e-9, rate=0.1e9)
+    text, starts = ringfit.ring_deck(FakeCorner(), steps, 0.35, (0.35, 6e3), loop_start.ps(loop_start.MAX_STEP))
+    assert list(np.round(np.asarray(starts) * 1e12)) == [0, 5000, 6300, 7300, 8300, 9900, 10900, 12500]
     assert f".tran 1p {{stop}} 0 {loop_start.ps(loop_start.MAX_STEP)} uic" in text
-    assert ".param stop=7900p" in text
-    # Code 32 to 33 turns on the first single cell, and vp steps 20 mV at 6.3 ns
+    assert ".param stop=12500p" in text
+    # Code 32 to 33 turns on the first single cell, and from 6.3 ns the current into vp ramps 80 mV/ns, with the
+    # lead of 100 fF
     line = next(line for line in text.split("\n") if line.startswith("vs0 "))
     assert "5.0000e-09 0" in line and "5.0200e-09 0.7" in line
-    vp = next(line for line in text.split("\n") if line.startswith("vvp "))
-    assert "6.3000e-09 0.35" in vp and "6.3200e-09 0.37" in vp
+    current = next(line for line in text.split("\n") if line.startswith("ivp "))
+    assert "6.3000e-09 0 6.3200e-09 8e-06 7.3000e-09 2.13333e-05" in current
+    assert "xfilter vp vdd 0 prop_filter" in text
 
 
 # Fine table and varactor
@@ -123,19 +127,6 @@ def test_lock_code_refuses_codes_that_skip():
         ringfit.lock_code([36, 37, 39], [4.002e9, 4.001e9, 3.999e9], TARGET)
 
 
-def test_varactor_gain_share_per_volt():
-    gain = ringfit.varactor_gain((3.992e9, 0.33), (4.008e9, 0.37))
-    assert gain == pytest.approx(0.1, rel=1e-9)
-    assert ringfit.varactor_gain((4.008e9, 0.33), (3.992e9, 0.37)) == pytest.approx(-0.1, rel=1e-9)
-
-
-def test_varactor_gain_needs_vp_to_rise():
-    with pytest.raises(MeasureError):
-        ringfit.varactor_gain((4.008e9, 0.37), (3.992e9, 0.33))
-    with pytest.raises(MeasureError):
-        ringfit.varactor_gain((4.0e9, 0.35), (4.001e9, 0.35))
-
-
 # Tables of the model ring
 
 def table_rows(text):
@@ -149,7 +140,7 @@ def table_rows(text):
 def test_period_table_holds_the_measured_codes_in_every_band():
     codes = [30, 31, 32, 33]
     hz = [1e9 / 0.2490, 1e9 / 0.2492, 1e9 / 0.2495, 1e9 / 0.2496]
-    files = settling.table_files({"band": 48, "codes": codes, "hz": hz, "gain": 0.2}, "tt")
+    files = settling.table_files({"band": 48, "codes": codes, "hz": hz, "gain": 0.2, "vp0": 0.35}, "tt")
     rows = table_rows(files["ring_period.tbl"])
     assert rows.shape == (256, 64)
     assert np.allclose(rows[:, 30:34], [0.2490, 0.2492, 0.2495, 0.2496])
@@ -159,15 +150,36 @@ def test_period_table_holds_the_measured_codes_in_every_band():
 def test_period_table_continues_at_the_mean_step():
     codes = [30, 31, 32, 33]
     hz = [1e9 / 0.2490, 1e9 / 0.2492, 1e9 / 0.2495, 1e9 / 0.2496]
-    row = table_rows(settling.table_files({"band": 48, "codes": codes, "hz": hz, "gain": 0.2}, "tt")["ring_period.tbl"])[7]
+    row = table_rows(settling.table_files({"band": 48, "codes": codes, "hz": hz, "gain": 0.2, "vp0": 0.35}, "tt")["ring_period.tbl"])[7]
     assert row[29] == pytest.approx(0.2488)
     assert row[0] == pytest.approx(0.2490 - 30 * 0.0002)
     assert row[63] == pytest.approx(0.2496 + 30 * 0.0002)
 
 
-def test_gain_table_is_the_fitted_share():
-    files = settling.table_files({"band": 48, "codes": [1, 2], "hz": [4.01e9, 4.0e9], "gain": 0.2186}, "tt")
-    assert np.allclose(table_rows(files["ring_gain.tbl"]), 0.2186)
+def vp_share(text, vp, band):
+    """The share that a ring_vp.tbl gives at vp in a band, interpolated along vp as the table model does."""
+    lines = [line for line in text.split("\n") if line and not line.startswith("*")]
+    points = np.array([float(word) for word in lines[2].split()])
+    bands = [float(word) for word in lines[3].split()]
+    assert lines[0] == str(len(points)) and lines[1] == str(len(bands)) == "257"
+    rows = np.array([[float(word) for word in line.split()] for line in lines[4:]])
+    assert rows.shape == (257, len(points))
+    return float(np.interp(vp, points, rows[bands.index(band)]))
+
+
+def test_vp_table_is_one_at_the_fitted_vp_and_rises_at_the_fitted_gain():
+    fitted = {"band": 48, "codes": [1, 2], "hz": [4.01e9, 4.0e9], "gain": 0.2186, "vp0": 0.35}
+    text = settling.table_files(fitted, "tt")["ring_vp.tbl"]
+    for band in (0, 48, 255):
+        assert vp_share(text, 0.35, band) == pytest.approx(1.0)
+        assert vp_share(text, 0.45, band) == pytest.approx(1.02186)
+        assert vp_share(text, 0.25, band) == pytest.approx(0.97814)
+
+
+def test_vp_table_follows_a_negative_gain():
+    fitted = {"band": 48, "codes": [1, 2], "hz": [4.01e9, 4.0e9], "gain": -0.1, "vp0": 0.30}
+    text = settling.table_files(fitted, "tt")["ring_vp.tbl"]
+    assert vp_share(text, 0.40, 48) == pytest.approx(0.99)
 
 
 # Deck
@@ -178,7 +190,7 @@ def test_deck_fills_every_placeholder(tmp_path):
     text = settling.deck(FakeCorner(), tmp_path, fitted, 36, 1.93e-9, stop)
     assert "{" not in "".join(line for line in text.split("\n") if "{" in line and "}" not in line)
     assert ".param band=48 fine=36 pump_code=6 ratio_code=2" in text
-    assert "vp0=0.3485" in text
+    assert "vp0=" not in text
     assert f"simulation=\"{tmp_path / 'slotune_cosim.so'}\"" in text
     assert "echo SYNC" in text and "agear [marker_d] [gear] logic_out" in text
     assert "stop when time > 39500.0p" in text and "alter @vwindow_fall[pulse]" in text and "\nresume\n" in text

@@ -37,11 +37,11 @@ bench's vp in lock differs from the divider value (half the supply) only by the 
 
 The bench measures what it needs on the transistor ring at its own corner, with the settling run's fit (see the
 settling run's guide, section Fits): the band on which the search for N = 16 ends, the fine table from 10 codes
-below to 8 above the lock code, the lock code, the varactor gain at vp 20 mV either side of half the supply, vp0
-(vp's mean over the fine table, vp driven through 300 Ω from half the supply), and the varactors' capacitance from
-vp's time constant with the ring running. The fine LSB is the table's mean step over its codes as a share of
-4.0 GHz. The spur takes the varactor gain as Kv, and the bench fails when vp's mean in lock lies more than 20 mV
-from vp0, outside the span over which that gain was fitted.
+below to 8 above the lock code, the lock code, the varactor gain at half the supply, vp0 and the varactors'
+capacitance from vp's time constant with the ring running. The fit reads the ring with vp on the loop's own
+filter and moves every code to vp0, half the supply, where the loop holds vp in lock. The fine LSB is the
+table's mean step over its codes as a share of 4.0 GHz. The spur takes the varactor gain as Kv, and the bench
+fails when vp's mean in lock lies more than 50 mV from vp0, outside the span over which that gain was fitted.
 
 The fit is one or two probe runs, two fine runs on two workers and one filter run. It cost 188 to 351
 CPU-seconds a corner in the settling run's own records, 174 (tt), 294 (ss) and 288 (ff) in this bench's earlier
@@ -129,7 +129,7 @@ period before the first measured reference edge.
 | `vp_mean_v`, `vp_shift_mv` | vp's time average over the seeds, and its distance from the divider value (half the supply) |
 | `net_charge_fc` | the pump's output charge into vp a cycle (positive charges vp), averaged over the seeds |
 | `code_offset` | fine codes by which the integral path must sit from the lock code to cancel `vp_shift_mv` |
-| `band`, `pump_code`, `lock_code`, `lsb_ppm`, `dither_ps`, `kv_mhz_per_v`, `vp0_v`, `c_varactor_ff` | the ring fit, the pump code and the dither step |
+| `band`, `pump_code`, `lock_code`, `lsb_ppm`, `dither_ps`, `kv_mhz_per_v`, `vp0_v`, `vp_rest_v`, `c_varactor_ff` | the ring fit (`vp_rest_v` is where the filter alone holds vp with the ring running), the pump code and the dither step |
 | `fit_cpu_s`, `cpu_s` | CPU time of the ring fit, and of every simulation of the bench |
 
 The bench fails when a run fails, when a measurement finds too few edges or points, when the sampler decided the
@@ -186,8 +186,10 @@ The first candidate was measured afterwards, in development runs of the loop ben
 (`benches/loop_codes.sp`) that read the first code only after the ring's start-up time at the corner (4 ns at
 tt) and the second code from 2 ns after its step. At tt they give 35.58 from a start at zero volts with vp at
 its divider value, and 35.88 from the operating point, against the whole loop's 35.7. The 2 codes below 37.71
-are therefore the ring's start-up in the two-code measurement, not an offset of the loop. The fitted lock code of 40.20 comes from the settling run's own ring deck, and its further 2.5 codes have
-not been traced.
+are therefore the ring's start-up in the two-code measurement, not an offset of the loop. The further 2.5
+codes of the fitted 40.20 came from the fit's own deck, which held vp through 300 Ω, so that vp carried less of
+the ring's ripple than on the filter and the ring ran about 0.22% faster (the settling run's guide, section
+Fits, gives the comparison). The fit now reads the ring with vp on the filter.
 
 ## Results
 

@@ -10,77 +10,108 @@ relock and the failure flag.
 ## Tables
 
 The model bench measures every table at its corner on transistors, with the corner's header and netlist,
-before it runs the loop. The ring runs use `benches/model_ring.sp`, where each band and fine line and vp are
-driven through 300 Ω from stepped sources, so one transient steps through many settings. Each run has a step of
-at most 4 ps and spends its first nanoseconds (4 at tt, 8 at ss, 3 at ff) on the ring's start-up.
+before it runs the loop. The ring runs use `benches/model_ring.sp`, where each band and fine line is driven
+through 300 Ω from a stepped source and vp sits on the loop's own filter, so one transient steps through many
+settings. A current into the filter moves vp where a run needs it, as the pump does in the loop. Each run has a
+step of at most 4 ps and spends its first nanoseconds (4 at tt, 8 at ss, 3 at ff) on the ring's start-up.
+
+Note that vp must never be held through a low impedance while the ring is read. The varactors couple the
+ring's common-mode harmonics into vp, and on the filter vp carries about ±40 mV of ripple at the ring's
+frequency. Driven through 300 Ω with 150 fF, as it once was, vp carried ±18 mV and the ring ran 0.22% (4.5 fine
+codes) faster at tt than in the loop.
 
 | Table | Measurement |
 |---|---|
 | `vp0_v`, `r_ohm`, `icp_a` | operating points of the filter and of the pump at each of its 16 codes (`benches/model_pump.sp`) |
+| `pump_vp_a` | source (up) and sink (dn) current of codes 4, 6, 8, 10, 12 and 15, with the pump's output swept from 0 V to the supply in 5 mV steps, at each point of `vp_sweep_v` |
 | `band_hz` | fine 0 and 63 of every 32nd band in one run, then the trial bands of the four searches and three bands either side of each search's end in two runs, 2.2 periods a setting after the oscillator bench's waits |
-| `fine_hz` | every fine code of the N = 16 band in one run, 0.2 ns after its lines step and for two periods |
-| `kv_by_band_hz_per_v` | each search's end band at fine 32, with vp 20 mV below and above vp0 |
+| `fine_hz_by_band` | every fine code of each search's end band, 0.2 ns after its lines step and for two periods, in one run a band |
+| `fine_hz` | the table of `fine_band`, the end band of N = 16 |
+| `ring_vp_hz` | each search's end band at fine 32 at every point of `vp_sweep_v`, from ramps of vp at the end of the band's run |
+| `kv_by_band_hz_per_v`, `kv_hz_per_v` | the slope of each end band's ramp at `vp_hold_v` |
 | `cp_f`, `tau_s` | a current step into vp and back with the ring running (`benches/model_filter.sp`) |
 | `pfd_offset_s`, `sampler_offset_s` | the PFD's charge zero and the sampler's aperture, in their own benches' decks and, for the sampler, with its bench's step bounds |
 
-Each setting is read after its wait. The band table takes the mean frequency of the whole
-periods between rising edges of n1. The fine table and Kv take a least-squares line through every rising and
-falling crossing of n1 in the window, and Kv takes the mean of vp over exactly the span of those crossings.
-Against a run at 2 ps, the fine table's steps scatter by 0.12 LSB rms, and the whole table reads about one LSB
-slow, as the band table does at the same step. The fine lines come from the decoded table rather than the
-fine decoder, whose own bench checks it.
+The points of `vp_sweep_v` lie every 25 mV from 0 V, with two more 10 mV inside either rail and the rail
+itself, where the pump's output devices leave saturation. A swept code must give at vp0 the current of its
+own operating point within 2%.
 
-The CPU time of each stage in a run at tt with other benches on the machine, which can add half to each
-figure, was as follows (724 CPU-seconds in all):
+Each fixed setting is read after its wait. The band table takes the mean frequency of the whole periods between
+rising edges of n1, and the fine table a least-squares line through every rising and falling crossing of n1 in
+the window. Each reading also takes the mean of vp over the span of its crossings. With no current into it, the
+filter holds vp a little below its divider value while the ring runs (`vp_rest_v`, 0.3486 V at tt). The whole
+loop holds vp at the divider value in lock, so `vp_hold_v` is `vp0_v`, and every band and fine reading is moved
+to it with its band's gain there, or for a band without a ramp the gain interpolated between the end bands. The
+first search moves its readings with a gain of 20 %/V, before the end bands' gains are known. Against a run at
+2 ps the fine table's steps scatter by 0.12 LSB rms, and the ring reads about 450 ppm slow. The fine lines come
+from the decoded table rather than the fine decoder, whose own bench checks it.
+
+The ramps run at fine 32 after the band's fine table. The current into the filter takes vp from vp0 up past the
+supply, holds it for 1 ns, takes it down past 0 V, holds it again and takes it back up past vp0, at about
+150 mV/ns. Every whole period of n1 on the ramps, from rising crossing to rising crossing and from falling to
+falling, gives a sample of its mean vp, its frequency and vp's rate of change. The ring's frequency lags vp on
+a ramp (about 0.06% slow on a rising ramp at 100 mV/ns and as much fast on a falling one), so the lag is taken
+in proportion to the rate and removed, with its factor fitted where both directions pass. Each point then takes
+a least-squares quadratic through the samples within 50 mV of it. The filter can't pull vp's mean much below
+5 mV, because the ripple then forward-biases the varactors' junctions, so the point at 0 V may lie up to 15 mV
+beyond the samples. At band 48 and tt the table agreed within 150 ppm with vp held by a current alone for 5 ns
+at each of ten levels, and the ramp agrees with the fine table at fine 32 within 400 ppm at every end band (the
+bench fails beyond 0.1%).
+
+The CPU time of each ring run is its analysis time in the log. In a run at tt with other benches on the
+machine the stages took, in CPU-seconds:
 
 | Stage | CPU-seconds |
 |---|---|
-| pump and filter operating points | 11 |
-| coarse bands, search bands | 58, 135 |
-| fine table, Kv, filter step | 122, 42, 51 |
-| PFD offset, sampler offset | 63, 44 |
-| model loop, six runs | 33 |
-| jitter estimate (kick transient, frozen points, pump noise) | 165 (108, 52, 5) |
-
-In runs of the same kind the bench took 668 CPU-seconds at ss and 580 at ff, where it makes no jitter estimate.
+| pump operating points and sweeps | 16 |
+| coarse bands, search bands | 40, 106 |
+| end bands (fine table and ramps), four runs | 84, 91, 93, 102 |
+| a fifth end band, when a search's end moves with the bands' own gains | 92 |
+| filter step | 25 |
+| PFD offset, sampler offset | 42, 32 |
 
 ## Ring
 
-The ring is three parts of `model/ring_model.sp`, since OpenVAF compiles no table look-up:
+The ring is four parts of `model/ring_model.sp`, since OpenVAF compiles no table look-up:
 
 | Part | Form | Function |
 |---|---|---|
 | `ring_decode` | Verilog-A | band code from band[7:0], fine cell count from the c, w, r and s lines |
-| `ring_period` | XSPICE `table2d` model of `ring_period.tbl` | period in ns at every fine count (0 to 63) and band code (0 to 255) |
-| `ring_gain` | XSPICE `table2d` model of `ring_gain.tbl` | varactor gain as a share of the frequency per volt, at every band code |
-| `ring_table` | Verilog-A | frequency from the period, gain, vp and shift, integrated into the phase of n1, n2 and n3 |
+| `ring_period` | XSPICE `table2d` model of `ring_period.tbl` | period in ns at every fine count (0 to 63) and band code (0 to 255), with vp at `vp_hold_v` |
+| `ring_vp` | XSPICE `table2d` model of `ring_vp.tbl` | frequency as a share of its value at `vp_hold_v`, at every point of the vp sweep and every band code |
+| `ring_table` | Verilog-A | frequency from the period, the share and shift, integrated into the phase of n1, n2 and n3 |
 
 The decoder counts the cells exactly as the bank fills them. Odd columns (c0, c2) switch on w and (c or r),
 even columns on w and (c or not r), and the last column has no cell on r0, so the count follows the fine
 decoder's lines through every row change and single-cell step. A line in transition counts in part.
 
-The period table is written for each run from `model_tables.json` into the run folder. Between measured bands
-the period is interpolated linearly in the band code. The fine table is measured at one band (`fine_band`),
-and its shape (the period at each code as a share of the span from code 0 to 63) is applied to the span of
-every band, so each code's step keeps its measured size relative to the span. The table model interpolates
-bilinearly, so with vp at vp0 and no shift the ring runs at exactly the tables' frequency at every measured
-band and fine code.
+Both tables are written for each run from `model_tables.json` into the run folder. Between measured bands the
+period at fine 0 and 63 is interpolated linearly in the band code. The fine tables give the shape of each band,
+which is the period at each code as a share of the span from code 0 to 63. Every band with a fine table of its
+own (`fine_hz_by_band`, the end band of each search) keeps its measured shape. Between those bands the shape is
+interpolated linearly in the band code, and beyond the outermost of them it is held. The shape is applied to
+the band's span, so each code's step keeps its measured size relative to the span. The table model
+interpolates bilinearly, so with vp at `vp_hold_v` and no shift the ring runs at exactly the tables' frequency
+at every measured band and fine code.
 
-The varactor gain enters as a share of the frequency per volt, so the frequency is scaled by
-1 + Kv·(vp − vp0). Where the tables hold gains at several bands (`kv_by_band_hz_per_v`), each is divided by
-its band's frequency at fine 32 and the shares are interpolated between those bands, held constant beyond
-them. Otherwise `kv_hz_per_v` divided by the mean of the fine table serves for every band. The `shift` input
+The ring follows vp as measured from rail to rail (`ring_vp_hz`, the frequency at fine 32 over the vp sweep at
+each search's end band). Each band's frequencies are divided by its own frequency at `vp_hold_v`, the vp at
+which the band and fine tables were read, and the share is therefore exactly 1 there. Between measured bands the
+shares are interpolated linearly in the band code and held beyond the outermost, and a band's share applies
+to all of its fine codes. In vp the table interpolates linearly between the sweep's points. The `shift` input
 scales the whole frequency, which is how the relock scenario moves the ring and how the unreachable target is
 made.
+
+Every code axis of the table files ends with one more point that repeats the last code, and the vp axis has a
+point 1 V beyond each end of the sweep that holds the end value. The table model reads the point after its
+input even when the input sits on the last point, and it gives no output at all outside its range.
 
 Each time step of the ring ends at most 0.2 ps past the next crossing of n3 that its present frequency
 predicts, rising or falling, so the ring takes two or three time points a cycle. The bridge into the divider
 acts at the first time point past the crossing, so the feedback edge stays within about 0.2 ps of the ring's
 phase, plus what the frequency changes within the step (about 0.1 ps for a change of 0.1%). The deck's own
-bound of 200 ps only covers the start. The integration method is trap. With steps of a fiftieth of a cycle the six loop runs
-took about 350 CPU-seconds a corner; they now take about 70. The model bench at tt with this ring and its ring
-tables at 4 ps gave a cold start of 1.684 µs and a relock of 0.240 µs, against 1.69 and 0.240 µs in the last
-continuous-integration run, with the finer steps and ring tables at 2 ps.
+bound of 200 ps only covers the start. The integration method is trap. With steps of a fiftieth of a cycle
+the six loop runs took about 350 CPU-seconds a corner, against about 70 with these steps.
 
 Note that the XSPICE `pwl` model can't carry these tables. It limits the change of its input to 30% of a
 segment per Newton iteration, so a band step of 16 or more codes during the search needs more iterations
@@ -98,15 +129,22 @@ The XSPICE blocks are in `benches/model_loop_blocks.sp`, with every delay given 
 | `pfd_model` | tri-state PFD of two flip-flops, reset 20 ps after both are high, held in reset while pfd_en is low |
 | `sampler_model` | flip-flop sampling fb on ref_clk, retimed on the falling edge |
 | `fine_decoder_model` | meander decode of the fine code, latched on the falling edge of ref_clk |
-| `pump_model` | measured current of the pump code (Verilog-A `pump_table`, with the 16 currents as parameters), switched by up and dn |
+| `pump_model` | source and sink currents at every vp of the sweep and pump code (XSPICE `table2d` models of `pump_source.tbl` and `pump_sink.tbl`), switched by up and dn in the Verilog-A `pump_table` |
 | `filter_model` | divider from the supplies with the measured Thevenin resistance and vp0, and the total capacitance on vp |
 
 The first feedback edge after a release comes on the 2M-th rising ring edge, counting the first edge after the
 release as edge 1. The PFD's and the sampler's measured offsets are delays of their reference input (or of
-fb, when an offset is negative), so that each detector's zero sits where it was measured. The pump's current
-falls to zero within 50 mV of either rail, where its output devices leave saturation. The filter's R and Cp
-are the corner's measured values, so they are passed into the deck divided by the corner's rscale and
+fb, when an offset is negative), so that each detector's zero sits where it was measured. The filter's R and
+Cp are the corner's measured values, so they are passed into the deck divided by the corner's rscale and
 cscale.
+
+The pump's currents follow vp as measured (`pump_vp_a`, the up and dn currents over the vp sweep at a few
+codes), and each falls to zero towards its own rail where its output devices leave saturation. Each measured
+code's currents are divided by their value at vp0, and these shapes are interpolated linearly in the code
+between the measured codes and held beyond them. Each code's shape is then scaled to its current at vp0
+(`icp_a`), which up and dn share. Their mismatch is left out because the PFD's measured offset already holds
+it. A code in transition takes a share of both neighbours. The tables hold µA to keep their output nodes far
+above the solver's voltage tolerance.
 
 ## Controller
 
@@ -180,18 +218,106 @@ that the controller's map gives that band.
 | Path | Model |
 |---|---|
 | proportional | the charge Icp·t_e that the pump puts on R parallel to Cp once a cycle, through Kv, averaged over the cycle; f_c = Icp·R·Kv / (2πN) |
-| integral | one decision a cycle, with the sampler's gain 2 / (LSB·T_ref) for a phase dither as wide as the sigma-delta's LSB toggle, stepping the accumulator by 2^−F codes |
+| integral | one decision a cycle, with the sampler's gain K (mean decision for each second of phase error), stepping the accumulator by 2^−F codes |
 | delays | the decision is read one cycle after the edge, and the decoder writes the code half a cycle later |
 
 Icp is the measured current of the pump code, R and Cp come from the filter's step response, Kv from the ring
 at the band's end of search, and the LSB from that band's fine span. The closed-loop response gives the
-bandwidth (the first −3 dB point above the peak) and the peaking, at the tracking gear F = 8, and the poles
-are checked inside the unit circle. The sampler's gain is taken at the jitter that it sees in a noiseless run,
-which is only the dither, so the integral path's zero sits at its highest and the peaking at its worst.
+bandwidth (the first −3 dB point above the peak) and the peaking at the tracking gear, and the poles are
+checked inside the unit circle.
 
-`python3 -m slotune.loopmodel A.json B.json ...` reads the model tables of several corners and searches the
-pump map's offset and slope for the widest least margin to the bandwidth and peaking limits over every corner
-and ratio.
+The sampler's gain depends on what it sees, so the model takes it over a range. With the sigma-delta's dither
+alone, whose phase spreads evenly over one LSB·T_ref, K = 2 / (LSB·T_ref). With random phase noise of rms σ and
+no dither, K = √(2/π) / σ. The model evaluates each ratio at five gains spread evenly in log between these two
+ends, both included, and reports the worst over the ratios and gains. σ comes from the jitter estimate at the
+same corner (see "Jitter estimate", section "Sampler's phase error"). It is estimated at N = 16 and applied at
+every ratio. Note that σ depends on the loop's bandwidth, which depends on the gain, so σ is computed in the
+loop at the dither's gain. A higher gain strengthens the integral path and moves its zero up, so both the
+peaking and the bandwidth rise with it. The highest peaking and bandwidth are therefore found at the top of the
+range and the lowest bandwidth at its bottom.
+
+| Figure | Meaning |
+|---|---|
+| `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` | lowest bandwidth, highest bandwidth and highest peaking over the four ratios and the gain range |
+| `bw_min_ratio`, `bw_min_gain_per_ps` (and the same for the other two) | the ratio and the gain that set each |
+| `gain_nN_low_per_ps`, `gain_nN_high_per_ps` | the ends of ratio N's gain range |
+| `bw_nN_mhz`, `peaking_nN_db` | ratio N at the low end |
+| `bw_nN_high_gain_mhz`, `peaking_nN_high_gain_db` | ratio N at the high end |
+| `tracking_gear` | the gear F of the model |
+
+### Tracking gear
+
+The accumulator has 10 fraction bits, so gear F moves the fine code by 2^−F a decision, 1/1024 of a code at
+F = 10. A finer gear lowers the peaking and, more slowly, the bandwidth. The tracking gear is the finest gear
+that keeps at least a fifth of each allowance over every corner, ratio and gain: the bandwidth's in log
+frequency over 7 to 21 MHz, and the peaking's below 2 dB. This is F = 10, whose least margin (22.7%) is the
+lowest bandwidth, at ss and N = 12. F = 9 would keep 26%, but with twice the top gain, which the
+cycle-by-cycle run below reaches near half a code when σ falls to 0.1 ps, it would peak at 1.76 dB, as F = 8
+does at the top gain. At F = 10, N = 12 peaks at 1.09 dB (tt), 1.17 dB (ss) and 0.56 dB (ff) with 3.8 times its
+nominal gain.
+
+The table gives the bandwidth in MHz over the gain range and the highest peaking in dB at each corner and ratio,
+from the model bench's tables and σ of each corner (schematic netlist, 0.15 fF of wire).
+
+| Corner | N | F = 8 | F = 9 | F = 10 |
+|---|---|---|---|---|
+| tt | 12 | 10.35 to 11.02, 1.69 | 9.74 to 10.09, 0.91 | 9.42 to 9.60, 0.49 |
+| tt | 14 | 11.59 to 12.42, 1.58 | 11.07 to 11.50, 0.85 | 10.80 to 11.02, 0.45 |
+| tt | 16 | 11.61 to 12.67, 1.76 | 11.09 to 11.64, 0.94 | 10.82 to 11.10, 0.50 |
+| tt | 18 | 12.89 to 13.97, 1.61 | 12.44 to 13.00, 0.85 | 12.22 to 12.50, 0.45 |
+| ss | 12 | 9.97 to 10.26, 1.47 | 9.32 to 9.47, 0.80 | 8.98 to 9.06, 0.43 |
+| ss | 14 | 10.02 to 10.55, 1.66 | 9.38 to 9.65, 0.90 | 9.04 to 9.18, 0.48 |
+| ss | 16 | 11.21 to 11.82, 1.48 | 10.65 to 10.97, 0.79 | 10.37 to 10.54, 0.42 |
+| ss | 18 | 12.26 to 12.93, 1.36 | 11.77 to 12.12, 0.72 | 11.53 to 11.70, 0.38 |
+| ff | 12 | 15.23 to 15.86, 1.06 | 14.89 to 15.21, 0.56 | 14.72 to 14.88, 0.29 |
+| ff | 14 | 14.99 to 15.83, 1.25 | 14.64 to 15.07, 0.66 | 14.46 to 14.67, 0.35 |
+| ff | 16 | 15.26 to 16.27, 1.37 | 14.91 to 15.43, 0.72 | 14.74 to 15.00, 0.38 |
+| ff | 18 | 15.61 to 16.77, 1.47 | 15.28 to 15.88, 0.77 | 15.12 to 15.42, 0.40 |
+
+`python3 -m slotune.loopmodel A.json B.json ...` reads the model tables of several corners, each with the
+`sampler_sigma_s` that the model bench adds after the jitter estimate. It searches the pump map's offset and
+slope for the widest least margin to the bandwidth and peaking limits over every corner, ratio and end of the
+gain range, chooses the tracking gear, and prints each corner's figures at that gear and the two coarser ones.
+
+## Sampler gain
+
+`slotune/sampler_loop.py` runs the loop cycle by cycle to check the gain range. It is a script run outside
+continuous integration (`python3 -m slotune.sampler_loop tests/cases/model_tables_tt.json`, 10 CPU-seconds),
+and `tests/test_sampler_loop.py` runs short forms of it.
+
+Each reference cycle, the sampler decides on the sign of the phase error plus a Gaussian sample of rms σ from
+a seeded generator. The decision steps an accumulator with 10 fraction bits by the gear's step. A first-order
+sigma-delta adds the fraction to a remainder every cycle and carries into the fine code, which reaches the
+ring after the register and decoder delays. The pump's charge, in proportion to the phase error, decays on R
+parallel to Cp, and the feedback edge moves by T_ref times the frequency change as a share of the output
+frequency. These are the loop's equations at N = 16. The target frequency lies a share of one fine code (the
+lock point) above a whole code. A sine with a period of 29.3 cycles (8.5 MHz, near the bandwidth) moves the
+reference edges, with an amplitude of a fifth of the larger of σ and the dither's rms (LSB·T_ref/√12). The
+effective gain is the ratio of the decisions' component at that frequency to the phase error's, over 2^17
+cycles after 4096 cycles of settling, with seed 11. The noise is independent from cycle to cycle and enters
+the decision only, which gives √(2/π)/σ exactly once the dither is gone.
+
+With the tt tables of `tests/cases/model_tables_tt.json` (LSB 472 ppm, dither 1.889 ps, 2/(LSB·T_ref) =
+1.059 /ps, F = 10), the effective gain in /ps was as follows:
+
+| σ (ps) | √(2/π)/σ | 0.01 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 |
+|---|---|---|---|---|---|---|---|
+| 0.1 | 7.979 | 2.922 | 1.077 | 1.913 | 1.278 | 1.953 | 4.321 |
+| 0.2 | 3.989 | 2.966 | 1.165 | 1.610 | 1.679 | 1.906 | 3.266 |
+| 0.4 | 1.995 | 1.790 | 1.173 | 1.360 | 1.431 | 1.542 | 1.875 |
+| 0.6 | 1.330 | 1.211 | 1.010 | 1.030 | 1.117 | 1.209 | 1.279 |
+| 1.0 | 0.798 | 0.788 | 0.723 | 0.715 | 0.757 | 0.770 | 0.800 |
+
+The columns are the lock points in codes. One point scatters by about 3% between seeds. At σ of 0.4 and
+0.6 ps, which bracket the estimates at tt and ss (0.37 and 0.57 ps), every gain lies within the range from
+2/(LSB·T_ref) to √(2/π)/σ, the lowest 5% under its bottom. The gain is highest where the lock point lies near
+a whole code or half a code, because the sigma-delta's phase pattern then collapses to one or two points.
+With less noise the gain climbs to 3 to 4.3 /ps at those lock points, still under √(2/π)/σ, and the ratio of
+the two components turns by up to 21°, since the sampler then sees the loop's own pattern. At σ = 1 ps the
+noise and the dither add, and the gain falls about 10% below both ends of the range. A gain that low lowers
+the lowest bandwidth (ss, N = 12) by 0.4%, and no corner's σ comes near it. The model bench's ss and ff
+tables give the same result. At ff, whose σ (0.26 ps) lies between two rows, the gain spans 1.48 to 3.58 /ps
+at σ = 0.2 ps and 1.35 to 1.93 /ps at 0.4 ps, within 1.24 /ps and √(2/π)/σ.
 
 ## Running it alone
 

@@ -51,17 +51,37 @@ made a source with a corner every 4 ps step at 0.64 ps.
 ## Fits
 
 The run measures what its model ring needs on the transistor ring at its own corner, with the model bench's ring
-deck (`benches/model_ring.sp`) at the whole loop's time step. The ring carries its output buffer and divider as
-loads, and vp is driven through 300 Ω at half the supply.
+deck (`benches/model_ring.sp`) at a 4 ps step. The ring carries its output buffer and divider as loads, its
+lines are driven through 300 Ω, and vp sits on the loop's own filter, which a current into it moves where a fit
+needs it. The model bench's guide (section Tables) gives the reasons.
 
 | Fit | How |
 |---|---|
 | Band | Seven consecutive bands at fine 32 around a first guess from the corner's rough band periods. The band on which the binary search for N = 16 ends is the highest band that runs faster than 4.0 GHz. When it is not among the seven, a new guess is taken on the line through the measured periods, three times at most. |
 | Lock estimate | the fine span of the guessed band at fine 0 and 63 |
-| Fine table | every code from 10 below to 8 above the estimate, each held 4 ring periods after a 0.3 ns wait, in two runs on two workers |
-| Varactor gain | vp 20 mV below and above half the supply at the estimated code, as a share of the frequency per volt |
-| vp0 | the mean vp measured over the fine table, where the table's frequencies hold |
+| Varactor gain | the slope at half the supply, at the estimated code, of a ramp of vp 80 mV either side, read as the model bench reads its ramps, as a share of the frequency per volt |
+| Fine table | every code from 10 below to 8 above the estimate, each held 4 ring periods after a 0.3 ns wait with no current into the filter, in two runs on two workers. Each code is moved with the varactor gain from the vp at which it was read to half the supply. |
+| vp0 | half the supply, the filter's divider value, where the whole loop holds vp in lock. The filter alone holds vp about 1.5 mV lower with the ring running, and the log gives that level too. |
 | Varactor capacitance | the model bench's filter run at the fitted band: the time constant of vp after a current step, with the ring running, less the filter's own 5 fF and wire load. The idle pump's output, under a femtofarad, stays in the figure and in the deck. |
+
+The fits used to drive vp through 300 Ω at half the supply, which put the N = 16 lock at fine 40.20 at tt
+while the whole loop's own code deck read 34.87 and the loop settled at fine 34 to 35. The two decks were
+compared at the same codes (fine 31 and 47 of band 48 at tt, where they differed by 2,340 and 2,420 ppm), one
+difference at a time:
+
+| Difference of the old fit's deck from the code deck | Ring frequency |
+|---|---|
+| vp through 300 Ω with 150 fF, instead of on the 6 kΩ filter | +2,190 and +2,210 ppm |
+| a 4 ps step, instead of 2 ps around the reference edges and 6 ps elsewhere | +310 and +370 ppm |
+| lines through 300 Ω, instead of 100 Ω | −250 and −315 ppm |
+| the dividers running, instead of held | +30 and −10 ppm |
+
+vp's own level was not the cause: its mean was 0.3486 V in the code deck and 0.3500 V in the fit. On the
+filter vp carries about ±40 mV of ripple at the ring's frequency, against ±18 mV through 300 Ω, and the varactors
+see that much less swing. The fine decoder, which drives the lines in the whole loop, read the ring 270 to
+500 ppm slower than the code deck's 100 Ω lines, so 300 Ω stays. With vp on the filter the model bench's fine
+table puts the N = 16 lock at fine 35.67 at tt, 0.8 codes above the code deck, about what its coarser step
+explains.
 
 The period table of the model ring holds the measured codes of the fitted band exactly. Codes beyond them
 continue at the measured mean step, and every band row holds the fitted band's periods. Neither extension ever
