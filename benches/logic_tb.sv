@@ -27,6 +27,7 @@ module logic_tb;
 
   // Sequencer states, as STATUS shows them
   localparam int  STATE_IDLE = 0;
+  localparam int  STATE_ACQUIRE = 8;
   localparam int  STATE_SETTLE = 9;
   localparam int  STATE_TRACK = 10;
   localparam int  STATE_FAILED = 11;
@@ -40,6 +41,10 @@ module logic_tb;
   logic        rst_n = 1'b0;
   logic        fb;
   logic        early;
+  logic        loop_early;
+  logic        deadbeat = 1'b0;
+  logic        deadbeat_fast = 1'b0;
+  logic        deadbeat_early = 1'b0;
   logic        bus_valid;
   logic        bus_write;
   logic [2:0]  bus_addr;
@@ -80,7 +85,7 @@ module logic_tb;
 
   logic_loop loop (
     .ref_clk(ref_clk), .band(band), .fine(fine), .pump(pump), .m(m),
-    .pfd_en(pfd_en), .restart(restart), .fb(fb), .early(early)
+    .pfd_en(pfd_en), .restart(restart), .fb(fb), .early(loop_early)
   );
 
   always #(REF_PERIOD_PS / 2.0) ref_clk = ~ref_clk;
@@ -115,6 +120,8 @@ module logic_tb;
   int  ctrl_writes = 0;
   int  store_writes = 0;
   int  store_write_data = -1;
+  int  settle_turns = -1;
+  logic acquiring = 1'b0;
 
   task automatic clear_monitors();
     command_ps = $realtime;
@@ -136,7 +143,18 @@ module logic_tb;
     ctrl_writes = 0;
     store_writes = 0;
     store_write_data = -1;
+    settle_turns = -1;
   endtask
+
+  // Record the turns behind each move to the settling gear
+  always @(posedge ref_clk) begin
+    if (int'(ctrl.sequencer.state) == STATE_ACQUIRE)
+      acquiring = 1'b1;
+    if (int'(ctrl.sequencer.state) == STATE_SETTLE && acquiring) begin
+      acquiring = 1'b0;
+      settle_turns = int'(ctrl.sequencer.reversals);
+    end
+  end
 
   // Watch the bus and the count windows on every reference edge
   always @(posedge ref_clk) begin
@@ -274,6 +292,25 @@ module logic_tb;
     slow_period = 1.0 / RING_SLOW_HZ[code_band];
     return 1.0 / (fast_period + (slow_period - fast_period) * RING_FINE_SHARE[code_fine]);
   endfunction
+
+  // Choose the sampler
+  // With deadbeat set, the decision is the sign of the ring's frequency error at the latched codes, which
+  // is what a proportional path that nulls the phase error within every feedback period leaves. It is
+  // retimed on the falling edge as the sampler's decision is.
+  always @(posedge ref_clk) begin
+    int  n;
+    real ring_hz;
+    real target_hz;
+    n = 12 + 2 * int'(m);
+    ring_hz = ring_at(int'(band), int'(loop.fine_latched)) * (1.0 + loop.shift);
+    target_hz = n * 1.0e12 / REF_PERIOD_PS;
+    deadbeat_fast = ring_hz > target_hz;
+  end
+
+  always @(negedge ref_clk)
+    deadbeat_early <= deadbeat_fast;
+
+  assign early = deadbeat ? deadbeat_early : loop_early;
 
   function automatic string microseconds(input real ps);
     return $sformatf("%0.3f us", ps / 1.0e6);
@@ -826,6 +863,32 @@ module logic_tb;
       check("CODE2 rewritten one band up", code != stored && int'(code[7:0]) == stored_band + 1,
             $sformatf("0x%05x, 0x%05x before", code, stored));
       check_codes(16);
+    end
+
+    // Pull in without overshoot from a cold start
+    begin_case("deadbeat_cold");
+    set_gain(-1, -1);
+    clear_monitors();
+    deadbeat = 1'b1;
+    cold_start(12, SEARCH_TRIALS, -1);
+    check("settling gear taken with fewer than two turns", settle_turns == 0 || settle_turns == 1,
+          $sformatf("%0d turns", settle_turns));
+    deadbeat = 1'b0;
+
+    // Relock without overshoot from codes that are exactly right
+    begin
+      int stored;
+      begin_case("deadbeat_relock");
+      set_gain(-1, -1);
+      void'(slotune_dpi_cold_start(12));
+      settle_driver(COMMAND_CYCLES);
+      read_now(2, stored);
+      check("lock at N = 12", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
+      deadbeat = 1'b1;
+      relock_to(12, int'(stored[7:0]));
+      check("settling gear taken with fewer than two turns", settle_turns == 0 || settle_turns == 1,
+            $sformatf("%0d turns", settle_turns));
+      deadbeat = 1'b0;
     end
 
     // Time out in the driver

@@ -72,6 +72,7 @@ module slotune_sequencer (
   localparam logic [7:0]  CHECK_LOW       = 8'd30;
   localparam logic [7:0]  CHECK_HIGH      = 8'd34;
   localparam logic [6:0]  SATURATION_LAST = 7'd127;
+  localparam logic [13:0] QUIET_CODES     = 14'd8;
 
   // Codes
   localparam logic [3:0] SETTLE_GEAR = 4'd4;
@@ -96,6 +97,7 @@ module slotune_sequencer (
   logic [1:0]  reversals;
   logic [1:0]  direction;
   logic [5:0]  previous_code;
+  logic [13:0] quiet;
   logic [6:0]  saturation;
   logic        count_good;
   logic [7:0]  recall_band;
@@ -121,6 +123,8 @@ module slotune_sequencer (
   logic        saturated;
   logic [5:0]  code;
   logic        turned;
+  logic        still;
+  logic [13:0] quiet_last;
   logic        timed_out;
   logic        check_due;
   logic        check_missed;
@@ -178,6 +182,13 @@ module slotune_sequencer (
   assign code   = level[15:10];
   assign turned = (code > previous_code && direction == DOWN) ||
                   (code < previous_code && direction == UP);
+
+  // Detect a loop that has stopped moving
+  // A steady pull-in at the acquisition gear F moves the integer part every 2^F decisions, so 8 codes'
+  // worth of decisions with no change means that the decisions have balanced. Cycles at a rail do not
+  // count, because a saturated accumulator is pinned, not settled.
+  assign still      = state == ACQUIRE && code == previous_code && !rail;
+  assign quiet_last = (QUIET_CODES << (gear > 4'd10 ? 4'd10 : gear)) - 14'd1;
 
   // Check the lock
   assign timed_out    = watchdog_on && watchdog == WATCHDOG_LAST;
@@ -271,6 +282,7 @@ module slotune_sequencer (
       reversals     <= 2'd0;
       direction     <= NONE;
       previous_code <= FINE_MID;
+      quiet         <= 14'd0;
       saturation    <= 7'd0;
       count_good    <= 1'b0;
     end else begin
@@ -299,6 +311,12 @@ module slotune_sequencer (
         if (turned && reversals != 2'd3)
           reversals <= reversals + 2'd1;
       end
+
+      // Count decisions with the integer part still
+      if (load || !still)
+        quiet <= 14'd0;
+      else
+        quiet <= quiet + 14'd1;
 
       // Flag a refused relock and leave the loop running
       if (refused)
@@ -412,10 +430,10 @@ module slotune_sequencer (
           end
 
           ACQUIRE: begin
-            // Shift to the settling gear after two turns
+            // Shift to the settling gear after two turns or a quiet count
             if (step_up || step_down) begin
               reversals <= 2'd0;
-            end else if (turned && reversals == 2'd1) begin
+            end else if ((turned && reversals == 2'd1) || (still && quiet == quiet_last)) begin
               state      <= SETTLE;
               gear       <= SETTLE_GEAR;
               count_base <= fb_count;

@@ -62,6 +62,7 @@ module ctrl_tb;
   integer      map_offset = MAP_OFFSET;
   integer      map_slope = MAP_SLOPE;
   logic        stuck = 1'b0;
+  logic        deadbeat = 1'b0;
   logic        lead = 1'b0;
   event        realign;
   logic        decision = 1'b0;
@@ -85,6 +86,8 @@ module ctrl_tb;
   integer searched = 0;
   integer held = 0;
   integer stored;
+  integer settle_turns = -1;
+  logic   acquiring = 1'b0;
   logic        refusal = 1'b0;
   logic        store_write_armed = 1'b0;
   logic        store_write_busy = 1'b0;
@@ -110,8 +113,10 @@ module ctrl_tb;
     fine_latched <= fine;
 
   // Sample the feedback and retime the decision
+  // With deadbeat set, the decision is the sign of the ring's frequency error in the last cycle, which
+  // is what a proportional path that nulls the phase error within every feedback period leaves.
   always @(posedge ref_clk) begin
-    decision = fb;
+    decision = deadbeat ? ring_ghz() > 0.5 * (6 + m) : fb;
     early <= stuck ? 1'b1 : decision;
   end
 
@@ -224,6 +229,16 @@ module ctrl_tb;
   always @(negedge restart)
     if (dut.state == 2 || dut.state == 5)
       releases++;
+
+  // Record the turns behind each move to the settling gear
+  always @(posedge ref_clk) begin
+    if (dut.state == 8)
+      acquiring = 1'b1;
+    if (dut.state == 9 && acquiring) begin
+      acquiring = 1'b0;
+      settle_turns = dut.sequencer.reversals;
+    end
+  end
 
   // Write a CODEn on the edge that stores the codes at lock
   // The store is decided from registered signals, so it is known half a cycle ahead.
@@ -636,6 +651,27 @@ module ctrl_tb;
     check(.name("band 0, 1% out of reach: fine"), .got(fine), .want(0));
     check_within("band 0, 1% out of reach: cycles to fail", cycles, 9 * 38 + 128, 9 * 38 + 160);
     scale = 1.0;
+
+    // Pull in without overshoot
+    // The deadbeat sampler follows the sigma-delta's toggling, so the fine code approaches its final
+    // value from one side and the accumulator's integer part never turns.
+    deadbeat = 1'b1;
+    settle_turns = -1;
+    cold_start("deadbeat, N = 16", 2, 8, cycles);
+    check_within("deadbeat, N = 16: turns before settling", settle_turns, 0, 1);
+    $display("ctrl bench: deadbeat relock to N = 16 from codes that are exactly right");
+    bus_get(3'd4, code, error);
+    settle_turns = -1;
+    searched = 0;
+    command(2, 1'b0);
+    settle(cycles);
+    check(.name("deadbeat relock: lock flag"), .got(lock), .want(1));
+    check_within("deadbeat relock: cycles to lock", cycles, 1, RELOCK_LIMIT);
+    check(.name("deadbeat relock: no band search"), .got(searched), .want(0));
+    check(.name("deadbeat relock: band kept"), .got(band), .want(code[7:0]));
+    check_within("deadbeat relock: fine code", fine, code[13:8] - 2, code[13:8] + 2);
+    check_within("deadbeat relock: turns before settling", settle_turns, 0, 1);
+    deadbeat = 1'b0;
 
     // Sequence checks over the whole run
     check(.name("pfd_en low in every search state"), .got(search_pfd_errors), .want(0));

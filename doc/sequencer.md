@@ -175,8 +175,17 @@ steps down and the fine code moves up by the same amount. The pump code follows 
 upward step is disabled, and at band 0 the downward step, so the fine code uses its whole range there.
 
 The accumulator's integer part (the fine code without the sigma-delta toggle) is watched for turns. A turn is a
-change of the integer part opposite to its previous change. After two turns the gear moves to F = 4 (SETTLE).
-A band step clears the turn count, and a band step in SETTLE returns to ACQUIRE at the acquisition gear.
+change of the integer part opposite to its previous change. The gear moves to F = 4 (SETTLE) after two turns, or
+once the integer part has stayed the same for 8 × 2^F consecutive decisions at the acquisition gear F (the quiet
+count, 32 decisions or 128 ns at the reset gear F = 2). The second rule is needed because a loop with a strong
+proportional path pulls in without overshoot. Its sampler then follows the sigma-delta toggle, and the
+accumulator dithers by one step within a single code and never turns. A steady pull-in moves the integer part
+every 2^F decisions, so the count is reached only when the net movement over 8 codes' worth of decisions is
+under one code. At an acquisition gear of 8 or more the count is longer than the timeout, and only turns move
+the gear. A cycle with the fine code at 0 or 63 restarts the count, because a saturated accumulator is pinned
+rather than settled. A band step clears both counts, and a band step in SETTLE returns to ACQUIRE at the
+acquisition gear. The move to SETTLE does not ease lock, which still needs the window and the check count
+described below.
 
 Lock is decided on windows of 64 consecutive reference cycles of the fine code as the decoder receives it,
 sigma-delta toggle included. A window is accepted exactly when every code in it lies within ±2 codes of the
@@ -268,7 +277,7 @@ reset. After reset the band is 128, the pump code 4, m 0, restart high, pfd_en l
 | Bench | What it checks | Result |
 |---|---|---|
 | `tests/logic/integrator_tb.sv` | accumulator steps at gears 0 to 15, saturation, load, hold and dither average | 27 passed, 0 failed |
-| `tests/logic/ctrl_tb.sv` | cold starts, relock, loss of lock, every failure cause, end bands and registers, around a behavioural ring, divider, PFD and sampler | 171 passed, 0 failed |
+| `tests/logic/ctrl_tb.sv` | cold starts, relock, loss of lock, every failure cause, end bands and registers, around a behavioural ring, divider, PFD and sampler | 188 passed, 0 failed |
 | `tests/logic/reset_tb.sv` | output bits X or Z after reset with random inputs (seed 20261220) | reset_unknown = 0 |
 
 The reset test runs alone with `sh tests/logic/reset.sh BUILD`. It exits with 0 when no output bit was
@@ -279,7 +288,10 @@ reset fine codes per band step. The PFD and pump act as a proportional correctio
 2% of the phase error for each pump unit and at most 100 ps. The divider model counts rising ring edges from the
 release as the transistor dividers do, so the first feedback edge comes N − 1 to N ring periods after the
 release, and the bench checks this at every release. In the cases at fine 60 of band 255 the ring rises just
-after the release, which puts the first feedback edge as early as it can come. Its main results are these:
+after the release, which puts the first feedback edge as early as it can come. In the deadbeat cases the
+sampler's decision is instead the sign of the ring's frequency error at the latched codes, which is what a
+proportional path that nulls the phase error within every feedback period leaves. Without the quiet count of
+"Closing and lock" both deadbeat cases stay in ACQUIRE and fail at the timeout. The main results are these:
 
 | Case | Result |
 |---|---|
@@ -301,8 +313,10 @@ after the release, which puts the first feedback edge as early as it can come. I
 | CODE1 written on the edge of the store at N = 16, then on the edge of its own store at N = 14 | the write lands, then the store is kept |
 | Relock to the empty CODE3 from lock | fail rises, state, codes, m, pfd_en, restart and lock kept for 64 cycles, CTRL kept; fail held in IDLE and cleared by a relock that is taken |
 | Enable cleared after the refused relock, and FAILED after the end-band count | fine code still for 256 cycles |
+| Cold start at N = 16 with the deadbeat sampler | lock after 440 cycles, SETTLE entered with no turn |
+| Relock to N = 16 from the codes just stored, with the deadbeat sampler | lock after 102 cycles, no search, SETTLE entered with no turn |
 
-The controller synthesises with Yosys to 2352 generic cells, 314 of them flip-flops, with no latch
+The controller synthesises with Yosys to 2443 generic cells, 328 of them flip-flops, with no latch
 (`make ctrl_synth`):
 
 ```
@@ -353,6 +367,11 @@ offset and is retimed on the falling edge. The bench reads `tests/cases/ring_tt.
 The model tables are the model bench's measurements at tt. With them the search ends at bands 87, 65, 48 and
 35 for N = 12, 14, 16 and 18, as in the model bench.
 
+In the deadbeat cases the controller's early input comes from a deadbeat sampler in place of the loop's own. It
+decides on the sign of the ring's frequency error at the latched band and fine codes and is retimed on the
+falling edge. Without the quiet count of "Closing and lock" both cases end in a calibration failure at the
+timeout.
+
 | Case | Checks | Result |
 |---|---|---|
 | Cold start at N = 12, 14, 16, 18 | no driver error, lock within 3 µs, no fail, 8 count windows of 32 cycles with pfd_en low, CODEn valid and equal to the loop's codes, lock held 200 cycles, phase error within 10 ps, restart released on reference edges | lock after 2.14, 2.12, 2.11 and 2.10 µs |
@@ -373,10 +392,12 @@ The model tables are the model bench's measurements at tt. With them the search 
 | Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 41.0957 codes for both |
 | Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.67, 0.67, 0.66 and 0.64 µs |
 | Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.18%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 86.7 µs at the tracking gear, again 0.40 µs later at band 49 |
+| Cold start at N = 12 with the deadbeat sampler | as a cold start, and SETTLE entered with fewer than two turns | lock after 1.69 µs, no turn |
+| Relock to N = 12 from the codes just stored, with the deadbeat sampler | as each relock above, and SETTLE entered with fewer than two turns | lock after 0.42 µs, one turn |
 | Driver timeout of 200 cycles | error 2 within 210 cycles | error 2 after 0.80 µs |
 
 A check that fails on the present design stays in the bench as a listed miss, with its reason in
 `benches/logic.py`, and is printed but not counted. No check is listed at present.
 
 The logic fault `tests/faults/logic_search_sign.patch` keeps the trial bit when the ring counts slow instead of
-fast. With it the bench reports 160 failures, since every search runs the wrong way.
+fast. With it the bench reports 179 failures, since every search runs the wrong way.
