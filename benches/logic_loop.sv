@@ -33,6 +33,7 @@ module logic_loop (
   logic [3:0] count = 4'd0;
   logic [5:0] fine_latched = 6'd32;
   logic ref_delayed = 1'b0;
+  logic fb_delayed = 1'b0;
   logic up = 1'b0;
   logic dn = 1'b0;
   logic both = 1'b0;
@@ -113,8 +114,14 @@ module logic_loop (
     fb_edge_ps = $realtime;
 
   // Tri-state PFD with a delayed reset
+  // Delay one input by the PFD's offset
+  // A positive offset delays the reference input and a negative one the feedback input, since a delay can't
+  // be negative.
   always @(ref_clk)
-    ref_delayed <= #(PFD_OFFSET_PS) ref_clk;
+    ref_delayed <= #(PFD_OFFSET_PS > 0.0 ? PFD_OFFSET_PS : 0.0) ref_clk;
+
+  always @(fb)
+    fb_delayed <= #(PFD_OFFSET_PS < 0.0 ? -PFD_OFFSET_PS : 0.0) fb;
 
   always @(up or dn)
     both <= #(PFD_RESET_PS) up && dn;
@@ -128,7 +135,7 @@ module logic_loop (
       up <= 1'b1;
   end
 
-  always @(posedge fb or posedge pfd_reset) begin
+  always @(posedge fb_delayed or posedge pfd_reset) begin
     if (pfd_reset)
       dn <= 1'b0;
     else

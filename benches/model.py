@@ -26,7 +26,7 @@ RATIOS = (12, 14, 16, 18)
 BAND_TOP = 255
 FINE_TOP = 63
 SEARCH_FINE = 32
-NEIGHBOURS = 3
+NEIGHBOURS = 2
 COARSE_BANDS = list(range(0, BAND_TOP + 1, 32)) + [BAND_TOP]
 SEARCH_PASSES = 3
 WORKERS = 4
@@ -462,11 +462,13 @@ def main():
         paths = search_tables(runs, readings, None, "search", lambda found: held_bands(found, NOMINAL_SHARE, vp0))
         fine_band = paths[16]["band"]
 
-        # Measure the fine table and vp ramp of each search's end band, and the filter
+        # Measure the fine table and vp ramp of N = 16's end band, and the filter
+        # The other end bands follow the recheck with this band's shape, since a target at the boundary of two
+        # bands can move its end, and a band measured before the recheck could then go unused.
         def submit(bands):
             return {band: band_run(runs, band, 1 / readings[band][1][0], points) for band in bands}
 
-        band_done = submit(sorted({path["band"] for path in paths.values()}))
+        band_done = submit([fine_band])
         filter_done = runs.call(filter_run, corner, fine_band, vp0, tables["r_ohm"])
         tables["pfd_offset_s"] = detectors[0].result()
         tables["sampler_offset_s"] = detectors[1].result()
@@ -492,12 +494,11 @@ def main():
         if paths[16]["band"] != fine_band:
             raise MeasureError(f"with the fine table's shape N = 16 ends at band {paths[16]['band']}, not {fine_band}")
 
-        # Measure the end bands that the held tables move, as they can when a target lies at the boundary of
-        # two bands
+        # Measure the other end bands
         missing = sorted({path["band"] for path in paths.values() if path["band"] not in measured})
-        if missing:
-            report(f"with the held tables the searches also end at bands {missing}, whose tables follow")
-            measured.update({band: done() for band, done in submit(missing).items()})
+        report(f"with the held tables the searches end at bands {sorted(path['band'] for path in paths.values())}, "
+               f"of which {missing} follow")
+        measured.update({band: done() for band, done in submit(missing).items()})
 
     # Check each ramp against its fine table at fine 32
     fine_by_band, kv = fine_tables(), {band: slope for band, (_, slope) in gains().items()}

@@ -284,8 +284,8 @@ def test_needed_bands_hold_the_rails_paths_and_neighbours():
     paths = {12: {"path": [128, 64, 96], "band": 2}, 16: {"path": [128, 64], "band": 90}}
     needed = model.needed_bands(paths)
     assert {0, 255, 128, 64, 96} <= set(needed)
-    assert set(range(0, 6)) <= set(needed) and set(range(87, 94)) <= set(needed)
-    assert 94 not in needed and -1 not in needed
+    assert set(range(0, 5)) <= set(needed) and set(range(88, 93)) <= set(needed)
+    assert 87 not in needed and 93 not in needed and -1 not in needed
 
 
 def test_interpolated_fills_only_the_bands_not_measured():

@@ -197,11 +197,31 @@ since a release on an edge made the driver's first cycle ambiguous.
 **d_cosim passes no arguments to a Verilator model.** The driver's scenario and the preset codes of the whole
 transistor loop enter as bits of the input vector, tied by the deck.
 
+**The settling gear waited for turns that an overdamped pull-in never makes.** ACQUIRE moved to the settling gear
+only after two turns of the accumulator's integer part. With a strong proportional path the accumulator then
+dithered by one step within a single code. In the ff model loop with a pump whose current slopes with vp (tables
+made up for the check), N = 12 pulled in from fine 35 to 31 without overshoot and sat at fine 31 and 32 with the
+phase error alternating ±4 ps, so lock never rose and the timeout would have failed the calibration. ACQUIRE now
+also moves to the settling gear once the integer part has held for 8 × 2^F decisions (32 at F = 2), and the
+count restarts on any change, band step or rail cycle. The lock conditions are unchanged.
+
+**Reading CODEn before a relock moved the relock's write.** The driver's read of CODE2 put the relock write of
+the model's relock scenario two cycles later, and relock_us rose from 0.248 to 0.340 µs, since one 20-cycle
+window at 0.336 µs read 10.15 ps instead of 8.80 ps. The tracking gear gave the same rise at F = 8. The scenario
+counts the read inside its 32 cycles in lock, so the write lands on its former cycle and relock_us is 0.248 µs
+again.
+
+**The logic bench stopped on the model tables of the sampler's new replica.** With the aperture replica on the
+sampler's data input, the PFD's measured offset at tt is −0.04 ps, and the bench's PFD delayed its reference
+input by that offset. Verilator stopped at once ("process that should've been resumed at an earlier simulation
+time"), since a delay can't be negative. A negative offset now delays the feedback input instead, as in the
+model loop.
+
 ## Model loop
 
 **The time step collapsed at band steps.** XSPICE `pwl` models limit their input's change to 30% of a segment
 a Newton iteration, so a search step of 16 to 128 band codes could not converge. The ring's tables are `table2d`
-models, which have no such limit, and the pump currents are parameters of a Verilog-A pump.
+models, which have no such limit, as are the pump currents.
 
 **A decode and look-up in B-sources cost about 100 µs a time step.** The decode is in Verilog-A and the look-up in
 the table model, which brings the ring to about 40 µs a step.
@@ -223,6 +243,30 @@ between the window's ends and the nearest time points (up to two 4 ps steps) but
 vp read up to 5 mV low (band 35 at tt: 1,198 against 1,121 MHz/V). vp is now averaged over exactly the span of
 the crossings, with both ends interpolated, in the model bench's tables and in the ring fit of the settling run
 and the detector bench. This lowered bw_max by 5 to 6% at tt and ss.
+
+**The ring tables read the ring 0.22% fast against the whole loop.** The tables and the ring fits of the settling
+run and the detector bench held vp through 300 Ω with 150 fF at its divider value, and the whole loop at tt locked
+4 to 5 fine codes below their lock code at band 48. A comparison at the same codes against the whole loop's code
+deck gave +2,190 and +2,210 ppm for vp held through 300 Ω, +310 and +370 ppm for the 4 ps step against the loop's
+2 and 6 ps, −250 and −315 ppm for lines through 300 Ω against the decoder's, and under 30 ppm for the dividers. vp's
+mean differed by only 1.4 mV (0.3486 against 0.3500 V). The varactors couple the ring's harmonics into vp, which
+carries ±40 mV of ripple on the filter and ±18 mV through 300 Ω. The ring decks now keep vp on the loop's filter and
+move it only by a current into the filter, which brings the lock code at tt to 35.7 against the whole loop's 34.9.
+
+**vp switched from a 300 Ω source to the filter jumped and drifted.** Holding vp through a switch during each
+wait and opening it before the window read the ring 0.1 to 0.9% off. vp is moved only by a current into the
+filter, on continuous ramps.
+
+**An idle pump in the ring deck doubled its runs.** The coarse run took 95 CPU-seconds against 45 without it. The
+pump is left out, since every reading is moved from the filter's rest level to the divider value anyway.
+
+**The ramp could not reach 0 V.** The filter can't pull vp's mean much below 5 mV, because the ripple then
+forward-biases the varactors' junctions, and the point at 0 V had no samples. Each ramp ends with a 1 ns hold,
+and a point may lie up to 15 mV beyond its samples.
+
+**The ramp reader stopped on too few samples.** While the ramps were tuned, the bench stopped five times. The
+direction of each sample is taken from vp's rate of change rather than from its leg, the lag factor is fitted over
+the whole ramp, and each hold lasts at least two periods.
 
 ## Fine decoder and buffers
 
@@ -387,6 +431,12 @@ small at ref_in 261 ps after the reference edge at 10 ns, where the PFD's reset 
 ended at 250 ps and the step grew from 4 to 10 ps. A wire of 50 or 200 Ω did not move it, and a 2-fin pull-down
 on the mask node moved it to 6.26 ns. The rising window now ends 300 ps after each edge; seeds 1, 2, 3, 5 and 6
 gave the same figures with either window.
+
+**The jitter estimate found no operating point at ff.** At −40 °C the frozen ring's `.noise` points left internal
+nodes of the fine capacitors floating, the matrix was singular, and gmin and source stepping both failed after
+about 50 CPU-seconds a point. The deck sets rshunt to 1 GΩ, which solves a point in 0.5 s with the same spectra as
+a 1 TΩ shunt. Its noise lies about seven decades below a node's, and the estimate at tt is unchanged by it (σ
+0.3677 ps and −98.91 dBc/Hz at 1 MHz).
 
 ## Planted faults
 

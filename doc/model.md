@@ -24,7 +24,7 @@ codes) faster at tt than in the loop.
 |---|---|
 | `vp0_v`, `r_ohm`, `icp_a` | operating points of the filter and of the pump at each of its 16 codes (`benches/model_pump.sp`) |
 | `pump_vp_a` | source (up) and sink (dn) current of codes 4, 6, 8, 10, 12 and 15, with the pump's output swept from 0 V to the supply in 5 mV steps, at each point of `vp_sweep_v` |
-| `band_hz` | fine 0 and 63 of every 32nd band in one run, then the trial bands of the four searches and three bands either side of each search's end in two runs, 2.2 periods a setting after the oscillator bench's waits |
+| `band_hz` | fine 0 and 63 of every 32nd band in one run, then the trial bands of the four searches and two bands either side of each search's end in two runs, 2.2 periods a setting after the oscillator bench's waits |
 | `fine_hz_by_band` | every fine code of each search's end band, 0.2 ns after its lines step and for two periods, in one run a band |
 | `fine_hz` | the table of `fine_band`, the end band of N = 16 |
 | `ring_vp_hz` | each search's end band at fine 32 at every point of `vp_sweep_v`, from ramps of vp at the end of the band's run |
@@ -58,17 +58,23 @@ beyond the samples. At band 48 and tt the table agreed within 150 ppm with vp he
 at each of ten levels, and the ramp agrees with the fine table at fine 32 within 400 ppm at every end band (the
 bench fails beyond 0.1%).
 
-The CPU time of each ring run is its analysis time in the log. In a run at tt with other benches on the
-machine the stages took, in CPU-seconds:
+The CPU time of each ring run is its analysis time in the log. In a `signoff sim` run at tt with the same bench
+at ss beside it (eight simulations on the eight cores), the stages took, in CPU-seconds:
 
 | Stage | CPU-seconds |
 |---|---|
-| pump operating points and sweeps | 16 |
-| coarse bands, search bands | 40, 106 |
-| end bands (fine table and ramps), four runs | 84, 91, 93, 102 |
-| a fifth end band, when a search's end moves with the bands' own gains | 92 |
-| filter step | 25 |
-| PFD offset, sampler offset | 42, 32 |
+| pump operating points and sweeps | 28 |
+| coarse bands, search bands (two runs and a second pass of two) | 89, 156 |
+| end band of N = 16 (fine table and ramps) | 103 |
+| the other three end bands, after the recheck | 109, 127, 137 |
+| filter step | 53 |
+| PFD offset, sampler offset | 75, 33 |
+| model loop, six runs | 34 |
+| jitter estimate | 173 |
+
+The bench took 1,117 CPU-seconds at tt and 1,119 at ss in that run. The end band of N = 16 is measured first,
+and the other end bands only after the recheck with its shape, because a target at the boundary of two bands
+can move its end, and a band measured before the recheck could then go unused.
 
 ## Ring
 
@@ -297,27 +303,28 @@ effective gain is the ratio of the decisions' component at that frequency to the
 cycles after 4096 cycles of settling, with seed 11. The noise is independent from cycle to cycle and enters
 the decision only, which gives √(2/π)/σ exactly once the dither is gone.
 
-With the tt tables of `tests/cases/model_tables_tt.json` (LSB 472 ppm, dither 1.889 ps, 2/(LSB·T_ref) =
-1.059 /ps, F = 10), the effective gain in /ps was as follows:
+With the tt tables of `tests/cases/model_tables_tt.json` (LSB 463 ppm, dither 1.852 ps, 2/(LSB·T_ref) =
+1.080 /ps, F = 10), the effective gain in /ps was as follows:
 
 | σ (ps) | √(2/π)/σ | 0.01 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 |
 |---|---|---|---|---|---|---|---|
-| 0.1 | 7.979 | 2.922 | 1.077 | 1.913 | 1.278 | 1.953 | 4.321 |
-| 0.2 | 3.989 | 2.966 | 1.165 | 1.610 | 1.679 | 1.906 | 3.266 |
-| 0.4 | 1.995 | 1.790 | 1.173 | 1.360 | 1.431 | 1.542 | 1.875 |
-| 0.6 | 1.330 | 1.211 | 1.010 | 1.030 | 1.117 | 1.209 | 1.279 |
-| 1.0 | 0.798 | 0.788 | 0.723 | 0.715 | 0.757 | 0.770 | 0.800 |
+| 0.1 | 7.979 | 2.915 | 1.069 | 1.955 | 1.331 | 1.988 | 4.362 |
+| 0.2 | 3.989 | 2.833 | 1.206 | 1.655 | 1.729 | 1.941 | 3.217 |
+| 0.4 | 1.995 | 1.726 | 1.248 | 1.269 | 1.502 | 1.541 | 1.899 |
+| 0.6 | 1.330 | 1.237 | 0.991 | 1.054 | 1.160 | 1.191 | 1.301 |
+| 1.0 | 0.798 | 0.789 | 0.731 | 0.716 | 0.751 | 0.750 | 0.791 |
 
-The columns are the lock points in codes. One point scatters by about 3% between seeds. At σ of 0.4 and
-0.6 ps, which bracket the estimates at tt and ss (0.37 and 0.57 ps), every gain lies within the range from
-2/(LSB·T_ref) to √(2/π)/σ, the lowest 5% under its bottom. The gain is highest where the lock point lies near
-a whole code or half a code, because the sigma-delta's phase pattern then collapses to one or two points.
-With less noise the gain climbs to 3 to 4.3 /ps at those lock points, still under √(2/π)/σ, and the ratio of
-the two components turns by up to 21°, since the sampler then sees the loop's own pattern. At σ = 1 ps the
-noise and the dither add, and the gain falls about 10% below both ends of the range. A gain that low lowers
-the lowest bandwidth (ss, N = 12) by 0.4%, and no corner's σ comes near it. The model bench's ss and ff
-tables give the same result. At ff, whose σ (0.26 ps) lies between two rows, the gain spans 1.48 to 3.58 /ps
-at σ = 0.2 ps and 1.35 to 1.93 /ps at 0.4 ps, within 1.24 /ps and √(2/π)/σ.
+The columns are the lock points in codes. One point scatters by about 3% between seeds at 2^17 cycles, and by
+about twice that in the unit test's runs of 2^15 cycles. At σ of 0.4 and 0.6 ps, which bracket the estimates
+at tt and ss (0.37 and 0.57 ps), every gain lies under √(2/π)/σ, and the lowest lies 8% under 2/(LSB·T_ref). The gain is highest where the lock point lies near a whole code or half a code, because
+the sigma-delta's phase pattern then collapses to one or two points. With less noise the gain climbs to 3 to
+4.4 /ps at those lock points, still under √(2/π)/σ. At σ = 1 ps the noise and the dither add, and the gain
+falls up to 10% below both ends of the range. A gain that low lowers the lowest bandwidth (ss, N = 12) by
+0.4%, and no corner's σ comes near it. At twice the top of each ratio's range the model gives at most 0.89 dB
+of peaking and 13.3 MHz at tt, and 0.90 dB and 12.1 MHz at ss, on the model bench's tables of those corners.
+
+The unit test that checks the tt tables at σ = 0.4 ps with 2^15 cycles is a listed miss: at a lock point of
+half a code it reads 2.10 /ps, 5% over √(2/π)/σ, where the run of 2^17 cycles above reads 1.899 /ps.
 
 ## Running it alone
 

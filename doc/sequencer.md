@@ -364,8 +364,10 @@ edges from the release as the transistor dividers do, and the sampler reads fb a
 offset and is retimed on the falling edge. The bench reads `tests/cases/ring_tt.svh`, which
 `make ring-tables` generates from `tests/cases/model_tables_tt.json`, and it stops if the two differ.
 
-The model tables are the model bench's measurements at tt. With them the search ends at bands 87, 65, 48 and
-35 for N = 12, 14, 16 and 18, as in the model bench.
+The model tables are the model bench's measurements at tt (schematic, 0.15 fF of wire), with the ring read on
+the loop's filter. With them the search ends at bands 87, 65, 48 and 35 for N = 12, 14, 16 and 18. The
+model loop ends N = 14 on band 64, since its target lies at the boundary of the two bands. The results below
+are from `signoff sim signoff/slotune.toml logic --corner tt` on these tables, 255 checks.
 
 In the deadbeat cases the controller's early input comes from a deadbeat sampler in place of the loop's own. It
 decides on the sign of the ring's frequency error at the latched band and fine codes and is retimed on the
@@ -374,25 +376,25 @@ timeout.
 
 | Case | Checks | Result |
 |---|---|---|
-| Cold start at N = 12, 14, 16, 18 | no driver error, lock within 3 µs, no fail, 8 count windows of 32 cycles with pfd_en low, CODEn valid and equal to the loop's codes, lock held 200 cycles, phase error within 10 ps, restart released on reference edges | lock after 2.14, 2.12, 2.11 and 2.10 µs |
-| Pump map at code 4, N = 12 | as a cold start, and pump code 4 | lock after 2.17 µs |
-| Relock 14 to 16 with the ring moved 9 fine codes (0.41%) after storing | CODE2 kept, recall of the stored band, pump held off one cycle, no search, lock within 3 µs, 20-cycle phase error under 10 ps within 1 µs | lock after 0.52 µs, phase settled 0.27 µs after the relock |
+| Cold start at N = 12, 14, 16, 18 | no driver error, lock within 3 µs, no fail, 8 count windows of 32 cycles with pfd_en low, CODEn valid and equal to the loop's codes, lock held 200 cycles, phase error within 10 ps, restart released on reference edges | lock after 1.90, 1.87, 1.86 and 1.86 µs |
+| Pump map at code 4, N = 12 | as a cold start, and pump code 4 | lock after 1.92 µs |
+| Relock 14 to 16 with the ring moved 9 fine codes (0.38%) after storing | CODE2 kept, recall of the stored band, pump held off one cycle, no search, lock within 3 µs, 20-cycle phase error under 10 ps within 1 µs | lock after 0.50 µs, phase settled 0.25 µs after the relock |
 | Target reached only at band 0, fine 12, N = 18 | as a cold start, 9 count windows, lock at band 0 | lock after 2.48 µs |
-| Target reached only at band 255, fine 60, N = 12 | as a cold start, 9 count windows, lock at band 255 | lock after 2.08 µs |
+| Target reached only at band 255, fine 60, N = 12 | as a cold start, 9 count windows, lock at band 255 | lock after 2.10 µs |
 | Target 10% beyond band 0, N = 18 | fail flag, error 1, within 3 µs, no lock, pump off and dividers held, 9 count windows | fail after 1.37 µs |
-| Target 1% beyond fine 63 of band 255, N = 12 | as above | fail after 2.11 µs, on saturation |
-| Ring slowed by 15% in lock | lock falls within 128 cycles, STATUS shows it | lock lost after 0.094 µs |
+| Target 1% beyond fine 63 of band 255, N = 12 | as above | fail after 2.12 µs, on saturation |
+| Ring slowed by 15% in lock | lock falls within 128 cycles, STATUS shows it | lock lost after 0.090 µs |
 | Misuse refused by the driver | a read of register 7, a write to STATUS and the ratios 15 and 20 refused with their codes and no bus access | all pass |
 | Misuse that reaches the controller | a read of register 7 and a write to STATUS give error 3 and a bus_error pulse, and STATUS[8] is set until STATUS is read | all pass |
 | Relock to the empty CODE0 from lock at N = 16 | the driver returns error 6 after one read of CODE0 and no CTRL write; a direct relock write raises fail within 3 cycles and keeps state, band, pump, m, pfd_en, restart and lock for 256 cycles, the fine code within 1 and CTRL unchanged; a relock to N = 16 clears fail | fail 1 cycle after the write, all kept |
 | Write to CODE1 on the edge of the store at N = 16 (the cold start written directly, the write queued when the lock window holds 63 codes) | the write and the store on the same edge, CODE1 holds the write, CODE2 holds the loop's codes | on the third window, CODE1 written |
-| Bus error (read of register 7) before a cold start at N = 16 | as a cold start, with no driver error | lock after 2.11 µs, no error |
-| GAIN with fine codes per band step 3 or 57, tracking gear 11 or acquisition gear 15 | error 3, one bus_error pulse and GAIN unchanged for each; 4 and 56 taken; then a cold start at N = 16 | all refused, lock after 2.11 µs |
+| Bus error (read of register 7) before a cold start at N = 16 | as a cold start, with no driver error | lock after 1.86 µs, no error |
+| GAIN with fine codes per band step 3 or 57, tracking gear 11 or acquisition gear 15 | error 3, one bus_error pulse and GAIN unchanged for each; 4 and 56 taken; then a cold start at N = 16 | all refused, lock after 1.86 µs |
 | Fine code in FAILED (target 10% beyond band 0, N = 18) and in IDLE (enable cleared after lock at N = 16) | the fine code still for 1024 cycles in each | 0 cycles moved in either |
-| Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 41.0957 codes for both |
-| Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.67, 0.67, 0.66 and 0.64 µs |
-| Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.18%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 86.7 µs at the tracking gear, again 0.40 µs later at band 49 |
-| Cold start at N = 12 with the deadbeat sampler | as a cold start, and SETTLE entered with fewer than two turns | lock after 1.69 µs, no turn |
+| Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 35.9473 codes for both |
+| Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.68, 0.66, 0.66 and 0.64 µs |
+| Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.39%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 107.9 µs at the tracking gear, again 0.40 µs later at band 49 |
+| Cold start at N = 12 with the deadbeat sampler | as a cold start, and SETTLE entered with fewer than two turns | lock after 1.62 µs, no turn |
 | Relock to N = 12 from the codes just stored, with the deadbeat sampler | as each relock above, and SETTLE entered with fewer than two turns | lock after 0.42 µs, one turn |
 | Driver timeout of 200 cycles | error 2 within 210 cycles | error 2 after 0.80 µs |
 
