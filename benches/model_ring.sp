@@ -1,7 +1,9 @@
 * Model bench: ring at stepped codes and control voltages
 {PREAMBLE}
 .include "{ROOT}/spice/ring.sp"
-.options method=trap
+* A 1 GOhm shunt on every node, since a fit at ff stopped with a time step too small at vp while the ring
+* held a fine code, and its current moves no reading
+.options method=trap rshunt=1e9
 .param stop={STOP} vp_start={VP_START}
 
 * Supplies

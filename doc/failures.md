@@ -268,6 +268,11 @@ and a point may lie up to 15 mV beyond its samples.
 direction of each sample is taken from vp's rate of change rather than from its leg, the lag factor is fitted over
 the whole ramp, and each hold lasts at least two periods.
 
+**The detector bench's ring fit stopped at ff with vp on the filter.** Its first fine run stopped with a time
+step too small at vp, 7.7 ns in, while the ring held a fine code with no current into the filter. Gear
+integration, a 3 ps step and a 1 GΩ shunt on every node each ran it. The ring deck carries the shunt, whose
+current moves vp by about 2 µV, and the detector bench then gave the same figures at tt and ss as before.
+
 ## Fine decoder and buffers
 
 **Lines were not written.** The first write pulse lasted about 50 ps, too short for four series PMOS devices
