@@ -107,7 +107,7 @@ within about 2 ps of ref_clk at every corner (static_phase on the worst of 8 see
 The loop bench runs every block in transistors at the typical corner, N = 16, with the controller and its
 driver in d_cosim. The driver presets band 48, the pump code and a fine code 4 LSB slower than lock through the
 CODE register and starts a relock, which acquires at F = 2 with band stepping, settles at F = 4 and moves to
-F = 8 at lock. The bench first measures the ring at two fine codes, each over one whole reference period after
+F = 10 at lock. The bench first measures the ring at two fine codes, each over one whole reference period after
 the ring's start-up and at the loop's own steps, to find the code for exactly 4.0 GHz, and the dividers' skew.
 The run then pauses 2.5 ns after the edge on which the controller releases the dividers, reads where fb first
 fell, and places the later reference edges so that the first compared feedback edge lands 70 ps late (60 to 80
@@ -137,10 +137,13 @@ and 0.52 at ss.
 
 ## The model loop
 
-The model bench measures the blocks at its corner (band and fine tables, Kv, the pump's current at every code,
-the filter, the PFD's and sampler's offsets), runs the behavioural loop of `doc/model.md` with the controller
-and driver in d_cosim, and prints the Python loop model's bandwidth and peaking at the pump code that the
-controller's map gives each ratio.
+The model bench measures the blocks at its corner (the band table, and at each search's end band a fine table
+and the ring's frequency over vp from rail to rail, all read with vp on the loop's filter, the pump's current at
+every code and over vp, the filter, the PFD's and sampler's offsets), runs the behavioural loop of
+`doc/model.md` with the controller and driver in d_cosim, and estimates the jitter. It prints the Python loop
+model's lowest and highest bandwidth and highest peaking over the four ratios, at the pump code that the
+controller's map gives each, and over the sampler's gain from 2/(LSB·T_ref) to √(2/π)/σ, with σ the random phase
+error at the sampler from the jitter estimate at the same corner.
 
 ![Cold start at N = 16](doc/plots/cold_start_tt.png)
 
@@ -159,7 +162,7 @@ loop.
 ## Jitter and the reference spur
 
 The jitter is an estimate from simulated sensitivities and device noise, not from a transient: ngspice's devices
-are silent in a transient run. The model bench at tt measures the ring's impulse sensitivity from 42 charge
+are silent in a transient run. The model bench at every corner measures the ring's impulse sensitivity from 42 charge
 kicks in one transient, the ring's device noise from `.noise` at 24 frozen points of its cycle, and the pump,
 bias and resistor noise from `.noise` of the pump and filter at their lock point, and the Python loop model
 shapes each source by its transfer to the output and integrates from 10 kHz to 100 MHz (`doc/noise.md`). In the

@@ -271,7 +271,8 @@ the whole ramp, and each hold lasts at least two periods.
 **The detector bench's ring fit stopped at ff with vp on the filter.** Its first fine run stopped with a time
 step too small at vp, 7.7 ns in, while the ring held a fine code with no current into the filter. Gear
 integration, a 3 ps step and a 1 GΩ shunt on every node each ran it. The ring deck carries the shunt, whose
-current moves vp by about 2 µV, and the detector bench then gave the same figures at tt and ss as before.
+current moves vp by about 2 µV. At tt the detector bench gave the same figures with and without it (−41.11 dBc
+and 1.487 ps).
 
 ## Fine decoder and buffers
 
@@ -442,6 +443,12 @@ nodes of the fine capacitors floating, the matrix was singular, and gmin and sou
 about 50 CPU-seconds a point. The deck sets rshunt to 1 GΩ, which solves a point in 0.5 s with the same spectra as
 a 1 TΩ shunt. Its noise lies about seven decades below a node's, and the estimate at tt is unchanged by it (σ
 0.3677 ps and −98.91 dBc/Hz at 1 MHz).
+
+**The pump fault's model bench stopped at ff in the jitter estimate.** In the clean-clone run of d62fd4c the
+faulted model bench at ff stopped with a time step too small at vp_kicked, 12.59 ns into the impulse-sensitivity
+transient, so bandwidth_high gave no value at ff and signoff counted the fault as not caught (SIGNOFF FAIL).
+The bench without the fault ran at every corner. A 1 GΩ shunt on every node did not run the deck. The repair is
+open: the loop model's figures must not depend on the jitter estimate's transient running, or the deck must run.
 
 ## Planted faults
 

@@ -84,7 +84,7 @@ tracking gear from the loop model:
 | Field | Reset | Source |
 |---|---|---|
 | pump map offset, slope | 5, 1 | the offset and slope with the widest least margin to the bandwidth and peaking limits over the model bench's tables at tt, ss and ff and the four ratios (`python3 -m slotune.loopmodel`). The bands found for N = 12 to 18 in the model bench's cold starts of the continuous-integration run of 1e871c0 (87 to 35 at tt, 32 to 4 at ss, 225 to 113 at ff) get pump codes 6 to 7, 5 to 6 and 8 to 12, which hold the loop bandwidth within 9.97 to 15.61 MHz with at most 1.23 dB of peaking at the tracking gear in that run. The first map (4, 2), chosen at tt alone, gave 23.5 MHz at ff |
-| tracking gear | 10 | the peaking of the Python loop model (`python3 -m slotune.loopmodel`) over the sampler's gain range, from 2/(LSB·T) to √(2/π)/σ |
+| tracking gear | 10 | the Python loop model (`python3 -m slotune.loopmodel`) over the sampler's gain range, from 2/(LSB·T) to √(2/π)/σ: the finest gear that keeps a fifth of the bandwidth and peaking allowances at every corner, ratio and gain. At F = 8 the peaking reached 1.76 dB at the top of the range, and at F = 10 it stays under 0.51 dB (the model guide, section Tracking gear) |
 | fine codes per band step | 19 | band_hz and fine_hz of the model tables around the 4 GHz band (band 48): one band up from fine 60 lands at the same frequency 19 codes lower, and bands 45 to 52 give about 19 to 21 codes for a step up and 17 to 19 for a step down |
 
 ## States
