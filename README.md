@@ -162,8 +162,8 @@ loop.
 ## Jitter and the reference spur
 
 The jitter is an estimate from simulated sensitivities and device noise, not from a transient: ngspice's devices
-are silent in a transient run. The model bench at every corner measures the ring's impulse sensitivity from 42 charge
-kicks in one transient, the ring's device noise from `.noise` at 24 frozen points of its cycle, and the pump,
+are silent in a transient run. The model bench at every corner measures the ring's impulse sensitivity from 42
+charge kicks in one transient, the ring's device noise from `.noise` at 24 frozen points of its cycle, and the pump,
 bias and resistor noise from `.noise` of the pump and filter at their lock point, and the Python loop model
 shapes each source by its transfer to the output and integrates from 10 kHz to 100 MHz (`doc/noise.md`). In the
 continuous-integration run of de919cf it gives 0.58 ps at tt (0.5772 ps): sigma-delta dither 0.43 ps, ring
