@@ -30,10 +30,11 @@ KICK_SPACING = 2 + 1 / KICKS
 SETTLE = 1.0
 START = 3e-9
 
-# Step at most 4 ps, the ring tables' own step. Both rings share every step, so the step's error cancels in
-# each kick's shift: at tt the ISF's rms and mean and the jitter moved by 0.3% at most against 2 ps, in half
-# the CPU time.
-MAX_STEP = "4p"
+# Step at most 2 ps. Both rings share every step, so the step's error cancels in each kick's shift: at tt the
+# ISF's rms and mean and the jitter moved by 0.3% at most between 4 ps and 2 ps. 4 ps took half the CPU time,
+# but at ff with the pump's diode halved it stopped with a time step too small at vp (a singular varactor
+# drain node), and 2 ps ran.
+MAX_STEP = "2p"
 
 # Freeze the ring at this many points of one cycle, and take .noise at one point a decade
 NOISE_POINTS = 24

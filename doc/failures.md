@@ -447,8 +447,10 @@ a 1 TΩ shunt. Its noise lies about seven decades below a node's, and the estima
 **The pump fault's model bench stopped at ff in the jitter estimate.** In the clean-clone run of d62fd4c the
 faulted model bench at ff stopped with a time step too small at vp_kicked, 12.59 ns into the impulse-sensitivity
 transient, so bandwidth_high gave no value at ff and signoff counted the fault as not caught (SIGNOFF FAIL).
-The bench without the fault ran at every corner. A 1 GΩ shunt on every node did not run the deck. The repair is
-open: the loop model's figures must not depend on the jitter estimate's transient running, or the deck must run.
+The bench without the fault ran at every corner. The log shows a singular matrix at the varactor's internal
+drain node before the stop. On a copy of that deck a 1 GΩ shunt on every node and Gear integration both
+stopped the same way; a step of at most 2 ps ran. The deck now steps at most 2 ps, as it did before the step
+was raised to 4 ps to halve its CPU time.
 
 ## Planted faults
 

@@ -18,8 +18,9 @@ by the output buffer (with 50 fF of spine) and the divider, as in the oscillator
 `benches/ring_isf.sp` holds two copies of this ring. The first gets 42 triangular kicks of 5 fC (4 ps wide),
 one node at a time in turn, 2 + 1/42 periods apart, so that each node's 14 kicks step through its cycle. The
 second is never kicked. Because both copies share every time step, the edge times of the unkicked copy are
-a reference whose numerical error cancels, so the run steps at most 4 ps, as the ring tables do. Against
-2 ps, the ISF's rms and mean and the jitter moved by 0.3% at most. A kick's phase shift is the mean edge displacement (all six
+a reference whose numerical error cancels. The run steps at most 2 ps: at tt, 4 ps moved the ISF's rms and
+mean and the jitter by 0.3% at most in half the CPU time, but with the pump's diode halved at ff it stopped
+(Design failures, Detector bench and jitter estimate). A kick's phase shift is the mean edge displacement (all six
 crossings of the three nodes) in the window after it, less that in the window before it, with one period
 skipped after each kick while the swing recovers. Each node's shifts over its own phase are fitted with a
 Fourier series to the fourth harmonic, which gives the ISF Γ(x) in rad/C and its rms and mean.
