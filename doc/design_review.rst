@@ -269,7 +269,11 @@ concern keep their present reading until they are.
      - serious
      - Report bandwidth and peaking over the sampler gain from 2/(LSB T) to sqrt(2/pi)/sigma, with fraction bits
        in the accumulator where peaking needs them.
-     - open; rows peaking, bandwidth_low and bandwidth_high
+     - rows peaking, bandwidth_low and bandwidth_high at every corner (``model`` bench: the worst over the four
+       ratios and five gains from 2/(LSB T) to sqrt(2/pi)/sigma, sigma from the jitter estimate at each corner),
+       the tracking gear F = 10 with 10 fraction bits (``loopmodel.choose_gear``, the logic bench's
+       ``fraction_bits`` case) and the cycle-by-cycle check of ``python3 -m slotune.sampler_loop`` in the model
+       guide, in the clean-clone run of 45213d5
    * - 26
      - The ring's estimated phase noise is a figure of merit of -166 dB, beyond the bound for an inverter ring,
        and the noise of n1 is applied to n2 and n3.
@@ -283,16 +287,18 @@ concern keep their present reading until they are.
      - moderate
      - Table Kv and the pump current against vp from rail to rail, and the fine table at each ratio's search-end
        band.
-     - open; rows cold_start, relock_time and model_agreement
+     - rows cold_start and relock_time at every corner (``model`` bench: the ring's frequency and the pump's
+       currents tabled over vp from rail to rail, a fine table at each search's end band, the ring read on the
+       loop's filter), in the clean-clone run of 45213d5; row model_agreement is still open with the ten-cycle run
    * - 28
      - The cold start takes the first rise of lock, and the failure case accepts any failure, a watchdog
        time-out too.
      - moderate
      - Lock must stay high with the 20-cycle mean error magnitude under 10 ps to the end, fail must stay low,
        and the unreachable target must fail by the end-band count.
-     - partly: the lock flag must rise and stay high with fail low (``model`` bench, clean-clone run of de919cf);
-       open for the error magnitude after lock as a condition and the end-band count of the failure case; rows
-       cold_start and fail_flag
+     - rows cold_start, relock_time and fail_flag at every corner (``model`` bench: every 20-cycle window after
+       lock under 10 ps to the end of the run, and the failure only with the loop never closed, at band 0 fine 0
+       or band 255 fine 63, before the timeout; ``tests/test_model_loop.py``), in the clean-clone run of 45213d5
    * - 29
      - The loop locks fb one sampler aperture (5 to 10 ps) behind ref_clk, because the aperture replica sits on
        the PFD's reference input.
@@ -307,7 +313,9 @@ concern keep their present reading until they are.
      - moderate
      - Gate the relock on the stored codes' valid bit, give a store priority only over the same CODEn, clear
        the bus error on a command, clamp the field, and hold the sigma-delta with the integrator.
-     - open; row logic_bench
+     - row logic_bench (``logic`` bench cases ``relock_refused``, ``store_with_write``, ``bus_error_cleared``,
+       ``gain_limits``, ``held_fine``, ``fraction_bits``, ``relock_all`` and ``relearn``, each but the last two
+       failing on the controller before the repair), in the clean-clone run of 45213d5
    * - 31
      - Pending reasons described work that is not in the project, and the CI time's best figure predated the
        detector bench and the faults.
@@ -336,14 +344,17 @@ concern keep their present reading until they are.
      - moderate
      - The model bench measures at the accuracy the model needs, within 1,200 CPU-seconds a corner, and the
        injected-noise check is a make target outside continuous integration.
-     - the model bench's CPU at each corner in the README; the injected-noise check is open
+     - the model bench's CPU at each corner in the README (clean-clone run of 45213d5); the injected-noise check is
+       open
    * - 35
      - Running the model's relock with the detector bench's worst-seed offsets would put the detector's eight
        seeds inside the model bench.
      - moderate
      - The relock runs with the model bench's own offsets, and the model's guide states the margin that the
        worst seed leaves.
-     - open; rows relock_time and static_phase
+     - rows relock_time and static_phase: the relock runs with the model bench's own PFD and sampler offsets,
+       and the model guide gives the margin that the detector bench's worst seed leaves, from the clean-clone
+       run of 45213d5
 
 This review found sound the fine bench's 2 ps step (its steps scatter by 0.013 LSB rms against a 1 ps run, and by
 0.05 to 0.12 LSB at 3 and 4 ps), the model loop's relock between the range ends at tt (3.0 to 4.5 GHz in 0.26 us

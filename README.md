@@ -56,16 +56,16 @@ except those of the osc bench, listed further below.
 | fine_dnl, fine.dnl_max_lsb (at most 0.6 LSB) | 0.441 | 0.445 | 0.403 | fine bench, schematic, worst of the nominal run and 8 mismatch seeds, vp through 300 Ω |
 | fine_monotonic, fine.reversals (0) | 0 | 0 | 0 | fine bench, schematic, the nominal run and 8 mismatch seeds |
 | divider_top_speed, divider.count_errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| cold_start, model.cold_lock_us (at most 3 µs) | 1.68 (N = 16) | 1.92 (N = 16) | 1.69 (N = 18) | model bench, model loop, worst of N = 12 to 18, lock flag held to the end |
-| relock_time, model.relock_us (at most 1 µs) | 0.244 | 0.248 | 0.224 | model bench, model loop, ring moved 10 fine codes, mean magnitude, lock flag held |
-| bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.36 | 9.97 | 14.99 | model bench, Python loop model |
-| bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 12.89 | 12.26 | 15.61 | model bench, Python loop model |
-| peaking, model.peaking_max_db (at most 2 dB) | 1.14 | 1.23 | 0.60 | model bench, Python loop model |
-| jitter, model.jitter_ps (at most 4.5 ps, stretch 3.5 ps) | 0.58 | | | model bench, estimate from the ring's impulse sensitivity and device noise through the Python loop model |
+| cold_start, model.cold_lock_us (at most 3 µs) | 1.64 (N = 16) | 1.82 (N = 16) | 1.72 (N = 12) | model bench, model loop, worst of N = 12 to 18, lock flag held and every 20-cycle window after lock under 10 ps |
+| relock_time, model.relock_us (at most 1 µs) | 0.244 | 0.256 | 0.228 | model bench, model loop, ring moved 10 fine codes, mean magnitude, lock flag held |
+| bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.05 | 8.97 | 14.89 | model bench, Python loop model, over the four ratios and the sampler's gain range |
+| bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 12.75 | 11.72 | 15.64 | model bench, Python loop model, over the four ratios and the sampler's gain range |
+| peaking, model.peaking_max_db (at most 2 dB) | 0.47 | 0.48 | 0.40 | model bench, Python loop model, over the four ratios and the sampler's gain range |
+| jitter, model.jitter_ps (at most 4.5 ps, stretch 3.5 ps) | 0.56 | | | model bench, estimate from the ring's impulse sensitivity and device noise through the Python loop model |
 | fail_flag, model.fail_flag (1) | 1 | 1 | 1 | model bench, model loop, target beyond every band |
-| ref_spur, detector.spur_dbc (at most −32 dBc) | | −40.37 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
-| static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 1.51 | 2.01 | 0.99 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
-| lock_settle, loop.settle_error_ps (at most 10 ps) | 1.09 | 1.29 | 1.26 | loop bench, settling run until settled (60 cycles at each corner), mean magnitude: schematic with the model ring and dividers |
+| ref_spur, detector.spur_dbc (at most −32 dBc) | | −40.38 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
+| static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 1.49 | 2.00 | 0.97 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
+| lock_settle, loop.settle_error_ps (at most 10 ps) | 0.89 | 1.12 | 0.76 | loop bench, settling run until settled (60 cycles at each corner), mean magnitude: schematic with the model ring and dividers |
 | lock_typical, loop.lock_error_ps (at most 10 ps) | 1.52 | | | loop bench, schematic, whole loop until settled (60 cycles), mean magnitude |
 | lock_typical_start, loop.start_error_ps (at least 50 ps) | 71.8 | | | loop bench, schematic, whole loop |
 | power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic, whole loop |
@@ -83,7 +83,7 @@ The project's own rows for the blocks' budgets:
 | sampler_decisions, sampler.errors (0) | 0 | 0 | 0 | sampler bench, schematic |
 
 Every other row of the specification is open, with its reason, in `signoff/pending`. The figures come from the
-`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit de919cf. The model rows
+`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit 45213d5. The model rows
 use the pump map chosen over the tables of all three corners (offset 5, slope 1).
 
 The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc
@@ -100,7 +100,9 @@ The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signof
 The thinnest margins of the met rows are range_low at ff (2.72 GHz against 3.0 GHz, 9%) and range_high at ss
 (5.00 GHz against 4.5 GHz, 11%). With the aperture replica on the sampler's data input, the loop holds fb
 within about 2 ps of ref_clk at every corner (static_phase on the worst of 8 seeds), and the settling runs read
-1.1 to 1.3 ps against the 10 ps of lock_settle.
+0.76 to 1.12 ps against the 10 ps of lock_settle. After lock the model loop's worst 20-cycle window is 3.9 to
+4.2 ps (model.cold_window_ps and model.relock_window_ps), against the 10 ps that the lock must hold; with the
+detector's worst static phase of 2.0 ps added, at least 3.8 ps of the 10 ps remains.
 
 ## The whole transistor loop
 
@@ -118,20 +120,20 @@ and the mean magnitude of the phase error agrees within 2 ps with that of the 20
 earlier. The figure is that mean magnitude, or inf when the loop has not settled by 64 cycles. The steps are at
 most 2 ps in a window around each reference edge and while the sampler's latch regenerates, and 6 ps elsewhere.
 
-In the continuous-integration run of de919cf the bench read the lock code as 34.87 and preset fine code 39, 1934
+In the continuous-integration run of 45213d5 the bench read the lock code as 34.87 and preset fine code 39, 1934
 ppm slow, and the first compared feedback edge landed 71.8 ps late. The loop settled after 60 cycles to 1.52 ps
 (mean magnitude over the last 20 cycles, 1.84 ps over the 20 before) at 3.53 mW. The whole loop took
-1986 CPU-seconds on one core, 1935 of them in the loop's run, against a budget of 2,500; the
+2216 CPU-seconds on one core, 2155 of them in the loop's run, against a budget of 2,500; the
 2 ps steps that fb at ref_clk needs cost about 40% more a cycle than 4 ps.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
 The plot shows the phase error and the fine code at each reference cycle, and vp through the run, from the
-loop bench at tt (schematic) in the continuous-integration run of de919cf.
+loop bench at tt (schematic) in the continuous-integration run of 45213d5.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
-The tuning curves come from the osc bench at tt (schematic): every band in range at fine 0 and 63, and every
+The tuning curves come from the osc bench at tt (schematic) in the continuous-integration run of 45213d5: every band in range at fine 0 and 63, and every
 16th band elsewhere. With the fine capacitors of 13 fins the largest band step is 0.33 of the fine span at tt
 and 0.52 at ss.
 
@@ -148,7 +150,7 @@ error at the sampler from the jitter estimate at the same corner.
 ![Cold start at N = 16](doc/plots/cold_start_tt.png)
 
 The plot is the cold start at N = 16 in the model at tt, from the model bench in the continuous-integration run
-of de919cf: the band search (to about 1.25 µs), the loop closing at F = 2, and lock.
+of 45213d5: the band search (to about 1.25 µs), the loop closing at F = 2, and lock at 1.64 µs.
 
 ## The settling run
 
@@ -166,20 +168,21 @@ are silent in a transient run. The model bench at every corner measures the ring
 charge kicks in one transient, the ring's device noise from `.noise` at 24 frozen points of its cycle, and the pump,
 bias and resistor noise from `.noise` of the pump and filter at their lock point, and the Python loop model
 shapes each source by its transfer to the output and integrates from 10 kHz to 100 MHz (`doc/noise.md`). In the
-continuous-integration run of de919cf it gives 0.58 ps at tt (0.5772 ps): sigma-delta dither 0.43 ps, ring
-0.27 ps, pump 0.21 ps, resistor 0.15 ps, sampler 0.10 ps. The reference buffer, the dividers and the sampler's own
+continuous-integration run of 45213d5 it gives 0.56 ps at tt (0.5575 ps): sigma-delta dither 0.42 ps, ring
+0.26 ps, pump 0.20 ps, resistor 0.15 ps, sampler 0.05 ps. The same bench estimates 0.76 ps at ss and 0.45 ps at
+ff, where the specification gives no row. The reference buffer, the dividers and the sampler's own
 devices are not in the estimate.
 
 ![Phase noise by source](doc/plots/phase_noise_tt.png)
 
-The plot comes from the model bench at tt in the continuous-integration run of 1e871c0, with the aperture replica
-on the PFD's input, which gave 0.5777 ps.
+The plot comes from the model bench at tt in the continuous-integration run of 45213d5.
 
 The detector bench (`doc/detector.md`) holds the PFD, pump, bias, filter and sampler in lock on transistors at
 N = 16, with the ring's fitted gain turning vp into phase, over 8 mismatch seeds. The sampler carries a replica
 of its aperture on its data input and the PFD's two inputs reach their flip-flops alike, so both zeros sit at
-fb = ref_clk. In the continuous-integration run of de919cf the reference spur at ss is −40.37 dBc (seed 3),
-and the static phase error on the worst seed is 1.51, 2.01 and 0.99 ps at tt, ss and ff, early in each case.
+fb = ref_clk. In the continuous-integration run of 45213d5 the reference spur at ss is −40.38 dBc (seed 3),
+and the static phase error on the worst seed is 1.49, 2.00 and 0.97 ps at tt, ss and ff (seeds 7, 5 and 3),
+early in each case.
 
 ## Continuous integration
 
@@ -191,31 +194,32 @@ closed-loop transients run at normal priority; every other simulation runs at ni
 the model bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the mask
 delay drawn like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
 
-A clean-clone run of commit de919cf on the 8-core machine took 2756 s (46 minutes): 2272 s of benches,
-447 s of faults, and the rest for the build and the tests. It ended SIGNOFF OPEN, with every failure on the
-pending list, and the tests passed. The whole loop at tt, which starts first, took about 2,000 s of wall-clock
-in it. The CPU time of each bench run, a corner at a time (tt, ss, ff):
+A clean-clone run of commit 45213d5 on the 8-core machine took 3531 s (59 minutes): signoff's run 3490 s, of
+which the benches 2479 s and the faults 1010 s, and the rest for the build and the tests. It ended SIGNOFF OPEN,
+with every failure on the pending list, the three faults caught, and the tests passed. The whole loop at tt,
+which starts first, took about 2,200 s of wall-clock in it. The CPU time of each bench run, a corner at a time
+(tt, ss, ff):
 
 | Bench | CPU (s) | Budget a corner (s) |
 |---|---|---|
-| loop | 2668 (whole loop 1986: ring codes 51, loop run 1935; settling run 682), 574, 757 (settling run) | whole loop 2,500 at tt, settling run 1,200 |
-| fine | 2286, 2328, 2279 | 4,300 |
-| model | 567 (with the jitter estimate), 479, 471 | 1,200 |
-| osc | 514, 485, 739 | 900 |
-| detector | 340, 360, 355 | 800 |
-| divider | 239, 214, 346 | 1,000 for divider, sampler, decoder and pfd together |
-| sampler | 91, 90, 92 | |
-| decoder | 127, 85, 80 | |
-| pfd | 44, 47, 49 | |
-| logic | 24, once | |
-| fault pump_half_diode (model bench) | 521, 427, 425 | the model bench's, again |
-| fault pfd_long_mask_delay (PFD bench) | 50, 51, 45 | |
-| fault logic_search_sign (logic bench) | 26, once | |
+| loop | 3031 (whole loop 2216: loop run 2155; settling run 816), 636, 806 (settling run) | whole loop 2,500 at tt, settling run 1,200 |
+| fine | 2359, 2404, 2345 | 4,300 |
+| model | 997, 1034, 998 (each with the tables 753 at tt and the jitter estimate 219 at tt) | 1,200 |
+| osc | 532, 447, 725 | 900 |
+| detector | 358, 321, 378 | 800 |
+| divider | 266, 240, 382 | 1,000 for divider, sampler, decoder and pfd together |
+| sampler | 111, 110, 104 | |
+| decoder | 147, 93, 82 | |
+| pfd | 54, 60, 59 | |
+| logic | 34, once | |
+| fault pump_half_diode (model bench) | 859, 865, 901 | the model bench's, again |
+| fault pfd_long_mask_delay (PFD bench) | 50, 46, 43 | |
+| fault logic_search_sign (logic bench) | 39, once | |
 
-The bench runs and faults took 18,275 CPU-seconds in all, against a budget of 34,000 with the build. The fine,
-osc and divider benches, whose code did not change, took 5 to 18% more CPU than in the clean-clone run of
-17bc246 (2328 s, 15,136 CPU-seconds), which points at the machine's load during this run; the rest of the growth
-is the loop bench's 2 ps steps and its runs until settled.
+The bench runs and faults took 21,916 CPU-seconds in all, against a budget of 34,000 with the build. Against
+the clean-clone run of de919cf (2756 s, 18,275 CPU-seconds) the model bench took 997 to 1034 CPU-seconds a
+corner instead of 471 to 567, 753 of them at tt in its tables, which now sweep vp from rail to rail, and the
+pump fault's reruns of it grew alike.
 
 The specification aims at 30 minutes for continuous integration, which this run does not reach; the aim stays
 in `signoff/pending` (ci_time) with the measured wall-clock.

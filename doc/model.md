@@ -211,6 +211,13 @@ controller's timeout of 2048 reference cycles, fail stays high to the end of the
 error code 1. The search and the end-band count take 342 reference cycles, so the flag rises about 1.37 µs
 after the start.
 
+In the clean-clone continuous-integration run of 45213d5 the worst 20-cycle window after lock was 4.0, 4.2 and
+4.0 ps at tt, ss and ff in the cold starts (`cold_window_ps`) and 4.05, 4.2 and 3.9 ps in the relock
+(`relock_window_ps`). The model's detector and sampler carry the offsets that the model bench measured on the schematic at the corner,
+not a mismatch seed's. The detector bench's worst static phase over its 8 mismatch seeds in the same run was
+1.49, 2.00 and 0.97 ps at tt, ss and ff. Added to the model's worst window, the worst case, ss, reads 6.2 ps,
+which leaves 3.8 ps of the 10 ps that relock_time and cold_start require to hold.
+
 Each run writes `NAME_history.txt` in its folder, with one row a reference edge: the time, the phase error and
 the controller's codes and flags. The N = 16 cold start is plotted to `cold_start_n16_CORNER.png` in the run
 folder (phase error, band and fine code against time, with the lock flag marked).
@@ -256,29 +263,30 @@ range and the lowest bandwidth at its bottom.
 The accumulator has 10 fraction bits, so gear F moves the fine code by 2^−F a decision, 1/1024 of a code at
 F = 10. A finer gear lowers the peaking and, more slowly, the bandwidth. The tracking gear is the finest gear
 that keeps at least a fifth of each allowance over every corner, ratio and gain: the bandwidth's in log
-frequency over 7 to 21 MHz, and the peaking's below 2 dB. This is F = 10, whose least margin (22.7%) is the
-lowest bandwidth, at ss and N = 12. F = 9 would keep 26%, but with twice the top gain, which the
-cycle-by-cycle run below reaches near half a code when σ falls to 0.1 ps, it would peak at 1.76 dB, as F = 8
-does at the top gain. At F = 10, N = 12 peaks at 1.09 dB (tt), 1.17 dB (ss) and 0.56 dB (ff) with 3.8 times its
+frequency over 7 to 21 MHz, and the peaking's below 2 dB. This is F = 10, whose least margin (22.5%) is the
+lowest bandwidth, at ss and N = 14. F = 9 would keep 26%, but with twice the top gain, which the
+cycle-by-cycle run below reaches near half a code when σ falls to 0.1 ps, it would peak at 1.66 dB, as F = 8
+does at the top gain. At F = 10, N = 12 peaks at 0.98 dB (tt), 1.11 dB (ss) and 0.52 dB (ff) with 3.8 times its
 nominal gain.
 
 The table gives the bandwidth in MHz over the gain range and the highest peaking in dB at each corner and ratio,
-from the model bench's tables and σ of each corner (schematic netlist, 0.15 fF of wire).
+from the model bench's tables and σ of each corner (schematic netlist, 0.15 fF of wire) in the clean-clone
+continuous-integration run of 45213d5, through `python3 -m slotune.loopmodel` on the three tables.
 
 | Corner | N | F = 8 | F = 9 | F = 10 |
 |---|---|---|---|---|
-| tt | 12 | 10.35 to 11.02, 1.69 | 9.74 to 10.09, 0.91 | 9.42 to 9.60, 0.49 |
-| tt | 14 | 11.59 to 12.42, 1.58 | 11.07 to 11.50, 0.85 | 10.80 to 11.02, 0.45 |
-| tt | 16 | 11.61 to 12.67, 1.76 | 11.09 to 11.64, 0.94 | 10.82 to 11.10, 0.50 |
-| tt | 18 | 12.89 to 13.97, 1.61 | 12.44 to 13.00, 0.85 | 12.22 to 12.50, 0.45 |
-| ss | 12 | 9.97 to 10.26, 1.47 | 9.32 to 9.47, 0.80 | 8.98 to 9.06, 0.43 |
-| ss | 14 | 10.02 to 10.55, 1.66 | 9.38 to 9.65, 0.90 | 9.04 to 9.18, 0.48 |
-| ss | 16 | 11.21 to 11.82, 1.48 | 10.65 to 10.97, 0.79 | 10.37 to 10.54, 0.42 |
-| ss | 18 | 12.26 to 12.93, 1.36 | 11.77 to 12.12, 0.72 | 11.53 to 11.70, 0.38 |
-| ff | 12 | 15.23 to 15.86, 1.06 | 14.89 to 15.21, 0.56 | 14.72 to 14.88, 0.29 |
-| ff | 14 | 14.99 to 15.83, 1.25 | 14.64 to 15.07, 0.66 | 14.46 to 14.67, 0.35 |
-| ff | 16 | 15.26 to 16.27, 1.37 | 14.91 to 15.43, 0.72 | 14.74 to 15.00, 0.38 |
-| ff | 18 | 15.61 to 16.77, 1.47 | 15.28 to 15.88, 0.77 | 15.12 to 15.42, 0.40 |
+| tt | 12 | 10.91 to 11.53, 1.53 | 10.34 to 10.66, 0.82 | 10.05 to 10.21, 0.44 |
+| tt | 14 | 11.75 to 12.56, 1.54 | 11.24 to 11.66, 0.82 | 10.98 to 11.19, 0.44 |
+| tt | 16 | 11.88 to 12.86, 1.66 | 11.37 to 11.88, 0.89 | 11.11 to 11.37, 0.47 |
+| tt | 18 | 13.14 to 14.18, 1.55 | 12.70 to 13.24, 0.82 | 12.48 to 12.75, 0.44 |
+| ss | 12 | 10.23 to 10.49, 1.38 | 9.60 to 9.73, 0.75 | 9.27 to 9.34, 0.40 |
+| ss | 14 | 9.96 to 10.44, 1.64 | 9.30 to 9.56, 0.89 | 8.97 to 9.10, 0.48 |
+| ss | 16 | 11.84 to 12.38, 1.31 | 11.33 to 11.61, 0.70 | 11.07 to 11.21, 0.37 |
+| ss | 18 | 12.28 to 12.90, 1.32 | 11.80 to 12.12, 0.70 | 11.55 to 11.72, 0.37 |
+| ff | 12 | 15.97 to 16.54, 0.99 | 15.65 to 15.94, 0.52 | 15.50 to 15.64, 0.27 |
+| ff | 14 | 15.69 to 16.47, 1.16 | 15.37 to 15.76, 0.61 | 15.20 to 15.40, 0.32 |
+| ff | 16 | 15.40 to 16.39, 1.35 | 15.06 to 15.57, 0.71 | 14.89 to 15.15, 0.37 |
+| ff | 18 | 15.55 to 16.71, 1.47 | 15.22 to 15.81, 0.77 | 15.05 to 15.35, 0.40 |
 
 `python3 -m slotune.loopmodel A.json B.json ...` reads the model tables of several corners, each with the
 `sampler_sigma_s` that the model bench adds after the jitter estimate. It searches the pump map's offset and

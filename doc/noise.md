@@ -91,37 +91,37 @@ so σ is taken in the loop at the gain of the dither alone.
 
 ## Results
 
-The figures below come from the model bench (`signoff sim signoff/slotune.toml model --corner CORNER`) on the
-schematic netlist with 0.15 fF wire loads. At tt (0.7 V, 27 °C) that run's tables were band 48, pump code 6,
-Icp 173 µA, R 6.0 kΩ, Cp 129 fF and Kv 894 MHz/V. The plot `doc/plots/phase_noise_tt.png` is the one that the
-model bench drew into its run folder at tt in the clean-clone continuous-integration run of 1e871c0, at the
-tracking gear F = 8 of that run (0.5777 ps). The bench now draws `phase_noise_CORNER.png` at every corner.
+The figures below come from the model bench on the schematic netlist with 0.15 fF wire loads, in the
+clean-clone continuous-integration run of 45213d5. At tt (0.7 V, 27 °C) that run's tables were band 48, pump
+code 6, Icp 173 µA, R 6.0 kΩ, Cp 129 fF and Kv 916 MHz/V. The plot `doc/plots/phase_noise_tt.png` is the one that the
+model bench drew into its run folder at tt in the clean-clone continuous-integration run of 45213d5, at the
+tracking gear F = 10 (0.5575 ps). The bench draws `phase_noise_CORNER.png` at every corner.
 
 | Source | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| Ring devices | 0.265 ps | 0.412 ps | 0.151 ps | 1.0 ps (ring above f_c) |
-| Filter resistors | 0.151 ps | 0.253 ps | 0.082 ps | 0.8 ps (resistor and pump) |
-| Pump | 0.202 ps | 0.294 ps | 0.186 ps | |
-| Pump bias | 0.005 ps | 0.008 ps | 0.003 ps | |
-| Sigma-delta dither | 0.426 ps | 0.506 ps | 0.365 ps | 0.8 ps (sampler and sigma-delta) |
-| Sampler decisions | 0.050 ps | 0.061 ps | 0.037 ps | |
-| Total (`jitter_ps`) | 0.563 ps | 0.761 ps | 0.446 ps | 4.5 ps, stretch 3.5 ps, at tt |
-| Sampler's phase error σ (`sampler_sigma_ps`) | 0.368 ps | 0.569 ps | 0.255 ps | |
+| Ring devices | 0.262 ps | 0.407 ps | 0.150 ps | 1.0 ps (ring above f_c) |
+| Filter resistors | 0.153 ps | 0.261 ps | 0.082 ps | 0.8 ps (resistor and pump) |
+| Pump | 0.205 ps | 0.303 ps | 0.187 ps | |
+| Pump bias | 0.005 ps | 0.009 ps | 0.003 ps | |
+| Sigma-delta dither | 0.418 ps | 0.501 ps | 0.365 ps | 0.8 ps (sampler and sigma-delta) |
+| Sampler decisions | 0.048 ps | 0.058 ps | 0.037 ps | |
+| Total (`jitter_ps`) | 0.558 ps | 0.762 ps | 0.446 ps | 4.5 ps, stretch 3.5 ps, at tt |
+| Sampler's phase error σ (`sampler_sigma_ps`) | 0.368 ps | 0.574 ps | 0.256 ps | |
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
-| Band, ring frequency at fine 32 | 48, 4.014 GHz | 11, 4.050 GHz | 141, 4.014 GHz |
-| ISF rms, mean of the three nodes | 2.83 mrad/fC | 5.05 mrad/fC | 1.52 mrad/fC |
-| ISF mean (dc) | 0.24 mrad/fC | 1.38 mrad/fC | 0.07 mrad/fC |
-| Free-running ring at 1 MHz | −98.9 dBc/Hz | −95.4 dBc/Hz | −102.5 dBc/Hz |
+| Band, ring frequency at fine 32 | 48, 4.007 GHz | 11, 4.038 GHz | 141, 4.011 GHz |
+| ISF rms, mean of the three nodes | 2.83 mrad/fC | 5.14 mrad/fC | 1.52 mrad/fC |
+| ISF mean (dc) | 0.22 mrad/fC | 1.42 mrad/fC | 0.07 mrad/fC |
+| Free-running ring at 1 MHz | −98.9 dBc/Hz | −95.2 dBc/Hz | −102.5 dBc/Hz |
 | Ring's 1/f³ corner | 85 kHz | 46 kHz | 144 kHz |
 | Pump on-time a cycle | 14.9 ps | 20.1 ps | 11.3 ps |
-| Sigma-delta dither | 1.887 ps | 2.247 ps | 1.610 ps |
-| CPU time (`noise_cpu_s`) | 125 s | 154 s | 113 s |
+| Sigma-delta dither | 1.852 ps | 2.222 ps | 1.607 ps |
+| CPU time (`noise_cpu_s`) | 219 s | 196 s | 183 s |
 
-Of each corner's CPU time, the kick transient took 91, 120 and 85 seconds, the 24 frozen points 31, 33 and
-27, and the pump's noise 3, 1 and 0. The whole model bench took 628, 665 and 562 CPU-seconds at tt, ss and ff
-in these runs, on two cores shared with other work.
+The kick transient, at steps of at most 2 ps, took most of each corner's CPU time (about 170, 165 and 150
+seconds by the bench's running count of its CPU). The whole model bench took 997, 1034 and 998 CPU-seconds at
+tt, ss and ff in this run, on the 8 cores shared with the rest of continuous integration.
 
 The kicks move an edge by up to 0.9 ps. In a trial run with a single kick, the settled crossings of the
 kicked copy scattered by about ±6 fs around their mean displacement, and before the kick the two copies

@@ -132,15 +132,16 @@ The bench log also gives the signed phase error and the fine code of every cycle
 
 Every figure below comes from the settling run (schematic, with the behavioural ring and dividers fitted at the
 corner) at 0.15 fF of wire load, at N = 16 with the present pump map (offset 5, slope 1), in the loop bench of the
-clean-clone continuous-integration run of de919cf. The run CPU counts the fits and the run.
+clean-clone continuous-integration run of 45213d5. The run CPU counts the fits and the run.
 
 | Corner | Band | Lock code | Preset | Pump | Start (ps) | Offset (ppm) | Settled after | settle_error_ps | Row | Run CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 48 | 40.20 | 44 | 6 | 68.3 | −1862 | 60 cycles | 1.09 | met | 682 |
-| ss | 11 | 54.40 | 58 | 5 | 66.2 | −1755 | 60 cycles | 1.29 | met | 572 |
-| ff | 141 | 41.11 | 45 | 9 | 69.2 | −1590 | 60 cycles | 1.26 | met | 755 |
+| tt | 48 | 36.21 | 40 | 6 | 66.4 | −1899 | 60 cycles | 0.89 | met | 816 |
+| ss | 11 | 49.21 | 53 | 5 | 66.7 | −1837 | 60 cycles | 1.12 | met | 633 |
+| ff | 141 | 38.74 | 43 | 9 | 69.3 | −1702 | 60 cycles | 0.76 | met | 804 |
 
-At tt the late start and the slow preset add, and the phase error falls from 68 ps through zero at cycle 22
+The course of each run below was read in the loop bench of the clean-clone run of de919cf, before the ring was
+fitted with vp on the loop's filter and with lock codes about 4 codes higher. At tt the late start and the slow preset add, and the phase error falls from 68 ps through zero at cycle 22
 while the integral path at F = 2 carries the fine code from 44 to 39, turns at −6.4 ps at cycle 26, and from
 cycle 40 on stays within ±2.2 ps with the fine code at 40 and 41. ss and ff follow the same course: at ss the
 error turns at −4.7 ps and at +4.7 ps and ends within ±1.3 ps on fine codes 54 and 55, and at ff it ends within
@@ -152,8 +153,8 @@ aperture replica on the sampler's data input puts at fb = ref_clk.
 
 ## CPU time
 
-In the continuous-integration run of de919cf the fits took 97 to 125 CPU-seconds a corner and the runs of 60
-cycles 8 to 11 CPU-minutes, with the windows at 2 ps at tt and ff. The run is a closed-loop transient and runs
+In the continuous-integration run of 45213d5 the fits took 110 to 140 CPU-seconds a corner and the runs of 60
+cycles 8 to 12 CPU-minutes, with the windows at 2 ps at tt and ff. The run is a closed-loop transient and runs
 at normal priority; the fits run at nice 10.
 
 ## Running it alone
