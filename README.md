@@ -133,9 +133,9 @@ loop bench at tt (schematic) in the continuous-integration run of 45213d5.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
-The tuning curves come from the osc bench at tt (schematic) in the continuous-integration run of 45213d5: every band in range at fine 0 and 63, and every
-16th band elsewhere. With the fine capacitors of 13 fins the largest band step is 0.33 of the fine span at tt
-and 0.52 at ss.
+The tuning curves come from the osc bench at tt (schematic) in the continuous-integration run of 45213d5: every
+band in range at fine 0 and 63, and every 16th band elsewhere. With the fine capacitors of 13 fins the largest
+band step is 0.33 of the fine span at tt and 0.52 at ss.
 
 ## The model loop
 
@@ -204,7 +204,7 @@ which starts first, took about 2,200 s of wall-clock in it. The CPU time of each
 |---|---|---|
 | loop | 3031 (whole loop 2216: loop run 2155; settling run 816), 636, 806 (settling run) | whole loop 2,500 at tt, settling run 1,200 |
 | fine | 2359, 2404, 2345 | 4,300 |
-| model | 997, 1034, 998 (each with the tables 753 at tt and the jitter estimate 219 at tt) | 1,200 |
+| model | 997, 1034, 998 (tables 753, 812, 791; jitter estimate 219, 196, 183) | 1,200 |
 | osc | 532, 447, 725 | 900 |
 | detector | 358, 321, 378 | 800 |
 | divider | 266, 240, 382 | 1,000 for divider, sampler, decoder and pfd together |

@@ -213,10 +213,10 @@ after the start.
 
 In the clean-clone continuous-integration run of 45213d5 the worst 20-cycle window after lock was 4.0, 4.2 and
 4.0 ps at tt, ss and ff in the cold starts (`cold_window_ps`) and 4.05, 4.2 and 3.9 ps in the relock
-(`relock_window_ps`). The model's detector and sampler carry the offsets that the model bench measured on the schematic at the corner,
-not a mismatch seed's. The detector bench's worst static phase over its 8 mismatch seeds in the same run was
-1.49, 2.00 and 0.97 ps at tt, ss and ff. Added to the model's worst window, the worst case, ss, reads 6.2 ps,
-which leaves 3.8 ps of the 10 ps that relock_time and cold_start require to hold.
+(`relock_window_ps`). The model's detector and sampler carry the offsets that the model bench measured on the
+schematic at the corner, not a mismatch seed's. The detector bench's worst static phase over its 8 mismatch
+seeds in the same run was 1.49, 2.00 and 0.97 ps at tt, ss and ff. Added to the model's worst window, the worst
+case, ss, reads 6.2 ps, which leaves 3.8 ps of the 10 ps that relock_time and cold_start require to hold.
 
 Each run writes `NAME_history.txt` in its folder, with one row a reference edge: the time, the phase error and
 the controller's codes and flags. The N = 16 cold start is plotted to `cold_start_n16_CORNER.png` in the run

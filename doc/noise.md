@@ -20,8 +20,8 @@ one node at a time in turn, 2 + 1/42 periods apart, so that each node's 14 kicks
 second is never kicked. Because both copies share every time step, the edge times of the unkicked copy are
 a reference whose numerical error cancels. The run steps at most 2 ps: at tt, 4 ps moved the ISF's rms and
 mean and the jitter by 0.3% at most in half the CPU time, but with the pump's diode halved at ff it stopped
-(Design failures, Detector bench and jitter estimate). A kick's phase shift is the mean edge displacement (all six
-crossings of the three nodes) in the window after it, less that in the window before it, with one period
+(Design failures, Detector bench and jitter estimate). A kick's phase shift is the mean edge displacement (all
+six crossings of the three nodes) in the window after it, less that in the window before it, with one period
 skipped after each kick while the swing recovers. Each node's shifts over its own phase are fitted with a
 Fourier series to the fourth harmonic, which gives the ISF Γ(x) in rad/C and its rms and mean.
 
@@ -93,9 +93,9 @@ so σ is taken in the loop at the gain of the dither alone.
 
 The figures below come from the model bench on the schematic netlist with 0.15 fF wire loads, in the
 clean-clone continuous-integration run of 45213d5. At tt (0.7 V, 27 °C) that run's tables were band 48, pump
-code 6, Icp 173 µA, R 6.0 kΩ, Cp 129 fF and Kv 916 MHz/V. The plot `doc/plots/phase_noise_tt.png` is the one that the
-model bench drew into its run folder at tt in the clean-clone continuous-integration run of 45213d5, at the
-tracking gear F = 10 (0.5575 ps). The bench draws `phase_noise_CORNER.png` at every corner.
+code 6, Icp 173 µA, R 6.0 kΩ, Cp 129 fF and Kv 916 MHz/V. The plot `doc/plots/phase_noise_tt.png` is the one
+that the model bench drew into its run folder at tt in the clean-clone continuous-integration run of 45213d5,
+at the tracking gear F = 10 (0.5575 ps). The bench draws `phase_noise_CORNER.png` at every corner.
 
 | Source | tt | ss | ff | Budget |
 |---|---|---|---|---|
@@ -119,8 +119,8 @@ tracking gear F = 10 (0.5575 ps). The bench draws `phase_noise_CORNER.png` at ev
 | Sigma-delta dither | 1.852 ps | 2.222 ps | 1.607 ps |
 | CPU time (`noise_cpu_s`) | 219 s | 196 s | 183 s |
 
-The kick transient, at steps of at most 2 ps, took most of each corner's CPU time (about 170, 165 and 150
-seconds by the bench's running count of its CPU). The whole model bench took 997, 1034 and 998 CPU-seconds at
+The CPU time counts the kick transient, at steps of at most 2 ps, the 24 frozen points and the pump's noise;
+the bench does not print them apart. The whole model bench took 997, 1034 and 998 CPU-seconds at
 tt, ss and ff in this run, on the 8 cores shared with the rest of continuous integration.
 
 The kicks move an edge by up to 0.9 ps. In a trial run with a single kick, the settled crossings of the
