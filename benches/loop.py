@@ -12,15 +12,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import slotune.settling  # noqa: E402
-from slotune import lock_window, model_loop, ngspice, waves  # noqa: E402
+from slotune import lock_window, loopmodel, model_loop, ngspice, waves  # noqa: E402
 from slotune.ring import start_file  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
 from slotune import loop_start  # noqa: E402
 from slotune.loop_start import (COSIM, FIRST_EDGE, PRESET_OFFSET, RATIO,  # noqa: E402
                                 REFERENCE_PERIOD, START_TARGET, divider_skew, ps, start_edges)
 
-# The loop runs until it has settled, up to this many compared cycles, at about 19 CPU-seconds a cycle
-MOST_CYCLES = 64
+# The loop runs until it has settled, up to this many compared cycles, at about 30 CPU-seconds a cycle. At the
+# controller's own pump code the loop reached the settling gear at cycle 42 and settled at cycle 70, so the cap
+# is half as much again.
+MOST_CYCLES = 96
 VECTORS = ["ref_clk", "fb", "n3", "restart", "enable", "vp", "early", "i(vdd)", "gear",
            *(f"fine{i}" for i in range(6))]
 FINE_PORTS = [*(f"c{i}" for i in range(4)), *(f"w{i}" for i in range(4)), *(f"r{i}" for i in range(4)),
@@ -30,12 +32,8 @@ FINE_PORTS = [*(f"c{i}" for i in range(4)), *(f"w{i}" for i in range(4)), *(f"r{
 BAND = 48
 LOCK_GUESS = 39
 
-# The preset pump code is one above the code 6 that the controller's present map gives band 48. The map was
-# chosen again over every corner after the whole loop was run, and the whole loop keeps the code it ran with.
-PUMP_CODE = 7
-
-# Window of the first feedback edge against its reference edge (late is positive)
-START_WINDOW = (60e-12, 80e-12)
+# The preset pump code is the one that the controller's map gives the band, as a cold start or relock applies
+PUMP_CODE = loopmodel.pump_code(BAND)
 
 
 # The ring's frequency is read at each code over one whole reference period, in which the steps are as short
@@ -175,6 +173,7 @@ def whole_loop(corner):
         def read(cycles, stop):
             session.send(f"wrdata loop.txt {' '.join(VECTORS)}")
             state["result"] = measure(corner, stop, ngspice.values(session.text()), lead)
+            loop_start.check_start(state["result"]["start"])
             found = lock_window.reading(state["result"]["errors"], state["result"]["history"], state["result"]["geared"])
             print(f"loop: {lock_window.describe(found)}", file=sys.stderr, flush=True)
             return found
@@ -190,9 +189,6 @@ def whole_loop(corner):
     print("loop: fine code by cycle: " + " ".join(map(str, result["history"])), file=sys.stderr)
     print("loop: settling or tracking gear by cycle: " + "".join("1" if value else "0" for value in result["geared"]),
           file=sys.stderr)
-    if not START_WINDOW[0] <= result["start"] <= START_WINDOW[1]:
-        print(f"loop: the start landed at {result['start'] * 1e12:.1f} ps, outside the planned "
-              f"{START_WINDOW[0] * 1e12:.0f} to {START_WINDOW[1] * 1e12:.0f} ps", file=sys.stderr)
     if not found["settled"]:
         print(f"loop: the loop had not settled after {MOST_CYCLES} cycles, so its lock error is printed as inf",
               file=sys.stderr)

@@ -21,8 +21,10 @@ COSIM = ROOT / "build" / "cosim" / "slotune_cosim.so"
 # follows edge 0, so the detector first compares edge 10
 FIRST_COMPARED = 10
 
-# First feedback edge against its reference edge at the start of the run (late is positive)
+# First feedback edge against its reference edge at the start of the run (late is positive), and the window
+# it must land in, so that the late edge and the slow preset add
 START_TARGET = 70e-12
+START_WINDOW = (60e-12, 80e-12)
 
 # The start is placed in the run. It pauses PAUSE after the closing edge, when the closing edge has reached
 # ref_clk (about 26 ps after the source's edge) and fb has made its first fall after the release (1.9 to 2.2
@@ -221,6 +223,14 @@ def start_edges(time, reference, restart, enable, feedback, vdd):
     if compared[0] - closing[-1] > 1.5 * REFERENCE_PERIOD:
         raise waves.MeasureError("the first compared reference edge is not the one after the release")
     return closing[-1], compared[0], first[0]
+
+
+def check_start(start):
+    """A run's first compared phase error must lie in its planned late window."""
+    if not START_WINDOW[0] <= start <= START_WINDOW[1]:
+        raise waves.MeasureError(f"the start landed at {start * 1e12:.1f} ps, outside the planned "
+                                 f"{START_WINDOW[0] * 1e12:.0f} to {START_WINDOW[1] * 1e12:.0f} ps late")
+    return start
 
 
 def divider_skew(time, restart, feedback, ring, vdd):

@@ -19,7 +19,6 @@ BAND_TOP = 255
 MOST_CYCLES = 120
 VECTORS = ["ref_clk", "fb", "n3", "restart", "enable", "vp", "early", "gear", *(f"fine{i}" for i in range(6)),
            *(f"band{i}" for i in range(8))]
-START_LEAST = 50e-12
 
 # The run starts from zero volts, and edges before this time are start-up, not logic
 START_SKIP = 0.5e-9
@@ -96,8 +95,8 @@ def after_start(table):
 def start_lead(fitted, preset):
     """Time from fb's first fall to the first placed reference edge at the detector: the first feedback edge
     rises RATIO/2 periods of the fitted ring at the preset code after that fall. The model dividers' rise and
-    fall differ by a few ps, which is left out; where the start lands is read from the run, and must be
-    START_LEAST or more."""
+    fall differ by a few ps, which is left out; where the start lands is read from the run, and must lie in
+    the planned window."""
     hz = np.interp(preset, fitted["codes"], fitted["hz"])
     return loop_start.RATIO // 2 / hz - loop_start.START_TARGET
 
@@ -136,9 +135,7 @@ def check_codes(result, fitted):
     if outside:
         raise waves.MeasureError(f"the fine code reached {outside}, outside the measured codes "
                                  f"{fitted['codes'][0]} to {fitted['codes'][-1]}")
-    if abs(result["start"]) < START_LEAST:
-        raise waves.MeasureError(f"the start error of {result['start'] * 1e12:.1f} ps is under "
-                                 f"{START_LEAST * 1e12:.0f} ps")
+    loop_start.check_start(result["start"])
 
 
 def run(corner, folder):

@@ -73,7 +73,7 @@ def test_loop_deck_sets_codes_and_the_placed_reference():
     deck = loop.loop_deck(FakeCorner(Path("/run")), 36, 1.93e-9, 210e-9)
     assert not re.search(r"\{[A-Z][A-Z0-9_]*\}", deck)
     assert deck.startswith("* ")
-    assert ".param band=48 fine=36 pump_code=7 ratio_code=2" in deck
+    assert ".param band=48 fine=36 pump_code=6 ratio_code=2" in deck
     assert 'simulation="/run/slotune_cosim.so" delay=1p' in deck
     assert "tran 1p 210000.0p 0 6.0p" in deck
     assert ".model step_limit step_limit inside=2e-12 outside=6e-12" in deck

@@ -228,3 +228,14 @@ def test_latch_limit_holds_while_both_latch_nodes_lie_away_from_the_rails():
     assert level(0.35, 0.30) == 1, "both nodes mid-supply"
     assert level(0.0, 0.7) == 0 and level(0.7, 0.7) == 0 and level(0.0, 0.35) == 0, "a node at a rail"
     assert level(0.0525, 0.35) == pytest.approx(0.5) and level(0.35, 0.6475) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("start", [60e-12, 70e-12, 80e-12])
+def test_start_inside_its_late_window_passes(start):
+    assert loop_start.check_start(start) == start
+
+
+@pytest.mark.parametrize("start", [-70e-12, -55e-12, 55e-12, 59e-12, 81e-12, 140e-12, float("nan")])
+def test_start_early_or_outside_its_window_fails(start):
+    with pytest.raises(MeasureError):
+        loop_start.check_start(start)

@@ -330,7 +330,9 @@ def test_check_passes_a_run_on_the_fitted_codes():
     {"band": np.array([48, 48, 48]), "fine": np.array([36, 49, 41]), "start": 70e-12},
     {"band": np.array([48, 48, 48]), "fine": np.array([36, 38, 41]), "start": 45e-12},
     {"band": np.array([48, 48, 48]), "fine": np.array([36, 38, 41]), "start": -45e-12},
+    {"band": np.array([48, 48, 48]), "fine": np.array([36, 38, 41]), "start": -70e-12},
+    {"band": np.array([48, 48, 48]), "fine": np.array([36, 38, 41]), "start": 85e-12},
 ])
-def test_check_fails_off_band_off_table_or_a_small_start(result):
+def test_check_fails_off_band_off_table_or_a_start_outside_its_window(result):
     with pytest.raises(MeasureError):
         settling.check_codes(result, fitted_codes())
