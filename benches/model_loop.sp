@@ -13,6 +13,7 @@
 * Scenario and ring movement
 * shift_base scales the whole ring table, and shift_step is added while the driver's marker is high.
 .param scenario={SCENARIO} ratio_code={RATIO_CODE} shift_base={SHIFT_BASE} shift_step={SHIFT_STEP}
+.param preset={PRESET} preset_band={PRESET_BAND} preset_fine={PRESET_FINE} preset_pump={PRESET_PUMP}
 .param tref=4n first_edge=1n reset_end={first_edge+tref+1n}
 .func bit(code, index) {floor(code/2**index) - 2*floor(code/2**(index+1))}
 
@@ -21,25 +22,52 @@ vdd vdd 0 {vsupply}
 vss vss 0 0
 
 * Reference, 250 MHz with 20 ps edges
-vref ref_in 0 pulse(0 {vsupply} {first_edge-10p} 20p 20p {tref/2-20p} {tref})
+{REFERENCE}
 xref ref_in ref_clk vdd vss ref_buf_model
 
-* Reset and scenario pins
+* Reset, scenario and preset pins
 vreset rst_a 0 pwl(0 0 {reset_end} 0 {reset_end+20p} {vsupply})
 vscenario1 scenario1_a 0 {vsupply*bit(scenario, 1)}
 vscenario0 scenario0_a 0 {vsupply*bit(scenario, 0)}
 vratio1 ratio1_a 0 {vsupply*bit(ratio_code, 1)}
 vratio0 ratio0_a 0 {vsupply*bit(ratio_code, 0)}
 apins [rst_a scenario1_a scenario0_a ratio1_a ratio0_a] [rst_n scenario1 scenario0 ratio1 ratio0] model_in
+vpreset preset_a 0 {vsupply*preset}
+vpreset_pump3 preset_pump3_a 0 {vsupply*bit(preset_pump, 3)}
+vpreset_pump2 preset_pump2_a 0 {vsupply*bit(preset_pump, 2)}
+vpreset_pump1 preset_pump1_a 0 {vsupply*bit(preset_pump, 1)}
+vpreset_pump0 preset_pump0_a 0 {vsupply*bit(preset_pump, 0)}
+vpreset_fine5 preset_fine5_a 0 {vsupply*bit(preset_fine, 5)}
+vpreset_fine4 preset_fine4_a 0 {vsupply*bit(preset_fine, 4)}
+vpreset_fine3 preset_fine3_a 0 {vsupply*bit(preset_fine, 3)}
+vpreset_fine2 preset_fine2_a 0 {vsupply*bit(preset_fine, 2)}
+vpreset_fine1 preset_fine1_a 0 {vsupply*bit(preset_fine, 1)}
+vpreset_fine0 preset_fine0_a 0 {vsupply*bit(preset_fine, 0)}
+vpreset_band7 preset_band7_a 0 {vsupply*bit(preset_band, 7)}
+vpreset_band6 preset_band6_a 0 {vsupply*bit(preset_band, 6)}
+vpreset_band5 preset_band5_a 0 {vsupply*bit(preset_band, 5)}
+vpreset_band4 preset_band4_a 0 {vsupply*bit(preset_band, 4)}
+vpreset_band3 preset_band3_a 0 {vsupply*bit(preset_band, 3)}
+vpreset_band2 preset_band2_a 0 {vsupply*bit(preset_band, 2)}
+vpreset_band1 preset_band1_a 0 {vsupply*bit(preset_band, 1)}
+vpreset_band0 preset_band0_a 0 {vsupply*bit(preset_band, 0)}
+apreset [preset_a preset_pump3_a preset_pump2_a preset_pump1_a preset_pump0_a
++ preset_fine5_a preset_fine4_a preset_fine3_a preset_fine2_a preset_fine1_a preset_fine0_a
++ preset_band7_a preset_band6_a preset_band5_a preset_band4_a preset_band3_a preset_band2_a preset_band1_a
++ preset_band0_a]
++ [preset preset_pump3 preset_pump2 preset_pump1 preset_pump0 preset_fine5 preset_fine4 preset_fine3 preset_fine2
++ preset_fine1 preset_fine0 preset_band7 preset_band6 preset_band5 preset_band4 preset_band3 preset_band2
++ preset_band1 preset_band0] model_in
 
 * Controller with its driver
 * The outputs follow the clock by 50 ps, the kit DFFHQNx1's clock-to-output delay at tt with a light load.
 * With 1 ps, pfd_en rose before the reference edge that releases restart reached the PFD, which then
-* pumped up for a whole cycle. The driver's preset inputs are not used by these scenarios and read 0.
+* pumped up for a whole cycle. The preset inputs read 0 except in the preset relock of the phase step.
 .model controller d_cosim simulation="{COSIM}" delay=50p
-azero zero model_zero
 actrl [ref_clk rst_n fb early scenario1 scenario0 ratio1 ratio0
-+ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero]
++ preset preset_pump3 preset_pump2 preset_pump1 preset_pump0 preset_fine5 preset_fine4 preset_fine3 preset_fine2
++ preset_fine1 preset_fine0 preset_band7 preset_band6 preset_band5 preset_band4 preset_band3 preset_band2
++ preset_band1 preset_band0]
 + [band7 band6 band5 band4 band3 band2 band1 band0 fine5 fine4 fine3 fine2 fine1 fine0
 + pump3 pump2 pump1 pump0 m1 m0 pfd_en restart lock fail busy marker done error2 error1 error0] controller
 

@@ -57,6 +57,13 @@ PUMP_REVERSE = 0.05
 # Volts beyond the vp sweep to which the vp tables hold their end values
 VP_MARGIN = 1.0
 
+# Reference edges: every crossing must fall on a time point, and the edges must agree modulo the period
+# within REFERENCE_SPREAD. The ramp ends 1 mV past the bridge's threshold at its corner on the crossing, since
+# the bridge takes a level equal to its threshold as low.
+REFERENCE_RAMP = 10e-12
+REFERENCE_OVER = 1e-3
+REFERENCE_SPREAD = 0.5e-12
+
 EVENT_NODES = ["ref_clk", "fb", "early"] + [f"band{i}" for i in range(8)] + [f"fine{i}" for i in range(6)] + \
     [f"pump{i}" for i in range(4)] + ["m0", "m1", "pfd_en", "restart", "lock", "fail", "busy", "marker", "done"] + \
     [f"error{i}" for i in range(3)]
@@ -340,8 +347,20 @@ def grid_stop(stop):
     return f"{math.ceil(round(stop * 1e9, 6)) * 1e-3:.3f}u"
 
 
-def deck_values(corner, tables, folder, scenario, ratio, stop, shift_base=0.0, shift_step=0.0):
-    """The placeholders of the model loop deck for one run."""
+def reference_lines():
+    """The reference source: each edge two ramps of REFERENCE_RAMP in series, so that the corner between them,
+    where ngspice puts a time point, sits on the crossing that the bridge acts on."""
+    ramp, over = ps(REFERENCE_RAMP), f"{REFERENCE_OVER:g}"
+    return "\n".join([
+        f"vref_lead ref_in ref_mid pulse(0 {{vsupply/2+{over}}} {{first_edge-{ramp}}} {ramp} {ramp} "
+        f"{{tref/2-{ramp}}} {{tref}})",
+        f"vref_tail ref_mid 0 pulse(0 {{vsupply/2-{over}}} {{first_edge}} {ramp} {ramp} {{tref/2-{ramp}}} {{tref}})"])
+
+
+def deck_values(corner, tables, folder, scenario, ratio, stop, shift_base=0.0, shift_step=0.0, preset=None,
+                reference=None):
+    """The placeholders of the model loop deck for one run. preset gives the band, fine and pump codes of a
+    preset relock, and reference the reference source's lines where they are not the regular edges."""
     vp0 = float(tables["vp0_v"])
     if not 0 < vp0 < corner.vdd:
         raise ModelError(f"vp0 of {vp0} V lies outside the supply")
@@ -367,7 +386,13 @@ def deck_values(corner, tables, folder, scenario, ratio, stop, shift_base=0.0, s
         "RATIO_CODE": (ratio - 12) // 2,
         "SHIFT_BASE": f"{shift_base:.6g}",
         "SHIFT_STEP": f"{shift_step:.6g}",
-        "TSTEP": "1n",
+        "PRESET": 0 if preset is None else 1,
+        "PRESET_BAND": 0 if preset is None else preset["band"],
+        "PRESET_FINE": 0 if preset is None else preset["fine"],
+        "PRESET_PUMP": 0 if preset is None else preset["pump"],
+        "REFERENCE": reference or reference_lines(),
+        # eprvcd writes its times in femtoseconds below a step of 1 ns, and truncated to whole picoseconds from it
+        "TSTEP": "0.5n",
         "STOP": grid_stop(stop),
         # The ring model ends a step just past each crossing of n3, so the deck's own bound only covers
         # the start.
@@ -583,6 +608,32 @@ def end_band_failure(events):
     return float(failed - start), f"fail rose at band {codes[0]:g}, fine {codes[1]:g}"
 
 
+def phase_spread(edges, period=REFERENCE_PERIOD):
+    """The shortest span, modulo the period, that holds every edge time."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 2 or not np.all(np.isfinite(edges)):
+        raise waves.MeasureError(f"the spread of edges needs two or more finite times, has {len(edges)}")
+    phases = np.sort(np.mod(edges, period))
+    gaps = np.diff(np.concatenate([phases, [phases[0] + period]]))
+    return float(period - gaps.max())
+
+
+def check_reference(events, first=0.0, limit=REFERENCE_SPREAD):
+    """Spread of the rising and of the falling ref_clk edges from first on, modulo the reference period. A run
+    whose reference edges spread by limit or more did not put a time point on every crossing, and fails."""
+    if "ref_clk" not in events:
+        raise waves.MeasureError("no ref_clk in the event record")
+    times, values = events["ref_clk"]
+    before = np.concatenate(([math.nan], values[:-1]))
+    spreads = {}
+    for name, edges in (("rising", times[(values == 1) & (before == 0)]), ("falling", times[(values == 0) & (before == 1)])):
+        spreads[name] = phase_spread(edges[edges >= first])
+        if not spreads[name] < limit:
+            raise ModelError(f"the {name} ref_clk edges spread by {spreads[name] * 1e12:.3f} ps modulo the period, "
+                             f"not under {limit * 1e12:g} ps, so a reference crossing fell between time points")
+    return max(spreads.values())
+
+
 def worst(figures):
     """The largest figure and its key, with None (never reached) worst of all."""
     if not figures:
@@ -640,6 +691,8 @@ def simulate(name, values, tables, corner_name, folder, spiceinit):
         (run_folder / stale).unlink(missing_ok=True)
     cpu = analysis_seconds(ngspice.run(ngspice.fill(DECK.read_text(), values), run_folder, name))
     events = read_vcd(run_folder / "events.vcd")
+    if values["REFERENCE"] == reference_lines():
+        report(name, f"reference edges within {check_reference(events) * 1e15:.0f} fs of each other modulo the period")
     stop = float(values["STOP"][:-1]) * 1e-6
     vp = waves.read_table(run_folder / "vp.txt", ["v(vp)"], stop=stop)
     return events, vp, cpu
