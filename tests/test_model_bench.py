@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import model  # noqa: E402
-from slotune import ring, ringfit  # noqa: E402
+from slotune import model_inputs, ring, ringfit  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
 
 VDD = 0.7
@@ -157,7 +157,7 @@ def test_ring_deck_fills_every_placeholder(tmp_path):
 
 @pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
 def test_vp_points_run_rail_to_rail_with_the_knees(vdd):
-    points = model.vp_points(vdd)
+    points = model_inputs.vp_points(vdd)
     assert points[0] == 0 and points[-1] == pytest.approx(vdd)
     assert points[1] == pytest.approx(0.01) and points[-2] == pytest.approx(vdd - 0.01)
     assert np.all(np.diff(points) > 0.004) and np.all(np.diff(points) <= 0.025 + 1e-9)
@@ -201,32 +201,32 @@ def sweep_files(folder, codes, vdd, scale=1.0, top=None):
 
 def test_pump_sweeps_read_each_code_at_the_points(tmp_path):
     sweep_files(tmp_path, [4, 15], VDD)
-    points = model.vp_points(VDD)
-    found = model.pump_sweeps(tmp_path, [4, 15], points, VDD)
+    points = model_inputs.vp_points(VDD)
+    found = model_inputs.pump_sweeps(tmp_path, [4, 15], points, VDD)
     assert found[15]["up"][points.index(0.35)] == pytest.approx(450e-6)
     assert found[15]["up"][points.index(0.65)] == pytest.approx(225e-6)
     assert found[4]["dn"][points.index(0.025)] == pytest.approx(29e-6, rel=1e-6)
     assert found[4]["dn"][0] == 0 and found[4]["up"][-1] == 0
     up = [30e-6 * code for code in range(16)]
     dn = [29e-6 * code for code in range(16)]
-    model.check_pump_sweeps(found, points, up, dn, 0.35)
+    model_inputs.check_pump_sweeps(found, points, up, dn, 0.35)
 
 
 def test_pump_sweeps_fail_on_a_missing_short_or_wrong_sweep(tmp_path):
-    points = model.vp_points(VDD)
+    points = model_inputs.vp_points(VDD)
     with pytest.raises(MeasureError):
-        model.pump_sweeps(tmp_path, [4], points, VDD)
+        model_inputs.pump_sweeps(tmp_path, [4], points, VDD)
     sweep_files(tmp_path, [4], VDD, top=0.6)
     with pytest.raises(MeasureError, match="sweep runs"):
-        model.pump_sweeps(tmp_path, [4], points, VDD)
+        model_inputs.pump_sweeps(tmp_path, [4], points, VDD)
     sweep_files(tmp_path, [4], VDD, scale=-1.0)
-    found = model.pump_sweeps(tmp_path, [4], points, VDD)
+    found = model_inputs.pump_sweeps(tmp_path, [4], points, VDD)
     with pytest.raises(MeasureError, match="code 4 dn"):
-        model.check_pump_sweeps(found, points, [30e-6 * c for c in range(16)], [29e-6 * c for c in range(16)], 0.35)
+        model_inputs.check_pump_sweeps(found, points, [30e-6 * c for c in range(16)], [29e-6 * c for c in range(16)], 0.35)
     sweep_files(tmp_path, [4], VDD, scale=2.0)
-    found = model.pump_sweeps(tmp_path, [4], points, VDD)
+    found = model_inputs.pump_sweeps(tmp_path, [4], points, VDD)
     with pytest.raises(MeasureError):
-        model.check_pump_sweeps(found, points, [30e-6 * c for c in range(16)], [29e-6 * c for c in range(16)], 0.35)
+        model_inputs.check_pump_sweeps(found, points, [30e-6 * c for c in range(16)], [29e-6 * c for c in range(16)], 0.35)
 
 
 # Band table and search
@@ -314,7 +314,7 @@ def pump_prints(resistance=6e3):
 
 
 def test_pump_figures_give_currents_and_resistance():
-    figures = model.pump_figures(pump_prints(), 1e-6)
+    figures = model_inputs.pump_figures(pump_prints(), 1e-6)
     assert figures["r_ohm"] == pytest.approx(6e3)
     assert figures["vp0_v"] == pytest.approx(0.35)
     assert figures["icp_a"][7] == pytest.approx(7 * 29.5e-6, rel=1e-4)
@@ -325,13 +325,13 @@ def test_pump_figures_fail_on_a_missing_or_wrong_print():
     found = pump_prints()
     del found["dn9"]
     with pytest.raises(MeasureError, match="dn9"):
-        model.pump_figures(found, 1e-6)
+        model_inputs.pump_figures(found, 1e-6)
     found = pump_prints()
     found["up5"], found["up6"] = found["up6"], found["up5"]
     with pytest.raises(MeasureError):
-        model.pump_figures(found, 1e-6)
+        model_inputs.pump_figures(found, 1e-6)
     with pytest.raises(MeasureError):
-        model.pump_figures(pump_prints(resistance=-6e3), 1e-6)
+        model_inputs.pump_figures(pump_prints(resistance=-6e3), 1e-6)
 
 
 def test_cycle_means_remove_the_ripple():
@@ -382,19 +382,19 @@ def test_filter_figures_from_a_known_step():
 def test_charge_zero_interpolates_in_either_order(order):
     offsets = np.array([-2e-12, 2e-12, 4e-12, 6e-12, 8e-12])[::order]
     charges = 0.3e-15 * (offsets - 5e-12) / 1e-12
-    assert model.charge_zero(offsets, charges) == pytest.approx(5e-12)
+    assert model_inputs.charge_zero(offsets, charges) == pytest.approx(5e-12)
 
 
 def test_charge_zero_fails_on_a_swapped_sign_or_no_crossing():
     offsets = np.array([0, 2e-12, 4e-12, 6e-12])
     with pytest.raises(MeasureError):
-        model.charge_zero(offsets, -(offsets - 3e-12))
+        model_inputs.charge_zero(offsets, -(offsets - 3e-12))
     with pytest.raises(MeasureError):
-        model.charge_zero(offsets, offsets + 1e-12)
+        model_inputs.charge_zero(offsets, offsets + 1e-12)
     with pytest.raises(MeasureError):
-        model.charge_zero(offsets, [-1, 1, -1, 1])
+        model_inputs.charge_zero(offsets, [-1, 1, -1, 1])
     with pytest.raises(MeasureError):
-        model.charge_zero(offsets, [-1, np.nan, 1, 2])
+        model_inputs.charge_zero(offsets, [-1, np.nan, 1, 2])
 
 
 # Tables
@@ -408,7 +408,7 @@ def test_write_tables_gives_string_keys(tmp_path):
 
 
 def test_pump_deck_fills_every_placeholder(tmp_path):
-    text = model.pump_deck(fake_corner(tmp_path), 1e-6, [4, 15])
+    text = model_inputs.pump_deck(fake_corner(tmp_path), 1e-6, [4, 15])
     assert text.startswith("* Model bench")
     assert not [name for name in ("PREAMBLE", "STAGES", "CODE_STEPS", "TEST_CURRENT") if "{" + name + "}" in text]
     assert text.count("\nop\n") == 2 + 32
@@ -456,7 +456,7 @@ def ramp_legs(frequency, rest=0.35, low=-0.03, high=0.73, lag=0.0):
 def test_band_run_reads_the_fine_table_and_the_ramp():
     fine = [(4.08e9 - 1.9e6 * code, 0.348) for code in range(64)]
     runs = DoneRuns(fine + ramp_legs(curved))
-    points = model.vp_points(VDD)
+    points = model_inputs.vp_points(VDD)
     found = model.band_run(runs, 48, 250e-12, points)()
     assert found["fine"][0][0] == pytest.approx(4.08e9) and found["fine"][63][0] == pytest.approx(4.08e9 - 63 * 1.9e6)
     assert found["vp_hz"][points.index(0.35)] == pytest.approx(4.0e9, rel=1e-4)

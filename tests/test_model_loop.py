@@ -609,3 +609,78 @@ def test_no_failure_gives_none(tmp_path):
 def test_end_band_failure_without_a_signal_fails(tmp_path, name):
     with pytest.raises(waves.MeasureError):
         model_loop.end_band_failure(failure_events(tmp_path, 0, 0, drop=(name,)))
+
+
+# Reference edges on time points
+
+def test_phase_spread_of_edges_on_one_grid():
+    edges = 1e-9 + PERIOD * np.arange(50) + 1e-12
+    assert model_loop.phase_spread(edges) < 1e-18
+
+
+def test_phase_spread_reads_the_widest_offset():
+    edges = 1e-9 + PERIOD * np.arange(6) + np.array([0, 3, 11, 1, 7, 2]) * 1e-12
+    assert model_loop.phase_spread(edges) == pytest.approx(11e-12, abs=1e-18)
+
+
+def test_phase_spread_across_the_wrap_of_the_period():
+    edges = PERIOD * np.arange(1, 5) + np.array([-0.2e-12, 0.2e-12, -0.1e-12, 0.0])
+    assert model_loop.phase_spread(edges) == pytest.approx(0.4e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [1e-9, math.nan]])
+def test_phase_spread_of_too_few_or_unknown_edges_fails(edges):
+    with pytest.raises(waves.MeasureError):
+        model_loop.phase_spread(edges)
+
+
+def reference_events(tmp_path, late):
+    """A ref_clk record whose rising edges come late by the given offsets."""
+    edges = 1e-9 + PERIOD * np.arange(len(late)) + np.asarray(late)
+    return model_loop.read_vcd(write(tmp_path, vcd({"ref_clk": clock(edges)})))
+
+
+def test_reference_on_time_points_passes(tmp_path):
+    assert model_loop.check_reference(reference_events(tmp_path, [1e-12] * 20)) < 1e-15
+
+
+@pytest.mark.parametrize("late", [[1e-12] * 10 + [1.5e-12] + [1e-12] * 9, [1e-12] * 19 + [11e-12],
+                                  [11e-12] + [1e-12] * 19])
+def test_reference_spread_of_half_a_picosecond_fails(tmp_path, late):
+    with pytest.raises(model_loop.ModelError):
+        model_loop.check_reference(reference_events(tmp_path, late))
+
+
+def test_reference_spread_counts_only_from_the_first_time(tmp_path):
+    events = reference_events(tmp_path, [7e-12] + [1e-12] * 19)
+    assert model_loop.check_reference(events, first=4e-9) < 1e-15
+
+
+def test_reference_check_without_ref_clk_fails(tmp_path):
+    events = model_loop.read_vcd(write(tmp_path, vcd({"fb": clock([1e-9, 5e-9])})))
+    with pytest.raises(waves.MeasureError):
+        model_loop.check_reference(events)
+
+
+def test_reference_source_puts_a_time_point_on_every_crossing(tmp_path):
+    needs("ngspice")
+    lines = model_loop.reference_lines()
+    simulate(tmp_path, f"""* Reference check
+.include "{model_loop.ROOT / 'benches' / 'model_loop_blocks.sp'}"
+.param vsupply=0.7 rscale=1 cscale=1 tref=4n first_edge=1n
+vdd vdd 0 0.7
+{lines}
+xref ref_in ref_clk vdd 0 ref_buf_model
+vslow slow 0 sin(0 0.3 0.37g)
+rslow slow 0 1k
+.control
+tran 0.5n 60n 0 7p
+eprvcd ref_clk > events.vcd
+.endc
+.end
+""")
+    events = model_loop.read_vcd(tmp_path / "events.vcd")
+    rises = model_loop.rising_edges(events["ref_clk"])
+    assert len(rises) == 15
+    assert rises - (1e-9 + PERIOD * np.arange(15)) == pytest.approx(1e-12, abs=0.05e-12)
+    assert model_loop.check_reference(events) < 0.05e-12
