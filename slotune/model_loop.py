@@ -266,9 +266,15 @@ def pump_currents(tables):
     codes 0 to 15. Each row has the shape of the measured codes, interpolated in code, scaled to the code's
     current at vp0."""
     check_tables(tables)
-    sweep, vp0 = np.array(tables["vp_sweep_v"], float), float(tables["vp0_v"])
-    codes, rows = keyed(tables["pump_vp_a"])
-    icp = np.array(tables["icp_a"], float)
+    return pump_shapes(tables["vp_sweep_v"], tables["vp0_v"], tables["pump_vp_a"], tables["icp_a"])
+
+
+def pump_shapes(sweep, vp0, pump_vp, icp):
+    """The vp sweep, and the up and dn currents at each of its points as rows of pump codes 0 to 15, from the
+    swept codes' currents (pump_vp_a) and every code's current at vp0 (icp_a)."""
+    sweep, vp0 = np.array(sweep, float), float(vp0)
+    codes, rows = keyed(pump_vp)
+    icp = np.array(icp, float)
     currents = {}
     for side in ("up", "dn"):
         shapes = [np.asarray(row[side], float) / np.interp(vp0, sweep, row[side]) for row in rows]
@@ -312,10 +318,16 @@ def table_files(tables, corner_name):
         "ring_vp.tbl": table_text(f"Ring frequency as a share of that at {float(tables['vp_hold_v']):.4g} V, at "
                                   f"{corner_name} ({source}), vp across, band code down", points, bands, shares, 7),
     }
-    _, currents = pump_currents(tables)
+    files.update(pump_files(*pump_currents(tables), corner_name, source))
+    return files
+
+
+def pump_files(sweep, currents, corner_name, source="measured"):
+    """The table files of the pump's source and sink currents over the vp sweep and the pump codes."""
+    files = {}
     for name, side in (("source", "up"), ("sink", "dn")):
         codes, values = code_axis(1e6 * currents[side], 0)
-        points, values = vp_axis(sweep, values)
+        points, values = vp_axis(np.asarray(sweep, float), values)
         files[f"pump_{name}.tbl"] = table_text(f"Pump {name} current in uA at {corner_name} ({source}), vp across, "
                                                "pump code down", points, codes, values, 7)
     return files
@@ -618,16 +630,17 @@ def phase_spread(edges, period=REFERENCE_PERIOD):
     return float(period - gaps.max())
 
 
-def check_reference(events, first=0.0, limit=REFERENCE_SPREAD):
-    """Spread of the rising and of the falling ref_clk edges from first on, modulo the reference period. A run
-    whose reference edges spread by limit or more did not put a time point on every crossing, and fails."""
+def check_reference(events, first=0.0, last=math.inf, limit=REFERENCE_SPREAD):
+    """Spread of the rising and of the falling ref_clk edges from first to before last, modulo the reference
+    period. A run whose reference edges spread by limit or more did not put a time point on every crossing, and
+    fails."""
     if "ref_clk" not in events:
         raise waves.MeasureError("no ref_clk in the event record")
     times, values = events["ref_clk"]
     before = np.concatenate(([math.nan], values[:-1]))
     spreads = {}
     for name, edges in (("rising", times[(values == 1) & (before == 0)]), ("falling", times[(values == 0) & (before == 1)])):
-        spreads[name] = phase_spread(edges[edges >= first])
+        spreads[name] = phase_spread(edges[(edges >= first) & (edges < last)])
         if not spreads[name] < limit:
             raise ModelError(f"the {name} ref_clk edges spread by {spreads[name] * 1e12:.3f} ps modulo the period, "
                              f"not under {limit * 1e12:g} ps, so a reference crossing fell between time points")
@@ -680,12 +693,13 @@ def analysis_seconds(log):
     return float(found[-1])
 
 
-def simulate(name, values, tables, corner_name, folder, spiceinit):
-    """Run one scenario in its own folder and return its event record, vp record and CPU time."""
+def simulate(name, values, tables, corner_name, folder, spiceinit, files=None):
+    """Run one scenario in its own folder and return its event record, vp record and CPU time. files gives the
+    table files where they are not the model tables'."""
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     (run_folder / ".spiceinit").write_text(spiceinit)
-    for file_name, text in table_files(tables, corner_name).items():
+    for file_name, text in (files or table_files(tables, corner_name)).items():
         (run_folder / file_name).write_text(text)
     for stale in ("events.vcd", "vp.txt"):
         (run_folder / stale).unlink(missing_ok=True)
