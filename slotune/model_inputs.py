@@ -119,6 +119,7 @@ def pump_tables(corner, folder, sweep_codes=PUMP_SWEEP_CODES, test_current=TEST_
     """Run the pump deck in folder and return the divider value, the filter's resistance, the pump's currents
     at every code, the vp points and the swept codes' currents over them, checked against the operating points."""
     points = vp_points(corner.vdd)
+    ring.start_file(Path(folder))
     log = run(pump_deck(corner, test_current, list(sweep_codes)), folder, "pump")
     found = pump_figures(values(log), test_current)
     swept = pump_sweeps(folder, list(sweep_codes), points, corner.vdd)

@@ -129,7 +129,7 @@ The XSPICE blocks are in `benches/model_loop_blocks.sp`, with every delay given 
 
 | Block | Model |
 |---|---|
-| `ref_buf_model` | bridge from the 250 MHz reference source, which has 20 ps edges |
+| `ref_buf_model` | bridge from the 250 MHz reference source, which has 20 ps edges with a time point on each crossing |
 | `div2_model` | toggle flip-flop set by restart, so its first rising edge comes two ring periods after the release |
 | `divm_model` | count of M = 6 + m clk_half edges, cleared by restart, with fb set by restart and high for floor(M/2) clk_half periods |
 | `pfd_model` | tri-state PFD of two flip-flops, reset 20 ps after both are high, held in reset while pfd_en is low |
@@ -189,8 +189,9 @@ The figures are measured from the controller's event record (`events.vcd`, writt
 | `relock_move_codes` | fine code at the end of the relock run less the code stored at N = 16 |
 
 The phase error is the rising feedback edge less the nearest rising reference edge, both taken at the
-detector's inputs, so a late (slow) feedback edge is positive. `eprvcd` writes event times in whole
-picoseconds in runs of this length, so each phase error is rounded to 1 ps. A window's figure is the mean of
+detector's inputs, so a late (slow) feedback edge is positive. The runs' nominal step is 0.5 ns, so that
+`eprvcd` writes event times in femtoseconds; from a step of 1 ns up it truncates them to whole picoseconds. A
+window's figure is the mean of
 the error's magnitude over its 20 cycles, so a loop that still rings about zero reads the size of its swing
 (±20 ps reads 20 ps), and a static offset reads its own size. A window that holds a reference edge without
 a feedback edge within half a period counts as outside the limit.
@@ -217,6 +218,21 @@ In the clean-clone continuous-integration run of 45213d5 the worst 20-cycle wind
 schematic at the corner, not a mismatch seed's. The detector bench's worst static phase over its 8 mismatch
 seeds in the same run was 1.49, 2.00 and 0.97 ps at tt, ss and ff. Added to the model's worst window, the worst
 case, ss, reads 6.2 ps, which leaves 3.8 ps of the 10 ps that relock_time and cold_start require to hold.
+
+### Reference edges
+
+The reference bridge acts at the first time point past its threshold, and a source ramp has time points at its
+corners only. With a plain 20 ps ramp, ref_clk therefore came 1 to 11 ps after the true crossing, scattered at
+random by the ring's time points. The lock's error then followed that scatter, and every 20-cycle window after
+lock read about 4 ps. Each reference edge is now made of two 10 ps ramps from two pulse sources in series. The
+corner between them lies on the crossing, 1 mV past the threshold, because the bridge takes a level equal to its
+threshold as low. ngspice puts a time point on every source corner, so each edge reaches ref_clk exactly one
+bridge delay after its crossing.
+
+Each run checks its own record. The rising and the falling ref_clk edges must each agree modulo the reference
+period within 0.5 ps (`model_loop.check_reference`), or the run fails. In a `signoff sim` run of the model bench
+at tt with these edges, the edges agreed within 26 fs, and the worst window after lock read 1.54 ps in the cold
+starts and 0.58 ps in the relock.
 
 Each run writes `NAME_history.txt` in its folder, with one row a reference edge: the time, the phase error and
 the controller's codes and flags. The N = 16 cold start is plotted to `cold_start_n16_CORNER.png` in the run
@@ -333,6 +349,54 @@ of peaking and 13.3 MHz at tt, and 0.90 dB and 12.1 MHz at ss, on the model benc
 
 The unit test that checks the tt tables at σ = 0.4 ps with 2^15 cycles is a listed miss: at a lock point of
 half a code it reads 2.10 /ps, 5% over √(2/π)/σ, where the run of 2^17 cycles above reads 1.899 /ps.
+
+## Phase step against the transistors
+
+The loop bench checks the model loop against the whole transistor loop on the same phase step at every corner
+(row model_agreement, figure `loop.agreement_pct`). The transistor run starts in lock at the corner's N = 16
+band through a preset relock (band, the fine code nearest the measured lock code, and the controller's pump
+code), with vp at the filter's divider value and its first compared feedback edge about 70 ps late, and runs ten
+reference cycles. `slotune.model_step.run(corner, folder, transistor)` takes that run's record:
+
+| Field | Contents |
+|---|---|
+| `band`, `preset`, `pump_code` | the preset relock's band, fine code and pump code |
+| `lock_code` | fine code, with its fraction, at which the transistor ring runs at 4.0 GHz |
+| `start_s`, `errors_s` | the first compared phase error (late positive) and the 11 errors from it on |
+| `fine` | the fine code at each of those cycles |
+| `fitted` | the transistor ring's fit at the corner (`slotune.ringfit.fit`) |
+
+The model is built at the same corner from its own measurements. The pump's currents at every code and over vp,
+the PFD's and sampler's offsets (`slotune.model_inputs`, the functions that the model bench uses) and the
+filter's step response (`slotune.ringfit.filter_run`) are measured on transistors, within 400 CPU-seconds. The
+ring table is the one-band table of the fit, as in the settling run, and its shift puts the model's lock at the
+transistors' lock code with vp at the measured divider value. The driver's preset inputs start the same relock.
+
+The model is deterministic, so its start is placed by runs rather than inside one run. A probe run with regular
+reference edges gives where the first feedback edge falls. Every reference edge from the first compared one on
+is then moved so that the first error equals the transistors', and the run is repeated with the remaining
+difference until the two agree within 1 ps. The pump's first pulse moves the feedback edge a little when the
+reference edge moves, which is why more than one placed run can be needed. Every reference crossing sits on a
+time point, as in the cold starts, and the check of the edges' spread covers the regular and the moved edges
+apart.
+
+The agreement is the worst difference between the model's and the transistors' errors over the ten cycles after
+the first, as a percentage of the transistors' first error. The record of either run must hold 11 finite
+errors, and a first error of zero fails the comparison.
+
+`slotune.model_step.python_step` gives the Python loop model's answer to the same start, cycle by cycle. The
+sampler decides on the sign of the error less its offset, the accumulator steps at the preset relock's gear, and
+the pump's charge, the register and the decoder act as in "Sampler gain". The preset relock acquires at F = 2 and
+moves to F = 4 on the second turn of the accumulator's integer part (the quiet count needs 32 decisions, more
+than the run has), so the model switches gear there too. `slotune.model_step.plot` draws the three records in
+picoseconds against the reference cycle.
+
+To run the comparison outside signoff on a record saved as JSON, with the corner's `SIGNOFF_*` variables set as
+signoff sets them:
+
+```
+python3 -m slotune.model_step transistor.json build/model_step
+```
 
 ## Running it alone
 
