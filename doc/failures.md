@@ -274,6 +274,18 @@ integration, a 3 ps step and a 1 GΩ shunt on every node each ran it. The ring d
 current moves vp by about 2 µV. At tt the detector bench gave the same figures with and without it (−41.11 dBc
 and 1.487 ps).
 
+**Every window after lock read 4 ps, whatever the loop.** The reference reached its bridge on a 20 ps ramp with
+no time point on its crossing, and the bridge acts at the first time point past its threshold. ref_clk therefore
+came 1 to 11 ps late, at random with the ring's time points, and the bang-bang loop followed that scatter. Each
+reference edge is now two 10 ps ramps in series with a corner 1 mV past the threshold on the crossing, and a run
+fails when its ref_clk edges spread by 0.5 ps or more modulo the period. In a `signoff sim` run of the model bench
+at tt the edges agreed within 26 fs, and the worst window read 1.54 ps in the cold starts and 0.58 ps in the
+relock, against 4.0 and 4.05 ps before, with the cold start (1.63 µs) and the relock (0.240 µs) as before.
+
+**The phase-step comparison's pump run stopped on its first try.** Its run folder had no start-up file, so the
+kit's OSDI model was not loaded and ngspice found no model for the pump's devices. The pump's tables now write
+the folder's start-up file before the run, as every other run of the inputs does.
+
 ## Fine decoder and buffers
 
 **Lines were not written.** The first write pulse lasted about 50 ps, too short for four series PMOS devices
