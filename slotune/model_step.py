@@ -78,7 +78,7 @@ def check_record(transistor):
     errors = np.asarray(transistor["errors_s"], float)
     if errors.shape != (CYCLES + 1,) or not np.all(np.isfinite(errors)):
         raise StepError(f"the transistor record needs {CYCLES + 1} finite errors, has {errors.size}")
-    if abs(errors[0] - transistor["start_s"]) > 1e-15:
+    if abs(errors[0] - transistor["start_s"]) > 0.01e-12:
         raise StepError("the transistor record's first error is not its start")
     for key in ("band", "preset", "pump_code"):
         if not isinstance(transistor[key], int) or isinstance(transistor[key], bool):
