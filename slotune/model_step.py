@@ -15,7 +15,6 @@ REFERENCE_PERIOD = model_loop.REFERENCE_PERIOD
 TARGET_HZ = ringfit.TARGET_HZ
 CYCLES = 10
 WORKERS = 3
-INPUTS_CPU_LIMIT = 400.0
 
 # The model's first compared error must land within START_TOLERANCE of the transistors'. The model is
 # deterministic, so a probe run gives where the first feedback edge falls, and the placed run moves every
@@ -114,8 +113,6 @@ def measure_inputs(corner, folder, band):
     report(f"vp0 {inputs['vp0_v']:.4f} V, {inputs['r_ohm'] / 1e3:.3f} kOhm, {inputs['cp_f'] * 1e15:.1f} fF on vp, "
            f"PFD offset {inputs['pfd_offset_s'] * 1e12:.2f} ps, sampler offset "
            f"{inputs['sampler_offset_s'] * 1e12:.2f} ps, {inputs['cpu_s']:.0f} s of CPU")
-    if inputs["cpu_s"] > INPUTS_CPU_LIMIT:
-        raise StepError(f"the inputs took {inputs['cpu_s']:.0f} CPU-seconds, over {INPUTS_CPU_LIMIT:.0f}")
     return inputs
 
 

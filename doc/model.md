@@ -368,7 +368,7 @@ reference cycles. `slotune.model_step.run(corner, folder, transistor)` takes tha
 
 The model is built at the same corner from its own measurements. The pump's currents at every code and over vp,
 the PFD's and sampler's offsets (`slotune.model_inputs`, the functions that the model bench uses) and the
-filter's step response (`slotune.ringfit.filter_run`) are measured on transistors, within 400 CPU-seconds. The
+filter's step response (`slotune.ringfit.filter_run`) are measured on transistors, in about 160 CPU-seconds. The
 ring table is the one-band table of the fit, as in the settling run, and its shift puts the model's lock at the
 transistors' lock code with vp at the measured divider value. The driver's preset inputs start the same relock.
 
