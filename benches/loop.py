@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Whole transistor loop"""
 
+import copy
+import json
 import shutil
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import slotune.settling  # noqa: E402
-from slotune import lock_window, loopmodel, model_loop, ngspice, waves  # noqa: E402
+from slotune import lock_window, loopmodel, model_loop, ngspice, ten_cycles, waves  # noqa: E402
+from slotune.ringfit import fit  # noqa: E402
 from slotune.ring import start_file  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
 from slotune import loop_start  # noqa: E402
@@ -25,6 +28,8 @@ from slotune.loop_start import (COSIM, FIRST_EDGE, PRESET_OFFSET, RATIO,  # noqa
 MOST_CYCLES = 96
 VECTORS = ["ref_clk", "fb", "n3", "restart", "enable", "vp", "early", "i(vdd)", "gear",
            *(f"fine{i}" for i in range(6))]
+TEN_VECTORS = ["ref_clk", "fb", "n3", "restart", "enable", "vp", "early", "i(vcharge)",
+               *(f"fine{i}" for i in range(6))]
 FINE_PORTS = [*(f"c{i}" for i in range(4)), *(f"w{i}" for i in range(4)), *(f"r{i}" for i in range(4)),
               *(f"s{i}" for i in range(3))]
 
@@ -47,29 +52,48 @@ RELEASE_RUN = 4.6e-9
 
 # Steps of at most 2 ps in a window around every reference edge and while the sampler's latch regenerates, and
 # 6 ps elsewhere. 8 ps between the windows stopped the loop with a time step too small after the dividers'
-# release, and with fb at ref_clk, 4 ps in the windows stopped the runs where the PFD resets.
+# release, and with fb at ref_clk, 4 ps in the windows stopped the runs where the PFD resets. At ff the code deck
+# stopped the same way at the dividers' release with 6 ps between the windows, so both decks step at most 4 ps
+# there.
 WINDOW_STEP = 2e-12
 BETWEEN_STEP = 6e-12
+BETWEEN_STEP_FF = 4e-12
+
+# Codes that the code deck reads on either side of the lock estimate
+CODE_SPAN = 8
+FINE_TOP = 63
 
 
-def code_deck(corner, codes):
-    """The ring with its loads at two fine codes, the lines driven straight, vp at its divider value, and the
-    dividers released after the second code. It steps as the loop does, so the lock code carries the same
-    numerical period error as the loop."""
+def between_step(corner):
+    """Longest step between the windows at this corner."""
+    return BETWEEN_STEP_FF if corner.name == "ff" else BETWEEN_STEP
+
+
+def code_deck(corner, codes, band=BAND):
+    """The ring with its loads at two fine codes of a band, the lines driven straight, vp at its divider value,
+    and the dividers released after the second code. It steps as the loop does, so the lock code carries the
+    same numerical period error as the loop."""
     levels = [fine_lines(code) for code in codes]
     params = " ".join(f"first_{name}={levels[0][name]} second_{name}={levels[1][name]}" for name in FINE_PORTS)
     stop = SECOND_READ[1] + RELEASE_RUN
+    between = between_step(corner)
     return ngspice.fill((ROOT / "benches" / "loop_codes.sp").read_text(), {
-        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "RATIO_CODE": RATIO // 2 - 6,
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": band, "RATIO_CODE": RATIO // 2 - 6,
         "DWELL": ps(FIRST_READ[1]), "RELEASE": ps(SECOND_READ[1]), "LEVELS": f".param {params}", "STOP": ps(stop),
-        "MAX_STEP": ps(BETWEEN_STEP), "WINDOWS": loop_start.regular_window_lines(stop, WINDOW_STEP, BETWEEN_STEP)})
+        "MAX_STEP": ps(between), "WINDOWS": loop_start.regular_window_lines(stop, WINDOW_STEP, between)})
 
 
-def find_lock_code(corner):
-    """Fine code, with a fraction, at which the ring runs at exactly N times the reference, the ring's
-    frequency at any code, and the dividers' skew."""
-    codes = (LOCK_GUESS - 8, LOCK_GUESS + 8)
-    ngspice.run(code_deck(corner, codes), corner.folder, "ring_codes")
+def code_pair(estimate):
+    """The two codes that the code deck reads, CODE_SPAN either side of a lock estimate and within the bank."""
+    centre = int(round(estimate))
+    return max(0, centre - CODE_SPAN), min(FINE_TOP, centre + CODE_SPAN)
+
+
+def find_lock_code(corner, band=BAND, estimate=LOCK_GUESS):
+    """Fine code, with a fraction, at which the ring runs at exactly N times the reference on a band, the
+    ring's frequency at any code, and the dividers' skew."""
+    codes = code_pair(estimate)
+    ngspice.run(code_deck(corner, codes, band), corner.folder, "ring_codes")
     table = waves.read_table(corner.folder / "ring.txt", ["n1", "n3", "fb", "restart"], stop=SECOND_READ[1] + RELEASE_RUN)
     edges = waves.crossings(table["time"], table["n1"], corner.vdd / 2)
     found = [waves.frequency(edges, *FIRST_READ), waves.frequency(edges, *SECOND_READ)]
@@ -92,17 +116,19 @@ def lock_code_between(codes, frequencies, target):
     return low + (target - fast) / slope, lambda code: fast + slope * (code - low)
 
 
-def loop_deck(corner, preset, lead, stop):
-    """The whole loop deck, every block in transistors and the controller with its driver in d_cosim, with the
-    reference's later edges lead after fb's first fall."""
+def loop_deck(corner, preset, lead, stop, band=BAND, pump_code=PUMP_CODE, most=MOST_CYCLES):
+    """The whole loop deck, every block in transistors and the controller with its driver in d_cosim, preset to
+    a band, fine code and pump code, with the reference's later edges lead after fb's first fall. With most
+    None the run goes on from the placement to its end without a check."""
+    between = between_step(corner)
     return ngspice.fill((ROOT / "benches" / "loop.sp").read_text(), {
-        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": BAND, "FINE": preset, "PUMP_CODE": PUMP_CODE,
+        "PREAMBLE": corner.preamble(), "ROOT": ROOT, "BAND": band, "FINE": preset, "PUMP_CODE": pump_code,
         "RATIO_CODE": RATIO // 2 - 6, "FIRST_EDGE": ps(FIRST_EDGE), "REFERENCE": loop_start.reference_lines(),
-        "COSIM": corner.folder / COSIM.name, "STOP": ps(stop), "MAX_STEP": ps(BETWEEN_STEP),
-        "WINDOWS": loop_start.window_lines(WINDOW_STEP, BETWEEN_STEP) + "\n" +
-        loop_start.latch_lines(WINDOW_STEP, BETWEEN_STEP),
+        "COSIM": corner.folder / COSIM.name, "STOP": ps(stop), "MAX_STEP": ps(between),
+        "WINDOWS": loop_start.window_lines(WINDOW_STEP, between) + "\n" +
+        loop_start.latch_lines(WINDOW_STEP, between),
         "PAUSE": ps(loop_start.closing_edge() + loop_start.PAUSE),
-        "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True, most=MOST_CYCLES)})
+        "PLACE": loop_start.placement_lines(lead, corner.vdd, windows=True, most=most)})
 
 
 def measure(corner, stop, placed, lead):
@@ -218,9 +244,16 @@ def prepare(folder):
     (folder / ".spiceinit").write_text((folder / ".spiceinit").read_text() + "\n".join(lines) + "\n")
 
 
-def settling(corner):
-    """Run the settling run in its own folder, and return its figures."""
-    result = slotune.settling.run(corner, corner.folder / "settle")
+def fit_ring(corner):
+    """Fit the ring on transistors at this corner for the settling and ten-cycle runs, with the fit's CPU."""
+    before = ngspice.cpu_seconds()
+    fitted = fit(corner, corner.folder / "fits")
+    return fitted, ngspice.cpu_seconds() - before
+
+
+def settling(corner, fitted):
+    """Run the settling run in its own folder on the fitted ring, and return its figures."""
+    result = slotune.settling.run(corner, corner.folder / "settle", fitted)
     return {
         "settle_error_ps": f"{result['settle_error_ps']:.3f}",
         "settle_window_ps": f"{result['window_ps']:.3f}",
@@ -232,9 +265,105 @@ def settling(corner):
         "settle_band": result["band"],
         "settle_lock_code": f"{result['lock_code']:.3f}",
         "settle_preset_code": result["preset"],
-        "settle_fit_cpu_s": f"{result['fit_cpu_s']:.1f}",
         "settle_cpu_s": f"{result['cpu_s']:.1f}",
     }
+
+
+def json_safe(value):
+    """A fit's value with numpy's numbers and arrays as plain ones."""
+    if isinstance(value, dict):
+        return {key: json_safe(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [json_safe(item) for item in value]
+    if isinstance(value, np.integer):
+        return int(value)
+    if isinstance(value, np.floating):
+        return float(value)
+    return value
+
+
+def ten_cycle_run(corner, fitted):
+    """Ten reference cycles of the whole loop on the fitted band, started in lock from a preset relock at the
+    lock code with the first compared feedback edge placed late. Writes the record to ten_cycles.json and
+    returns the figures."""
+    before = ngspice.cpu_seconds()
+    local = copy.copy(corner)
+    local.folder = corner.folder / "ten"
+    local.folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(corner.folder / COSIM.name, local.folder / COSIM.name)
+    prepare(local.folder)
+
+    # Read the lock code on the fitted band at the loop's own steps
+    band = fitted["band"]
+    lock_code, frequency_at, skew = find_lock_code(local, band, fitted["lock"])
+    preset = int(round(lock_code))
+    pump_code = loopmodel.pump_code(band)
+    slope = frequency_at(preset + 1) - frequency_at(preset)
+    lead = RATIO // 2 / frequency_at(preset) + skew - START_TARGET
+    print(f"ten: band {band}, lock at fine {lock_code:.2f} (the fit gave {fitted['lock']:.2f}), preset {preset}, "
+          f"pump {pump_code}; the reference's later edges come {lead * 1e12:.1f} ps after fb's first fall",
+          file=sys.stderr, flush=True)
+
+    # Run the relock and ten compared cycles in one session
+    stop = loop_start.check_time(ten_cycles.CYCLES + 1)
+    names = ["ref_clk", "fb", "n3", "restart", "enable", "early", "i(vcharge)"] + [f"fine{i}" for i in range(6)]
+    deck = loop_deck(local, preset, lead, stop, band=band, pump_code=pump_code, most=None)
+    with ngspice.Session(deck, local.folder, "ten") as session:
+        session.send(f"wrdata ten.txt {' '.join(TEN_VECTORS)}")
+        placed = ngspice.values(session.text())
+        session.send("rusage everything")
+        session.close(1)
+    table = waves.read_table(local.folder / "ten.txt", names, stop=stop)
+    result = ten_cycles.measure(table, corner.vdd, stop, placed, lead)
+    start = loop_start.check_start(float(result["errors"][0]))
+    found = ten_cycles.figures(result, fitted["gain"], slope, preset)
+    cpu = ngspice.cpu_seconds() - before
+
+    # Log the cycles and keep the record
+    print("ten: phase error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in result["errors"]),
+          file=sys.stderr)
+    print("ten: fine code by cycle: " + " ".join(map(str, result["fine"])), file=sys.stderr)
+    print("ten: ring periods by cycle: " + " ".join(map(str, result["counts"])), file=sys.stderr)
+    print(f"ten: pump {'with' if found['pump_corrects'] else 'against'} the correction "
+          f"({result['charge'] * 1e15:.2f} fC, varactor gain {fitted['gain'] * 100:.2f} %/V), sampler "
+          f"{'with' if found['sampler_corrects'] else 'against'} it (early = {result['early']}), fine code moved "
+          f"{found['move']:+d} ({slope / 1e6:+.3f} MHz a code)", file=sys.stderr, flush=True)
+    record = {"band": band, "lock_code": lock_code, "preset": preset, "pump_code": pump_code, "lead_s": lead,
+              "start_s": start, "errors_s": [float(value) for value in result["errors"]], "fine": result["fine"],
+              "fitted": json_safe(fitted)}
+    (local.folder / "ten_cycles.json").write_text(json.dumps(record, indent=1) + "\n")
+    return {
+        "count_errors": found["count_errors"],
+        "correction_sign": found["correction_sign"],
+        "integrator_sign": found["integrator_sign"],
+        "ten_start_ps": f"{start * 1e12:.3f}",
+        "ten_band": band,
+        "ten_lock_code": f"{lock_code:.3f}",
+        "ten_preset_code": preset,
+        "ten_pump_code": pump_code,
+        "ten_charge_fc": f"{result['charge'] * 1e15:.3f}",
+        "ten_early": result["early"],
+        "ten_cpu_s": f"{cpu:.1f}",
+    }
+
+
+def closed_loop_runs(corner, pool):
+    """Fit the ring, then run the settling and ten-cycle runs beside each other in the pool's processes.
+    Returns the figures and the failures."""
+    figures, failed = {}, []
+    try:
+        fitted, fit_cpu = pool.submit(fit_ring, corner).result()
+    except Exception as error:  # noqa: BLE001, a failed fit fails both runs
+        return figures, [f"ring fit: {error}"]
+    figures["fit_cpu_s"] = f"{fit_cpu:.1f}"
+    runs = {"settling run": pool.submit(settling, corner, fitted),
+            "ten-cycle run": pool.submit(ten_cycle_run, corner, fitted)}
+    for name, future in runs.items():
+        try:
+            figures.update(future.result())
+        except Exception as error:  # noqa: BLE001, every failure of any run fails the bench
+            failed.append(f"{name}: {error}")
+    return figures, failed
 
 
 def main():
@@ -248,21 +377,22 @@ def main():
     shutil.copy(COSIM, corner.folder / COSIM.name)
     prepare(corner.folder)
 
-    # Run the settling run at every corner, and beside it the whole loop at tt, where it fits in the run time
-    # The settling run has a process of its own, so that each run's CPU time counts its own simulations only.
-    # The ten-cycle transistor run of the other corners is not built yet.
+    # Fit the ring, then run the settling and ten-cycle runs in processes of their own, so that each run's CPU
+    # time counts its own simulations only; the whole loop at tt runs from the start in this process
+    # The pool forks its workers on its first task, here before any thread or session has started, so that no
+    # worker inherits a held lock or an ngspice pipe.
     failed, figures = [], {}
-    with ProcessPoolExecutor(1) as pool:
-        settled = pool.submit(settling, corner)
+    with ProcessPoolExecutor(2) as pool, ThreadPoolExecutor(1) as runner:
+        pool.submit(int).result()
+        closed = runner.submit(closed_loop_runs, corner, pool)
         if corner.name == "tt":
             try:
                 figures.update(whole_loop(corner))
-            except Exception as error:  # noqa: BLE001, every failure of either run fails the bench
+            except Exception as error:  # noqa: BLE001, every failure of any run fails the bench
                 failed.append(f"whole loop: {error}")
-        try:
-            figures.update(settled.result())
-        except Exception as error:  # noqa: BLE001
-            failed.append(f"settling run: {error}")
+        found, missed = closed.result()
+        figures.update(found)
+        failed += missed
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")

@@ -125,7 +125,9 @@ xdivm clk_half m0 m1 restart fb vdd 0 divm
 xpfd ref_clk fb enable up dn vdd 0 pfd
 xbias ibias ibias_p vdd 0 bias
 rbias_p ibias_p 0 {100*rscale}
-xpump up dn code0 code1 code2 code3 ibias vp vdd 0 pump
+xpump up dn code0 code1 code2 code3 ibias pump_out vdd 0 pump
+* A zero-volt probe reads the pump's output current into vp for the ten-cycle run's charge
+vcharge pump_out vp 0
 xfilter vp vdd 0 prop_filter
 xsampler ref_clk fb early vdd 0 sampler
 .ic v(n1)=0 v(n2)={vdd}

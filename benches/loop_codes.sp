@@ -1,7 +1,9 @@
 * Slotune ring frequency at two fine codes
 {PREAMBLE}
 .include "{ROOT}/spice/ring.sp"
-.options method=trap
+* A 10 GOhm shunt on every node, as in the loop deck, lets the operating point solve the fine cells' internal
+* nodes at ff's band
+.options method=trap rshunt=1e10
 
 * Codes and timing
 .param band={BAND} ratio_code={RATIO_CODE} dwell={DWELL} release={RELEASE}

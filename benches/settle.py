@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from slotune import model_loop, ngspice, waves  # noqa: E402
+from slotune.ringfit import fit  # noqa: E402
 from slotune.settling import run  # noqa: E402
 
 
@@ -15,7 +16,9 @@ def main():
     corner = ngspice.Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
     os.environ["OMP_NUM_THREADS"] = "1"
-    result = run(corner, corner.folder / "settle")
+    fitted = fit(corner, corner.folder / "settle" / "fits")
+    fit_cpu = ngspice.cpu_seconds()
+    result = run(corner, corner.folder / "settle", fitted)
     print(f"settle_error_ps = {result['settle_error_ps']:.3f}")
     print(f"window_ps = {result['window_ps']:.3f}")
     print(f"window_before_ps = {result['window_before_ps']:.3f}")
@@ -26,8 +29,8 @@ def main():
     print(f"band = {result['band']}")
     print(f"lock_code = {result['lock_code']:.3f}")
     print(f"preset_code = {result['preset']}")
-    print(f"fit_cpu_s = {result['fit_cpu_s']:.1f}")
-    print(f"cpu_s = {result['cpu_s']:.1f}")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from slotune import lock_window, loop_start, loopmodel, model_loop, ngspice, waves
-from slotune.ringfit import TARGET_HZ, fit
+from slotune.ringfit import TARGET_HZ
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_PERIOD = loop_start.REFERENCE_PERIOD
@@ -138,20 +138,16 @@ def check_codes(result, fitted):
     loop_start.check_start(result["start"])
 
 
-def run(corner, folder):
-    """Fit the model ring at this corner, preset the codes 4 LSB slow of lock, place the start, and run the
-    loop until it has settled. Returns the figures, the phase errors and the fine code of every cycle."""
+def run(corner, folder, fitted):
+    """Preset the codes 4 LSB slow of lock on the model ring of the fit, place the start, and run the loop until
+    it has settled. Returns the figures, the phase errors and the fine code of every cycle."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     before = ngspice.cpu_seconds()
-
-    # Fit the ring
-    fitted = fit(corner, folder / "fits")
-    fit_cpu = ngspice.cpu_seconds() - before
     preset = int(round(fitted["lock"])) + loop_start.PRESET_OFFSET
     report(f"band {fitted['band']}, lock at fine {fitted['lock']:.2f}, preset {preset}, pump "
            f"{loopmodel.pump_code(fitted['band'])}, varactor gain {fitted['gain'] * 100:.2f} %/V at "
-           f"vp {fitted['vp0']:.4f} V (the filter alone holds it at {fitted['vp_rest']:.4f} V), {fit_cpu:.0f} s of CPU")
+           f"vp {fitted['vp0']:.4f} V (the filter alone holds it at {fitted['vp_rest']:.4f} V)")
 
     # Compile the model ring and copy the controller into the run folder
     spiceinit = model_loop.build(folder, [STEP_LIMIT])
@@ -194,4 +190,4 @@ def run(corner, folder):
             "signed_mean_ps": found["signed"] * 1e12, "cycles": found["cycles"],
             "start_ps": result["start"] * 1e12, "offset_ppm": offset_ppm, "errors_ps": result["errors"] * 1e12,
             "fine": result["fine"].tolist(), "band": fitted["band"], "lock_code": fitted["lock"], "preset": preset,
-            "fit_cpu_s": fit_cpu, "cpu_s": ngspice.cpu_seconds() - before}
+            "cpu_s": ngspice.cpu_seconds() - before}

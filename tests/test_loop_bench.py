@@ -222,22 +222,39 @@ def run_main(tmp_path, corner, fail=""):
                           capture_output=True, text=True)
 
 
-def test_main_runs_both_at_tt_and_the_settling_run_elsewhere(tmp_path):
+def test_main_runs_all_three_at_tt_and_the_settling_and_ten_cycle_runs_elsewhere(tmp_path):
     done = run_main(tmp_path, "tt")
     assert done.returncode == 0, done.stderr
     assert "lock_error_ps = 6.000" in done.stdout and "settle_error_ps = 8.250" in done.stdout
     assert "settle_signed_mean_ps = -8.250" in done.stdout and "settle_start_ps = 70.500" in done.stdout
+    assert "count_errors = 0" in done.stdout and "correction_sign = 1" in done.stdout
+    assert re.search(r"^cpu_s = ", done.stdout, re.M)
     done = run_main(tmp_path, "ss")
     assert done.returncode == 0, done.stderr
     assert "settle_error_ps = 8.250" in done.stdout and "lock_error_ps" not in done.stdout
+    assert "count_errors = 0" in done.stdout and "ten_start_ps = 70.100" in done.stdout
 
 
-@pytest.mark.parametrize("fail, kept", [("settle", "lock_error_ps = 6.000"), ("whole", "settle_error_ps = 8.250")])
-def test_main_fails_when_either_run_fails_and_prints_the_other(tmp_path, fail, kept):
+@pytest.mark.parametrize("fail, kept, lost", [
+    ("settle", ["lock_error_ps = 6.000", "count_errors = 0"], "settle_error_ps"),
+    ("whole", ["settle_error_ps = 8.250", "correction_sign = 1"], "lock_error_ps"),
+    ("ten", ["lock_error_ps = 6.000", "settle_error_ps = 8.250"], "count_errors"),
+    ("fit", ["lock_error_ps = 6.000"], "settle_error_ps"),
+])
+def test_main_fails_when_any_run_fails_and_prints_the_others(tmp_path, fail, kept, lost):
     done = run_main(tmp_path, "tt", fail)
     assert done.returncode != 0
     assert "stand-in failure" in done.stderr
-    assert kept in done.stdout
+    for figure in kept:
+        assert figure in done.stdout
+    assert lost not in done.stdout
+
+
+def test_main_fails_at_ss_when_the_ten_cycle_run_fails(tmp_path):
+    done = run_main(tmp_path, "ss", "ten")
+    assert done.returncode != 0
+    assert "ten-cycle run: stand-in failure" in done.stderr
+    assert "settle_error_ps = 8.250" in done.stdout and "count_errors" not in done.stdout
 
 
 def test_whole_loop_runs_its_deck_in_one_session_with_the_lead_and_a_slow_preset(tmp_path, monkeypatch):

@@ -1,4 +1,4 @@
-"""Loop bench's main with stand-ins for its two runs"""
+"""Loop bench's main with stand-ins for its runs"""
 
 import os
 import sys
@@ -11,14 +11,34 @@ import loop  # noqa: E402
 import slotune.settling  # noqa: E402
 from slotune import waves  # noqa: E402
 
+FITTED = {"band": 48, "lock": 40.2, "gain": 0.2}
+
+
+# Stand in for the ring fit, which fails when STUB_FAIL names it
+def ring_fit(corner, folder):
+    if os.environ.get("STUB_FAIL") == "fit":
+        raise waves.MeasureError("stand-in failure of the ring fit")
+    return dict(FITTED)
+
 
 # Stand in for the settling run, which fails when STUB_FAIL names it
-def settling_run(corner, folder):
+def settling_run(corner, folder, fitted):
+    if fitted != FITTED:
+        raise waves.MeasureError("the settling run did not get the fit")
     if os.environ.get("STUB_FAIL") == "settle":
         raise waves.MeasureError("stand-in failure of the settling run")
     return {"settle_error_ps": 8.25, "window_ps": 8.25, "window_before_ps": 8.5, "signed_mean_ps": -8.25,
             "cycles": 50, "offset_ppm": -1700.0, "start_ps": 70.5, "band": 48, "lock_code": 40.2,
-            "preset": 36, "fit_cpu_s": 1.0, "cpu_s": 2.0}
+            "preset": 36, "cpu_s": 2.0}
+
+
+# Stand in for the ten-cycle run, which fails when STUB_FAIL names it
+def ten_cycle_run(corner, fitted):
+    if fitted != FITTED:
+        raise waves.MeasureError("the ten-cycle run did not get the fit")
+    if os.environ.get("STUB_FAIL") == "ten":
+        raise waves.MeasureError("stand-in failure of the ten-cycle run")
+    return {"count_errors": 0, "correction_sign": 1, "integrator_sign": 1, "ten_start_ps": "70.100"}
 
 
 # Stand in for the whole loop, which fails when STUB_FAIL names it
@@ -28,6 +48,8 @@ def whole_loop(corner):
     return {"lock_error_ps": "6.000", "power_mw": "3.5000"}
 
 
+loop.fit = ring_fit
 slotune.settling.run = settling_run
+loop.ten_cycle_run = ten_cycle_run
 loop.whole_loop = whole_loop
 loop.main()
