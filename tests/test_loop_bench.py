@@ -26,8 +26,8 @@ LEAD = 1.93e-9
 class FakeCorner:
     name, vdd = "tt", 0.7
 
-    def __init__(self, folder=None):
-        self.folder = folder
+    def __init__(self, folder=None, name="tt"):
+        self.folder, self.name = folder, name
 
     def preamble(self):
         return '.include "header.spice"\n.include "cells.spice"\n.param cwire=0.15f'
@@ -102,6 +102,19 @@ def test_code_deck_steps_the_lines_between_two_codes_and_then_releases_the_divid
     assert "tran 1p 24600.0p 0 6.0p" in deck
     assert ".model step_limit step_limit inside=2e-12 outside=6e-12" in deck
     assert "wrdata ring.txt n1 n3 fb restart" in deck
+
+
+@pytest.mark.parametrize("estimate, codes", [(38.74, (31, 47)), (3.2, (0, 11)), (60.6, (53, 63)), (40.6, (33, 49))])
+def test_code_pair_lies_around_the_estimate_within_the_bank(estimate, codes):
+    assert loop.code_pair(estimate) == codes
+
+
+def test_code_deck_at_ff_reads_the_given_band_and_steps_4_ps_between_the_windows():
+    deck = loop.code_deck(FakeCorner(name="ff"), (31, 47), band=141)
+    assert ".param band=141 ratio_code=2" in deck
+    assert "tran 1p 24600.0p 0 4.0p" in deck
+    assert ".model step_limit step_limit inside=2e-12 outside=4e-12" in deck
+    assert "rshunt=1e10" in deck
 
 
 def test_each_code_is_read_over_one_whole_reference_period_after_the_start_up():
@@ -274,3 +287,42 @@ def test_whole_loop_runs_its_deck_in_one_session_with_the_lead_and_a_slow_preset
     assert [run[:2] for run in sessions] == [("loop", 0)]
     assert ".param band=48 fine=42 " in sessions[0][2], "preset 4 LSB slow of lock"
     assert "let place = place_fall + 1.938205e-09 " in sessions[0][2]
+
+
+# Ten-cycle run
+
+def test_ten_cycle_deck_runs_to_its_end_after_the_placement():
+    stop = loop_start.check_time(11)
+    deck = loop.loop_deck(FakeCorner(Path("/run"), "ff"), 38, LEAD, stop, band=141, pump_code=9, most=None)
+    assert ".param band=141 fine=38 pump_code=9 ratio_code=2" in deck
+    assert f"tran 1p {stop * 1e12:.1f}p 0 4.0p" in deck
+    assert ".model latch_limit step_limit inside=2e-12 outside=4e-12" in deck
+    assert "vcharge pump_out vp 0" in deck and "ibias pump_out vdd 0 pump" in deck
+    assert "alter @vwindow_fall[pulse]" in deck
+    assert "\ndelete all\nresume\n" in deck
+
+
+def test_ten_cycle_run_presets_the_lock_code_and_the_band_s_pump_code(tmp_path, monkeypatch):
+    sessions, asked = [], []
+
+    class Recorded:
+        def __init__(self, deck, folder, name, niceness=0):
+            sessions.append((name, niceness, folder, deck))
+            raise ngspice.SimulationError("recorded")
+
+    # A ring of 4.0 GHz less 1.6 MHz a code from the lock code 38.3, and dividers 1.7 ps early, lead the placed
+    # edge 1928.06 ps after the fall
+    def lock(corner, band, estimate):
+        asked.append((corner.folder, band, estimate))
+        return 38.3, lambda code: 4.0e9 - 1.6e6 * (code - 38.3), -1.7e-12
+
+    (tmp_path / loop_start.COSIM.name).write_text("")
+    monkeypatch.setattr(loop, "find_lock_code", lock)
+    monkeypatch.setattr(loop, "prepare", lambda folder: None)
+    monkeypatch.setattr(ngspice, "Session", Recorded)
+    with pytest.raises(ngspice.SimulationError, match="recorded"):
+        loop.ten_cycle_run(FakeCorner(tmp_path, "ff"), {"band": 141, "lock": 38.74, "gain": 0.18})
+    assert asked == [(tmp_path / "ten", 141, 38.74)]
+    assert [run[:3] for run in sessions] == [("ten", 0, tmp_path / "ten")]
+    assert ".param band=141 fine=38 pump_code=9 " in sessions[0][3], "preset at the lock code, no offset"
+    assert "let place = place_fall + 1.928060e-09 " in sessions[0][3]

@@ -158,8 +158,40 @@ The loop bench also runs the settling run at every corner (`doc/settle.md`): the
 and dividers behavioural, fitted by the bench at its own corner, and the detector, pump, filter, sampler,
 decoder and reference buffer in transistors, with the controller and driver in d_cosim. It starts 70 ps late
 from a fine code 4 LSB fast of lock and runs 72 reference cycles, by which the error has settled about the
-sampler's offset, and row lock_settle reads the mean phase error over the last 20. At tt it runs beside the whole
-loop.
+sampler's offset, and row lock_settle reads the mean phase error over the last 20. The bench fits the ring once a
+corner and then runs the settling run and the ten-cycle run beside each other, each in a process of its own; at
+tt the whole loop runs beside them from the start.
+
+## The ten-cycle run
+
+Rows lock_count and lock_sign read ten reference cycles of the whole transistor loop at every corner, started in
+lock. The run uses the whole loop's deck at N = 16 on the band that the ring fit finds at the corner. The bench
+first reads the ring at two fine codes, 8 either side of the fit's lock estimate and within 0 to 63, after the
+ring's start-up and at the loop's own steps, and takes the lock code on the line between them. The driver presets
+the band, the lock code rounded and the controller's pump code for the band, and starts a relock, so vp starts at
+the filter's divider value and the ring within half a code of N times the reference. The start is placed as in
+the whole loop, so the first compared feedback edge lands 70 ps late (60 to 80 ps, or the run fails), and the
+loop meets a phase step with no frequency step. The run goes on for ten reference cycles after the first
+compared edge, about 20 in all, and does not wait for the loop to settle. At ff both the code run and the loop
+step at most 4 ps between the windows.
+
+| Figure | Definition |
+|---|---|
+| `count_errors` | cycles among the ten whose fb period holds other than 16 rising edges of the ring's n3 (row lock_count, 0) |
+| `correction_sign` | 1 when, in the first compared cycle, the pump's net charge moves vp the way that speeds the ring up (by the sign of the fit's varactor gain) and the sampler decides late (row lock_sign, 1) |
+| `integrator_sign` | 1 when the fine code's net move over the ten cycles, from the preset, speeds the ring up (by the sign of the code's slope in the code run) |
+| `ten_start_ps` | signed phase error at the first compared reference edge |
+| `ten_band`, `ten_lock_code`, `ten_preset_code`, `ten_pump_code` | the band, the lock code at the loop's steps, and the preset fine and pump codes |
+| `ten_charge_fc` | the pump's net charge into vp over the first compared cycle |
+| `ten_early` | the sampler's decision after the first compared reference edge |
+| `ten_cpu_s` | CPU time of the code run and the ten-cycle run |
+
+The pump's charge is read through a zero-volt probe between the pump's output and vp, the only measurement
+element in the loop deck. `integrator_sign` gates no row, since the sigma-delta's dither can move the code the
+wrong way in one cycle on a healthy loop. The bench log gives the phase error, the fine code and the ring count of
+every cycle, and `ten/ten_cycles.json` in the run folder keeps the record that the model loop's comparison
+reads: the band, lock code, preset, pump code, lead and start, the first compared phase error and the ten after
+it (in seconds, late positive), the fine code of each cycle and the ring fit.
 
 ## Jitter and the reference spur
 

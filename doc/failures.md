@@ -493,3 +493,15 @@ had been chosen from the tt tables alone. At ff the searches end on bands 114 to
 11 to 15, while the ring's gain there needs less current, not more. The map was chosen again over the tables of
 all three corners (offset 5, slope 1), which gives 10.1 to 15.4 MHz and at most 1.2 dB of peaking at every
 corner and ratio in the loop model.
+
+## Ten-cycle run
+
+**The code run found no operating point at ff's band.** Read on band 141 at ff, the ring with the two fine codes
+and held dividers stopped before its first step, with a singular matrix at an internal node of a fine cell and
+gmin and source stepping both failed. The code deck now has the loop deck's 10 GΩ shunt on every node
+(`rshunt=1e10`), with which the operating point solves.
+
+**The code run stopped at ff with 6 ps between the reference windows.** With the shunt, the run stopped with a
+time step too small 15 ps after the dividers' release (20.015 ns, a step of 7.5e-24 s). It runs with 4 ps
+between the windows, and the ten-cycle run at ff steps the same, so that the lock code carries the loop's own
+numerical period error.

@@ -6,7 +6,8 @@ controller runs with its driver in d_cosim. It starts from preset codes with a p
 72 reference cycles after the first compared edge. Together with the ten reference cycles on transistors alone, it
 stands for the whole transistor loop at the slow and fast corners, where the whole loop would run too long. The
 loop bench runs it at every corner and prints its figures as `loop.settle_*` (row lock_settle reads
-`loop.settle_error_ps`). It runs in a process of its own, and at tt beside the whole loop.
+`loop.settle_error_ps`). The bench fits the ring once a corner for this run and the ten-cycle run, and then runs
+the two beside each other, each in a process of its own, and at tt beside the whole loop as well.
 
 ## The deck
 
@@ -124,7 +125,7 @@ runs show it rising and staying high.
 | `settle_signed_mean_ps` | the mean phase error over the last 20 cycles, with its sign |
 | `settle_cycles` | compared cycles when the run ended |
 | `settle_start_ps`, `settle_start_offset_ppm` | magnitude of the phase error at the first compared reference edge, and the model ring's frequency offset at the preset code |
-| `settle_fit_cpu_s`, `settle_cpu_s` | CPU time of the fits, and of the fits and the run together |
+| `fit_cpu_s`, `settle_cpu_s` | CPU time of the ring fit that this run shares with the ten-cycle run, and of this run alone |
 
 The bench log also gives the signed phase error and the fine code of every cycle.
 
@@ -132,7 +133,8 @@ The bench log also gives the signed phase error and the fine code of every cycle
 
 Every figure below comes from the settling run (schematic, with the behavioural ring and dividers fitted at the
 corner) at 0.15 fF of wire load, at N = 16 with the present pump map (offset 5, slope 1), in the loop bench of the
-clean-clone continuous-integration run of 45213d5. The run CPU counts the fits and the run.
+clean-clone continuous-integration run of 45213d5, when the settling run still made its own fits. The run CPU
+counts the fits and the run.
 
 | Corner | Band | Lock code | Preset | Pump | Start (ps) | Offset (ppm) | Settled after | settle_error_ps | Row | Run CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
