@@ -190,7 +190,7 @@ wire load doubled, the ``osc`` bench at ss and -40 C, and the ``divider`` bench 
      - serious
      - No wall-clock limit of the project's own on a simulation. Each bench's ``minutes`` is set at about twice
        its expected wall time in a full continuous-integration run. The model bench runs two workers a corner and the
-       loop bench one (two at tt, where the settling run goes beside the whole loop), so the threads at normal
+       loop bench two (the settling and ten-cycle runs, and three at tt with the whole loop), so the threads at normal
        priority stay near the core count once the short osc runs end,
        and the fine bench's seeds run at low priority on the cores that the others leave. The whole loop steps at most 4 ps.
      - a clean-clone continuous-integration run, whose wall-clock ``.ci/run`` prints

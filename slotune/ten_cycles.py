@@ -11,6 +11,11 @@ COLUMNS = ["time", "ref_clk", "fb", "n3", "restart", "enable", "early", "i(vchar
 # A logic line reads as a level only outside this share of the supply
 UNDECIDED = (0.3, 0.7)
 
+# The sampler's output flip-flop passes a decision on the falling reference edge after it, so the decision is
+# read three quarters of a period after its rising edge; a quarter of a period after it early still holds the
+# one before.
+DECIDED = 0.75
+
 
 def cycle_counts(ring, edges):
     """Ring rising edges in each cycle from one feedback edge to the next, counting each cycle's start and not
@@ -108,7 +113,7 @@ def measure(table, vdd, stop, placed, lead):
     counts = cycle_counts(waves.crossings(time, table["n3"], half), edges)
     charge = net_charge(time, table["i(vcharge)"], compared[0] - REFERENCE_PERIOD / 2,
                         compared[0] + REFERENCE_PERIOD / 2)
-    early = level_at(time, table["early"], compared[0] + REFERENCE_PERIOD / 4, vdd)
+    early = level_at(time, table["early"], compared[0] + DECIDED * REFERENCE_PERIOD, vdd)
     fine = [sum(level_at(time, table[f"fine{i}"], at, vdd) << i for i in range(6))
             for at in compared + REFERENCE_PERIOD / 4]
     return {"compared": compared, "errors": errors, "counts": counts, "charge": charge, "early": early,

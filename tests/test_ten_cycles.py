@@ -34,8 +34,9 @@ def step(time, at, rising):
 def record(errors, codes=None, early_high=False, pulse=(300e-6, 70e-12), dropped=None):
     """A record of a preset relock and its compared cycles: feedback edges that trail the compared reference
     edges by the errors, a ring of RATIO edges a cycle (less one where dropped names a cycle), the pump's
-    current as one pulse after the first compared edge, the sampler's first decision and the fine code of
-    each cycle; and the placement that such a run prints."""
+    current as one pulse after the first compared edge, the sampler's first decision, passed on the falling
+    edge after it with the opposite level before, and the fine code of each cycle; and the placement that such
+    a run prints."""
     closing = loop_start.closing_edge()
     count = len(errors)
     stop = closing + (count + 0.75) * PERIOD
@@ -57,7 +58,7 @@ def record(errors, codes=None, early_high=False, pulse=(300e-6, 70e-12), dropped
     for k, code in enumerate(codes):
         code_wave[time >= reference[k + 1] + PERIOD / 8] = code
     current = np.where((time >= reference[1]) & (time < reference[1] + pulse[1]), pulse[0], 0.0)
-    decided = step(time, reference[1] + 30e-12, True) if early_high else np.zeros_like(time)
+    decided = step(time, reference[1] + PERIOD / 2 + 20e-12, early_high)
     table = {"time": time, "ref_clk": edges_wave(time, reference, PERIOD / 2),
              "fb": edges_wave(time, feedback, PERIOD / 2) + step(time, fell, False) * (time < fell + 1e-9),
              "n3": edges_wave(time, ring, RING / 2), "restart": step(time, closing + 50e-12, False),

@@ -264,7 +264,7 @@ command of this machine. `signoff run` judges every row over the corners, and on
 is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 
 To build the controller's d_cosim model and run the whole transistor loop at the typical corner, with the
-settling run beside it:
+settling and ten-cycle runs beside it:
 
 ```
 python3 -m pip install -r requirements.txt && make loop
