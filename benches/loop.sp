@@ -144,7 +144,8 @@ tran 1p {STOP} 0 {MAX_STEP}
 {PLACE}
 set wr_singlescale
 set wr_vecnames
-* The bench reads the run at each later pause and ends it once the loop has settled
+* The bench reads the run at each later pause and ends it once the loop has settled, or at the end of a run
+* placed to its end
 echo SYNC
 .endc
 .end

@@ -234,7 +234,7 @@ which starts first, took about 2,200 s of wall-clock in it. The CPU time of each
 
 | Bench | CPU (s) | Budget a corner (s) |
 |---|---|---|
-| loop | 3031 (whole loop 2216: loop run 2155; settling run 816), 636, 806 (settling run) | whole loop 2,500 at tt, settling run 1,200 |
+| loop | 3031 (whole loop 2216: loop run 2155; settling run 816), 636, 806 (settling run) | whole loop 2,500 at tt, settling run 1,200, ten-cycle run 1,000 (1,300 at ff) |
 | fine | 2359, 2404, 2345 | 4,300 |
 | model | 997, 1034, 998 (tables 753, 812, 791; jitter estimate 219, 196, 183) | 1,200 |
 | osc | 532, 447, 725 | 900 |

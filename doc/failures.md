@@ -429,8 +429,8 @@ point. The frozen deck leaves the divider out, since its gate adds no noise curr
 **The ten-cycle transistor run stopped at the reference's edges.** Started from the loop's own lock code, the
 whole deck stopped with a time step too small at a corner of the reference's ramp at tt (4 ps) and ff (2 ps), and
 at ss with 4 ps. At ff a plain PWL reference stopped at the same place, and a 1 ps step or gear integration
-passed it. The run is not yet part of the loop bench; a step limit of about 1 ps around each reference edge is
-the fix to try.
+passed it. The ten-cycle run in the loop bench now steps as the whole loop does, at most 2 ps in a window around
+each reference edge and while the sampler's latch regenerates, and runs through at ss and ff.
 
 **A detector seed at ss stopped with the replica moved into the sampler.** Seed 4 stopped with a time step too
 small at ref_in 261 ps after the reference edge at 10 ns, where the PFD's reset ends just as the rising window
