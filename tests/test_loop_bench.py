@@ -326,3 +326,10 @@ def test_ten_cycle_run_presets_the_lock_code_and_the_band_s_pump_code(tmp_path, 
     assert [run[:3] for run in sessions] == [("ten", 0, tmp_path / "ten")]
     assert ".param band=141 fine=38 pump_code=9 " in sessions[0][3], "preset at the lock code, no offset"
     assert "let place = place_fall + 1.928060e-09 " in sessions[0][3]
+
+
+def test_the_record_takes_the_fit_as_plain_numbers():
+    fitted = {"band": np.int64(141), "codes": np.arange(28, 31), "hz": [np.float64(4.01e9)], "gain": np.float64(0.18)}
+    safe = loop.json_safe(fitted)
+    assert safe == {"band": 141, "codes": [28, 29, 30], "hz": [4.01e9], "gain": 0.18}
+    assert type(safe["band"]) is int and type(safe["codes"][0]) is int and type(safe["gain"]) is float

@@ -66,6 +66,8 @@ except those of the osc bench, listed further below.
 | ref_spur, detector.spur_dbc (at most −32 dBc) | | −40.38 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
 | static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 1.49 | 2.00 | 0.97 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
 | lock_settle, loop.settle_error_ps (at most 10 ps) | 0.89 | 1.12 | 0.76 | loop bench, settling run until settled (60 cycles at each corner), mean magnitude: schematic with the model ring and dividers |
+| lock_count, loop.count_errors (0) | 0 | 0 | 0 | ten-cycle run, schematic: loop bench at ss and ff, the run alone at tt, not from the clean-clone run |
+| lock_sign, loop.correction_sign (1) | 1 | 1 | 1 | ten-cycle run, schematic: loop bench at ss and ff, the run alone at tt, not from the clean-clone run |
 | lock_typical, loop.lock_error_ps (at most 10 ps) | 1.52 | | | loop bench, schematic, whole loop until settled (60 cycles), mean magnitude |
 | lock_typical_start, loop.start_error_ps (at least 50 ps) | 71.8 | | | loop bench, schematic, whole loop |
 | power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic, whole loop |
@@ -192,6 +194,21 @@ wrong way in one cycle on a healthy loop. The bench log gives the phase error, t
 every cycle, and `ten/ten_cycles.json` in the run folder keeps the record that the model loop's comparison
 reads: the band, lock code, preset, pump code, lead and start, the first compared phase error and the ten after
 it (in seconds, late positive), the fine code of each cycle and the ring fit.
+
+The loop bench ran at ss and ff (`signoff sim signoff/slotune.toml loop --corner CORNER`), and the ten-cycle run
+alone, with its own ring fit, at tt:
+
+| Corner | Band | Lock code | Preset | Pump | Start (ps) | Charge (fC) | early | Code move | count_errors | correction_sign | integrator_sign | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 48 | 34.70 | 35 | 6 | 71.6 | 11.81 | 0 | −2 | 0 | 1 | 1 | 527 |
+| ss | 11 | 49.79 | 50 | 5 | 74.0 | 8.32 | 0 | −2 | 0 | 1 | 1 | 448 |
+| ff | 141 | 38.05 | 38 | 9 | 70.0 | 21.42 | 0 | 0 | 0 | 1 | 0 | 683 |
+
+Every cycle held 16 ring periods, and the ring's varactor gain was positive at every corner (22.5, 28.6 and
+17.8 %/V), so the pump's positive charge speeds the ring up. At ff the phase error fell from 70.0 ps to −1.9 ps
+by the eighth cycle, and the fine code, which had stepped down to 36, came back to the preset by the tenth, so
+its net move is zero. The CPU counts the code run (45 to 57 s) and the ten cycles. At ss and ff the bench took
+906 and 1323 CPU-seconds in all, of which the ring fit 109 and 113 and the settling run 347 and 524.
 
 ## Jitter and the reference spur
 
