@@ -306,14 +306,13 @@ def ten_cycle_run(corner, fitted):
 
     # Run the relock and ten compared cycles in one session
     stop = loop_start.check_time(ten_cycles.CYCLES + 1)
-    names = ["ref_clk", "fb", "n3", "restart", "enable", "early", "i(vcharge)"] + [f"fine{i}" for i in range(6)]
     deck = loop_deck(local, preset, lead, stop, band=band, pump_code=pump_code, most=None)
     with ngspice.Session(deck, local.folder, "ten") as session:
         session.send(f"wrdata ten.txt {' '.join(TEN_VECTORS)}")
         placed = ngspice.values(session.text())
         session.send("rusage everything")
         session.close(1)
-    table = waves.read_table(local.folder / "ten.txt", names, stop=stop)
+    table = waves.read_table(local.folder / "ten.txt", ten_cycles.COLUMNS[1:], stop=stop)
     result = ten_cycles.measure(table, corner.vdd, stop, placed, lead)
     start = loop_start.check_start(float(result["errors"][0]))
     found = ten_cycles.figures(result, fitted["gain"], slope, preset)
