@@ -26,8 +26,8 @@ LEAD = 1.93e-9
 class FakeCorner:
     name, vdd = "tt", 0.7
 
-    def __init__(self, folder=None):
-        self.folder = folder
+    def __init__(self, folder=None, name="tt"):
+        self.folder, self.name = folder, name
 
     def preamble(self):
         return '.include "header.spice"\n.include "cells.spice"\n.param cwire=0.15f'
@@ -102,6 +102,19 @@ def test_code_deck_steps_the_lines_between_two_codes_and_then_releases_the_divid
     assert "tran 1p 24600.0p 0 6.0p" in deck
     assert ".model step_limit step_limit inside=2e-12 outside=6e-12" in deck
     assert "wrdata ring.txt n1 n3 fb restart" in deck
+
+
+@pytest.mark.parametrize("estimate, codes", [(38.74, (31, 47)), (3.2, (0, 11)), (60.6, (53, 63)), (40.6, (33, 49))])
+def test_code_pair_lies_around_the_estimate_within_the_bank(estimate, codes):
+    assert loop.code_pair(estimate) == codes
+
+
+def test_code_deck_at_ff_reads_the_given_band_and_steps_4_ps_between_the_windows():
+    deck = loop.code_deck(FakeCorner(name="ff"), (31, 47), band=141)
+    assert ".param band=141 ratio_code=2" in deck
+    assert "tran 1p 24600.0p 0 4.0p" in deck
+    assert ".model step_limit step_limit inside=2e-12 outside=4e-12" in deck
+    assert "rshunt=1e10" in deck
 
 
 def test_each_code_is_read_over_one_whole_reference_period_after_the_start_up():
@@ -222,22 +235,39 @@ def run_main(tmp_path, corner, fail=""):
                           capture_output=True, text=True)
 
 
-def test_main_runs_both_at_tt_and_the_settling_run_elsewhere(tmp_path):
+def test_main_runs_all_three_at_tt_and_the_settling_and_ten_cycle_runs_elsewhere(tmp_path):
     done = run_main(tmp_path, "tt")
     assert done.returncode == 0, done.stderr
     assert "lock_error_ps = 6.000" in done.stdout and "settle_error_ps = 8.250" in done.stdout
     assert "settle_signed_mean_ps = -8.250" in done.stdout and "settle_start_ps = 70.500" in done.stdout
+    assert "count_errors = 0" in done.stdout and "correction_sign = 1" in done.stdout
+    assert re.search(r"^cpu_s = ", done.stdout, re.M)
     done = run_main(tmp_path, "ss")
     assert done.returncode == 0, done.stderr
     assert "settle_error_ps = 8.250" in done.stdout and "lock_error_ps" not in done.stdout
+    assert "count_errors = 0" in done.stdout and "ten_start_ps = 70.100" in done.stdout
 
 
-@pytest.mark.parametrize("fail, kept", [("settle", "lock_error_ps = 6.000"), ("whole", "settle_error_ps = 8.250")])
-def test_main_fails_when_either_run_fails_and_prints_the_other(tmp_path, fail, kept):
+@pytest.mark.parametrize("fail, kept, lost", [
+    ("settle", ["lock_error_ps = 6.000", "count_errors = 0"], "settle_error_ps"),
+    ("whole", ["settle_error_ps = 8.250", "correction_sign = 1"], "lock_error_ps"),
+    ("ten", ["lock_error_ps = 6.000", "settle_error_ps = 8.250"], "count_errors"),
+    ("fit", ["lock_error_ps = 6.000"], "settle_error_ps"),
+])
+def test_main_fails_when_any_run_fails_and_prints_the_others(tmp_path, fail, kept, lost):
     done = run_main(tmp_path, "tt", fail)
     assert done.returncode != 0
     assert "stand-in failure" in done.stderr
-    assert kept in done.stdout
+    for figure in kept:
+        assert figure in done.stdout
+    assert lost not in done.stdout
+
+
+def test_main_fails_at_ss_when_the_ten_cycle_run_fails(tmp_path):
+    done = run_main(tmp_path, "ss", "ten")
+    assert done.returncode != 0
+    assert "ten-cycle run: stand-in failure" in done.stderr
+    assert "settle_error_ps = 8.250" in done.stdout and "count_errors" not in done.stdout
 
 
 def test_whole_loop_runs_its_deck_in_one_session_with_the_lead_and_a_slow_preset(tmp_path, monkeypatch):
@@ -257,3 +287,49 @@ def test_whole_loop_runs_its_deck_in_one_session_with_the_lead_and_a_slow_preset
     assert [run[:2] for run in sessions] == [("loop", 0)]
     assert ".param band=48 fine=42 " in sessions[0][2], "preset 4 LSB slow of lock"
     assert "let place = place_fall + 1.938205e-09 " in sessions[0][2]
+
+
+# Ten-cycle run
+
+def test_ten_cycle_deck_runs_to_its_end_after_the_placement():
+    stop = loop_start.check_time(11)
+    deck = loop.loop_deck(FakeCorner(Path("/run"), "ff"), 38, LEAD, stop, band=141, pump_code=9, most=None)
+    assert ".param band=141 fine=38 pump_code=9 ratio_code=2" in deck
+    assert f"tran 1p {stop * 1e12:.1f}p 0 4.0p" in deck
+    assert ".model latch_limit step_limit inside=2e-12 outside=4e-12" in deck
+    assert "vcharge pump_out vp 0" in deck and "ibias pump_out vdd 0 pump" in deck
+    assert "alter @vwindow_fall[pulse]" in deck
+    assert "\ndelete all\nresume\n" in deck
+
+
+def test_ten_cycle_run_presets_the_lock_code_and_the_band_s_pump_code(tmp_path, monkeypatch):
+    sessions, asked = [], []
+
+    class Recorded:
+        def __init__(self, deck, folder, name, niceness=0):
+            sessions.append((name, niceness, folder, deck))
+            raise ngspice.SimulationError("recorded")
+
+    # A ring of 4.0 GHz less 1.6 MHz a code from the lock code 38.3, and dividers 1.7 ps early, lead the placed
+    # edge 1928.06 ps after the fall
+    def lock(corner, band, estimate):
+        asked.append((corner.folder, band, estimate))
+        return 38.3, lambda code: 4.0e9 - 1.6e6 * (code - 38.3), -1.7e-12
+
+    (tmp_path / loop_start.COSIM.name).write_text("")
+    monkeypatch.setattr(loop, "find_lock_code", lock)
+    monkeypatch.setattr(loop, "prepare", lambda folder: None)
+    monkeypatch.setattr(ngspice, "Session", Recorded)
+    with pytest.raises(ngspice.SimulationError, match="recorded"):
+        loop.ten_cycle_run(FakeCorner(tmp_path, "ff"), {"band": 141, "lock": 38.74, "gain": 0.18})
+    assert asked == [(tmp_path / "ten", 141, 38.74)]
+    assert [run[:3] for run in sessions] == [("ten", 0, tmp_path / "ten")]
+    assert ".param band=141 fine=38 pump_code=9 " in sessions[0][3], "preset at the lock code, no offset"
+    assert "let place = place_fall + 1.928060e-09 " in sessions[0][3]
+
+
+def test_the_record_takes_the_fit_as_plain_numbers():
+    fitted = {"band": np.int64(141), "codes": np.arange(28, 31), "hz": [np.float64(4.01e9)], "gain": np.float64(0.18)}
+    safe = loop.json_safe(fitted)
+    assert safe == {"band": 141, "codes": [28, 29, 30], "hz": [4.01e9], "gain": 0.18}
+    assert type(safe["band"]) is int and type(safe["codes"][0]) is int and type(safe["gain"]) is float

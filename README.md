@@ -66,6 +66,8 @@ except those of the osc bench, listed further below.
 | ref_spur, detector.spur_dbc (at most −32 dBc) | | −40.38 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
 | static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 1.49 | 2.00 | 0.97 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
 | lock_settle, loop.settle_error_ps (at most 10 ps) | 0.89 | 1.12 | 0.76 | loop bench, settling run until settled (60 cycles at each corner), mean magnitude: schematic with the model ring and dividers |
+| lock_count, loop.count_errors (0) | 0 | 0 | 0 | ten-cycle run, schematic: loop bench at ss and ff, the run alone at tt, not from the clean-clone run |
+| lock_sign, loop.correction_sign (1) | 1 | 1 | 1 | ten-cycle run, schematic: loop bench at ss and ff, the run alone at tt, not from the clean-clone run |
 | lock_typical, loop.lock_error_ps (at most 10 ps) | 1.52 | | | loop bench, schematic, whole loop until settled (60 cycles), mean magnitude |
 | lock_typical_start, loop.start_error_ps (at least 50 ps) | 71.8 | | | loop bench, schematic, whole loop |
 | power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic, whole loop |
@@ -158,8 +160,55 @@ The loop bench also runs the settling run at every corner (`doc/settle.md`): the
 and dividers behavioural, fitted by the bench at its own corner, and the detector, pump, filter, sampler,
 decoder and reference buffer in transistors, with the controller and driver in d_cosim. It starts 70 ps late
 from a fine code 4 LSB fast of lock and runs 72 reference cycles, by which the error has settled about the
-sampler's offset, and row lock_settle reads the mean phase error over the last 20. At tt it runs beside the whole
-loop.
+sampler's offset, and row lock_settle reads the mean phase error over the last 20. The bench fits the ring once a
+corner and then runs the settling run and the ten-cycle run beside each other, each in a process of its own; at
+tt the whole loop runs beside them from the start.
+
+## The ten-cycle run
+
+Rows lock_count and lock_sign read ten reference cycles of the whole transistor loop at every corner, started in
+lock. The run uses the whole loop's deck at N = 16 on the band that the ring fit finds at the corner. The bench
+first reads the ring at two fine codes, 8 either side of the fit's lock estimate and within 0 to 63, after the
+ring's start-up and at the loop's own steps, and takes the lock code on the line between them. The driver presets
+the band, the lock code rounded and the controller's pump code for the band, and starts a relock, so vp starts at
+the filter's divider value and the ring within half a code of N times the reference. The start is placed as in
+the whole loop, so the first compared feedback edge lands 70 ps late (60 to 80 ps, or the run fails), and the
+loop meets a phase step with no frequency step. The run goes on for ten reference cycles after the first
+compared edge, about 20 in all, and does not wait for the loop to settle. At ff both the code run and the loop
+step at most 4 ps between the windows.
+
+| Figure | Definition |
+|---|---|
+| `count_errors` | cycles among the ten whose fb period holds other than 16 rising edges of the ring's n3 (row lock_count, 0) |
+| `correction_sign` | 1 when, in the first compared cycle, the pump's net charge moves vp the way that speeds the ring up (by the sign of the fit's varactor gain) and the sampler decides late (row lock_sign, 1) |
+| `integrator_sign` | 1 when the fine code's net move over the ten cycles, from the preset, speeds the ring up (by the sign of the code's slope in the code run) |
+| `ten_start_ps` | signed phase error at the first compared reference edge |
+| `ten_band`, `ten_lock_code`, `ten_preset_code`, `ten_pump_code` | the band, the lock code at the loop's steps, and the preset fine and pump codes |
+| `ten_charge_fc` | the pump's net charge into vp over the first compared cycle |
+| `ten_early` | the sampler's decision after the first compared reference edge |
+| `ten_cpu_s` | CPU time of the code run and the ten-cycle run |
+
+The pump's charge is read through a zero-volt probe between the pump's output and vp, the only measurement
+element in the loop deck. `integrator_sign` gates no row, since the sigma-delta's dither can move the code the
+wrong way in one cycle on a healthy loop. The bench log gives the phase error, the fine code and the ring count of
+every cycle, and `ten/ten_cycles.json` in the run folder keeps the record that the model loop's comparison
+reads: the band, lock code, preset, pump code, lead and start, the first compared phase error and the ten after
+it (in seconds, late positive), the fine code of each cycle and the ring fit.
+
+The loop bench ran at ss and ff (`signoff sim signoff/slotune.toml loop --corner CORNER`), and the ten-cycle run
+alone, with its own ring fit, at tt:
+
+| Corner | Band | Lock code | Preset | Pump | Start (ps) | Charge (fC) | early | Code move | count_errors | correction_sign | integrator_sign | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 48 | 34.70 | 35 | 6 | 71.6 | 11.81 | 0 | −2 | 0 | 1 | 1 | 527 |
+| ss | 11 | 49.79 | 50 | 5 | 74.0 | 8.32 | 0 | −2 | 0 | 1 | 1 | 448 |
+| ff | 141 | 38.05 | 38 | 9 | 70.0 | 21.42 | 0 | 0 | 0 | 1 | 0 | 683 |
+
+Every cycle held 16 ring periods, and the ring's varactor gain was positive at every corner (22.5, 28.6 and
+17.8 %/V), so the pump's positive charge speeds the ring up. At ff the phase error fell from 70.0 ps to −1.9 ps
+by the eighth cycle, and the fine code, which had stepped down to 36, came back to the preset by the tenth, so
+its net move is zero. The CPU counts the code run (45 to 57 s) and the ten cycles. At ss and ff the bench took
+906 and 1323 CPU-seconds in all, of which the ring fit 109 and 113 and the settling run 347 and 524.
 
 ## Jitter and the reference spur
 
@@ -202,7 +251,7 @@ which starts first, took about 2,200 s of wall-clock in it. The CPU time of each
 
 | Bench | CPU (s) | Budget a corner (s) |
 |---|---|---|
-| loop | 3031 (whole loop 2216: loop run 2155; settling run 816), 636, 806 (settling run) | whole loop 2,500 at tt, settling run 1,200 |
+| loop | 3031 (whole loop 2216: loop run 2155; settling run 816), 636, 806 (settling run) | whole loop 2,500 at tt, settling run 1,200, ten-cycle run 1,000 (1,300 at ff) |
 | fine | 2359, 2404, 2345 | 4,300 |
 | model | 997, 1034, 998 (tables 753, 812, 791; jitter estimate 219, 196, 183) | 1,200 |
 | osc | 532, 447, 725 | 900 |
@@ -232,7 +281,7 @@ command of this machine. `signoff run` judges every row over the corners, and on
 is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 
 To build the controller's d_cosim model and run the whole transistor loop at the typical corner, with the
-settling run beside it:
+settling and ten-cycle runs beside it:
 
 ```
 python3 -m pip install -r requirements.txt && make loop

@@ -441,8 +441,8 @@ point. The frozen deck leaves the divider out, since its gate adds no noise curr
 **The ten-cycle transistor run stopped at the reference's edges.** Started from the loop's own lock code, the
 whole deck stopped with a time step too small at a corner of the reference's ramp at tt (4 ps) and ff (2 ps), and
 at ss with 4 ps. At ff a plain PWL reference stopped at the same place, and a 1 ps step or gear integration
-passed it. The run is not yet part of the loop bench; a step limit of about 1 ps around each reference edge is
-the fix to try.
+passed it. The ten-cycle run in the loop bench now steps as the whole loop does, at most 2 ps in a window around
+each reference edge and while the sampler's latch regenerates, and runs through at ss and ff.
 
 **A detector seed at ss stopped with the replica moved into the sampler.** Seed 4 stopped with a time step too
 small at ref_in 261 ps after the reference edge at 10 ns, where the PFD's reset ends just as the rising window
@@ -505,3 +505,15 @@ had been chosen from the tt tables alone. At ff the searches end on bands 114 to
 11 to 15, while the ring's gain there needs less current, not more. The map was chosen again over the tables of
 all three corners (offset 5, slope 1), which gives 10.1 to 15.4 MHz and at most 1.2 dB of peaking at every
 corner and ratio in the loop model.
+
+## Ten-cycle run
+
+**The code run found no operating point at ff's band.** Read on band 141 at ff, the ring with the two fine codes
+and held dividers stopped before its first step, with a singular matrix at an internal node of a fine cell and
+gmin and source stepping both failed. The code deck now has the loop deck's 10 GΩ shunt on every node
+(`rshunt=1e10`), with which the operating point solves.
+
+**The code run stopped at ff with 6 ps between the reference windows.** With the shunt, the run stopped with a
+time step too small 15 ps after the dividers' release (20.015 ns, a step of 7.5e-24 s). It runs with 4 ps
+between the windows, and the ten-cycle run at ff steps the same, so that the lock code carries the loop's own
+numerical period error.
