@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import slotune.settling  # noqa: E402
-from slotune import lock_window, loopmodel, model_loop, ngspice, ten_cycles, waves  # noqa: E402
+from slotune import lock_window, loopmodel, model_loop, model_step, ngspice, ten_cycles, waves  # noqa: E402
 from slotune.ringfit import fit  # noqa: E402
 from slotune.ring import start_file  # noqa: E402
 from slotune.fine import lines as fine_lines  # noqa: E402
@@ -331,7 +331,7 @@ def ten_cycle_run(corner, fitted):
               "start_s": start, "errors_s": [float(value) for value in result["errors"]], "fine": result["fine"],
               "fitted": json_safe(fitted)}
     (local.folder / "ten_cycles.json").write_text(json.dumps(record, indent=1) + "\n")
-    return {
+    return record, {
         "count_errors": found["count_errors"],
         "correction_sign": found["correction_sign"],
         "integrator_sign": found["integrator_sign"],
@@ -346,17 +346,43 @@ def ten_cycle_run(corner, fitted):
     }
 
 
+def model_step_run(corner, record):
+    """The model loop on the ten-cycle run's phase step, measured and compared at this corner, with the Python
+    loop model's step beside it on one plot. Returns the figures."""
+    folder = corner.folder / "model_step"
+    model = model_step.run(corner, folder, record)
+    python = model_step.python_step(record, model["inputs"])
+    model_step.plot(corner.folder / f"phase_step_{corner.name}.png", corner.name, record, model, python)
+    print("model step: Python loop model's error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in python),
+          file=sys.stderr, flush=True)
+    saved = {key: value for key, value in model.items() if key != "inputs"}
+    saved["python_errors_s"] = python
+    (folder / "model_step.json").write_text(json.dumps(json_safe(saved), indent=1) + "\n")
+    return {
+        "agreement_pct": f"{model['agreement_pct']:.3f}",
+        "python_agreement_pct": f"{model_step.agreement_pct(python, record['errors_s']):.3f}",
+        "step_model_start_ps": f"{model['errors_s'][0] * 1e12:.3f}",
+        "step_inputs_cpu_s": f"{model['inputs_cpu_s']:.1f}",
+        "step_cpu_s": f"{model['cpu_s']:.1f}",
+    }
+
+
 def closed_loop_runs(corner, pool):
-    """Fit the ring, then run the settling and ten-cycle runs beside each other in the pool's processes.
-    Returns the figures and the failures."""
+    """Fit the ring, then run the settling run beside the ten-cycle run and the model loop on its phase step, in
+    the pool's processes. Returns the figures and the failures."""
     figures, failed = {}, []
     try:
         fitted, fit_cpu = pool.submit(fit_ring, corner).result()
     except Exception as error:  # noqa: BLE001, a failed fit fails both runs
         return figures, [f"ring fit: {error}"]
     figures["fit_cpu_s"] = f"{fit_cpu:.1f}"
-    runs = {"settling run": pool.submit(settling, corner, fitted),
-            "ten-cycle run": pool.submit(ten_cycle_run, corner, fitted)}
+    runs = {"settling run": pool.submit(settling, corner, fitted)}
+    try:
+        record, found = pool.submit(ten_cycle_run, corner, fitted).result()
+        figures.update(found)
+        runs["model step"] = pool.submit(model_step_run, corner, record)
+    except Exception as error:  # noqa: BLE001, a failed ten-cycle run leaves the model step no record
+        failed.append(f"ten-cycle run: {error}")
     for name, future in runs.items():
         try:
             figures.update(future.result())

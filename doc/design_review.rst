@@ -364,3 +364,132 @@ the noise code's factors, the Verilog-A, the spur formula and the osc bench's ov
 found sound that moving the aperture replica leaves the net pump charge and the spur as they are, that the fine
 lines' source impedance does not reach the fine capacitance, and that fraction bits in the accumulator leave the
 lock window, cold start and relock unchanged.
+
+Review of the repairs
+---------------------
+
+The landed repairs of continuous integration, the fine bank, the lock figures, the controller and the loop model
+were read with a clean-clone continuous-integration run on a host slower than the project's own, and runs on a
+scratch copy: the model loop at tt with its reference crossings on time points, the whole loop's code deck at
+ff, and the whole transistor loop at the controller's own pump code. Findings 41 to 46 and 53 concern the
+controller, its bench and the datasheet, and stay open until the controller's repairs are made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The whole loop ran at pump code 7, one above the code 6 that the controller's map gives band 48, so
+       lock_typical was met at a proportional gain that the product never applies.
+     - serious
+     - The whole loop's preset pump code is ``slotune.loopmodel.pump_code`` of its band, the function the model
+       uses.
+     - rows lock_typical and lock_typical_start (``loop`` bench at tt)
+   * - 37
+     - The cap of 64 cycles left four cycles of margin: at the controller's code the loop settles at cycle 70.
+     - serious
+     - A cap of 96 cycles, half as much again; the run still ends at its first settled check.
+     - row lock_typical (``loop`` bench at tt)
+   * - 38
+     - A start on the wrong side or outside the planned window only printed a warning, so an early start that
+       cancels the slow preset would pass.
+     - moderate
+     - The whole loop, the settling run and the ten-cycle run fail when the first compared edge falls outside
+       60 to 80 ps late (``slotune.loop_start.check_start``).
+     - rows lock_typical_start, lock_settle, lock_count and lock_sign; ``tests/test_loop_start.py`` and
+       ``tests/test_settle.py``
+   * - 39
+     - The model loop's reference crossed its bridge's threshold between time points, so ref_clk landed 1 to
+       11 ps late at random and every model window read 4.00 ps.
+     - serious
+     - Each reference edge is two ramps with a corner on the crossing, event times are written in
+       femtoseconds, and a model run fails when its ref_clk edges spread by 0.5 ps or more modulo the period.
+     - rows cold_start, relock_time and model_agreement (``model`` and ``loop`` benches);
+       ``tests/test_model_loop.py``
+   * - 40
+     - model_agreement had no model side, and the Python loop model was never set beside the ngspice model
+       loop.
+     - serious
+     - The model loop runs the ten-cycle run's preset relock and first error at the transistors' lock code, and
+       the Python loop model's step at the same gears is drawn with both in the model guide.
+     - row model_agreement at every corner (``loop`` bench, ``slotune.model_step``)
+   * - 41
+     - The logic bench closes its loops around committed tt tables that are already stale.
+     - moderate
+     - The tables name their sources by a hash and a make target regenerates them.
+     - open, with the controller's repairs
+   * - 42
+     - The logic bench's phase checks use the signed mean, which a loop ringing by ±20 ps passes.
+     - moderate
+     - The mean magnitude against the same 10 ps.
+     - open, with the controller's repairs
+   * - 43
+     - A CODEn write is never range-checked, so a stored pump code of 0 leaves no proportional path.
+     - moderate
+     - Refuse such a write with the bus error, as GAIN does.
+     - open, with the controller's repairs
+   * - 44
+     - Four mode changes have no bench case.
+     - moderate
+     - One logic-bench case each.
+     - open, with the controller's repairs
+   * - 45
+     - The reset test does not look at the first two edges and checks only for unknown bits.
+     - moderate
+     - Pull rst_n low at 1 ps and check every output's reset value from that edge.
+     - open, with the controller's repairs
+   * - 46
+     - No closed-loop case has GAIN's fine codes per band step differ from the ring's real band step.
+     - moderate
+     - Relearn cases at 0.6 and 1.5 times GAIN's value, and the reset value's source stated.
+     - open, with the controller's repairs
+   * - 47
+     - A clean-clone run on a slower host took 91 minutes, and the runs still to come would take it near 100.
+     - serious
+     - The ten-cycle runs and the model loop run beside the whole loop inside the loop bench, and continuous
+       integration prints each run's CPU and wall-clock, the longest bench run and the fault phase.
+     - the clean-clone continuous-integration run's CPU table and critical path in the README
+   * - 48
+     - The whole loop's code deck at ff stops at the dividers' release with 6 ps between the windows, and its
+       operating point at band 141 needs the 10 GOhm shunt.
+     - moderate
+     - The ten-cycle decks carry the loop deck's shunt and step at most 4 ps between the windows at ff.
+     - rows lock_count and lock_sign at ff (``loop`` bench)
+   * - 49
+     - Running the jitter estimate at tt alone would stop the model bench at ss and ff, where its sigma sets
+       the top of the sampler's gain range.
+     - serious
+     - The estimate stays at every corner, and only the jitter row is printed at tt.
+     - rows bandwidth_high and peaking at every corner (``model`` bench)
+   * - 50
+     - The budget divided all CPU by 8 cores, but the faults run after every bench on about 3 cores.
+     - serious
+     - The wall-clock is modelled as the bench phase, then the fault phase, then the build, and the bar is 80
+       minutes on the project's own host.
+     - the clean-clone continuous-integration run's wall-clock and critical path
+   * - 51
+     - loop.agreement_pct needs model tables that only the model bench measures, and the model's lock code sat
+       0.7 codes from the transistors'.
+     - serious
+     - The loop bench measures the one-band inputs through ``slotune.model_inputs`` and ``slotune.ringfit``,
+       offsets the model ring to the transistors' measured lock code, and starts both from the same first
+       error.
+     - row model_agreement at every corner (``loop`` bench)
+   * - 52
+     - A correction sign read from the integrator in the first cycle prints 0 on a healthy loop, since the
+       sigma-delta dithers the fine code.
+     - serious
+     - The sign is the pump's net charge and the sampler's decision in the first cycle; the integrator's
+       direction over the ten cycles is printed beside.
+     - row lock_sign at every corner (``loop`` bench, ``slotune.ten_cycles``)
+   * - 53
+     - A datasheet written before the controller's repairs would carry stale register values and no flow
+       figures.
+     - moderate
+     - The datasheet's register, error-code and row tables follow the controller's repairs.
+     - open, with the datasheet and the controller's repairs

@@ -241,17 +241,21 @@ def test_main_runs_all_three_at_tt_and_the_settling_and_ten_cycle_runs_elsewhere
     assert "lock_error_ps = 6.000" in done.stdout and "settle_error_ps = 8.250" in done.stdout
     assert "settle_signed_mean_ps = -8.250" in done.stdout and "settle_start_ps = 70.500" in done.stdout
     assert "count_errors = 0" in done.stdout and "correction_sign = 1" in done.stdout
+    assert "agreement_pct = 9.500" in done.stdout
     assert re.search(r"^cpu_s = ", done.stdout, re.M)
     done = run_main(tmp_path, "ss")
     assert done.returncode == 0, done.stderr
     assert "settle_error_ps = 8.250" in done.stdout and "lock_error_ps" not in done.stdout
     assert "count_errors = 0" in done.stdout and "ten_start_ps = 70.100" in done.stdout
+    assert "agreement_pct = 9.500" in done.stdout
 
 
 @pytest.mark.parametrize("fail, kept, lost", [
     ("settle", ["lock_error_ps = 6.000", "count_errors = 0"], "settle_error_ps"),
     ("whole", ["settle_error_ps = 8.250", "correction_sign = 1"], "lock_error_ps"),
     ("ten", ["lock_error_ps = 6.000", "settle_error_ps = 8.250"], "count_errors"),
+    ("ten", ["lock_error_ps = 6.000", "settle_error_ps = 8.250"], "agreement_pct"),
+    ("step", ["lock_error_ps = 6.000", "settle_error_ps = 8.250", "count_errors = 0"], "agreement_pct"),
     ("fit", ["lock_error_ps = 6.000"], "settle_error_ps"),
 ])
 def test_main_fails_when_any_run_fails_and_prints_the_others(tmp_path, fail, kept, lost):

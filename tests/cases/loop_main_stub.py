@@ -12,6 +12,7 @@ import slotune.settling  # noqa: E402
 from slotune import waves  # noqa: E402
 
 FITTED = {"band": 48, "lock": 40.2, "gain": 0.2}
+RECORD = {"band": 48, "lock_code": 40.1, "start_s": 70.1e-12}
 
 
 # Stand in for the ring fit, which fails when STUB_FAIL names it
@@ -38,7 +39,16 @@ def ten_cycle_run(corner, fitted):
         raise waves.MeasureError("the ten-cycle run did not get the fit")
     if os.environ.get("STUB_FAIL") == "ten":
         raise waves.MeasureError("stand-in failure of the ten-cycle run")
-    return {"count_errors": 0, "correction_sign": 1, "integrator_sign": 1, "ten_start_ps": "70.100"}
+    return RECORD, {"count_errors": 0, "correction_sign": 1, "integrator_sign": 1, "ten_start_ps": "70.100"}
+
+
+# Stand in for the model loop on the phase step, which fails when STUB_FAIL names it
+def model_step_run(corner, record):
+    if record != RECORD:
+        raise waves.MeasureError("the model step did not get the ten-cycle run's record")
+    if os.environ.get("STUB_FAIL") == "step":
+        raise waves.MeasureError("stand-in failure of the model step")
+    return {"agreement_pct": "9.500"}
 
 
 # Stand in for the whole loop, which fails when STUB_FAIL names it
@@ -51,5 +61,6 @@ def whole_loop(corner):
 loop.fit = ring_fit
 slotune.settling.run = settling_run
 loop.ten_cycle_run = ten_cycle_run
+loop.model_step_run = model_step_run
 loop.whole_loop = whole_loop
 loop.main()
