@@ -158,9 +158,10 @@ of 45213d5: the band search (to about 1.25 µs), the loop closing at F = 2, and 
 
 The loop bench also runs the settling run at every corner (`doc/settle.md`): the loop at N = 16 with the ring
 and dividers behavioural, fitted by the bench at its own corner, and the detector, pump, filter, sampler,
-decoder and reference buffer in transistors, with the controller and driver in d_cosim. It starts 70 ps late
-from a fine code 4 LSB fast of lock and runs 72 reference cycles, by which the error has settled about the
-sampler's offset, and row lock_settle reads the mean phase error over the last 20. The bench fits the ring once a
+decoder and reference buffer in transistors, with the controller and driver in d_cosim. It starts from a fine
+code 4 LSB slow of lock, at the controller's pump code for the fitted band, with its first compared feedback edge
+70 ps late (the run fails outside 60 to 80 ps late). Like the whole loop it runs until it has settled, up to 120
+cycles, and row lock_settle reads the mean magnitude of the phase error over the last 20. The bench fits the ring once a
 corner and then runs the settling run and the ten-cycle run beside each other, each in a process of its own; at
 tt the whole loop runs beside them from the start.
 

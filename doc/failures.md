@@ -517,3 +517,8 @@ gmin and source stepping both failed. The code deck now has the loop deck's 10 G
 time step too small 15 ps after the dividers' release (20.015 ns, a step of 7.5e-24 s). It runs with 4 ps
 between the windows, and the ten-cycle run at ff steps the same, so that the lock code carries the loop's own
 numerical period error.
+
+**The model step stopped at ss for want of the kit inverters.** The loop bench's first run with the model loop on
+the phase step measured the pump and the PFD's offset and then stopped at the sampler's offset, because that run
+drives the sampler from kit inverters (INVx1 and INVx2) that the loop bench's netlist did not hold. They are in
+the loop bench's cell list now, as in the model bench's.

@@ -2,9 +2,9 @@
 
 The settling run closes the loop at N = 16 with the model ring and the model dividers in place of their transistor
 netlists, while the detector, pump, filter, sampler, fine decoder and reference buffer stay in transistors and the
-controller runs with its driver in d_cosim. It starts from preset codes with a phase error of about 70 ps and runs
-72 reference cycles after the first compared edge. Together with the ten reference cycles on transistors alone, it
-stands for the whole transistor loop at the slow and fast corners, where the whole loop would run too long. The
+controller runs with its driver in d_cosim. It starts from preset codes with a phase error of 60 to 80 ps and runs
+until it has settled, up to 120 reference cycles after the first compared edge. Together with the ten reference
+cycles on transistors alone, it stands for the whole transistor loop at the slow and fast corners, where the whole loop would run too long. The
 loop bench runs it at every corner and prints its figures as `loop.settle_*` (row lock_settle reads
 `loop.settle_error_ps`). The bench fits the ring once a corner for this run and the ten-cycle run, and then runs
 the two beside each other, each in a process of its own, and at tt beside the whole loop as well.
