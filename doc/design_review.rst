@@ -389,35 +389,37 @@ controller, its bench and the datasheet, and stay open until the controller's re
      - serious
      - The whole loop's preset pump code is ``slotune.loopmodel.pump_code`` of its band, the function the model
        uses.
-     - rows lock_typical and lock_typical_start (``loop`` bench at tt)
+     - rows lock_typical and lock_typical_start (``loop`` bench at tt, pump code 6: 1.62 ps after 70 cycles,
+       start 71.8 ps late), in the clean-clone run of 1210330
    * - 37
      - The cap of 64 cycles left four cycles of margin: at the controller's code the loop settles at cycle 70.
      - serious
      - A cap of 96 cycles, half as much again; the run still ends at its first settled check.
-     - row lock_typical (``loop`` bench at tt)
+     - row lock_typical (``loop`` bench at tt, settled at cycle 70 of 96), in the clean-clone run of 1210330
    * - 38
      - A start on the wrong side or outside the planned window only printed a warning, so an early start that
        cancels the slow preset would pass.
      - moderate
      - The whole loop, the settling run and the ten-cycle run fail when the first compared edge falls outside
        60 to 80 ps late (``slotune.loop_start.check_start``).
-     - rows lock_typical_start, lock_settle, lock_count and lock_sign; ``tests/test_loop_start.py`` and
-       ``tests/test_settle.py``
+     - rows lock_typical_start, lock_settle, lock_count and lock_sign (starts of 66.4 to 74.0 ps late in the
+       clean-clone run of 1210330); ``tests/test_loop_start.py`` and ``tests/test_settle.py``
    * - 39
      - The model loop's reference crossed its bridge's threshold between time points, so ref_clk landed 1 to
        11 ps late at random and every model window read 4.00 ps.
      - serious
      - Each reference edge is two ramps with a corner on the crossing, event times are written in
        femtoseconds, and a model run fails when its ref_clk edges spread by 0.5 ps or more modulo the period.
-     - rows cold_start, relock_time and model_agreement (``model`` and ``loop`` benches);
-       ``tests/test_model_loop.py``
+     - rows cold_start, relock_time and model_agreement (``model`` and ``loop`` benches; windows after lock of
+       0.58 to 2.50 ps in the clean-clone run of 1210330); ``tests/test_model_loop.py``
    * - 40
      - model_agreement had no model side, and the Python loop model was never set beside the ngspice model
        loop.
      - serious
      - The model loop runs the ten-cycle run's preset relock and first error at the transistors' lock code, and
        the Python loop model's step at the same gears is drawn with both in the model guide.
-     - row model_agreement at every corner (``loop`` bench, ``slotune.model_step``)
+     - row model_agreement at every corner (``loop`` bench, ``slotune.model_step``: 4.15, 14.67 and 8.83% at
+       tt, ss and ff), in the clean-clone run of 1210330
    * - 41
      - The logic bench closes its loops around committed tt tables that are already stale.
      - moderate
@@ -453,25 +455,27 @@ controller, its bench and the datasheet, and stay open until the controller's re
      - serious
      - The ten-cycle runs and the model loop run beside the whole loop inside the loop bench, and continuous
        integration prints each run's CPU and wall-clock, the longest bench run and the fault phase.
-     - the clean-clone continuous-integration run's CPU table and critical path in the README
+     - the clean-clone continuous-integration run's CPU table and critical path in the README (run of 1210330,
+       54 minutes)
    * - 48
      - The whole loop's code deck at ff stops at the dividers' release with 6 ps between the windows, and its
        operating point at band 141 needs the 10 GOhm shunt.
      - moderate
      - The ten-cycle decks carry the loop deck's shunt and step at most 4 ps between the windows at ff.
-     - rows lock_count and lock_sign at ff (``loop`` bench)
+     - rows lock_count and lock_sign at ff (``loop`` bench), in the clean-clone run of 1210330
    * - 49
      - Running the jitter estimate at tt alone would stop the model bench at ss and ff, where its sigma sets
        the top of the sampler's gain range.
      - serious
      - The estimate stays at every corner, and only the jitter row is printed at tt.
-     - rows bandwidth_high and peaking at every corner (``model`` bench)
+     - rows bandwidth_high and peaking at every corner (``model`` bench), in the clean-clone run of 1210330
    * - 50
      - The budget divided all CPU by 8 cores, but the faults run after every bench on about 3 cores.
      - serious
      - The wall-clock is modelled as the bench phase, then the fault phase, then the build, and the bar is 80
        minutes on the project's own host.
-     - the clean-clone continuous-integration run's wall-clock and critical path
+     - the clean-clone continuous-integration run's wall-clock and critical path (run of 1210330: bench phase
+       2347 s, fault phase 859 s)
    * - 51
      - loop.agreement_pct needs model tables that only the model bench measures, and the model's lock code sat
        0.7 codes from the transistors'.
@@ -479,14 +483,15 @@ controller, its bench and the datasheet, and stay open until the controller's re
      - The loop bench measures the one-band inputs through ``slotune.model_inputs`` and ``slotune.ringfit``,
        offsets the model ring to the transistors' measured lock code, and starts both from the same first
        error.
-     - row model_agreement at every corner (``loop`` bench)
+     - row model_agreement at every corner (``loop`` bench), in the clean-clone run of 1210330
    * - 52
      - A correction sign read from the integrator in the first cycle prints 0 on a healthy loop, since the
        sigma-delta dithers the fine code.
      - serious
      - The sign is the pump's net charge and the sampler's decision in the first cycle; the integrator's
        direction over the ten cycles is printed beside.
-     - row lock_sign at every corner (``loop`` bench, ``slotune.ten_cycles``)
+     - row lock_sign at every corner (``loop`` bench, ``slotune.ten_cycles``), in the clean-clone run of
+       1210330
    * - 53
      - A datasheet written before the controller's repairs would carry stale register values and no flow
        figures.

@@ -56,8 +56,8 @@ except those of the osc bench, listed further below.
 | fine_dnl, fine.dnl_max_lsb (at most 0.6 LSB) | 0.441 | 0.445 | 0.403 | fine bench, schematic, worst of the nominal run and 8 mismatch seeds, vp through 300 Ω |
 | fine_monotonic, fine.reversals (0) | 0 | 0 | 0 | fine bench, schematic, the nominal run and 8 mismatch seeds |
 | divider_top_speed, divider.count_errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| cold_start, model.cold_lock_us (at most 3 µs) | 1.64 (N = 16) | 1.82 (N = 16) | 1.72 (N = 12) | model bench, model loop, worst of N = 12 to 18, lock flag held and every 20-cycle window after lock under 10 ps |
-| relock_time, model.relock_us (at most 1 µs) | 0.244 | 0.256 | 0.228 | model bench, model loop, ring moved 10 fine codes, mean magnitude, lock flag held |
+| cold_start, model.cold_lock_us (at most 3 µs) | 1.63 (N = 16) | 1.82 (N = 16) | 1.65 (N = 18) | model bench, model loop, worst of N = 12 to 18, lock flag held and every 20-cycle window after lock under 10 ps |
+| relock_time, model.relock_us (at most 1 µs) | 0.240 | 0.252 | 0.228 | model bench, model loop, ring moved 10 fine codes, mean magnitude, lock flag held |
 | bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.05 | 8.97 | 14.89 | model bench, Python loop model, over the four ratios and the sampler's gain range |
 | bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 12.75 | 11.72 | 15.64 | model bench, Python loop model, over the four ratios and the sampler's gain range |
 | peaking, model.peaking_max_db (at most 2 dB) | 0.47 | 0.48 | 0.40 | model bench, Python loop model, over the four ratios and the sampler's gain range |
@@ -66,11 +66,12 @@ except those of the osc bench, listed further below.
 | ref_spur, detector.spur_dbc (at most −32 dBc) | | −40.38 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
 | static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 1.49 | 2.00 | 0.97 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
 | lock_settle, loop.settle_error_ps (at most 10 ps) | 0.89 | 1.12 | 0.76 | loop bench, settling run until settled (60 cycles at each corner), mean magnitude: schematic with the model ring and dividers |
-| lock_count, loop.count_errors (0) | 0 | 0 | 0 | ten-cycle run, schematic: loop bench at ss and ff, the run alone at tt, not from the clean-clone run |
-| lock_sign, loop.correction_sign (1) | 1 | 1 | 1 | ten-cycle run, schematic: loop bench at ss and ff, the run alone at tt, not from the clean-clone run |
-| lock_typical, loop.lock_error_ps (at most 10 ps) | 1.52 | | | loop bench, schematic, whole loop until settled (60 cycles), mean magnitude |
+| lock_count, loop.count_errors (0) | 0 | 0 | 0 | loop bench, ten-cycle run, schematic, started in lock with a 70 ps phase step |
+| lock_sign, loop.correction_sign (1) | 1 | 1 | 1 | loop bench, ten-cycle run, schematic, pump charge and sampler decision in the first cycle |
+| model_agreement, loop.agreement_pct (at most 20%) | 4.15 | 14.67 | 8.83 | loop bench, model loop against the ten-cycle run (schematic) on the same phase step, worst per-cycle difference over ten cycles |
+| lock_typical, loop.lock_error_ps (at most 10 ps) | 1.62 | | | loop bench, schematic, whole loop until settled (70 cycles), mean magnitude |
 | lock_typical_start, loop.start_error_ps (at least 50 ps) | 71.8 | | | loop bench, schematic, whole loop |
-| power, loop.power_mw (at most 16 mW) | 3.53 | | | loop bench, schematic, whole loop |
+| power, loop.power_mw (at most 16 mW) | 3.51 | | | loop bench, schematic, whole loop |
 | logic_bench, logic.failures (0) | 0 | | | logic bench, controller and driver in Verilator around the model |
 | logic_reset, logic.reset_unknown (0) | 0 | | | Icarus reset test |
 
@@ -85,7 +86,7 @@ The project's own rows for the blocks' budgets:
 | sampler_decisions, sampler.errors (0) | 0 | 0 | 0 | sampler bench, schematic |
 
 Every other row of the specification is open, with its reason, in `signoff/pending`. The figures come from the
-`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit 45213d5. The model rows
+`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit 1210330. The model rows
 use the pump map chosen over the tables of all three corners (offset 5, slope 1).
 
 The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc
@@ -102,15 +103,17 @@ The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signof
 The thinnest margins of the met rows are range_low at ff (2.72 GHz against 3.0 GHz, 9%) and range_high at ss
 (5.00 GHz against 4.5 GHz, 11%). With the aperture replica on the sampler's data input, the loop holds fb
 within about 2 ps of ref_clk at every corner (static_phase on the worst of 8 seeds), and the settling runs read
-0.76 to 1.12 ps against the 10 ps of lock_settle. After lock the model loop's worst 20-cycle window is 3.9 to
-4.2 ps (model.cold_window_ps and model.relock_window_ps), against the 10 ps that the lock must hold; with the
-detector's worst static phase of 2.0 ps added, at least 3.8 ps of the 10 ps remains.
+0.76 to 1.12 ps against the 10 ps of lock_settle. After lock the model loop's worst 20-cycle window is 0.58 to
+2.50 ps (model.cold_window_ps and model.relock_window_ps in the run of 1210330), against the 10 ps that the lock
+must hold; with the detector's worst static phase of 2.0 ps added, at least 5.5 ps of the 10 ps remains. The
+thinnest margin of the closed-loop rows is model_agreement at ss (14.7% against 20%), where the transistor loop
+takes the step back more slowly than the model loop.
 
 ## The whole transistor loop
 
 The loop bench runs every block in transistors at the typical corner, N = 16, with the controller and its
-driver in d_cosim. The driver presets band 48, the pump code and a fine code 4 LSB slower than lock through the
-CODE register and starts a relock, which acquires at F = 2 with band stepping, settles at F = 4 and moves to
+driver in d_cosim. The driver presets band 48, the pump code that the controller's map gives band 48 (6) and a
+fine code 4 LSB slower than lock through the CODE register and starts a relock, which acquires at F = 2 with band stepping, settles at F = 4 and moves to
 F = 10 at lock. The bench first measures the ring at two fine codes, each over one whole reference period after
 the ring's start-up and at the loop's own steps, to find the code for exactly 4.0 GHz, and the dividers' skew.
 The run then pauses 2.5 ns after the edge on which the controller releases the dividers, reads where fb first
@@ -119,19 +122,20 @@ ps is the plan), so that the late edge and the slow ring add. ngspice runs in pi
 the run every 10 cycles from cycle 30. The loop has settled when, over the last 20 cycles, the controller has
 been at F = 4 or finer (the driver shows the gear on its marker), the fine code has stayed within two codes,
 and the mean magnitude of the phase error agrees within 2 ps with that of the 20 cycles that end 10 cycles
-earlier. The figure is that mean magnitude, or inf when the loop has not settled by 64 cycles. The steps are at
+earlier. The figure is that mean magnitude, or inf when the loop has not settled by 96 cycles. A first compared
+edge outside 60 to 80 ps late fails the bench. The steps are at
 most 2 ps in a window around each reference edge and while the sampler's latch regenerates, and 6 ps elsewhere.
 
-In the continuous-integration run of 45213d5 the bench read the lock code as 34.87 and preset fine code 39, 1934
-ppm slow, and the first compared feedback edge landed 71.8 ps late. The loop settled after 60 cycles to 1.52 ps
-(mean magnitude over the last 20 cycles, 1.84 ps over the 20 before) at 3.53 mW. The whole loop took
-2216 CPU-seconds on one core, 2155 of them in the loop's run, against a budget of 2,500; the
+In the continuous-integration run of 1210330 the bench read the lock code as 34.92 and preset fine code 39, 1890
+ppm slow, and the first compared feedback edge landed 71.8 ps late. The controller reached F = 4 at cycle 42, and
+the loop settled after 70 cycles to 1.62 ps (mean magnitude over the last 20 cycles, 2.19 ps over the 20 before)
+at 3.51 mW. The loop's run took 1880 CPU-seconds on one core, against a budget of 3,300 for the whole loop; the
 2 ps steps that fb at ref_clk needs cost about 40% more a cycle than 4 ps.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
 The plot shows the phase error and the fine code at each reference cycle, and vp through the run, from the
-loop bench at tt (schematic) in the continuous-integration run of 45213d5.
+loop bench at tt (schematic) in the continuous-integration run of 1210330.
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
@@ -152,7 +156,7 @@ error at the sampler from the jitter estimate at the same corner.
 ![Cold start at N = 16](doc/plots/cold_start_tt.png)
 
 The plot is the cold start at N = 16 in the model at tt, from the model bench in the continuous-integration run
-of 45213d5: the band search (to about 1.25 µs), the loop closing at F = 2, and lock at 1.64 µs.
+of 1210330: the band search (to about 1.25 µs), the loop closing at F = 2, and lock 1.63 µs after busy rises.
 
 ## The settling run
 
@@ -196,20 +200,47 @@ every cycle, and `ten/ten_cycles.json` in the run folder keeps the record that t
 reads: the band, lock code, preset, pump code, lead and start, the first compared phase error and the ten after
 it (in seconds, late positive), the fine code of each cycle and the ring fit.
 
-The loop bench ran at ss and ff (`signoff sim signoff/slotune.toml loop --corner CORNER`), and the ten-cycle run
-alone, with its own ring fit, at tt:
+In the continuous-integration run of 1210330 the loop bench gave, from the schematic:
 
 | Corner | Band | Lock code | Preset | Pump | Start (ps) | Charge (fC) | early | Code move | count_errors | correction_sign | integrator_sign | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 48 | 34.70 | 35 | 6 | 71.6 | 11.81 | 0 | −2 | 0 | 1 | 1 | 527 |
-| ss | 11 | 49.79 | 50 | 5 | 74.0 | 8.32 | 0 | −2 | 0 | 1 | 1 | 448 |
-| ff | 141 | 38.05 | 38 | 9 | 70.0 | 21.42 | 0 | 0 | 0 | 1 | 0 | 683 |
+| ss | 11 | 49.79 | 50 | 5 | 74.0 | 8.32 | 0 | −2 | 0 | 1 | 1 | 475 |
+| ff | 141 | 38.05 | 38 | 9 | 70.0 | 21.42 | 0 | 0 | 0 | 1 | 0 | 645 |
 
 Every cycle held 16 ring periods, and the ring's varactor gain was positive at every corner (22.5, 28.6 and
 17.8 %/V), so the pump's positive charge speeds the ring up. At ff the phase error fell from 70.0 ps to −1.9 ps
 by the eighth cycle, and the fine code, which had stepped down to 36, came back to the preset by the tenth, so
-its net move is zero. The CPU counts the code run (45 to 57 s) and the ten cycles. At ss and ff the bench took
-906 and 1323 CPU-seconds in all, of which the ring fit 109 and 113 and the settling run 347 and 524.
+its net move is zero. At every corner the fine code first steps up by one, the wrong way, because the
+controller's first decision is the sampler's sample of the closing edge, while the held dividers keep fb high.
+The CPU counts the code run and the ten cycles.
+
+## The model on the phase step
+
+After the ten-cycle run the loop bench runs the model loop of `doc/model.md` on the same step, at its own
+corner. It measures the model's one-band inputs itself, through the functions that the model bench uses
+(`slotune.model_inputs` for the pump's current over its codes and over vp and the PFD's and sampler's offsets,
+and the ring fit and filter of `slotune.ringfit`), moves the model ring so that its lock code is the transistor
+run's measured lock code, starts the same preset relock, and places the reference so that the model's first
+compared error equals the transistors' within 1 ps. Row model_agreement reads the worst difference of the
+per-cycle phase error over the ten cycles after the first, as a percentage of the transistors' first error. The
+Python loop model's step at the same gears is printed beside it (`python_agreement_pct`) and gates nothing.
+
+| Corner | First error (ps) | Transistors at cycle 10 (ps) | Model at cycle 10 (ps) | agreement_pct | python_agreement_pct | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 71.6 | 0.4 | 3.4 | 4.15 | 7.56 | 138 |
+| ss | 74.0 | 12.7 | 2.4 | 14.67 | 24.85 | 153 |
+| ff | 70.0 | −7.7 | −1.5 | 8.83 | 9.69 | 161 |
+
+The figures come from the loop bench in the continuous-integration run of 1210330 (the model loop against the
+schematic). The fine codes of model and transistors agree cycle by cycle at every corner, so the differences
+come from the proportional path. At ss the transistor loop takes the step back more slowly than the model loop,
+and the Python loop model, whose pump gives its table current for the whole error, faster still (24.9%). Which
+part of the transistor pump's first pulses makes the difference has not been measured.
+
+![Phase step at tt](doc/plots/phase_step_tt.png)
+
+The plot shows the three at tt, from the loop bench in the continuous-integration run of 1210330.
 
 ## Jitter and the reference spur
 
@@ -237,39 +268,42 @@ early in each case.
 ## Continuous integration
 
 `.ci/run` installs what it uses, builds the controller's d_cosim model, runs `signoff run` with every bench at
-every corner and the planted faults (one in the logic, two in circuits), prints the CPU time of every bench run
-and the open items, and runs the tests. It prints its wall-clock at its end. signoff starts its runs in the order
-of the rows, and the closed-loop rows come first, so the single-threaded whole loop starts at once. Only the
-closed-loop transients run at normal priority; every other simulation runs at nice 10. The circuit faults rerun
-the model bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the mask
-delay drawn like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
+every corner and the planted faults (one in the logic, two in circuits), prints the CPU time and wall-clock of
+every bench run with the critical path (the longest bench run, the bench phase and the fault phase) and the open
+items, and runs the tests. It prints its wall-clock at its end. signoff starts its runs in the order of the rows,
+and the closed-loop rows come first, so the single-threaded whole loop starts at once. Only the closed-loop
+transients run at normal priority; every other simulation runs at nice 10. The circuit faults rerun the model
+bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the mask delay drawn
+like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
 
-A clean-clone run of commit 45213d5 on the 8-core machine took 3531 s (59 minutes): signoff's run 3490 s, of
-which the benches 2479 s and the faults 1010 s, and the rest for the build and the tests. It ended SIGNOFF OPEN,
-with every failure on the pending list, the three faults caught, and the tests passed. The whole loop at tt,
-which starts first, took about 2,200 s of wall-clock in it. The CPU time of each bench run, a corner at a time
-(tt, ss, ff):
+A clean-clone run of commit 1210330 on the 8-core machine took 3252 s (54 minutes): signoff's run 3208 s, of
+which the bench phase 2347 s and the fault phase 859 s, and the rest for the build and the tests. It ended
+SIGNOFF OPEN, 29 of 34 spec items passed with the five flow rows on the pending list, the three faults caught,
+and the tests passed (905, one listed miss). The longest bench run is the loop bench at tt, 1965 s of
+wall-clock. The bench phase ends 380 s later with the short block benches, which wait for one of the eight slots
+behind the long runs, and the fault phase is the pump fault's model-bench reruns, two corners and then the third
+(about 430 s each). The CPU time of each bench run, a corner at a time (tt, ss, ff):
 
 | Bench | CPU (s) | Budget a corner (s) |
 |---|---|---|
-| loop | 3031 (whole loop 2216: loop run 2155; settling run 816), 636, 806 (settling run) | whole loop 2,500 at tt, settling run 1,200, ten-cycle run 1,000 (1,300 at ff) |
-| fine | 2359, 2404, 2345 | 4,300 |
-| model | 997, 1034, 998 (tables 753, 812, 791; jitter estimate 219, 196, 183) | 1,200 |
-| osc | 532, 447, 725 | 900 |
-| detector | 358, 321, 378 | 800 |
-| divider | 266, 240, 382 | 1,000 for divider, sampler, decoder and pfd together |
-| sampler | 111, 110, 104 | |
-| decoder | 147, 93, 82 | |
-| pfd | 54, 60, 59 | |
-| logic | 34, once | |
-| fault pump_half_diode (model bench) | 859, 865, 901 | the model bench's, again |
-| fault pfd_long_mask_delay (PFD bench) | 50, 46, 43 | |
-| fault logic_search_sign (logic bench) | 39, once | |
+| loop | 3146, 1079, 1376 (ring fit 99, 115, 123; settling run 451, 334, 443; ten-cycle run 527, 475, 645; model step 138, 153, 161; whole loop at tt about 1930, its loop run 1880) | whole loop 3,300 at tt, settling run 1,200, ten-cycle run 1,000 (1,300 at ff), model inputs and phase step 400 |
+| fine | 2002, 2068, 2004 | 4,300 |
+| model | 869, 882, 876 (tables 640, 683, 695; jitter estimate 196, 168, 154) | 1,200 |
+| osc | 453, 409, 644 | 900 |
+| detector | 301, 268, 321 | 800 |
+| divider | 221, 208, 309 | 1,000 for divider, sampler, decoder and pfd together |
+| sampler | 87, 88, 82 | |
+| decoder | 121, 76, 71 | |
+| pfd | 52, 55, 49 | |
+| logic | 28, once | |
+| fault pump_half_diode (model bench) | 808, 813, 701 | the model bench's, again |
+| fault pfd_long_mask_delay (PFD bench) | 48, 48, 40 | |
+| fault logic_search_sign (logic bench) | 28, once | |
 
-The bench runs and faults took 21,916 CPU-seconds in all, against a budget of 34,000 with the build. Against
-the clean-clone run of de919cf (2756 s, 18,275 CPU-seconds) the model bench took 997 to 1034 CPU-seconds a
-corner instead of 471 to 567, 753 of them at tt in its tables, which now sweep vp from rail to rail, and the
-pump fault's reruns of it grew alike.
+The bench runs and faults took 20,629 CPU-seconds in all, against 21,916 in the clean-clone run of 45213d5,
+although the loop bench now adds the ten-cycle runs and the model step at every corner (about 2,100
+CPU-seconds). The other benches took less CPU on a quieter machine. On a host 1.6 times slower the same run
+would take about 87 minutes, under the 120-minute limit.
 
 The specification aims at 30 minutes for continuous integration, which this run does not reach; the aim stays
 in `signoff/pending` (ci_time) with the measured wall-clock.
@@ -282,7 +316,8 @@ command of this machine. `signoff run` judges every row over the corners, and on
 is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 
 To build the controller's d_cosim model and run the whole transistor loop at the typical corner, with the
-settling and ten-cycle runs beside it:
+settling run, the ten-cycle run and the model step beside it (1965 s of wall-clock in the continuous-integration
+run of 1210330):
 
 ```
 python3 -m pip install -r requirements.txt && make loop

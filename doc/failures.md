@@ -417,6 +417,14 @@ between them, the CPU a nanosecond fell from 9.7 to about 8.1 s, but 8 ps betwee
 about 1 ns after the dividers were released, and 10 ps stopped the ring code run alone. The longer steps also
 slow the ring by 0.05 to 0.07%, about one fine code, so the lock code must be read at the same steps.
 
+**The whole loop had been met at a pump code that the controller never applies.** It ran at pump code 7, one
+above the code 6 that the controller's map gives band 48, and its cap of 64 cycles left four cycles beyond its
+settling at cycle 60. At the controller's code the proportional gain is about 17% lower, the pull-in slower: the
+controller reached F = 4 at cycle 42 and the loop settled at cycle 70, so the old cap would have printed inf on
+a loop that locks. The preset pump code is now the controller's map of the band, the cap is 96 cycles, and in
+the clean-clone run of 1210330 the loop settled at cycle 70 to 1.62 ps (1.52 ps at cycle 60 with code 7 in the
+run of 45213d5).
+
 ## Detector bench and jitter estimate
 
 **The detector bench stopped with a time step too small.** At tt two of three seeds stopped at ref_in just after

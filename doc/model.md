@@ -212,12 +212,14 @@ controller's timeout of 2048 reference cycles, fail stays high to the end of the
 error code 1. The search and the end-band count take 342 reference cycles, so the flag rises about 1.37 µs
 after the start.
 
-In the clean-clone continuous-integration run of 45213d5 the worst 20-cycle window after lock was 4.0, 4.2 and
-4.0 ps at tt, ss and ff in the cold starts (`cold_window_ps`) and 4.05, 4.2 and 3.9 ps in the relock
-(`relock_window_ps`). The model's detector and sampler carry the offsets that the model bench measured on the
-schematic at the corner, not a mismatch seed's. The detector bench's worst static phase over its 8 mismatch
-seeds in the same run was 1.49, 2.00 and 0.97 ps at tt, ss and ff. Added to the model's worst window, the worst
-case, ss, reads 6.2 ps, which leaves 3.8 ps of the 10 ps that relock_time and cold_start require to hold.
+In the clean-clone continuous-integration run of 1210330, with every reference crossing on a time point, the
+worst 20-cycle window after lock was 1.54, 2.50 and 1.39 ps at tt, ss and ff in the cold starts
+(`cold_window_ps`) and 0.58, 0.88 and 0.76 ps in the relock (`relock_window_ps`). Before that repair every
+window read about 4 ps (4.0 to 4.2 ps in the run of 45213d5). The model's detector and sampler carry the offsets
+that the model bench measured on the schematic at the corner, not a mismatch seed's. The detector bench's worst
+static phase over its 8 mismatch seeds in the same run was 1.49, 2.00 and 0.97 ps at tt, ss and ff. Added to
+the model's worst window, the worst case, ss, reads 4.5 ps, which leaves 5.5 ps of the 10 ps that relock_time
+and cold_start require to hold.
 
 ### Reference edges
 
@@ -368,7 +370,8 @@ reference cycles. `slotune.model_step.run(corner, folder, transistor)` takes tha
 
 The model is built at the same corner from its own measurements. The pump's currents at every code and over vp,
 the PFD's and sampler's offsets (`slotune.model_inputs`, the functions that the model bench uses) and the
-filter's step response (`slotune.ringfit.filter_run`) are measured on transistors, in about 160 CPU-seconds. The
+filter's step response (`slotune.ringfit.filter_run`) are measured on transistors (137 to 160 CPU-seconds in the
+continuous-integration run of 1210330). The
 ring table is the one-band table of the fit, as in the settling run, and its shift puts the model's lock at the
 transistors' lock code with vp at the measured divider value. The driver's preset inputs start the same relock.
 
@@ -397,6 +400,18 @@ signoff sets them:
 ```
 python3 -m slotune.model_step transistor.json build/model_step
 ```
+
+In the continuous-integration run of 1210330 the loop bench gave an agreement of 4.15, 14.67 and 8.83% at tt,
+ss and ff (row model_agreement, at most 20%), and the Python loop model 7.56, 24.85 and 9.69% against the same
+transistor runs. The model's first error landed within 0.02 ps of the transistors' after two placed runs at
+each corner, and the fine codes of the model and the transistors agreed at every cycle. At ss the transistor
+loop takes the step back more slowly than both models (12.7 ps left after ten cycles, against 2.4 ps in the
+model loop).
+
+![Phase step at tt](plots/phase_step_tt.png)
+
+The plot shows the transistor run, the model loop and the Python loop model at tt, from the loop bench in the
+same run.
 
 ## Running it alone
 
