@@ -116,6 +116,12 @@ def lock_code_between(codes, frequencies, target):
     return low + (target - fast) / slope, lambda code: fast + slope * (code - low)
 
 
+def start_lead(frequency_at, preset, skew):
+    """Time from fb's first fall to the first placed reference edge: the first feedback edge rises RATIO/2 ring
+    periods at the preset code and the dividers' skew after that fall, and must come START_TARGET late."""
+    return RATIO // 2 / frequency_at(preset) + skew - START_TARGET
+
+
 def loop_deck(corner, preset, lead, stop, band=BAND, pump_code=PUMP_CODE, most=MOST_CYCLES):
     """The whole loop deck, every block in transistors and the controller with its driver in d_cosim, preset to
     a band, fine code and pump code, with the reference's later edges lead after fb's first fall. With most
@@ -186,8 +192,7 @@ def whole_loop(corner):
     lock_code, frequency_at, skew = find_lock_code(corner)
     preset = int(round(lock_code)) + PRESET_OFFSET
     offset_ppm = (frequency_at(preset) * REFERENCE_PERIOD / RATIO - 1) * 1e6
-    # The first feedback edge rises RATIO/2 ring periods at the preset code and the skew after fb's first fall
-    lead = RATIO // 2 / frequency_at(preset) + skew - START_TARGET
+    lead = start_lead(frequency_at, preset, skew)
     print(f"loop: lock at fine {lock_code:.2f}, preset {preset} ({offset_ppm:+.0f} ppm); the reference's later "
           f"edges come {lead * 1e12:.1f} ps after fb's first fall", file=sys.stderr, flush=True)
 
@@ -299,7 +304,7 @@ def ten_cycle_run(corner, fitted):
     preset = int(round(lock_code))
     pump_code = loopmodel.pump_code(band)
     slope = frequency_at(preset + 1) - frequency_at(preset)
-    lead = RATIO // 2 / frequency_at(preset) + skew - START_TARGET
+    lead = start_lead(frequency_at, preset, skew)
     print(f"ten: band {band}, lock at fine {lock_code:.2f} (the fit gave {fitted['lock']:.2f}), preset {preset}, "
           f"pump {pump_code}; the reference's later edges come {lead * 1e12:.1f} ps after fb's first fall",
           file=sys.stderr, flush=True)
@@ -349,15 +354,8 @@ def ten_cycle_run(corner, fitted):
 def model_step_run(corner, record):
     """The model loop on the ten-cycle run's phase step, measured and compared at this corner, with the Python
     loop model's step beside it on one plot. Returns the figures."""
-    folder = corner.folder / "model_step"
-    model = model_step.run(corner, folder, record)
-    python = model_step.python_step(record, model["inputs"])
-    model_step.plot(corner.folder / f"phase_step_{corner.name}.png", corner.name, record, model, python)
-    print("model step: Python loop model's error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in python),
-          file=sys.stderr, flush=True)
-    saved = {key: value for key, value in model.items() if key != "inputs"}
-    saved["python_errors_s"] = python
-    (folder / "model_step.json").write_text(json.dumps(json_safe(saved), indent=1) + "\n")
+    model, python = model_step.compare(corner, corner.folder / "model_step", record,
+                                       corner.folder / f"phase_step_{corner.name}.png")
     return {
         "agreement_pct": f"{model['agreement_pct']:.3f}",
         "python_agreement_pct": f"{model_step.agreement_pct(python, record['errors_s']):.3f}",

@@ -359,6 +359,22 @@ def plot(path, corner_name, transistor, model, python):
     return Path(path)
 
 
+def compare(corner, folder, transistor, plot_path):
+    """Run the model loop on the transistor record, then the Python loop model's step, plot the three to
+    plot_path and keep the figures in model_step.json in the folder. Returns the model's result and the Python
+    loop model's errors."""
+    folder = Path(folder)
+    model = run(corner, folder, transistor)
+    python = python_step(transistor, model["inputs"])
+    report("Python model error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in python))
+    plot(plot_path, corner.name, transistor, model, python)
+    saved = {key: value for key, value in model.items() if key != "inputs"}
+    saved["python_errors_s"] = python
+    saved["inputs"] = {key: value for key, value in model["inputs"].items() if key != "pump_vp_a"}
+    (folder / "model_step.json").write_text(json.dumps(saved, indent=1, default=float) + "\n")
+    return model, python
+
+
 def main(arguments):
     """Run the comparison on a transistor record (JSON) with the corner that signoff's variables give."""
     if len(arguments) != 2:
@@ -366,14 +382,7 @@ def main(arguments):
     corner = ngspice.Corner()
     transistor = json.loads(Path(arguments[0]).read_text())
     folder = Path(arguments[1])
-    model = run(corner, folder, transistor)
-    python = python_step(transistor, model["inputs"])
-    report("Python model error by cycle, ps: " + " ".join(f"{value * 1e12:.1f}" for value in python))
-    plot(folder / f"phase_step_{corner.name}.png", corner.name, transistor, model, python)
-    saved = {key: value for key, value in model.items() if key != "inputs"}
-    saved["python_errors_s"] = python
-    saved["inputs"] = {key: value for key, value in model["inputs"].items() if key != "pump_vp_a"}
-    (folder / "model_step.json").write_text(json.dumps(saved, indent=1, default=float) + "\n")
+    model, _ = compare(corner, folder, transistor, folder / f"phase_step_{corner.name}.png")
     for name in ("agreement_pct", "inputs_cpu_s", "model_cpu_s", "cpu_s"):
         print(f"{name} = {model[name]:.4g}")
 
