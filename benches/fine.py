@@ -46,6 +46,15 @@ def dwell():
     return int(text)
 
 
+def seed_count():
+    """Mismatch seeds to run beside the nominal run, all eight unless SLOTUNE_FINE_SEEDS sets fewer (0 for the
+    nominal run alone, as the crossing runs do)."""
+    text = os.environ.get("SLOTUNE_FINE_SEEDS", str(len(SEEDS)))
+    if not text.isdigit() or int(text) > len(SEEDS):
+        raise SimulationError(f"SLOTUNE_FINE_SEEDS must be a whole number from 0 to {len(SEEDS)}, not {text!r}")
+    return int(text)
+
+
 def workers():
     text = os.environ.get("SLOTUNE_FINE_WORKERS", str(DEFAULT_WORKERS))
     if not text.isdigit() or not 1 <= int(text) <= len(SEEDS):
@@ -168,7 +177,8 @@ def main():
         return
 
     # Sweep every code in the nominal run and with each seed, one worker a run
-    drives = {NOMINAL: "decoder", **{seed: "lines" for seed in SEEDS}}
+    seeds = SEEDS[:seed_count()]
+    drives = {NOMINAL: "decoder", **{seed: "lines" for seed in seeds}}
     with ThreadPoolExecutor(count) as pool:
         tables = dict(zip(drives, pool.map(lambda seed: sweep(corner, netlist, band, seed, niceness=NICENESS,
                                                                drive=drives[seed]), drives)))
@@ -194,8 +204,8 @@ def main():
         "drive": {str(seed): drives[seed] for seed in drives},
         "ghz": {str(seed): [round(float(value), 6) for value in tables[seed]] for seed in drives},
     }, indent=1) + "\n")
-    lsb = [results[seed]["lsb_ppm"] for seed in SEEDS]
-    span = [results[seed]["span_pct"] for seed in SEEDS]
+    lsb = [results[seed]["lsb_ppm"] for seed in seeds or (NOMINAL,)]
+    span = [results[seed]["span_pct"] for seed in seeds or (NOMINAL,)]
 
     print(f"dnl_max_lsb = {figures['dnl_max_lsb']:.4g}")
     print(f"reversals = {figures['reversals']}")

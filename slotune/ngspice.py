@@ -29,10 +29,12 @@ def setting(name, default):
 
 
 def wire_load_ff():
-    """Wire capacitance on every net in fF, 0.15 unless SLOTUNE_CWIRE_FF sets it (0.3 for the margin run)."""
-    value = setting("SLOTUNE_CWIRE_FF", "0.15")
+    """Wire capacitance on every net in fF: 0.15, or the run's parameter cwire_ff, which signoff hands over as
+    SIGNOFF_CWIRE_FF (signoff sim ... --at cwire_ff=0.3 for the margin run). The parameter is not called cwire,
+    because signoff also writes it into the corner's header as a bare .param, in farads."""
+    value = setting("SIGNOFF_CWIRE_FF", "0.15")
     if not 0 < value < 10:
-        raise SimulationError(f"SLOTUNE_CWIRE_FF must lie between 0 and 10 fF, not {value}")
+        raise SimulationError(f"SIGNOFF_CWIRE_FF must lie between 0 and 10 fF, not {value}")
     return value
 
 

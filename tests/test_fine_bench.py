@@ -467,3 +467,17 @@ def test_dwell_comes_from_the_environment(monkeypatch):
         monkeypatch.setenv("SLOTUNE_FINE_DWELL", text)
         with pytest.raises(SimulationError):
             fine.dwell()
+
+
+def test_seed_count_defaults_to_all_eight(monkeypatch):
+    monkeypatch.delenv("SLOTUNE_FINE_SEEDS", raising=False)
+    assert fine.seed_count() == 8
+    monkeypatch.setenv("SLOTUNE_FINE_SEEDS", "0")
+    assert fine.seed_count() == 0
+
+
+@pytest.mark.parametrize("text", ["", "9", "-1", "two", "1.5"])
+def test_garbled_seed_count_fails(monkeypatch, text):
+    monkeypatch.setenv("SLOTUNE_FINE_SEEDS", text)
+    with pytest.raises(SimulationError, match="SLOTUNE_FINE_SEEDS"):
+        fine.seed_count()

@@ -89,19 +89,19 @@ def test_corner_needs_signoff(monkeypatch):
 
 
 def test_wire_load_defaults_to_schematic(monkeypatch):
-    monkeypatch.delenv("SLOTUNE_CWIRE_FF", raising=False)
+    monkeypatch.delenv("SIGNOFF_CWIRE_FF", raising=False)
     assert ngspice.wire_load() == "0.15f"
 
 
 def test_wire_load_doubled(monkeypatch):
-    monkeypatch.setenv("SLOTUNE_CWIRE_FF", "0.3")
+    monkeypatch.setenv("SIGNOFF_CWIRE_FF", "0.3")
     assert ngspice.wire_load() == "0.3f"
 
 
 @pytest.mark.parametrize("text", ["", "0.3f", "fF", "-0.15", "100"])
 def test_wire_load_garbled_fails(monkeypatch, text):
-    monkeypatch.setenv("SLOTUNE_CWIRE_FF", text)
-    with pytest.raises(ngspice.SimulationError, match="SLOTUNE_CWIRE_FF"):
+    monkeypatch.setenv("SIGNOFF_CWIRE_FF", text)
+    with pytest.raises(ngspice.SimulationError, match="SIGNOFF_CWIRE_FF"):
         ngspice.wire_load()
 
 
