@@ -96,3 +96,18 @@ SETTLE_CORNER ?= ss
 .PHONY: settle
 settle: cosim
 	signoff sim $(CONFIG) settle --corner $(SETTLE_CORNER)
+
+# Every bench at every corner with every wire load doubled, and each block's shortest bench at the crossings,
+# outside signoff run; each writes its committed table. The margin run takes every core for about an hour.
+.PHONY: margins crossings datasheet
+margins: build
+	$(PYTHON) slotune/margin_runs.py run margins $(BUILD)/margins --out doc/margins.md
+
+crossings: build
+	$(PYTHON) slotune/margin_runs.py run crossings $(BUILD)/crossings --out doc/crossings.md
+
+# Datasheet's rows and crossings from a whole sign-off run and the two runs above
+SIGNOFF_RUN ?= $(BUILD)/signoff/slotune
+datasheet:
+	$(PYTHON) slotune/margin_runs.py datasheet --signoff $(SIGNOFF_RUN) --margins $(BUILD)/margins \
+	  --crossings $(BUILD)/crossings

@@ -1,0 +1,159 @@
+"""Margin and crossing tables"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from slotune import margin_runs  # noqa: E402
+from slotune.margin_runs import RunError  # noqa: E402
+
+LOG = """\
+pfd tt cwire_ff=0.3: overlap_ps=16.91, up_current_ua=180.1, cpu_s=44.7
+pfd ss cwire_ff=0.3: overlap_ps=23.26, up_current_ua=170.2, cpu_s=46.0
+pfd ff cwire_ff=0.3: overlap_ps=12.54, up_current_ua=190.3, cpu_s=40.2
+osc tt cwire_ff=0.3: fmin_ghz=1.42, fmax_ghz=6.74, overlap_min_pct=63.0, cpu_s=450.0
+osc ss cwire_ff=0.3: the command of bench osc exited with 1: osc: no band reaches 4.5 GHz; see /x/command.log
+osc ff cwire_ff=0.3: fmin_ghz=3.1, fmax_ghz=8.99, overlap_min_pct=77.3, cpu_s=640.0
+row pfd_overlap, met on the schematic: 23.26 ps (at most 30) at ss cwire_ff=0.3
+row range_low, missed on the schematic: 3.1 GHz (at most 3) at ff cwire_ff=0.3; 2 values from 1.42 to 3.1, 1 outside
+row range_high, not measured: 1 of 3 runs gave no value: at ss cwire_ff=0.3, the command of bench osc exited with 1
+Not a sign-off. Schematic of pfd, osc; runs in /x/spec
+"""
+
+PFD = {"name": "pfd_overlap", "max": 30, "unit": "ps", "bench": "pfd", "name_in_bench": "overlap_ps"}
+HIGH = {"name": "range_high", "min": 4.5, "unit": "GHz", "bench": "osc", "name_in_bench": "fmax_ghz"}
+
+
+def folder_with(path, log=LOG, status="0", skip=()):
+    files = {"signoff.log": log, "command": "signoff sim signoff/slotune.toml pfd osc --corner tt,ss,ff",
+             "commit": "0123456789abcdef", "started": "1000", "ended": "1600", "status": status}
+    path.mkdir(parents=True, exist_ok=True)
+    for name, text in files.items():
+        if name not in skip:
+            (path / name).write_text(text + "\n")
+    return path
+
+
+def test_log_gives_figures_failures_and_verdicts():
+    runs, verdicts = margin_runs.parse_log(LOG)
+    assert runs[("pfd", "ss cwire_ff=0.3")]["overlap_ps"] == pytest.approx(23.26)
+    assert runs[("osc", "ss cwire_ff=0.3")].startswith("the command of bench osc exited with 1")
+    assert verdicts["range_low"][0] == "missed on the schematic"
+    assert verdicts["pfd_overlap"][0] == "met on the schematic"
+
+
+@pytest.mark.parametrize("bad", ["pfd: overlap_ps=3\n", "some other line\n"])
+def test_unread_line_fails(bad):
+    with pytest.raises(RunError, match="can't be read"):
+        margin_runs.parse_log(bad + LOG)
+
+
+def test_log_without_closing_line_fails():
+    with pytest.raises(RunError, match="closing line"):
+        margin_runs.parse_log(LOG.rsplit("Not a sign-off", 1)[0])
+
+
+def test_row_values_by_corner_and_failure():
+    runs, _ = margin_runs.parse_log(LOG)
+    values, failures = margin_runs.row_values(HIGH, runs)
+    assert values == {"tt": 6.74, "ff": 8.99}
+    assert list(failures) == ["ss"]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_under_a_maximum_and_over_a_minimum_in_both_orders(order):
+    figures = {"a": 12.0, "b": 23.0}
+    values = {key: figures[key] for key in order}
+    assert margin_runs.worst(PFD, values) == ("b", 23.0)
+    assert margin_runs.worst(HIGH, values) == ("a", 12.0)
+
+
+def test_margin_sign():
+    assert margin_runs.margin(PFD, 23.26) == pytest.approx(6.74)
+    assert margin_runs.margin(PFD, 31.0) == pytest.approx(-1.0)
+    assert margin_runs.margin(HIGH, 4.97) == pytest.approx(0.47)
+    assert margin_runs.margin(HIGH, 4.0) == pytest.approx(-0.5)
+    spur = {"name": "ref_spur", "max": -32}
+    assert margin_runs.margin(spur, -40.38) == pytest.approx(8.38)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(RunError, match="no figure"):
+        margin_runs.worst(PFD, {})
+
+
+def test_margin_table_lines(tmp_path):
+    text = margin_runs.margin_table(folder_with(tmp_path / "margins"))
+    assert "| pfd_overlap | at most 30 ps | 16.91 | 23.26 | 12.54 | 6.74 | met on the schematic |" in text
+    assert "| range_high | at least 4.5 GHz | 6.74 | run failed | 8.99 | 2.24 | not measured |" in text
+    assert "| range_low | at most 3 GHz | 1.42 | run failed | 3.1 | -0.1 | missed on the schematic |" in text
+    assert "| osc | ss cwire_ff=0.3 | | failed: the command of bench osc exited with 1: osc: no band" in text
+    assert "commit 0123456, which" in text and "took 10 minutes" in text
+
+
+@pytest.mark.parametrize("missing", ["signoff.log", "status", "commit"])
+def test_folder_missing_a_file_fails(tmp_path, missing):
+    with pytest.raises(RunError, match=missing):
+        margin_runs.read_folder(folder_with(tmp_path / "margins", skip=(missing,)))
+
+
+def test_failed_signoff_sim_fails(tmp_path):
+    with pytest.raises(RunError, match="exited with 2"):
+        margin_runs.read_folder(folder_with(tmp_path / "margins", status="2"))
+
+
+def test_crossing_table_takes_one_column_a_case(tmp_path):
+    for k, name in enumerate(margin_runs.CROSSINGS):
+        log = f"pfd ss temp=-40.0: overlap_ps={20 + k}, cpu_s=40\nNot a sign-off.\n"
+        folder_with(tmp_path / name, log=log)
+    text = margin_runs.crossing_table(tmp_path)
+    assert "| pfd_overlap | at most 30 ps | 20 | 21 | 22 | 23 | 7 |" in text
+
+
+def test_crossings_on_different_commits_fail(tmp_path):
+    for name in margin_runs.CROSSINGS:
+        folder_with(tmp_path / name, log="pfd ss: overlap_ps=20, cpu_s=40\nNot a sign-off.\n")
+    (tmp_path / "fast_hot" / "commit").write_text("fedcba\n")
+    with pytest.raises(RunError, match="different commits"):
+        margin_runs.crossing_table(tmp_path)
+
+
+def test_signoff_values_by_row_and_corner(tmp_path):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\npfd_overlap,tt,16.91,ps,schematic\n"
+                                     "pfd_overlap,ss,23.26,ps,schematic\n")
+    with pytest.raises(RunError, match="not inside a clone"):
+        margin_runs.signoff_values(tmp_path)
+    git = ["git", "-C", str(tmp_path), "-c", "user.name=bench", "-c", "user.email=bench@localhost"]
+    subprocess.run(git[:3] + ["init", "-q"], check=True)
+    subprocess.run(git + ["commit", "-q", "--allow-empty", "-m", "run"], check=True)
+    values, commit = margin_runs.signoff_values(tmp_path)
+    assert values == {"pfd_overlap": {"tt": 16.91, "ss": 23.26}}
+    assert len(commit) == 40
+
+
+def test_garbled_values_fail(tmp_path):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("row,value\npfd_overlap,16.91\n")
+    with pytest.raises(RunError, match="columns"):
+        margin_runs.signoff_values(tmp_path)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\npfd_overlap,tt,fast,ps,schematic\n")
+    with pytest.raises(RunError, match="can't be read"):
+        margin_runs.signoff_values(tmp_path)
+
+
+def test_section_is_replaced_up_to_the_next_heading():
+    text = "# Sheet\n\n## Rows\n\nold\n\n### Inner\n\nold too\n\n## Power\n\nkept\n"
+    once = margin_runs.replace_section(text, "## Rows", "new\n")
+    assert once == "# Sheet\n\n## Rows\n\nnew\n\n## Power\n\nkept\n"
+    assert margin_runs.replace_section(once, "## Rows", "new\n") == once
+
+
+def test_missing_section_fails():
+    with pytest.raises(RunError, match="no heading"):
+        margin_runs.replace_section("# Sheet\n", "## Rows", "new\n")

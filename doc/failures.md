@@ -37,7 +37,8 @@ sweep run of the osc bench waits a start-up time set for its corner.
 16). The band unit could not shrink, since range_low at ff and range_high at ss each keep only about 10% of
 margin. The fine capacitors have 13 fins in place of 10 (LSB near 466 ppm and span near 2.9% at 4 GHz at tt),
 and the osc bench with doubled wire loads now gives 43.9% at ss, 63.0% at tt and 77.3% at ff (schematic,
-0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc --corner CORNER`), with fmin 2.72 GHz at ff
+0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc --corner CORNER`, a setting that is now
+the run parameter `--at cwire_ff=0.3`), with fmin 2.72 GHz at ff
 and fmax 4.97 GHz at ss.
 
 **A fine cell's capacitance followed the state of its lines.** The decode gate drove the capacitors' channel
