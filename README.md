@@ -346,4 +346,5 @@ runs the fine bench at the 3.0, 4.0 and 4.5 GHz bands, `make settle SETTLE_CORNE
 | `slotune/` | the code that the benches share: ngspice runs, waveform measurements, the fine-bank decode and sweep, mismatch, the ring and filter fits, the settling run, the jitter estimate, the Python loop model and the model loop |
 | `tests/` | tests of the measurements, the driver and the logic, with their cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/datasheet.md` | the datasheet: pins, operating conditions, registers, error codes, power by block and plots |
 | `doc/` | the controller, the model, the fine bank, the design review, the design failures and the plots |

@@ -19,63 +19,14 @@ relocks from them without a search. The logic is synthesisable SystemVerilog in 
 
 ## Ports
 
-| Port | Dir | Width | Meaning |
-|---|---|---|---|
-| ref_clk | in | 1 | 250 MHz buffered reference |
-| rst_n | in | 1 | asynchronous reset, active low |
-| fb | in | 1 | divider output, asynchronous to ref_clk |
-| early | in | 1 | sampler decision retimed on ref_clk (1 means the feedback edge came first, so the ring is fast) |
-| bus_valid, bus_write | in | 1 | bus access, sampled at the rising ref_clk edge |
-| bus_addr | in | 3 | register address |
-| bus_wdata | in | 32 | write data |
-| bus_rdata | out | 32 | read data, valid the cycle after a read access and 0 otherwise |
-| bus_error | out | 1 | pulse the cycle after an access to address 7, a write to STATUS or a refused write to GAIN |
-| band | out | 8 | band code, the same on all three stages |
-| fine | out | 6 | fine code, latched by the fine decoder after the falling ref_clk edge |
-| pump | out | 4 | pump code (4 to 15 units) |
-| m | out | 2 | divm code, M = 6 + m |
-| pfd_en | out | 1 | low holds the PFD in reset and the pump off |
-| restart | out | 1 | high holds div2 and divm, released on a rising ref_clk edge |
-| lock, fail, busy | out | 1 | flags |
-
-Every output comes from a flip-flop, apart from busy, which is decoded from the state register.
+The controller's ports are in the datasheet, section Pins.
 
 ## Registers
 
-| Addr | Name | Bits | Field | Access | Reset |
-|---|---|---|---|---|---|
-| 0 | CTRL | [0] | enable | read, write | 0 |
-| | | [2:1] | ratio (0 to 3 for N = 12, 14, 16, 18) | read, write | 0 |
-| | | [3] | start, a 1 begins a cold start | write, reads 0 | 0 |
-| | | [4] | relock, a 1 relocks from CODEn of the ratio | write, reads 0 | 0 |
-| 1 | STATUS | [0] | lock | read | 0 |
-| | | [1] | fail | read | 0 |
-| | | [2] | busy | read | 0 |
-| | | [7:4] | state (table below) | read | 0 |
-| | | [8] | a bus error since the last STATUS read or command, cleared by either | read | 0 |
-| 2 to 5 | CODE0 to CODE3 | [7:0] | band | read, write | 0 |
-| | | [13:8] | fine | read, write | 0 |
-| | | [17:14] | pump | read, write | 0 |
-| | | [18] | valid | read, write | 0 |
-| 6 | GAIN | [3:0] | acquisition gear | read, write | 2 |
-| | | [7:4] | tracking gear | read, write | 10 |
-| | | [11:8] | pump map offset | read, write | 5 |
-| | | [15:12] | pump map slope | read, write | 1 |
-| | | [21:16] | fine codes per band step | read, write | 19 |
-| 7 | none | | | bus_error | |
+The register map is in the datasheet, section Registers.
 
-Unlisted bits read as 0 and ignore writes. A write to STATUS changes nothing and raises bus_error. A write to
-CTRL takes effect on the next reference cycle, with the ratio written in the same access. When start and relock
-are both written as 1, the cold start is taken. A CTRL write with start or relock set is a command, and it
-clears STATUS[8], so a bus error from before the command never fails its calibration. A relock to a ratio whose
-CODEn is not valid is refused (see Relock from stored codes).
-
-The controller's store at lock overrides a bus write to the same CODEn in the same cycle. A bus write to another
-CODEn in that cycle lands.
-
-A write to GAIN is refused as a whole when either gear is above 10 or the fine codes per band step lie outside 4
-to 56. GAIN then keeps every field and bus_error is raised. Outside 4 to 56 a band step would land the fine code
-in the stepping zone at the other end, and the band would run away.
+The limits on the fine codes per band step keep a band step from landing the fine code in the stepping zone
+at the other end, where the band would run away.
 
 The GAIN reset values are kept together as localparams in `rtl/slotune_regs.sv`. The pump map comes from the
 model bench's tables at every corner, the fine codes per band step from those at the typical corner, and the
@@ -334,20 +285,8 @@ is clear. Lock is accepted only after STATUS has shown lock low since the comman
 the valid bit of the ratio's CODEn. The C interface, the d_cosim vectors and the scenarios are described in the
 README of the driver folder.
 
-The first error ends the queued sequence and is kept until it is cleared:
-
-| Code | Name | Cause |
-|---|---|---|
-| 0 | `SLOTUNE_OK` | no error |
-| 1 | `SLOTUNE_ERR_CALIBRATION` | STATUS showed the fail flag |
-| 2 | `SLOTUNE_ERR_TIMEOUT` | neither lock nor fail within 4096 reference cycles of the command |
-| 3 | `SLOTUNE_ERR_BUS` | bus_error was asserted, or STATUS[8] was set after the command |
-| 4 | `SLOTUNE_ERR_REGISTER` | a read of an unknown register or a write to STATUS was refused |
-| 5 | `SLOTUNE_ERR_RATIO` | a ratio other than N = 12, 14, 16 or 18 was refused |
-| 6 | `SLOTUNE_ERR_CODES` | the ratio's CODEn was not valid before a relock, or after lock was read |
-| 7 | `SLOTUNE_ERR_QUEUE` | more than 32 operations were queued, or the scenario is unknown |
-
-A refused call makes no bus access.
+The first error ends the queued sequence and is kept until it is cleared. The error codes, with the cases in
+which the driver returns each, are in the datasheet, section Error codes. A refused call makes no bus access.
 
 ### Logic bench
 
