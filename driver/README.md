@@ -55,16 +55,8 @@ that queues an operation returns it. A refused call makes no bus access.
 
 ## Error codes
 
-| Code | Name | Cause |
-|---|---|---|
-| 0 | `SLOTUNE_OK` | no error |
-| 1 | `SLOTUNE_ERR_CALIBRATION` | STATUS showed the fail flag |
-| 2 | `SLOTUNE_ERR_TIMEOUT` | neither lock nor fail within the timeout (4096 reference cycles) of the command |
-| 3 | `SLOTUNE_ERR_BUS` | bus_error was asserted, or STATUS[8] was set after the command |
-| 4 | `SLOTUNE_ERR_REGISTER` | a read of an unknown register or a write to STATUS was refused |
-| 5 | `SLOTUNE_ERR_RATIO` | a ratio other than N = 12, 14, 16 or 18 was refused |
-| 6 | `SLOTUNE_ERR_CODES` | the valid bit of the ratio's CODEn was clear before a relock, or after lock was read |
-| 7 | `SLOTUNE_ERR_QUEUE` | the queue was full, or the scenario is unknown |
+The error codes, with the cases in which the driver returns each, are in the Slotune datasheet, section Error
+codes.
 
 ## d_cosim model
 
