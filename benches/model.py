@@ -165,7 +165,7 @@ class Runs:
     def bands(self, name, bands, period, count=WORKERS):
         """Submit the band runs, at most count of them, and return a function that waits for them and gives
         the frequency and vp of fine 0 and 63 at each band."""
-        start = 1e-9 * ring.START_NS[self.corner.name]
+        start = 1e-9 * ring.START_NS[ring.timing_corner(self.corner)]
         groups = [band_steps(group, period, start) for group in split(sorted(bands), count)]
         futures = [self.ring(f"{name}_{k + 1}", steps) for k, steps in enumerate(groups)]
 
@@ -219,7 +219,7 @@ def band_run(runs, band, period, points):
     past either rail and back. Returns a function that waits for it and gives the 64 fine readings (frequency
     and vp), the ring's frequency and slope at each point, and the legs' samples."""
     corner, vp0 = runs.corner, runs.holder[0]
-    steps = fine_steps(band, period, 1e-9 * ring.START_NS[corner.name])
+    steps = fine_steps(band, period, 1e-9 * ring.START_NS[ring.timing_corner(corner)])
     steps += ramp_legs(band, SEARCH_FINE, vp0, -RAMP_OVER, corner.vdd + RAMP_OVER, FINE_SETTLE)
     future = runs.ring(f"band{band}", steps, step_fits)
 
@@ -288,7 +288,7 @@ def main():
 
     with Runs(corner, (vp0, tables["r_ohm"])) as runs:
         # Measure the coarse bands, then the search paths, with vp where the filter holds it
-        coarse = runs.bands("coarse", COARSE_BANDS, ring.rough_period(corner.name), COARSE_RUNS)
+        coarse = runs.bands("coarse", COARSE_BANDS, ring.rough_period(ring.timing_corner(corner)), COARSE_RUNS)
         detectors = [runs.call(model_inputs.pfd_offset, corner), runs.call(model_inputs.sampler_offset, corner)]
         readings = coarse()
         report("coarse, GHz at fine 0 and 63: " + ", ".join(f"band {band} {hz[0] / 1e9:.3f}/{hz[1] / 1e9:.3f}"

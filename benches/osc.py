@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from slotune.ngspice import Corner, SimulationError, cpu_seconds, run  # noqa: E402
-from slotune.ring import BAND_BITS, BAND_TOP, FINE_TOP, START_NS, code_lines, pwl, rough_period, settings, start_file  # noqa: E402
+from slotune.ring import BAND_BITS, BAND_TOP, FINE_TOP, START_NS, code_lines, pwl, rough_period, settings, start_file, timing_corner  # noqa: E402
 from slotune.waves import MeasureError, crossings, frequency, read_table, supply_power  # noqa: E402
 
 LOW_GHZ, HIGH_GHZ, TARGET_GHZ = 3.0, 4.5, 4.0
@@ -169,7 +169,7 @@ def sweep(corner, name, bands, period):
     def one(number, group):
         folder = corner.folder / f"{name}{number}"
         start_file(folder)
-        steps = settings(group, period, 1e-9 * START_NS[corner.name], FINE_STEP_SETTLE)
+        steps = settings(group, period, 1e-9 * START_NS[timing_corner(corner)], FINE_STEP_SETTLE)
         text, starts, stop = deck(corner, steps)
         report(f"{name}{number}, bands {group[0]} to {group[-1]}, {len(steps)} settings, {stop * 1e9:.1f} ns")
         begun = time.time()
@@ -278,7 +278,7 @@ def main():
     os.environ["OMP_NUM_THREADS"] = "1"
 
     # Find the bands in range from every 16th band
-    results, walls = sweep(corner, "coarse", coarse_bands(), rough_period(corner.name))
+    results, walls = sweep(corner, "coarse", coarse_bands(), rough_period(timing_corner(corner)))
 
     # Measure every band near the range
     bands = sweep_bands(results)

@@ -11,7 +11,7 @@ import numpy as np
 from slotune.fine import lines as fine_lines
 from slotune.mismatch import VARIED, logical_lines, subcircuits, vary
 from slotune.ngspice import SimulationError, run
-from slotune.ring import BAND_BITS, BAND_TOP, FINE_TOP, PERIODS, START_NS, pwl, rough_period, settling, start_file
+from slotune.ring import BAND_BITS, BAND_TOP, FINE_TOP, PERIODS, START_NS, pwl, rough_period, settling, start_file, timing_corner
 from slotune.waves import MeasureError, crossings, frequency, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -218,7 +218,7 @@ def simulate(corner, folder, name, netlist_text, sources_text, stop, niceness=10
 
 def probe(corner, cells, bands, period, name):
     """Frequency of each band at the probe's fine code, in GHz, with the fine lines held."""
-    start = 1e-9 * START_NS[corner.name]
+    start = 1e-9 * START_NS[timing_corner(corner)]
     starts, windows, stop = probe_times(bands, period, start)
     text = sources(corner.vdd, bands, starts, [PROBE_CODE], [0.0], stop, PROBE_STEP, f"Band probe {name}",
                    ratio=divider_ratio(cells), drive="lines")
@@ -256,7 +256,7 @@ def nearest_band(found, target):
 
 def find_band(corner, cells, target):
     """Band of this corner nearest the target at fine code 32, from two short probe runs."""
-    found = probe(corner, cells, list(PROBE_BANDS), rough_period(corner.name), "probe1")
+    found = probe(corner, cells, list(PROBE_BANDS), rough_period(timing_corner(corner)), "probe1")
     middle = interpolated_band(found, target)
     bands = list(range(max(0, middle - PROBE_NEIGHBOURS), min(BAND_TOP, middle + PROBE_NEIGHBOURS) + 1))
     known = sorted(found)
@@ -278,7 +278,7 @@ def sweep(corner, netlist, band, seed, step=SWEEP_STEP, niceness=10, codes=None,
     name = name or f"seed{seed}"
     folder = corner.folder / name
     cells = netlist if seed == 0 else vary(netlist, seed, VARIED_ROOTS[drive])
-    start = code_time * np.ceil(1e-9 * START_NS[corner.name] / code_time)
+    start = code_time * np.ceil(1e-9 * START_NS[timing_corner(corner)] / code_time)
     steps, windows, stop = sweep_times(start, len(codes), code_time, settle)
 
     # Step the lines themselves when the decoder would write them

@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|doAnalyses: .*|"
@@ -13,6 +14,9 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too 
 FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!", re.I | re.M)
 PAUSED = re.compile(r"condition met: stop", re.I)
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)", re.M)
+
+
+LIMITS = "signoff/slotune.limits.toml"
 
 
 class SimulationError(RuntimeError):
@@ -61,6 +65,21 @@ class Corner:
         self.rscale = float(os.environ.get("SIGNOFF_RSCALE", "1"))
         self.cscale = float(os.environ.get("SIGNOFF_CSCALE", "1"))
         self.root = Path.cwd()
+
+    def crossed(self):
+        """True when the run's supply, temperature or passives are not its corner's own in the locked limits, as
+        in a crossing run (signoff sim ... --at temp=-40)."""
+        path = self.root / LIMITS
+        if not path.is_file():
+            raise SimulationError(f"no {path} to read the corner {self.name} from")
+        entry = next((entry for entry in tomllib.loads(path.read_text()).get("corner", [])
+                      if entry.get("name") == self.name), None)
+        if entry is None:
+            raise SimulationError(f"{path} has no corner {self.name}")
+        params = entry.get("params", {})
+        own = (entry["vdd"], entry["temp"], params.get("rscale", 1.0), params.get("cscale", 1.0))
+        return any(abs(value - nominal) > 1e-9 for value, nominal in
+                   zip((self.vdd, self.temp, self.rscale, self.cscale), own))
 
     def preamble(self, cwire=None):
         """The lines that every deck of this corner starts with, after its title."""

@@ -15,6 +15,7 @@ PERIODS = 2.2
 # Start-up time of each run in ns. At the slow corner the ring runs 0.07% slow for several ns after
 # start-up while the floating band plates leak to their level.
 START_NS = {"tt": 4, "ss": 8, "ff": 3}
+SLOWEST = "ss"
 
 # Periods of bands 0 and 255 in ns, a quarter above those measured, to size the coarse pass
 ROUGH_PERIOD_NS = {"tt": (0.18, 0.88), "ss": (0.25, 1.61), "ff": (0.14, 0.46)}
@@ -64,6 +65,12 @@ def settings(bands, period, start, fine_settle=FINE_SETTLE):
             steps.append((band, fine, settle, PERIODS * period(band)))
             previous = band
     return steps
+
+
+def timing_corner(corner):
+    """The corner whose start-up time and rough periods a run takes: its own, or the slowest corner's when its
+    supply, temperature or passives are not its corner's (a crossing run), since a longer wait costs only time."""
+    return SLOWEST if corner.crossed() else corner.name
 
 
 def rough_period(corner_name):

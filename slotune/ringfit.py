@@ -320,7 +320,7 @@ def filter_run(corner, band, vp0, resistance, folder=None):
     folder = Path(folder or corner.folder / "filter")
     ring.start_file(folder)
     current = FILTER_STEP / resistance
-    rise = 1e-9 * ring.START_NS[corner.name] + FILTER_SETTLE
+    rise = 1e-9 * ring.START_NS[ring.timing_corner(corner)] + FILTER_SETTLE
     fall = rise + FILTER_HOLD
     stop = fall + FILTER_HOLD
     lines = ring.held_code_sources(corner.vdd, band, SEARCH_FINE)
@@ -374,7 +374,7 @@ def probe_steps(bands, guess, corner):
     steps, previous = [], None
     for band, fine in settings:
         if previous is None:
-            settle = 1e-9 * ring.START_NS[corner.name]
+            settle = 1e-9 * ring.START_NS[ring.timing_corner(corner)]
         elif previous == band:
             settle = ring.FINE_SETTLE
         else:
@@ -461,7 +461,7 @@ def fit(corner, folder):
 
     # Measure the codes in two runs, and ramp vp around the divider value after the first half
     halves = [codes[:len(codes) // 2], codes[len(codes) // 2:]]
-    start = 1e-9 * ring.START_NS[corner.name]
+    start = 1e-9 * ring.START_NS[ring.timing_corner(corner)]
     runs = [[(band, code, None, start if k == 0 else ring.FINE_SETTLE, CODE_PERIODS * period)
              for k, code in enumerate(half)] for half in halves]
     legs = ramp_legs(band, centre, divider, divider - KV_SWING, divider + KV_SWING, ring.FINE_SETTLE)

@@ -32,6 +32,9 @@ class FakeCorner:
     def preamble(self):
         return '.include "header.spice"\n.include "cells.spice"\n.param cwire=0.15f'
 
+    def crossed(self):
+        return False
+
 
 def test_lock_code_on_the_line():
     code, frequency_at = loop.lock_code_between((36, 52), (4.0160e9, 3.9840e9), 4.0e9)

@@ -26,7 +26,7 @@ def square(time, frequency, phase=0.0):
 
 
 def fake_corner(tmp_path, name="tt"):
-    return SimpleNamespace(name=name, vdd=VDD, folder=tmp_path, root=ROOT,
+    return SimpleNamespace(name=name, vdd=VDD, folder=tmp_path, root=ROOT, crossed=lambda: False,
                            preamble=lambda: '.include "header.spice"\n.include "cells.spice"\n.param cwire=0.15f')
 
 
@@ -422,7 +422,7 @@ class DoneRuns:
     """Runs whose ring results are known at once."""
 
     def __init__(self, results):
-        self.corner = SimpleNamespace(name="tt", vdd=VDD)
+        self.corner = SimpleNamespace(name="tt", vdd=VDD, crossed=lambda: False)
         self.holder = (0.35, 6e3)
         self.results = results
         self.submitted = []
@@ -480,7 +480,7 @@ class BandRuns(model.Runs):
     """Runs that give each band setting a made-up frequency at once."""
 
     def __init__(self):
-        super().__init__(SimpleNamespace(name="tt"), (0.35, 6e3))
+        super().__init__(SimpleNamespace(name="tt", crossed=lambda: False), (0.35, 6e3))
         self.submitted = []
 
     def ring(self, name, steps, measure=None):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from slotune import ngspice
+from slotune import ngspice, ring
 
 RC = """RC step
 vin in 0 pwl(0 0 1p 1)
@@ -179,3 +179,37 @@ def test_a_session_stops_at_an_error_and_keeps_its_log(tmp_path):
             session.send("nosuchcommand")
     assert "nosuchcommand" in (tmp_path / "session.log").read_text()
     assert session.process.poll() is not None
+
+
+def crossing_corner(monkeypatch, **values):
+    settings = {"SIGNOFF_CORNER": "ss", "SIGNOFF_DIR": "/run", "SIGNOFF_HEADER": "/run/header.spice",
+                "SIGNOFF_NETLIST": "/run/cells.spice", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "125",
+                "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2"}
+    settings.update(values)
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    return ngspice.Corner()
+
+
+def test_corner_at_its_own_conditions_is_not_crossed(monkeypatch):
+    assert not crossing_corner(monkeypatch).crossed()
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_TEMP", "-40"), ("SIGNOFF_VDD", "0.735"),
+                                         ("SIGNOFF_RSCALE", "0.8"), ("SIGNOFF_CSCALE", "0.8")])
+def test_any_changed_condition_is_crossed(monkeypatch, name, value):
+    assert crossing_corner(monkeypatch, **{name: value}).crossed()
+
+
+def test_crossed_run_waits_as_the_slowest_corner(monkeypatch):
+    corner = crossing_corner(monkeypatch, SIGNOFF_CORNER="ff", SIGNOFF_VDD="0.665", SIGNOFF_TEMP="125",
+                             SIGNOFF_RSCALE="0.8", SIGNOFF_CSCALE="0.8")
+    assert ring.timing_corner(corner) == "ss"
+    corner = crossing_corner(monkeypatch, SIGNOFF_CORNER="ff", SIGNOFF_VDD="0.735", SIGNOFF_TEMP="-40",
+                             SIGNOFF_RSCALE="0.8", SIGNOFF_CSCALE="0.8")
+    assert ring.timing_corner(corner) == "ff"
+
+
+def test_unknown_corner_fails(monkeypatch):
+    with pytest.raises(ngspice.SimulationError, match="no corner sf"):
+        crossing_corner(monkeypatch, SIGNOFF_CORNER="sf").crossed()

@@ -346,6 +346,9 @@ class FakeCorner:
     def preamble(self):
         return '.include "header.spice"\n.include "cells.spice"\n.param cwire=0.15f'
 
+    def crossed(self):
+        return False
+
 
 def test_decks_fill_every_placeholder():
     corner = FakeCorner()

@@ -24,6 +24,9 @@ class FakeCorner:
     def preamble(self):
         return '.include "header.spice"\n.include "cells.spice"\n.param cwire=0.15f'
 
+    def crossed(self):
+        return False
+
 
 def band_frequencies(bands, boundary):
     """Frequencies at fine 32 that fall 0.9% a band, crossing the target between boundary and boundary + 1."""
