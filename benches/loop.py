@@ -59,8 +59,10 @@ WINDOW_STEP = 2e-12
 BETWEEN_STEP = 6e-12
 BETWEEN_STEP_FF = 4e-12
 
-# Codes that the code deck reads on either side of the lock estimate
+# Codes that the code deck reads on either side of the lock estimate, and how often it reads again around the
+# code on their line when the target lies outside them (at tt with every wire load doubled, near fine 31)
 CODE_SPAN = 8
+CODE_READS = 2
 FINE_TOP = 63
 
 
@@ -92,17 +94,35 @@ def code_pair(estimate):
 def find_lock_code(corner, band=BAND, estimate=LOCK_GUESS):
     """Fine code, with a fraction, at which the ring runs at exactly N times the reference on a band, the
     ring's frequency at any code, and the dividers' skew."""
-    codes = code_pair(estimate)
-    ngspice.run(code_deck(corner, codes, band), corner.folder, "ring_codes")
-    table = waves.read_table(corner.folder / "ring.txt", ["n1", "n3", "fb", "restart"], stop=SECOND_READ[1] + RELEASE_RUN)
-    edges = waves.crossings(table["time"], table["n1"], corner.vdd / 2)
-    found = [waves.frequency(edges, *FIRST_READ), waves.frequency(edges, *SECOND_READ)]
-    released = table["time"] >= SECOND_READ[1] - 1e-9
-    skew = divider_skew(*(table[name][released] for name in ("time", "restart", "fb", "n3")), corner.vdd)
-    print(f"loop: ring at fine {codes[0]} {found[0] / 1e9:.5f} GHz, fine {codes[1]} {found[1] / 1e9:.5f} GHz; "
-          f"dividers' skew {skew * 1e12:.1f} ps", file=sys.stderr, flush=True)
-    code, frequency_at = lock_code_between(codes, found, RATIO / REFERENCE_PERIOD)
+    target = RATIO / REFERENCE_PERIOD
+    for attempt in range(1, CODE_READS + 1):
+        codes = code_pair(estimate)
+        ngspice.run(code_deck(corner, codes, band), corner.folder, "ring_codes" if attempt == 1 else f"ring_codes{attempt}")
+        table = waves.read_table(corner.folder / "ring.txt", ["n1", "n3", "fb", "restart"],
+                                 stop=SECOND_READ[1] + RELEASE_RUN)
+        edges = waves.crossings(table["time"], table["n1"], corner.vdd / 2)
+        found = [waves.frequency(edges, *FIRST_READ), waves.frequency(edges, *SECOND_READ)]
+        released = table["time"] >= SECOND_READ[1] - 1e-9
+        skew = divider_skew(*(table[name][released] for name in ("time", "restart", "fb", "n3")), corner.vdd)
+        print(f"loop: ring at fine {codes[0]} {found[0] / 1e9:.5f} GHz, fine {codes[1]} {found[1] / 1e9:.5f} GHz; "
+              f"dividers' skew {skew * 1e12:.1f} ps", file=sys.stderr, flush=True)
+        estimate = code_on_line(codes, found, target)
+        if found[1] < target < found[0] or attempt == CODE_READS:
+            break
+        print(f"loop: the target lies outside the two codes, so codes around fine {estimate:.1f} are read",
+              file=sys.stderr, flush=True)
+    code, frequency_at = lock_code_between(codes, found, target)
     return code, frequency_at, skew
+
+
+def code_on_line(codes, frequencies, target):
+    """Fine code at the target on the line through two codes, kept within the bank; a higher code must give a
+    lower frequency."""
+    (low, high), (fast, slow) = codes, frequencies
+    if not (high > low and slow < fast):
+        raise waves.MeasureError(f"fine {high} ({slow / 1e9:.4f} GHz) is not slower than fine {low} "
+                                 f"({fast / 1e9:.4f} GHz)")
+    return min(FINE_TOP, max(0.0, low + (target - fast) * (high - low) / (slow - fast)))
 
 
 def lock_code_between(codes, frequencies, target):

@@ -27,6 +27,10 @@ SEARCH_FINE = 32
 NEIGHBOURS = 2
 COARSE_BANDS = list(range(0, BAND_TOP + 1, 32)) + [BAND_TOP]
 SEARCH_PASSES = 3
+
+# Bands whose fine table may be measured for N = 16's end: its first guess and one next to it, where the target
+# lies on the boundary of two bands (at tt with every wire load doubled, bands 48 and 47)
+FINE_BAND_PASSES = 2
 WORKERS = 4
 
 # Measure the coarse bands in one run and the search's bands in two, since each run spends its first
@@ -322,11 +326,22 @@ def main():
             return {band: [held(hz, vp, shares()[band], vp_hold) for hz, vp in found["fine"]]
                     for band, found in measured.items()}
 
-        # Check the paths with the held tables and the fine table's shape
-        shape = fine_shape(fine_tables()[fine_band])
-        paths = search_tables(runs, readings, shape, "recheck", lambda found: held_bands(found, shares(), vp_hold))
-        if paths[16]["band"] != fine_band:
-            raise MeasureError(f"with the fine table's shape N = 16 ends at band {paths[16]['band']}, not {fine_band}")
+        # Check the paths with the held tables and the fine table's shape. Where the shape moves N = 16's end to
+        # a band not yet measured, measure that band and its filter in its place and check again.
+        for attempt in range(1, FINE_BAND_PASSES + 1):
+            shape = fine_shape(fine_tables()[fine_band])
+            paths = search_tables(runs, readings, shape, "recheck", lambda found: held_bands(found, shares(), vp_hold))
+            moved = paths[16]["band"]
+            if moved == fine_band:
+                break
+            if attempt == FINE_BAND_PASSES or moved in measured:
+                raise MeasureError(f"with the fine table's shape N = 16 ends at band {moved}, not {fine_band}")
+            report(f"with band {fine_band}'s fine table N = 16 ends at band {moved}, which is measured in its place")
+            fine_band = moved
+            band_done = submit([fine_band])
+            filter_done = runs.call(filter_run, corner, fine_band, vp0, tables["r_ohm"])
+            measured.update({band: done() for band, done in band_done.items()})
+            tables.update(filter_done.result())
 
         # Measure the other end bands
         missing = sorted({path["band"] for path in paths.values() if path["band"] not in measured})

@@ -48,6 +48,23 @@ def test_lock_code_near_one_end():
     assert code == pytest.approx(37.0)
 
 
+def test_code_on_line_reaches_past_either_code():
+    assert loop.code_on_line((31, 47), (3.9997e9, 3.9702e9), 4.0e9) == pytest.approx(31 - 0.3e6 * 16 / 29.5e6)
+    assert loop.code_on_line((31, 47), (4.0300e9, 4.0100e9), 4.0e9) == pytest.approx(47 + 8)
+    assert loop.code_on_line((36, 52), (4.0160e9, 3.9840e9), 4.0e9) == pytest.approx(44.0)
+
+
+def test_code_on_line_stays_in_the_bank():
+    assert loop.code_on_line((2, 18), (3.90e9, 3.89e9), 4.0e9) == 0
+    assert loop.code_on_line((47, 63), (4.20e9, 4.19e9), 4.0e9) == 63
+
+
+@pytest.mark.parametrize("codes, frequencies", [((36, 52), (3.98e9, 4.02e9)), ((52, 36), (4.02e9, 3.98e9))])
+def test_code_on_a_rising_line_fails(codes, frequencies):
+    with pytest.raises(MeasureError, match="not slower"):
+        loop.code_on_line(codes, frequencies, 4.0e9)
+
+
 @pytest.mark.parametrize("codes, frequencies", [
     ((36, 52), (3.99e9, 3.98e9)),
     ((36, 52), (4.02e9, 4.01e9)),
