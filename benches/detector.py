@@ -56,7 +56,8 @@ FEEDBACK_ALIGN = 10e-12
 # a picosecond of its zero can stay between the rails for most of a period (800 ps at tt), and a run that steps
 # through its late decision at 10 or 20 ps stops with a time step too small, so both latch nodes away from the
 # rails hold LATCH_STEP. The rising window ends 300 ps after the edge: at ss one seed stopped at ref_in 261 ps
-# after the edge, where the PFD's reset ends, when the step grew from 4 to 10 ps at 250 ps.
+# after the edge, where the PFD's reset ends, when the step grew from 4 to 10 ps at 250 ps. A crossing run takes
+# the finest window step: at ss and -40 C one seed of eight stopped at ref_in at 10.04 ns with 4 ps.
 MAX_STEP = 20e-12
 WINDOW_STEP = {"tt": 2e-12, "ss": 4e-12, "ff": 2e-12}
 SETTLE_STEP = 10e-12
@@ -170,7 +171,7 @@ def deck(corner, netlist, output, ring, pump):
         "RING_GAIN": f"{ring['gain']:.6g}",
         "PUMP_CODE": pump, "DECISIONS": decision_source(dither_step(ring["lsb"])),
         "FB_ALIGN": ps(FEEDBACK_ALIGN), "C_VARACTOR": f"{ring['c_varactor'] * 1e15:.4g}f",
-        "WINDOWS": window_source(WINDOW_STEP[corner.name]), "STOP": ps(stop_time()), "MAX_STEP": ps(MAX_STEP),
+        "WINDOWS": window_source(corner.pick(WINDOW_STEP, min)), "STOP": ps(stop_time()), "MAX_STEP": ps(MAX_STEP),
         "OUTPUT": output})
 
 

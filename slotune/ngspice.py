@@ -81,6 +81,13 @@ class Corner:
         return any(abs(value - nominal) > 1e-9 for value, nominal in
                    zip((self.vdd, self.temp, self.rscale, self.cscale), own))
 
+    def pick(self, table, safest):
+        """The corner's own entry of a table keyed by corner, or safest of every entry in a crossing run (max
+        for a wait, min for a time step)."""
+        if self.name not in table:
+            raise SimulationError(f"no entry for corner {self.name} in {sorted(table)}")
+        return safest(table.values()) if self.crossed() else table[self.name]
+
     def preamble(self, cwire=None):
         """The lines that every deck of this corner starts with, after its title."""
         return "\n".join([

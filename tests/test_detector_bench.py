@@ -413,6 +413,9 @@ class StandIn:
     def preamble(self):
         return '.include "/header.spice"\n.include "/cells.spice"\n.param cwire=0.15f'
 
+    def pick(self, table, safest):
+        return table[self.name]
+
 
 def test_deck_takes_the_fitted_ring():
     print("deck: the fitted gain, varactors and dither, the pump code and the seed's netlist")

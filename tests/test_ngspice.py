@@ -213,3 +213,17 @@ def test_crossed_run_waits_as_the_slowest_corner(monkeypatch):
 def test_unknown_corner_fails(monkeypatch):
     with pytest.raises(ngspice.SimulationError, match="no corner sf"):
         crossing_corner(monkeypatch, SIGNOFF_CORNER="sf").crossed()
+
+
+def test_pick_takes_the_corners_own_or_the_safest_entry(monkeypatch):
+    steps = {"tt": 2e-12, "ss": 4e-12, "ff": 2e-12}
+    assert crossing_corner(monkeypatch).pick(steps, min) == 4e-12
+    assert crossing_corner(monkeypatch, SIGNOFF_TEMP="-40").pick(steps, min) == 2e-12
+    waits = {"tt": 4, "ss": 8, "ff": 3}
+    assert crossing_corner(monkeypatch, SIGNOFF_CORNER="ff", SIGNOFF_VDD="0.735", SIGNOFF_TEMP="-40",
+                           SIGNOFF_RSCALE="1.2", SIGNOFF_CSCALE="1.2").pick(waits, max) == 8
+
+
+def test_pick_of_a_corner_missing_from_the_table_fails(monkeypatch):
+    with pytest.raises(ngspice.SimulationError, match="no entry for corner ss"):
+        crossing_corner(monkeypatch).pick({"tt": 1, "ff": 2}, min)
