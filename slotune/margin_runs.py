@@ -318,8 +318,8 @@ def rows_section(signoff_folder, margins_folder, crossings_folder, config=ROOT /
     ]
     for row in rows(config):
         found = values.get(row["name"], {})
-        cells = [number(found[corner]) if corner in found else ("" if found else "not measured")
-                 for corner in CORNERS]
+        cells = [number(found[corner]) if corner in found else
+                 ("not measured" if corner in row.get("corners", CORNERS) else "") for corner in CORNERS]
         least = number(margin(row, worst(row, found)[1])) if found else ""
         doubled = extreme(row, row_values(row, margins["runs"])) if row["bench"] in MARGIN_BENCHES else "not run"
         crossed, failed = {}, {}
@@ -331,6 +331,8 @@ def rows_section(signoff_folder, margins_folder, crossings_folder, config=ROOT /
         name = f"{row['name']} (stretch)" if row.get("stretch") else row["name"]
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {least} | {doubled} | {crossing} "
                      f"| {source(row)} |")
+    lines += ["", "What each row measures:", "", "| Row | Figure | Measures |", "|---|---|---|"]
+    lines += [f"| {row['name']} | {row['figure']} | {row.get('about', '')} |" for row in rows(config)]
     return "\n".join(lines) + "\n"
 
 

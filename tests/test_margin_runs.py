@@ -157,3 +157,43 @@ def test_section_is_replaced_up_to_the_next_heading():
 def test_missing_section_fails():
     with pytest.raises(RunError, match="no heading"):
         margin_runs.replace_section("# Sheet\n", "## Rows", "new\n")
+
+
+CONFIG = """
+[[spec]]
+name = "pfd_overlap"
+figure = "pfd.overlap_ps"
+max = 30
+unit = "ps"
+about = "time both up and dn are high"
+
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
+corners = ["tt"]
+about = "failed checks"
+"""
+
+
+def test_datasheet_rows_join_the_three_runs(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text(CONFIG)
+    run = tmp_path / "signoff"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npfd_overlap,tt,16.91,ps,schematic\n"
+                                             "pfd_overlap,ss,23.26,ps,schematic\npfd_overlap,ff,12.54,ps,schematic\n"
+                                             "logic_bench,tt,0.0,,configured\n")
+    git = ["git", "-C", str(run), "-c", "user.name=bench", "-c", "user.email=bench@localhost"]
+    subprocess.run(git[:3] + ["init", "-q"], check=True)
+    subprocess.run(git + ["commit", "-q", "--allow-empty", "-m", "run"], check=True)
+    folder_with(tmp_path / "margins")
+    for k, name in enumerate(margin_runs.CROSSINGS):
+        log = (f"pfd ss temp=-40.0: overlap_ps={31 if k == 2 else 20 + k}, cpu_s=40\n"
+               "Not a sign-off.\n")
+        folder_with(tmp_path / "crossings" / name, log=log)
+    text = margin_runs.rows_section(run, tmp_path / "margins", tmp_path / "crossings", config)
+    assert ("| pfd_overlap | at most 30 ps | 16.91 | 23.26 | 12.54 | 6.74 | 23.26 (ss, margin 6.74) | "
+            "31 (slow_passives_low, margin -1) | schematic, pfd bench |") in text
+    assert "| logic_bench | at most 0 | 0 |  |  | 0 | not run | not run |" in text
+    assert "| pfd_overlap | pfd.overlap_ps | time both up and dn are high |" in text
