@@ -100,9 +100,15 @@ def test_folder_missing_a_file_fails(tmp_path, missing):
         margin_runs.read_folder(folder_with(tmp_path / "margins", skip=(missing,)))
 
 
-def test_failed_signoff_sim_fails(tmp_path):
-    with pytest.raises(RunError, match="exited with 2"):
-        margin_runs.read_folder(folder_with(tmp_path / "margins", status="2"))
+def test_failed_signoff_sim_is_recorded(tmp_path):
+    text = margin_runs.margin_table(folder_with(tmp_path / "margins", status="1"))
+    assert "signoff sim exited with 1, since a run failed or a row missed" in text
+    assert "signoff sim exited with 0" in margin_runs.margin_table(folder_with(tmp_path / "passed"))
+
+
+def test_garbled_status_fails(tmp_path):
+    with pytest.raises(RunError, match="no exit status"):
+        margin_runs.read_folder(folder_with(tmp_path / "margins", status="killed"))
 
 
 def test_crossing_table_takes_one_column_a_case(tmp_path):

@@ -43,60 +43,15 @@ every bridge.
 
 ## Results
 
-Each figure names the run that made it. Schematic means transistors from the SPICE netlists in `spice/`, with
-0.15 fF of wire on every net. Model means the behavioural loop or the Python loop model, fitted by the model
-bench to block measurements on the schematic at the same corner. No row has been run at doubled wire loads
-except those of the osc bench, listed further below.
-
-| Row (limit) | tt | ss | ff | Run |
-|---|---|---|---|---|
-| range_low, osc.fmin_ghz (at most 3.0 GHz) | 1.42 | 0.77 | 2.72 | osc bench, schematic |
-| range_high, osc.fmax_ghz (at least 4.5 GHz) | 6.77 | 5.00 | 9.02 | osc bench, schematic |
-| band_overlap, osc.overlap_min_pct (at least 25%) | 67.4 | 47.7 | 81.2 | osc bench, schematic, every adjacent pair in range |
-| fine_dnl, fine.dnl_max_lsb (at most 0.6 LSB) | 0.441 | 0.445 | 0.403 | fine bench, schematic, worst of the nominal run and 8 mismatch seeds, vp through 300 Ω |
-| fine_monotonic, fine.reversals (0) | 0 | 0 | 0 | fine bench, schematic, the nominal run and 8 mismatch seeds |
-| divider_top_speed, divider.count_errors (0) | 0 | 0 | 0 | divider bench, schematic |
-| cold_start, model.cold_lock_us (at most 3 µs) | 1.63 (N = 16) | 1.82 (N = 16) | 1.65 (N = 18) | model bench, model loop, worst of N = 12 to 18, lock flag held and every 20-cycle window after lock under 10 ps |
-| relock_time, model.relock_us (at most 1 µs) | 0.240 | 0.252 | 0.228 | model bench, model loop, ring moved 10 fine codes, mean magnitude, lock flag held |
-| bandwidth_low, model.bw_min_mhz (at least 7 MHz) | 10.05 | 8.97 | 14.89 | model bench, Python loop model, over the four ratios and the sampler's gain range |
-| bandwidth_high, model.bw_max_mhz (at most 21 MHz) | 12.75 | 11.72 | 15.64 | model bench, Python loop model, over the four ratios and the sampler's gain range |
-| peaking, model.peaking_max_db (at most 2 dB) | 0.47 | 0.48 | 0.40 | model bench, Python loop model, over the four ratios and the sampler's gain range |
-| jitter, model.jitter_ps (at most 4.5 ps, stretch 3.5 ps) | 0.56 | | | model bench, estimate from the ring's impulse sensitivity and device noise through the Python loop model |
-| fail_flag, model.fail_flag (1) | 1 | 1 | 1 | model bench, model loop, target beyond every band |
-| ref_spur, detector.spur_dbc (at most −32 dBc) | | −40.38 | | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
-| static_phase, detector.static_phase_ps (stretch, at most 10 ps) | 1.49 | 2.00 | 0.97 | detector bench, schematic with the ring's fitted gain, worst of 8 mismatch seeds |
-| lock_settle, loop.settle_error_ps (at most 10 ps) | 0.89 | 1.12 | 0.76 | loop bench, settling run until settled (60 cycles at each corner), mean magnitude: schematic with the model ring and dividers |
-| lock_count, loop.count_errors (0) | 0 | 0 | 0 | loop bench, ten-cycle run, schematic, started in lock with a 70 ps phase step |
-| lock_sign, loop.correction_sign (1) | 1 | 1 | 1 | loop bench, ten-cycle run, schematic, pump charge and sampler decision in the first cycle |
-| model_agreement, loop.agreement_pct (at most 20%) | 4.15 | 14.67 | 8.83 | loop bench, model loop against the ten-cycle run (schematic) on the same phase step, worst per-cycle difference over ten cycles |
-| lock_typical, loop.lock_error_ps (at most 10 ps) | 1.62 | | | loop bench, schematic, whole loop until settled (70 cycles), mean magnitude |
-| lock_typical_start, loop.start_error_ps (at least 50 ps) | 71.8 | | | loop bench, schematic, whole loop |
-| power, loop.power_mw (at most 16 mW) | 3.51 | | | loop bench, schematic, whole loop |
-| logic_bench, logic.failures (0) | 0 | | | logic bench, controller and driver in Verilator around the model |
-| logic_reset, logic.reset_unknown (0) | 0 | | | Icarus reset test |
-
-The project's own rows for the blocks' budgets:
-
-| Row (limit) | tt | ss | ff | Run |
-|---|---|---|---|---|
-| pfd_overlap, pfd.overlap_ps (at most 30 ps) | 16.9 | 23.3 | 12.5 | PFD bench, schematic |
-| fb_high, divider.fb_high_ns (at least 1.7 ns) | 1.78 | 1.78 | 1.78 | divider bench, schematic |
-| fine_decode, decoder.errors (0) | 0 | 0 | 0 | decoder bench, schematic |
-| ref_edge, decoder.ref_edge_ps (at most 20 ps) | 11.5 | 16.5 | 8.7 | decoder bench, schematic |
-| sampler_decisions, sampler.errors (0) | 0 | 0 | 0 | sampler bench, schematic |
-
-Every other row of the specification is open, with its reason, in `signoff/pending`. The figures come from the
-`signoff run` of one continuous-integration run (`.ci/run`) on a clean clone of commit 1210330. The model rows
-use the pump map chosen over the tables of all three corners (offset 5, slope 1).
-
-The osc bench with every wire load doubled (0.3 fF, `SLOTUNE_CWIRE_FF=0.3 signoff sim signoff/slotune.toml osc
---corner CORNER`), run before the bench's wait after a fine step was shortened to 0.15 ns, gave:
-
-| Row (limit) | tt | ss | ff |
-|---|---|---|---|
-| range_low, osc.fmin_ghz (at most 3.0 GHz) | 1.42 | 0.77 | 2.72 |
-| range_high, osc.fmax_ghz (at least 4.5 GHz) | 6.74 | 4.97 | 8.99 |
-| band_overlap, osc.overlap_min_pct (at least 25%) | 63.0 | 43.9 | 77.3 |
+The datasheet gives every row of the specification with its limit, its figure at each corner, its margin, its
+figure with every wire load doubled and at the crossings, and the run that made each (the datasheet, section
+Specification rows). Schematic means transistors from the SPICE netlists in `spice/`, with 0.15 fF of wire on
+every net. Model means the behavioural loop or the Python loop model, fitted by the model bench to block
+measurements on the schematic at the same corner. The corners' figures come from the `signoff run` of a
+clean-clone continuous-integration run, the doubled-wire-load figures from `make margins` (0.3 fF on every net,
+the document Margins at doubled wire loads) and the crossings from `make crossings` (the document Crossings).
+The model rows use the pump map chosen over the tables of all three corners (offset 5, slope 1). Every row or
+part that is not met yet is in `signoff/pending` with its reason.
 
 ## Open margins
 
@@ -333,6 +288,12 @@ python3 -m pip install -r requirements.txt && make test
 at one corner runs with `signoff sim signoff/slotune.toml BENCH --corner tt`. `make fine-sweep FINE_CORNER=tt`
 runs the fine bench at the 3.0, 4.0 and 4.5 GHz bands, `make settle SETTLE_CORNER=ss` runs the settling run
 (`doc/settle.md`) at one corner, and `make model-loop` runs the model loop on the tables in `tests/cases/`.
+
+`make margins` reruns every bench at every corner with every wire load doubled and writes its table, and
+`make crossings` runs each block's shortest bench at the four crossings and writes theirs. Both run outside
+continuous integration and take most of the machine's cores. `make datasheet SIGNOFF_RUN=FOLDER` then fills
+the datasheet's rows and crossings from a whole sign-off run's folder (`build/signoff/slotune` after
+`make signoff`) and those two runs.
 
 ## Repository
 
