@@ -540,13 +540,14 @@ bench found band 50 nearest 4 GHz there, against band 48 at tt), so the window o
 edge. A run whose supply, temperature or passives are not its corner's own now takes the slow corner's start-up
 time and rough periods, in every bench that reads them (osc, fine, model and the ring fits).
 
-**The detector bench stopped at ss with −40 °C.** One seed of eight stopped with a time step too small at
-ref_in, at 10.04 ns, with the slow corner's 4 ps window steps. At that crossing the ring runs nearly as fast as
-at tt (6.62 GHz at band 0, against 6.77 GHz), where the windows step 2 ps. A crossing run now takes the finest window step of the three corners.
+**The detector bench stopped at ss with −40 °C.** One seed of eight stopped with a time step too small at ref_in,
+at 10.04 ns, with the slow corner's 4 ps window steps. At that crossing the ring runs nearly as fast as at tt (6.62
+GHz at band 0, against 6.77 GHz), where the windows step 2 ps. A crossing run now takes the finest window step of
+the three corners.
 
 **With every wire load doubled, the whole loop's code run at tt missed its lock code.** The ring on band 48 ran
-slower, so 4.0 GHz fell below fine 31, the lower of the two codes read around the typical estimate of 39. The
-loop bench now reads the two codes again around the code on their line when the target lies outside them.
+slower, so the code for 4.0 GHz fell below fine 31, the lower of the two codes read around the typical estimate of
+39. The loop bench now reads the two codes again around the code on their line when the target lies outside them.
 
 **With every wire load doubled, the model bench at tt stopped at its recheck.** With band 48's measured fine
 table, the search for N = 16 ended on band 47, not on the band measured. The bench now measures the moved band's
