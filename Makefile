@@ -103,8 +103,10 @@ settle: cosim
 margins: build
 	$(PYTHON) slotune/margin_runs.py run margins $(BUILD)/margins --out doc/margins.md
 
+# CASES names the crossings to run again, the others' runs kept (all four by default)
+CASES ?=
 crossings: build
-	$(PYTHON) slotune/margin_runs.py run crossings $(BUILD)/crossings --out doc/crossings.md
+	$(PYTHON) slotune/margin_runs.py run crossings $(BUILD)/crossings $(addprefix --case ,$(CASES)) --out doc/crossings.md
 
 # Datasheet's rows and crossings from a whole sign-off run and the two runs above
 SIGNOFF_RUN ?= $(BUILD)/signoff/slotune

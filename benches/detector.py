@@ -352,6 +352,14 @@ def prepare(folder):
     return (folder / ".spiceinit").read_text() + "\n".join(model_loop.compile_models(folder, [STEP_LIMIT])) + "\n"
 
 
+def tighter(text):
+    """A deck with reltol=1e-4 on its options line."""
+    options = ".options method=trap rshunt=1e10\n"
+    if options not in text:
+        raise SimulationError("the detector deck has no options line to tighten")
+    return text.replace(options, options.rstrip("\n") + " reltol=1e-4\n")
+
+
 def run_seed(corner, folder, seed, spiceinit, netlist_text, ring, pump):
     """One seed in its own folder: its varied netlist, the deck, the run and its figures. Seed 0 keeps the
     netlist without offsets."""
@@ -361,7 +369,16 @@ def run_seed(corner, folder, seed, spiceinit, netlist_text, ring, pump):
     netlist = folder / "netlist.spice"
     netlist.write_text(vary(netlist_text, seed, VARIED, SIGMA_V) if seed else netlist_text)
     stop = stop_time()
-    run(deck(corner, netlist, "detector.txt", ring, pump), folder, f"detector_seed{seed}")
+    text = deck(corner, netlist, "detector.txt", ring, pump)
+    try:
+        run(text, folder, f"detector_seed{seed}")
+    except SimulationError:
+        if "Timestep too small" not in (folder / f"detector_seed{seed}.log").read_text():
+            raise
+
+        # Rerun with a tighter tolerance, as the decoder bench does
+        report(f"seed {seed}: step failure, rerun with reltol=1e-4")
+        run(tighter(text), folder, f"detector_seed{seed}_tight")
     table = read_table(folder / "detector.txt", ["ref_clk", "fb", "vp", "early", "lag", "i(vsense)"], stop=stop)
     found = measure(table, corner.vdd, stop, ring["gain"] * OUTPUT_HZ)
     within_gain_span(found["vp_mean"], ring["vp0"])

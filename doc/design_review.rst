@@ -23,14 +23,15 @@ First review
        so every N = 12 cold start at ff would fail.
      - serious
      - Bands span 1.75 to 6.7 GHz at typical, fixed share under 26% with the varactors counted, 8-bit band code.
-     - ``osc`` bench, row range_low at every corner
+     - ``osc`` bench, row range_low at every corner; the crossing run at ff with 0.665 V and 125 °C
+       (``make crossings`` on d89a835)
    * - 2
      - At ss the ideal band step grows 1.2 times while the MOS fine span shrinks 0.8 times, and wire load on
        the switch nodes makes binary carries 8 to 16% larger, leaving 10 to 20% overlap.
      - serious
      - Band step at most 0.35 of the fine span at typical, fine LSB 300 to 350 ppm.
-     - ``osc`` bench, row band_overlap at every corner; the doubled-wire-load run is
-       ``doubled_wire_load`` in ``signoff/pending``
+     - ``osc`` bench, row band_overlap at every corner; the doubled-wire-load run (``make margins`` on
+       d89a835)
    * - 3
      - Three varactors load the filter resistor and a rail-to-rail node limits the varactor slope, which bounds
        the crossover at 4.2 MHz with the first cut's values.
@@ -153,8 +154,8 @@ wire load doubled, the ``osc`` bench at ss and -40 C, and the ``divider`` bench 
      - serious
      - The fine capacitors are enlarged (fine LSB near 440 ppm at tt, span near 2.8%), so that the band step
        is at most 0.34 of the fine span at tt, with both range rows kept.
-     - row band_overlap at every corner (``osc`` bench); the ``osc`` bench at every corner with
-       ``SLOTUNE_CWIRE_FF=0.3``
+     - row band_overlap at every corner (``osc`` bench); the doubled-wire-load run (``make margins`` on
+       d89a835)
    * - 16
      - lock_typical_start reads 57.3 ps against at least 50 ps, and the figure depends on where the ring's edge
        falls against the restart release, so a small change to the ring can fail a met row.

@@ -32,6 +32,8 @@ CROSSING_ENV = {"SLOTUNE_FINE_SEEDS": "0"}
 RUN = re.compile(r"^(?P<bench>[a-z]\w*) (?P<where>(?:tt|ss|ff)(?: [a-z]\w*=[-+0-9.eE]+)*): (?P<rest>.*)$")
 ROW = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+?)(?:: (?P<detail>.*))?$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>[-+0-9.eE]+|nan|inf)$")
+TRUNCATED = re.compile(r"^(?P<name>\w+)=(?P<value>[-+0-9.eE]+|nan|inf) and \d+ more$")
+LOGGED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 FOOTER = re.compile(r"^Not a sign-off\.")
 
 
@@ -113,11 +115,8 @@ def parse_log(text):
         if not found:
             raise RunError(f"a line of the log can't be read: {line[:120]!r}")
         key = (found["bench"], found["where"])
-        items = [FIGURE.match(item.strip()) for item in found["rest"].split(",")]
-        if all(items):
-            runs[key] = {item["name"]: float(item["value"]) for item in items}
-        else:
-            runs[key] = found["rest"]
+        figures = shown_figures(found["rest"])
+        runs[key] = found["rest"] if figures is None else figures
     if not footer:
         raise RunError("the log has no closing line, so signoff sim did not finish")
     if not runs:
@@ -125,15 +124,41 @@ def parse_log(text):
     return runs, verdicts
 
 
+def shown_figures(text):
+    """The figures of a run's line, of which signoff shows the first few and counts the rest, or None for a
+    failure's text."""
+    items = [item.strip() for item in text.split(",")]
+    found = {}
+    for k, item in enumerate(items):
+        match = FIGURE.match(item) or (TRUNCATED.match(item) if k == len(items) - 1 else None)
+        if not match:
+            return None
+        found[match["name"]] = float(match["value"])
+    return found
+
+
+def logged_figures(folder, bench, where, shown):
+    """Every figure that a run's own log printed, checked against those that signoff's line showed."""
+    path = Path(folder) / "sim" / "spec" / bench / where.replace(" ", "_").replace("=", "_") / "command.log"
+    if not path.is_file():
+        raise RunError(f"no {path} for the run of {bench} at {where}")
+    figures = {name: float(value) for name, value in LOGGED.findall(path.read_text(errors="replace"))}
+    # signoff rounds what it shows to four or five significant digits
+    for name, value in shown.items():
+        if name not in figures or not abs(figures[name] - value) <= 1e-3 * max(abs(value), abs(figures[name])):
+            raise RunError(f"{path} does not print {name} = {value:g} as signoff showed it")
+    return figures
+
+
 def corner_of(where):
     return where.split()[0]
 
 
 def row_values(row, runs):
-    """A row's figure at each corner of the runs, and the failure text of each run that gave none."""
+    """A row's figure at each of its corners in the runs, and the failure text of each run that gave none."""
     values, failures = {}, {}
     for (bench, where), result in runs.items():
-        if bench != row["bench"]:
+        if bench != row["bench"] or corner_of(where) not in row.get("corners", CORNERS):
             continue
         if isinstance(result, str):
             failures[corner_of(where)] = result
@@ -151,6 +176,8 @@ def read_folder(folder):
         raise RunError(f"{folder} lacks {', '.join(missing)}")
     read = {name: (folder / name).read_text().strip() for name in needed}
     runs, verdicts = parse_log(read["signoff.log"])
+    runs = {(bench, where): result if isinstance(result, str) else logged_figures(folder, bench, where, result)
+            for (bench, where), result in runs.items()}
     if not read["status"].isdigit():
         raise RunError(f"{folder / 'status'} holds no exit status: {read['status']!r}")
     return {"runs": runs, "verdicts": verdicts, "command": read["command"], "commit": read["commit"],
@@ -185,7 +212,9 @@ def margin_table(folder, config=ROOT / CONFIG):
         "",
         "Figures are from the schematic (transistors), or from the model loop fitted to the schematic for the model",
         "bench's rows. The margin is the distance from the worst corner's figure to the limit, in the row's unit,",
-        "and is negative where the limit is missed. The verdict is signoff's own for the run.",
+        "and is negative where the limit is missed. The verdict is signoff's own for the run. signoff sim judges",
+        "every row at the three corners named on its command line, so a row that the specification takes at one",
+        "corner alone reads not measured where its bench prints no such figure at the others.",
         "",
         "| Row | Limit | tt | ss | ff | Margin | Verdict |",
         "|---|---|---|---|---|---|---|",
@@ -229,26 +258,23 @@ def crossing_table(folder, config=ROOT / CONFIG):
     """The crossing table of a crossing run folder with one subfolder a case, as Markdown."""
     folder = Path(folder)
     cases = {name: read_folder(folder / name) for name in CROSSINGS}
-    commits = {found["commit"] for found in cases.values()}
-    if len(commits) != 1:
-        raise RunError(f"the crossing cases ran on different commits: {sorted(commits)}")
     names = list(CROSSINGS)
     lines = [
         "# Crossings",
         "",
-        f"Generated by slotune/margin_runs.py from the runs of `make crossings` on commit {commits.pop()[:7]}.",
+        "Generated by slotune/margin_runs.py from the runs of `make crossings`, each on the commit in the table.",
         "Each block's shortest bench ran at four crossings of process, supply,",
         "temperature and passives that the three corners leave out, with 0.15 fF of wire, on the schematic. The",
         "fine bench ran its nominal run alone (SLOTUNE_FINE_SEEDS=0), so its rows here carry no mismatch. The",
         "margin is the distance from the worst case's figure to the limit, negative where it is missed.",
         "",
-        "| Case | Conditions | Command | Minutes | Exit |",
-        "|---|---|---|---|---|",
+        "| Case | Conditions | Commit | Command | Minutes | Exit |",
+        "|---|---|---|---|---|---|",
     ]
     for name in names:
         found = cases[name]
-        lines.append(f"| {name} | {CROSSINGS[name][0]} | `{found['command']}` | {found['minutes']:.0f} "
-                     f"| {found['status']} |")
+        lines.append(f"| {name} | {CROSSINGS[name][0]} | {found['commit'][:7]} | `{found['command']}` "
+                     f"| {found['minutes']:.0f} | {found['status']} |")
     lines += ["", f"| Row | Limit | {' | '.join(names)} | Margin |", "|---|---|" + "---|" * (len(names) + 1)]
     for row in rows(config):
         if row["bench"] not in CROSSING_BENCHES:
@@ -311,13 +337,13 @@ def rows_section(signoff_folder, margins_folder, crossings_folder, config=ROOT /
     values, ci_commit = signoff_values(signoff_folder)
     margins = read_folder(margins_folder)
     cases = {name: read_folder(Path(crossings_folder) / name) for name in CROSSINGS}
-    crossing_commit = next(iter(cases.values()))["commit"]
+    crossing_commits = ", ".join(sorted({case["commit"][:7] for case in cases.values()}))
     lines = [
         "Generated by slotune/margin_runs.py (`make datasheet`) from three runs. The corners' figures come",
         f"from the sign-off run (`signoff run`) of a clean-clone continuous-integration run on commit {ci_commit[:7]},",
         "with 0.15 fF of wire on every net. The doubled-wire-load column is the worst corner of `make margins` on",
         f"commit {margins['commit'][:7]} (0.3 fF on every net), and the crossings column the worst of the four",
-        f"cases of `make crossings` on commit {crossing_commit[:7]}. The margin is the distance from the worst",
+        f"cases of `make crossings` (on {crossing_commits}). The margin is the distance from the worst",
         "corner's figure to the limit in the row's unit, negative where the limit is missed. The margin runs are",
         "in the document Margins at doubled wire loads, and the crossing runs in the document Crossings.",
         "",
@@ -419,10 +445,15 @@ def run_margins(folder):
     run_case(folder, [*MARGIN_BENCHES, "--corner", ",".join(CORNERS), "--at", DOUBLED_WIRE])
 
 
-def run_crossings(folder):
-    with ThreadPoolExecutor(len(CROSSINGS)) as pool:
+def run_crossings(folder, names=None):
+    """The named crossing cases, or all of them, side by side on the machine's eight cores."""
+    names = names or list(CROSSINGS)
+    unknown = sorted(set(names) - set(CROSSINGS))
+    if unknown:
+        raise RunError(f"no crossing case {', '.join(unknown)}; the cases are {', '.join(CROSSINGS)}")
+    with ThreadPoolExecutor(len(names)) as pool:
         list(pool.map(lambda name: run_case(Path(folder) / name, [*CROSSING_BENCHES, *CROSSINGS[name][1]],
-                                            CROSSING_ENV, cores=2), CROSSINGS))
+                                            CROSSING_ENV, cores=8 // len(names)), names))
 
 
 def main(argv=None):
@@ -435,6 +466,7 @@ def main(argv=None):
     parser.add_argument("--margins", type=Path, default=Path("build/margins"))
     parser.add_argument("--crossings", type=Path, default=Path("build/crossings"))
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc/datasheet.md")
+    parser.add_argument("--case", action="append", help="a crossing case to run again, the others kept")
     arguments = parser.parse_args(argv)
     if arguments.action == "datasheet":
         if not arguments.signoff:
@@ -449,7 +481,10 @@ def main(argv=None):
     if not arguments.kind or not arguments.folder:
         parser.error(f"{arguments.action} needs a kind and a folder")
     if arguments.action == "run":
-        (run_margins if arguments.kind == "margins" else run_crossings)(arguments.folder)
+        if arguments.kind == "margins":
+            run_margins(arguments.folder)
+        else:
+            run_crossings(arguments.folder, arguments.case)
     text = (margin_table if arguments.kind == "margins" else crossing_table)(arguments.folder)
     if arguments.out:
         arguments.out.write_text(text)

@@ -421,6 +421,7 @@ def test_deck_takes_the_fitted_ring():
     print("deck: the fitted gain, varactors and dither, the pump code and the seed's netlist")
     ring = {"gain": 0.2186, "c_varactor": 123.9e-15, "lsb": 476e-6}
     text = detector.deck(StandIn(), "/seed3/netlist.spice", "detector.txt", ring, 7)
+    assert "reltol=1e-4" in detector.tighter(text)
     assert ".param ring_gain=0.2186 " in text and "pump_code=7" in text
     assert "cvaractor vp 0 123.9f" in text
     assert ".include \"/seed3/netlist.spice\"" in text and ".include \"/cells.spice\"" not in text
@@ -443,3 +444,10 @@ def test_prepare_loads_the_kit_and_the_step_limit(tmp_path, monkeypatch):
     assert lines[:3] == ["set num_threads=1", "set ng_nomodcheck", "osdi /kit/asap7/models/osdi/bsimcmg.osdi"]
     assert lines[3] == f"osdi {tmp_path / 'run' / 'step_limit.osdi'}"
     assert (tmp_path / "run" / "step_limit.osdi").is_file()
+
+
+def test_tighter_deck_sets_reltol_once():
+    text = "* deck\n.options method=trap rshunt=1e10\nvdd vdd 0 0.7\n"
+    assert detector.tighter(text) == "* deck\n.options method=trap rshunt=1e10 reltol=1e-4\nvdd vdd 0 0.7\n"
+    with pytest.raises(SimulationError, match="no options line"):
+        detector.tighter("* deck\nvdd vdd 0 0.7\n")

@@ -27,13 +27,21 @@ PFD = {"name": "pfd_overlap", "max": 30, "unit": "ps", "bench": "pfd", "name_in_
 HIGH = {"name": "range_high", "min": 4.5, "unit": "GHz", "bench": "osc", "name_in_bench": "fmax_ghz"}
 
 
-def folder_with(path, log=LOG, status="0", skip=()):
+def folder_with(path, log=LOG, status="0", skip=(), extra=None):
+    """A run folder with its files and, for every run that printed figures, its own log with them and extra."""
     files = {"signoff.log": log, "command": "signoff sim signoff/slotune.toml pfd osc --corner tt,ss,ff",
              "commit": "0123456789abcdef", "started": "1000", "ended": "1600", "status": status}
     path.mkdir(parents=True, exist_ok=True)
     for name, text in files.items():
         if name not in skip:
             (path / name).write_text(text + "\n")
+    runs, _ = margin_runs.parse_log(log)
+    for (bench, where), result in runs.items():
+        if isinstance(result, dict) and "logs" not in skip:
+            run = path / "sim" / "spec" / bench / where.replace(" ", "_").replace("=", "_")
+            run.mkdir(parents=True, exist_ok=True)
+            lines = [f"{name} = {value}" for name, value in {**result, **(extra or {})}.items()]
+            (run / "command.log").write_text(f"{bench}: progress = line\n" + "\n".join(lines) + "\n")
     return path
 
 
@@ -119,12 +127,18 @@ def test_crossing_table_takes_one_column_a_case(tmp_path):
     assert "| pfd_overlap | at most 30 ps | 20 | 21 | 22 | 23 | 7 |" in text
 
 
-def test_crossings_on_different_commits_fail(tmp_path):
+def test_each_crossing_names_its_commit(tmp_path):
     for name in margin_runs.CROSSINGS:
         folder_with(tmp_path / name, log="pfd ss: overlap_ps=20, cpu_s=40\nNot a sign-off.\n")
-    (tmp_path / "fast_hot" / "commit").write_text("fedcba\n")
-    with pytest.raises(RunError, match="different commits"):
-        margin_runs.crossing_table(tmp_path)
+    (tmp_path / "fast_hot" / "commit").write_text("fedcba9\n")
+    text = margin_runs.crossing_table(tmp_path)
+    assert "| fast_hot | ff at 0.665 V and 125 °C | fedcba9 |" in text
+    assert "| slow_cold | ss at 0.665 V and −40 °C | 0123456 |" in text
+
+
+def test_unknown_crossing_case_fails(tmp_path):
+    with pytest.raises(RunError, match="no crossing case typical_cold"):
+        margin_runs.run_crossings(tmp_path, ["typical_cold"])
 
 
 def test_signoff_values_by_row_and_corner(tmp_path):
@@ -203,3 +217,26 @@ def test_datasheet_rows_join_the_three_runs(tmp_path):
             "31 (slow_passives_low, margin -1) | schematic, pfd bench |") in text
     assert "| logic_bench | at most 0 | 0 |  |  | 0 | not run | not run |" in text
     assert "| pfd_overlap | pfd.overlap_ps | time both up and dn are high |" in text
+
+
+def test_figures_that_signoff_leaves_out_come_from_the_runs_log(tmp_path):
+    log = ("pfd tt cwire_ff=0.3: up_current_ua=180.1, cpu_s=44.7 and 1 more\n"
+           "Not a sign-off.\n")
+    found = margin_runs.read_folder(folder_with(tmp_path / "margins", log=log, extra={"overlap_ps": 16.91}))
+    assert found["runs"][("pfd", "tt cwire_ff=0.3")]["overlap_ps"] == pytest.approx(16.91)
+
+
+def test_missing_run_log_fails(tmp_path):
+    with pytest.raises(RunError, match="no .*command.log"):
+        margin_runs.read_folder(folder_with(tmp_path / "margins", skip=("logs",)))
+
+
+def test_run_log_that_disagrees_with_signoff_fails(tmp_path):
+    with pytest.raises(RunError, match="does not print overlap_ps"):
+        margin_runs.read_folder(folder_with(tmp_path / "margins", extra={"overlap_ps": 12.0}))
+
+
+def test_row_takes_only_its_own_corners():
+    runs, _ = margin_runs.parse_log(LOG)
+    values, _ = margin_runs.row_values({**HIGH, "corners": ["ff"]}, runs)
+    assert values == {"ff": 8.99}
