@@ -24,7 +24,7 @@ First review
      - serious
      - Bands span 1.75 to 6.7 GHz at typical, fixed share under 26% with the varactors counted, 8-bit band code.
      - ``osc`` bench, row range_low at every corner; the crossing run at ff with 0.665 V and 125 °C
-       (``make crossings`` on d89a835)
+       (``make crossings``, case fast_hot on 87502c0)
    * - 2
      - At ss the ideal band step grows 1.2 times while the MOS fine span shrinks 0.8 times, and wire load on
        the switch nodes makes binary carries 8 to 16% larger, leaving 10 to 20% overlap.

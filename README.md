@@ -64,6 +64,13 @@ must hold; with the detector's worst static phase of 2.0 ps added, at least 5.5 
 thinnest margin of the closed-loop rows is model_agreement at ss (14.7% against 20%), where the transistor loop
 takes the step back more slowly than the model loop.
 
+With every wire load doubled (`make margins` on d89a835) every row is still met. The margin that shrinks most
+is bandwidth_low at ss, 7.84 MHz against at least 7 MHz (8.97 MHz with 0.15 fF). The N = 12 search at ss ends
+on band 31, one below the band of the 0.15 fF run, where the pump map steps from code 6 to code 5 (106 µA
+against 126 µA). The model's cold start at ss takes 2.19 µs there, against 3 µs. range_high at ss reads 4.97 GHz and band_overlap at ss 43.2%. At the four crossings
+(`make crossings`) every block works and meets its rows. The thinnest crossing figure is range_high with the
+passives at 0.8 on ss transistors, 5.00 GHz against 4.5 GHz, the same as at the ss corner.
+
 ## The whole transistor loop
 
 The loop bench runs every block in transistors at the typical corner, N = 16, with the controller and its
@@ -304,8 +311,9 @@ the datasheet's rows and crossings from a whole sign-off run's folder (`build/si
 | `driver/` | the C driver, its DPI layer and the d_cosim top level |
 | `benches/` | the benches that `signoff` runs, each a deck and its script |
 | `model/` | the Verilog-A ring, decoder and pump of the model loop |
-| `slotune/` | the code that the benches share: ngspice runs, waveform measurements, the fine-bank decode and sweep, mismatch, the ring and filter fits, the settling run, the jitter estimate, the Python loop model and the model loop |
+| `slotune/` | the code that the benches share: ngspice runs, waveform measurements, the fine-bank decode and sweep, mismatch, the ring and filter fits, the settling run, the jitter estimate, the Python loop model, the model loop and the margin and crossing runs with their tables |
 | `tests/` | tests of the measurements, the driver and the logic, with their cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/datasheet.md` | the datasheet: pins, operating conditions, registers, error codes, power by block and plots |
+| `doc/datasheet.md` | the datasheet: pins, operating conditions, registers, error codes, every row with its margins, crossings, power by block and plots |
+| `doc/margins.md`, `doc/crossings.md` | the generated tables of the doubled-wire-load and crossing runs |
 | `doc/` | the controller, the model, the fine bank, the design review, the design failures and the plots |
