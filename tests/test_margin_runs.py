@@ -240,3 +240,15 @@ def test_row_takes_only_its_own_corners():
     runs, _ = margin_runs.parse_log(LOG)
     values, _ = margin_runs.row_values({**HIGH, "corners": ["ff"]}, runs)
     assert values == {"ff": 8.99}
+
+
+def test_crossing_section_lists_failures_and_misses(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text(CONFIG)
+    for k, name in enumerate(margin_runs.CROSSINGS):
+        log = f"pfd ss temp=-40.0: overlap_ps={31 if k == 2 else 20}, cpu_s=40\nNot a sign-off.\n"
+        folder_with(tmp_path / name, log=log)
+    text = margin_runs.crossings_section(tmp_path, config)
+    assert "| slow_passives_low | ss with rscale and cscale 0.8 | none | pfd_overlap |" in text
+    assert "| slow_cold | ss at 0.665 V and −40 °C | none | none |" in text
+    assert "is mended" in text
