@@ -6,8 +6,8 @@ import os
 import re
 import subprocess
 import sys
-import time
 import textwrap
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -100,7 +100,7 @@ def margin(row, value):
 
 def parse_log(text):
     """Runs and row verdicts of a signoff sim log: {(bench, where): figures or failure text}, {row: (status,
-    detail)}. Any other line that is not ngspice's own progress fails."""
+    detail)}. Any other line fails."""
     runs, verdicts, footer = {}, {}, False
     for line in text.splitlines():
         if not line.strip():
@@ -451,6 +451,8 @@ def run_case(folder, arguments, environment=None, cores=8):
     """One signoff sim into folder, with its command, commit, times and exit status beside its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    for name in ("ended", "status"):
+        (folder / name).unlink(missing_ok=True)
     command = ["signoff", "sim", CONFIG, *arguments, "-j", str(cores), "--out", str(folder / "sim")]
     shown = " ".join(f"{name}={value}" for name, value in (environment or {}).items())
     (folder / "command").write_text(f"{shown} {' '.join(command)}".strip() + "\n")
@@ -504,6 +506,8 @@ def main(argv=None):
         return
     if not arguments.kind or not arguments.folder:
         parser.error(f"{arguments.action} needs a kind and a folder")
+    if arguments.case and not (arguments.action == "run" and arguments.kind == "crossings"):
+        parser.error("--case goes with run crossings only")
     if arguments.action == "run":
         if arguments.kind == "margins":
             run_margins(arguments.folder)

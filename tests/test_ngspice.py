@@ -1,5 +1,7 @@
 """ngspice runs"""
 
+from pathlib import Path
+
 import pytest
 
 from slotune import ngspice, ring
@@ -182,6 +184,7 @@ def test_a_session_stops_at_an_error_and_keeps_its_log(tmp_path):
 
 
 def crossing_corner(monkeypatch, **values):
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
     settings = {"SIGNOFF_CORNER": "ss", "SIGNOFF_DIR": "/run", "SIGNOFF_HEADER": "/run/header.spice",
                 "SIGNOFF_NETLIST": "/run/cells.spice", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "125",
                 "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.2"}
