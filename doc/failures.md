@@ -552,3 +552,8 @@ slower, so the code for 4.0 GHz fell below fine 31, the lower of the two codes r
 **With every wire load doubled, the model bench at tt stopped at its recheck.** With band 48's measured fine
 table, the search for N = 16 ended on band 47, not on the band measured. The bench now measures the moved band's
 fine table and filter in its place and checks again, once.
+
+**The detector bench stopped at ff with 0.665 V and 125 °C.** With the slow corner's wait in its ring fit, one seed
+of eight stopped with a time step too small at ref_in at 35.14 ns, with 2 ps window steps. A seed that stops so is
+now run again with reltol at 1e-4, as the decoder bench does. Run so, the seed took 25 s and read −63.2 dBc and
+1.14 ps.
