@@ -14,8 +14,6 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too 
 FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!", re.I | re.M)
 PAUSED = re.compile(r"condition met: stop", re.I)
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)", re.M)
-
-
 LIMITS = "signoff/slotune.limits.toml"
 
 
@@ -35,7 +33,8 @@ def setting(name, default):
 def wire_load_ff():
     """Wire capacitance on every net in fF: 0.15, or the run's parameter cwire_ff, which signoff hands over as
     SIGNOFF_CWIRE_FF (signoff sim ... --at cwire_ff=0.3 for the margin run). The parameter is not called cwire,
-    because signoff also writes it into the corner's header as a bare .param, in farads."""
+    because signoff also writes it into the corner's header as a .param without a unit, which ngspice reads in
+    farads."""
     value = setting("SIGNOFF_CWIRE_FF", "0.15")
     if not 0 < value < 10:
         raise SimulationError(f"SIGNOFF_CWIRE_FF must lie between 0 and 10 fF, not {value}")
