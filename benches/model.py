@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from slotune import jitter, loopmodel, model_inputs, model_loop, ring, sampler_deck  # noqa: E402
+from slotune import jitter, loopmodel, model_inputs, model_loop, ring, sampler_deck, table_source  # noqa: E402
 from slotune.noise import NoiseError  # noqa: E402
 from slotune.ngspice import Corner, SimulationError, cpu_seconds, wire_load, wire_load_ff  # noqa: E402
 from slotune.ringfit import RAMP_OVER, filter_run, ramp_legs, ramp_table, ring_run, step_fits  # noqa: E402
@@ -277,6 +277,7 @@ def main():
         raise SimulationError(f"no start-up time for corner {corner.name}")
     report(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, wire load {wire_load()}")
     tables = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "cwire_ff": wire_load_ff()}
+    table_source.stamp(tables)
 
     # Measure the divider value and the pump currents, and the map's codes over vp
     sweep_codes = list(model_inputs.PUMP_SWEEP_CODES)
@@ -435,6 +436,6 @@ if __name__ == "__main__":
     try:
         main()
     except (SimulationError, MeasureError, sampler_deck.BenchError, loopmodel.ModelError, model_loop.ModelError,
-            NoiseError) as error:
+            NoiseError, table_source.TableSourceError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
