@@ -80,12 +80,21 @@ $(COSIM)/slotune_cosim.so: $(COSIM_SOURCES) $(DRIVER_OBJECTS)
 ring-tables:
 	$(PYTHON) tests/cases/make_ring_tables.py tests/cases/model_tables_tt.json tests/cases/ring_tt.svh
 
+# Logic bench's tables from a model-bench run at tt, which RUN names in the file
+# (make model, then make logic-tables RUN="model bench at tt, signoff sim of COMMIT")
+MODEL_RUN ?= $(BUILD)/signoff/slotune.sim.model/spec/model/tt
+RUN ?=
+.PHONY: logic-tables
+logic-tables:
+	$(PYTHON) -m slotune.table_source adopt $(MODEL_RUN) --run "$(RUN)"
+
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
 # Model loop on the tables of tests/cases, outside signoff
 .PHONY: model-loop
 model-loop: cosim
+	$(PYTHON) -m slotune.table_source check tests/cases/model_tables_tt.json
 	$(PYTHON) -m slotune.model_loop tests/cases/model_tables_tt.json $(BUILD)/model_loop
 
 clean:
@@ -108,8 +117,10 @@ CASES ?=
 crossings: build
 	$(PYTHON) slotune/margin_runs.py run crossings $(BUILD)/crossings $(addprefix --case ,$(CASES)) --out doc/crossings.md
 
-# Datasheet's rows and crossings from a whole sign-off run and the two runs above
+# Datasheet's rows and crossings from a whole sign-off run and the two runs above; with KEEP_MARGINS=1 only
+# the corners' figures are renewed from the sign-off run, and the other two columns are kept
 SIGNOFF_RUN ?= $(BUILD)/signoff/slotune
+KEEP_MARGINS ?=
 datasheet:
 	$(PYTHON) slotune/margin_runs.py datasheet --signoff $(SIGNOFF_RUN) --margins $(BUILD)/margins \
-	  --crossings $(BUILD)/crossings
+	  --crossings $(BUILD)/crossings $(if $(KEEP_MARGINS),--keep-margins)

@@ -10,6 +10,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from slotune import table_source  # noqa: E402
 
 # Checks that fail on the present design, each with its reason, printed but not counted
 EXPECTED_MISSES = {}
@@ -107,8 +110,14 @@ def build(folder):
     """Compile the driver with gcc and the testbench with Verilator."""
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Regenerate the ring tables and require the committed copy to match
+    # Require tables measured from this tree's netlists and decks
     measured = json.loads((ROOT / "tests/cases/model_tables_tt.json").read_text())
+    try:
+        table_source.check(measured, ROOT)
+    except table_source.TableSourceError as error:
+        raise BenchError(f"tests/cases/model_tables_tt.json: {error}") from None
+
+    # Regenerate the ring tables and require the committed copy to match
     print(f"logic: ring tables of corner {measured.get('corner')} at {measured.get('vdd')} V and "
           f"{measured.get('temp')} C, from tests/cases/model_tables_tt.json"
           + (f" ({measured['source']})" if "source" in measured else ""))

@@ -82,3 +82,10 @@ def test_failed_build_exits_nonzero(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(logic, "build", broken)
     assert logic.main() == 1
     assert "failures =" not in capsys.readouterr().out
+
+
+def test_tables_from_other_sources_stop_the_build(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic.table_source, "digest", lambda root=None: "0" * 64)
+    with pytest.raises(logic.BenchError, match="other netlists or decks"):
+        logic.build(tmp_path / "bench")
+    assert not (tmp_path / "bench" / "obj").exists()

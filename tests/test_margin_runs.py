@@ -252,3 +252,61 @@ def test_crossing_section_lists_failures_and_misses(tmp_path):
     assert "| slow_passives_low | ss with rscale and cscale 0.8 | none | pfd_overlap |" in text
     assert "| slow_cold | ss at 0.665 V and −40 °C | none | none |" in text
     assert "is mended" in text
+
+
+KEPT = """# Datasheet
+
+## Specification rows
+
+Generated from three runs. The doubled-wire-load column is the worst corner of `make margins` on commit
+d89a835 (0.3 fF), and the crossings column the worst of the four cases of `make crossings` (on 87502c0,
+d89a835).
+
+| Row | Limit | tt | ss | ff | Margin | Doubled wire loads | Crossings | Run |
+|---|---|---|---|---|---|---|---|---|
+| pfd_overlap | at most 30 ps | 16 | 23 | 12 | 7 | 25.77 (ss, margin 4.23) | 26 (slow_cold, margin 4) | schematic, pfd bench |
+| logic_bench | at most 0 | 0 |  |  | 0 | not run | not run | logic bench (Verilator and Icarus) |
+
+What each row measures:
+
+## Crossings
+"""
+
+
+def test_kept_columns_by_row_with_their_commits():
+    kept = margin_runs.kept_columns(KEPT)
+    assert kept["rows"] == {"pfd_overlap": ("25.77 (ss, margin 4.23)", "26 (slow_cold, margin 4)"),
+                            "logic_bench": ("not run", "not run")}
+    assert kept["margins_commit"] == "d89a835"
+    assert kept["crossing_commits"] == "87502c0, d89a835"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("## Specification rows", "## Rows", "no heading"),
+    ("| Doubled wire loads | Crossings |", "| Doubled |", "no header"),
+    ("on commit\nd89a835", "on\nd89a835", "names no margin or crossing run"),
+    ("| 16 | 23 | 12 |", "| 16 | 23 |", "8 cells, not 9"),
+    ("| logic_bench |", "| pfd_overlap |", "twice"),
+])
+def test_garbled_kept_table_fails(old, new, message):
+    assert old in KEPT
+    with pytest.raises(RunError, match=message):
+        margin_runs.kept_columns(KEPT.replace(old, new))
+
+
+def test_datasheet_rows_keep_the_margin_columns(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text(CONFIG)
+    run = tmp_path / "signoff"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npfd_overlap,tt,17.5,ps,schematic\n"
+                                             "pfd_overlap,ss,24.5,ps,schematic\npfd_overlap,ff,13.5,ps,schematic\n"
+                                             "logic_bench,tt,0.0,,configured\n")
+    git = ["git", "-C", str(run), "-c", "user.name=bench", "-c", "user.email=bench@localhost"]
+    subprocess.run(git[:3] + ["init", "-q"], check=True)
+    subprocess.run(git + ["commit", "-q", "--allow-empty", "-m", "run"], check=True)
+    text = margin_runs.rows_section(run, None, None, config, kept=margin_runs.kept_columns(KEPT))
+    assert ("| pfd_overlap | at most 30 ps | 17.5 | 24.5 | 13.5 | 5.5 | 25.77 (ss, margin 4.23) | "
+            "26 (slow_cold, margin 4) | schematic, pfd bench |") in text
+    assert "`make margins` on commit d89a835" in " ".join(text.split("\n"))
+    assert margin_runs.kept_columns("## Specification rows\n\n" + text)["rows"] == margin_runs.kept_columns(KEPT)["rows"]
