@@ -738,6 +738,112 @@ module logic_tb;
       cold_start(16, SEARCH_TRIALS, -1);
     end
 
+    // Refuse CODEn writes under the pump map's lowest code or with bits above the codes
+    begin
+      int gain;
+      int stored;
+      int lowest;
+      int value;
+      int result;
+      int code_before;
+      int code_after;
+      begin_case("code_range");
+      set_gain(-1, -1);
+      read_now(6, gain);
+      lowest = int'(gain[11:8]) < 4 ? 4 : int'(gain[11:8]);
+      void'(slotune_dpi_cold_start(16));
+      settle_driver(COMMAND_CYCLES);
+      read_now(4, stored);
+      check("lock at N = 16", slotune_dpi_error() == SLOTUNE_OK && lock && stored[18] == 1'b1,
+            $sformatf("error %0d, CODE2 0x%05x", slotune_dpi_error(), stored));
+      slotune_dpi_clear();
+
+      // Write each refused word and require the bus error and the old code
+      for (int k = 0; k < 7; k++) begin
+        int address;
+        string label;
+        address = k < 4 ? 2 + k : 4;
+        case (k)
+          0, 1, 2, 3: begin
+            value = (stored & 32'h3fff) | (1 << 18);
+            label = $sformatf("CODE%0d with pump 0", k);
+          end
+          4: begin
+            value = (stored & 32'h3fff) | (1 << 18) | ((lowest - 1) << 14);
+            label = $sformatf("CODE2 with pump %0d, under the map's lowest code %0d", lowest - 1, lowest);
+          end
+          5: begin
+            value = stored | (1 << 19);
+            label = "CODE2 with bit 19 set";
+          end
+          default: begin
+            value = stored | (1 << 31);
+            label = "CODE2 with bit 31 set";
+          end
+        endcase
+        read_now(address, code_before);
+        clear_monitors();
+        void'(slotune_dpi_write(address, value));
+        settle_driver(16);
+        result = slotune_dpi_error();
+        slotune_dpi_clear();
+        read_now(address, code_after);
+        check($sformatf("%s refused", label), result == SLOTUNE_ERR_BUS && bus_errors == 1 && code_after == code_before,
+              $sformatf("error %0d, %0d bus_error pulses, 0x%05x read, 0x%05x before", result, bus_errors, code_after,
+                        code_before));
+      end
+
+      // Follow the lowest code when GAIN moves the map's offset
+      for (int k = 0; k < 2; k++) begin
+        int offset;
+        int least;
+        offset = k == 0 ? 0 : 9;
+        least = offset < 4 ? 4 : offset;
+        write_now(6, (gain & ~(15 << 8)) | (offset << 8));
+        read_now(2, code_before);
+        clear_monitors();
+        void'(slotune_dpi_write(2, (1 << 18) | ((least - 1) << 14) | 200));
+        settle_driver(16);
+        result = slotune_dpi_error();
+        slotune_dpi_clear();
+        read_now(2, code_after);
+        check($sformatf("CODE0 at map offset %0d: pump %0d refused", offset, least - 1),
+              result == SLOTUNE_ERR_BUS && bus_errors == 1 && code_after == code_before,
+              $sformatf("error %0d, %0d bus_error pulses, CODE0 0x%05x", result, bus_errors, code_after));
+        value = (1 << 18) | (least << 14) | 200;
+        clear_monitors();
+        write_now(2, value);
+        result = slotune_dpi_error();
+        read_now(2, code_after);
+        check($sformatf("CODE0 at map offset %0d: pump %0d taken", offset, least),
+              result == SLOTUNE_OK && bus_errors == 0 && code_after == value,
+              $sformatf("error %0d, %0d bus_error pulses, CODE0 0x%05x", result, bus_errors, code_after));
+      end
+      write_now(6, gain);
+
+      // Clear a code with valid low, whatever its pump field
+      value = (20 << 8) | 100;
+      clear_monitors();
+      write_now(5, value);
+      result = slotune_dpi_error();
+      read_now(5, code_after);
+      check("CODE3 with valid clear and pump 0 taken", result == SLOTUNE_OK && bus_errors == 0 && code_after == value,
+            $sformatf("error %0d, %0d bus_error pulses, CODE3 0x%05x", result, bus_errors, code_after));
+
+      // Preset CODE2 at the lowest code and relock from it
+      value = (stored & 32'h3fff) | (1 << 18) | (lowest << 14);
+      clear_monitors();
+      write_now(4, value);
+      result = slotune_dpi_error();
+      read_now(4, code_after);
+      check($sformatf("CODE2 with pump %0d taken", lowest), result == SLOTUNE_OK && bus_errors == 0 && code_after == value,
+            $sformatf("error %0d, %0d bus_error pulses, CODE2 0x%05x, 0x%05x stored at lock", result, bus_errors,
+                      code_after, stored));
+      relock_to(16, int'(stored[7:0]));
+      check($sformatf("relock keeps the written pump %0d at band %0d", lowest, stored[7:0]),
+            int'(pump) == lowest && band == stored[7:0], $sformatf("pump %0d, band %0d", pump, band));
+    end
+
     // Hold the fine code still in FAILED and IDLE
     begin
       int moves;

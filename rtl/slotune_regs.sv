@@ -58,6 +58,8 @@ module slotune_regs (
   logic [1:0]  code_index;
   logic        known;
   logic        gain_ok;
+  logic [3:0]  pump_lowest;
+  logic        code_ok;
   logic        write_ok;
   logic        read;
   logic        error_now;
@@ -76,9 +78,22 @@ module slotune_regs (
                       bus_wdata[21:16] >= FINE_STEP_MIN && bus_wdata[21:16] <= FINE_STEP_MAX;
   assign read       = bus_valid && !bus_write && known;
   assign write_ok   = bus_valid && bus_write && known && bus_addr != ADDR_STATUS &&
-                      (bus_addr != ADDR_GAIN || gain_ok);
+                      (bus_addr != ADDR_GAIN || gain_ok) && (!is_code || code_ok);
   assign error_now  = bus_valid && (!known || (bus_write && bus_addr == ADDR_STATUS) ||
-                                    (bus_write && bus_addr == ADDR_GAIN && !gain_ok));
+                                    (bus_write && bus_addr == ADDR_GAIN && !gain_ok) ||
+                                    (bus_write && is_code && !code_ok));
+
+  // Check a CODEn write against the pump map's lowest code
+  // Band 0 gives the map's lowest code at the present GAIN, because the slope is never negative. A write
+  // with valid clear only withdraws the codes from relock, so its pump field is not checked.
+  slotune_pump_map lowest_map (
+    .band(8'd0),
+    .offset(pump_offset),
+    .slope(pump_slope),
+    .pump(pump_lowest)
+  );
+
+  assign code_ok = bus_wdata[31:19] == 13'd0 && (!bus_wdata[18] || bus_wdata[17:14] >= pump_lowest);
 
   // Refuse a relock to codes that are not valid
   // A store to the same CODEn in this cycle counts as valid, because the sequencer reads the codes

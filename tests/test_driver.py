@@ -11,6 +11,16 @@ ROOT = Path(__file__).resolve().parents[1]
 OK, CALIBRATION, TIMEOUT, BUS, REGISTER, RATIO, CODES, QUEUE = range(8)
 LOCK, FAIL, BUSY, BUS_ERROR_SEEN = 1, 2, 4, 1 << 8
 VALID = 1 << 18
+PUMP_LOWEST = 5
+
+
+def code_refused(word, lowest=PUMP_LOWEST):
+    """The controller's CODEn rule: no bit above the valid bit, and a valid code's pump at least the map's lowest."""
+    return word >> 19 != 0 or (word & VALID != 0 and (word >> 14) & 15 < lowest)
+
+
+def signed(word):
+    return word - (1 << 32) if word >= 1 << 31 else word
 
 
 @pytest.fixture(scope="module")
@@ -58,11 +68,13 @@ class Controller:
         if not valid:
             return
         self.accesses.append((self.cycle, write, addr))
-        if addr == 7 or (write and addr == 1):
+        if addr == 7 or (write and addr == 1) or (write and 2 <= addr <= 5 and code_refused(wdata)):
             self.error = 1
             self.status |= BUS_ERROR_SEEN
         elif write:
             self.writes.append((addr, wdata))
+            if 2 <= addr <= 5:
+                self.codes[addr - 2] = wdata
             if addr == 0 and wdata & 0x18:
                 self.started, self.ratio = self.cycle, (wdata >> 1) & 3
                 self.status &= ~BUS_ERROR_SEEN
@@ -257,6 +269,46 @@ def test_preset_relock_scenario_writes_codes_then_relocks(library):
     assert controller.accesses[1] == (7, 1, 0), "relock sampled on the seventh edge, with no read of CODE2"
 
 
+def test_code_rule_of_the_model():
+    assert not code_refused(VALID | (5 << 14) | 0x3048) and not code_refused((0 << 14) | 0x3048)
+    assert code_refused(VALID | (4 << 14)) and code_refused(VALID) and code_refused((1 << 19) | VALID | (9 << 14))
+    assert code_refused(1 << 31) and not code_refused(VALID | (15 << 14) | 0x3fff)
+
+
+@pytest.mark.parametrize("word", [VALID | 0x3048, VALID | (4 << 14) | 0x3048, VALID | (9 << 14) | (1 << 19),
+                                  (1 << 31) | (6 << 14)])
+def test_refused_code_write_gives_bus_error(library, word):
+    start(library)
+    controller = Controller(lock_after=20)
+    assert library.slotune_dpi_write(4, signed(word)) == OK
+    library.slotune_dpi_read(0)
+    run(library, controller, 40)
+    assert library.slotune_dpi_error() == BUS and library.slotune_dpi_done()
+    assert [access[1:] for access in controller.accesses] == [(1, 4)], "the CODE2 write, and the read dropped"
+    assert controller.codes[2] == 0
+
+
+@pytest.mark.parametrize("word", [VALID | (5 << 14) | 0x3048, 0x3048, VALID | (15 << 14) | 0x3fff])
+def test_code_write_in_range_lands(library, word):
+    start(library)
+    controller = Controller()
+    library.slotune_dpi_write(4, word)
+    library.slotune_dpi_read(4)
+    run(library, controller, 40)
+    assert library.slotune_dpi_error() == OK
+    assert controller.codes[2] == word and library.slotune_dpi_last_read() == word
+
+
+def test_preset_relock_under_the_lowest_pump_writes_no_relock(library):
+    start(library)
+    controller = Controller(lock_after=20)
+    assert library.slotune_dpi_preset_relock(16, (4 << 14) | (36 << 8) | 49) == OK
+    run(library, controller, 100)
+    assert library.slotune_dpi_error() == BUS and library.slotune_dpi_done()
+    assert [access[1:] for access in controller.accesses] == [(1, 4)], "the refused CODE2 write, and no CTRL write"
+    assert controller.writes == [] and controller.started is None
+
+
 class Gears(Controller):
     """A relock whose STATUS shows the sequencer in acquisition, then settling, back in acquisition, then
     tracking, by the cycles since the command."""
@@ -276,7 +328,7 @@ class Gears(Controller):
 def gear_markers(library, scenario):
     start(library)
     controller = Gears(lock_after=200)
-    assert library.slotune_dpi_scenario(scenario, 2, 0x1234) == OK
+    assert library.slotune_dpi_scenario(scenario, 2, (7 << 14) | (36 << 8) | 49) == OK
     markers = run(library, controller, 400)
     command = [cycle for cycle, write, addr in controller.accesses if write and addr == 0][-1]
     return markers, command

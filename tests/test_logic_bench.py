@@ -1,5 +1,7 @@
 """Logic bench log parsing"""
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -69,10 +71,39 @@ def test_reset_figure():
     assert logic.parse_reset("reset_unknown = 0\n") == 0
 
 
-@pytest.mark.parametrize("log", ["reset test: running\n", "reset_unknown = \n", "reset_unknown = 1\nreset_unknown = 1\n"])
+@pytest.mark.parametrize("log", ["reset test: running\n", "reset_unknown = \n", "reset_unknown = 1\nreset_unknown = 1\n",
+                                 "reset_unknown = -1\n", "reset_unknown = 3 bits\n"])
 def test_missing_reset_figure_fails(log):
     with pytest.raises(logic.BenchError, match="reset_unknown"):
         logic.parse_reset(log)
+
+
+def run_reset_copy(folder, patch=None):
+    """Run the reset test on a copy of rtl/, with a fault patch applied when given."""
+    for tool in ("iverilog", "vvp", "patch"):
+        assert shutil.which(tool), f"{tool} is missing, so the reset test cannot run"
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    shutil.copytree(ROOT / "tests" / "logic", folder / "tests" / "logic")
+    if patch:
+        print(f"reset fault: applying {patch} to a copy of rtl/")
+        subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(ROOT / patch)], cwd=folder, check=True)
+    print(f"reset fault: running the reset test in {folder}")
+    done = subprocess.run(["sh", str(folder / "tests/logic/reset.sh"), str(folder / "build")],
+                          capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_reset_test_passes_on_the_copy(tmp_path):
+    status, log = run_reset_copy(tmp_path)
+    assert status == 0, log[-2000:]
+    assert logic.parse_reset(log) == 0
+
+
+def test_reset_test_catches_a_synchronous_reset(tmp_path):
+    status, log = run_reset_copy(tmp_path, "tests/faults/reset_sync_flop.patch")
+    assert "always_ff @(posedge clk) begin" in (tmp_path / "rtl/slotune_regs.sv").read_text(), "patch not applied"
+    assert status == 1, log[-2000:]
+    assert logic.parse_reset(log) > 0
 
 
 def test_failed_build_exits_nonzero(monkeypatch, tmp_path, capsys):

@@ -1,6 +1,7 @@
 #!/bin/sh
 # Controller reset test
-# Exits 0 when no output is unknown after reset, 1 when some are, and 2 when the test cannot run.
+# Exits 0 when every output holds its reset value in reset and none is unknown, 1 when some bit fails, and 2 when
+# the test cannot run.
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 build=${1:-$(mktemp -d)}
@@ -32,7 +33,7 @@ if [ -z "$unknown" ]; then
   exit 2
 fi
 if [ "$unknown" -ne 0 ]; then
-  echo "reset test: failed with $unknown unknown output bits"
+  echo "reset test: failed with $unknown output bits unknown or off their reset value"
   exit 1
 fi
 if [ "$status" -ne 0 ]; then

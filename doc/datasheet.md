@@ -63,7 +63,7 @@ resistor-referenced mirror, and prop_filter is the resistor divider and ripple c
 | bus_addr | in | 3 | register address |
 | bus_wdata | in | 32 | write data |
 | bus_rdata | out | 32 | read data, valid the cycle after a read access and 0 otherwise |
-| bus_error | out | 1 | pulse the cycle after an access to address 7, a write to STATUS or a refused write to GAIN |
+| bus_error | out | 1 | pulse the cycle after an access to address 7, a write to STATUS or a refused write to GAIN or CODEn |
 | lock | out | 1 | high while the loop is locked and tracking |
 | fail | out | 1 | high after a failed calibration or a refused relock, until the next start or relock that is taken |
 | busy | out | 1 | high while a cold start or relock runs |
@@ -117,7 +117,7 @@ register is cleared or set to its reset value while rst_n is low and until its s
 |---|---|---|---|
 | 0 | CTRL | read, write | 0x00000000 |
 | 1 | STATUS | read only | 0x00000000 |
-| 2 to 5 | CODE0 to CODE3, for N = 12, 14, 16 and 18 | read, write | 0x00000000 |
+| 2 to 5 | CODE0 to CODE3, for N = 12, 14, 16 and 18 | read, checked write | 0x00000000 |
 | 6 | GAIN | read, checked write | 0x001315A2 |
 | 7 | none | bus_error on any access | |
 
@@ -154,15 +154,22 @@ A write to STATUS changes nothing and raises bus_error.
 
 | Bits | Field | Access | Reset | Description |
 |---|---|---|---|---|
-| [7:0] | band | read, write | 0 | band code |
-| [13:8] | fine | read, write | 0 | fine code |
-| [17:14] | pump | read, write | 0 | pump code |
-| [18] | valid | read, write | 0 | the codes may be used by a relock |
+| [7:0] | band | read, checked write | 0 | band code |
+| [13:8] | fine | read, checked write | 0 | fine code |
+| [17:14] | pump | read, checked write | 0 | pump code |
+| [18] | valid | read, checked write | 0 | the codes may be used by a relock |
+| [31:19] | none | read, checked write | 0 | reads 0 |
 
 At lock the controller writes CODEn of the ratio with the band, the lock window's mean fine code rounded, the
 pump code and valid set. This store overrides a bus write to the same CODEn in the same cycle, while a write to
 another CODEn in that cycle lands. A write with valid set presets the codes for a relock, as the driver's
 `slotune_preset_relock` does.
+
+A write to CODEn is refused when any of bits 31:19 is set, or when valid is set and the pump code is under the
+pump map's lowest code. That code is clamp(offset, 4, 15) with the offset of GAIN at the time of the write (5 at
+reset), since the map gives it at band 0. CODEn then keeps its value and bus_error is raised. Every band and fine
+code is taken, and a write with valid clear is taken whatever its pump code, since such codes are never
+recalled. The reasons are given in the controller guide, section Registers.
 
 ### GAIN (address 6)
 
@@ -190,7 +197,7 @@ code, while the first error stays the kept one.
 | 0 | `SLOTUNE_OK` | no error |
 | 1 | `SLOTUNE_ERR_CALIBRATION` | a STATUS read during a cold start or relock shows fail, once a read has shown the command taken (busy high, or lock and fail both low) or after 16 reads |
 | 2 | `SLOTUNE_ERR_TIMEOUT` | neither fail nor an accepted lock has been read within the timeout after the CTRL write (4096 reference cycles, which `slotune_dpi_set_timeout` can change), where lock is accepted only after a read since the command has shown it low |
-| 3 | `SLOTUNE_ERR_BUS` | bus_error is high on a rising ref_clk edge, or a STATUS read during a cold start or relock shows STATUS[8] |
+| 3 | `SLOTUNE_ERR_BUS` | bus_error is high on a rising ref_clk edge (after an access to address 7, a write to STATUS, or a write to GAIN or CODEn that is refused, including the CODEn write of `slotune_preset_relock`, whose relock is then not written), or a STATUS read during a cold start or relock shows STATUS[8] |
 | 4 | `SLOTUNE_ERR_REGISTER` | `slotune_read` of an address above 6, or `slotune_write` to STATUS or an address above 6 (the raw calls are not checked) |
 | 5 | `SLOTUNE_ERR_RATIO` | `slotune_cold_start`, `slotune_relock` or `slotune_preset_relock` with N other than 12, 14, 16 or 18 |
 | 6 | `SLOTUNE_ERR_CODES` | `slotune_relock` reads CODEn of the ratio with valid clear (the relock is then not written), or CODEn read after lock has valid clear |

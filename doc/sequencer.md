@@ -28,6 +28,16 @@ The register map is in the datasheet, section Registers.
 The limits on the fine codes per band step keep a band step from landing the fine code in the stepping zone
 at the other end, where the band would run away.
 
+A relock applies CODEn's pump code as it is until the next band step, so the register block refuses a valid
+code whose pump code is under the pump map's lowest code. Software that restores a code with pump 0 would
+otherwise leave the loop with no proportional path, and pump codes 1 to 3 give 25 to 75% of the crossover
+frequency, under the bandwidth limit. The lowest code is taken from GAIN at the time of the write, so a code
+that the controller stored under the same GAIN is always taken. Every band and fine code is accepted, because a
+relock from any of them runs with band stepping and the end-band saturation check, which move a fine code in the
+stepping zone to the next band and flag a rail that cannot be left. A code written with valid clear is never
+recalled, and CODEn resets to 0 with pump 0, so such a write is taken whatever its pump code. Bits 31:19 hold no
+field, and a write that sets any of them is refused rather than dropped in part.
+
 The GAIN reset values are kept together as localparams in `rtl/slotune_regs.sv`. The pump map comes from the
 model bench's tables at every corner, the fine codes per band step from those at the typical corner, and the
 tracking gear from the loop model:
@@ -199,7 +209,8 @@ because the lock window restarts at fine 63.
 
 The pump code is clamp(offset + ((slope × band) >> 5), 4, 15) with the offset and slope of GAIN. It is applied
 whenever the band changes and at every cold start. A relock loads the stored pump code, which the map replaces
-at the next band step.
+at the next band step. The register block has its own instance of the map at band 0, which gives the lowest code
+that a CODEn write may carry.
 
 ## Feedback counter
 
@@ -217,9 +228,21 @@ restart stays low and the counter wraps freely.
 
 ## Reset
 
-rst_n asserts asynchronously and is released on the second rising ref_clk edge after it rises. The accumulator's
-reset is synchronous and loads the fine code 32, so the fine output is defined from the first reference edge in
-reset. After reset the band is 128, the pump code 4, m 0, restart high, pfd_en low and every flag low.
+rst_n asserts asynchronously and is released on the second rising ref_clk edge after it rises. Every output
+takes its reset value as rst_n falls, before any clock edge, apart from the fine code. The accumulator's reset is
+synchronous and loads the fine code 32, so the fine output is defined from the first reference edge in reset.
+
+| Output | Reset value | Held from |
+|---|---|---|
+| bus_rdata | 0 | the falling rst_n |
+| bus_error | 0 | the falling rst_n |
+| band | 128 | the falling rst_n |
+| fine | 32 | the first rising ref_clk edge with rst_n low |
+| pump | 4 | the falling rst_n |
+| m | 0 | the falling rst_n |
+| pfd_en | 0 | the falling rst_n |
+| restart | 1 | the falling rst_n |
+| lock, fail, busy | 0 | the falling rst_n |
 
 ## Verification
 
@@ -229,10 +252,19 @@ reset. After reset the band is 128, the pump code 4, m 0, restart high, pfd_en l
 |---|---|---|
 | `tests/logic/integrator_tb.sv` | accumulator steps at gears 0 to 15, saturation, load, hold and dither average | 27 passed, 0 failed |
 | `tests/logic/ctrl_tb.sv` | cold starts, relock, loss of lock, every failure cause, end bands and registers, around a behavioural ring, divider, PFD and sampler | 188 passed, 0 failed |
-| `tests/logic/reset_tb.sv` | output bits X or Z after reset with random inputs (seed 20261220) | reset_unknown = 0 |
+| `tests/logic/reset_tb.sv` | every output at its reset value while rst_n is low, and no output bit X or Z after the release, with random inputs (seed 20261220) | reset_unknown = 0 |
 
-The reset test runs alone with `sh tests/logic/reset.sh BUILD`. It exits with 0 when no output bit was
-unknown, 1 when some were, and 2 when it could not run or printed no count.
+The reset test starts with rst_n high and pulls it low at 1 ps, so the first reset has a falling edge as a
+later one does. It compares every output with the table of section Reset 1 ps after rst_n falls and twice a
+cycle until rst_n rises, the fine code from the first rising ref_clk edge. It releases rst_n between clock
+edges, runs 512 cycles, and asserts reset again while the random inputs run. Its figure `reset_unknown` counts
+every output bit that was unknown at some sample or off its reset value in reset. The test runs alone with
+`sh tests/logic/reset.sh BUILD`. It exits with 0 when the count is 0, 1 when it is not, and 2 when it could not
+run or printed no count.
+
+The fault `tests/faults/reset_sync_flop.patch` resets the bus_error flip-flop on the clock instead of by rst_n.
+`tests/test_logic_bench.py` runs the reset test on a copy of `rtl/` with it applied, where the count is 1, and
+requires a failure.
 
 In `ctrl_tb.sv` the ring runs freely at scale / (C0 + band × CB + fine × CF) GHz with a band step equal to the
 reset fine codes per band step. The PFD and pump act as a proportional correction of the next feedback period,
@@ -329,6 +361,7 @@ timeout.
 | Write to CODE1 on the edge of the store at N = 16 (the cold start written directly, the write queued when the lock window holds 63 codes) | the write and the store on the same edge, CODE1 holds the write, CODE2 holds the loop's codes | on the third window, CODE1 written |
 | Bus error (read of register 7) before a cold start at N = 16 | as a cold start, with no driver error | lock after 1.86 µs, no error |
 | GAIN with fine codes per band step 3 or 57, tracking gear 11 or acquisition gear 15 | error 3, one bus_error pulse and GAIN unchanged for each; 4 and 56 taken; then a cold start at N = 16 | all refused, lock after 1.86 µs |
+| CODEn writes out of range after a cold start at N = 16, then CODE2 at the lowest pump code and a relock from it | error 3, one bus_error pulse and CODEn unchanged for pump 0 with valid set on each CODEn, pump 4 (under the lowest code 5) and bits 19 and 31 on CODE2, and pump 3 at map offset 0 and pump 8 at offset 9 on CODE0; pump 4 and 9 taken at those offsets, and pump 0 with valid clear on CODE3; CODE2 with pump 5 taken, the relock from it as each relock below, with pump 5 kept at the stored band | all refused or taken, lock 0.67 µs after the relock at band 48 with pump 5 |
 | Fine code in FAILED (target 10% beyond band 0, N = 18) and in IDLE (enable cleared after lock at N = 16) | the fine code still for 1024 cycles in each | 0 cycles moved in either |
 | Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 35.9473 codes for both |
 | Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.68, 0.66, 0.66 and 0.64 µs |

@@ -30,9 +30,9 @@ in order.
 | `slotune_init(d)` | clear the driver, with a timeout of 4096 reference cycles |
 | `slotune_cold_start(d, n)` | cold start at N = 12, 14, 16 or 18, then wait for lock or failure |
 | `slotune_relock(d, n)` | read CODEn of N, relock to N from its stored codes, then wait for lock or failure |
-| `slotune_preset_relock(d, n, code)` | write CODEn of N with band, fine and pump (`code[17:0]`) and the valid bit, then relock with no read of CODEn |
+| `slotune_preset_relock(d, n, code)` | write CODEn of N with band, fine and pump (`code[17:0]`) and the valid bit, then relock with no read of CODEn; a CODEn write that the controller refuses ends with error 3 and no relock |
 | `slotune_read(d, addr)` | read a register; the data is kept in `last_rdata` |
-| `slotune_write(d, addr, value)` | write CTRL, CODE0 to CODE3 or GAIN |
+| `slotune_write(d, addr, value)` | write CTRL, CODE0 to CODE3 or GAIN; a write that the controller refuses ends with error 3 |
 | `slotune_read_raw(d, addr)`, `slotune_write_raw(d, addr, value)` | access any address, for bus tests |
 | `slotune_wait(d, cycles)` | wait a number of reference cycles |
 | `slotune_mark(d, level)` | set the marker output |
@@ -52,6 +52,12 @@ error after the command fails the sequence.
 
 The first error ends the sequence: the queue is emptied, the code is kept until `slotune_clear`, and every call
 that queues an operation returns it. A refused call makes no bus access.
+
+The driver does not check the values that it writes to GAIN and CODEn, because the lowest pump code that CODEn
+takes depends on GAIN. The controller refuses a write out of range with bus_error, the driver stops with error 3
+after that access, and the register keeps its value. A preset relock whose pump code is under the map's lowest
+code therefore stops after its CODEn write, and the relock is never written. The ranges are in the datasheet,
+section Registers.
 
 ## Error codes
 
@@ -87,7 +93,8 @@ actrl [ref_d rst_d fb_d early_d s1_d s0_d r1_d r0_d
 | 13:8 | fine code of scenario 4 |
 | 7:0 | band code of scenario 4 |
 
-Bits 17:0 follow CODEn[17:0], and the driver adds the valid bit.
+Bits 17:0 follow CODEn[17:0], and the driver adds the valid bit. A pump code under the map's lowest code (5 at
+GAIN's reset value) is refused by the controller, and scenario 4 then ends with error 3.
 
 | Output bits | Signal |
 |---|---|
