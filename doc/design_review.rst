@@ -435,7 +435,10 @@ controller, its bench and the datasheet, and stay open until the controller's re
      - A CODEn write is never range-checked, so a stored pump code of 0 leaves no proportional path.
      - moderate
      - Refuse such a write with the bus error, as GAIN does.
-     - open, with the controller's repairs
+     - row logic_bench (logic bench case ``code_range``: pump 0 on each CODEn, pump 4 under the lowest code 5,
+       bits 19 and 31, and pump 3 and 8 at map offsets 0 and 9 refused with error 3 and CODEn kept, a relock
+       from pump 5 locked in 0.67 us), in ``signoff sim signoff/slotune.toml logic --corner tt`` on 8ece390;
+       ``tests/test_driver.py``
    * - 44
      - Four mode changes have no bench case.
      - moderate
@@ -445,7 +448,11 @@ controller, its bench and the datasheet, and stay open until the controller's re
      - The reset test does not look at the first two edges and checks only for unknown bits.
      - moderate
      - Pull rst_n low at 1 ps and check every output's reset value from that edge.
-     - open, with the controller's repairs
+     - row logic_reset (``tests/logic/reset_tb.sv``: rst_n high at start and pulled low at 1 ps, every output
+       against its reset value from that edge and the fine code from the first reference edge, reset_unknown = 0
+       on 8ece390); ``tests/test_logic_bench.py`` runs it on a copy of ``rtl/`` with
+       ``tests/faults/reset_sync_flop.patch``, whose bus_error flip-flop is reset on the clock, and it fails
+       with a count of 1
    * - 46
      - No closed-loop case has GAIN's fine codes per band step differ from the ring's real band step.
      - moderate

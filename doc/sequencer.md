@@ -31,12 +31,13 @@ at the other end, where the band would run away.
 A relock applies CODEn's pump code as it is until the next band step, so the register block refuses a valid
 code whose pump code is under the pump map's lowest code. Software that restores a code with pump 0 would
 otherwise leave the loop with no proportional path, and pump codes 1 to 3 give 25 to 75% of the crossover
-frequency, under the bandwidth limit. The lowest code is taken from GAIN at the time of the write, so a code
-that the controller stored under the same GAIN is always taken. Every band and fine code is accepted, because a
-relock from any of them runs with band stepping and the end-band saturation check, which move a fine code in the
-stepping zone to the next band and flag a rail that cannot be left. A code written with valid clear is never
-recalled, and CODEn resets to 0 with pump 0, so such a write is taken whatever its pump code. Bits 31:19 hold no
-field, and a write that sets any of them is refused rather than dropped in part.
+frequency of code 4, under the bandwidth limit (the design review, finding 43). The lowest code is taken from
+GAIN at the time of the write, so a code that the controller stored under the same GAIN is always taken. Every
+band and fine code is accepted, because a relock from any of them runs as the end of a cold start. Band stepping
+moves a fine code in the stepping zone to the next band, and the saturation check flags an end band whose rail
+cannot be left. A code written with valid clear is never recalled, and CODEn resets to 0 with pump 0, so such a
+write is taken whatever its pump code. Bits 31:19 hold no field, and a write that sets any of them is refused,
+since it cannot be a code that the controller stored.
 
 The GAIN reset values are kept together as localparams in `rtl/slotune_regs.sv`. The pump map comes from the
 model bench's tables at every corner, the fine codes per band step from those at the typical corner, and the
@@ -255,7 +256,7 @@ synchronous and loads the fine code 32, so the fine output is defined from the f
 | `tests/logic/reset_tb.sv` | every output at its reset value while rst_n is low, and no output bit X or Z after the release, with random inputs (seed 20261220) | reset_unknown = 0 |
 
 The reset test starts with rst_n high and pulls it low at 1 ps, so the first reset has a falling edge as a
-later one does. It compares every output with the table of section Reset 1 ps after rst_n falls and twice a
+later one does. It compares every output with the table in section Reset 1 ps after rst_n falls and twice a
 cycle until rst_n rises, the fine code from the first rising ref_clk edge. It releases rst_n between clock
 edges, runs 512 cycles, and asserts reset again while the random inputs run. Its figure `reset_unknown` counts
 every output bit that was unknown at some sample or off its reset value in reset. The test runs alone with
@@ -263,8 +264,9 @@ every output bit that was unknown at some sample or off its reset value in reset
 run or printed no count.
 
 The fault `tests/faults/reset_sync_flop.patch` resets the bus_error flip-flop on the clock instead of by rst_n.
-`tests/test_logic_bench.py` runs the reset test on a copy of `rtl/` with it applied, where the count is 1, and
-requires a failure.
+`tests/test_logic_bench.py` runs the reset test on a copy of `rtl/` with it applied and requires a failure. The
+count is then 1 (`python3 -m pytest -q tests/test_logic_bench.py` on 8ece390), the bus_error bit, which is
+unknown from the falling rst_n at 1 ps to the first reference edge.
 
 In `ctrl_tb.sv` the ring runs freely at scale / (C0 + band × CB + fine × CF) GHz with a band step equal to the
 reset fine codes per band step. The PFD and pump act as a proportional correction of the next feedback period,
@@ -299,8 +301,8 @@ proportional path that nulls the phase error within every feedback period leaves
 | Cold start at N = 16 with the deadbeat sampler | lock after 440 cycles, SETTLE entered with no turn |
 | Relock to N = 16 from the codes just stored, with the deadbeat sampler | lock after 102 cycles, no search, SETTLE entered with no turn |
 
-The controller synthesises with Yosys to 2443 generic cells, 328 of them flip-flops, with no latch
-(`make ctrl_synth`):
+The controller synthesises with Yosys to 2488 generic cells, 328 of them flip-flops, with no latch
+(`make ctrl_synth` on 8ece390):
 
 ```
 yosys -p "read_slang rtl/slotune_*.sv --top slotune_ctrl; synth -top slotune_ctrl; stat"
@@ -338,7 +340,7 @@ offset and is retimed on the falling edge. The bench reads `tests/cases/ring_tt.
 The model tables are the model bench's measurements at tt (schematic, 0.15 fF of wire), with the ring read on
 the loop's filter. With them the search ends at bands 87, 65, 48 and 35 for N = 12, 14, 16 and 18. The
 model loop ends N = 14 on band 64, since its target lies at the boundary of the two bands. The results below
-are from `signoff sim signoff/slotune.toml logic --corner tt` on these tables, 255 checks.
+are from `signoff sim signoff/slotune.toml logic --corner tt` on these tables, 277 checks, run on 8ece390.
 
 In the deadbeat cases the controller's early input comes from a deadbeat sampler in place of the loop's own. It
 decides on the sign of the ring's frequency error at the latched band and fine codes and is retimed on the
@@ -374,4 +376,5 @@ A check that fails on the present design stays in the bench as a listed miss, wi
 `benches/logic.py`, and is printed but not counted. No check is listed at present.
 
 The logic fault `tests/faults/logic_search_sign.patch` keeps the trial bit when the ring counts slow instead of
-fast. With it the bench reports 179 failures, since every search runs the wrong way.
+fast. With it the bench reports 188 failures on 8ece390 (`python3 benches/logic.py` on a patched copy), since
+every search runs the wrong way.
