@@ -17,7 +17,9 @@ EXPECTED_MISSES = {}
 CASES = ["cold_n12", "cold_n14", "cold_n16", "cold_n18", "lowest_gain", "relock", "end_band_0",
          "end_band_255", "unreachable", "unreachable_255", "loss_of_lock", "bus_misuse", "relock_refused",
          "store_with_write", "bus_error_cleared", "gain_limits", "held_fine", "fraction_bits", "relock_all",
-         "relearn", "deadbeat_cold", "deadbeat_relock", "driver_timeout"]
+         "relearn", "deadbeat_cold", "deadbeat_relock", "driver_timeout",
+         "relearn_narrow", "relearn_wide", "slip_fast", "slip_slow", "slip_small", "relock_in_search",
+         "ratio_in_relock", "store_command", "reset_in_search"]
 
 CHECK = re.compile(r"^(pass|FAIL)  (\w+): (.+?)  \((.*)\)$")
 TOTALS = re.compile(r"^(checks|failures) = (\d+)$", re.M)

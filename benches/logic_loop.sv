@@ -24,6 +24,15 @@ module logic_loop (
   // Relative frequency offset of the ring, set by the bench
   real shift = 0.0;
 
+  // Largest relative change of the ring's frequency that vp gives, set by the bench
+  // The varactor term is linear in vp up to the rails, where it moves the ring by about 8%. A smaller
+  // reach lets a step of the ring beyond it make the loop slip, as vp at its rail does in the model loop.
+  real reach = 1.0;
+
+  // Scale of every band's period offset from the fine band, set by the bench
+  // It multiplies the ring's band step against GAIN's fine codes per band step.
+  real band_scale = 1.0;
+
   real vp_delta = 0.0;
   real current_a = 0.0;
   real settled_ps = 0.0;
@@ -60,17 +69,33 @@ module logic_loop (
     settled_ps = $realtime;
   endtask
 
-  // Look up the ring frequency
-  // The period is interpolated between fine 0 and 63 of the band by the fine table's shares, and the
-  // varactor gain relative to f grows with f, since the total capacitance falls as the band rises in f.
-  function automatic real ring_hz();
+  // Look up the ring frequency at vp's hold value
+  // The period is interpolated between fine 0 and 63 of the band by the fine table's shares. The band's
+  // offset from the fine band is scaled in period, and its fine span is kept. The scale is an argument,
+  // so that the function is pure and Verilator compiles it once instead of at every call.
+  function automatic real ring_at(input int code_band, input int code_fine, input real scale);
+    /* verilator no_inline_task */
+    real offset;
     real fast_period;
     real slow_period;
+    offset = (scale - 1.0) * (1.0 / RING_FAST_HZ[code_band] - 1.0 / RING_FAST_HZ[RING_FINE_BAND]);
+    fast_period = 1.0 / RING_FAST_HZ[code_band] + offset;
+    slow_period = 1.0 / RING_SLOW_HZ[code_band] + offset;
+    return 1.0 / (fast_period + (slow_period - fast_period) * RING_FINE_SHARE[code_fine]);
+  endfunction
+
+  // Add the shift and vp's tuning
+  // The varactor gain relative to f grows with f, since the total capacitance falls as the band rises in f.
+  function automatic real ring_hz();
     real base;
-    fast_period = 1.0 / RING_FAST_HZ[band];
-    slow_period = 1.0 / RING_SLOW_HZ[band];
-    base = 1.0 / (fast_period + (slow_period - fast_period) * RING_FINE_SHARE[fine_latched]);
-    return base * (1.0 + shift) * (1.0 + RING_KV_PER_V * (base / RING_REFERENCE_HZ) * vp_delta);
+    real tuning;
+    base = ring_at(int'(band), int'(fine_latched), band_scale);
+    tuning = RING_KV_PER_V * (base / RING_REFERENCE_HZ) * vp_delta;
+    if (tuning > reach)
+      tuning = reach;
+    if (tuning < -reach)
+      tuning = -reach;
+    return base * (1.0 + shift) * (1.0 + tuning);
   endfunction
 
   // Run the ring

@@ -24,13 +24,27 @@ module logic_tb;
   localparam int  LOCK_WINDOW = 64;
   localparam int  RAIL_MARGIN_CODES = 4;
   localparam int  DRIFT_CYCLES = 40000;
+  localparam real SLIP_STEP = 0.02;
+  localparam real SLIP_SMALL = 0.001;
+  localparam real SLIP_REACH = 0.005;
+  localparam int  MOST_SLIPS = 3;
+  localparam int  SYNC_CYCLES = 2;
+  localparam int  SLIP_WATCH = 1000;
+  localparam real SLIP_RELOCK_LIMIT_NS = 3000.0;
+  localparam int  HOLD_CYCLES = 8192;
+  localparam int  SEARCH_CYCLES = 38;
 
   // Sequencer states, as STATUS shows them
   localparam int  STATE_IDLE = 0;
+  localparam int  STATE_TRIAL_COUNT = 2;
+  localparam int  STATE_RESTART = 7;
   localparam int  STATE_ACQUIRE = 8;
   localparam int  STATE_SETTLE = 9;
   localparam int  STATE_TRACK = 10;
   localparam int  STATE_FAILED = 11;
+
+  // GAIN's reset value, less its fine codes per band step
+  localparam int  GAIN_RESET = 32'h0000_15a2;
 
   // CTRL words
   localparam int  CTRL_ENABLE = 1;
@@ -122,6 +136,10 @@ module logic_tb;
   int  store_write_data = -1;
   int  settle_turns = -1;
   logic acquiring = 1'b0;
+  int  states_seen [$];
+  int  stores [4];
+  int  command_stores = 0;
+  int  lock_rises = 0;
 
   task automatic clear_monitors();
     command_ps = $realtime;
@@ -144,7 +162,53 @@ module logic_tb;
     store_writes = 0;
     store_write_data = -1;
     settle_turns = -1;
+    states_seen.delete();
+    states_seen.push_back(int'(ctrl.sequencer.state));
+    for (int i = 0; i < 4; i++)
+      stores[i] = 0;
+    command_stores = 0;
+    lock_rises = 0;
   endtask
+
+  // Record every state that the sequencer passes through, and every store
+  always @(posedge ref_clk) begin
+    if (int'(ctrl.sequencer.state) != states_seen[$])
+      states_seen.push_back(int'(ctrl.sequencer.state));
+    if (ctrl.store)
+      stores[ctrl.store_ratio]++;
+    if (ctrl.store && bus_valid && bus_write && bus_addr == 3'd0 && (bus_wdata[3] || bus_wdata[4]))
+      command_stores++;
+  end
+
+  always @(posedge lock)
+    lock_rises++;
+
+  // List the states seen from an entry on
+  function automatic string states_from(input int first);
+    string text = "";
+    for (int i = first; i < states_seen.size(); i++)
+      text = {text, i == first ? "" : " ", $sformatf("%0d", states_seen[i])};
+    return text;
+  endfunction
+
+  // Check that the states from an entry on close the loop once from a recall
+  // The list must run RESTART, then ACQUIRE and SETTLE in any order, and end in TRACK.
+  function automatic bit recall_sequence(input int first);
+    int last = states_seen.size() - 1;
+    if (last < first + 2 || states_seen[first] != STATE_RESTART || states_seen[last] != STATE_TRACK)
+      return 1'b0;
+    for (int i = first + 1; i < last; i++)
+      if (states_seen[i] != STATE_ACQUIRE && states_seen[i] != STATE_SETTLE)
+        return 1'b0;
+    return 1'b1;
+  endfunction
+
+  // Tell, half a cycle ahead, that the lock window closes on the next edge and the codes are stored on the one after
+  function automatic bit store_coming();
+    return int'(ctrl.sequencer.state) == STATE_SETTLE && ctrl.window_sample &&
+           int'(ctrl.lock_window.length) == LOCK_WINDOW - 1 && ctrl.lock_window.fits && ctrl.lock_window.centred &&
+           (ctrl.sequencer.count_good || ctrl.sequencer.check_due) && !ctrl.sequencer.slipped;
+  endfunction
 
   // Record the turns behind each move to the settling gear
   always @(posedge ref_clk) begin
@@ -228,10 +292,12 @@ module logic_tb;
     phase_count++;
   end
 
-  function automatic real phase_average();
+  // Average the magnitude of the phase error over the last 20 feedback edges
+  // A signed mean would pass a loop that rings by equal amounts either side.
+  function automatic real phase_magnitude();
     real sum = 0.0;
     for (int i = 0; i < PHASE_CYCLES; i++)
-      sum += phase_ps[i];
+      sum += phase_ps[i] < 0.0 ? -phase_ps[i] : phase_ps[i];
     return sum / PHASE_CYCLES;
   endfunction
 
@@ -262,6 +328,8 @@ module logic_tb;
     $display("case %s: started at %0.3f us", name, $realtime / 1.0e6);
     rst_n = 1'b0;
     loop.shift = 0.0;
+    loop.reach = 1.0;
+    loop.band_scale = 1.0;
     cycles(4);
     rst_n = 1'b1;
     cycles(2);
@@ -286,11 +354,7 @@ module logic_tb;
   endtask
 
   function automatic real ring_at(input int code_band, input int code_fine);
-    real fast_period;
-    real slow_period;
-    fast_period = 1.0 / RING_FAST_HZ[code_band];
-    slow_period = 1.0 / RING_SLOW_HZ[code_band];
-    return 1.0 / (fast_period + (slow_period - fast_period) * RING_FINE_SHARE[code_fine]);
+    return loop.ring_at(code_band, code_fine, loop.band_scale);
   endfunction
 
   // Choose the sampler
@@ -358,9 +422,9 @@ module logic_tb;
       if (!lock)
         held = 0;
     end
-    average = phase_average();
+    average = phase_magnitude();
     check("lock held for 200 cycles", held == 1, $sformatf("lock %0d", lock));
-    check("phase error within 10 ps", average < PHASE_LIMIT_PS && average > -PHASE_LIMIT_PS,
+    check("mean phase error magnitude within 10 ps", average < PHASE_LIMIT_PS,
           $sformatf("%0.2f ps over %0d cycles, ring %0.4f GHz for %0.4f GHz", average, PHASE_CYCLES,
                     loop.ring_hz() / 1.0e9, target_hz / 1.0e9));
     check("restart released only on reference edges", restart_off_edge == 0, $sformatf("%0d off an edge", restart_off_edge));
@@ -404,6 +468,161 @@ module logic_tb;
       if (fine != first)
         moves++;
     end
+  endtask
+
+  // Find the fractional fine code at which a band reaches a frequency, linear in period between codes
+  // The search is a while loop, so that Verilator does not unroll it.
+  function automatic real fine_at(input int code_band, input real hz);
+    real period;
+    real fast;
+    real slow;
+    int  code;
+    period = 1.0 / hz;
+    if (period < 1.0 / ring_at(code_band, 0))
+      return -1.0;
+    if (period > 1.0 / ring_at(code_band, 63))
+      return 64.0;
+    code = 0;
+    while (code < 62 && period > 1.0 / ring_at(code_band, code + 1))
+      code++;
+    fast = 1.0 / ring_at(code_band, code);
+    slow = 1.0 / ring_at(code_band, code + 1);
+    return code + (period - fast) / (slow - fast);
+  endfunction
+
+  // Measure the ring's band step in fine codes, up from fine 60 of the fine band
+  function automatic real band_step_codes();
+    return 60.0 - fine_at(RING_FINE_BAND + 1, ring_at(RING_FINE_BAND, 60));
+  endfunction
+
+  task automatic mean_fine(input int count, output real mean);
+    real sum = 0.0;
+    repeat (count) begin
+      @(negedge ref_clk);
+      sum += fine;
+    end
+    mean = sum / count;
+  endtask
+
+  // Lose lock at the fine rail after a drift, reacquire one band up and store again
+  // With a scale other than 1, the ring's band step is that multiple of GAIN's fine codes per band step, and
+  // the fine code stored must be the one at which the ring reaches the target.
+  task automatic relearn(input real scale);
+    int  stored;
+    int  stored_band;
+    int  stored_fine;
+    int  code;
+    bit  lost;
+    real lost_ps;
+    real step;
+    real wanted;
+    set_gain(-1, -1);
+    if (scale != 1.0) begin
+
+      // Scale the band offsets until the step from fine 60 is the wanted one, since it is not linear in the scale
+      step = band_step_codes();
+      for (int i = 0; i < 4; i++) begin
+        loop.band_scale = loop.band_scale * scale * RING_FINE_STEP / step;
+        step = band_step_codes();
+      end
+      check($sformatf("ring's band step %0.1f times GAIN's %0d codes", scale, RING_FINE_STEP),
+            step - scale * RING_FINE_STEP <= 0.5 && scale * RING_FINE_STEP - step <= 0.5,
+            $sformatf("%0.2f codes from fine 60 of band %0d", step, RING_FINE_BAND));
+    end
+    void'(slotune_dpi_cold_start(16));
+    settle_driver(COMMAND_CYCLES);
+    read_now(4, stored);
+    check("lock at N = 16", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
+    stored_band = int'(stored[7:0]);
+    stored_fine = int'(stored[13:8]);
+
+    // Speed the ring up until fine 63 falls 4 codes short
+    loop.shift = ring_at(stored_band, stored_fine) * ring_at(stored_band, 63 - RAIL_MARGIN_CODES)
+                 / (ring_at(stored_band, 63) * ring_at(stored_band, 63)) - 1.0;
+    $display("case %s: ring moved by %0.3f%% from band %0d fine %0d", case_name, loop.shift * 100.0, stored_band, stored_fine);
+    clear_monitors();
+    lost = 1'b0;
+    for (int i = 0; i < DRIFT_CYCLES && !lost; i++) begin
+      @(negedge ref_clk);
+      lost = !lock;
+    end
+    lost_ps = $realtime;
+    check("lock lost after the drift", lost,
+          lost ? $sformatf("after %s, band %0d fine %0d", microseconds(lost_ps - command_ps), band, fine) : "lock held");
+    for (int i = 0; i < COMMAND_CYCLES && !lock; i++)
+      @(negedge ref_clk);
+    check("lock again within 3 us with no command", lock && $realtime - lost_ps <= COLD_LIMIT_NS * 1000.0 && ctrl_writes == 0 && !fail,
+          lock ? microseconds($realtime - lost_ps) : "no lock");
+    cycles(16);
+    read_now(4, code);
+    check("CODE2 rewritten one band up", code != stored && int'(code[7:0]) == stored_band + 1,
+          $sformatf("0x%05x, 0x%05x before", code, stored));
+    if (scale != 1.0) begin
+      wanted = fine_at(stored_band + 1, 16 * 1.0e12 / REF_PERIOD_PS / (1.0 + loop.shift));
+      check("CODE2 fine code within 2 of the ring's code for the target", code[13:8] - wanted <= 2.0 && wanted - code[13:8] <= 2.0,
+            $sformatf("%0d stored, %0.2f from the tables", code[13:8], wanted));
+    end
+    check_codes(16);
+  endtask
+
+  // Step the ring while tracking at N = 16, and follow the loss of lock and the relock
+  // vp's reach is cut after lock so that the loop slips, as the model loop does with vp at its rail. Lock
+  // must fall within three slips at the rate that the reach leaves, plus the synchroniser's two cycles and
+  // one more to the bench's sampling edge.
+  task automatic slip_and_relock(input real step);
+    int  band_before;
+    int  waited;
+    int  limit;
+    int  held;
+    int  others;
+    real lost_ps;
+    real magnitude;
+    set_gain(-1, -1);
+    void'(slotune_dpi_cold_start(16));
+    settle_driver(COMMAND_CYCLES);
+    check("lock at N = 16", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
+    cycles(100);
+    band_before = int'(band);
+
+    // Step the ring and wait for lock to fall
+    loop.reach = SLIP_REACH;
+    clear_monitors();
+    loop.shift = step;
+    waited = 0;
+    while (lock && waited < SLIP_WATCH) begin
+      @(negedge ref_clk);
+      waited++;
+    end
+    lost_ps = $realtime;
+    limit = int'($ceil(MOST_SLIPS / ((step < 0.0 ? -step : step) - SLIP_REACH))) + SYNC_CYCLES + 1;
+    check($sformatf("lock falls within %0d cycles of the step", limit), !lock && waited <= limit,
+          lock ? "lock held" : $sformatf("%0d cycles, band %0d fine %0d", waited, band, fine));
+
+    // Wait for lock again and hold it
+    while (!lock && $realtime - lost_ps < COMMAND_CYCLES * REF_PERIOD_PS)
+      @(negedge ref_clk);
+    check("lock again within 3 us with no command and fail low",
+          lock && $realtime - lost_ps <= SLIP_RELOCK_LIMIT_NS * 1000.0 && ctrl_writes == 0 && !fail,
+          lock ? $sformatf("%s, %0d cycles", microseconds($realtime - lost_ps), int'(($realtime - lost_ps) / REF_PERIOD_PS))
+               : "no lock");
+    others = 0;
+    foreach (states_seen[i])
+      if (states_seen[i] < STATE_ACQUIRE || states_seen[i] > STATE_TRACK)
+        others++;
+    check(step > 0.0 ? "band steered up with no search" : "band steered down with no search",
+          (step > 0.0 ? int'(band) > band_before : int'(band) < band_before) && others == 0,
+          $sformatf("band %0d, %0d before, states %s", band, band_before, states_from(0)));
+    held = 0;
+    for (int i = 0; i < HOLD_CYCLES; i++) begin
+      @(negedge ref_clk);
+      if (lock && !fail)
+        held++;
+    end
+    check($sformatf("lock risen once and held for %0d cycles with fail low", HOLD_CYCLES), held == HOLD_CYCLES && lock_rises == 1,
+          $sformatf("%0d cycles, lock rose %0d times", held, lock_rises));
+    magnitude = phase_magnitude();
+    check("mean phase error magnitude within 10 ps", magnitude < PHASE_LIMIT_PS, $sformatf("%0.2f ps", magnitude));
+    check_codes(16);
   endtask
 
   // Relock through the driver and judge it
@@ -478,7 +697,7 @@ module logic_tb;
       last_bad_ps = $realtime;
       for (int i = 0; i < 750; i++) begin
         @(negedge ref_clk);
-        if (phase_count >= PHASE_CYCLES && (phase_average() >= PHASE_LIMIT_PS || phase_average() <= -PHASE_LIMIT_PS))
+        if (phase_count >= PHASE_CYCLES && phase_magnitude() >= PHASE_LIMIT_PS)
           last_bad_ps = $realtime;
       end
       settle_driver(COMMAND_CYCLES);
@@ -492,8 +711,8 @@ module logic_tb;
       check("lock flag within 3 us of the relock", lock_ps > command_ps && lock_ps - command_ps <= COLD_LIMIT_NS * 1000.0,
             lock_ps < 0.0 ? "no lock" : microseconds(lock_ps - command_ps));
       settled = last_bad_ps - command_ps <= RELOCK_LIMIT_NS * 1000.0;
-      check("phase error under 10 ps within 1 us", settled,
-            $sformatf("20-cycle average last at or over 10 ps %s after the relock", microseconds(last_bad_ps - command_ps)));
+      check("mean phase error magnitude under 10 ps within 1 us", settled,
+            $sformatf("20-cycle mean magnitude last at or over 10 ps %s after the relock", microseconds(last_bad_ps - command_ps)));
       check("restart released only on reference edges", restart_off_edge == 0, $sformatf("%0d off an edge", restart_off_edge));
     end
 
@@ -825,44 +1044,239 @@ module logic_tb;
     end
 
     // Lose lock at the fine rail after a drift, reacquire one band up and store again
+    // The second and third cases set the ring's band step at 0.6 and 1.5 times GAIN's fine codes per band step.
+    for (int k = 0; k < 3; k++) begin
+      begin_case(k == 0 ? "relearn" : k == 1 ? "relearn_narrow" : "relearn_wide");
+      relearn(k == 0 ? 1.0 : k == 1 ? 0.6 : 1.5);
+    end
+
+    // Step the ring by 2% either way while tracking
+    for (int k = 0; k < 2; k++) begin
+      begin_case(k == 0 ? "slip_fast" : "slip_slow");
+      slip_and_relock(k == 0 ? SLIP_STEP : -SLIP_STEP);
+    end
+
+    // Track a small step of the ring without losing lock
+    begin
+      real first_mean;
+      real last_mean;
+      real expected;
+      real target_hz;
+      int  drops;
+      begin_case("slip_small");
+      set_gain(-1, -1);
+      void'(slotune_dpi_cold_start(16));
+      settle_driver(COMMAND_CYCLES);
+      check("lock at N = 16", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
+      mean_fine(FRACTION_SPAN, first_mean);
+      loop.reach = SLIP_REACH;
+      clear_monitors();
+      loop.shift = SLIP_SMALL;
+      drops = 0;
+      for (int i = 0; i < HOLD_CYCLES; i++) begin
+        @(negedge ref_clk);
+        if (!lock || fail)
+          drops++;
+      end
+      check($sformatf("lock high and fail low for %0d cycles after a 0.1%% step", HOLD_CYCLES), drops == 0 && unlock_ps < 0.0,
+            $sformatf("%0d cycles without lock, states %s", drops, states_from(0)));
+      mean_fine(FRACTION_SPAN, last_mean);
+      target_hz = 16 * 1.0e12 / REF_PERIOD_PS;
+      expected = fine_at(int'(band), target_hz / (1.0 + SLIP_SMALL)) - fine_at(int'(band), target_hz);
+      check("mean fine code follows the step within half a code", last_mean - first_mean - expected <= 0.5 && expected - last_mean + first_mean <= 0.5,
+            $sformatf("moved %0.2f codes, %0.2f expected", last_mean - first_mean, expected));
+    end
+
+    // Relock while a search runs
     begin
       int stored;
-      int stored_band;
-      int stored_fine;
       int code;
-      bit lost;
-      real lost_ps;
-      begin_case("relearn");
+      int first;
+      int windows;
+      begin_case("relock_in_search");
       set_gain(-1, -1);
       void'(slotune_dpi_cold_start(16));
       settle_driver(COMMAND_CYCLES);
       read_now(4, stored);
-      check("lock at N = 16", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
-      stored_band = int'(stored[7:0]);
-      stored_fine = int'(stored[13:8]);
+      check("lock at N = 16 stores CODE2", slotune_dpi_error() == SLOTUNE_OK && lock && stored[18],
+            $sformatf("error %0d, CODE2 0x%05x", slotune_dpi_error(), stored));
 
-      // Speed the ring up until fine 63 falls 4 codes short
-      loop.shift = ring_at(stored_band, stored_fine) * ring_at(stored_band, 63 - RAIL_MARGIN_CODES)
-                   / (ring_at(stored_band, 63) * ring_at(stored_band, 63)) - 1.0;
-      $display("case relearn: ring moved by %0.3f%% from band %0d fine %0d", loop.shift * 100.0, stored_band, stored_fine);
+      // Start at N = 12 and relock to N = 16 in the fourth trial's count
       clear_monitors();
-      lost = 1'b0;
-      for (int i = 0; i < DRIFT_CYCLES && !lost; i++) begin
+      write_now(0, CTRL_ENABLE | CTRL_START);
+      for (int i = 0; i < COMMAND_CYCLES && !(trials == 3 && int'(ctrl.sequencer.state) == STATE_TRIAL_COUNT); i++)
         @(negedge ref_clk);
-        lost = !lock;
-      end
-      lost_ps = $realtime;
-      check("lock lost after the drift", lost,
-            lost ? $sformatf("after %s, band %0d fine %0d", microseconds(lost_ps - command_ps), band, fine) : "lock held");
+      windows = trials;
+      first = states_seen.size();
+      void'(slotune_dpi_write(0, CTRL_ENABLE | (2 << 1) | CTRL_RELOCK));
       for (int i = 0; i < COMMAND_CYCLES && !lock; i++)
         @(negedge ref_clk);
-      check("lock again within 3 us with no command", lock && $realtime - lost_ps <= COLD_LIMIT_NS * 1000.0 && ctrl_writes == 0 && !fail,
-            lock ? microseconds($realtime - lost_ps) : "no lock");
-      cycles(16);
-      read_now(4, code);
-      check("CODE2 rewritten one band up", code != stored && int'(code[7:0]) == stored_band + 1,
-            $sformatf("0x%05x, 0x%05x before", code, stored));
+      settle_driver(16);
+      check("lock within 3 us of the relock, fail low", lock && !fail && lock_ps - command_ps <= COLD_LIMIT_NS * 1000.0,
+            lock ? microseconds(lock_ps - command_ps) : "no lock");
+      while (first < states_seen.size() && states_seen[first] != STATE_RESTART)
+        first++;
+      check("search left for RESTART, ACQUIRE, SETTLE and TRACK", recall_sequence(first) && trials == windows + 1,
+            $sformatf("states %s, %0d count windows from the fourth on", states_from(0), trials - windows));
+      check("m of the relock", m == 2'd2, $sformatf("m %0d", m));
+      check("stored band recalled, pump held off one cycle", recall_band == int'(stored[7:0]) && recall_hold == 1,
+            $sformatf("band %0d, %0d stored, pfd_en low for %0d cycles", recall_band, stored[7:0], recall_hold));
+      read_now(2, code);
+      check("CODE0 still empty, CODE2 stored once", code == 0 && stores[0] == 0 && stores[2] == 1,
+            $sformatf("CODE0 0x%05x, %0d stores to CODE0 and %0d to CODE2", code, stores[0], stores[2]));
       check_codes(16);
+    end
+
+    // Write a new ratio while a relock runs
+    begin
+      int code;
+      int control;
+      int other;
+      int m_moved;
+      begin_case("ratio_in_relock");
+      set_gain(-1, -1);
+      void'(slotune_dpi_cold_start(14));
+      settle_driver(COMMAND_CYCLES);
+      void'(slotune_dpi_cold_start(16));
+      settle_driver(COMMAND_CYCLES);
+      read_now(4, other);
+      check("CODE1 and CODE2 stored by cold starts", slotune_dpi_error() == SLOTUNE_OK && lock && other[18],
+            $sformatf("error %0d, CODE2 0x%05x", slotune_dpi_error(), other));
+
+      // Relock to N = 14 and write ratio 2 with no command once the loop has closed
+      clear_monitors();
+      write_now(0, CTRL_ENABLE | (1 << 1) | CTRL_RELOCK);
+      for (int i = 0; i < COMMAND_CYCLES && int'(ctrl.sequencer.state) != STATE_ACQUIRE; i++)
+        @(negedge ref_clk);
+      void'(slotune_dpi_write(0, CTRL_ENABLE | (2 << 1)));
+      m_moved = 0;
+      for (int i = 0; i < COMMAND_CYCLES && !lock; i++) begin
+        @(negedge ref_clk);
+        if (m != 2'd1)
+          m_moved++;
+      end
+      settle_driver(16);
+      check("lock within 3 us of the relock, fail low", lock && !fail && lock_ps - command_ps <= COLD_LIMIT_NS * 1000.0,
+            lock ? microseconds(lock_ps - command_ps) : "no lock");
+      check("relock runs RESTART, ACQUIRE, SETTLE and TRACK once", recall_sequence(1) && trials == 0,
+            $sformatf("states %s, %0d count windows", states_from(0), trials));
+      check("m stays 1 through the ratio write", m_moved == 0 && m == 2'd1, $sformatf("m %0d, %0d cycles otherwise", m, m_moved));
+      read_now(0, control);
+      check("CTRL holds ratio 2", control == (CTRL_ENABLE | (2 << 1)), $sformatf("CTRL 0x%02x", control));
+      read_now(4, code);
+      check("codes stored to CODE1 only, CODE2 kept", stores[1] == 1 && stores[2] == 0 && stores[0] == 0 && stores[3] == 0 && code == other,
+            $sformatf("stores %0d %0d %0d %0d, CODE2 0x%05x, 0x%05x before", stores[0], stores[1], stores[2], stores[3], code, other));
+      check_codes(14);
+    end
+
+    // Write a relock, and then a start, on the edge that stores the codes
+    // The write is queued half a cycle before the edge on which the lock window closes, so the controller
+    // samples it on the edge of the store.
+    begin
+      int code;
+      int stored;
+      int first;
+      begin_case("store_command");
+      set_gain(-1, -1);
+      read_now(4, code);
+      check("CODE2 empty after reset", code == 0, $sformatf("CODE2 0x%05x", code));
+      clear_monitors();
+      write_now(0, CTRL_ENABLE | (2 << 1) | CTRL_START);
+      for (int i = 0; i < COMMAND_CYCLES && !store_coming(); i++)
+        @(negedge ref_clk);
+      void'(slotune_dpi_write(0, CTRL_ENABLE | (2 << 1) | CTRL_RELOCK));
+      first = states_seen.size();
+      for (int i = 0; i < COMMAND_CYCLES && lock_rises < 2; i++)
+        @(negedge ref_clk);
+      settle_driver(16);
+      check("relock to the empty CODE2 sampled with its store", command_stores == 1 && stores[2] == 2,
+            $sformatf("%0d commands with a store, %0d stores to CODE2", command_stores, stores[2]));
+      check("relock taken, fail low, lock again", lock && !fail && fail_ps < 0.0 && lock_rises == 2,
+            $sformatf("lock %0d, fail %0d, lock rose %0d times", lock, fail, lock_rises));
+      while (first < states_seen.size() && states_seen[first] != STATE_RESTART)
+        first++;
+      check("TRACK, then RESTART, ACQUIRE, SETTLE and TRACK", states_seen[first - 1] == STATE_TRACK && recall_sequence(first),
+            $sformatf("states %s", states_from(0)));
+      read_now(4, stored);
+      check("codes just stored recalled, pump held off one cycle, m 2",
+            recall_band == int'(stored[7:0]) && recall_hold == 1 && m == 2'd2 && trials == SEARCH_TRIALS,
+            $sformatf("band %0d recalled, %0d stored, pfd_en low for %0d cycles, m %0d, %0d count windows",
+                      recall_band, stored[7:0], recall_hold, m, trials));
+      check_codes(16);
+
+      // Start at N = 12 on the edge of the next store, from a relock to N = 16
+      clear_monitors();
+      write_now(0, CTRL_ENABLE | (2 << 1) | CTRL_RELOCK);
+      for (int i = 0; i < COMMAND_CYCLES && !store_coming(); i++)
+        @(negedge ref_clk);
+      void'(slotune_dpi_write(0, CTRL_ENABLE | CTRL_START));
+      settle_driver(16);
+      first = states_seen.size();
+      for (int i = 0; i < COMMAND_CYCLES && !(lock && m == 2'd0); i++)
+        @(negedge ref_clk);
+      settle_driver(16);
+      read_now(4, code);
+      check("start sampled with the store of CODE2, which lands", command_stores == 1 && stores[2] == 1 && code[18],
+            $sformatf("%0d commands with a store, %0d stores to CODE2, CODE2 0x%05x", command_stores, stores[2], code));
+      check("cold start at N = 12 follows with 8 count windows", lock && !fail && m == 2'd0 && trials == SEARCH_TRIALS && stores[0] == 1,
+            $sformatf("lock %0d, fail %0d, m %0d, %0d count windows, %0d stores to CODE0, states %s",
+                      lock, fail, m, trials, stores[0], states_from(0)));
+      check_codes(12);
+    end
+
+    // Reset in mid-search and check every register and output
+    begin
+      int value;
+      int error;
+      int moved;
+      begin_case("reset_in_search");
+      set_gain(0, 0);
+      write_now(3, 32'h0002_5a5a);
+      clear_monitors();
+      write_now(0, CTRL_ENABLE | (2 << 1) | CTRL_START);
+      for (int i = 0; i < COMMAND_CYCLES && !(trials == 4 && int'(ctrl.sequencer.state) == STATE_TRIAL_COUNT); i++)
+        @(negedge ref_clk);
+      check("reset asserted in the fifth trial's count", trials == 4 && int'(ctrl.sequencer.state) == STATE_TRIAL_COUNT,
+            $sformatf("%0d count windows, state %0d", trials, ctrl.sequencer.state));
+      rst_n = 1'b0;
+      cycles(4);
+      rst_n = 1'b1;
+      cycles(2);
+      settle_driver(16);
+      slotune_dpi_clear();
+      clear_monitors();
+      check("outputs at their reset values",
+            band == 8'd128 && fine == 6'd32 && pump == 4'd4 && m == 2'd0 && !pfd_en && restart && !lock && !fail && !busy &&
+            !bus_error && bus_rdata == 32'd0,
+            $sformatf("band %0d fine %0d pump %0d m %0d pfd_en %0d restart %0d lock %0d fail %0d busy %0d bus_error %0d rdata 0x%0x",
+                      band, fine, pump, m, pfd_en, restart, lock, fail, busy, bus_error, bus_rdata));
+      read_now(0, value);
+      check("CTRL reads 0", value == 0, $sformatf("0x%02x", value));
+      read_now(1, value);
+      check("STATUS reads 0 (IDLE, no flag)", value == 0, $sformatf("0x%03x", value));
+      for (int k = 0; k < 4; k++) begin
+        read_now(2 + k, value);
+        check($sformatf("CODE%0d reads 0", k), value == 0, $sformatf("0x%05x", value));
+      end
+      read_now(6, value);
+      check("GAIN reads its reset value, with the tables' fine codes per band step",
+            value == (GAIN_RESET | (RING_FINE_STEP << 16)), $sformatf("0x%06x", value));
+      void'(slotune_dpi_read_raw(7));
+      settle_driver(16);
+      error = slotune_dpi_error();
+      slotune_dpi_clear();
+      check("register 7 still gives the bus error", error == SLOTUNE_ERR_BUS && bus_errors == 1, $sformatf("error %0d", error));
+      moved = 0;
+      for (int i = 0; i < 4 * SEARCH_CYCLES; i++) begin
+        @(negedge ref_clk);
+        if (band != 8'd128 || fine != 6'd32 || !restart || pfd_en)
+          moved++;
+      end
+      check("IDLE held with no count window", states_from(0) == "0" && trials == 0 && moved == 0,
+            $sformatf("states %s, %0d count windows, %0d cycles moved", states_from(0), trials, moved));
+      set_gain(-1, -1);
+      clear_monitors();
+      cold_start(16, SEARCH_TRIALS, -1);
     end
 
     // Pull in without overshoot from a cold start

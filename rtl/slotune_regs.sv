@@ -36,7 +36,8 @@ module slotune_regs (
 
   // GAIN reset values
   // The pump map is chosen from the model bench's tables at tt, ss and ff, the fine codes per band step from
-  // those at tt, and the tracking gear from the loop model's peaking.
+  // those at tt as the band step of band 48 up from fine 60 and down from fine 3, and the tracking gear
+  // from the loop model's peaking.
   localparam logic [3:0] ACQUIRE_GEAR_RESET = 4'd2;
   localparam logic [3:0] TRACK_GEAR_RESET   = 4'd10;
   localparam logic [3:0] PUMP_OFFSET_RESET  = 4'd5;

@@ -69,8 +69,8 @@ module slotune_sequencer (
   localparam logic [7:0]  TARGET          = 8'd32;
   localparam logic [7:0]  SURELY_SLOW     = 8'd30;
   localparam logic [7:0]  SURELY_FAST     = 8'd33;
-  localparam logic [7:0]  CHECK_LOW       = 8'd30;
-  localparam logic [7:0]  CHECK_HIGH      = 8'd34;
+  localparam logic signed [7:0] SLIP_LIMIT = 8'sd2;
+  localparam logic [1:0]  FLUSH_CYCLES    = 2'd2;
   localparam logic [6:0]  SATURATION_LAST = 7'd127;
   localparam logic [13:0] QUIET_CODES     = 14'd8;
 
@@ -100,6 +100,8 @@ module slotune_sequencer (
   logic [13:0] quiet;
   logic [6:0]  saturation;
   logic        count_good;
+  logic [7:0]  expected;
+  logic [1:0]  flush;
   logic [7:0]  recall_band;
   logic [5:0]  recall_fine;
   logic [3:0]  recall_pump;
@@ -127,8 +129,15 @@ module slotune_sequencer (
   logic [13:0] quiet_last;
   logic        timed_out;
   logic        check_due;
-  logic        check_missed;
   logic        rail;
+  logic        tallying;
+  logic signed [7:0] slip;
+  logic        ahead;
+  logic        behind;
+  logic        slipped;
+  logic        steer_up;
+  logic        steer_down;
+  logic        steered;
 
   // Map the pump code of the next band
   slotune_pump_map pump_map (
@@ -193,8 +202,26 @@ module slotune_sequencer (
   // Check the lock
   assign timed_out    = watchdog_on && watchdog == WATCHDOG_LAST;
   assign rail         = fine == 6'd0 || fine == FINE_TOP;
-  assign check_due    = (state == SETTLE || state == TRACK) && timer == COUNT_LAST;
-  assign check_missed = counted <= CHECK_LOW || counted >= CHECK_HIGH;
+  assign check_due    = state == SETTLE && timer == COUNT_LAST;
+
+  // Tally the feedback edges against the reference cycles
+  // expected advances by one every reference cycle from a base taken from the synchronised count,
+  // so slip is the net number of cycles that the loop has slipped since the base, to within the
+  // synchroniser's one edge. The 8-bit difference is read as signed and wraps safely, because lock
+  // is dropped long before it reaches 128.
+  assign tallying = (closing || state == TRACK) && flush == 2'd0;
+  assign slip     = $signed(fb_count - expected);
+  assign ahead    = tallying && slip >= SLIP_LIMIT;
+  assign behind   = tallying && slip <= -SLIP_LIMIT;
+  assign slipped  = ahead || behind;
+
+  // Steer the band by the sign of a slip
+  // A slipping loop's decisions balance and hold the fine code still, so the band is stepped without
+  // moving the fine code, which changes the ring's frequency by a whole band step. A ring that runs
+  // fast has slipped ahead and needs a higher band.
+  assign steer_up   = ahead && band != BAND_TOP && !step_up && !step_down;
+  assign steer_down = behind && band != 8'd0 && !step_up && !step_down;
+  assign steered    = steer_up || steer_down;
 
   assign busy = state != IDLE && state != TRACK && state != FAILED;
 
@@ -252,11 +279,15 @@ module slotune_sequencer (
       band_next = band + 8'd1;
     else if (enable && step_down)
       band_next = band - 8'd1;
+    else if (enable && steer_up)
+      band_next = band + 8'd1;
+    else if (enable && steer_down)
+      band_next = band - 8'd1;
   end
 
   // Store the codes at lock
   assign store = enable && !start && !relock && !timed_out && !saturated &&
-                 state == SETTLE && window_found && count_good && !load;
+                 state == SETTLE && window_found && count_good && !load && !slipped;
   assign store_ratio = ratio_held;
   assign store_code  = {1'b1, pump, window_mean, band};
 
@@ -285,6 +316,8 @@ module slotune_sequencer (
       quiet         <= 14'd0;
       saturation    <= 7'd0;
       count_good    <= 1'b0;
+      expected      <= 8'd0;
+      flush         <= FLUSH_CYCLES;
     end else begin
       band  <= band_next;
       timer <= timer + 5'd1;
@@ -313,10 +346,22 @@ module slotune_sequencer (
       end
 
       // Count decisions with the integer part still
-      if (load || !still)
+      if (load || steered || !still)
         quiet <= 14'd0;
       else
         quiet <= quiet + 14'd1;
+
+      // Advance the expected count, or take the base again
+      // The counter is cleared in RESTART and the synchroniser shows the old count for two more
+      // cycles, so the base is taken again until they have passed.
+      if (!closing && state != TRACK)
+        flush <= FLUSH_CYCLES;
+      else if (flush != 2'd0)
+        flush <= flush - 2'd1;
+      if (tallying && !slipped)
+        expected <= expected + 8'd1;
+      else
+        expected <= fb_count + 8'd1;
 
       // Flag a refused relock and leave the loop running
       if (refused)
@@ -431,42 +476,40 @@ module slotune_sequencer (
 
           ACQUIRE: begin
             // Shift to the settling gear after two turns or a quiet count
-            if (step_up || step_down) begin
+            if (step_up || step_down || slipped) begin
               reversals <= 2'd0;
             end else if ((turned && reversals == 2'd1) || (still && quiet == quiet_last)) begin
               state      <= SETTLE;
               gear       <= SETTLE_GEAR;
-              count_base <= fb_count;
               timer      <= 5'd0;
               count_good <= 1'b0;
             end
           end
 
           SETTLE: begin
-            // Flag lock, or go back after a band step
-            // A check count must pass as well, because a loop that slips cycles gives the sampler
-            // balanced decisions and so holds the fine code as still as a locked loop does.
-            if (check_due) begin
-              count_base <= fb_count;
-              count_good <= !check_missed;
-            end
-            if (step_up || step_down) begin
-              state     <= ACQUIRE;
-              gear      <= acquire_gear;
-              reversals <= 2'd0;
+            // Flag lock, or go back after a band step or a slip
+            // The tally must also have stayed within one edge for 32 cycles, because a loop that slips
+            // cycles gives the sampler balanced decisions and so holds the fine code as still as a
+            // locked loop does.
+            if (check_due)
+              count_good <= 1'b1;
+            if (step_up || step_down || slipped) begin
+              state      <= ACQUIRE;
+              gear       <= acquire_gear;
+              reversals  <= 2'd0;
+              count_good <= 1'b0;
             end else if (window_found && count_good) begin
               state       <= TRACK;
               gear        <= track_gear;
               lock        <= 1'b1;
               watchdog_on <= 1'b0;
-              count_base  <= fb_count;
-              timer       <= 5'd0;
+              expected    <= fb_count + 8'd1;
             end
           end
 
           TRACK: begin
-            // Drop lock at a rail or on a missed check count
-            if (rail || (check_due && check_missed)) begin
+            // Drop lock at a rail or on a slip
+            if (rail || slipped) begin
               state       <= ACQUIRE;
               gear        <= acquire_gear;
               lock        <= 1'b0;
@@ -474,8 +517,6 @@ module slotune_sequencer (
               direction   <= NONE;
               watchdog    <= 11'd0;
               watchdog_on <= 1'b1;
-            end else if (check_due) begin
-              count_base <= fb_count;
             end
           end
 

@@ -39,10 +39,50 @@ def test_fine_shares_follow_the_period():
     assert shares[21] == pytest.approx(21 / 63)
 
 
-def test_fine_step_in_codes():
+def stepped_tables(up, down):
+    """Bands 99 to 101 with band 100's span, band 101 up codes slower and band 99 down codes faster."""
     data = small_tables()
-    data["band_hz"]["101"] = [1 / (1 / 4.0e9 + 0.25 * (1 / 3.5e9 - 1 / 4.0e9)), 3.4e9]
-    assert dict(tables.build(data))["RING_FINE_STEP"] == 16
+    fast, slow = 1 / 4.0e9, 1 / 3.5e9
+    unit = (slow - fast) / 63
+    data["band_hz"]["101"] = [1 / (fast + up * unit), 1 / (slow + up * unit)]
+    data["band_hz"]["99"] = [1 / (fast - down * unit), 1 / (slow - down * unit)]
+    return data
+
+
+def test_fine_step_in_codes():
+    entries = dict(tables.build(stepped_tables(16, 16)))
+    assert entries["RING_FINE_STEP"] == 16
+
+
+def steps(data, band=100):
+    return tables.band_step_codes(tables.band_periods(data), tables.fine_shares(data)[0], band)
+
+
+def test_steps_up_and_down_are_told_apart():
+    assert steps(stepped_tables(20, 12)) == (pytest.approx(20), pytest.approx(12))
+    assert steps(stepped_tables(12, 20)) == (pytest.approx(12), pytest.approx(20))
+    assert dict(tables.build(stepped_tables(20, 14)))["RING_FINE_STEP"] == 17
+
+
+def test_step_follows_the_fine_table_shares():
+    data = stepped_tables(16, 16)
+    data["fine_hz"] = [1 / (250e-12 + (k + k * k / 63) * 1e-13) for k in range(64)]
+    up, down = steps(data)
+
+    # With shares growing faster at the top, 16 linear codes of offset are fewer codes near fine 60
+    assert up < 15 and down > 17
+
+
+def test_model_tables_give_19_at_band_48():
+    up, down = steps(MEASURED, 48)
+    assert up == pytest.approx(19.24, abs=0.01) and down == pytest.approx(19.22, abs=0.01)
+    assert tables.fine_step(tables.band_periods(MEASURED), tables.fine_shares(MEASURED)[0], 48) == 19
+
+
+def test_step_beyond_the_next_band_fails():
+    data = stepped_tables(70, 16)
+    with pytest.raises(tables.TableError, match="does not reach"):
+        tables.build(data)
 
 
 def test_varactor_gain_is_relative_to_the_middle_code():
@@ -64,6 +104,7 @@ def test_varactor_gain_is_relative_to_the_middle_code():
     (lambda data: data.update({"r_ohm": "6k"}), "r_ohm"),
     (lambda data: data.update({"icp_a": [30e-6] * 15}), "icp_a"),
     (lambda data: data.update({"fine_band": 255}), "fine_band"),
+    (lambda data: data.update({"fine_band": 0}), "fine_band"),
 ])
 def test_garbled_tables_fail(garble, message):
     data = small_tables()

@@ -12,11 +12,12 @@ Vref ref 0 PULSE(0 0.7 1n 20p 20p 1.98n 4n)
 Vrst rst 0 PWL(0 0 23n 0 23.02n 0.7)
 abridge [ref rst] [ref_d rst_d] clock_in
 
-* Feedback and sampler held low, preset relock at ratio 2 (N = 16) with pump 7, fine 36 and band 49
+* Feedback from the reference and sampler held low, preset relock at ratio 2 (N = 16) with pump 7, fine 36 and
+* band 49. With no feedback the loop would slip a cycle every reference cycle, and the slips would steer the band.
 atie_low zero low
 atie_high one high
 
-actrl [ref_d rst_d zero zero zero zero one zero one
+actrl [ref_d rst_d ref_d zero zero zero one zero one
 +  zero one one one  one zero zero one zero zero  zero zero one one zero zero zero one]
 + [b7 b6 b5 b4 b3 b2 b1 b0 f5 f4 f3 f2 f1 f0 p3 p2 p1 p0 m1 m0
 +  pfd_en restart lock fail busy marker done e2 e1 e0] ctrl

@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BANDS = 256
 CODES = 64
+STEP_HIGH = 60
+STEP_LOW = 3
 NUMBERS = ["vdd", "kv_hz_per_v", "vp0_v", "r_ohm", "cp_f", "pfd_offset_s", "sampler_offset_s"]
 
 
@@ -79,6 +81,40 @@ def fine_shares(data):
     return [(p - periods[0]) / span for p in periods], fine
 
 
+def landing_code(periods, shares, band, period):
+    """Fractional fine code at which a band runs at the given period, linear in period between codes."""
+    fast, slow = periods[band]
+    codes = [fast + (slow - fast) * share for share in shares]
+    for code in range(CODES - 1):
+        if codes[code] <= period <= codes[code + 1]:
+            return code + (period - codes[code]) / (codes[code + 1] - codes[code])
+    raise TableError(f"band {band} does not reach a period of {period * 1e12:.3f} ps within its fine range")
+
+
+def band_step_codes(periods, shares, band):
+    """Fine codes that a band step moves at the same frequency, up from fine 60 and down from fine 3.
+
+    The sequencer steps the band up when the fine code reaches 60 and down when it reaches 3, and moves the
+    fine code by GAIN's fine codes per band step, so these are the values that keep the ring's frequency.
+    """
+    if not 0 < band < BANDS - 1:
+        raise TableError(f"band {band} has no band on either side")
+
+    def period(code_band, code):
+        fast, slow = periods[code_band]
+        return fast + (slow - fast) * shares[code]
+
+    up = STEP_HIGH - landing_code(periods, shares, band + 1, period(band, STEP_HIGH))
+    down = landing_code(periods, shares, band - 1, period(band, STEP_LOW)) - STEP_LOW
+    return up, down
+
+
+def fine_step(periods, shares, band):
+    """GAIN's fine codes per band step at a band: the mean of the steps up and down, rounded."""
+    up, down = band_step_codes(periods, shares, band)
+    return round((up + down) / 2)
+
+
 def build(data):
     """Every table and constant of the bench, as (name, value) pairs in writing order."""
     if not isinstance(data, dict):
@@ -87,8 +123,8 @@ def build(data):
     shares, fine = fine_shares(data)
     values = {name: number(data, name) for name in NUMBERS}
     fine_band = data.get("fine_band")
-    if isinstance(fine_band, bool) or not isinstance(fine_band, int) or not 0 <= fine_band < BANDS - 1:
-        raise TableError(f"fine_band is not a band code below {BANDS - 1}: {fine_band!r}")
+    if isinstance(fine_band, bool) or not isinstance(fine_band, int) or not 0 < fine_band < BANDS - 1:
+        raise TableError(f"fine_band is not a band code from 1 to {BANDS - 2}: {fine_band!r}")
     pump = data.get("icp_a")
     if not isinstance(pump, list) or len(pump) != 16 or not all(
             isinstance(i, (int, float)) and not isinstance(i, bool) and 0 <= i < 1e-2 for i in pump):
@@ -99,15 +135,14 @@ def build(data):
 
     # Scale the varactor gain from the fine band's middle code
     reference = fine[CODES // 2]
-    fast, slow = periods[fine_band]
-    step = (periods[fine_band + 1][0] - fast) / (slow - fast) * (CODES - 1)
+    step = fine_step(periods, shares, fine_band)
 
     return [
         ("RING_FAST_HZ", [1 / p[0] for p in periods]),
         ("RING_SLOW_HZ", [1 / p[1] for p in periods]),
         ("RING_FINE_SHARE", shares),
         ("RING_FINE_BAND", fine_band),
-        ("RING_FINE_STEP", max(1, min(63, round(step)))),
+        ("RING_FINE_STEP", step),
         ("RING_REFERENCE_HZ", reference),
         ("RING_KV_PER_V", values["kv_hz_per_v"] / reference),
         ("RING_VP0_V", values["vp0_v"]),
@@ -153,7 +188,10 @@ def main(argv=None):
         source = args.tables
     args.output.write_text(render(entries, str(source)))
     step = dict(entries)["RING_FINE_STEP"]
+    up, down = band_step_codes(band_periods(data), fine_shares(data)[0], data["fine_band"])
     print(f"ring tables: wrote {args.output} (corner {data.get('corner', '?')}, fine step {step} codes)")
+    print(f"ring tables: band {data['fine_band']} steps {up:.2f} codes up from fine {STEP_HIGH} "
+          f"and {down:.2f} down from fine {STEP_LOW}")
     return 0
 
 

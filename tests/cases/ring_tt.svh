@@ -151,7 +151,7 @@ localparam real RING_FINE_SHARE [64] = '{
   9.497559335e-01, 9.740082685e-01, 9.895112605e-01, 1.000000000e+00
 };
 localparam int RING_FINE_BAND = 48;
-localparam int RING_FINE_STEP = 18;
+localparam int RING_FINE_STEP = 19;
 localparam real RING_REFERENCE_HZ = 4.007005670e+09;
 localparam real RING_KV_PER_V = 2.286585506e-01;
 localparam real RING_VP0_V = 3.500000000e-01;

@@ -548,21 +548,30 @@ module ctrl_tb;
     check(.name("loss: fail flag"), .got(fail), .want(0));
     check_within("loss: band stepped up", band, band_before + 1, band_before + 2);
 
-    // Lose lock on a check count with the ring 10% fast
-    // The step is beyond the loop's pull-in range, so the sequence must end in failure.
+    // Lose lock on slips with the ring 10% fast
+    // The step is beyond the proportional path's range, so the loop slips with the fine code still, and
+    // each slip steers the band up until the loop pulls in again. The correction holds at most 2.5%, so
+    // the loop slips at 7.5% or more, and lock falls within three slips (40 cycles) and the synchroniser's 2.
     $display("ctrl bench: loss of lock with the ring 10%% fast");
+    band_before = band;
     scale = 1.017 * 1.1;
     begun = cycle;
     while (lock && cycle - begun < 1000)
       @(posedge ref_clk);
-    check_within("check count: cycles to loss", cycle - begun, 1, 64);
-    check(.name("check count: fine code off the rails"), .got(fine > 0 && fine < 63), .want(1));
+    check_within("slip: cycles to loss", cycle - begun, 1, 42);
+    check(.name("slip: fine code off the rails"), .got(fine > 0 && fine < 63), .want(1));
+    settle(cycles);
+    check(.name("slip: lock flag again"), .got(lock), .want(1));
+    check(.name("slip: fail flag"), .got(fail), .want(0));
+    check_within("slip: cycles from loss to lock", cycles, 1, WATCHDOG - 1);
+    check(.name("slip: band steered up to one that reaches the target"),
+          .got(band > band_before && model_ghz(band, 0) >= 0.5 * (6 + m) && model_ghz(band, 63) <= 0.5 * (6 + m)), .want(1));
+    check_within("slip: ring within 0.2% of the target in permille", $rtoi(1000.0 * model_ghz(band, fine) / (0.5 * (6 + m))),
+                 998, 1002);
     begun = cycle;
-    while (!lock && !fail && cycle - begun < 4 * WATCHDOG)
+    while (lock && !fail && cycle - begun < 1000)
       @(posedge ref_clk);
-    check(.name("check count: no false lock"), .got(lock), .want(0));
-    check(.name("check count: fail flag"), .got(fail), .want(1));
-    check_within("check count: cycles from loss to fail", cycle - begun, WATCHDOG - 2, WATCHDOG + 2);
+    check(.name("slip: lock held for 1000 cycles"), .got(cycle - begun), .want(1000));
     scale = 1.0;
 
     // Unreachable targets
