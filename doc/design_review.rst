@@ -372,7 +372,7 @@ Review of the repairs
 The landed repairs of continuous integration, the fine bank, the lock figures, the controller and the loop model
 were read with a clean-clone continuous-integration run on a host slower than the project's own, and runs on a
 scratch copy: the model loop at tt with its reference crossings on time points, the whole loop's code deck at
-ff, and the whole transistor loop at the controller's own pump code. Findings 41 to 46 and 53 concern the
+ff, and the whole transistor loop at the controller's own pump code. Findings 41, 43, 45 and 53 concern the
 controller, its bench and the datasheet, and stay open until the controller's repairs are made.
 
 .. list-table::
@@ -430,7 +430,8 @@ controller, its bench and the datasheet, and stay open until the controller's re
      - The logic bench's phase checks use the signed mean, which a loop ringing by ±20 ps passes.
      - moderate
      - The mean magnitude against the same 10 ps.
-     - open, with the controller's repairs
+     - ``logic_bench``: the 16 phase checks of the logic bench, in the cold starts, the relock, the end bands
+       and the slip cases among others (mean magnitudes of 0.02 to 1.17 ps), in the logic bench on d910a25
    * - 43
      - A CODEn write is never range-checked, so a stored pump code of 0 leaves no proportional path.
      - moderate
@@ -439,8 +440,9 @@ controller, its bench and the datasheet, and stay open until the controller's re
    * - 44
      - Four mode changes have no bench case.
      - moderate
-     - One logic-bench case each.
-     - open, with the controller's repairs
+     - One logic-bench case each, checking the states seen, m, the CODEn stored and the reset values.
+     - ``logic_bench`` cases relock_in_search, ratio_in_relock, store_command and reset_in_search, in the
+       logic bench on d910a25
    * - 45
      - The reset test does not look at the first two edges and checks only for unknown bits.
      - moderate
@@ -449,8 +451,12 @@ controller, its bench and the datasheet, and stay open until the controller's re
    * - 46
      - No closed-loop case has GAIN's fine codes per band step differ from the ring's real band step.
      - moderate
-     - Relearn cases at 0.6 and 1.5 times GAIN's value, and the reset value's source stated.
-     - open, with the controller's repairs
+     - Relearn cases at 0.6 and 1.5 times GAIN's value. The reset value 19 is the mean of the steps up from
+       fine 60 and down from fine 3 at band 48 of the tables at tt (19.24 and 19.22 codes); the 18 came from
+       the next band's offset at fine 0 in codes of equal period.
+     - ``logic_bench`` cases relearn_narrow and relearn_wide (relearnt one band up, stored fine codes 56 and 39
+       against 56.15 and 38.95 from the tables) and reset_in_search (GAIN's reset value against the tables), in
+       the logic bench on d910a25; ``tests/test_ring_tables.py``
    * - 47
      - A clean-clone run on a slower host took 91 minutes, and the runs still to come would take it near 100.
      - serious
@@ -499,3 +505,25 @@ controller, its bench and the datasheet, and stay open until the controller's re
      - moderate
      - The datasheet's register, error-code and row tables follow the controller's repairs.
      - open, with the datasheet and the controller's repairs
+
+A held-out run after that review found one more fault:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - Loss of lock was blind to a slip rate under 6.25%: a −1.9% step of the ring in the model loop at tt
+       railed vp, the loop slipped continuously with its fine code still, and lock stayed high.
+     - serious
+     - The sequencer tallies feedback edges against reference cycles since lock, tolerates the synchroniser's
+       one edge once, drops lock at a difference of 2, and steers the band by the slip's sign until the loop
+       pulls in again.
+     - ``logic_bench`` cases slip_fast and slip_slow (lock lost 68 and 134 cycles after a step of +2% and −2%,
+       relocked 249 and 230 cycles later, then held 8192 cycles) and slip_small (lock held through +0.1%), in
+       the logic bench on d910a25; ``tests/logic/ctrl_tb.sv`` (the ring 10% fast)

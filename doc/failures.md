@@ -162,8 +162,16 @@ compiled file is written into the run folder under a lower-case name with its ex
 ## Controller and driver
 
 **A false lock while the ring slipped cycles.** With the ring 10% off, the sampler's decisions were balanced, the
-fine code sat still, and lock was flagged again and again. Lock now also needs the last 32-cycle check count in
-the F = 4 state to read 31 to 33.
+fine code sat still, and lock was flagged again and again. Lock now also needs 32 cycles in the F = 4 state
+without a slip of the feedback count.
+
+**A slipping loop kept its lock flag.** In the model loop at tt, a −1.9% step of the ring while tracking railed
+vp, and the loop slipped continuously with its fine code near 35. The tracking check compared the feedback edges
+of each 32-cycle window with 32 and tolerated 31 to 33, so a loop slipping one cycle in 53 never tripped it, and
+lock stayed high to the end of the run at all four ratios. The controller now tallies feedback edges against
+reference cycles since lock, tolerates the synchroniser's one edge once rather than in every window, and drops
+lock when the difference reaches 2. A slipping loop's fine code stays still, so the slip's sign steers the band
+by one step at a time until the loop pulls in again.
 
 **The feedback counter stayed unknown in Icarus.** With rst_n low from time zero, the asynchronous reset of the
 counter in the fb domain never saw an edge, and fb does not toggle in reset. The counter is cleared by restart,

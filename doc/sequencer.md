@@ -36,7 +36,7 @@ tracking gear from the loop model:
 |---|---|---|
 | pump map offset, slope | 5, 1 | the offset and slope with the widest least margin to the bandwidth and peaking limits over the model bench's tables at tt, ss and ff and the four ratios (`python3 -m slotune.loopmodel`). The bands found for N = 12 to 18 in the model bench's cold starts of the continuous-integration run of 1e871c0 (87 to 35 at tt, 32 to 4 at ss, 225 to 113 at ff) get pump codes 6 to 7, 5 to 6 and 8 to 12, which hold the loop bandwidth within 9.97 to 15.61 MHz with at most 1.23 dB of peaking at the tracking gear in that run. The first map (4, 2), chosen at tt alone, gave 23.5 MHz at ff |
 | tracking gear | 10 | the Python loop model (`python3 -m slotune.loopmodel`) over the sampler's gain range, from 2/(LSB·T) to √(2/π)/σ: the finest gear that keeps a fifth of the bandwidth and peaking allowances at every corner, ratio and gain. At F = 8 the peaking reached 1.76 dB at the top of the range, and at F = 10 it stays under 0.51 dB (the model guide, section Tracking gear) |
-| fine codes per band step | 19 | band_hz and fine_hz of the model tables around the 4 GHz band (band 48): one band up from fine 60 lands at the same frequency 19 codes lower, and bands 45 to 52 give about 19 to 21 codes for a step up and 17 to 19 for a step down |
+| fine codes per band step | 19 | band_hz and fine_hz of the model tables at tt (`tests/cases/model_tables_tt.json`) at the 4 GHz band (band 48): one band up from fine 60 keeps the frequency 19.24 codes lower and one band down from fine 3 keeps it 19.22 codes higher, and their mean rounds to 19 (`fine_step` in `tests/cases/make_ring_tables.py`, tested in `tests/test_ring_tables.py`). Bands 44 to 53 give 18.84 to 20.24 codes up and 17.05 to 19.22 down, whose means round to 18 or 19. The 18 that the logic bench's tables once gave was the next band's offset at fine 0 in codes of equal period, which leaves out the fine table's shares |
 
 ## States
 
@@ -50,7 +50,7 @@ tracking gear from the loop model:
 | 7 | RESTART | 1 | 0 | loaded | one cycle with the dividers held and the pump off |
 | 8 | ACQUIRE | 0 | 1 | F = 2 | closes the loop, with band stepping |
 | 9 | SETTLE | 0 | 1 | F = 4 | counts lock, with band stepping |
-| 10 | TRACK | 0 | 1 | F = 10 | locked, with check counts |
+| 10 | TRACK | 0 | 1 | F = 10 | locked, with the slip tally |
 | 11 | FAILED | 1 | 0 | held | fail is high |
 
 The gears given as F = 2 and F = 10 are GAIN's acquisition and tracking gears at their reset values. F = 4 is
@@ -135,7 +135,7 @@ every 2^F decisions, so the count is reached only when the net movement over 8 c
 under one code. At an acquisition gear of 8 or more the count is longer than the timeout, and only turns move
 the gear. A cycle with the fine code at 0 or 63 restarts the count, because a saturated accumulator is pinned
 rather than settled. A band step clears both counts, and a band step in SETTLE returns to ACQUIRE at the
-acquisition gear. The move to SETTLE does not ease lock, which still needs the window and the check count
+acquisition gear. The move to SETTLE does not ease lock, which still needs the window and the slip tally
 described below.
 
 Lock is decided on windows of 64 consecutive reference cycles of the fine code as the decoder receives it,
@@ -146,9 +146,10 @@ make H − L exceed 4, because no window containing both could then pass. A full
 restarts empty. A band step, and any cycle with the fine code at 0 or 63, restarts the window too, so saturated
 cycles never count toward lock.
 
-In SETTLE the 32-cycle check count described below runs as well, and lock also needs the last check count to
-be 31 to 33. A loop that slips cycles gives the sampler balanced decisions and holds the fine code as still as a
-locked loop does. Without this condition such a loop is flagged as locked.
+In ACQUIRE and SETTLE the slip tally described below runs as well. A slip steers the band and returns SETTLE to
+ACQUIRE, and lock also needs 32 cycles in SETTLE without a slip. A loop that slips cycles gives the sampler
+balanced decisions and holds the fine code as still as a locked loop does. Without this condition such a loop
+is flagged as locked.
 
 When both conditions hold, lock rises, the gear moves to the tracking gear (TRACK), busy falls, and CODEn of the
 ratio is written with the band, the window's mean fine code rounded to the nearest code, the pump code and
@@ -156,10 +157,56 @@ valid set.
 
 ## Tracking and loss of lock
 
-In TRACK band stepping is off. Every 32 reference cycles the controller compares the feedback edges counted in
-those cycles with 32. Lock is lost when the fine code reaches 0 or 63, or when a check count is 30 or less, or 34
-or more. lock then falls, busy rises, the timeout restarts, and the sequencer returns to ACQUIRE at the
-acquisition gear with band stepping enabled. A fine code at a rail therefore steps the band on the next cycle.
+In TRACK band stepping is off, and the controller tallies the feedback edges against the reference cycles since
+lock. An expected count advances by one every reference cycle from a base taken from the synchronised feedback
+count on the cycle that raises lock. The synchronised count less the expected count, read as a signed 8-bit
+number, is the number of cycles that the loop has slipped since then. Lock is lost when the fine code reaches 0
+or 63, or when the difference reaches +2 or −2. lock then falls, busy rises, the timeout restarts, and the
+sequencer returns to ACQUIRE at the acquisition gear with band stepping enabled. A fine code at a rail therefore
+steps the band on the next cycle.
+
+A loop that slips gives the sampler balanced decisions, so its fine code stays still and never reaches the
+stepping zone. The slip's sign steers the band instead. A difference of +2 means more feedback edges than
+reference cycles, a ring that runs fast, and steps the band up. A difference of −2 steps it down. The fine code
+is left where it is, so the ring's frequency moves by a whole band step, and the tally takes a new base. The
+same steering runs in ACQUIRE and SETTLE, so a loop that still slips after one band step is steered again until
+it comes within its pull-in range, where the fine code takes over. The upward steer is disabled at band 255 and
+the downward steer at band 0, and a rail band step on the same cycle takes precedence. After RESTART the base is
+taken again for two cycles, because the synchroniser still shows the count from before the clear.
+
+In a locked loop the feedback edge sits at the reference edge, so a sample may or may not include it, and the
+difference stays within ±1. That tolerance is taken once, at the base, not in every window. The difference
+therefore reaches 2 after 1 to 3 slipped cycles. A frequency error that the proportional path can't hold makes
+the loop slip at a rate δ, the error left over as a share of the feedback frequency, and lock falls 1/δ to 3/δ
+reference cycles after it appears, plus 2 cycles of synchroniser latency. There is no smallest error that the
+tally misses. Every lasting slip is caught, in a time set by its rate:
+
+| Slip rate δ | Lock falls after (reference cycles) | Time |
+|---|---|---|
+| 0.1% | 1,002 to 3,002 | 4.0 to 12 µs |
+| 0.5% | 202 to 602 | 0.81 to 2.4 µs |
+| 1% | 102 to 302 | 0.41 to 1.2 µs |
+| 2% | 52 to 152 | 0.21 to 0.61 µs |
+| 6.25% | 18 to 50 | 0.07 to 0.20 µs |
+
+A single slip from which the loop recovers can pass within the tolerance. An error that the proportional path
+holds makes no slip and does not drop lock, because the loop is then phase locked, and the tracking gear moves
+the fine code to take the error over, up to a rail. The check that came before compared the feedback edges of
+each 32-cycle window with 32 and tolerated 31 to 33, so it needed 2 slips within one window, a slip rate of
+6.25% or more (the design review, finding 54).
+
+The logic bench measured the tally on commit d910a25 (`python3 benches/logic.py`). Its behavioural ring follows
+vp linearly up to the rails, which move it by about 8% (0.35 V at the tables' varactor gain), so its
+proportional path holds a step of a few percent, while the model loop at tt rails vp and slips at −1.9%. The
+bench therefore cuts vp's reach on the ring to 0.5% after lock at N = 16 and then steps the ring, so that the
+loop slips at 1.5% or more. The bound below is 3/1.5% + 3 cycles (the synchroniser's 2 and
+the bench's sampling edge):
+
+| Step of the ring | Lock falls after (bound) | Band after the steering | Lock again after the fall | Then |
+|---|---|---|---|---|
+| +2% | 68 cycles (203) | 50, from 48 | 249 cycles (0.996 µs) | lock rose once and held 8192 cycles, fail low, mean phase error magnitude 0.41 ps |
+| −2% | 134 cycles (203) | 47, from 48 | 230 cycles (0.920 µs) | as above, 0.32 ps |
+| +0.1% | never in 8192 cycles | 48 | | the fine code's mean moved 2.65 codes, 2.56 from the tables |
 
 ## Relock from stored codes
 
@@ -185,7 +232,8 @@ never makes such a write.
 | Relock to a CODEn whose valid bit is clear | on the cycle after the write, with the loop left running |
 
 Band stepping cannot run past either end band, since the outward step is disabled there. Running off an end is
-therefore flagged as end-band saturation. On failure the sequencer enters FAILED, where the dividers and the
+therefore flagged as end-band saturation. A loop that slips at an end band, where the steer is disabled, ends at
+the timeout. On failure the sequencer enters FAILED, where the dividers and the
 pump are held and the band and fine codes are kept for inspection. fail stays high until the next start or
 relock that is taken. A refused relock raises fail without entering FAILED.
 
@@ -206,14 +254,15 @@ at the next band step.
 An 8-bit counter clocked by fb counts rising feedback edges and keeps a registered Gray copy of its value. Two
 flip-flops on ref_clk sample the Gray copy, and the result is converted back to binary. Only one Gray bit
 changes per feedback edge, so a sample taken during a change reads either the old or the new count. The second
-flip-flop gives a metastable first stage a whole reference cycle to resolve. A count is the difference of two
-samples taken 32 cycles apart. The value read at a reference edge is the count at the edge two cycles earlier,
+flip-flop gives a metastable first stage a whole reference cycle to resolve. In the search a count is the
+difference of two samples taken 32 cycles apart, and in ACQUIRE, SETTLE and TRACK the slip tally compares every
+sample with its expected count. The value read at a reference edge is the count at the edge two cycles earlier,
 which is why a trial ends with 2 cycles of TRIAL_SYNC.
 
 The counter is cleared asynchronously while restart is high, which includes reset. Clearing it then is safe,
 because restart holds the dividers and fb does not toggle. restart falls on a reference edge and the first
-feedback edge comes at least N − 1 ring periods later, which gives the clear its recovery time. In SETTLE and TRACK
-restart stays low and the counter wraps freely.
+feedback edge comes at least N − 1 ring periods later, which gives the clear its recovery time. In ACQUIRE,
+SETTLE and TRACK restart stays low, and the counter and the expected count wrap freely together.
 
 ## Reset
 
@@ -228,7 +277,7 @@ reset. After reset the band is 128, the pump code 4, m 0, restart high, pfd_en l
 | Bench | What it checks | Result |
 |---|---|---|
 | `tests/logic/integrator_tb.sv` | accumulator steps at gears 0 to 15, saturation, load, hold and dither average | 27 passed, 0 failed |
-| `tests/logic/ctrl_tb.sv` | cold starts, relock, loss of lock, every failure cause, end bands and registers, around a behavioural ring, divider, PFD and sampler | 188 passed, 0 failed |
+| `tests/logic/ctrl_tb.sv` | cold starts, relock, loss of lock, every failure cause, end bands and registers, around a behavioural ring, divider, PFD and sampler | 191 passed, 0 failed |
 | `tests/logic/reset_tb.sv` | output bits X or Z after reset with random inputs (seed 20261220) | reset_unknown = 0 |
 
 The reset test runs alone with `sh tests/logic/reset.sh BUILD`. It exits with 0 when no output bit was
@@ -250,7 +299,7 @@ proportional path that nulls the phase error within every feedback period leaves
 | Cold start, N = 14 | lock after 450 cycles |
 | Relock to N = 16 with the ring 0.2% fast | lock after 112 cycles, pump held off for 1 cycle, no search |
 | Ring 1.5% fast in tracking | lock lost at the fine rail, relocked one band up |
-| Ring 10% fast in tracking | lock lost on the first check count, no false lock, fail 2048 cycles later |
+| Ring 10% fast in tracking | lock lost on slips after 14 cycles (at most 42 at the correction's 2.5% range), the band steered up from 90 to 107, lock again 856 cycles after the loss with fail low and the ring on the target to the permille, then held 1000 cycles |
 | Ring too slow or too fast for every band | fail after the end-band count (342 cycles) |
 | Sampler stuck early | fail at the 2048-cycle timeout |
 | Target reachable only at band 0 or band 255 | lock at the end band |
@@ -267,7 +316,7 @@ proportional path that nulls the phase error within every feedback period leaves
 | Cold start at N = 16 with the deadbeat sampler | lock after 440 cycles, SETTLE entered with no turn |
 | Relock to N = 16 from the codes just stored, with the deadbeat sampler | lock after 102 cycles, no search, SETTLE entered with no turn |
 
-The controller synthesises with Yosys to 2443 generic cells, 328 of them flip-flops, with no latch
+The controller synthesises with Yosys to 2572 generic cells, 338 of them flip-flops, with no latch
 (`make ctrl_synth`):
 
 ```
@@ -306,7 +355,15 @@ offset and is retimed on the falling edge. The bench reads `tests/cases/ring_tt.
 The model tables are the model bench's measurements at tt (schematic, 0.15 fF of wire), with the ring read on
 the loop's filter. With them the search ends at bands 87, 65, 48 and 35 for N = 12, 14, 16 and 18. The
 model loop ends N = 14 on band 64, since its target lies at the boundary of the two bands. The results below
-are from `signoff sim signoff/slotune.toml logic --corner tt` on these tables, 255 checks.
+are from the logic bench on commit d910a25 (`python3 benches/logic.py`) on these tables, 347 checks, which took
+33 CPU-seconds with the Verilator build.
+
+The bench sets GAIN's fine codes per band step to the tables' value (RING_FINE_STEP, 19 codes from band 48, as
+in the table of GAIN's reset values). Two bench variables of the behavioural ring serve single cases. `reach`
+limits the relative change of the ring's frequency that vp gives, so that a step of the ring beyond it makes the
+loop slip. `band_scale` multiplies every band's offset in period from band 48, which scales the ring's band step
+against GAIN's value. The phase checks read the mean magnitude of the phase error over 20 feedback edges, so a
+loop that rings either side of zero can't pass them.
 
 In the deadbeat cases the controller's early input comes from a deadbeat sampler in place of the loop's own. It
 decides on the sign of the ring's frequency error at the latched band and fine codes and is retimed on the
@@ -315,24 +372,31 @@ timeout.
 
 | Case | Checks | Result |
 |---|---|---|
-| Cold start at N = 12, 14, 16, 18 | no driver error, lock within 3 µs, no fail, 8 count windows of 32 cycles with pfd_en low, CODEn valid and equal to the loop's codes, lock held 200 cycles, phase error within 10 ps, restart released on reference edges | lock after 1.90, 1.87, 1.86 and 1.86 µs |
+| Cold start at N = 12, 14, 16, 18 | no driver error, lock within 3 µs, no fail, 8 count windows of 32 cycles with pfd_en low, CODEn valid and equal to the loop's codes, lock held 200 cycles, mean phase error magnitude within 10 ps, restart released on reference edges | lock after 1.90, 1.87, 1.86 and 1.86 µs |
 | Pump map at code 4, N = 12 | as a cold start, and pump code 4 | lock after 1.92 µs |
-| Relock 14 to 16 with the ring moved 9 fine codes (0.38%) after storing | CODE2 kept, recall of the stored band, pump held off one cycle, no search, lock within 3 µs, 20-cycle phase error under 10 ps within 1 µs | lock after 0.50 µs, phase settled 0.25 µs after the relock |
+| Relock 14 to 16 with the ring moved 9 fine codes (0.38%) after storing | CODE2 kept, recall of the stored band, pump held off one cycle, no search, lock within 3 µs, 20-cycle mean phase error magnitude under 10 ps within 1 µs | lock after 0.50 µs, phase settled 0.25 µs after the relock |
 | Target reached only at band 0, fine 12, N = 18 | as a cold start, 9 count windows, lock at band 0 | lock after 2.48 µs |
 | Target reached only at band 255, fine 60, N = 12 | as a cold start, 9 count windows, lock at band 255 | lock after 2.10 µs |
 | Target 10% beyond band 0, N = 18 | fail flag, error 1, within 3 µs, no lock, pump off and dividers held, 9 count windows | fail after 1.37 µs |
 | Target 1% beyond fine 63 of band 255, N = 12 | as above | fail after 2.12 µs, on saturation |
-| Ring slowed by 15% in lock | lock falls within 128 cycles, STATUS shows it | lock lost after 0.090 µs |
+| Ring slowed by 15% in lock | lock falls within 128 cycles, STATUS shows it | lock lost after 0.086 µs |
 | Misuse refused by the driver | a read of register 7, a write to STATUS and the ratios 15 and 20 refused with their codes and no bus access | all pass |
 | Misuse that reaches the controller | a read of register 7 and a write to STATUS give error 3 and a bus_error pulse, and STATUS[8] is set until STATUS is read | all pass |
 | Relock to the empty CODE0 from lock at N = 16 | the driver returns error 6 after one read of CODE0 and no CTRL write; a direct relock write raises fail within 3 cycles and keeps state, band, pump, m, pfd_en, restart and lock for 256 cycles, the fine code within 1 and CTRL unchanged; a relock to N = 16 clears fail | fail 1 cycle after the write, all kept |
-| Write to CODE1 on the edge of the store at N = 16 (the cold start written directly, the write queued when the lock window holds 63 codes) | the write and the store on the same edge, CODE1 holds the write, CODE2 holds the loop's codes | on the third window, CODE1 written |
+| Write to CODE1 on the edge of the store at N = 16 (the cold start written directly, the write queued when the lock window holds 63 codes) | the write and the store on the same edge, CODE1 holds the write, CODE2 holds the loop's codes | on the first window, CODE1 written |
 | Bus error (read of register 7) before a cold start at N = 16 | as a cold start, with no driver error | lock after 1.86 µs, no error |
 | GAIN with fine codes per band step 3 or 57, tracking gear 11 or acquisition gear 15 | error 3, one bus_error pulse and GAIN unchanged for each; 4 and 56 taken; then a cold start at N = 16 | all refused, lock after 1.86 µs |
 | Fine code in FAILED (target 10% beyond band 0, N = 18) and in IDLE (enable cleared after lock at N = 16) | the fine code still for 1024 cycles in each | 0 cycles moved in either |
 | Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 35.9473 codes for both |
 | Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.68, 0.66, 0.66 and 0.64 µs |
-| Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.39%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 107.9 µs at the tracking gear, again 0.40 µs later at band 49 |
+| Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.39%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 107.9 µs at the tracking gear, again 0.42 µs later at band 49 |
+| The same with the ring's band step at 0.6 and 1.5 times GAIN's 19 codes (11.33 and 28.50 codes up from fine 60 of band 48) | as above, and the stored fine code within 2 of the code at which the ring's tables reach the target | again 0.55 and 0.38 µs after the loss, at band 49 fine 56 and 39, against 56.15 and 38.95 from the tables |
+| Ring stepped by +2% and by −2% at N = 16, with vp's reach cut to 0.5% | lock falls within 203 cycles, lock again within 3 µs with no command and fail low, the band steered the step's way with no search, lock risen once and held 8192 cycles with fail low, mean phase error magnitude within 10 ps, CODE2 equal to the loop's codes | lock lost after 68 and 134 cycles, again 249 and 230 cycles later at bands 50 and 47, 0.41 and 0.32 ps |
+| Ring stepped by +0.1% with the same reach | lock high and fail low for 8192 cycles, the fine code's mean moved by the tables' step within half a code | lock held, 2.65 codes moved against 2.56 |
+| Relock to N = 16 written in the fourth trial's count of a cold start at N = 12 | lock within 3 µs with fail low; RESTART, ACQUIRE, SETTLE and TRACK after the trials, with no new count window; m 2, the stored band recalled and the pump held off one cycle; CODE0 still empty and one store to CODE2, equal to the loop's codes | lock after 0.66 µs |
+| Ratio 2 written with no command while a relock to N = 14 is in ACQUIRE | lock within 3 µs with fail low; RESTART, ACQUIRE, SETTLE and TRACK once with no search; m 1 throughout; CTRL reads ratio 2; the codes stored to CODE1 only, CODE2 kept | lock after 0.68 µs |
+| Relock to the empty CODE2 written on the edge that stores CODE2 at N = 16, then a start at N = 12 written on the edge of the next store | the relock taken with fail low, TRACK then RESTART, ACQUIRE, SETTLE and TRACK, the codes just stored recalled with the pump held off one cycle and m 2; then the store to CODE2 lands, a cold start at N = 12 follows with 8 count windows and stores CODE0 | all pass |
+| Reset in the fifth trial's count of a cold start at N = 16, after GAIN and CODE1 were written | band 128, fine 32, pump 4, m 0, pfd_en low, restart high, lock, fail, busy and bus_error low, read data 0; CTRL, STATUS and CODE0 to CODE3 read 0 and GAIN 0x1315A2, whose fine codes per band step equal the tables' 19; register 7 still gives the bus error; IDLE held with no count window for 152 cycles; then a cold start at N = 16 | all at their reset values, lock after 1.86 µs |
 | Cold start at N = 12 with the deadbeat sampler | as a cold start, and SETTLE entered with fewer than two turns | lock after 1.62 µs, no turn |
 | Relock to N = 12 from the codes just stored, with the deadbeat sampler | as each relock above, and SETTLE entered with fewer than two turns | lock after 0.42 µs, one turn |
 | Driver timeout of 200 cycles | error 2 within 210 cycles | error 2 after 0.80 µs |
@@ -341,4 +405,5 @@ A check that fails on the present design stays in the bench as a listed miss, wi
 `benches/logic.py`, and is printed but not counted. No check is listed at present.
 
 The logic fault `tests/faults/logic_search_sign.patch` keeps the trial bit when the ring counts slow instead of
-fast. With it the bench reports 179 failures, since every search runs the wrong way.
+fast. With it the bench reports 136 failures of 347 checks on commit d910a25, since every search runs the wrong
+way. Some cases pass all the same, because a loop closed on a wrong band slips and the slips steer the band back.
