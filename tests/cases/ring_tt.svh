@@ -151,7 +151,7 @@ localparam real RING_FINE_SHARE [64] = '{
   9.494969590e-01, 9.740637069e-01, 9.883521309e-01, 1.000000000e+00
 };
 localparam int RING_FINE_BAND = 48;
-localparam int RING_FINE_STEP = 18;
+localparam int RING_FINE_STEP = 19;
 localparam real RING_REFERENCE_HZ = 4.007017197e+09;
 localparam real RING_KV_PER_V = 2.285382102e-01;
 localparam real RING_VP0_V = 3.500000000e-01;
