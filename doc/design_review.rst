@@ -372,8 +372,8 @@ Review of the repairs
 The landed repairs of continuous integration, the fine bank, the lock figures, the controller and the loop model
 were read with a clean-clone continuous-integration run on a host slower than the project's own, and runs on a
 scratch copy: the model loop at tt with its reference crossings on time points, the whole loop's code deck at
-ff, and the whole transistor loop at the controller's own pump code. Findings 41, 43, 45 and 53 concern the
-controller, its bench and the datasheet, and stay open until the controller's repairs are made.
+ff, and the whole transistor loop at the controller's own pump code. Findings 41 to 46 and 53 concern the
+controller, its bench and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -425,13 +425,16 @@ controller, its bench and the datasheet, and stay open until the controller's re
      - The logic bench closes its loops around committed tt tables that are already stale.
      - moderate
      - The tables name their sources by a hash and a make target regenerates them.
-     - open, with the controller's repairs
+     - ``logic`` bench, which stops on tables whose SHA-256 of the model bench's netlists and decks differs from
+       the tree's (``tests/test_logic_bench.py``, ``tests/test_table_source.py``); tables regenerated with
+       ``make logic-tables`` from the model bench's run at tt on 58b7efb, whose N = 14 search ends on band 65 as
+       the model loop's does
    * - 42
      - The logic bench's phase checks use the signed mean, which a loop ringing by ±20 ps passes.
      - moderate
      - The mean magnitude against the same 10 ps.
      - ``logic_bench``: the 16 phase checks of the logic bench, in the cold starts, the relock, the end bands
-       and the slip cases among others (mean magnitudes of 0.02 to 1.17 ps), in the logic bench on d910a25
+       and the slip cases among others (mean magnitudes of 0.02 to 2.38 ps), in the logic bench on 7bb25cd
    * - 43
      - A CODEn write is never range-checked, so a stored pump code of 0 leaves no proportional path.
      - moderate
@@ -513,7 +516,7 @@ controller, its bench and the datasheet, and stay open until the controller's re
      - The datasheet's register, error-code and row tables follow the controller's repairs.
      - open, with the datasheet and the controller's repairs
 
-A held-out run after that review found one more fault:
+A model-loop run after that review found one more fault:
 
 .. list-table::
    :header-rows: 1
@@ -533,4 +536,4 @@ A held-out run after that review found one more fault:
        pulls in again.
      - ``logic_bench`` cases slip_fast and slip_slow (lock lost 68 and 134 cycles after a step of +2% and −2%,
        relocked 249 and 230 cycles later, then held 8192 cycles) and slip_small (lock held through +0.1%), in
-       the logic bench on d910a25; ``tests/logic/ctrl_tb.sv`` (the ring 10% fast)
+       the logic bench on 7bb25cd; ``tests/logic/ctrl_tb.sv`` (the ring 10% fast)

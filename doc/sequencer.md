@@ -350,8 +350,8 @@ proportional path that nulls the phase error within every feedback period leaves
 | Cold start at N = 16 with the deadbeat sampler | lock after 440 cycles, SETTLE entered with no turn |
 | Relock to N = 16 from the codes just stored, with the deadbeat sampler | lock after 102 cycles, no search, SETTLE entered with no turn |
 
-The controller synthesises with Yosys to SYNTH_CELLS generic cells, SYNTH_FLOPS of them flip-flops, with no latch
-(`make ctrl_synth` on MERGED):
+The controller synthesises with Yosys to 2604 generic cells, 338 of them flip-flops, with no latch
+(`make ctrl_synth` on 7bb25cd):
 
 ```
 yosys -p "read_slang rtl/slotune_*.sv --top slotune_ctrl; synth -top slotune_ctrl; stat"
@@ -387,10 +387,22 @@ offset and is retimed on the falling edge. The bench reads `tests/cases/ring_tt.
 `make ring-tables` generates from `tests/cases/model_tables_tt.json`, and it stops if the two differ.
 
 The model tables are the model bench's measurements at tt (schematic, 0.15 fF of wire), with the ring read on
-the loop's filter. With them the search ends at bands 87, 65, 48 and 35 for N = 12, 14, 16 and 18. The
-model loop ends N = 14 on band 64, since its target lies at the boundary of the two bands. The results below
-are from the logic bench on commit MERGED (`python3 benches/logic.py`) on these tables, CHECKS checks, which took
-CPU CPU-seconds with the Verilator build.
+the loop's filter. They name the netlists and decks they were measured from by a SHA-256 (`inputs`), which the
+model bench writes from `slotune/table_source.py`: the netlists of the model bench's cells and its ring, filter
+and pump decks. The bench, and `make model-loop`, stop when the hash differs from that of the tree, so a changed
+netlist must be followed by new tables. You regenerate them from a model-bench run at tt:
+
+```
+make model
+make logic-tables RUN="model bench at tt (signoff sim signoff/slotune.toml model --corner tt) on commit ..."
+```
+
+`make logic-tables` refuses a run of another corner, of other sources or with another pump map than GAIN's reset
+value, names the run in the file (`source`), and regenerates `ring_tt.svh`. The present tables come from the
+model bench's run on commit 58b7efb. With them the search ends at bands 87, 65, 48 and 35 for N = 12, 14, 16
+and 18, as in the model loop at tt. The results below
+are from the logic bench on commit 7bb25cd (`python3 benches/logic.py`) on these tables, 369 checks, which took
+36 CPU-seconds with the Verilator build.
 
 The bench sets GAIN's fine codes per band step to the tables' value (RING_FINE_STEP, 19 codes from band 48, as
 in the table of GAIN's reset values). Two bench variables of the behavioural ring serve single cases. `reach`
@@ -423,8 +435,8 @@ timeout.
 | CODEn writes out of range after a cold start at N = 16, then CODE2 at the lowest pump code and a relock from it | error 3, one bus_error pulse and CODEn unchanged for pump 0 with valid set on each CODEn, pump 4 (under the lowest code 5) and bits 19 and 31 on CODE2, and pump 3 at map offset 0 and pump 8 at offset 9 on CODE0; pump 4 and 9 taken at those offsets, and pump 0 with valid clear on CODE3; CODE2 with pump 5 taken, the relock from it as each relock below, with pump 5 kept at the stored band | all refused or taken, lock 0.67 µs after the relock at band 48 with pump 5 |
 | Fine code in FAILED (target 10% beyond band 0, N = 18) and in IDLE (enable cleared after lock at N = 16) | the fine code still for 1024 cycles in each | 0 cycles moved in either |
 | Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 35.9473 codes for both |
-| Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.68, 0.66, 0.66 and 0.64 µs |
-| Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.39%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 107.9 µs at the tracking gear, again 0.42 µs later at band 49 |
+| Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.67, 0.66, 0.66 and 0.64 µs |
+| Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.39%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 107.9 µs at the tracking gear, again 0.44 µs later at band 49 |
 | The same with the ring's band step at 0.6 and 1.5 times GAIN's 19 codes (11.33 and 28.50 codes up from fine 60 of band 48) | as above, and the stored fine code within 2 of the code at which the ring's tables reach the target | again 0.55 and 0.38 µs after the loss, at band 49 fine 56 and 39, against 56.15 and 38.95 from the tables |
 | Ring stepped by +2% and by −2% at N = 16, with vp's reach cut to 0.5% | lock falls within 203 cycles, lock again within 3 µs with no command and fail low, the band steered the step's way with no search, lock risen once and held 8192 cycles with fail low, mean phase error magnitude within 10 ps, CODE2 equal to the loop's codes | lock lost after 68 and 134 cycles, again 249 and 230 cycles later at bands 50 and 47, 0.41 and 0.32 ps |
 | Ring stepped by +0.1% with the same reach | lock high and fail low for 8192 cycles, the fine code's mean moved by the tables' step within half a code | lock held, 2.65 codes moved against 2.56 |
@@ -440,5 +452,5 @@ A check that fails on the present design stays in the bench as a listed miss, wi
 `benches/logic.py`, and is printed but not counted. No check is listed at present.
 
 The logic fault `tests/faults/logic_search_sign.patch` keeps the trial bit when the ring counts slow instead of
-fast. With it the bench reports FAULT failures of CHECKS checks on commit MERGED, since every search runs the wrong
+fast. With it the bench reports 129 failures of 369 checks on commit 7bb25cd, since every search runs the wrong
 way. Some cases pass all the same, because a loop closed on a wrong band slips and the slips steer the band back.
