@@ -206,7 +206,7 @@ the fine code to take the error over, up to a rail. The check that came before c
 each 32-cycle window with 32 and tolerated 31 to 33, so it needed 2 slips within one window, a slip rate of
 6.25% or more (the design review, finding 54).
 
-The logic bench measured the tally on commit d910a25 (`python3 benches/logic.py`). Its behavioural ring follows
+The logic bench measured the tally on commit 7bb25cd (`python3 benches/logic.py`). Its behavioural ring follows
 vp linearly up to the rails, which move it by about 8% (0.35 V at the tables' varactor gain), so its
 proportional path holds a step of a few percent, while the model loop at tt rails vp and slips at −1.9%. The
 bench therefore cuts vp's reach on the ring to 0.5% after lock at N = 16 and then steps the ring, so that the
