@@ -448,7 +448,7 @@ controller, its bench and the datasheet.
      - moderate
      - One logic-bench case each, checking the states seen, m, the CODEn stored and the reset values.
      - ``logic_bench`` cases relock_in_search, ratio_in_relock, store_command and reset_in_search, in the
-       logic bench on d910a25
+       logic bench on 7bb25cd
    * - 45
      - The reset test does not look at the first two edges and checks only for unknown bits.
      - moderate
@@ -462,11 +462,11 @@ controller, its bench and the datasheet.
      - No closed-loop case has GAIN's fine codes per band step differ from the ring's real band step.
      - moderate
      - Relearn cases at 0.6 and 1.5 times GAIN's value. The reset value 19 is the mean of the steps up from
-       fine 60 and down from fine 3 at band 48 of the tables at tt (19.24 and 19.22 codes); the 18 came from
+       fine 60 and down from fine 3 at band 48 of the tables at tt (19.23 and 19.22 codes); the 18 came from
        the next band's offset at fine 0 in codes of equal period.
      - ``logic_bench`` cases relearn_narrow and relearn_wide (relearnt one band up, stored fine codes 56 and 39
-       against 56.15 and 38.95 from the tables) and reset_in_search (GAIN's reset value against the tables), in
-       the logic bench on d910a25; ``tests/test_ring_tables.py``
+       against 56.14 and 38.95 from the tables) and reset_in_search (GAIN's reset value against the tables), in
+       the logic bench on 7bb25cd; ``tests/test_ring_tables.py``
    * - 47
      - A clean-clone run on a slower host took 91 minutes, and the runs still to come would take it near 100.
      - serious

@@ -75,7 +75,7 @@ def test_step_follows_the_fine_table_shares():
 
 def test_model_tables_give_19_at_band_48():
     up, down = steps(MEASURED, 48)
-    assert up == pytest.approx(19.24, abs=0.01) and down == pytest.approx(19.22, abs=0.01)
+    assert up == pytest.approx(19.23, abs=0.01) and down == pytest.approx(19.22, abs=0.01)
     assert tables.fine_step(tables.band_periods(MEASURED), tables.fine_shares(MEASURED)[0], 48) == 19
 
 

@@ -47,7 +47,7 @@ tracking gear from the loop model:
 |---|---|---|
 | pump map offset, slope | 5, 1 | the offset and slope with the widest least margin to the bandwidth and peaking limits over the model bench's tables at tt, ss and ff and the four ratios (`python3 -m slotune.loopmodel`). The bands found for N = 12 to 18 in the model bench's cold starts of the continuous-integration run of 1e871c0 (87 to 35 at tt, 32 to 4 at ss, 225 to 113 at ff) get pump codes 6 to 7, 5 to 6 and 8 to 12, which hold the loop bandwidth within 9.97 to 15.61 MHz with at most 1.23 dB of peaking at the tracking gear in that run. The first map (4, 2), chosen at tt alone, gave 23.5 MHz at ff |
 | tracking gear | 10 | the Python loop model (`python3 -m slotune.loopmodel`) over the sampler's gain range, from 2/(LSB·T) to √(2/π)/σ: the finest gear that keeps a fifth of the bandwidth and peaking allowances at every corner, ratio and gain. At F = 8 the peaking reached 1.76 dB at the top of the range, and at F = 10 it stays under 0.51 dB (the model guide, section Tracking gear) |
-| fine codes per band step | 19 | band_hz and fine_hz of the model tables at tt (`tests/cases/model_tables_tt.json`) at the 4 GHz band (band 48): one band up from fine 60 keeps the frequency 19.24 codes lower and one band down from fine 3 keeps it 19.22 codes higher, and their mean rounds to 19 (`fine_step` in `tests/cases/make_ring_tables.py`, tested in `tests/test_ring_tables.py`). Bands 44 to 53 give 18.84 to 20.24 codes up and 17.05 to 19.22 down, whose means round to 18 or 19. The 18 that the logic bench's tables once gave was the next band's offset at fine 0 in codes of equal period, which leaves out the fine table's shares |
+| fine codes per band step | 19 | band_hz and fine_hz of the model tables at tt (`tests/cases/model_tables_tt.json`) at the 4 GHz band (band 48): one band up from fine 60 keeps the frequency 19.23 codes lower and one band down from fine 3 keeps it 19.22 codes higher, and their mean rounds to 19 (`fine_step` in `tests/cases/make_ring_tables.py`, tested in `tests/test_ring_tables.py`). Bands 44 to 53 give 18.84 to 20.18 codes up and 17.08 to 19.22 down, whose means round to 18 or 19. The 18 that the logic bench's tables once gave was the next band's offset at fine 0 in codes of equal period, which leaves out the fine table's shares |
 
 ## States
 
@@ -437,7 +437,7 @@ timeout.
 | Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 35.9473 codes for both |
 | Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.67, 0.66, 0.66 and 0.64 µs |
 | Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.39%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 107.9 µs at the tracking gear, again 0.44 µs later at band 49 |
-| The same with the ring's band step at 0.6 and 1.5 times GAIN's 19 codes (11.33 and 28.50 codes up from fine 60 of band 48) | as above, and the stored fine code within 2 of the code at which the ring's tables reach the target | again 0.55 and 0.38 µs after the loss, at band 49 fine 56 and 39, against 56.15 and 38.95 from the tables |
+| The same with the ring's band step at 0.6 and 1.5 times GAIN's 19 codes (11.33 and 28.50 codes up from fine 60 of band 48) | as above, and the stored fine code within 2 of the code at which the ring's tables reach the target | again 0.55 and 0.38 µs after the loss, at band 49 fine 56 and 39, against 56.14 and 38.95 from the tables |
 | Ring stepped by +2% and by −2% at N = 16, with vp's reach cut to 0.5% | lock falls within 203 cycles, lock again within 3 µs with no command and fail low, the band steered the step's way with no search, lock risen once and held 8192 cycles with fail low, mean phase error magnitude within 10 ps, CODE2 equal to the loop's codes | lock lost after 68 and 134 cycles, again 249 and 230 cycles later at bands 50 and 47, 0.41 and 0.32 ps |
 | Ring stepped by +0.1% with the same reach | lock high and fail low for 8192 cycles, the fine code's mean moved by the tables' step within half a code | lock held, 2.65 codes moved against 2.56 |
 | Relock to N = 16 written in the fourth trial's count of a cold start at N = 12 | lock within 3 µs with fail low; RESTART, ACQUIRE, SETTLE and TRACK after the trials, with no new count window; m 2, the stored band recalled and the pump held off one cycle; CODE0 still empty and one store to CODE2, equal to the loop's codes | lock after 0.66 µs |
