@@ -465,7 +465,7 @@ controller, its bench and the datasheet.
        fine 60 and down from fine 3 at band 48 of the tables at tt (19.23 and 19.22 codes); the 18 came from
        the next band's offset at fine 0 in codes of equal period.
      - ``logic_bench`` cases relearn_narrow and relearn_wide (relearnt one band up, stored fine codes 56 and 39
-       against 56.14 and 38.95 from the tables) and reset_in_search (GAIN's reset value against the tables), in
+       against 56.14 and 38.93 from the tables) and reset_in_search (GAIN's reset value against the tables), in
        the logic bench on 7bb25cd; ``tests/test_ring_tables.py``
    * - 47
      - A clean-clone run on a slower host took 91 minutes, and the runs still to come would take it near 100.

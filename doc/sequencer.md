@@ -437,7 +437,7 @@ timeout.
 | Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 35.9473 codes for both |
 | Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.67, 0.66, 0.66 and 0.64 µs |
 | Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.39%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 107.9 µs at the tracking gear, again 0.44 µs later at band 49 |
-| The same with the ring's band step at 0.6 and 1.5 times GAIN's 19 codes (11.33 and 28.50 codes up from fine 60 of band 48) | as above, and the stored fine code within 2 of the code at which the ring's tables reach the target | again 0.55 and 0.38 µs after the loss, at band 49 fine 56 and 39, against 56.14 and 38.95 from the tables |
+| The same with the ring's band step at 0.6 and 1.5 times GAIN's 19 codes (11.33 and 28.50 codes up from fine 60 of band 48) | as above, and the stored fine code within 2 of the code at which the ring's tables reach the target | again 0.55 and 0.38 µs after the loss, at band 49 fine 56 and 39, against 56.14 and 38.93 from the tables |
 | Ring stepped by +2% and by −2% at N = 16, with vp's reach cut to 0.5% | lock falls within 203 cycles, lock again within 3 µs with no command and fail low, the band steered the step's way with no search, lock risen once and held 8192 cycles with fail low, mean phase error magnitude within 10 ps, CODE2 equal to the loop's codes | lock lost after 68 and 134 cycles, again 249 and 230 cycles later at bands 50 and 47, 0.41 and 0.32 ps |
 | Ring stepped by +0.1% with the same reach | lock high and fail low for 8192 cycles, the fine code's mean moved by the tables' step within half a code | lock held, 2.65 codes moved against 2.56 |
 | Relock to N = 16 written in the fourth trial's count of a cold start at N = 12 | lock within 3 µs with fail low; RESTART, ACQUIRE, SETTLE and TRACK after the trials, with no new count window; m 2, the stored band recalled and the pump held off one cycle; CODE0 still empty and one store to CODE2, equal to the loop's codes | lock after 0.66 µs |
