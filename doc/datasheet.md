@@ -64,7 +64,7 @@ resistor-referenced mirror, and prop_filter is the resistor divider and ripple c
 | bus_wdata | in | 32 | write data |
 | bus_rdata | out | 32 | read data, valid the cycle after a read access and 0 otherwise |
 | bus_error | out | 1 | pulse the cycle after an access to address 7, a write to STATUS or a refused write to GAIN or CODEn |
-| lock | out | 1 | high while the loop is locked and tracking |
+| lock | out | 1 | high while the loop is locked and tracking; falls when the fine code reaches a rail or the feedback edges since lock differ from the reference cycles by 2, and the controller then re-acquires on its own |
 | fail | out | 1 | high after a failed calibration or a refused relock, until the next start or relock that is taken |
 | busy | out | 1 | high while a cold start or relock runs |
 
@@ -142,7 +142,7 @@ guide, section Relock from stored codes).
 
 | Bits | Field | Access | Reset | Description |
 |---|---|---|---|---|
-| [0] | lock | read | 0 | lock flag |
+| [0] | lock | read | 0 | lock flag, as the lock pin |
 | [1] | fail | read | 0 | failure flag |
 | [2] | busy | read | 0 | high in the states of a cold start or relock before lock (1 to 9) |
 | [7:4] | state | read | 0 (IDLE) | sequencer state, coded as in the controller guide, section States |
