@@ -83,6 +83,11 @@ ring-tables:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
+# Controller through OpenROAD-flow-scripts into build/flow, outside signoff
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 # Model loop on the tables of tests/cases, outside signoff
 .PHONY: model-loop
 model-loop: cosim

@@ -1,0 +1,5 @@
+# Repair after the clock tree
+set ::clock_tree_built 1
+source $::env(SLOTUNE_SDC)
+repair_timing_helper
+detailed_placement
