@@ -227,10 +227,39 @@ fb = ref_clk. In the continuous-integration run of 45213d5 the reference spur at
 and the static phase error on the worst seed is 1.49, 2.00 and 0.97 ps at tt, ss and ff (seeds 7, 5 and 3),
 early in each case.
 
+## The controller's layout
+
+`make flow` runs the controller through the kit's OpenROAD-flow-scripts on ASAP7 into `build/flow`, and the same
+script is the flow bench of `signoff run`. The flow reads `rtl/slotune_*.sv` with read_slang, synthesises at the
+slow corner, repairs timing at the slow and fast corners with a 20 ps hold margin, and takes its constraints from
+`flow/constraint.sdc`: ref_clk at 4 ns, fb at 1.7 ns, a 5% derate, and a maximum delay of one fb period on the
+Gray count's crossing into ref_clk. The restart path through the Gray counter's asynchronous clear to the
+sampling registers is timed from ref_clk to ref_clk. The bench then times the routed design with OpenSTA and the
+extracted parasitics, one corner's Liberty at a time.
+
+| Row | Figure |
+|---|---|
+| flow_setup_slow | 0.955 ns |
+| flow_hold_slow | 0.052 ns |
+| flow_setup_fast | 1.443 ns |
+| flow_hold_fast | 0.022 ns |
+| flow_routed | 0 violations |
+
+The routed controller takes a die of 847 µm² (core 622 µm²) and 3,099 standard cells besides the tap and fill
+cells. It draws 0.48 mW with ref_clk at 250 MHz and fb at 588 MHz, from OpenSTA's report_power at the slow
+corner (ss, 0.63 V, 100 °C) with its default activity. The figures come from
+`signoff run signoff/slotune.toml --only spec --items='flow_*'` on commit eda0178 (`--only spec` alone would run
+every bench at every corner). Its flow took 547 CPU-seconds and 335 s of wall-clock with two cores, which with
+the logic bench stays within the 650 CPU-seconds that the two benches are given.
+
+The layout fault (`tests/faults/flow_fb_period_ns.patch`) writes fb's period in ns in the ps SDC. On a
+patched copy of commit f38f57c, `python3 benches/flow.py` gave a setup slack of −0.514 ns at the slow corner and
+−0.247 ns at the fast corner, so flow_setup_slow fails.
+
 ## Continuous integration
 
 `.ci/run` installs what it uses, builds the controller's d_cosim model, runs `signoff run` with every bench at
-every corner and the planted faults (one in the logic, two in circuits), prints the CPU time and wall-clock of
+every corner and the planted faults (one in the logic, two in circuits, one in the layout), prints the CPU time and wall-clock of
 every bench run with the critical path (the longest bench run, the bench phase and the fault phase) and the open
 items, and runs the tests. It prints its wall-clock at its end. signoff starts its runs in the order of the rows,
 and the closed-loop rows come first, so the single-threaded whole loop starts at once. Only the closed-loop
@@ -312,6 +341,7 @@ the datasheet's rows and crossings from a whole sign-off run's folder (`build/si
 | `benches/` | the benches that `signoff` runs, each a deck and its script |
 | `model/` | the Verilog-A ring, decoder and pump of the model loop |
 | `slotune/` | the code that the benches share: ngspice runs, waveform measurements, the fine-bank decode and sweep, mismatch, the ring and filter fits, the settling run, the jitter estimate, the Python loop model, the model loop and the margin and crossing runs with their tables |
+| `flow/` | the controller's OpenROAD-flow-scripts configuration, constraints and hook |
 | `tests/` | tests of the measurements, the driver and the logic, with their cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/datasheet.md` | the datasheet: pins, operating conditions, registers, error codes, every row with its margins, crossings, power by block and plots |
