@@ -91,6 +91,11 @@ logic-tables:
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
+# Controller through OpenROAD-flow-scripts into build/flow, outside signoff
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 # Model loop on the tables of tests/cases, outside signoff
 .PHONY: model-loop
 model-loop: cosim
