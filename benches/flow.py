@@ -136,8 +136,8 @@ def main():
     usage = os.times()
     cpu = time.process_time() - begun + usage.children_user + usage.children_system
 
-    print("flow: power at the slow corner (ss, 0.63 V, 100 C Liberty) with OpenSTA's default activity and the "
-          "clocks of flow/constraint.sdc")
+    print("flow: power in lock at the slow corner (ss, 0.63 V, 100 C Liberty) with OpenSTA's default activity, "
+          "ref_clk and fb at 250 MHz")
     print(f"flow: cell_count counts the standard cells other than tap and fill cells; wall-clock "
           f"{time.monotonic() - started:.0f} s")
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):

@@ -46,7 +46,9 @@ if {[llength $restart] == 1 && [llength $clear_pins]} {
   }
 }
 
-# Report power at the flow's default activity
+# Report power in lock at the flow's default activity
+# fb runs at the reference's 250 MHz in lock, not at the period that the search's fastest ring gives it.
 if {$::env(SLOTUNE_POWER)} {
+  create_clock -name fb -period [get_property [get_clocks ref_clk] period] [get_ports fb]
   report_power -digits 6
 }

@@ -565,3 +565,19 @@ fine table and filter in its place and checks again, once.
 of eight stopped with a time step too small at ref_in at 35.14 ns, with 2 ps window steps. A seed that stops so is
 now run again with reltol at 1e-4, as the decoder bench does. Run so, the seed took 25 s and read −63.2 dBc and
 1.14 ps.
+
+## Controller flow
+
+**The restart path through the Gray counter's clear went untimed.** OpenSTA leaves the preset and clear arcs of
+its flip-flops out by default, so the path from the sequencer's restart register through the Gray registers'
+asynchronous clear to the sampling registers had no check, and a late clear could have been sampled half-done.
+The constraints now enable those arcs, and the flow bench fails unless that path is timed from ref_clk to
+ref_clk at both corners (3.65 ns of slack at the slow corner and 3.83 ns at the fast one in `make flow`).
+
+**Detailed routing of the controller took most of the flow's CPU.** After the loss-of-lock and CODEn repairs, the
+controller routed at 55% core utilisation with no cell padding ended its last three violations in a stubborn-tile
+iteration of 277 CPU-seconds, and the whole flow took 892 CPU-seconds, over the 650 that the flow and the logic
+bench are given together. Of three floorplans tried side by side on that commit, 45% utilisation with one site of
+padding either side of each cell in placement routed cleanly with the least CPU (573 CPU-seconds for the whole
+flow, against 607 for 55% with padding and 664 for 45% at a placement density of 0.5), and it is the flow's
+floorplan now.
