@@ -17,6 +17,7 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Floorplan
+# A site of padding either side of each cell lets the detailed router finish without a long stubborn-tile pass.
 export CORE_UTILIZATION = 45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -239,18 +239,17 @@ extracted parasitics, one corner's Liberty at a time.
 
 | Row | Figure |
 |---|---|
-| flow_setup_slow | 0.955 ns |
+| flow_setup_slow | 0.475 ns |
 | flow_hold_slow | 0.052 ns |
-| flow_setup_fast | 1.443 ns |
+| flow_setup_fast | 1.442 ns |
 | flow_hold_fast | 0.022 ns |
 | flow_routed | 0 violations |
 
-The routed controller takes a die of 847 µm² (core 622 µm²) and 3,099 standard cells besides the tap and fill
-cells. It draws 0.48 mW with ref_clk at 250 MHz and fb at 588 MHz, from OpenSTA's report_power at the slow
-corner (ss, 0.63 V, 100 °C) with its default activity. The figures come from
-`signoff run signoff/slotune.toml --only spec --items='flow_*'` on commit eda0178 (`--only spec` alone would run
-every bench at every corner). Its flow took 547 CPU-seconds and 335 s of wall-clock with two cores, which with
-the logic bench stays within the 650 CPU-seconds that the two benches are given.
+The routed controller takes a die of 1,023 µm² (core 776 µm² at 45% utilisation, 381 µm² of cells) and 3,133
+standard cells besides the tap and fill cells. In lock, with ref_clk and fb at 250 MHz, it draws 0.379 mW by
+OpenSTA's report_power at the kit's slow corner (ss, 0.63 V, 100 °C) with its default activity. The figures come
+from `make flow` on commit 29ab637, which took 612 CPU-seconds and 378 s of wall-clock on two cores; with the
+logic bench's 36 CPU-seconds that is just within the 650 CPU-seconds that the two benches are given.
 
 The layout fault (`tests/faults/flow_fb_period_ns.patch`) writes fb's period in ns in the ps SDC. On a
 patched copy of commit f38f57c, `python3 benches/flow.py` gave a setup slack of −0.514 ns at the slow corner and

@@ -324,7 +324,7 @@ loop's figure holds no logic.
 | div2 and divm | 8.658 µW | 4.0 GHz input, M = 8 | divider bench (`power_uw`), schematic |
 | sampler | 0.567 µW | 250 MHz clock, deciding both ways over its offset sweep | sampler bench (`power_uw`), schematic |
 | ref_buf, pfd, pump, bias and prop_filter | 0.268 mW | the whole loop less the five rows above | difference of the loop bench and the block benches above, schematic |
-| Controller | not measured | | its figure comes with its OpenROAD flow, which has not been run |
+| Controller | 0.379 mW | in lock, ref_clk and fb at 250 MHz, OpenSTA's default activity, the kit's slow Liberty (ss, 0.63 V, 100 °C), routed with extracted parasitics | flow bench (`power_mw`), `make flow` on 29ab637 |
 | Whole loop, analog supply | 3.509 mW | locked at 4 GHz, N = 16, band 48, mean over the last 20 reference cycles | loop bench (`power_mw`), schematic |
 
 The reference buffer, PFD, pump, bias and filter are not measured alone. Their row is a difference of runs
@@ -339,12 +339,32 @@ Against the architecture's power budget, every measured share is well under its 
 | Dividers and their buffer | 1.5 mW | 0.009 mW |
 | Output buffer | 1 mW | 0.158 mW |
 | Reference buffer, PFD, sampler, pump and bias | 1 mW | 0.269 mW, with the filter |
-| Logic | 0.5 mW | not measured |
-| Total | 9 mW | 3.509 mW without the logic |
+| Logic | 0.5 mW | 0.379 mW |
+| Total | 9 mW | 3.888 mW, the loop's 3.509 mW and the controller's 0.379 mW |
 
-The fine decoder has no line of its own in the budget. With the logic's 0.5 mW budget in place of its figure,
-the IP would draw about 4.0 mW at 4 GHz, a quarter of the 16 mW that the specification allows at the typical
-corner.
+The fine decoder has no line of its own in the budget. With the controller's figure, the IP draws about 3.9 mW at
+4 GHz, a quarter of the 16 mW that the specification allows at the typical corner. The controller's figure comes
+from a different corner's Liberty than the analog figures, since the kit's logic views are characterised at
+0.63, 0.7 and 0.77 V and the flow times the slow and fast ones.
+
+## Controller layout
+
+The controller is the one block of the IP that is laid out. `make flow` runs it through the kit's
+OpenROAD-flow-scripts (synthesis with read_slang at the slow corner, timing repair at the slow and fast corners,
+clock tree, routing) and times the routed design with OpenSTA and its extracted parasitics, one corner's Liberty
+at a time, with ref_clk at 4 ns, fb at 1.7 ns (the fastest feedback of the band search) and a 5% derate. The
+figures are from `make flow` on commit 29ab637; the rows flow_setup_slow to flow_routed in the table of
+specification rows hold the same run's figures from the sign-off run.
+
+| Figure | Value |
+|---|---|
+| Die | 1,023 µm² (core 776 µm² at 45% utilisation) |
+| Standard cells | 3,133 besides tap and fill cells, 381 µm² |
+| Worst setup slack | 0.475 ns slow, 1.442 ns fast |
+| Worst hold slack | 0.052 ns slow, 0.022 ns fast |
+| Restart through the Gray counter's clear | timed ref_clk to ref_clk, 3.65 ns of slack slow, 3.83 ns fast |
+| Router violations | 0 |
+| Power in lock | 0.379 mW (ref_clk and fb at 250 MHz, slow Liberty, default activity) |
 
 ## Plots
 
