@@ -514,7 +514,10 @@ controller, its bench and the datasheet.
        figures.
      - moderate
      - The datasheet's register, error-code and row tables follow the controller's repairs.
-     - open, with the datasheet and the controller's repairs
+     - the datasheet: CODEn's checked write and the lock flag's loss in Pins and Registers, error 3 on a
+       refused CODEn write in Error codes, the controller's power and layout from ``make flow`` on 29ab637, and
+       the row table's corners (the five flow rows among them) from the clean-clone run of 2e44db0, written by
+       ``make datasheet KEEP_MARGINS=1``
 
 A model-loop run after that review found one more fault:
 

@@ -248,12 +248,13 @@ extracted parasitics, one corner's Liberty at a time.
 The routed controller takes a die of 1,023 µm² (core 776 µm² at 45% utilisation, 381 µm² of cells) and 3,133
 standard cells besides the tap and fill cells. In lock, with ref_clk and fb at 250 MHz, it draws 0.379 mW by
 OpenSTA's report_power at the kit's slow corner (ss, 0.63 V, 100 °C) with its default activity. The figures come
-from `make flow` on commit 29ab637, which took 612 CPU-seconds and 378 s of wall-clock on two cores; with the
-logic bench's 36 CPU-seconds that is just within the 650 CPU-seconds that the two benches are given.
+from `make flow` on commit 29ab637, which took 612 CPU-seconds and 378 s of wall-clock on two cores, and the
+continuous-integration run of 2e44db0 gave the same figures in 549 CPU-seconds. With the logic bench (32 to 36
+CPU-seconds) the two stay within the 650 CPU-seconds that they are given, by 2 to 69 CPU-seconds.
 
-The layout fault (`tests/faults/flow_fb_period_ns.patch`) writes fb's period in ns in the ps SDC. On a
-patched copy of commit f38f57c, `python3 benches/flow.py` gave a setup slack of −0.514 ns at the slow corner and
-−0.247 ns at the fast corner, so flow_setup_slow fails.
+The layout fault (`tests/faults/flow_fb_period_ns.patch`) writes fb's period in ns in the ps SDC. In the
+continuous-integration run of 2e44db0 it gave a setup slack of −0.532 ns at the slow corner and −0.253 ns at the
+fast corner, so flow_setup_slow fails.
 
 ## Continuous integration
 
@@ -266,34 +267,36 @@ transients run at normal priority; every other simulation runs at nice 10. The c
 bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the mask delay drawn
 like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
 
-A clean-clone run of commit 1210330 on the 8-core machine took 3252 s (54 minutes): signoff's run 3208 s, of
-which the bench phase 2347 s and the fault phase 859 s, and the rest for the build and the tests. It ended
-SIGNOFF OPEN, 29 of 34 spec items passed with the five flow rows on the pending list, the three faults caught,
-and the tests passed (905, one listed miss). The longest bench run is the loop bench at tt, 1965 s of
-wall-clock. The bench phase ends 380 s later with the short block benches, which wait for one of the eight slots
-behind the long runs, and the fault phase is the pump fault's model-bench reruns, two corners and then the third
-(about 430 s each). The CPU time of each bench run, a corner at a time (tt, ss, ff):
+A clean-clone run of commit 2e44db0 on the 8-core machine, with an empty HOME, took 3296 s (55 minutes):
+signoff's run 3255 s, of which the bench phase 2397 s and the fault phase 857 s, and the rest for the build and
+the tests. Its last line was SIGNOFF PASS: 34 of 34 spec items, the four faults caught and the lock copy equal,
+and the tests passed (1019, one listed miss). The longest bench run is the loop bench at tt, 1933 s of
+wall-clock. The fault phase is the pump fault's model-bench reruns at the three corners side by side (about
+430 s each) and the layout fault's flow run (414 s). The CPU time of each bench run, a corner at a time (tt, ss,
+ff):
 
 | Bench | CPU (s) | Budget a corner (s) |
 |---|---|---|
-| loop | 3146, 1079, 1376 (ring fit 99, 115, 123; settling run 451, 334, 443; ten-cycle run 527, 475, 645; model step 138, 153, 161; whole loop at tt about 1930, its loop run 1880) | whole loop 3,300 at tt, settling run 1,200, ten-cycle run 1,000 (1,300 at ff), model inputs and phase step 400 |
-| fine | 2002, 2068, 2004 | 4,300 |
-| model | 869, 882, 876 (tables 640, 683, 695; jitter estimate 196, 168, 154) | 1,200 |
-| osc | 453, 409, 644 | 900 |
-| detector | 301, 268, 321 | 800 |
-| divider | 221, 208, 309 | 1,000 for divider, sampler, decoder and pfd together |
-| sampler | 87, 88, 82 | |
-| decoder | 121, 76, 71 | |
-| pfd | 52, 55, 49 | |
-| logic | 28, once | |
-| fault pump_half_diode (model bench) | 808, 813, 701 | the model bench's, again |
-| fault pfd_long_mask_delay (PFD bench) | 48, 48, 40 | |
-| fault logic_search_sign (logic bench) | 28, once | |
+| loop | 3127, 1121, 1424 | whole loop 3,300 at tt, settling run 1,200, ten-cycle run 1,000 (1,300 at ff), model inputs and phase step 400 |
+| fine | 1938, 1982, 1935 | 4,300 |
+| model | 859, 889, 788 | 1,200 |
+| osc | 402, 364, 573 | 900 |
+| detector | 262, 243, 282 | 800 |
+| divider | 198, 185, 281 | 1,000 for divider, sampler, decoder and pfd together |
+| sampler | 82, 81, 81 | |
+| decoder | 114, 75, 66 | |
+| pfd | 43, 42, 40 | |
+| logic | 32, once | 650 for logic and flow together |
+| flow | 549, once | |
+| fault pump_half_diode (model bench) | 750, 756, 762 | the model bench's, again |
+| fault pfd_long_mask_delay (PFD bench) | 41, 41, 48 | |
+| fault logic_search_sign (logic bench) | 36, once | |
+| fault flow_fb_period_ns (flow bench) | 670, once | |
 
-The bench runs and faults took 20,629 CPU-seconds in all, against 21,916 in the clean-clone run of 45213d5,
-although the loop bench now adds the ten-cycle runs and the model step at every corner (about 2,100
-CPU-seconds). The other benches took less CPU on a quieter machine. On a host 1.6 times slower the same run
-would take about 87 minutes, under the 120-minute limit.
+The bench runs and faults took 21,163 CPU-seconds in all. Every bench run ended within half of its `minutes`,
+the closest being the model bench at ss (1638 s of 2400). The layout fault's flow run gave setup slacks of
+−0.532 ns at the slow corner and −0.253 ns at the fast one, so flow_setup_slow caught it. On a host 1.6 times
+slower the same run would take about 88 minutes, under the 120-minute limit.
 
 The specification aims at 30 minutes for continuous integration, which this run does not reach; the aim stays
 in `signoff/pending` (ci_time) with the measured wall-clock.
@@ -306,8 +309,8 @@ command of this machine. `signoff run` judges every row over the corners, and on
 is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 
 To build the controller's d_cosim model and run the whole transistor loop at the typical corner, with the
-settling run, the ten-cycle run and the model step beside it (1965 s of wall-clock in the continuous-integration
-run of 1210330):
+settling run, the ten-cycle run and the model step beside it (1933 s of wall-clock in the continuous-integration
+run of 2e44db0):
 
 ```
 python3 -m pip install -r requirements.txt && make loop
