@@ -196,17 +196,25 @@ about = "failed checks"
 """
 
 
-def test_datasheet_rows_join_the_three_runs(tmp_path):
+def signoff_folder(tmp_path, pfd_values):
+    """A rows configuration and a sign-off run's folder, a git checkout, with the PFD row at tt, ss and ff."""
     config = tmp_path / "rows.toml"
     config.write_text(CONFIG)
     run = tmp_path / "signoff"
     (run / "spec").mkdir(parents=True)
-    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npfd_overlap,tt,16.91,ps,schematic\n"
-                                             "pfd_overlap,ss,23.26,ps,schematic\npfd_overlap,ff,12.54,ps,schematic\n"
-                                             "logic_bench,tt,0.0,,configured\n")
+    (run / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n" +
+        "".join(f"pfd_overlap,{corner},{value},ps,schematic\n"
+                for corner, value in zip(("tt", "ss", "ff"), pfd_values)) +
+        "logic_bench,tt,0.0,,configured\n")
     git = ["git", "-C", str(run), "-c", "user.name=bench", "-c", "user.email=bench@localhost"]
     subprocess.run(git[:3] + ["init", "-q"], check=True)
     subprocess.run(git + ["commit", "-q", "--allow-empty", "-m", "run"], check=True)
+    return config, run
+
+
+def test_datasheet_rows_join_the_three_runs(tmp_path):
+    config, run = signoff_folder(tmp_path, (16.91, 23.26, 12.54))
     folder_with(tmp_path / "margins")
     for k, name in enumerate(margin_runs.CROSSINGS):
         log = (f"pfd ss temp=-40.0: overlap_ps={31 if k == 2 else 20 + k}, cpu_s=40\n"
@@ -295,18 +303,10 @@ def test_garbled_kept_table_fails(old, new, message):
 
 
 def test_datasheet_rows_keep_the_margin_columns(tmp_path):
-    config = tmp_path / "rows.toml"
-    config.write_text(CONFIG)
-    run = tmp_path / "signoff"
-    (run / "spec").mkdir(parents=True)
-    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npfd_overlap,tt,17.5,ps,schematic\n"
-                                             "pfd_overlap,ss,24.5,ps,schematic\npfd_overlap,ff,13.5,ps,schematic\n"
-                                             "logic_bench,tt,0.0,,configured\n")
-    git = ["git", "-C", str(run), "-c", "user.name=bench", "-c", "user.email=bench@localhost"]
-    subprocess.run(git[:3] + ["init", "-q"], check=True)
-    subprocess.run(git + ["commit", "-q", "--allow-empty", "-m", "run"], check=True)
+    config, run = signoff_folder(tmp_path, (17.5, 24.5, 13.5))
     text = margin_runs.rows_section(run, None, None, config, kept=margin_runs.kept_columns(KEPT))
     assert ("| pfd_overlap | at most 30 ps | 17.5 | 24.5 | 13.5 | 5.5 | 25.77 (ss, margin 4.23) | "
             "26 (slow_cold, margin 4) | schematic, pfd bench |") in text
     assert "`make margins` on commit d89a835" in " ".join(text.split("\n"))
-    assert margin_runs.kept_columns("## Specification rows\n\n" + text)["rows"] == margin_runs.kept_columns(KEPT)["rows"]
+    renewed = margin_runs.kept_columns("## Specification rows\n\n" + text)
+    assert renewed["rows"] == margin_runs.kept_columns(KEPT)["rows"]
