@@ -86,7 +86,8 @@ def time_corner(corner, libraries, results, folder, power):
         "SLOTUNE_POWER": "1" if power else "0",
     })
     for name in ("6_final.odb", "6_final.spef"):
-        read_text(results / name)
+        if not (results / name).is_file():
+            raise FlowError(f"{results / name} is missing")
     done = subprocess.run(["nice", "-n", "10", "openroad", "-no_init", "-no_splash", "-exit",
                            str(ROOT / "flow/corner.tcl")],
                           cwd=folder, env=environment, capture_output=True, text=True)

@@ -394,15 +394,9 @@ def rows_section(signoff_folder, margins_folder, crossings_folder, config=ROOT /
 def kept_columns(text):
     """The doubled-wire-load and crossings cells of the datasheet's row table by row, and the commits of the
     runs that made them, as the paragraph above the table names them."""
-    heading = "## Specification rows"
     lines = text.split("\n")
-    if heading not in lines:
-        raise RunError(f"the datasheet has no heading {heading!r}")
-    body = []
-    for line in lines[lines.index(heading) + 1:]:
-        if line.startswith("#"):
-            break
-        body.append(line)
+    start, end = section_bounds(lines, "## Specification rows")
+    body = lines[start + 1:end]
     header = "| Row | Limit | tt | ss | ff | Margin | Doubled wire loads | Crossings | Run |"
     if header not in body:
         raise RunError("the datasheet's row table has no header with the doubled-wire-load and crossings columns")
@@ -467,10 +461,8 @@ def crossings_section(crossings_folder, config=ROOT / CONFIG):
     return "\n".join(lines) + "\n"
 
 
-def replace_section(text, heading, body):
-    """A Markdown text with the body of the section under heading replaced, up to the next heading of the
-    same or a higher level."""
-    lines = text.split("\n")
+def section_bounds(lines, heading):
+    """The index of a heading's line and of the next heading of the same or a higher level (or the end)."""
     try:
         start = lines.index(heading)
     except ValueError:
@@ -478,6 +470,14 @@ def replace_section(text, heading, body):
     level = len(heading) - len(heading.lstrip("#"))
     end = next((k for k in range(start + 1, len(lines))
                 if lines[k].startswith("#") and len(lines[k]) - len(lines[k].lstrip("#")) <= level), len(lines))
+    return start, end
+
+
+def replace_section(text, heading, body):
+    """A Markdown text with the body of the section under heading replaced, up to the next heading of the
+    same or a higher level."""
+    lines = text.split("\n")
+    start, end = section_bounds(lines, heading)
     return "\n".join(lines[:start + 1] + ["", body.rstrip("\n"), ""] + lines[end:])
 
 
