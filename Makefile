@@ -78,11 +78,14 @@ $(COSIM)/slotune_cosim.so: $(COSIM_SOURCES) $(DRIVER_OBJECTS)
 	$(PYTHON) -c "import ctypes, os, sys; ctypes.CDLL(os.path.abspath(sys.argv[1]), os.RTLD_NOW)" $@
 
 ring-tables:
-	$(PYTHON) tests/cases/make_ring_tables.py tests/cases/model_tables_tt.json tests/cases/ring_tt.svh
+	$(PYTHON) tests/cases/make_ring_tables.py $(foreach corner,tt ss ff,tests/cases/model_tables_$(corner).json) \
+	  tests/cases/ring_tables.svh
 
-# Logic bench's tables from a model-bench run at tt, which RUN names in the file
-# (make model, then make logic-tables RUN="model bench at tt, signoff sim of COMMIT")
-MODEL_RUN ?= $(BUILD)/signoff/slotune.sim.model/spec/model/tt
+# Logic bench's tables from a model-bench run at one corner, which RUN names in the file
+# (signoff sim signoff/slotune.toml model --corner ss, then
+# make logic-tables TABLE_CORNER=ss RUN="model bench at ss, signoff sim of COMMIT")
+TABLE_CORNER ?= tt
+MODEL_RUN ?= $(BUILD)/signoff/slotune.sim.model/spec/model/$(TABLE_CORNER)
 RUN ?=
 .PHONY: logic-tables
 logic-tables:

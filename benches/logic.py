@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Logic bench: the controller around the behavioural loop, and its reset test"""
 
-import json
 import os
 import re
 import subprocess
@@ -22,7 +21,8 @@ CASES = ["cold_n12", "cold_n14", "cold_n16", "cold_n18", "lowest_gain", "relock"
          "store_with_write", "bus_error_cleared", "gain_limits", "code_range", "held_fine", "fraction_bits",
          "relock_all", "relearn", "deadbeat_cold", "deadbeat_relock", "driver_timeout",
          "relearn_narrow", "relearn_wide", "slip_fast", "slip_slow", "slip_small", "relock_in_search",
-         "ratio_in_relock", "store_command", "reset_in_search"]
+         "ratio_in_relock", "store_command", "reset_in_search",
+         *(f"moved_{corner}_{factor}" for corner in ("tt", "ss", "ff") for factor in ("097", "095", "0806"))]
 
 CHECK = re.compile(r"^(pass|FAIL)  (\w+): (.+?)  \((.*)\)$")
 TOTALS = re.compile(r"^(checks|failures) = (\d+)$", re.M)
@@ -113,21 +113,23 @@ def build(folder):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Require tables measured from this tree's netlists and decks
-    measured = json.loads((ROOT / "tests/cases/model_tables_tt.json").read_text())
-    try:
-        table_source.check(measured, ROOT)
-    except table_source.TableSourceError as error:
-        raise BenchError(f"tests/cases/model_tables_tt.json: {error}") from None
+    paths = [ROOT / table_source.TABLES[corner] for corner in table_source.CORNERS]
+    for path in paths:
+        try:
+            measured = table_source.load(path)
+            table_source.check(measured, ROOT)
+        except table_source.TableSourceError as error:
+            raise BenchError(f"{path.relative_to(ROOT)}: {error}") from None
+        print(f"logic: ring tables of corner {measured.get('corner')} at {measured.get('vdd')} V and "
+              f"{measured.get('temp')} C, from {path.relative_to(ROOT)}"
+              + (f" ({measured['source']})" if "source" in measured else ""))
 
     # Regenerate the ring tables and require the committed copy to match
-    print(f"logic: ring tables of corner {measured.get('corner')} at {measured.get('vdd')} V and "
-          f"{measured.get('temp')} C, from tests/cases/model_tables_tt.json"
-          + (f" ({measured['source']})" if "source" in measured else ""))
-    tables = folder / "ring_tt.svh"
-    command([sys.executable, str(ROOT / "tests/cases/make_ring_tables.py"),
-             str(ROOT / "tests/cases/model_tables_tt.json"), str(tables)], folder, "ring tables")
-    if tables.read_text() != (ROOT / "tests/cases/ring_tt.svh").read_text():
-        raise BenchError("tests/cases/ring_tt.svh differs from its generator's output; run make ring-tables")
+    tables = folder / table_source.RING_TABLES.name
+    command([sys.executable, str(ROOT / "tests/cases/make_ring_tables.py"), *map(str, paths), str(tables)],
+            folder, "ring tables")
+    if tables.read_text() != (ROOT / table_source.RING_TABLES).read_text():
+        raise BenchError(f"{table_source.RING_TABLES} differs from its generator's output; run make ring-tables")
 
     objects = []
     for name in ("slotune_driver", "slotune_dpi"):

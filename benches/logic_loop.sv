@@ -14,19 +14,20 @@ module logic_loop (
   output logic       early
 );
 
-  `include "ring_tt.svh"
+  `include "ring_tables.svh"
 
   localparam real PFD_RESET_PS = 16.0;
-  localparam real PFD_OFFSET_PS = PFD_OFFSET_S * 1.0e12;
-  localparam real SAMPLER_OFFSET_PS = SAMPLER_OFFSET_S * 1.0e12;
-  localparam real FILTER_TAU_PS = FILTER_R_OHM * FILTER_CP_F * 1.0e12;
+  localparam real ENABLE_DELAY_PS = 20.0;
+
+  // Corner of the tables, set by the bench: 0 tt, 1 ss, 2 ff
+  int corner = 0;
 
   // Relative frequency offset of the ring, set by the bench
   real shift = 0.0;
 
   // Largest relative change of the ring's frequency that vp gives, set by the bench
-  // The varactor term is linear in vp up to the rails, where it moves the ring by about 8%. A smaller
-  // reach lets a step of the ring beyond it make the loop slip, as vp at its rail does in the model loop.
+  // vp moves the ring by its measured share at each vp from rail to rail. A smaller reach lets a step of the
+  // ring beyond it make the loop slip sooner.
   real reach = 1.0;
 
   // Scale of every band's period offset from the fine band, set by the bench
@@ -34,7 +35,6 @@ module logic_loop (
   real band_scale = 1.0;
 
   real vp_delta = 0.0;
-  real current_a = 0.0;
   real settled_ps = 0.0;
   real fb_edge_ps = 0.0;
   logic ring = 1'b0;
@@ -46,51 +46,115 @@ module logic_loop (
   logic up = 1'b0;
   logic dn = 1'b0;
   logic both = 1'b0;
+  logic pfd_enable = 1'b0;
   logic pfd_reset;
   logic decision = 1'b0;
+  logic pump_up = 1'b0;
+  logic pump_dn = 1'b0;
+  int   pump_code = 4;
 
   initial begin
     fb = 1'b1;
     early = 1'b0;
   end
 
+  // Find vp in the corner's sweep, as the point below it and the weight of the point above
+  // The search is a while loop, so that Verilator does not unroll it.
+  // The corner and the pump's state are arguments, so that the functions are pure and Verilator compiles
+  // each once instead of at every call.
+  function automatic void vp_point(input int c, input real vp, output int k, output real weight);
+    int last;
+    last = VP_POINTS[c] - 1;
+    k = 0;
+    while (k < last - 1 && vp > VP_SWEEP_V[c][k + 1])
+      k++;
+    if (vp <= VP_SWEEP_V[c][0])
+      weight = 0.0;
+    else if (vp >= VP_SWEEP_V[c][last])
+      weight = 1.0;
+    else
+      weight = (vp - VP_SWEEP_V[c][k]) / (VP_SWEEP_V[c][k + 1] - VP_SWEEP_V[c][k]);
+  endfunction
+
+  // Look up the pump's net current at vp
+  function automatic real pump_current(input int c, input int code, input bit source, input bit sink, input real vp);
+    /* verilator no_inline_task */
+    int  k;
+    real weight;
+    real current;
+    vp_point(c, vp, k, weight);
+    current = 0.0;
+    if (source)
+      current += PUMP_UP_A[c][code][k] * (1.0 - weight) + PUMP_UP_A[c][code][k + 1] * weight;
+    if (sink)
+      current -= PUMP_DN_A[c][code][k] * (1.0 - weight) + PUMP_DN_A[c][code][k + 1] * weight;
+    return current;
+  endfunction
+
   // Advance vp to now
-  // The pump drives the filter's Thevenin resistance in parallel with Cp, and vp stays within the rails.
+  // The pump's current, read at vp at the start of the interval, drives the filter's Thevenin resistance in
+  // parallel with Cp. The ring calls this every half period, so each interval is a small part of R Cp.
   task automatic settle_vp();
     real target;
     real elapsed;
-    target = current_a * FILTER_R_OHM;
+    real tau_ps;
     elapsed = $realtime - settled_ps;
-    vp_delta = target + (vp_delta - target) * $exp(-elapsed / FILTER_TAU_PS);
-    if (vp_delta > RING_VDD_V - RING_VP0_V)
-      vp_delta = RING_VDD_V - RING_VP0_V;
-    if (vp_delta < -RING_VP0_V)
-      vp_delta = -RING_VP0_V;
+    tau_ps = FILTER_R_OHM[corner] * FILTER_CP_F[corner] * 1.0e12;
+    target = pump_current(corner, pump_code, pump_up, pump_dn, RING_VP0_V[corner] + vp_delta) * FILTER_R_OHM[corner];
+    vp_delta = target + (vp_delta - target) * $exp(-elapsed / tau_ps);
+    if (vp_delta > RING_VDD_V[corner] - RING_VP0_V[corner])
+      vp_delta = RING_VDD_V[corner] - RING_VP0_V[corner];
+    if (vp_delta < -RING_VP0_V[corner])
+      vp_delta = -RING_VP0_V[corner];
     settled_ps = $realtime;
   endtask
 
   // Look up the ring frequency at vp's hold value
   // The period is interpolated between fine 0 and 63 of the band by the fine table's shares. The band's
-  // offset from the fine band is scaled in period, and its fine span is kept. The scale is an argument,
-  // so that the function is pure and Verilator compiles it once instead of at every call.
-  function automatic real ring_at(input int code_band, input int code_fine, input real scale);
+  // offset from the fine band is scaled in period, and its fine span is kept.
+  function automatic real ring_at(input int c, input int code_band, input int code_fine, input real scale);
     /* verilator no_inline_task */
     real offset;
     real fast_period;
     real slow_period;
-    offset = (scale - 1.0) * (1.0 / RING_FAST_HZ[code_band] - 1.0 / RING_FAST_HZ[RING_FINE_BAND]);
-    fast_period = 1.0 / RING_FAST_HZ[code_band] + offset;
-    slow_period = 1.0 / RING_SLOW_HZ[code_band] + offset;
-    return 1.0 / (fast_period + (slow_period - fast_period) * RING_FINE_SHARE[code_fine]);
+    offset = (scale - 1.0) * (1.0 / RING_FAST_HZ[c][code_band] - 1.0 / RING_FAST_HZ[c][RING_FINE_BAND[c]]);
+    fast_period = 1.0 / RING_FAST_HZ[c][code_band] + offset;
+    slow_period = 1.0 / RING_SLOW_HZ[c][code_band] + offset;
+    return 1.0 / (fast_period + (slow_period - fast_period) * RING_FINE_SHARE[c][code_fine]);
+  endfunction
+
+  // Look up vp's share of the ring frequency
+  // Each search-end band has its own share over the vp sweep. Between them the share is interpolated in band
+  // code, and beyond the outermost the nearest is held.
+  function automatic real vp_share(input int c, input int code_band, input real vp);
+    /* verilator no_inline_task */
+    int  k;
+    int  j;
+    real weight;
+    real band_weight;
+    real lower;
+    real upper;
+    vp_point(c, vp, k, weight);
+    j = 0;
+    while (j < 2 && code_band > RING_VP_BAND[c][j + 1])
+      j++;
+    if (code_band <= RING_VP_BAND[c][0])
+      band_weight = 0.0;
+    else if (code_band >= RING_VP_BAND[c][3])
+      band_weight = 1.0;
+    else
+      band_weight = real'(code_band - RING_VP_BAND[c][j]) / real'(RING_VP_BAND[c][j + 1] - RING_VP_BAND[c][j]);
+    lower = RING_VP_SHARE[c][j][k] * (1.0 - weight) + RING_VP_SHARE[c][j][k + 1] * weight;
+    upper = RING_VP_SHARE[c][j + 1][k] * (1.0 - weight) + RING_VP_SHARE[c][j + 1][k + 1] * weight;
+    return lower + (upper - lower) * band_weight;
   endfunction
 
   // Add the shift and vp's tuning
-  // The varactor gain relative to f grows with f, since the total capacitance falls as the band rises in f.
   function automatic real ring_hz();
     real base;
     real tuning;
-    base = ring_at(int'(band), int'(fine_latched), band_scale);
-    tuning = RING_KV_PER_V * (base / RING_REFERENCE_HZ) * vp_delta;
+    base = ring_at(corner, int'(band), int'(fine_latched), band_scale);
+    tuning = vp_share(corner, int'(band), RING_VP0_V[corner] + vp_delta) - 1.0;
     if (tuning > reach)
       tuning = reach;
     if (tuning < -reach)
@@ -142,16 +206,23 @@ module logic_loop (
   // Delay one input by the PFD's offset
   // A positive offset delays the reference input and a negative one the feedback input, since a delay can't
   // be negative.
+  /* verilator lint_off ZERODLY */
   always @(ref_clk)
-    ref_delayed <= #(PFD_OFFSET_PS > 0.0 ? PFD_OFFSET_PS : 0.0) ref_clk;
+    ref_delayed <= #(PFD_OFFSET_S[corner] > 0.0 ? PFD_OFFSET_S[corner] * 1.0e12 : 0.0) ref_clk;
 
   always @(fb)
-    fb_delayed <= #(PFD_OFFSET_PS < 0.0 ? -PFD_OFFSET_PS : 0.0) fb;
+    fb_delayed <= #(PFD_OFFSET_S[corner] < 0.0 ? -PFD_OFFSET_S[corner] * 1.0e12 : 0.0) fb;
+  /* verilator lint_on ZERODLY */
 
   always @(up or dn)
     both <= #(PFD_RESET_PS) up && dn;
 
-  assign pfd_reset = !pfd_en || both;
+  // Enable the PFD a clock-to-output delay after the reference edge
+  // pfd_en rises on the release edge, and with no delay the PFD would take that same edge as its first.
+  always @(pfd_en)
+    pfd_enable <= #(ENABLE_DELAY_PS) pfd_en;
+
+  assign pfd_reset = !pfd_enable || both;
 
   always @(posedge ref_delayed or posedge pfd_reset) begin
     if (pfd_reset)
@@ -170,7 +241,9 @@ module logic_loop (
   // Switch the pump current
   always @(up or dn or pump) begin
     settle_vp();
-    current_a = PUMP_A[pump] * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0));
+    pump_up = up;
+    pump_dn = dn;
+    pump_code = int'(pump);
   end
 
   // Sample fb after the aperture delay
@@ -179,10 +252,14 @@ module logic_loop (
   initial begin
     forever begin
       real instant;
+      real offset_ps;
       @(posedge ref_clk);
-      instant = $realtime + SAMPLER_OFFSET_PS;
-      if (SAMPLER_OFFSET_PS > 0.0)
-        #(SAMPLER_OFFSET_PS);
+      offset_ps = SAMPLER_OFFSET_S[corner] * 1.0e12;
+      instant = $realtime + offset_ps;
+      /* verilator lint_off ZERODLY */
+      if (offset_ps > 0.0)
+        #(offset_ps);
+      /* verilator lint_on ZERODLY */
       decision = fb_edge_ps <= instant ? fb : !fb;
     end
   end

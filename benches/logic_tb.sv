@@ -6,9 +6,17 @@ module logic_tb;
 
   import slotune_driver_pkg::*;
 
-  `include "ring_tt.svh"
+  `include "ring_tables.svh"
 
   localparam real REF_PERIOD_PS = 4000.0;
+
+  // Corners of the tables
+  localparam int  CORNER_TT = 0;
+  localparam int  CORNER_SS = 1;
+  localparam int  CORNER_FF = 2;
+
+  // GAIN's fine codes per band step, the tables' value at tt
+  localparam int  GAIN_FINE_STEP = RING_FINE_STEP[CORNER_TT];
   localparam real COLD_LIMIT_NS = 3000.0;
   localparam real RELOCK_LIMIT_NS = 1000.0;
   localparam real PHASE_LIMIT_PS = 10.0;
@@ -33,6 +41,8 @@ module logic_tb;
   localparam real SLIP_RELOCK_LIMIT_NS = 3000.0;
   localparam int  HOLD_CYCLES = 8192;
   localparam int  SEARCH_CYCLES = 38;
+  localparam int  MOVED_WATCH = 2500;
+  localparam real FAR_LIMIT_PS = 500.0;
 
   // Sequencer states, as STATUS shows them
   localparam int  STATE_IDLE = 0;
@@ -114,6 +124,7 @@ module logic_tb;
   real ref_rise_ps = 0.0;
   real command_ps = 0.0;
   real lock_ps = -1.0;
+  real first_lock_ps = -1.0;
   real fail_ps = -1.0;
   real unlock_ps = -1.0;
   int  accesses = 0;
@@ -140,10 +151,20 @@ module logic_tb;
   int  stores [4];
   int  command_stores = 0;
   int  lock_rises = 0;
+  logic lock_watch = 1'b0;
+  logic lock_before = 1'b0;
+  int  fb_total = 0;
+  int  ref_total = 0;
+  int  slip_base = 0;
+  int  slips_seen = 0;
+  int  slips_with_lock = 0;
+  int  far_with_lock = 0;
+  real worst_with_lock_ps = 0.0;
 
   task automatic clear_monitors();
     command_ps = $realtime;
     lock_ps = -1.0;
+    first_lock_ps = -1.0;
     fail_ps = -1.0;
     unlock_ps = -1.0;
     accesses = 0;
@@ -168,6 +189,11 @@ module logic_tb;
       stores[i] = 0;
     command_stores = 0;
     lock_rises = 0;
+    lock_watch = 1'b0;
+    slips_seen = 0;
+    slips_with_lock = 0;
+    far_with_lock = 0;
+    worst_with_lock_ps = 0.0;
   endtask
 
   // Record every state that the sequencer passes through, and every store
@@ -273,8 +299,11 @@ module logic_tb;
     if ($realtime != ref_rise_ps)
       restart_off_edge++;
 
-  always @(posedge lock)
+  always @(posedge lock) begin
     lock_ps = $realtime;
+    if (first_lock_ps < 0.0)
+      first_lock_ps = $realtime;
+  end
 
   always @(negedge lock)
     unlock_ps = $realtime;
@@ -290,6 +319,28 @@ module logic_tb;
       error_ps -= REF_PERIOD_PS;
     phase_ps[phase_count % PHASE_CYCLES] = error_ps;
     phase_count++;
+    fb_total++;
+    if (lock_watch && lock && (error_ps > FAR_LIMIT_PS || error_ps < -FAR_LIMIT_PS)) begin
+      far_with_lock++;
+      if (error_ps > worst_with_lock_ps || -error_ps > worst_with_lock_ps)
+        worst_with_lock_ps = error_ps < 0.0 ? -error_ps : error_ps;
+    end
+  end
+
+  // Count slips in the middle of each reference period
+  // A slip changes the feedback edges less the reference edges. In the middle of the period that difference
+  // is settled whenever each feedback edge lies within half a period of its reference edge.
+  always @(negedge ref_clk) begin
+    int difference;
+    ref_total++;
+    difference = fb_total - ref_total;
+    if (lock_watch && difference != slip_base) begin
+      slips_seen++;
+      if (lock || lock_before)
+        slips_with_lock++;
+    end
+    slip_base = difference;
+    lock_before = lock;
   end
 
   // Average the magnitude of the phase error over the last 20 feedback edges
@@ -327,6 +378,8 @@ module logic_tb;
     case_name = name;
     $display("case %s: started at %0.3f us", name, $realtime / 1.0e6);
     rst_n = 1'b0;
+    loop.corner = CORNER_TT;
+    loop.vp_delta = 0.0;
     loop.shift = 0.0;
     loop.reach = 1.0;
     loop.band_scale = 1.0;
@@ -344,7 +397,7 @@ module logic_tb;
     void'(slotune_dpi_read(32'd6));
     settle_driver(16);
     gain = slotune_dpi_last_read();
-    gain[21:16] = 6'(RING_FINE_STEP);
+    gain[21:16] = 6'(GAIN_FINE_STEP);
     if (offset >= 0)
       gain[11:8] = 4'(offset);
     if (slope >= 0)
@@ -354,7 +407,7 @@ module logic_tb;
   endtask
 
   function automatic real ring_at(input int code_band, input int code_fine);
-    return loop.ring_at(code_band, code_fine, loop.band_scale);
+    return loop.ring_at(loop.corner, code_band, code_fine, loop.band_scale);
   endfunction
 
   // Choose the sampler
@@ -375,6 +428,18 @@ module logic_tb;
     deadbeat_early <= deadbeat_fast;
 
   assign early = deadbeat ? deadbeat_early : loop_early;
+
+  function automatic string corner_name(input int c);
+    if (c == CORNER_TT)
+      return "tt";
+    return c == CORNER_SS ? "ss" : "ff";
+  endfunction
+
+  function automatic string factor_name(input int k);
+    if (k == 2)
+      return "0806";
+    return k == 0 ? "097" : "095";
+  endfunction
 
   function automatic string microseconds(input real ps);
     return $sformatf("%0.3f us", ps / 1.0e6);
@@ -492,7 +557,7 @@ module logic_tb;
 
   // Measure the ring's band step in fine codes, up from fine 60 of the fine band
   function automatic real band_step_codes();
-    return 60.0 - fine_at(RING_FINE_BAND + 1, ring_at(RING_FINE_BAND, 60));
+    return 60.0 - fine_at(RING_FINE_BAND[loop.corner] + 1, ring_at(RING_FINE_BAND[loop.corner], 60));
   endfunction
 
   task automatic mean_fine(input int count, output real mean);
@@ -522,12 +587,12 @@ module logic_tb;
       // Scale the band offsets until the step from fine 60 is the wanted one, since it is not linear in the scale
       step = band_step_codes();
       for (int i = 0; i < 4; i++) begin
-        loop.band_scale = loop.band_scale * scale * RING_FINE_STEP / step;
+        loop.band_scale = loop.band_scale * scale * GAIN_FINE_STEP / step;
         step = band_step_codes();
       end
-      check($sformatf("ring's band step %0.1f times GAIN's %0d codes", scale, RING_FINE_STEP),
-            step - scale * RING_FINE_STEP <= 0.5 && scale * RING_FINE_STEP - step <= 0.5,
-            $sformatf("%0.2f codes from fine 60 of band %0d", step, RING_FINE_BAND));
+      check($sformatf("ring's band step %0.1f times GAIN's %0d codes", scale, GAIN_FINE_STEP),
+            step - scale * GAIN_FINE_STEP <= 0.5 && scale * GAIN_FINE_STEP - step <= 0.5,
+            $sformatf("%0.2f codes from fine 60 of band %0d", step, RING_FINE_BAND[loop.corner]));
     end
     void'(slotune_dpi_cold_start(16));
     settle_driver(COMMAND_CYCLES);
@@ -625,6 +690,54 @@ module logic_tb;
     check_codes(16);
   endtask
 
+  // Relock from stored codes after the ring has moved
+  // Cold starts at N = 16 and 14 store the codes, and on the relock write to N = 16 the ring's frequency at
+  // every code is scaled, as a supply or temperature change would move it. Lock must never be high in a cycle in
+  // which the loop slips or a feedback edge lies more than 500 ps from its reference edge, and the relock
+  // must end in lock on the loop's own codes or in the calibration error.
+  task automatic relock_moved(input int corner, input real factor);
+    int  code;
+    int  result;
+    real magnitude;
+    loop.corner = corner;
+    set_gain(-1, -1);
+    void'(slotune_dpi_cold_start(16));
+    settle_driver(COMMAND_CYCLES);
+    check("lock at N = 16", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
+    void'(slotune_dpi_cold_start(14));
+    settle_driver(COMMAND_CYCLES);
+    check("lock at N = 14", slotune_dpi_error() == SLOTUNE_OK && lock, $sformatf("error %0d", slotune_dpi_error()));
+    read_now(4, code);
+    $display("case %s: CODE2 band %0d fine %0d, ring scaled by %0.3f at the relock", case_name, code[7:0], code[13:8], factor);
+
+    // Move the ring on the relock write, and watch every cycle from the release
+    // lock falls on the write, and the dividers are held for one cycle before the release.
+    clear_monitors();
+    void'(slotune_dpi_relock(16));
+    @(posedge ref_clk iff bus_valid && bus_write && bus_addr == 3'd0 && bus_wdata[4]);
+    loop.shift = factor - 1.0;
+    @(posedge ref_clk iff pfd_en);
+    lock_watch = 1'b1;
+    cycles(MOVED_WATCH);
+    lock_watch = 1'b0;
+    settle_driver(COMMAND_CYCLES);
+    result = slotune_dpi_error();
+    check("no cycle with lock high while the loop slips", slips_with_lock == 0,
+          $sformatf("%0d slips with lock high, %0d slips in all, lock rose %0d times, first %s after the relock",
+                    slips_with_lock, slips_seen, lock_rises,
+                    first_lock_ps < 0.0 ? "never" : microseconds(first_lock_ps - command_ps)));
+    check("no feedback edge over 500 ps from its reference edge with lock high", far_with_lock == 0,
+          $sformatf("%0d such edges, the worst %0.0f ps", far_with_lock, worst_with_lock_ps));
+    magnitude = phase_magnitude();
+    check("relock ends in lock within 10 ps with no error, or in the calibration error",
+          (result == SLOTUNE_OK && lock && !fail && magnitude < PHASE_LIMIT_PS) ||
+          (result == SLOTUNE_ERR_CALIBRATION && fail && !lock),
+          $sformatf("error %0d, lock %0d, fail %0d, band %0d fine %0d, mean phase error magnitude %0.2f ps",
+                    result, lock, fail, band, fine, magnitude));
+    if (result == SLOTUNE_OK)
+      check_codes(16);
+  endtask
+
   // Relock through the driver and judge it
   task automatic relock_to(input int n, input int stored_band);
     clear_monitors();
@@ -643,7 +756,8 @@ module logic_tb;
   endtask
 
   initial begin
-    $display("logic bench: started, fine step %0d codes, ring tables of band %0d", RING_FINE_STEP, RING_FINE_BAND);
+    $display("logic bench: started, GAIN's fine step %0d codes, ring tables of band %0d at tt", GAIN_FINE_STEP,
+             RING_FINE_BAND[CORNER_TT]);
     cycles(8);
 
     // Cold start at every ratio
@@ -1366,7 +1480,7 @@ module logic_tb;
       end
       read_now(6, value);
       check("GAIN reads its reset value, with the tables' fine codes per band step",
-            value == (GAIN_RESET | (RING_FINE_STEP << 16)), $sformatf("0x%06x", value));
+            value == (GAIN_RESET | (GAIN_FINE_STEP << 16)), $sformatf("0x%06x", value));
       void'(slotune_dpi_read_raw(7));
       settle_driver(16);
       error = slotune_dpi_error();
@@ -1410,6 +1524,14 @@ module logic_tb;
             $sformatf("%0d turns", settle_turns));
       deadbeat = 1'b0;
     end
+
+    // Relock after the ring has moved since the codes were stored, at every corner
+    // The last factor is the ring's own move at a fixed band from 27 C and 0.7 V to 125 C and 0.665 V at tt.
+    for (int c = 0; c < 3; c++)
+      for (int k = 0; k < 3; k++) begin
+        begin_case($sformatf("moved_%s_%s", corner_name(c), factor_name(k)));
+        relock_moved(c, k == 0 ? 0.97 : k == 1 ? 0.95 : 0.806);
+      end
 
     // Time out in the driver
     begin_case("driver_timeout");

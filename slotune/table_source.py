@@ -12,10 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("signoff/slotune.toml")
-TABLES = Path("tests/cases/model_tables_tt.json")
-RING_TABLES = Path("tests/cases/ring_tt.svh")
+CORNERS = ("tt", "ss", "ff")
+TABLES = {corner: Path(f"tests/cases/model_tables_{corner}.json") for corner in CORNERS}
+RING_TABLES = Path("tests/cases/ring_tables.svh")
 REGISTERS = Path("rtl/slotune_regs.sv")
-CORNER = "tt"
 
 # Decks whose runs give the tables' figures
 DECKS = ("benches/model_ring.sp", "benches/model_filter.sp", "benches/model_pump.sp")
@@ -106,9 +106,9 @@ def load(path):
 
 
 def adopt(tables, run, root=ROOT):
-    """The committed tables from a model-bench run's tables at the typical corner."""
-    if tables.get("corner") != CORNER:
-        raise TableSourceError(f"the run is of corner {tables.get('corner')!r}, not {CORNER}")
+    """The committed tables from a model-bench run's tables at one of the corners."""
+    if tables.get("corner") not in CORNERS:
+        raise TableSourceError(f"the run is of corner {tables.get('corner')!r}, not one of {', '.join(CORNERS)}")
     check(tables, root)
     wanted = pump_map_reset(root)
     if tables.get("pump_map") != wanted:
@@ -125,26 +125,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Check or regenerate the logic bench's model tables.")
     commands = parser.add_subparsers(dest="command", required=True)
     checking = commands.add_parser("check", help="require the committed tables to name this tree's sources")
-    checking.add_argument("tables", type=Path, nargs="?", default=ROOT / TABLES)
-    adopting = commands.add_parser("adopt", help="commit the tables of a model-bench run at tt")
-    adopting.add_argument("run_folder", type=Path, help="the model bench's run folder at tt, or its model_tables.json")
+    checking.add_argument("tables", type=Path, nargs="*", default=[ROOT / TABLES[corner] for corner in CORNERS])
+    adopting = commands.add_parser("adopt", help="commit the tables of a model-bench run at one corner")
+    adopting.add_argument("run_folder", type=Path, help="the model bench's run folder, or its model_tables.json")
     adopting.add_argument("--run", required=True, help="the run that made the tables, as the file will name it")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "check":
-            now = check(load(arguments.tables))
-            print(f"table sources: {arguments.tables} matches this tree (sha256 {now[:12]})")
+            for path in arguments.tables:
+                now = check(load(path))
+                print(f"table sources: {path} matches this tree (sha256 {now[:12]})")
             return 0
         tables = adopt(load(arguments.run_folder), arguments.run)
     except TableSourceError as error:
         print(f"table sources: {error}", file=sys.stderr)
         return 1
 
-    # Write the tables and the ring tables made from them
-    (ROOT / TABLES).write_text(json.dumps(tables, indent=1, sort_keys=True) + "\n")
-    print(f"table sources: wrote {TABLES} from {arguments.run_folder} ({tables['source']})")
-    done = subprocess.run([sys.executable, str(ROOT / "tests/cases/make_ring_tables.py"), str(ROOT / TABLES),
-                           str(ROOT / RING_TABLES)])
+    # Write the corner's tables and the ring tables made from all three
+    target = TABLES[tables["corner"]]
+    (ROOT / target).write_text(json.dumps(tables, indent=1, sort_keys=True) + "\n")
+    print(f"table sources: wrote {target} from {arguments.run_folder} ({tables['source']})")
+    done = subprocess.run([sys.executable, str(ROOT / "tests/cases/make_ring_tables.py"),
+                           *(str(ROOT / TABLES[corner]) for corner in CORNERS), str(ROOT / RING_TABLES)])
     return done.returncode
 
 

@@ -124,8 +124,20 @@ def test_adopt_names_the_run(tree):
     assert adopted["inputs"]["sha256"] == table_source.digest(tree)
 
 
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_adopt_takes_the_other_corners(tree, corner):
+    adopted = table_source.adopt(tables(tree, corner=corner), f"model bench at {corner}", tree)
+    assert adopted["corner"] == corner and adopted["source"] == f"model bench at {corner}"
+
+
+def test_each_corner_has_its_own_file():
+    assert [str(table_source.TABLES[corner]) for corner in table_source.CORNERS] == [
+        "tests/cases/model_tables_tt.json", "tests/cases/model_tables_ss.json", "tests/cases/model_tables_ff.json"]
+
+
 @pytest.mark.parametrize("changes, message", [
-    ({"corner": "ss"}, "corner 'ss'"),
+    ({"corner": "sf"}, "corner 'sf'"),
+    ({"corner": None}, "corner None"),
     ({"pump_map": {"offset": 4, "slope": 2}}, "pump map"),
     ({"pump_map": {"offset": 1, "slope": 5}}, "pump map"),
 ])
