@@ -35,7 +35,7 @@ module logic_tb;
   localparam real SLIP_STEP = 0.02;
   localparam real SLIP_SMALL = 0.001;
   localparam real SLIP_REACH = 0.005;
-  localparam int  MOST_SLIPS = 3;
+  localparam real HALF_PERIOD = 0.5;
   localparam int  SYNC_CYCLES = 2;
   localparam int  SLIP_WATCH = 1000;
   localparam real SLIP_RELOCK_LIMIT_NS = 3000.0;
@@ -233,7 +233,7 @@ module logic_tb;
   function automatic bit store_coming();
     return int'(ctrl.sequencer.state) == STATE_SETTLE && ctrl.window_sample &&
            int'(ctrl.lock_window.length) == LOCK_WINDOW - 1 && ctrl.lock_window.fits && ctrl.lock_window.centred &&
-           (ctrl.sequencer.count_good || ctrl.sequencer.check_due) && !ctrl.sequencer.slipped;
+           !ctrl.sequencer.strayed;
   endfunction
 
   // Record the turns behind each move to the settling gear
@@ -631,9 +631,9 @@ module logic_tb;
   endtask
 
   // Step the ring while tracking at N = 16, and follow the loss of lock and the relock
-  // vp's reach is cut after lock so that the loop slips, as the model loop does with vp at its rail. Lock
-  // must fall within three slips at the rate that the reach leaves, plus the synchroniser's two cycles and
-  // one more to the bench's sampling edge.
+  // vp's reach is cut after lock so that the loop slips. Lock must fall once a feedback edge has drifted
+  // half a period at the rate that the reach leaves, plus the mid-period count's two cycles and one more to
+  // the bench's sampling edge.
   task automatic slip_and_relock(input real step);
     int  band_before;
     int  waited;
@@ -659,7 +659,7 @@ module logic_tb;
       waited++;
     end
     lost_ps = $realtime;
-    limit = int'($ceil(MOST_SLIPS / ((step < 0.0 ? -step : step) - SLIP_REACH))) + SYNC_CYCLES + 1;
+    limit = int'($ceil(HALF_PERIOD / ((step < 0.0 ? -step : step) - SLIP_REACH))) + SYNC_CYCLES + 1;
     check($sformatf("lock falls within %0d cycles of the step", limit), !lock && waited <= limit,
           lock ? "lock held" : $sformatf("%0d cycles, band %0d fine %0d", waited, band, fine));
 
@@ -672,7 +672,7 @@ module logic_tb;
                : "no lock");
     others = 0;
     foreach (states_seen[i])
-      if (states_seen[i] < STATE_ACQUIRE || states_seen[i] > STATE_TRACK)
+      if (states_seen[i] < STATE_RESTART || states_seen[i] > STATE_TRACK)
         others++;
     check(step > 0.0 ? "band steered up with no search" : "band steered down with no search",
           (step > 0.0 ? int'(band) > band_before : int'(band) < band_before) && others == 0,

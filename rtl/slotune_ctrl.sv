@@ -41,6 +41,7 @@ module slotune_ctrl (
   logic [1:0]  store_ratio;
   logic [18:0] store_code;
   logic [7:0]  fb_count;
+  logic [7:0]  fb_count_mid;
   logic [3:0]  gear;
   logic        load;
   logic        hold;
@@ -91,7 +92,8 @@ module slotune_ctrl (
     .restart(restart),
     .ref_clk(ref_clk),
     .rst_n(rst_sync_n),
-    .count(fb_count)
+    .count(fb_count),
+    .count_mid(fb_count_mid)
   );
 
   slotune_sequencer sequencer (
@@ -110,6 +112,7 @@ module slotune_ctrl (
     .recall(recall),
     .early(early),
     .fb_count(fb_count),
+    .fb_count_mid(fb_count_mid),
     .fine(fine),
     .level(level),
     .window_found(window_found),

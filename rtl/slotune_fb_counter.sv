@@ -7,7 +7,8 @@ module slotune_fb_counter (
   input  logic       restart,
   input  logic       ref_clk,
   input  logic       rst_n,
-  output logic [7:0] count
+  output logic [7:0] count,
+  output logic [7:0] count_mid
 );
 
   logic [7:0] binary;
@@ -15,6 +16,8 @@ module slotune_fb_counter (
   logic [7:0] gray;
   logic [7:0] sample;
   logic [7:0] sample_sync;
+  logic [7:0] mid_sample;
+  logic [7:0] mid_sync;
 
   assign binary_next = binary + 8'd1;
 
@@ -45,10 +48,31 @@ module slotune_fb_counter (
     end
   end
 
+  // Sample again in the middle of the reference period
+  // In lock every feedback edge sits at a rising ref_clk edge, where the sample above may or may not include
+  // it. Half a period away the count is settled, so this copy is exact until a feedback edge is more than
+  // half a period from its reference edge. The rising-edge flip-flop gives a metastable first stage half a
+  // period to resolve.
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      mid_sample <= 8'd0;
+    else
+      mid_sample <= gray;
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      mid_sync <= 8'd0;
+    else
+      mid_sync <= mid_sample;
+  end
+
   // Convert back to binary
   always_comb begin
-    for (int i = 0; i < 8; i++)
-      count[i] = ^(sample_sync >> i);
+    for (int i = 0; i < 8; i++) begin
+      count[i]     = ^(sample_sync >> i);
+      count_mid[i] = ^(mid_sync >> i);
+    end
   end
 
 endmodule

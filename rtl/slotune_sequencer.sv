@@ -20,6 +20,7 @@ module slotune_sequencer (
 
   input  logic        early,
   input  logic [7:0]  fb_count,
+  input  logic [7:0]  fb_count_mid,
   input  logic [5:0]  fine,
   input  logic [15:0] level,
   input  logic        window_found,
@@ -69,8 +70,8 @@ module slotune_sequencer (
   localparam logic [7:0]  TARGET          = 8'd32;
   localparam logic [7:0]  SURELY_SLOW     = 8'd30;
   localparam logic [7:0]  SURELY_FAST     = 8'd33;
-  localparam logic signed [7:0] SLIP_LIMIT = 8'sd2;
   localparam logic [1:0]  FLUSH_CYCLES    = 2'd2;
+  localparam logic [7:0]  TALLY_START     = 8'hff;
   localparam logic [6:0]  SATURATION_LAST = 7'd127;
   localparam logic [13:0] QUIET_CODES     = 14'd8;
 
@@ -99,7 +100,6 @@ module slotune_sequencer (
   logic [5:0]  previous_code;
   logic [13:0] quiet;
   logic [6:0]  saturation;
-  logic        count_good;
   logic [7:0]  expected;
   logic [1:0]  flush;
   logic [7:0]  recall_band;
@@ -128,13 +128,12 @@ module slotune_sequencer (
   logic        still;
   logic [13:0] quiet_last;
   logic        timed_out;
-  logic        check_due;
   logic        rail;
   logic        tallying;
-  logic signed [7:0] slip;
+  logic signed [7:0] offset;
   logic        ahead;
   logic        behind;
-  logic        slipped;
+  logic        strayed;
   logic        steer_up;
   logic        steer_down;
   logic        steered;
@@ -202,23 +201,22 @@ module slotune_sequencer (
   // Check the lock
   assign timed_out    = watchdog_on && watchdog == WATCHDOG_LAST;
   assign rail         = fine == 6'd0 || fine == FINE_TOP;
-  assign check_due    = state == SETTLE && timer == COUNT_LAST;
 
-  // Tally the feedback edges against the reference cycles
-  // expected advances by one every reference cycle from a base taken from the synchronised count,
-  // so slip is the net number of cycles that the loop has slipped since the base, to within the
-  // synchroniser's one edge. The 8-bit difference is read as signed and wraps safely, because lock
-  // is dropped long before it reaches 128.
+  // Tally the feedback edges against the reference cycles since the release
+  // The mid-period count is exact while every feedback edge lies within half a reference period of its
+  // reference edge, so any offset from the expected count means that one has strayed further. A loop
+  // that slips cycles must first stray, whatever its slip rate, and the count is only taken again at a
+  // release, where the PFD starts afresh too. The 8-bit difference is read as signed.
   assign tallying = (closing || state == TRACK) && flush == 2'd0;
-  assign slip     = $signed(fb_count - expected);
-  assign ahead    = tallying && slip >= SLIP_LIMIT;
-  assign behind   = tallying && slip <= -SLIP_LIMIT;
-  assign slipped  = ahead || behind;
+  assign offset   = $signed(fb_count_mid - expected);
+  assign ahead    = tallying && offset > 8'sd0;
+  assign behind   = tallying && offset < 8'sd0;
+  assign strayed  = ahead || behind;
 
-  // Steer the band by the sign of a slip
-  // A slipping loop's decisions balance and hold the fine code still, so the band is stepped without
-  // moving the fine code, which changes the ring's frequency by a whole band step. A ring that runs
-  // fast has slipped ahead and needs a higher band.
+  // Steer the band by the side of a stray edge
+  // A stray edge means a frequency error that the proportional path can't hold, and such a loop's
+  // sampler decisions balance and hold the fine code still, so the band is stepped without moving the
+  // fine code. A ring that runs fast has strayed ahead and needs a higher band.
   assign steer_up   = ahead && band != BAND_TOP && !step_up && !step_down;
   assign steer_down = behind && band != 8'd0 && !step_up && !step_down;
   assign steered    = steer_up || steer_down;
@@ -287,7 +285,7 @@ module slotune_sequencer (
 
   // Store the codes at lock
   assign store = enable && !start && !relock && !timed_out && !saturated &&
-                 state == SETTLE && window_found && count_good && !load && !slipped;
+                 state == SETTLE && window_found && !load && !strayed;
   assign store_ratio = ratio_held;
   assign store_code  = {1'b1, pump, window_mean, band};
 
@@ -315,7 +313,6 @@ module slotune_sequencer (
       previous_code <= FINE_MID;
       quiet         <= 14'd0;
       saturation    <= 7'd0;
-      count_good    <= 1'b0;
       expected      <= 8'd0;
       flush         <= FLUSH_CYCLES;
     end else begin
@@ -329,7 +326,8 @@ module slotune_sequencer (
         watchdog <= watchdog + 11'd1;
 
       // Count pushes at an end band
-      if (!closing || (!at_top && !at_bottom))
+      // A restart from the end band's rail keeps the count, so a loop that strays there still fails.
+      if ((!closing && state != RESTART) || (!at_top && !at_bottom))
         saturation <= 7'd0;
       else if (pushing)
         saturation <= saturation + 7'd1;
@@ -351,17 +349,18 @@ module slotune_sequencer (
       else
         quiet <= quiet + 14'd1;
 
-      // Advance the expected count, or take the base again
-      // The counter is cleared in RESTART and the synchroniser shows the old count for two more
-      // cycles, so the base is taken again until they have passed.
+      // Advance the expected count from the release
+      // The counter is cleared in RESTART, and the mid-period copy reads the count of the falling edge
+      // one and a half cycles earlier. The first feedback edge comes about a cycle after the release, so
+      // the expected count is 0 two cycles after it, and the tally starts on the third.
       if (!closing && state != TRACK)
         flush <= FLUSH_CYCLES;
       else if (flush != 2'd0)
         flush <= flush - 2'd1;
-      if (tallying && !slipped)
-        expected <= expected + 8'd1;
+      if (state == RESTART)
+        expected <= TALLY_START;
       else
-        expected <= fb_count + 8'd1;
+        expected <= expected + 8'd1;
 
       // Flag a refused relock and leave the loop running
       if (refused)
@@ -412,6 +411,19 @@ module slotune_sequencer (
         lock        <= 1'b0;
         fail        <= 1'b1;
         watchdog_on <= 1'b0;
+      end else if (strayed) begin
+        // Restart from the present codes, on the steered band
+        // A stray ends lock, and in TRACK the timeout starts again.
+        state      <= RESTART;
+        restart    <= 1'b1;
+        pfd_en     <= 1'b0;
+        lock       <= 1'b0;
+        gear       <= acquire_gear;
+        start_fine <= step_up || step_down ? stepped_fine : fine;
+        if (state == TRACK) begin
+          watchdog    <= 11'd0;
+          watchdog_on <= 1'b1;
+        end
       end else begin
         case (state)
           TRIAL_HOLD, END_HOLD: begin
@@ -476,40 +488,31 @@ module slotune_sequencer (
 
           ACQUIRE: begin
             // Shift to the settling gear after two turns or a quiet count
-            if (step_up || step_down || slipped) begin
+            if (step_up || step_down) begin
               reversals <= 2'd0;
             end else if ((turned && reversals == 2'd1) || (still && quiet == quiet_last)) begin
-              state      <= SETTLE;
-              gear       <= SETTLE_GEAR;
-              timer      <= 5'd0;
-              count_good <= 1'b0;
+              state <= SETTLE;
+              gear  <= SETTLE_GEAR;
             end
           end
 
           SETTLE: begin
-            // Flag lock, or go back after a band step or a slip
-            // The tally must also have stayed within one edge for 32 cycles, because a loop that slips
-            // cycles gives the sampler balanced decisions and so holds the fine code as still as a
-            // locked loop does.
-            if (check_due)
-              count_good <= 1'b1;
-            if (step_up || step_down || slipped) begin
-              state      <= ACQUIRE;
-              gear       <= acquire_gear;
-              reversals  <= 2'd0;
-              count_good <= 1'b0;
-            end else if (window_found && count_good) begin
+            // Flag lock, or go back after a band step
+            if (step_up || step_down) begin
+              state     <= ACQUIRE;
+              gear      <= acquire_gear;
+              reversals <= 2'd0;
+            end else if (window_found) begin
               state       <= TRACK;
               gear        <= track_gear;
               lock        <= 1'b1;
               watchdog_on <= 1'b0;
-              expected    <= fb_count + 8'd1;
             end
           end
 
           TRACK: begin
-            // Drop lock at a rail or on a slip
-            if (rail || slipped) begin
+            // Drop lock at a rail
+            if (rail) begin
               state       <= ACQUIRE;
               gear        <= acquire_gear;
               lock        <= 1'b0;

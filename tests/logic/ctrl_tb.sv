@@ -548,17 +548,18 @@ module ctrl_tb;
     check(.name("loss: fail flag"), .got(fail), .want(0));
     check_within("loss: band stepped up", band, band_before + 1, band_before + 2);
 
-    // Lose lock on slips with the ring 10% fast
-    // The step is beyond the proportional path's range, so the loop slips with the fine code still, and
-    // each slip steers the band up until the loop pulls in again. The correction holds at most 2.5%, so
-    // the loop slips at 7.5% or more, and lock falls within three slips (40 cycles) and the synchroniser's 2.
+    // Lose lock on a stray feedback edge with the ring 10% fast
+    // The step is beyond the proportional path's range, so each feedback edge comes 7.5% of a period earlier
+    // than the last or more, and lock falls once one has strayed half a period (7 cycles), within the
+    // mid-period count's 2 cycles and up to 3 more to the bench's edge. Each stray steers the band up and
+    // restarts the loop, until it pulls in again.
     $display("ctrl bench: loss of lock with the ring 10%% fast");
     band_before = band;
     scale = 1.017 * 1.1;
     begun = cycle;
     while (lock && cycle - begun < 1000)
       @(posedge ref_clk);
-    check_within("slip: cycles to loss", cycle - begun, 1, 42);
+    check_within("slip: cycles to loss", cycle - begun, 1, 12);
     check(.name("slip: fine code off the rails"), .got(fine > 0 && fine < 63), .want(1));
     settle(cycles);
     check(.name("slip: lock flag again"), .got(lock), .want(1));
