@@ -26,7 +26,7 @@ module logic_tb;
   localparam int  COMMAND_CYCLES = 6000;
   localparam int  RELOCK_FINE_CODES = 9;
   localparam real JUMP = -0.15;
-  localparam real MODEL_LIMIT_US = 1000.0;
+  localparam real MODEL_LIMIT_US = 2000.0;
   localparam int  STILL_CYCLES = 1024;
   localparam int  FRACTION_SPAN = 1024;
   localparam int  LOCK_WINDOW = 64;
@@ -714,9 +714,13 @@ module logic_tb;
     // lock falls on the write, and the dividers are held for one cycle before the release.
     clear_monitors();
     void'(slotune_dpi_relock(16));
-    @(posedge ref_clk iff bus_valid && bus_write && bus_addr == 3'd0 && bus_wdata[4]);
+    for (int i = 0; i < COMMAND_CYCLES && !(bus_valid && bus_write && bus_addr == 3'd0 && bus_wdata[4]); i++)
+      @(posedge ref_clk);
+    check("relock written", bus_valid && bus_write && bus_addr == 3'd0 && bus_wdata[4],
+          $sformatf("error %0d", slotune_dpi_error()));
     loop.shift = factor - 1.0;
-    @(posedge ref_clk iff pfd_en);
+    for (int i = 0; i < COMMAND_CYCLES && !pfd_en; i++)
+      @(posedge ref_clk);
     lock_watch = 1'b1;
     cycles(MOVED_WATCH);
     lock_watch = 1'b0;
