@@ -540,3 +540,20 @@ A model-loop run after that review found one more fault:
      - ``logic_bench`` cases slip_fast and slip_slow (lock lost 68 and 134 cycles after a step of +2% and −2%,
        relocked 249 and 230 cycles later, then held 8192 cycles) and slip_small (lock held through +0.1%), in
        the logic bench on 7bb25cd; ``tests/logic/ctrl_tb.sv`` (the ring 10% fast)
+
+A logic-bench case that relocks after the ring has moved found one more fault:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 74
+     - Relocked to codes the ring had left by 5%, lock rose and CODE2 was stored while the loop slipped.
+     - serious
+     - An exact mid-period feedback tally from each release; a stray edge restarts.
+     - ``logic_bench`` moved cases, on dcf69e9

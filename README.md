@@ -326,9 +326,10 @@ python3 -m pip install -r requirements.txt && make test
 at one corner runs with `signoff sim signoff/slotune.toml BENCH --corner tt`. `make fine-sweep FINE_CORNER=tt`
 runs the fine bench at the 3.0, 4.0 and 4.5 GHz bands, `make settle SETTLE_CORNER=ss` runs the settling run
 (`doc/settle.md`) at one corner, and `make model-loop` runs the model loop on the tables in `tests/cases/`.
-Those tables, which the logic bench reads too, name the netlists and decks they were measured from by a hash,
-and both stop when a netlist or deck has changed since. `make model` then `make logic-tables RUN="..."`
-regenerates them from a model-bench run at tt (the controller guide, section Logic bench).
+Those tables, which the logic bench reads with their counterparts at ss and ff, name the netlists and decks they
+were measured from by a hash, and both stop when a netlist or deck has changed since. A model-bench run at a
+corner (`signoff sim signoff/slotune.toml model --corner ss`) then `make logic-tables TABLE_CORNER=ss RUN="..."`
+regenerates that corner's tables (the controller guide, section Logic bench).
 
 `make margins` reruns every bench at every corner with every wire load doubled and writes its table, and
 `make crossings` runs each block's shortest bench at the four crossings and writes theirs. Both run outside

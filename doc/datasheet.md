@@ -64,7 +64,7 @@ resistor-referenced mirror, and prop_filter is the resistor divider and ripple c
 | bus_wdata | in | 32 | write data |
 | bus_rdata | out | 32 | read data, valid the cycle after a read access and 0 otherwise |
 | bus_error | out | 1 | pulse the cycle after an access to address 7, a write to STATUS or a refused write to GAIN or CODEn |
-| lock | out | 1 | high while the loop is locked and tracking; falls when the fine code reaches a rail or the feedback edges since lock differ from the reference cycles by 2, and the controller then re-acquires on its own |
+| lock | out | 1 | high while the loop is locked and tracking; rises after 64 reference cycles at the settling gear with the fine code within ±2 codes and every feedback edge within half a reference period of its reference edge since the dividers' release; falls when the fine code reaches a rail or a feedback edge lies more than half a period from its reference edge, and the controller then re-acquires on its own |
 | fail | out | 1 | high after a failed calibration or a refused relock, until the next start or relock that is taken |
 | busy | out | 1 | high while a cold start or relock runs |
 
@@ -134,9 +134,11 @@ Unlisted bits read as 0 and ignore writes. A read returns its data the cycle aft
 
 A CTRL write takes effect on the next reference cycle, with the ratio written in the same access. A write with
 start or relock set is a command. When both are set, the cold start is taken. A command clears STATUS[8], so a
-bus error from before it never fails its calibration. A relock to a ratio whose CODEn has valid clear is
-refused. CTRL then keeps its value, fail rises on the next cycle, and a locked loop stays locked (the controller
-guide, section Relock from stored codes).
+bus error from before it never fails its calibration. The relock time holds for codes stored at the present
+supply and temperature. After a change that has moved the ring further since the store, a relock takes longer
+than the relock time or ends in a calibration failure, and a cold start then gives the cold-start time. A relock
+to a ratio whose CODEn has valid clear is refused. CTRL then keeps its value, fail rises on the next cycle, and a
+locked loop stays locked (the controller guide, section Relock from stored codes).
 
 ### STATUS (address 1)
 

@@ -162,16 +162,40 @@ compiled file is written into the run folder under a lower-case name with its ex
 ## Controller and driver
 
 **A false lock while the ring slipped cycles.** With the ring 10% off, the sampler's decisions were balanced, the
-fine code sat still, and lock was flagged again and again. Lock now also needs 32 cycles in the F = 4 state
-without a slip of the feedback count.
+fine code sat still, and lock was flagged again and again. Lock then also needed 32 cycles in the F = 4 state
+without a slip of the feedback count, a rule that the exact tally below has since replaced.
 
 **A slipping loop kept its lock flag.** In the model loop at tt, a −1.9% step of the ring while tracking railed
 vp, and the loop slipped continuously with its fine code near 35. The tracking check compared the feedback edges
 of each 32-cycle window with 32 and tolerated 31 to 33, so a loop slipping one cycle in 53 never tripped it, and
-lock stayed high to the end of the run at all four ratios. The controller now tallies feedback edges against
-reference cycles since lock, tolerates the synchroniser's one edge once rather than in every window, and drops
-lock when the difference reaches 2. A slipping loop's fine code stays still, so the slip's sign steers the band
-by one step at a time until the loop pulls in again.
+lock stayed high to the end of the run at all four ratios. The controller then tallied feedback edges against
+reference cycles since lock, tolerated the synchroniser's one edge once rather than in every window, and dropped
+lock when the difference reached 2, with the slip's sign steering the band by one step at a time. The exact
+tally below has since replaced that count.
+
+**Lock rose on a loop that still slipped, after a relock from codes that the ring had left.** In the logic bench
+on dd8ec7c, relocks from N = 14 to 16 with the ring scaled by 0.95 or 0.806 after CODE2 was stored, and by 0.97
+at ff, raised lock and stored CODE2 while the loop slipped (at tt and 0.95, lock rose three times, with 2 slips
+and 203 feedback edges more than 500 ps from their reference edges while it was high). At ss and 0.806 the
+driver accepted a false lock before fail rose at band 0. A loop that falls a cycle behind keeps its feedback edge
+near the wrong reference edge, because the tri-state PFD holds nearly a whole period of error with its pump on
+for most of each cycle. The sampler then decides both ways and the fine code stays still. The slip tally read the
+rising-edge count, which is uncertain by one edge at a locked feedback edge, so it forgave one slip at its base,
+asked only 32 cycles without a 2-edge slip in SETTLE, and took a new base at lock. The feedback count is now also
+sampled in the middle of the reference period, where it is exact, and compared from each release of the
+dividers with no tolerance. A feedback edge more than half a period from its reference edge ends lock, steers
+the band and restarts the loop, and every slip begins with such an edge.
+
+**The logic bench's PFD took the release edge as its first.** With the exact tally, no cold start in the logic
+bench locked: every closing strayed and restarted. pfd_en rose on the release edge with no delay, so the model
+PFD set UP on that same edge, paired it with the first feedback edge a period later, and pumped up for most of
+each cycle. The earlier tally had forgiven that one cycle. The model PFD is now enabled 20 ps after pfd_en rises,
+as the controller's clock-to-output delay enables the transistor PFD.
+
+**The search-sign fault took the logic bench past its model-time limit.** The moved-ring relock waited for its
+CTRL write without a bound, and under the fault the driver had already stopped on an error, so the bench ran to
+its 1 ms stop and crashed instead of counting failures. Both waits are bounded by a cycle count, and the stop is
+at 2 ms.
 
 **The feedback counter stayed unknown in Icarus.** With rst_n low from time zero, the asynchronous reset of the
 counter in the fb domain never saw an edge, and fb does not toggle in reset. The counter is cleared by restart,

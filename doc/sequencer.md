@@ -58,10 +58,10 @@ tracking gear from the loop model:
 | 2 | TRIAL_COUNT | 0 | 0 | loaded | 32 cycles of feedback counting |
 | 3 | TRIAL_SYNC | 1 | 0 | loaded | 2 cycles for the synchroniser, then the trial's bit is decided |
 | 4 to 6 | END_HOLD, END_COUNT, END_SYNC | as 1 to 3 | 0 | loaded | the end-band count at fine 0 or 63 |
-| 7 | RESTART | 1 | 0 | loaded | one cycle with the dividers held and the pump off |
+| 7 | RESTART | 1 | 0 | loaded | one cycle with the dividers held and the pump off, before each closing of the loop |
 | 8 | ACQUIRE | 0 | 1 | F = 2 | closes the loop, with band stepping |
 | 9 | SETTLE | 0 | 1 | F = 4 | counts lock, with band stepping |
-| 10 | TRACK | 0 | 1 | F = 10 | locked, with the slip tally |
+| 10 | TRACK | 0 | 1 | F = 10 | locked, with the feedback tally |
 | 11 | FAILED | 1 | 0 | held | fail is high |
 
 The gears given as F = 2 and F = 10 are GAIN's acquisition and tracking gears at their reset values. F = 4 is
@@ -146,7 +146,7 @@ every 2^F decisions, so the count is reached only when the net movement over 8 c
 under one code. At an acquisition gear of 8 or more the count is longer than the timeout, and only turns move
 the gear. A cycle with the fine code at 0 or 63 restarts the count, because a saturated accumulator is pinned
 rather than settled. A band step clears both counts, and a band step in SETTLE returns to ACQUIRE at the
-acquisition gear. The move to SETTLE does not ease lock, which still needs the window and the slip tally
+acquisition gear. The move to SETTLE does not ease lock, which still needs the window free of stray edges
 described below.
 
 Lock is decided on windows of 64 consecutive reference cycles of the fine code as the decoder receives it,
@@ -157,67 +157,67 @@ make H − L exceed 4, because no window containing both could then pass. A full
 restarts empty. A band step, and any cycle with the fine code at 0 or 63, restarts the window too, so saturated
 cycles never count toward lock.
 
-In ACQUIRE and SETTLE the slip tally described below runs as well. A slip steers the band and returns SETTLE to
-ACQUIRE, and lock also needs 32 cycles in SETTLE without a slip. A loop that slips cycles gives the sampler
-balanced decisions and holds the fine code as still as a locked loop does. Without this condition such a loop
-is flagged as locked.
+In ACQUIRE, SETTLE and TRACK the feedback tally described below runs as well. Every cycle of the window
+therefore has each feedback edge within half a reference period of its reference edge, counted from the
+dividers' release.
 
-When both conditions hold, lock rises, the gear moves to the tracking gear (TRACK), busy falls, and CODEn of the
-ratio is written with the band, the window's mean fine code rounded to the nearest code, the pump code and
+When the window is accepted, lock rises, the gear moves to the tracking gear (TRACK), busy falls, and CODEn of
+the ratio is written with the band, the window's mean fine code rounded to the nearest code, the pump code and
 valid set.
 
 ## Tracking and loss of lock
 
-In TRACK band stepping is off, and the controller tallies the feedback edges against the reference cycles since
-lock. An expected count advances by one every reference cycle from a base taken from the synchronised feedback
-count on the cycle that raises lock. The synchronised count less the expected count, read as a signed 8-bit
-number, is the number of cycles that the loop has slipped since then. Lock is lost when the fine code reaches 0
-or 63, or when the difference reaches +2 or −2. lock then falls, busy rises, the timeout restarts, and the
-sequencer returns to ACQUIRE at the acquisition gear with band stepping enabled. A fine code at a rail therefore
-steps the band on the next cycle.
+The controller tallies the feedback edges against the reference cycles from each release of the dividers. A
+second copy of the Gray feedback count is sampled on the falling ref_clk edge, in the middle of the reference
+period (section Feedback counter). In lock every feedback edge sits at a rising reference edge, half a period away
+from that sample, so the copy is exact and advances by one every cycle, as does an expected count set at the
+release. The two differ only once a feedback edge lies more than half a reference period (2 ns) from its
+reference edge. The tally needs no tolerance, and it is taken afresh only at a release, where the PFD starts
+from its reset state too.
 
-A loop that slips gives the sampler balanced decisions, so its fine code stays still and never reaches the
-stepping zone. The slip's sign steers the band instead. A difference of +2 means more feedback edges than
-reference cycles, a ring that runs fast, and steps the band up. A difference of −2 steps it down. The fine code
-is left where it is, so the ring's frequency moves by a whole band step, and the tally takes a new base. The
-same steering runs in ACQUIRE and SETTLE, so a loop that still slips after one band step is steered again until
-it comes within its pull-in range, where the fine code takes over. The upward steer is disabled at band 255 and
-the downward steer at band 0, and a rail band step on the same cycle takes precedence. After RESTART the base is
-taken again for two cycles, because the synchroniser still shows the count from before the clear.
+A difference of either sign is a stray edge. In ACQUIRE, SETTLE and TRACK a stray edge ends lock, steps the band
+one step its way and restarts the loop through RESTART from the present fine code. More feedback edges than
+reference cycles means a ring that runs fast, which needs a higher band. The upward step is disabled at band 255
+and the downward step at band 0, and a rail band step on the same cycle takes precedence. RESTART holds the
+dividers and the pump for one cycle and releases them on the next reference edge, so the loop closes again at
+zero phase error on the new band. In TRACK the timeout starts again. Lock is also lost when the fine code reaches
+0 or 63 in TRACK, and the sequencer then returns to ACQUIRE, where the rail steps the band on the next cycle.
 
-In a locked loop the feedback edge sits at the reference edge, so a sample may or may not include it, and the
-difference stays within ±1. That tolerance is taken once, at the base, not in every window. The difference
-therefore reaches 2 after 1 to 3 slipped cycles. A frequency error that the proportional path can't hold makes
-the loop slip at a rate δ, the error left over as a share of the feedback frequency, and lock falls 1/δ to 3/δ
-reference cycles after it appears, plus 2 cycles of synchroniser latency. There is no smallest error that the
-tally misses. Every lasting slip is caught, in a time set by its rate:
+A loop slips a cycle only after its feedback edge has moved more than half a period from its reference edge, so
+every slip is preceded by a stray edge, whatever the slip rate. The lock window closes only on 64 cycles without
+one, and a stray edge in TRACK drops lock before the slip completes, for any frequency error under a quarter of
+the feedback frequency. Lock, the store of CODEn and the driver's
+acceptance therefore never come while the loop slips. A tally on the rising-edge count would miss this: the
+tri-state PFD holds up to a whole period of phase error, and a loop that has fallen a cycle behind, with its pump
+on for most of each cycle, keeps its feedback edge near the wrong reference edge. The sampler then decides on
+both sides, the fine code stays as still as in lock, and the rising-edge count can't tell one edge from the
+synchroniser's uncertainty.
 
-| Slip rate δ | Lock falls after (reference cycles) | Time |
+A frequency error that the proportional path can't hold moves the feedback edge by at least the excess each
+cycle. With δ the excess as a share of the feedback frequency, lock falls within 1/(2δ) reference cycles of the
+error, plus 2 cycles for the mid-period copy:
+
+| Excess δ | Lock falls after (reference cycles) | Time |
 |---|---|---|
-| 0.1% | 1,002 to 3,002 | 4.0 to 12 µs |
-| 0.5% | 202 to 602 | 0.81 to 2.4 µs |
-| 1% | 102 to 302 | 0.41 to 1.2 µs |
-| 2% | 52 to 152 | 0.21 to 0.61 µs |
-| 6.25% | 18 to 50 | 0.07 to 0.20 µs |
+| 0.1% | 502 | 2.0 µs |
+| 0.5% | 102 | 0.41 µs |
+| 1% | 52 | 0.21 µs |
+| 2% | 27 | 0.11 µs |
+| 7.5% | 9 | 0.036 µs |
 
-A single slip from which the loop recovers can pass within the tolerance. An error that the proportional path
-holds makes no slip and does not drop lock, because the loop is then phase locked, and the tracking gear moves
-the fine code to take the error over, up to a rail. The check that came before compared the feedback edges of
-each 32-cycle window with 32 and tolerated 31 to 33, so it needed 2 slips within one window, a slip rate of
-6.25% or more (the design review, finding 54).
+An error that the proportional path holds keeps every feedback edge near its reference edge and does not drop
+lock, and the tracking gear moves the fine code to take the error over, up to a rail.
 
-The logic bench measured the tally on commit 7bb25cd (`python3 benches/logic.py`). Its behavioural ring follows
-vp linearly up to the rails, which move it by about 8% (0.35 V at the tables' varactor gain), so its
-proportional path holds a step of a few percent, while the model loop at tt rails vp and slips at −1.9%. The
-bench therefore cuts vp's reach on the ring to 0.5% after lock at N = 16 and then steps the ring, so that the
-loop slips at 1.5% or more. The bound below is 3/1.5% + 3 cycles (the synchroniser's 2 and
-the bench's sampling edge):
+The logic bench measured the tally on commit dcf69e9 (`python3 benches/logic.py`). Its ring follows vp by the
+model bench's tables, which hold about +2.5% and −10% at tt. The bench cuts vp's reach on the ring to 0.5% after
+lock at N = 16 and then steps the ring, so that the loop slips at 1.5% or more. The bound below is 0.5/1.5% + 3
+cycles (the mid-period copy's 2 and the bench's sampling edge):
 
 | Step of the ring | Lock falls after (bound) | Band after the steering | Lock again after the fall | Then |
 |---|---|---|---|---|
-| +2% | 68 cycles (203) | 50, from 48 | 249 cycles (0.996 µs) | lock rose once and held 8192 cycles, fail low, mean phase error magnitude 0.41 ps |
-| −2% | 134 cycles (203) | 47, from 48 | 230 cycles (0.920 µs) | as above, 0.32 ps |
-| +0.1% | never in 8192 cycles | 48 | | the fine code's mean moved 2.65 codes, 2.56 from the tables |
+| +2% | 34 cycles (37) | 50, from 48 | 0.988 µs | lock rose once and held 8192 cycles, fail low, mean phase error magnitude 0.41 ps |
+| −2% | 34 cycles (37) | 47, from 48 | 1.336 µs | as above, 0.31 ps |
+| +0.1% | never in 8192 cycles | 48 | | the fine code's mean moved 2.64 codes, 2.59 from the tables |
 
 ## Relock from stored codes
 
@@ -225,6 +225,10 @@ A write of CTRL with enable and relock set relocks from CODEn of the ratio writt
 are loaded from CODEn and m from the ratio, lock and fail are cleared, the timeout starts, and the sequencer goes
 through RESTART into ACQUIRE. The relock then runs as the end of a cold start, at the acquisition gear with band
 stepping, because the supply or the temperature may have moved since the codes were stored.
+
+The relock time holds for codes stored at the present supply and temperature. After a change that has moved the
+ring further since the store, a relock takes longer than the relock time or ends in a calibration failure, and a
+cold start then gives the cold-start time.
 
 The register block checks the valid bit of that CODEn as it takes the write, counting a store to the same CODEn
 in the same cycle. When the bit is clear, the write is refused. CTRL keeps its value, fail rises on the next
@@ -238,14 +242,15 @@ never makes such a write.
 | Cause | When it is flagged |
 |---|---|
 | End-band count certainly on the wrong side (30 or less at band 0, 33 or more at band 255) | at the end of END_SYNC |
-| Fine code saturated at an end band with the error remaining | after 128 decisions pushing outward (early at band 255, late at band 0) while the fine code stays at 63 or 0, in ACQUIRE or SETTLE |
+| Fine code saturated at an end band with the error remaining | after 128 decisions pushing outward (early at band 255, late at band 0) while the fine code stays at 63 or 0, in ACQUIRE or SETTLE, counted on through the restarts of stray edges |
 | No lock after a start or relock | 2048 reference cycles after the command, or after a loss of lock |
 | Relock to a CODEn whose valid bit is clear | on the cycle after the write, with the loop left running |
 
 Band stepping cannot run past either end band, since the outward step is disabled there. Running off an end is
-therefore flagged as end-band saturation. A loop that slips at an end band, where the steer is disabled, ends at
-the timeout. On failure the sequencer enters FAILED, where the dividers and the
-pump are held and the band and fine codes are kept for inspection. fail stays high until the next start or
+therefore flagged as end-band saturation. A loop whose feedback edges stray at an end band, where the steer is
+disabled, restarts there from the same rail code, and its saturation count runs on through the restarts. On
+failure the sequencer enters FAILED, where the dividers and the pump are held and the band and fine codes are
+kept for inspection. fail stays high until the next start or
 relock that is taken. A refused relock raises fail without entering FAILED.
 
 The saturation count is long because of the pull-in after the loop closes. The first feedback edge comes up to
@@ -267,9 +272,14 @@ An 8-bit counter clocked by fb counts rising feedback edges and keeps a register
 flip-flops on ref_clk sample the Gray copy, and the result is converted back to binary. Only one Gray bit
 changes per feedback edge, so a sample taken during a change reads either the old or the new count. The second
 flip-flop gives a metastable first stage a whole reference cycle to resolve. In the search a count is the
-difference of two samples taken 32 cycles apart, and in ACQUIRE, SETTLE and TRACK the slip tally compares every
-sample with its expected count. The value read at a reference edge is the count at the edge two cycles earlier,
-which is why a trial ends with 2 cycles of TRIAL_SYNC.
+difference of two samples taken 32 cycles apart. The value read at a reference edge is the count at the edge
+two cycles earlier, which is why a trial ends with 2 cycles of TRIAL_SYNC.
+
+A second pair samples the Gray copy on the falling ref_clk edge and retimes it on the next rising edge, which
+gives a metastable first stage half a period. This mid-period count feeds the tally of ACQUIRE, SETTLE and
+TRACK. The sequencer reads at a rising edge the count of the falling edge one and a half cycles earlier. The
+first feedback edge comes about one reference period after the release, so the expected count is set to −1 in
+RESTART, reaches 0 two cycles after the release, and is compared from the third.
 
 The counter is cleared asynchronously while restart is high, which includes reset. Clearing it then is safe,
 because restart holds the dividers and fb does not toggle. restart falls on a reference edge and the first
@@ -333,7 +343,7 @@ proportional path that nulls the phase error within every feedback period leaves
 | Cold start, N = 14 | lock after 450 cycles |
 | Relock to N = 16 with the ring 0.2% fast | lock after 112 cycles, pump held off for 1 cycle, no search |
 | Ring 1.5% fast in tracking | lock lost at the fine rail, relocked one band up |
-| Ring 10% fast in tracking | lock lost on slips after 14 cycles (at most 42 at the correction's 2.5% range), the band steered up from 90 to 107, lock again 856 cycles after the loss with fail low and the ring on the target to the permille, then held 1000 cycles |
+| Ring 10% fast in tracking | lock lost on a stray edge after 10 cycles (at most 12 at the correction's 2.5% range), the band steered up to one that reaches the target, lock again 644 cycles after the loss with fail low and the ring on the target to the permille, then held 1000 cycles |
 | Ring too slow or too fast for every band | fail after the end-band count (342 cycles) |
 | Sampler stuck early | fail at the 2048-cycle timeout |
 | Target reachable only at band 0 or band 255 | lock at the end band |
@@ -350,8 +360,8 @@ proportional path that nulls the phase error within every feedback period leaves
 | Cold start at N = 16 with the deadbeat sampler | lock after 440 cycles, SETTLE entered with no turn |
 | Relock to N = 16 from the codes just stored, with the deadbeat sampler | lock after 102 cycles, no search, SETTLE entered with no turn |
 
-The controller synthesises with Yosys to 2604 generic cells, 338 of them flip-flops, with no latch
-(`make ctrl_synth` on 7bb25cd):
+The controller synthesises with Yosys to 2624 generic cells, 353 of them flip-flops, with no latch
+(`make ctrl_synth` on 9ebf18f):
 
 ```
 yosys -p "read_slang rtl/slotune_*.sv --top slotune_ctrl; synth -top slotune_ctrl; stat"
@@ -378,38 +388,43 @@ master, and runs the Icarus reset test. It runs with `make logic`, which is
 `signoff sim signoff/slotune.toml logic --corner tt`, and prints `failures` and `reset_unknown`.
 
 The ring's period is interpolated between fine 0 and fine 63 of its band, in the shares of the fine table, so
-row changes and single-cell steps are kept. The varactor gain relative to f scales with the band's own
-frequency, because a slower band has more total capacitance. The pump's current for its code charges the
-filter's Thevenin resistance in parallel with Cp, and vp stays within the rails. The PFD resets 16 ps after both
-outputs are high, and its reference input is delayed by the measured PFD offset. The dividers count rising ring
-edges from the release as the transistor dividers do, and the sampler reads fb at the reference edge plus its
-offset and is retimed on the falling edge. The bench reads `tests/cases/ring_tt.svh`, which
-`make ring-tables` generates from `tests/cases/model_tables_tt.json`, and it stops if the two differ.
+row changes and single-cell steps are kept. vp moves the ring by the share of its frequency that the model bench
+measured at each search-end band over vp from rail to rail, interpolated in band code between them. The pump's
+source and sink currents for its code over vp, also from the model bench, charge the filter's Thevenin
+resistance in parallel with Cp, and vp stays within the rails. The PFD resets 16 ps after both outputs are high,
+is enabled 20 ps after pfd_en rises, as the controller's clock-to-output delay enables it, and its reference
+input is delayed by the measured PFD offset. The dividers count rising ring edges from the release as the
+transistor dividers do, and the sampler reads fb at the reference edge plus its offset and is retimed on the
+falling edge.
 
-The model tables are the model bench's measurements at tt (schematic, 0.15 fF of wire), with the ring read on
-the loop's filter. They name the netlists and decks they were measured from by a SHA-256 (`inputs`), which the
-model bench writes from `slotune/table_source.py`: the netlists of the model bench's cells and its ring, filter
-and pump decks. The bench, and `make model-loop`, stop when the hash differs from that of the tree, so a changed
-netlist must be followed by new tables. You regenerate them from a model-bench run at tt:
+The model tables are the model bench's measurements at tt, ss and ff (schematic, 0.15 fF of wire), with the
+ring read on the loop's filter, in `tests/cases/model_tables_tt.json`, `model_tables_ss.json` and
+`model_tables_ff.json`. `make ring-tables` generates the bench's include `tests/cases/ring_tables.svh` from the
+three, and the bench stops if the committed include differs. The tables name the netlists and decks they were
+measured from by a SHA-256 (`inputs`), which the model bench writes from `slotune/table_source.py`: the netlists
+of the model bench's cells and its ring, filter and pump decks. The bench, and `make model-loop`, stop when the
+hash differs from that of the tree, so a changed netlist must be followed by new tables. You regenerate a
+corner's tables from a model-bench run at that corner:
 
 ```
-make model
-make logic-tables RUN="model bench at tt (signoff sim signoff/slotune.toml model --corner tt) on commit ..."
+signoff sim signoff/slotune.toml model --corner ss
+make logic-tables TABLE_CORNER=ss RUN="model bench at ss (signoff sim signoff/slotune.toml model --corner ss) on commit ..."
 ```
 
-`make logic-tables` refuses a run of another corner, of other sources or with another pump map than GAIN's reset
-value, names the run in the file (`source`), and regenerates `ring_tt.svh`. The present tables come from the
-model bench's run on commit 58b7efb. With them the search ends at bands 87, 65, 48 and 35 for N = 12, 14, 16
-and 18, as in the model loop at tt. The results below
-are from the logic bench on commit 7bb25cd (`python3 benches/logic.py`) on these tables, 369 checks, which took
-36 CPU-seconds with the Verilator build.
+`make logic-tables` refuses a run of another corner than tt, ss or ff, of other sources or with another pump map
+than GAIN's reset value, names the run in the file (`source`), and regenerates `ring_tables.svh`. The tables at
+tt come from the model bench's run on commit 58b7efb, and those at ss and ff from its runs on ca419ce. With them
+the search ends at bands 87, 65, 48 and 35 for N = 12, 14, 16 and 18 at tt, as in the model loop at tt. The
+results below are from the logic bench on commit dcf69e9 (`python3 benches/logic.py`) on these tables, 447
+checks, which took 41 CPU-seconds with the Verilator build.
 
-The bench sets GAIN's fine codes per band step to the tables' value (RING_FINE_STEP, 19 codes from band 48, as
-in the table of GAIN's reset values). Two bench variables of the behavioural ring serve single cases. `reach`
-limits the relative change of the ring's frequency that vp gives, so that a step of the ring beyond it makes the
-loop slip. `band_scale` multiplies every band's offset in period from band 48, which scales the ring's band step
-against GAIN's value. The phase checks read the mean magnitude of the phase error over 20 feedback edges, so a
-loop that rings either side of zero can't pass them.
+Every case runs at tt unless its name gives another corner. The bench sets GAIN's fine codes per band step to the
+tt tables' value (19 codes from band 48, as in the table of GAIN's reset values) at every corner, as a user
+would, while the ring's own band step is 29 codes at ss and 10 at ff. Two bench variables of the behavioural
+ring serve single cases. `reach` limits the relative change of the ring's frequency that vp gives, so that a
+step of the ring beyond it makes the loop slip. `band_scale` multiplies every band's offset in period from band
+48, which scales the ring's band step against GAIN's value. The phase checks read the mean magnitude of the
+phase error over 20 feedback edges, so a loop that rings either side of zero can't pass them.
 
 In the deadbeat cases the controller's early input comes from a deadbeat sampler in place of the loop's own. It
 decides on the sign of the ring's frequency error at the latched band and fine codes and is retimed on the
@@ -418,39 +433,41 @@ timeout.
 
 | Case | Checks | Result |
 |---|---|---|
-| Cold start at N = 12, 14, 16, 18 | no driver error, lock within 3 µs, no fail, 8 count windows of 32 cycles with pfd_en low, CODEn valid and equal to the loop's codes, lock held 200 cycles, mean phase error magnitude within 10 ps, restart released on reference edges | lock after 1.90, 1.87, 1.86 and 1.86 µs |
-| Pump map at code 4, N = 12 | as a cold start, and pump code 4 | lock after 1.92 µs |
-| Relock 14 to 16 with the ring moved 9 fine codes (0.38%) after storing | CODE2 kept, recall of the stored band, pump held off one cycle, no search, lock within 3 µs, 20-cycle mean phase error magnitude under 10 ps within 1 µs | lock after 0.50 µs, phase settled 0.25 µs after the relock |
-| Target reached only at band 0, fine 12, N = 18 | as a cold start, 9 count windows, lock at band 0 | lock after 2.48 µs |
-| Target reached only at band 255, fine 60, N = 12 | as a cold start, 9 count windows, lock at band 255 | lock after 2.10 µs |
+| Cold start at N = 12, 14, 16, 18 | no driver error, lock within 3 µs, no fail, 8 count windows of 32 cycles with pfd_en low, CODEn valid and equal to the loop's codes, lock held 200 cycles, mean phase error magnitude within 10 ps, restart released on reference edges | lock after 1.62, 1.57, 1.62 and 1.58 µs |
+| Pump map at code 4, N = 12 | as a cold start, and pump code 4 | lock after 1.68 µs |
+| Relock 14 to 16 with the ring moved 9 fine codes (0.38%) after storing | CODE2 kept, recall of the stored band, pump held off one cycle, no search, lock within 3 µs, 20-cycle mean phase error magnitude under 10 ps within 1 µs | lock after 0.48 µs, phase settled 0.24 µs after the relock |
+| Target reached only at band 0, fine 12, N = 18 | as a cold start, 9 count windows, lock at band 0 | lock after 1.90 µs |
+| Target reached only at band 255, fine 60, N = 12 | as a cold start, 9 count windows, lock at band 255 | lock after 1.82 µs |
 | Target 10% beyond band 0, N = 18 | fail flag, error 1, within 3 µs, no lock, pump off and dividers held, 9 count windows | fail after 1.37 µs |
-| Target 1% beyond fine 63 of band 255, N = 12 | as above | fail after 2.12 µs, on saturation |
-| Ring slowed by 15% in lock | lock falls within 128 cycles, STATUS shows it | lock lost after 0.086 µs |
+| Target 1% beyond fine 63 of band 255, N = 12 | as above | fail after 1.88 µs, on saturation |
+| Ring slowed by 15% in lock | lock falls within 128 cycles, STATUS shows it | lock lost after 0.022 µs |
 | Misuse refused by the driver | a read of register 7, a write to STATUS and the ratios 15 and 20 refused with their codes and no bus access | all pass |
 | Misuse that reaches the controller | a read of register 7 and a write to STATUS give error 3 and a bus_error pulse, and STATUS[8] is set until STATUS is read | all pass |
 | Relock to the empty CODE0 from lock at N = 16 | the driver returns error 6 after one read of CODE0 and no CTRL write; a direct relock write raises fail within 3 cycles and keeps state, band, pump, m, pfd_en, restart and lock for 256 cycles, the fine code within 1 and CTRL unchanged; a relock to N = 16 clears fail | fail 1 cycle after the write, all kept |
 | Write to CODE1 on the edge of the store at N = 16 (the cold start written directly, the write queued when the lock window holds 63 codes) | the write and the store on the same edge, CODE1 holds the write, CODE2 holds the loop's codes | on the first window, CODE1 written |
-| Bus error (read of register 7) before a cold start at N = 16 | as a cold start, with no driver error | lock after 1.86 µs, no error |
-| GAIN with fine codes per band step 3 or 57, tracking gear 11 or acquisition gear 15 | error 3, one bus_error pulse and GAIN unchanged for each; 4 and 56 taken; then a cold start at N = 16 | all refused, lock after 1.86 µs |
-| CODEn writes out of range after a cold start at N = 16, then CODE2 at the lowest pump code and a relock from it | error 3, one bus_error pulse and CODEn unchanged for pump 0 with valid set on each CODEn, pump 4 (under the lowest code 5) and bits 19 and 31 on CODE2, and pump 3 at map offset 0 and pump 8 at offset 9 on CODE0; pump 4 and 9 taken at those offsets, and pump 0 with valid clear on CODE3; CODE2 with pump 5 taken, the relock from it as each relock below, with pump 5 kept at the stored band | all refused or taken, lock 0.67 µs after the relock at band 48 with pump 5 |
+| Bus error (read of register 7) before a cold start at N = 16 | as a cold start, with no driver error | lock after 1.62 µs, no error |
+| GAIN with fine codes per band step 3 or 57, tracking gear 11 or acquisition gear 15 | error 3, one bus_error pulse and GAIN unchanged for each; 4 and 56 taken; then a cold start at N = 16 | all refused, lock after 1.62 µs |
+| CODEn writes out of range after a cold start at N = 16, then CODE2 at the lowest pump code and a relock from it | error 3, one bus_error pulse and CODEn unchanged for pump 0 with valid set on each CODEn, pump 4 (under the lowest code 5) and bits 19 and 31 on CODE2, and pump 3 at map offset 0 and pump 8 at offset 9 on CODE0; pump 4 and 9 taken at those offsets, and pump 0 with valid clear on CODE3; CODE2 with pump 5 taken, the relock from it as each relock below, with pump 5 kept at the stored band | all refused or taken, lock 0.33 µs after the relock at band 48 with pump 5 |
 | Fine code in FAILED (target 10% beyond band 0, N = 18) and in IDLE (enable cleared after lock at N = 16) | the fine code still for 1024 cycles in each | 0 cycles moved in either |
-| Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 35.9473 codes for both |
-| Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.67, 0.66, 0.66 and 0.64 µs |
-| Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.39%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 107.9 µs at the tracking gear, again 0.44 µs later at band 49 |
+| Accumulator at the tracking gear, N = 16 | GAIN resets to gears 2 and 10, gear 11 refused, each of 1024 tracking decisions steps the accumulator by 1, the fine code's mean equals the accumulator in 1024ths of a code within 1/1024 | 35.9375 and 35.9372 codes |
+| Cold starts at N = 12, 14, 16, 18 in turn, then relocks to each | each CODEn stored; each relock with no error, the stored band recalled, the pump held off one cycle, no search, lock within 3 µs, CODEn equal to the loop's codes | lock after 0.42, 0.40, 0.40 and 0.39 µs |
+| Ring sped up at N = 16 until fine 63 of the locked band falls 4 codes short (1.39%) | lock lost, lock again within 3 µs with no command and no fail, CODE2 rewritten one band up and equal to the loop's codes | lock lost after 107.4 µs at the tracking gear, again 0.42 µs later at band 49 |
 | The same with the ring's band step at 0.6 and 1.5 times GAIN's 19 codes (11.33 and 28.50 codes up from fine 60 of band 48) | as above, and the stored fine code within 2 of the code at which the ring's tables reach the target | again 0.55 and 0.38 µs after the loss, at band 49 fine 56 and 39, against 56.14 and 38.93 from the tables |
-| Ring stepped by +2% and by −2% at N = 16, with vp's reach cut to 0.5% | lock falls within 203 cycles, lock again within 3 µs with no command and fail low, the band steered the step's way with no search, lock risen once and held 8192 cycles with fail low, mean phase error magnitude within 10 ps, CODE2 equal to the loop's codes | lock lost after 68 and 134 cycles, again 249 and 230 cycles later at bands 50 and 47, 0.41 and 0.32 ps |
-| Ring stepped by +0.1% with the same reach | lock high and fail low for 8192 cycles, the fine code's mean moved by the tables' step within half a code | lock held, 2.65 codes moved against 2.56 |
-| Relock to N = 16 written in the fourth trial's count of a cold start at N = 12 | lock within 3 µs with fail low; RESTART, ACQUIRE, SETTLE and TRACK after the trials, with no new count window; m 2, the stored band recalled and the pump held off one cycle; CODE0 still empty and one store to CODE2, equal to the loop's codes | lock after 0.66 µs |
-| Ratio 2 written with no command while a relock to N = 14 is in ACQUIRE | lock within 3 µs with fail low; RESTART, ACQUIRE, SETTLE and TRACK once with no search; m 1 throughout; CTRL reads ratio 2; the codes stored to CODE1 only, CODE2 kept | lock after 0.68 µs |
+| Ring stepped by +2% and by −2% at N = 16, with vp's reach cut to 0.5% | lock falls within 37 cycles, lock again within 3 µs with no command and fail low, the band steered the step's way with no search, lock risen once and held 8192 cycles with fail low, mean phase error magnitude within 10 ps, CODE2 equal to the loop's codes | lock lost after 34 cycles each, again 247 and 334 cycles later at bands 50 and 47, 0.41 and 0.31 ps |
+| Ring stepped by +0.1% with the same reach | lock high and fail low for 8192 cycles, the fine code's mean moved by the tables' step within half a code | lock held, 2.64 codes moved against 2.59 |
+| Relock to N = 16 written in the fourth trial's count of a cold start at N = 12 | lock within 3 µs with fail low; RESTART, ACQUIRE, SETTLE and TRACK after the trials, with no new count window; m 2, the stored band recalled and the pump held off one cycle; CODE0 still empty and one store to CODE2, equal to the loop's codes | lock after 0.36 µs |
+| Ratio 2 written with no command while a relock to N = 14 is in ACQUIRE | lock within 3 µs with fail low; RESTART, ACQUIRE, SETTLE and TRACK once with no search; m 1 throughout; CTRL reads ratio 2; the codes stored to CODE1 only, CODE2 kept | lock after 0.35 µs |
 | Relock to the empty CODE2 written on the edge that stores CODE2 at N = 16, then a start at N = 12 written on the edge of the next store | the relock taken with fail low, TRACK then RESTART, ACQUIRE, SETTLE and TRACK, the codes just stored recalled with the pump held off one cycle and m 2; then the store to CODE2 lands, a cold start at N = 12 follows with 8 count windows and stores CODE0 | all pass |
-| Reset in the fifth trial's count of a cold start at N = 16, after GAIN and CODE1 were written | band 128, fine 32, pump 4, m 0, pfd_en low, restart high, lock, fail, busy and bus_error low, read data 0; CTRL, STATUS and CODE0 to CODE3 read 0 and GAIN 0x1315A2, whose fine codes per band step equal the tables' 19; register 7 still gives the bus error; IDLE held with no count window for 152 cycles; then a cold start at N = 16 | all at their reset values, lock after 1.86 µs |
+| Reset in the fifth trial's count of a cold start at N = 16, after GAIN and CODE1 were written | band 128, fine 32, pump 4, m 0, pfd_en low, restart high, lock, fail, busy and bus_error low, read data 0; CTRL, STATUS and CODE0 to CODE3 read 0 and GAIN 0x1315A2, whose fine codes per band step equal the tables' 19; register 7 still gives the bus error; IDLE held with no count window for 152 cycles; then a cold start at N = 16 | all at their reset values, lock after 1.62 µs |
 | Cold start at N = 12 with the deadbeat sampler | as a cold start, and SETTLE entered with fewer than two turns | lock after 1.62 µs, no turn |
 | Relock to N = 12 from the codes just stored, with the deadbeat sampler | as each relock above, and SETTLE entered with fewer than two turns | lock after 0.42 µs, one turn |
+| Relock 14 to 16 with the ring scaled by 0.97, 0.95 and 0.806 on the relock write, at tt, ss and ff (moved_tt_097 to moved_ff_0806) | the relock written, no cycle with lock high in which the loop slips, no feedback edge more than 500 ps from its reference edge with lock high, then lock with no error, mean phase error magnitude within 10 ps and CODE2 equal to the loop's codes, or the calibration error with fail high | lock rose once, after 1.13, 1.35 and 1.94 µs at tt, 1.14 and 0.99 µs at ss for 0.97 and 0.95, and 1.78, 2.34 and 3.36 µs at ff; at ss the ring scaled by 0.806 is beyond band 0, and the relock ends in the calibration error with lock never high |
 | Driver timeout of 200 cycles | error 2 within 210 cycles | error 2 after 0.80 µs |
 
 A check that fails on the present design stays in the bench as a listed miss, with its reason in
 `benches/logic.py`, and is printed but not counted. No check is listed at present.
 
 The logic fault `tests/faults/logic_search_sign.patch` keeps the trial bit when the ring counts slow instead of
-fast. With it the bench reports 129 failures of 369 checks on commit 7bb25cd, since every search runs the wrong
-way. Some cases pass all the same, because a loop closed on a wrong band slips and the slips steer the band back.
+fast. With it the bench reports 57 failures of 438 checks on commit dcf69e9, since every search runs the wrong
+way. Many cases pass all the same, because a loop closed on a wrong band strays and each stray steers the band
+back, and the cases whose cold starts fail check fewer stored codes.
