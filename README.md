@@ -51,7 +51,9 @@ measurements on the schematic at the same corner. The corners' figures come from
 clean-clone continuous-integration run, the doubled-wire-load figures from `make margins` (0.3 fF on every net,
 the document Margins at doubled wire loads) and the crossings from `make crossings` (the document Crossings).
 The model rows use the pump map chosen over the tables of all three corners (offset 5, slope 1). Every row or
-part that is not met yet is in `signoff/pending` with its reason.
+part that is not met yet is in `signoff/pending` with its reason. The locked descriptions of four rows
+(lock_count, lock_sign, model_agreement and fail_flag) ask more than their benches measure yet, and each of
+them is listed there too.
 
 ## Open margins
 
@@ -239,21 +241,23 @@ extracted parasitics, one corner's Liberty at a time.
 
 | Row | Figure |
 |---|---|
-| flow_setup_slow | 0.475 ns |
-| flow_hold_slow | 0.052 ns |
-| flow_setup_fast | 1.442 ns |
-| flow_hold_fast | 0.022 ns |
+| flow_setup_slow | 0.756 ns |
+| flow_hold_slow | 0.055 ns |
+| flow_setup_fast | 0.987 ns |
+| flow_hold_fast | 0.024 ns |
 | flow_routed | 0 violations |
 
-The routed controller takes a die of 1,023 µm² (core 776 µm² at 45% utilisation, 381 µm² of cells) and 3,133
-standard cells besides the tap and fill cells. In lock, with ref_clk and fb at 250 MHz, it draws 0.379 mW by
-OpenSTA's report_power at the kit's slow corner (ss, 0.63 V, 100 °C) with its default activity. The figures come
-from `make flow` on commit 29ab637, which took 612 CPU-seconds and 378 s of wall-clock on two cores, and the
-continuous-integration run of 2e44db0 gave the same figures in 549 CPU-seconds. With the logic bench (32 to 36
-CPU-seconds) the two stay within the 650 CPU-seconds that they are given, by 2 to 69 CPU-seconds.
+The routed controller takes a die of 1,041 µm² (core 792 µm² at 45% utilisation, 392 µm² of cells) and 3,229
+standard cells besides the tap and fill cells. In lock, with ref_clk and fb at 250 MHz, it draws 0.431 mW by
+OpenSTA's report_power at the kit's slow corner (ss, 0.63 V, 100 °C) with its default activity. The restart path
+through the Gray counter's clear has 1.692 ns of slack at the slow corner and 1.850 ns at the fast one, since it
+now also reaches the mid-period sampling registers on the falling ref_clk edge. The figures come from the flow
+bench in the clean-clone continuous-integration run of 55bcbf4, which took 634 CPU-seconds and 437 s of
+wall-clock, and `make flow` on the controller of 9ebf18f gave the same figures in 632 CPU-seconds. With the logic
+bench (44 CPU-seconds in that run) the two take 678 CPU-seconds, 28 over the 650 that the budget gives them.
 
 The layout fault (`tests/faults/flow_fb_period_ns.patch`) writes fb's period in ns in the ps SDC. In the
-continuous-integration run of 2e44db0 it gave a setup slack of −0.532 ns at the slow corner and −0.253 ns at the
+continuous-integration run of 55bcbf4 it gave a setup slack of −0.511 ns at the slow corner and −0.245 ns at the
 fast corner, so flow_setup_slow fails.
 
 ## Continuous integration
@@ -267,36 +271,38 @@ transients run at normal priority; every other simulation runs at nice 10. The c
 bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the mask delay drawn
 like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
 
-A clean-clone run of commit 2e44db0 on the 8-core machine, with an empty HOME, took 3296 s (55 minutes):
-signoff's run 3255 s, of which the bench phase 2397 s and the fault phase 857 s, and the rest for the build and
-the tests. Its last line was SIGNOFF PASS: 34 of 34 spec items, the four faults caught and the lock copy equal,
-and the tests passed (1019, one listed miss). The longest bench run is the loop bench at tt, 1933 s of
-wall-clock. The fault phase is the pump fault's model-bench reruns at the three corners side by side (about
-430 s each) and the layout fault's flow run (414 s). The CPU time of each bench run, a corner at a time (tt, ss,
-ff):
+A clean-clone run of commit 55bcbf4 on the 8-core machine, with an empty HOME, took 3466 s (58 minutes):
+signoff's run 3423 s, of which the bench phase 2482 s and the fault phase 939 s, and the rest for the build and
+the tests. Its last line was SIGNOFF OPEN: 34 of 36 spec items, the four faults caught and the lock copy equal.
+The two open items are the rows step_recover and lock_false, which no bench prints yet and which stand in
+`signoff/pending`. The tests passed (1030, one listed miss). The longest bench run is the fine bench at ss, 1916 s
+of wall-clock, with the loop bench at tt next at 1903 s. The fault phase is the pump fault's model-bench reruns
+at the three corners side by side (about 440 to 500 s each) and the layout fault's flow run (388 s). The CPU time
+of each bench run, a corner at a time (tt, ss, ff):
 
 | Bench | CPU (s) | Budget a corner (s) |
 |---|---|---|
-| loop | 3127, 1121, 1424 | whole loop 3,300 at tt, settling run 1,200, ten-cycle run 1,000 (1,300 at ff), model inputs and phase step 400 |
-| fine | 1938, 1982, 1935 | 4,300 |
-| model | 859, 889, 788 | 1,200 |
-| osc | 402, 364, 573 | 900 |
-| detector | 262, 243, 282 | 800 |
-| divider | 198, 185, 281 | 1,000 for divider, sampler, decoder and pfd together |
-| sampler | 82, 81, 81 | |
-| decoder | 114, 75, 66 | |
-| pfd | 43, 42, 40 | |
-| logic | 32, once | 650 for logic and flow together |
-| flow | 549, once | |
-| fault pump_half_diode (model bench) | 750, 756, 762 | the model bench's, again |
-| fault pfd_long_mask_delay (PFD bench) | 41, 41, 48 | |
-| fault logic_search_sign (logic bench) | 36, once | |
-| fault flow_fb_period_ns (flow bench) | 670, once | |
+| loop | 3113, 1113, 1376 | whole loop 3,300 at tt, settling run 1,200, ten-cycle run 1,000 (1,300 at ff), model inputs and phase step 400 |
+| fine | 1966, 2019, 1969 | 4,300 |
+| model | 887, 900, 792 | 1,200 |
+| osc | 411, 368, 594 | 900 |
+| detector | 286, 261, 303 | 800 |
+| divider | 214, 205, 311 | 1,000 for divider, sampler, decoder and pfd together |
+| sampler | 95, 94, 93 | |
+| decoder | 138, 89, 78 | |
+| pfd | 44, 43, 43 | |
+| logic | 44, once | 650 for logic and flow together |
+| flow | 634, once | |
+| fault pump_half_diode (model bench) | 763, 778, 878 | the model bench's, again |
+| fault pfd_long_mask_delay (PFD bench) | 48, 46, 38 | |
+| fault logic_search_sign (logic bench) | 45, once | |
+| fault flow_fb_period_ns (flow bench) | 617, once | |
 
-The bench runs and faults took 21,163 CPU-seconds in all. Every bench run ended within half of its `minutes`,
-the closest being the model bench at ss (1638 s of 2400). The layout fault's flow run gave setup slacks of
-−0.532 ns at the slow corner and −0.253 ns at the fast one, so flow_setup_slow caught it. On a host 1.6 times
-slower the same run would take about 88 minutes, under the 120-minute limit.
+The bench runs and faults took 21,695 CPU-seconds in all. Every bench run ended within half of its `minutes`,
+the closest being the model bench at ss (1667 s of 2400). The logic bench and the flow
+together took 678 CPU-seconds, over their budget of 650 by 28. The layout fault's flow run gave setup slacks of
+−0.511 ns at the slow corner and −0.245 ns at the fast one, so flow_setup_slow caught it. On a host 1.6 times
+slower the same run would take about 92 minutes, under the 120-minute limit.
 
 The specification aims at 30 minutes for continuous integration, which this run does not reach; the aim stays
 in `signoff/pending` (ci_time) with the measured wall-clock.
@@ -309,8 +315,8 @@ command of this machine. `signoff run` judges every row over the corners, and on
 is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 
 To build the controller's d_cosim model and run the whole transistor loop at the typical corner, with the
-settling run, the ten-cycle run and the model step beside it (1933 s of wall-clock in the continuous-integration
-run of 2e44db0):
+settling run, the ten-cycle run and the model step beside it (1903 s of wall-clock in the continuous-integration
+run of 55bcbf4):
 
 ```
 python3 -m pip install -r requirements.txt && make loop
