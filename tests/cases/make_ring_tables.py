@@ -20,7 +20,6 @@ STEP_HIGH = 60
 STEP_LOW = 3
 CORNERS = ("tt", "ss", "ff")
 RATIOS = 4
-PUMP_CODES = 16
 NUMBERS = ["vdd", "vp0_v", "r_ohm", "cp_f", "pfd_offset_s", "sampler_offset_s"]
 
 
@@ -189,10 +188,11 @@ def combine(corners):
     """One table per name, indexed by corner first. The vp sweeps may differ in length, so every vp row is
     padded to the longest with its last value, and VP_POINTS gives each corner's own length."""
     names = [name for name, _ in corners[0]]
-    longest = max(dict(entries)["VP_POINTS"] for entries in corners)
+    tables = [dict(entries) for entries in corners]
+    longest = max(table["VP_POINTS"] for table in tables)
     combined = []
     for name in names:
-        values = [dict(entries)[name] for entries in corners]
+        values = [table[name] for table in tables]
         if name in ("VP_SWEEP_V", "RING_VP_SHARE", "PUMP_UP_A", "PUMP_DN_A"):
             values = [padded(value, longest) for value in values]
         combined.append((name, values))
