@@ -30,6 +30,10 @@ CROSSINGS = {
 }
 CROSSING_ENV = {"SLOTUNE_FINE_SEEDS": "0"}
 
+# Rows that no run prints yet but that the loop as built misses, and what their cells say in place of a figure:
+# the loop holds a +2.5% ring step with lock high and the phase error standing
+KNOWN_MISSES = {"step_recover": "fails at +2.5%, no figure", "lock_false": "fails at +2.5%, no figure"}
+
 RUN = re.compile(r"^(?P<bench>[a-z]\w*) (?P<where>(?:tt|ss|ff)(?: [a-z]\w*=[-+0-9.eE]+)*): (?P<rest>.*)$")
 ROW = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+?)(?:: (?P<detail>.*))?$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>[-+0-9.eE]+|nan|inf)$")
@@ -370,8 +374,9 @@ def rows_section(signoff_folder, margins_folder, crossings_folder, config=ROOT /
     ]
     for row in rows(config):
         found = values.get(row["name"], {})
+        missing = KNOWN_MISSES.get(row["name"], "not measured")
         cells = [number(found[corner]) if corner in found else
-                 ("not measured" if corner in row.get("corners", CORNERS) else "") for corner in CORNERS]
+                 (missing if corner in row.get("corners", CORNERS) else "") for corner in CORNERS]
         least = number(margin(row, worst(row, found)[1])) if found else ""
         if kept:
             doubled, crossing = kept["rows"].get(row["name"], ("not run", "not run"))

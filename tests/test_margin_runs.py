@@ -310,3 +310,25 @@ def test_datasheet_rows_keep_the_margin_columns(tmp_path):
     assert "`make margins` on commit d89a835" in " ".join(text.split("\n"))
     renewed = margin_runs.kept_columns("## Specification rows\n\n" + text)
     assert renewed["rows"] == margin_runs.kept_columns(KEPT)["rows"]
+
+
+def test_row_with_no_figure_reads_as_known_miss_or_not_measured(tmp_path):
+    config, run = signoff_folder(tmp_path, (17.5, 24.5, 13.5))
+    config.write_text(CONFIG + """
+[[spec]]
+name = "step_recover"
+figure = "model.step_recover_us"
+max = 2
+unit = "us"
+
+[[spec]]
+name = "cold_start"
+figure = "model.cold_start_us"
+max = 3
+unit = "us"
+""")
+    text = margin_runs.rows_section(run, None, None, config, kept=margin_runs.kept_columns(KEPT))
+    miss = "fails at +2.5%, no figure"
+    assert f"| step_recover | at most 2 us | {miss} | {miss} | {miss} |  | not run | not run |" in text
+    assert "| cold_start | at most 3 us | not measured | not measured | not measured |  | not run | not run |" in text
+    assert "| pfd_overlap | at most 30 ps | 17.5 | 24.5 | 13.5 |" in text

@@ -275,10 +275,12 @@ A clean-clone run of commit 55bcbf4 on the 8-core machine, with an empty HOME, t
 signoff's run 3423 s, of which the bench phase 2482 s and the fault phase 939 s, and the rest for the build and
 the tests. Its last line was SIGNOFF OPEN: 34 of 36 spec items, the four faults caught and the lock copy equal.
 The two open items are the rows step_recover and lock_false, which no bench prints yet and which stand in
-`signoff/pending`. The tests passed (1030, one listed miss). The longest bench run is the fine bench at ss, 1916 s
-of wall-clock, with the loop bench at tt next at 1903 s. The fault phase is the pump fault's model-bench reruns
-at the three corners side by side (about 440 to 500 s each) and the layout fault's flow run (388 s). The CPU time
-of each bench run, a corner at a time (tt, ss, ff):
+`signoff/pending`. The loop as built holds a +2.5% ring step on vp with lock high, and the tracking gear takes the
+phase error back far more slowly than the rows allow, so both rows fail on the present design. The tests passed
+(1030, one listed miss). The longest bench run is the fine bench at ss, 1916 s of wall-clock, with the loop bench
+at tt next at 1903 s. The fault phase is the pump fault's model-bench reruns at the three corners side by side
+(about 440 to 500 s each) and the layout fault's flow run (388 s). The CPU time of each bench run, a corner at a
+time (tt, ss, ff):
 
 | Bench | CPU (s) | Budget a corner (s) |
 |---|---|---|

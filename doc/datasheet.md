@@ -233,8 +233,8 @@ margin runs are in the document Margins at doubled wire loads, and the crossing 
 | jitter | at most 4.5 ps | 0.5575 |  |  | 3.942 | 0.5698 (tt, margin 3.93) | not run | estimate from simulated sensitivities and device noise, model bench |
 | jitter_stretch (stretch) | at most 3.5 ps | 0.5575 |  |  | 2.942 | 0.5698 (tt, margin 2.93) | not run | estimate from simulated sensitivities and device noise, model bench |
 | fail_flag | at least 1 | 1 | 1 | 1 | 0 | 1 (ff, margin 0) | not run | model loop, model bench |
-| step_recover | at most 2 us | not measured | not measured | not measured |  | not run | not run | model loop, model bench |
-| lock_false | at most 0.5 us | not measured | not measured | not measured |  | not run | not run | model loop, model bench |
+| step_recover | at most 2 us | fails at +2.5%, no figure | fails at +2.5%, no figure | fails at +2.5%, no figure |  | not run | not run | model loop, model bench |
+| lock_false | at most 0.5 us | fails at +2.5%, no figure | fails at +2.5%, no figure | fails at +2.5%, no figure |  | not run | not run | model loop, model bench |
 | range_low | at most 3 GHz | 1.421 | 0.7737 | 2.722 | 0.278 | 2.722 (ff, margin 0.278) | 2.016 (fast_passives_high, margin 0.984) | schematic, osc bench |
 | range_high | at least 4.5 GHz | 6.77 | 4.997 | 9.022 | 0.497 | 4.973 (ss, margin 0.473) | 5 (slow_passives_low, margin 0.5) | schematic, osc bench |
 | band_overlap | at least 25 % | 67.39 | 47.72 | 81.18 | 22.72 | 43.22 (ss, margin 18.22) | 47.83 (slow_cold, margin 22.83) | schematic, osc bench |

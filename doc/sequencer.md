@@ -205,8 +205,9 @@ error, plus 2 cycles for the mid-period copy:
 | 2% | 27 | 0.11 µs |
 | 7.5% | 9 | 0.036 µs |
 
-An error that the proportional path holds keeps every feedback edge near its reference edge and does not drop
-lock, and the tracking gear moves the fine code to take the error over, up to a rail.
+An error that the proportional path holds keeps every feedback edge within half a reference period of its
+reference edge and does not drop lock. Lock then stays high with the phase error standing until the tracking
+gear has moved the fine code to take the error over, up to a rail.
 
 The logic bench measured the tally on commit dcf69e9 (`python3 benches/logic.py`). Its ring follows vp by the
 model bench's tables, which hold about +2.5% and −10% at tt. The bench cuts vp's reach on the ring to 0.5% after
