@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from slotune.fine_sweep import CODE_TIME, PROBE_CODE, RING, SETTLE, find_band, report, sweep  # noqa: E402
 from slotune.mismatch import SIGMA_V, vary  # noqa: E402
-from slotune.ngspice import Corner, SimulationError, cpu_seconds, setting, wire_load  # noqa: E402
+from slotune.ngspice import LOW_PRIORITY, Corner, SimulationError, cpu_seconds, setting, wire_load  # noqa: E402
 from slotune.ring import FINE_TOP, START_NS  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
 
@@ -25,9 +25,9 @@ NOMINAL = 0
 # SLOTUNE_FINE_WORKERS=8 gives each seed its own worker in a lone run
 DEFAULT_WORKERS = 4
 
-# Run the seeds at a lower priority. They are the longest work of a sign-off run but none of them is on its
+# Run the seeds at the lowest priority. They are the longest work of a sign-off run but none of them is on its
 # critical path, which the single-threaded whole loop is, so they take the cores that the other benches leave.
-NICENESS = 10
+NICENESS = LOW_PRIORITY
 
 
 def target_ghz():

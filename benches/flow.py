@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from slotune.flow_report import (FlowError, corner_figures, design_figures, read_metrics, read_text,  # noqa: E402
                                  route_violations)
+from slotune.ngspice import LOW_PRIORITY  # noqa: E402
 
 DESIGN = "slotune_ctrl"
 PLATFORM = "asap7"
@@ -43,7 +44,7 @@ def flow_environment(folder, home):
 
 def make(home, folder, environment, arguments, log_name):
     """Run the flow's Makefile in folder, keep its log, and stop the bench if it fails."""
-    command = ["nice", "-n", "10", "make", "-f", str(home / "Makefile"),
+    command = ["nice", "-n", str(LOW_PRIORITY), "make", "-f", str(home / "Makefile"),
                f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}", *arguments]
     log_path = folder / log_name
     with open(log_path, "w") as log:
@@ -88,7 +89,7 @@ def time_corner(corner, libraries, results, folder, power):
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
             raise FlowError(f"{results / name} is missing")
-    done = subprocess.run(["nice", "-n", "10", "openroad", "-no_init", "-no_splash", "-exit",
+    done = subprocess.run(["nice", "-n", str(LOW_PRIORITY), "openroad", "-no_init", "-no_splash", "-exit",
                            str(ROOT / "flow/corner.tcl")],
                           cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr

@@ -97,7 +97,9 @@ def find_lock_code(corner, band=BAND, estimate=LOCK_GUESS):
     target = RATIO / REFERENCE_PERIOD
     for attempt in range(1, CODE_READS + 1):
         codes = code_pair(estimate)
-        ngspice.run(code_deck(corner, codes, band), corner.folder, "ring_codes" if attempt == 1 else f"ring_codes{attempt}")
+        # At normal priority, as the closed-loop run that waits for it
+        ngspice.run(code_deck(corner, codes, band), corner.folder, "ring_codes" if attempt == 1 else f"ring_codes{attempt}",
+                    niceness=0)
         table = waves.read_table(corner.folder / "ring.txt", ["n1", "n3", "fb", "restart"],
                                  stop=SECOND_READ[1] + RELEASE_RUN)
         edges = waves.crossings(table["time"], table["n1"], corner.vdd / 2)

@@ -10,7 +10,7 @@ import numpy as np
 
 from slotune.fine import lines as fine_lines
 from slotune.mismatch import VARIED, logical_lines, subcircuits, vary
-from slotune.ngspice import SimulationError, run
+from slotune.ngspice import LOW_PRIORITY, SimulationError, run
 from slotune.ring import BAND_BITS, BAND_TOP, FINE_TOP, PERIODS, START_NS, pwl, rough_period, settling, start_file, timing_corner
 from slotune.waves import MeasureError, crossings, frequency, read_table
 
@@ -210,7 +210,7 @@ def prepare(corner, folder, netlist_text, sources_text):
     return DECK.read_text()
 
 
-def simulate(corner, folder, name, netlist_text, sources_text, stop, niceness=10):
+def simulate(corner, folder, name, netlist_text, sources_text, stop, niceness=LOW_PRIORITY):
     deck = prepare(corner, folder, netlist_text, sources_text)
     run(deck, folder, name, niceness)
     return read_table(folder / "fine.txt", ["v(n1)"] + [f"v({line})" for line in LINES], stop=stop)
@@ -264,7 +264,7 @@ def find_band(corner, cells, target):
     return nearest_band(probe(corner, cells, bands, period, "probe2"), target)
 
 
-def sweep(corner, netlist, band, seed, step=SWEEP_STEP, niceness=10, codes=None, name=None, drive="decoder",
+def sweep(corner, netlist, band, seed, step=SWEEP_STEP, niceness=LOW_PRIORITY, codes=None, name=None, drive="decoder",
           vp="source", code_time=CODE_TIME, settle=SETTLE):
     """Frequency of each fine code from 0 to 63, or of the consecutive codes given, at one band, with this
     seed's mismatch; seed 0 has none. The fine lines come from the decoder (drive "decoder") or through

@@ -16,6 +16,11 @@ PAUSED = re.compile(r"condition met: stop", re.I)
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)", re.M)
 LIMITS = "signoff/slotune.limits.toml"
 
+# Niceness of every simulation but the closed-loop runs. A sign-off run starts every bench run at once, so the
+# whole loop at normal priority shares a core with several of these; at nice 19 each weighs 15 against its 1024,
+# where at nice 10 each weighed 110, and five on its core would have taken a third of it.
+LOW_PRIORITY = 19
+
 
 class SimulationError(RuntimeError):
     """An ngspice run whose results can't be used."""
@@ -105,7 +110,7 @@ def fill(template, values):
     return re.sub(r"\{([A-Z][A-Z0-9_]*)\}", lambda match: str(values[match[1]]), template)
 
 
-def run(deck, folder, name, niceness=10, pauses=0):
+def run(deck, folder, name, niceness=LOW_PRIORITY, pauses=0):
     """Run one deck in batch mode, and return its log with every printed value checked. There is no
     wall-clock limit here: each run is bounded by its own length and step, and signoff bounds the bench.
     Every run has a lower scheduling priority unless it is given niceness 0, as the closed-loop runs are,
