@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from slotune.fine_sweep import CODE_TIME, PROBE_CODE, RING, SETTLE, find_band, report, sweep  # noqa: E402
 from slotune.mismatch import SIGMA_V, vary  # noqa: E402
-from slotune.ngspice import LOW_PRIORITY, Corner, SimulationError, cpu_seconds, setting, wire_load  # noqa: E402
+from slotune.ngspice import BULK_PRIORITY, Corner, SimulationError, cpu_seconds, setting, wire_load  # noqa: E402
 from slotune.ring import FINE_TOP, START_NS  # noqa: E402
 from slotune.waves import MeasureError  # noqa: E402
 
@@ -21,13 +21,13 @@ from slotune.waves import MeasureError  # noqa: E402
 SEEDS = tuple(range(1, 9))
 NOMINAL = 0
 
-# Four workers a corner, since the three corners run beside the other benches in a whole sign-off run;
-# SLOTUNE_FINE_WORKERS=8 gives each seed its own worker in a lone run
-DEFAULT_WORKERS = 4
+# A worker for each run, the nominal run and every seed, so that the runs of a corner end together; fewer
+# (SLOTUNE_FINE_WORKERS) change only the wall-clock time
+DEFAULT_WORKERS = len(SEEDS) + 1
 
 # Run the seeds at the lowest priority. They are the longest work of a sign-off run but none of them is on its
 # critical path, which the single-threaded whole loop is, so they take the cores that the other benches leave.
-NICENESS = LOW_PRIORITY
+NICENESS = BULK_PRIORITY
 
 
 def target_ghz():
@@ -57,8 +57,8 @@ def seed_count():
 
 def workers():
     text = os.environ.get("SLOTUNE_FINE_WORKERS", str(DEFAULT_WORKERS))
-    if not text.isdigit() or not 1 <= int(text) <= len(SEEDS):
-        raise SimulationError(f"SLOTUNE_FINE_WORKERS must be a whole number from 1 to {len(SEEDS)}, not {text!r}")
+    if not text.isdigit() or not 1 <= int(text) <= len(SEEDS) + 1:
+        raise SimulationError(f"SLOTUNE_FINE_WORKERS must be a whole number from 1 to {len(SEEDS) + 1}, not {text!r}")
     return int(text)
 
 

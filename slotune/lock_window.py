@@ -14,8 +14,9 @@ LAG = 10
 AGREE = 2e-12
 SPREAD = 2
 
-# The run is read every CHECK_EVERY compared cycles, from the first count that holds both windows
-CHECK_EVERY = 10
+# The run is read every CHECK_EVERY compared cycles, from the first count that holds both windows. Five, so that
+# the whole loop at about a CPU-minute a cycle ends within five cycles of settling; a reading costs seconds.
+CHECK_EVERY = 5
 
 
 def mean_magnitude(errors):

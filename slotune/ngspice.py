@@ -16,10 +16,13 @@ PAUSED = re.compile(r"condition met: stop", re.I)
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)", re.M)
 LIMITS = "signoff/slotune.limits.toml"
 
-# Niceness of every simulation but the closed-loop runs. A sign-off run starts every bench run at once, so the
-# whole loop at normal priority shares a core with several of these; at nice 19 each weighs 15 against its 1024,
-# where at nice 10 each weighed 110, and five on its core would have taken a third of it.
-LOW_PRIORITY = 19
+# Niceness of the simulations. A sign-off run starts every bench run at once. The closed-loop runs are the longest
+# single-threaded work and run at normal priority, with a weight of 1024. Every other run is at LOW_PRIORITY (a
+# weight of 110), but the fine bench's seeds, the one large body of runs that don't wait for one another, are at
+# BULK_PRIORITY (a weight of 15): they take the cores that all the others leave, so that benches whose runs follow
+# one another are not stretched among them.
+LOW_PRIORITY = 10
+BULK_PRIORITY = 19
 
 
 class SimulationError(RuntimeError):

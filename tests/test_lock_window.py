@@ -81,9 +81,9 @@ def test_too_few_cycles_or_unequal_inputs_fail():
         lock_window.mean_magnitude([])
 
 
-def test_checks_every_ten_cycles_to_the_end():
-    assert lock_window.check_counts(64) == [30, 40, 50, 60, 64]
-    assert lock_window.check_counts(120)[-2:] == [110, 120]
+def test_checks_every_five_cycles_to_the_end():
+    assert lock_window.check_counts(64) == [30, 35, 40, 45, 50, 55, 60, 64]
+    assert lock_window.check_counts(120)[-2:] == [115, 120]
     with pytest.raises(ValueError):
         lock_window.check_counts(25)
 
@@ -99,7 +99,7 @@ class FakeSession:
         return ""
 
 
-@pytest.mark.parametrize("settles_at, expected", [(50, (50, 4)), (None, (64, 6)), (30, (30, 2))])
+@pytest.mark.parametrize("settles_at, expected", [(50, (50, 6)), (None, (64, 9)), (30, (30, 2))])
 def test_run_until_settled_resumes_to_each_check_and_stops_once_settled(settles_at, expected):
     session, reads = FakeSession(), []
 

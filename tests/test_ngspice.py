@@ -50,7 +50,7 @@ def test_run_at_lower_priority_gives_the_same_answer(tmp_path, commands):
 
 def test_runs_are_nice_unless_told_otherwise(tmp_path, commands):
     ngspice.run(RC.format(extra=""), tmp_path, "rc")
-    assert commands[-1] == ["nice", "-n", "19", "ngspice", "-b", "rc.sp"]
+    assert commands[-1] == ["nice", "-n", "10", "ngspice", "-b", "rc.sp"]
     log = ngspice.run(RC.format(extra=""), tmp_path, "rc", niceness=0)
     assert commands[-1] == ["ngspice", "-b", "rc.sp"]
     assert ngspice.values(log)["rise63"] == pytest.approx(1e-9, rel=0.01)

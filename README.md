@@ -83,7 +83,7 @@ the ring's start-up and at the loop's own steps, to find the code for exactly 4.
 The run then pauses 2.5 ns after the edge on which the controller releases the dividers, reads where fb first
 fell, and places the later reference edges so that the first compared feedback edge lands 70 ps late (60 to 80
 ps is the plan), so that the late edge and the slow ring add. ngspice runs in pipe mode, and the bench reads
-the run every 10 cycles from cycle 30. The loop has settled when, over the last 20 cycles, the controller has
+the run every 5 cycles from cycle 30. The loop has settled when, over the last 20 cycles, the controller has
 been at F = 4 or finer (the driver shows the gear on its marker), the fine code has stayed within two codes,
 and the mean magnitude of the phase error agrees within 2 ps with that of the 20 cycles that end 10 cycles
 earlier. The figure is that mean magnitude, or inf when the loop has not settled by 96 cycles. A first compared

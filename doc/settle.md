@@ -110,7 +110,7 @@ prints where the start landed and the preset's frequency offset in ppm, and fail
 
 The phase error of a cycle is the rising crossing of fb at half the supply less the nearest rising crossing of
 ref_clk, both at the detector's inputs, so a late feedback edge is positive. The run goes on until the loop has
-settled, up to 120 compared cycles. ngspice runs in pipe mode, and the bench pauses it every 10 cycles from
+settled, up to 120 compared cycles. ngspice runs in pipe mode, and the bench pauses it every 5 cycles from
 cycle 30 and reads its record. The loop has settled when, over the last 20 cycles, the controller has been at the
 settling or tracking gear (F = 4 or finer), the fine code has stayed within two codes, and the mean magnitude
 of the phase error agrees within 2 ps with that of the 20 cycles that end 10 cycles earlier. The driver shows the
