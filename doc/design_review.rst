@@ -557,3 +557,22 @@ A logic-bench case that relocks after the ring has moved found one more fault:
      - serious
      - An exact mid-period feedback tally from each release; a stray edge restarts.
      - ``logic_bench`` moved cases, on dcf69e9
+
+A continuous-integration run on a slower host found one more fault:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 75
+     - Continuous integration passed its 120 minutes: eight runs at a time left the flow, and the pump fault's
+       third model-bench rerun, to the end of their phases.
+     - serious
+     - Every run at once; the fine seeds at nice 19, other simulations at nice 10, the closed loop at normal
+       priority; readings every 5 cycles.
+     - the clean-clone run of a0537b6, whose wall-clock ``.ci/run`` prints

@@ -265,11 +265,14 @@ fast corner, so flow_setup_slow fails.
 `.ci/run` installs what it uses, builds the controller's d_cosim model, runs `signoff run` with every bench at
 every corner and the planted faults (one in the logic, two in circuits, one in the layout), prints the CPU time and wall-clock of
 every bench run with the critical path (the longest bench run, the bench phase and the fault phase) and the open
-items, and runs the tests. It prints its wall-clock at its end. signoff starts its runs in the order of the rows,
-and the closed-loop rows come first, so the single-threaded whole loop starts at once. Only the closed-loop
-transients run at normal priority; every other simulation runs at nice 10. The circuit faults rerun the model
-bench (the pump's reference diode of two units, caught by bandwidth_high) and the PFD bench (the mask delay drawn
-like the decoder's delay chain, caught by pfd_overlap) at every corner after the benches.
+items, and runs the tests. It prints its wall-clock at its end. signoff starts every bench run at once (`-j 64`),
+and after them every fault's reruns at once. The closed-loop transients and the code decks that they wait for
+run at normal priority, so the single-threaded whole loop starts after its code deck (about 100 s into the
+clean-clone run of a0537b6) and keeps its core;
+the fine bench's nine runs a corner run side by side at nice 19 on the cores that all others leave, and every
+other simulation runs at nice 10. The circuit faults rerun the model bench (the pump's reference diode of two
+units, caught by bandwidth_high) and the PFD bench (the mask delay drawn like the decoder's delay chain, caught
+by pfd_overlap) at every corner after the benches.
 
 A clean-clone run of commit 55bcbf4 on the 8-core machine, with an empty HOME, took 3466 s (58 minutes):
 signoff's run 3423 s, of which the bench phase 2482 s and the fault phase 939 s, and the rest for the build and
@@ -306,7 +309,17 @@ together took 678 CPU-seconds, over their budget of 650 by 28. The layout fault'
 −0.511 ns at the slow corner and −0.245 ns at the fast one, so flow_setup_slow caught it. On a host 1.6 times
 slower the same run would take about 92 minutes, under the 120-minute limit.
 
-The specification aims at 30 minutes for continuous integration, which this run does not reach; the aim stays
+On a slower 8-core host, on which the runs of aa84bf4 took 1.9 to 2.4 times the CPU of those above, a
+clean-clone run of a0537b6 with an empty HOME took 6839 s (114 minutes): signoff's run 6754 s, of which the bench
+phase 5550 s and the fault phase 1199 s. Its last line was SIGNOFF OPEN with the same two open items, the four
+faults caught and the lock copy equal, and the tests passed (1031, one listed miss). The bench runs and faults
+took 50,310 CPU-seconds. The whole loop settled after 65 cycles and ended 4160 s in; the fine bench's runs,
+4473 to 4740 CPU-seconds a corner, ended the bench phase together at about 5550 s; the pump fault's three
+model-bench reruns (about 1190 s each, side by side) set the fault phase. Every bench run ended within its
+`minutes`, the closest being the divider bench at ff (3743 s of 10,800). This is past the budget of 80 minutes
+and 23,000 CPU-seconds and 6% under the 120-minute limit.
+
+The specification aims at 30 minutes for continuous integration, which these runs do not reach; the aim stays
 in `signoff/pending` (ci_time) with the measured wall-clock.
 
 ## Getting started

@@ -539,6 +539,23 @@ commit 1e871c0 took 2453 s, with 16,296 CPU-seconds of bench runs and faults. Wi
 placed in their own runs and the whole loop stepping 6 ps between its windows, a clean-clone run of 17bc246
 took 2328 s, with 15,136 CPU-seconds.
 
+**Continuous integration did not finish within its 120 minutes on a slower host.** A clean-clone run of
+aa84bf4 took 7055 s on an 8-core host on which each bench run took 1.9 to 2.4 times the CPU of the run of
+55bcbf4, and the continuous-integration run that followed on the same host did not finish within 120 minutes.
+signoff ran eight bench runs at a time in the order of the rows, so the flow started 4145 s in and ended the
+bench phase at 5066 s; and signoff gives each fault a quarter of `-j`, so the pump fault's model-bench rerun at
+ff started only when the one at tt had ended, 886 s into the fault phase, which took 1890 s. A first repair
+(a3cd714) started every run at once (`-j 64`), with every simulation but the closed loop at nice 19. In its
+clean-clone run the whole loop started 90 s in and settled after 70 cycles, 4500 s in, but the fine bench's four
+workers a corner had by then ended three of its nine runs a corner, and the model bench's runs, which follow one
+another, were stretched among some 40 threads; that run was stopped there. The repair (a0537b6) runs the fine
+bench's nine runs of a corner side by side at nice 19, every other simulation but the closed loop at nice 10, and
+reads the closed-loop runs every 5 cycles in place of 10. Its clean-clone run on the same host took 6839 s, with
+the bench phase 5550 s and the fault phase 1199 s, and 50,310 CPU-seconds: the whole loop settled after 65
+cycles and ended 4160 s in, the fine bench's 27 runs ended together at about 5550 s, and the pump fault's three
+reruns ran side by side. That is under the 120-minute limit by 6% and still past the 80-minute and
+23,000 CPU-second budget, which stays open.
+
 ## Pump map
 
 **The loop bandwidth at ff was 23.5 MHz, over the 21 MHz of bandwidth_high.** The pump map (offset 4, slope 2)
