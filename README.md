@@ -315,8 +315,8 @@ phase 5550 s and the fault phase 1199 s. Its last line was SIGNOFF OPEN with the
 faults caught and the lock copy equal, and the tests passed (1031, one listed miss). The bench runs and faults
 took 50,310 CPU-seconds. The whole loop settled after 65 cycles and ended 4160 s in; the fine bench's runs,
 4473 to 4740 CPU-seconds a corner, ended the bench phase together at about 5550 s; the pump fault's three
-model-bench reruns (about 1190 s each, side by side) set the fault phase. Every bench run ended within its
-`minutes`, the closest being the divider bench at ff (3743 s of 10,800). This is past the budget of 80 minutes
+model-bench reruns (about 1190 s each, side by side) set the fault phase. Every bench run ended within half of
+its `minutes`, the closest being the loop bench at tt (4160 s of 8400). This is past the budget of 80 minutes
 and 23,000 CPU-seconds and 6% under the 120-minute limit.
 
 The specification aims at 30 minutes for continuous integration, which these runs do not reach; the aim stays
