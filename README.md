@@ -268,9 +268,8 @@ every bench run with the critical path (the longest bench run, the bench phase a
 items, and runs the tests. It prints its wall-clock at its end. signoff starts every bench run at once (`-j 64`),
 and after them every fault's reruns at once. The closed-loop transients and the code decks that they wait for
 run at normal priority, so the single-threaded whole loop starts after its code deck (about 100 s into the
-clean-clone run of a0537b6) and keeps its core;
-the fine bench's nine runs a corner run side by side at nice 19 on the cores that all others leave, and every
-other simulation runs at nice 10. The circuit faults rerun the model bench (the pump's reference diode of two
+clean-clone run of a0537b6) and keeps its core; the fine bench's nine runs a corner run side by side at nice 19
+on the cores that all others leave, and every other simulation runs at nice 10. The circuit faults rerun the model bench (the pump's reference diode of two
 units, caught by bandwidth_high) and the PFD bench (the mask delay drawn like the decoder's delay chain, caught
 by pfd_overlap) at every corner after the benches.
 

@@ -35,8 +35,8 @@ The bench first finds the band. A probe run measures bands 0, 24, 48, 96, 160 an
 period is interpolated to the target, and a second probe measures the two bands on either side of the estimate.
 The band nearest the target at fine code 32 is used for every run. The target is 4.0 GHz unless
 `SLOTUNE_FINE_GHZ` sets another. The nominal run and the 8 seeds then run on 9 workers in a sign-off run, at
-nice 19 on the cores that the other benches leave, and on 8 in the make targets (`SLOTUNE_FINE_WORKERS`). Every run's table is written to
-`fine_table.json` in the run folder. The sweep (`sweep` in `slotune/fine_sweep.py`) takes the keyword `drive`,
+nice 19 on the cores that the other benches leave, and on 8 in the make targets (`SLOTUNE_FINE_WORKERS`). Every
+run's table is written to `fine_table.json` in the run folder. The sweep (`sweep` in `slotune/fine_sweep.py`) takes the keyword `drive`,
 which selects the decoder (`"decoder"`) or the lines from the table (`"lines"`). The model bench measures its
 own fine table on its ring deck, at the 4 ps step that the model needs.
 
